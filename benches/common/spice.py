@@ -1,0 +1,115 @@
+"""Running ngspice from a command bench, and reading what it wrote.
+
+A command bench of signoff/megdel.toml runs in $SIGNOFF_DIR with the corner's model
+header ($SIGNOFF_HEADER) and the leaf cells ($SIGNOFF_NETLIST). Each ngspice run here is
+one process with one thread; a run that fails raises, so the bench exits non-zero.
+"""
+import os
+import struct
+import subprocess
+
+import numpy as np
+
+PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner signoff set for this run, from its environment."""
+    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    miss = [k for k in need if not os.environ.get(k)]
+    if miss:
+        raise SimError("not run by signoff: %s unset" % ", ".join(miss))
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "dir": os.environ["SIGNOFF_DIR"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "name": os.environ["SIGNOFF_CORNER"],
+        "root": os.getcwd(),
+    }
+
+
+def prepare(folder):
+    """A run folder with the kit's compiled device models named in .spiceinit."""
+    os.makedirs(folder, exist_ok=True)
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines += ["osdi %s" % os.path.join(PDK, "libs.tech/ngspice/osdi", f) for f in OSDI]
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def run(deck_text, folder, name, timeout_s=3600):
+    """Write DECK as NAME.sp in FOLDER, run ngspice in batch mode, return its output."""
+    prepare(folder)
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as f:
+        f.write(deck_text)
+    log = os.path.join(folder, name + ".log")
+    with open(log, "w") as f:
+        try:
+            # the log grows while ngspice runs, so a long run can be followed
+            p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=f,
+                               stderr=subprocess.STDOUT, timeout=timeout_s)
+        except subprocess.TimeoutExpired as e:
+            raise SimError("%s: ngspice timed out after %d s" % (name, timeout_s)) from e
+    with open(log) as f:
+        out = f.read()
+    if p.returncode != 0:
+        raise SimError("%s: ngspice exited %d (see %s.log)" % (name, p.returncode, name))
+    for line in out.splitlines():
+        low = line.lower()
+        if low.startswith("error") or "simulation interrupted" in low or "aborted" in low:
+            raise SimError("%s: %s" % (name, line.strip()))
+    return out
+
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file (one real transient plot) as {name: array}."""
+    with open(path, "rb") as f:
+        data = f.read()
+    head_end = data.index(b"Binary:\n") + len(b"Binary:\n")
+    head = data[:head_end].decode("latin-1").splitlines()
+    nvar = npts = None
+    names = []
+    i = 0
+    while i < len(head):
+        line = head[i]
+        if line.startswith("No. Variables:"):
+            nvar = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            npts = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            for j in range(nvar):
+                names.append(head[i + 1 + j].split()[1].lower())
+            i += nvar
+        i += 1
+    if nvar is None or npts is None:
+        raise SimError("%s: not an ngspice binary raw file" % path)
+    arr = np.frombuffer(data[head_end:head_end + 8 * nvar * npts], dtype="<f8")
+    if arr.size != nvar * npts:
+        raise SimError("%s: raw file cut short" % path)
+    arr = arr.reshape(npts, nvar)
+    return {n: arr[:, k] for k, n in enumerate(names)}
+
+
+def edges(t, x, level, rising=True):
+    """Times where X crosses LEVEL (rising or falling), by linear interpolation."""
+    above = x > level
+    if rising:
+        idx = np.where(~above[:-1] & above[1:])[0]
+    else:
+        idx = np.where(above[:-1] & ~above[1:])[0]
+    x0, x1 = x[idx], x[idx + 1]
+    return t[idx] + (level - x0) / (x1 - x0) * (t[idx + 1] - t[idx])
+
+
+def figure(name, value, fmt="%.6g"):
+    """Print one figure the way signoff reads it."""
+    if value is None or not np.isfinite(value):
+        raise SimError("figure %s has no value" % name)
+    print(("%s = " + fmt) % (name, value), flush=True)

@@ -1,0 +1,117 @@
+"""The loop bench's measurements on synthetic waveforms whose answers are known by
+construction (ideal edges, a known static phase error, a known jitter, a bad divider)."""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+sys.path.insert(0, os.path.join(HERE, "..", "benches", "common"))
+import loop  # noqa: E402
+import spice  # noqa: E402
+
+VDD = 1.2
+T = loop.T
+DT = 2e-12
+
+
+def square(t, t_rise, width, x=None):
+    """A 0/VDD wave, high from each rise for WIDTH, with 10 ps linear edges."""
+    x = np.zeros_like(t) if x is None else x
+    for r in t_rise:
+        a, b = np.searchsorted(t, [r - 20e-12, r + width + 20e-12])
+        seg = t[a:b]
+        pulse = np.clip((seg - r) / 10e-12 + 0.5, 0, 1) * np.clip((r + width - seg) / 10e-12 + 0.5, 0, 1)
+        x[a:b] = np.maximum(x[a:b], pulse * VDD)
+    return x
+
+
+def synth(spe=0.0, jitter=0.0, bad_div=False, n=110):
+    """A locked loop: lock at cycle 20, /2 from cycle 70, /4 from cycle 90."""
+    t = np.arange(0, n * T, DT)
+    w = {"time": t}
+    t0 = 5e-9 + np.arange(n) * T
+    D = T + spe
+    for k in range(9):
+        w["v(xcore.tap%d)" % k] = square(t, t0 + k * D / 8, T / 2)
+    w["v(lockv)"] = VDD * (t > t0[20])
+    w["v(p1)"] = VDD * (t < t0[10])
+    w["v(dv0)"] = VDD * ((t > t0[70]) & (t < t0[90]))
+    w["v(dv1)"] = VDD * (t > t0[90])
+    rng = np.random.default_rng(1)
+    rises = []
+    width = []
+    for m in range(n * 4):
+        cyc = m // 4
+        ratio = 1 if cyc < 70 else (2 if cyc < 90 else 4)
+        if (m % ratio) != 0:
+            continue
+        rises.append(5e-9 + m * T / 4 + (rng.uniform(-jitter / 2, jitter / 2) if jitter else 0.0))
+        width.append(ratio * T / 8 * (0.6 if (bad_div and ratio == 2 and m % 8 == 0) else 1.0))
+    x = np.zeros_like(t)
+    for r, wd in zip(rises, width):
+        square(t, [r], wd, x)
+    w["v(clk_out)"] = x
+    up = np.zeros_like(t)
+    dn = np.zeros_like(t)
+    for k, r in enumerate(t0):
+        (up if k % 2 else dn)[(t > r) & (t < r + T / 2)] = VDD
+    w["v(xcore.up)"], w["v(xcore.dn)"] = up, dn
+    w["i(vdd)"] = -1e-3 * np.ones_like(t)
+    w["v(vctrl)"] = 0.55 * np.ones_like(t)
+    return w
+
+
+C = {"vdd": VDD}
+
+
+def test_ideal_loop_measures_clean():
+    r = loop.analyse(C, synth(), False)
+    assert r["locked"] == 1
+    assert r["spe"] < 0.5e-12
+    assert r["dj"] < 1e-12
+    assert 49.5 < r["duty_min"] <= r["duty_max"] < 50.5
+    assert r["div_errors"] == 0 and r["div_cycles"] > 10
+    assert r["power_mw"] == pytest.approx(1.2, rel=1e-3)
+    assert r["tap_sys_pct"] < 0.1
+
+
+def test_static_phase_error_is_measured():
+    r = loop.analyse(C, synth(spe=12e-12), False)
+    assert r["spe"] == pytest.approx(12e-12, abs=0.5e-12)
+    assert r["locked"] == 1
+
+
+def test_large_error_is_not_locked():
+    r = loop.analyse(C, synth(spe=25e-12), False)
+    assert r["locked"] == 0
+
+
+def test_jitter_peak_to_peak():
+    r = loop.analyse(C, synth(jitter=20e-12), False)
+    assert 10e-12 < r["dj"] <= 23e-12
+
+
+def test_divider_error_is_counted():
+    r = loop.analyse(C, synth(bad_div=True), False)
+    assert r["div_errors"] >= 1
+
+
+def test_no_lock_flag():
+    w = synth()
+    w["v(lockv)"] = np.zeros_like(w["time"])
+    assert loop.analyse(C, w, False) == {"locked": 0}
+
+
+def test_edges_interpolate():
+    t = np.linspace(0, 1, 11)
+    x = t.copy()
+    assert spice.edges(t, x, 0.55)[0] == pytest.approx(0.55)
+    assert len(spice.edges(t, x, 0.55, rising=False)) == 0
+
+
+def test_figure_refuses_nan(capsys):
+    with pytest.raises(spice.SimError):
+        spice.figure("x", float("nan"))
