@@ -1,33 +1,26 @@
 * cklos: clock-loss detector (design review DR6).  A small current from a long-L PMOS
-* (gate at vss, no bias pin) charges the capacitor vc; each rising edge of clk makes a
-* short pulse (edge detector: clk AND delayed NOT clk) that discharges vc.  Without clk
-* edges vc crosses the threshold of a long-L inverter after about 1 us and `lost` goes
-* high.  A clk stuck high or stuck low gives no rising edge, so both give `lost`.
+* (gate at vss, no bias pin) charges the capacitor vc; each rising edge of clk opens a
+* two-NMOS discharge stack for a short time, which discharges vc.  Without clk edges vc
+* crosses the threshold of a long-L inverter after about 1 us and `lost` goes high.  A
+* clk stuck high or stuck low gives no rising edge, so both give `lost`.
+* Edge detector (lean, 13 devices: docs/failures/cells-simulation-cost.md): the stack
+* is gated by e1 = clk (after the input inverter and D1) and e2 = NOT e1 delayed by the
+* slow inverter D2; both are high only from e1's rising edge until D2 has switched.
+* clk stuck low: e1 low; stuck high: e2 low; the stack is off either way.
 * With clk running at 37.5 MHz (the slowest clk_ctl) vc rises only a few mV between
 * edges.  When clk returns, each pulse removes about 0.1 pC, so lost falls within a
 * few clk cycles.  At power-up vc starts charged: lost is high until clk runs.
 .subckt cklos clk lost vdd vss
 XK1n cb clk vss vss sg13_lv_nmos w=0.5u l=0.13u  $ input inverter, light load on clk_ctl
 XK1p cb clk vdd vdd sg13_lv_pmos w=1u l=0.13u
-XK2n c cb vss vss sg13_lv_nmos w=0.5u l=0.13u  $ restores clk
-XK2p c cb vdd vdd sg13_lv_pmos w=1u l=0.13u
-* delay: three long-L inverters, ~0.3 ns at tt, sets the discharge pulse width
-XD1n e1 c vss vss sg13_lv_nmos w=0.3u l=0.5u  $ long L: slow on purpose
-XD1p e1 c vdd vdd sg13_lv_pmos w=0.6u l=0.5u
-XD2n e2 e1 vss vss sg13_lv_nmos w=0.3u l=0.5u
-XD2p e2 e1 vdd vdd sg13_lv_pmos w=0.6u l=0.5u
-XD3n e3 e2 vss vss sg13_lv_nmos w=0.3u l=0.5u
-XD3p e3 e2 vdd vdd sg13_lv_pmos w=0.6u l=0.5u
-* pulse = AND(c, e3): high from clk's rising edge for the chain's delay
-XPa pb c vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ NAND
-XPb pb e3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XPc pb c pn vss sg13_lv_nmos w=0.5u l=0.13u
-XPd pn e3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XPIn pul pb vss vss sg13_lv_nmos w=1u l=0.13u  $ drives the discharge gate
-XPIp pul pb vdd vdd sg13_lv_pmos w=2u l=0.13u
+XD1n e1 cb vss vss sg13_lv_nmos w=0.5u l=0.13u  $ e1 = clk, drives the stack's top gate and D2
+XD1p e1 cb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XD2n e2 e1 vss vss sg13_lv_nmos w=0.3u l=1.2u  $ weak long-L NMOS: its slow fall sets the pulse width
+XD2p e2 e1 vdd vdd sg13_lv_pmos w=1u l=0.13u  $ quick reset of e2 when clk falls
 * timer
-XCH vc vss vdd vdd sg13_lv_pmos w=0.15u l=56u  $ charging source, gate at vss: ~0.1 uA; L from the lost_after_ns runs (about 1 us at tt)
-XDIS vc pul vss vss sg13_lv_nmos w=2u l=0.3u  $ discharge: 0.1 pC per pulse; L = 0.3 um cuts its 125 C leakage against the charging current
+XCH vc vss vdd vdd sg13_lv_pmos w=0.15u l=49u  $ charging source, gate at vss: ~0.1 uA; L from the lost_after_ns runs (about 1.1 us at tt; 56u before the lean edge detector)
+XDIa vc e1 dm vss sg13_lv_nmos w=4u l=0.3u  $ discharge stack, top: on while clk is high; L = 0.3 um cuts the 125 C leakage
+XDIb dm e2 vss vss sg13_lv_nmos w=4u l=0.3u  $ discharge stack, foot: on until D2 switches; two in series leak less than one
 XCT vc vss cap_cmim w=16u l=16u  $ 384 fF timing capacitor (linear, +-10 % over corners)
 * threshold: an NMOS-heavy inverter trips near Vtn + 0.1 V.  Vtn falls when hot, which
 * shortens the hot timeout and offsets the charging PMOS's lower hot mobility: the corner
@@ -38,12 +31,9 @@ XOn lost vt vss vss sg13_lv_nmos w=0.5u l=0.13u  $ output
 XOp lost vt vdd vdd sg13_lv_pmos w=1u l=0.13u
 * wire loads
 Xw_cb cb vss cparasitic c=1.6f
-Xw_c c vss cparasitic c=3.6f  $ 3 fan-outs + 3 um
-Xw_e1 e1 vss cparasitic c=1.4f
-Xw_e2 e2 vss cparasitic c=1.4f
-Xw_e3 e3 vss cparasitic c=1.6f
-Xw_pb pb vss cparasitic c=1.6f
-Xw_pul pul vss cparasitic c=1.6f
+Xw_e1 e1 vss cparasitic c=2.6f  $ 2 fan-outs + 3 um
+Xw_e2 e2 vss cparasitic c=1.6f
+Xw_dm dm vss cparasitic c=0.5f  $ stack node, diffusion only
 Xw_vc vc vss cparasitic c=2f  $ 1 fan-out + 5 um
 Xw_vt vt vss cparasitic c=1.6f
 .ends cklos

@@ -3,28 +3,44 @@
 * Ports (docs/blocks.md): up dn gear0 gear1 icp0 icp1 b0 b1 b2 preset0 preset1 ibias v_fast
 * v_mid v_slow vctrl vdd vss. `up` sinks current from vctrl, `dn` sources into it.
 *
-* Currents, all from the ibias unit (sg13_lv_nmos w=2u l=2u at 5 uA):
-*   gear 11: 10 uA    = 2 units in parallel    } slice H: mirrors sized for 2.5..10 uA
-*   gear 10: 2.5 uA   = 2 units in series      }
-*   gear 01: 0.625 uA = 8 units in series      } slice L: mirrors sized for 0.05..1.56 uA
-*   gear 00: I_track(band) x icp               }
-* I_track: eight one-hot PMOS legs give 4 x I_track(b) (1.56 .. 0.40 uA, widths in
-* proportion to 0.39 0.32 0.27 0.22 0.18 0.15 0.12 0.10) into the diode Mtd; four one-hot
-* NMOS legs take 1/8, 1/4, 1/2 or all of it (icp 00..11 = 1/2, 1, 2, 4 x; 1 x = 1/4).
+* Currents, all from the ibias unit (sg13_lv_nmos w=2u l=2u at 5 uA). Where the unit's
+* current is divided, one long device stands for N units in series, narrowed to carry the
+* same (a single lv device of length 2N um carries 1.26x (N = 2) .. 1.6x (N = 8) what N
+* units in series do; cp bench, tt):
+*   gear 11: 10 uA    = 2.5 uA leg + 7.5 uA leg (gear0)  } slice H: mirrors for 2.5..10 uA
+*   gear 10: 2.5 uA                                       }
+*   gear 01: 0.625 uA = one l=16u device (as 8 in series)} slice L: mirrors for 0.05..1.56 uA
+*   gear 00: I_track(band) x icp                          }
+* I_track: a multiplicative DAC of three cascaded mirrors (M0 -> X -> Y), each bit one
+* switched part of a diode or an output, so I = I0 s^-b x 2^(icp-1), s = 1.217:
+*   M0 (NMOS from ibias) out:  b2   1 or s^-4 (a 1.2x wider part on while b2 = 0)
+*   X  (PMOS)           diode: icp0 1 or 1/2  (diode doubled while icp0 = 0)
+*   X                   out:   b1   1 or s^-2 (11 of 34 units on while b1 = 0)
+*   Y  (NMOS, cascoded) diode: b0   1 or s^-1 (3 units added to 14 while b0 = 1)
+*   Y                   out:   icp1 1 or 4    (6 units added to 2 while icp1 = 1)
+* Y's output sinks from slice L's diode node psl in gear 00 only.
 *
 * Each slice takes its set current as a sink on its PMOS diode node (psh, psl): high-swing
-* cascode mirrors, every bottom device at the same Vds (set by vcp, vcn), so the branches
-* match whatever vctrl is. The PMOS mirror gives the dn source and a copy into the NMOS
-* diode; the NMOS mirror gives the up sink. The sources never turn off: transmission gates
-* steer each to vctrl or to `dump`, which a follower holds at vctrl, so the cascode drains
-* do not move when a pulse starts or ends. The idle slice is steered to dump, with its
-* leakage (long lv NMOS leak uA when hot; none of it reaches vctrl).
+* cascode mirrors, every bottom device at the same Vds (set by vcp, vcn/vcnh), so the
+* branches match whatever vctrl is. The PMOS mirror gives the dn source and a copy into the
+* NMOS diode; the NMOS mirror gives the up sink. Slice L's outputs sit on the common nodes
+* sn (sink) and sp (source); slice H joins them through two static switches in gears 1x;
+* otherwise its outputs are held at dump (H's wide NMOS leak ~0.26 uA when hot, which must
+* not reach the tracking current; H keeps its 2.5 uA into dump, so it is ready when the
+* ladder comes to it). Slice L's set
+* current is cut in gears 1x (its leakage, a few nA, is < 1 % of 2.5 uA). One pair of
+* transmission gates per side steers sn / sp to vctrl or to `dump`, which a follower holds at
+* vctrl, so the cascode drains do not move when a pulse starts or ends.
 *
-* Clamps: comparators at v_slow (PMOS pair) and v_fast (NMOS pair) gate `up` off below
-* v_slow and `dn` off above v_fast. Preset: a ~0.7 mA single-stage OTA, unity follower of
-* v_fast or v_mid, on a T-switch: when off its output is held at dump, so the series switch
-* has ~0 V across it and leaks ~nothing into vctrl, and its tail draws ~0 with preset = 00.
-
+* Clamps: comparators at v_slow (NMOS pair in weak inversion: works at 0.30-0.35 V) and v_fast (NMOS pair
+* and a PMOS second stage) give lo_ok / hi_ok directly; both output stages are supplied from
+* pre_enb (the preset NOR), so while presetting lo_ok = hi_ok = 0 and the pump is stopped
+* without a third gate input. Preset: a ~0.7 mA single-stage OTA, unity follower of v_fast
+* (preset0 = 1) or v_mid (preset 10), on a T-switch: when off its output is held at dump, so
+* the series switch has ~0 V across it and leaks ~nothing into vctrl, and its tail draws ~0.
+*
+* Simulation cost: a leg of N parallel units is one instance with m=N (same PSP cost as m=1);
+* 110 sg13_lv instances flattened (325 before: docs/failures/cp-simulation-cost.md).
 * (Widths above 10 um are made of 10 um devices in parallel, m=: the kit's lv models
 * lose their fit above ~15 um a finger.)
 
@@ -39,19 +55,11 @@ Xn2 m b vss vss sg13_lv_nmos w=1u l=0.13u
 Xp1 y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 Xp2 y b vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends cp_nand2
-.subckt cp_nand3 a b c y vdd vss
-Xn1 y a m1 vss sg13_lv_nmos w=1.5u l=0.13u ; three in series: 3x wide
-Xn2 m1 b m2 vss sg13_lv_nmos w=1.5u l=0.13u
-Xn3 m2 c vss vss sg13_lv_nmos w=1.5u l=0.13u
-Xp1 y a vdd vdd sg13_lv_pmos w=1u l=0.13u
-Xp2 y b vdd vdd sg13_lv_pmos w=1u l=0.13u
-Xp3 y c vdd vdd sg13_lv_pmos w=1u l=0.13u
-.ends cp_nand3
 .subckt cp_nor2 a b y vdd vss
 Xn1 y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xn2 y b vss vss sg13_lv_nmos w=0.5u l=0.13u
-Xp1 y a m vdd sg13_lv_pmos w=2u l=0.13u    ; two PMOS in series: 4x wide
-Xp2 m b vdd vdd sg13_lv_pmos w=2u l=0.13u
+Xp1 y a m vdd sg13_lv_pmos w=2u l=0.13u    ; two PMOS in series: 4x wide (also the
+Xp2 m b vdd vdd sg13_lv_pmos w=2u l=0.13u  ; clamp output stages' supply, a few uA)
 .ends cp_nor2
 * transmission gate a-b, on when en = 1 (NMOS wn, PMOS 2 wn; mf fingers of each)
 .subckt cp_tg a b en enb vdd vss wn=0.5u mf=1
@@ -61,140 +69,60 @@ Xp a enb b vdd sg13_lv_pmos w={2*wn} l=0.13u m={mf}
 
 .subckt cp up dn gear0 gear1 icp0 icp1 b0 b1 b2 preset0 preset1 ibias v_fast v_mid v_slow vctrl vdd vss
 * ======================= control logic =======================
-Xpn  preset0 preset1 pre_enb vdd vss cp_nor2   ; pre_enb = 1 when preset = 00
-Xpi  pre_enb pre_en vdd vss cp_inv
-Xp0i preset0 p0b vdd vss cp_inv
-Xsm  preset1 p0b smidb vdd vss cp_nand2        ; preset 10 selects v_mid
-Xsmi smidb smid vdd vss cp_inv
-Xue  up lo_ok pre_enb upeb vdd vss cp_nand3    ; up, above v_slow, no preset
+Xpn  preset0 preset1 pre_enb vdd vss cp_nor2   ; pre_enb = 1 when preset = 00 (pump runs)
+Xp0i preset0 p0b vdd vss cp_inv                ; preset target: v_fast when preset0 = 1
+Xg1i gear1 g1b vdd vss cp_inv                  ; slice H's source switch
+Xue  up lo_ok upeb vdd vss cp_nand2            ; up, above v_slow (lo_ok is 0 in preset)
 Xuei upeb upe vdd vss cp_inv
-Xde  dn hi_ok pre_enb dneb vdd vss cp_nand3    ; dn, below v_fast, no preset
+Xde  dn hi_ok dneb vdd vss cp_nand2            ; dn, below v_fast (hi_ok is 0 in preset)
 Xdei dneb dne vdd vss cp_inv
-Xg1i gear1 g1b vdd vss cp_inv
-Xg0i gear0 g0b vdd vss cp_inv
-Xuh  upe gear1 uphb vdd vss cp_nand2           ; slice H runs gears 11, 10
-Xuhi uphb uph vdd vss cp_inv
-Xul  upe g1b uplb vdd vss cp_nand2             ; slice L runs gears 01, 00
-Xuli uplb upl vdd vss cp_inv
-Xdh  dne gear1 dnhb vdd vss cp_nand2
-Xdhi dnhb dnh vdd vss cp_inv
-Xdl  dne g1b dnlb vdd vss cp_nand2
-Xdli dnlb dnl vdd vss cp_inv
-X11  gear1 gear0 g11b vdd vss cp_nand2
-X11i g11b g11 vdd vss cp_inv
-X10  gear1 g0b g10b vdd vss cp_nand2
-X10i g10b g10 vdd vss cp_inv
-X01  g1b gear0 g01b vdd vss cp_nand2
-X01i g01b g01 vdd vss cp_inv
-X00  g1b g0b g00b vdd vss cp_nand2
-X00i g00b g00 vdd vss cp_inv
-* band one-hot, active low (drives PMOS leg switches)
-Xb0i b0 b0n vdd vss cp_inv
-Xb1i b1 b1n vdd vss cp_inv
-Xb2i b2 b2n vdd vss cp_inv
-Xbd0 b2n b1n b0n bs0b vdd vss cp_nand3
-Xbd1 b2n b1n b0  bs1b vdd vss cp_nand3
-Xbd2 b2n b1  b0n bs2b vdd vss cp_nand3
-Xbd3 b2n b1  b0  bs3b vdd vss cp_nand3
-Xbd4 b2  b1n b0n bs4b vdd vss cp_nand3
-Xbd5 b2  b1n b0  bs5b vdd vss cp_nand3
-Xbd6 b2  b1  b0n bs6b vdd vss cp_nand3
-Xbd7 b2  b1  b0  bs7b vdd vss cp_nand3
-* icp one-hot with gear 00, active high (drives NMOS leg switches)
-Xc0i icp0 c0n vdd vss cp_inv
-Xc1i icp1 c1n vdd vss cp_inv
-Xcd0 c1n c0n g00 cs0b vdd vss cp_nand3
-Xcd1 c1n icp0 g00 cs1b vdd vss cp_nand3
-Xcd2 icp1 c0n g00 cs2b vdd vss cp_nand3
-Xcd3 icp1 icp0 g00 cs3b vdd vss cp_nand3
-Xcs0 cs0b cs0 vdd vss cp_inv
-Xcs1 cs1b cs1 vdd vss cp_inv
-Xcs2 cs2b cs2 vdd vss cp_inv
-Xcs3 cs3b cs3 vdd vss cp_inv
 
 * ======================= bias =======================
-Xmrn pref ibias vss vss sg13_lv_nmos w=2u l=2u    ; unit copy of ibias: 5 uA
-Xmrp pref pref vdd vdd sg13_lv_pmos w=8u l=2u     ; PMOS reference diode, 5 uA (unit P)
-* vcn: 1 uA into an NMOS diode
-Xmvn1 vcn pref vdd vdd sg13_lv_pmos w=1.6u l=2u   ; 1/5 of pref: 1 uA
+* vcp: 1 uA (5 units in series, as one l=10u device) out of a narrow long PMOS diode
+Xmvp2 vcp vcp vdd vdd sg13_lv_pmos w=0.5u l=4u    ; W/L 1/8: Vsg ~ Vsg(cascode) + 0.2 V
+Xmvp1 vcp ibias vss vss sg13_lv_nmos w=1.3u l=10u ; ~1 uA
+* vcn: 1 uA (a copy of vcp's diode) into an NMOS diode; vcnh = vcn + 1 uA x 90 kOhm
+Xmvn1 vcnh vcp vdd vdd sg13_lv_pmos w=0.5u l=4u   ; same device as the vcp diode: 1 uA
+Xrcn vcnh vcn vss rppd w=0.5u l=173u b=0          ; ~90 kOhm: slice H's cascodes ~0.09 V higher
+*                                                   (its bottoms carry up to 10 uA)
 Xmvn2 vcn vcn vss vss sg13_lv_nmos w=1u l=3u      ; W/L 1/3: vcn ~ 0.31-0.36 V, low enough that the
 *                                                   diode-side cascodes stay saturated (the bottoms
 *                                                   have Vgs of only 0.2-0.3 V); 0.50 V gave 12 % imbalance
-* vcnh: slice H's own cascode bias, higher (0.40-0.45 V): its bottoms carry up to 10 uA
-Xmvh1 vcnh pref vdd vdd sg13_lv_pmos w=1.6u l=2u  ; 1 uA
-Xmvh2 vcnh vcnh vss vss sg13_lv_nmos w=1u l=6u    ; W/L 1/6
-* vcp: 1 uA (5 units in series) out of a narrow long PMOS diode
-Xmvp2 vcp vcp vdd vdd sg13_lv_pmos w=0.5u l=4u    ; W/L 1/8: Vsg ~ Vsg(cascode) + 0.2 V
-Xmvp1 vcp ibias s1 vss sg13_lv_nmos w=2u l=2u     ; 5 unit devices in series: 1 uA
-Xmvp3 s1 ibias s2 vss sg13_lv_nmos w=2u l=2u
-Xmvp4 s2 ibias s3 vss sg13_lv_nmos w=2u l=2u
-Xmvp5 s3 ibias s4 vss sg13_lv_nmos w=2u l=2u
-Xmvp6 s4 ibias vss vss sg13_lv_nmos w=2u l=2u
 
-* ======================= set currents (DAC) =======================
-* slice H: 10 uA (gear 11), 2.5 uA (gear 10), sunk from psh through NMOS switches
-Xh10a h10 ibias vss vss sg13_lv_nmos w=2u l=2u    ; 2 units in parallel: 10 uA
-Xh10b h10 ibias vss vss sg13_lv_nmos w=2u l=2u
-Xh10s psh g11 h10 vss sg13_lv_nmos w=2u l=0.13u   ; select; Vgs >= 0.5 V at 10 uA
-Xh25a h25 ibias h25m vss sg13_lv_nmos w=2u l=2u   ; 2 units in series: 2.5 uA
-Xh25b h25m ibias vss vss sg13_lv_nmos w=2u l=2u
-Xh25s psh g10 h25 vss sg13_lv_nmos w=1u l=0.13u   ; select
-* slice L: 0.625 uA (gear 01) = 8 units in series
-Xl6a l6 ibias l6m1 vss sg13_lv_nmos w=2u l=2u
-Xl6b l6m1 ibias l6m2 vss sg13_lv_nmos w=2u l=2u
-Xl6c l6m2 ibias l6m3 vss sg13_lv_nmos w=2u l=2u
-Xl6d l6m3 ibias l6m4 vss sg13_lv_nmos w=2u l=2u
-Xl6e l6m4 ibias l6m5 vss sg13_lv_nmos w=2u l=2u
-Xl6f l6m5 ibias l6m6 vss sg13_lv_nmos w=2u l=2u
-Xl6g l6m6 ibias l6m7 vss sg13_lv_nmos w=2u l=2u
-Xl6h l6m7 ibias vss vss sg13_lv_nmos w=2u l=2u
-Xl6s psl g01 l6s vss sg13_lv_nmos w=0.5u l=0.13u  ; select, two in series: the off
-Xl6t l6s g01 l6 vss sg13_lv_nmos w=0.5u l=0.13u   ; stack leaks << 1 nA when hot
-* tracking: 2.5 uA (2 ibias units in series) into a diode of 62 PMOS units (w=0.5u l=2u),
-* so one unit is ~38 nA (2.5 uA/66); band leg b has 100 x I_track(b) units (39 32 27 22 18 15 12 10):
-* 4 x I_track(b). Unit devices, not scaled widths: narrow lv devices carry less per um.
-Xtra ptr ibias tra vss sg13_lv_nmos w=2u l=2u     ; 2 units in series: 2.5 uA
-Xtrb tra ibias vss vss sg13_lv_nmos w=2u l=2u
-Xtrd ptr ptr vdd vdd sg13_lv_pmos w=0.5u l=2u m=66 ; 66 units (62 nominal, +4 for the copies' Vds gain)
-Xt0 t0 ptr vdd vdd sg13_lv_pmos w=0.5u l=2u m=39  ; 1.57 uA (band 0)
-Xt1 t1 ptr vdd vdd sg13_lv_pmos w=0.5u l=2u m=32  ; 1.29 uA
-Xt2 t2 ptr vdd vdd sg13_lv_pmos w=0.5u l=2u m=27  ; 1.09 uA
-Xt3 t3 ptr vdd vdd sg13_lv_pmos w=0.5u l=2u m=22  ; 0.89 uA
-Xt4 t4 ptr vdd vdd sg13_lv_pmos w=0.5u l=2u m=18  ; 0.73 uA
-Xt5 t5 ptr vdd vdd sg13_lv_pmos w=0.5u l=2u m=15  ; 0.60 uA
-Xt6 t6 ptr vdd vdd sg13_lv_pmos w=0.5u l=2u m=12  ; 0.48 uA
-Xt7 t7 ptr vdd vdd sg13_lv_pmos w=0.5u l=2u m=10  ; 0.40 uA (band 7)
-Xt0s ntr bs0b t0 vdd sg13_lv_pmos w=0.5u l=0.5u   ; one-hot selects (PMOS: low leakage)
-Xt1s ntr bs1b t1 vdd sg13_lv_pmos w=0.5u l=0.5u
-Xt2s ntr bs2b t2 vdd sg13_lv_pmos w=0.5u l=0.5u
-Xt3s ntr bs3b t3 vdd sg13_lv_pmos w=0.5u l=0.5u
-Xt4s ntr bs4b t4 vdd sg13_lv_pmos w=0.5u l=0.5u
-Xt5s ntr bs5b t5 vdd sg13_lv_pmos w=0.5u l=0.5u
-Xt6s ntr bs6b t6 vdd sg13_lv_pmos w=0.5u l=0.5u
-Xt7s ntr bs7b t7 vdd sg13_lv_pmos w=0.5u l=0.5u
-* tracking NMOS mirror: a plain cascode mirror (both diode devices diode-connected), so every
-* bottom device sits at Vds = its Vgs (the long lv NMOS here gain ~30 % of current from 0.5 V
-* more Vds; their Vgs is only ~0.2 V, too low for a high-swing bias)
-Xtdc ntr ntr ntd vss sg13_lv_nmos w=1u l=1u m=8   ; cascode diode
-Xtd ntd ntd vss vss sg13_lv_nmos w=1u l=4u m=8    ; tracking diode, 8 units (w=1u l=4u): long,
-*                                                   so the hot-corner leakage floor is low
-* icp legs of 8, 4, 2, 1 units (x1, 1/2, 1/4, 1/8 of 4 I_track), cascoded, two-device selects
-Xc3m c3b ntd vss vss sg13_lv_nmos w=1u l=4u m=8   ; icp 11: 4 x
-Xc3c c3 ntr c3b vss sg13_lv_nmos w=1u l=1u m=8
-Xc2m c2b ntd vss vss sg13_lv_nmos w=1u l=4u m=4   ; icp 10: 2 x
-Xc2c c2 ntr c2b vss sg13_lv_nmos w=1u l=1u m=4
-Xc1m c1b ntd vss vss sg13_lv_nmos w=1u l=4u m=2   ; icp 01: 1 x (default)
-Xc1c c1 ntr c1b vss sg13_lv_nmos w=1u l=1u m=2
-Xc0m c0b ntd vss vss sg13_lv_nmos w=1u l=4u m=1   ; icp 00: 1/2 x
-Xc0c c0 ntr c0b vss sg13_lv_nmos w=1u l=1u m=1
-Xc3s psl cs3 c3s vss sg13_lv_nmos w=0.5u l=0.13u
-Xc3t c3s cs3 c3 vss sg13_lv_nmos w=0.5u l=0.13u
-Xc2s psl cs2 c2s vss sg13_lv_nmos w=0.5u l=0.13u
-Xc2t c2s cs2 c2 vss sg13_lv_nmos w=0.5u l=0.13u
-Xc1s psl cs1 c1s vss sg13_lv_nmos w=0.5u l=0.13u
-Xc1t c1s cs1 c1 vss sg13_lv_nmos w=0.5u l=0.13u
-Xc0s psl cs0 c0s vss sg13_lv_nmos w=0.5u l=0.13u
-Xc0t c0s cs0 c0 vss sg13_lv_nmos w=0.5u l=0.13u
+* ======================= set currents =======================
+* slice H: 2.5 uA always, + 7.5 uA with gear0 (gear 11: 10 uA)
+Xsa  psh ibias vss vss sg13_lv_nmos w=1.58u l=4u  ; 2.5 uA (2 units in series: one l=4u device
+*                                                   carries 1.26x as much at w=2u, hence 1.58u)
+Xsbs psh gear0 hb vss sg13_lv_nmos w=2u l=0.13u   ; select; Vgs >= 0.5 V at 7.5 uA
+Xsb  hb ibias vss vss sg13_lv_nmos w=1.79u l=4u m=3 ; 8.3 uA: gear 11 = 10.9 uA as before
+* slice L: nothing in gears 1x; 0.625 uA in gear 01; the tracking DAC in gear 00
+Xls  psl gear1 ls vdd sg13_lv_pmos w=1u l=0.13u   ; on when gear1 = 0 (psl ~0.75 V: PMOS passes)
+Xl6s ls gear0 l6 vss sg13_lv_nmos w=0.5u l=2u     ; gear 01; long: its off leakage adds to psl
+Xl6  l6 ibias vss vss sg13_lv_nmos w=1.24u l=16u  ; 0.625 uA (as 8 units in series; one l=16u
+*                                                   device carries 1.6x that at w=2u)
+Xts  ls gear0 ty vdd sg13_lv_pmos w=1u l=0.13u    ; gear 00 (gear0 = 0)
+* tracking DAC. M0: ~2.2 uA, + ~2.7 uA while b2 = 0 (width ratio 1.2 = s^4 - 1)
+Xm0  tx ibias vss vss sg13_lv_nmos w=1.46u l=4u  ; ~2.2 uA (width set for I_track(0) = 0.39 uA)
+Xm0e m0e ibias vss vss sg13_lv_nmos w=1.75u l=4u  ; ~2.7 uA
+Xm0s tx b2 m0e vdd sg13_lv_pmos w=1u l=0.13u      ; on when b2 = 0 (~0.75 V: PMOS passes)
+* X: PMOS units w=0.5u l=2u (~80 nA each at band 0-3); out/diode = 34/68
+Xxd  tx tx vdd vdd sg13_lv_pmos w=0.5u l=2u m=68  ; diode
+Xxde xde tx vdd vdd sg13_lv_pmos w=0.5u l=2u m=68 ; second diode half, while icp0 = 0
+Xxds xde icp0 tx vdd sg13_lv_pmos w=1u l=0.13u
+Xxo  yc tx vdd vdd sg13_lv_pmos w=0.5u l=2u m=23  ; out: 23 units = s^-2 of 34
+Xxoe xoe tx vdd vdd sg13_lv_pmos w=0.5u l=2u m=11 ; + 11 while b1 = 0
+Xxos xoe b1 yc vdd sg13_lv_pmos w=1u l=0.13u
+* Y: a plain cascode mirror (both diode devices diode-connected: the long lv NMOS gain ~30 %
+* of current from 0.5 V more Vds, and their Vgs of ~0.2 V is too low for a high-swing bias);
+* bottoms w=1u l=4u (long: low hot leakage), out/diode = 2/14 (x4 with icp1)
+Xyc  yc yc yd vss sg13_lv_nmos w=1u l=1u m=14     ; cascode diode
+Xyd  yd yd vss vss sg13_lv_nmos w=1u l=4u m=14    ; diode, 14 units
+Xyde yde yd vss vss sg13_lv_nmos w=1u l=4u m=3    ; + 3 while b0 = 1: 14/17 = s^-1
+Xyds yd b0 yde vss sg13_lv_nmos w=0.5u l=0.5u    ; l=0.5u: low off leakage when hot
+Xyo  yo yd vss vss sg13_lv_nmos w=1u l=4u m=2     ; out, 2 units
+Xyoe yoe yd vss vss sg13_lv_nmos w=1u l=4u m=6    ; + 6 while icp1 = 1: x4
+Xyos yo icp1 yoe vss sg13_lv_nmos w=0.5u l=0.5u
+Xyoc ty yc yo vss sg13_lv_nmos w=1u l=1u m=4      ; out cascode
 
 * ======================= slice H (2.5 .. 10 uA) =======================
 Xhpb1 hpd psh vdd vdd sg13_lv_pmos w=10u l=1u m=4     ; PMOS bottoms: wide, moderate inversion at
@@ -207,26 +135,29 @@ Xhnc1 nsh vcnh hnd vss sg13_lv_nmos w=8u l=0.5u    ; NMOS diode (high-swing: gat
 Xhnb1 hnd nsh vss vss sg13_lv_nmos w=4u l=1u      ; W/L 4: leaks 0.26 uA at fs_hot, << 2.5 uA
 Xhnc2 snh vcnh hno vss sg13_lv_nmos w=8u l=0.5u    ; up sink
 Xhnb2 hno nsh vss vss sg13_lv_nmos w=4u l=1u
-Xhsu1 snh vctrl uph uphb vdd vss cp_tg wn=1u      ; steer the sink: vctrl on up
-Xhsu2 snh dump uphb uph vdd vss cp_tg wn=1u       ;                 dump otherwise
-Xhsd1 sph vctrl dnh dnhb vdd vss cp_tg wn=1u      ; steer the source: vctrl on dn
-Xhsd2 sph dump dnhb dnh vdd vss cp_tg wn=1u
+Xhk1  snh gear1 sn vss sg13_lv_nmos w=4u l=0.3u   ; H onto the common nodes in gears 1x (static)
+Xhk2  sph g1b sp vdd sg13_lv_pmos w=10u l=1u      ; l=1u: low leakage when off (sf_hot)
+Xhh1  snh g1b dump vss sg13_lv_nmos w=1u l=0.13u  ; otherwise H's outputs are held at dump, so the
+Xhh2  sph gear1 dump vdd sg13_lv_pmos w=2u l=0.13u ; open switches have ~0 V across: no leak (90 nA
+*                                                   into up at fs_hot without them)
 
 * ======================= slice L (0.05 .. 1.56 uA) =======================
 Xlpb1 lpd psl vdd vdd sg13_lv_pmos w=4u l=1u      ; W/L 4: Vsg 0.34-0.43 V at 1.56 uA
 Xlpc1 psl vcp lpd vdd sg13_lv_pmos w=4u l=0.5u
 Xlpb2 lpc psl vdd vdd sg13_lv_pmos w=4u l=1u
 Xlpc2 nsl vcp lpc vdd sg13_lv_pmos w=4u l=0.5u
-Xlpb3 lpo psl vdd vdd sg13_lv_pmos w=4u l=1u
-Xlpc3 spl vcp lpo vdd sg13_lv_pmos w=4u l=0.5u
+Xlpb3 lpo psl vdd vdd sg13_lv_pmos w=4u l=1u      ; dn source, on sp
+Xlpc3 sp vcp lpo vdd sg13_lv_pmos w=4u l=0.5u
 Xlnc1 nsl vcn lnd vss sg13_lv_nmos w=2u l=1u
 Xlnb1 lnd nsl vss vss sg13_lv_nmos w=1u l=4u      ; W/L 1/4: leaks ~8 nA at fs_hot << 50 nA
-Xlnc2 snl vcn lno vss sg13_lv_nmos w=2u l=1u
+Xlnc2 sn vcn lno vss sg13_lv_nmos w=2u l=1u       ; up sink, on sn
 Xlnb2 lno nsl vss vss sg13_lv_nmos w=1u l=4u
-Xlsu1 snl vctrl upl uplb vdd vss cp_tg wn=0.3u
-Xlsu2 snl dump uplb upl vdd vss cp_tg wn=0.3u
-Xlsd1 spl vctrl dnl dnlb vdd vss cp_tg wn=0.3u
-Xlsd2 spl dump dnlb dnl vdd vss cp_tg wn=0.3u
+
+* ======================= steering (both slices) =======================
+Xsu1 sn vctrl upe upeb vdd vss cp_tg wn=0.3u      ; sink to vctrl on up
+Xsu2 sn dump upeb upe vdd vss cp_tg wn=0.3u       ;         dump otherwise
+Xsd1 sp vctrl dne dneb vdd vss cp_tg wn=0.3u      ; source to vctrl on dn
+Xsd2 sp dump dneb dne vdd vss cp_tg wn=0.3u
 
 * ======================= dump follower =======================
 * 5-transistor OTA, unity gain: dump follows vctrl. NMOS pair: long lv NMOS have Vgs ~0.2 V
@@ -236,41 +167,34 @@ Xfa fd vctrl ft vss sg13_lv_nmos w=10u l=1u
 Xfb dump dump ft vss sg13_lv_nmos w=10u l=1u
 Xfc fd fd vdd vdd sg13_lv_pmos w=8u l=1u
 Xfd dump fd vdd vdd sg13_lv_pmos w=8u l=1u
-Xft1 ft ibias vss vss sg13_lv_nmos w=2u l=2u      ; 2 unit devices: 10 uA
-Xft2 ft ibias vss vss sg13_lv_nmos w=2u l=2u
+Xft ft ibias vss vss sg13_lv_nmos w=2u l=2u m=2   ; 2 units: 10 uA
 
 * ======================= clamp comparators =======================
-* low: PMOS pair (input common mode ~0.35 V), 2.5 uA tail (1 uA let vctrl run 14-19 mV past); clo high when vctrl < v_slow
-Xla clt pref vdd vdd sg13_lv_pmos w=4u l=2u       ; 2.5 uA from pref: decides within a few ns
-Xlb cld v_slow clt vdd sg13_lv_pmos w=4u l=1u
-Xlc clo vctrl clt vdd sg13_lv_pmos w=4u l=1u
-Xld cld cld vss vss sg13_lv_nmos w=1u l=2u
-Xle clo cld vss vss sg13_lv_nmos w=1u l=2u
-Xlf lo2 clo vss vss sg13_lv_nmos w=0.5u l=1u      ; second stage: lo2 high = vctrl > v_slow
-Xlg lo2 pref vdd vdd sg13_lv_pmos w=1.6u l=2u     ; 1 uA load
-Xlh lo2 lo3 vdd vss cp_inv
-Xli lo3 lo_ok vdd vss cp_inv
-* high: NMOS pair (common mode ~0.8 V), 2.5 uA tail; chi low when vctrl > v_fast
-Xha cht ibias ch1 vss sg13_lv_nmos w=2u l=2u      ; 2 units in series: 2.5 uA
-Xha2 ch1 ibias vss vss sg13_lv_nmos w=2u l=2u
-Xhb chd v_fast cht vss sg13_lv_nmos w=4u l=1u
-Xhc chi vctrl cht vss sg13_lv_nmos w=4u l=1u
-Xhd chd chd vdd vdd sg13_lv_pmos w=2u l=2u
-Xhe chi chd vdd vdd sg13_lv_pmos w=2u l=2u
-Xhf hi2 chi vdd vdd sg13_lv_pmos w=1u l=1u        ; second stage: hi2 high = vctrl > v_fast
-Xhg hi2 ibias hg1 vss sg13_lv_nmos w=2u l=2u      ; load: 5 units in series, 1 uA
-Xhg2 hg1 ibias hg2 vss sg13_lv_nmos w=2u l=2u
-Xhg3 hg2 ibias hg3 vss sg13_lv_nmos w=2u l=2u
-Xhg4 hg3 ibias hg4 vss sg13_lv_nmos w=2u l=2u
-Xhg5 hg4 ibias vss vss sg13_lv_nmos w=2u l=2u
-Xhh hi2 hi3 vdd vss cp_inv
-Xhi hi3 hi4 vdd vss cp_inv
-Xhj hi4 hi_ok vdd vss cp_inv                      ; hi_ok high = vctrl < v_fast
+* low: NMOS pair at ~0.35 V (weak inversion: Vgs ~0.2 V, like the follower's pair),
+* 5 uA tail, PMOS mirror load on pre_enb: lo_ok swings ~0.1 V .. pre_enb, high when
+* vctrl > v_slow
+Xla clt ibias vss vss sg13_lv_nmos w=2u l=2u      ; 1 unit, 5 uA: lo_ok swings within a few ns
+Xlb cld vctrl clt vss sg13_lv_nmos w=4u l=1u      ; diode side: vctrl
+Xlc lo_ok v_slow clt vss sg13_lv_nmos w=4u l=1u   ; output side: v_slow
+Xld cld cld pre_enb vdd sg13_lv_pmos w=2u l=2u
+Xle lo_ok cld pre_enb vdd sg13_lv_pmos w=2u l=2u
+* high: NMOS pair (common mode ~0.8 V), 2.5 uA tail; chi low (~0.4 V) when vctrl < v_fast,
+* then a PMOS stage on pre_enb: hi_ok high when vctrl < v_fast
+Xha2 cht ibias vss vss sg13_lv_nmos w=1.58u l=4u  ; 2.5 uA
+Xhb chd vctrl cht vss sg13_lv_nmos w=2u l=1u      ; small devices: little capacitance on chi,
+Xhc chi v_fast cht vss sg13_lv_nmos w=2u l=1u     ; so the clamp acts within ~20 mV (4u pair,
+Xhd chd chd vdd vdd sg13_lv_pmos w=1u l=1u        ; 2u/2u load, 4u/0.5u second stage: 27 mV
+Xhe chi chd vdd vdd sg13_lv_pmos w=1u l=1u        ; past v_fast at fs_hot)
+Xhf hi_ok chi pre_enb vdd sg13_lv_pmos w=2u l=0.3u ; second stage: chi's low level is only
+*                                                   cht (~vctrl - 0.3 V), so W/L ~7: 1u/1u lost to the
+*                                                   load at vctrl = 0.80 V, v_fast = 0.85 V at ss_hot
+Xhg hi_ok ibias vss vss sg13_lv_nmos w=1.58u l=4u ; load: 2.5 uA (0.6 uA let vctrl run 24 mV
+*                                                   past v_fast at fs_hot)
 
 * ======================= preset follower =======================
-Xst1 v_fast tgt smidb smid vdd vss cp_tg wn=0.5u  ; target v_fast (preset 01, 11)
-Xst2 v_mid tgt smid smidb vdd vss cp_tg wn=0.5u   ; or v_mid (preset 10)
-Xqb1 qb0 pref vdd vdd sg13_lv_pmos w=8u l=2u      ; 5 uA bias, only while presetting:
+Xst1 v_fast p0b tgt vdd sg13_lv_pmos w=1u l=0.13u     ; target v_fast (preset 01, 11); PMOS
+Xst2 v_mid preset0 tgt vdd sg13_lv_pmos w=1u l=0.13u  ; or v_mid (10): both levels >= 0.5 V
+Xqb1 qb0 vcp vdd vdd sg13_lv_pmos w=2.5u l=4u     ; 5 uA (5 x vcp's diode), only while presetting:
 Xqb2 qb pre_enb qb0 vdd sg13_lv_pmos w=1u l=0.13u ; on when preset != 00
 Xqb3 qb qb vss vss sg13_lv_nmos w=0.5u l=0.13u    ; tail diode, 1/40 of the tail
 Xqb4 qb pre_enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds the tail off (short L: no leak)
@@ -279,6 +203,11 @@ Xqa qd tgt qt vss sg13_lv_nmos w=10u l=0.5u m=4   ; input pair: few fingers, so 
 Xqb po vctrl qt vss sg13_lv_nmos w=10u l=0.5u m=4  ; is drawn from the string tap at turn-on
 Xqc qd qd vdd vdd sg13_lv_pmos w=10u l=0.5u m=12   ; mirror load, wide: qd ~0.7 V, between the
 Xqd po qd vdd vdd sg13_lv_pmos w=10u l=0.5u m=12   ; two targets, which halves the gain error
-Xqs po vctrl pre_en pre_enb vdd vss cp_tg wn=5u mf=2  ; series switch of the T
-Xqh po dump pre_enb pre_en vdd vss cp_tg wn=0.5u  ; shunt: holds po at dump when off
+Xqs po pre_enb vctrl vdd sg13_lv_pmos w=10u l=0.13u m=3 ; series switch of the T (vctrl >= 0.6 V
+*                                                         or po high whenever it conducts: PMOS)
+Xqh po preset0 dump vdd sg13_lv_pmos w=0.5u l=0.13u ; shunt: holds po at dump when off (on for
+*                                                   preset 00 and 10; in 10 po ~ vctrl ~ dump). PMOS:
+*                                                   an NMOS lost po at dump ~0.8 V (qs leaked 25 nA
+*                                                   into vctrl at sf_hot), and a 4u NMOS tied po's
+*                                                   capacitance to dump (qcyc 38 % for 33 % at tt)
 .ends cp

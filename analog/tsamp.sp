@@ -1,174 +1,134 @@
 * tsamp: the control logic's samplers, clocked by clk = clk_ctl (tap2 / 2, 37.5-75 MHz).
 * On each rising edge of clk: su <= up, sd <= dn (positive-edge TSPC flip-flops U, D).
 * Harmonic bits (design review DR4, second review case 2), from rising tap edges only:
-*  shl: a NAND set/reset latch, SET by a short pulse at tap6's rising edge and CLEARED
-*       by one at tap0's rising edge, sampled on clk (flip-flop L): 1 when D > 4T/3
-*       (tap6 then rises after the next tap0, just before clk samples).
+*  shl: a set/reset latch (lat, latb), SET at tap6's rising edge and CLEARED at tap0's,
+*       sampled on clk (flip-flop L): 1 when D > 4T/3 (tap6 then rises after the next
+*       tap0, just before clk samples).
 *  shs: tap0's level taken at tap6's rising edge (flip-flop C clocked by tap6), then
 *       sampled on clk (flip-flop S): 1, with shl = 0, when D < 4dT/3.
+* Lean form (70 devices, was 113: docs/failures/cells-simulation-cost.md):
+*  - the edge pulses are built into the latch: a two-PMOS stack pulls lat up while tap6
+*    is high (t6b low) and its delayed copy x6 is still low, i.e. for the delay of the
+*    weak inverter X6 after tap6 rises; the same on latb from tap0.  The latch's own inverters are weak
+*    (long-L NMOS) so the stacks overpower them.
+*  - C is a negative-edge TSPC flip-flop clocked by t6b (the tap6 input inverter's
+*    output), so tap0's level is taken one inverter delay after tap6 rises, as before.
+*  - the four clk flip-flops share one clocked stage-2 foot (their y nodes all evaluate
+*    while ck is high; while ck is low the foot is off and every y is precharged).
+*  - no keepers: each flip-flop's stage-3 node z is driven while ck is high and held
+*    dynamically while ck is low (half a clk_ctl period, 13.3 ns at the slowest); the
+*    output inverter keeps the pins full-swing and static-driven.
 * tap0 and tap6 pins: the standard tap input inverter each, and nothing else.
-* Each TSPC flip-flop's stage-3 node z = NOT D after the edge; an inverter (or the next
-* flip-flop's inversion) restores the polarity.  z carries a weak long-L keeper
-* inverter pair so the outputs are static between the 13 ns clk edges at 125 C.
-* Outputs are full-swing CMOS inverters.
 .subckt tsamp clk up dn tap0 tap6 su sd shl shs vdd vss
-* -- clk buffer: drives 12 clock gates of four flip-flops
+* -- clk buffer: drives 12 clock gates and the shared foot
 XK1n ckb clk vss vss sg13_lv_nmos w=0.5u l=0.13u  $ clk_ctl input
 XK1p ckb clk vdd vdd sg13_lv_pmos w=1u l=0.13u
-XK2n ck ckb vss vss sg13_lv_nmos w=1.5u l=0.13u  $ 12 um of clock gates at FO~3
+XK2n ck ckb vss vss sg13_lv_nmos w=1.5u l=0.13u  $ 15 um of clock gates at FO~3
 XK2p ck ckb vdd vdd sg13_lv_pmos w=3u l=0.13u
-* -- tap inputs
+XFn n2s ck vss vss sg13_lv_nmos w=3u l=0.13u  $ shared stage-2 foot of U, D, L, S: 3 um for up to four y nodes at once
+* -- tap inputs and their delayed copies
 XI0n t0b tap0 vss vss sg13_lv_nmos w=0.5u l=0.13u  $ standard tap input inverter (contract)
 XI0p t0b tap0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XF0n t0 t0b vss vss sg13_lv_nmos w=0.5u l=0.13u  $ follower: sharpens the slow tap edge
-XF0p t0 t0b vdd vdd sg13_lv_pmos w=1u l=0.13u
 XI6n t6b tap6 vss vss sg13_lv_nmos w=0.5u l=0.13u  $ standard tap input inverter (contract)
 XI6p t6b tap6 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XF6n t6 t6b vss vss sg13_lv_nmos w=1u l=0.13u  $ follower: clocks flip-flop C (3 gates) and the pulse generator
-XF6p t6 t6b vdd vdd sg13_lv_pmos w=2u l=0.13u
-* -- rising-edge pulse generators: p = NAND(t, delayed NOT t), active low, ~150 ps wide
-X0d1n d0a t0 vss vss sg13_lv_nmos w=0.3u l=0.4u  $ long-L delay inverters set the pulse width
-X0d1p d0a t0 vdd vdd sg13_lv_pmos w=0.6u l=0.4u
-X0d2n d0b d0a vss vss sg13_lv_nmos w=0.3u l=0.4u
-X0d2p d0b d0a vdd vdd sg13_lv_pmos w=0.6u l=0.4u
-X0d3n d0c d0b vss vss sg13_lv_nmos w=0.3u l=0.4u
-X0d3p d0c d0b vdd vdd sg13_lv_pmos w=0.6u l=0.4u
-X0pa p0b t0 vdd vdd sg13_lv_pmos w=1u l=0.13u  $ NAND(t0, d0c): low from t0 rising until the delayed edge
-X0pb p0b d0c vdd vdd sg13_lv_pmos w=1u l=0.13u
-X0pc p0b t0 p0n vss sg13_lv_nmos w=1u l=0.13u
-X0pd p0n d0c vss vss sg13_lv_nmos w=1u l=0.13u
-Xw_d0a d0a vss cparasitic c=1.4f
-Xw_d0b d0b vss cparasitic c=1.4f
-Xw_d0c d0c vss cparasitic c=1.4f
-Xw_p0b p0b vss cparasitic c=2f
-X6d1n d6a t6 vss vss sg13_lv_nmos w=0.3u l=0.4u  $ long-L delay inverters set the pulse width
-X6d1p d6a t6 vdd vdd sg13_lv_pmos w=0.6u l=0.4u
-X6d2n d6b d6a vss vss sg13_lv_nmos w=0.3u l=0.4u
-X6d2p d6b d6a vdd vdd sg13_lv_pmos w=0.6u l=0.4u
-X6d3n d6c d6b vss vss sg13_lv_nmos w=0.3u l=0.4u
-X6d3p d6c d6b vdd vdd sg13_lv_pmos w=0.6u l=0.4u
-X6pa p6b t6 vdd vdd sg13_lv_pmos w=1u l=0.13u  $ NAND(t6, d6c): low from t6 rising until the delayed edge
-X6pb p6b d6c vdd vdd sg13_lv_pmos w=1u l=0.13u
-X6pc p6b t6 p6n vss sg13_lv_nmos w=1u l=0.13u
-X6pd p6n d6c vss vss sg13_lv_nmos w=1u l=0.13u
-Xw_d6a d6a vss cparasitic c=1.4f
-Xw_d6b d6b vss cparasitic c=1.4f
-Xw_d6c d6c vss cparasitic c=1.4f
-Xw_p6b p6b vss cparasitic c=2f
-* -- shl latch: lat = NAND(p6b, latb), latb = NAND(p0b, lat)
-XRa1p lat p6b vdd vdd sg13_lv_pmos w=1u l=0.13u  $ set: p6b low pulls lat up
-XRa2p lat latb vdd vdd sg13_lv_pmos w=1u l=0.13u
-XRa1n lat p6b ra vss sg13_lv_nmos w=1u l=0.13u
-XRa2n ra latb vss vss sg13_lv_nmos w=1u l=0.13u
-XRb1p latb p0b vdd vdd sg13_lv_pmos w=1u l=0.13u  $ clear: p0b low pulls latb up
-XRb2p latb lat vdd vdd sg13_lv_pmos w=1u l=0.13u
-XRb1n latb p0b rb vss sg13_lv_nmos w=1u l=0.13u
-XRb2n rb lat vss vss sg13_lv_nmos w=1u l=0.13u
+XX0n x0 t0b vss vss sg13_lv_nmos w=0.3u l=0.13u  $ x0 = tap0 delayed: ends the clear pulse
+XX0p x0 t0b vdd vdd sg13_lv_pmos w=0.3u l=1u  $ weak long-L PMOS: its slow rise sets the clear pulse width
+XX6n x6 t6b vss vss sg13_lv_nmos w=0.3u l=0.13u  $ x6 = tap6 delayed: ends the set pulse
+XX6p x6 t6b vdd vdd sg13_lv_pmos w=0.3u l=1u  $ weak long-L PMOS: its slow rise sets the set pulse width
+* -- shl latch: set (lat up) just after tap6 rises, clear (latb up) just after tap0 rises
+XP6a sn x6 vdd vdd sg13_lv_pmos w=2u l=0.13u  $ set stack: x6 still low ...
+XP6b lat t6b sn vdd sg13_lv_pmos w=2u l=0.13u  $ ... and tap6 already high; next to lat
+XP0a rn x0 vdd vdd sg13_lv_pmos w=2u l=0.13u  $ clear stack: x0 still low ...
+XP0b latb t0b rn vdd sg13_lv_pmos w=2u l=0.13u  $ ... and tap0 already high; next to latb
+XLan lat latb vss vss sg13_lv_nmos w=0.3u l=0.5u  $ weak latch inverters: lose to the stacks
+XLap lat latb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XLbn latb lat vss vss sg13_lv_nmos w=0.3u l=0.5u
+XLbp latb lat vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+Xw_sn sn vss cparasitic c=0.5f
+Xw_rn rn vss cparasitic c=0.5f
 Xw_lat lat vss cparasitic c=3f
 Xw_latb latb vss cparasitic c=2f
-* -- TSPC flip-flop U: su <= up
+* -- TSPC flip-flop U: su <= up (zu = NOT up)
 XU1p Un1 up vdd vdd sg13_lv_pmos w=1u l=0.13u  $ stage 1 data
-XU2p Ux ck Un1 vdd sg13_lv_pmos w=1u l=0.13u  $ stage 1 clock
+XU2p Ux ck Un1 vdd sg13_lv_pmos w=1u l=0.13u  $ stage 1 clock, next to x so x holds while the clock is high
 XU1n Ux up vss vss sg13_lv_nmos w=0.5u l=0.13u  $ stage 1 data
 XU3p Uy ck vdd vdd sg13_lv_pmos w=1u l=0.13u  $ stage 2 precharge
-XU2n Uy Ux Un2 vss sg13_lv_nmos w=1u l=0.13u  $ stage 2 data
-XU3n Un2 ck vss vss sg13_lv_nmos w=1u l=0.13u  $ stage 2 foot
+XU2n Uy Ux n2s vss sg13_lv_nmos w=1u l=0.13u  $ stage 2 data, onto the shared clocked foot
 XU4p zu Uy vdd vdd sg13_lv_pmos w=1u l=0.13u  $ stage 3 pull-up
 XU4n zu ck Un3 vss sg13_lv_nmos w=1u l=0.13u  $ stage 3 clock
 XU5n Un3 Uy vss vss sg13_lv_nmos w=1u l=0.13u  $ stage 3 data
-XUhp zu zui vdd vdd sg13_lv_pmos w=0.15u l=1u  $ weak static keeper on z (the clk_ctl-rate outputs hold 13 ns)
-XUhn zu zui vss vss sg13_lv_nmos w=0.15u l=1u  $ weak static keeper on z
 Xw_Ux Ux vss cparasitic c=1.6f
 Xw_Uy Uy vss cparasitic c=2.6f
-Xw_Un Un1 vss cparasitic c=0.3f
-XUon su zu vss vss sg13_lv_nmos w=0.5u l=0.13u  $ output
+Xw_Un1 Un1 vss cparasitic c=0.3f
+XUon su zu vss vss sg13_lv_nmos w=0.5u l=0.13u  $ output, full-swing and static
 XUop su zu vdd vdd sg13_lv_pmos w=1u l=0.13u
-XUkn zui zu vss vss sg13_lv_nmos w=0.15u l=0.13u  $ keeper forward inverter
-XUkp zui zu vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-* -- TSPC flip-flop D: sd <= dn
+Xw_Uz zu vss cparasitic c=2f  $ 1 fan-out + 5 um
+* -- TSPC flip-flop D: sd <= dn (zd = NOT dn)
 XD1p Dn1 dn vdd vdd sg13_lv_pmos w=1u l=0.13u  $ stage 1 data
-XD2p Dx ck Dn1 vdd sg13_lv_pmos w=1u l=0.13u  $ stage 1 clock
+XD2p Dx ck Dn1 vdd sg13_lv_pmos w=1u l=0.13u  $ stage 1 clock, next to x so x holds while the clock is high
 XD1n Dx dn vss vss sg13_lv_nmos w=0.5u l=0.13u  $ stage 1 data
 XD3p Dy ck vdd vdd sg13_lv_pmos w=1u l=0.13u  $ stage 2 precharge
-XD2n Dy Dx Dn2 vss sg13_lv_nmos w=1u l=0.13u  $ stage 2 data
-XD3n Dn2 ck vss vss sg13_lv_nmos w=1u l=0.13u  $ stage 2 foot
+XD2n Dy Dx n2s vss sg13_lv_nmos w=1u l=0.13u  $ stage 2 data, onto the shared clocked foot
 XD4p zd Dy vdd vdd sg13_lv_pmos w=1u l=0.13u  $ stage 3 pull-up
 XD4n zd ck Dn3 vss sg13_lv_nmos w=1u l=0.13u  $ stage 3 clock
 XD5n Dn3 Dy vss vss sg13_lv_nmos w=1u l=0.13u  $ stage 3 data
-XDhp zd zdi vdd vdd sg13_lv_pmos w=0.15u l=1u  $ weak static keeper on z (the clk_ctl-rate outputs hold 13 ns)
-XDhn zd zdi vss vss sg13_lv_nmos w=0.15u l=1u  $ weak static keeper on z
 Xw_Dx Dx vss cparasitic c=1.6f
 Xw_Dy Dy vss cparasitic c=2.6f
-Xw_Dn Dn1 vss cparasitic c=0.3f
-XDon sd zd vss vss sg13_lv_nmos w=0.5u l=0.13u  $ output
+Xw_Dn1 Dn1 vss cparasitic c=0.3f
+XDon sd zd vss vss sg13_lv_nmos w=0.5u l=0.13u  $ output, full-swing and static
 XDop sd zd vdd vdd sg13_lv_pmos w=1u l=0.13u
-XDkn zdi zd vss vss sg13_lv_nmos w=0.15u l=0.13u  $ keeper forward inverter
-XDkp zdi zd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-* -- TSPC flip-flop L: shl <= lat
+Xw_Dz zd vss cparasitic c=2f  $ 1 fan-out + 5 um
+* -- TSPC flip-flop L: shl <= lat (zl = NOT lat)
 XL1p Ln1 lat vdd vdd sg13_lv_pmos w=1u l=0.13u  $ stage 1 data
-XL2p Lx ck Ln1 vdd sg13_lv_pmos w=1u l=0.13u  $ stage 1 clock
+XL2p Lx ck Ln1 vdd sg13_lv_pmos w=1u l=0.13u  $ stage 1 clock, next to x so x holds while the clock is high
 XL1n Lx lat vss vss sg13_lv_nmos w=0.5u l=0.13u  $ stage 1 data
 XL3p Ly ck vdd vdd sg13_lv_pmos w=1u l=0.13u  $ stage 2 precharge
-XL2n Ly Lx Ln2 vss sg13_lv_nmos w=1u l=0.13u  $ stage 2 data
-XL3n Ln2 ck vss vss sg13_lv_nmos w=1u l=0.13u  $ stage 2 foot
+XL2n Ly Lx n2s vss sg13_lv_nmos w=1u l=0.13u  $ stage 2 data, onto the shared clocked foot
 XL4p zl Ly vdd vdd sg13_lv_pmos w=1u l=0.13u  $ stage 3 pull-up
 XL4n zl ck Ln3 vss sg13_lv_nmos w=1u l=0.13u  $ stage 3 clock
 XL5n Ln3 Ly vss vss sg13_lv_nmos w=1u l=0.13u  $ stage 3 data
-XLhp zl zli vdd vdd sg13_lv_pmos w=0.15u l=1u  $ weak static keeper on z (the clk_ctl-rate outputs hold 13 ns)
-XLhn zl zli vss vss sg13_lv_nmos w=0.15u l=1u  $ weak static keeper on z
 Xw_Lx Lx vss cparasitic c=1.6f
 Xw_Ly Ly vss cparasitic c=2.6f
-Xw_Ln Ln1 vss cparasitic c=0.3f
-XLon shl zl vss vss sg13_lv_nmos w=0.5u l=0.13u  $ output
+Xw_Ln1 Ln1 vss cparasitic c=0.3f
+XLon shl zl vss vss sg13_lv_nmos w=0.5u l=0.13u  $ output, full-swing and static
 XLop shl zl vdd vdd sg13_lv_pmos w=1u l=0.13u
-XLkn zli zl vss vss sg13_lv_nmos w=0.15u l=0.13u  $ keeper forward inverter
-XLkp zli zl vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-* -- TSPC flip-flop C: zc = tap0 level at tap6 rising (D = NOT tap0)
-XC1p Cn1 t0b vdd vdd sg13_lv_pmos w=1u l=0.13u  $ stage 1 data
-XC2p Cx t6 Cn1 vdd sg13_lv_pmos w=1u l=0.13u  $ stage 1 clock
-XC1n Cx t0b vss vss sg13_lv_nmos w=0.5u l=0.13u  $ stage 1 data
-XC3p Cy t6 vdd vdd sg13_lv_pmos w=1u l=0.13u  $ stage 2 precharge
-XC2n Cy Cx Cn2 vss sg13_lv_nmos w=1u l=0.13u  $ stage 2 data
-XC3n Cn2 t6 vss vss sg13_lv_nmos w=1u l=0.13u  $ stage 2 foot
-XC4p zc Cy vdd vdd sg13_lv_pmos w=1u l=0.13u  $ stage 3 pull-up
-XC4n zc t6 Cn3 vss sg13_lv_nmos w=1u l=0.13u  $ stage 3 clock
-XC5n Cn3 Cy vss vss sg13_lv_nmos w=1u l=0.13u  $ stage 3 data
-XChp zc zci vdd vdd sg13_lv_pmos w=0.15u l=1u  $ weak static keeper on z (the clk_ctl-rate outputs hold 13 ns)
-XChn zc zci vss vss sg13_lv_nmos w=0.15u l=1u  $ weak static keeper on z
+Xw_Lz zl vss cparasitic c=2f  $ 1 fan-out + 5 um
+* -- negative-edge TSPC flip-flop C, clocked by t6b (falls when tap6 rises):
+*    zc = tap0 level at tap6 rising (D = t0b = NOT tap0)
+XC1n Cn1 t0b vss vss sg13_lv_nmos w=1u l=0.13u  $ stage 1 data (n-latch, transparent while t6b is high)
+XC2n Cx t6b Cn1 vss sg13_lv_nmos w=1u l=0.13u  $ stage 1 clock, next to x
+XC1p Cx t0b vdd vdd sg13_lv_pmos w=1u l=0.13u  $ stage 1 data
+XC3n Cy t6b vss vss sg13_lv_nmos w=0.5u l=0.13u  $ stage 2 pre-discharge while t6b is high
+XC2p Cy Cx Cn2 vdd sg13_lv_pmos w=2u l=0.13u  $ stage 2 data
+XC3p Cn2 t6b vdd vdd sg13_lv_pmos w=2u l=0.13u  $ stage 2 clocked head
+XC4n zc Cy vss vss sg13_lv_nmos w=1u l=0.13u  $ stage 3 pull-down
+XC4p zc t6b Cn3 vdd sg13_lv_pmos w=2u l=0.13u  $ stage 3 clock
+XC5p Cn3 Cy vdd vdd sg13_lv_pmos w=2u l=0.13u  $ stage 3 data
 Xw_Cx Cx vss cparasitic c=1.6f
 Xw_Cy Cy vss cparasitic c=2.6f
-Xw_Cn Cn1 vss cparasitic c=0.3f
-XCkn zci zc vss vss sg13_lv_nmos w=0.15u l=0.13u  $ keeper forward inverter
-XCkp zci zc vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-* -- TSPC flip-flop S: zs = NOT (tap0 level) at clk rising
+Xw_Cn1 Cn1 vss cparasitic c=0.3f
+* -- TSPC flip-flop S: shs <= zc (zs = NOT zc)
 XS1p Sn1 zc vdd vdd sg13_lv_pmos w=1u l=0.13u  $ stage 1 data
-XS2p Sx ck Sn1 vdd sg13_lv_pmos w=1u l=0.13u  $ stage 1 clock
+XS2p Sx ck Sn1 vdd sg13_lv_pmos w=1u l=0.13u  $ stage 1 clock, next to x so x holds while the clock is high
 XS1n Sx zc vss vss sg13_lv_nmos w=0.5u l=0.13u  $ stage 1 data
 XS3p Sy ck vdd vdd sg13_lv_pmos w=1u l=0.13u  $ stage 2 precharge
-XS2n Sy Sx Sn2 vss sg13_lv_nmos w=1u l=0.13u  $ stage 2 data
-XS3n Sn2 ck vss vss sg13_lv_nmos w=1u l=0.13u  $ stage 2 foot
+XS2n Sy Sx n2s vss sg13_lv_nmos w=1u l=0.13u  $ stage 2 data, onto the shared clocked foot
 XS4p zs Sy vdd vdd sg13_lv_pmos w=1u l=0.13u  $ stage 3 pull-up
 XS4n zs ck Sn3 vss sg13_lv_nmos w=1u l=0.13u  $ stage 3 clock
 XS5n Sn3 Sy vss vss sg13_lv_nmos w=1u l=0.13u  $ stage 3 data
-XShp zs zsi vdd vdd sg13_lv_pmos w=0.15u l=1u  $ weak static keeper on z (the clk_ctl-rate outputs hold 13 ns)
-XShn zs zsi vss vss sg13_lv_nmos w=0.15u l=1u  $ weak static keeper on z
 Xw_Sx Sx vss cparasitic c=1.6f
 Xw_Sy Sy vss cparasitic c=2.6f
-Xw_Sn Sn1 vss cparasitic c=0.3f
-XSon shs zs vss vss sg13_lv_nmos w=0.5u l=0.13u  $ output
+Xw_Sn1 Sn1 vss cparasitic c=0.3f
+XSon shs zs vss vss sg13_lv_nmos w=0.5u l=0.13u  $ output, full-swing and static
 XSop shs zs vdd vdd sg13_lv_pmos w=1u l=0.13u
-XSkn zsi zs vss vss sg13_lv_nmos w=0.15u l=0.13u  $ keeper forward inverter
-XSkp zsi zs vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+Xw_Sz zs vss cparasitic c=2f  $ 1 fan-out + 5 um
 * -- wire loads of the remaining nets
 Xw_ckb ckb vss cparasitic c=1.6f
-Xw_ck ck vss cparasitic c=16f  $ 12 fan-outs + 20 um
-Xw_t0b t0b vss cparasitic c=4f  $ 2 fan-outs + 10 um
-Xw_t0 t0 vss cparasitic c=2.6f
-Xw_t6b t6b vss cparasitic c=1.6f
-Xw_t6 t6 vss cparasitic c=6f  $ 4 fan-outs + 10 um
-Xw_zu zu vss cparasitic c=2.6f
-Xw_zd zd vss cparasitic c=2.6f
-Xw_zl zl vss cparasitic c=2.6f
-Xw_zc zc vss cparasitic c=4f  $ 3 fan-outs + 5 um
-Xw_zs zs vss cparasitic c=2.6f
+Xw_ck ck vss cparasitic c=17f  $ 13 fan-outs + 20 um
+Xw_n2s n2s vss cparasitic c=2f  $ four drains + 5 um
+Xw_t0b t0b vss cparasitic c=4f  $ 3 fan-outs + 5 um
+Xw_t6b t6b vss cparasitic c=6f  $ 4 fan-outs (C's clock, the set stack, x6) + 10 um
+Xw_x0 x0 vss cparasitic c=1.6f
+Xw_x6 x6 vss cparasitic c=1.6f  $ 1 fan-out + 3 um
+Xw_zc zc vss cparasitic c=2.6f  $ 2 fan-outs + 3 um
 .ends tsamp

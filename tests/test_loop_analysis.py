@@ -68,7 +68,7 @@ C = {"vdd": VDD}
 
 
 def test_ideal_loop_measures_clean():
-    r = loop.analyse(C, synth(), False)
+    r = loop.analyse(C, synth())
     assert r["locked"] == 1
     assert r["spe"] < 0.5e-12
     assert r["dj"] < 1e-12
@@ -79,30 +79,30 @@ def test_ideal_loop_measures_clean():
 
 
 def test_static_phase_error_is_measured():
-    r = loop.analyse(C, synth(spe=12e-12), False)
+    r = loop.analyse(C, synth(spe=12e-12))
     assert r["spe"] == pytest.approx(12e-12, abs=0.5e-12)
     assert r["locked"] == 1
 
 
 def test_large_error_is_not_locked():
-    r = loop.analyse(C, synth(spe=25e-12), False)
+    r = loop.analyse(C, synth(spe=25e-12))
     assert r["locked"] == 0
 
 
 def test_jitter_peak_to_peak():
-    r = loop.analyse(C, synth(jitter=20e-12), False)
+    r = loop.analyse(C, synth(jitter=20e-12))
     assert 10e-12 < r["dj"] <= 23e-12
 
 
 def test_divider_error_is_counted():
-    r = loop.analyse(C, synth(bad_div=True), False)
+    r = loop.analyse(C, synth(bad_div=True))
     assert r["div_errors"] >= 1
 
 
 def test_no_lock_flag():
     w = synth()
     w["v(lockv)"] = np.zeros_like(w["time"])
-    assert loop.analyse(C, w, False) == {"locked": 0}
+    assert loop.analyse(C, w) == {"locked": 0}
 
 
 def test_edges_interpolate():

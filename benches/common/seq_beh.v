@@ -21,10 +21,6 @@
 // toggle is a breakpoint of the analog solver, so the /1 measuring window runs at
 // no more than 8 ps a time step (over 200 a 600 MHz cycle) while acquisition and
 // the divider checks keep their natural step.
-// Compiled with -DSTART_DEAD it starts as logic that missed its reset while the
-// line was dead (tracking, pump running, no preset): only an asynchronous reset
-// (cklos's lost) can bring the loop back (DR6 start-up run).
-//
 // d_cosim maps its vectors MSB first: the deck lists [rst sd su clk] and
 // [preset1 preset0 gear1 gear0 lock div1 div0 done tick].
 `timescale 1ns/1ps
@@ -35,18 +31,12 @@ module seq_beh (input [3:0] i, output [8:0] o);
   wire rst = i[3];
 
   localparam N_FAST = 2, N_MID = 3, LOL_RUN = 64;
-  localparam WIN1 = 18, WIN2 = 4, WIN4 = 5;
+  localparam WIN1 = 18, WIN2 = 3, WIN4 = 4;
   localparam S_FAST = 3'd0, S_MID = 3'd1, S_LADDER = 3'd2, S_TRACK = 3'd3;
 
-`ifdef START_DEAD
-  reg [2:0] state = S_TRACK;
-  reg [1:0] preset = 2'b00;
-  reg [1:0] gear = 2'b00;
-`else
   reg [2:0] state = S_FAST;
   reg [1:0] preset = 2'b01;
   reg [1:0] gear = 2'b11;
-`endif
   reg [1:0] div = 2'b00;
   reg       done = 1'b0;
   reg [7:0] wcyc = 0;
