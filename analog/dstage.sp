@@ -18,21 +18,21 @@
 * source and drain both tie to the node. Bit = 1 (vdd): the channel inverts for
 * node < ~0.85 V and the node sees ~Cox.W.L (13 fF/um2) to the bit line, an AC
 * ground. Bit = 0: the channel is off for the whole swing, leaving only the
-* overlap and S/D junction (~0.8 fF per um of W): the on/off ratio is ~15, set by
+* overlap and S/D junction (~1.8 fF per um of W): the on/off ratio is ~15, set by
 * L, which is why the units are long and narrow (a PMOS with its gate on the node
 * was tried: its gate-to-well capacitance stays ~20 % of Cox when off and slowed
 * band 0 by 27 %). The capacitor is on over 0..0.85 V only, i.e. the whole rising
 * half of a node's swing and the lower part of its falling half; the two nodes
 * of the pair see one edge each way, so the tap's rise and fall carry the same
 * capacitance. Its on-range follows the NMOS Vt (more at ff, less at ss), which
-* helps the range: the slow end at ff_cold gains, band 0 is not touched.
+* helps the range: the slow end at ff_cold gains (band 0 carries only the off state).
 * Every node has a DC path (no floating plate), so the operating point
 * converges directly for every band (docs/failures/dstage-floating-band-caps.md).
 * The bit lines b0..b2 are now the capacitors' return: they must be stiff.
-* Mismatch: unit 2.2 um2; band 7 is 15.4 um2 per node, sigma(Vt) ~1 mV, which
-* moves the band charge by ~1 mV / 0.6 V ~0.17 % of the band's share of the node
-* delay (<~0.1 % a stage), less than the switches and band logic it replaces
-* (0.16 % in the previous mismatch runs).
+* Mismatch: unit 2.2 um2; band 7 is 15.4 um2 per node, sigma(Vt) ~1 mV: it moves
+* the turn-on (~0.85 V) on a node's falling half only (~0.25 V of band charge),
+* ~0.4 % of that charge, ~0.1 % a stage: with the 0.63 % before, ~0.64 % (not rerun;
+* docs/failures/dstage-simulation-cost.md).
 .subckt dstage in out vcn vcp b0 b1 b2 vdd vss
 * ---- inverter 1: in -> mid
 XMPS1 sp1 vcp vdd vdd sg13_lv_pmos w=10u l=0.52u   ; PMOS starving, 16.7x the vcp diode; A_VT 2.2 mV.um: small share of the mismatch

@@ -40,7 +40,9 @@ devices in series (5, 8, 5, 2 ... instances each).
 gates included). The cp bench now runs in 1 min 37 s at tt (3 min 31 s before).
 **Checked by:** `signoff sim signoff/megdel.toml cp --corner C --out build/signoff/cp2_C` for
 C = tt, ss_hot, ff_cold, sf_hot, fs_hot: balance_max_pct 6.5 / 6.3 / 6.9 / 6.2 / 6.7,
-leak_na <= 2.7, clamps within 12.3 mV below v_slow and 14.5 mV above v_fast, power_uw 60-81.
+leak_na <= 2.7, clamps within 11.8 mV below v_slow and 14.5 mV above v_fast, power_uw 60-81;
+I_track(b) within 2 % (tt), -10 % (ss_hot b0) .. +21 % (fs_hot b7; the one-hot DAC gave +21 % there too,
+scratch run of the old cp.sp at fs_hot).
 **Worse than before:** qcyc_pct 38.3 at tt (33.9 before; a known miss either way); power_uw
 69.8 at tt (60.0: slice H keeps 2.5 uA into dump, and the DAC chain draws ~5 uA);
 power_g11_uw 98.8 at tt (98.0, limit 100).
