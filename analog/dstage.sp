@@ -45,7 +45,7 @@ XMPI2 out mid sp2 vdd sg13_lv_pmos w=14u l=0.13u   ; as XMPI1
 XMNI2 out mid sn2 vss sg13_lv_nmos w=9u l=0.2u     ; as XMNI1
 XMNS2 sn2 vcn vss vss sg13_lv_nmos w=5u l=0.52u    ; as XMNS1
 * ---- band capacitors on mid: NMOS, gate = bit, source = drain = node; binary by m
-XC0m mid b0 mid vss sg13_lv_nmos w=1u l=2.2u m=1   ; unit: ~28 fF on, ~1.8 fF off; L 2.2 um: on/off ~15, channel RC < 0.1 ns
+XC0m mid b0 mid vss sg13_lv_nmos w=1u l=2.2u m=1   ; unit: ~28 fF on, ~1.8 fF off; L 2.2 um: on/off ~15; channel RC ~0.1 ns mid-swing (hand estimate, QS model)
 XC1m mid b1 mid vss sg13_lv_nmos w=1u l=2.2u m=2   ; 2 units
 XC2m mid b2 mid vss sg13_lv_nmos w=1u l=2.2u m=4   ; 4 units
 * ---- band capacitors on out: the same

@@ -24,6 +24,10 @@ previous 11.20 ns; 1u/2.2u: 11.71 ns, band 0 4.40 against 4.32 ns).
 **Instance counts (PSP, m= not counted).** dstage 32 -> 14; dline 327 -> 147; megdel_core in the
 present tree 520 -> 340.
 
+**Speed.** The same nine-transient subset of the bands bench (bands 0, 3, 7 at 0.80, 0.35,
+0.63 V; tt, 125 C; two runs side by side): 61 s with the previous stage, 27 s with this one. The
+whole bands bench at tt: 3 min 38 s before, 2 min 43 s now (signoff sim, -j 2).
+
 **The runs that checked it.** `signoff sim signoff/megdel.toml bands --corner C -j 2` for C = tt,
 ss_hot, ff_cold, sf_hot, fs_hot (each at -40 and 125 C, and the power run at the corner's own
 temperature); every bands row met; figures in the report of this change. Mismatch was not rerun:
@@ -37,4 +41,6 @@ no random part beyond the 0.16 % systematic ramp).
 
 **Left open.** The bit lines b0..b2 now carry the band capacitors' return current (AC ground):
 in the chip they need stiff drivers and local decoupling; the benches drive them from ideal
-sources.
+sources. The kit's PSP runs quasi-static here (the NQS models are not loaded), so the channel's
+distributed resistance (~0.1 ns at mid-swing for a 2.2 um unit, hand estimate) is not
+simulated; it would make the band capacitance slightly smaller on fast edges.
