@@ -89,7 +89,7 @@ def d_mid(c, band, folder):
         "xbias ibias v_fast v_mid v_slow vdd 0 ibias",
     ] + ["vb%d b%d 0 {vdd*%d}" % (k, k, b[k]) for k in range(3)] + [".ic v(vctrl)=0.63"])
     ctl = "\n".join([
-        "tran 20p 55n 0 50p",
+        "tran 20p 65n 0 50p",
         "set filetype=binary",
         "write dmid.raw v(tap0) v(tap8) v(vctrl)",
     ])
@@ -100,11 +100,10 @@ def d_mid(c, band, folder):
     half = c["vdd"] / 2
     r0 = spice.edges(t, w["v(tap0)"], half)
     r8 = spice.edges(t, w["v(tap8)"], half)
-    ds = []
-    for t0 in r0[r0 > 20e-9]:
-        later = r8[(r8 > t0 + 0.4 * T) & (r8 < t0 + 1.6 * T)]
-        if len(later):
-            ds.append(later[0] - t0)
+    # the k-th edge out of tap8 is the k-th edge into tap0: the line loses and adds none,
+    # and all taps start low, so edges pair by count whatever D is (no aliasing at D > T)
+    n = min(len(r0), len(r8))
+    ds = [r8[k] - r0[k] for k in range(n) if r0[k] > 20e-9]
     if len(ds) < 2:
         raise spice.SimError("band %d: the line gave too few edges to measure D(v_mid)" % band)
     vmid = float(w["v(vctrl)"][-1])

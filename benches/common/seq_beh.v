@@ -109,7 +109,15 @@ module seq_beh (input [3:0] i, output [8:0] o);
   end
   assign o = {preset, gear, lock, div, done, tick};
 
-  // progress lines in the run's log
+  // progress lines in the run's log: every 16 clk_ctl cycles, and each change of step
+  reg [15:0] ncyc = 0;
+  always @(posedge clk) begin
+    ncyc <= ncyc + 1;
+    if (ncyc[3:0] == 4'd0) begin
+      $display("seq_beh: t = %0.0f ps, %0d clk_ctl cycles", $realtime * 1000, ncyc);
+      $fflush;
+    end
+  end
   always @(state or gear or lock or div or done or preset) begin
     $display("seq_beh: t = %0.0f ps state %0d preset %b gear %b lock %b div %b done %b",
              $realtime * 1000, state, preset, gear, lock, div, done);
