@@ -210,9 +210,19 @@ def analyse(c, w):
     # systematic tap spacing over the window (DR3): mean spacing per stage against T/8
     sp = np.mean(np.diff(tk, axis=1), axis=0)
     out["tap_sys_pct"] = np.max(np.abs(sp - T / 8)) / (T / 8) * 100
-    # 600 MHz output over the same cycles
     cr = spice.edges(t, w["v(clk_out)"], half)
     cf = spice.edges(t, w["v(clk_out)"], half, rising=False)
+    for part in (_output, _power, _divider):
+        try:
+            out.update(part(c, w, t, w0, w1, cr, cf, div2))
+        except (spice.SimError, IndexError, ValueError) as e:
+            print("# %s: not measured: %s" % (part.__doc__.split(":")[0], e))
+    return out
+
+
+def _output(c, w, t, w0, w1, cr, cf, div2):
+    """dj and duty: the 600 MHz output over the locked cycles"""
+    out = {}
     rw = cr[(cr > w0) & (cr < w1)]
     n = np.arange(len(rw))
     fit = np.polyfit(n, rw, 1)
@@ -225,12 +235,23 @@ def analyse(c, w):
             raise spice.SimError("600 MHz output: %d falling edges in one cycle" % len(f))
         duty.append((f[0] - a) / (b - a) * 100)
     out["duty_min"], out["duty_max"] = min(duty), max(duty)
-    # power over the locked /1 window
+    return out
+
+
+def _power(c, w, t, w0, w1, cr, cf, div2):
+    """power: mean supply power over the locked /1 window"""
+    out = {}
     sel = (t > w0) & (t < w1)
     ivdd = -w["i(vdd)"][sel]
     out["power_mw"] = _trapz(ivdd, t[sel]) / (t[sel][-1] - t[sel][0]) * c["vdd"] * 1e3
     out["vctrl"] = float(np.mean(w["v(vctrl)"][sel]))
-    # /2 and /4: every output cycle after the first full one of each ratio
+    return out
+
+
+def _divider(c, w, t, w0, w1, cr, cf, div2):
+    """div_errors: /2 and /4, every output cycle after the first full one of each ratio"""
+    half = c["vdd"] / 2
+    out = {}
     div4 = spice.edges(t, w["v(dv1)"], half)
     errs = 0
     checked = 0
@@ -261,24 +282,30 @@ def main():
     band, seen = band_search(c, folder)
     print("# band chosen by the search rule: %d" % band)
     w = loop_run(c, band, folder)
-    r = analyse(c, w)
     spice.figure("band", band)
+    # the simulation ran; a figure that cannot be measured from it is left unprinted (its
+    # row then fails as missing) and the reason is logged, the rest are still printed
+    try:
+        r = analyse(c, w)
+    except (spice.SimError, IndexError, ValueError) as e:
+        print("# loop analysis failed: %s" % e)
+        r = {"locked": 0, "failed": True}
     spice.figure("locked", r["locked"])
     # DR6: this run started from vctrl = 0 V at power-up
     spice.figure("locked_from_0v", r["locked"])
     if "spe" not in r:
-        print("# the loop did not lock: its other figures are not measured")
+        if "failed" not in r:
+            print("# the loop did not lock: its other figures are not measured")
         return
-    spice.figure("spe_ps", r["spe"] * 1e12)
-    spice.figure("dj_pp_ps", r["dj"] * 1e12)
-    spice.figure("duty_min_pct", r["duty_min"])
-    spice.figure("duty_max_pct", r["duty_max"])
-    spice.figure("div_errors", r["div_errors"])
-    spice.figure("power_mw", r["power_mw"])
-    spice.figure("lock_cycles", r["lock_cycles"])
-    spice.figure("tap_sys_pct", r["tap_sys_pct"])
-    spice.figure("vctrl_lock_v", r["vctrl"])
-    spice.figure("d_err_max_ps", r["dmax"] * 1e12)
+    for name, key, scale in (("spe_ps", "spe", 1e12), ("dj_pp_ps", "dj", 1e12),
+                             ("duty_min_pct", "duty_min", 1), ("duty_max_pct", "duty_max", 1),
+                             ("div_errors", "div_errors", 1), ("power_mw", "power_mw", 1),
+                             ("lock_cycles", "lock_cycles", 1), ("tap_sys_pct", "tap_sys_pct", 1),
+                             ("vctrl_lock_v", "vctrl", 1), ("d_err_max_ps", "dmax", 1e12)):
+        if key in r:
+            spice.figure(name, r[key] * scale)
+        else:
+            print("# %s not measured: %s" % (name, r.get("why_" + key, "see above")))
 
 
 if __name__ == "__main__":

@@ -115,3 +115,11 @@ def test_edges_interpolate():
 def test_figure_refuses_nan(capsys):
     with pytest.raises(spice.SimError):
         spice.figure("x", float("nan"))
+
+
+def test_missing_divider_window_leaves_other_figures():
+    w = synth()
+    w["v(dv1)"] = np.zeros_like(w["time"])
+    r = loop.analyse(C, w)
+    assert r["locked"] == 1 and "dj" in r and "power_mw" in r
+    assert "div_errors" not in r
