@@ -31,7 +31,7 @@ T_OUT = T / 4                      # the 600 MHz output period
 TMAX = T_OUT / 200                 # 200 time steps a 600 MHz cycle (trap), forced in the
                                    # measuring window by the sequencer's 8 ps tick
 LOCK_CYCLES = 32                   # cycles judged for `locked`, spe, dj, duty
-STOP_NS = 4000                     # the run ends at `done` from the sequencer, or here
+STOP_NS = 2200                     # the run ends at `done` from the sequencer, or here
 
 
 _trapz = getattr(np, "trapezoid", None) or np.trapz

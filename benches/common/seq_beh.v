@@ -30,7 +30,7 @@ module seq_beh (input [3:0] i, output [8:0] o);
   wire sd  = i[2];
   wire rst = i[3];
 
-  localparam N_FAST = 2, N_MID = 3, LOL_RUN = 64;
+  localparam N_FAST = 8, N_MID = 3, LOL_RUN = 64;
   localparam WIN1 = 18, WIN2 = 3, WIN4 = 4;
   localparam S_FAST = 3'd0, S_MID = 3'd1, S_LADDER = 3'd2, S_TRACK = 3'd3;
 
