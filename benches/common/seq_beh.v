@@ -107,7 +107,11 @@ module seq_beh (input [3:0] i, output [8:0] o);
     wait (lock && div == 2'b00);
     #0.008 tick = ~tick;
   end
-  assign o = {preset, gear, lock, div, done, tick};
+  // d_cosim passes on output changes only: the outputs read 0 until 1 ps, then take their
+  // initial values, so the deck sees the power-up preset (v_fast) from the start
+  reg alive = 1'b0;
+  initial #0.001 alive = 1'b1;
+  assign o = alive ? {preset, gear, lock, div, done, tick} : 9'b0;
 
   // progress lines in the run's log: every 16 clk_ctl cycles, and each change of step
   reg [15:0] ncyc = 0;

@@ -19,6 +19,11 @@ the RTL shows it.
 reset -> preset v_fast -> band search (vctrl held at v_mid) -> release from v_mid with gear 32
 -> one gear down (32, 8, 2, 1) at each sign reversal seen -> track -> lock.
 
+- The v_fast preset lasts until vctrl has settled from any start, power-up with vctrl at 0 V
+  included (the pump's preset slews about 12 mV/ns: 8 clk_ctl cycles at 150 MHz), and the
+  v_mid preset until it has settled again; a release with the line outside the detector's
+  capture range (d T < D < (2 - d) T) gives signs that step the ladder down on nothing
+  (docs/failures/loop-released-outside-capture.md).
 - Acquisition gears are fixed currents, 10, 2.6 and 0.64 uA, independent of the band; only
   the tracking current follows the band, I_track(b) proportional to D_mid(b)^-1.5, scaled by
   icp (second review, case 3). The pump implements this (analog/cp.sp).
