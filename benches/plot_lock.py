@@ -33,7 +33,8 @@ def main(raw, png):
     ax[2].plot(t, (w["v(dv0)"] > vdd / 2) + 2 * (w["v(dv1)"] > vdd / 2), lw=0.8, label="div code")
     ax[2].legend(loc="upper left", fontsize=7)
     ax[2].set_xlabel("time (ns)")
-    fig.suptitle("Megdel transistor loop, tt, 150 MHz (benches/loop.py)", fontsize=9)
+    corner = os.path.basename(os.path.dirname(os.path.abspath(raw)))
+    fig.suptitle("Megdel transistor loop, %s, 150 MHz (benches/loop.py)" % corner, fontsize=9)
     fig.tight_layout()
     fig.savefig(png, dpi=90)
 
