@@ -260,7 +260,9 @@ def _divider(c, w, t, w0, w1, cr, cf, div2):
         if ta is None or tb is None:
             raise spice.SimError("the run did not reach divide by %d" % ratio)
         per = ratio * T_OUT
-        rr = cr[(cr > ta + 2 * per) & (cr < tb - 0.5 * per)]
+        # omux retimes a ratio change on the /4 clock: the change takes effect up to one /4
+        # period after the select moves; judge from two new periods after that
+        rr = cr[(cr > ta + 4 * T_OUT + 2 * per) & (cr < tb - 0.5 * per)]
         if len(rr) < 3:
             raise spice.SimError("divide by %d: only %d output cycles" % (ratio, len(rr)))
         for a, b in zip(rr[:-1], rr[1:]):
