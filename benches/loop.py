@@ -146,9 +146,11 @@ def loop_run(c, band, folder):
         '.model seq d_cosim simulation="ivlng" sim_args=["seq_beh"]',
         "adac [q_p1 q_p0 q_g1 q_g0 q_lock q_dv1 q_dv0 q_done] [p1 p0 g1 g0 lockv dv1 dv0 donev] dacb",
         ".model dacb dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
-        "* the window's time-step clock: a breakpoint every 8 ps from the lock flag to done",
+        "* the window's time-step clock: a breakpoint every 8 ps from the lock flag to /2; each",
+        "* ramp lasts the whole 8 ps, so the toggles are the only breakpoints (a short ramp would",
+        "* add one more a toggle, and the solver shortens its step after each breakpoint)",
         "atick [q_tick] [tick] dact",
-        ".model dact dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p",
+        ".model dact dac_bridge out_low=0 out_high=1 t_rise=8p t_fall=8p",
         "rtick tick 0 1k",
     ])
     vec = " ".join(["v(xcore.tap%d)" % k for k in range(9)] +
