@@ -28,8 +28,6 @@ import spice  # noqa: E402
 F_REF = 150e6
 T = 1.0 / F_REF
 T_OUT = T / 4                      # the 600 MHz output period
-TMAX = T_OUT / 200                 # 200 time steps a 600 MHz cycle (trap), forced in the
-                                   # measuring window by the sequencer's 8 ps tick
 LOCK_CYCLES = 32                   # cycles judged for `locked`, spe, dj, duty
 STOP_NS = 2200                     # the run ends at `done` from the sequencer, or here
 
@@ -142,23 +140,17 @@ def loop_run(c, band, folder):
         "arst [dlost ~drstn] drst or2",
         ".model or2 d_or rise_delay=1p fall_delay=1p",
         "* behavioural sequencer (bench stand-in for the control RTL)",
-        "aseq [drst dsd dsu dck] [q_p1 q_p0 q_g1 q_g0 q_lock q_dv1 q_dv0 q_done q_tick] seq",
+        "aseq [drst dsd dsu dck] [q_p1 q_p0 q_g1 q_g0 q_lock q_dv1 q_dv0 q_done] seq",
         '.model seq d_cosim simulation="ivlng" sim_args=["seq_beh"]',
         "adac [q_p1 q_p0 q_g1 q_g0 q_lock q_dv1 q_dv0 q_done] [p1 p0 g1 g0 lockv dv1 dv0 donev] dacb",
         ".model dacb dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
-        "* the window's time-step clock: a breakpoint every 8 ps from the lock flag to /2; each",
-        "* ramp lasts the whole 8 ps, so the toggles are the only breakpoints (a short ramp would",
-        "* add one more a toggle, and the solver shortens its step after each breakpoint)",
-        "atick [q_tick] [tick] dact",
-        ".model dact dac_bridge out_low=0 out_high=1 t_rise=8p t_fall=8p",
-        "rtick tick 0 1k",
     ])
     vec = " ".join(["v(xcore.tap%d)" % k for k in range(9)] +
                    ["v(clk_out)", "v(vctrl)", "v(xcore.up)", "v(xcore.dn)", "v(lockv)",
                     "v(dv0)", "v(dv1)", "v(g0)", "v(g1)", "v(p0)", "v(p1)", "v(lost)", "i(vdd)"])
     ctl = "\n".join([
         "stop when v(donev) > {vdd/2}".replace("{vdd/2}", "%g" % (c["vdd"] / 2)),
-        # natural time steps up to 50 ps; the sequencer's tick forces 8 ps in the /1 window
+        # natural time steps, at most 50 ps (see docs/failures/loop-window-step.md)
         "tran 50p %gn" % STOP_NS,
         "set filetype=binary",
         "write loop.raw %s" % vec,

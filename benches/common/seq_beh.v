@@ -17,14 +17,10 @@
 // Bench steps (not part of the product's logic): after the lock flag it holds
 // /1 for WIN1 clk_ctl cycles (the measuring window), then /2 for WIN2 and /4 for
 // WIN4 cycles, then raises `done` so the deck can stop.
-// `tick` toggles every 8 ps from the lock flag until the switch to /2: each
-// toggle is a breakpoint of the analog solver, so the /1 measuring window runs at
-// no more than 8 ps a time step (over 200 a 600 MHz cycle) while acquisition and
-// the divider checks keep their natural step.
 // d_cosim maps its vectors MSB first: the deck lists [rst sd su clk] and
-// [preset1 preset0 gear1 gear0 lock div1 div0 done tick].
+// [preset1 preset0 gear1 gear0 lock div1 div0 done].
 `timescale 1ns/1ps
-module seq_beh (input [3:0] i, output [8:0] o);
+module seq_beh (input [3:0] i, output [7:0] o);
   wire clk = i[0];
   wire su  = i[1];
   wire sd  = i[2];
@@ -102,16 +98,11 @@ module seq_beh (input [3:0] i, output [8:0] o);
       endcase
     end
   end
-  reg tick = 1'b0;
-  initial forever begin
-    wait (lock && div == 2'b00);
-    #0.008 tick = ~tick;
-  end
-  // d_cosim passes on output changes only: the outputs read 0 until 1 ps, then take their
+    // d_cosim passes on output changes only: the outputs read 0 until 1 ps, then take their
   // initial values, so the deck sees the power-up preset (v_fast) from the start
   reg alive = 1'b0;
   initial #0.001 alive = 1'b1;
-  assign o = alive ? {preset, gear, lock, div, done, tick} : 9'b0;
+  assign o = alive ? {preset, gear, lock, div, done} : 8'b0;
 
   // progress lines in the run's log: every 16 clk_ctl cycles, and each change of step
   reg [15:0] ncyc = 0;
