@@ -12,6 +12,6 @@ their function needs. ngspice pays per instance, not per width; `m=` is free.
 
 **Fix:** the pump to 110 instances (a multiplicative tracking DAC, m= legs), the delay stage to 14
 (MOS band capacitors switched by their gate), comb, omux, tsamp and cklos to 171 from 291 (each
-block's own note). The natural time step is kept before lock; the 8 ps step is forced only in the
-/1 measuring window, by a breakpoint clock from the bench sequencer. The loop now runs about
-28 ns a minute.
+block's own note). The loop now runs about 25-28 ns of loop time a minute at the natural step
+(at most 50 ps); an attempt to force 8 ps steps in the measuring window failed
+(docs/failures/loop-window-step.md).
