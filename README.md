@@ -62,9 +62,10 @@ the bench's progress lines in each corner's loop.log before the run ended): the 
 rose at 1008 ns at tt, 1208 ns at ss_hot, 755 ns at ff_cold, 1128 ns at sf_hot and 761 ns at
 fs_hot after power-up with vctrl at 0 V, that is 150, 180, 113, 168 and 114 reference cycles
 including the power-up presets (released after 24 reference cycles). The loop's other figures (static phase error, jitter,
-duty, divider, power) come from the same run's measuring window, which had not ended when
-this page was written; `signoff run` prints them in spec/table.md, and `make loop` prints
-them for tt.
+duty, divider, power) come from the measuring window after the lock flag; that run had not
+ended its windows when this page was written, and its window ran with a step-forcing clock
+since removed, so they are not quoted here: `signoff run` prints them in spec/table.md, and
+`make loop` prints them for tt.
 
 ## Status
 This is the first milestone of the specification: every analog block is a first-cut transistor
@@ -77,7 +78,9 @@ corner, release from v_mid with the gear ladder, tracking. Nothing else in the l
 behavioural. benches/behavioural/loop_beh.sp is an all-ideal view of the loop (a view only;
 nothing signed off uses it).
 
-What is not met or not built yet is listed, with reasons and figures, in signoff/pending,
+The loop bench runs at the solver's natural time step (trap, at most 50 ps), not the 200 steps a
+600 MHz cycle asked for its measuring window (docs/failures/loop-window-step.md; on the pending
+list). What is not met or not built yet is listed, with reasons and figures, in signoff/pending,
 which CI prints. The project's review table is docs/review.md; design failures met on the
 way are under docs/failures/; the block interfaces are docs/blocks.md and the rules for the
 control logic docs/control.md.
