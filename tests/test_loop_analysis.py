@@ -123,3 +123,21 @@ def test_missing_divider_window_leaves_other_figures():
     r = loop.analyse(C, w)
     assert r["locked"] == 1 and "dj" in r and "power_mw" in r
     assert "div_errors" not in r
+
+
+def test_run_accepts_a_stop_condition(tmp_path):
+    """A transient ended by `stop when` (the loop bench ends at the sequencer's done) is a
+    finished run; its data are written after the stop."""
+    deck = "\n".join(["stop test", "v1 x 0 pwl(0 0 10n 1)", "r1 x 0 1k", ".control",
+                      "stop when v(x) > 0.5", "tran 10p 10n", "set filetype=binary",
+                      "write s.raw v(x)", ".endc", ".end", ""])
+    spice.run(deck, str(tmp_path), "stop")
+    w = spice.read_raw(str(tmp_path / "s.raw"))
+    assert 4.5e-9 < w["time"][-1] < 5.5e-9
+
+
+def test_run_fails_on_a_deck_error(tmp_path):
+    deck = "\n".join(["bad deck", "v1 x 0 1", "r1 x 0 1k", ".control", "tran 1n 10n",
+                      "write s.raw v(nonexistent)", ".endc", ".end", ""])
+    with pytest.raises(spice.SimError):
+        spice.run(deck, str(tmp_path), "bad")

@@ -61,9 +61,13 @@ def run(deck_text, folder, name, timeout_s=3600):
         out = f.read()
     if p.returncode != 0:
         raise SimError("%s: ngspice exited %d (see %s.log)" % (name, p.returncode, name))
+    # a `stop when` condition ends a transient on purpose: ngspice then prints "condition met:
+    # stop" before "tran simulation interrupted"; any other interruption is a failure
+    stopped = "condition met: stop" in out
     for line in out.splitlines():
         low = line.lower()
-        if low.startswith("error") or "simulation interrupted" in low or "aborted" in low:
+        if low.startswith("error") or "aborted" in low or (
+                "simulation interrupted" in low and not stopped):
             raise SimError("%s: %s" % (name, line.strip()))
     return out
 
