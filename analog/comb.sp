@@ -17,7 +17,10 @@
 * tap's heavily loaded input-inverter fall stands in for the odd path's light
 * input-inverter fall plus its NMOS stack; H's PMOS rise (into the stack pair) stands
 * in for the even path's PMOS stack rise.  Sizes from comb_skew_ps (benches/cells.sp)
-* over the five corners.
+* over the five corners, with tap-like input edges (rise 1.25 ns, fall 0.8 ns: the line's own
+* edges at lock).  The even path's heavy input-inverter fall grows with the tap's rise time, so
+* the balance holds for that slew only: with 0.625 ns ramps the same comb reads ~2 % high duty
+* (docs/failures/comb-duty-tap-slew.md); XNoff sets it (1.5 -> 1.2 um: +0.5 % duty).
 * In every branch the device that turns the branch on sits next to o and the one
 * that ends the pulse sits at the rail, so the inner node is precharged to the rail
 * when the pulse starts and all four branches switch alike.
@@ -80,16 +83,16 @@ XPon6 o tb6 u6 vdd sg13_lv_pmos w=1.8u l=0.13u  $ turns on at tap6 rise; next to
 XPoff6 u6 h7 vdd vdd sg13_lv_pmos w=1.8u l=0.13u  $ ends the pulse at tap7 rise; at the rail
 Xw_u6 u6 vss cparasitic c=0.5f  $ stack node, diffusion only
 XNon1 o h1 d1 vss sg13_lv_nmos w=1.5u l=0.13u  $ turns on at tap1 rise; next to o; its gate load also slows the even taps' input-inverter fall (N time matching)
-XNoff1 d1 tb2 vss vss sg13_lv_nmos w=1.5u l=0.13u  $ ends the pulse at tap2 rise; at the rail
+XNoff1 d1 tb2 vss vss sg13_lv_nmos w=1.2u l=0.13u  $ ends the pulse at tap2 rise; at the rail; 1.2 um: lighter on the even tap's input inverter and a slower odd stack (duty with tap-like edges)
 Xw_d1 d1 vss cparasitic c=0.5f  $ stack node, diffusion only
 XNon3 o h3 d3 vss sg13_lv_nmos w=1.5u l=0.13u  $ turns on at tap3 rise; next to o; its gate load also slows the even taps' input-inverter fall (N time matching)
-XNoff3 d3 tb4 vss vss sg13_lv_nmos w=1.5u l=0.13u  $ ends the pulse at tap4 rise; at the rail
+XNoff3 d3 tb4 vss vss sg13_lv_nmos w=1.2u l=0.13u  $ ends the pulse at tap4 rise; at the rail; as XNoff1
 Xw_d3 d3 vss cparasitic c=0.5f  $ stack node, diffusion only
 XNon5 o h5 d5 vss sg13_lv_nmos w=1.5u l=0.13u  $ turns on at tap5 rise; next to o; its gate load also slows the even taps' input-inverter fall (N time matching)
-XNoff5 d5 tb6 vss vss sg13_lv_nmos w=1.5u l=0.13u  $ ends the pulse at tap6 rise; at the rail
+XNoff5 d5 tb6 vss vss sg13_lv_nmos w=1.2u l=0.13u  $ ends the pulse at tap6 rise; at the rail; as XNoff1
 Xw_d5 d5 vss cparasitic c=0.5f  $ stack node, diffusion only
 XNon7 o h7 d7 vss sg13_lv_nmos w=1.5u l=0.13u  $ turns on at tap7 rise; next to o; its gate load also slows the even taps' input-inverter fall (N time matching)
-XNoff7 d7 tb0 vss vss sg13_lv_nmos w=1.5u l=0.13u  $ ends the pulse at tap0 rise; at the rail
+XNoff7 d7 tb0 vss vss sg13_lv_nmos w=1.2u l=0.13u  $ ends the pulse at tap0 rise; at the rail; as XNoff1
 Xw_d7 d7 vss cparasitic c=0.5f  $ stack node, diffusion only
 Xw_o o vss cparasitic c=3f  $ eight drains joined: 15 um of local route
 XB1n ob o vss vss sg13_lv_nmos w=1u l=0.13u  $ output buffer: isolates o from the load

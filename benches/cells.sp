@@ -1,7 +1,11 @@
 * cells: bench of the digital-style cells of the analog core (comb, tspc, tsamp, cklos, omux, obuf)
 *
-* 1. Chain: eight ideal taps T/8 apart at 150 MHz (T = 6.667 ns), 50 % duty, linear 0.625 ns
-*    ramps (0.5 ns 10-90 %) -> comb -> tspc -> tspc -> omux -> obuf into 100 fF.  The select
+* 1. Chain: eight ideal taps T/8 apart at 150 MHz (T = 6.667 ns), 50 % duty, tap-like linear
+*    edges: rise 1.25 ns, fall 0.8 ns (0-100 %), the line's own edges at lock (1.0 / 0.64 ns
+*    10-90 % on the transistor line at tt, band 1, D = T; ss_hot band 0 alike: 0.98 / 0.58 ns)
+*    -> comb -> tspc -> tspc -> omux -> obuf into 100 fF.  (Until this issue the ramps were
+*    0.625 ns both ways, which hid the comb's dependence on the tap slew:
+*    docs/failures/comb-duty-tap-slew.md.)  The select
 *    changes live, at times unrelated to the clocks: /1 -> /2 (35.3 ns) -> /4 (60.7 ns) -> /1
 *    (85.2 ns).  comb, both tspc and obuf run from their own supply vddp for power_uw.
 * 2. tspc alone at 75 MHz with 0.7 ns (10-90 %) tap-like edges.
@@ -14,19 +18,19 @@
 * tspc_fmax_ok tspc_slow_ok tsamp_errors shl_D1 shs_D1 shl_D05 shs_D05 shl_D15 shs_D15
 * tsamp_ok power_uw lost_false lost_after_ns lost_after_high_ns lost_recover_ns.
 * A figure whose measure could not be taken is not printed (an error line is echoed).
-.param T=6.6667n tr=0.625n
+.param T=6.6667n tr=0.625n trr=1.25n trf=0.8n
 vdd vdd 0 {vdd}
 vddp vddp 0 {vdd}
 * ---------------------------------------------------------------- 1. chain
 
-vt0 tap0 0 pulse(0 {vdd} {1n+0*T/8} {tr} {tr} {T/2-tr} {T} 18)
-vt1 tap1 0 pulse(0 {vdd} {1n+1*T/8} {tr} {tr} {T/2-tr} {T} 18)
-vt2 tap2 0 pulse(0 {vdd} {1n+2*T/8} {tr} {tr} {T/2-tr} {T} 18)
-vt3 tap3 0 pulse(0 {vdd} {1n+3*T/8} {tr} {tr} {T/2-tr} {T} 18)
-vt4 tap4 0 pulse(0 {vdd} {1n+4*T/8} {tr} {tr} {T/2-tr} {T} 18)
-vt5 tap5 0 pulse(0 {vdd} {1n+5*T/8} {tr} {tr} {T/2-tr} {T} 18)
-vt6 tap6 0 pulse(0 {vdd} {1n+6*T/8} {tr} {tr} {T/2-tr} {T} 18)
-vt7 tap7 0 pulse(0 {vdd} {1n+7*T/8} {tr} {tr} {T/2-tr} {T} 18)
+vt0 tap0 0 pulse(0 {vdd} {1n+0*T/8} {trr} {trf} {T/2-trr/2-trf/2} {T} 18)
+vt1 tap1 0 pulse(0 {vdd} {1n+1*T/8} {trr} {trf} {T/2-trr/2-trf/2} {T} 18)
+vt2 tap2 0 pulse(0 {vdd} {1n+2*T/8} {trr} {trf} {T/2-trr/2-trf/2} {T} 18)
+vt3 tap3 0 pulse(0 {vdd} {1n+3*T/8} {trr} {trf} {T/2-trr/2-trf/2} {T} 18)
+vt4 tap4 0 pulse(0 {vdd} {1n+4*T/8} {trr} {trf} {T/2-trr/2-trf/2} {T} 18)
+vt5 tap5 0 pulse(0 {vdd} {1n+5*T/8} {trr} {trf} {T/2-trr/2-trf/2} {T} 18)
+vt6 tap6 0 pulse(0 {vdd} {1n+6*T/8} {trr} {trf} {T/2-trr/2-trf/2} {T} 18)
+vt7 tap7 0 pulse(0 {vdd} {1n+7*T/8} {trr} {trf} {T/2-trr/2-trf/2} {T} 18)
 xcomb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 d1 vddp 0 comb
 xdiv2 d1 d2 vddp 0 tspc
 xdiv4 d2 d4 vddp 0 tspc

@@ -1,0 +1,25 @@
+# Systematic tap spacing 1.7 % of T/8: the bias lines rippled at twice the reference
+
+**What showed it.** The sign-off run of the loop bench (CI of commit a637317): the project's
+row dr3_tap_spacing_systematic read 1.69 % of T/8 at tt (at most 1, the plan's DR3 budget).
+
+**Where.** Scratch runs of the analog core at a fixed vctrl with D = T (a deck not kept in the project,
+tt, band 1): the rising-edge spacing per stage, against the mean, read -1.9, +0.8, +0.8, -0.5,
+-1.0, +0.8, +0.8, -0.6 % of T/8: a pattern with a period of four stages, i.e. half the
+reference period. ss_hot (band 0) gave the same pattern, +-1.5 %.
+
+**Cause.** vcn and vcp had no capacitance but the starving devices' gates (~0.7 pF) behind
+15-19 kOhm diodes. Every edge of every stage kicks both lines through the starving devices'
+gate-drain capacitance; rising and falling edges travel at slightly different speeds and the
+rising and falling waves are half a period apart, so the kicks do not tile evenly and leave a
+ripple at twice the reference. The delay moves ~0.35 % per mV of vcn.
+
+**What was tried.** 10 pF ideal capacitors on vcn (to vss) and vcp (to vdd): the pattern fell to
++-0.3 % (a stage-1 residue of -0.3 % stays); 3 pF: +-0.6 %; 5 pF: +-0.45 % (scratch, tt). A large
+capacitor alone behind the old diodes would have put a ~50-80 ns pole in the loop.
+
+**Fix.** dlbias: MOS decoupling, ~2.5 pF on each line (NMOS gate to vss on vcn, PMOS gate to vdd on
+vcp), and the vcn / vcp diodes and their branches at 3x (m=3), which keeps the lines' voltages and
+cuts their impedance to 5-6 kOhm, so the time constant stays 15-25 ns. Scratch core runs with it:
+max deviation 0.68 % at tt and 0.62 % at ss_hot (4x diodes gave the same). The bias costs ~65 uW
+more at tt. The figure of record is dr3_tap_spacing_systematic from the loop bench.
