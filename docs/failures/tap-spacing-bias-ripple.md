@@ -18,8 +18,18 @@ ripple at twice the reference. The delay moves ~0.35 % per mV of vcn.
 +-0.3 % (a stage-1 residue of -0.3 % stays); 3 pF: +-0.6 %; 5 pF: +-0.45 % (scratch, tt). A large
 capacitor alone behind the old diodes would have put a ~50-80 ns pole in the loop.
 
-**Fix.** dlbias: MOS decoupling, ~2.5 pF on each line (NMOS gate to vss on vcn, PMOS gate to vdd on
-vcp), and the vcn / vcp diodes and their branches at 3x (m=3), which keeps the lines' voltages and
-cuts their impedance to 5-6 kOhm, so the time constant stays 15-25 ns. Scratch core runs with it:
-max deviation 0.68 % at tt and 0.62 % at ss_hot (4x diodes gave the same). The bias costs ~65 uW
-more at tt. The figure of record is dr3_tap_spacing_systematic from the loop bench.
+**Fix, first try.** dlbias: MOS decoupling, ~2.5 pF on each line (NMOS gate to vss on vcn, PMOS
+gate to vdd on vcp), and the vcn / vcp diodes and their branches at 3x (m=3), which keeps the
+lines' voltages and cut their impedance to 5-6.4 kOhm. Scratch core runs: max deviation 0.68 % at
+tt and 0.62 % at ss_hot. The sign-off run of that commit (8d74e93, clean clone, every corner) met
+every loop row (tap spacing 0.50-0.67 %, duty 48.8-50.4 %), but the lock flag rose at 1468 ns at
+fs_hot and 1408 ns at ss_hot (219 and 210 reference cycles; 761 and 1208 ns before). Reading that
+run's detector pulses cycle by cycle: the line sat within 3 ps of T from ~750 ns at fs_hot, while
+the bang-bang dither ran 7 cycles down, 9 up (16-cycle period; 25 at ss_hot), so a window of 4
+clk_ctl samples often held one sign only and the lock rule waited. The lines' time constant
+(16-21 ns at 0.53 V, against 10-13 ns before) had lengthened the loop's latency.
+
+**Fix.** The diodes and their branches at 5x (m=5): 3.0 / 3.8 kOhm, and with the same capacitors
+10-12 ns at 0.53 V, about the old lines' time constant; the bias costs ~120 uW more than the first
+cut at tt (188 uW at v_mid, dlbias alone). The figures of record are dr3_tap_spacing_systematic and
+the lock flag times from the loop bench.
