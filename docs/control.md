@@ -46,6 +46,13 @@ counts up against dn samples over three. The slowest band with D(v_mid) < T is k
 
 ## Lock and loss of lock
 - Lock: both signs in each of two successive windows of 4 clk_ctl cycles, in track.
+  Open for the RTL: in the transistor loop (loop bench, sign-off run of commit bccb1dd, the
+  detector's pulses read cycle by cycle around the lock flag) the noise-free dither in track runs
+  5-9 reference cycles one way (period about 15 cycles, 7-8 clk_ctl samples) at tt, ff_cold,
+  sf_hot and fs_hot, so a window of 4 samples often holds one sign and the flag's time depends on
+  where the windows fall (fs_hot: 748 ns in that run; 1468 ns in the run of commit 8d74e93, whose
+  line was within 3 ps of T from ~750 ns on). The RTL should size each window to at least one dither period from
+  the model, and the cold-start budget must count those windows.
 - Loss of lock in track needs a one-sided run of 64 clk_ctl samples, separate from and far
   above the ladder's walk-back limit, so that the near-random signs of a healthy tracking loop
   (delta/sigma 0.13 to 0.58) do not trip it (second review, case 1). It restarts the ladder at

@@ -13,7 +13,7 @@ Status words: **answered** (a test or run in the project shows the fix, as the f
 |---|---|---|---|
 | DR1 acquisition overshoots and hunts | pump gears 32/8/2/1 (fixed 10, 2.6, 0.64 uA, second review case 3), one step down per sign reversal; loss of lock only after 64 one-sided samples | the transistor loop's lock transient at every corner (loop bench: lock_cycles, docs/plots/lock_transient_tt.png); the behavioural view (tests/test_behavioural.py) | partly answered: the model and cocotb cold start at 75/100/125/150 MHz (cold_start row) are not built yet (pending) |
 | DR2 lock parked at the fast rail | V-to-I dlbias, the band spans vctrl 0.35-0.80 V; search at v_mid | cp bench: dr2_cp_balance (up/dn within 10 % over 0.35-0.80 V, every gear, every corner); bands bench: d_mid_b0 and the band edges at every corner and both temperatures; loop bench: vctrl_lock_v | partly answered: Kdl at the lock point in the model is not built yet (pending) |
-| DR3 tap0 and tap8 had different edges | replica stage before tap0, dummy stage after tap8, three standard tap inputs on every tap (tload); vcn/vcp decoupled (2.5 pF each) so the stages' edges do not ripple the bias at twice the reference (docs/failures/tap-spacing-bias-ripple.md) | loop bench at tt: dr3_tap_spacing_systematic (systematic spacing in the locked loop); static_phase_error and dj rows at every corner | partly answered: the taps bench (30 mismatch samples, every corner) is not built yet (pending) |
+| DR3 tap0 and tap8 had different edges | replica stage before tap0, dummy stage after tap8, three standard tap inputs on every tap (tload); vcn/vcp decoupled (2.5 pF each, behind 5x diodes) so the stages' edges do not ripple the bias at twice the reference (docs/failures/tap-spacing-bias-ripple.md) | loop bench at tt: dr3_tap_spacing_systematic (systematic spacing in the locked loop); static_phase_error and dj rows at every corner | partly answered: the taps bench (30 mismatch samples, every corner) is not built yet (pending) |
 | DR4 harmonic detector sampled taps on their edges | tsamp: hand-written samplers clocked by clk_ctl; harmonic bits from rising edges only (shl) plus tap0's level at tap6's rise (shs) | cells bench: tsamp_samples (samplers; shl/shs at D = T, 0.5T, 1.5T) at every corner | partly answered: the cocotb cases at lock with sampling jitter, 40/60 % duty and a forced 2T start need the control RTL (pending) |
 | DR5 detector reset rule inverted | reset releases fast, asserts late | pd bench at every corner: dr5_reset_release, dr5_reset_assert (>= 30 ps), pd_sign, pd_width_min/max; planted fault tests/faults/pd_no_assert_delay.patch must fail pd_width_min | answered |
 | DR6 logic clocked by the line it controls | rst_n and cklos act asynchronously; the line keeps a floor current below v_slow | loop bench at tt starts at power-up with vctrl = 0 V (dr6_startup_vctrl_zero); cells bench: cklos_time_low/high, cklos_no_false_loss, cklos_recover at every corner | partly answered: the reference stopped high and low for 2 us and restored (cocotb and transistor) is not built yet (pending) |

@@ -24,3 +24,5 @@ corners in the chain deck) and obuf XA2p 8.6 -> 11.5 um (the buffer gives back t
 ~0.5 %): clk_out 49.0-50.2 % over the corners in the chain deck. Against the old 0.625 ns ramps
 the same comb reads ~2 % high; the comb's balance holds for the line's slope at 150 MHz, the
 only reference at which the 600 MHz duty is specified.
+Sign-off run of commit bccb1dd (clean clone): duty_min_pct 48.48 % (ss_hot) to duty_max_pct
+50.18 % (fs_hot) in the locked loop; comb_skew at most 13.6 ps in the cells bench.

@@ -31,5 +31,7 @@ clk_ctl samples often held one sign only and the lock rule waited. The lines' ti
 
 **Fix.** The diodes and their branches at 5x (m=5): 3.0 / 3.8 kOhm, and with the same capacitors
 10-12 ns at 0.53 V, about the old lines' time constant; the bias costs ~120 uW more than the first
-cut at tt (188 uW at v_mid, dlbias alone). The figures of record are dr3_tap_spacing_systematic and
-the lock flag times from the loop bench.
+cut at tt (188 uW at v_mid, dlbias alone). Sign-off run of that commit (bccb1dd, clean clone):
+tap spacing 0.49-0.68 % of T/8, lock flag at 701-1248 ns over the five corners (fs_hot 748 ns),
+line_power 761 uW at tt (at most 800). The dither in track still runs 5-9 cycles one way, so the
+lock rule's 4-sample windows stay marginal: an open point for the RTL in docs/control.md.
