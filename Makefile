@@ -11,7 +11,7 @@ setup:
 
 loop: setup
 	signoff sim signoff/megdel.toml loop --corner tt
-	$(PYTHON) benches/plot_lock.py $(SIM)/loop.raw docs/plots/lock_transient_tt.png
+	$(PYTHON) benches/plot_lock.py $(SIM)/loop.raw doc/plots/lock_transient_tt.png
 
 test: setup
 	bash scripts/test.sh

@@ -3,7 +3,7 @@
 * two-NMOS discharge stack for a short time, which discharges vc.  Without clk edges vc
 * crosses the threshold of a long-L inverter after about 1 us and `lost` goes high.  A
 * clk stuck high or stuck low gives no rising edge, so both give `lost`.
-* Edge detector (lean, 13 devices: docs/failures/cells-simulation-cost.md): the stack
+* Edge detector (lean, 13 devices: doc/failures/cells-simulation-cost.md): the stack
 * is gated by e1 = clk (after the input inverter and D1) and e2 = NOT e1 delayed by the
 * slow inverter D2; both are high only from e1's rising edge until D2 has switched.
 * clk stuck low: e1 low; stuck high: e2 low; the stack is off either way.

@@ -1,7 +1,7 @@
 * comb: four-phase edge combiner, out = OR over k=0,2,4,6 of (tap_k AND NOT tap_k+1).
 * Rises on the even taps, falls on the odd taps, for any tap duty 1/8..7/8.
 *
-* Structure (lean, 44 devices: simulation cost, docs/failures/cells-simulation-cost.md).
+* Structure (lean, 44 devices: simulation cost, doc/failures/cells-simulation-cost.md).
 * Each tap: the standard tap input inverter (I) and nothing else on the pin.  Even taps:
 * tb_k = NOT tap_k drives the stack gates directly.  Odd taps: one more inverter H gives
 * h_j = tap_j.  Every tap edge acts as an inverter on the single node o:
@@ -13,14 +13,14 @@
 * Matching: a rising out edge passes I (N-fall, loaded by the stack pair), the PMOS
 * stack (P) and the two-inverter buffer; a falling edge passes I (N-fall, light load),
 * H (P-rise), the NMOS stack (N) and the buffer.  The N-time and the P-time are matched
-* separately (the corner-skew lesson, docs/failures/comb-skew-corners.md): the even
+* separately (the corner-skew lesson, doc/failures/comb-skew-corners.md): the even
 * tap's heavily loaded input-inverter fall stands in for the odd path's light
 * input-inverter fall plus its NMOS stack; H's PMOS rise (into the stack pair) stands
 * in for the even path's PMOS stack rise.  Sizes from comb_skew_ps (benches/cells.sp)
 * over the five corners, with tap-like input edges (rise 1.25 ns, fall 0.8 ns: the line's own
 * edges at lock).  The even path's heavy input-inverter fall grows with the tap's rise time, so
 * the balance holds for that slew only: with 0.625 ns ramps the same comb reads ~2 % high duty
-* (docs/failures/comb-duty-tap-slew.md); XNoff sets it (1.5 -> 1.2 um: +0.5 % duty).
+* (doc/failures/comb-duty-tap-slew.md); XNoff sets it (1.5 -> 1.2 um: +0.5 % duty).
 * In every branch the device that turns the branch on sits next to o and the one
 * that ends the pulse sits at the rail, so the inner node is precharged to the rail
 * when the pulse starts and all four branches switch alike.

@@ -1,6 +1,6 @@
 * cp: cascoded current-steering charge pump with gears, tracking DAC, clamps and preset.
 *
-* Ports (docs/blocks.md): up dn gear0 gear1 icp0 icp1 b0 b1 b2 preset0 preset1 ibias v_fast
+* Ports (doc/blocks.md): up dn gear0 gear1 icp0 icp1 b0 b1 b2 preset0 preset1 ibias v_fast
 * v_mid v_slow vctrl vdd vss. `up` sinks current from vctrl, `dn` sources into it.
 *
 * Currents, all from the ibias unit (sg13_lv_nmos w=2u l=2u at 5 uA). Where the unit's
@@ -40,7 +40,7 @@
 * the series switch has ~0 V across it and leaks ~nothing into vctrl, and its tail draws ~0.
 *
 * Simulation cost: a leg of N parallel units is one instance with m=N (same PSP cost as m=1);
-* 110 sg13_lv instances flattened (325 before: docs/failures/cp-simulation-cost.md).
+* 110 sg13_lv instances flattened (325 before: doc/failures/cp-simulation-cost.md).
 * (Widths above 10 um are made of 10 um devices in parallel, m=: the kit's lv models
 * lose their fit above ~15 um a finger.)
 

@@ -27,12 +27,12 @@
 * capacitance. Its on-range follows the NMOS Vt (more at ff, less at ss), which
 * helps the range: the slow end at ff_cold gains (band 0 carries only the off state).
 * Every node has a DC path (no floating plate), so the operating point
-* converges directly for every band (docs/failures/dstage-floating-band-caps.md).
+* converges directly for every band (doc/failures/dstage-floating-band-caps.md).
 * The bit lines b0..b2 are now the capacitors' return: they must be stiff.
 * Mismatch: unit 2.2 um2; band 7 is 15.4 um2 per node, sigma(Vt) ~1 mV: it moves
 * the turn-on (~0.85 V) on a node's falling half only (~0.25 V of band charge),
 * ~0.4 % of that charge, ~0.1 % a stage: with the 0.63 % before, ~0.64 % (not rerun;
-* docs/failures/dstage-simulation-cost.md).
+* doc/failures/dstage-simulation-cost.md).
 .subckt dstage in out vcn vcp b0 b1 b2 vdd vss
 * ---- inverter 1: in -> mid
 XMPS1 sp1 vcp vdd vdd sg13_lv_pmos w=10u l=0.52u   ; PMOS starving, 16.7x the vcp diode; A_VT 2.2 mV.um: small share of the mismatch

@@ -1,6 +1,6 @@
 * megdel_core: the Megdel analog core (parent; its leaves are under analog/, one a file).
 * Ports: the reference in, the output clock, the control logic's clock and inputs, the
-* samplers' outputs, and vctrl (brought out for the benches only). docs/blocks.md.
+* samplers' outputs, and vctrl (brought out for the benches only). doc/blocks.md.
 *
 *  ref_in -> rx -> dline (replica, 8 stages, dummy; dlbias) -> tap0..tap8
 *  tap0/tap8 -> pd -> up/dn -> cp -> vctrl (lf)        taps 0..7 -> comb -> /1 /2 /4 -> omux -> obuf

@@ -4,7 +4,7 @@
 *   d1 is low in [T1/2, T1) of every T1, d2 is low in [T1, 2T1) and [3T1, 4T1),
 *   d4 is low in [2T1, 4T1).  All three are low together only in [3.5T1, 4T1):
 *   from d1's last falling edge before a d4 rising edge to that rising edge.
-* Retiming (lean, 44 devices: docs/failures/cells-simulation-cost.md): the window
+* Retiming (lean, 44 devices: doc/failures/cells-simulation-cost.md): the window
 * w = NOR(d1, d2, d4) rises at the start of the all-low window; two positive-edge TSPC
 * flip-flops clocked by w take s0, s1 (asynchronous, from the clk_ctl domain) there, so
 * the select and the mux settle while every input (and out) is low, and the new input's

@@ -3,7 +3,7 @@
 *   up: dly rose first (line too fast, D < T);  dn: ref rose first (line too slow).
 *   The winner's output rises at its edge and falls when both inputs are low again:
 *   one pulse a cycle, W = d*T + |e| + (reset assertion delay - set delay), never both.
-* Ports per docs/blocks.md: ref dly up dn vdd vss.
+* Ports per doc/blocks.md: ref dly up dn vdd vss.
 *
 * Signal flow (ref side; the dly side is its mirror image, names a<->b, rb<->db, dn<->up):
 *   ref -> input inverter -> rb0 -> two sharpening inverters -> rb (low while ref is high)
@@ -30,7 +30,7 @@
 
 .subckt pd ref dly up dn vdd vss
 
-* ---- input inverters: the standard tap input (docs/blocks.md), nothing else on the pin
+* ---- input inverters: the standard tap input (doc/blocks.md), nothing else on the pin
 XMir  rb0 ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1   $ standard tap input
 XMipr rb0 ref vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 m=1   $ standard tap input
 XMid  db0 dly vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1   $ standard tap input (mirror)

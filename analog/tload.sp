@@ -1,4 +1,4 @@
-* tload: the standard tap input (docs/blocks.md): one inverter, NMOS 0.5/0.13,
+* tload: the standard tap input (doc/blocks.md): one inverter, NMOS 0.5/0.13,
 * PMOS 1/0.13, with a small output load of its own (2 fF), so that every tap
 * sees the same input load whether its pin goes to a real block or not.
 .subckt tload in vdd vss

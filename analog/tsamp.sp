@@ -6,7 +6,7 @@
 *       tap0, just before clk samples).
 *  shs: tap0's level taken at tap6's rising edge (flip-flop C clocked by tap6), then
 *       sampled on clk (flip-flop S): 1, with shl = 0, when D < 4dT/3.
-* Lean form (70 devices, was 113: docs/failures/cells-simulation-cost.md):
+* Lean form (70 devices, was 113: doc/failures/cells-simulation-cost.md):
 *  - the edge pulses are built into the latch: a two-PMOS stack pulls lat up while tap6
 *    is high (t6b low) and its delayed copy x6 is still low, i.e. for the delay of the
 *    weak inverter X6 after tap6 rises; the same on latb from tap0.  The latch's own inverters are weak

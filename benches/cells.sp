@@ -5,7 +5,7 @@
 *    10-90 % on the transistor line at tt, band 1, D = T; ss_hot band 0 alike: 0.98 / 0.58 ns)
 *    -> comb -> tspc -> tspc -> omux -> obuf into 100 fF.  (Until this issue the ramps were
 *    0.625 ns both ways, which hid the comb's dependence on the tap slew:
-*    docs/failures/comb-duty-tap-slew.md.)  The select
+*    doc/failures/comb-duty-tap-slew.md.)  The select
 *    changes live, at times unrelated to the clocks: /1 -> /2 (35.3 ns) -> /4 (60.7 ns) -> /1
 *    (85.2 ns).  comb, both tspc and obuf run from their own supply vddp for power_uw.
 * 2. tspc alone at 75 MHz with 0.7 ns (10-90 %) tap-like edges.

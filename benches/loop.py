@@ -150,7 +150,7 @@ def loop_run(c, band, folder):
                     "v(dv0)", "v(dv1)", "v(g0)", "v(g1)", "v(p0)", "v(p1)", "v(lost)", "i(vdd)"])
     ctl = "\n".join([
         "stop when v(donev) > {vdd/2}".replace("{vdd/2}", "%g" % (c["vdd"] / 2)),
-        # natural time steps, at most 50 ps (see docs/failures/loop-window-step.md)
+        # natural time steps, at most 50 ps (see doc/failures/loop-window-step.md)
         "tran 50p %gn" % STOP_NS,
         "set filetype=binary",
         "write loop.raw %s" % vec,

@@ -2,7 +2,7 @@
 
     python3 benches/plot_bands.py RUN/run.log OUT.png
 
-Generator of docs/plots/tuning_tt.png (from the bands bench at tt, 27 C)."""
+Generator of doc/plots/tuning_tt.png (from the bands bench at tt, 27 C)."""
 import re
 import sys
 

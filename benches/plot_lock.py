@@ -2,7 +2,7 @@
 
     python3 benches/plot_lock.py RUN/loop.raw OUT.png
 
-Generator of docs/plots/lock_transient_tt.png (written by `make loop`)."""
+Generator of doc/plots/lock_transient_tt.png (written by `make loop`)."""
 import os
 import sys
 

@@ -3,7 +3,7 @@ Second review of the plan: the cases that held
 
 The second review read the plan and the specification; nothing was simulated there. Each case
 below held for the plan as written. What the project did about it, and the run that shows it,
-is in docs/review.md (section "Second review"); cases whose part is not built yet stand on
+is in doc/review.md (section "Second review"); cases whose part is not built yet stand on
 signoff/pending until it is.
 
 1. Loss of lock from ordinary dither

@@ -9,7 +9,7 @@ review case names the case; each such case is also a row of signoff/pending unti
 the RTL shows it.
 
 ## Inputs and outputs
-- From the analog core (docs/blocks.md): clk_ctl; su, sd (up and dn sampled on clk_ctl's
+- From the analog core (doc/blocks.md): clk_ctl; su, sd (up and dn sampled on clk_ctl's
   rising edge); shl, shs (the harmonic detector's bits, sampled on the same edge); lost
   (cklos, asynchronous).
 - To the core: preset[1:0], gear[1:0], band[2:0], icp[1:0], div[1:0]. Out: lock, lol,
@@ -23,7 +23,7 @@ reset -> preset v_fast -> band search (vctrl held at v_mid) -> release from v_mi
   included (the pump's preset slews about 12 mV/ns: 8 clk_ctl cycles at 150 MHz), and the
   v_mid preset until it has settled again; a release with the line outside the detector's
   capture range (d T < D < (2 - d) T) gives signs that step the ladder down on nothing
-  (docs/failures/loop-released-outside-capture.md).
+  (doc/failures/loop-released-outside-capture.md).
 - Acquisition gears are fixed currents, 10, 2.6 and 0.64 uA, independent of the band; only
   the tracking current follows the band, I_track(b) proportional to D_mid(b)^-1.5, scaled by
   icp (second review, case 3). The pump implements this (analog/cp.sp).

@@ -15,7 +15,7 @@ that flipped with the harmonic, and the ladder stepped down on them.
 
 **Fix:** the sequencer holds v_fast for 8 clk_ctl cycles, enough for the preset from 0 V. For the
 control RTL this is a rule: the preset lasts until vctrl has settled from any start, power-up
-included (docs/control.md). The slow preset itself stays on the pending list (preset_from_zero,
+included (doc/control.md). The slow preset itself stays on the pending list (preset_from_zero,
 preset_settle).
 
 **Second cause, found in the same diagnostic run's plot:** the bench sequencer's outputs reached

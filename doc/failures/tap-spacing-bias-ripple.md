@@ -34,4 +34,4 @@ clk_ctl samples often held one sign only and the lock rule waited. The lines' ti
 cut at tt (188 uW at v_mid, dlbias alone). Sign-off run of that commit (bccb1dd, clean clone):
 tap spacing 0.49-0.68 % of T/8, lock flag at 701-1248 ns over the five corners (fs_hot 748 ns),
 line_power 761 uW at tt (at most 800). The dither in track still runs 5-9 cycles one way, so the
-lock rule's 4-sample windows stay marginal: an open point for the RTL in docs/control.md.
+lock rule's 4-sample windows stay marginal: an open point for the RTL in doc/control.md.

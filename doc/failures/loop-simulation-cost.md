@@ -14,4 +14,4 @@ their function needs. ngspice pays per instance, not per width; `m=` is free.
 (MOS band capacitors switched by their gate), comb, omux, tsamp and cklos to 171 from 291 (each
 block's own note). The loop now runs about 25-28 ns of loop time a minute at the natural step
 (at most 50 ps); an attempt to force 8 ps steps in the measuring window failed
-(docs/failures/loop-window-step.md).
+(doc/failures/loop-window-step.md).

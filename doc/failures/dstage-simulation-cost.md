@@ -17,7 +17,7 @@ have broken f_high and d_mid_b0 at ss_hot.
 On (bit = vdd): the channel inverts for node < ~0.85 V, ~Cox.W.L to the bit line. Off (bit = 0):
 only overlap and junction, which scale with W, not W.L; with long narrow units (1u/2.2u, binary
 by m = 1, 2, 4) the on/off ratio is ~15 (C-V sweep: 1u/2u gives 29 fF on at 0 V, 1.8 fF off).
-Every node has a DC path, so no floating plate (docs/failures/dstage-floating-band-caps.md).
+Every node has a DC path, so no floating plate (doc/failures/dstage-floating-band-caps.md).
 Unit chosen from scratch runs at tt 125 C (1.2u/2u: band 7 12.43 ns at 0.80 V, 11 % above the
 previous 11.20 ns; 1u/2.2u: 11.71 ns, band 0 4.40 against 4.32 ns).
 
