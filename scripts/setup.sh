@@ -1,21 +1,39 @@
 #!/usr/bin/env bash
-# Installs what Megdel's benches and tests use on a fresh machine of this project's kind.
-# The machine image brings ngspice, Icarus Verilog, the IHP SG13G2 kit and `signoff`;
-# this checks they are there and installs the Python packages (requirements.txt).
+# Megdel machine setup
 set -euo pipefail
 cd "$(dirname "$0")/.."
-missing=()
-for tool in ngspice iverilog vvp signoff patch; do
-  command -v "$tool" >/dev/null 2>&1 || missing+=("$tool")
+
+fail() {
+  echo "setup: $*" >&2
+  exit 1
+}
+
+# Refuse to guess where the kit or the home folder is
+[ -n "${HOME:-}" ] || fail "HOME is not set; set it to a writable folder and run again"
+[ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set; set it to the folder that holds ihp-sg13g2"
+[ -d "$PDK_ROOT/ihp-sg13g2" ] || fail "no ihp-sg13g2 kit in \$PDK_ROOT ($PDK_ROOT)"
+
+# Install the Debian packages that are missing
+declare -A debian=([patch]=patch [make]=make [git]=git)
+wanted=()
+for tool in "${!debian[@]}"; do
+  command -v "$tool" >/dev/null 2>&1 || wanted+=("${debian[$tool]}")
 done
-if [ ${#missing[@]} -gt 0 ]; then
-  # patch comes from Debian; the others come with the machine image and cannot be installed here
-  if [[ " ${missing[*]} " == *" patch "* ]]; then
-    apt-get update -qq && apt-get install -y -qq patch >/dev/null
-  fi
-  for tool in "${missing[@]}"; do
-    command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is missing (it comes with the machine image)"; exit 1; }
-  done
+if [ ${#wanted[@]} -gt 0 ]; then
+  echo "setup: installing ${wanted[*]} with apt-get"
+  [ "$(id -u)" -eq 0 ] || fail "apt-get needs root to install ${wanted[*]}"
+  apt-get update -qq
+  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${wanted[@]}" >/dev/null
 fi
-[ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: the IHP SG13G2 kit is not in \$PDK_ROOT"; exit 1; }
-python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+
+# Check the tools that come with the machine image
+# These are not taken from Debian because the benches rely on the image's own builds (ngspice 45 with d_cosim, yosys with read_slang built in).
+for tool in ngspice iverilog vvp yosys signoff python3; do
+  command -v "$tool" >/dev/null 2>&1 || fail "$tool is missing; it comes with the machine image and cannot be installed here"
+done
+echo "setup: ngspice, Icarus Verilog, yosys, signoff and the kit are present"
+
+# Install the Python packages
+echo "setup: installing requirements.txt with pip"
+python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+echo "setup: done"

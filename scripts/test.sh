@@ -1,20 +1,60 @@
 #!/usr/bin/env bash
-# The project's tests: the whole sign-off run, the pending list it leaves open, and pytest.
-# Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on
-# signoff/pending (printed below with its reasons). SIGNOFF FAIL or ERROR fails this script.
+# Megdel tests
 set -uo pipefail
 cd "$(dirname "$0")/.."
-echo "== signoff/pending: rows not met or not built yet"
-cat signoff/pending
-echo "== signoff run signoff/megdel.toml"
-signoff run signoff/megdel.toml 2>&1 | tee build-signoff.log
-rc=${PIPESTATUS[0]}
-last=$(grep -v '^[[:space:]]*$' build-signoff.log | tail -1)
-rm -f build-signoff.log
-case "$last" in
-  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
-  *) echo "test: signoff ended with: $last (exit $rc)"; exit 1;;
-esac
-[ "$rc" -eq 0 ] || { echo "test: signoff exited $rc"; exit 1; }
+
+fail() {
+  echo "test: $*" >&2
+  exit 1
+}
+
+[ -n "${HOME:-}" ] || fail "HOME is not set; set it to a writable folder and run again"
+[ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set; set it to the folder that holds ihp-sg13g2"
+
+# Show what is still open
+echo "== signoff/pending"
+cat signoff/pending || fail "signoff/pending cannot be read"
+
+# Find every configuration
+configs=()
+for config in signoff/*.toml; do
+  case "$config" in
+    *.limits.toml) ;;
+    *) [ -f "$config" ] && configs+=("$config") ;;
+  esac
+done
+[ ${#configs[@]} -gt 0 ] || fail "no configuration in signoff/"
+
+# Run each configuration whole
+mkdir -p build/test
+failed=()
+for config in "${configs[@]}"; do
+  name=$(basename "$config" .toml)
+  log="build/test/signoff-$name.log"
+  echo "== signoff run $config"
+  signoff run "$config" 2>&1 | tee "$log"
+  rc=${PIPESTATUS[0]}
+  last=$(grep -v '^[[:space:]]*$' "$log" | tail -n 1)
+  # Only PASS, or OPEN with every failing item pending, is accepted
+  if ! [[ "$last" =~ ^SIGNOFF\ (PASS|OPEN)([^A-Za-z_]|$) ]]; then
+    echo "test: $config ended with '$last' (exit $rc)"
+    failed+=("$config")
+  elif [ "$rc" -ne 0 ]; then
+    echo "test: $config ended with '$last' but exited $rc"
+    failed+=("$config")
+  else
+    echo "test: $config: $last"
+  fi
+done
+
+# Run the project's own tests
 echo "== pytest"
 python3 -m pytest -q tests
+pytest_rc=$?
+[ $pytest_rc -eq 0 ] || failed+=("pytest (exit $pytest_rc)")
+
+if [ ${#failed[@]} -gt 0 ]; then
+  echo "test: failed: ${failed[*]}"
+  exit 1
+fi
+echo "test: every configuration ended PASS or OPEN, and pytest passed"
