@@ -1,14 +1,9 @@
-# dstage: floating band capacitors stopped the DC operating point
+# Floating band capacitors stopped the DC operating point
 
-**First cut.** Each band capacitor (cap_cmim) hung behind a single NMOS switch (gate = b0/b1/b2).
-With a band bit at 0 the capacitor's plate node has no DC path but the off switch's leakage.
+**Seen:** An operating-point deck of rx and dline at tt, 27 C, band 000: gmin stepping and source stepping failed, and only the transient-op fallback found a point. With band 111 the same deck converged at once.
 
-**What showed it.** Scratch deck /tmp/line/b/op.sp (tt, 27 C, rx + dline, band 000, `op`):
-"Dynamic gmin stepping failed", "True gmin stepping failed", "source stepping failed"; only the
-transient-op fallback found a point. With band 111 (all switches on) the same deck converged at
-once, so the floating plates were the cause.
+**Cause:** Each band capacitor (cap_cmim) hung behind a single NMOS switch, so with its bit at 0 the plate had no DC path but the off switch's leakage.
 
-**Fix.** Each switch is now a transmission gate (NMOS on bK, PMOS on a local inverse bKn), and a
-small NMOS (0.3/0.13, gate bKn) holds a deselected capacitor at vss. The DC point converges
-directly for every band, and the PMOS half keeps the switch's resistance low over the whole
-swing (the NMOS-only switch charged the capacitor only to VDD - Vt).
+**Fix:** Each switch became a transmission gate, with a small NMOS (0.3/0.13) holding a deselected capacitor at vss. The band capacitors were later replaced by MOS capacitors switched by their gate, which have a DC path on every node.
+
+**Shown by:** bands bench, the operating point of every band at every corner.
