@@ -1,38 +1,315 @@
-Second review of the plan: the cases that held
-==============================================
+Design review
+=============
 
-The second review read the plan and the specification; nothing was simulated there. Each case
-below held for the plan as written. What the project did about it, and the run that shows it,
-is in doc/review.md (section "Second review"); cases whose part is not built yet stand on
-signoff/pending until it is.
+The plan of Megdel was reviewed before any circuit was drawn (findings DR1 to DR9), read again
+by a second review (cases 1 to 5), and reviewed once more after the first transistor loop
+(findings DR10 to DR21). The Megdel design review gives each finding with its worked failing case.
+This table keeps the result: the failing case in short, its severity, the fix or the reason for
+none, the test or run that covers it, and its status.
 
-1. Loss of lock from ordinary dither
-   In tracking the detector's sign is close to random (delta/sigma 0.13 to 0.58), so a
-   loss-of-lock rule of one sign for just over the ladder's walk-back (16 reference cycles, 8
-   samples at half rate) trips every millisecond or sooner and restarts the ladder, adding
-   jitter to a healthy loop. The rule now asks for 64 one-sided clk_ctl samples in tracking,
-   kept apart from the ladder's limit.
+Severity is **high** where the plan as written fails a binding row of the specification, cannot
+lock, or cannot recover, and **medium** where a row keeps too little margin or a bench shows
+less than it claims. Status is **answered** where the covering test or run exists and shows the
+fix at every corner it asks, **partly answered** where part of it does, and **open** where the
+part that shows it is not built or not yet run. Tests and rows are named as in
+signoff/megdel.toml (bench, then row or figure), cocotb cases as cases of the logic bench, and
+pending items by their key in signoff/pending.
 
-2. The harmonic detector is blind below d*T
-   Latches set and cleared by rising edges see the same order of tap edges for every D < T, so
-   a line at 0.55T reads like one at 0.9T; at 75 MHz on fast silicon the search's first step
-   can sit below d*T, where the detector's sign is wrong, and the search then rejects a legal
-   reference. The sampler now also takes tap0's level at tap6's rising edge: high, with the
-   long-delay latch clear, means too short, for every D below 4dT/3.
+Figures quoted in the status column come from the sign-off run of commit bccb1dd (the README
+gives that run's table).
 
-3. The top gear was too weak for the cold-start budget
-   Gear 32 as 32 times the band's tracking current is 3.2 uA in band 7; with real pulse widths
-   the 75 MHz acquisition takes about 195 cycles, and the total cold start exceeds 200. The
-   acquisition gears are now fixed currents (10, 2.6 and 0.64 uA) whatever the band; only the
-   tracking gear follows the band.
+Plan review (DR1 to DR9)
+------------------------
 
-4. Band 0 judged at v_mid can reject a legal 150 MHz reference
-   With the plan's band ratios, D_mid(0) on slow, hot silicon can exceed the 6.67 ns period
-   even though D_min(0) does not. If band 0 is still too long at v_mid the loop is released
-   in band 0 all the same; above range is reported only when dn stays one-sided with vctrl at
-   the v_fast clamp beyond the longest legal acquisition.
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 8 22 25 15
 
-5. A short reference loss reset the divide ratio
-   `lost` was to reset the logic, which a reader takes to include the divide register: after
-   a 2 us reference gap a system set up for /4 would get /1. Only rst_n now resets div, icp
-   and a forced band; `lost` resets the sequencer, the search and the lock flags.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR1 acquisition overshoots and hunts
+     - tt, 150 MHz cold start. A 32x current overshoots by 26 to 78 ps, tracking needs 65 to 195
+       cycles to walk it back, the one-sign window turns acquisition on again, and cold start
+       exceeds 200 cycles.
+     - high
+     - Gear ladder 32, 8, 2, 1, one step down at each sign reversal the logic sees. Loss-of-lock
+       windows above the worst walk-back. The model carries the sampling latency.
+     - model bench, row cold_start (model.lock_cycles at 75, 100, 125 and 150 MHz, every
+       corner). logic bench, cold-start cases at the same references. startup bench at tt
+       (lock transient).
+     - partly answered. The transistor loop locked at every corner with the ladder (lock flag
+       at 701 to 1248 ns). The cold_start row is open until the model bench runs.
+   * - DR2 lock parks at the fast rail
+     - ss_hot, 1.14 V. Lock sits within 0.12 V of a rail, outside the pump's compliance, and
+       the line gain there halves the bandwidth below 1/60.
+     - high
+     - dlbias is a voltage-to-current stage and the band spans vctrl 0.35 to 0.80 V. The search
+       decides each band at v_mid and the loop starts there.
+     - cp bench, row dr2_cp_balance (up and dn within 10 % over the window, every gear, every
+       corner). bands bench, band edges at both temperatures. loop bench, vctrl_lock_v. model
+       bench, Kdl at the lock point (rows bandwidth_low, bandwidth_high).
+     - partly answered. Balance 6.9 % worst (ff_cold), vctrl at lock 0.507 to 0.577 V. Kdl in
+       the model is open until the model bench runs.
+   * - DR3 tap0 and tap8 have different edges
+     - tt, 150 MHz. tap0 comes from rx with fast edges, so stage 1 is off by 60 to 120 ps and
+       DJ, duty, tap spacing and static phase error fail with no mismatch.
+     - high
+     - A replica stage before tap0 and a dummy stage after tap8, so all nine taps share one
+       driver, slew and load.
+     - loop bench, row dr3_tap_spacing_systematic (tt) and rows static_phase_error and dj
+       (every corner). bands bench, tap_sys_150_pct and tap_sys_75_pct (every corner). taps
+       bench, row tap_spacing.
+     - partly answered. 0.66 % of T/8 at tt in the locked loop. The bands figures are open
+       until the bands bench prints them, and the taps bench is not built (pending taps).
+   * - DR4 harmonic detector samples taps on their edges
+     - Steady lock at 150 MHz. Taps sampled on their own edges read as harmonic lock, raise
+       loss of lock and pick wrong bands. At 40 % duty a level check flags every correct lock.
+     - high
+     - tsamp, samplers clocked by clk_ctl itself. The harmonic bits come from rising edges
+       only, using taps at least T/8 from the sampling instant.
+     - cells bench, row tsamp_samples (every corner). logic bench, harmonic cases with sampling
+       jitter at 40 and 60 % duty and a forced start at 2T.
+     - partly answered. The samplers read right at every corner. The logic cases are open
+       until the logic bench runs (pending fault_harmonic).
+   * - DR5 detector reset rule inverted
+     - pd bench, 2 ps offset. A reset that releases after the latches' set loses the pulse, and
+       one that asserts before the set makes it shorter than T/2.
+     - high
+     - The reset releases at least 30 ps before the set and asserts at least 30 ps after it, at
+       every corner.
+     - pd bench, rows dr5_reset_release, dr5_reset_assert, pd_sign and pd_width_min (every
+       corner). Fault tests/faults/pd_no_assert_delay.patch must fail pd_width_min.
+     - answered. Release margin 43.5 ps worst (ff_cold), assertion margin 51.47 ps worst
+       (sf_hot), and the fault was caught.
+   * - DR6 the logic's clock comes from the line it controls
+     - Power-up with vctrl at 0 V, or a reference stopped high. The line is dead, so clk_ctl
+       is dead and the logic never presets, and a held dn pulse drains vctrl while lock shows.
+     - high
+     - rst_n and the clock-loss cell cklos act asynchronously (preset to minimum delay, logic
+       reset, lock cleared, lol set). The vctrl clamps keep the line running.
+     - startup bench at tt, row dr6_startup_vctrl_zero (supply ramp, no initial conditions).
+       cells bench, rows cklos_time_low, cklos_time_high, cklos_no_false_loss and
+       cklos_recover (every corner). logic bench, reference stopped high and low for 2 us and
+       restored.
+     - partly answered. The loop bench locked from vctrl = 0 V at tt, and the clock-loss rows
+       hold at every corner. The reference-stop cases are open until the logic bench runs, and
+       a transistor case has no bench yet (pending fault_ref_stop).
+   * - DR7 nothing holds vctrl inside the benched window
+     - A reference 3 % below f_low at ff_cold. Acquisition pulls vctrl out of the benched
+       range, lock is set at an unmeasured point, and past 1.5T the detector's sign inverts.
+     - high
+     - The pump stops up at v_slow and dn at v_fast. The bands bench measures D at those
+       clamps and the model's D(v) ends there.
+     - cp bench, rows dr7_clamp_low and dr7_clamp_high (every corner). logic bench, cases at
+       0.97 f_low (60 % duty) and 1.03 f_high (range_err set, lock never set).
+     - partly answered. The clamps stop within 11.78 mV below v_slow and 14.47 mV above v_fast.
+       The range cases are open until the logic bench runs (pending fault_range_edges).
+   * - DR8 bandwidth window not budgeted over the range
+     - tt, 75 MHz. With a pump current inverse to the band delay the bandwidth reaches 5.7 to
+       8.8 % of f_ref, and at 150 MHz on the flat part of the tuning curve it falls below 1/60.
+     - high
+     - Tracking current I_track(b) proportional to D_mid(b)^-1.5, fitted to sigma(T) from
+       .noise, scaled by icp.
+     - model bench, rows bandwidth_low and bandwidth_high (75, 100, 125 and 150 MHz, every
+       corner). cp bench, rows cp_track_b0 and cp_track_b7.
+     - partly answered. The tracking DAC is built. Band 7 reads 121 nA at fs_hot against 90 to
+       110 nA (pending cp_track_b7). The bandwidth rows are open until the model bench runs.
+   * - DR9 starving-device mismatch spends the tap-spacing budget
+     - taps bench, 30 samples. With L = 0.26 um the spacing sigma is about 1.2 %, and the 4 %
+       row fails in about one run in five.
+     - high
+     - L = 0.52 um in the starving devices. Budget 1 % systematic plus 4.3 times at most 0.65 %
+       random.
+     - taps bench, rows tap_spacing and tap_spacing_stretch (30 samples).
+     - open. The taps bench is not built (pending taps). Mismatch runs outside sign-off put the
+       stage at 0.63 % pooled.
+
+Second review (cases 1 to 5)
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 8 22 25 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1 loss of lock from ordinary dither
+     - In tracking the detector's sign is close to random, so one sign for just over the
+       ladder's walk-back (8 samples) trips every millisecond or sooner and restarts the ladder.
+     - high
+     - Loss of lock needs 64 one-sided clk_ctl samples in track, kept apart from the ladder's
+       limit.
+     - logic bench, lock hold of at least 1e5 reference cycles with sigma at both ends of the
+       permitted delta/sigma (0.13 and 0.58).
+     - open. Shown once the logic bench runs (pending review2_case1).
+   * - 2 harmonic detector blind below d T
+     - Rising-edge latches read every D < T alike, so at 75 MHz on fast silicon the first
+       search step can sit below d T and the search rejects a legal reference.
+     - high
+     - tsamp also takes tap0's level at tap6's rising edge (shs). High, with shl clear, reads
+       too short for every D below 4dT/3.
+     - cells bench, row tsamp_samples (shl and shs read 00 at T, 01 at 0.5T, 11 at 1.5T).
+       logic bench, case 2.
+     - partly answered. The sampler reads right at every corner. The search's use of shs is
+       open until the logic bench runs (pending review2_case2).
+   * - 3 top gear too weak for the cold-start budget
+     - Gear 32 as 32 times band 7's tracking current is 3.2 uA, and the 75 MHz acquisition
+       takes about 195 cycles.
+     - high
+     - Acquisition gears are fixed currents (10, 2.6 and 0.64 uA) in every band. Only the
+       tracking gear follows the band.
+     - cp bench, rows cp_gear32, cp_gear8 and cp_gear2 (every corner). model bench, row
+       cold_start at 75 MHz in band 7.
+     - partly answered. The pump's gears are built and benched. The cold start is open until
+       the model bench runs (pending review2_case3).
+   * - 4 band 0 at v_mid rejects a legal 150 MHz reference
+     - On slow, hot silicon D_mid(0) can exceed 6.67 ns while D_min(0) does not, so the search
+       reports above range.
+     - high
+     - Band 0 still too long at v_mid is released in band 0 all the same. The line is sized so
+       that D_mid(0) < T.
+     - bands bench, row band0_mid_below_t (every corner, both temperatures). logic bench,
+       case 4.
+     - partly answered. D_mid(0) is 5.954 ns worst (ss_hot, -40 C) against 6.667 ns. The rule
+       is open until the logic bench runs (pending review2_case4).
+   * - 5 a reference loss resets the divide ratio
+     - After a 2 us reference gap a system set up for /4 gets /1, because `lost` resets the
+       logic.
+     - medium
+     - `lost` resets only the sequencer, the search and the lock flags. rst_n also resets div,
+       icp and the forced band.
+     - logic bench, reference stopped for 2 us with /4 written. Fault
+       tests/faults/logic_lost_resets_div.patch must fail logic_failures.
+     - open. Shown once the logic bench runs (pending review2_case5).
+
+Review of the first loop and the next stages (DR10 to DR21)
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 8 22 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR10 detector input mismatch exceeds the static phase error row
+     - Band-7 edges at 75 MHz. One sigma of the minimum tap input's threshold moves the
+       decision by 19 ps, about 27 ps for two inputs, against the plan's 2 ps.
+     - high
+     - The standard tap input grows to about 15 times the old area (longer L), tload with it,
+       and the band capacitors are re-tuned. The detector and combiner join the mismatch run.
+     - pd bench, figure decision_offset_ps and its mismatch samples at tt (worst within 15 ps).
+       taps bench, mismatch rows for the detector's offset and the duty (later stage).
+     - open. Shown by the pd bench with the new input, then by the taps bench's mismatch rows.
+   * - DR11 band bits are the band capacitors' return
+     - fs_hot, band 7, 75 MHz, bits from sg13g2_buf_2 through 21 fF. The bit lines ripple 40
+       to 69 mV and the systematic spacing rises from 0.29 % to 1.53 %.
+     - medium
+     - Each stage drives its own band capacitors from local bit inverters on the analog supply.
+       Benches drive the bits through the logic's own output cell.
+     - bands bench, tap_sys_150_pct and tap_sys_75_pct, each within 1 % at every corner.
+     - open. Shown by the bands bench with the real drive.
+   * - DR12 detector bench drives both rates with one band's edges
+     - The pd bench feeds every condition through a band-3 stage, while at 75 MHz the line
+       runs in band 6 or 7 with edges 2.7 times slower.
+     - medium
+     - Band 7 edges at 75 MHz and band 0 to 2 edges at 150 MHz, each at the corner's lock
+       vctrl found in the deck.
+     - pd bench, rows pd_sign, pd_width_min, pd_width_max, dr5_reset_release,
+       dr5_reset_assert and the small_* figures (every corner).
+     - open. Shown by the pd bench so driven.
+   * - DR13 samplers change on the edge that clocks the logic
+     - fs_hot. su and sd change 266 to 345 ps after clk_ctl rises, so logic capturing them on
+       that edge behind a clock tree of similar delay has a hold race that timing misses.
+     - high
+     - The logic captures su, sd, shl and shs on clk_ctl's falling edge. The flow's
+       constraints take the samplers' timing as input delays.
+     - cells bench, tsamp_clk_q_min_ps and tsamp_clk_q_max_ps (every corner). flow, row
+       logic_hold_slack with those input delays (later stage). loop bench with the RTL.
+     - open. Shown by the cells bench figures, then by the flow's hold slack.
+   * - DR14 start-up run and reference drive claim more than they show
+     - The loop bench starts from an operating point with vctrl forced to 0 V, so cklos and
+       the bias are already running, and ref_in has ideal 100 ps edges.
+     - medium
+     - Ramp the supply from 0 V with no initial conditions. Drive ref_in through about 1 kOhm
+       with 1 ns edges in every bench.
+     - startup bench at tt (row dr6_startup_vctrl_zero). The reference source of every bench.
+     - open. Shown by the startup bench so driven.
+   * - DR15 sign-off loop runs do not fit CI
+     - The core simulates 25 to 28 ns a minute. One transient per corner needs 86 to 104
+       minutes at ss_hot, and five corners 370 to 450 CPU-minutes.
+     - high
+     - The loop bench runs its parts side by side from known states (settling from preset
+       codes with a phase error, the step and the 200-step window from a lock point).
+     - loop bench, settling, step and window parts. The CI duration and each bench's
+       CPU-minutes, stated in the README. Pending loop_window_step until the window part runs.
+     - open. Shown by a whole CI run within its time.
+   * - DR16 a reference well below range is never flagged
+     - tt, 37.5 MHz. Band 7's D(v_mid) lies below d T, the detector says dn every cycle,
+       vctrl sits at the v_fast clamp, neither range rule applies and range_err stays clear.
+     - high
+     - Below range when band 7 stays one-sided in either sign, or shs stays set, beyond the
+       longest legal acquisition (above range mirrored with shl in band 0). The model's
+       detector covers D from 0.4T to 1.6T at 40, 50 and 60 % duty.
+     - logic bench, row below_range and the below-range cases at 37.5 MHz (50 % duty) and
+       0.97 f_low (60 % duty).
+     - open. Shown once the logic bench runs.
+   * - DR17 step match not measurable as defined
+     - A +1 % step is one-sided for 126 to 167 cycles, so the 64-sample loss-of-lock rule
+       restarts the ladder. The pump adds 117 to 217 aC a cycle one way, which the model lacks.
+     - high
+     - A test register holds the tracking gear and masks loss of lock. The model carries the
+       signed charge per cycle from up-only and dn-only trains.
+     - loop bench, step part, row step_match (every corner). cp bench, signed charge figures
+       from up-only and dn-only trains.
+     - open. Shown by the step part of the loop bench with the model beside it.
+   * - DR18 drawn detector's offset row and fault
+     - The locked row rejects a wrong decision at 2 ps, so a 3 ps layout-offset row would pass
+       a failing layout, and a fault that moves a wire to another metal changes no decision.
+     - medium
+     - An own row on the extracted detector's decision offset within 1 ps (bisection, every
+       corner and duty), and a planted layout fault that moves the decision.
+     - pd configuration (kind analog), row pd_extracted_sign and the offset row, with its
+       layout fault (later stage).
+     - open. The detector is not drawn yet (pending pd_layout).
+   * - DR19 cold-start budget undercounts, lock windows lack the bias lag
+     - Counted from the control rules the budget is 192 of 200 cycles, not 158. The
+       transistors' 10 to 18 cycle dither comes from a 10 to 16 ns bias lag that the model
+       lacks.
+     - medium
+     - Recount the budget. The model carries the bias lag measured at each corner. Lock is
+       declared on counted sign reversals or on windows sized from the transistor dither.
+     - model bench, row cold_start. startup bench at tt, own row comparing the model's
+       release-to-lock count with the transistors'. logic bench, cold-start cases.
+     - open. Shown by the startup bench's comparison and the cold_start row.
+   * - DR20 reset margins in the metastable region
+     - tt, ss_hot, ff_cold. The set delay grows 20 to 58 ps each time the offset halves, so the
+       assertion margin is 8 to 27 ps at 1 ps and negative at 0.5 ps (down to -50 ps).
+     - medium
+     - Extend the sweep down to 0.1 ps and show one output, no pulse lost and none carried on.
+       Mend the regeneration or the assertion delay if a pulse is lost or runs on.
+     - pd bench, small_wrong_decisions, small_lost_pulses, small_reset_release_margin_ps and
+       small_reset_assert_margin_ps with their rows (every corner).
+     - open. Shown by the pd bench's sweep to 0.1 ps.
+   * - DR21 a disturbance that moves the lock point drops lock
+     - tt, 150 MHz, locked. A supply step of tens of mV or a 1 to 2 % reference step moves the
+       lock point by 100 to 140 ps, tracking slews 0.5 ps a cycle, and lock returns after 180
+       to 195 cycles.
+     - medium
+     - In track, a one-sided run of about 16 samples steps up one gear without dropping lock,
+       and each reversal steps down again. The line's supply sensitivity is printed.
+     - model bench, disturbance rows (supply step and reference step, every corner) and the
+       supply sensitivity. logic bench, +1.5 % reference step in track. loop bench,
+       disturbance at tt on transistors.
+     - open. Shown by the model bench's disturbance rows and the logic bench's step case.
