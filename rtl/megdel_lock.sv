@@ -33,10 +33,10 @@ module megdel_lock #(
   localparam int LOCK_REVERSALS = 3;
   // far above any run of a healthy loop at delta/sigma 0.13 to 0.58
   localparam int LOSS_RUN = 64;
-  // 32 reference cycles, about four times the transistor loop's half dither
-  localparam int BOOST_RUN = 16;
-  // a further step every 8 reference cycles of the same sign
-  localparam int BOOST_STEP = 4;
+  // 16 reference cycles, beyond the transistor loop's longest half dither (9)
+  localparam int BOOST_RUN = 8;
+  // a further step every 4 reference cycles of the same sign
+  localparam int BOOST_STEP = 2;
 
   localparam logic [RUN_BITS-1:0] RUN_FULL = '1;
 

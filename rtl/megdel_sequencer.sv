@@ -55,6 +55,7 @@ module megdel_sequencer #(
   localparam logic [1:0] BOOST_TOP = GEAR_8;
 
   logic [3:0] count;
+  logic       settling;
   logic       release_seen;
   logic       release_now;
   logic       acquire_fail;
@@ -64,9 +65,11 @@ module megdel_sequencer #(
   logic       boost;
   logic       mid_done;
 
+  // The first sample after a release was taken with the codes before it, so
+  // the ladder and the lock rules ignore it.
   always_comb begin
-    active = state == ACQUIRE || state == TRACK;
-    track  = state == TRACK;
+    active = (state == ACQUIRE || state == TRACK) && !settling;
+    track  = state == TRACK && !settling;
   end
 
   // release from the present vctrl when force and TEST[2] become set together
@@ -96,8 +99,10 @@ module megdel_sequencer #(
   always_ff @(posedge clk_ctl or negedge rst_n) begin
     if (!rst_n) begin
       release_seen <= 1'b0;
+      settling     <= 1'b0;
     end else begin
       release_seen <= force_band && release_present;
+      settling     <= preset != PUMP_RUNS || release_now;
     end
   end
 

@@ -1,0 +1,37 @@
+"""Build the control RTL in Icarus and run cocotb modules around the model"""
+import os
+import sys
+from pathlib import Path
+
+from cocotb_tools.runner import get_runner
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
+
+
+def run(test_module, params, build_dir, rtl_dir=None, testcase=None, results_xml="results.xml"):
+    """Compile rtl/*.sv and run TEST_MODULE; returns the path of its JUnit results."""
+    rtl_dir = Path(rtl_dir or ROOT / "rtl")
+    sources = sorted(rtl_dir.glob("*.sv"))
+    if not sources:
+        raise FileNotFoundError("no SystemVerilog sources in %s" % rtl_dir)
+    params = Path(params).resolve()
+    if not params.is_file():
+        raise FileNotFoundError("no parameter file %s" % params)
+    build_dir = Path(build_dir).resolve()
+
+    runner = get_runner("icarus")
+    runner.build(sources=sources, hdl_toplevel="megdel_ctrl", build_dir=build_dir,
+                 timescale=("1ps", "1ps"), always=True)
+    path = os.pathsep.join([str(HERE), str(ROOT)] + [p for p in os.environ.get("PYTHONPATH", "").split(os.pathsep) if p])
+    results = runner.test(hdl_toplevel="megdel_ctrl", test_module=test_module, testcase=testcase,
+                          build_dir=build_dir, test_dir=build_dir, results_xml=results_xml,
+                          extra_env={"MEGDEL_PARAMS": str(params), "PYTHONPATH": path},
+                          seed=1)
+    return Path(results)
+
+
+if __name__ == "__main__":
+    module = sys.argv[1] if len(sys.argv) > 1 else "logic_cases"
+    cases = sys.argv[2:] or None
+    print(run(module, ROOT / "tests" / "cases" / "logic_hand.json", ROOT / "build" / "logic", testcase=cases))
