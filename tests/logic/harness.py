@@ -1,10 +1,9 @@
 """Closed loop of the control RTL around the loop model"""
-import math
-
 import numpy as np
 from cocotb import start_soon
 from cocotb.triggers import ClockCycles, Event, FallingEdge, Timer
 
+import measures
 from model.loop import Plant
 
 # tsamp's outputs settle this long after clk_ctl rises
@@ -229,17 +228,10 @@ class Loop:
 
     # measures
     def settled(self, cycles=32, limit_s=20e-12):
-        """Both signs and |D - T| < limit over the last cycles (the specification's lock test)."""
-        if len(self.errors) < cycles:
-            return False
-        e = np.abs(self.errors[-cycles:])
-        return bool(np.all(e < limit_s) and any(self.ups[-cycles:]) and any(self.dns[-cycles:]))
+        return measures.settled(self.errors, self.ups, self.dns, cycles, limit_s)
 
     def worst_error(self, start, stop=None):
-        return float(np.max(np.abs(self.errors[start:stop])))
+        return measures.worst_error(self.errors, start, stop)
 
     def last_exceed(self, start, limit_s):
-        """Reference cycles from start to the last cycle with |D - T| >= limit (0: never)."""
-        e = np.abs(np.array(self.errors[start:]))
-        over = np.nonzero(e >= limit_s)[0]
-        return 0 if over.size == 0 else int(over[-1]) + 1
+        return measures.last_exceed(self.errors, start, limit_s)
