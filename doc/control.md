@@ -1,70 +1,243 @@
-# Megdel control logic: the rules the RTL is to keep
+# Megdel control logic
 
-The control logic (rtl/, SystemVerilog, clocked by clk_ctl = tap2 / 2) is not built yet; it is
-the next issue's work and stands on signoff/pending. Until then the loop benches run a
-behavioural sequencer (benches/common/seq_beh.v), a bench stand-in that makes only the sequence
-the loop bench needs. This page holds the rules the RTL is to keep: the plan's (architecture,
-section "Control logic") and those the second review of the plan added. Each rule added by a
-review case names the case; each such case is also a row of signoff/pending until a test of
-the RTL shows it.
+The control logic (rtl/, top module `megdel_ctrl`) starts the delay line, chooses its band, walks
+the charge pump down its gear ladder into tracking and reports lock. It runs on clk_ctl, which is
+tap2 divided by two, so it sees one detector sample every two reference cycles. It is plain
+synthesisable SystemVerilog with one module a file:
 
-## Inputs and outputs
-- From the analog core (doc/blocks.md): clk_ctl; su, sd (up and dn sampled on clk_ctl's
-  rising edge); shl, shs (the harmonic detector's bits, sampled on the same edge); lost
-  (cklos, asynchronous).
-- To the core: preset[1:0], gear[1:0], band[2:0], icp[1:0], div[1:0]. Out: lock, lol,
-  range_err.
+| file | module | contents |
+|---|---|---|
+| megdel_ctrl.sv | megdel_ctrl | top level, reset domains |
+| megdel_sequencer.sv | megdel_sequencer | presets, gear ladder, tracking, restarts, range error |
+| megdel_search.sv | megdel_search | three-step band search |
+| megdel_lock.sv | megdel_lock | sign history, lock and loss of lock, harmonic runs |
+| megdel_capture.sv | megdel_capture | falling-edge capture of the samplers |
+| megdel_regs.sv | megdel_regs | host register port and its clock-domain crossings |
+| megdel_sync.sv | megdel_sync | two-flop synchroniser |
+| megdel_reset_sync.sv | megdel_reset_sync | reset synchroniser |
 
-## Sequence
-reset -> preset v_fast -> band search (vctrl held at v_mid) -> release from v_mid with gear 32
--> one gear down (32, 8, 2, 1) at each sign reversal seen -> track -> lock.
+## Ports
 
-- The v_fast preset lasts until vctrl has settled from any start, power-up with vctrl at 0 V
-  included (the pump's preset slews about 12 mV/ns: 8 clk_ctl cycles at 150 MHz), and the
-  v_mid preset until it has settled again; a release with the line outside the detector's
-  capture range (d T < D < (2 - d) T) gives signs that step the ladder down on nothing
-  (doc/failures/loop-released-outside-capture.md).
-- Acquisition gears are fixed currents, 10, 2.6 and 0.64 uA, independent of the band; only
-  the tracking current follows the band, I_track(b) proportional to D_mid(b)^-1.5, scaled by
-  icp (second review, case 3). The pump implements this (analog/cp.sp).
-- Sign latency: the logic acts on a sample no more than 4 reference cycles old (second review,
-  case 3); the ladder budget is recomputed from that in the model.
+| port | dir | width | description |
+|---|---|---|---|
+| clk_ctl | in | 1 | logic clock, f_ref / 2 (37.5 to 75 MHz in range, up to about 125 MHz above it) |
+| rst_n | in | 1 | asynchronous reset, active low, resets everything |
+| lost | in | 1 | clock-loss flag from cklos, asynchronous, active high, resets the loop logic only |
+| su, sd | in | 1 each | up and dn sampled by tsamp on clk_ctl's rising edge |
+| shl, shs | in | 1 each | harmonic bits from tsamp (D > 4T/3, and D < 4dT/3 with shl clear) |
+| host_clk | in | 1 | register port clock, asynchronous to clk_ctl |
+| host_we | in | 1 | write strobe |
+| host_addr | in | 3 | register address |
+| host_wdata | in | 8 | write data |
+| host_rdata | out | 8 | read data |
+| preset | out | 2 | 00 pump runs, 01 vctrl to v_fast, 10 vctrl to v_mid, 11 as 01 |
+| gear | out | 2 | 11 gear 32, 10 gear 8, 01 gear 2, 00 tracking |
+| band | out | 3 | band 0 fastest to band 7 slowest |
+| icp | out | 2 | tracking current, 00 x1/2, 01 x1, 10 x2, 11 x4 |
+| div | out | 2 | output divider, 00 /1, 01 /2, 10 and 11 /4 |
+| lock | out | 1 | lock flag |
+| lol | out | 1 | loss-of-lock flag, set by reset, `lost` or a loss of lock, cleared when lock is declared |
+| range_err | out | 1 | reference out of range |
 
-## Band search
-Three successive-approximation steps with vctrl at v_mid; each settles one clk_ctl cycle and
-counts up against dn samples over three. The slowest band with D(v_mid) < T is kept.
-- Harmonic override: shl = 1 (D > 4T/3) reads too long; shs = 1 with shl = 0 (tap0 still high
-  at tap6's rising edge: D < 4dT/3, covering every D below the detector's d T blind edge)
-  reads too short (second review, case 2: rising-edge latches alone read the same for every
-  D < T).
-- Band 0 still too long at v_mid: the loop is released in band 0 all the same. Above range is
-  reported only if dn stays one-sided beyond the longest legal acquisition with vctrl at the
-  v_fast clamp (second review, case 4: on slow silicon D_mid(0) may exceed T while D_min(0)
-  does not).
-- Band 7 and the detector one-sided beyond the longest legal acquisition with vctrl at the
-  v_slow clamp: below range. Either sets range_err and keeps lock low.
+`up` means the line is too fast (D < T) and the pump lowers vctrl. `dn` means it is too slow.
 
-## Lock and loss of lock
-- Lock: both signs in each of two successive windows of 4 clk_ctl cycles, in track.
-  Open for the RTL: in the transistor loop (loop bench, sign-off run of commit bccb1dd, the
-  detector's pulses read cycle by cycle around the lock flag) the noise-free dither in track runs
-  5-9 reference cycles one way (period about 15 cycles, 7-8 clk_ctl samples) at tt, ff_cold,
-  sf_hot and fs_hot, so a window of 4 samples often holds one sign and the flag's time depends on
-  where the windows fall (fs_hot: 748 ns in that run; 1468 ns in the run of commit 8d74e93, whose
-  line was within 3 ps of T from ~750 ns on). The RTL should size each window to at least one dither period from
-  the model, and the cold-start budget must count those windows.
-- Loss of lock in track needs a one-sided run of 64 clk_ctl samples, separate from and far
-  above the ladder's walk-back limit, so that the near-random signs of a healthy tracking loop
-  (delta/sigma 0.13 to 0.58) do not trip it (second review, case 1). It restarts the ladder at
-  gear 8. A harmonic mismatch, or one sign at gear 8 beyond the worst acquisition, restarts
-  from preset.
+## Start-up sequence
+
+After rst_n or `lost` is released, the logic runs the sequence below. Counts are in reference
+cycles, and each clk_ctl cycle is two of them.
+
+| step | preset | gear | length | ends when |
+|---|---|---|---|---|
+| reset release | 01 | 11 | 4 | the loop reset synchroniser lets go |
+| v_fast | 01 | 11 | 16 | vctrl has reached v_fast from any start, 0 V included |
+| v_mid | 10 | 11 | 12 | vctrl has settled at v_mid |
+| search | 10 | 11 | 24 | three steps of 8 cycles have chosen the band |
+| acquire | 00 | 11, 10, 01 | one-sided runs of at most 128 | the third sign reversal is seen |
+| track | 00 | 00 | | lock is declared after three more reversals |
+
+The band output holds the first trial band (100) from reset, so the line already runs in it
+during both presets.
+
+### Band search
+
+The search keeps the slowest band whose delay at v_mid is shorter than T. It tries the bits from
+band[2] down to band[0]. Each step holds its trial band for one clk_ctl cycle, because the sample
+taken in that cycle belongs to the previous band, and then takes three votes. A vote reads:
+
+| shl | shs | su, sd | vote |
+|---|---|---|---|
+| 1 | any | any | too long |
+| 0 | 1 | any | too short |
+| 0 | 0 | up | too short |
+| 0 | 0 | dn | too long |
+| 0 | 0 | neither | none |
+
+The trial bit is kept when the too-short votes outnumber the too-long votes. A tie clears it. The
+harmonic bits override the detector because the detector is blind below d·T, where it reports dn
+for a line that is much too short (second review, case 2). If band 0 still reads too long, the loop
+is released in band 0 all the same (second review, case 4).
+
+### Gear ladder and tracking
+
+At release the pump runs at gear 32 from v_mid. The first sample after the release is ignored
+because tsamp took it with the codes from before. Every sign reversal seen steps the gear down by
+one (32, 8, 2, tracking), and the third reversal enters tracking.
+
+In tracking, a one-sided run of 8 samples (16 reference cycles, beyond the transistor loop's
+longest half dither of 9 cycles) steps the gear up to gear 2 without dropping lock, and every
+further 2 samples of the same sign step it up once more, to gear 8 at most. Each reversal steps
+it down again. A step of the reference period or supply that moves the lock point by 1.5 % of T
+is therefore closed in about 50 cycles instead of well over 100. TEST[0] turns this off.
+
+### Lock and loss of lock
+
+Lock is declared at the third sign reversal seen in tracking. A one-sided run of 8 samples
+restarts that count, so lock needs a loop that dithers about its lock point. The rule counts
+reversals, not fixed windows, because the transistor loop dithers with a period of 10 to 18
+reference cycles and a short window often holds one sign only.
+
+| event | where | action |
+|---|---|---|
+| 64 one-sided samples | tracking | lock dropped, lol set, ladder again from gear 8 (masked by TEST[1]) |
+| 64 one-sided samples | acquire, any gear | restart from the v_fast preset |
+| shl or shs in 4 samples in a row | acquire or tracking | restart from the v_fast preset |
+
+The 64-sample rule sits far above any run of a healthy tracking loop at δ/σ from 0.13 to 0.58
+(second review, case 1). It covers 128 reference cycles, 1.4 times the longest legal acquisition
+(90 cycles, band 7 at 75 MHz). A restart drops lock and sets lol.
+
+### Reference out of range
+
+A restart sets range_err when its cause shows that the band search could not succeed:
+
+| cause | band in use | meaning |
+|---|---|---|
+| 64 samples of dn in acquire | 0 | above range, the line is too slow even at v_fast |
+| shl in 4 samples in a row | 0 | above range, D > 4T/3 |
+| 64 one-sided samples in acquire | 7 | below range, either sign |
+| shs in 4 samples in a row | 7 | below range, D < 4dT/3 |
+
+The sequencer then starts again from the v_fast preset and keeps retrying. range_err stays set
+until lock is declared, so it clears without host action once the reference returns to range.
+Lock cannot be declared while the reference stays out of range, because the detector never
+reverses sign. Note that with a forced band, range_err reports the reach of that band.
 
 ## Resets
-- rst_n and cklos's lost act asynchronously: preset to v_fast, lock cleared, lol set.
-- lost resets only the sequencer, the search and the lock flags. div, icp and a forced band are
-  reset by rst_n alone, so a written divide ratio survives a reference gap (second review,
-  case 5).
+
+| reset | clears | keeps |
+|---|---|---|
+| rst_n low | everything: sequencer, search, lock flags, range_err and every register | |
+| lost high | sequencer, search, lock, lol, range_err, sampler capture | BAND, ICP, DIV, TEST |
+
+Both act at once and release through a two-stage synchroniser on clk_ctl. While either is
+asserted, preset is 01 so the line runs at minimum delay and clk_ctl returns with the reference
+(DR6). A written divide ratio survives a reference gap (second review, case 5).
 
 ## Registers
-band (read back, with force), icp (default 01), div (/1, /2, /4), status; written through a
-port synchronised into the clk_ctl domain.
+
+| address | name | bits | access | reset | description |
+|---|---|---|---|---|---|
+| 0 | BAND | [2:0] | write | 000 | band used while forced |
+| | | [2:0] | read | 100 | band in use |
+| | | [3] | read/write | 0 | force the band and skip the search |
+| 1 | ICP | [1:0] | read/write | 01 | tracking current scale |
+| 2 | DIV | [1:0] | read/write | 00 | output divide ratio |
+| 3 | TEST | [0] | read/write | 0 | hold the tracking gear (no step-up in tracking) |
+| | | [1] | read/write | 0 | mask loss of lock |
+| | | [2] | read/write | 0 | release from the present vctrl |
+| 4 | STATUS | [0] | read | 0 | lock |
+| | | [1] | read | 1 | lol |
+| | | [2] | read | 0 | range_err |
+| | | [6:3] | read | 0 | sequencer state |
+
+Addresses 5 to 7 read 0 and ignore writes. The sequencer states are 0 v_fast, 1 v_mid, 2 search,
+3 acquire and 4 tracking.
+
+### Test register
+
+With the band forced, setting TEST[2] releases the pump from the present vctrl and skips both
+presets and the search. The release happens when force and TEST[2] become set together, and at
+every start after rst_n or `lost` while both are set. With TEST[0] set as well the logic starts
+directly in tracking. A restart caused by a harmonic or a failed acquisition always runs both
+presets, to avoid looping on a false lock.
+
+For a step-response run, write BAND with the band in use and force set, then TEST = 111. The
+logic restarts in tracking with the tracking gear held and loss of lock masked.
+
+The module parameters BAND_RESET (4 bits, as BAND[3:0]) and TEST_RESET (3 bits) set the reset
+values of those two registers. A testbench can use them to start from a known vctrl with the band
+forced. Both default to 0.
+
+## Timing
+
+| path | rule |
+|---|---|
+| su, sd, shl, shs to the logic | captured on clk_ctl's falling edge (DR13). tsamp changes them 0.27 to 0.35 ns after the rising edge, so the capture has half a clk_ctl period of setup and no hold race with the rising edge |
+| capture flops to the rest | half-cycle paths, rising edge after a falling edge |
+| rst_n, lost | asynchronous assertion, release synchronised to each clock |
+| host registers to clk_ctl | one 11-bit transfer through a request and acknowledge toggle pair, each through a two-flop synchroniser |
+| status to host_clk | 10-bit snapshots the same way, renewed continuously |
+| lost to host_clk | a two-flop synchroniser, so STATUS shows lock dropped while the reference is away |
+
+For static timing, the paths from config_hold to config_ctl and from status_hold to status_host
+are asynchronous, because the request toggle reaches the receiving side only after its
+synchroniser and the bus has then been still for at least two receiving cycles. Constrain them
+with a maximum delay of one period of the receiving clock. The inputs of megdel_sync and
+megdel_reset_sync are asynchronous too.
+
+A write reaches clk_ctl about three clk_ctl cycles plus three host_clk cycles after host_we. A
+second write while one is in flight is carried by the next transfer. STATUS lags the logic by a
+few cycles of each clock. Note that a write within two host_clk cycles of the release of rst_n is
+lost, because the port is still in reset then.
+
+## Verification
+
+Run `make rtl` (scripts/rtl_check.sh). It runs the Icarus reset test (tests/rtl/reset_tb.sv), which
+fails on any unknown or floating output in reset, after `lost`, after a second rst_n and while
+running, and checks the reset values. It then synthesises the RTL in yosys through read_slang and
+fails on any latch. tests/rtl/test_rtl_check.py runs the script in pytest, and shows that a flop
+without reset and a latch are both caught.
+
+The logic bench (benches/logic.py, the specification's "logic") runs the cocotb suite in
+tests/logic/logic_cases.py around the loop model. The harness (tests/logic/harness.py) drives
+clk_ctl at f_ref / 2 and advances the model one reference cycle at a time with the logic's codes.
+It presents su and sd (the decision of the last reference cycle before each rising edge) and shl
+and shs 0.3 ns after clk_ctl rises, and it raises `lost` after 1 µs without clk_ctl edges and
+lowers it on the fourth edge after they return. The bench uses tests/cases/model_tt.json when
+that file exists and the hand-set tests/cases/logic_hand.json otherwise, and prints which.
+
+| test | case | pass condition |
+|---|---|---|
+| cold_start_75 to cold_start_150 | 75, 100, 125 and 150 MHz from vctrl = 0 V | lock within 200 cycles of reset release, held 400 cycles, |D − T| < 20 ps over the last 32 with both signs |
+| below_range_half_rate | 37.5 MHz, 50 % duty (DR16) | range_err set in band 7, lock never set in 3000 cycles |
+| below_range_edge | 0.97 of the lowest reachable reference, 60 % duty (DR7) | as above |
+| above_range_edge | 1.03 of the highest reachable reference (DR7) | range_err set in band 0, lock never set |
+| reference_stopped_high, _low | 125 MHz, /4 written, reference stopped for 2 µs (DR6, case 5) | relock within 200 cycles of the restart, divide ratio /4 throughout |
+| harmonic_duty_40, _60 | 150 MHz with 150 ps rms jitter on the harmonic sampling (DR4) | lock within 200 cycles, held 4000 cycles |
+| harmonic_start_2t | line started at D = 2T from a forced release (DR4) | no lock at the harmonic, lock at D = T |
+| case2_search_below_dt | delays × 0.8, 75 MHz, 60 % duty, first trial below d·T | search gives the rule's band, cold start passes |
+| case4_band0_long_at_mid | delays × 1.25, 150 MHz, band 0 too long at v_mid | locks in band 0, cold start passes |
+| lock_hold_sigma_wide, _narrow | δ/σ = 0.13 and 0.58 at 150 MHz (case 1) | no lock drop in 100 000 cycles |
+| reference_step_in_track | +1.5 % period step in tracking at 150 MHz (DR21) | |D − T| < 20 ps from 60 cycles after the step on, lock held |
+| test_register_holds_track | TEST = 011 and the band forced, +1 % period step (DR17) | gear stays at tracking, no lock drop |
+| registers_read_back | every register | writes reach the outputs, read back, forced band applied |
+
+The bench prints `tests`, `failures` and `below_range_flagged`. A test that does not run counts
+as a failure, and a missing or unreadable result fails the bench. The planted fault
+tests/faults/logic_lost_resets_div.patch lets `lost` reset the registers, and the two
+reference-stop tests then fail.
+
+### Results
+
+Logic bench, commit c99c88d, hand-set parameters (tests/cases/logic_hand.json, not measured): 19
+tests, 0 failures, below_range_flagged 1. The suite took 68 s of one core.
+
+| case | result |
+|---|---|
+| cold start 75 / 100 / 125 / 150 MHz | lock after 120 / 124 / 82 / 144 reference cycles |
+| 37.5 MHz, 0.97 f_low, 1.03 f_high | range_err after 64, 64 and 184 cycles, lock never set |
+| reference stopped high or low for 2 µs | relock after 86 cycles, /4 kept |
+| 40 % and 60 % duty at 150 MHz | lock after 162 and 124 cycles |
+| start at 2T | lock at D = T after 160 cycles |
+| lock hold, δ/σ 0.13 and 0.58 | no drop in 100 000 cycles, gear stepped up in 0.50 % and 0.12 % of samples |
+| +1.5 % period step at 150 MHz | |D − T| < 20 ps from 53 cycles on, lock held |
