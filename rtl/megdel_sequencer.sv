@@ -49,7 +49,9 @@ module megdel_sequencer #(
   localparam int FAST_CYCLES = 8;
   // 12 reference cycles for vctrl to settle at v_mid
   localparam int MID_CYCLES = 6;
-  // 128 reference cycles, 1.4 times the longest legal acquisition (90)
+  // 96 reference cycles, just above the longest legal acquisition (90)
+  localparam int STALL_RUN = 48;
+  // 128 reference cycles at gear 8 or below
   localparam int ACQUIRE_RUN = 64;
   // gear 8 at most while locked; gear 32 would overshoot by more than the lock window
   localparam logic [1:0] BOOST_TOP = GEAR_8;
@@ -58,6 +60,7 @@ module megdel_sequencer #(
   logic       settling;
   logic       release_seen;
   logic       release_now;
+  logic       stall;
   logic       acquire_fail;
   logic       restart;
   logic       above_range;
@@ -77,9 +80,15 @@ module megdel_sequencer #(
     release_now = force_band && release_present && !release_seen;
   end
 
-  // judge the acquisition and the harmonic bits
+  // The logic sees every second reference cycle only, so a two-cycle limit
+  // cycle about the lock point at gear 32 can read as one sign forever. Step
+  // down after the longest legal acquisition rather than restart into the same
+  // state.
   always_comb begin
-    acquire_fail = state == ACQUIRE && repeat_sign && run_next >= RUN_BITS'(ACQUIRE_RUN);
+    stall        = state == ACQUIRE && gear == GEAR_32 && repeat_sign
+                   && run_next >= RUN_BITS'(STALL_RUN);
+    acquire_fail = state == ACQUIRE && gear != GEAR_32 && repeat_sign
+                   && run_next >= RUN_BITS'(ACQUIRE_RUN);
     restart      = active && (acquire_fail || harmonic_long || harmonic_short);
     above_range  = band == 3'd0 && (harmonic_long || (acquire_fail && !sign_up));
     below_range  = band == 3'd7 && (harmonic_short || acquire_fail);
@@ -93,7 +102,7 @@ module megdel_sequencer #(
     mid_done     = state == MID && count == 4'(MID_CYCLES - 1);
     search_start = mid_done && !force_band && !release_now;
     clear        = release_now || restart;
-    clear_run    = track && loss;
+    clear_run    = loss || stall;
   end
 
   always_ff @(posedge clk_ctl or negedge rst_n) begin
@@ -154,7 +163,7 @@ module megdel_sequencer #(
         end
 
         ACQUIRE: begin
-          if (reversal) begin
+          if (reversal || stall) begin
             if (gear == GEAR_2) state <= TRACK;
             gear <= gear - 2'd1;
           end

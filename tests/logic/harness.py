@@ -44,6 +44,7 @@ class Loop:
         self.recover_edges = 0
         self.restored_at = None
         self.host_ready = False
+        self.tasks = []
 
         # per reference cycle
         self.errors = []
@@ -73,8 +74,7 @@ class Loop:
         dut.host_clk.value = 0
         await Timer(1, "ns")
         dut.rst_n.value = 0
-        start_soon(self._clock())
-        start_soon(self._host_clock())
+        self.tasks = [start_soon(self._clock()), start_soon(self._host_clock())]
         await self.wait_cycles(2 * reset_cycles)
         await Timer(ps(self.plant.period / 2), "ps")
         dut.rst_n.value = 1
@@ -82,6 +82,12 @@ class Loop:
         self.host_ready = False
         dut._log.info("loop: reset released at %.1f MHz, duty %.0f %%", 1e-6 / self.plant.period,
                       100 * self.duty)
+
+    def stop(self):
+        """Stop both clocks, so another loop can take over the same DUT."""
+        for task in self.tasks:
+            task.cancel()
+        self.tasks = []
 
     async def _host_clock(self):
         half = HOST_PERIOD_PS // 2

@@ -87,6 +87,30 @@ async def cold_start_150(dut):
     await check_cold_start(dut, 150e6)
 
 
+@cocotb.test()
+async def cold_start_spread(dut):
+    # Every delay scaled for fast and slow silicon, at each reference and duty. The case at
+    # x1.25, 75 MHz and 60 % duty settles into a two-cycle limit cycle at gear 32.
+    worst = (0, None)
+    misses = []
+    for scale in (0.8, 1.0, 1.25):
+        params = load_params(scale)
+        for f_ref in (75e6, 100e6, 125e6, 150e6):
+            for duty in (0.4, 0.5, 0.6):
+                loop = Loop(dut, params, f_ref, duty=duty, seed=5)
+                await loop.start()
+                await loop.wait_for(lambda l: l.first_lock is not None, 2 * COLD_START_CYCLES)
+                loop.stop()
+                cycles = loop.first_lock
+                if cycles is None or cycles > COLD_START_CYCLES:
+                    misses.append((scale, f_ref / 1e6, duty, cycles))
+                elif cycles > worst[0]:
+                    worst = (cycles, (scale, f_ref / 1e6, duty))
+    dut._log.info("cold start over delays x0.8 to x1.25, 75 to 150 MHz, 40 to 60 %% duty: worst %d cycles at %s",
+                  *worst)
+    assert not misses, "lock late or missing (scale, MHz, duty, cycles): %s" % misses
+
+
 # ---- out of range (DR7, DR16)
 
 async def check_out_of_range(dut, f_ref, duty, band):

@@ -52,7 +52,7 @@ cycles, and each clk_ctl cycle is two of them.
 | v_fast | 01 | 11 | 16 | vctrl has reached v_fast from any start, 0 V included |
 | v_mid | 10 | 11 | 12 | vctrl has settled at v_mid |
 | search | 10 | 11 | 24 | three steps of 8 cycles have chosen the band |
-| acquire | 00 | 11, 10, 01 | one-sided runs of at most 128 | the third sign reversal is seen |
+| acquire | 00 | 11, 10, 01 | at most 90 at gear 32 in range | the third sign reversal is seen |
 | track | 00 | 00 | | lock is declared after three more reversals |
 
 The band output holds the first trial band (100) from reset, so the line already runs in it
@@ -83,6 +83,12 @@ At release the pump runs at gear 32 from v_mid. The first sample after the relea
 because tsamp took it with the codes from before. Every sign reversal seen steps the gear down by
 one (32, 8, 2, tracking), and the third reversal enters tracking.
 
+The logic sees every second reference cycle only. Near the lock point at gear 32 the loop can
+settle into a two-cycle limit cycle whose sampled half always has the same sign, so the reversal
+is never seen. A one-sided run of 48 samples at gear 32 (96 reference cycles, just above the
+longest legal acquisition of 90) therefore steps down to gear 8 as a reversal would, rather than
+restarting into the same state.
+
 In tracking, a one-sided run of 8 samples (16 reference cycles, beyond the transistor loop's
 longest half dither of 9 cycles) steps the gear up to gear 2 without dropping lock, and every
 further 2 samples of the same sign step it up once more, to gear 8 at most. Each reversal steps
@@ -99,12 +105,13 @@ reference cycles and a short window often holds one sign only.
 | event | where | action |
 |---|---|---|
 | 64 one-sided samples | tracking | lock dropped, lol set, ladder again from gear 8 (masked by TEST[1]) |
-| 64 one-sided samples | acquire, any gear | restart from the v_fast preset |
+| 48 one-sided samples | acquire at gear 32 | step down to gear 8 |
+| 64 one-sided samples | acquire at gear 8 or 2 | restart from the v_fast preset |
 | shl or shs in 4 samples in a row | acquire or tracking | restart from the v_fast preset |
 
 The 64-sample rule sits far above any run of a healthy tracking loop at δ/σ from 0.13 to 0.58
-(second review, case 1). It covers 128 reference cycles, 1.4 times the longest legal acquisition
-(90 cycles, band 7 at 75 MHz). A restart drops lock and sets lol.
+(second review, case 1). In acquisition, a restart comes only after gear 32 has run its full
+96 cycles and gear 8 or gear 2 a further 128 cycles of one sign. A restart drops lock and sets lol.
 
 ### Reference out of range
 
@@ -112,9 +119,9 @@ A restart sets range_err when its cause shows that the band search could not suc
 
 | cause | band in use | meaning |
 |---|---|---|
-| 64 samples of dn in acquire | 0 | above range, the line is too slow even at v_fast |
+| 64 samples of dn in acquire after the gear 32 limit | 0 | above range, the line is too slow even at v_fast |
 | shl in 4 samples in a row | 0 | above range, D > 4T/3 |
-| 64 one-sided samples in acquire | 7 | below range, either sign |
+| 64 one-sided samples in acquire after the gear 32 limit | 7 | below range, either sign |
 | shs in 4 samples in a row | 7 | below range, D < 4dT/3 |
 
 The sequencer then starts again from the v_fast preset and keeps retrying. range_err stays set
@@ -209,6 +216,7 @@ that file exists and the hand-set tests/cases/logic_hand.json otherwise, and pri
 | test | case | pass condition |
 |---|---|---|
 | cold_start_75 to cold_start_150 | 75, 100, 125 and 150 MHz from vctrl = 0 V | lock within 200 cycles of reset release, held 400 cycles, |D − T| < 20 ps over the last 32 with both signs |
+| cold_start_spread | delays × 0.8, 1 and 1.25 at each of those references and 40, 50 and 60 % duty | lock within 200 cycles in every case |
 | below_range_half_rate | 37.5 MHz, 50 % duty (DR16) | range_err set in band 7, lock never set in 3000 cycles |
 | below_range_edge | 0.97 of the lowest reachable reference, 60 % duty (DR7) | as above |
 | above_range_edge | 1.03 of the highest reachable reference (DR7) | range_err set in band 0, lock never set |
