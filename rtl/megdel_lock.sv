@@ -79,7 +79,8 @@ module megdel_lock #(
     run_step      = repeat_sign && run_next >= RUN_BITS'(BOOST_RUN)
                     && (run_next - RUN_BITS'(BOOST_RUN)) % RUN_BITS'(BOOST_STEP) == '0;
     loss          = track && !mask_loss && repeat_sign && run_next >= RUN_BITS'(LOSS_RUN);
-    lock_declared = track && !lock && !clear && reversal && reversals == 3'(LOCK_REVERSALS - 1);
+    lock_declared = track && !lock && !clear && !too_long && !too_short
+                    && reversal && reversals == 3'(LOCK_REVERSALS - 1);
   end
 
   always_ff @(posedge clk_ctl or negedge rst_n) begin
@@ -103,14 +104,14 @@ module megdel_lock #(
     end
   end
 
-  // A long one-sided run restarts the reversal count, so lock is declared
-  // only on a loop that dithers about its lock point.
+  // A long one-sided run or a harmonic bit restarts the reversal count, so lock
+  // is declared only on a loop that dithers about its lock point.
   always_ff @(posedge clk_ctl or negedge rst_n) begin
     if (!rst_n) begin
       reversals <= 3'd0;
     end else if (!track || clear || lock) begin
       reversals <= 3'd0;
-    end else if (repeat_sign && run_next >= RUN_BITS'(BOOST_RUN)) begin
+    end else if (too_long || too_short || (repeat_sign && run_next >= RUN_BITS'(BOOST_RUN))) begin
       reversals <= 3'd0;
     end else if (reversal) begin
       reversals <= reversals + 3'd1;

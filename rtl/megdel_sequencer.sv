@@ -80,6 +80,9 @@ module megdel_sequencer #(
     release_now = force_band && release_present && !release_seen;
   end
 
+  // shs is legal while gear 32 walks band 7 up from v_mid at the bottom of the
+  // range, so it restarts the loop from tracking only.
+  //
   // The logic sees every second reference cycle only, so a two-cycle limit
   // cycle about the lock point at gear 32 can read as one sign forever. Step
   // down after the longest legal acquisition rather than restart into the same
@@ -89,9 +92,9 @@ module megdel_sequencer #(
                    && run_next >= RUN_BITS'(STALL_RUN);
     acquire_fail = state == ACQUIRE && gear != GEAR_32 && repeat_sign
                    && run_next >= RUN_BITS'(ACQUIRE_RUN);
-    restart      = active && (acquire_fail || harmonic_long || harmonic_short);
+    restart      = active && (acquire_fail || harmonic_long || (track && harmonic_short));
     above_range  = band == 3'd0 && (harmonic_long || (acquire_fail && !sign_up));
-    below_range  = band == 3'd7 && (harmonic_short || acquire_fail);
+    below_range  = band == 3'd7 && ((track && harmonic_short) || acquire_fail);
   end
 
   always_comb begin

@@ -139,6 +139,19 @@ async def below_range_edge(dut):
 
 
 @cocotb.test()
+async def bottom_of_reach_60(dut):
+    # Band 7 just inside its reach at 60 % duty: gear 32 starts from D(v_mid) < 4dT/3, where
+    # shs is set, and must not read it as below range.
+    params = load_params()
+    f_low, _ = reach(params)
+    line = Line(params)
+    f_ref = 1.02 * f_low
+    assert line.delay(7, params.v_mid) < 0.8 / f_ref, "case not met: shs clear at the release"
+    loop = await check_cold_start(dut, f_ref, params=params, duty=0.6)
+    assert loop.codes[2] == 7
+
+
+@cocotb.test()
 async def above_range_edge(dut):
     _, f_high = reach(load_params())
     await check_out_of_range(dut, 1.03 * f_high, 0.5, 0)

@@ -97,8 +97,9 @@ is therefore closed in about 50 cycles instead of well over 100. TEST[0] turns t
 
 ### Lock and loss of lock
 
-Lock is declared at the third sign reversal seen in tracking. A one-sided run of 8 samples
-restarts that count, so lock needs a loop that dithers about its lock point. The rule counts
+Lock is declared at the third sign reversal seen in tracking. A one-sided run of 8 samples or a
+sample with shl or shs set restarts that count, so lock needs a loop that dithers about its lock
+point. The rule counts
 reversals, not fixed windows, because the transistor loop dithers with a period of 10 to 18
 reference cycles and a short window often holds one sign only.
 
@@ -107,10 +108,13 @@ reference cycles and a short window often holds one sign only.
 | 64 one-sided samples | tracking | lock dropped, lol set, ladder again from gear 8 (masked by TEST[1]) |
 | 48 one-sided samples | acquire at gear 32 | step down to gear 8 |
 | 64 one-sided samples | acquire at gear 8 or 2 | restart from the v_fast preset |
-| shl or shs in 4 samples in a row | acquire or tracking | restart from the v_fast preset |
+| shl in 4 samples in a row | acquire or tracking | restart from the v_fast preset |
+| shs in 4 samples in a row | tracking | restart from the v_fast preset |
 
 The 64-sample rule sits far above any run of a healthy tracking loop at δ/σ from 0.13 to 0.58
-(second review, case 1). In acquisition, a restart comes only after gear 32 has run its full
+(second review, case 1). shs alone does not restart an acquisition, because at the bottom of
+the range gear 32 starts band 7 from D(v_mid), which can lie below 4dT/3 at 60 % duty. In
+acquisition, a restart comes only after gear 32 has run its full
 96 cycles and gear 8 or gear 2 a further 128 cycles of one sign. A restart drops lock and sets lol.
 
 ### Reference out of range
@@ -122,7 +126,7 @@ A restart sets range_err when its cause shows that the band search could not suc
 | 64 samples of dn in acquire after the gear 32 limit | 0 | above range, the line is too slow even at v_fast |
 | shl in 4 samples in a row | 0 | above range, D > 4T/3 |
 | 64 one-sided samples in acquire after the gear 32 limit | 7 | below range, either sign |
-| shs in 4 samples in a row | 7 | below range, D < 4dT/3 |
+| shs in 4 samples in a row in tracking | 7 | below range, D < 4dT/3 |
 
 The sequencer then starts again from the v_fast preset and keeps retrying. range_err stays set
 until lock is declared, so it clears without host action once the reference returns to range.
@@ -219,6 +223,7 @@ that file exists and the hand-set tests/cases/logic_hand.json otherwise, and pri
 | cold_start_spread | delays × 0.8, 1 and 1.25 at each of those references and 40, 50 and 60 % duty | lock within 200 cycles in every case |
 | below_range_half_rate | 37.5 MHz, 50 % duty (DR16) | range_err set in band 7, lock never set in 3000 cycles |
 | below_range_edge | 0.97 of the lowest reachable reference, 60 % duty (DR7) | as above |
+| bottom_of_reach_60 | 1.02 of the lowest reachable reference, 60 % duty, release with shs set | cold start passes in band 7 |
 | above_range_edge | 1.03 of the highest reachable reference (DR7) | range_err set in band 0, lock never set |
 | reference_stopped_high, _low | 125 MHz, /4 written, reference stopped for 2 µs (DR6, case 5) | relock within 200 cycles of the restart, divide ratio /4 throughout |
 | harmonic_duty_40, _60 | 150 MHz with 150 ps rms jitter on the harmonic sampling (DR4) | lock within 200 cycles, held 4000 cycles |
