@@ -242,13 +242,15 @@ reference-stop tests then fail.
 
 ### Results
 
-Logic bench, commit c99c88d, hand-set parameters (tests/cases/logic_hand.json, not measured): 19
-tests, 0 failures, below_range_flagged 1. The suite took 68 s of one core.
+Logic bench, commit 997f964, hand-set parameters (tests/cases/logic_hand.json, not measured): 21
+tests, 0 failures, below_range_flagged 1. The suite took 71 s of one core.
 
 | case | result |
 |---|---|
 | cold start 75 / 100 / 125 / 150 MHz | lock after 120 / 124 / 82 / 144 reference cycles |
-| 37.5 MHz, 0.97 f_low, 1.03 f_high | range_err after 64, 64 and 184 cycles, lock never set |
+| cold start over delays × 0.8 to × 1.25 and 40 to 60 % duty | worst 170 cycles (× 0.8, 75 MHz, 40 %) |
+| 37.5 MHz, 0.97 f_low, 1.03 f_high | range_err after 280 cycles in each, lock never set |
+| 1.02 f_low at 60 % duty | lock after 134 cycles in band 7 |
 | reference stopped high or low for 2 µs | relock after 86 cycles, /4 kept |
 | 40 % and 60 % duty at 150 MHz | lock after 162 and 124 cycles |
 | start at 2T | lock at D = T after 160 cycles |
