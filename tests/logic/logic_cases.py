@@ -9,6 +9,7 @@ import numpy as np
 from harness import Loop
 from model.bandwidth import at_reference
 from model.line import Line
+from model.loop import Plant
 from model.params import Params
 
 # the specification's cold-start limit
@@ -230,7 +231,7 @@ async def harmonic_start_2t(dut):
         if not state["started"] and l.codes[0] == 0 and l.codes[2] == band:
             state["started"] = True
             state["cycle"] = l.cycles
-            l.plant.__init__(params, f_ref, sigma_s=None, seed=3, vctrl0=v_2t)
+            l.plant = Plant(params, f_ref, seed=3, vctrl0=v_2t)
             dut._log.info("loop: line restarted at D = %.2f ns (2T) in band %d", line.delay(band, v_2t) * 1e9, band)
 
     loop.hooks.append(start_at_2t)

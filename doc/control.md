@@ -93,15 +93,15 @@ In tracking, a one-sided run of 8 samples (16 reference cycles, beyond the trans
 longest half dither of 9 cycles) steps the gear up to gear 2 without dropping lock, and every
 further 2 samples of the same sign step it up once more, to gear 8 at most. Each reversal steps
 it down again. A step of the reference period or supply that moves the lock point by 1.5 % of T
-is therefore closed in about 50 cycles instead of well over 100. TEST[0] turns this off.
+is therefore closed in about 50 cycles (logic bench) instead of well over 100. TEST[0] turns
+this off.
 
 ### Lock and loss of lock
 
 Lock is declared at the third sign reversal seen in tracking. A one-sided run of 8 samples or a
 sample with shl or shs set restarts that count, so lock needs a loop that dithers about its lock
-point. The rule counts
-reversals, not fixed windows, because the transistor loop dithers with a period of 10 to 18
-reference cycles and a short window often holds one sign only.
+point. The rule counts reversals, not fixed windows, because the transistor loop dithers with a
+period of 10 to 18 reference cycles and a short window often holds one sign only.
 
 | event | where | action |
 |---|---|---|
@@ -114,8 +114,8 @@ reference cycles and a short window often holds one sign only.
 The 64-sample rule sits far above any run of a healthy tracking loop at δ/σ from 0.13 to 0.58
 (second review, case 1). shs alone does not restart an acquisition, because at the bottom of
 the range gear 32 starts band 7 from D(v_mid), which can lie below 4dT/3 at 60 % duty. In
-acquisition, a restart comes only after gear 32 has run its full
-96 cycles and gear 8 or gear 2 a further 128 cycles of one sign. A restart drops lock and sets lol.
+acquisition, a restart comes only after gear 32 has run its full 96 cycles and gear 8 or gear 2 a
+further 128 cycles of one sign. A restart drops lock and sets lol.
 
 ### Reference out of range
 
@@ -219,7 +219,7 @@ that file exists and the hand-set tests/cases/logic_hand.json otherwise, and pri
 
 | test | case | pass condition |
 |---|---|---|
-| cold_start_75 to cold_start_150 | 75, 100, 125 and 150 MHz from vctrl = 0 V | lock within 200 cycles of reset release, held 400 cycles, |D − T| < 20 ps over the last 32 with both signs |
+| cold_start_75 to cold_start_150 | 75, 100, 125 and 150 MHz from vctrl = 0 V | lock within 200 cycles of reset release, held 400 cycles, D − T within ±20 ps over the last 32 with both signs |
 | cold_start_spread | delays × 0.8, 1 and 1.25 at each of those references and 40, 50 and 60 % duty | lock within 200 cycles in every case |
 | below_range_half_rate | 37.5 MHz, 50 % duty (DR16) | range_err set in band 7, lock never set in 3000 cycles |
 | below_range_edge | 0.97 of the lowest reachable reference, 60 % duty (DR7) | as above |
@@ -231,7 +231,7 @@ that file exists and the hand-set tests/cases/logic_hand.json otherwise, and pri
 | case2_search_below_dt | delays × 0.8, 75 MHz, 60 % duty, first trial below d·T | search gives the rule's band, cold start passes |
 | case4_band0_long_at_mid | delays × 1.25, 150 MHz, band 0 too long at v_mid | locks in band 0, cold start passes |
 | lock_hold_sigma_wide, _narrow | δ/σ = 0.13 and 0.58 at 150 MHz (case 1) | no lock drop in 100 000 cycles |
-| reference_step_in_track | +1.5 % period step in tracking at 150 MHz (DR21) | |D − T| < 20 ps from 60 cycles after the step on, lock held |
+| reference_step_in_track | +1.5 % period step in tracking at 150 MHz (DR21) | D − T within ±20 ps from 60 cycles after the step on, lock held |
 | test_register_holds_track | TEST = 011 and the band forced, +1 % period step (DR17) | gear stays at tracking, no lock drop |
 | registers_read_back | every register | writes reach the outputs, read back, forced band applied |
 
@@ -255,4 +255,4 @@ tests, 0 failures, below_range_flagged 1. The suite took 71 s of one core.
 | 40 % and 60 % duty at 150 MHz | lock after 162 and 124 cycles |
 | start at 2T | lock at D = T after 160 cycles |
 | lock hold, δ/σ 0.13 and 0.58 | no drop in 100 000 cycles, gear stepped up in 0.50 % and 0.12 % of samples |
-| +1.5 % period step at 150 MHz | |D − T| < 20 ps from 53 cycles on, lock held |
+| +1.5 % period step at 150 MHz | D − T within ±20 ps from 53 cycles on, lock held |
