@@ -29,8 +29,8 @@ module megdel_lock #(
 
   // 8 reference cycles: a lone sampler upset never restarts the loop
   localparam int HARMONIC_RUN = 4;
-  // one transistor-loop dither period holds two reversals
-  localparam int LOCK_REVERSALS = 3;
+  // one period of the transistor loop's dither (10 to 18 reference cycles)
+  localparam int LOCK_REVERSALS = 2;
   // far above any run of a healthy loop at delta/sigma 0.13 to 0.58
   localparam int LOSS_RUN = 64;
   // 16 reference cycles, beyond the transistor loop's longest half dither (9)

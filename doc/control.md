@@ -53,7 +53,7 @@ cycles, and each clk_ctl cycle is two of them.
 | v_mid | 10 | 11 | 12 | vctrl has settled at v_mid |
 | search | 10 | 11 | 24 | three steps of 8 cycles have chosen the band |
 | acquire | 00 | 11, 10, 01 | at most 90 at gear 32 in range | the third sign reversal is seen |
-| track | 00 | 00 | | lock is declared after three more reversals |
+| track | 00 | 00 | | lock is declared after two more reversals |
 
 The band output holds the first trial band (100) from reset, so the line already runs in it
 during both presets.
@@ -98,9 +98,9 @@ this off.
 
 ### Lock and loss of lock
 
-Lock is declared at the third sign reversal seen in tracking. A one-sided run of 8 samples or a
-sample with shl or shs set restarts that count, so lock needs a loop that dithers about its lock
-point. The rule counts reversals, not fixed windows, because the transistor loop dithers with a
+Lock is declared at the second sign reversal seen in tracking, one period of the dither. A
+one-sided run of 8 samples or a sample with shl or shs set restarts that count, so lock needs a
+loop that dithers about its lock point. The rule counts reversals, not fixed windows, because the transistor loop dithers with a
 period of 10 to 18 reference cycles and a short window often holds one sign only.
 
 | event | where | action |
