@@ -242,17 +242,17 @@ reference-stop tests then fail.
 
 ### Results
 
-Logic bench, commit 997f964, hand-set parameters (tests/cases/logic_hand.json, not measured): 21
-tests, 0 failures, below_range_flagged 1. The suite took 71 s of one core.
+Logic bench, commit 3ee2ec6, hand-set parameters (tests/cases/logic_hand.json, not measured): 21
+tests, 0 failures, below_range_flagged 1. The suite took 73 s of one core.
 
 | case | result |
 |---|---|
-| cold start 75 / 100 / 125 / 150 MHz | lock after 120 / 124 / 82 / 144 reference cycles |
-| cold start over delays × 0.8 to × 1.25 and 40 to 60 % duty | worst 170 cycles (× 0.8, 75 MHz, 40 %) |
+| cold start 75 / 100 / 125 / 150 MHz | lock after 118 / 122 / 80 / 142 reference cycles |
+| cold start over delays × 0.8 to × 1.25 and 40 to 60 % duty | worst 164 cycles (× 0.8, 75 MHz, 40 %) |
 | 37.5 MHz, 0.97 f_low, 1.03 f_high | range_err after 280 cycles in each, lock never set |
-| 1.02 f_low at 60 % duty | lock after 134 cycles in band 7 |
-| reference stopped high or low for 2 µs | relock after 86 cycles, /4 kept |
-| 40 % and 60 % duty at 150 MHz | lock after 162 and 124 cycles |
-| start at 2T | lock at D = T after 160 cycles |
+| 1.02 f_low at 60 % duty | lock after 132 cycles in band 7 |
+| reference stopped high or low for 2 µs | relock after 82 cycles, /4 kept |
+| 40 % and 60 % duty at 150 MHz | lock after 150 and 122 cycles |
+| start at 2T | lock at D = T after 158 cycles |
 | lock hold, δ/σ 0.13 and 0.58 | no drop in 100 000 cycles, gear stepped up in 0.50 % and 0.12 % of samples |
-| +1.5 % period step at 150 MHz | D − T within ±20 ps from 53 cycles on, lock held |
+| +1.5 % period step at 150 MHz | D − T within ±20 ps from 51 cycles on, lock held |

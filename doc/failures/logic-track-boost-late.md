@@ -12,5 +12,6 @@ gear 8 took over.
 loop's longest half dither of 9 cycles) and each further 2 samples step up once more, to gear 8 at
 most (BOOST_RUN and BOOST_STEP in rtl/megdel_lock.sv).
 
-**Shown by:** logic bench, reference_step_in_track: |D − T| < 20 ps from 53 cycles on, lock held;
+**Shown by:** logic bench, reference_step_in_track: |D − T| < 20 ps from 53 cycles on at commit
+997f964, lock held;
 lock_hold_sigma_wide and lock_hold_sigma_narrow show no lock drop in 100 000 cycles with it.

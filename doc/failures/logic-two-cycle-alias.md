@@ -16,5 +16,5 @@ below. A sampler that also keeps the sign of the unsampled cycle would remove th
 source.
 
 **Shown by:** logic bench, cold_start_spread: lock within 200 cycles in all 36 cases (delays × 0.8,
-1 and 1.25 at 75, 100, 125 and 150 MHz and 40, 50 and 60 % duty), worst 170. With the step-down
+1 and 1.25 at 75, 100, 125 and 150 MHz and 40, 50 and 60 % duty), worst 170 at commit 9ed08cf. With the step-down
 held off until 127 samples, the case above takes 328 cycles and the test fails.
