@@ -1,6 +1,7 @@
 """Control logic around the loop model"""
 import copy
 import json
+import math
 import os
 
 import cocotb
@@ -261,21 +262,27 @@ async def harmonic_start_2t(dut):
 @cocotb.test()
 async def case2_search_below_dt(dut):
     # Fast silicon at 75 MHz and 60 % duty: the first trial band sits below d T, where the
-    # detector says dn, and only shs reads it too short.
-    params = load_params(scale=0.8)
-    f_ref = 75e6
+    # detector says dn, and only shs reads it too short. Scale every delay so that band 4 at
+    # v_mid lies below d T while band 7 still reaches T.
+    f_ref, duty = 75e6, 0.6
+    line = Line(load_params())
+    low = 1.02 / (f_ref * line.delay(7, line.p.v_slow))
+    high = 0.98 * duty / (f_ref * line.delay(4, line.p.v_mid))
+    assert low < high, "case not met: no scale puts band 4 below d T with band 7 reaching T"
+    params = load_params(scale=math.sqrt(low * high))
     line = Line(params)
-    assert line.delay(4, params.v_mid) < 0.6 / f_ref, "case not met: band 4 at v_mid is not below d T"
     want = line.search(1 / f_ref)
-    loop = await check_cold_start(dut, f_ref, params=params, duty=0.6)
+    loop = await check_cold_start(dut, f_ref, params=params, duty=duty)
     assert loop.steps[-1][1][2] == want, "search chose band %d, the rule gives %d" % (loop.steps[-1][1][2], want)
 
 
 @cocotb.test()
 async def case4_band0_long_at_mid(dut):
-    # Slow silicon at 150 MHz: band 0 is too long at v_mid yet reaches T towards v_fast.
-    params = load_params(scale=1.25)
+    # Slow silicon at 150 MHz: every delay scaled so that band 0 is 4 % too long at v_mid yet
+    # reaches T towards v_fast.
     f_ref = 150e6
+    line = Line(load_params())
+    params = load_params(scale=1.04 / (f_ref * line.delay(0, line.p.v_mid)))
     line = Line(params)
     assert line.delay(0, params.v_mid) > 1 / f_ref > line.delay(0, params.v_fast), "case not met"
     loop = await check_cold_start(dut, f_ref, params=params)
@@ -378,7 +385,7 @@ async def registers_read_back(dut):
 
     forced = (band + 1) % 8
     await loop.write(ADDR_BAND, 0b1000 | forced)
-    await loop.wait_cycles(20)
-    assert int(dut.band.value) == forced
+    assert await loop.wait_for(lambda l: int(l.dut.band.value) == forced, 40), "forced band not applied"
+    await loop.wait_cycles(40)
     assert await loop.read(ADDR_BAND) == 0b1000 | forced
     dut._log.info("registers: writes reach clk_ctl, read back, forced band %d applied", forced)

@@ -228,8 +228,8 @@ that file exists and the hand-set tests/cases/logic_hand.json otherwise, and pri
 | reference_stopped_high, _low | 125 MHz, /4 written, reference stopped for 2 µs (DR6, case 5) | relock within 200 cycles of the restart, divide ratio /4 throughout |
 | harmonic_duty_40, _60 | 150 MHz with 150 ps rms jitter on the harmonic sampling (DR4) | lock within 200 cycles, held 4000 cycles |
 | harmonic_start_2t | line started at D = 2T from a forced release (DR4) | no lock at the harmonic, lock at D = T |
-| case2_search_below_dt | delays × 0.8, 75 MHz, 60 % duty, first trial below d·T | search gives the rule's band, cold start passes |
-| case4_band0_long_at_mid | delays × 1.25, 150 MHz, band 0 too long at v_mid | locks in band 0, cold start passes |
+| case2_search_below_dt | 75 MHz, 60 % duty, every delay scaled so that band 4 at v_mid lies below d·T and band 7 still reaches T | search gives the rule's band, cold start passes |
+| case4_band0_long_at_mid | 150 MHz, every delay scaled so that band 0 is 4 % too long at v_mid | locks in band 0, cold start passes |
 | lock_hold_sigma_wide, _narrow | δ/σ = 0.13 and 0.58 at 150 MHz (case 1) | no lock drop in 100 000 cycles |
 | reference_step_in_track | +1.5 % period step in tracking at 150 MHz (DR21) | D − T within ±20 ps from 60 cycles after the step on, lock held |
 | test_register_holds_track | TEST = 011 and the band forced, +1 % period step (DR17) | gear stays at tracking, no lock drop |
