@@ -256,3 +256,15 @@ tests, 0 failures, below_range_flagged 1. The suite took 73 s of one core.
 | start at 2T | lock at D = T after 158 cycles |
 | lock hold, δ/σ 0.13 and 0.58 | no drop in 100 000 cycles, gear stepped up in 0.50 % and 0.12 % of samples |
 | +1.5 % period step at 150 MHz | D − T within ±20 ps from 51 cycles on, lock held |
+
+The same suite at commit 422de25 with the model bench's tt parameter set (tests/cases/model_tt.json,
+measured at tt by the model bench, commit 248ddd5 of its branch) passed all 21 tests in 68 s.
+
+| case | result |
+|---|---|
+| cold start 75 / 100 / 125 / 150 MHz | lock after 96 / 104 / 92 / 136 reference cycles |
+| cold start over delays × 0.8 to × 1.25 and 40 to 60 % duty | worst 142 cycles (× 1, 150 MHz, 40 %) |
+| 37.5 MHz, 0.97 f_low, 1.03 f_high | range_err after 280 cycles in each, lock never set |
+| reference stopped high or low for 2 µs | relock after 94 cycles, /4 kept |
+| lock hold, δ 0.67 ps, σ 5.12 ps and 1.15 ps | no drop in 100 000 cycles |
+| +1.5 % period step at 150 MHz | D − T within ±20 ps from 37 cycles on, lock held |
