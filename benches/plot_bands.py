@@ -1,8 +1,4 @@
-"""Tuning curves of the line from a bands bench run: D at vctrl = 0.35, 0.63 and 0.80 V per band.
-
-    python3 benches/plot_bands.py RUN/run.log OUT.png
-
-Generator of doc/plots/tuning_tt.png (from the bands bench at tt, 27 C)."""
+"""Tuning curves of the delay line."""
 import re
 import sys
 
@@ -10,20 +6,34 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+VCTRL = [0.35, 0.63, 0.80]
 
-def main(log, png, title):
-    figs = dict(re.findall(r"^(\w+) *= *([-0-9.eE+]+)", open(log).read(), re.M))
-    fig, ax = plt.subplots(figsize=(5.5, 4))
+
+def read_figures(log):
+    text = open(log).read()
+    return dict(re.findall(r"^(\w+) *= *([-0-9.eE+]+)", text, re.M))
+
+
+def curves(figures):
+    bands = []
     for b in range(8):
         try:
-            d = [float(figs["d_max_b%d_ns" % b]), float(figs["d_mid_b%d_ns" % b]),
-                 float(figs["d_min_b%d_ns" % b])]
-        except KeyError as e:
-            raise SystemExit("%s: figure %s missing" % (log, e))
-        ax.plot([0.35, 0.63, 0.80], d, "o-", lw=1, ms=3, label="band %d" % b)
-    for f, name in ((150, "150 MHz"), (75, "75 MHz")):
-        ax.axhline(1000.0 / f, color="k", lw=0.6, ls="--")
-        ax.text(0.36, 1000.0 / f + 0.2, name, fontsize=7)
+            bands.append([float(figures["d_%s_b%d_ns" % (end, b)]) for end in ("max", "mid", "min")])
+        except KeyError as missing:
+            raise SystemExit("figure %s missing from the bands log" % missing)
+    return bands
+
+
+def plot(bands, png, title):
+    fig, ax = plt.subplots(figsize=(5.5, 4))
+    for b, delays in enumerate(bands):
+        ax.plot(VCTRL, delays, "o-", lw=1, ms=3, label="band %d" % b)
+
+    # mark both ends of the reference range
+    for f_mhz in (150, 75):
+        ax.axhline(1000.0 / f_mhz, color="k", lw=0.6, ls="--")
+        ax.text(0.36, 1000.0 / f_mhz + 0.2, "%d MHz" % f_mhz, fontsize=7)
+
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("line delay D, tap0 to tap8 (ns)")
     ax.set_title(title, fontsize=8)
@@ -32,5 +42,14 @@ def main(log, png, title):
     fig.savefig(png, dpi=90)
 
 
+def main(argv):
+    if len(argv) not in (3, 4):
+        raise SystemExit("usage: python3 benches/plot_bands.py RUN.log OUT.png [TITLE]")
+    print("reading %s" % argv[1])
+    bands = curves(read_figures(argv[1]))
+    plot(bands, argv[2], argv[3] if len(argv) == 4 else "Megdel line tuning curves")
+    print("wrote %s" % argv[2])
+
+
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2], sys.argv[3] if len(sys.argv) > 3 else "Megdel line tuning curves")
+    main(sys.argv)
