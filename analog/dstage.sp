@@ -22,7 +22,7 @@ XBN2 nb2 b2 vss vss sg13_lv_nmos w=2u l=0.13u
 XBP2 nb2 b2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * band capacitors on mid: PMOS on while nb is low, so bit = 1 adds delay
-XC0m mid nb0 mid vdd sg13_lv_pmos w=1.25u l=3u m=1  ; long and narrow for a high on/off ratio; 1.2 um failed the operating point at ss_hot, -40 C
+XC0m mid nb0 mid vdd sg13_lv_pmos w=1.25u l=3u m=1  ; long and narrow for a high on/off ratio
 XC1m mid nb1 mid vdd sg13_lv_pmos w=1.25u l=3u m=2
 XC2m mid nb2 mid vdd sg13_lv_pmos w=1.25u l=3u m=4
 

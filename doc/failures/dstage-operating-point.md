@@ -13,4 +13,5 @@ which cases fail moves with the unit's width and length, so no device was found 
 separate operating points of the failing cases, `noopiter`, KLU and `rshunt = 1e12` each
 converged, and the plain start failed. Other decks that include the line may need the same option.
 
-**Shown by:** The bands bench at ss_hot, -40 C, and at the crossing corner ss_cold.
+**Shown by:** The bands bench at ss_hot, -40 C, and at the crossing corner ss_cold (every operating
+point converged with the option, commit 49a4807).

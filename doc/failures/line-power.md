@@ -1,7 +1,8 @@
 # Line power over the 0.8 mW budget
 
-**Seen:** The bands bench at tt gives line_power 909 to 944 uW at 150 MHz with the line locked
-(D = T) in the band the search keeps. The plan's budget is 800 uW.
+**Seen:** The bands bench at tt, 27 C, gives line_power 944 uW at 150 MHz with the line locked
+(D = T) in band 1, the band the search keeps (909 uW at -40 C, 1030 uW at 125 C). The plan's
+budget is 800 uW.
 
 **Cause:** A starved line at lock draws about twice its starving current times the supply, and
 the starving current is set by band 0 at v_mid at ss_hot, -40 C, which must stay below a
