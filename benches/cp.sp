@@ -1,24 +1,14 @@
 cp bench: charge pump, bias and loop capacitor
-* One pump (xp) with ibias (xi) and the loop capacitor (xlf) on vctrl = node vc.
-* DC part: vc held by the ideal source vh through the ammeter vm (rh = 1 mOhm): gear and
-*   tracking currents, up/dn balance over 0.35..0.80 V, idle leakage, power of cp + ibias
-*   (supply vd). For these the pump's clamp inputs come from the bench (0.30 V, 0.85 V, via
-*   rsb/rfb) so that the balance sweep sees the pump's own compliance over the whole window.
-* Transient part: rh = 1 TOhm (lf alone) and the clamp inputs on ibias's levels (rsi/rfi):
-*   presets, clamps under a continuous gear-11 up/dn, and the charge added per cycle by a
-*   tracking up/dn train. A second ibias on a supply ramped from 0 V in 1 us checks start-up.
-* Control sources carry a dc value (altered in the DC part) and a pwl for the transient.
-* Figures print as `name = value`; a figure whose measurement failed is not printed.
 
+* supply and bias
 vd vdd 0 {vdd}
 xi ibias v_fast v_mid v_slow vdd 0 ibias
-* a hint for the operating point (the reference has a zero-current state, left by its
-* start-up circuit; the hint only saves solver time)
+* The reference also has a zero-current state; this hint only saves solver time.
 .nodeset v(ibias)=0.4 v(xi.na)={vdd-0.54} v(xi.nb)=0.09 v(xi.pg)={vdd-0.32} v(xi.ng)=0.47
 
-* clamp inputs of the pump: bench levels (DC part) or ibias's (transient)
-vsl vsl 0 0.30
-vfh vfh 0 0.85
+* clamp inputs: bench levels outside the sweep (DC part) or ibias's levels (transient)
+vsl vsl 0 0.25
+vfh vfh 0 0.90
 rsb vsl cs 1e-3
 rfb vfh cf 1e-3
 rsi v_slow cs 1e12
@@ -31,8 +21,9 @@ rh vhm vc 1e-3
 
 * time line (ns): 0 preset 01 from vctrl = 0 | 300 preset 10 | 400 up, gear 11 (clamp low)
 * | 1300 preset 01 from v_slow | 1400 preset 10 | 1500 dn, gear 11 (clamp high) | 2100
-* preset 10, gear 00 | 2200 preset 01 | 2300 preset 10 | 2400 released at v_mid | 2600: 20
-* pairs of an up and a dn pulse of T/2, T = 6.667 ns (150 MHz), band 7, icp 01
+* preset 10, gear 00 | 2200 preset 01 | 2300 preset 10 | 2400 released at v_mid | 2600 20
+* pairs of an up and a dn pulse | 2880 20 up pulses | 3020 20 dn pulses; every pulse T/2,
+* T = 6.667 ns (150 MHz), band 7, icp 01
 .param tr=0.05n
 vp0 p0 0 dc 0 pwl(0 {vdd} 300n {vdd} {300n+tr} 0 1300n 0 {1300n+tr} {vdd} 1400n {vdd} {1400n+tr} 0
 + 2200n 0 {2200n+tr} {vdd} 2300n {vdd} {2300n+tr} 0)
@@ -42,9 +33,14 @@ vp1 p1 0 dc 0 pwl(0 0 300n 0 {300n+tr} {vdd} 400n {vdd} {400n+tr} 0 1400n 0 {140
 vg1 g1 0 dc 0 pwl(0 {vdd} 2100n {vdd} {2100n+tr} 0)
 vg0 g0 0 dc 0 pwl(0 {vdd} 2100n {vdd} {2100n+tr} 0)
 vup1 up1 0 dc 0 pwl(0 0 400n 0 {400n+tr} {vdd} 1300n {vdd} {1300n+tr} 0)
-vup2 up up1 dc 0 pulse(0 {vdd} 2600n {tr} {tr} {3.3333n-tr} 13.3333n)
+vupa upa 0 dc 0 pulse(0 {vdd} 2600n {tr} {tr} {3.3333n-tr} 13.3333n)
+vupt upt 0 dc 0 pulse(0 {vdd} 2880n {tr} {tr} {3.3333n-tr} 6.6667n)
 vdn1 dn1 0 dc 0 pwl(0 0 1500n 0 {1500n+tr} {vdd} 2100n {vdd} {2100n+tr} 0)
-vdn2 dn dn1 dc 0 pulse(0 {vdd} 2606.6667n {tr} {tr} {3.3333n-tr} 13.3333n)
+vdna dna 0 dc 0 pulse(0 {vdd} 2606.6667n {tr} {tr} {3.3333n-tr} 13.3333n)
+vdnt dnt 0 dc 0 pulse(0 {vdd} 3020n {tr} {tr} {3.3333n-tr} 6.6667n)
+* Gate each train to its window; every window edge falls where its train is low.
+bup up 0 v = max(v(up1), max(v(upa)*(time < 2868n), v(upt)*(time > 2870n)*(time < 3015n)))
+bdn dn 0 v = max(v(dn1), max(v(dna)*(time < 2868n), v(dnt)*(time > 3015n)*(time < 3155n)))
 vc0 c0 0 dc {vdd} pwl(0 {vdd} 1u {vdd})
 vc1 c1 0 dc 0 pwl(0 0 1u 0)
 vb0 b0 0 dc {vdd} pwl(0 {vdd} 1u {vdd})
@@ -54,12 +50,12 @@ xp up dn g0 g1 c0 c1 b0 b1 b2 p0 p1 ibias cf v_mid cs vc vdd 0 cp
 xlf vc 0 lf
 .ic v(vc)=0
 
-* unit-mirror probe of ibias, on its own supply
+* unit-mirror probe of ibias on its own supply
 vdb vddb 0 {vdd}
 vpb vddb pbd 0
 xpb pbd ibias 0 0 sg13_lv_nmos w=2u l=2u
 
-* start-up: ibias on a 1 us supply ramp
+* second ibias on a 1 us supply ramp
 vdr vddr 0 pwl(0 0 1u {vdd})
 xir ibr vfr vmr vsr vddr 0 ibias
 vpr vddr prd 0
@@ -68,9 +64,9 @@ xpr prd ibr 0 0 sg13_lv_nmos w=2u l=2u
 .option method=trap gminsteps=0
 .control
 set num_threads=1
-* Scalars that later analyses use are kept as variables (set), since each analysis opens
-* a new plot; every figure is echoed from the plot where it was computed.
-* ======== pump A: DC ========
+* Keep scalars that later analyses use as variables, since each analysis opens a new plot.
+
+* operating point and levels
 op
 let ib = i(vpb)*1e6
 if ib < 2
@@ -89,20 +85,28 @@ set vdd = "$&vddv"
 set vmid = "$&vmid"
 set vs = "$&vs"
 set vf = "$&vf"
-* power of ibias + pump A, tracking (band 3, icp 01), idle, vctrl = v_mid
+let vbot = vs - 0.02
+let vtop = vf + 0.02
+let vstep = (vtop - vbot)/18
+set vbot = "$&vbot"
+set vtop = "$&vtop"
+set vstep = "$&vstep"
+
+* power, tracking gear, idle at v_mid
 alter vh dc = $vmid
 op
 let pw = -i(vd)*$vdd*1e6
 echo "power_uw = $&pw"
 let lk = abs(i(vm))*1e9
 echo "leak_mid_na = $&lk"
+
 * idle leakage over the window, tracking and gear 11
-dc vh 0.35 0.80 0.05
+dc vh $vbot $vtop $vstep
 let lk0 = vecmax(abs(i(vm)))*1e9
 set lk0 = "$&lk0"
 alter vg0 dc = $vdd
 alter vg1 dc = $vdd
-dc vh 0.35 0.80 0.05
+dc vh $vbot $vtop $vstep
 let lk3 = vecmax(abs(i(vm)))*1e9
 let lkm = $lk0
 if lk3 > lkm
@@ -113,7 +117,9 @@ alter vh dc = $vmid
 op
 let pw11 = -i(vd)*$vdd*1e6
 echo "power_g11_uw = $&pw11"
-* gear currents at v_mid (up or dn held on), and balance over 0.35..0.80 V (10 points)
+
+* gear currents at v_mid and up/dn balance from 20 mV below v_slow to 20 mV above v_fast
+* (the clamps' own overshoot)
 set balmax = 0
 foreach g 11 10 01 00
   if $g = 11
@@ -138,7 +144,7 @@ foreach g 11 10 01 00
   let iu = i(vm)*1e6
   echo "i_up_g{$g}_ua = $&iu"
   set iu = "$&iu"
-  dc vh 0.35 0.80 0.05
+  dc vh $vbot $vtop $vstep
   let iuv = i(vm)
   set plu = $curplot
   alter vup1 dc = 0
@@ -146,7 +152,7 @@ foreach g 11 10 01 00
   op
   let idn = -i(vm)*1e6
   echo "i_dn_g{$g}_ua = $&idn"
-  dc vh 0.35 0.80 0.05
+  dc vh $vbot $vtop $vstep
   let idv = -i(vm)
   alter vdn1 dc = 0
   let bal = vecmax(abs({$plu}.iuv - idv)/(0.5*({$plu}.iuv + idv)))*100
@@ -159,7 +165,8 @@ foreach g 11 10 01 00
   end
 end
 echo "balance_max_pct = $balmax"
-* tracking current by band (icp 01, gear 00), up held on, at v_mid
+
+* tracking current by band, icp 01, up held on at v_mid
 alter vup1 dc = $vdd
 foreach k 0 1 2 3 4 5 6 7
   if $k = 0
@@ -199,6 +206,7 @@ foreach k 0 1 2 3 4 5 6 7
     set it7 = "$&it"
   end
 end
+
 * icp scaling at band 3
 alter vb2 dc = 0
 alter vb1 dc = $vdd
@@ -218,14 +226,15 @@ let ic = i(vm)*1e9
 echo "i_track_b3_icp11_na = $&ic"
 alter vup1 dc = 0
 
-* ======== transient: lf alone, ibias's levels on the clamps ========
+* transient on lf alone, clamps on ibias's levels
 alter rh = 1e12
 alter rsb = 1e12
 alter rfb = 1e12
 alter rsi = 1e-3
 alter rfi = 1e-3
-tran 0.1n 2868n 0 0.25n
-* start-up (second ibias on the ramped supply), at 2.8 us
+tran 0.1n 3160n 0 0.25n
+
+* start-up of the second ibias
 meas tran su_ib find i(vpr) at=2.8u
 meas tran su_vf find v(vfr) at=2.8u
 meas tran su_vm find v(vmr) at=2.8u
@@ -235,6 +244,7 @@ echo "startup_ibias_ua = $&su_ib_ua"
 echo "startup_v_fast_v = $&su_vf"
 echo "startup_v_mid_v = $&su_vm"
 echo "startup_v_slow_v = $&su_vs"
+
 * clamps
 meas tran clo min v(vc) from=400n to=1300n
 meas tran chi max v(vc) from=1500n to=2100n
@@ -244,11 +254,13 @@ let clo_mv = (clo - $vs)*1e3
 let chi_mv = (chi - $vf)*1e3
 echo "clamp_low_over_mv = $&clo_mv"
 echo "clamp_high_over_mv = $&chi_mv"
-* loop capacitance from the gear-11 ramp (current from the op at v_mid)
+
+* loop capacitance from the gear-11 ramp
 meas tran va find v(vc) at=500n
 meas tran vb find v(vc) at=600n
 let c_pf = $iu11*1e-6*100e-9/(va - vb)*1e12
 echo "c_lf_pf = $&c_pf"
+
 * presets: time after each step until vctrl stays within 3 mV of its level
 let ef = abs(v(vc) - v(v_fast))
 let em = abs(v(vc) - v(v_mid))
@@ -296,7 +308,8 @@ let pfe = (pf - pfl)*1e3
 let pme = (pm - pml)*1e3
 echo "preset_fast_err_mv = $&pfe"
 echo "preset_mid_err_mv = $&pme"
-* charge per cycle of a tracking up/dn train (band 7, icp 01): 20 up + 20 dn pulses of T/2
+
+* charge added per tracking cycle, alternating train
 meas tran q0 find v(vc) at=2599.9n
 meas tran q1 find v(vc) at=2866.567n
 let qcyc = (q1 - q0)*c_pf*1e-12/40
@@ -305,5 +318,21 @@ let relay = $it7*1e-9*3.3333e-9
 let qpct = abs(qcyc)/relay*100
 echo "qcyc_ac = $&qcyc_ac"
 echo "qcyc_pct = $&qpct"
+
+* signed charge per cycle of the up-only and dn-only trains, positive raising vctrl
+meas tran qu0 find v(vc) at=2879.9n
+meas tran qu1 find v(vc) at=3016n
+meas tran qd0 find v(vc) at=3019.9n
+meas tran qd1 find v(vc) at=3156n
+let q_relay_fc = relay*1e15
+let q_up_fc = (qu1 - qu0)*c_pf*1e-12/20*1e15
+let q_dn_fc = (qd1 - qd0)*c_pf*1e-12/20*1e15
+let qcyc_up_fc = q_up_fc + q_relay_fc
+let qcyc_dn_fc = q_dn_fc - q_relay_fc
+echo "q_relay_fc = $&q_relay_fc"
+echo "q_up_fc = $&q_up_fc"
+echo "q_dn_fc = $&q_dn_fc"
+echo "qcyc_up_fc = $&qcyc_up_fc"
+echo "qcyc_dn_fc = $&qcyc_dn_fc"
 .endc
 .end
