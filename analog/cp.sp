@@ -30,8 +30,10 @@ Xp0i preset0 p0b vdd vss cp_inv
 Xg1i gear1 g1b vdd vss cp_inv
 Xue  up lo_ok upeb vdd vss cp_nand2            ; lo_ok and hi_ok are 0 in preset
 Xuei upeb upe vdd vss cp_inv
+Xued upeb upebd vdd vss vdd vss cp_tg wn=0.3u wp=0.6u ; matches upe's inverter delay
 Xde  dn hi_ok dneb vdd vss cp_nand2
 Xdei dneb dne vdd vss cp_inv
+Xded dneb dnebd vdd vss vdd vss cp_tg wn=0.3u wp=0.6u
 
 * cascode bias
 Xmvp2 vcp vcp vdd vdd sg13_lv_pmos w=0.5u l=4u    ; W/L 1/8: Vsg ~ Vsg(cascode) + 0.2 V
@@ -107,11 +109,12 @@ Xlnc2 sn vcn lno vss sg13_lv_nmos w=2u l=1u
 Xlnb2 lno nsl vss vss sg13_lv_nmos w=1u l=4u
 
 * steering
-* Equal NMOS and PMOS widths, so the two gates' feedthrough cancels at each edge.
-Xsu1 sn vctrl upe upeb vdd vss cp_tg wn=0.3u wp=0.3u
-Xsu2 sn dump upeb upe vdd vss cp_tg wn=0.3u wp=0.3u
-Xsd1 sp vctrl dne dneb vdd vss cp_tg wn=0.3u wp=0.3u
-Xsd2 sp dump dneb dne vdd vss cp_tg wn=0.3u wp=0.3u
+* Equal NMOS and PMOS widths and gate edges aligned through the delay gates above, so the
+* feedthrough into sn and sp cancels at each edge.
+Xsu1 sn vctrl upe upebd vdd vss cp_tg wn=0.3u wp=0.3u
+Xsu2 sn dump upebd upe vdd vss cp_tg wn=0.3u wp=0.3u
+Xsd1 sp vctrl dne dnebd vdd vss cp_tg wn=0.3u wp=0.3u
+Xsd2 sp dump dnebd dne vdd vss cp_tg wn=0.3u wp=0.3u
 
 * dump follower
 * Devices are l=3u to cut the offset that each pulse shares onto vctrl (7 mV at l=1u).
@@ -144,6 +147,9 @@ Xqb1 qb0 vcp vdd vdd sg13_lv_pmos w=2.5u l=4u
 Xqb2 qb pre_enb qb0 vdd sg13_lv_pmos w=1u l=0.13u
 Xqb3 qb qb vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xqb4 qb pre_enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+* Hold the tail node at dump while off. Left floating it drifted for microseconds after a
+* release and fed several nA into vctrl through the input pair's gate capacitance.
+Xqz qt pre_enb dump vss sg13_lv_nmos w=0.5u l=0.13u
 Xqt qt qb vss vss sg13_lv_nmos w=10u l=0.13u m=2  ; ~0.7 mA: ~35 mV/ns on 20 pF
 Xqa qd tgt qt vss sg13_lv_nmos w=10u l=0.5u m=4   ; few fingers: little charge drawn from the level string
 Xqb po vctrl qt vss sg13_lv_nmos w=10u l=0.5u m=4
