@@ -39,8 +39,8 @@ vdn1 dn1 0 dc 0 pwl(0 0 1500n 0 {1500n+tr} {vdd} 2100n {vdd} {2100n+tr} 0)
 vdna dna 0 dc 0 pulse(0 {vdd} 2606.6667n {tr} {tr} {3.3333n-tr} 13.3333n)
 vdnt dnt 0 dc 0 pulse(0 {vdd} 3020n {tr} {tr} {3.3333n-tr} 6.6667n)
 * Gate each train to its window; every window edge falls where its train is low.
-bup up 0 v = max(v(up1), max(v(upa)*(time < 2868n), v(upt)*(time > 2870n)*(time < 3015n)))
-bdn dn 0 v = max(v(dn1), max(v(dna)*(time < 2868n), v(dnt)*(time > 3015n)*(time < 3155n)))
+bup up 0 v = max(v(up1), max(v(upa)*(time < 2866n), v(upt)*(time > 2870n)*(time < 3012n)))
+bdn dn 0 v = max(v(dn1), max(v(dna)*(time < 2866n), v(dnt)*(time > 3015n)*(time < 3152n)))
 vc0 c0 0 dc {vdd} pwl(0 {vdd} 1u {vdd})
 vc1 c1 0 dc 0 pwl(0 0 1u 0)
 vb0 b0 0 dc {vdd} pwl(0 {vdd} 1u {vdd})
@@ -321,9 +321,9 @@ echo "qcyc_pct = $&qpct"
 
 * signed charge per cycle of the up-only and dn-only trains, positive raising vctrl
 meas tran qu0 find v(vc) at=2879.9n
-meas tran qu1 find v(vc) at=3016n
+meas tran qu1 find v(vc) at=3012n
 meas tran qd0 find v(vc) at=3019.9n
-meas tran qd1 find v(vc) at=3156n
+meas tran qd1 find v(vc) at=3152n
 let q_relay_fc = relay*1e15
 let q_up_fc = (qu1 - qu0)*c_pf*1e-12/20*1e15
 let q_dn_fc = (qd1 - qd0)*c_pf*1e-12/20*1e15
