@@ -258,6 +258,11 @@ echo "clamp_high_over_mv = $&chi_mv"
 * loop capacitance from the gear-11 ramp
 meas tran va find v(vc) at=500n
 meas tran vb find v(vc) at=600n
+let ramp = va - vb
+if ramp < 1m
+  echo "ERROR: the gear-11 up current moved vctrl by $&ramp V in 100 ns; the pump does not drive the loop capacitor"
+  quit 1
+end
 let c_pf = $iu11*1e-6*100e-9/(va - vb)*1e12
 echo "c_lf_pf = $&c_pf"
 
