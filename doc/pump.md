@@ -1,0 +1,235 @@
+# Charge pump, bias and loop capacitor
+
+The pump (`cp`) turns each detector pulse into a packet of charge on the loop capacitor (`lf`),
+and so sets vctrl, which the line's bias stage turns into delay. A higher vctrl is a faster line.
+`up` sinks current from vctrl (more delay) and `dn` sources current into it. The bias cell
+(`ibias`) supplies the 5 uA unit current that every mirror in the pump copies, and the three
+levels v_slow, v_mid and v_fast that bound vctrl and that the preset drives it to.
+
+## Ports
+| cell | port | meaning |
+|---|---|---|
+| cp | up, dn | detector pulses, never both high |
+| cp | gear0, gear1 | current gear (table below) |
+| cp | icp0, icp1 | tracking current scale, 00 x1/2, 01 x1 (default), 10 x2, 11 x4 |
+| cp | b0, b1, b2 | band, which sets the tracking current |
+| cp | preset0, preset1 | 00 the pump runs, 01 and 11 vctrl to v_fast, 10 vctrl to v_mid |
+| cp | ibias | gate-drain node of ibias's unit diode (sg13_lv_nmos w=2u l=2u) |
+| cp | v_fast, v_mid, v_slow | levels from ibias |
+| cp | vctrl | the control voltage, with lf on it |
+| ibias | ibias, v_fast, v_mid, v_slow | unit current node and the three levels |
+| lf | vctrl, vss | 20 pF of cap_cmim |
+
+## Gears
+The sequencer's gear ladder uses three fixed acquisition currents and a tracking current that
+follows the band. Two slices carry them. Slice H (2.5 to 10 uA) serves gears 32 and 8, and slice
+L (0.05 to 1.56 uA) serves gear 2 and tracking. Each slice takes its set current as a sink on a
+PMOS diode, and high-swing cascode mirrors give the dn source and, through an NMOS diode, the up
+sink. Every bottom device runs at the same Vds, so up and dn match over the whole vctrl window.
+
+| gear[1:0] | gear | current |
+|---|---|---|
+| 11 | 32 | 10 uA (slice H, 2.5 + 7.5 uA) |
+| 10 | 8 | 2.5 uA (slice H) |
+| 01 | 2 | 0.625 uA (slice L) |
+| 00 | tracking | I_track(band) x icp (slice L) |
+
+Slice L's outputs sit on the common steering nodes `sn` (sink) and `sp` (source). Slice H joins
+them through two static switches in gears 32 and 8. In the other gears its outputs are held at
+`dump`, where it keeps its 2.5 uA flowing, so it is ready when the ladder comes to it and its
+off switches have no voltage across them. Slice L's set current is cut in gears 32 and 8.
+
+## Tracking DAC
+The tracking current is I_track(b) = I0 s^-b 2^(icp-1) with s = 1.217, which approximates
+I_track(b) proportional to D_mid(b)^-1.5. It comes from three cascaded mirrors, M0, X and Y, in
+which each bit switches one part of a diode or an output, so no decoding is needed.
+
+| mirror | part switched | bit | factor |
+|---|---|---|---|
+| M0 (NMOS from ibias) | output | b2 | 1 or s^-4 |
+| X (PMOS) | diode | icp0 | 1/2 or 1 |
+| X | output | b1 | 1 or s^-2 |
+| Y (NMOS, cascoded) | diode | b0 | 1 or s^-1 |
+| Y | output | icp1 | 1 or 4 |
+
+Y's output sinks from slice L's diode in the tracking gear only. Two details matter when hot.
+Y's bottoms are w=0.5u l=8u, so that their Vgs stays above 4 kT/q at 125 C in band 7, and every
+NMOS switch that is off in the tracking gear is of minimum length, because a long lv NMOS leaks
+several nanoamperes at 125 C. Note that a long device in place of N unit devices in series
+carries more than they do (1.26x for N = 2 and 1.6x for N = 8), so those devices are narrowed.
+
+## Steering
+One pair of transmission gates on each side steers `sn` and `sp` to vctrl during a pulse and to
+`dump` otherwise. A unity-gain follower holds `dump` at vctrl, so the current sources' drains
+barely move when a pulse starts or ends. The follower's devices are 3 um long, which keeps its
+offset near 5 mV at v_mid, and its 10 uA tail can take the whole gear-32 current when one side
+of the pump is steered to vctrl. The gates have equal NMOS and PMOS widths, and their PMOS gate
+signal passes through an always-on transmission gate that matches the inverter delay of the
+NMOS gate signal, so the two feedthroughs cancel at each edge.
+
+## Clamps
+Two comparators stop the pump at the ends of the benched window: `up` stops at v_slow and `dn`
+at v_fast. The low comparator is an NMOS pair in weak inversion, which works at 0.30 to 0.35 V.
+The high comparator is an NMOS pair followed by a PMOS stage. Both output stages are supplied
+from the preset decode, so while a preset is active both clamps read "stop" and the pump is
+idle.
+
+## Preset
+A single-stage follower of about 0.7 mA drives vctrl to v_fast (preset 01 or 11) or to v_mid
+(preset 10) at about 35 mV/ns on 20 pF. It reaches vctrl through a PMOS series switch. When off,
+its output and its tail node are held at `dump`, so the switch has no voltage across it, the
+tail draws nothing and no node of the follower drifts against vctrl after a release. Its input
+pair has few fingers, so it draws little channel charge from the level string at turn on.
+The follower settles up to 9 mV from its level (see "Open items").
+
+## Bias reference and levels
+The unit diode (sg13_lv_nmos w=2u l=2u, node `ibias`) takes the sum of two currents, about 65 %
+and 35 % of the total. A threshold-referenced core holds a PMOS Vsg across an rppd resistor
+(Vsg/Rr). A PTAT core, a 1:8 PMOS pair in weak inversion, gives I_P = n (kT/q) ln 8 / Rp, about
+0.8 uA, and 2 I_P goes to the unit diode. The threshold core alone moves -18 to +16 % over the
+corners, because Vsg does not follow the rppd corner. The mix spans 5.43 uA (ss_hot) to
+6.52 uA (ff_cold). Each core has its own start-up
+circuit, which is off in operation.
+
+The levels come from an rppd string from vdd with 4 I_P injected at its top node through Rt:
+
+    v_k = R_k / R_tot x (vdd + I_P Rt)
+
+I_P Rt is a PTAT voltage of about 0.18 V at 27 C. The supply is 5 % low at the hot corners,
+where this term rises, and 5 % high at ff_cold, where it falls, so the levels hold
+within about 2 %. The string carries about 9 uA, so that a tap's source resistance (about
+32 kOhm at v_fast) lets the preset follower's input charge settle in a few nanoseconds.
+
+To move v_mid, move length between Rfm and Rms and keep their sum of effective lengths at
+82.93 um, where leff = (b + 1) l + 0.727 um b. Each micrometre moved is about 6 mV.
+
+## Loop capacitor
+`lf` is four square cap_cmim plates of 57.74 um (5.0 pF each). A square plate has the least edge
+for its area, and four of them tile the 0.014 mm2 budget as a square. cap_cmim moves +-10 % at
+the passive corners, which the cp bench reports as c_lf_pf.
+
+## Charge per tracking cycle
+Every tracking pulse adds a little charge of its own besides I W0: switching charge, leakage and
+the mismatch of up and dn. The cp bench measures it at band 7 and 150 MHz, with pulses of
+W0 = T/2 = 3.333 ns, in three trains of 20 cycles: alternating up and dn, up only and dn only.
+Signs are taken so that a positive charge raises vctrl.
+
+| figure | meaning |
+|---|---|
+| q_relay_fc | the relay charge I_track(7) W0, I_track from the DC up current at v_mid |
+| q_up_fc, q_dn_fc | the charge on vctrl per cycle of the up-only and dn-only trains |
+| qcyc_up_fc, qcyc_dn_fc | what each train adds beyond the relay charge: q_up_fc + q_relay_fc and q_dn_fc - q_relay_fc |
+| qcyc_ac, qcyc_pct | the net charge per cycle of the alternating train, and its size in % of q_relay_fc |
+
+A loop model can take a tracking step as v[n+1] = v[n] - (q_relay - qcyc_up)/C after an up
+decision and v[n] + (q_relay + qcyc_dn)/C after a dn decision. Both added charges are
+positive at every corner, so they come from switching rather than from mismatch.
+
+## Figures
+The figures below come from the cp bench at commit 46f6d0f, one run at each corner
+(`signoff sim signoff/megdel.toml cp --corner C`). Currents are taken at v_mid, tracking
+currents with icp 01 unless the name says otherwise, and the balance over vctrl from 20 mV below
+v_slow to 20 mV above v_fast. One run takes about 2 CPU-minutes at each corner.
+
+| figure | tt | ss_hot | ff_cold | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| ibias_ua | 5.97 | 5.43 | 6.52 | 5.98 | 6.09 |
+| v_slow_v | 0.349 | 0.347 | 0.357 | 0.349 | 0.348 |
+| v_mid_v | 0.63 | 0.626 | 0.643 | 0.628 | 0.628 |
+| v_fast_v | 0.8 | 0.795 | 0.817 | 0.799 | 0.798 |
+| c_lf_pf | 20.2 | 22.3 | 18.2 | 20.3 | 20.2 |
+| i_up_g11_ua | 10.8 | 9.83 | 11.8 | 10.9 | 11.0 |
+| i_up_g10_ua | 2.54 | 2.36 | 2.75 | 2.62 | 2.65 |
+| i_up_g01_ua | 0.604 | 0.556 | 0.644 | 0.594 | 0.573 |
+| i_track_b0_na | 387.4 | 354.0 | 426.1 | 394.1 | 392.6 |
+| i_track_b7_na | 98.9 | 91.1 | 108.0 | 102.8 | 107.0 |
+| i_track_b3_icp11_na | 870.0 | 786.9 | 966.6 | 879.5 | 873.7 |
+| balance_max_pct | 6.62 | 6.6 | 7.17 | 6.49 | 8.03 |
+| leak_na | 0.0172 | 2.4 | 0.0305 | 2.73 | 2.5 |
+| clamp_low_over_mv | -10.9 | -8.54 | -12.9 | -10.4 | -8.98 |
+| clamp_high_over_mv | 11.2 | 12.5 | 11.5 | 13.4 | 15.5 |
+| power_uw | 70.1 | 60.7 | 81.2 | 68.9 | 67.9 |
+| power_g11_uw | 99.1 | 85.8 | 114.3 | 96.4 | 95.4 |
+| preset_fast_err_mv | -3.98 | -7.72 | -0.0301 | -2.79 | -6.2 |
+| preset_mid_err_mv | 6.03 | 3.93 | 8.78 | 8.49 | 5.66 |
+| preset_settle_ns | 98.9 | 99.0 | 99.0 | 98.9 | 98.9 |
+| preset_from0_ns | 298.8 | 298.8 | 68.3 | 298.8 | 298.8 |
+| q_relay_fc | 0.33 | 0.304 | 0.36 | 0.343 | 0.357 |
+| q_up_fc | -0.273 | -0.251 | -0.281 | -0.261 | -0.288 |
+| q_dn_fc | 0.377 | 0.348 | 0.433 | 0.426 | 0.407 |
+| qcyc_up_fc | 0.0563 | 0.0531 | 0.0787 | 0.0815 | 0.0686 |
+| qcyc_dn_fc | 0.0474 | 0.044 | 0.073 | 0.0832 | 0.05 |
+| qcyc_pct | 15.0 | 16.9 | 22.3 | 24.7 | 16.9 |
+
+The rows of the pump sit in signoff/megdel.toml. Note that i_track_b0_na and i_track_b7_na
+keep only about 1 % from their bounds at ss_hot and ff_cold, because the ibias unit current
+alone spans 5.43 to 6.52 uA over the corners.
+
+## Crossings
+The cp bench was also run once at four crossings of the specification's ranges, outside CI, in
+a scratch configuration with the same rows: ss_cold (ss, 1.14 V, -40 C, wcs passives), ff_hot
+(ff, 1.14 V, 125 C, bcs), ss_bcs (ss, 1.14 V, 125 C, bcs) and ff_wcs (ff, 1.26 V, -40 C, wcs).
+The pump itself kept working at all four. Its balance stayed within 7.5 %, the clamps within
+15 mV of their levels and the idle leakage below 3 nA. Apart from the preset rows, which miss at
+every corner, what missed comes from the bias cell.
+
+- The levels are 5 to 8 % low at ss_cold (v_slow 0.323 V, v_fast 0.740 V). The string's
+  compensation pairs a low supply with a hot junction, and ss_cold has a low supply when cold.
+- The unit current spans 4.85 uA (ss_cold) to 6.75 uA (ff_hot), so every current row that is
+  held to 10 % misses at one end: I_track of bands 0 and 7, gears 8 and 2, and icp x4.
+- The charge per cycle reaches 28.2 % of the relay charge at ff_wcs, where the relay charge is
+  small.
+
+A reference whose levels do not depend on the supply, and whose current holds within about 5 %,
+would mend all three. These cases are listed as open rather than kept as rows.
+
+| figure | ss_cold | ff_hot | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| ibias_ua | 4.85 | 6.75 | 6.49 | 5.3 |
+| v_slow_v | 0.323 | 0.35 | 0.347 | 0.357 |
+| v_mid_v | 0.582 | 0.631 | 0.626 | 0.643 |
+| v_fast_v | 0.74 | 0.802 | 0.795 | 0.817 |
+| c_lf_pf | 22.4 | 18.3 | 18.3 | 22.1 |
+| i_up_g11_ua | 9.04 | 12.3 | 11.6 | 9.67 |
+| i_up_g10_ua | 2.14 | 3 | 2.8 | 2.25 |
+| i_up_g01_ua | 0.571 | 0.621 | 0.652 | 0.534 |
+| i_track_b0_na | 315.9 | 444.2 | 419.4 | 349.8 |
+| i_track_b7_na | 81.9 | 127.2 | 108.3 | 88.2 |
+| i_track_b3_icp11_na | 696.1 | 986.7 | 928.2 | 796.7 |
+| balance_max_pct | 5.64 | 7.24 | 7.53 | 7.43 |
+| leak_na | 0.00887 | 2.91 | 2.4 | 0.0319 |
+| clamp_low_over_mv | -14.6 | -11.2 | -9.69 | -11.5 |
+| clamp_high_over_mv | 8.82 | 15.1 | 14.5 | 12.4 |
+| power_uw | 52.1 | 77.8 | 72.2 | 66.1 |
+| power_g11_uw | 75.4 | 108.2 | 102.0 | 93.1 |
+| preset_fast_err_mv | -7.01 | -1.41 | -8.76 | 0.802 |
+| preset_mid_err_mv | 0.368 | 10.3 | 3.34 | 9.2 |
+| preset_settle_ns | 99.0 | 98.9 | 99.0 | 99.0 |
+| preset_from0_ns | 298.8 | 82.0 | 298.8 | 97.5 |
+| startup_ibias_ua | 4.85 | 6.75 | 6.49 | 5.3 |
+| q_relay_fc | 0.273 | 0.424 | 0.361 | 0.294 |
+| q_up_fc | -0.271 | -0.322 | -0.314 | -0.212 |
+| q_dn_fc | 0.292 | 0.509 | 0.397 | 0.368 |
+| qcyc_up_fc | 0.0014 | 0.102 | 0.0473 | 0.0823 |
+| qcyc_dn_fc | 0.0189 | 0.0849 | 0.0361 | 0.074 |
+| qcyc_pct | 2.2 | 22.5 | 12.3 | 28.2 |
+
+These figures come from the cp bench at commit 46f6d0f, one run at each crossing.
+
+## Open items
+The preset follower settles up to 7.7 mV below v_fast (ss_hot) and up to 8.8 mV above v_mid
+(ff_cold) against +-3 mV, so vctrl never comes within 3 mV inside the bench's windows and the
+settling rows read the whole window (99 ns, and 299 ns from 0 V except at ff_cold).
+The error is the single stage's systematic offset, negative at v_fast and positive at v_mid at
+every corner. Longer pair and load devices, a different tail current and a cross-coupled load
+were tried and none met the row (doc/failures/cp-preset-follower-gain.md). The next step is a
+two-stage follower or a slow trim loop after the fast preset.
+
+The charge per tracking cycle now meets its row at every corner, but sf_hot keeps only 0.3 % of
+margin (24.7 %). What remains comes from the steering gates' own charge and from the dump
+follower's offset of about 5 mV at v_mid (doc/failures/cp-switching-charge.md).
+
+## Simulation cost
+The pump flattens to 115 sg13_lv instances, helper gates included. A leg of N parallel units is
+one instance with m=N, which costs the same as one unit. Widths above 10 um are made of 10 um
+fingers, because the kit's lv models lose their fit above about 15 um a finger.
