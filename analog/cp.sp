@@ -67,8 +67,8 @@ Xxoe xoe tx vdd vdd sg13_lv_pmos w=0.5u l=2u m=11
 Xxos xoe b1 yc vdd sg13_lv_pmos w=1u l=0.13u
 
 * tracking DAC, Y: b0 on the diode, icp1 on the output
-* Bottoms are w=0.5u l=8u so their Vgs stays above 4 kT/q at 125 C (w=1u l=4u sat at 0.1 V
-* and band 7 came out 10 % high at fs_hot).
+* Keep the bottoms narrow and long so their Vgs stays above 4 kT/q at 125 C. At w=1u l=4u it
+* fell to 0.1 V and band 7 came out 10 % high at fs_hot.
 Xyc  yc yc yd vss sg13_lv_nmos w=1u l=1u m=14
 Xyd  yd yd vss vss sg13_lv_nmos w=0.5u l=8u m=14
 Xyde yde yd vss vss sg13_lv_nmos w=0.5u l=8u m=3
@@ -156,7 +156,7 @@ Xqb po vctrl qt vss sg13_lv_nmos w=10u l=0.5u m=4
 Xqc qd qd vdd vdd sg13_lv_pmos w=10u l=0.5u m=12  ; qd ~0.7 V, between the two targets
 Xqd po qd vdd vdd sg13_lv_pmos w=10u l=0.5u m=12
 Xqs po pre_enb vctrl vdd sg13_lv_pmos w=10u l=0.13u m=3
-* Hold po at dump while off with a PMOS, so the series switch has no voltage across it (an NMOS
-* lost po near 0.8 V and leaked 25 nA into vctrl at sf_hot).
+* Hold po at dump while off with a PMOS, so the series switch has no voltage across it. An NMOS
+* lost po near 0.8 V and the switch leaked 25 nA into vctrl at sf_hot.
 Xqh po preset0 dump vdd sg13_lv_pmos w=0.5u l=0.13u
 .ends cp
