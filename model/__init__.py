@@ -1,0 +1,1 @@
+"""Megdel sampled loop model"""

@@ -1,0 +1,40 @@
+"""Delay line and band search"""
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
+
+class Line:
+    """D(v) of each band between v_slow and v_fast, and nothing outside."""
+
+    def __init__(self, params):
+        self.p = params
+        self.curves = [PchipInterpolator(params.line_v, row) for row in params.line_d]
+        self.slopes = [c.derivative() for c in self.curves]
+
+    def clip(self, v):
+        return min(max(v, self.p.line_v[0]), self.p.line_v[-1])
+
+    def delay(self, band, v):
+        return float(self.curves[band](self.clip(v)))
+
+    def kdl(self, band, v):
+        """Line gain |dD/dv| in s/V."""
+        return abs(float(self.slopes[band](self.clip(v))))
+
+    def lock_point(self, band, period):
+        """vctrl where D = T, or None when the band cannot reach T."""
+        lo, hi = self.p.line_v[0], self.p.line_v[-1]
+        f = lambda v: self.delay(band, v) - period
+        if f(lo) < 0 or f(hi) > 0:
+            return None
+        return brentq(f, lo, hi, xtol=1e-7)
+
+    def search(self, period):
+        """The search's rule: the slowest band with D(v_mid) < T, else band 0."""
+        band = 0
+        for bit in (2, 1, 0):
+            trial = band | (1 << bit)
+            if self.delay(trial, self.p.v_mid) < period:
+                band = trial
+        return band
