@@ -29,11 +29,12 @@ def at_reference(params, f_ref, icp=1, duty=0.5, sigma_s=None):
     v_lock = line.lock_point(band, period)
     if v_lock is None:
         return {"f_ref": f_ref, "band": band, "v_lock": None}
-    sigma = params.sigma_s if sigma_s is None else sigma_s
+    sigma = params.sigma_at(f_ref) if sigma_s is None else sigma_s
     w0 = Detector(params, duty).w0 * period
     kdl = line.kdl(band, v_lock)
     current = params.i_pump(0, band, icp)
-    delta = current * kdl * w0 / params.c_loop
+    # the pump's charge per pulse beyond I*W adds to the relay step
+    delta = (current * w0 + params.q_pulse) * kdl / params.c_loop
     k = loop_gain(delta, sigma, w0)
     f_bw = bandwidth_hz(k, f_ref)
     return {"f_ref": f_ref, "band": band, "v_lock": v_lock, "kdl": kdl, "i_track": current,

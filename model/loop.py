@@ -11,7 +11,7 @@ class Plant:
     """The analog loop, one reference cycle a step, around the control logic's codes.
 
     Per cycle n the detector judges D[n] against T (plus the detector's random jitter), the
-    pump moves vctrl by -+ I*W/C plus its signed charge per cycle, and the line's bias follows
+    pump moves vctrl by -+ (I*W + q_pulse)/C plus its signed charge per cycle q/C, and the line's bias follows
     vctrl through a first-order lag, so D[n+1] sees the correction one cycle later at the
     earliest. The logic's own sampling latency is the logic's: the plant returns each cycle's
     decision at once.
@@ -23,7 +23,7 @@ class Plant:
         self.detector = Detector(params, duty)
         self.duty = duty
         self.period = 1.0 / f_ref_hz
-        self.sigma = params.sigma_s if sigma_s is None else float(sigma_s)
+        self.sigma = params.sigma_at(f_ref_hz) if sigma_s is None else float(sigma_s)
         self.rng = np.random.default_rng(seed)
         self.vctrl = 0.0 if vctrl0 is None else float(vctrl0)
         self.v_bias = self.vctrl
@@ -45,6 +45,7 @@ class Plant:
 
     # reference and supply
     def set_ref(self, f_ref_hz):
+        """A new reference period; the detector's jitter stays as it was."""
         self.period = 1.0 / f_ref_hz
 
     def step_supply(self, dv):
@@ -78,12 +79,12 @@ class Plant:
         self.vctrl += max(-step, min(step, target - self.vctrl))
 
     def _pump(self, sign, width, gear, band, icp, duration):
-        current = self.p.i_pump(gear, band, icp)
+        charge = self.p.i_pump(gear, band, icp) * width + self.p.q_pulse
         dv = self.p.q_cycle / self.p.c_loop * duration / self.period
         if sign == UP:
-            dv -= current * width / self.p.c_loop
+            dv -= charge / self.p.c_loop
         elif sign == DN:
-            dv += current * width / self.p.c_loop
+            dv += charge / self.p.c_loop
         v = self.vctrl + dv
 
         # up stops at v_slow and dn at v_fast

@@ -93,6 +93,16 @@ class Params:
         self.icp_scale = _vector(tree, "pump.icp_scale", 4, positive=True)
         self.q_cycle = _number(tree, "pump.q_cycle_c")
         self.i_leak = _number(tree, "pump.leak_a")
+        # a hand-set case may leave out the charge per pulse beyond I*W (none then)
+        self.q_pulse = _number(tree, "pump.q_pulse_c") if "q_pulse_c" in tree["pump"] else 0.0
+
+        # jitter at the detector per reference, else sigma_s at every reference
+        self.jitter_f = self.jitter_sigma = None
+        if "jitter" in tree:
+            self.jitter_f = _vector(tree, "jitter.f_ref_hz", positive=True)
+            self.jitter_sigma = _vector(tree, "jitter.sigma_s", len(self.jitter_f), positive=True)
+            if np.any(np.diff(self.jitter_f) <= 0):
+                raise ParamError("jitter.f_ref_hz must rise")
 
         # detector: sign and width over D/T at each duty
         self.pd_x = _vector(tree, "detector.x")
@@ -122,6 +132,12 @@ class Params:
         except ValueError as e:
             raise ParamError("parameters are not valid JSON: %s" % e) from e
         return cls(tree)
+
+    def sigma_at(self, f_ref):
+        """Jitter at the detector for a reference, log-interpolated between measured ones."""
+        if self.jitter_f is None:
+            return self.sigma_s
+        return float(np.exp(np.interp(np.log(f_ref), np.log(self.jitter_f), np.log(self.jitter_sigma))))
 
     def i_pump(self, gear, band, icp):
         """Pump current of a gear code; the tracking gear follows band and icp."""

@@ -1,0 +1,666 @@
+"""Block runs for the loop model"""
+import math
+import os
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+import spice
+
+BANDS = 8
+SOURCE_OHMS = 1000
+SOURCE_EDGE = 1e-9
+PD_X = (0.40, 0.45, 0.50, 0.55, 0.60, 0.70, 0.80, 0.90, 0.95, 0.98,
+        1.02, 1.05, 1.10, 1.20, 1.30, 1.40, 1.45, 1.50, 1.55, 1.60)
+PD_DUTIES = (0.4, 0.5, 0.6)
+PD_HOLD = 3
+IBIAS_HINT = (".nodeset v(xi.na)={vdd-0.54} v(xi.nb)=0.09 v(xi.pg)={vdd-0.32} v(xi.ng)=0.47"
+              " v(ibias)=0.4")
+
+
+def bits(band):
+    return [(band >> k) & 1 for k in range(3)]
+
+
+def band_sources(c, band):
+    return ["vb%d b%d 0 %g" % (k, k, c["vdd"] * b) for k, b in enumerate(bits(band))]
+
+
+def deck(c, title, body, control, line=False):
+    lines = ["* %s" % title,
+             ".include %s" % c["header"],
+             ".include %s" % c["netlist"]]
+    if line:
+        lines.append(".include %s/analog/dline.sp" % c["root"])
+    return "\n".join(lines + [".option method=trap", body, ".control", "set num_threads=1",
+                              control, ".endc", ".end", ""])
+
+
+def tap_loads(prefix="x"):
+    """Three standard tap inputs on every tap, as the core places them."""
+    return "\n".join("%sl%d%s tap%d vdd 0 tload" % (prefix, k, s, k) for k in range(9) for s in "abc")
+
+
+def echo_values(text, prefix):
+    """`PREFIX name = value` lines that a deck echoed, as {name: float}."""
+    out = {}
+    for line in text.splitlines():
+        if not line.startswith(prefix + " "):
+            continue
+        name, _, value = line[len(prefix) + 1:].partition("=")
+        try:
+            out[name.strip()] = float(value)
+        except ValueError as e:
+            raise spice.SimError("unreadable value in %r" % line) from e
+    return out
+
+
+# ---------------------------------------------------------------- measurement helpers
+
+def first_delay(t, a, b, level):
+    """Time from A's first rising crossing of LEVEL to B's first rising crossing after it."""
+    ra = spice.edges(t, a, level)
+    if len(ra) == 0:
+        raise spice.SimError("no rising edge at the line's input tap")
+    rb = spice.edges(t, b, level)
+    rb = rb[rb > ra[0]]
+    if len(rb) == 0:
+        raise spice.SimError("no rising edge at the line's output tap")
+    return float(rb[0] - ra[0])
+
+
+def slew_at(t, x, level, rising=True):
+    """dV/dt (V/s, positive) at the first crossing of LEVEL in the given direction."""
+    above = x > level
+    idx = np.where(~above[:-1] & above[1:])[0] if rising else np.where(above[:-1] & ~above[1:])[0]
+    if len(idx) == 0:
+        raise spice.SimError("no %s crossing for a slew" % ("rising" if rising else "falling"))
+    i = idx[0]
+    lo, hi = max(i - 2, 0), min(i + 3, len(t) - 1)
+    return abs(float((x[hi] - x[lo]) / (t[hi] - t[lo])))
+
+
+def paired_delays(t, a, b, level):
+    """t(b, k) - t(a, k) for rising edges paired by count (the line drops and adds none)."""
+    ra = spice.edges(t, a, level)
+    rb = spice.edges(t, b, level)
+    n = min(len(ra), len(rb))
+    if n == 0:
+        raise spice.SimError("no edges to pair")
+    return ra[:n], rb[:n] - ra[:n]
+
+
+def lag_fit(t_edges, values, t_step):
+    """Time constant (s) and total change of a first-order settling of VALUES after T_STEP,
+    against the last value before it."""
+    t_edges = np.asarray(t_edges, dtype=float)
+    values = np.asarray(values, dtype=float)
+    before = values[t_edges < t_step]
+    after_t = t_edges[t_edges >= t_step] - t_step
+    after = values[t_edges >= t_step]
+    if len(before) < 1 or len(after) < 5:
+        raise spice.SimError("too few edges around the step to fit a lag")
+    base = before[-1]
+    if abs(after[-1] - base) < 1e-15:
+        raise spice.SimError("the step did not move the delay")
+
+    # fit in units of the run's span and the change, so both unknowns are near 1
+    t_unit = after_t[-1]
+    v_unit = after[-1] - base
+
+    def model(x, tau, change):
+        return change * (1 - np.exp(-x / tau))
+
+    try:
+        (tau, change), _ = curve_fit(model, after_t / t_unit, (after - base) / v_unit, p0=(0.3, 1.0),
+                                     bounds=([1e-4, -10], [100, 10]))
+    except (RuntimeError, ValueError) as e:
+        raise spice.SimError("lag fit failed: %s" % e) from e
+    return float(tau * t_unit), float(change * v_unit)
+
+
+def pump_charge(dv_up, dv_dn, c_loop):
+    """Tracking current times width and the signed charge per cycle from up-only and dn-only
+    trains: dv_up = (-I W + q)/C, dv_dn = (I W + q)/C."""
+    if not dv_up < 0 < dv_dn:
+        raise spice.SimError("up train raised or dn train lowered vctrl (up %.3g V, dn %.3g V)"
+                             % (dv_up, dv_dn))
+    return c_loop * (dv_dn - dv_up) / 2, c_loop * (dv_up + dv_dn) / 2
+
+
+def high_time(t, x, level, start, end):
+    """Time X spends above LEVEL between START and END (s), crossings interpolated."""
+    grid = np.concatenate(([start], t[(t > start) & (t < end)], [end]))
+    y = np.interp(grid, t, x) - level
+    total = 0.0
+    for a, b, ya, yb in zip(grid[:-1], grid[1:], y[:-1], y[1:]):
+        if ya >= 0 and yb >= 0:
+            total += b - a
+        elif ya >= 0 or yb >= 0:
+            cross = a + (b - a) * ya / (ya - yb)
+            total += (cross - a) if ya >= 0 else (b - cross)
+    return total
+
+
+def net_decisions(t, up, dn, windows, level):
+    """Per window: sign of the net pump time (+1 up, -1 dn, 0 none), its width (s), and
+    whether both outputs were high in it."""
+    out = []
+    for start, end in windows:
+        if end <= start or start < t[0] or end > t[-1]:
+            raise spice.SimError("detector window %.4g-%.4g s lies outside the run" % (start, end))
+        wu = high_time(t, up, level, start, end)
+        wd = high_time(t, dn, level, start, end)
+        net = wu - wd
+        sign = 1 if net > 0 else -1 if net < 0 else 0
+        out.append((sign, abs(net), bool(wu > 0 and wd > 0)))
+    return out
+
+
+# ---------------------------------------------------------------- bias levels
+
+def measure_levels(c, folder):
+    """v_slow, v_mid, v_fast of ibias at the corner's operating point."""
+    body = "\n".join(["vdd vdd 0 {vdd}", "xi ibias v_fast v_mid v_slow vdd 0 ibias", IBIAS_HINT])
+    ctl = "\n".join(["op", "echo \"lvl v_slow = $&v(v_slow)\"", "echo \"lvl v_mid = $&v(v_mid)\"",
+                     "echo \"lvl v_fast = $&v(v_fast)\""])
+    out = spice.run(deck(c, "bias levels, %s" % c["name"], body, ctl), folder, "levels")
+    got = echo_values(out, "lvl")
+    for k in ("v_slow", "v_mid", "v_fast"):
+        if k not in got:
+            raise spice.SimError("levels: %s not printed" % k)
+    if not 0 < got["v_slow"] < got["v_mid"] < got["v_fast"] < c["vdd"]:
+        raise spice.SimError("levels out of order: %r" % got)
+    return got
+
+
+# ---------------------------------------------------------------- delay line
+
+def line_points(levels):
+    """vctrl points: the three levels and one halfway on each side of v_mid."""
+    slow, mid, fast = levels["v_slow"], levels["v_mid"], levels["v_fast"]
+    return [slow, (slow + mid) / 2, mid, (mid + fast) / 2, fast]
+
+
+def line_body(c, vctrl, band):
+    return "\n".join([
+        "vdd vdd 0 {vdd}",
+        "vsrc src 0 pulse(0 {vdd} 0.2n %g %g 40n 80n)" % (SOURCE_EDGE, SOURCE_EDGE),
+        "rsrc src ref_in %d" % SOURCE_OHMS,
+        "xrx ref_in rxo vdd 0 rx",
+        "xl rxo tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl b0 b1 b2 vdd 0 dline",
+        tap_loads(),
+        "vc vctrl 0 %g" % vctrl,
+    ] + band_sources(c, band))
+
+
+def measure_line(c, folder, levels):
+    """D(v) of every band from one rising edge at each vctrl point, and the slews at tap4."""
+    points = line_points(levels)
+    half = c["vdd"] / 2
+    runs = []
+    ctl = ["set filetype=binary"]
+    for band in range(BANDS):
+        for k, v in enumerate(points):
+            name = "line_b%d_%d.raw" % (band, k)
+            ctl += ["alter vc dc = %g" % v]
+            ctl += ["alter vb%d dc = %g" % (j, c["vdd"] * b) for j, b in enumerate(bits(band))]
+            ctl += ["delete all", "stop when v(tap8) > %g" % (half + 0.1),
+                    "tran 20p 40n 0 50p", "write %s v(tap0) v(tap4) v(tap8) v(xl.xs5.mid)" % name,
+                    "destroy all"]
+            runs.append((band, k, name))
+    spice.run(deck(c, "delay line D(v), %s" % c["name"], line_body(c, points[0], 0),
+                   "\n".join(ctl), line=True), folder, "line")
+    delay = np.zeros((BANDS, len(points)))
+    slew_tap = np.zeros((BANDS, len(points)))
+    slew_mid = np.zeros((BANDS, len(points)))
+    for band, k, name in runs:
+        w = spice.read_raw(os.path.join(folder, name))
+        t = w["time"]
+        delay[band, k] = first_delay(t, w["v(tap0)"], w["v(tap8)"], half)
+        slew_tap[band, k] = slew_at(t, w["v(tap4)"], half, rising=True)
+        slew_mid[band, k] = slew_at(t, w["v(xl.xs5.mid)"], half, rising=False)
+        os.remove(os.path.join(folder, name))
+    return {"vctrl": points, "delay": delay, "slew_tap": slew_tap, "slew_mid": slew_mid}
+
+
+# ---------------------------------------------------------------- detector
+
+def pd_schedule(period):
+    """Source edges for the detector sweep: one cycle a point, walking out from lock to each
+    end after two settling cycles. Returns (ref rises, dly rises, points), where a point is
+    (D/T, index of its dly edge, segment: +1 above lock, -1 below)."""
+    above = [x for x in PD_X if x > 1]
+    below = [x for x in PD_X if x < 1][::-1]
+    plan = []
+    for sign, side in ((1, above), (-1, below)):
+        # a cycle with no dly edge keeps the walk back to lock from overlapping pulses
+        plan += [(None, 0), (side[0], 0), (side[0], 0)]
+        plan += [(x, sign) for x in side]
+    t0 = 4e-9
+    ref = [t0 + k * period for k in range(len(plan) + 3)]
+    dly, points = [], []
+    for k, (x, seg) in enumerate(plan):
+        if x is None:
+            continue
+        if seg:
+            points.append((x, len(dly), seg))
+        dly.append(t0 + k * period + x * period)
+    return ref, dly, points
+
+
+def pd_windows(ref_pins, dly_pins, points, period):
+    """One window a judged cycle, tiling each segment: from 0.1 T before the winner's edge
+    (dly below lock, the ref edge before dly above it) to the next cycle's window."""
+    starts = []
+    for x, k, seg in points:
+        if seg < 0:
+            starts.append(dly_pins[k] - 0.1 * period)
+        else:
+            before = ref_pins[ref_pins < dly_pins[k] - 0.01 * period]
+            if len(before) == 0:
+                raise spice.SimError("detector: no ref edge before dly edge %d" % k)
+            starts.append(before[-1] - 0.1 * period)
+    windows = []
+    for i, (x, k, seg) in enumerate(points):
+        if i + 1 < len(points) and points[i + 1][2] == seg:
+            end = starts[i + 1]
+        else:
+            end = starts[i] + period
+        windows.append((starts[i], end))
+    return windows
+
+
+def pwl_train(rises, high, edge, vdd, end):
+    pts = [(0.0, 0.0)]
+    for r in rises:
+        pts += [(r, 0.0), (r + edge, vdd), (r + high, vdd), (r + high + edge, 0.0)]
+    pts.append((end, 0.0))
+    return " ".join("%.6gn %.4g" % (t * 1e9, v) for t, v in pts)
+
+
+def pd_body(c, band, vctrl, period, duty, ref, dly, end):
+    vdd = c["vdd"]
+    high = duty * period
+    return "\n".join([
+        "vdd vdd 0 {vdd}",
+        "vpd vdp 0 {vdd}",
+        "vc vctrl 0 %g" % vctrl,
+        "xbias vctrl vcn vcp vdd 0 dlbias",
+        "vsr sr0 0 pwl(%s)" % pwl_train(ref, high, SOURCE_EDGE, vdd, end),
+        "vsd sd0 0 pwl(%s)" % pwl_train(dly, high, SOURCE_EDGE, vdd, end),
+        "rsr sr0 sr %d" % SOURCE_OHMS,
+        "rsd sd0 sd %d" % SOURCE_OHMS,
+        "xdr sr ref vcn vcp b0 b1 b2 vdd 0 dstage",
+        "xdd sd dly vcn vcp b0 b1 b2 vdd 0 dstage",
+        "xnr ref t1 vcn vcp b0 b1 b2 vdd 0 dstage",
+        "xnd dly t9 vcn vcp b0 b1 b2 vdd 0 dstage",
+        "xlr1 ref vdd 0 tload", "xlr2 ref vdd 0 tload",
+        "xld1 dly vdd 0 tload", "xld2 dly vdd 0 tload",
+        "xwr ref 0 cparasitic c=12f", "xwd dly 0 cparasitic c=12f",
+        "xpd ref dly up dn vdp 0 pd",
+        "xwu up 0 cparasitic c=7f", "xwn dn 0 cparasitic c=7f",
+    ] + band_sources(c, band))
+
+
+def measure_detector(c, folder, band, vctrl, f_ref=150e6):
+    """Net sign and width over D/T at each duty, the line's edges from BAND at VCTRL."""
+    period = 1.0 / f_ref
+    half = c["vdd"] / 2
+    table = {}
+    for duty in PD_DUTIES:
+        ref, dly, points = pd_schedule(period)
+        end = ref[-1] + period
+        name = "pd_d%d" % round(duty * 100)
+        ctl = "\n".join(["tran 10p %.6gn 0 100p" % (end * 1e9), "set filetype=binary",
+                         "write %s.raw v(ref) v(dly) v(up) v(dn)" % name])
+        spice.run(deck(c, "detector response, duty %.1f, %s" % (duty, c["name"]),
+                       pd_body(c, band, vctrl, period, duty, ref, dly, end), ctl), folder, name)
+        w = spice.read_raw(os.path.join(folder, name + ".raw"))
+        os.remove(os.path.join(folder, name + ".raw"))
+        t = w["time"]
+        ref_pins = spice.edges(t, w["v(ref)"], half)
+        dly_pins = spice.edges(t, w["v(dly)"], half)
+        if len(ref_pins) != len(ref) or len(dly_pins) != len(dly):
+            raise spice.SimError("detector: %d/%d ref and %d/%d dly edges at the pins"
+                                 % (len(ref_pins), len(ref), len(dly_pins), len(dly)))
+        windows = pd_windows(ref_pins, dly_pins, points, period)
+        got = net_decisions(t, w["v(up)"], w["v(dn)"], windows, half)
+        rows = sorted(zip([x for x, _, _ in points], got))
+        table[duty] = {"x": [x for x, _ in rows], "sign": [g[0] for _, g in rows],
+                       "width": [g[1] / period for _, g in rows], "both": [g[2] for _, g in rows]}
+    return table
+
+
+# ---------------------------------------------------------------- pump and loop capacitor
+
+PUMP_PINS = "up dn g0 g1 i0 i1 b0 b1 b2 p0 p1 ibias v_fast v_mid v_slow vctrl vdd 0 cp"
+CONTROLS = ("up", "dn", "g0", "g1", "i0", "i1", "b0", "b1", "b2", "p0", "p1")
+
+
+def pump_cases():
+    """(label, controls set high) for every DC current the model takes."""
+    cases = []
+    for code, (g1, g0) in ((3, (1, 1)), (2, (1, 0)), (1, (0, 1))):
+        gear = [n for n, b in (("g1", g1), ("g0", g0)) if b]
+        cases += [("gear%d_up" % code, ["up", "i0"] + gear), ("gear%d_dn" % code, ["dn", "i0"] + gear)]
+    for band in range(BANDS):
+        b = ["b%d" % k for k, x in enumerate(bits(band)) if x]
+        cases += [("track%d_up" % band, ["up", "i0"] + b), ("track%d_dn" % band, ["dn", "i0"] + b)]
+    for icp in (0, 2, 3):
+        i = [n for n, x in (("i0", icp & 1), ("i1", icp >> 1)) if x]
+        cases += [("icp%d_up" % icp, ["up", "b0", "b1"] + i), ("icp%d_dn" % icp, ["dn", "b0", "b1"] + i)]
+    cases.append(("idle", ["i0"]))
+    return cases
+
+
+def measure_pump_dc(c, folder, v_hold):
+    """Currents into vctrl (A, positive raises vctrl) with vctrl held at V_HOLD, and C of lf.
+
+    One DC sweep walks through the cases, each control ramping between cases over many small
+    sweep steps: an operating point per case, or a step of a whole control swing, costs
+    hundreds of Newton iterations in gmin stepping, a small step a few."""
+    vdd = c["vdd"]
+    cases = pump_cases()
+    lines = []
+    for n in CONTROLS:
+        table = []
+        for k, (_, high) in enumerate(cases):
+            level = vdd if n in high else 0
+            table += ["%g,%g" % (k - 0.3, level), "%g,%g" % (k + 0.3, level)]
+        lines.append("b%s %s 0 v = pwl(v(case), %s)" % (n, n, ", ".join(table)))
+    body = "\n".join(["vdd vdd 0 {vdd}", "xi ibias v_fast v_mid v_slow vdd 0 ibias", IBIAS_HINT,
+                      "xp %s" % PUMP_PINS, "vh vctrl 0 %g" % v_hold, "vcase case 0 0",
+                      "vca ca 0 dc 0 ac 1", "xlf ca 0 lf"] + lines)
+    steps = 20
+    ctl = ["dc vcase 0 %d %g" % (len(cases) - 1, 1.0 / steps)]
+    for k, (label, _) in enumerate(cases):
+        ctl += ["let x = i(vh)[%d]" % (k * steps), "echo \"cp %s = $&x\"" % label]
+    ctl += ["ac lin 1 1meg 1meg", "let x = imag(i(vca))/(2*pi*1e6)", "echo \"cp c_loop = $&x\""]
+    out = spice.run(deck(c, "pump currents, %s" % c["name"], body, "\n".join(ctl)), folder, "pump_dc")
+    got = echo_values(out, "cp")
+    want = [label for label, _ in cases] + ["c_loop"]
+    missing = [k for k in want if k not in got]
+    if missing:
+        raise spice.SimError("pump: %s not printed" % ", ".join(missing))
+    # i(vca) flows into the source's + pin, so a capacitor to ground reads negative
+    got["c_loop"] = abs(got["c_loop"])
+    return got
+
+
+def pump_currents(dc):
+    """Gear and tracking currents (mean of up and dn magnitudes), icp scale, idle current."""
+    def mean(label):
+        up, dn = -dc[label + "_up"], dc[label + "_dn"]
+        if up <= 0 or dn <= 0:
+            raise spice.SimError("pump %s: up %.3g A, dn %.3g A (wrong sign)" % (label, up, dn))
+        return (up + dn) / 2
+    gear = {str(code): mean("gear%d" % code) for code in (3, 2, 1)}
+    track = [mean("track%d" % b) for b in range(BANDS)]
+    base = track[3]
+    scale = [mean("icp0") / base, 1.0, mean("icp2") / base, mean("icp3") / base]
+    return {"gear_a": gear, "track_a": track, "icp_scale": scale, "leak_a": dc["idle"]}
+
+
+PRESET_FAST_NS = 80
+PRESET_MID_NS = 30
+TRAIN = 8
+
+
+def measure_pump_train(c, folder, band, f_ref=150e6):
+    """Preset slew and levels from vctrl = 0 V, then tracking up-only and dn-only trains."""
+    vdd = c["vdd"]
+    period = 1.0 / f_ref
+    t_mid = PRESET_FAST_NS * 1e-9
+    t_rel = t_mid + PRESET_MID_NS * 1e-9
+    t_up = t_rel + period
+    t_dn = t_up + TRAIN * period
+    t_end = t_dn + TRAIN * period
+    edge = 50e-12
+    b = bits(band)
+
+    def level(on):
+        return vdd if on else 0
+
+    def pulses(t_first):
+        pts = ["0 0"]
+        for k in range(TRAIN):
+            s = t_first + k * period
+            pts += ["%.6gn 0" % (s * 1e9), "%.6gn %g" % ((s + edge) * 1e9, vdd),
+                    "%.6gn %g" % ((s + period / 2) * 1e9, vdd), "%.6gn 0" % ((s + period / 2 + edge) * 1e9)]
+        return " ".join(pts)
+
+    body = "\n".join([
+        "vdd vdd 0 {vdd}", "xi ibias v_fast v_mid v_slow vdd 0 ibias", IBIAS_HINT,
+        "xp %s" % PUMP_PINS, "xlf vctrl 0 lf", "xwv vctrl 0 cparasitic c=15f",
+        "xwu up 0 cparasitic c=7f", "xwd dn 0 cparasitic c=7f",
+        "vup up 0 pwl(%s)" % pulses(t_up),
+        "vdn dn 0 pwl(%s)" % pulses(t_dn),
+        "vp0 p0 0 pwl(0 %g %.6gn %g %.6gn 0)" % (vdd, t_mid * 1e9, vdd, (t_mid + edge) * 1e9),
+        "vp1 p1 0 pwl(0 0 %.6gn 0 %.6gn %g %.6gn %g %.6gn 0)" % (
+            t_mid * 1e9, (t_mid + edge) * 1e9, vdd, t_rel * 1e9, vdd, (t_rel + edge) * 1e9),
+        "vg0 g0 0 0", "vg1 g1 0 0", "vi0 i0 0 %g" % vdd, "vi1 i1 0 0",
+    ] + ["vb%d b%d 0 %g" % (k, k, level(x)) for k, x in enumerate(b)] + [".ic v(vctrl)=0"])
+    ctl = "\n".join(["tran 20p %.6gn 0 200p" % (t_end * 1e9), "set filetype=binary",
+                     "write pump_train.raw v(vctrl) v(v_fast) v(v_mid)"])
+    spice.run(deck(c, "pump presets and trains, %s" % c["name"], body, ctl), folder, "pump_train")
+    w = spice.read_raw(os.path.join(folder, "pump_train.raw"))
+    os.remove(os.path.join(folder, "pump_train.raw"))
+    t, v = w["time"], w["v(vctrl)"]
+    out = preset_figures(t, v, t_mid, t_rel)
+    out["fast_offset_v"] = out["fast_v"] - float(np.interp(t_mid - 1e-9, t, w["v(v_fast)"]))
+    out["mid_offset_v"] = out["mid_v"] - float(np.interp(t_rel - 1e-9, t, w["v(v_mid)"]))
+    out["dv_up"] = train_step(t, v, t_up, period)
+    out["dv_dn"] = train_step(t, v, t_dn, period)
+    out["width_s"] = period / 2
+    return out
+
+
+def preset_figures(t, v, t_mid, t_rel):
+    """Slew from 0.2 to 0.6 V after power-up, and where each preset has settled."""
+    rise = spice.edges(t, v, 0.2)
+    top = spice.edges(t, v, 0.6)
+    if len(rise) == 0 or len(top) == 0 or top[0] <= rise[0]:
+        raise spice.SimError("the v_fast preset never lifted vctrl from 0.2 V to 0.6 V")
+    return {"slew_v_per_s": 0.4 / (top[0] - rise[0]),
+            "fast_v": float(np.interp(t_mid - 1e-9, t, v)),
+            "mid_v": float(np.interp(t_rel - 1e-9, t, v))}
+
+
+def train_step(t, v, t_first, period):
+    """vctrl change per cycle over a train, from a line through the samples just before each
+    pulse, the first cycle left out."""
+    samples = t_first + period * np.arange(1, TRAIN + 1) - 0.05 * period
+    values = np.interp(samples, t, v)
+    if samples[-1] > t[-1]:
+        raise spice.SimError("the train runs past the end of the run")
+    return float(np.polyfit(np.arange(len(samples)), values, 1)[0])
+
+
+# ---------------------------------------------------------------- bias lag and supply
+
+LAG_STEP_V = 0.005
+LAG_WARM = 2
+LAG_CYCLES = 12
+SUPPLY_STEP_V = 0.01
+
+
+def measure_lag(c, folder, band, vctrl, f_ref=150e6):
+    """Two copies of the line at VCTRL on one reference: one copy's vctrl steps by LAG_STEP_V
+    after LAG_WARM cycles. The step response is the difference of their D(n), because the
+    bias lines are still settling to the switching load of a running reference then (D moves
+    about 50 ps over the first 6 cycles at tt), with a time constant like the lag's own."""
+    period = 1.0 / f_ref
+    half = c["vdd"] / 2
+    t_step = 2e-9 + (LAG_WARM + 0.5) * period
+    t_end = t_step + LAG_CYCLES * period
+    copies = []
+    for name, vc in (("s", "pwl(0 %g %.6gn %g %.6gn %g)" % (
+            vctrl, t_step * 1e9, vctrl, t_step * 1e9 + 0.1, vctrl + LAG_STEP_V)),
+                     ("r", "%g" % vctrl)):
+        copies += [
+            "rsrc%s src in%s %d" % (name, name, SOURCE_OHMS),
+            "xrx%s in%s rxo%s vdd 0 rx" % (name, name, name),
+            "xl%s rxo%s %s vc%s b0 b1 b2 vdd 0 dline" % (
+                name, name, " ".join("%s%d" % (name, k) for k in range(9)), name),
+            "\n".join("xl%s%d%s %s%d vdd 0 tload" % (name, k, x, name, k)
+                      for k in range(9) for x in "abc"),
+            "vc%s vc%s 0 %s" % (name, name, vc)]
+    body = "\n".join(["vdd vdd 0 {vdd}",
+                      "vsrc src 0 pulse(0 {vdd} 2n %g %g %.6gn %.6gn)" % (
+                          SOURCE_EDGE, SOURCE_EDGE, (period / 2 - SOURCE_EDGE) * 1e9, period * 1e9)]
+                     + copies + band_sources(c, band))
+    ctl = "\n".join(["tran 20p %.6gn 0 100p" % (t_end * 1e9), "set filetype=binary",
+                     "write lag.raw v(s0) v(s8) v(r0) v(r8)"])
+    spice.run(deck(c, "bias lag, %s" % c["name"], body, ctl, line=True), folder, "lag")
+    w = spice.read_raw(os.path.join(folder, "lag.raw"))
+    os.remove(os.path.join(folder, "lag.raw"))
+    starts, stepped = paired_delays(w["time"], w["v(s0)"], w["v(s8)"], half)
+    _, held = paired_delays(w["time"], w["v(r0)"], w["v(r8)"], half)
+    n = min(len(stepped), len(held))
+    response = stepped[:n] - held[:n]
+    # stamp each edge at the middle of its flight through the line
+    stamps = starts[:n] + stepped[:n] / 2
+    tau, change = lag_fit(stamps, response, t_step)
+    return {"tau_s": tau, "kdl_train": abs(change) / LAG_STEP_V,
+            "d_train_s": float(held[n - 1])}
+
+
+def measure_supply(c, folder, band, vctrl):
+    """dD/dVdd at VCTRL from one edge each at vdd -+ SUPPLY_STEP_V."""
+    half = c["vdd"] / 2
+    body = line_body(c, vctrl, band).replace("vdd vdd 0 {vdd}", "vdd vdd 0 %g" % c["vdd"])
+    ctl = ["set filetype=binary"]
+    for k, dv in enumerate((-SUPPLY_STEP_V, SUPPLY_STEP_V)):
+        ctl += ["alter vdd dc = %g" % (c["vdd"] + dv), "delete all",
+                "stop when v(tap8) > %g" % (half + 0.1), "tran 20p 40n 0 50p",
+                "write supply_%d.raw v(tap0) v(tap8)" % k, "destroy all"]
+    spice.run(deck(c, "line supply sensitivity, %s" % c["name"], body, "\n".join(ctl), line=True),
+              folder, "supply")
+    d = []
+    for k in range(2):
+        path = os.path.join(folder, "supply_%d.raw" % k)
+        w = spice.read_raw(path)
+        os.remove(path)
+        d.append(first_delay(w["time"], w["v(tap0)"], w["v(tap8)"], half))
+    slope = (d[1] - d[0]) / (2 * SUPPLY_STEP_V)
+    return {"dd_dv": slope, "rel_per_v": slope / ((d[0] + d[1]) / 2)}
+
+
+# ---------------------------------------------------------------- line jitter
+
+NOISE_STAGES = 10
+
+
+def measure_sigma(c, folder, cases):
+    """A short estimate of the jitter of D at the detector, one (band, vctrl, slews) a case.
+
+    One stage as placed (its next stage, three tap inputs and its wire) is held with its
+    input at the DC level where mid, then out, sits at VDD/2. .noise there gives each node's
+    noise density v_n(f); the node's timing error over its transition is the change of that
+    noise across the transition time dt = VDD/slew, divided by the slew:
+        sigma_t^2 = int v_n^2 4 sin^2(pi f dt) df / slew^2.
+    D sums both nodes of the eight stages and of the replica stage twice (its noise reaches
+    tap0 and tap8 on different reference edges); the receiver and detector are left out."""
+    vdd = c["vdd"]
+    half = vdd / 2
+    body = "\n".join([
+        "vdd vdd 0 {vdd}", "vin in 0 dc %g ac 1" % half, "vc vctrl 0 0.6",
+        "xbias vctrl vcn vcp vdd 0 dlbias",
+        "xs in out vcn vcp b0 b1 b2 vdd 0 dstage",
+        "xn out nxt vcn vcp b0 b1 b2 vdd 0 dstage",
+        "xwo out 0 cparasitic c=12f", "xwn nxt 0 cparasitic c=12f",
+        "xla out vdd 0 tload", "xlb out vdd 0 tload", "xlc out vdd 0 tload",
+        "vb0 b0 0 0", "vb1 b1 0 0", "vb2 b2 0 0"])
+    ctl = ["set filetype=binary"]
+    analyses = 0
+    for i, (band, vctrl, _, _) in enumerate(cases):
+        ctl += ["alter vc dc = %g" % vctrl]
+        ctl += ["alter vb%d dc = %g" % (j, vdd * b) for j, b in enumerate(bits(band))]
+        ctl += ["dc vin 0 %g 0.001" % vdd,
+                "meas dc sw_mid when v(xs.mid)=%g" % half,
+                "meas dc sw_out when v(out)=%g" % half,
+                "set sw_mid = \"$&sw_mid\"", "set sw_out = \"$&sw_out\""]
+        for node, probe in (("mid", "v(xs.mid)"), ("out", "v(out)")):
+            # every noise analysis adds a spectrum plot and an integral plot, numbered on
+            spectrum = "noise%d" % (2 * analyses + 1)
+            analyses += 1
+            ctl += ["alter vin dc = $sw_%s" % node, "op",
+                    "let x = %s" % probe, "echo \"sw %d_%s_level = $&x\"" % (i, node),
+                    "noise %s vin dec 20 1e4 1e11 1" % probe,
+                    "setplot %s" % spectrum, "write sigma_%d_%s.raw" % (i, node), "setplot const"]
+    out = spice.run(deck(c, "line jitter estimate, %s" % c["name"], body, "\n".join(ctl)),
+                    folder, "sigma")
+    got = echo_values(out, "sw")
+    results = []
+    for i, (band, vctrl, slew_mid, slew_out) in enumerate(cases):
+        parts = {}
+        for node, slew in (("mid", slew_mid), ("out", slew_out)):
+            level = got.get("%d_%s_level" % (i, node))
+            if level is None or abs(level - half) > 0.05 * vdd:
+                raise spice.SimError("sigma: %s of case %d not held at VDD/2 (%r)" % (node, i, level))
+            path = os.path.join(folder, "sigma_%d_%s.raw" % (i, node))
+            w = read_noise(path)
+            os.remove(path)
+            if "frequency" not in w:
+                raise spice.SimError("sigma: no noise spectrum in %s" % path)
+            density = own_noise(w, DRIVERS[node])
+            parts[node] = window_sigma(w["frequency"], density, vdd / slew, slew)
+        sigma = math.sqrt(NOISE_STAGES * (parts["mid"] ** 2 + parts["out"] ** 2))
+        results.append({"band": band, "vctrl": vctrl, "sigma_s": sigma,
+                        "stage_mid_s": parts["mid"], "stage_out_s": parts["out"]})
+    return results
+
+
+# devices that drive each node of the stage under test (and its band capacitors)
+DRIVERS = {"mid": ("xs.xmps1.", "xs.xmpi1.", "xs.xmni1.", "xs.xmns1.", "xs.xc0m.", "xs.xc1m.", "xs.xc2m."),
+           "out": ("xs.xmps2.", "xs.xmpi2.", "xs.xmni2.", "xs.xmns2.", "xs.xc0t.", "xs.xc1t.", "xs.xc2t.")}
+
+
+def own_noise(vectors, prefixes):
+    """Noise density (V/rtHz) at the probed node from the named devices alone: the root sum of
+    squares of their per-device totals (onoise_<instance>.<model>, no component suffix)."""
+    total = None
+    found = 0
+    for name, values in vectors.items():
+        if not name.startswith("onoise_"):
+            continue
+        device, _, model = name[len("onoise_"):].rpartition(".")
+        if model not in ("nsg13_lv_nmos", "nsg13_lv_pmos"):
+            continue
+        if not any(("." + device + ".").find("." + p) >= 0 for p in prefixes):
+            continue
+        found += 1
+        total = values ** 2 if total is None else total + values ** 2
+    if found == 0:
+        raise spice.SimError("noise: no contribution from %s" % ", ".join(prefixes))
+    return np.sqrt(total)
+
+
+def window_sigma(freq, vnoise, dt, slew):
+    """Timing error (s) of one crossing: the node noise's change across DT, over the slew."""
+    freq = np.asarray(freq, dtype=float)
+    vn = np.asarray(vnoise, dtype=float)
+    if len(freq) < 10 or np.any(~np.isfinite(vn)) or np.any(vn < 0):
+        raise spice.SimError("noise spectrum unreadable")
+    integrand = vn ** 2 * 4 * np.sin(np.pi * freq * dt) ** 2
+    trap = getattr(np, "trapezoid", None) or np.trapz
+    var = trap(integrand, freq)
+    if not var > 0:
+        raise spice.SimError("noise integral is not positive")
+    return math.sqrt(var) / slew
+
+
+def read_noise(path):
+    """An ngspice binary raw file of a noise spectrum: real vectors against frequency."""
+    with open(path, "rb") as f:
+        data = f.read()
+    marker = b"Binary:\n"
+    if marker not in data:
+        raise spice.SimError("%s: not an ngspice binary raw file" % path)
+    head_end = data.index(marker) + len(marker)
+    head = data[:head_end].decode("latin-1").splitlines()
+    flags = [line.split(":", 1)[1].strip() for line in head if line.startswith("Flags:")]
+    if flags and "complex" in flags[0]:
+        raise spice.SimError("%s: complex noise vectors are not expected" % path)
+    return spice.read_raw(path)
