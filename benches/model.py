@@ -1,12 +1,8 @@
 """Model bench"""
 import json
 import os
-import resource
 import sys
-import types
 import xml.etree.ElementTree as ET
-
-import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -20,117 +16,9 @@ import spice  # noqa: E402
 from model.bandwidth import REFERENCES_HZ, at_reference  # noqa: E402
 from model.line import Line  # noqa: E402
 from model.params import Params  # noqa: E402
+from model.step import step_response  # noqa: E402
 
-F_MAIN = 150e6
 DR21_SHIFT = 0.015
-
-
-def cpu_minutes():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
-
-
-def progress(text):
-    print("# %s (%.1f CPU-min so far)" % (text, cpu_minutes()), flush=True)
-
-
-def lock_points(levels, line):
-    """The search's band and the lock vctrl at each reference, from the measured D(v)."""
-    shape = types.SimpleNamespace(line_v=np.array(line["vctrl"]), line_d=line["delay"],
-                                  v_mid=levels["v_mid"])
-    model_line = Line(shape)
-    points = {}
-    for f in REFERENCES_HZ:
-        band = model_line.search(1 / f)
-        points[f] = (band, model_line.lock_point(band, 1 / f))
-    return points
-
-
-def at_lock(line, band, vctrl, key):
-    return float(np.interp(vctrl, line["vctrl"], line[key][band]))
-
-
-def detector_tree(table):
-    tree = {"x": list(blocks.PD_X), "dead_zone_s": 0.0, "sign": {}, "width": {}}
-    for duty, rows in table.items():
-        if list(rows["x"]) != list(blocks.PD_X):
-            raise spice.SimError("detector table is missing points at duty %.1f" % duty)
-        key = "d%d" % round(duty * 100)
-        tree["sign"][key] = [int(s) for s in rows["sign"]]
-        tree["width"][key] = [round(float(w), 5) for w in rows["width"]]
-    return tree
-
-
-def measure(c):
-    folder = c["dir"]
-    levels = blocks.measure_levels(c, folder)
-    progress("levels: v_slow %.4f V, v_mid %.4f V, v_fast %.4f V" % (
-        levels["v_slow"], levels["v_mid"], levels["v_fast"]))
-
-    line = blocks.measure_line(c, folder, levels)
-    for band in range(blocks.BANDS):
-        progress("band %d: D = %s ns at vctrl %s V" % (
-            band, " ".join("%.3f" % (d * 1e9) for d in line["delay"][band]),
-            " ".join("%.3f" % v for v in line["vctrl"])))
-
-    points = lock_points(levels, line)
-    for f, (band, v) in points.items():
-        progress("%.0f MHz: band %d, lock at %s" % (f / 1e6, band, "%.4f V" % v if v else "none"))
-    band, v_lock = points[F_MAIN]
-    if v_lock is None:
-        raise spice.SimError("the search's band at %.0f MHz cannot reach T" % (F_MAIN / 1e6))
-
-    detector = blocks.measure_detector(c, folder, band, v_lock, F_MAIN)
-    for duty, rows in detector.items():
-        right = [x for x, s in zip(rows["x"], rows["sign"]) if (s == 1) == (x < 1) and s != 0]
-        both = [x for x, b in zip(rows["x"], rows["both"]) if b]
-        progress("detector, duty %.1f: right sign for D/T %.2f-%.2f of the points, both outputs at %s" % (
-            duty, min(right), max(right), both or "none"))
-
-    lag = blocks.measure_lag(c, folder, band, v_lock, F_MAIN)
-    progress("bias lag %.1f ns, line gain in a running line %.2f ns/V" % (
-        lag["tau_s"] * 1e9, lag["kdl_train"] * 1e9))
-    supply = blocks.measure_supply(c, folder, band, v_lock)
-    progress("supply: %.3f ps/mV" % (supply["dd_dv"] * 1e9))
-
-    cases = []
-    for f in REFERENCES_HZ:
-        b, v = points[f]
-        if v is None:
-            continue
-        cases.append((b, v, at_lock(line, b, v, "slew_mid"), at_lock(line, b, v, "slew_tap")))
-    sigma = blocks.measure_sigma(c, folder, cases)
-    jitter_f = [f for f in REFERENCES_HZ if points[f][1] is not None]
-    for f, s in zip(jitter_f, sigma):
-        progress("%.0f MHz: sigma of D %.2f ps (a short estimate from .noise)" % (f / 1e6, s["sigma_s"] * 1e12))
-
-    dc = blocks.measure_pump_dc(c, folder, v_lock)
-    pump = blocks.pump_currents(dc)
-    train = blocks.measure_pump_train(c, folder, band, F_MAIN)
-    charge, q_cycle = blocks.pump_charge(train["dv_up"], train["dv_dn"], dc["c_loop"])
-    q_pulse = charge - pump["track_a"][band] * train["width_s"]
-    progress("pump: tracking %.0f nA in band %d, charge a pulse %.3f fC beyond I*W, %.3f fC a cycle" % (
-        pump["track_a"][band] * 1e9, band, q_pulse * 1e15, q_cycle * 1e15))
-
-    tree = {
-        "generator": "benches/model.py (model bench) from its block runs at corner %s; tests/cases keeps a copy of the run folder's file" % c["name"],
-        "corner": c["name"],
-        "c_loop_f": dc["c_loop"],
-        "sigma_s": sigma[jitter_f.index(F_MAIN)]["sigma_s"],
-        "jitter": {"f_ref_hz": jitter_f, "sigma_s": [s["sigma_s"] for s in sigma]},
-        "bias_lag_s": lag["tau_s"],
-        "supply_rel_per_v": supply["rel_per_v"],
-        "tsamp_delay_s": 0.3e-9,
-        "levels": {"v_slow_v": levels["v_slow"], "v_mid_v": levels["v_mid"], "v_fast_v": levels["v_fast"]},
-        "preset": {"slew_v_per_s": train["slew_v_per_s"], "fast_offset_v": train["fast_offset_v"],
-                   "mid_offset_v": train["mid_offset_v"]},
-        "line": {"vctrl_v": [float(v) for v in line["vctrl"]],
-                 "delay_s": [[float(d) for d in row] for row in line["delay"]]},
-        "pump": dict(pump, q_cycle_c=q_cycle, q_pulse_c=q_pulse),
-        "detector": detector_tree(detector),
-    }
-    extras = {"kdl_train": lag["kdl_train"], "d_train": lag["d_train_s"], "dd_dv": supply["dd_dv"],
-              "band": band, "v_lock": v_lock, "relay": charge}
-    return tree, extras
 
 
 def bandwidths(params):
@@ -232,17 +120,17 @@ def disturbances(params, params_path, folder):
 def main():
     c = spice.corner()
     folder = c["dir"]
-    progress("model bench at %s" % c["name"])
-    tree, extras = measure(c)
+    blocks.progress("model bench at %s" % c["name"])
+    tree, extras = blocks.measure_model(c)
     params = Params.load(tree)
     params_path = os.path.join(folder, "model_%s.json" % c["name"])
     with open(params_path, "w") as f:
         json.dump(tree, f, indent=1)
         f.write("\n")
-    progress("parameters written to %s" % os.path.basename(params_path))
+    blocks.progress("parameters written to %s" % os.path.basename(params_path))
 
     rows = bandwidths(params)
-    main_row = rows[REFERENCES_HZ.index(F_MAIN)]
+    main_row = rows[REFERENCES_HZ.index(blocks.F_MAIN)]
     for name, value in bandwidth_figures(rows).items():
         spice.figure(name, value)
     print("# sigma_est_ps is a short estimate from .noise at the switching points, not a jitter run")
@@ -250,20 +138,29 @@ def main():
     spice.figure("delta_ps", main_row["delta"] * 1e12)
     spice.figure("kdl_ns_per_v", main_row["kdl"] * 1e9)
     spice.figure("kdl_running_ns_per_v", extras["kdl_train"] * 1e9)
+    single = Line(params).delay(extras["band"], extras["v_lock"])
+    spice.figure("d_running_offset_ps", (extras["d_train"] - single) * 1e12)
     spice.figure("bias_lag_ns", params.bias_lag_s * 1e9)
     spice.figure("supply_ps_per_mv", extras["dd_dv"] * 1e9)
     spice.figure("q_cycle_pct", 100 * params.q_cycle / extras["relay"])
     spice.figure("c_loop_pf", params.c_loop * 1e12)
 
+    # the model's side of the step comparison: noiseless, as the transistor run is
+    steps, _ = step_response(params, blocks.F_MAIN, step=0.01)
+    if steps is None:
+        print("# +1 %% step: the model never settled within 10 %% of the step", flush=True)
+    else:
+        spice.figure("step_cycles", steps)
+
     worst = cold_start(params_path, folder)
-    progress("cold start done")
+    blocks.progress("cold start done")
     if worst is not None:
         spice.figure("lock_cycles", worst)
     got, failed = disturbances(params, params_path, folder)
     spice.figure("dr21_supply_cycles", got["supply"]["closed"])
     spice.figure("dr21_reference_cycles", got["reference"]["closed"])
     spice.figure("dr21_lock_drops", got["supply"]["lock_drops"] + got["reference"]["lock_drops"])
-    progress("model bench done")
+    blocks.progress("model bench done")
     if worst is None:
         raise spice.SimError("cold start: a reference never raised the lock flag")
 

@@ -262,3 +262,56 @@ def test_detector_signs():
     det = Detector(Params.load(tree), 0.5)
     assert det.decide(T - 1e-12, T) == (NONE, 0.0)
     assert det.decide(T - 3e-12, T)[0] == UP
+
+
+# ---- measured case and optional terms
+
+def test_measured_case_reproduces_bench():
+    p = Params.load(os.path.join(HERE, "cases", "model_tt.json"))
+    rows = [at_reference(p, f) for f in (75e6, 100e6, 125e6, 150e6)]
+    # figures the model bench printed for this file at tt
+    assert min(r["bw_pct"] for r in rows) == pytest.approx(3.56018, rel=1e-4)
+    assert max(r["bw_pct"] for r in rows) == pytest.approx(4.97787, rel=1e-4)
+    assert [r["band"] for r in rows] == [7, 4, 2, 1]
+
+
+def test_jitter_per_reference():
+    tree = hand_tree()
+    tree["jitter"] = {"f_ref_hz": [75e6, 150e6], "sigma_s": [4e-12, 2e-12]}
+    p = Params.load(tree)
+    assert p.sigma_at(75e6) == pytest.approx(4e-12)
+    assert p.sigma_at(150e6) == pytest.approx(2e-12)
+    # log-log between the points: sigma ~ f^-1 here, so 2.828 ps at 106 MHz
+    assert p.sigma_at(150e6 / math.sqrt(2)) == pytest.approx(2 * math.sqrt(2) * 1e-12, rel=1e-6)
+    assert Plant(p, 75e6).sigma == pytest.approx(4e-12)
+    tree["jitter"]["sigma_s"] = [4e-12]
+    with pytest.raises(ParamError):
+        Params.load(tree)
+
+
+def test_charge_per_pulse_adds_to_step():
+    q = 0.2e-15
+    tree = linear_tree()
+    tree["pump"]["q_pulse_c"] = q
+    p = Params.load(tree)
+    # delta = (0.32 uA * 3.333 ns + 0.2 fC) * 10 ns/V / 20 pF = 0.6333 ps
+    assert at_reference(p, 150e6)["delta"] == pytest.approx(0.6333e-12, rel=2e-3)
+    errors, signs, _ = relay_steps(tree, -30e-12, cycles=3)
+    assert errors[1] - errors[0] == pytest.approx((0.32e-6 * (3.3333e-9 + 30e-12) + q) * 10e-9 / 20e-12,
+                                                  rel=3e-3)
+
+
+def test_step_response_counted_by_hand():
+    from model.step import step_response
+    # +1 % of T = 66.7 ps, relay step 0.533 ps (1 + |e|/W0): inside 6.67 ps after ~112 cycles
+    p = Params.load(linear_tree())
+    n, errors = step_response(p, 150e6, step=0.01)
+    assert 105 <= n <= 114
+    assert errors[0] == pytest.approx(-66.0e-12, abs=1.5e-12)
+    # a step the other way settles from above in the same count
+    n_down, errors_down = step_response(p, 150e6, step=-0.01)
+    assert errors_down[0] > 0
+    assert abs(n_down - n) <= 3
+    # twice the current, half the cycles
+    n_fast, _ = step_response(Params.load(linear_tree(i_track=0.64e-6)), 150e6, step=0.01)
+    assert n_fast == pytest.approx(n / 2, abs=3)

@@ -203,11 +203,11 @@ def test_pd_windows_tile_each_segment():
 
 def test_detector_tree_needs_every_point():
     rows = {"x": list(blocks.PD_X), "sign": [1] * len(blocks.PD_X), "width": [0.5] * len(blocks.PD_X)}
-    tree = bench.detector_tree({0.5: rows})
+    tree = blocks.detector_tree({0.5: rows})
     assert tree["sign"]["d50"][0] == 1
     short = dict(rows, x=list(blocks.PD_X)[1:])
     with pytest.raises(spice.SimError):
-        bench.detector_tree({0.5: short})
+        blocks.detector_tree({0.5: short})
 
 
 # ---- jitter estimate

@@ -1,11 +1,23 @@
 """Block runs for the loop model"""
 import math
 import os
+import resource
+import sys
+import types
 
 import numpy as np
 from scipy.optimize import curve_fit
 
 import spice
+
+# Put the project's root first on the path: benches/model.py would otherwise shadow the model
+# package for a script started from benches/.
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+if ROOT in sys.path:
+    sys.path.remove(ROOT)
+sys.path.insert(0, ROOT)
+from model.bandwidth import REFERENCES_HZ  # noqa: E402
+from model.line import Line  # noqa: E402
 
 BANDS = 8
 SOURCE_OHMS = 1000
@@ -13,7 +25,6 @@ SOURCE_EDGE = 1e-9
 PD_X = (0.40, 0.45, 0.50, 0.55, 0.60, 0.70, 0.80, 0.90, 0.95, 0.98,
         1.02, 1.05, 1.10, 1.20, 1.30, 1.40, 1.45, 1.50, 1.55, 1.60)
 PD_DUTIES = (0.4, 0.5, 0.6)
-PD_HOLD = 3
 IBIAS_HINT = (".nodeset v(xi.na)={vdd-0.54} v(xi.nb)=0.09 v(xi.pg)={vdd-0.32} v(xi.ng)=0.47"
               " v(ibias)=0.4")
 
@@ -177,9 +188,10 @@ def measure_levels(c, folder):
 # ---------------------------------------------------------------- delay line
 
 def line_points(levels):
-    """vctrl points: the three levels and one halfway on each side of v_mid."""
+    """vctrl points: the three levels, halfway on each side of v_mid, and one more between
+    that and v_mid, where the lock points fall and the curve bends most."""
     slow, mid, fast = levels["v_slow"], levels["v_mid"], levels["v_fast"]
-    return [slow, (slow + mid) / 2, mid, (mid + fast) / 2, fast]
+    return [slow, (slow + mid) / 2, (slow + 3 * mid) / 4, mid, (mid + fast) / 2, fast]
 
 
 def line_body(c, vctrl, band):
@@ -664,3 +676,118 @@ def read_noise(path):
     if flags and "complex" in flags[0]:
         raise spice.SimError("%s: complex noise vectors are not expected" % path)
     return spice.read_raw(path)
+
+
+# ---------------------------------------------------------------- the whole set
+
+F_MAIN = 150e6
+
+
+def cpu_minutes():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
+
+
+def progress(text):
+    print("# %s (%.1f CPU-min so far)" % (text, cpu_minutes()), flush=True)
+
+
+def lock_points(levels, line):
+    """The search's band and the lock vctrl at each reference, from the measured D(v)."""
+    shape = types.SimpleNamespace(line_v=np.array(line["vctrl"]), line_d=line["delay"],
+                                  v_mid=levels["v_mid"])
+    model_line = Line(shape)
+    points = {}
+    for f in REFERENCES_HZ:
+        band = model_line.search(1 / f)
+        points[f] = (band, model_line.lock_point(band, 1 / f))
+    return points
+
+
+def at_lock(line, band, vctrl, key):
+    return float(np.interp(vctrl, line["vctrl"], line[key][band]))
+
+
+def detector_tree(table):
+    tree = {"x": list(PD_X), "dead_zone_s": 0.0, "sign": {}, "width": {}}
+    for duty, rows in table.items():
+        if list(rows["x"]) != list(PD_X):
+            raise spice.SimError("detector table is missing points at duty %.1f" % duty)
+        key = "d%d" % round(duty * 100)
+        tree["sign"][key] = [int(s) for s in rows["sign"]]
+        tree["width"][key] = [round(float(w), 5) for w in rows["width"]]
+    return tree
+
+
+def measure_model(c):
+    """Every block run at the corner: the parameter tree of the loop model, and a few figures
+    the model itself does not keep."""
+    folder = c["dir"]
+    levels = measure_levels(c, folder)
+    progress("levels: v_slow %.4f V, v_mid %.4f V, v_fast %.4f V" % (
+        levels["v_slow"], levels["v_mid"], levels["v_fast"]))
+
+    line = measure_line(c, folder, levels)
+    for band in range(BANDS):
+        progress("band %d: D = %s ns at vctrl %s V" % (
+            band, " ".join("%.3f" % (d * 1e9) for d in line["delay"][band]),
+            " ".join("%.3f" % v for v in line["vctrl"])))
+
+    points = lock_points(levels, line)
+    for f, (band, v) in points.items():
+        progress("%.0f MHz: band %d, lock at %s" % (f / 1e6, band, "%.4f V" % v if v else "none"))
+    band, v_lock = points[F_MAIN]
+    if v_lock is None:
+        raise spice.SimError("the search's band at %.0f MHz cannot reach T" % (F_MAIN / 1e6))
+
+    detector = measure_detector(c, folder, band, v_lock, F_MAIN)
+    for duty, rows in detector.items():
+        right = [x for x, s in zip(rows["x"], rows["sign"]) if (s == 1) == (x < 1) and s != 0]
+        both = [x for x, b in zip(rows["x"], rows["both"]) if b]
+        progress("detector, duty %.1f: right sign for D/T %.2f-%.2f of the points, both outputs at %s" % (
+            duty, min(right), max(right), both or "none"))
+
+    lag = measure_lag(c, folder, band, v_lock, F_MAIN)
+    progress("bias lag %.1f ns, line gain in a running line %.2f ns/V" % (
+        lag["tau_s"] * 1e9, lag["kdl_train"] * 1e9))
+    supply = measure_supply(c, folder, band, v_lock)
+    progress("supply: %.3f ps/mV" % (supply["dd_dv"] * 1e9))
+
+    cases = []
+    for f in REFERENCES_HZ:
+        b, v = points[f]
+        if v is None:
+            continue
+        cases.append((b, v, at_lock(line, b, v, "slew_mid"), at_lock(line, b, v, "slew_tap")))
+    sigma = measure_sigma(c, folder, cases)
+    jitter_f = [f for f in REFERENCES_HZ if points[f][1] is not None]
+    for f, s in zip(jitter_f, sigma):
+        progress("%.0f MHz: sigma of D %.2f ps (a short estimate from .noise)" % (f / 1e6, s["sigma_s"] * 1e12))
+
+    dc = measure_pump_dc(c, folder, v_lock)
+    pump = pump_currents(dc)
+    train = measure_pump_train(c, folder, band, F_MAIN)
+    charge, q_cycle = pump_charge(train["dv_up"], train["dv_dn"], dc["c_loop"])
+    q_pulse = charge - pump["track_a"][band] * train["width_s"]
+    progress("pump: tracking %.0f nA in band %d, charge a pulse %.3f fC beyond I*W, %.3f fC a cycle" % (
+        pump["track_a"][band] * 1e9, band, q_pulse * 1e15, q_cycle * 1e15))
+
+    tree = {
+        "generator": "benches/model.py (model bench) from its block runs at corner %s; tests/cases keeps a copy of the run folder's file" % c["name"],
+        "corner": c["name"],
+        "c_loop_f": dc["c_loop"],
+        "sigma_s": sigma[jitter_f.index(F_MAIN)]["sigma_s"],
+        "jitter": {"f_ref_hz": jitter_f, "sigma_s": [s["sigma_s"] for s in sigma]},
+        "bias_lag_s": lag["tau_s"],
+        "supply_rel_per_v": supply["rel_per_v"],
+        "tsamp_delay_s": 0.3e-9,
+        "levels": {"v_slow_v": levels["v_slow"], "v_mid_v": levels["v_mid"], "v_fast_v": levels["v_fast"]},
+        "preset": {"slew_v_per_s": train["slew_v_per_s"], "fast_offset_v": train["fast_offset_v"],
+                   "mid_offset_v": train["mid_offset_v"]},
+        "line": {"vctrl_v": [float(v) for v in line["vctrl"]],
+                 "delay_s": [[float(d) for d in row] for row in line["delay"]]},
+        "pump": dict(pump, q_cycle_c=q_cycle, q_pulse_c=q_pulse),
+        "detector": detector_tree(detector),
+    }
+    extras = {"kdl_train": lag["kdl_train"], "d_train": lag["d_train_s"], "dd_dv": supply["dd_dv"],
+              "band": band, "v_lock": v_lock, "relay": charge}
+    return tree, extras
