@@ -141,6 +141,7 @@ def main():
     single = Line(params).delay(extras["band"], extras["v_lock"])
     spice.figure("d_running_offset_ps", (extras["d_train"] - single) * 1e12)
     spice.figure("bias_lag_ns", params.bias_lag_s * 1e9)
+    spice.figure("bias_lag2_ns", params.bias_lag2_s * 1e9)
     spice.figure("supply_ps_per_mv", extras["dd_dv"] * 1e9)
     spice.figure("q_cycle_pct", 100 * params.q_cycle / extras["relay"])
     spice.figure("c_loop_pf", params.c_loop * 1e12)

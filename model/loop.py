@@ -11,9 +11,9 @@ class Plant:
     """The analog loop, one reference cycle a step, around the control logic's codes.
 
     Per cycle n the detector judges D[n] against T (plus the detector's random jitter), the
-    pump moves vctrl by -+ (I*W + q_pulse)/C plus its signed charge per cycle q/C, and the line's bias follows
-    vctrl through a first-order lag, so D[n+1] sees the correction one cycle later at the
-    earliest. The logic's own sampling latency is the logic's: the plant returns each cycle's
+    pump moves vctrl by -+ (I*W + q_pulse)/C plus its signed charge per cycle q/C, and the
+    line's bias follows vctrl through two first-order lags, so D[n+1] sees the correction one
+    cycle later at the earliest. The logic's own sampling latency is the logic's: the plant returns each cycle's
     decision at once.
     """
 
@@ -26,6 +26,7 @@ class Plant:
         self.sigma = params.sigma_at(f_ref_hz) if sigma_s is None else float(sigma_s)
         self.rng = np.random.default_rng(seed)
         self.vctrl = 0.0 if vctrl0 is None else float(vctrl0)
+        self.v_inner = self.vctrl
         self.v_bias = self.vctrl
         self.dv_supply = 0.0
         self.band = 0
@@ -95,10 +96,23 @@ class Plant:
         self.vctrl = v
 
     def _lag(self, duration):
-        if self.p.bias_lag_s > 0:
-            self.v_bias += (self.vctrl - self.v_bias) * (1.0 - math.exp(-duration / self.p.bias_lag_s))
+        """Both lags over DURATION with vctrl held, solved exactly."""
+        t1, t2, u = self.p.bias_lag_s, self.p.bias_lag2_s, self.vctrl
+        x1, x2 = self.v_inner - u, self.v_bias - u
+        a = math.exp(-duration / t1) if t1 > 0 else 0.0
+        b = math.exp(-duration / t2) if t2 > 0 else 0.0
+
+        # the inner pole's own decay reaches the bias through the outer one
+        if t2 <= 0:
+            coupled = x1 * a
+        elif t1 <= 0:
+            coupled = 0.0
+        elif abs(t1 - t2) < 1e-6 * t1:
+            coupled = x1 * duration / t1 * a
         else:
-            self.v_bias = self.vctrl
+            coupled = x1 * t1 / (t1 - t2) * (a - b)
+        self.v_inner = u + x1 * a
+        self.v_bias = u + x2 * b + coupled
 
     # reference stopped
     def hold(self, duration_s, level, preset=None):

@@ -60,8 +60,10 @@ class Params:
         if self.sigma_s < 0:
             raise ParamError("parameter sigma_s must not be negative")
         self.bias_lag_s = _number(tree, "bias_lag_s")
-        if self.bias_lag_s < 0:
-            raise ParamError("parameter bias_lag_s must not be negative")
+        # a second, shorter pole of the bias lines; a hand-set case may leave it out
+        self.bias_lag2_s = _number(tree, "bias_lag2_s") if "bias_lag2_s" in tree else 0.0
+        if self.bias_lag_s < 0 or self.bias_lag2_s < 0:
+            raise ParamError("the bias lags must not be negative")
         self.supply_rel_per_v = _number(tree, "supply_rel_per_v")
         self.tsamp_delay_s = _number(tree, "tsamp_delay_s")
 

@@ -182,6 +182,32 @@ def test_bias_lag():
     assert plant.v_bias == pytest.approx(0.5 + 0.1 * (1 - math.exp(-1)), abs=1e-4)
 
 
+def test_bias_lag_two_poles():
+    # 17.5 and 3.3 ns in cascade: 1 - (t1 e^-t/t1 - t2 e^-t/t2)/(t1 - t2) after a step
+    tree = linear_tree(sigma=0.0, lag=17.5e-9)
+    tree["bias_lag2_s"] = 3.3e-9
+    p = Params.load(tree)
+    plant = Plant(p, 150e6, sigma_s=0.0, vctrl0=0.5)
+    plant.vctrl = 0.6
+    for _ in range(100):
+        plant.hold(0.2e-9, 0, preset=0)
+    t1, t2, t = 17.5e-9, 3.3e-9, 20e-9
+    want = 1 - (t1 * math.exp(-t / t1) - t2 * math.exp(-t / t2)) / (t1 - t2)
+    assert (plant.v_bias - 0.5) / 0.1 == pytest.approx(want, rel=1e-3)
+    # one step of 20 ns lands where a hundred of 0.2 ns do
+    once = Plant(p, 150e6, sigma_s=0.0, vctrl0=0.5)
+    once.vctrl = 0.6
+    once.hold(20e-9, 0, preset=0)
+    assert once.v_bias == pytest.approx(plant.v_bias, abs=1e-6)
+    # equal poles: 1 - (1 + t/tau) e^-t/tau
+    tree["bias_lag2_s"] = 17.5e-9
+    same = Plant(Params.load(tree), 150e6, sigma_s=0.0, vctrl0=0.5)
+    same.vctrl = 0.6
+    same.hold(20e-9, 0, preset=0)
+    want = 1 - (1 + t / t1) * math.exp(-t / t1)
+    assert (same.v_bias - 0.5) / 0.1 == pytest.approx(want, rel=1e-3)
+
+
 def test_clamps():
     p = Params.load(HAND)
     plant = Plant(p, 150e6, sigma_s=0.0, vctrl0=0.6)

@@ -68,15 +68,17 @@ def test_slew_direction_and_size():
 
 # ---- lag
 
-@pytest.mark.parametrize("tau,change", [(13e-9, -40e-12), (22e-9, 25e-12)])
-def test_lag_fit(tau, change):
+@pytest.mark.parametrize("tau,tau2,change", [(17.5e-9, 3.3e-9, -43e-12), (25e-9, 8e-9, 30e-12)])
+def test_lag_fit(tau, tau2, change):
     period = 6.667e-9
     t = 2e-9 + period * np.arange(16)
     t_step = t[3] - 1e-9
-    d = np.where(t < t_step, 0.0, change * (1 - np.exp(-(t - t_step) / tau)))
-    got_tau, got_change = blocks.lag_fit(t, d + 6.4e-9, t_step)
+    x = np.clip(t - t_step, 0, None)
+    d = change * (1 - (tau * np.exp(-x / tau) - tau2 * np.exp(-x / tau2)) / (tau - tau2))
+    got_tau, got_tau2, got_change = blocks.lag_fit(t, d + 6.4e-9, t_step)
     assert got_tau == pytest.approx(tau, rel=0.02)
-    assert got_change == pytest.approx(change, rel=0.02)
+    assert got_tau2 == pytest.approx(tau2, rel=0.05)
+    assert got_change == pytest.approx(change, rel=0.01)
 
 
 def test_lag_fit_needs_a_step():
@@ -257,6 +259,10 @@ def test_echo_values():
     assert blocks.echo_values(text, "cp") == {"gear3_up": -1.08e-05, "idle": 4e-12}
     with pytest.raises(spice.SimError):
         blocks.echo_values("cp idle = nan?\n", "cp")
+    with pytest.raises(spice.SimError):
+        blocks.echo_values("cp idle = nan\n", "cp")
+    with pytest.raises(spice.SimError):
+        blocks.echo_values("cp idle =\n", "cp")
 
 
 # ---- worst over references

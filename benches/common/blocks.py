@@ -60,9 +60,12 @@ def echo_values(text, prefix):
             continue
         name, _, value = line[len(prefix) + 1:].partition("=")
         try:
-            out[name.strip()] = float(value)
+            number = float(value)
         except ValueError as e:
             raise spice.SimError("unreadable value in %r" % line) from e
+        if not math.isfinite(number):
+            raise spice.SimError("value is not finite in %r" % line)
+        out[name.strip()] = number
     return out
 
 
@@ -102,32 +105,33 @@ def paired_delays(t, a, b, level):
 
 
 def lag_fit(t_edges, values, t_step):
-    """Time constant (s) and total change of a first-order settling of VALUES after T_STEP,
-    against the last value before it."""
+    """Two time constants (s, the longer first) and the total change of a settling of VALUES
+    after T_STEP through two real poles, against the last value before the step."""
     t_edges = np.asarray(t_edges, dtype=float)
     values = np.asarray(values, dtype=float)
     before = values[t_edges < t_step]
     after_t = t_edges[t_edges >= t_step] - t_step
     after = values[t_edges >= t_step]
-    if len(before) < 1 or len(after) < 5:
+    if len(before) < 1 or len(after) < 6:
         raise spice.SimError("too few edges around the step to fit a lag")
     base = before[-1]
     if abs(after[-1] - base) < 1e-15:
         raise spice.SimError("the step did not move the delay")
 
-    # fit in units of the run's span and the change, so both unknowns are near 1
+    # fit in units of the run's span and the change, so every unknown is near 1
     t_unit = after_t[-1]
     v_unit = after[-1] - base
 
-    def model(x, tau, change):
-        return change * (1 - np.exp(-x / tau))
+    def model(x, tau, ratio, change):
+        short = ratio * tau
+        return change * (1 - (tau * np.exp(-x / tau) - short * np.exp(-x / short)) / (tau - short))
 
     try:
-        (tau, change), _ = curve_fit(model, after_t / t_unit, (after - base) / v_unit, p0=(0.3, 1.0),
-                                     bounds=([1e-4, -10], [100, 10]))
+        (tau, ratio, change), _ = curve_fit(model, after_t / t_unit, (after - base) / v_unit,
+                                            p0=(0.25, 0.2, 1.0), bounds=([1e-3, 1e-3, -10], [10, 0.9, 10]))
     except (RuntimeError, ValueError) as e:
         raise spice.SimError("lag fit failed: %s" % e) from e
-    return float(tau * t_unit), float(change * v_unit)
+    return float(tau * t_unit), float(ratio * tau * t_unit), float(change * v_unit)
 
 
 def pump_charge(dv_up, dv_dn, c_loop):
@@ -533,8 +537,8 @@ def measure_lag(c, folder, band, vctrl, f_ref=150e6):
     response = stepped[:n] - held[:n]
     # stamp each edge at the middle of its flight through the line
     stamps = starts[:n] + stepped[:n] / 2
-    tau, change = lag_fit(stamps, response, t_step)
-    return {"tau_s": tau, "kdl_train": abs(change) / LAG_STEP_V,
+    tau, tau2, change = lag_fit(stamps, response, t_step)
+    return {"tau_s": tau, "tau2_s": tau2, "kdl_train": abs(change) / LAG_STEP_V,
             "d_train_s": float(held[n - 1])}
 
 
@@ -747,8 +751,8 @@ def measure_model(c):
             duty, min(right), max(right), both or "none"))
 
     lag = measure_lag(c, folder, band, v_lock, F_MAIN)
-    progress("bias lag %.1f ns, line gain in a running line %.2f ns/V" % (
-        lag["tau_s"] * 1e9, lag["kdl_train"] * 1e9))
+    progress("bias lag %.1f ns and %.1f ns, line gain in a running line %.2f ns/V" % (
+        lag["tau_s"] * 1e9, lag["tau2_s"] * 1e9, lag["kdl_train"] * 1e9))
     supply = measure_supply(c, folder, band, v_lock)
     progress("supply: %.3f ps/mV" % (supply["dd_dv"] * 1e9))
 
@@ -778,6 +782,7 @@ def measure_model(c):
         "sigma_s": sigma[jitter_f.index(F_MAIN)]["sigma_s"],
         "jitter": {"f_ref_hz": jitter_f, "sigma_s": [s["sigma_s"] for s in sigma]},
         "bias_lag_s": lag["tau_s"],
+        "bias_lag2_s": lag["tau2_s"],
         "supply_rel_per_v": supply["rel_per_v"],
         "tsamp_delay_s": 0.3e-9,
         "levels": {"v_slow_v": levels["v_slow"], "v_mid_v": levels["v_mid"], "v_fast_v": levels["v_fast"]},
