@@ -380,18 +380,19 @@ def measure_pump_dc(c, folder, v_hold):
     hundreds of Newton iterations in gmin stepping, a small step a few."""
     vdd = c["vdd"]
     cases = pump_cases()
+    steps = 20
     lines = []
     for n in CONTROLS:
         table = []
         for k, (_, high) in enumerate(cases):
             level = vdd if n in high else 0
-            table += ["%g,%g" % (k - 0.3, level), "%g,%g" % (k + 0.3, level)]
+            table += ["%d,%g" % (k * steps - 6, level), "%d,%g" % (k * steps + 6, level)]
         lines.append("b%s %s 0 v = pwl(v(case), %s)" % (n, n, ", ".join(table)))
     body = "\n".join(["vdd vdd 0 {vdd}", "xi ibias v_fast v_mid v_slow vdd 0 ibias", IBIAS_HINT,
                       "xp %s" % PUMP_PINS, "vh vctrl 0 %g" % v_hold, "vcase case 0 0",
                       "vca ca 0 dc 0 ac 1", "xlf ca 0 lf"] + lines)
-    steps = 20
-    ctl = ["dc vcase 0 %d %g" % (len(cases) - 1, 1.0 / steps)]
+    # whole-volt sweep steps: a fractional step makes ngspice warn about the point count
+    ctl = ["dc vcase 0 %d 1" % ((len(cases) - 1) * steps)]
     for k, (label, _) in enumerate(cases):
         ctl += ["let x = i(vh)[%d]" % (k * steps), "echo \"cp %s = $&x\"" % label]
     ctl += ["ac lin 1 1meg 1meg", "let x = imag(i(vca))/(2*pi*1e6)", "echo \"cp c_loop = $&x\""]
