@@ -292,13 +292,23 @@ def test_detector_signs():
 
 # ---- measured case and optional terms
 
-def test_measured_case_reproduces_bench():
-    p = Params.load(os.path.join(HERE, "cases", "model_tt.json"))
+# figures the model bench printed for each committed case: least and largest bandwidth (% of
+# f_ref) and the model's count for a +1 % step at 150 MHz
+BENCH_FIGURES = {"tt": (3.51341, 4.81035, 90), "ss_hot": (2.07798, 3.19319, 106),
+                 "ff_cold": (4.18058, 6.51802, 92), "sf_hot": (1.98172, 2.81528, 133),
+                 "fs_hot": (2.2088, 3.63975, 144)}
+
+
+@pytest.mark.parametrize("corner", sorted(BENCH_FIGURES))
+def test_measured_case_reproduces_bench(corner):
+    from model.step import step_response
+    p = Params.load(os.path.join(HERE, "cases", "model_%s.json" % corner))
+    assert p.corner == corner
     rows = [at_reference(p, f) for f in (75e6, 100e6, 125e6, 150e6)]
-    # figures the model bench printed for this file at tt
-    assert min(r["bw_pct"] for r in rows) == pytest.approx(3.56018, rel=1e-4)
-    assert max(r["bw_pct"] for r in rows) == pytest.approx(4.97787, rel=1e-4)
-    assert [r["band"] for r in rows] == [7, 4, 2, 1]
+    low, high, steps = BENCH_FIGURES[corner]
+    assert min(r["bw_pct"] for r in rows) == pytest.approx(low, rel=1e-4)
+    assert max(r["bw_pct"] for r in rows) == pytest.approx(high, rel=1e-4)
+    assert step_response(p, 150e6, step=0.01)[0] == steps
 
 
 def test_jitter_per_reference():

@@ -1,0 +1,221 @@
+# Megdel loop model
+
+The loop model is a sampled z-domain model of the delay-locked loop, one step a reference
+cycle. Its parameters are measured at each corner by short transistor runs of the blocks, so
+the model answers the specification's model rows (loop bandwidth, cold start) and the project's
+DR21 rows for the circuits as they are, not for the plan's hand figures. The control RTL runs
+around it in Icarus through cocotb.
+
+## Equations
+In cycle n the detector compares the line delay D[n] with the reference period T:
+
+    e[n] = D[n] - T + j[n],      j[n] ~ N(0, sigma)      (seeded)
+
+The detector's response is a table over D/T from 0.4 to 1.6 at 40, 50 and 60 % duty: the sign
+of the pump's net charge and the pulse width W. Between the two points that bracket D = T the
+sign follows e itself and W = W0 + |e|, where W0 is the width extrapolated to lock. Because the
+detector's inputs are periodic it sees only D modulo T, so a D outside the table is folded back
+into it by whole periods. When a dead zone is set, |e| inside it gives no pulse.
+
+The pump then moves vctrl (up lowers it, which adds delay):
+
+    v[n+1] = v[n] -+ (I * W + q_pulse) / C + q_cycle / C
+
+with I the gear current (10, 2.6 or 0.64 uA measured per gear) or, in the tracking gear,
+I_track(band) scaled by icp. q_pulse is the charge each pulse delivers beyond I * W, in the
+pulse's own direction, and q_cycle the signed charge the pump adds every cycle (switching,
+leakage, up/dn mismatch). An up stops at v_slow and a dn at v_fast. A preset drives vctrl to its
+level at the preset follower's measured slew and stops the pump.
+
+The line follows vctrl through the bias lines' lag, two real poles in cascade (tau1 the longer),
+and through the band's tuning curve:
+
+    tau1 * dvi/dt = v - vi,      tau2 * dvb/dt = vi - vb
+    D[n+1]  = D_band(vb[n+1]) * (1 + s_vdd * dVdd)
+
+Both lags are solved exactly over each cycle with v[n+1] held.
+
+D_band(v) is a monotone cubic through the measured points between v_slow and v_fast, and it is
+held at its end values outside that window. A correction therefore reaches the detector one
+cycle later at the earliest, and the logic adds its own sampling latency because it samples
+su/sd on clk_ctl = f_ref / 2.
+
+The harmonic bits are computed from stationary edges: tap0 rises at k T, tap6 at k T + 6D/8,
+and clk_ctl samples 2D/8 plus 0.3 ns after a tap0 edge. `shl` is set when the last rising edge
+before the sample is tap6's, and `shs` when tap0 was high at the last tap6 edge.
+
+## Bandwidth
+The small-signal gain of the relay linearised by the detector's jitter, and the bandwidth, are
+the specification's:
+
+    delta = (I_track * W0 + q_pulse) * Kdl / C
+    K     = delta * sqrt(2/pi) / sigma + delta / W0
+    f_bw  = -ln(1 - K) * f_ref / (2 pi)
+
+Kdl is the slope of D_band(v) at the lock point of the band that the search rule chooses (the
+slowest band with D(v_mid) < T), and sigma is the jitter estimate at that reference. The rows
+hold while delta/sigma stays between 0.13 and 0.58.
+
+## Block runs
+`benches/common/blocks.py` holds the runs. Every one is a plain ngspice deck at the bench's own
+corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one thread, in $SIGNOFF_DIR. Reference
+edges come from a source through 1 kOhm with 1 ns edges. Nothing is cached or shared with
+another bench. The CPU times are those of the tt run listed under Results.
+
+| run | circuit and stimulus | gives | CPU at tt |
+|---|---|---|---|
+| levels | ibias, operating point | v_slow, v_mid, v_fast | 1 s |
+| line | rx, dline, three tap inputs on every tap; one rising edge per point, vctrl held at v_slow, halfway to v_mid, three quarters of the way to v_mid, v_mid, halfway to v_fast and v_fast; every band | D(v) per band, tap and mid slews | 144 s |
+| detector | pd driven through the receiver and a line stage from each input, the next stage, two tap inputs and 12 fF on each pin, 7 fF on up and dn; the search's band at its 150 MHz lock point; D/T walked out from lock to 1.6 and to 0.4, one cycle a point | sign of the net pump time and W per point, 40, 50 and 60 % duty | 72 s |
+| lag | two copies of the line on one 150 MHz reference, one copy's vctrl stepped by 5 mV | tau1, tau2, and Kdl in a running line | 30 s |
+| supply | the line at the 150 MHz lock point, one edge at VDD -+ 10 mV | dD/dVDD | 6 s |
+| jitter | one stage as placed, its input held where mid, then out, sits at VDD/2; .noise at each | sigma of D per reference | 6 s |
+| pump DC | cp and ibias, vctrl held at the 150 MHz lock point; one DC sweep through every case | gear, tracking and icp currents, idle current; C of lf from an AC run | 20 s |
+| pump trains | cp, ibias, lf from 0 V: preset 01, preset 10, then eight up and eight dn pulses of T/2 in the tracking gear | preset slew and offsets, q_pulse, q_cycle | 22 s |
+
+The detector is walked out from lock because in the loop D reaches the ends of the table from
+near lock, and the latches remember the previous cycle. The net pump time of each cycle is
+integrated over windows that tile the walk, so a pulse on both outputs in one cycle counts as
+its net (such points are listed in the bench's log). The pump's DC cases run as one DC sweep
+whose controls ramp between cases over small steps, because a fresh operating point of the pump
+costs hundreds of Newton iterations of gmin stepping.
+
+The lag run steps one of two identical lines and takes the difference of their delays. The bias
+lines are still settling to the switching load of a running reference for the first cycles (D
+moves by about 50 ps at tt), with a time constant like the lag itself, so a single line cannot
+separate the two (failure note "model bench: one stepped line read a third of the line gain").
+The difference starts slowly and then settles with a long tail, which one exponential fits with
+a 6 % error in its final value, so two poles are fitted. Each edge is stamped at the middle of
+its flight through the line.
+
+Other benches can run the whole set with `blocks.measure_model(c)`, which returns the parameter
+tree, and `model.step.step_response` gives the model's count for a reference period step with
+the pump held in the tracking gear.
+
+### Jitter estimate
+ngspice has no periodic noise analysis and its devices are silent in a transient, so sigma is a
+short estimate from .noise, and every figure built on it says so. One stage is biased with its
+input held at the level where a node sits at VDD/2, and .noise gives the noise density v_n(f)
+at that node from the devices that drive it (the stage's inverter, its starving devices and the
+band capacitors of that node). The timing error of the crossing is the change of that noise
+across the transition time dt = VDD / slew, divided by the slew measured in the line run at the
+lock point:
+
+    sigma_node^2 = integral v_n(f)^2 * 4 sin^2(pi f dt) df / slew^2
+
+D sums both nodes of the eight stages and of the replica stage twice, because the replica's
+noise reaches tap0 and tap8 on different reference edges. The receiver, the detector and the
+bias lines are left out (the bias lines' noise is common to every stage and slow against dt).
+Holding a node at its switching point overstates the current noise of a starved inverter, whose
+opposite side is nearly off during a real edge, so the estimate leans high.
+
+## Parameters
+`benches/model.py` writes the corner's set as `model_<corner>.json` in its run folder. A copy of
+each corner's set is kept as `tests/cases/model_<corner>.json` (the logic bench runs on the tt
+set), and `tests/cases/model_hand.json` is a set written by hand from the plan's figures for the
+model's own tests. `Params.load` takes a path or a dict and raises `ParamError` on a missing, garbled or
+out-of-order value.
+
+| key | meaning | unit |
+|---|---|---|
+| c_loop_f | loop capacitor (lf, from an AC run) | F |
+| sigma_s | jitter of D at the detector, 150 MHz (estimate) | s |
+| jitter.f_ref_hz, jitter.sigma_s | the same at each reference; optional, else sigma_s everywhere | Hz, s |
+| bias_lag_s, bias_lag2_s | bias lines' two time constants (the second optional, else one pole) | s |
+| supply_rel_per_v | relative change of D per volt of supply at the lock point | 1/V |
+| tsamp_delay_s | clk_ctl's delay from tap2's edge to the sampling instant (set, not measured) | s |
+| levels.v_slow_v, v_mid_v, v_fast_v | ibias levels | V |
+| preset.slew_v_per_s, fast_offset_v, mid_offset_v | preset follower's slew and its settled offsets from the levels | V/s, V |
+| line.vctrl_v, line.delay_s | D at each vctrl point, one row a band | V, s |
+| pump.gear_a | gear currents by code ("3" gear 32, "2" gear 8, "1" gear 2) | A |
+| pump.track_a, pump.icp_scale | tracking current per band at icp 01, and the scale of icp 00 to 11 | A |
+| pump.q_cycle_c, pump.q_pulse_c | signed charge a cycle, and charge a pulse beyond I W (optional, else 0) | C |
+| pump.leak_a | current into vctrl with the pump idle | A |
+| detector.x, sign.dNN, width.dNN | D/T points; sign (1 up, -1 dn, 0 none, 2 the last pulse held) and W/T at NN % duty | |
+| detector.dead_zone_s | error magnitude that gives no pulse | s |
+
+## Plant
+`model.loop.Plant` is the analog loop seen from the control logic.
+
+| call | does |
+|---|---|
+| `Plant(params, f_ref_hz, duty=0.5, sigma_s=None, seed=1, vctrl0=None)` | a loop at power-up (vctrl0 None is 0 V); sigma_s None takes the parameter set's jitter at f_ref |
+| `up, dn = plant.cycle(preset, gear, band, icp)` | one reference cycle with these codes; returns this cycle's decision, both False only with no pulse |
+| `shl, shs = plant.harmonic()` | tsamp's harmonic bits for the present D |
+| `plant.hold(duration_s, level, preset=None)` | reference stopped high (the last pulse runs on) or low (leakage only); a preset given, or the last one applied, acts instead |
+| `plant.set_ref(f_ref_hz)`, `plant.step_supply(dv)` | reference period step, supply step |
+| `plant.e_s`, `plant.d_s`, `plant.vctrl` | D - T, D, vctrl |
+
+## Model bench
+`python3 benches/model.py` is the command bench `model` of signoff/megdel.toml, with every leaf
+in its cells. It runs the blocks, writes the parameter set, computes the bandwidth at 75, 100,
+125 and 150 MHz, and then runs the control RTL around the model in Icarus through the logic
+bench's cocotb harness (tests/logic): a cold start at each reference from reset release to the
+lock flag, and the DR21 steps. The control RTL and harness are taken from this project, or from
+$MEGDEL_LOGIC_ROOT when it is set. When they are missing the bench fails.
+
+The DR21 cases lock at 150 MHz, wait 200 cycles, and then step either the supply (by the amount
+that moves D by 1.5 % of T at the measured sensitivity) or the reference period (by 1.5 %). They
+count the cycles from the step to the last cycle with |e| of 20 ps or more, and the lock drops.
+
+| figure | meaning |
+|---|---|
+| bw_min_pct, bw_max_pct | least and largest f_bw over the four references, % of f_ref |
+| delta_over_sigma_min, _max | the same for delta/sigma |
+| lock_cycles | worst reference, reset release to the lock flag, band search included |
+| sigma_est_ps | jitter estimate of D at 150 MHz |
+| delta_ps, kdl_ns_per_v | tracking step and line gain at the 150 MHz lock point |
+| kdl_running_ns_per_v | line gain from the lag run, in a running line |
+| d_running_offset_ps | D of a running line at the 150 MHz lock point, less the model's D there |
+| step_cycles | the model's count for a +1 % reference period step at 150 MHz in the tracking gear, noiseless (`model.step`), the model's side of the step_match row |
+| bias_lag_ns, bias_lag2_ns | bias lines' two time constants |
+| supply_ps_per_mv | dD/dVDD at the 150 MHz lock point |
+| q_cycle_pct | signed charge a cycle, % of the relay charge at 150 MHz |
+| c_loop_pf | loop capacitor |
+| dr21_supply_cycles, dr21_reference_cycles, dr21_lock_drops | the DR21 cases |
+
+To refresh a case, run `signoff sim signoff/megdel.toml model --corner NAME` and copy
+`model_NAME.json` from the run folder into tests/cases. The model's tests hold the bandwidths and
+step counts that the bench printed for each committed case.
+
+## Results
+Model bench, `signoff sim signoff/megdel.toml model --corner NAME`, on the code of commit e9467f9
+(tt, ff_cold, sf_hot) and of commit 9f685f6 (ss_hot, fs_hot), which differ only in how the pump's
+DC sweep is stepped and give the same currents. The control RTL and harness were those of the
+logic branch at its commit 5397410. Every figure comes from the model with parameters from
+schematic blocks, and sigma is the short estimate described above.
+
+| corner | bandwidth, % of f_ref | delta/sigma | sigma at 150 MHz | lock cycles (worst reference) | DR21 supply, reference step | +1 % step, model | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 3.51 to 4.81 | 0.25 to 0.33 | 2.02 ps | 150 (150 MHz) | 38, 32 cycles | 90 cycles | 5.2 min |
+| ss_hot | 2.08 to 3.19 | 0.15 to 0.23 | 2.38 ps | 182 (150 MHz) | 44, 44 cycles | 106 cycles | 4.9 min |
+| ff_cold | 4.18 to 6.52 | 0.29 to 0.42 | 1.79 ps | 136 (150 MHz) | 32, 34 cycles | 92 cycles | 5.3 min |
+| sf_hot | 1.98 to 2.82 | 0.15 to 0.20 | 2.38 ps | 126 (125 MHz) | 41, 45 cycles | 133 cycles | 5.3 min |
+| fs_hot | 2.21 to 3.64 | 0.16 to 0.26 | 2.32 ps | 136 (150 MHz) | 50, 49 cycles | 144 cycles | 5.6 min |
+
+The lock flag stayed set through every DR21 step. The rows' limits are the specification's
+(1/60 to 1/10 of f_ref, 200 cycles) and the project's (60 cycles).
+
+| figure at the 150 MHz lock point | tt | ss_hot | ff_cold | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| band, lock vctrl (V) | 1, 0.536 | 0, 0.503 | 2, 0.560 | 1, 0.573 | 1, 0.570 |
+| Kdl from D(v), in a running line (ns/V) | 10.2, 10.5 | 8.1, 8.4 | 11.0, 10.6 | 6.6, 6.8 | 5.3, 5.0 |
+| delta (ps) | 0.65 | 0.54 | 0.67 | 0.44 | 0.38 |
+| bias lag tau1, tau2 (ns) | 17.1, 4.6 | 22.3, 4.9 | 14.6, 2.7 | 18.6, 3.6 | 16.0, 2.7 |
+| running line's D against one edge's (ps) | +66 | +64 | +63 | +61 | +49 |
+| supply sensitivity (ps/mV) | -3.26 | -4.24 | -2.36 | -4.22 | -5.16 |
+| q_cycle, % of the relay charge | -3.9 | -5.2 | +3.8 | -1.7 | -9.0 |
+| loop capacitor (pF) | 20.0 | 22.0 | 18.0 | 20.0 | 20.0 |
+
+The jitter estimate at 150 MHz is 1.8 to 2.4 ps against the plan's 1.5 ps, and delta is 0.38 to
+0.67 ps against the plan's 0.5 ps. delta/sigma stays inside the window of 0.13 to 0.58 everywhere,
+with least margin at sf_hot (0.147 at 75 MHz, bandwidth 1.98 % of f_ref).
+
+## Known limits
+- D(v) comes from one edge after an operating point. In a running line at 150 MHz the bias
+  lines settle to the switching load and D reads 49 to 66 ps (about 1 %) longer at the same
+  vctrl, while the slope agrees within 6 %. The model's lock points therefore sit 6 to 9 mV
+  below the transistor loop's, and a band whose D(v_mid) lies within 1 % of T can be judged
+  differently by the search.
+- The bias lag is measured at the 150 MHz lock point only and used at every reference.
+- tsamp's clock delay (0.3 ns) is set, not measured.
