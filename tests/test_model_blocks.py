@@ -281,3 +281,25 @@ def test_worst_lock_both_orders():
     assert bench.worst_lock(records[::-1]) == 187
     assert bench.worst_lock(records + [{"lock_cycles": None}]) is None
     assert bench.worst_lock([]) is None
+
+
+def test_missing_logic_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("MEGDEL_LOGIC_ROOT", str(tmp_path))
+    with pytest.raises(spice.SimError):
+        bench.logic_root()
+    (tmp_path / "rtl").mkdir()
+    with pytest.raises(spice.SimError):
+        bench.logic_root()
+
+
+def test_lock_points_follow_the_search_rule():
+    levels = {"v_mid": 0.63}
+    v = [0.35, 0.49, 0.63, 0.72, 0.80]
+    # band b: D = (5 ns + 1 ns b) at v_mid, 20 % more at v_slow, 10 % less at v_fast
+    delay = np.array([[(5e-9 + 1e-9 * b) * k for k in (1.2, 1.1, 1.0, 0.95, 0.9)] for b in range(8)])
+    points = blocks.lock_points(levels, {"vctrl": v, "delay": delay})
+    # 150 MHz: T = 6.667 ns, slowest band with D(v_mid) < T is band 1 (6 ns); 75 MHz: band 7 (12 ns)
+    assert points[150e6][0] == 1 and points[75e6][0] == 7
+    band, v_lock = points[150e6]
+    assert 0.35 < v_lock < 0.63
+    assert blocks.at_lock({"vctrl": v, "slew_tap": delay}, 1, 0.63, "slew_tap") == pytest.approx(6e-9)
