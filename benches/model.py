@@ -104,7 +104,8 @@ def bandwidth_figures(rows):
 
 def disturbances(params, params_path, folder):
     dv = DR21_SHIFT / abs(params.supply_rel_per_v)
-    records, failed = run_cocotb("model_disturb", params_path, folder,
+    # a case that failed before its step wrote no record, which is caught below
+    records, _ = run_cocotb("model_disturb", params_path, folder,
                                  {"MEGDEL_SUPPLY_STEP_V": "%g" % (-dv if params.supply_rel_per_v < 0 else dv),
                                   "MEGDEL_SHIFT": "%g" % DR21_SHIFT})
     got = {r["case"]: r for r in records}
@@ -114,7 +115,7 @@ def disturbances(params, params_path, folder):
         r = got[name]
         print("# DR21 %s step at %.0f MHz: lock point moved %.1f ps, |e| < 20 ps after %s cycles, %d lock drops" % (
             name, r["f_ref_hz"] / 1e6, r["shift_s"] * 1e12, r["closed"], r["lock_drops"]), flush=True)
-    return got, failed
+    return got
 
 
 def main():
@@ -157,7 +158,7 @@ def main():
     blocks.progress("cold start done")
     if worst is not None:
         spice.figure("lock_cycles", worst)
-    got, failed = disturbances(params, params_path, folder)
+    got = disturbances(params, params_path, folder)
     spice.figure("dr21_supply_cycles", got["supply"]["closed"])
     spice.figure("dr21_reference_cycles", got["reference"]["closed"])
     spice.figure("dr21_lock_drops", got["supply"]["lock_drops"] + got["reference"]["lock_drops"])
