@@ -182,7 +182,8 @@ step counts that the bench printed for each committed case.
 Model bench, `signoff sim signoff/megdel.toml model --corner NAME`, on the code of commit e9467f9
 (tt, ff_cold, sf_hot) and of commit 9f685f6 (ss_hot, fs_hot), which differ only in how the pump's
 DC sweep is stepped and give the same currents. The control RTL and harness were those of the
-logic branch at its commit 5397410. Every figure comes from the model with parameters from
+logic branch at its commit 5397410. A second run at tt on commit 58c32a1 gave the same figures.
+Every figure comes from the model with parameters from
 schematic blocks, and sigma is the short estimate described above.
 
 | corner | bandwidth, % of f_ref | delta/sigma | sigma at 150 MHz | lock cycles (worst reference) | DR21 supply, reference step | +1 % step, model | CPU |
