@@ -750,7 +750,7 @@ def measure_model(c):
     for duty, rows in detector.items():
         right = [x for x, s in zip(rows["x"], rows["sign"]) if (s == 1) == (x < 1) and s != 0]
         both = [x for x, b in zip(rows["x"], rows["both"]) if b]
-        progress("detector, duty %.1f: right sign for D/T %.2f-%.2f of the points, both outputs at %s" % (
+        progress("detector, duty %.1f: right sign from D/T %.2f to %.2f, both outputs at %s" % (
             duty, min(right), max(right), both or "none"))
 
     lag = measure_lag(c, folder, band, v_lock, F_MAIN)
