@@ -27,10 +27,10 @@ XK2n ck ckb vss vss sg13_lv_nmos w=1.5u l=0.13u  $ 15 um of clock gates at FO~3
 XK2p ck ckb vdd vdd sg13_lv_pmos w=3u l=0.13u
 XFn n2s ck vss vss sg13_lv_nmos w=3u l=0.13u  $ shared stage-2 foot of U, D, L, S: 3 um for up to four y nodes at once
 * -- tap inputs and their delayed copies
-XI0n t0b tap0 vss vss sg13_lv_nmos w=0.5u l=0.13u  $ standard tap input inverter (contract)
-XI0p t0b tap0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XI6n t6b tap6 vss vss sg13_lv_nmos w=0.5u l=0.13u  $ standard tap input inverter (contract)
-XI6p t6b tap6 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XI0n t0b tap0 vss vss sg13_lv_nmos w=1u l=0.8u  $ standard tap input
+XI0p t0b tap0 vdd vdd sg13_lv_pmos w=4u l=0.5u
+XI6n t6b tap6 vss vss sg13_lv_nmos w=1u l=0.8u  $ standard tap input
+XI6p t6b tap6 vdd vdd sg13_lv_pmos w=4u l=0.5u
 XX0n x0 t0b vss vss sg13_lv_nmos w=0.3u l=0.13u  $ x0 = tap0 delayed: ends the clear pulse
 XX0p x0 t0b vdd vdd sg13_lv_pmos w=0.3u l=1u  $ weak long-L PMOS: its slow rise sets the clear pulse width
 XX6n x6 t6b vss vss sg13_lv_nmos w=0.3u l=0.13u  $ x6 = tap6 delayed: ends the set pulse

@@ -1,116 +1,124 @@
-* cells: bench of the digital-style cells of the analog core (comb, tspc, tsamp, cklos, omux, obuf)
-*
-* 1. Chain: eight ideal taps T/8 apart at 150 MHz (T = 6.667 ns), 50 % duty, tap-like linear
-*    edges: rise 1.25 ns, fall 0.8 ns (0-100 %), the line's own edges at lock (1.0 / 0.64 ns
-*    10-90 % on the transistor line at tt, band 1, D = T; ss_hot band 0 alike: 0.98 / 0.58 ns)
-*    -> comb -> tspc -> tspc -> omux -> obuf into 100 fF.  (Until this issue the ramps were
-*    0.625 ns both ways, which hid the comb's dependence on the tap slew:
-*    doc/failures/comb-duty-tap-slew.md.)  The select
-*    changes live, at times unrelated to the clocks: /1 -> /2 (35.3 ns) -> /4 (60.7 ns) -> /1
-*    (85.2 ns).  comb, both tspc and obuf run from their own supply vddp for power_uw.
-* 2. tspc alone at 75 MHz with 0.7 ns (10-90 %) tap-like edges.
-* 3. tsamp x3 with synthetic line delays D = T, 0.5T, 1.5T (tap6 at 6D/8 after tap0, clk
-*    = clk_ctl rising 150 ps after tap2 = 2D/8, every second reference cycle), up/dn patterns.
-* 4. cklos x2 with clk at 37.5 MHz, then stopped low (A) or stuck high (B) until 3 us, then
-*    running again.  Run 1 (0-122 ns) judges 1-3, run 2 (0-3.4 us) judges 4.
-* Figures (name = number): comb_skew_ps comb_rise_ps comb_fall_ps comb_duty_min_pct
-* comb_duty_max_pct out_duty_min_pct out_duty_max_pct div2_ok div4_ok runt_count
-* tspc_fmax_ok tspc_slow_ok tsamp_errors shl_D1 shs_D1 shl_D05 shs_D05 shl_D15 shs_D15
-* tsamp_ok power_uw lost_false lost_after_ns lost_after_high_ns lost_recover_ns.
-* A figure whose measure could not be taken is not printed (an error line is echoed).
-.param T=6.6667n tr=0.625n trr=1.25n trf=0.8n
+* cells: output path, samplers and clock-loss cell
+.param T=6.6667n trr=1.5n trf=0.9n tw={T/2-trr/2-trf/2}
 vdd vdd 0 {vdd}
 vddp vddp 0 {vdd}
-* ---------------------------------------------------------------- 1. chain
 
-vt0 tap0 0 pulse(0 {vdd} {1n+0*T/8} {trr} {trf} {T/2-trr/2-trf/2} {T} 18)
-vt1 tap1 0 pulse(0 {vdd} {1n+1*T/8} {trr} {trf} {T/2-trr/2-trf/2} {T} 18)
-vt2 tap2 0 pulse(0 {vdd} {1n+2*T/8} {trr} {trf} {T/2-trr/2-trf/2} {T} 18)
-vt3 tap3 0 pulse(0 {vdd} {1n+3*T/8} {trr} {trf} {T/2-trr/2-trf/2} {T} 18)
-vt4 tap4 0 pulse(0 {vdd} {1n+4*T/8} {trr} {trf} {T/2-trr/2-trf/2} {T} 18)
-vt5 tap5 0 pulse(0 {vdd} {1n+5*T/8} {trr} {trf} {T/2-trr/2-trf/2} {T} 18)
-vt6 tap6 0 pulse(0 {vdd} {1n+6*T/8} {trr} {trf} {T/2-trr/2-trf/2} {T} 18)
-vt7 tap7 0 pulse(0 {vdd} {1n+7*T/8} {trr} {trf} {T/2-trr/2-trf/2} {T} 18)
+* ---------------------------------------------------------------- chain at 150 MHz
+vt0 tap0 0 pulse(0 {vdd} {1n+0*T/8} {trr} {trf} {tw} {T} 18)
+vt1 tap1 0 pulse(0 {vdd} {1n+1*T/8} {trr} {trf} {tw} {T} 18)
+vt2 tap2 0 pulse(0 {vdd} {1n+2*T/8} {trr} {trf} {tw} {T} 18)
+vt3 tap3 0 pulse(0 {vdd} {1n+3*T/8} {trr} {trf} {tw} {T} 18)
+vt4 tap4 0 pulse(0 {vdd} {1n+4*T/8} {trr} {trf} {tw} {T} 18)
+vt5 tap5 0 pulse(0 {vdd} {1n+5*T/8} {trr} {trf} {tw} {T} 18)
+vt6 tap6 0 pulse(0 {vdd} {1n+6*T/8} {trr} {trf} {tw} {T} 18)
+vt7 tap7 0 pulse(0 {vdd} {1n+7*T/8} {trr} {trf} {tw} {T} 18)
 xcomb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 d1 vddp 0 comb
 xdiv2 d1 d2 vddp 0 tspc
 xdiv4 d2 d4 vddp 0 tspc
 xmux d1 d2 d4 s0 s1 mo vdd 0 omux
 xobuf mo clk_out vddp 0 obuf
 cload clk_out 0 100f
-Xw_d1 d1 0 cparasitic c=4f
-Xw_d2 d2 0 cparasitic c=4f
-Xw_d4 d4 0 cparasitic c=3f
-Xw_mo mo 0 cparasitic c=3f
-vs0 s0 0 pwl(0 0 35.3n 0 35.4n {vdd} 60.7n {vdd} 60.8n 0)
-vs1 s1 0 pwl(0 0 60.7n 0 60.8n {vdd} 85.2n {vdd} 85.3n 0)
-* ---------------------------------------------------------------- 2. tspc at 75 MHz
-vck75 ck75 0 pulse(0 {vdd} 2n 0.875n 0.875n 5.79n 13.333n 12)
-xslow ck75 q75 vdd 0 tspc
-Xw_q75 q75 0 cparasitic c=4f
-* ---------------------------------------------------------------- 3. tsamp
-* one tap0 for the three; tap6 and clk_ctl per line delay D
-vst0 st0 0 pulse(0 {vdd} 1n {tr} {tr} {T/2-tr} {T} 18)
-vst6a st6a 0 pulse(0 {vdd} {1n+6*T/8} {tr} {tr} {T/2-tr} {T} 18)
-vst6b st6b 0 pulse(0 {vdd} {1n+3*T/8} {tr} {tr} {T/2-tr} {T} 18)
-vst6c st6c 0 pulse(0 {vdd} {1n+9*T/8} {tr} {tr} {T/2-tr} {T} 18)
-vcka cka 0 pulse(0 {vdd} {1n+2*T/8+0.1n} 0.1n 0.1n {T-0.1n} {2*T} 8)
-vckb ckb 0 pulse(0 {vdd} {1n+1*T/8+0.1n} 0.1n 0.1n {T-0.1n} {2*T} 8)
-vckc ckc 0 pulse(0 {vdd} {1n+3*T/8+0.1n} 0.1n 0.1n {T-0.1n} {2*T} 8)
+Xw_d1 d1 0 cparasitic c=6f
+Xw_d2 d2 0 cparasitic c=6f
+Xw_d4 d4 0 cparasitic c=5f
+Xw_mo mo 0 cparasitic c=4f
 
-vup up 0 pwl(0 0 7.600n 0 7.700n {vdd} 20.933n {vdd} 21.033n 0 34.267n 0 34.367n {vdd} 47.600n {vdd} 47.700n {vdd} 60.934n {vdd} 61.034n 0 74.267n 0 74.367n 0 87.600n 0 87.700n {vdd} 100.934n {vdd} 101.034n 0 114.267n 0 114.367n {vdd} 127.601n {vdd} 127.701n 0)
-vdn dn 0 pwl(0 0 7.600n 0 7.700n 0 20.933n 0 21.033n {vdd} 34.267n {vdd} 34.367n {vdd} 47.600n {vdd} 47.700n 0 60.934n 0 61.034n {vdd} 74.267n {vdd} 74.367n 0 87.600n 0 87.700n 0 100.934n 0 101.034n {vdd} 114.267n {vdd} 114.367n 0 127.601n 0 127.701n {vdd})
+* select lines from the logic's own output cell: /1, /2 at 35.3 ns, /4 at 60.7 ns, /1 at 85.2 ns
+vs0 s0i 0 pwl(0 0 35.3n 0 35.4n {vdd} 60.7n {vdd} 60.8n 0)
+vs1 s1i 0 pwl(0 0 60.7n 0 60.8n {vdd} 85.2n {vdd} 85.3n 0)
+xbs0 s0 s0i vdd 0 sg13g2_buf_2
+xbs1 s1 s1i vdd 0 sg13g2_buf_2
+Xw_s0 s0 0 cparasitic c=21f
+Xw_s1 s1 0 cparasitic c=21f
+
+* ---------------------------------------------------------------- clk_ctl divider at 75 MHz, band-7 edges
+vck75 ck75 0 pulse(0 {vdd} 2n 2.2n 1.4n 4.87n 13.333n 12)
+xslow ck75 q75 vdd 0 tspc
+Xw_q75 q75 0 cparasitic c=13f
+
+* ---------------------------------------------------------------- samplers
+* line delay D = T (a), 0.5T (b), 1.5T (c); d as a, with tap6 rising at T/8, at 5T/8 and
+* not at all in turn, so that shl and shs change both ways whatever clk_ctl's phase
+vst0 st0 0 pulse(0 {vdd} 1n {trr} {trf} {tw} {T} 18)
+vst2a st2a 0 pulse(0 {vdd} {1n+2*T/8} {trr} {trf} {tw} {T} 18)
+vst2b st2b 0 pulse(0 {vdd} {1n+1*T/8} {trr} {trf} {tw} {T} 18)
+vst2c st2c 0 pulse(0 {vdd} {1n+3*T/8} {trr} {trf} {tw} {T} 18)
+vst6a st6a 0 pulse(0 {vdd} {1n+6*T/8} {trr} {trf} {tw} {T} 18)
+vst6b st6b 0 pulse(0 {vdd} {1n+3*T/8} {trr} {trf} {tw} {T} 18)
+vst6c st6c 0 pulse(0 {vdd} {1n+9*T/8} {trr} {trf} {tw} {T} 18)
+vst6d st6d n6d pulse(0 {vdd} {1n+T/8} {trr} {trf} {tw} {3*T} 6)
+vst6e n6d 0 pulse(0 {vdd} {1n+13*T/8} {trr} {trf} {tw} {3*T} 6)
+
+* clk_ctl of each sampler from its own tap2 divider
+xcka st2a cka vdd 0 tspc
+xckb st2b ckb vdd 0 tspc
+xckc st2c ckc vdd 0 tspc
+xckd st2a ckd vdd 0 tspc
+Xw_cka cka 0 cparasitic c=13f
+Xw_ckb ckb 0 cparasitic c=13f
+Xw_ckc ckc 0 cparasitic c=13f
+Xw_ckd ckd 0 cparasitic c=13f
+
+* detector pulses from 0.2 ns after tap0 to 0.7T, pattern per reference cycle n:
+* up in 0 3 4 8 11 14 17, dn in 1 5 6 10 13 15
+vup upi 0 pwl(0 0 {1.95n+0*T} 0 {2.05n+0*T} {vdd} {1.75n+0.7*T} {vdd} {1.85n+0.7*T} 0
++ {1.95n+3*T} 0 {2.05n+3*T} {vdd} {1.75n+3.7*T} {vdd} {1.85n+3.7*T} 0
++ {1.95n+4*T} 0 {2.05n+4*T} {vdd} {1.75n+4.7*T} {vdd} {1.85n+4.7*T} 0
++ {1.95n+8*T} 0 {2.05n+8*T} {vdd} {1.75n+8.7*T} {vdd} {1.85n+8.7*T} 0
++ {1.95n+11*T} 0 {2.05n+11*T} {vdd} {1.75n+11.7*T} {vdd} {1.85n+11.7*T} 0
++ {1.95n+14*T} 0 {2.05n+14*T} {vdd} {1.75n+14.7*T} {vdd} {1.85n+14.7*T} 0
++ {1.95n+17*T} 0 {2.05n+17*T} {vdd} {1.75n+17.7*T} {vdd} {1.85n+17.7*T} 0)
+vdn dni 0 pwl(0 0 {1.95n+1*T} 0 {2.05n+1*T} {vdd} {1.75n+1.7*T} {vdd} {1.85n+1.7*T} 0
++ {1.95n+5*T} 0 {2.05n+5*T} {vdd} {1.75n+5.7*T} {vdd} {1.85n+5.7*T} 0
++ {1.95n+6*T} 0 {2.05n+6*T} {vdd} {1.75n+6.7*T} {vdd} {1.85n+6.7*T} 0
++ {1.95n+10*T} 0 {2.05n+10*T} {vdd} {1.75n+10.7*T} {vdd} {1.85n+10.7*T} 0
++ {1.95n+13*T} 0 {2.05n+13*T} {vdd} {1.75n+13.7*T} {vdd} {1.85n+13.7*T} 0
++ {1.95n+15*T} 0 {2.05n+15*T} {vdd} {1.75n+15.7*T} {vdd} {1.85n+15.7*T} 0)
+xbup up upi vdd 0 sg13g2_buf_2
+xbdn dn dni vdd 0 sg13g2_buf_2
+Xw_up up 0 cparasitic c=7f
+Xw_dn dn 0 cparasitic c=7f
+
 xsampa cka up dn st0 st6a sua sda shla shsa vdd 0 tsamp
 xsampb ckb up dn st0 st6b sub sdb shlb shsb vdd 0 tsamp
 xsampc ckc up dn st0 st6c suc sdc shlc shsc vdd 0 tsamp
-* ---------------------------------------------------------------- 4. cklos
-vcka1 cla na pulse(0 {vdd} 5n 0.1n 0.1n 13.23n 26.667n 12)
+xsampd ckd up dn st0 st6d sud sdd shld shsd vdd 0 tsamp
+
+* ---------------------------------------------------------------- clock-loss cells
+* clk_ctl at 37.5 MHz, then stopped low (a) or stuck high (b) until 3 us, then running again
+vcka1 cla0 na pulse(0 {vdd} 5n 0.1n 0.1n 13.23n 26.667n 12)
 vcka2 na 0 pulse(0 {vdd} 3000n 0.1n 0.1n 13.23n 26.667n 10)
-vckb1 clb nb pulse(0 {vdd} 5n 0.1n 0.1n 13.23n 26.667n 12)
+vckb1 clb0 nb pulse(0 {vdd} 5n 0.1n 0.1n 13.23n 26.667n 12)
 vckb2 nb nb2 pulse(0 {vdd} 3000n 0.1n 0.1n 13.23n 26.667n 10)
 vckb3 nb2 0 pwl(0 0 330n 0 330.1n {vdd} 2999.9n {vdd} 3000n 0)
+xbla cla cla0 vdd 0 sg13g2_buf_2
+xblb clb clb0 vdd 0 sg13g2_buf_2
+Xw_cla cla 0 cparasitic c=13f
+Xw_clb clb 0 cparasitic c=13f
 xlosa cla losta vdd 0 cklos
 xlosb clb lostb vdd 0 cklos
+
 .option method=trap
 .control
 set num_threads=1
-* ======== run 1: chain, dividers, mux, tsamp
+let per = 6.6667e-9
+
+* ======== run 1: chain, dividers, mux, samplers
+echo "cells: run 1, 122 ns"
 tran 5p 122n 0 20p
 meas tran m_vdd find v(vdd) at=1n
 let vh = m_vdd/2
-* -- comb delays, one reference period (4 rising, 4 falling edges of d1)
+
+* -- comb delays over one reference period: even taps to d1 rising, odd taps to d1 falling
 let m_sr = 0
 let m_sf = 0
 let m_dmax = 0
 let m_dmin = 1
 let k = 0
-while k < 8
-  let m_tk = 1e-9 + 3*6.6667e-9 + k*6.6667e-9/8 - 0.1e-9
-  if k = 0
-    meas tran m_ti when v(tap0)=$&vh rise=1 td=$&m_tk
-  end
-  if k = 1
-    meas tran m_ti when v(tap1)=$&vh rise=1 td=$&m_tk
-  end
-  if k = 2
-    meas tran m_ti when v(tap2)=$&vh rise=1 td=$&m_tk
-  end
-  if k = 3
-    meas tran m_ti when v(tap3)=$&vh rise=1 td=$&m_tk
-  end
-  if k = 4
-    meas tran m_ti when v(tap4)=$&vh rise=1 td=$&m_tk
-  end
-  if k = 5
-    meas tran m_ti when v(tap5)=$&vh rise=1 td=$&m_tk
-  end
-  if k = 6
-    meas tran m_ti when v(tap6)=$&vh rise=1 td=$&m_tk
-  end
-  if k = 7
-    meas tran m_ti when v(tap7)=$&vh rise=1 td=$&m_tk
-  end
-  let m_kk = k - 2*floor(k/2)
-  if m_kk = 0
+foreach tap tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
+  let m_tk = 1e-9 + 3*per + k*per/8 - 0.1e-9
+  meas tran m_ti when v($tap)=$&vh rise=1 td=$&m_tk
+  if k - 2*floor(k/2) = 0
     meas tran m_to when v(d1)=$&vh rise=1 td=$&m_ti
     let m_sr = m_sr + (m_to - m_ti)/4
   else
@@ -130,218 +138,61 @@ let comb_fall_ps = m_sf*1e12
 let comb_skew_ps = abs(m_sr - m_sf)*1e12
 let comb_spread_ps = (m_dmax - m_dmin)*1e12
 
-* -- per-cycle period and duty of d1, 14-34 ns
-let cb_dmin = 100
-let cb_dmax = -100
-let cb_pmin = 1
-let cb_pmax = 0
-let cb_n = 0
-meas tran m_tr1 when v(d1)=$&vh rise=1 td=14n
-let m_t1 = 34e-9
-while m_tr1 < m_t1
-  let m_tx = m_tr1 + 1e-11
-  let m_tr2 = 1
-  let m_tfa = 1
-  meas tran m_tr2 when v(d1)=$&vh rise=1 td=$&m_tx
-  meas tran m_tfa when v(d1)=$&vh fall=1 td=$&m_tx
-  if m_tr2 > m_t1
-    break
+* -- per-cycle period and duty: d1 14-34 ns, clk_out 14-34 and 98-114 ns (/1), d2 and d4
+*    14-114 ns, q75 15-90 ns
+compose w_from values 14e-9 14e-9 98e-9 14e-9 14e-9 15e-9
+compose w_to values 34e-9 34e-9 114e-9 114e-9 114e-9 90e-9
+let c_dmin = vector(6)
+let c_dmax = vector(6)
+let c_pmin = vector(6)
+let c_pmax = vector(6)
+let c_n = vector(6)
+let j = 0
+foreach net d1 clk_out clk_out d2 d4 q75
+  let m_dmin = 100
+  let m_dmax = -100
+  let m_pmin = 1
+  let m_pmax = 0
+  let m_n = 0
+  let m_t0 = w_from[j]
+  let m_t1 = w_to[j]
+  meas tran m_tr1 when v($net)=$&vh rise=1 td=$&m_t0
+  while m_tr1 < m_t1
+    let m_tx = m_tr1 + 1e-11
+    let m_tr2 = 1
+    let m_tfa = 1
+    meas tran m_tr2 when v($net)=$&vh rise=1 td=$&m_tx
+    meas tran m_tfa when v($net)=$&vh fall=1 td=$&m_tx
+    if m_tr2 > m_t1
+      break
+    end
+    let m_per = m_tr2 - m_tr1
+    let m_du = 100*(m_tfa - m_tr1)/m_per
+    if m_du < m_dmin
+      let m_dmin = m_du
+    end
+    if m_du > m_dmax
+      let m_dmax = m_du
+    end
+    if m_per < m_pmin
+      let m_pmin = m_per
+    end
+    if m_per > m_pmax
+      let m_pmax = m_per
+    end
+    let m_n = m_n + 1
+    let m_tr1 = m_tr2
   end
-  let m_per = m_tr2 - m_tr1
-  let m_du = 100*(m_tfa - m_tr1)/m_per
-  if m_du < cb_dmin
-    let cb_dmin = m_du
-  end
-  if m_du > cb_dmax
-    let cb_dmax = m_du
-  end
-  if m_per < cb_pmin
-    let cb_pmin = m_per
-  end
-  if m_per > cb_pmax
-    let cb_pmax = m_per
-  end
-  let cb_n = cb_n + 1
-  let m_tr1 = m_tr2
+  let c_dmin[j] = m_dmin
+  let c_dmax[j] = m_dmax
+  let c_pmin[j] = m_pmin
+  let c_pmax[j] = m_pmax
+  let c_n[j] = m_n
+  let j = j + 1
 end
 
-* -- per-cycle period and duty of clk_out, 14-34 ns
-let oa_dmin = 100
-let oa_dmax = -100
-let oa_pmin = 1
-let oa_pmax = 0
-let oa_n = 0
-meas tran m_tr1 when v(clk_out)=$&vh rise=1 td=14n
-let m_t1 = 34e-9
-while m_tr1 < m_t1
-  let m_tx = m_tr1 + 1e-11
-  let m_tr2 = 1
-  let m_tfa = 1
-  meas tran m_tr2 when v(clk_out)=$&vh rise=1 td=$&m_tx
-  meas tran m_tfa when v(clk_out)=$&vh fall=1 td=$&m_tx
-  if m_tr2 > m_t1
-    break
-  end
-  let m_per = m_tr2 - m_tr1
-  let m_du = 100*(m_tfa - m_tr1)/m_per
-  if m_du < oa_dmin
-    let oa_dmin = m_du
-  end
-  if m_du > oa_dmax
-    let oa_dmax = m_du
-  end
-  if m_per < oa_pmin
-    let oa_pmin = m_per
-  end
-  if m_per > oa_pmax
-    let oa_pmax = m_per
-  end
-  let oa_n = oa_n + 1
-  let m_tr1 = m_tr2
-end
-
-* -- per-cycle period and duty of clk_out, 98-114 ns
-let ob_dmin = 100
-let ob_dmax = -100
-let ob_pmin = 1
-let ob_pmax = 0
-let ob_n = 0
-meas tran m_tr1 when v(clk_out)=$&vh rise=1 td=98n
-let m_t1 = 114e-9
-while m_tr1 < m_t1
-  let m_tx = m_tr1 + 1e-11
-  let m_tr2 = 1
-  let m_tfa = 1
-  meas tran m_tr2 when v(clk_out)=$&vh rise=1 td=$&m_tx
-  meas tran m_tfa when v(clk_out)=$&vh fall=1 td=$&m_tx
-  if m_tr2 > m_t1
-    break
-  end
-  let m_per = m_tr2 - m_tr1
-  let m_du = 100*(m_tfa - m_tr1)/m_per
-  if m_du < ob_dmin
-    let ob_dmin = m_du
-  end
-  if m_du > ob_dmax
-    let ob_dmax = m_du
-  end
-  if m_per < ob_pmin
-    let ob_pmin = m_per
-  end
-  if m_per > ob_pmax
-    let ob_pmax = m_per
-  end
-  let ob_n = ob_n + 1
-  let m_tr1 = m_tr2
-end
-
-* -- per-cycle period and duty of d2, 14-114 ns
-let q2_dmin = 100
-let q2_dmax = -100
-let q2_pmin = 1
-let q2_pmax = 0
-let q2_n = 0
-meas tran m_tr1 when v(d2)=$&vh rise=1 td=14n
-let m_t1 = 114e-9
-while m_tr1 < m_t1
-  let m_tx = m_tr1 + 1e-11
-  let m_tr2 = 1
-  let m_tfa = 1
-  meas tran m_tr2 when v(d2)=$&vh rise=1 td=$&m_tx
-  meas tran m_tfa when v(d2)=$&vh fall=1 td=$&m_tx
-  if m_tr2 > m_t1
-    break
-  end
-  let m_per = m_tr2 - m_tr1
-  let m_du = 100*(m_tfa - m_tr1)/m_per
-  if m_du < q2_dmin
-    let q2_dmin = m_du
-  end
-  if m_du > q2_dmax
-    let q2_dmax = m_du
-  end
-  if m_per < q2_pmin
-    let q2_pmin = m_per
-  end
-  if m_per > q2_pmax
-    let q2_pmax = m_per
-  end
-  let q2_n = q2_n + 1
-  let m_tr1 = m_tr2
-end
-
-* -- per-cycle period and duty of d4, 14-114 ns
-let q4_dmin = 100
-let q4_dmax = -100
-let q4_pmin = 1
-let q4_pmax = 0
-let q4_n = 0
-meas tran m_tr1 when v(d4)=$&vh rise=1 td=14n
-let m_t1 = 114e-9
-while m_tr1 < m_t1
-  let m_tx = m_tr1 + 1e-11
-  let m_tr2 = 1
-  let m_tfa = 1
-  meas tran m_tr2 when v(d4)=$&vh rise=1 td=$&m_tx
-  meas tran m_tfa when v(d4)=$&vh fall=1 td=$&m_tx
-  if m_tr2 > m_t1
-    break
-  end
-  let m_per = m_tr2 - m_tr1
-  let m_du = 100*(m_tfa - m_tr1)/m_per
-  if m_du < q4_dmin
-    let q4_dmin = m_du
-  end
-  if m_du > q4_dmax
-    let q4_dmax = m_du
-  end
-  if m_per < q4_pmin
-    let q4_pmin = m_per
-  end
-  if m_per > q4_pmax
-    let q4_pmax = m_per
-  end
-  let q4_n = q4_n + 1
-  let m_tr1 = m_tr2
-end
-
-* -- per-cycle period and duty of q75, 15-90 ns
-let qs_dmin = 100
-let qs_dmax = -100
-let qs_pmin = 1
-let qs_pmax = 0
-let qs_n = 0
-meas tran m_tr1 when v(q75)=$&vh rise=1 td=15n
-let m_t1 = 90e-9
-while m_tr1 < m_t1
-  let m_tx = m_tr1 + 1e-11
-  let m_tr2 = 1
-  let m_tfa = 1
-  meas tran m_tr2 when v(q75)=$&vh rise=1 td=$&m_tx
-  meas tran m_tfa when v(q75)=$&vh fall=1 td=$&m_tx
-  if m_tr2 > m_t1
-    break
-  end
-  let m_per = m_tr2 - m_tr1
-  let m_du = 100*(m_tfa - m_tr1)/m_per
-  if m_du < qs_dmin
-    let qs_dmin = m_du
-  end
-  if m_du > qs_dmax
-    let qs_dmax = m_du
-  end
-  if m_per < qs_pmin
-    let qs_pmin = m_per
-  end
-  if m_per > qs_pmax
-    let qs_pmax = m_per
-  end
-  let qs_n = qs_n + 1
-  let m_tr1 = m_tr2
-end
-
-* -- runts at clk_out, 30-116 ns: high or low phases shorter than 0.6 of the /1 half
-* period, and excursions that cross 20 % of vdd but not 80 % (or back)
+* -- runts at clk_out, 30-116 ns: phases shorter than 0.6 of the /1 half period, and
+*    excursions that cross 20 % of vdd but not 80 % (or back)
 let runt_count = 0
 meas tran m_c1 when v(clk_out)=$&vh cross=1 td=30n
 let m_t1 = 116e-9
@@ -352,7 +203,7 @@ while m_c1 < m_t1
   if m_c2 > m_t1
     break
   end
-  if (m_c2 - m_c1) < 0.6*6.6667e-9/8
+  if (m_c2 - m_c1) < 0.6*per/8
     let runt_count = runt_count + 1
   end
   let m_c1 = m_c2
@@ -367,104 +218,123 @@ let m_rh = ((m_hi[1,m_n-1] - m_hi[0,m_n-2]) gt 0.5) * m_w[1,m_n-1] * m_w2[1,m_n-
 let m_nl = mean(m_rl)*length(m_rl)
 let m_nh = mean(m_rh)*length(m_rh)
 let runt_count = runt_count + abs(m_nl - m_nh)
-* -- power of comb + both dividers + obuf at 600 MHz (/1), three reference periods
+
+* -- power of comb, both dividers and obuf at 600 MHz (/1), three reference periods
 meas tran m_ip avg i(vddp) from=14n to=34.0001n
 let power_uw = -m_ip*m_vdd*1e6
-* -- tsamp: su/sd against up/dn at clk edges 1..7, 3 ns after each edge
-let up_p = vector(10)
-let dn_p = vector(10)
 
-let up_p[0] = 1
-let dn_p[0] = 0
-let up_p[1] = 0
-let dn_p[1] = 1
-let up_p[2] = 1
-let dn_p[2] = 1
-let up_p[3] = 1
-let dn_p[3] = 0
-let up_p[4] = 0
-let dn_p[4] = 1
-let up_p[5] = 0
-let dn_p[5] = 0
-let up_p[6] = 1
-let dn_p[6] = 0
-let up_p[7] = 0
-let dn_p[7] = 1
-let up_p[8] = 1
-let dn_p[8] = 0
-let up_p[9] = 0
-let dn_p[9] = 1
+* -- samplers: expected bits per reference cycle
+let up_p = vector(18)*0
+let dn_p = vector(18)*0
+foreach n 0 3 4 8 11 14 17
+  let up_p[$n] = 1
+end
+foreach n 1 5 6 10 13 15
+  let dn_p[$n] = 1
+end
+
+* -- samplers: every clk_ctl rise from 10 ns; su, sd 3 ns later against the pattern; shl, shs
+*    against D (a 00, b 01, c 11, d by tap6's turn); every output edge timed from the clk_ctl
+*    rise before it
 let tsamp_errors = 0
-let k = 1
-while k < 8
-  let m_ta = 1e-9 + k*2*6.6667e-9 + 2*6.6667e-9/8 + 0.15e-9 + 3e-9
-  let m_tb = 1e-9 + k*2*6.6667e-9 + 1*6.6667e-9/8 + 0.15e-9 + 3e-9
-  let m_tc = 1e-9 + k*2*6.6667e-9 + 3*6.6667e-9/8 + 0.15e-9 + 3e-9
-  let m_u = up_p[k-1]
-  let m_d = dn_p[k-1]
-  meas tran m_v1 find v(sua) at=$&m_ta
-  meas tran m_v2 find v(sda) at=$&m_ta
-  meas tran m_v3 find v(sub) at=$&m_tb
-  meas tran m_v4 find v(sdb) at=$&m_tb
-  meas tran m_v5 find v(suc) at=$&m_tc
-  meas tran m_v6 find v(sdc) at=$&m_tc
-  let tsamp_errors = tsamp_errors + abs((m_v1 gt vh) - m_u) + abs((m_v2 gt vh) - m_d)
-  let tsamp_errors = tsamp_errors + abs((m_v3 gt vh) - m_u) + abs((m_v4 gt vh) - m_d)
-  let tsamp_errors = tsamp_errors + abs((m_v5 gt vh) - m_u) + abs((m_v6 gt vh) - m_d)
-  let k = k + 1
-end
-* harmonic bits after clk edges 3..7 (each must read the same), error if not full swing
-let shl_d1 = -1
-let k = 3
-while k < 8
-  let m_ta = 1e-9 + k*2*6.6667e-9 + 2*6.6667e-9/8 + 0.15e-9 + 3e-9
-  let m_tb = 1e-9 + k*2*6.6667e-9 + 1*6.6667e-9/8 + 0.15e-9 + 3e-9
-  let m_tc = 1e-9 + k*2*6.6667e-9 + 3*6.6667e-9/8 + 0.15e-9 + 3e-9
-  meas tran m_h1 find v(shla) at=$&m_ta
-  meas tran m_h2 find v(shsa) at=$&m_ta
-  meas tran m_h3 find v(shlb) at=$&m_tb
-  meas tran m_h4 find v(shsb) at=$&m_tb
-  meas tran m_h5 find v(shlc) at=$&m_tc
-  meas tran m_h6 find v(shsc) at=$&m_tc
-  let m_bits = (m_h1 gt vh) + 2*(m_h2 gt vh) + 4*(m_h3 gt vh) + 8*(m_h4 gt vh) + 16*(m_h5 gt vh) + 32*(m_h6 gt vh)
-  let m_full = (abs(m_h1 - m_vdd/2) gt 0.4*m_vdd) * (abs(m_h2 - m_vdd/2) gt 0.4*m_vdd) * (abs(m_h3 - m_vdd/2) gt 0.4*m_vdd) * (abs(m_h4 - m_vdd/2) gt 0.4*m_vdd) * (abs(m_h5 - m_vdd/2) gt 0.4*m_vdd) * (abs(m_h6 - m_vdd/2) gt 0.4*m_vdd)
-  if k = 3
-    let m_bits0 = m_bits
-  end
-  if m_bits ne m_bits0
+let q_min = 1
+let q_max = 0
+let q_n = 0
+let m_w = time ge 10e-9
+let m_ws = time ge 12e-9
+compose h_l values 0 0 1
+compose h_s values 0 1 1
+let i = 0
+foreach smp a b c d
+  let m_a = v(ck$smp) gt vh
+  let m_n = length(m_a)
+  let m_r = ((m_a[1,m_n-1] - m_a[0,m_n-2]) gt 0.5) * m_w[1,m_n-1]
+  let m_nck = mean(m_r)*length(m_r)
+  let m_ck = vector(12)
+  if (m_nck lt 7) | (m_nck gt 10)
+    echo "ERROR: clk_ctl $smp rose $&m_nck times"
     let tsamp_errors = tsamp_errors + 1
   end
-  if m_full = 0
-    let tsamp_errors = tsamp_errors + 1
+  let k = 0
+  while (k lt m_nck) & (k lt 12)
+    let k = k + 1
+    meas tran m_t when v(ck$smp)=$&vh rise=$&k td=10n
+    let m_ck[k-1] = m_t
+    let m_cyc = floor((m_t - 1e-9)/per)
+    let m_ts = m_t + 3e-9
+    meas tran m_u find v(su$smp) at=$&m_ts
+    meas tran m_d find v(sd$smp) at=$&m_ts
+    meas tran m_hl find v(shl$smp) at=$&m_ts
+    meas tran m_hs find v(shs$smp) at=$&m_ts
+    let tsamp_errors = tsamp_errors + abs((m_u gt vh) - up_p[m_cyc]) + abs((m_d gt vh) - dn_p[m_cyc])
+    if i < 3
+      let m_el = h_l[i]
+      let m_es = h_s[i]
+    else
+      let m_el = (m_cyc - 3*floor(m_cyc/3)) eq 0
+      let m_es = (m_cyc - 3*floor(m_cyc/3)) lt 2
+    end
+    let tsamp_errors = tsamp_errors + abs((m_hl gt vh) - m_el) + abs((m_hs gt vh) - m_es)
+    let m_full = (abs(m_u - vh) gt 0.4*m_vdd) * (abs(m_d - vh) gt 0.4*m_vdd) * (abs(m_hl - vh) gt 0.4*m_vdd) * (abs(m_hs - vh) gt 0.4*m_vdd)
+    let tsamp_errors = tsamp_errors + (m_full eq 0)
   end
-  let k = k + 1
+  foreach out su sd shl shs
+    let m_a = v($out$smp) gt vh
+    let m_x = abs(m_a[1,m_n-1] - m_a[0,m_n-2]) * m_ws[1,m_n-1]
+    let m_nx = mean(m_x)*length(m_x)
+    let k = 0
+    while k lt m_nx
+      let k = k + 1
+      meas tran m_t when v($out$smp)=$&vh cross=$&k td=12n
+      let m_q = 1
+      let kk = 0
+      while kk lt m_nck
+        if (m_ck[kk] lt m_t) & ((m_t - m_ck[kk]) lt m_q)
+          let m_q = m_t - m_ck[kk]
+        end
+        let kk = kk + 1
+      end
+      if m_q gt 3e-9
+        echo "ERROR: $out$smp changed with no clk_ctl rise in the 3 ns before it"
+        let tsamp_errors = tsamp_errors + 1
+      else
+        let q_min = (m_q lt q_min)*m_q + (m_q ge q_min)*q_min
+        let q_max = (m_q gt q_max)*m_q + (m_q le q_max)*q_max
+        let q_n = q_n + 1
+      end
+    end
+  end
+  let i = i + 1
 end
-let shl_d1 = (m_h1 gt vh)
-let shs_d1 = (m_h2 gt vh)
-let shl_d05 = (m_h3 gt vh)
-let shs_d05 = (m_h4 gt vh)
-let shl_d15 = (m_h5 gt vh)
-let shs_d15 = (m_h6 gt vh)
-* expected: D = T: 0 0; D = 0.5T: shl 0, shs 1; D = 1.5T: shl 1
-let tsamp_ok = (tsamp_errors = 0) * (shl_d1 = 0) * (shs_d1 = 0) * (shl_d05 = 0) * (shs_d05 = 1) * (shl_d15 = 1)
-* -- verdicts on the dividers: period within 1 % of 2x / 4x the /1 period, duty 46-54 %
-let m_p1 = 6.6667e-9/4
-let div2_ok = (q2_n ge 25) * (q2_pmin gt 1.98*m_p1) * (q2_pmax lt 2.02*m_p1) * (q2_dmin ge 46) * (q2_dmax le 54)
-let div4_ok = (q4_n ge 12) * (q4_pmin gt 3.96*m_p1) * (q4_pmax lt 4.04*m_p1) * (q4_dmin ge 46) * (q4_dmax le 54)
-let tspc_fmax_ok = (q2_n ge 25) * (q2_pmin gt 1.98*m_p1) * (q2_pmax lt 2.02*m_p1)
-let tspc_slow_ok = (qs_n ge 2) * (qs_pmin gt 26.4e-9) * (qs_pmax lt 26.94e-9) * (qs_dmin ge 46) * (qs_dmax le 54)
-let comb_duty_min_pct = cb_dmin
-let comb_duty_max_pct = cb_dmax
-let out_duty_min_pct = oa_dmin
-let out_duty_max_pct = oa_dmax
-if ob_dmin < oa_dmin
-  let out_duty_min_pct = ob_dmin
+let tsamp_clk_q_min_ps = q_min*1e12
+let tsamp_clk_q_max_ps = q_max*1e12
+let shl_d1 = (v(shla)[m_n-1] gt vh)
+let shs_d1 = (v(shsa)[m_n-1] gt vh)
+let shl_d05 = (v(shlb)[m_n-1] gt vh)
+let shs_d05 = (v(shsb)[m_n-1] gt vh)
+let shl_d15 = (v(shlc)[m_n-1] gt vh)
+let shs_d15 = (v(shsc)[m_n-1] gt vh)
+let tsamp_ok = (tsamp_errors eq 0)
+
+* -- verdicts on the dividers: period within 1 % of 2x and 4x the /1 period, duty 46-54 %
+let m_p1 = per/4
+let div2_ok = (c_n[3] ge 25) * (c_pmin[3] gt 1.98*m_p1) * (c_pmax[3] lt 2.02*m_p1) * (c_dmin[3] ge 46) * (c_dmax[3] le 54)
+let div4_ok = (c_n[4] ge 12) * (c_pmin[4] gt 3.96*m_p1) * (c_pmax[4] lt 4.04*m_p1) * (c_dmin[4] ge 46) * (c_dmax[4] le 54)
+let tspc_fmax_ok = (c_n[3] ge 25) * (c_pmin[3] gt 1.98*m_p1) * (c_pmax[3] lt 2.02*m_p1)
+let tspc_slow_ok = (c_n[5] ge 2) * (c_pmin[5] gt 26.4e-9) * (c_pmax[5] lt 26.94e-9) * (c_dmin[5] ge 46) * (c_dmax[5] le 54)
+let comb_duty_min_pct = c_dmin[0]
+let comb_duty_max_pct = c_dmax[0]
+let out_duty_min_pct = c_dmin[1]
+let out_duty_max_pct = c_dmax[1]
+if c_dmin[2] < c_dmin[1]
+  let out_duty_min_pct = c_dmin[2]
 end
-if ob_dmax > oa_dmax
-  let out_duty_max_pct = ob_dmax
+if c_dmax[2] > c_dmax[1]
+  let out_duty_max_pct = c_dmax[2]
 end
-let m_ok1 = (cb_n ge 10) * (oa_n ge 10) * (ob_n ge 8)
-echo "--- cells bench, run 1"
+let m_ok1 = (c_n[0] ge 10) * (c_n[1] ge 10) * (c_n[2] ge 8)
+
+* -- print run 1
 echo "comb_rise_ps = $&comb_rise_ps"
 echo "comb_fall_ps = $&comb_fall_ps"
 echo "comb_skew_ps = $&comb_skew_ps"
@@ -475,16 +345,18 @@ if m_ok1 = 1
   echo "out_duty_min_pct = $&out_duty_min_pct"
   echo "out_duty_max_pct = $&out_duty_max_pct"
 else
-  echo "ERROR: too few /1 cycles at d1 or clk_out ($&cb_n $&oa_n $&ob_n): duty figures not printed"
+  echo "ERROR: too few /1 cycles at d1 or clk_out: duty figures not printed"
 end
 echo "div2_ok = $&div2_ok"
 echo "div4_ok = $&div4_ok"
-echo "q2_cycles = $&q2_n"
-echo "q4_cycles = $&q4_n"
-echo "div2_duty_min_pct = $&q2_dmin"
-echo "div2_duty_max_pct = $&q2_dmax"
-echo "div4_duty_min_pct = $&q4_dmin"
-echo "div4_duty_max_pct = $&q4_dmax"
+let div2_duty_min_pct = c_dmin[3]
+let div2_duty_max_pct = c_dmax[3]
+let div4_duty_min_pct = c_dmin[4]
+let div4_duty_max_pct = c_dmax[4]
+echo "div2_duty_min_pct = $&div2_duty_min_pct"
+echo "div2_duty_max_pct = $&div2_duty_max_pct"
+echo "div4_duty_min_pct = $&div4_duty_min_pct"
+echo "div4_duty_max_pct = $&div4_duty_max_pct"
 echo "runt_count = $&runt_count"
 echo "tspc_fmax_ok = $&tspc_fmax_ok"
 echo "tspc_slow_ok = $&tspc_slow_ok"
@@ -496,8 +368,16 @@ echo "shs_D05 = $&shs_d05"
 echo "shl_D15 = $&shl_d15"
 echo "shs_D15 = $&shs_d15"
 echo "tsamp_ok = $&tsamp_ok"
+if q_n ge 40
+  echo "tsamp_clk_q_min_ps = $&tsamp_clk_q_min_ps"
+  echo "tsamp_clk_q_max_ps = $&tsamp_clk_q_max_ps"
+else
+  echo "ERROR: only $&q_n sampler output edges: clk-to-q figures not printed"
+end
 echo "power_uw = $&power_uw"
-* ======== run 2: cklos, 3.4 us; every other source stopped, so the long run is cheap
+
+* ======== run 2: clock-loss cells, 3.4 us, every other source stopped
+echo "cells: run 2, 3.4 us"
 alter @vt0[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
 alter @vt1[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
 alter @vt2[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
@@ -508,13 +388,15 @@ alter @vt6[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
 alter @vt7[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
 alter @vck75[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
 alter @vst0[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
+alter @vst2a[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
+alter @vst2b[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
+alter @vst2c[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
 alter @vst6a[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
 alter @vst6b[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
 alter @vst6c[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vcka[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vckb[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vckc[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-tran 1n 3400n 0 1n
+alter @vst6d[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
+alter @vst6e[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
+tran 4n 3400n 0 4n
 meas tran m_vdd2 find v(vdd) at=1n
 let vh = m_vdd2/2
 meas tran m_la max v(losta) from=100n to=298n
@@ -528,7 +410,6 @@ meas tran m_ra when v(losta)=$&vh rise=1 td=300n
 meas tran m_rb when v(lostb)=$&vh rise=1 td=332n
 meas tran m_fa when v(losta)=$&vh fall=1 td=3000n
 meas tran m_fb when v(lostb)=$&vh fall=1 td=3000n
-echo "--- cells bench, run 2"
 echo "lost_false = $&lost_false"
 if m_ra > 0
   let lost_after_ns = (m_ra - 298.38e-9)*1e9
