@@ -32,7 +32,7 @@ Xw_s0 s0 0 cparasitic c=21f
 Xw_s1 s1 0 cparasitic c=21f
 
 * ---------------------------------------------------------------- clk_ctl divider at 75 MHz, band-7 edges
-vck75 ck75 0 pulse(0 {vdd} 2n 2.2n 1.4n 4.87n 13.333n 12)
+vck75 ck75 0 pulse(0 {vdd} 2n 2.7n 1.63n 4.5n 13.333n 12)
 xslow ck75 q75 vdd 0 tspc
 Xw_q75 q75 0 cparasitic c=13f
 
@@ -98,7 +98,9 @@ Xw_clb clb 0 cparasitic c=13f
 xlosa cla losta vdd 0 cklos
 xlosb clb lostb vdd 0 cklos
 
-.option method=trap
+* shunt every node by 1 TOhm: with the taps all low at t = 0 the combiner's output node and the
+* dynamic nodes have no DC path, and the operating point failed at ss, -40 C
+.option method=trap rshunt=1e12
 .control
 set num_threads=1
 let per = 6.6667e-9
