@@ -189,9 +189,9 @@ configuration was met at every corner.
 | lost_recover_ns | 31 | 32 | 5 | 32 | 33 |
 
 Commit 2f13e25 then shunted every node by 1 TOhm and gave the 75 MHz divider the line's band-7
-edges. The bench at tt on that commit gave the same figures to within 0.01 ps and 0.01 % (clock-to-
-output 221 to 304 ps, lost_after_ns 1090.54) in 5.9 CPU-minutes. The other four sign-off corners were
-not run again on it.
+edges. The bench at tt on that commit gave the same figures to within 1.3 ps and 0.01 % (clock-to-
+output 221 to 304 ps, comb_skew_ps 1.17, lost_after_ns 1090.54) in 5.9 CPU-minutes. The other four
+sign-off corners were not run again on it.
 
 The combiner's rising path is the faster one at ss_hot and sf_hot (rise 15 ps before fall) and
 nearly equal elsewhere. The samplers' outputs settle at most 441 ps after clk_ctl's rise, well
