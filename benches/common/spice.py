@@ -1,16 +1,10 @@
-"""Running ngspice from a command bench, and reading what it wrote.
-
-A command bench of signoff/megdel.toml runs in $SIGNOFF_DIR with the corner's model
-header ($SIGNOFF_HEADER) and the leaf cells ($SIGNOFF_NETLIST). Each ngspice run here is
-one process with one thread; a run that fails raises, so the bench exits non-zero.
-"""
+"""ngspice runs for command benches"""
 import os
-import struct
 import subprocess
+import threading
 
 import numpy as np
 
-PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
@@ -34,13 +28,28 @@ def corner():
     }
 
 
+def kit():
+    """The IHP SG13G2 kit's folder under $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimError("PDK_ROOT is unset: point it at the folder that holds ihp-sg13g2")
+    path = os.path.join(root, "ihp-sg13g2")
+    if not os.path.isdir(path):
+        raise SimError("no ihp-sg13g2 kit under PDK_ROOT (%s)" % root)
+    return path
+
+
 def prepare(folder):
     """A run folder with the kit's compiled device models named in .spiceinit."""
+    osdi = os.path.join(kit(), "libs.tech/ngspice/osdi")
     os.makedirs(folder, exist_ok=True)
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-    lines += ["osdi %s" % os.path.join(PDK, "libs.tech/ngspice/osdi", f) for f in OSDI]
+    lines += ["osdi %s" % os.path.join(osdi, f) for f in OSDI]
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write("\n".join(lines) + "\n")
+
+
+CPU_SECONDS = {}
 
 
 def run(deck_text, folder, name, timeout_s=3600):
@@ -50,17 +59,24 @@ def run(deck_text, folder, name, timeout_s=3600):
     with open(path, "w") as f:
         f.write(deck_text)
     log = os.path.join(folder, name + ".log")
+    print("# %s: ngspice started" % name, flush=True)
     with open(log, "w") as f:
-        try:
-            # the log grows while ngspice runs, so a long run can be followed
-            p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=f,
-                               stderr=subprocess.STDOUT, timeout=timeout_s)
-        except subprocess.TimeoutExpired as e:
-            raise SimError("%s: ngspice timed out after %d s" % (name, timeout_s)) from e
+        proc = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=f,
+                                stderr=subprocess.STDOUT)
+        timer = threading.Timer(timeout_s, proc.kill)
+        timer.start()
+        _, status, usage = os.wait4(proc.pid, 0)
+        timed_out = not timer.is_alive()
+        timer.cancel()
+    CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
+    print("# %s: ngspice ended after %.1f CPU-minutes" % (name, CPU_SECONDS[name] / 60), flush=True)
+    if timed_out:
+        raise SimError("%s: ngspice timed out after %d s" % (name, timeout_s))
     with open(log) as f:
         out = f.read()
-    if p.returncode != 0:
-        raise SimError("%s: ngspice exited %d (see %s.log)" % (name, p.returncode, name))
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0:
+        raise SimError("%s: ngspice exited %d (see %s.log)" % (name, code, name))
     # a `stop when` condition ends a transient on purpose: ngspice then prints "condition met:
     # stop" before "tran simulation interrupted"; any other interruption is a failure
     stopped = "condition met: stop" in out
