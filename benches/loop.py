@@ -1,99 +1,231 @@
-"""loop bench: the corner's whole transistor deck at 150 MHz (specification, "loop").
-
-    python3 benches/loop.py
-
-It prints locked, spe_ps, dj_pp_ps, duty_min_pct, duty_max_pct, div_errors and power_mw (the
-specification's "loop"), and the project's own figures. The run starts from power-up with the
-loop capacitor at 0 V (DR6: the line is nearly stopped, clk_ctl is slow or absent) and rst_n
-low for 2 ns: the preset to v_fast must come from the asynchronous reset, not from clk_ctl.
-
-Run by signoff as a command bench (every leaf in `cell`): it reads $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST and works in $SIGNOFF_DIR. Every analog block is the transistor leaf of
-analog/. Until the control RTL exists, the sequence (preset to v_fast, the band, release
-from v_mid with the gear ladder, tracking) comes from a BEHAVIOURAL SEQUENCER in the deck,
-benches/common/seq_beh.v, run by d_cosim; it is a bench stand-in, not the product's logic.
-The band is the search's rule (the slowest band with D(v_mid) < T, by three successive
-approximation steps) applied to D(v_mid) measured here, per band, on the same transistor
-core at the same corner, with the pump's own v_mid preset holding vctrl.
-"""
+"""Megdel loop bench"""
+import glob
+import importlib.util
+import json
 import os
 import subprocess
 import sys
+import threading
 
 import numpy as np
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "common"))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "common"))
 import spice  # noqa: E402
 
 F_REF = 150e6
 T = 1.0 / F_REF
-T_OUT = T / 4                      # the 600 MHz output period
-LOCK_CYCLES = 32                   # cycles judged for `locked`, spe, dj, duty
-STOP_NS = 2200                     # the run ends at `done` from the sequencer, or here
+T_OUT = T / 4
+LOCK_CYCLES = 32
+SOURCE_OHMS = 1000
+SOURCE_EDGE = 1e-9
+FIRST_EDGE = 5e-9
+PIN_WIRE_F = 21e-15
+STEP = 0.01
+STEP_EDGE = 24
+SETTLE_STOP_NS = 1800
+STEP_TAIL = 20
+STEP_MAX_CYCLES = 330
+WINDOW_WARM = 8
+WINDOW_TMAX = 8.3e-12
+DEFAULT_PARTS = ("settle", "step")
+
+# core ports and the bench nets on them
+CORE_NETS = {
+    "ref_in": "ref_in", "clk_out": "clk_out", "clk_ctl": "clk_ctl", "lost": "lost",
+    "su": "su", "sd": "sd", "shl": "shl", "shs": "shs",
+    "preset0": "p0", "preset1": "p1", "gear0": "g0", "gear1": "g1",
+    "icp0": "icp0", "icp1": "icp1", "b0": "b0", "b1": "b1", "b2": "b2",
+    "div0": "dv0", "div1": "dv1", "vctrl": "vctrl", "vdd": "vdd", "vss": "0",
+}
+# the logic's pins to the core, in ctrl_cosim's output order, then its flags
+PINS = ["p1", "p0", "g1", "g0", "b2", "b1", "b0", "icp1", "icp0", "dv1", "dv0"]
+FLAGS = ["lockv", "lolv", "rerrv", "donev"]
+SENSED = ["lost", "shs", "shl", "sd", "su", "clk_ctl"]
+
+_trapz = getattr(np, "trapezoid", None) or getattr(np, "trapz")
 
 
-_trapz = getattr(np, "trapezoid", None) or np.trapz
+# ---------------------------------------------------------------- decks
 
-
-def deck(c, body, control, title):
+def deck(c, title, body, control, core_text=None):
     root = c["root"]
-    return "\n".join([
-        "* %s" % title,
-        ".include %s" % c["header"],
-        ".include %s" % c["netlist"],
-        ".include %s/analog/dline.sp" % root,
-        ".include %s/analog/megdel_core.sp" % root,
-        ".option method=trap",
-        body,
-        ".control",
-        "set num_threads=1",
-        control,
-        ".endc",
-        ".end", ""])
+    lines = ["* %s" % title,
+             ".include %s" % c["header"],
+             ".include %s" % c["netlist"],
+             ".include %s/analog/dline.sp" % root]
+    if core_text is None:
+        lines.append(".include %s/analog/megdel_core.sp" % root)
+    else:
+        lines.append(core_text)
+    # ngspice drops trtol to 1 in a deck that holds XSPICE instances, which takes 2.4 times
+    # the steps; xtrtol keeps the default of the transistor-only decks
+    return "\n".join(lines + [".option method=trap xtrtol=7", body, ".control", "set num_threads=1",
+                              control, ".endc", ".end", ""])
 
 
-def core_line(band, ic_vctrl):
-    b = [(band >> k) & 1 for k in range(3)]
-    src = ["vb%d b%d 0 {vdd*%d}" % (k, k, b[k]) for k in range(3)]
-    return "\n".join([
-        "vdd vdd 0 {vdd}",
-        "vref ref_in 0 pulse(0 {vdd} 5n 100p 100p %.6gn %.6gn)" % (T / 2 * 1e9 - 0.1, T * 1e9),
-        "xcore ref_in clk_out clk_ctl lost su sd shl shs p0 p1 g0 g1 icp0 icp1 b0 b1 b2 dv0 dv1"
-        " vctrl vdd 0 megdel_core",
-        "cload clk_out 0 100f",
-        "* icp = 01, the default",
-        "vicp0 icp0 0 {vdd}", "vicp1 icp1 0 0",
-    ] + src + [".ic v(vctrl)=%g" % ic_vctrl])
+def _logical_lines(text):
+    """SPICE lines with continuations joined and comments dropped."""
+    out = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].split(" $ ")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line.strip())
+    return out
 
 
-def d_mid(c, band, folder):
-    """D = t(tap8) - t(tap0) of one edge with vctrl held at v_mid by the pump's preset 10.
+def subckt(text, name):
+    """(ports, instance lines) of subcircuit NAME in TEXT."""
+    lines = _logical_lines(text)
+    for k, line in enumerate(lines):
+        tok = line.split()
+        if tok[0].lower() == ".subckt" and tok[1].lower() == name:
+            ports = [p for p in tok[2:] if "=" not in p]
+            body = []
+            for inner in lines[k + 1:]:
+                if inner.split()[0].lower() == ".ends":
+                    return ports, body
+                body.append(inner)
+            break
+    raise spice.SimError("no subcircuit %s" % name)
 
-    The line as placed in the core (rx, dline, three standard tap inputs on every tap: tload
-    stands for the comb, pd, tsamp and divider inputs, which are the same inverter), with the
-    core's own ibias, cp and lf making v_mid; the rest of the core is left out to keep the
-    search's runs short."""
+
+def _nodes(line):
+    tok = [t for t in line.split() if "=" not in t]
+    return tok[1:-1], tok[-1].lower()
+
+
+def core_without_output(text):
+    """megdel_core with the combiner, dividers, select and buffer taken out and a standard tap
+    input on every combiner input in their place, as subcircuit megdel_core_noout."""
+    ports, body = subckt(text, "megdel_core")
+    supplies = {"vdd", "vss"}
+    kept, dropped, added = [], set(), []
+    for line in body:
+        nodes, cell = _nodes(line)
+        if cell == "comb":
+            added += ["%s_in%d %s %s %s tload" % (line.split()[0], k, n, "vdd", "vss")
+                      for k, n in enumerate(nodes[:8])]
+            dropped.add(nodes[8])
+        else:
+            kept.append(line)
+    if not dropped:
+        raise spice.SimError("megdel_core has no comb instance")
+    changed = True
+    while changed:
+        changed = False
+        for line in list(kept):
+            nodes, cell = _nodes(line)
+            if line[0].lower() == "x" and cell != "tload" and dropped & set(nodes):
+                kept.remove(line)
+                dropped |= set(nodes) - supplies
+                changed = True
+    ports = [p for p in ports if p not in dropped]
+    return "\n".join([".subckt megdel_core_noout " + " ".join(ports)] + kept + added +
+                     [".ends megdel_core_noout", ""]), ports
+
+
+def core_instance(ports, cell):
+    try:
+        return "xcore " + " ".join(CORE_NETS[p] for p in ports) + " " + cell
+    except KeyError as e:
+        raise spice.SimError("megdel_core has a port the bench does not know: %s" % e) from e
+
+
+def core_ports(c):
+    with open(os.path.join(c["root"], "analog/megdel_core.sp")) as f:
+        return subckt(f.read(), "megdel_core")[0]
+
+
+def reference(period=T, step_edge=None, step=0.0, n_edges=0):
+    """ref_in through the source impedance: a pulse train, or rising edges with the period
+    stepped by STEP from edge STEP_EDGE on."""
+    lines = ["rsrc src ref_in %d" % SOURCE_OHMS]
+    if step_edge is None:
+        lines.insert(0, "vsrc src 0 pulse(0 {vdd} %.6gn %.6gn %.6gn %.6gn %.6gn)" % (
+            FIRST_EDGE * 1e9, SOURCE_EDGE * 1e9, SOURCE_EDGE * 1e9,
+            (period / 2 - SOURCE_EDGE) * 1e9, period * 1e9))
+        return "\n".join(lines)
+    rises = ref_edges(period, step_edge, step, n_edges)
+    pts = ["0 0"]
+    for k, r in enumerate(rises):
+        p = period * (1 + step) if k >= step_edge else period
+        pts += ["%.6gn 0" % (r * 1e9), "%.6gn {vdd}" % ((r + SOURCE_EDGE) * 1e9),
+                "%.6gn {vdd}" % ((r + p / 2) * 1e9), "%.6gn 0" % ((r + p / 2 + SOURCE_EDGE) * 1e9)]
+    lines.insert(0, "vsrc src 0 pwl(%s)" % " ".join(pts))
+    return "\n".join(lines)
+
+
+def ref_edges(period, step_edge, step, n_edges):
+    k = np.arange(n_edges)
+    after = np.maximum(k - step_edge, 0)
+    return FIRST_EDGE + np.minimum(k, step_edge) * period + after * period * (1 + step)
+
+
+def logic(c, program, supply="vddl"):
+    """The control RTL under d_cosim; its pins reach the core through the kit's buffers."""
+    half = c["vdd"] / 2
+    q = ["q_" + p for p in PINS + FLAGS]
+    d = ["d_" + s for s in SENSED]
+    lines = [
+        "aadc [%s] [%s] adcb" % (" ".join(SENSED), " ".join(d)),
+        ".model adcb adc_bridge in_low=%g in_high=%g rise_delay=1p fall_delay=1p" % (half, half),
+        "actl [%s] [%s] ctl" % (" ".join(d), " ".join(q)),
+        '.model ctl d_cosim simulation="ivlng" sim_args=["%s"] delay=1p' % program,
+        "adac [%s] [%s] dacb" % (" ".join(q), " ".join(["n_" + p for p in PINS] + FLAGS)),
+        ".model dacb dac_bridge out_low=0 out_high=%g t_rise=50p t_fall=50p" % c["vdd"],
+    ]
+    # output stages and pin wires
+    for p in PINS:
+        lines += ["xdrv_%s %s n_%s %s 0 sg13g2_buf_2" % (p, p, p, supply),
+                  "xwp_%s %s 0 cparasitic c=%gf" % (p, p, PIN_WIRE_F * 1e15)]
+    return "\n".join(lines)
+
+
+def compile_logic(c, folder, program, **params):
+    """Build the control RTL with the bench wrapper into FOLDER/PROGRAM."""
+    rtl = sorted(glob.glob(os.path.join(c["root"], "rtl", "*.sv")))
+    if not rtl:
+        raise spice.SimError("no control RTL in rtl/")
+    wrapper = os.path.join(c["root"], "benches/common/ctrl_cosim.sv")
+    os.makedirs(folder, exist_ok=True)
+    cmd = ["iverilog", "-g2012", "-s", "ctrl_cosim", "-o", os.path.join(folder, program)]
+    cmd += ["-Pctrl_cosim.%s=%s" % (k, v) for k, v in sorted(params.items())]
+    p = subprocess.run(cmd + [wrapper] + rtl, capture_output=True, text=True)
+    if p.returncode != 0:
+        raise spice.SimError("iverilog: " + (p.stderr or p.stdout).strip())
+
+
+# ---------------------------------------------------------------- line runs
+
+def line_body(c, band, ic):
+    """rx and the line as placed in the core (three standard tap inputs on every tap), with the
+    core's own pump, capacitor and bias; the pump takes PRESET and is otherwise idle."""
     b = [(band >> k) & 1 for k in range(3)]
     loads = "\n".join("xl%d%s tap%d vdd 0 tload" % (k, s, k) for k in range(9) for s in "abc")
-    body = "\n".join([
+    preset1, vc = ("vdd", ic["v(vctrl)"]) if ic.get("preset") == "mid" else ("0", ic["v(vctrl)"])
+    return "\n".join([
         "vdd vdd 0 {vdd}",
-        "vref ref_in 0 pulse(0 {vdd} 5n 100p 100p %.6gn %.6gn)" % (T / 2 * 1e9 - 0.1, T * 1e9),
+        reference(),
         "xrx ref_in rxo vdd 0 rx",
         "xline rxo tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl b0 b1 b2 vdd 0 dline",
         loads,
-        "* preset 10 (v_mid), pump stopped, gear 00, icp 01",
-        "xcp 0 0 0 0 vdd 0 b0 b1 b2 0 vdd ibias v_fast v_mid v_slow vctrl vdd 0 cp",
+        "xcp 0 0 0 0 vdd 0 b0 b1 b2 0 %s ibias v_fast v_mid v_slow vctrl vdd 0 cp" % preset1,
         "xlf vctrl 0 lf",
         "xbias ibias v_fast v_mid v_slow vdd 0 ibias",
-    ] + ["vb%d b%d 0 {vdd*%d}" % (k, k, b[k]) for k in range(3)] + [".ic v(vctrl)=0.63"])
-    ctl = "\n".join([
-        "tran 20p 65n 0 50p",
-        "set filetype=binary",
-        "write dmid.raw v(tap0) v(tap8) v(vctrl)",
-    ])
-    name = "dmid_b%d" % band
-    spice.run(deck(c, body, ctl, "D(v_mid), band %d" % band), folder, name)
-    w = spice.read_raw(os.path.join(folder, "dmid.raw"))
+    ] + ["vb%d b%d 0 {vdd*%d}" % (k, k, b[k]) for k in range(3)] + [".ic v(vctrl)=%g" % vc])
+
+
+def line_delay(c, band, folder, name, ic):
+    """D = t(tap8) - t(tap0) of the last edges of a 65 ns run."""
+    ctl = "\n".join(["tran 20p 65n 0 50p", "set filetype=binary",
+                     "write %s.raw v(tap0) v(tap8) v(vctrl)" % name])
+    spice.run(deck(c, "line delay, band %d" % band, line_body(c, band, ic), ctl), folder, name)
+    w = spice.read_raw(os.path.join(folder, name + ".raw"))
     t = w["time"]
     half = c["vdd"] / 2
     r0 = spice.edges(t, w["v(tap0)"], half)
@@ -103,159 +235,214 @@ def d_mid(c, band, folder):
     n = min(len(r0), len(r8))
     ds = [r8[k] - r0[k] for k in range(n) if r0[k] > 20e-9]
     if len(ds) < 2:
-        raise spice.SimError("band %d: the line gave too few edges to measure D(v_mid)" % band)
-    vmid = float(w["v(vctrl)"][-1])
-    return float(np.mean(ds[-2:])), vmid
+        raise spice.SimError("band %d: the line gave too few edges to measure D" % band)
+    return float(np.mean(ds[-2:])), float(w["v(vctrl)"][-1])
 
 
 def band_search(c, folder):
-    """Three successive-approximation steps: keep the slowest band with D(v_mid) < T."""
+    """Three successive-approximation steps: keep the slowest band with D(v_mid) < T, with
+    vctrl held at v_mid by the pump's own preset."""
     band = 0
     seen = {}
     for bit in (2, 1, 0):
         trial = band | (1 << bit)
-        d, vmid = d_mid(c, trial, folder)
-        seen[trial] = d
-        print("# band %d: D(v_mid = %.3f V) = %.1f ps (T = %.1f ps)" % (trial, vmid, d * 1e12, T * 1e12))
+        seen[trial] = line_delay(c, trial, folder, "dmid_b%d" % trial,
+                                 {"preset": "mid", "v(vctrl)": 0.63})
+        d, vmid = seen[trial]
+        print("# band %d: D(v_mid = %.3f V) = %.1f ps (T = %.1f ps)" % (trial, vmid, d * 1e12, T * 1e12),
+              flush=True)
         if d < T:
             band = trial
+    if band not in seen:
+        seen[band] = line_delay(c, band, folder, "dmid_b%d" % band, {"preset": "mid", "v(vctrl)": 0.63})
     return band, seen
 
 
-def compile_seq(c, folder):
-    src = os.path.join(c["root"], "benches/common/seq_beh.v")
-    cmd = ["iverilog", "-g2012", "-o", os.path.join(folder, "seq_beh"), src]
-    p = subprocess.run(cmd, capture_output=True, text=True)
-    if p.returncode != 0:
-        raise spice.SimError("iverilog: " + p.stderr.strip())
+def lock_point(c, band, folder, d_mid, v_mid):
+    """vctrl where D = T in BAND, by three secant steps from v_mid with the pump idle."""
+    points = [(v_mid, d_mid)]
+    v = v_mid - 0.05 if d_mid < T else v_mid + 0.05
+    for k in range(3):
+        d, _ = line_delay(c, band, folder, "lockpt_%d" % k, {"v(vctrl)": v})
+        print("# lock point search: D(%.4f V) = %.2f ps" % (v, d * 1e12), flush=True)
+        points.append((v, d))
+        (va, da), (vb, db) = sorted(points, key=lambda p: abs(p[1] - T))[:2]
+        if da == db:
+            raise spice.SimError("lock point search: the line did not move with vctrl")
+        v = va + (T - da) * (vb - va) / (db - da)
+        if not 0.2 < v < c["vdd"]:
+            raise spice.SimError("lock point search left the control range (%.3f V)" % v)
+    return v
 
 
-def loop_run(c, band, folder):
-    compile_seq(c, folder)
-    body = core_line(band, 0.0) + "\n" + "\n".join([
-        "* power-on reset: rst_n low for 2 ns; cklos's lost resets too",
-        "vrstn rstn 0 pwl(0 0 2n 0 2.05n {vdd})",
-        "aadc [clk_ctl su sd lost rstn] [dck dsu dsd dlost drstn] adcb",
-        ".model adcb adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-        "arst [dlost ~drstn] drst or2",
-        ".model or2 d_or rise_delay=1p fall_delay=1p",
-        "* behavioural sequencer (bench stand-in for the control RTL)",
-        "aseq [drst dsd dsu dck] [q_p1 q_p0 q_g1 q_g0 q_lock q_dv1 q_dv0 q_done] seq",
-        '.model seq d_cosim simulation="ivlng" sim_args=["seq_beh"]',
-        "adac [q_p1 q_p0 q_g1 q_g0 q_lock q_dv1 q_dv0 q_done] [p1 p0 g1 g0 lockv dv1 dv0 donev] dacb",
-        ".model dacb dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
+# ---------------------------------------------------------------- parts
+
+def settle_run(c, folder, band, v_mid):
+    """From v_mid in the forced band, released by the logic, to lock and through /1, /2, /4."""
+    compile_logic(c, folder, "ctl_settle", FORCE_BAND=band, TEST=4, HANDOVER=1, HOLD_PRESET=2,
+                  HOLD_GEAR=3, WIN1=16, WIN2=4, WIN4=5, DIV_STEPS=1)
+    body = "\n".join([
+        "vdd vdd 0 {vdd}", "vddl vddl 0 {vdd}",
+        reference(),
+        core_instance(core_ports(c), "megdel_core"),
+        "cload clk_out 0 100f",
+        logic(c, "ctl_settle"),
+        ".ic v(vctrl)=%g v(xcore.xlos.vc)=0" % v_mid,
     ])
     vec = " ".join(["v(xcore.tap%d)" % k for k in range(9)] +
                    ["v(clk_out)", "v(vctrl)", "v(xcore.up)", "v(xcore.dn)", "v(lockv)",
                     "v(dv0)", "v(dv1)", "v(g0)", "v(g1)", "v(p0)", "v(p1)", "v(lost)", "i(vdd)"])
     ctl = "\n".join([
-        "stop when v(donev) > {vdd/2}".replace("{vdd/2}", "%g" % (c["vdd"] / 2)),
-        # natural time steps, at most 50 ps (see doc/failures/loop-window-step.md)
-        "tran 50p %gn" % STOP_NS,
+        "stop when v(donev) > %g" % (c["vdd"] / 2),
+        "tran 50p %gn" % SETTLE_STOP_NS,
         "set filetype=binary",
-        "write loop.raw %s" % vec,
+        "write settle.raw %s" % vec,
     ])
-    spice.run(deck(c, body, ctl, "Megdel transistor loop, %s" % c["name"]), folder, "loop",
-              timeout_s=5400)
-    return spice.read_raw(os.path.join(folder, "loop.raw"))
+    spice.run(deck(c, "Megdel loop settling, %s" % c["name"], body, ctl), folder, "settle",
+              timeout_s=3600)
+    return spice.read_raw(os.path.join(folder, "settle.raw"))
 
 
-def analyse(c, w):
+def step_run(c, folder, band, v_lock, core_text, ports):
+    """+1 % reference period step in track, tracking gear held, loss of lock masked."""
+    t_step = ref_edges(T, STEP_EDGE, STEP, STEP_EDGE + 1)[-1]
+    compile_logic(c, folder, "ctl_step", FORCE_BAND=band, TEST=7, HANDOVER=1, HOLD_PRESET=0,
+                  HOLD_GEAR=0, STEP_NS="%.4f" % (t_step * 1e9), TAIL=STEP_TAIL)
+    n_edges = STEP_EDGE + STEP_MAX_CYCLES + 4
+    stop = ref_edges(T, STEP_EDGE, STEP, n_edges)[-1] - T
+    body = "\n".join([
+        "vdd vdd 0 {vdd}", "vddl vddl 0 {vdd}",
+        reference(T, STEP_EDGE, STEP, n_edges),
+        core_instance(ports, "megdel_core_noout"),
+        logic(c, "ctl_step"),
+        ".ic v(vctrl)=%g v(xcore.xlos.vc)=0" % v_lock,
+    ])
+    ctl = "\n".join([
+        "stop when v(donev) > %g" % (c["vdd"] / 2),
+        "tran 50p %.6gn" % (stop * 1e9),
+        "set filetype=binary",
+        "write step.raw v(xcore.tap0) v(xcore.tap8) v(vctrl) v(g0) v(g1) v(p1) v(lockv)",
+    ])
+    spice.run(deck(c, "Megdel loop, reference period step, %s" % c["name"], body, ctl, core_text),
+              folder, "step", timeout_s=3600)
+    return spice.read_raw(os.path.join(folder, "step.raw")), t_step
+
+
+def window_run(c, folder, band, v_lock):
+    """From the lock point in track, at most 8.3 ps a time step (200 a 600 MHz cycle)."""
+    compile_logic(c, folder, "ctl_window", FORCE_BAND=band, TEST=5, HANDOVER=1, HOLD_PRESET=0,
+                  HOLD_GEAR=0, WIN1=0, DIV_STEPS=0)
+    stop = FIRST_EDGE + (WINDOW_WARM + LOCK_CYCLES + 3) * T
+    body = "\n".join([
+        "vdd vdd 0 {vdd}", "vddl vddl 0 {vdd}",
+        reference(),
+        core_instance(core_ports(c), "megdel_core"),
+        "cload clk_out 0 100f",
+        logic(c, "ctl_window"),
+        ".ic v(vctrl)=%g v(xcore.xlos.vc)=0" % v_lock,
+    ])
+    vec = " ".join(["v(xcore.tap%d)" % k for k in range(9)] +
+                   ["v(clk_out)", "v(vctrl)", "v(xcore.up)", "v(xcore.dn)", "i(vdd)"])
+    ctl = "\n".join([
+        "tran 5p %.6gn 0 %gp" % (stop * 1e9, WINDOW_TMAX * 1e12),
+        "set filetype=binary",
+        "write window.raw %s" % vec,
+    ])
+    spice.run(deck(c, "Megdel loop window at 8.3 ps, %s" % c["name"], body, ctl), folder, "window",
+              timeout_s=3600)
+    return spice.read_raw(os.path.join(folder, "window.raw"))
+
+
+# ---------------------------------------------------------------- measurements
+
+def cycle_errors(t, tap0, tap8, level, t_from, t_to):
+    """(tap0 rises, D - T of each cycle): t(tap8, n) - t(tap0, n+1) for the cycles whose tap0
+    edge lies in [t_from, t_to), paired by count."""
+    r0 = spice.edges(t, tap0, level)
+    r8 = spice.edges(t, tap8, level)
+    n = min(len(r0) - 1, len(r8))
+    sel = np.where((r0[:n] >= t_from) & (r0[:n] < t_to))[0]
+    return r0[sel], r8[sel] - r0[sel + 1]
+
+
+def locked_window(c, w, w0, w1):
+    """The specification's lock figures over the cycles whose tap0 edge lies in [w0, w1)."""
     t = w["time"]
     half = c["vdd"] / 2
-    lock_t = spice.edges(t, w["v(lockv)"], half)
-    if len(lock_t) == 0:
-        print("# no lock flag in %.0f ns" % (t[-1] * 1e9))
-        return {"locked": 0}
-    t_lock = lock_t[0]
-    # release: preset goes to 00 for the last time before the lock flag
-    rel = spice.edges(t, w["v(p1)"], half, rising=False)
-    rel = rel[rel < t_lock]
-    t_rel = rel[-1] if len(rel) else 0.0
-    r0 = spice.edges(t, w["v(xcore.tap0)"], half)
-    lock_cycles = (t_lock - (r0[r0 > 0][0] if len(r0) else 0.0)) / T
-    out = {"lock_cycles": lock_cycles, "t_lock_ns": t_lock * 1e9}
-    # the /1 window: from the lock flag to the switch to /2
-    div2 = spice.edges(t, w["v(dv0)"], half)
-    t_end1 = div2[0] if len(div2) else t[-1]
     taps = [spice.edges(t, w["v(xcore.tap%d)" % k], half) for k in range(9)]
-    # cycles n whose tap0 edge lies in the window and whose tap8 edge follows
-    starts = taps[0][(taps[0] > t_lock) & (taps[0] < t_end1 - 1.5 * T)]
+    starts = taps[0][(taps[0] >= w0) & (taps[0] < w1)]
     if len(starts) < LOCK_CYCLES + 1:
-        raise spice.SimError("only %d locked cycles before /2 (need %d)" % (len(starts), LOCK_CYCLES + 1))
+        raise spice.SimError("only %d cycles in the window (need %d)" % (len(starts), LOCK_CYCLES + 1))
     starts = starts[-(LOCK_CYCLES + 1):]
-    d = []
     tk = np.zeros((LOCK_CYCLES, 9))
+    d = np.zeros(LOCK_CYCLES)
     for n in range(LOCK_CYCLES):
         for k in range(9):
             e = taps[k][(taps[k] > starts[n] - 0.2 * T) & (taps[k] < starts[n] + 1.6 * T)]
             if k > 0:
                 e = e[e > tk[n, k - 1]]
+            if len(e) == 0:
+                raise spice.SimError("tap%d has no edge in cycle %d of the window" % (k, n))
             tk[n, k] = e[0]
-        d.append(tk[n, 8] - starts[n + 1])          # t(tap8, n) - t(tap0, n+1)
-    d = np.array(d)
-    w0, w1 = starts[0], starts[-1]
+        d[n] = tk[n, 8] - starts[n + 1]
+    a, b = starts[0], starts[-1]
     up = spice.edges(t, w["v(xcore.up)"], half)
     dn = spice.edges(t, w["v(xcore.dn)"], half)
-    n_up = np.sum((up > w0) & (up < w1))
-    n_dn = np.sum((dn > w0) & (dn < w1))
-    locked = int(n_up > 0 and n_dn > 0 and np.all(np.abs(d) < 20e-12))
-    out.update(locked=locked, n_up=n_up, n_dn=n_dn, spe=abs(np.mean(d)), dmax=np.max(np.abs(d)))
-    # systematic tap spacing over the window (DR3): mean spacing per stage against T/8
-    sp = np.mean(np.diff(tk, axis=1), axis=0)
-    out["tap_sys_pct"] = np.max(np.abs(sp - T / 8)) / (T / 8) * 100
-    cr = spice.edges(t, w["v(clk_out)"], half)
-    cf = spice.edges(t, w["v(clk_out)"], half, rising=False)
-    for part in (_output, _power, _divider):
-        try:
-            out.update(part(c, w, t, w0, w1, cr, cf, div2))
-        except (spice.SimError, IndexError, ValueError) as e:
-            print("# %s: not measured: %s" % (part.__doc__.split(":")[0], e))
+    n_up = int(np.sum((up > a) & (up < b)))
+    n_dn = int(np.sum((dn > a) & (dn < b)))
+    out = {"locked": int(n_up > 0 and n_dn > 0 and np.all(np.abs(d) < 20e-12)),
+           "n_up": n_up, "n_dn": n_dn, "spe": abs(float(np.mean(d))),
+           "dmax": float(np.max(np.abs(d))), "w0": a, "w1": b}
+    # systematic tap spacing (DR3): each stage's mean spacing against T/8
+    spacing = np.mean(np.diff(tk, axis=1), axis=0)
+    out["tap_sys_pct"] = float(np.max(np.abs(spacing - T / 8)) / (T / 8) * 100)
     return out
 
 
-def _output(c, w, t, w0, w1, cr, cf, div2):
-    """dj and duty: the 600 MHz output over the locked cycles"""
-    out = {}
+def output_clock(c, w, w0, w1):
+    """dj and duty of the 600 MHz output over [w0, w1)."""
+    t = w["time"]
+    half = c["vdd"] / 2
+    cr = spice.edges(t, w["v(clk_out)"], half)
+    cf = spice.edges(t, w["v(clk_out)"], half, rising=False)
     rw = cr[(cr > w0) & (cr < w1)]
+    if len(rw) < 8:
+        raise spice.SimError("600 MHz output: %d rising edges in the window" % len(rw))
     n = np.arange(len(rw))
     fit = np.polyfit(n, rw, 1)
-    tie = rw - np.polyval(fit, n)
-    out["dj"] = np.ptp(tie)
+    if abs(fit[0] - T_OUT) > 0.02 * T_OUT:
+        raise spice.SimError("600 MHz output: period %.1f ps" % (fit[0] * 1e12))
     duty = []
     for a, b in zip(rw[:-1], rw[1:]):
         f = cf[(cf > a) & (cf < b)]
         if len(f) != 1:
             raise spice.SimError("600 MHz output: %d falling edges in one cycle" % len(f))
         duty.append((f[0] - a) / (b - a) * 100)
-    out["duty_min"], out["duty_max"] = min(duty), max(duty)
-    return out
+    return {"dj": float(np.ptp(rw - np.polyval(fit, n))), "duty_min": min(duty), "duty_max": max(duty)}
 
 
-def _power(c, w, t, w0, w1, cr, cf, div2):
-    """power: mean supply power over the locked /1 window"""
-    out = {}
+def supply_power(c, w, w0, w1):
+    """Mean power of the analog core's supply over [w0, w1), in mW."""
+    t = w["time"]
     sel = (t > w0) & (t < w1)
+    if np.sum(sel) < 10:
+        raise spice.SimError("too few points for the supply power")
     ivdd = -w["i(vdd)"][sel]
-    out["power_mw"] = _trapz(ivdd, t[sel]) / (t[sel][-1] - t[sel][0]) * c["vdd"] * 1e3
-    out["vctrl"] = float(np.mean(w["v(vctrl)"][sel]))
-    return out
+    return {"power_mw": float(_trapz(ivdd, t[sel]) / (t[sel][-1] - t[sel][0]) * c["vdd"] * 1e3),
+            "vctrl": float(np.mean(w["v(vctrl)"][sel]))}
 
 
-def _divider(c, w, t, w0, w1, cr, cf, div2):
-    """div_errors: /2 and /4, every output cycle after the first full one of each ratio"""
+def divider_errors(c, w, t_div2, t_div4):
+    """Cycles at /2 and /4 with a wrong period, a missing or extra edge, or duty outside 46-54 %."""
+    t = w["time"]
     half = c["vdd"] / 2
-    out = {}
-    div4 = spice.edges(t, w["v(dv1)"], half)
+    cr = spice.edges(t, w["v(clk_out)"], half)
+    cf = spice.edges(t, w["v(clk_out)"], half, rising=False)
     errs = 0
     checked = 0
-    for ratio, ta, tb in ((2, div2[0] if len(div2) else None, div4[0] if len(div4) else None),
-                          (4, div4[0] if len(div4) else None, t[-1])):
-        if ta is None or tb is None:
-            raise spice.SimError("the run did not reach divide by %d" % ratio)
+    for ratio, ta, tb in ((2, t_div2, t_div4), (4, t_div4, t[-1])):
         per = ratio * T_OUT
-        # omux retimes a ratio change on the /4 clock: the change takes effect up to one /4
-        # period after the select moves; judge from two new periods after that
+        # omux retimes a ratio change on the /4 clock: judge from two new periods after that
         rr = cr[(cr > ta + 4 * T_OUT + 2 * per) & (cr < tb - 0.5 * per)]
         if len(rr) < 3:
             raise spice.SimError("divide by %d: only %d output cycles" % (ratio, len(rr)))
@@ -264,49 +451,243 @@ def _divider(c, w, t, w0, w1, cr, cf, div2):
             f = cf[(cf > a) & (cf < b)]
             bad = abs((b - a) - per) > 0.02 * per or len(f) != 1
             if not bad:
-                dd = (f[0] - a) / (b - a) * 100
-                bad = dd < 46 or dd > 54
+                duty = (f[0] - a) / (b - a) * 100
+                bad = duty < 46 or duty > 54
             errs += int(bad)
-    out["div_errors"] = errs
-    out["div_cycles"] = checked
+    return {"div_errors": errs, "div_cycles": checked}
+
+
+def analyse_settle(c, w):
+    """Figures of the settling part: lock, the /1 window before /2, and the divider windows."""
+    t = w["time"]
+    half = c["vdd"] / 2
+    lock_t = spice.edges(t, w["v(lockv)"], half)
+    if len(lock_t) == 0:
+        print("# no lock flag in %.0f ns" % (t[-1] * 1e9), flush=True)
+        return {"locked": 0}
+    t_lock = lock_t[0]
+    release = spice.edges(t, w["v(p1)"], half, rising=False)
+    release = release[release < t_lock]
+    if len(release) == 0:
+        raise spice.SimError("the logic never released the pump before the lock flag")
+    out = {"lock_cycles": (t_lock - release[-1]) / T, "t_lock_ns": t_lock * 1e9}
+    div2 = spice.edges(t, w["v(dv0)"], half)
+    div4 = spice.edges(t, w["v(dv1)"], half)
+    t_end1 = div2[0] if len(div2) else t[-1]
+    out.update(locked_window(c, w, t_lock, t_end1 - 1.5 * T))
+    for part in (output_clock, supply_power):
+        try:
+            out.update(part(c, w, out["w0"], out["w1"]))
+        except (spice.SimError, IndexError, ValueError) as e:
+            print("# %s: not measured: %s" % (part.__doc__.split(" of")[0], e), flush=True)
+    try:
+        if len(div2) == 0 or len(div4) == 0:
+            raise spice.SimError("the run did not reach divide by %d" % (2 if len(div2) == 0 else 4))
+        out.update(divider_errors(c, w, div2[0], div4[0]))
+    except (spice.SimError, IndexError, ValueError) as e:
+        print("# div_errors: not measured: %s" % e, flush=True)
     return out
 
 
-def main():
-    c = spice.corner()
-    folder = c["dir"]
-    band, seen = band_search(c, folder)
-    print("# band chosen by the search rule: %d" % band)
-    w = loop_run(c, band, folder)
-    spice.figure("band", band)
-    # the simulation ran; a figure that cannot be measured from it is left unprinted (its
-    # row then fails as missing) and the reason is logged, the rest are still printed
+def settle_cycles(errors, bound, tail):
+    """Cycles from the first until |error| stays below BOUND, with at least TAIL cycles after."""
+    bad = np.where(np.abs(errors) >= bound)[0]
+    n = int(bad[-1]) + 1 if len(bad) else 0
+    if len(errors) - n < tail:
+        raise spice.SimError("the error did not stay below %.1f ps for %d cycles (%d after the last miss)"
+                             % (bound * 1e12, tail, len(errors) - n))
+    return n
+
+
+def analyse_step(c, w, t_step):
+    """n_t: reference cycles from the step until |D - T_new| stays below 10 % of the step."""
+    t = w["time"]
+    half = c["vdd"] / 2
+    # the first cycle of the new period starts at the tap0 edge the stepped source edge makes
+    starts, errors = cycle_errors(t, w["v(xcore.tap0)"], w["v(xcore.tap8)"], half,
+                                  t_step, t[-1])
+    if len(errors) < 10 or errors[0] > -0.5 * STEP * T:
+        raise spice.SimError("no period step seen at the line (first error %.1f ps)"
+                             % (errors[0] * 1e12 if len(errors) else float("nan")))
+    return settle_cycles(errors, 0.1 * STEP * T, 16), errors
+
+
+def model_bench(c):
+    """The model bench's own code (benches/model.py), for its block runs at this corner."""
+    spec = importlib.util.spec_from_file_location("model_bench", os.path.join(c["root"], "benches", "model.py"))
+    if spec is None:
+        raise spice.SimError("benches/model.py is missing")
+    bench = importlib.util.module_from_spec(spec)
+    path = list(sys.path)
     try:
-        r = analyse(c, w)
-    except (spice.SimError, IndexError, ValueError) as e:
-        print("# loop analysis failed: %s" % e)
-        r = {"locked": 0, "failed": True}
-    spice.figure("locked", r["locked"])
-    # DR6: this run started from vctrl = 0 V at power-up
-    spice.figure("locked_from_0v", r["locked"])
-    if "spe" not in r:
-        if "failed" not in r:
-            print("# the loop did not lock: its other figures are not measured")
-        return
-    for name, key, scale in (("spe_ps", "spe", 1e12), ("dj_pp_ps", "dj", 1e12),
-                             ("duty_min_pct", "duty_min", 1), ("duty_max_pct", "duty_max", 1),
-                             ("div_errors", "div_errors", 1), ("power_mw", "power_mw", 1),
-                             ("lock_cycles", "lock_cycles", 1), ("tap_sys_pct", "tap_sys_pct", 1),
-                             ("vctrl_lock_v", "vctrl", 1), ("d_err_max_ps", "dmax", 1e12)):
+        spec.loader.exec_module(bench)
+    except (OSError, ImportError) as e:
+        raise spice.SimError("the loop model cannot be loaded: %s" % e) from e
+    finally:
+        sys.path[:] = path + [p for p in sys.path if p not in path]
+    return bench
+
+
+def model_params(c, folder):
+    """(model bench module, Params, path of the JSON) measured in FOLDER at this corner."""
+    bench = model_bench(c)
+    os.makedirs(folder, exist_ok=True)
+    tree, _ = bench.measure(dict(c, dir=folder))
+    path = os.path.join(folder, "model_%s.json" % c["name"])
+    with open(path, "w") as f:
+        json.dump(tree, f, indent=1)
+    return bench, bench.Params.load(tree), path
+
+
+def model_step(c, folder, band):
+    """n_m: the loop model at this corner, from its own lock point in the band, in track."""
+    bench, params, _ = model_params(c, os.path.join(folder, "model"))
+    from model.line import Line
+    from model.loop import Plant
+    v_lock = Line(params).lock_point(band, T)
+    if v_lock is None:
+        raise spice.SimError("the model's band %d cannot reach T" % band)
+    plant = Plant(params, F_REF, sigma_s=0.0, vctrl0=v_lock)
+    codes = (0, 0, band, 1)
+    for _ in range(STEP_EDGE):
+        plant.cycle(*codes)
+    plant.set_ref(F_REF / (1 + STEP))
+    errors = []
+    for _ in range(STEP_MAX_CYCLES):
+        plant.cycle(*codes)
+        errors.append(plant.e_s)
+    return settle_cycles(np.array(errors), 0.1 * STEP * T, 16)
+
+
+# ---------------------------------------------------------------- main
+
+class Part(threading.Thread):
+    """One part of the bench in its own thread; its ngspice runs are separate processes."""
+
+    def __init__(self, name, work):
+        super().__init__(name=name)
+        self.work = work
+        self.result = None
+        self.error = None
+
+    def run(self):
+        try:
+            self.result = self.work()
+        except (spice.SimError, OSError, ValueError, ImportError) as e:
+            self.error = e
+            print("# part %s failed: %s" % (self.name, e), flush=True)
+
+
+def print_figures(r, names):
+    for name, key, scale in names:
         if key in r:
             spice.figure(name, r[key] * scale)
         else:
-            print("# %s not measured: %s" % (name, r.get("why_" + key, "see above")))
+            print("# %s not measured" % name, flush=True)
+
+
+SETTLE_FIGURES = (("spe_ps", "spe", 1e12), ("dj_pp_ps", "dj", 1e12),
+                  ("duty_min_pct", "duty_min", 1), ("duty_max_pct", "duty_max", 1),
+                  ("div_errors", "div_errors", 1), ("power_mw", "power_mw", 1),
+                  ("lock_cycles", "lock_cycles", 1), ("tap_sys_pct", "tap_sys_pct", 1),
+                  ("vctrl_lock_v", "vctrl", 1), ("d_err_max_ps", "dmax", 1e12))
+WINDOW_FIGURES = (("window_locked", "locked", 1), ("window_spe_ps", "spe", 1e12),
+                  ("window_dj_pp_ps", "dj", 1e12), ("window_duty_min_pct", "duty_min", 1),
+                  ("window_duty_max_pct", "duty_max", 1))
+
+
+def main(parts, strict):
+    c = spice.corner()
+    folder = c["dir"]
+    unknown = set(parts) - {"settle", "step", "window"}
+    if unknown or not parts:
+        raise spice.SimError("parts are settle, step and window; asked for %s" % " ".join(parts))
+    band, seen = band_search(c, folder)
+    d_mid, v_mid = seen[band]
+    print("# band chosen by the search rule: %d" % band, flush=True)
+    spice.figure("band", band)
+
+    threads = {}
+    if "settle" in parts:
+        threads["settle"] = Part("settle", lambda: settle_run(c, folder, band, v_mid))
+    lock = {}
+
+    def find_lock():
+        lock["v"] = lock_point(c, band, folder, d_mid, v_mid)
+        print("# lock point: vctrl = %.4f V" % lock["v"], flush=True)
+        return lock["v"]
+
+    ready = Part("lock point", find_lock) if ("step" in parts or "window" in parts) else None
+    if "step" in parts:
+        with open(os.path.join(c["root"], "analog/megdel_core.sp")) as f:
+            core_text, ports = core_without_output(f.read())
+
+        def step():
+            ready.join()
+            if ready.error:
+                raise spice.SimError("no lock point: %s" % ready.error)
+            return step_run(c, folder, band, lock["v"], core_text, ports)
+        threads["step"] = Part("step", step)
+        threads["model"] = Part("model", lambda: model_step(c, folder, band))
+    if "window" in parts:
+        def window():
+            ready.join()
+            if ready.error:
+                raise spice.SimError("no lock point: %s" % ready.error)
+            return window_run(c, folder, band, lock["v"])
+        threads["window"] = Part("window", window)
+    for th in ([ready] if ready else []) + list(threads.values()):
+        th.start()
+    for th in threads.values():
+        th.join()
+
+    failed = [name for name, th in threads.items() if th.error]
+    missing = []
+    if "settle" in threads and not threads["settle"].error:
+        try:
+            r = analyse_settle(c, threads["settle"].result)
+        except (spice.SimError, IndexError, ValueError) as e:
+            print("# settling analysis failed: %s" % e, flush=True)
+            r = {"locked": 0}
+        spice.figure("locked", r["locked"])
+        if "spe" in r:
+            print_figures(r, SETTLE_FIGURES)
+        missing += [n for n, k, _ in SETTLE_FIGURES if k not in r]
+    if "step" in threads and not threads["step"].error and not threads["model"].error:
+        w, t_step = threads["step"].result
+        try:
+            n_t, _ = analyse_step(c, w, t_step)
+            n_m = threads["model"].result
+            spice.figure("step_n_t", n_t)
+            spice.figure("step_n_m", n_m)
+            spice.figure("step_match_pct", abs(n_m - n_t) / max(n_t, 1) * 100)
+        except (spice.SimError, IndexError, ValueError) as e:
+            print("# step_match_pct not measured: %s" % e, flush=True)
+            missing.append("step_match_pct")
+    if "window" in threads and not threads["window"].error:
+        w = threads["window"].result
+        try:
+            r = locked_window(c, w, w["time"][-1] - (LOCK_CYCLES + 2) * T, w["time"][-1])
+            r.update(output_clock(c, w, r["w0"], r["w1"]))
+            print_figures(r, WINDOW_FIGURES)
+        except (spice.SimError, IndexError, ValueError) as e:
+            print("# window not measured: %s" % e, flush=True)
+            missing.append("window")
+    cpu = sum(spice.CPU_SECONDS.values()) / 60
+    print("# ngspice CPU-minutes: %s; total %.1f" % (
+        ", ".join("%s %.1f" % (k, v / 60) for k, v in spice.CPU_SECONDS.items()), cpu), flush=True)
+    if failed:
+        raise spice.SimError("parts failed: %s" % ", ".join(failed))
+    if strict and missing:
+        raise spice.SimError("figures not measured: %s" % ", ".join(missing))
 
 
 if __name__ == "__main__":
+    args = sys.argv[1:]
+    strict = "--strict" in args
+    parts = [a for a in args if a != "--strict"] or list(DEFAULT_PARTS)
     try:
-        main()
+        main(parts, strict)
     except spice.SimError as e:
         print("loop bench error: %s" % e, file=sys.stderr)
         sys.exit(1)

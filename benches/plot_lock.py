@@ -1,8 +1,4 @@
-"""Lock transient plot of a transistor loop run: vctrl, the gear and the lock flag.
-
-    python3 benches/plot_lock.py RUN/loop.raw OUT.png
-
-Generator of doc/plots/lock_transient_tt.png (written by `make loop`)."""
+"""Lock transient plot"""
 import os
 import sys
 
@@ -16,6 +12,7 @@ import spice  # noqa: E402
 
 
 def main(raw, png):
+    # read the settling part's waveforms
     w = spice.read_raw(raw)
     t = w["time"] * 1e9
     vdd = max(np.max(w["v(g1)"]), 1.0)
@@ -34,7 +31,8 @@ def main(raw, png):
     ax[2].legend(loc="upper left", fontsize=7)
     ax[2].set_xlabel("time (ns)")
     corner = os.path.basename(os.path.dirname(os.path.abspath(raw)))
-    fig.suptitle("Megdel transistor loop, %s, 150 MHz (benches/loop.py)" % corner, fontsize=9)
+    fig.suptitle("Megdel transistor loop with the control RTL, %s, 150 MHz (benches/loop.py)" % corner,
+                 fontsize=9)
     fig.tight_layout()
     fig.savefig(png, dpi=90)
 

@@ -1,5 +1,4 @@
-"""The loop bench's measurements on synthetic waveforms whose answers are known by
-construction (ideal edges, a known static phase error, a known jitter, a bad divider)."""
+"""Loop bench measurements on waveforms with known answers"""
 import os
 import sys
 
@@ -29,7 +28,7 @@ def square(t, t_rise, width, x=None):
 
 
 def synth(spe=0.0, jitter=0.0, bad_div=False, n=110):
-    """A locked loop: lock at cycle 20, /2 from cycle 70, /4 from cycle 90."""
+    """A locked loop: released at cycle 10, lock at cycle 20, /2 from cycle 70, /4 from cycle 90."""
     t = np.arange(0, n * T, DT)
     w = {"time": t}
     t0 = 5e-9 + np.arange(n) * T
@@ -68,7 +67,7 @@ C = {"vdd": VDD}
 
 
 def test_ideal_loop_measures_clean():
-    r = loop.analyse(C, synth())
+    r = loop.analyse_settle(C, synth())
     assert r["locked"] == 1
     assert r["spe"] < 0.5e-12
     assert r["dj"] < 1e-12
@@ -79,30 +78,30 @@ def test_ideal_loop_measures_clean():
 
 
 def test_static_phase_error_is_measured():
-    r = loop.analyse(C, synth(spe=12e-12))
+    r = loop.analyse_settle(C, synth(spe=12e-12))
     assert r["spe"] == pytest.approx(12e-12, abs=0.5e-12)
     assert r["locked"] == 1
 
 
 def test_large_error_is_not_locked():
-    r = loop.analyse(C, synth(spe=25e-12))
+    r = loop.analyse_settle(C, synth(spe=25e-12))
     assert r["locked"] == 0
 
 
 def test_jitter_peak_to_peak():
-    r = loop.analyse(C, synth(jitter=20e-12))
+    r = loop.analyse_settle(C, synth(jitter=20e-12))
     assert 10e-12 < r["dj"] <= 23e-12
 
 
 def test_divider_error_is_counted():
-    r = loop.analyse(C, synth(bad_div=True))
+    r = loop.analyse_settle(C, synth(bad_div=True))
     assert r["div_errors"] >= 1
 
 
 def test_no_lock_flag():
     w = synth()
     w["v(lockv)"] = np.zeros_like(w["time"])
-    assert loop.analyse(C, w) == {"locked": 0}
+    assert loop.analyse_settle(C, w) == {"locked": 0}
 
 
 def test_edges_interpolate():
@@ -120,7 +119,7 @@ def test_figure_refuses_nan(capsys):
 def test_missing_divider_window_leaves_other_figures():
     w = synth()
     w["v(dv1)"] = np.zeros_like(w["time"])
-    r = loop.analyse(C, w)
+    r = loop.analyse_settle(C, w)
     assert r["locked"] == 1 and "dj" in r and "power_mw" in r
     assert "div_errors" not in r
 

@@ -1,10 +1,5 @@
-Megdel behavioural loop view, 150 MHz (not signed off; checks signs, gear ladder and sequence)
-* A VIEW ONLY: ideal detector, pump, line and combiner in a plain ngspice deck. Nothing that
-* signoff judges uses it. Run: make behavioural (ngspice -b in a scratch folder).
-*
-* Line: nine behavioural stages (a replica and eight), each a current into a 10 fF node,
-* I = C*0.6*(1 + (vctrl - 0.35))/DST, so D(vctrl) = 8*DST/(1 + vctrl - 0.35): the plan's
-* tuning law (higher vctrl is faster, D(0.35)/D(0.80) = 1.45).
+Megdel behavioural loop view, 150 MHz
+* line law D(vctrl) = 8*DST/(1 + vctrl - 0.35): higher vctrl is faster, D(0.35)/D(0.80) = 1.45
 .param vdd=1.2 tref=6.6667n dst=1.0n cst=10f
 .param v_slow=0.35 v_mid=0.633 v_fast=0.80
 .param ig3=10u ig2=2.6u ig1=0.64u ig0=0.25u
@@ -57,13 +52,10 @@ azero zero d_zero
 actl nctl d2 zero zero clk_ctl nctl dff1
 asu up clk_ctl zero zero su sub dff1
 asd dn clk_ctl zero zero sd sdb dff1
-arst rst_n_ev rst_ev inv1
-vrstn rstn 0 pwl(0 0 1n 0 1.01n {vdd})
-ars [rstn] [rst_n_ev] adcb
 
-* behavioural sequencer (Verilog through d_cosim): [rst sd su clk] -> [preset1 preset0 gear1 gear0 lock div1 div0 done]
-aseq [rst_ev sd su clk_ctl] [p1 p0 g1 g0 lk dv1 dv0 dn_] seq
-.model seq d_cosim simulation="ivlng" sim_args=["seq_beh"]
+* control RTL through d_cosim; the ideal line has no band and no harmonic bits
+aseq [zero zero zero sd su clk_ctl] [p1 p0 g1 g0 b2 b1 b0 i1 i0 dv1 dv0 lk lol rerr dn_] seq
+.model seq d_cosim simulation="ivlng" sim_args=["ctrl_beh"] delay=1p
 adac [up dn p1 p0 g1 g0 lk] [upa dna p1a p0a g1a g0a locka] dacb
 .model dacb dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
 

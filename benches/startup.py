@@ -1,0 +1,108 @@
+"""Megdel start-up bench"""
+import os
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(HERE, "common"))
+import loop  # noqa: E402
+import spice  # noqa: E402
+
+RAMP = 100e-9
+RESET_RELEASE = RAMP + 20e-9
+STOP_NS = 2600
+LOCK_HELD = 8
+
+
+def startup_run(c, folder):
+    """Supply ramp from 0 V with no initial condition, the logic's own band search, to lock."""
+    loop.compile_logic(c, folder, "ctl_startup", HANDOVER=0, RESET_NS="%.1f" % (RESET_RELEASE * 1e9),
+                       WIN1=LOCK_HELD, DIV_STEPS=0)
+    ramp = "pwl(0 0 %gn {vdd})" % (RAMP * 1e9)
+    body = "\n".join([
+        "vdd vdd 0 %s" % ramp, "vddl vddl 0 %s" % ramp,
+        loop.reference(),
+        loop.core_instance(loop.core_ports(c), "megdel_core"),
+        "cload clk_out 0 100f",
+        loop.logic(c, "ctl_startup"),
+    ])
+    vec = " ".join(["v(xcore.tap0)", "v(xcore.tap8)", "v(vctrl)", "v(lockv)", "v(rerrv)", "v(donev)",
+                    "v(b0)", "v(b1)", "v(b2)", "v(g0)", "v(g1)", "v(p0)", "v(p1)", "v(lost)"])
+    ctl = "\n".join([
+        "stop when v(donev) > %g" % (c["vdd"] / 2),
+        "tran 50p %gn" % STOP_NS,
+        "set filetype=binary",
+        "write startup.raw %s" % vec,
+    ])
+    spice.run(loop.deck(c, "Megdel start-up from a supply ramp, %s" % c["name"], body, ctl), folder,
+              "startup", timeout_s=2400)
+    return spice.read_raw(os.path.join(folder, "startup.raw"))
+
+
+def analyse(c, w):
+    """Lock flag from reset release, held to the end of the run, with the band in use."""
+    t = w["time"]
+    half = c["vdd"] / 2
+    rises = spice.edges(t, w["v(lockv)"], half)
+    falls = spice.edges(t, w["v(lockv)"], half, rising=False)
+    if len(rises) == 0:
+        print("# no lock flag in %.0f ns" % (t[-1] * 1e9), flush=True)
+        return {"locked": 0}
+    t_lock = rises[0]
+    held = not np.any(falls > t_lock) and w["v(rerrv)"][-1] < half and w["v(donev)"][-1] > half
+    band = sum(int(w["v(b%d)" % k][-1] > half) << k for k in range(3))
+    out = {"locked": int(held), "lock_cycles": (t_lock - RESET_RELEASE) / loop.T,
+           "t_lock_ns": t_lock * 1e9, "band": band}
+    _, errors = loop.cycle_errors(t, w["v(xcore.tap0)"], w["v(xcore.tap8)"], half, t_lock, t[-1])
+    if len(errors) == 0:
+        raise spice.SimError("no line cycles after the lock flag")
+    out["err_max"] = float(np.max(np.abs(errors)))
+    return out
+
+
+def model_lock_cycles(c, folder):
+    """Reset release to lock flag in the loop model at this corner, with the control RTL."""
+    bench, _, path = loop.model_params(c, os.path.join(folder, "model"))
+    records, failed = bench.run_cocotb("cold_start_cases", path, os.path.join(folder, "model"),
+                                       {"MEGDEL_REFERENCES": "%g" % loop.F_REF})
+    if failed or len(records) != 1 or records[0].get("lock_cycles") is None:
+        raise spice.SimError("the model's cold start at %.0f MHz gave no lock flag" % (loop.F_REF / 1e6))
+    return float(records[0]["lock_cycles"])
+
+
+def main():
+    c = spice.corner()
+    folder = c["dir"]
+    run = loop.Part("startup", lambda: startup_run(c, folder))
+    model = loop.Part("model", lambda: model_lock_cycles(c, folder))
+    run.start()
+    model.start()
+    run.join()
+    model.join()
+    if run.error:
+        raise spice.SimError("start-up run failed: %s" % run.error)
+    r = analyse(c, run.result)
+    spice.figure("locked_from_0v", r["locked"])
+    if "lock_cycles" in r:
+        spice.figure("lock_cycles", r["lock_cycles"])
+        spice.figure("band", r["band"])
+        spice.figure("err_max_ps", r["err_max"] * 1e12)
+        if model.error:
+            print("# model_lock_cycles not measured: %s" % model.error, flush=True)
+        else:
+            spice.figure("model_lock_cycles", model.result)
+            spice.figure("lock_match_pct", abs(model.result - r["lock_cycles"]) / r["lock_cycles"] * 100)
+    print("# ngspice CPU-minutes: %s" % ", ".join(
+        "%s %.1f" % (k, v / 60) for k, v in spice.CPU_SECONDS.items()), flush=True)
+    if model.error:
+        raise spice.SimError("model part failed: %s" % model.error)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spice.SimError as e:
+        print("startup bench error: %s" % e, file=sys.stderr)
+        sys.exit(1)
