@@ -22,12 +22,16 @@ SOURCE_EDGE = 1e-9
 FIRST_EDGE = 5e-9
 PIN_WIRE_F = 21e-15
 STEP = 0.01
-STEP_EDGE = 24
+STEP_EDGE = 32
 SETTLE_STOP_NS = 1800
 STEP_TAIL = 20
 STEP_MAX_CYCLES = 330
 WINDOW_WARM = 8
 WINDOW_TMAX = 8.3e-12
+DISTURB_EDGE = 60
+DISTURB_SHIFT = 0.015
+DISTURB_CYCLES = 100
+SENSE_DV = 0.02
 DEFAULT_PARTS = ("settle", "step")
 
 # core ports and the bench nets on them
@@ -146,16 +150,17 @@ def reference(period=T, step_edge=None, step=0.0, n_edges=0):
     stepped by STEP from edge STEP_EDGE on."""
     lines = ["rsrc src ref_in %d" % SOURCE_OHMS]
     if step_edge is None:
-        lines.insert(0, "vsrc src 0 pulse(0 {vdd} %.6gn %.6gn %.6gn %.6gn %.6gn)" % (
+        lines.insert(0, "vsrc src 0 pulse(0 {vdd} %.6fn %.6fn %.6fn %.6fn %.6fn)" % (
             FIRST_EDGE * 1e9, SOURCE_EDGE * 1e9, SOURCE_EDGE * 1e9,
             (period / 2 - SOURCE_EDGE) * 1e9, period * 1e9))
         return "\n".join(lines)
     rises = ref_edges(period, step_edge, step, n_edges)
+    # times to the femtosecond: a 1 us edge written to 6 digits is off by up to 5 ps
     pts = ["0 0"]
     for k, r in enumerate(rises):
         p = period * (1 + step) if k >= step_edge else period
-        pts += ["%.6gn 0" % (r * 1e9), "%.6gn {vdd}" % ((r + SOURCE_EDGE) * 1e9),
-                "%.6gn {vdd}" % ((r + p / 2) * 1e9), "%.6gn 0" % ((r + p / 2 + SOURCE_EDGE) * 1e9)]
+        pts += ["%.6fn 0" % (r * 1e9), "%.6fn {vdd}" % ((r + SOURCE_EDGE) * 1e9),
+                "%.6fn {vdd}" % ((r + p / 2) * 1e9), "%.6fn 0" % ((r + p / 2 + SOURCE_EDGE) * 1e9)]
     lines.insert(0, "vsrc src 0 pwl(%s)" % " ".join(pts))
     return "\n".join(lines)
 
@@ -202,14 +207,14 @@ def compile_logic(c, folder, program, **params):
 
 # ---------------------------------------------------------------- line runs
 
-def line_body(c, band, ic):
+def line_body(c, band, ic, supply="{vdd}"):
     """rx and the line as placed in the core (three standard tap inputs on every tap), with the
     core's own pump, capacitor and bias; the pump takes PRESET and is otherwise idle."""
     b = [(band >> k) & 1 for k in range(3)]
     loads = "\n".join("xl%d%s tap%d vdd 0 tload" % (k, s, k) for k in range(9) for s in "abc")
     preset1, vc = ("vdd", ic["v(vctrl)"]) if ic.get("preset") == "mid" else ("0", ic["v(vctrl)"])
     return "\n".join([
-        "vdd vdd 0 {vdd}",
+        "vdd vdd 0 %s" % supply,
         reference(),
         "xrx ref_in rxo vdd 0 rx",
         "xline rxo tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl b0 b1 b2 vdd 0 dline",
@@ -220,11 +225,11 @@ def line_body(c, band, ic):
     ] + ["vb%d b%d 0 {vdd*%d}" % (k, k, b[k]) for k in range(3)] + [".ic v(vctrl)=%g" % vc])
 
 
-def line_delay(c, band, folder, name, ic):
+def line_delay(c, band, folder, name, ic, supply="{vdd}"):
     """D = t(tap8) - t(tap0) of the last edges of a 65 ns run."""
     ctl = "\n".join(["tran 20p 65n 0 50p", "set filetype=binary",
                      "write %s.raw v(tap0) v(tap8) v(vctrl)" % name])
-    spice.run(deck(c, "line delay, band %d" % band, line_body(c, band, ic), ctl), folder, name)
+    spice.run(deck(c, "line delay, band %d" % band, line_body(c, band, ic, supply), ctl), folder, name)
     w = spice.read_raw(os.path.join(folder, name + ".raw"))
     t = w["time"]
     half = c["vdd"] / 2
@@ -351,6 +356,63 @@ def window_run(c, folder, band, v_lock):
     spice.run(deck(c, "Megdel loop window at 8.3 ps, %s" % c["name"], body, ctl), folder, "window",
               timeout_s=3600)
     return spice.read_raw(os.path.join(folder, "window.raw"))
+
+
+def supply_sensitivity(c, band, folder, v_lock):
+    """dD/dVDD at the lock point, from the line with the supply SENSE_DV low."""
+    d0, _ = line_delay(c, band, folder, "supply_nom", {"v(vctrl)": v_lock})
+    d1, _ = line_delay(c, band, folder, "supply_low", {"v(vctrl)": v_lock}, "%g" % (c["vdd"] - SENSE_DV))
+    print("# line supply sensitivity at the lock point: %.3f ps/mV" % ((d0 - d1) / SENSE_DV * 1e9), flush=True)
+    return (d0 - d1) / SENSE_DV
+
+
+def disturb_run(c, folder, band, v_lock, core_text, ports, kind, dv=0.0):
+    """From the lock point in track, a reference period step or a supply step that moves the
+    lock point by DISTURB_SHIFT of T, with the gear step-up and loss of lock left on."""
+    name = "disturb_" + kind
+    compile_logic(c, folder, "ctl_" + name, FORCE_BAND=band, TEST=5, TEST_AFTER=4, HANDOVER=1,
+                  HOLD_PRESET=0, HOLD_GEAR=0, WIN1=100000, DIV_STEPS=0)
+    n_edges = DISTURB_EDGE + DISTURB_CYCLES + 4
+    t_d = ref_edges(T, DISTURB_EDGE, 0.0, DISTURB_EDGE + 1)[-1]
+    if kind == "reference":
+        src, supply = reference(T, DISTURB_EDGE, DISTURB_SHIFT, n_edges), "{vdd}"
+        stop = ref_edges(T, DISTURB_EDGE, DISTURB_SHIFT, n_edges)[-1] - T
+    else:
+        # the step falls between two reference edges, over 1 ns
+        t_s = t_d - T / 2
+        src = reference()
+        supply = "pwl(0 {vdd} %.6fn {vdd} %.6fn %.6g)" % (t_s * 1e9, (t_s + 1e-9) * 1e9, c["vdd"] - dv)
+        stop = ref_edges(T, DISTURB_EDGE, 0.0, n_edges)[-1] - T
+    body = "\n".join([
+        "vdd vdd 0 %s" % supply, "vddl vddl 0 {vdd}",
+        src,
+        core_instance(ports, "megdel_core_noout"),
+        logic(c, "ctl_" + name),
+        ".ic v(vctrl)=%g v(xcore.xlos.vc)=0" % v_lock,
+    ])
+    ctl = "\n".join([
+        "tran 50p %.6gn" % (stop * 1e9),
+        "set filetype=binary",
+        "write %s.raw v(xcore.tap0) v(xcore.tap8) v(vctrl) v(g0) v(g1) v(lockv)" % name,
+    ])
+    spice.run(deck(c, "Megdel loop, %s step in lock, %s" % (kind, c["name"]), body, ctl, core_text),
+              folder, name, timeout_s=3600)
+    return spice.read_raw(os.path.join(folder, name + ".raw")), t_d
+
+
+def analyse_disturb(c, w, t_d):
+    """Cycles from the disturbance until |D - T| stays below 20 ps, and whether the lock flag,
+    set before it, stayed up."""
+    t = w["time"]
+    half = c["vdd"] / 2
+    rises = spice.edges(t, w["v(lockv)"], half)
+    falls = spice.edges(t, w["v(lockv)"], half, rising=False)
+    if len(rises) == 0 or rises[0] > t_d:
+        raise spice.SimError("no lock flag before the disturbance")
+    held = int(not np.any(falls > rises[0]))
+    _, errors = cycle_errors(t, w["v(xcore.tap0)"], w["v(xcore.tap8)"], half, t_d - 0.5 * T, t[-1])
+    return {"cycles": settle_cycles(errors, 20e-12, 16), "held": held,
+            "shift": float(np.max(np.abs(errors[:10])))}
 
 
 # ---------------------------------------------------------------- measurements
@@ -599,9 +661,9 @@ WINDOW_FIGURES = (("window_locked", "locked", 1), ("window_spe_ps", "spe", 1e12)
 def main(parts, strict):
     c = spice.corner()
     folder = c["dir"]
-    unknown = set(parts) - {"settle", "step", "window"}
+    unknown = set(parts) - {"settle", "step", "window", "disturb"}
     if unknown or not parts:
-        raise spice.SimError("parts are settle, step and window; asked for %s" % " ".join(parts))
+        raise spice.SimError("parts are settle, step, window and disturb; asked for %s" % " ".join(parts))
     band, seen = band_search(c, folder)
     d_mid, v_mid = seen[band]
     print("# band chosen by the search rule: %d" % band, flush=True)
@@ -617,10 +679,10 @@ def main(parts, strict):
         print("# lock point: vctrl = %.4f V" % lock["v"], flush=True)
         return lock["v"]
 
-    ready = Part("lock point", find_lock) if ("step" in parts or "window" in parts) else None
+    ready = Part("lock point", find_lock) if {"step", "window", "disturb"} & set(parts) else None
+    with open(os.path.join(c["root"], "analog/megdel_core.sp")) as f:
+        core_text, ports = core_without_output(f.read())
     if "step" in parts:
-        with open(os.path.join(c["root"], "analog/megdel_core.sp")) as f:
-            core_text, ports = core_without_output(f.read())
 
         def step():
             ready.join()
@@ -636,6 +698,20 @@ def main(parts, strict):
                 raise spice.SimError("no lock point: %s" % ready.error)
             return window_run(c, folder, band, lock["v"])
         threads["window"] = Part("window", window)
+    if "disturb" in parts:
+        sense = {}
+
+        def disturb(kind):
+            ready.join()
+            if ready.error:
+                raise spice.SimError("no lock point: %s" % ready.error)
+            if kind == "supply":
+                sense["dd_dv"] = supply_sensitivity(c, band, folder, lock["v"])
+                sense["dv"] = DISTURB_SHIFT * T / abs(sense["dd_dv"])
+                return disturb_run(c, folder, band, lock["v"], core_text, ports, kind, sense["dv"])
+            return disturb_run(c, folder, band, lock["v"], core_text, ports, kind)
+        threads["disturb_reference"] = Part("disturb_reference", lambda: disturb("reference"))
+        threads["disturb_supply"] = Part("disturb_supply", lambda: disturb("supply"))
     for th in ([ready] if ready else []) + list(threads.values()):
         th.start()
     for th in threads.values():
@@ -650,6 +726,8 @@ def main(parts, strict):
             print("# settling analysis failed: %s" % e, flush=True)
             r = {"locked": 0}
         spice.figure("locked", r["locked"])
+        if r["locked"] != 1:
+            missing.append("locked")
         if "spe" in r:
             print_figures(r, SETTLE_FIGURES)
         missing += [n for n, k, _ in SETTLE_FIGURES if k not in r]
@@ -673,13 +751,27 @@ def main(parts, strict):
         except (spice.SimError, IndexError, ValueError) as e:
             print("# window not measured: %s" % e, flush=True)
             missing.append("window")
+    for kind in ("reference", "supply"):
+        th = threads.get("disturb_" + kind)
+        if th is None or th.error:
+            continue
+        try:
+            r = analyse_disturb(c, *th.result)
+            if kind == "supply":
+                spice.figure("dr21_supply_step_mv", sense["dv"] * 1e3)
+            spice.figure("dr21_%s_shift_ps" % kind, r["shift"] * 1e12)
+            spice.figure("dr21_%s_cycles" % kind, r["cycles"])
+            spice.figure("dr21_%s_lock_held" % kind, r["held"])
+        except (spice.SimError, IndexError, ValueError) as e:
+            print("# DR21 %s step not measured: %s" % (kind, e), flush=True)
+            missing.append("dr21_" + kind)
     cpu = sum(spice.CPU_SECONDS.values()) / 60
     print("# ngspice CPU-minutes: %s; total %.1f" % (
         ", ".join("%s %.1f" % (k, v / 60) for k, v in spice.CPU_SECONDS.items()), cpu), flush=True)
     if failed:
         raise spice.SimError("parts failed: %s" % ", ".join(failed))
     if strict and missing:
-        raise spice.SimError("figures not measured: %s" % ", ".join(missing))
+        raise spice.SimError("not locked, or figures not measured: %s" % ", ".join(missing))
 
 
 if __name__ == "__main__":

@@ -77,6 +77,14 @@ def test_stepped_reference_periods():
     assert pts[1] - pts[0] == pytest.approx(1e-9, rel=1e-5)
 
 
+def test_late_reference_edges_keep_their_period():
+    src = loop.reference(T, 30, 0.01, 300).splitlines()[0]
+    pts = np.array([float(v.rstrip("n")) for v in re.findall(r"([0-9.e+-]+)n", src)]) * 1e-9
+    periods = np.diff(pts[0::4])
+    assert pts[-1] > 1.9e-6
+    assert np.max(np.abs(periods[40:] - 1.01 * T)) < 1e-15
+
+
 def test_plain_reference_is_half_duty():
     src = loop.reference().splitlines()[0]
     args = [float(v.rstrip("n")) for v in re.findall(r"([0-9.e+-]+)n", src)]

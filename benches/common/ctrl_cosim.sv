@@ -4,6 +4,7 @@
 module ctrl_cosim #(
   parameter int         FORCE_BAND   = -1,     // written to BAND with force, or left alone
   parameter logic [2:0] TEST         = 3'b000,
+  parameter int         TEST_AFTER   = -1,     // written to TEST once the pins are handed over
   parameter logic       HANDOVER     = 1'b0,   // hold the pins at HOLD_* until the release
   parameter logic [1:0] HOLD_PRESET  = 2'b10,
   parameter logic [1:0] HOLD_GEAR    = 2'b11,
@@ -65,10 +66,15 @@ module ctrl_cosim #(
 
   // Write TEST before BAND: the release fires once force and TEST[2] are both in place.
   logic done = 1'b0;
+  logic handed = !HANDOVER;
   initial begin
     @(posedge rst_n);
     if (TEST != 3'b000) host_write(3'd3, {5'd0, TEST});
     if (FORCE_BAND >= 0) host_write(3'd0, 8'(4'b1000 | FORCE_BAND));
+    if (TEST_AFTER >= 0) begin
+      wait (handed);
+      host_write(3'd3, 8'(TEST_AFTER));
+    end
 
     if (STEP_NS > 0.0) begin
       // end the run once the line has crossed the new period and settled
@@ -92,7 +98,6 @@ module ctrl_cosim #(
   end
 
   // hand the pins to the logic once it has released the pump
-  logic handed = !HANDOVER;
   always @(posedge clk_ctl)
     if (!handed && rst_n && !lost && preset == 2'b00) begin
       handed <= 1'b1;

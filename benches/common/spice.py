@@ -50,6 +50,8 @@ def prepare(folder):
 
 
 CPU_SECONDS = {}
+# MEGDEL_SIM_JOBS caps the ngspice runs a bench keeps going at once (default: no cap)
+_JOBS = threading.BoundedSemaphore(int(os.environ.get("MEGDEL_SIM_JOBS", "0")) or 1000)
 
 
 def run(deck_text, folder, name, timeout_s=3600):
@@ -59,8 +61,8 @@ def run(deck_text, folder, name, timeout_s=3600):
     with open(path, "w") as f:
         f.write(deck_text)
     log = os.path.join(folder, name + ".log")
-    print("# %s: ngspice started" % name, flush=True)
-    with open(log, "w") as f:
+    with _JOBS, open(log, "w") as f:
+        print("# %s: ngspice started" % name, flush=True)
         proc = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=f,
                                 stderr=subprocess.STDOUT)
         timer = threading.Timer(timeout_s, proc.kill)
