@@ -591,34 +591,26 @@ def model_bench(c):
 
 
 def model_params(c, folder):
-    """(model bench module, Params, path of the JSON) measured in FOLDER at this corner."""
-    bench = model_bench(c)
+    """(Params, path of their JSON) from the model's block runs at this corner, in FOLDER."""
+    import blocks
+    sys.path.insert(0, c["root"])
+    from model.params import Params
     os.makedirs(folder, exist_ok=True)
-    tree, _ = bench.measure(dict(c, dir=folder))
+    tree, _ = blocks.measure_model(dict(c, dir=folder))
     path = os.path.join(folder, "model_%s.json" % c["name"])
     with open(path, "w") as f:
         json.dump(tree, f, indent=1)
-    return bench, bench.Params.load(tree), path
+    return Params.load(tree), path
 
 
-def model_step(c, folder, band):
-    """n_m: the loop model at this corner, from its own lock point in the band, in track."""
-    bench, params, _ = model_params(c, os.path.join(folder, "model"))
-    from model.line import Line
-    from model.loop import Plant
-    v_lock = Line(params).lock_point(band, T)
-    if v_lock is None:
-        raise spice.SimError("the model's band %d cannot reach T" % band)
-    plant = Plant(params, F_REF, sigma_s=0.0, vctrl0=v_lock)
-    codes = (0, 0, band, 1)
-    for _ in range(STEP_EDGE):
-        plant.cycle(*codes)
-    plant.set_ref(F_REF / (1 + STEP))
-    errors = []
-    for _ in range(STEP_MAX_CYCLES):
-        plant.cycle(*codes)
-        errors.append(plant.e_s)
-    return settle_cycles(np.array(errors), 0.1 * STEP * T, 16)
+def model_step(c, folder):
+    """n_m: the loop model's own +1 % step count at this corner, noiseless like the run."""
+    params, _ = model_params(c, os.path.join(folder, "model"))
+    from model.step import step_response
+    n, _ = step_response(params, F_REF, step=STEP)
+    if n is None:
+        raise spice.SimError("the model never stayed within 10 % of the step")
+    return n
 
 
 # ---------------------------------------------------------------- main
@@ -635,9 +627,9 @@ class Part(threading.Thread):
     def run(self):
         try:
             self.result = self.work()
-        except (spice.SimError, OSError, ValueError, ImportError) as e:
+        except Exception as e:  # noqa: BLE001  (any failure of a part fails the bench)
             self.error = e
-            print("# part %s failed: %s" % (self.name, e), flush=True)
+            print("# part %s failed: %s: %s" % (self.name, type(e).__name__, e), flush=True)
 
 
 def print_figures(r, names):
@@ -690,7 +682,7 @@ def main(parts, strict):
                 raise spice.SimError("no lock point: %s" % ready.error)
             return step_run(c, folder, band, lock["v"], core_text, ports)
         threads["step"] = Part("step", step)
-        threads["model"] = Part("model", lambda: model_step(c, folder, band))
+        threads["model"] = Part("model", lambda: model_step(c, folder))
     if "window" in parts:
         def window():
             ready.join()

@@ -64,7 +64,8 @@ def analyse(c, w):
 
 def model_lock_cycles(c, folder):
     """Reset release to lock flag in the loop model at this corner, with the control RTL."""
-    bench, _, path = loop.model_params(c, os.path.join(folder, "model"))
+    _, path = loop.model_params(c, os.path.join(folder, "model"))
+    bench = loop.model_bench(c)
     records, failed = bench.run_cocotb("cold_start_cases", path, os.path.join(folder, "model"),
                                        {"MEGDEL_REFERENCES": "%g" % loop.F_REF})
     if failed or len(records) != 1 or records[0].get("lock_cycles") is None:
