@@ -285,7 +285,7 @@ def lock_point(c, band, folder, d_mid, v_mid):
 def settle_run(c, folder, band, v_mid):
     """From v_mid in the forced band, released by the logic, to lock and through /1, /2, /4."""
     compile_logic(c, folder, "ctl_settle", FORCE_BAND=band, TEST=4, HANDOVER=1, HOLD_PRESET=2,
-                  HOLD_GEAR=3, WIN1=16, WIN2=4, WIN4=5, DIV_STEPS=1)
+                  HOLD_GEAR=3, WIN1=12, WIN2=1, WIN4=3, DIV_STEPS=1)
     body = "\n".join([
         "vdd vdd 0 {vdd}", "vddl vddl 0 {vdd}",
         reference(),

@@ -231,3 +231,45 @@ def test_missing_kit_is_named(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(spice.SimError, match="ihp-sg13g2"):
         spice.prepare(str(tmp_path))
+
+
+# ---------------------------------------------------------------- disturbance
+
+def disturb_wave(shift_ps=100.0, rate_ps=4.0, drop_flag=False, n=150, k=60):
+    """A locked line knocked off by SHIFT_PS at cycle K and walked back at RATE_PS a cycle."""
+    dt = 2e-12
+    rises = 5e-9 + np.arange(n) * T
+    err = np.zeros(n)
+    for i in range(k, n):
+        err[i] = max(shift_ps - rate_ps * (i - k), 0.0) * 1e-12
+    t = np.arange(0, rises[-1] + 2 * T, dt)
+    t_lock = rises[20]
+    lock = t > t_lock
+    if drop_flag:
+        lock &= ~((t > rises[k + 5]) & (t < rises[k + 9]))
+    w = {"time": t, "v(xcore.tap0)": square(t, rises, T / 2),
+         "v(xcore.tap8)": square(t, rises[1:] + err[:-1], T / 2), "v(lockv)": VDD * lock}
+    return w, rises[k]
+
+
+def test_disturbance_closes_at_the_known_cycle():
+    # 100 ps walked back at 4 ps a cycle: below 20 ps after (100 - 20) / 4 = 20 cycles
+    w, t_d = disturb_wave()
+    r = loop.analyse_disturb(C, w, t_d)
+    assert r["held"] == 1
+    assert 20 <= r["cycles"] <= 21
+    assert r["shift"] == pytest.approx(100e-12, abs=1e-12)
+
+
+def test_disturbance_half_rate_and_dropped_flag():
+    w, t_d = disturb_wave(rate_ps=2.0)
+    assert 40 <= loop.analyse_disturb(C, w, t_d)["cycles"] <= 41
+    w, t_d = disturb_wave(drop_flag=True)
+    assert loop.analyse_disturb(C, w, t_d)["held"] == 0
+
+
+def test_disturbance_without_lock_fails():
+    w, t_d = disturb_wave()
+    w["v(lockv)"] = np.zeros_like(w["time"])
+    with pytest.raises(spice.SimError):
+        loop.analyse_disturb(C, w, t_d)
