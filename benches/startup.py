@@ -55,9 +55,14 @@ def analyse(c, w):
     band = sum(int(w["v(b%d)" % k][-1] > half) << k for k in range(3))
     out = {"locked": int(held), "lock_cycles": (t_lock - RESET_RELEASE) / loop.T,
            "t_lock_ns": t_lock * 1e9, "band": band}
-    _, errors = loop.cycle_errors(t, w["v(xcore.tap0)"], w["v(xcore.tap8)"], half, t_lock, t[-1])
-    if len(errors) == 0:
-        raise spice.SimError("no line cycles after the lock flag")
+    # the line drops edges while it is nearly stopped at power-up, so edges do not pair by count:
+    # after the lock flag each tap8 edge is paired with the nearest tap0 edge
+    r0 = spice.edges(t, w["v(xcore.tap0)"], half)
+    r8 = spice.edges(t, w["v(xcore.tap8)"], half)
+    r8 = r8[r8 > t_lock]
+    if len(r8) < 4 or len(r0) == 0:
+        raise spice.SimError("too few line cycles after the lock flag")
+    errors = np.array([e - r0[np.argmin(np.abs(r0 - e))] for e in r8])
     out["err_max"] = float(np.max(np.abs(errors)))
     return out
 
