@@ -22,9 +22,9 @@ SOURCE_EDGE = 1e-9
 FIRST_EDGE = 5e-9
 PIN_WIRE_F = 21e-15
 STEP = 0.01
-STEP_EDGE = 32
+STEP_EDGE = 20
 SETTLE_STOP_NS = 1800
-STEP_TAIL = 20
+STEP_TAIL = 12
 STEP_MAX_CYCLES = 330
 WINDOW_WARM = 8
 WINDOW_TMAX = 8.3e-12
@@ -285,7 +285,7 @@ def lock_point(c, band, folder, d_mid, v_mid):
 def settle_run(c, folder, band, v_mid):
     """From v_mid in the forced band, released by the logic, to lock and through /1, /2, /4."""
     compile_logic(c, folder, "ctl_settle", FORCE_BAND=band, TEST=4, HANDOVER=1, HOLD_PRESET=2,
-                  HOLD_GEAR=3, WIN1=12, WIN2=1, WIN4=3, DIV_STEPS=1)
+                  HOLD_GEAR=3, WIN1=15, WIN2=1, WIN4=3, DIV_STEPS=1)
     body = "\n".join([
         "vdd vdd 0 {vdd}", "vddl vddl 0 {vdd}",
         reference(),
