@@ -254,8 +254,7 @@ def band_search(c, folder):
         seen[trial] = line_delay(c, trial, folder, "dmid_b%d" % trial,
                                  {"preset": "mid", "v(vctrl)": 0.63})
         d, vmid = seen[trial]
-        print("# band %d: D(v_mid = %.3f V) = %.1f ps (T = %.1f ps)" % (trial, vmid, d * 1e12, T * 1e12),
-              flush=True)
+        spice.say("# band %d: D(v_mid = %.3f V) = %.1f ps (T = %.1f ps)" % (trial, vmid, d * 1e12, T * 1e12))
         if d < T:
             band = trial
     if band not in seen:
@@ -269,7 +268,7 @@ def lock_point(c, band, folder, d_mid, v_mid):
     v = v_mid - 0.05 if d_mid < T else v_mid + 0.05
     for k in range(3):
         d, _ = line_delay(c, band, folder, "lockpt_%d" % k, {"v(vctrl)": v})
-        print("# lock point search: D(%.4f V) = %.2f ps" % (v, d * 1e12), flush=True)
+        spice.say("# lock point search: D(%.4f V) = %.2f ps" % (v, d * 1e12))
         points.append((v, d))
         (va, da), (vb, db) = sorted(points, key=lambda p: abs(p[1] - T))[:2]
         if da == db:
@@ -362,7 +361,7 @@ def supply_sensitivity(c, band, folder, v_lock):
     """dD/dVDD at the lock point, from the line with the supply SENSE_DV low."""
     d0, _ = line_delay(c, band, folder, "supply_nom", {"v(vctrl)": v_lock})
     d1, _ = line_delay(c, band, folder, "supply_low", {"v(vctrl)": v_lock}, "%g" % (c["vdd"] - SENSE_DV))
-    print("# line supply sensitivity at the lock point: %.3f ps/mV" % ((d0 - d1) / SENSE_DV * 1e9), flush=True)
+    spice.say("# line supply sensitivity at the lock point: %.3f ps/mV" % ((d0 - d1) / SENSE_DV * 1e9))
     return (d0 - d1) / SENSE_DV
 
 
@@ -525,7 +524,7 @@ def analyse_settle(c, w):
     half = c["vdd"] / 2
     lock_t = spice.edges(t, w["v(lockv)"], half)
     if len(lock_t) == 0:
-        print("# no lock flag in %.0f ns" % (t[-1] * 1e9), flush=True)
+        spice.say("# no lock flag in %.0f ns" % (t[-1] * 1e9))
         return {"locked": 0}
     t_lock = lock_t[0]
     release = spice.edges(t, w["v(p1)"], half, rising=False)
@@ -541,13 +540,13 @@ def analyse_settle(c, w):
         try:
             out.update(part(c, w, out["w0"], out["w1"]))
         except (spice.SimError, IndexError, ValueError) as e:
-            print("# %s: not measured: %s" % (part.__doc__.split(" of")[0], e), flush=True)
+            spice.say("# %s: not measured: %s" % (part.__doc__.split(" of")[0], e))
     try:
         if len(div2) == 0 or len(div4) == 0:
             raise spice.SimError("the run did not reach divide by %d" % (2 if len(div2) == 0 else 4))
         out.update(divider_errors(c, w, div2[0], div4[0]))
     except (spice.SimError, IndexError, ValueError) as e:
-        print("# div_errors: not measured: %s" % e, flush=True)
+        spice.say("# div_errors: not measured: %s" % e)
     return out
 
 
@@ -629,7 +628,7 @@ class Part(threading.Thread):
             self.result = self.work()
         except Exception as e:  # noqa: BLE001  (any failure of a part fails the bench)
             self.error = e
-            print("# part %s failed: %s: %s" % (self.name, type(e).__name__, e), flush=True)
+            spice.say("# part %s failed: %s: %s" % (self.name, type(e).__name__, e))
 
 
 def print_figures(r, names):
@@ -637,7 +636,7 @@ def print_figures(r, names):
         if key in r:
             spice.figure(name, r[key] * scale)
         else:
-            print("# %s not measured" % name, flush=True)
+            spice.say("# %s not measured" % name)
 
 
 SETTLE_FIGURES = (("spe_ps", "spe", 1e12), ("dj_pp_ps", "dj", 1e12),
@@ -658,7 +657,7 @@ def main(parts, strict):
         raise spice.SimError("parts are settle, step, window and disturb; asked for %s" % " ".join(parts))
     band, seen = band_search(c, folder)
     d_mid, v_mid = seen[band]
-    print("# band chosen by the search rule: %d" % band, flush=True)
+    spice.say("# band chosen by the search rule: %d" % band)
     spice.figure("band", band)
 
     threads = {}
@@ -668,7 +667,7 @@ def main(parts, strict):
 
     def find_lock():
         lock["v"] = lock_point(c, band, folder, d_mid, v_mid)
-        print("# lock point: vctrl = %.4f V" % lock["v"], flush=True)
+        spice.say("# lock point: vctrl = %.4f V" % lock["v"])
         return lock["v"]
 
     ready = Part("lock point", find_lock) if {"step", "window", "disturb"} & set(parts) else None
@@ -715,7 +714,7 @@ def main(parts, strict):
         try:
             r = analyse_settle(c, threads["settle"].result)
         except (spice.SimError, IndexError, ValueError) as e:
-            print("# settling analysis failed: %s" % e, flush=True)
+            spice.say("# settling analysis failed: %s" % e)
             r = {"locked": 0}
         spice.figure("locked", r["locked"])
         if r["locked"] != 1:
@@ -732,7 +731,7 @@ def main(parts, strict):
             spice.figure("step_n_m", n_m)
             spice.figure("step_match_pct", abs(n_m - n_t) / max(n_t, 1) * 100)
         except (spice.SimError, IndexError, ValueError) as e:
-            print("# step_match_pct not measured: %s" % e, flush=True)
+            spice.say("# step_match_pct not measured: %s" % e)
             missing.append("step_match_pct")
     if "window" in threads and not threads["window"].error:
         w = threads["window"].result
@@ -741,7 +740,7 @@ def main(parts, strict):
             r.update(output_clock(c, w, r["w0"], r["w1"]))
             print_figures(r, WINDOW_FIGURES)
         except (spice.SimError, IndexError, ValueError) as e:
-            print("# window not measured: %s" % e, flush=True)
+            spice.say("# window not measured: %s" % e)
             missing.append("window")
     for kind in ("reference", "supply"):
         th = threads.get("disturb_" + kind)
@@ -755,7 +754,7 @@ def main(parts, strict):
             spice.figure("dr21_%s_cycles" % kind, r["cycles"])
             spice.figure("dr21_%s_lock_held" % kind, r["held"])
         except (spice.SimError, IndexError, ValueError) as e:
-            print("# DR21 %s step not measured: %s" % (kind, e), flush=True)
+            spice.say("# DR21 %s step not measured: %s" % (kind, e))
             missing.append("dr21_" + kind)
     cpu = sum(spice.CPU_SECONDS.values()) / 60
     print("# ngspice CPU-minutes: %s; total %.1f" % (

@@ -48,7 +48,7 @@ def analyse(c, w):
     rises = spice.edges(t, w["v(lockv)"], half)
     falls = spice.edges(t, w["v(lockv)"], half, rising=False)
     if len(rises) == 0:
-        print("# no lock flag in %.0f ns" % (t[-1] * 1e9), flush=True)
+        spice.say("# no lock flag in %.0f ns" % (t[-1] * 1e9))
         return {"locked": 0}
     t_lock = rises[0]
     held = not np.any(falls > t_lock) and w["v(rerrv)"][-1] < half and w["v(donev)"][-1] > half
@@ -96,7 +96,7 @@ def main():
         spice.figure("band", r["band"])
         spice.figure("err_max_ps", r["err_max"] * 1e12)
         if model.error:
-            print("# model_lock_cycles not measured: %s" % model.error, flush=True)
+            spice.say("# model_lock_cycles not measured: %s" % model.error)
         else:
             spice.figure("model_lock_cycles", model.result)
             spice.figure("lock_match_pct", abs(model.result - r["lock_cycles"]) / r["lock_cycles"] * 100)

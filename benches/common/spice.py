@@ -1,6 +1,7 @@
 """ngspice runs for command benches"""
 import os
 import subprocess
+import sys
 import threading
 
 import numpy as np
@@ -50,6 +51,14 @@ def prepare(folder):
 
 
 CPU_SECONDS = {}
+
+
+def say(line):
+    """One progress line in one write, so lines of parallel runs never interleave."""
+    sys.stdout.write(line + "\n")
+    sys.stdout.flush()
+
+
 # MEGDEL_SIM_JOBS caps the ngspice runs a bench keeps going at once (default: no cap)
 _JOBS = threading.BoundedSemaphore(int(os.environ.get("MEGDEL_SIM_JOBS", "0")) or 1000)
 
@@ -62,7 +71,7 @@ def run(deck_text, folder, name, timeout_s=3600):
         f.write(deck_text)
     log = os.path.join(folder, name + ".log")
     with _JOBS, open(log, "w") as f:
-        print("# %s: ngspice started" % name, flush=True)
+        say("# %s: ngspice started" % name)
         proc = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=f,
                                 stderr=subprocess.STDOUT)
         timer = threading.Timer(timeout_s, proc.kill)
@@ -71,7 +80,7 @@ def run(deck_text, folder, name, timeout_s=3600):
         timed_out = not timer.is_alive()
         timer.cancel()
     CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
-    print("# %s: ngspice ended after %.1f CPU-minutes" % (name, CPU_SECONDS[name] / 60), flush=True)
+    say("# %s: ngspice ended after %.1f CPU-minutes" % (name, CPU_SECONDS[name] / 60))
     if timed_out:
         raise SimError("%s: ngspice timed out after %d s" % (name, timeout_s))
     with open(log) as f:
