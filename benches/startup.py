@@ -71,8 +71,16 @@ def model_lock_cycles(c, folder):
     """Reset release to lock flag in the loop model at this corner, with the control RTL."""
     _, path = loop.model_params(c, os.path.join(folder, "model"))
     bench = loop.model_bench(c)
-    records, failed = bench.run_cocotb("cold_start_cases", path, os.path.join(folder, "model"),
-                                       {"MEGDEL_REFERENCES": "%g" % loop.F_REF})
+
+    # cocotb's simulator gets this sys.path: keep benches/ off it, where model.py would shadow
+    # the model package
+    saved = list(sys.path)
+    sys.path[:] = [p for p in sys.path if os.path.abspath(p or os.curdir) != HERE]
+    try:
+        records, failed = bench.run_cocotb("cold_start_cases", path, os.path.join(folder, "model"),
+                                           {"MEGDEL_REFERENCES": "%g" % loop.F_REF})
+    finally:
+        sys.path[:] = saved
     if failed or len(records) != 1 or records[0].get("lock_cycles") is None:
         raise spice.SimError("the model's cold start at %.0f MHz gave no lock flag" % (loop.F_REF / 1e6))
     return float(records[0]["lock_cycles"])
