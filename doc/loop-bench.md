@@ -84,7 +84,8 @@ the part cannot be measured. The window part at a corner is bench loop_window, f
 Figures of the runs made while the benches were built, 150 MHz, schematic, with the circuits
 of commit 9925283 and the control RTL as it stood on its own branch. Each row names the bench
 and part that made it. The settling part ran at tt with commit 9e8dc9c (16 clk_ctl cycles at /1)
-and at ss_hot with commit e49fa8b (15). The step part ran with commit b9d931a, the window part with commit a160e96, and the start-up
+and at ss_hot with commit e49fa8b (15). The step part ran with commit b9d931a, the window part with commit a160e96, the disturbance part
+with commit 5d122fc, and the start-up
 run with commit a2818d7, its waveforms measured by the analysis of commit 878f954.
 
 | figure | tt | ss_hot | run |
@@ -103,6 +104,8 @@ run with commit a2818d7, its waveforms measured by the analysis of commit 878f95
 | step_n_t, step_n_m, step_match_pct | 127, 90, 29.1 | | loop, step part |
 | window_locked, window_spe_ps, window_dj_pp_ps | 1, 5.49, 9.82 | | loop_window, window part |
 | window_duty_min_pct, window_duty_max_pct | 48.73, 49.71 | | loop_window, window part |
+| dr21_reference_shift_ps, dr21_reference_cycles, dr21_reference_lock_held | 101.7, 28, 1 | | loop_disturb, disturb part |
+| dr21_supply_step_mv, dr21_supply_shift_ps, dr21_supply_cycles, dr21_supply_lock_held | 29.3, 96.3, 37, 1 | | loop_disturb, disturb part |
 | locked_from_0v, lock_cycles (reset release to flag) | 1, 194.3 | | startup |
 | model_lock_cycles, lock_match_pct | 150, 22.8 | | the model bench's cocotb cold start with the RTL at 150 MHz, on the parameters of the step part's block runs |
 
@@ -110,6 +113,12 @@ At tt the systematic tap spacing misses its 1 % row with the band bits on the
 logic's own buffers (doc/failures/loop-tap-spacing-band-drive.md). The step and start-up
 comparisons with the model miss their 20 % (doc/failures/loop-step-match.md,
 doc/failures/startup-bias-delay.md).
+
+After a disturbance that moves the lock point by 1.5 % of T, the transistor loop at tt is back
+within 20 ps of T for good after 28 reference cycles (reference period step) and 37 cycles (a
+supply step of 29 mV down, the line's sensitivity at the lock point being -3.41 ps/mV), with the
+lock flag held both times, against DR21's 60 cycles. The gear steps up to 8 and back, as the
+control rules ask.
 
 ## Cost
 Every figure below is the CPU time of one ngspice process with one thread.
@@ -137,6 +146,7 @@ CPU-minutes of each run of the benches (ngspice's own, from the bench's log).
 | step part | 15.7 | |
 | model block runs (blocks.measure_model) | 6.2 | |
 | window part (292 ns at 8.3 ps) | 17.7 | |
+| disturbance part: supply sensitivity, reference step, supply step | 0.7, 12.9, 11.3 | |
 | start-up bench (ngspice) | 24.8 | |
 
 The loop bench in CI (settling and step parts with the model) therefore takes about 51
