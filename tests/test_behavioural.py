@@ -1,5 +1,4 @@
-"""The behavioural loop view (ideal blocks and the bench sequencer) locks at 150 MHz:
-the signs, the gear ladder and the sequence are right before any transistor is in."""
+"""Behavioural loop view with the control RTL"""
 import os
 import re
 import subprocess
