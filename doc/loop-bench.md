@@ -84,33 +84,34 @@ the part cannot be measured. The window part at a corner is bench loop_window, f
 Figures of the runs made while the benches were built, 150 MHz, schematic, with the circuits
 of commit 9925283 and the control RTL as it stood on its own branch. Each row names the bench
 and part that made it. The settling part ran at tt with commit 9e8dc9c (16 clk_ctl cycles at /1)
-and at ss_hot with commit e49fa8b (15). The step part ran with commit b9d931a, the window part with commit a160e96, the disturbance part
+and at ss_hot with commit e49fa8b (15), through bench loop_main. At ff_cold the whole loop bench
+(settling and step parts with the model) ran with commit b8265fe. The step part ran with commit b9d931a, the window part with commit a160e96, the disturbance part
 with commit 5d122fc, and the start-up
 run with commit a2818d7, its waveforms measured by the analysis of commit 878f954.
 
-| figure | tt | ss_hot | run |
-|---|---|---|---|
-| band (search rule) | 1 | 0 | loop, band search |
-| locked | 1 | 1 | loop_main, settling part |
-| lock_cycles (release to flag) | 98 | 136 | loop_main, settling part |
-| spe_ps | 3.59 | 3.74 | loop_main, settling part |
-| dj_pp_ps | 8.37 | 6.13 | loop_main, settling part |
-| duty_min_pct, duty_max_pct | 48.98, 49.80 | 48.35, 49.43 | loop_main, settling part |
-| div_errors | 0 | 0 | loop_main, settling part |
-| power_mw | 1.27 | 1.02 | loop_main, settling part |
-| tap_sys_pct | 1.008 | 0.65 | loop_main, settling part |
-| vctrl_lock_v | 0.540 | 0.508 | loop_main, settling part |
-| lock point from the secant runs (V) | 0.5399 | | loop, step part |
-| step_n_t, step_n_m, step_match_pct | 127, 90, 29.1 | | loop, step part |
-| window_locked, window_spe_ps, window_dj_pp_ps | 1, 5.49, 9.82 | | loop_window, window part |
-| window_duty_min_pct, window_duty_max_pct | 48.73, 49.71 | | loop_window, window part |
-| dr21_reference_shift_ps, dr21_reference_cycles, dr21_reference_lock_held | 101.7, 28, 1 | | loop_disturb, disturb part |
-| dr21_supply_step_mv, dr21_supply_shift_ps, dr21_supply_cycles, dr21_supply_lock_held | 29.3, 96.3, 37, 1 | | loop_disturb, disturb part |
-| locked_from_0v, lock_cycles (reset release to flag) | 1, 194.3 | | startup |
-| model_lock_cycles, lock_match_pct | 150, 22.8 | | the model bench's cocotb cold start with the RTL at 150 MHz, on the parameters of the step part's block runs |
+| figure | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|
+| band (search rule) | 1 | 0 | 2 | loop, band search |
+| locked | 1 | 1 | 1 | settling part |
+| lock_cycles (release to flag) | 98 | 136 | 86 | settling part |
+| spe_ps | 3.59 | 3.74 | 3.01 | settling part |
+| dj_pp_ps | 8.37 | 6.13 | 17.06 | settling part |
+| duty_min_pct, duty_max_pct | 48.98, 49.80 | 48.35, 49.43 | 49.07, 50.28 | settling part |
+| div_errors | 0 | 0 | 0 | settling part |
+| power_mw | 1.27 | 1.02 | 1.62 | settling part |
+| tap_sys_pct | 1.008 | 0.65 | 1.41 | settling part |
+| vctrl_lock_v | 0.540 | 0.508 | 0.562 | settling part |
+| lock point from the secant runs (V) | 0.5399 | | 0.5631 | step part |
+| step_n_t, step_n_m, step_match_pct | 127, 90, 29.1 | | 140, 92, 34.3 | step part |
+| window_locked, window_spe_ps, window_dj_pp_ps | 1, 5.49, 9.82 | | | window part |
+| window_duty_min_pct, window_duty_max_pct | 48.73, 49.71 | | | window part |
+| dr21_reference_shift_ps, dr21_reference_cycles, dr21_reference_lock_held | 101.7, 28, 1 | | | disturb part |
+| dr21_supply_step_mv, dr21_supply_shift_ps, dr21_supply_cycles, dr21_supply_lock_held | 29.3, 96.3, 37, 1 | | | disturb part |
+| locked_from_0v, lock_cycles (reset release to flag) | 1, 194.3 | | | start-up bench |
+| model_lock_cycles, lock_match_pct | 150, 22.8 | | | the model bench's cocotb cold start with the RTL at 150 MHz, on the parameters of the step part's block runs |
 
-At tt the systematic tap spacing misses its 1 % row with the band bits on the
-logic's own buffers (doc/failures/loop-tap-spacing-band-drive.md). The step and start-up
+At tt (1.008 %) and ff_cold (1.41 %) the systematic tap spacing misses its 1 % with the band
+bits on the logic's own buffers (doc/failures/loop-tap-spacing-band-drive.md). The step and start-up
 comparisons with the model miss their 20 % (doc/failures/loop-step-match.md,
 doc/failures/startup-bias-delay.md).
 
@@ -138,16 +139,18 @@ with the RTL are whole runs of the bench's parts, operating point included.
 
 CPU-minutes of each run of the benches (ngspice's own, from the bench's log).
 
-| run | tt | ss_hot |
-|---|---|---|
-| band search, 3 or 4 line runs | 1.6 | 1.9 |
-| settling part | 25.7 | 23.2 |
-| lock point, 3 line runs | 1.6 | |
-| step part | 15.7 | |
-| model block runs (blocks.measure_model) | 6.2 | |
-| window part (292 ns at 8.3 ps) | 17.7 | |
-| disturbance part: supply sensitivity, reference step, supply step | 0.7, 12.9, 11.3 | |
-| start-up bench (ngspice) | 24.8 | |
+| run | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band search, 3 or 4 line runs | 1.6 | 1.9 | 1.3 |
+| settling part | 25.7 | 23.2 | 20.0 |
+| lock point, 3 line runs | 1.6 | | 1.3 |
+| step part | 15.7 | | 15.3 |
+| model block runs (blocks.measure_model) | 6.2 | | 4.0 |
+| window part (292 ns at 8.3 ps) | 17.7 | | |
+| disturbance part: supply sensitivity, reference step, supply step | 0.7, 12.9, 11.3 | | |
+| start-up bench (ngspice) | 24.8 | | |
 
 The loop bench in CI (settling and step parts with the model) therefore takes about 51
-CPU-minutes at tt, and its longest run is the settling part.
+CPU-minutes at tt and 42 at ff_cold, and its longest run is the settling part (at most 26
+CPU-minutes in these runs). The parts run side by side, so its wall time is about the band
+search and the settling part, 27 minutes at tt.
