@@ -74,9 +74,10 @@ run ends 8 clk_ctl cycles after the lock flag.
 | lock_match_pct | the two counts' difference in % of the transistors' |
 
 ## Running the parts
-`make loop` runs the settling part at tt alone (bench loop_main) and writes the lock transient
-to build/lock_transient_tt.png. It exits non-zero when the loop does not lock or a figure of
-the part cannot be measured. The window part at a corner is bench loop_window, for example:
+`make loop` runs the settling part at tt alone (bench loop_main), about 27 minutes on one core,
+and writes the lock transient to build/lock_transient_tt.png. It exits non-zero when the loop
+does not lock or a figure of the part cannot be measured. The disturbance part at tt is bench
+loop_disturb. The window part at a corner is bench loop_window, for example:
 
     signoff sim signoff/megdel.toml loop_window --corner ss_hot --out build/loop-window-ss_hot
 
@@ -87,7 +88,7 @@ and part that made it. The settling part ran at tt with commit 9e8dc9c (16 clk_c
 and at ss_hot with commit e49fa8b (15), through bench loop_main. At ff_cold the whole loop bench
 (settling and step parts with the model) ran with commit b8265fe. The step part ran with commit b9d931a, the window part with commit a160e96, the disturbance part
 with commit 5d122fc, and the start-up
-run with commit a2818d7, its waveforms measured by the analysis of commit 878f954.
+bench with commit 74005b8.
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
@@ -108,7 +109,7 @@ run with commit a2818d7, its waveforms measured by the analysis of commit 878f95
 | dr21_reference_shift_ps, dr21_reference_cycles, dr21_reference_lock_held | 101.7, 28, 1 | | | disturb part |
 | dr21_supply_step_mv, dr21_supply_shift_ps, dr21_supply_cycles, dr21_supply_lock_held | 29.3, 96.3, 37, 1 | | | disturb part |
 | locked_from_0v, lock_cycles (reset release to flag) | 1, 194.3 | | | start-up bench |
-| model_lock_cycles, lock_match_pct | 150, 22.8 | | | the model bench's cocotb cold start with the RTL at 150 MHz, on the parameters of the step part's block runs |
+| model_lock_cycles, lock_match_pct | 150, 22.8 | | | start-up bench (the model's cocotb cold start with the RTL) |
 
 At tt (1.008 %) and ff_cold (1.41 %) the systematic tap spacing misses its 1 % with the band
 bits on the logic's own buffers (doc/failures/loop-tap-spacing-band-drive.md). The step and start-up
@@ -148,7 +149,7 @@ CPU-minutes of each run of the benches (ngspice's own, from the bench's log).
 | model block runs (blocks.measure_model) | 6.2 | | 4.0 |
 | window part (292 ns at 8.3 ps) | 17.7 | | |
 | disturbance part: supply sensitivity, reference step, supply step | 0.7, 12.9, 11.3 | | |
-| start-up bench (ngspice) | 24.8 | | |
+| start-up bench: start-up run, model block runs | 21.2, 4.6 | | |
 
 The loop bench in CI (settling and step parts with the model) therefore takes about 51
 CPU-minutes at tt and 42 at ff_cold, and its longest run is the settling part (at most 26
