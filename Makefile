@@ -3,16 +3,18 @@
 PYTHON ?= python3
 SIM = signoff sim signoff/megdel.toml
 BENCHES = pd bands cp cells model logic startup
-LOOP_OUT = build/signoff/loop_tt
+LOOP_OUT = build/loop-main
 RUN_VALUES = build/signoff/megdel/spec/values.csv
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
-.PHONY: help setup loop test rtl $(BENCHES) behavioural results clean
+.PHONY: help setup loop loop-window loop-disturb test rtl $(BENCHES) behavioural results clean
 
 help:
 	@echo "Megdel targets:"
 	@echo "  make setup        install what the benches and tests use (scripts/setup.sh)"
-	@echo "  make loop         the main job: the whole transistor loop at tt, 150 MHz (budget 15 min)"
+	@echo "  make loop         the main job: the whole transistor loop at tt, 150 MHz (about 27 min)"
+	@echo "  make loop-window  the loop at 200 time steps a 600 MHz cycle, every corner (about 20 CPU-min each)"
+	@echo "  make loop-disturb supply and reference steps on the transistor loop at tt (DR21)"
 	@echo "  make test         every sign-off configuration run whole, then pytest (as CI does)"
 	@echo "  make rtl          the control logic's reset test and synthesis check"
 	@echo "  make pd           detector bench at tt"
@@ -31,10 +33,19 @@ setup:
 
 # Write the plot under build/ so a run never replaces the committed one
 loop: setup
-	$(SIM) loop --corner tt --out $(LOOP_OUT)
+	$(SIM) loop_main --corner tt --out $(LOOP_OUT)
 	mkdir -p build/plots
-	$(PYTHON) benches/plot_lock.py $(LOOP_OUT)/spec/loop/tt/loop.raw build/plots/lock_transient_tt.png
+	$(PYTHON) benches/plot_lock.py $(LOOP_OUT)/spec/loop_main/tt/settle.raw build/plots/lock_transient_tt.png
 	@echo "loop: plot in build/plots/lock_transient_tt.png"
+
+# The 200-steps-a-cycle window at every corner, and the disturbances at tt (outside CI)
+loop-window: setup
+	for c in tt ss_hot ff_cold sf_hot fs_hot; do \
+	  $(SIM) loop_window --corner $$c --out build/loop-window-$$c || exit 1; \
+	done
+
+loop-disturb: setup
+	$(SIM) loop_disturb --corner tt --out build/loop-disturb
 
 test: setup
 	bash scripts/test.sh
