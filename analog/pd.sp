@@ -67,8 +67,8 @@ XMf4n f2  rb vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
 * 0.67 ns at 150 MHz, and the reset must still clear both latches in that gap.
 XMs1n s1 nrf vss vss sg13_lv_nmos w=0.15u l=0.3u  ng=1 m=1
 XMs1p s1 nrf vdd vdd sg13_lv_pmos w=0.3u  l=0.3u  ng=1 m=1
-XMs2n s2 s1  vss vss sg13_lv_nmos w=0.15u l=0.6u  ng=1 m=1  $ most of the delay
-XMs2p s2 s1  vdd vdd sg13_lv_pmos w=0.3u  l=0.6u  ng=1 m=1
+XMs2n s2 s1  vss vss sg13_lv_nmos w=0.15u l=0.45u ng=1 m=1  $ most of the delay
+XMs2p s2 s1  vdd vdd sg13_lv_pmos w=0.3u  l=0.45u ng=1 m=1
 XMs3n s  s2  vss vss sg13_lv_nmos w=0.15u l=0.3u  ng=1 m=1
 XMs3p s  s2  vdd vdd sg13_lv_pmos w=0.3u  l=0.3u  ng=1 m=1
 

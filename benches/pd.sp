@@ -290,16 +290,13 @@ while r < 2
     tran 2e-12 $&tsd 0 $&tmx
     let ta = -1
     let tb = -1
-    let tc = -1
     meas tran ta when v(ref)=$&vh rise=1
     meas tran tb when v(t1)=$&vh rise=1
-    meas tran tc when v(dly)=$&vh rise=1
-    if (ta < 0) | (tb < 0) | (tc < 0)
+    if (ta < 0) | (tb < 0)
       let nfail = nfail + 1
       echo "pd: ERROR no stage delay at vctrl $&vtry"
       break
     end
-    let rsk[r] = ta - tc
     let f = tb - ta - tgt
     let fp = f*1e12
     echo "pd: rate $&r band $&band vctrl $&vtry stage error $&fp ps"
@@ -331,6 +328,22 @@ while r < 2
   let rband[r] = band
   let rvc[r] = vb
   let rerr[r] = fb
+
+  * measure the skew at the pins in the second of two cycles with equal sources
+  alterparam vc = $&vb
+  reset
+  destroy all
+  let tsb = t0 + trs + 1.45*tpc
+  tran 2e-12 $&tsb 0 $&tmx
+  let a1 = -1
+  let a2 = -1
+  meas tran a1 when v(ref)=$&vh rise=2
+  meas tran a2 when v(dly)=$&vh rise=2
+  if (a1 < 0) | (a2 < 0)
+    let nfail = nfail + 1
+    echo "pd: ERROR pin edges missing in the skew run"
+  end
+  let rsk[r] = a1 - a2
   let skp = rsk[r]*1e12
   echo "pd: rate $&r source skew $&skp ps"
   let r = r + 1
@@ -536,9 +549,8 @@ while c < 4
     end
 
     * reset margins against the winning latch's set
+    * The reset between two cycles may fall after the next pin edge, so look for it up to the set.
     if side > 0
-      let pmin = 0
-      meas tran pmin min v(xpd.nr) from=$&pflate to=$&tearly
       let xmin = 0
       let dmin = 0
       if side = 1
@@ -548,18 +560,25 @@ while c < 4
         meas tran xmin min v(xpd.xb) from=$&tearly to=$&ts
         meas tran dmin min v(xpd.ddl) from=$&tearly to=$&ts
       end
+      let tset = ts
+      if dmin < vh
+        if side = 1
+          meas tran tset when v(xpd.da)=$&vh fall=1 from=$&pflate
+        else
+          meas tran tset when v(xpd.ddl)=$&vh fall=1 from=$&pflate
+        end
+      end
+      let pmin = 0
+      meas tran pmin min v(xpd.nr) from=$&pflate to=$&tset
       if (pmin < vh) & (xmin < vh) & (dmin < vh) & (nmin < vh)
         let tnrf = 0
         let trel = 0
-        let tset = 0
         let tast = 0
         meas tran tnrf when v(xpd.nr)=$&vh fall=1 from=$&pflate
         if side = 1
           meas tran trel when v(xpd.xa)=$&vh fall=1 from=$&tnrf
-          meas tran tset when v(xpd.da)=$&vh fall=1 from=$&pflate
         else
           meas tran trel when v(xpd.xb)=$&vh fall=1 from=$&tnrf
-          meas tran tset when v(xpd.ddl)=$&vh fall=1 from=$&pflate
         end
         meas tran tast when v(xpd.nr)=$&vh fall=1 from=$&flate
         let tnrr = tnrf
