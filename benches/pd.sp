@@ -474,34 +474,52 @@ while c < 4
     end
 
     * decision: both outputs at the later rise plus T/4, the loser's peak before that
+    * Below 2 ps the set may come later than T/4, so the window runs to the later fall there,
+    * and the sign is left to the decision offset: one pulse on either output is a decision.
     let ts = tlate + 0.25*tpc
+    let tw = ts
+    if small = 1
+      let tw = flate
+    end
     let vu = 0
     let vd = 0
     let pu = 0
     let pdn = 0
-    meas tran vu find v(up) at=$&ts
-    meas tran vd find v(dn) at=$&ts
-    meas tran pu max v(up) from=$&tlate to=$&ts
-    meas tran pdn max v(dn) from=$&tlate to=$&ts
+    meas tran vu find v(up) at=$&tw
+    meas tran vd find v(dn) at=$&tw
+    meas tran pu max v(up) from=$&tlate to=$&tw
+    meas tran pdn max v(dn) from=$&tlate to=$&tw
     let side = 0
-    let right = vd
-    let wpeak = pu
-    if pe < 0
-      let right = vu
-      let wpeak = pdn
-    end
     let bad = 0
-    if (right < vh) | (wpeak > vh)
-      let bad = 1
-    end
-    if (vd > vh) & (vu < vh)
-      let side = 1
-    end
-    if (vu > vh) & (vd < vh)
-      let side = 2
-    end
-    if side = 0
-      let bad = 1
+    if small = 1
+      if (pdn > vh) & (pu < vh)
+        let side = 1
+      end
+      if (pu > vh) & (pdn < vh)
+        let side = 2
+      end
+      if (pu > vh) & (pdn > vh)
+        let bad = 1
+      end
+    else
+      let right = vd
+      let wpeak = pu
+      if pe < 0
+        let right = vu
+        let wpeak = pdn
+      end
+      if (right < vh) | (wpeak > vh)
+        let bad = 1
+      end
+      if (vd > vh) & (vu < vh)
+        let side = 1
+      end
+      if (vu > vh) & (vd < vh)
+        let side = 2
+      end
+      if side = 0
+        let bad = 1
+      end
     end
     let pep = pe*1e12
     if bad = 1
@@ -529,7 +547,7 @@ while c < 4
     if side = 0
       let lost = 1
     end
-    let we = ts + tpc
+    let we = tw + tpc
     if we > tstop
       let we = tstop
     end
@@ -538,9 +556,9 @@ while c < 4
     if side > 0
       let omin = 0
       if side = 1
-        meas tran omin min v(dn) from=$&ts to=$&we
+        meas tran omin min v(dn) from=$&tw to=$&we
       else
-        meas tran omin min v(up) from=$&ts to=$&we
+        meas tran omin min v(up) from=$&tw to=$&we
       end
       if (omin > vh) | (nmin > vh)
         let carry = 1
@@ -554,13 +572,13 @@ while c < 4
       let xmin = 0
       let dmin = 0
       if side = 1
-        meas tran xmin min v(xpd.xa) from=$&tearly to=$&ts
-        meas tran dmin min v(xpd.da) from=$&tearly to=$&ts
+        meas tran xmin min v(xpd.xa) from=$&tearly to=$&tw
+        meas tran dmin min v(xpd.da) from=$&tearly to=$&tw
       else
-        meas tran xmin min v(xpd.xb) from=$&tearly to=$&ts
-        meas tran dmin min v(xpd.ddl) from=$&tearly to=$&ts
+        meas tran xmin min v(xpd.xb) from=$&tearly to=$&tw
+        meas tran dmin min v(xpd.ddl) from=$&tearly to=$&tw
       end
-      let tset = ts
+      let tset = tw
       if dmin < vh
         if side = 1
           meas tran tset when v(xpd.da)=$&vh fall=1 from=$&pflate
@@ -632,20 +650,22 @@ while c < 4
     end
 
     * width of the pulse that came, at the pump input (50 % duty, offsets from 2 ps)
+    * The previous pulse may still be ending at the earlier pin's rise, so take the first rise
+    * after it; a pulse that never falls in between was counted as carried above.
     if (dtc = 0.5) & (small = 0) & (side > 0)
-      let v0 = 1
+      let wlo0 = 1
       let wmx = 0
       let wlo = 1
       if side = 1
-        meas tran v0 find v(dn) at=$&tearly
+        meas tran wlo0 min v(dn) from=$&tearly to=$&ts
         meas tran wmx max v(dn) from=$&tearly to=$&ts
         meas tran wlo min v(dn) from=$&ts to=$&tstop
       else
-        meas tran v0 find v(up) at=$&tearly
+        meas tran wlo0 min v(up) from=$&tearly to=$&ts
         meas tran wmx max v(up) from=$&tearly to=$&ts
         meas tran wlo min v(up) from=$&ts to=$&tstop
       end
-      if (v0 < vh) & (wmx > vh) & (wlo < vh)
+      if (wlo0 < vh) & (wmx > vh) & (wlo < vh)
         let wr = 0
         let wf = 0
         if side = 1
@@ -664,8 +684,10 @@ while c < 4
           let wmax = w
         end
       else
-        let nfail = nfail + 1
-        echo "pd: ERROR no whole pulse to measure, condition $&c cycle $&j"
+        echo "pd: no whole pulse to measure, condition $&c cycle $&j"
+        if carry = 0
+          let nlost = nlost + 1
+        end
       end
     end
     let j = j + 1

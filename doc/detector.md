@@ -100,6 +100,11 @@ rise. A pulse on the other output, on both or on neither is a wrong decision. Th
 the width are then measured on whichever output fired, so a mismatched detector is measured
 like any other and never breaks the bench.
 
+Below 2 ps the rules change in two ways. The set can come later than T/4 there, so the outputs
+are watched until the later input falls. The sign is not judged either, because offsets this
+small lie inside the detector's own decision offset, which has its own rows. A cycle below
+2 ps must give exactly one pulse, on either output, and clear it before the next cycle.
+
 Last, the offset at which the decision flips is found by bisection at 150 MHz and at 75 MHz,
 50 % duty, each with its own edges. Every step is one cycle from the operating point with a
 constant source offset. The bracket starts at +-0.5 ps, widens fourfold until it holds, and is
@@ -113,7 +118,7 @@ halved down to 0.05 ps. The figure is the mean pin offset at the two ends.
 | reset_release_margin_ps | least time from `x` armed to the set, offsets from 2 ps | dr5_reset_release (min 30) |
 | reset_assert_margin_ps | least (assertion delay - set delay), offsets from 2 ps | dr5_reset_assert (min 30) |
 | lost_resets | cycles from 2 ps whose latch was not armed before its set, or whose pulse was still on a period later | pd_reset_kept (max 0) |
-| small_wrong_decisions | the same as wrong_decisions for 0.1 to 1 ps | dr20_small_sign (max 0) |
+| small_wrong_decisions | cycles from 0.1 to 1 ps with a pulse on both outputs | dr20_small_sign (max 0) |
 | small_lost_pulses | cycles below 2 ps with no single output, or a latch not armed before its set | dr20_small_lost (max 0) |
 | small_carried_pulses | cycles below 2 ps whose pulse was still on a period later, or with no reset in between | dr20_small_carried (max 0) |
 | small_reset_release_margin_ps, small_reset_assert_margin_ps | the two margins below 2 ps | dr20_small_release (min 30), dr20_small_assert (min 30, stretch) |
