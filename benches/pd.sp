@@ -226,7 +226,7 @@ while r < 2
   end
 
   * apply the search's rule at 150 MHz, the slowest band with D(v_mid) below T
-  * Bands 4 to 7 are left out because their D(v_mid) is far above 6.67 ns at every corner.
+  * Bands 4 to 7 are not tried, since their D(v_mid) lies above 6.67 ns at every corner.
   let bit = 1
   let k = 0
   while k < nstep

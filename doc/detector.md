@@ -24,8 +24,9 @@ means the line is too fast (tap8 rose first), `dn` that it is too slow.
 
 ## Circuit
 Each input pin carries exactly one standard tap input (NMOS 1/0.8 um, PMOS 4/0.5 um), the same
-inverter as `tload`, so tap0 and tap8 keep the load of every other tap. Its area keeps the
-threshold mismatch to a few picoseconds of decision offset on the slowest tap edge. Two
+inverter as `tload`, so tap0 and tap8 keep the load of every other tap. Its own threshold
+mismatch (about 2 mV) is worth a few picoseconds of decision offset on the slowest tap edge,
+although the whole detector's offset under mismatch is larger (see "Mismatch" below). Two
 sharpening inverters follow it, so the core sees edges of about 100 ps instead of the input
 inverter's slow ramp.
 
@@ -77,8 +78,8 @@ Before the sweep, the deck sets each rate's edges:
 2. vctrl is found by a secant search so that the stage's rising delay is T/8 within 0.5 ps,
    kept inside 0.35 to 0.80 V. Where the band cannot reach T/8 inside that window, the deck
    runs at the window's end and prints the residual (`stage_err_150_ps`, `stage_err_75_ps`).
-3. The skew between the two pins with equal sources is measured in the same runs and
-   subtracted from the `dly` source, so sub-picosecond offsets land at the pins.
+3. The skew between the two pins is measured in the second of two cycles with equal sources
+   and subtracted from the `dly` source, so sub-picosecond offsets land at the pins.
 
 The sweep then runs four transients.
 
@@ -129,3 +130,114 @@ halved down to 0.05 ps. The figure is the mean pin offset at the two ends.
 | offset_err_max_pct, small_offset_err_max_ps | largest gap between pin and nominal offset | none |
 | in_rise_ps, in_fall_ps, in_duty_pct, in_rise_75_ps, in_fall_75_ps | 10-90 % edges and duty at the ref pin | none |
 | band_150, vctrl_150_v, vctrl_75_v, stage_err_150_ps, stage_err_75_ps | the edges' band and vctrl, and the residual of the T/8 search | none |
+
+## Results
+The figures below come from the pd bench of commit 47e55a1, run with `signoff sim` on a
+configuration that is not kept in the project, one run a corner. The detector and the deck are
+this commit's. The line's cells (`dstage`, `dlbias`, `tload`) are those retuned for the grown
+tap input, of commit 49a4807. At the five corners of the specification:
+
+| figure | tt | ss_hot | ff_cold | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| wrong decisions, 2-2000 ps | 0 | 0 | 0 | 0 | 0 |
+| shortest pulse (% of T) | 51.5 | 51.9 | 51.0 | 51.6 | 52.2 |
+| longest pulse (% of T) | 83.8 | 83.8 | 83.2 | 83.2 | 84.6 |
+| release margin (ps) | 55.6 | 75.8 | 38.6 | 54.6 | 61.9 |
+| assertion margin (ps) | 117 | 70.5 | 130 | 31.2 | 167 |
+| lost resets | 0 | 0 | 0 | 0 | 0 |
+| pulses on both outputs, 0.1-1 ps | 0 | 0 | 0 | 0 | 0 |
+| lost pulses, 0.1-1 ps | 0 | 0 | 0 | 0 | 0 |
+| carried pulses, 0.1-1 ps | 0 | 0 | 0 | 0 | 0 |
+| release margin, 0.1-1 ps (ps) | 189 | 297 | 114 | 197 | 208 |
+| assertion margin, 0.1-1 ps (ps) | -5.7 | -379 | 57.9 | -88.7 | 35.4 |
+| decision offset, 150 / 75 MHz (ps) | 0.0075 / -0.014 | 0.206 / 0.009 | 0.0115 / -0.0145 | 0.0005 / 0.007 | -0.0175 / 0.0085 |
+| shortest reset (ps) | 366 | 331 | 422 | 392 | 302 |
+| power (uW) | 37.8 | 33.4 | 44.8 | 34.8 | 35.1 |
+| band at 150 MHz | 2 | 0 | 3 | 1 | 1 |
+| vctrl at 150 / 75 MHz (V) | 0.619 / 0.495 | 0.506 / 0.636 | 0.607 / 0.447 | 0.568 / 0.584 | 0.498 / 0.47 |
+| ref rise / fall, 150 MHz (ps) | 1163 / 691 | 1201 / 761 | 1155 / 707 | 1175 / 758 | 1218 / 793 |
+| ref rise / fall, 75 MHz (ps) | 2205 / 1332 | 2197 / 1278 | 2193 / 1402 | 2178 / 1335 | 2254 / 1408 |
+
+Every row on this bench, the specification's and the project's, is met at these corners.
+The sub-picosecond assertion margin (a stretch row) is negative at tt, ss_hot and sf_hot. There
+the pulse is shorter than d*T by that margin in the cycle closest to a tie, and one pulse still
+comes and is cleared in time. The tightest binding margins are the assertion margin at sf_hot
+(31.2 ps) and the release margin at ff_cold (38.6 ps).
+
+## Crossing corners
+The same configuration ran the bench once, outside CI, at the four crossings that the
+specification's ranges allow: ss_cold (ss, 1.14 V, -40 C, worst passives), ff_hot (ff, 1.14 V,
+125 C, best passives), ss_bcs (ss, 1.14 V, 125 C, best passives) and ff_wcs (ff, 1.26 V, -40 C,
+worst passives).
+
+| figure | ss_cold | ff_hot | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| wrong decisions, 2-2000 ps | 0 | 0 | 0 | 0 |
+| shortest pulse (% of T) | 49.0 | 51.5 | 52.2 | 51.0 |
+| longest pulse (% of T) | 82.3 | 83.8 | 84.4 | 82.9 |
+| release margin (ps) | 76.9 | 44.2 | 79.7 | 37.3 |
+| assertion margin (ps) | -82.8 | 103 | 77.4 | 133 |
+| lost resets | 0 | 0 | 0 | 0 |
+| pulses on both outputs, 0.1-1 ps | 0 | 0 | 0 | 0 |
+| lost pulses, 0.1-1 ps | 0 | 0 | 0 | 0 |
+| carried pulses, 0.1-1 ps | 0 | 0 | 0 | 0 |
+| release margin, 0.1-1 ps (ps) | 434 | 142 | 295 | 116 |
+| assertion margin, 0.1-1 ps (ps) | -605 | 18.5 | -231 | 57.7 |
+| decision offset, 150 / 75 MHz (ps) | -0.045 / -0.0145 | 0.028 / 0.0155 | -0.0925 / 0.009 | 0.009 / 0.0065 |
+| shortest reset (ps) | 428 | 375 | 301 | 441 |
+| power (uW) | 32.3 | 37.5 | 32.0 | 46.6 |
+| band at 150 MHz | 0 | 2 | 1 | 2 |
+| vctrl at 150 / 75 MHz (V) | 0.586 / 0.597 | 0.579 / 0.443 | 0.615 / 0.55 | 0.602 / 0.517 |
+| ref rise / fall, 150 MHz (ps) | 1121 / 558 | 1197 / 783 | 1171 / 686 | 1176 / 741 |
+| ref rise / fall, 75 MHz (ps) | 2166 / 1116 | 2224 / 1455 | 2193 / 1277 | 2196 / 1401 |
+
+At ss_cold the assertion margin is negative from 2 ps down (-47 ps at 150 MHz and -83 ps at
+75 MHz), and the shortest pulse is 48.98 % of T, below the specification's 50 %. Every decision
+is still right and no pulse is lost or carried. Cold, slow silicon at low supply slows the
+core's regeneration while the assertion chain speeds up, and a longer chain is bounded by the
+60 % duty case at ss_hot. This miss is not mended.
+
+## Mismatch
+The bench was run with the kit's mismatch models at tt, 16 samples, on the same commit and
+configuration (`signoff sim --samples`, seed 1 with 8 samples, seeds 2 and 3 with 4 each; the
+sample numbers are signoff's). Every sample finished every measurement.
+
+| sample | wrong decisions, 2-2000 ps (of 80) | decision offset, 150 MHz (ps) | decision offset, 75 MHz (ps) | pulses on both, 0.1-1 ps | lost / carried, 0.1-1 ps | shortest pulse (% of T) | release / assertion margin (ps) |
+|---|---|---|---|---|---|---|---|
+| 1 | 13 | -16.06 | -26.36 | 0 | 0 / 0 | 52.02 | 57.7 / 147.5 |
+| 2 | 8 | 6.35 | 8.50 | 0 | 0 / 0 | 51.44 | 55.4 / 99.7 |
+| 3 | 12 | -10.15 | -19.75 | 0 | 0 / 0 | 50.90 | 54.7 / 53.2 |
+| 4 | 8 | -7.72 | -7.41 | 0 | 0 / 0 | 51.46 | 47.8 / 104.6 |
+| 5 | 6 | 4.03 | 11.83 | 0 | 0 / 0 | 51.85 | 50.8 / 68.1 |
+| 6 | 9 | 6.41 | 12.39 | 0 | 0 / 0 | 51.83 | 51.0 / 94.5 |
+| 7 | 9 | 7.54 | 11.65 | 0 | 0 / 0 | 51.55 | 44.9 / 127.1 |
+| 8 | 5 | 3.70 | 7.25 | 0 | 0 / 0 | 51.71 | 55.3 / 108.0 |
+| 20001 | 5 | 4.36 | 6.16 | 0 | 0 / 0 | 51.32 | 52.7 / 22.9 |
+| 20002 | 5 | 4.27 | 6.24 | 0 | 0 / 0 | 51.43 | 47.8 / 58.2 |
+| 20003 | 9 | 8.03 | 12.84 | 0 | 0 / 0 | 51.84 | 51.7 / 109.6 |
+| 20004 | 13 | 15.67 | 25.74 | 0 | 0 / 0 | 51.82 | 47.9 / 110.0 |
+| 30001 | 1 | 1.67 | 4.56 | 0 | 0 / 0 | 50.03 | 53.3 / -27.8 |
+| 30002 | 9 | 8.77 | 13.76 | 0 | 0 / 0 | 51.61 | 55.7 / 90.9 |
+| 30003 | 8 | -6.77 | -8.85 | 0 | 0 / 0 | 51.51 | 53.9 / 124.6 |
+| 30004 | 4 | -3.74 | -3.03 | 0 | 0 / 0 | 51.21 | 51.9 / 84.9 |
+
+Over the 16 samples the decision offset has a standard deviation of 8.0 ps at 150 MHz and 13.0
+ps at 75 MHz (population figures), and the worst samples reach 16.1 ps and 26.4 ps. Every sample
+gives 1 to 13 wrong decisions among the specification's offsets, each at a pin offset between
+zero and that sample's own decision offset. The design review (DR10) asks for the worst of 30
+samples within 15 ps, so this is not met. The offsets grow with the edge's slowness, as an
+input-referred threshold offset of about 7 mV (sigma) would, while the standard tap inputs
+account for about 3 mV of it. The rest comes from the detector's internal stages and is not
+mended yet. In two samples mismatch also takes the assertion margin below 30 ps (22.9 ps, and
+-27.8 ps in sample 30001, whose shortest pulse is 50.03 % of T).
+
+No row of the project carries the mismatched decision offset, since 16 samples cost about
+126 CPU-minutes.
+
+## Run time
+One run of the bench takes 5.0 to 7.8 CPU-minutes a corner (ngspice, one thread, on a machine
+loaded with eight other simulations): tt 7.6, ss_hot 6.0, ff_cold 7.8, sf_hot 5.3 and fs_hot
+5.7. The five corners take about 32 CPU-minutes, and the planted fault as much again (7.3
+CPU-minutes at tt). The four sweeps take most of it. The maximum time step is T/160, which holds
+the pin offsets to 0.1 ps. The default tolerance (reltol 1e-3) saved a third of the time but
+moved the reset margins by up to 10 ps, so the deck keeps reltol 1e-4.
