@@ -64,16 +64,21 @@ _JOBS = threading.BoundedSemaphore(int(os.environ.get("MEGDEL_SIM_JOBS", "0")) o
 
 
 def run(deck_text, folder, name, timeout_s=3600):
-    """Write DECK as NAME.sp in FOLDER, run ngspice in batch mode, return its output."""
+    """Write DECK as NAME.sp in FOLDER, run ngspice in batch mode, return its standard output.
+
+    Standard output goes to NAME.log and standard error to NAME.err. They are kept apart because
+    ngspice writes notes to stderr in the middle of an echoed line ('cp tr' + 'Note: Starting
+    dynamic gmin stepping'), and a caller parses echoed values from stdout alone."""
     prepare(folder)
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as f:
         f.write(deck_text)
     log = os.path.join(folder, name + ".log")
-    with _JOBS, open(log, "w") as f:
+    err = os.path.join(folder, name + ".err")
+    with _JOBS, open(log, "w") as out_file, open(err, "w") as err_file:
         say("# %s: ngspice started" % name)
-        proc = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=f,
-                                stderr=subprocess.STDOUT)
+        proc = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=out_file,
+                                stderr=err_file)
         timer = threading.Timer(timeout_s, proc.kill)
         timer.start()
         _, status, usage = os.wait4(proc.pid, 0)
@@ -85,18 +90,26 @@ def run(deck_text, folder, name, timeout_s=3600):
         raise SimError("%s: ngspice timed out after %d s" % (name, timeout_s))
     with open(log) as f:
         out = f.read()
+    with open(err) as f:
+        errors = f.read()
     code = os.waitstatus_to_exitcode(status)
     if code != 0:
-        raise SimError("%s: ngspice exited %d (see %s.log)" % (name, code, name))
-    # a `stop when` condition ends a transient on purpose: ngspice then prints "condition met:
-    # stop" before "tran simulation interrupted"; any other interruption is a failure
-    stopped = "condition met: stop" in out
-    for line in out.splitlines():
-        low = line.lower()
+        raise SimError("%s: ngspice exited %d (see %s.log and %s.err)" % (name, code, name, name))
+    check_output(name, out, errors)
+    return out
+
+
+def check_output(name, out, errors):
+    """Raise on an error line in either stream of one run.
+
+    A `stop when` condition ends a transient on purpose: ngspice then prints "condition met:
+    stop" before "tran simulation interrupted". Any other interruption is a failure."""
+    stopped = "condition met: stop" in out or "condition met: stop" in errors
+    for line in (out + "\n" + errors).splitlines():
+        low = line.strip().lower()
         if low.startswith("error") or "aborted" in low or (
                 "simulation interrupted" in low and not stopped):
             raise SimError("%s: %s" % (name, line.strip()))
-    return out
 
 
 def read_raw(path):
