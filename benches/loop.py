@@ -22,9 +22,11 @@ SOURCE_EDGE = 1e-9
 FIRST_EDGE = 5e-9
 PIN_WIRE_F = 21e-15
 STEP = 0.01
-STEP_EDGE = 20
+STEP_EDGE = 12
 SETTLE_STOP_NS = 2000
-STEP_TAIL = 12
+STEP_TAIL = 10
+WIN1 = 14
+WIN4 = 4
 STEP_MAX_CYCLES = 330
 WINDOW_WARM = 8
 WINDOW_TMAX = 8.3e-12
@@ -281,17 +283,19 @@ def lock_point(c, band, folder, d_mid, v_mid):
 
 # ---------------------------------------------------------------- parts
 
-def settle_run(c, folder, band, v_mid):
-    """From v_mid in the forced band, released by the logic, to lock and through /1, /2, /4."""
-    compile_logic(c, folder, "ctl_settle", FORCE_BAND=band, TEST=4, HANDOVER=1, HOLD_PRESET=2,
-                  HOLD_GEAR=3, WIN1=15, WIN2=1, WIN4=3, DIV_STEPS=1)
+def settle_run(c, folder, band, vctrl, name="settle", test=4, hold_preset=2, hold_gear=3):
+    """The whole core from VCTRL in the forced band, released by the logic, to the lock flag and
+    through /1, /2 and /4. The pins hold HOLD_PRESET and HOLD_GEAR until the release."""
+    program = "ctl_" + name
+    compile_logic(c, folder, program, FORCE_BAND=band, TEST=test, HANDOVER=1, HOLD_PRESET=hold_preset,
+                  HOLD_GEAR=hold_gear, WIN1=WIN1, WIN2=0, WIN4=WIN4, DIV_STEPS=1)
     body = "\n".join([
         "vdd vdd 0 {vdd}", "vddl vddl 0 {vdd}",
         reference(),
         core_instance(core_ports(c), "megdel_core"),
         "cload clk_out 0 100f",
-        logic(c, "ctl_settle"),
-        ".ic v(vctrl)=%g v(xcore.xlos.vc)=0" % v_mid,
+        logic(c, program),
+        ".ic v(vctrl)=%g v(xcore.xlos.vc)=0" % vctrl,
     ])
     vec = " ".join(["v(xcore.tap%d)" % k for k in range(9)] +
                    ["v(clk_out)", "v(vctrl)", "v(xcore.up)", "v(xcore.dn)", "v(lockv)",
@@ -300,11 +304,16 @@ def settle_run(c, folder, band, v_mid):
         "stop when v(donev) > %g" % (c["vdd"] / 2),
         "tran 50p %gn" % SETTLE_STOP_NS,
         "set filetype=binary",
-        "write settle.raw %s" % vec,
+        "write %s.raw %s" % (name, vec),
     ])
-    spice.run(deck(c, "Megdel loop settling, %s" % c["name"], body, ctl), folder, "settle",
+    spice.run(deck(c, "Megdel loop %s, %s" % (name, c["name"]), body, ctl), folder, name,
               timeout_s=3600)
-    return spice.read_raw(os.path.join(folder, "settle.raw"))
+    return spice.read_raw(os.path.join(folder, name + ".raw"))
+
+
+def near_run(c, folder, band, v_lock):
+    """The same from the lock point, released straight into tracking (make loop)."""
+    return settle_run(c, folder, band, v_lock, name="near", test=5, hold_preset=0, hold_gear=0)
 
 
 def step_run(c, folder, band, v_lock, core_text, ports):
@@ -518,8 +527,9 @@ def divider_errors(c, w, t_div2, t_div4):
     return {"div_errors": errs, "div_cycles": checked}
 
 
-def analyse_settle(c, w):
-    """Figures of the settling part: lock, the /1 window before /2, and the divider windows."""
+def analyse_settle(c, w, preset_held=True):
+    """Figures of the settling part: lock, the /1 window before /2, and the divider windows.
+    With PRESET_HELD the lock count starts at the release of the v_mid preset."""
     t = w["time"]
     half = c["vdd"] / 2
     lock_t = spice.edges(t, w["v(lockv)"], half)
@@ -527,11 +537,13 @@ def analyse_settle(c, w):
         spice.say("# no lock flag in %.0f ns" % (t[-1] * 1e9))
         return {"locked": 0}
     t_lock = lock_t[0]
-    release = spice.edges(t, w["v(p1)"], half, rising=False)
-    release = release[release < t_lock]
-    if len(release) == 0:
-        raise spice.SimError("the logic never released the pump before the lock flag")
-    out = {"lock_cycles": (t_lock - release[-1]) / T, "t_lock_ns": t_lock * 1e9}
+    out = {"t_lock_ns": t_lock * 1e9}
+    if preset_held:
+        release = spice.edges(t, w["v(p1)"], half, rising=False)
+        release = release[release < t_lock]
+        if len(release) == 0:
+            raise spice.SimError("the logic never released the pump before the lock flag")
+        out["lock_cycles"] = (t_lock - release[-1]) / T
     div2 = spice.edges(t, w["v(dv0)"], half)
     div4 = spice.edges(t, w["v(dv1)"], half)
     t_end1 = div2[0] if len(div2) else t[-1]
@@ -652,9 +664,10 @@ WINDOW_FIGURES = (("window_locked", "locked", 1), ("window_spe_ps", "spe", 1e12)
 def main(parts, strict):
     c = spice.corner()
     folder = c["dir"]
-    unknown = set(parts) - {"settle", "step", "window", "disturb"}
-    if unknown or not parts:
-        raise spice.SimError("parts are settle, step, window and disturb; asked for %s" % " ".join(parts))
+    unknown = set(parts) - {"settle", "near", "step", "window", "disturb"}
+    if unknown or not parts or {"settle", "near"} <= set(parts):
+        raise spice.SimError("parts are settle or near, step, window and disturb; asked for %s"
+                             % " ".join(parts))
     band, seen = band_search(c, folder)
     d_mid, v_mid = seen[band]
     spice.say("# band chosen by the search rule: %d" % band)
@@ -670,9 +683,16 @@ def main(parts, strict):
         spice.say("# lock point: vctrl = %.4f V" % lock["v"])
         return lock["v"]
 
-    ready = Part("lock point", find_lock) if {"step", "window", "disturb"} & set(parts) else None
+    ready = Part("lock point", find_lock) if {"near", "step", "window", "disturb"} & set(parts) else None
     with open(os.path.join(c["root"], "analog/megdel_core.sp")) as f:
         core_text, ports = core_without_output(f.read())
+    if "near" in parts:
+        def near():
+            ready.join()
+            if ready.error:
+                raise spice.SimError("no lock point: %s" % ready.error)
+            return near_run(c, folder, band, lock["v"])
+        threads["near"] = Part("near", near)
     if "step" in parts:
 
         def step():
@@ -710,18 +730,21 @@ def main(parts, strict):
 
     failed = [name for name, th in threads.items() if th.error]
     missing = []
-    if "settle" in threads and not threads["settle"].error:
+    for name in ("settle", "near"):
+        if name not in threads or threads[name].error:
+            continue
+        figures = [f for f in SETTLE_FIGURES if name == "settle" or f[0] != "lock_cycles"]
         try:
-            r = analyse_settle(c, threads["settle"].result)
+            r = analyse_settle(c, threads[name].result, preset_held=name == "settle")
         except (spice.SimError, IndexError, ValueError) as e:
-            spice.say("# settling analysis failed: %s" % e)
+            spice.say("# %s analysis failed: %s" % (name, e))
             r = {"locked": 0}
         spice.figure("locked", r["locked"])
         if r["locked"] != 1:
             missing.append("locked")
         if "spe" in r:
-            print_figures(r, SETTLE_FIGURES)
-        missing += [n for n, k, _ in SETTLE_FIGURES if k not in r]
+            print_figures(r, figures)
+        missing += [n for n, k, _ in figures if k not in r]
     if "step" in threads and not threads["step"].error and not threads["model"].error:
         w, t_step = threads["step"].result
         try:

@@ -2,8 +2,8 @@
 
 `timescale 1ns/1ps
 module ctrl_cosim #(
-  parameter int         FORCE_BAND   = -1,     // written to BAND with force, or left alone
-  parameter logic [2:0] TEST         = 3'b000,
+  parameter int         FORCE_BAND   = -1,     // BAND's reset value with force set, or -1 for none
+  parameter logic [2:0] TEST         = 3'b000, // TEST's reset value
   parameter int         TEST_AFTER   = -1,     // written to TEST once the pins are handed over
   parameter logic       HANDOVER     = 1'b0,   // hold the pins at HOLD_* until the release
   parameter logic [1:0] HOLD_PRESET  = 2'b10,
@@ -12,6 +12,7 @@ module ctrl_cosim #(
   parameter int         WIN1         = 20,     // clk_ctl cycles at /1 after the lock flag
   parameter int         WIN2         = 4,
   parameter int         WIN4         = 5,
+  parameter int         HOST_LIMIT   = 64,     // host_clk cycles a write may take to cross
   parameter logic       DIV_STEPS    = 1'b1,
   parameter real        STEP_NS      = 0.0,    // a reference step at this time: end TAIL cycles after
   parameter int         TAIL         = 48,     // the first sign reversal that follows it
@@ -34,7 +35,11 @@ module ctrl_cosim #(
   logic [2:0] band;
   logic       lock, lol, range_err;
 
-  megdel_ctrl dut (
+  // Start from the forced band and TEST as reset values, so the logic releases two clk_ctl
+  // cycles after rst_n instead of after two register crossings (about 170 ns).
+  localparam logic [3:0] BAND_RESET = FORCE_BAND >= 0 ? {1'b1, 3'(FORCE_BAND)} : 4'b0000;
+
+  megdel_ctrl #(.BAND_RESET(BAND_RESET), .TEST_RESET(TEST)) dut (
     .clk_ctl, .rst_n, .lost, .su, .sd, .shl, .shs,
     .host_clk, .host_we, .host_addr, .host_wdata, .host_rdata,
     .preset, .gear, .band, .icp, .div, .lock, .lol, .range_err
@@ -52,25 +57,32 @@ module ctrl_cosim #(
     #(RESET_NS) rst_n = 1'b1;
   end
 
+  // Run host_clk until the register set has crossed into clk_ctl and its acknowledge has come
+  // back, and no longer: every host_clk edge is a breakpoint for the analog solver.
   task automatic host_write(input logic [2:0] addr, input logic [7:0] data);
+    int n;
     host_cycles(2);
     host_we = 1'b1;
     host_addr = addr;
     host_wdata = data;
     host_cycles(1);
     host_we = 1'b0;
-    host_cycles(16);
-    $display("ctrl_cosim: t = %0.0f ps, register %0d <= %b", $realtime * 1000, addr, data);
+    n = 0;
+    do begin
+      host_cycles(1);
+      n++;
+    end while ((dut.regs.config_dirty || dut.regs.config_req != dut.regs.config_ack_host)
+               && n < HOST_LIMIT);
+    if (n >= HOST_LIMIT) $fatal(1, "ctrl_cosim: register %0d not taken within %0d host_clk cycles", addr, n);
+    $display("ctrl_cosim: t = %0.0f ps, register %0d <= %b after %0d host_clk cycles",
+             $realtime * 1000, addr, data, n);
     $fflush;
   endtask
 
-  // Write TEST before BAND: the release fires once force and TEST[2] are both in place.
   logic done = 1'b0;
   logic handed = !HANDOVER;
   initial begin
     @(posedge rst_n);
-    if (TEST != 3'b000) host_write(3'd3, {5'd0, TEST});
-    if (FORCE_BAND >= 0) host_write(3'd0, 8'(4'b1000 | FORCE_BAND));
     if (TEST_AFTER >= 0) begin
       wait (handed);
       host_write(3'd3, 8'(TEST_AFTER));
@@ -89,8 +101,10 @@ module ctrl_cosim #(
       repeat (WIN1) @(posedge clk_ctl);
       if (DIV_STEPS) begin
         host_write(3'd2, 8'd1);
+        wait (div == 2'b01);
         repeat (WIN2) @(posedge clk_ctl);
         host_write(3'd2, 8'd2);
+        wait (div == 2'b10);
         repeat (WIN4) @(posedge clk_ctl);
       end
     end
