@@ -25,8 +25,10 @@ STEP = 0.01
 STEP_EDGE = 12
 SETTLE_STOP_NS = 2000
 STEP_TAIL = 10
-WIN1 = 14
-WIN4 = 4
+SETTLE_WIN1 = 18
+OUT_WARM = 6
+OUT_WIN1 = 20
+OUT_WIN4 = 4
 STEP_MAX_CYCLES = 330
 WINDOW_WARM = 8
 WINDOW_TMAX = 8.3e-12
@@ -34,7 +36,7 @@ DISTURB_EDGE = 60
 DISTURB_SHIFT = 0.015
 DISTURB_CYCLES = 100
 SENSE_DV = 0.02
-DEFAULT_PARTS = ("settle", "step")
+DEFAULT_PARTS = ("settle", "output", "step")
 
 # core ports and the bench nets on them
 CORE_NETS = {
@@ -209,34 +211,55 @@ def compile_logic(c, folder, program, **params):
 
 # ---------------------------------------------------------------- line runs
 
+def core_idle(text):
+    """megdel_core without its output path and with the pump's up and dn inputs tied low, as
+    subcircuit megdel_core_idle: every tap keeps the load it has in the core."""
+    noout, ports = core_without_output(text)
+    lines = []
+    for line in noout.splitlines():
+        tok = line.split()
+        if tok and tok[0] == ".subckt":
+            line = line.replace("megdel_core_noout", "megdel_core_idle")
+        elif tok and tok[0] == ".ends":
+            line = ".ends megdel_core_idle"
+        elif tok and _nodes(line)[1] == "cp":
+            tok[1:3] = ["vss", "vss"]
+            line = " ".join(tok)
+        lines.append(line)
+    if not any(_nodes(line)[1] == "cp" for line in lines if line and line[0] in "xX"):
+        raise spice.SimError("megdel_core has no cp instance")
+    return "\n".join(lines), ports
+
+
 def line_body(c, band, ic, supply="{vdd}"):
-    """rx and the line as placed in the core (three standard tap inputs on every tap), with the
-    core's own pump, capacitor and bias; the pump takes PRESET and is otherwise idle."""
+    """The core with its pump idle and the pins on fixed levels: the line with the loads it has
+    in the core. The pump takes the v_mid preset for IC's preset 'mid'."""
     b = [(band >> k) & 1 for k in range(3)]
-    loads = "\n".join("xl%d%s tap%d vdd 0 tload" % (k, s, k) for k in range(9) for s in "abc")
-    preset1, vc = ("vdd", ic["v(vctrl)"]) if ic.get("preset") == "mid" else ("0", ic["v(vctrl)"])
+    preset1 = "{vdd}" if ic.get("preset") == "mid" else "0"
+    with open(os.path.join(c["root"], "analog/megdel_core.sp")) as f:
+        _, ports = core_idle(f.read())
     return "\n".join([
         "vdd vdd 0 %s" % supply,
         reference(),
-        "xrx ref_in rxo vdd 0 rx",
-        "xline rxo tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl b0 b1 b2 vdd 0 dline",
-        loads,
-        "xcp 0 0 0 0 vdd 0 b0 b1 b2 0 %s ibias v_fast v_mid v_slow vctrl vdd 0 cp" % preset1,
-        "xlf vctrl 0 lf",
-        "xbias ibias v_fast v_mid v_slow vdd 0 ibias",
-    ] + ["vb%d b%d 0 {vdd*%d}" % (k, k, b[k]) for k in range(3)] + [".ic v(vctrl)=%g" % vc])
+        core_instance(ports, "megdel_core_idle"),
+        "vp1 p1 0 %s" % preset1, "vp0 p0 0 0", "vg1 g1 0 0", "vg0 g0 0 0",
+        "vicp1 icp1 0 0", "vicp0 icp0 0 {vdd}",
+    ] + ["vb%d b%d 0 {vdd*%d}" % (k, k, b[k]) for k in range(3)] + [".ic v(vctrl)=%g" % ic["v(vctrl)"]])
 
 
 def line_delay(c, band, folder, name, ic, supply="{vdd}"):
     """D = t(tap8) - t(tap0) of the last edges of a 65 ns run."""
     ctl = "\n".join(["tran 20p 65n 0 50p", "set filetype=binary",
-                     "write %s.raw v(tap0) v(tap8) v(vctrl)" % name])
-    spice.run(deck(c, "line delay, band %d" % band, line_body(c, band, ic, supply), ctl), folder, name)
+                     "write %s.raw v(xcore.tap0) v(xcore.tap8) v(vctrl)" % name])
+    with open(os.path.join(c["root"], "analog/megdel_core.sp")) as f:
+        core_text, _ = core_idle(f.read())
+    spice.run(deck(c, "line delay, band %d" % band, line_body(c, band, ic, supply), ctl, core_text),
+              folder, name)
     w = spice.read_raw(os.path.join(folder, name + ".raw"))
     t = w["time"]
     half = c["vdd"] / 2
-    r0 = spice.edges(t, w["v(tap0)"], half)
-    r8 = spice.edges(t, w["v(tap8)"], half)
+    r0 = spice.edges(t, w["v(xcore.tap0)"], half)
+    r8 = spice.edges(t, w["v(xcore.tap8)"], half)
     # the k-th edge out of tap8 is the k-th edge into tap0: the line loses and adds none,
     # and all taps start low, so edges pair by count whatever D is (no aliasing at D > T)
     n = min(len(r0), len(r8))
@@ -283,19 +306,44 @@ def lock_point(c, band, folder, d_mid, v_mid):
 
 # ---------------------------------------------------------------- parts
 
-def settle_run(c, folder, band, vctrl, name="settle", test=4, hold_preset=2, hold_gear=3):
-    """The whole core from VCTRL in the forced band, released by the logic, to the lock flag and
-    through /1, /2 and /4. The pins hold HOLD_PRESET and HOLD_GEAR until the release."""
-    program = "ctl_" + name
-    compile_logic(c, folder, program, FORCE_BAND=band, TEST=test, HANDOVER=1, HOLD_PRESET=hold_preset,
-                  HOLD_GEAR=hold_gear, WIN1=WIN1, WIN2=0, WIN4=WIN4, DIV_STEPS=1)
+def settle_run(c, folder, band, v_mid, core_text, ports):
+    """From v_mid in the forced band, released by the logic, to the lock flag and WIN1 clk_ctl
+    cycles beyond it, on the core without its output path."""
+    compile_logic(c, folder, "ctl_settle", FORCE_BAND=band, TEST=4, HANDOVER=1, HOLD_PRESET=2,
+                  HOLD_GEAR=3, WIN1=SETTLE_WIN1, DIV_STEPS=0)
+    body = "\n".join([
+        "vdd vdd 0 {vdd}", "vddl vddl 0 {vdd}",
+        reference(),
+        core_instance(ports, "megdel_core_noout"),
+        logic(c, "ctl_settle"),
+        ".ic v(vctrl)=%g v(xcore.xlos.vc)=0" % v_mid,
+    ])
+    vec = " ".join(["v(xcore.tap%d)" % k for k in range(9)] +
+                   ["v(vctrl)", "v(xcore.up)", "v(xcore.dn)", "v(lockv)", "v(g0)", "v(g1)",
+                    "v(p0)", "v(p1)", "v(dv0)", "v(dv1)", "v(lost)"])
+    ctl = "\n".join([
+        "stop when v(donev) > %g" % (c["vdd"] / 2),
+        "tran 50p %gn" % SETTLE_STOP_NS,
+        "set filetype=binary",
+        "write settle.raw %s" % vec,
+    ])
+    spice.run(deck(c, "Megdel loop settling, %s" % c["name"], body, ctl, core_text), folder, "settle",
+              timeout_s=3600)
+    return spice.read_raw(os.path.join(folder, "settle.raw"))
+
+
+def output_run(c, folder, band, v_lock):
+    """The whole core from the lock point, released straight into tracking: OUT_WIN1 clk_ctl
+    cycles at /1 from the hand-over, then /2 and /4."""
+    compile_logic(c, folder, "ctl_output", FORCE_BAND=band, TEST=5, HANDOVER=1, HOLD_PRESET=0,
+                  HOLD_GEAR=0, WAIT_LOCK=0, WIN1=OUT_WIN1, WIN2=0, WIN4=OUT_WIN4, DIV_STEPS=1)
     body = "\n".join([
         "vdd vdd 0 {vdd}", "vddl vddl 0 {vdd}",
         reference(),
         core_instance(core_ports(c), "megdel_core"),
         "cload clk_out 0 100f",
-        logic(c, program),
-        ".ic v(vctrl)=%g v(xcore.xlos.vc)=0" % vctrl,
+        logic(c, "ctl_output"),
+        ".ic v(vctrl)=%g v(xcore.xlos.vc)=0" % v_lock,
     ])
     vec = " ".join(["v(xcore.tap%d)" % k for k in range(9)] +
                    ["v(clk_out)", "v(vctrl)", "v(xcore.up)", "v(xcore.dn)", "v(lockv)",
@@ -304,16 +352,11 @@ def settle_run(c, folder, band, vctrl, name="settle", test=4, hold_preset=2, hol
         "stop when v(donev) > %g" % (c["vdd"] / 2),
         "tran 50p %gn" % SETTLE_STOP_NS,
         "set filetype=binary",
-        "write %s.raw %s" % (name, vec),
+        "write output.raw %s" % vec,
     ])
-    spice.run(deck(c, "Megdel loop %s, %s" % (name, c["name"]), body, ctl), folder, name,
+    spice.run(deck(c, "Megdel loop output path at lock, %s" % c["name"], body, ctl), folder, "output",
               timeout_s=3600)
-    return spice.read_raw(os.path.join(folder, name + ".raw"))
-
-
-def near_run(c, folder, band, v_lock):
-    """The same from the lock point, released straight into tracking (make loop)."""
-    return settle_run(c, folder, band, v_lock, name="near", test=5, hold_preset=0, hold_gear=0)
+    return spice.read_raw(os.path.join(folder, "output.raw"))
 
 
 def step_run(c, folder, band, v_lock, core_text, ports):
@@ -527,9 +570,9 @@ def divider_errors(c, w, t_div2, t_div4):
     return {"div_errors": errs, "div_cycles": checked}
 
 
-def analyse_settle(c, w, preset_held=True):
-    """Figures of the settling part: lock, the /1 window before /2, and the divider windows.
-    With PRESET_HELD the lock count starts at the release of the v_mid preset."""
+def analyse_settle(c, w):
+    """Figures of the settling part: reference cycles from the release to the lock flag, and the
+    lock figures over the last cycles of the run."""
     t = w["time"]
     half = c["vdd"] / 2
     lock_t = spice.edges(t, w["v(lockv)"], half)
@@ -537,25 +580,38 @@ def analyse_settle(c, w, preset_held=True):
         spice.say("# no lock flag in %.0f ns" % (t[-1] * 1e9))
         return {"locked": 0}
     t_lock = lock_t[0]
-    out = {"t_lock_ns": t_lock * 1e9}
-    if preset_held:
-        release = spice.edges(t, w["v(p1)"], half, rising=False)
-        release = release[release < t_lock]
-        if len(release) == 0:
-            raise spice.SimError("the logic never released the pump before the lock flag")
-        out["lock_cycles"] = (t_lock - release[-1]) / T
+    release = spice.edges(t, w["v(p1)"], half, rising=False)
+    release = release[release < t_lock]
+    if len(release) == 0:
+        raise spice.SimError("the logic never released the pump before the lock flag")
+    out = {"lock_cycles": (t_lock - release[-1]) / T, "t_lock_ns": t_lock * 1e9}
+    out.update(locked_window(c, w, t_lock, t[-1] - 1.5 * T))
+    sel = (t > out["w0"]) & (t < out["w1"])
+    out["vctrl"] = float(np.mean(w["v(vctrl)"][sel]))
+    return out
+
+
+def analyse_output(c, w):
+    """Figures of the output part: the lock figures, the 600 MHz clock and the supply power over
+    the last cycles at /1, then the divider windows, and whether the lock flag rose and held."""
+    t = w["time"]
+    half = c["vdd"] / 2
     div2 = spice.edges(t, w["v(dv0)"], half)
     div4 = spice.edges(t, w["v(dv1)"], half)
-    t_end1 = div2[0] if len(div2) else t[-1]
-    out.update(locked_window(c, w, t_lock, t_end1 - 1.5 * T))
+    if len(div2) == 0:
+        raise spice.SimError("the run did not reach divide by 2")
+    out = locked_window(c, w, FIRST_EDGE + OUT_WARM * T, div2[0] - 1.5 * T)
+    rises = spice.edges(t, w["v(lockv)"], half)
+    falls = spice.edges(t, w["v(lockv)"], half, rising=False)
+    out["lock_flag"] = int(len(rises) > 0 and not np.any(falls > rises[0]))
     for part in (output_clock, supply_power):
         try:
             out.update(part(c, w, out["w0"], out["w1"]))
         except (spice.SimError, IndexError, ValueError) as e:
             spice.say("# %s: not measured: %s" % (part.__doc__.split(" of")[0], e))
     try:
-        if len(div2) == 0 or len(div4) == 0:
-            raise spice.SimError("the run did not reach divide by %d" % (2 if len(div2) == 0 else 4))
+        if len(div4) == 0:
+            raise spice.SimError("the run did not reach divide by 4")
         out.update(divider_errors(c, w, div2[0], div4[0]))
     except (spice.SimError, IndexError, ValueError) as e:
         spice.say("# div_errors: not measured: %s" % e)
@@ -651,11 +707,14 @@ def print_figures(r, names):
             spice.say("# %s not measured" % name)
 
 
-SETTLE_FIGURES = (("spe_ps", "spe", 1e12), ("dj_pp_ps", "dj", 1e12),
+SETTLE_FIGURES = (("spe_ps", "spe", 1e12), ("tap_sys_pct", "tap_sys_pct", 1),
+                  ("lock_cycles", "lock_cycles", 1), ("vctrl_lock_v", "vctrl", 1),
+                  ("d_err_max_ps", "dmax", 1e12))
+OUTPUT_FIGURES = (("output_locked", "locked", 1), ("output_lock_flag", "lock_flag", 1),
+                  ("output_spe_ps", "spe", 1e12), ("dj_pp_ps", "dj", 1e12),
                   ("duty_min_pct", "duty_min", 1), ("duty_max_pct", "duty_max", 1),
                   ("div_errors", "div_errors", 1), ("power_mw", "power_mw", 1),
-                  ("lock_cycles", "lock_cycles", 1), ("tap_sys_pct", "tap_sys_pct", 1),
-                  ("vctrl_lock_v", "vctrl", 1), ("d_err_max_ps", "dmax", 1e12))
+                  ("output_tap_sys_pct", "tap_sys_pct", 1), ("output_vctrl_v", "vctrl", 1))
 WINDOW_FIGURES = (("window_locked", "locked", 1), ("window_spe_ps", "spe", 1e12),
                   ("window_dj_pp_ps", "dj", 1e12), ("window_duty_min_pct", "duty_min", 1),
                   ("window_duty_max_pct", "duty_max", 1))
@@ -664,18 +723,20 @@ WINDOW_FIGURES = (("window_locked", "locked", 1), ("window_spe_ps", "spe", 1e12)
 def main(parts, strict):
     c = spice.corner()
     folder = c["dir"]
-    unknown = set(parts) - {"settle", "near", "step", "window", "disturb"}
-    if unknown or not parts or {"settle", "near"} <= set(parts):
-        raise spice.SimError("parts are settle or near, step, window and disturb; asked for %s"
+    unknown = set(parts) - {"settle", "output", "step", "window", "disturb"}
+    if unknown or not parts:
+        raise spice.SimError("parts are settle, output, step, window and disturb; asked for %s"
                              % " ".join(parts))
     band, seen = band_search(c, folder)
     d_mid, v_mid = seen[band]
     spice.say("# band chosen by the search rule: %d" % band)
     spice.figure("band", band)
 
+    with open(os.path.join(c["root"], "analog/megdel_core.sp")) as f:
+        core_text, ports = core_without_output(f.read())
     threads = {}
     if "settle" in parts:
-        threads["settle"] = Part("settle", lambda: settle_run(c, folder, band, v_mid))
+        threads["settle"] = Part("settle", lambda: settle_run(c, folder, band, v_mid, core_text, ports))
     lock = {}
 
     def find_lock():
@@ -683,16 +744,14 @@ def main(parts, strict):
         spice.say("# lock point: vctrl = %.4f V" % lock["v"])
         return lock["v"]
 
-    ready = Part("lock point", find_lock) if {"near", "step", "window", "disturb"} & set(parts) else None
-    with open(os.path.join(c["root"], "analog/megdel_core.sp")) as f:
-        core_text, ports = core_without_output(f.read())
-    if "near" in parts:
-        def near():
+    ready = Part("lock point", find_lock) if {"output", "step", "window", "disturb"} & set(parts) else None
+    if "output" in parts:
+        def output():
             ready.join()
             if ready.error:
                 raise spice.SimError("no lock point: %s" % ready.error)
-            return near_run(c, folder, band, lock["v"])
-        threads["near"] = Part("near", near)
+            return output_run(c, folder, band, lock["v"])
+        threads["output"] = Part("output", output)
     if "step" in parts:
 
         def step():
@@ -730,21 +789,28 @@ def main(parts, strict):
 
     failed = [name for name, th in threads.items() if th.error]
     missing = []
-    for name in ("settle", "near"):
-        if name not in threads or threads[name].error:
-            continue
-        figures = [f for f in SETTLE_FIGURES if name == "settle" or f[0] != "lock_cycles"]
+    if "settle" in threads and not threads["settle"].error:
         try:
-            r = analyse_settle(c, threads[name].result, preset_held=name == "settle")
+            r = analyse_settle(c, threads["settle"].result)
         except (spice.SimError, IndexError, ValueError) as e:
-            spice.say("# %s analysis failed: %s" % (name, e))
+            spice.say("# settling analysis failed: %s" % e)
             r = {"locked": 0}
         spice.figure("locked", r["locked"])
         if r["locked"] != 1:
             missing.append("locked")
         if "spe" in r:
-            print_figures(r, figures)
-        missing += [n for n, k, _ in figures if k not in r]
+            print_figures(r, SETTLE_FIGURES)
+        missing += [n for n, k, _ in SETTLE_FIGURES if k not in r]
+    if "output" in threads and not threads["output"].error:
+        try:
+            r = analyse_output(c, threads["output"].result)
+            print_figures(r, OUTPUT_FIGURES)
+            missing += [n for n, k, _ in OUTPUT_FIGURES if k not in r]
+            if r["locked"] != 1 or r["lock_flag"] != 1:
+                missing.append("output_locked")
+        except (spice.SimError, IndexError, ValueError) as e:
+            spice.say("# output analysis failed: %s" % e)
+            missing.append("output")
     if "step" in threads and not threads["step"].error and not threads["model"].error:
         w, t_step = threads["step"].result
         try:

@@ -70,31 +70,35 @@ def test_ideal_loop_measures_clean():
     r = loop.analyse_settle(C, synth())
     assert r["locked"] == 1
     assert r["spe"] < 0.5e-12
-    assert r["dj"] < 1e-12
-    assert 49.5 < r["duty_min"] <= r["duty_max"] < 50.5
-    assert r["div_errors"] == 0 and r["div_cycles"] > 10
-    assert r["power_mw"] == pytest.approx(1.2, rel=1e-3)
     assert r["tap_sys_pct"] < 0.1
+    assert r["vctrl"] == pytest.approx(0.55)
+    o = loop.analyse_output(C, synth())
+    assert o["locked"] == 1 and o["lock_flag"] == 1
+    assert o["dj"] < 1e-12
+    assert 49.5 < o["duty_min"] <= o["duty_max"] < 50.5
+    assert o["div_errors"] == 0 and o["div_cycles"] > 10
+    assert o["power_mw"] == pytest.approx(1.2, rel=1e-3)
 
 
 def test_static_phase_error_is_measured():
-    r = loop.analyse_settle(C, synth(spe=12e-12))
-    assert r["spe"] == pytest.approx(12e-12, abs=0.5e-12)
-    assert r["locked"] == 1
+    for run in (loop.analyse_settle, loop.analyse_output):
+        r = run(C, synth(spe=12e-12))
+        assert r["spe"] == pytest.approx(12e-12, abs=0.5e-12)
+        assert r["locked"] == 1
 
 
 def test_large_error_is_not_locked():
-    r = loop.analyse_settle(C, synth(spe=25e-12))
-    assert r["locked"] == 0
+    assert loop.analyse_settle(C, synth(spe=25e-12))["locked"] == 0
+    assert loop.analyse_output(C, synth(spe=25e-12))["locked"] == 0
 
 
 def test_jitter_peak_to_peak():
-    r = loop.analyse_settle(C, synth(jitter=20e-12))
+    r = loop.analyse_output(C, synth(jitter=20e-12))
     assert 10e-12 < r["dj"] <= 23e-12
 
 
 def test_divider_error_is_counted():
-    r = loop.analyse_settle(C, synth(bad_div=True))
+    r = loop.analyse_output(C, synth(bad_div=True))
     assert r["div_errors"] >= 1
 
 
@@ -102,6 +106,25 @@ def test_no_lock_flag():
     w = synth()
     w["v(lockv)"] = np.zeros_like(w["time"])
     assert loop.analyse_settle(C, w) == {"locked": 0}
+    assert loop.analyse_output(C, w)["lock_flag"] == 0
+
+
+def test_dropped_lock_flag():
+    w = synth()
+    t = w["time"]
+    w["v(lockv)"] = w["v(lockv)"] * ((t < 40 * T) | (t > 42 * T))
+    assert loop.analyse_output(C, w)["lock_flag"] == 0
+
+
+def test_missing_divider_window_leaves_other_figures():
+    w = synth()
+    w["v(dv1)"] = np.zeros_like(w["time"])
+    r = loop.analyse_output(C, w)
+    assert r["locked"] == 1 and "dj" in r and "power_mw" in r
+    assert "div_errors" not in r
+    w["v(dv0)"] = np.zeros_like(w["time"])
+    with pytest.raises(spice.SimError):
+        loop.analyse_output(C, w)
 
 
 def test_edges_interpolate():
@@ -114,14 +137,6 @@ def test_edges_interpolate():
 def test_figure_refuses_nan(capsys):
     with pytest.raises(spice.SimError):
         spice.figure("x", float("nan"))
-
-
-def test_missing_divider_window_leaves_other_figures():
-    w = synth()
-    w["v(dv1)"] = np.zeros_like(w["time"])
-    r = loop.analyse_settle(C, w)
-    assert r["locked"] == 1 and "dj" in r and "power_mw" in r
-    assert "div_errors" not in r
 
 
 def test_run_accepts_a_stop_condition(tmp_path):

@@ -48,6 +48,25 @@ def test_combiner_inputs_keep_their_load():
         assert loads(body) == loads(full)
 
 
+def test_idle_core_keeps_the_tap_loads_and_stops_the_pump():
+    text, ports = loop.core_idle(core_text())
+    _, idle = loop.subckt(text, "megdel_core_idle")
+    _, noout = loop.subckt(loop.core_without_output(core_text())[0], "megdel_core_noout")
+    cp = [line.split() for line in idle if loop._nodes(line)[1] == "cp"]
+    assert len(cp) == 1 and cp[0][1:3] == ["vss", "vss"]
+    assert [line for line in idle if loop._nodes(line)[1] != "cp"] == \
+        [line for line in noout if loop._nodes(line)[1] != "cp"]
+    assert any(loop._nodes(line)[1] == "pd" and "tap8" in loop._nodes(line)[0] for line in idle)
+    assert ports == loop.core_without_output(core_text())[1]
+
+
+def test_idle_core_without_pump_fails():
+    text = (".subckt megdel_core a vdd vss\nxc t0 t1 t2 t3 t4 t5 t6 t7 o vdd vss comb\n"
+            "x1 a vdd vss tload\n.ends megdel_core\n")
+    with pytest.raises(spice.SimError):
+        loop.core_idle(text)
+
+
 def test_core_without_comb_fails():
     text = ".subckt megdel_core a b vdd vss\nx1 a b vdd vss tload\n.ends megdel_core\n"
     with pytest.raises(spice.SimError):

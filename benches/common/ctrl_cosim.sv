@@ -10,6 +10,7 @@ module ctrl_cosim #(
   parameter logic [1:0] HOLD_GEAR    = 2'b11,
   parameter real        RESET_NS     = 1.0,
   parameter int         WIN1         = 20,     // clk_ctl cycles at /1 after the lock flag
+  parameter logic       WAIT_LOCK    = 1'b1,   // or after the hand-over
   parameter int         WIN2         = 4,
   parameter int         WIN4         = 5,
   parameter int         HOST_LIMIT   = 64,     // host_clk cycles a write may take to cross
@@ -97,7 +98,8 @@ module ctrl_cosim #(
       repeat (TAIL) @(posedge clk_ctl);
     end else begin
       // step through the divide ratios once locked, then end the run
-      wait (lock === 1'b1);
+      if (WAIT_LOCK) wait (lock === 1'b1);
+      else wait (handed);
       repeat (WIN1) @(posedge clk_ctl);
       if (DIV_STEPS) begin
         host_write(3'd2, 8'd1);
