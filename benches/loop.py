@@ -27,7 +27,7 @@ SETTLE_STOP_NS = 2000
 STEP_TAIL = 10
 SETTLE_WIN1 = 18
 OUT_WARM = 6
-OUT_WIN1 = 20
+OUT_WIN1 = 16
 OUT_WIN4 = 4
 STEP_MAX_CYCLES = 330
 WINDOW_WARM = 8
@@ -36,6 +36,8 @@ DISTURB_EDGE = 60
 DISTURB_SHIFT = 0.015
 DISTURB_CYCLES = 100
 SENSE_DV = 0.02
+REL_GAIN = 1.3
+LOCK_STEPS = 2
 DEFAULT_PARTS = ("settle", "output", "step")
 
 # core ports and the bench nets on them
@@ -288,10 +290,12 @@ def band_search(c, folder):
 
 
 def lock_point(c, band, folder, d_mid, v_mid):
-    """vctrl where D = T in BAND, by three secant steps from v_mid with the pump idle."""
+    """vctrl where D = T in BAND, by two secant steps with the pump idle. The first step assumes
+    the line's relative gain of about 1.3 per volt near v_mid, so the second lands within a few
+    picoseconds."""
     points = [(v_mid, d_mid)]
-    v = v_mid - 0.05 if d_mid < T else v_mid + 0.05
-    for k in range(3):
+    v = v_mid + (d_mid - T) / (REL_GAIN * d_mid)
+    for k in range(LOCK_STEPS):
         d, _ = line_delay(c, band, folder, "lockpt_%d" % k, {"v(vctrl)": v})
         spice.say("# lock point search: D(%.4f V) = %.2f ps" % (v, d * 1e12))
         points.append((v, d))
@@ -657,22 +661,27 @@ def model_bench(c):
     return bench
 
 
-def model_params(c, folder):
-    """(Params, path of their JSON) from the model's block runs at this corner, in FOLDER."""
+def model_params(c, folder, band=None):
+    """(Params, path of their JSON) from the model's block runs at this corner, in FOLDER: every
+    run, or with BAND only those a step in the tracking gear needs."""
     import blocks
     sys.path.insert(0, c["root"])
     from model.params import Params
     os.makedirs(folder, exist_ok=True)
-    tree, _ = blocks.measure_model(dict(c, dir=folder))
+    # blocks.py without STEP_PARTS measures every block only
+    step_only = {}
+    if band is not None and hasattr(blocks, "STEP_PARTS"):
+        step_only = {"parts": blocks.STEP_PARTS, "band": band}
+    tree, _ = blocks.measure_model(dict(c, dir=folder), **step_only)
     path = os.path.join(folder, "model_%s.json" % c["name"])
     with open(path, "w") as f:
         json.dump(tree, f, indent=1)
     return Params.load(tree), path
 
 
-def model_step(c, folder):
+def model_step(c, folder, band):
     """n_m: the loop model's own +1 % step count at this corner, noiseless like the run."""
-    params, _ = model_params(c, os.path.join(folder, "model"))
+    params, _ = model_params(c, os.path.join(folder, "model"), band)
     from model.step import step_response
     n, _ = step_response(params, F_REF, step=STEP)
     if n is None:
@@ -760,7 +769,7 @@ def main(parts, strict):
                 raise spice.SimError("no lock point: %s" % ready.error)
             return step_run(c, folder, band, lock["v"], core_text, ports)
         threads["step"] = Part("step", step)
-        threads["model"] = Part("model", lambda: model_step(c, folder))
+        threads["model"] = Part("model", lambda: model_step(c, folder, band))
     if "window" in parts:
         def window():
             ready.join()

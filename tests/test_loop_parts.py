@@ -292,3 +292,24 @@ def test_disturbance_without_lock_fails():
     w["v(lockv)"] = np.zeros_like(w["time"])
     with pytest.raises(spice.SimError):
         loop.analyse_disturb(C, w, t_d)
+
+
+# ---------------------------------------------------------------- lock point
+
+@pytest.mark.parametrize("gain", [0.8, 1.3, 2.0])
+def test_lock_point_in_two_line_runs(monkeypatch, gain):
+    # a curved D(v) whose relative gain differs from the first step's guess
+    def delay(v):
+        return 6.1e-9 * np.exp(-gain * (v - 0.63))
+
+    calls = []
+
+    def line_delay(c, band, folder, name, ic, supply="{vdd}"):
+        calls.append(name)
+        return delay(ic["v(vctrl)"]), ic["v(vctrl)"]
+
+    monkeypatch.setattr(loop, "line_delay", line_delay)
+    v = loop.lock_point({"vdd": VDD}, 2, "unused", delay(0.63), 0.63)
+    assert len(calls) == 2
+    assert delay(v) == pytest.approx(T, abs=1e-12)
+    assert v < 0.63
