@@ -29,6 +29,8 @@ pending list (signoff/pending).
 | [Level references tried before the vdd and PTAT string](ibias-levels.md) | ibias | cp |
 | [Loop bench read D(v_mid) aliased and chose a wrong band](loop-dmid-aliasing.md) | loop bench | loop |
 | [Loop bench never forced the 8 ps step in its measuring window](loop-window-step.md) | loop bench | loop |
+| [Loop bench: the detector's small inputs leave tap0 and tap8 lighter than the other taps](loop-detector-input-load.md) | pd | loop |
+| [Loop bench: the line runs' lock point missed the closed loop's by 80 ps](loop-lock-point-tap-loads.md) | loop bench | loop |
 | [Loop released outside the detector's capture range](loop-released-outside-capture.md) | loop bench sequencer | loop |
 | [Mux select latches never passed the new ratio](omux-latch-charge-sharing.md) | omux | cells |
 | [First detector assertion delay too short](pd-assert-margin-short.md) | pd | pd |
