@@ -92,6 +92,16 @@ def follow(log_path, done):
         time.sleep(1.0)
 
 
+def print_tail(log_path, lines=40):
+    """Show the end of the simulator's log when the suite ends abnormally."""
+    if not log_path.is_file():
+        print("logic: no simulator log %s" % log_path)
+        return
+    print("logic: last lines of %s:" % log_path)
+    for line in log_path.read_text(errors="replace").splitlines()[-lines:]:
+        print("logic: | " + line)
+
+
 def main():
     sys.path.insert(0, str(ROOT / "tests" / "logic"))
     from runner import default_params, run
@@ -129,11 +139,13 @@ def main():
 
     if "error" in outcome:
         print("logic: simulation failed: %s" % outcome["error"])
+        print_tail(log_path)
         return 1
     try:
         result = summarize(read_results(outcome["xml"]), expected)
     except ResultsError as e:
         print("logic: %s" % e)
+        print_tail(log_path)
         return 1
     for name in result["failed"]:
         print("logic: failed %s" % name)
