@@ -30,10 +30,12 @@ def run(test_module, params, build_dir, rtl_dir=None, testcase=None, results_xml
     runner = get_runner("icarus")
     runner.build(sources=sources, hdl_toplevel="megdel_ctrl", build_dir=build_dir,
                  timescale=("1ps", "1ps"), always=True, log_file=log_file)
-    # The runner hands the simulator this process's sys.path as PYTHONPATH.
+    # Put the model package ahead of any benches folder on the path, which the runner hands to
+    # the simulator as PYTHONPATH: benches/model.py would otherwise shadow the package.
     for folder in (str(ROOT), str(HERE)):
-        if folder not in sys.path:
-            sys.path.insert(0, folder)
+        while folder in sys.path:
+            sys.path.remove(folder)
+        sys.path.insert(0, folder)
     results = runner.test(hdl_toplevel="megdel_ctrl", test_module=test_module, testcase=testcase,
                           build_dir=build_dir, test_dir=build_dir, results_xml=results_xml,
                           extra_env={"MEGDEL_PARAMS": str(params), **(extra_env or {})},
