@@ -9,18 +9,26 @@ class Line:
 
     def __init__(self, params):
         self.p = params
-        self.curves = [PchipInterpolator(params.line_v, row) for row in params.line_d]
-        self.slopes = [c.derivative() for c in self.curves]
+        if params.line_d is None:
+            raise ValueError("the parameter set holds no line run")
+        self.curves = [None if row is None else PchipInterpolator(params.line_v, row)
+                       for row in params.line_d]
+        self.slopes = [None if c is None else c.derivative() for c in self.curves]
+
+    def _curve(self, curves, band):
+        if curves[band] is None:
+            raise ValueError("band %d was not measured in this parameter set" % band)
+        return curves[band]
 
     def clip(self, v):
         return min(max(v, self.p.line_v[0]), self.p.line_v[-1])
 
     def delay(self, band, v):
-        return float(self.curves[band](self.clip(v)))
+        return float(self._curve(self.curves, band)(self.clip(v)))
 
     def kdl(self, band, v):
         """Line gain |dD/dv| in s/V."""
-        return abs(float(self.slopes[band](self.clip(v))))
+        return abs(float(self._curve(self.slopes, band)(self.clip(v))))
 
     def lock_point(self, band, period):
         """vctrl where D = T, or None when the band cannot reach T."""

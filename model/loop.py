@@ -38,7 +38,10 @@ class Plant:
     @property
     def d_s(self):
         d = self.line.delay(self.band, self.v_bias)
-        return d * (1.0 + self.p.supply_rel_per_v * self.dv_supply)
+        if self.dv_supply:
+            self.p.need("supply")
+            d *= 1.0 + self.p.supply_rel_per_v * self.dv_supply
+        return d
 
     @property
     def e_s(self):

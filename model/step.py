@@ -3,16 +3,17 @@ from .line import Line
 from .loop import Plant
 
 
-def step_response(params, f_ref, step=0.01, sigma_s=0.0, settle=200, limit=600, icp=1):
+def step_response(params, f_ref, step=0.01, sigma_s=0.0, settle=200, limit=600, icp=1, band=None):
     """Cycles from a reference period step of STEP until |D - T_new| stays below 10 % of it.
 
-    The pump is held in the tracking gear in the search's band, as the test register holds it,
-    so the plant alone is the loop: the logic only sets the codes. The loop first dithers at its
-    lock point for SETTLE cycles. Returns the count (None if it never stays inside within LIMIT
-    cycles) and the error of every cycle after the step."""
+    The pump is held in the tracking gear in BAND (None: the search's band), as the test
+    register holds it, so the plant alone is the loop: the logic only sets the codes. The loop
+    first dithers at its lock point for SETTLE cycles. Returns the count (None if it never stays
+    inside within LIMIT cycles) and the error of every cycle after the step."""
     period = 1.0 / f_ref
     line = Line(params)
-    band = line.search(period)
+    if band is None:
+        band = line.search(period)
     v_lock = line.lock_point(band, period)
     if v_lock is None:
         raise ValueError("band %d cannot reach T at %.1f MHz" % (band, f_ref / 1e6))

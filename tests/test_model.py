@@ -351,3 +351,78 @@ def test_step_response_counted_by_hand():
     # twice the current, half the cycles
     n_fast, _ = step_response(Params.load(linear_tree(i_track=0.64e-6)), 150e6, step=0.01)
     assert n_fast == pytest.approx(n / 2, abs=3)
+
+
+# ---- sets that hold only some block runs
+
+def step_only_tree(band=1):
+    """The linear case as a step-only set: one band's line and current, the detector at 50 %."""
+    tree = linear_tree()
+    tree["parts"] = ["levels", "line", "detector", "lag", "pump"]
+    for key in ("sigma_s", "jitter", "supply_rel_per_v"):
+        tree.pop(key, None)
+    tree["line"]["delay_s"] = [row if b == band else None for b, row in enumerate(tree["line"]["delay_s"])]
+    tree["pump"]["track_a"] = [i if b == band else None for b, i in enumerate(tree["pump"]["track_a"])]
+    for key in ("gear_a", "icp_scale"):
+        del tree["pump"][key]
+    for group in ("sign", "width"):
+        for duty in ("d40", "d60"):
+            del tree["detector"][group][duty]
+    return tree
+
+
+def test_step_only_set_gives_the_full_count():
+    from model.step import step_response
+    full, _ = step_response(Params.load(linear_tree()), 150e6, step=0.01, band=1)
+    p = Params.load(step_only_tree())
+    assert p.partial
+    n, _ = step_response(p, 150e6, step=0.01, band=1)
+    assert n == full
+
+
+@pytest.mark.parametrize("use", [
+    lambda p: p.sigma_at(150e6),
+    lambda p: p.i_pump(3, 1, 1),
+    lambda p: p.i_pump(0, 1, 3),
+    lambda p: p.i_pump(0, 2, 1),
+    lambda p: Plant(p, 150e6).cycle(0, 0, 1, 1),
+])
+def test_step_only_set_refuses_what_it_lacks(use):
+    with pytest.raises((ParamError, ValueError)):
+        use(Params.load(step_only_tree()))
+
+
+def test_step_only_set_refuses_unmeasured_band():
+    from model.line import Line
+    p = Params.load(step_only_tree())
+    assert Line(p).delay(1, 0.5) > 0
+    with pytest.raises(ValueError):
+        Line(p).delay(2, 0.5)
+    with pytest.raises(ValueError):
+        Line(p).search(1 / 150e6)
+
+
+def test_full_set_needs_every_band():
+    tree = linear_tree()
+    tree["line"]["delay_s"][3] = None
+    with pytest.raises(ParamError):
+        Params.load(tree)
+    tree = linear_tree()
+    tree["pump"]["track_a"][3] = None
+    with pytest.raises(ParamError):
+        Params.load(tree)
+
+
+@pytest.mark.parametrize("parts", [["line", "pump"], ["levels", "noise"], "levels"])
+def test_unknown_or_short_parts_fail(parts):
+    tree = step_only_tree()
+    tree["parts"] = parts
+    with pytest.raises(ParamError):
+        Params.load(tree)
+
+
+def test_step_only_set_with_no_band_fails():
+    tree = step_only_tree()
+    tree["line"]["delay_s"] = [None] * 8
+    with pytest.raises(ParamError):
+        Params.load(tree)

@@ -125,6 +125,23 @@ def test_pump_currents():
     assert got["track_a"][0] == pytest.approx(0.9 * 0.39e-6)
 
 
+def test_pump_currents_of_one_band():
+    dc = {k: v for k, v in pump_dc().items() if k in ("track2_up", "track2_dn", "idle")}
+    got = blocks.pump_currents(dc)
+    assert got["track_a"][2] == pytest.approx(0.39e-6 * 0.82 ** 2)
+    assert got["track_a"][:2] == [None, None] and got["track_a"][3:] == [None] * 5
+    assert "gear_a" not in got and "icp_scale" not in got
+
+
+@pytest.mark.parametrize("parts,band", [(("levels", "noise"), None), (("line", "pump"), None),
+                                        (("levels", "pump"), None), (blocks.PARTS, 1)])
+def test_measure_model_refuses_bad_parts(parts, band):
+    # refused before any simulation runs
+    c = {"dir": "/nonexistent", "name": "tt", "vdd": VDD, "header": "", "netlist": "", "root": ""}
+    with pytest.raises(spice.SimError):
+        blocks.measure_model(c, parts=parts, band=band)
+
+
 def test_pump_currents_wrong_sign():
     dc = pump_dc()
     dc["track4_up"] = -dc["track4_up"]

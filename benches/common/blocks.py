@@ -18,6 +18,7 @@ if ROOT in sys.path:
 sys.path.insert(0, ROOT)
 from model.bandwidth import REFERENCES_HZ  # noqa: E402
 from model.line import Line  # noqa: E402
+from model.params import PARTS  # noqa: E402
 
 BANDS = 8
 SOURCE_OHMS = 1000
@@ -210,13 +211,14 @@ def line_body(c, vctrl, band):
     ] + band_sources(c, band))
 
 
-def measure_line(c, folder, levels):
-    """D(v) of every band from one rising edge at each vctrl point, and the slews at tap4."""
+def measure_line(c, folder, levels, bands=range(BANDS)):
+    """D(v) of BANDS from one rising edge at each vctrl point, and the slews at tap4; a band left
+    out has a row of None."""
     points = line_points(levels)
     half = c["vdd"] / 2
     runs = []
     ctl = ["set filetype=binary"]
-    for band in range(BANDS):
+    for band in bands:
         for k, v in enumerate(points):
             name = "line_b%d_%d.raw" % (band, k)
             ctl += ["alter vc dc = %g" % v]
@@ -225,11 +227,11 @@ def measure_line(c, folder, levels):
                     "tran 20p 40n 0 50p", "write %s v(tap0) v(tap4) v(tap8) v(xl.xs5.mid)" % name,
                     "destroy all"]
             runs.append((band, k, name))
-    spice.run(deck(c, "delay line D(v), %s" % c["name"], line_body(c, points[0], 0),
+    spice.run(deck(c, "delay line D(v), %s" % c["name"], line_body(c, points[0], runs[0][0]),
                    "\n".join(ctl), line=True), folder, "line")
-    delay = np.zeros((BANDS, len(points)))
-    slew_tap = np.zeros((BANDS, len(points)))
-    slew_mid = np.zeros((BANDS, len(points)))
+    delay = np.full((BANDS, len(points)), np.nan)
+    slew_tap = np.full((BANDS, len(points)), np.nan)
+    slew_mid = np.full((BANDS, len(points)), np.nan)
     for band, k, name in runs:
         w = spice.read_raw(os.path.join(folder, name))
         t = w["time"]
@@ -321,12 +323,12 @@ def pd_body(c, band, vctrl, period, duty, ref, dly, end):
     ] + band_sources(c, band))
 
 
-def measure_detector(c, folder, band, vctrl, f_ref=150e6):
+def measure_detector(c, folder, band, vctrl, f_ref=150e6, duties=PD_DUTIES):
     """Net sign and width over D/T at each duty, the line's edges from BAND at VCTRL."""
     period = 1.0 / f_ref
     half = c["vdd"] / 2
     table = {}
-    for duty in PD_DUTIES:
+    for duty in duties:
         ref, dly, points = pd_schedule(period)
         end = ref[-1] + period
         name = "pd_d%d" % round(duty * 100)
@@ -372,14 +374,14 @@ def pump_cases():
     return cases
 
 
-def measure_pump_dc(c, folder, v_hold):
+def measure_pump_dc(c, folder, v_hold, cases=None):
     """Currents into vctrl (A, positive raises vctrl) with vctrl held at V_HOLD, and C of lf.
 
     One DC sweep walks through the cases, each control ramping between cases over many small
     sweep steps: an operating point per case, or a step of a whole control swing, costs
     hundreds of Newton iterations in gmin stepping, a small step a few."""
     vdd = c["vdd"]
-    cases = pump_cases()
+    cases = cases or pump_cases()
     steps = 20
     lines = []
     for n in CONTROLS:
@@ -408,33 +410,43 @@ def measure_pump_dc(c, folder, v_hold):
 
 
 def pump_currents(dc):
-    """Gear and tracking currents (mean of up and dn magnitudes), icp scale, idle current."""
+    """Gear and tracking currents (mean of up and dn magnitudes), icp scale, idle current; what
+    the sweep left out is left out here too (a band's tracking current as None)."""
     def mean(label):
         up, dn = -dc[label + "_up"], dc[label + "_dn"]
         if up <= 0 or dn <= 0:
             raise spice.SimError("pump %s: up %.3g A, dn %.3g A (wrong sign)" % (label, up, dn))
         return (up + dn) / 2
-    gear = {str(code): mean("gear%d" % code) for code in (3, 2, 1)}
-    track = [mean("track%d" % b) for b in range(BANDS)]
-    base = track[3]
-    scale = [mean("icp0") / base, 1.0, mean("icp2") / base, mean("icp3") / base]
-    return {"gear_a": gear, "track_a": track, "icp_scale": scale, "leak_a": dc["idle"]}
+    out = {"track_a": [mean("track%d" % b) if "track%d_up" % b in dc else None for b in range(BANDS)],
+           "leak_a": dc["idle"]}
+    if "gear3_up" in dc:
+        out["gear_a"] = {str(code): mean("gear%d" % code) for code in (3, 2, 1)}
+    if "icp0_up" in dc:
+        base = out["track_a"][3]
+        out["icp_scale"] = [mean("icp0") / base, 1.0, mean("icp2") / base, mean("icp3") / base]
+    return out
 
 
 PRESET_FAST_NS = 80
 PRESET_MID_NS = 30
 TRAIN = 8
+TRAIN_LEAD = 2
 
 
-def measure_pump_train(c, folder, band, f_ref=150e6):
-    """Preset slew and levels from vctrl = 0 V, then tracking up-only and dn-only trains."""
+def measure_pump_train(c, folder, band, v_hold, f_ref=150e6):
+    """Preset slew and levels from vctrl = 0 V on one pump, and tracking up-only and dn-only
+    trains on a second pump whose loop capacitor starts at V_HOLD.
+
+    The trains get their own pump and bias because vctrl drifts by up to 0.4 mV a cycle for about
+    six cycles after a preset is released, which a train that follows the preset would read as
+    pump charge."""
     vdd = c["vdd"]
     period = 1.0 / f_ref
     t_mid = PRESET_FAST_NS * 1e-9
     t_rel = t_mid + PRESET_MID_NS * 1e-9
-    t_up = t_rel + period
+    t_up = TRAIN_LEAD * period
     t_dn = t_up + TRAIN * period
-    t_end = t_dn + TRAIN * period
+    t_end = max(t_dn + (TRAIN + 0.5) * period, t_rel + 2e-9)
     edge = 50e-12
     b = bits(band)
 
@@ -450,18 +462,29 @@ def measure_pump_train(c, folder, band, f_ref=150e6):
         return " ".join(pts)
 
     body = "\n".join([
-        "vdd vdd 0 {vdd}", "xi ibias v_fast v_mid v_slow vdd 0 ibias", IBIAS_HINT,
-        "xp %s" % PUMP_PINS, "xlf vctrl 0 lf", "xwv vctrl 0 cparasitic c=15f",
-        "xwu up 0 cparasitic c=7f", "xwd dn 0 cparasitic c=7f",
-        "vup up 0 pwl(%s)" % pulses(t_up),
-        "vdn dn 0 pwl(%s)" % pulses(t_dn),
+        "vdd vdd 0 {vdd}",
+
+        # presets from 0 V
+        "xi ibias v_fast v_mid v_slow vdd 0 ibias", IBIAS_HINT,
+        "xp 0 0 g0 g1 i0 i1 b0 b1 b2 p0 p1 ibias v_fast v_mid v_slow vctrl vdd 0 cp",
+        "xlf vctrl 0 lf", "xwv vctrl 0 cparasitic c=15f",
         "vp0 p0 0 pwl(0 %g %.6gn %g %.6gn 0)" % (vdd, t_mid * 1e9, vdd, (t_mid + edge) * 1e9),
         "vp1 p1 0 pwl(0 0 %.6gn 0 %.6gn %g %.6gn %g %.6gn 0)" % (
             t_mid * 1e9, (t_mid + edge) * 1e9, vdd, t_rel * 1e9, vdd, (t_rel + edge) * 1e9),
+
+        # trains from the hold point
+        "xj jbias j_fast j_mid j_slow vdd 0 ibias", IBIAS_HINT.replace("xi.", "xj.").replace("v(ibias)", "v(jbias)"),
+        "xq up dn g0 g1 i0 i1 b0 b1 b2 0 0 jbias j_fast j_mid j_slow vtrain vdd 0 cp",
+        "xlt vtrain 0 lf", "xwt vtrain 0 cparasitic c=15f",
+        "xwu up 0 cparasitic c=7f", "xwd dn 0 cparasitic c=7f",
+        "vup up 0 pwl(%s)" % pulses(t_up),
+        "vdn dn 0 pwl(%s)" % pulses(t_dn),
+
         "vg0 g0 0 0", "vg1 g1 0 0", "vi0 i0 0 %g" % vdd, "vi1 i1 0 0",
-    ] + ["vb%d b%d 0 %g" % (k, k, level(x)) for k, x in enumerate(b)] + [".ic v(vctrl)=0"])
+    ] + ["vb%d b%d 0 %g" % (k, k, level(x)) for k, x in enumerate(b)]
+      + [".ic v(vctrl)=0 v(vtrain)=%g" % v_hold])
     ctl = "\n".join(["tran 20p %.6gn 0 200p" % (t_end * 1e9), "set filetype=binary",
-                     "write pump_train.raw v(vctrl) v(v_fast) v(v_mid)"])
+                     "write pump_train.raw v(vctrl) v(v_fast) v(v_mid) v(vtrain)"])
     spice.run(deck(c, "pump presets and trains, %s" % c["name"], body, ctl), folder, "pump_train")
     w = spice.read_raw(os.path.join(folder, "pump_train.raw"))
     os.remove(os.path.join(folder, "pump_train.raw"))
@@ -469,8 +492,8 @@ def measure_pump_train(c, folder, band, f_ref=150e6):
     out = preset_figures(t, v, t_mid, t_rel)
     out["fast_offset_v"] = out["fast_v"] - float(np.interp(t_mid - 1e-9, t, w["v(v_fast)"]))
     out["mid_offset_v"] = out["mid_v"] - float(np.interp(t_rel - 1e-9, t, w["v(v_mid)"]))
-    out["dv_up"] = train_step(t, v, t_up, period)
-    out["dv_dn"] = train_step(t, v, t_dn, period)
+    out["dv_up"] = train_step(t, w["v(vtrain)"], t_up, period)
+    out["dv_dn"] = train_step(t, w["v(vtrain)"], t_dn, period)
     out["width_s"] = period / 2
     return out
 
@@ -698,15 +721,20 @@ def progress(text):
     print("# %s (%.1f CPU-min so far)" % (text, cpu_minutes()), flush=True)
 
 
-def lock_points(levels, line):
-    """The search's band and the lock vctrl at each reference, from the measured D(v)."""
-    shape = types.SimpleNamespace(line_v=np.array(line["vctrl"]), line_d=line["delay"],
+def line_rows(line):
+    """The measured rows of D(v), None for a band left out."""
+    return [None if np.any(np.isnan(row)) else row for row in line["delay"]]
+
+
+def lock_points(levels, line, band=None):
+    """The search's band (or BAND) and the lock vctrl at each reference, from the measured D(v)."""
+    shape = types.SimpleNamespace(line_v=np.array(line["vctrl"]), line_d=line_rows(line),
                                   v_mid=levels["v_mid"])
     model_line = Line(shape)
     points = {}
-    for f in REFERENCES_HZ:
-        band = model_line.search(1 / f)
-        points[f] = (band, model_line.lock_point(band, 1 / f))
+    for f in REFERENCES_HZ if band is None else (F_MAIN,):
+        b = model_line.search(1 / f) if band is None else band
+        points[f] = (b, model_line.lock_point(b, 1 / f))
     return points
 
 
@@ -725,77 +753,107 @@ def detector_tree(table):
     return tree
 
 
-def measure_model(c):
-    """Every block run at the corner: the parameter tree of the loop model, and a few figures
-    the model itself does not keep."""
+STEP_PARTS = ("levels", "line", "detector", "lag", "pump")
+
+
+def measure_model(c, parts=PARTS, band=None):
+    """Block runs at the corner: the parameter tree of the loop model, and a few figures the
+    model itself does not keep.
+
+    PARTS names the runs (every one by default). A set with fewer, such as STEP_PARTS, is what a
+    reference step at 150 MHz in the tracking gear needs: then only BAND's line (every band when
+    None), the detector at 50 % duty and BAND's tracking current are measured."""
+    parts = tuple(parts)
+    if set(parts) - set(PARTS) or "levels" not in parts:
+        raise spice.SimError("block runs are %s, with levels; asked for %s" % (", ".join(PARTS), ", ".join(parts)))
+    partial = set(parts) != set(PARTS)
+    if partial and ("pump" in parts or "jitter" in parts) and "line" not in parts:
+        raise spice.SimError("the pump and jitter runs need the line's lock point")
+    if band is not None and not partial:
+        raise spice.SimError("a band is chosen only for a set with fewer runs")
     folder = c["dir"]
+    tree = {"generator": "benches/model.py (model bench) from its block runs at corner %s; tests/cases"
+                         " keeps a copy of the run folder's file" % c["name"],
+            "corner": c["name"], "tsamp_delay_s": 0.3e-9}
+    if partial:
+        tree["parts"] = list(parts)
+    extras = {}
+
     levels = measure_levels(c, folder)
     progress("levels: v_slow %.4f V, v_mid %.4f V, v_fast %.4f V" % (
         levels["v_slow"], levels["v_mid"], levels["v_fast"]))
+    tree["levels"] = {"v_slow_v": levels["v_slow"], "v_mid_v": levels["v_mid"], "v_fast_v": levels["v_fast"]}
+    if "line" not in parts:
+        return tree, extras
 
-    line = measure_line(c, folder, levels)
-    for band in range(BANDS):
+    # line and the lock points
+    bands = range(BANDS) if band is None else (band,)
+    line = measure_line(c, folder, levels, bands)
+    for b in bands:
         progress("band %d: D = %s ns at vctrl %s V" % (
-            band, " ".join("%.3f" % (d * 1e9) for d in line["delay"][band]),
+            b, " ".join("%.3f" % (d * 1e9) for d in line["delay"][b]),
             " ".join("%.3f" % v for v in line["vctrl"])))
-
-    points = lock_points(levels, line)
-    for f, (band, v) in points.items():
-        progress("%.0f MHz: band %d, lock at %s" % (f / 1e6, band, "%.4f V" % v if v else "none"))
+    tree["line"] = {"vctrl_v": [float(v) for v in line["vctrl"]],
+                    "delay_s": [None if r is None else [float(d) for d in r] for r in line_rows(line)]}
+    points = lock_points(levels, line, band)
+    for f, (b, v) in points.items():
+        progress("%.0f MHz: band %d, lock at %s" % (f / 1e6, b, "%.4f V" % v if v else "none"))
     band, v_lock = points[F_MAIN]
     if v_lock is None:
-        raise spice.SimError("the search's band at %.0f MHz cannot reach T" % (F_MAIN / 1e6))
+        raise spice.SimError("band %d at %.0f MHz cannot reach T" % (band, F_MAIN / 1e6))
+    extras.update(band=band, v_lock=v_lock)
 
-    detector = measure_detector(c, folder, band, v_lock, F_MAIN)
-    for duty, rows in detector.items():
-        right = [x for x, s in zip(rows["x"], rows["sign"]) if (s == 1) == (x < 1) and s != 0]
-        both = [x for x, b in zip(rows["x"], rows["both"]) if b]
-        progress("detector, duty %.1f: right sign from D/T %.2f to %.2f, both outputs at %s" % (
-            duty, min(right), max(right), both or "none"))
+    if "detector" in parts:
+        detector = measure_detector(c, folder, band, v_lock, F_MAIN, (0.5,) if partial else PD_DUTIES)
+        for duty, rows in detector.items():
+            right = [x for x, s in zip(rows["x"], rows["sign"]) if (s == 1) == (x < 1) and s != 0]
+            both = [x for x, b in zip(rows["x"], rows["both"]) if b]
+            progress("detector, duty %.1f: right sign from D/T %.2f to %.2f, both outputs at %s" % (
+                duty, min(right), max(right), both or "none"))
+        tree["detector"] = detector_tree(detector)
 
-    lag = measure_lag(c, folder, band, v_lock, F_MAIN)
-    progress("bias lag %.1f ns and %.1f ns, line gain in a running line %.2f ns/V" % (
-        lag["tau_s"] * 1e9, lag["tau2_s"] * 1e9, lag["kdl_train"] * 1e9))
-    supply = measure_supply(c, folder, band, v_lock)
-    progress("supply: %.3f ps/mV" % (supply["dd_dv"] * 1e9))
+    if "lag" in parts:
+        lag = measure_lag(c, folder, band, v_lock, F_MAIN)
+        progress("bias lag %.1f ns and %.1f ns, line gain in a running line %.2f ns/V" % (
+            lag["tau_s"] * 1e9, lag["tau2_s"] * 1e9, lag["kdl_train"] * 1e9))
+        tree.update(bias_lag_s=lag["tau_s"], bias_lag2_s=lag["tau2_s"])
+        extras.update(kdl_train=lag["kdl_train"], d_train=lag["d_train_s"])
 
-    cases = []
-    for f in REFERENCES_HZ:
-        b, v = points[f]
-        if v is None:
-            continue
-        cases.append((b, v, at_lock(line, b, v, "slew_mid"), at_lock(line, b, v, "slew_tap")))
-    sigma = measure_sigma(c, folder, cases)
-    jitter_f = [f for f in REFERENCES_HZ if points[f][1] is not None]
-    for f, s in zip(jitter_f, sigma):
-        progress("%.0f MHz: sigma of D %.2f ps (a short estimate from .noise)" % (f / 1e6, s["sigma_s"] * 1e12))
+    if "supply" in parts:
+        supply = measure_supply(c, folder, band, v_lock)
+        progress("supply: %.3f ps/mV" % (supply["dd_dv"] * 1e9))
+        tree["supply_rel_per_v"] = supply["rel_per_v"]
+        extras["dd_dv"] = supply["dd_dv"]
 
-    dc = measure_pump_dc(c, folder, v_lock)
-    pump = pump_currents(dc)
-    train = measure_pump_train(c, folder, band, F_MAIN)
-    charge, q_cycle = pump_charge(train["dv_up"], train["dv_dn"], dc["c_loop"])
-    q_pulse = charge - pump["track_a"][band] * train["width_s"]
-    progress("pump: tracking %.0f nA in band %d, charge a pulse %.3f fC beyond I*W, %.3f fC a cycle" % (
-        pump["track_a"][band] * 1e9, band, q_pulse * 1e15, q_cycle * 1e15))
+    if "jitter" in parts:
+        cases, jitter_f = [], []
+        for f in REFERENCES_HZ:
+            b, v = points.get(f, (None, None))
+            if v is None:
+                continue
+            cases.append((b, v, at_lock(line, b, v, "slew_mid"), at_lock(line, b, v, "slew_tap")))
+            jitter_f.append(f)
+        sigma = measure_sigma(c, folder, cases)
+        for f, s in zip(jitter_f, sigma):
+            progress("%.0f MHz: sigma of D %.2f ps (a short estimate from .noise)" % (f / 1e6, s["sigma_s"] * 1e12))
+        tree["sigma_s"] = sigma[jitter_f.index(F_MAIN)]["sigma_s"]
+        tree["jitter"] = {"f_ref_hz": jitter_f, "sigma_s": [s["sigma_s"] for s in sigma]}
 
-    tree = {
-        "generator": "benches/model.py (model bench) from its block runs at corner %s; tests/cases keeps a copy of the run folder's file" % c["name"],
-        "corner": c["name"],
-        "c_loop_f": dc["c_loop"],
-        "sigma_s": sigma[jitter_f.index(F_MAIN)]["sigma_s"],
-        "jitter": {"f_ref_hz": jitter_f, "sigma_s": [s["sigma_s"] for s in sigma]},
-        "bias_lag_s": lag["tau_s"],
-        "bias_lag2_s": lag["tau2_s"],
-        "supply_rel_per_v": supply["rel_per_v"],
-        "tsamp_delay_s": 0.3e-9,
-        "levels": {"v_slow_v": levels["v_slow"], "v_mid_v": levels["v_mid"], "v_fast_v": levels["v_fast"]},
-        "preset": {"slew_v_per_s": train["slew_v_per_s"], "fast_offset_v": train["fast_offset_v"],
-                   "mid_offset_v": train["mid_offset_v"]},
-        "line": {"vctrl_v": [float(v) for v in line["vctrl"]],
-                 "delay_s": [[float(d) for d in row] for row in line["delay"]]},
-        "pump": dict(pump, q_cycle_c=q_cycle, q_pulse_c=q_pulse),
-        "detector": detector_tree(detector),
-    }
-    extras = {"kdl_train": lag["kdl_train"], "d_train": lag["d_train_s"], "dd_dv": supply["dd_dv"],
-              "band": band, "v_lock": v_lock, "relay": charge}
+    if "pump" in parts:
+        cases = None
+        if partial:
+            cases = [(label, high) for label, high in pump_cases()
+                     if label in ("track%d_up" % band, "track%d_dn" % band, "idle")]
+        dc = measure_pump_dc(c, folder, v_lock, cases)
+        pump = pump_currents(dc)
+        train = measure_pump_train(c, folder, band, v_lock, F_MAIN)
+        charge, q_cycle = pump_charge(train["dv_up"], train["dv_dn"], dc["c_loop"])
+        q_pulse = charge - pump["track_a"][band] * train["width_s"]
+        progress("pump: tracking %.0f nA in band %d, charge a pulse %.3f fC beyond I*W, %.3f fC a cycle" % (
+            pump["track_a"][band] * 1e9, band, q_pulse * 1e15, q_cycle * 1e15))
+        tree["c_loop_f"] = dc["c_loop"]
+        tree["preset"] = {"slew_v_per_s": train["slew_v_per_s"], "fast_offset_v": train["fast_offset_v"],
+                          "mid_offset_v": train["mid_offset_v"]}
+        tree["pump"] = dict(pump, q_cycle_c=q_cycle, q_pulse_c=q_pulse)
+        extras["relay"] = charge
     return tree, extras
