@@ -26,6 +26,8 @@ class Plant:
         self.sigma = params.sigma_at(f_ref_hz) if sigma_s is None else float(sigma_s)
         self.rng = np.random.default_rng(seed)
         self.vctrl = 0.0 if vctrl0 is None else float(vctrl0)
+        # time since the supply came up; a loop started from a given vctrl is long powered
+        self.age = 0.0 if vctrl0 is None else math.inf
         self.v_inner = self.vctrl
         self.v_bias = self.vctrl
         self.dv_supply = 0.0
@@ -42,6 +44,11 @@ class Plant:
             self.p.need("supply")
             d *= 1.0 + self.p.supply_rel_per_v * self.dv_supply
         return d
+
+    @property
+    def running(self):
+        """The line passes edges, so clk_ctl runs: its bias is inside the benched window."""
+        return self.v_bias >= self.p.v_slow
 
     @property
     def e_s(self):
@@ -75,11 +82,14 @@ class Plant:
 
         # bias lines follow vctrl
         self._lag(self.period)
+        self.age += self.period
         return sign == UP, sign == DN
 
     def _preset(self, preset, duration):
+        # the bias starts this long after power-up, and the preset with it
+        idle = min(duration, max(0.0, self.p.preset_delay - self.age))
         target = self.p.preset_mid if preset == 2 else self.p.preset_fast
-        step = self.p.preset_slew * duration
+        step = self.p.preset_slew * (duration - idle)
         self.vctrl += max(-step, min(step, target - self.vctrl))
 
     def _pump(self, sign, width, gear, band, icp, duration):
@@ -142,6 +152,7 @@ class Plant:
             self.vctrl += self.p.i_leak * duration_s / self.p.c_loop
             self.last = NONE
         self._lag(duration_s)
+        self.age += duration_s
 
     # harmonic bits
     def harmonic(self):

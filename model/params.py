@@ -103,6 +103,7 @@ class Params:
             self._load_pump(tree)
         else:
             self.c_loop = self.preset_slew = self.preset_fast = self.preset_mid = None
+            self.preset_delay = 0.0
             self.i_gear = self.i_track = self.icp_scale = None
             self.q_cycle = self.q_pulse = self.i_leak = None
         if "line" in have:
@@ -121,6 +122,12 @@ class Params:
         self.preset_slew = _number(tree, "preset.slew_v_per_s", positive=True)
         self.preset_fast = self.v_fast + _number(tree, "preset.fast_offset_v")
         self.preset_mid = self.v_mid + _number(tree, "preset.mid_offset_v")
+        # the bias's start after power-up; a hand-set or step-only set may leave it out
+        self.preset_delay = 0.0
+        if "powerup_delay_s" in tree["preset"]:
+            self.preset_delay = _number(tree, "preset.powerup_delay_s")
+            if self.preset_delay < 0:
+                raise ParamError("parameter preset.powerup_delay_s must not be negative")
 
         # currents and charges
         if "gear_a" in tree["pump"] or not self.partial:

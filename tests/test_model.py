@@ -236,6 +236,43 @@ def test_preset_slews():
     assert plant.vctrl == pytest.approx(p.v_mid)
 
 
+def test_preset_waits_for_the_bias_after_power_up():
+    tree = hand_tree()
+    tree["preset"]["powerup_delay_s"] = 100e-9
+    p = Params.load(tree)
+    plant = Plant(p, 150e6, sigma_s=0.0)
+    # 15 cycles of 6.667 ns end exactly at 100 ns: vctrl has not moved, and the line is dead
+    for _ in range(15):
+        plant.cycle(1, 3, 0, 1)
+    assert plant.vctrl == pytest.approx(0.0, abs=1e-9)
+    assert not plant.running
+    plant.cycle(1, 3, 0, 1)
+    assert plant.vctrl == pytest.approx(12e6 / 150e6, rel=1e-6)
+    # half a cycle of the delay left: half a cycle's slew
+    plant = Plant(p, 150e6, sigma_s=0.0)
+    plant.hold(100e-9 - 0.5 / 150e6, 0, preset=1)
+    plant.cycle(1, 3, 0, 1)
+    assert plant.vctrl == pytest.approx(0.5 * 12e6 / 150e6, rel=1e-6)
+    for _ in range(40):
+        plant.cycle(1, 3, 0, 1)
+    assert plant.running
+
+
+def test_loop_started_from_a_voltage_has_no_power_up_delay():
+    tree = hand_tree()
+    tree["preset"]["powerup_delay_s"] = 100e-9
+    plant = Plant(Params.load(tree), 150e6, sigma_s=0.0, vctrl0=0.2)
+    plant.cycle(1, 3, 0, 1)
+    assert plant.vctrl == pytest.approx(0.2 + 12e6 / 150e6, rel=1e-6)
+
+
+def test_negative_power_up_delay_fails():
+    tree = hand_tree()
+    tree["preset"]["powerup_delay_s"] = -1e-9
+    with pytest.raises(ParamError):
+        Params.load(tree)
+
+
 def test_hold_high_runs_last_pulse():
     p = Params.load(HAND)
     plant = Plant(p, 150e6, sigma_s=0.0, vctrl0=0.6)

@@ -164,6 +164,18 @@ def test_preset_and_train_steps():
 
 # ---- detector
 
+def test_powerup_delay():
+    t = np.arange(0, 600e-9, 0.1e-9)
+    slew = 10e6
+    # vctrl starts 250 ns after a 100 ns ramp, then slews: 0.2 V at 370 ns
+    v = np.clip((t - 350e-9) * slew, 0, 0.8)
+    assert blocks.powerup_delay(t, v, slew) == pytest.approx(250e-9, abs=0.2e-9)
+    # a preset that starts before the ramp ends counts as no delay
+    assert blocks.powerup_delay(t, np.clip((t - 50e-9) * slew, 0, 0.8), slew) == 0.0
+    with pytest.raises(spice.SimError):
+        blocks.powerup_delay(t, np.full_like(t, 0.02), slew)
+
+
 def test_high_time_clips_to_window():
     t = np.arange(0, 20e-9, DT)
     x = square(t, [5e-9], 4e-9, edge=2e-12)

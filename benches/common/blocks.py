@@ -193,10 +193,12 @@ def measure_levels(c, folder):
 # ---------------------------------------------------------------- delay line
 
 def line_points(levels):
-    """vctrl points: the three levels, halfway on each side of v_mid, and one more between
-    that and v_mid, where the lock points fall and the curve bends most."""
+    """vctrl points: the three levels, halfway between v_slow and v_mid, and one more between
+    that and v_mid, where the lock points fall and the curve bends most. Above v_mid the curve
+    is nearly straight (a point halfway to v_fast lies within 0.1 % of the curve through the
+    others), so it is left out."""
     slow, mid, fast = levels["v_slow"], levels["v_mid"], levels["v_fast"]
-    return [slow, (slow + mid) / 2, (slow + 3 * mid) / 4, mid, (mid + fast) / 2, fast]
+    return [slow, (slow + mid) / 2, (slow + 3 * mid) / 4, mid, fast]
 
 
 def line_body(c, vctrl, band):
@@ -382,22 +384,23 @@ def measure_pump_dc(c, folder, v_hold, cases=None):
     hundreds of Newton iterations in gmin stepping, a small step a few."""
     vdd = c["vdd"]
     cases = cases or pump_cases()
-    steps = 20
+    steps = 8
     lines = []
     for n in CONTROLS:
         table = []
         for k, (_, high) in enumerate(cases):
             level = vdd if n in high else 0
-            table += ["%d,%g" % (k * steps - 6, level), "%d,%g" % (k * steps + 6, level)]
+            table += ["%d,%g" % (k * steps - 2, level), "%d,%g" % (k * steps + 2, level)]
         lines.append("b%s %s 0 v = pwl(v(case), %s)" % (n, n, ", ".join(table)))
     body = "\n".join(["vdd vdd 0 {vdd}", "xi ibias v_fast v_mid v_slow vdd 0 ibias", IBIAS_HINT,
                       "xp %s" % PUMP_PINS, "vh vctrl 0 %g" % v_hold, "vcase case 0 0",
                       "vca ca 0 dc 0 ac 1", "xlf ca 0 lf"] + lines)
     # whole-volt sweep steps: a fractional step makes ngspice warn about the point count
-    ctl = ["dc vcase 0 %d 1" % ((len(cases) - 1) * steps)]
+    # echo only after both analyses: ngspice's notes go to stderr and can split an echoed line
+    ctl = ["dc vcase 0 %d 1" % ((len(cases) - 1) * steps),
+           "ac lin 1 1meg 1meg", "let x = imag(i(vca))/(2*pi*1e6)", "echo \"cp c_loop = $&x\"", "setplot dc1"]
     for k, (label, _) in enumerate(cases):
         ctl += ["let x = i(vh)[%d]" % (k * steps), "echo \"cp %s = $&x\"" % label]
-    ctl += ["ac lin 1 1meg 1meg", "let x = imag(i(vca))/(2*pi*1e6)", "echo \"cp c_loop = $&x\""]
     out = spice.run(deck(c, "pump currents, %s" % c["name"], body, "\n".join(ctl)), folder, "pump_dc")
     got = echo_values(out, "cp")
     want = [label for label, _ in cases] + ["c_loop"]
@@ -507,6 +510,38 @@ def preset_figures(t, v, t_mid, t_rel):
     return {"slew_v_per_s": 0.4 / (top[0] - rise[0]),
             "fast_v": float(np.interp(t_mid - 1e-9, t, v)),
             "mid_v": float(np.interp(t_rel - 1e-9, t, v))}
+
+
+POWERUP_RAMP = 100e-9
+POWERUP_RUN = 600e-9
+
+
+def measure_powerup(c, folder, slew):
+    """Time from the end of a supply ramp to when the v_fast preset, asserted through the ramp as
+    the logic holds it in reset, starts moving vctrl at SLEW: the bias, pump and loop capacitor
+    from 0 V with no initial condition."""
+    ramp = "pwl(0 0 %gn {vdd})" % (POWERUP_RAMP * 1e9)
+    body = "\n".join([
+        "vdd vdd 0 %s" % ramp,
+        "xi ibias v_fast v_mid v_slow vdd 0 ibias",
+        "xp 0 0 0 0 vdd 0 0 0 0 vdd 0 ibias v_fast v_mid v_slow vctrl vdd 0 cp",
+        "xlf vctrl 0 lf", "xwv vctrl 0 cparasitic c=15f"])
+    ctl = "\n".join(["stop when v(vctrl) > 0.25", "tran 100p %gn 0 1n" % (POWERUP_RUN * 1e9),
+                     "set filetype=binary", "write powerup.raw v(vctrl)"])
+    spice.run(deck(c, "preset from power-up, %s" % c["name"], body, ctl), folder, "powerup")
+    w = spice.read_raw(os.path.join(folder, "powerup.raw"))
+    os.remove(os.path.join(folder, "powerup.raw"))
+    return powerup_delay(w["time"], w["v(vctrl)"], slew)
+
+
+def powerup_delay(t, v, slew):
+    """The preset's start after the supply ramp: its 0.2 V crossing less the time the slew takes
+    from 0 V, never below zero."""
+    cross = spice.edges(t, v, 0.2)
+    if len(cross) == 0:
+        raise spice.SimError("the v_fast preset never lifted vctrl to 0.2 V within %.0f ns of power-up"
+                             % (t[-1] * 1e9))
+    return max(0.0, float(cross[0]) - POWERUP_RAMP - 0.2 / slew)
 
 
 def train_step(t, v, t_first, period):
@@ -854,6 +889,10 @@ def measure_model(c, parts=PARTS, band=None):
         tree["c_loop_f"] = dc["c_loop"]
         tree["preset"] = {"slew_v_per_s": train["slew_v_per_s"], "fast_offset_v": train["fast_offset_v"],
                           "mid_offset_v": train["mid_offset_v"]}
+        if not partial:
+            delay = measure_powerup(c, folder, train["slew_v_per_s"])
+            progress("preset from power-up: vctrl starts %.1f ns after the supply ramp" % (delay * 1e9))
+            tree["preset"]["powerup_delay_s"] = delay
         tree["pump"] = dict(pump, q_cycle_c=q_cycle, q_pulse_c=q_pulse)
         extras["relay"] = charge
     return tree, extras
