@@ -431,7 +431,9 @@ def pump_currents(dc):
 
 
 PRESET_FAST_NS = 80
-PRESET_MID_NS = 30
+# the v_mid preset creeps for about 100 ns after its slew, and the band search reads the line
+# only after that
+PRESET_MID_NS = 120
 TRAIN = 8
 TRAIN_LEAD = 2
 
