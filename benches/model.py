@@ -146,6 +146,7 @@ def main():
     spice.figure("supply_ps_per_mv", extras["dd_dv"] * 1e9)
     spice.figure("q_cycle_pct", 100 * params.q_cycle / extras["relay"])
     spice.figure("c_loop_pf", params.c_loop * 1e12)
+    spice.figure("powerup_delay_ns", params.preset_delay * 1e9)
 
     # the model's side of the step comparison: noiseless, as the transistor run is
     steps, _ = step_response(params, blocks.F_MAIN, step=0.01)

@@ -25,7 +25,9 @@ with I the gear current (10, 2.6 or 0.64 uA measured per gear) or, in the tracki
 I_track(band) scaled by icp. q_pulse is the charge each pulse delivers beyond I * W, in the
 pulse's own direction, and q_cycle the signed charge the pump adds every cycle (switching,
 leakage, up/dn mismatch). An up stops at v_slow and a dn at v_fast. A preset drives vctrl to its
-level at the preset follower's measured slew and stops the pump.
+level at the preset follower's measured slew and stops the pump. After power-up the preset
+moves nothing until the bias has started (the power-up run below), and until vctrl has reached
+v_slow the line passes no edge, so `plant.running` is false and clk_ctl would be dead.
 
 The line follows vctrl through the bias lines' lag, two real poles in cascade (tau1 the longer),
 and through the band's tuning curve:
@@ -65,13 +67,14 @@ another bench. The CPU times are those of the tt run listed under Results.
 | run | circuit and stimulus | gives | CPU at tt |
 |---|---|---|---|
 | levels | ibias, operating point | v_slow, v_mid, v_fast | 1 s |
-| line | rx, dline, three tap inputs on every tap; one rising edge per point, vctrl held at v_slow, halfway to v_mid, three quarters of the way to v_mid, v_mid, halfway to v_fast and v_fast; every band | D(v) per band, tap and mid slews | 144 s |
+| line | rx, dline, three tap inputs on every tap; one rising edge per point, vctrl held at v_slow, halfway to v_mid, three quarters of the way to v_mid, v_mid and v_fast; every band | D(v) per band, tap and mid slews | 126 s |
 | detector | pd driven through the receiver and a line stage from each input, the next stage, two tap inputs and 12 fF on each pin, 7 fF on up and dn; the search's band at its 150 MHz lock point; D/T walked out from lock to 1.6 and to 0.4, one cycle a point | sign of the net pump time and W per point, 40, 50 and 60 % duty | 72 s |
 | lag | two copies of the line on one 150 MHz reference, one copy's vctrl stepped by 5 mV | tau1, tau2, and Kdl in a running line | 30 s |
 | supply | the line at the 150 MHz lock point, one edge at VDD -+ 10 mV | dD/dVDD | 6 s |
 | jitter | one stage as placed, its input held where mid, then out, sits at VDD/2; .noise at each | sigma of D per reference | 6 s |
 | pump DC | cp and ibias, vctrl held at the 150 MHz lock point; one DC sweep through every case | gear, tracking and icp currents, idle current; C of lf from an AC run | 20 s |
-| pump trains | cp, ibias, lf from 0 V: preset 01, preset 10, then eight up and eight dn pulses of T/2 in the tracking gear | preset slew and offsets, q_pulse, q_cycle | 22 s |
+| pump trains | cp, ibias, lf from 0 V: preset 01 for 80 ns, preset 10 for 120 ns; beside it a second cp, ibias and lf from the 150 MHz lock point, eight up and eight dn pulses of T/2 in the tracking gear | preset slew and offsets, q_pulse, q_cycle | 12 s |
+| power-up | cp, ibias, lf from a 100 ns supply ramp with no initial condition, preset 01 throughout | the bias's start: time after the ramp before the preset moves vctrl | 1 s |
 
 The detector is walked out from lock because in the loop D reaches the ends of the table from
 near lock, and the latches remember the previous cycle. The net pump time of each cycle is
@@ -79,6 +82,11 @@ integrated over windows that tile the walk, so a pulse on both outputs in one cy
 its net (such points are listed in the bench's log). The pump's DC cases run as one DC sweep
 whose controls ramp between cases over small steps, because a fresh operating point of the pump
 costs hundreds of Newton iterations of gmin stepping.
+
+The trains run on their own pump from the lock point because the preset follower lets go of
+vctrl over about six cycles, which a train that follows a preset reads as pump charge (failure
+note "Model bench: the pump trains read the preset's release as pump charge"). The power-up
+delay is the 0.2 V crossing less the time the measured slew takes from 0 V.
 
 The lag run steps one of two identical lines and takes the difference of their delays. The bias
 lines are still settling to the switching load of a running reference for the first cycles (D
@@ -90,7 +98,15 @@ its flight through the line.
 
 Other benches can run the whole set with `blocks.measure_model(c)`, which returns the parameter
 tree, and `model.step.step_response` gives the model's count for a reference period step with
-the pump held in the tracking gear.
+the pump held in the tracking gear. The count alone needs only some of the runs, in the band
+the transistors use:
+
+    tree, _ = blocks.measure_model(c, parts=blocks.STEP_PARTS, band=band)
+    n_m, errors = step_response(Params.load(tree), 150e6, step=0.01, band=band)
+
+This runs the levels, that band's line, the detector at 50 % duty, the lag, that band's
+tracking current and the trains, in 1.4 CPU-minutes at tt. The tree lists its runs under
+`parts`, and using anything it lacks raises `ParamError`.
 
 ### Jitter estimate
 ngspice has no periodic noise analysis and its devices are silent in a transient, so sigma is a
@@ -126,6 +142,8 @@ out-of-order value.
 | tsamp_delay_s | clk_ctl's delay from tap2's edge to the sampling instant (set, not measured) | s |
 | levels.v_slow_v, v_mid_v, v_fast_v | ibias levels | V |
 | preset.slew_v_per_s, fast_offset_v, mid_offset_v | preset follower's slew and its settled offsets from the levels | V/s, V |
+| preset.powerup_delay_s | time after the supply ramp before the preset moves vctrl (optional, else 0) | s |
+| parts | the block runs the set holds (optional, else every run); a band's line row or tracking current may then be null | |
 | line.vctrl_v, line.delay_s | D at each vctrl point, one row a band | V, s |
 | pump.gear_a | gear currents by code ("3" gear 32, "2" gear 8, "1" gear 2) | A |
 | pump.track_a, pump.icp_scale | tracking current per band at icp 01, and the scale of icp 00 to 11 | A |
@@ -145,6 +163,7 @@ out-of-order value.
 | `plant.hold(duration_s, level, preset=None)` | reference stopped high (the last pulse runs on) or low (leakage only); a preset given, or the last one applied, acts instead |
 | `plant.set_ref(f_ref_hz)`, `plant.step_supply(dv)` | reference period step, supply step |
 | `plant.e_s`, `plant.d_s`, `plant.vctrl` | D - T, D, vctrl |
+| `plant.running` | the line passes edges (its bias at or above v_slow), so clk_ctl runs |
 
 ## Model bench
 `python3 benches/model.py` is the command bench `model` of signoff/megdel.toml, with every leaf
@@ -172,6 +191,7 @@ count the cycles from the step to the last cycle with |e| of 20 ps or more, and 
 | supply_ps_per_mv | dD/dVDD at the 150 MHz lock point |
 | q_cycle_pct | signed charge a cycle, % of the relay charge at 150 MHz |
 | c_loop_pf | loop capacitor |
+| powerup_delay_ns | the bias's start after the supply ramp (power-up run) |
 | dr21_supply_cycles, dr21_reference_cycles, dr21_lock_drops | the DR21 cases |
 
 To refresh a case, run `signoff sim signoff/megdel.toml model --corner NAME` and copy
