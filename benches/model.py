@@ -139,6 +139,7 @@ def main():
     spice.figure("delta_ps", main_row["delta"] * 1e12)
     spice.figure("kdl_ns_per_v", main_row["kdl"] * 1e9)
     spice.figure("kdl_running_ns_per_v", extras["kdl_train"] * 1e9)
+    spice.figure("kdl_single_ns_per_v", extras["kdl_single"] * 1e9)
     single = Line(params).delay(extras["band"], extras["v_lock"])
     spice.figure("d_running_offset_ps", (extras["d_train"] - single) * 1e12)
     spice.figure("bias_lag_ns", params.bias_lag_s * 1e9)

@@ -5,7 +5,12 @@ from scipy.optimize import brentq
 
 
 class Line:
-    """D(v) of each band between v_slow and v_fast, and nothing outside."""
+    """D(v) of each band between v_slow and v_fast, and nothing outside.
+
+    The curves come from single edges. A running line's gain differs from their slope by the
+    measured ratio running_gain at running_pivot_v, so vctrl is scaled about that pivot by the
+    ratio before the curve is read: D is unchanged at the pivot and its slope there is the running
+    line's."""
 
     def __init__(self, params):
         self.p = params
@@ -14,6 +19,11 @@ class Line:
         self.curves = [None if row is None else PchipInterpolator(params.line_v, row)
                        for row in params.line_d]
         self.slopes = [None if c is None else c.derivative() for c in self.curves]
+        self.gain = getattr(params, "running_gain", 1.0)
+        self.pivot = getattr(params, "running_pivot_v", 0.0)
+
+    def _along(self, v):
+        return self.pivot + self.gain * (self.clip(v) - self.pivot)
 
     def _curve(self, curves, band):
         if curves[band] is None:
@@ -24,11 +34,11 @@ class Line:
         return min(max(v, self.p.line_v[0]), self.p.line_v[-1])
 
     def delay(self, band, v):
-        return float(self._curve(self.curves, band)(self.clip(v)))
+        return float(self._curve(self.curves, band)(self._along(v)))
 
     def kdl(self, band, v):
         """Line gain |dD/dv| in s/V."""
-        return abs(float(self._curve(self.slopes, band)(self.clip(v))))
+        return abs(self.gain * float(self._curve(self.slopes, band)(self._along(v))))
 
     def lock_point(self, band, period):
         """vctrl where D = T, or None when the band cannot reach T."""

@@ -110,6 +110,7 @@ class Params:
             self._load_line(tree)
         else:
             self.line_v = self.line_d = None
+            self.running_gain, self.running_pivot_v = 1.0, 0.0
         if "detector" in have:
             self._load_detector(tree)
         else:
@@ -155,6 +156,13 @@ class Params:
             if row is not None and np.any(np.diff(row) >= 0):
                 raise ParamError("line.delay_s must fall as vctrl rises (band %d)" % b)
         self.line_d = rows
+        # a running line's gain against the curves' slope at a pivot (optional, else the curves)
+        self.running_gain, self.running_pivot_v = 1.0, 0.0
+        if "running_gain" in tree["line"]:
+            self.running_gain = _number(tree, "line.running_gain", positive=True)
+            self.running_pivot_v = _number(tree, "line.running_pivot_v", positive=True)
+            if not self.line_v[0] < self.running_pivot_v < self.line_v[-1]:
+                raise ParamError("line.running_pivot_v must lie inside line.vctrl_v")
 
     def _load_detector(self, tree):
         # sign and width over D/T at each duty

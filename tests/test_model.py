@@ -463,3 +463,37 @@ def test_step_only_set_with_no_band_fails():
     tree["line"]["delay_s"] = [None] * 8
     with pytest.raises(ParamError):
         Params.load(tree)
+
+
+# ---- running line's gain
+
+def test_running_gain_scales_the_slope_at_its_pivot():
+    from model.line import Line
+    plain = Line(Params.load(hand_tree()))
+    tree = hand_tree()
+    tree["line"].update(running_gain=0.8, running_pivot_v=0.55)
+    scaled = Line(Params.load(tree))
+    assert scaled.delay(2, 0.55) == pytest.approx(plain.delay(2, 0.55), rel=1e-12)
+    assert scaled.kdl(2, 0.55) == pytest.approx(0.8 * plain.kdl(2, 0.55), rel=1e-9)
+    # 50 mV from the pivot reads the curve 40 mV from it
+    assert scaled.delay(2, 0.60) == pytest.approx(plain.delay(2, 0.59), rel=1e-12)
+    assert scaled.delay(2, 0.50) == pytest.approx(plain.delay(2, 0.51), rel=1e-12)
+
+
+def test_running_gain_slows_the_step():
+    from model.step import step_response
+    tree = linear_tree()
+    n1, _ = step_response(Params.load(tree), 150e6, step=0.01, band=1)
+    tree["line"].update(running_gain=0.5, running_pivot_v=0.575)
+    n2, _ = step_response(Params.load(tree), 150e6, step=0.01, band=1)
+    assert n2 == pytest.approx(2 * n1, abs=4)
+
+
+@pytest.mark.parametrize("gain,pivot", [(0.0, 0.55), (-0.8, 0.55), (0.8, 0.9), (0.8, None)])
+def test_bad_running_gain_fails(gain, pivot):
+    tree = hand_tree()
+    tree["line"]["running_gain"] = gain
+    if pivot is not None:
+        tree["line"]["running_pivot_v"] = pivot
+    with pytest.raises(ParamError):
+        Params.load(tree)

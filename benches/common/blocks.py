@@ -856,6 +856,14 @@ def measure_model(c, parts=PARTS, band=None):
         tree.update(bias_lag_s=lag["tau_s"], bias_lag2_s=lag["tau2_s"])
         extras.update(kdl_train=lag["kdl_train"], d_train=lag["d_train_s"])
 
+        # the running line's gain against the single edges' slope at the 150 MHz lock point
+        single = Line(types.SimpleNamespace(line_v=np.array(line["vctrl"]), line_d=line_rows(line),
+                                            v_mid=levels["v_mid"])).kdl(band, v_lock)
+        tree["line"].update(running_gain=lag["kdl_train"] / single, running_pivot_v=v_lock)
+        extras["kdl_single"] = single
+        progress("running line's gain %.3f of the single edges' slope (%.2f ns/V)" % (
+            lag["kdl_train"] / single, single * 1e9))
+
     if "supply" in parts:
         supply = measure_supply(c, folder, band, v_lock)
         progress("supply: %.3f ps/mV" % (supply["dd_dv"] * 1e9))
