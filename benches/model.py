@@ -139,6 +139,7 @@ def main():
     spice.figure("delta_ps", main_row["delta"] * 1e12)
     spice.figure("kdl_ns_per_v", main_row["kdl"] * 1e9)
     spice.figure("kdl_running_ns_per_v", extras["kdl_train"] * 1e9)
+    spice.figure("kdl_single_ns_per_v", extras["kdl_single"] * 1e9)
     single = Line(params).delay(extras["band"], extras["v_lock"])
     spice.figure("d_running_offset_ps", (extras["d_train"] - single) * 1e12)
     spice.figure("bias_lag_ns", params.bias_lag_s * 1e9)
@@ -146,6 +147,7 @@ def main():
     spice.figure("supply_ps_per_mv", extras["dd_dv"] * 1e9)
     spice.figure("q_cycle_pct", 100 * params.q_cycle / extras["relay"])
     spice.figure("c_loop_pf", params.c_loop * 1e12)
+    spice.figure("powerup_delay_ns", params.preset_delay * 1e9)
 
     # the model's side of the step comparison: noiseless, as the transistor run is
     steps, _ = step_response(params, blocks.F_MAIN, step=0.01)

@@ -236,6 +236,43 @@ def test_preset_slews():
     assert plant.vctrl == pytest.approx(p.v_mid)
 
 
+def test_preset_waits_for_the_bias_after_power_up():
+    tree = hand_tree()
+    tree["preset"]["powerup_delay_s"] = 100e-9
+    p = Params.load(tree)
+    plant = Plant(p, 150e6, sigma_s=0.0)
+    # 15 cycles of 6.667 ns end exactly at 100 ns: vctrl has not moved, and the line is dead
+    for _ in range(15):
+        plant.cycle(1, 3, 0, 1)
+    assert plant.vctrl == pytest.approx(0.0, abs=1e-9)
+    assert not plant.running
+    plant.cycle(1, 3, 0, 1)
+    assert plant.vctrl == pytest.approx(12e6 / 150e6, rel=1e-6)
+    # half a cycle of the delay left: half a cycle's slew
+    plant = Plant(p, 150e6, sigma_s=0.0)
+    plant.hold(100e-9 - 0.5 / 150e6, 0, preset=1)
+    plant.cycle(1, 3, 0, 1)
+    assert plant.vctrl == pytest.approx(0.5 * 12e6 / 150e6, rel=1e-6)
+    for _ in range(40):
+        plant.cycle(1, 3, 0, 1)
+    assert plant.running
+
+
+def test_loop_started_from_a_voltage_has_no_power_up_delay():
+    tree = hand_tree()
+    tree["preset"]["powerup_delay_s"] = 100e-9
+    plant = Plant(Params.load(tree), 150e6, sigma_s=0.0, vctrl0=0.2)
+    plant.cycle(1, 3, 0, 1)
+    assert plant.vctrl == pytest.approx(0.2 + 12e6 / 150e6, rel=1e-6)
+
+
+def test_negative_power_up_delay_fails():
+    tree = hand_tree()
+    tree["preset"]["powerup_delay_s"] = -1e-9
+    with pytest.raises(ParamError):
+        Params.load(tree)
+
+
 def test_hold_high_runs_last_pulse():
     p = Params.load(HAND)
     plant = Plant(p, 150e6, sigma_s=0.0, vctrl0=0.6)
@@ -351,3 +388,112 @@ def test_step_response_counted_by_hand():
     # twice the current, half the cycles
     n_fast, _ = step_response(Params.load(linear_tree(i_track=0.64e-6)), 150e6, step=0.01)
     assert n_fast == pytest.approx(n / 2, abs=3)
+
+
+# ---- sets that hold only some block runs
+
+def step_only_tree(band=1):
+    """The linear case as a step-only set: one band's line and current, the detector at 50 %."""
+    tree = linear_tree()
+    tree["parts"] = ["levels", "line", "detector", "lag", "pump"]
+    for key in ("sigma_s", "jitter", "supply_rel_per_v"):
+        tree.pop(key, None)
+    tree["line"]["delay_s"] = [row if b == band else None for b, row in enumerate(tree["line"]["delay_s"])]
+    tree["pump"]["track_a"] = [i if b == band else None for b, i in enumerate(tree["pump"]["track_a"])]
+    for key in ("gear_a", "icp_scale"):
+        del tree["pump"][key]
+    for group in ("sign", "width"):
+        for duty in ("d40", "d60"):
+            del tree["detector"][group][duty]
+    return tree
+
+
+def test_step_only_set_gives_the_full_count():
+    from model.step import step_response
+    full, _ = step_response(Params.load(linear_tree()), 150e6, step=0.01, band=1)
+    p = Params.load(step_only_tree())
+    assert p.partial
+    n, _ = step_response(p, 150e6, step=0.01, band=1)
+    assert n == full
+
+
+@pytest.mark.parametrize("use", [
+    lambda p: p.sigma_at(150e6),
+    lambda p: p.i_pump(3, 1, 1),
+    lambda p: p.i_pump(0, 1, 3),
+    lambda p: p.i_pump(0, 2, 1),
+    lambda p: Plant(p, 150e6).cycle(0, 0, 1, 1),
+])
+def test_step_only_set_refuses_what_it_lacks(use):
+    with pytest.raises((ParamError, ValueError)):
+        use(Params.load(step_only_tree()))
+
+
+def test_step_only_set_refuses_unmeasured_band():
+    from model.line import Line
+    p = Params.load(step_only_tree())
+    assert Line(p).delay(1, 0.5) > 0
+    with pytest.raises(ValueError):
+        Line(p).delay(2, 0.5)
+    with pytest.raises(ValueError):
+        Line(p).search(1 / 150e6)
+
+
+def test_full_set_needs_every_band():
+    tree = linear_tree()
+    tree["line"]["delay_s"][3] = None
+    with pytest.raises(ParamError):
+        Params.load(tree)
+    tree = linear_tree()
+    tree["pump"]["track_a"][3] = None
+    with pytest.raises(ParamError):
+        Params.load(tree)
+
+
+@pytest.mark.parametrize("parts", [["line", "pump"], ["levels", "noise"], "levels"])
+def test_unknown_or_short_parts_fail(parts):
+    tree = step_only_tree()
+    tree["parts"] = parts
+    with pytest.raises(ParamError):
+        Params.load(tree)
+
+
+def test_step_only_set_with_no_band_fails():
+    tree = step_only_tree()
+    tree["line"]["delay_s"] = [None] * 8
+    with pytest.raises(ParamError):
+        Params.load(tree)
+
+
+# ---- running line's gain
+
+def test_running_gain_scales_the_slope_at_its_pivot():
+    from model.line import Line
+    plain = Line(Params.load(hand_tree()))
+    tree = hand_tree()
+    tree["line"].update(running_gain=0.8, running_pivot_v=0.55)
+    scaled = Line(Params.load(tree))
+    assert scaled.delay(2, 0.55) == pytest.approx(plain.delay(2, 0.55), rel=1e-12)
+    assert scaled.kdl(2, 0.55) == pytest.approx(0.8 * plain.kdl(2, 0.55), rel=1e-9)
+    # 50 mV from the pivot reads the curve 40 mV from it
+    assert scaled.delay(2, 0.60) == pytest.approx(plain.delay(2, 0.59), rel=1e-12)
+    assert scaled.delay(2, 0.50) == pytest.approx(plain.delay(2, 0.51), rel=1e-12)
+
+
+def test_running_gain_slows_the_step():
+    from model.step import step_response
+    tree = linear_tree()
+    n1, _ = step_response(Params.load(tree), 150e6, step=0.01, band=1)
+    tree["line"].update(running_gain=0.5, running_pivot_v=0.575)
+    n2, _ = step_response(Params.load(tree), 150e6, step=0.01, band=1)
+    assert n2 == pytest.approx(2 * n1, abs=4)
+
+
+@pytest.mark.parametrize("gain,pivot", [(0.0, 0.55), (-0.8, 0.55), (0.8, 0.9), (0.8, None)])
+def test_bad_running_gain_fails(gain, pivot):
+    tree = hand_tree()
+    tree["line"]["running_gain"] = gain
+    if pivot is not None:
+        tree["line"]["running_pivot_v"] = pivot
+    with pytest.raises(ParamError):
+        Params.load(tree)

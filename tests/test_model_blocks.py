@@ -125,6 +125,23 @@ def test_pump_currents():
     assert got["track_a"][0] == pytest.approx(0.9 * 0.39e-6)
 
 
+def test_pump_currents_of_one_band():
+    dc = {k: v for k, v in pump_dc().items() if k in ("track2_up", "track2_dn", "idle")}
+    got = blocks.pump_currents(dc)
+    assert got["track_a"][2] == pytest.approx(0.39e-6 * 0.82 ** 2)
+    assert got["track_a"][:2] == [None, None] and got["track_a"][3:] == [None] * 5
+    assert "gear_a" not in got and "icp_scale" not in got
+
+
+@pytest.mark.parametrize("parts,band", [(("levels", "noise"), None), (("line", "pump"), None),
+                                        (("levels", "pump"), None), (blocks.PARTS, 1)])
+def test_measure_model_refuses_bad_parts(parts, band):
+    # refused before any simulation runs
+    c = {"dir": "/nonexistent", "name": "tt", "vdd": VDD, "header": "", "netlist": "", "root": ""}
+    with pytest.raises(spice.SimError):
+        blocks.measure_model(c, parts=parts, band=band)
+
+
 def test_pump_currents_wrong_sign():
     dc = pump_dc()
     dc["track4_up"] = -dc["track4_up"]
@@ -146,6 +163,18 @@ def test_preset_and_train_steps():
 
 
 # ---- detector
+
+def test_powerup_delay():
+    t = np.arange(0, 600e-9, 0.1e-9)
+    slew = 10e6
+    # vctrl starts 250 ns after a 100 ns ramp, then slews: 0.2 V at 370 ns
+    v = np.clip((t - 350e-9) * slew, 0, 0.8)
+    assert blocks.powerup_delay(t, v, slew) == pytest.approx(250e-9, abs=0.2e-9)
+    # a preset that starts before the ramp ends counts as no delay
+    assert blocks.powerup_delay(t, np.clip((t - 50e-9) * slew, 0, 0.8), slew) == 0.0
+    with pytest.raises(spice.SimError):
+        blocks.powerup_delay(t, np.full_like(t, 0.02), slew)
+
 
 def test_high_time_clips_to_window():
     t = np.arange(0, 20e-9, DT)
