@@ -37,3 +37,30 @@ pending list (signoff/pending).
 | [Detector reset release measured at nr hid a lost set](pd-release-margin-at-nr.md) | pd | pd |
 | [Detector reset lost at 60 % duty with 2 ns offsets](pd-reset-lost-60pct.md) | pd | pd |
 | [Whole transistor loop too slow for five corners in CI](loop-simulation-cost.md) | whole core | loop |
+| [Samplers' bench found no operating point at ss, -40 C](cells-operating-point-cold.md) | tsamp, cells bench | cells |
+| [Clock-loss timer lengthened by discharge leakage at 125 C](cklos-discharge-leakage.md) | cklos | cells |
+| [Clock-loss timeout used up the 600-2000 ns window](cklos-timeout-window.md) | cklos | cells |
+| [Preset follower misses its level by 4 to 9 mV](cp-preset-follower-gain.md) | cp | cp |
+| [Switching charge per tracking cycle above a quarter of the relay charge](cp-switching-charge.md) | cp | cp |
+| [Band 7's tracking current above its bound when hot](cp-track-ratio-hot.md) | cp | cp |
+| [Delay stage lost its operating point at ss, -40 C](dstage-operating-point.md) | dstage | bands |
+| [Line power over the 0.8 mW budget](line-power.md) | dstage, dlbias | bands |
+| [Line slowed by half when the standard tap input grew](line-tap-input-load.md) | dstage, tload | bands |
+| [Ladder stepped down on the sample taken before the release](logic-release-stale-sample.md) | control RTL | logic |
+| [Step-up in tracking closed a 1.5 % step too late](logic-track-boost-late.md) | control RTL | logic |
+| [Two-cycle limit cycle at gear 32 hid the reversal](logic-two-cycle-alias.md) | control RTL | logic |
+| [Register write lost right after the reset release](logic-write-in-port-reset.md) | control RTL | logic |
+| [benches/model.py shadowed the model package in a copy of the project](logic-runner-path-shadow.md) | logic bench | logic |
+| [The model settled a +1 % period step faster than the transistors](loop-step-match.md) | model, loop bench | loop |
+| [Systematic tap spacing just over 1 % with the band bits on the logic's buffers](loop-tap-spacing-band-drive.md) | dstage, loop bench | loop |
+| [The control logic's bridges slowed the transistor deck 2.4 times](loop-xspice-trtol.md) | loop bench | loop |
+| [One stepped line read a third of the line gain](model-lag-startup.md) | model bench | model |
+| [The line's delay depended on the largest time step](model-line-time-step.md) | model bench | model |
+| [The pump's DC currents cost more than the line](model-pump-dc-cost.md) | model bench | model |
+| [An ngspice warning inside the pump's echoed currents](model-pump-sweep-warning.md) | model bench | model |
+| [The pump trains read the preset's release as pump charge](model-pump-train-release.md) | model bench | model, loop |
+| [The single-edge line curve overstates the running line's gain](model-running-line-gain.md) | model | model, loop |
+| [Decision offset under mismatch far above the input's share](pd-decision-offset-mismatch.md) | pd | pd |
+| [Assertion margin lost at sub-picosecond offsets](pd-metastable-assert-margin.md) | pd | pd |
+| [Assertion margin negative at ss_cold](pd-ss-cold-assert.md) | pd | pd |
+| [vctrl stays near 0 V for 250 ns after the v_fast preset](startup-bias-delay.md) | cp, ibias | startup |
