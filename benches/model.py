@@ -156,11 +156,14 @@ def main():
     else:
         spice.figure("step_cycles", steps)
 
-    worst = cold_start(params_path, folder)
-    blocks.progress("cold start done")
+    # cold start and the DR21 steps, each its own simulator, side by side
+    logic_root()
+    runs = blocks.side_by_side(cold=lambda: cold_start(params_path, folder),
+                               dr21=lambda: disturbances(params, params_path, folder))
+    worst, got = runs["cold"], runs["dr21"]
+    blocks.progress("cold start and DR21 steps done")
     if worst is not None:
         spice.figure("lock_cycles", worst)
-    got = disturbances(params, params_path, folder)
     spice.figure("dr21_supply_cycles", got["supply"]["closed"])
     spice.figure("dr21_reference_cycles", got["reference"]["closed"])
     spice.figure("dr21_lock_drops", got["supply"]["lock_drops"] + got["reference"]["lock_drops"])

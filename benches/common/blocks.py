@@ -3,6 +3,7 @@ import math
 import os
 import resource
 import sys
+import threading
 import types
 
 import numpy as np
@@ -23,8 +24,9 @@ from model.params import PARTS  # noqa: E402
 BANDS = 8
 SOURCE_OHMS = 1000
 SOURCE_EDGE = 1e-9
-PD_X = (0.40, 0.45, 0.50, 0.55, 0.60, 0.70, 0.80, 0.90, 0.95, 0.98,
-        1.02, 1.05, 1.10, 1.20, 1.30, 1.40, 1.45, 1.50, 1.55, 1.60)
+# dense where the sign turns (near d T and (2 - d) T) and at lock, sparse where W = d T + |e|
+PD_X = (0.40, 0.45, 0.50, 0.55, 0.60, 0.75, 0.90, 0.98,
+        1.02, 1.10, 1.25, 1.40, 1.45, 1.50, 1.55, 1.60)
 PD_DUTIES = (0.4, 0.5, 0.6)
 IBIAS_HINT = (".nodeset v(xi.na)={vdd-0.54} v(xi.nb)=0.09 v(xi.pg)={vdd-0.32} v(xi.ng)=0.47"
               " v(ibias)=0.4")
@@ -51,6 +53,28 @@ def deck(c, title, body, control, line=False):
 def tap_loads(prefix="x"):
     """Three standard tap inputs on every tap, as the core places them."""
     return "\n".join("%sl%d%s tap%d vdd 0 tload" % (prefix, k, s, k) for k in range(9) for s in "abc")
+
+
+def side_by_side(**calls):
+    """Run the named calls in threads and return {name: result}; the first failure is raised
+    once all have ended. spice.run bounds the ngspice runs they start by MEGDEL_SIM_JOBS."""
+    results, errors = {}, {}
+
+    def work(name, call):
+        try:
+            results[name] = call()
+        except Exception as e:  # noqa: BLE001  (raised again below)
+            errors[name] = e
+
+    threads = [threading.Thread(target=work, args=item, name=item[0]) for item in calls.items()]
+    for t in threads:
+        t.start()
+    for t in threads:
+        t.join()
+    for name in calls:
+        if name in errors:
+            raise errors[name]
+    return results
 
 
 def echo_values(text, prefix):
@@ -176,29 +200,34 @@ def net_decisions(t, up, dn, windows, level):
 # ---------------------------------------------------------------- bias levels
 
 def measure_levels(c, folder):
-    """v_slow, v_mid, v_fast of ibias at the corner's operating point."""
-    body = "\n".join(["vdd vdd 0 {vdd}", "xi ibias v_fast v_mid v_slow vdd 0 ibias", IBIAS_HINT])
+    """v_slow, v_mid, v_fast of ibias at the corner's operating point, and C of lf from an AC run
+    beside it (a run on the pump would need the pump's own operating point again)."""
+    body = "\n".join(["vdd vdd 0 {vdd}", "xi ibias v_fast v_mid v_slow vdd 0 ibias", IBIAS_HINT,
+                      "vca ca 0 dc 0 ac 1", "xlf ca 0 lf"])
     ctl = "\n".join(["op", "echo \"lvl v_slow = $&v(v_slow)\"", "echo \"lvl v_mid = $&v(v_mid)\"",
-                     "echo \"lvl v_fast = $&v(v_fast)\""])
-    out = spice.run(deck(c, "bias levels, %s" % c["name"], body, ctl), folder, "levels")
+                     "echo \"lvl v_fast = $&v(v_fast)\"", "ac lin 1 1meg 1meg",
+                     "let x = imag(i(vca))/(2*pi*1e6)", "echo \"lvl c_loop = $&x\""])
+    out = spice.run(deck(c, "bias levels and loop capacitor, %s" % c["name"], body, ctl), folder, "levels")
     got = echo_values(out, "lvl")
-    for k in ("v_slow", "v_mid", "v_fast"):
+    for k in ("v_slow", "v_mid", "v_fast", "c_loop"):
         if k not in got:
             raise spice.SimError("levels: %s not printed" % k)
     if not 0 < got["v_slow"] < got["v_mid"] < got["v_fast"] < c["vdd"]:
         raise spice.SimError("levels out of order: %r" % got)
+    # i(vca) flows into the source's + pin, so a capacitor to ground reads negative
+    got["c_loop"] = abs(got["c_loop"])
     return got
 
 
 # ---------------------------------------------------------------- delay line
 
 def line_points(levels):
-    """vctrl points: the three levels, halfway between v_slow and v_mid, and one more between
-    that and v_mid, where the lock points fall and the curve bends most. Above v_mid the curve
-    is nearly straight (a point halfway to v_fast lies within 0.1 % of the curve through the
-    others), so it is left out."""
+    """vctrl points: the three levels and halfway between v_slow and v_mid, where the curve bends
+    most. A point three quarters of the way to v_mid, where the lock points fall, changed the
+    curve there by at most 2.6 ps and its slope by no more than it stood off a finer sweep, so it
+    is left out (doc/model.md, "Block runs")."""
     slow, mid, fast = levels["v_slow"], levels["v_mid"], levels["v_fast"]
-    return [slow, (slow + mid) / 2, (slow + 3 * mid) / 4, mid, fast]
+    return [slow, (slow + mid) / 2, mid, fast]
 
 
 def line_body(c, vctrl, band):
@@ -213,24 +242,38 @@ def line_body(c, vctrl, band):
     ] + band_sources(c, band))
 
 
-def measure_line(c, folder, levels, bands=range(BANDS)):
-    """D(v) of BANDS from one rising edge at each vctrl point, and the slews at tap4; a band left
-    out has a row of None."""
-    points = line_points(levels)
+LINE_DECKS = 2
+
+
+def line_deck(c, folder, points, bands, name):
+    """One deck of single-edge runs, every point of BANDS; returns (band, point, raw file)."""
     half = c["vdd"] / 2
     runs = []
     ctl = ["set filetype=binary"]
     for band in bands:
         for k, v in enumerate(points):
-            name = "line_b%d_%d.raw" % (band, k)
+            raw = "%s_b%d_%d.raw" % (name, band, k)
             ctl += ["alter vc dc = %g" % v]
             ctl += ["alter vb%d dc = %g" % (j, c["vdd"] * b) for j, b in enumerate(bits(band))]
             ctl += ["delete all", "stop when v(tap8) > %g" % (half + 0.1),
-                    "tran 20p 40n 0 50p", "write %s v(tap0) v(tap4) v(tap8) v(xl.xs5.mid)" % name,
+                    "tran 20p 40n 0 50p", "write %s v(tap0) v(tap4) v(tap8) v(xl.xs5.mid)" % raw,
                     "destroy all"]
-            runs.append((band, k, name))
-    spice.run(deck(c, "delay line D(v), %s" % c["name"], line_body(c, points[0], runs[0][0]),
-                   "\n".join(ctl), line=True), folder, "line")
+            runs.append((band, k, raw))
+    spice.run(deck(c, "delay line D(v), %s" % c["name"], line_body(c, points[0], bands[0]),
+                   "\n".join(ctl), line=True), folder, name)
+    return runs
+
+
+def measure_line(c, folder, levels, bands=range(BANDS)):
+    """D(v) of BANDS from one rising edge at each vctrl point, and the slews at tap4; a band left
+    out has a row of None. The bands are shared out over LINE_DECKS decks run side by side."""
+    points = line_points(levels)
+    half = c["vdd"] / 2
+    bands = list(bands)
+    share = [bands[k::LINE_DECKS] for k in range(LINE_DECKS) if bands[k::LINE_DECKS]]
+    decks = side_by_side(**{"line%d" % k: (lambda k=k, b=b: line_deck(c, folder, points, b, "line%d" % k))
+                            for k, b in enumerate(share)})
+    runs = [r for k in range(len(share)) for r in decks["line%d" % k]]
     delay = np.full((BANDS, len(points)), np.nan)
     slew_tap = np.full((BANDS, len(points)), np.nan)
     slew_mid = np.full((BANDS, len(points)), np.nan)
@@ -258,7 +301,8 @@ def pd_schedule(period):
         plan += [(None, 0), (side[0], 0), (side[0], 0)]
         plan += [(x, sign) for x in side]
     t0 = 4e-9
-    ref = [t0 + k * period for k in range(len(plan) + 3)]
+    # one more ref edge closes the last window
+    ref = [t0 + k * period for k in range(len(plan) + 1)]
     dly, points = [], []
     for k, (x, seg) in enumerate(plan):
         if x is None:
@@ -326,32 +370,37 @@ def pd_body(c, band, vctrl, period, duty, ref, dly, end):
 
 
 def measure_detector(c, folder, band, vctrl, f_ref=150e6, duties=PD_DUTIES):
-    """Net sign and width over D/T at each duty, the line's edges from BAND at VCTRL."""
+    """Net sign and width over D/T at each duty, the line's edges from BAND at VCTRL; one run a
+    duty, side by side."""
+    runs = side_by_side(**{"d%d" % round(d * 100): (lambda d=d: detector_run(c, folder, band, vctrl, f_ref, d))
+                           for d in duties})
+    return {d: runs["d%d" % round(d * 100)] for d in duties}
+
+
+def detector_run(c, folder, band, vctrl, f_ref, duty):
+    """One duty's table: x, sign, width (of T) and whether both outputs were high."""
     period = 1.0 / f_ref
     half = c["vdd"] / 2
-    table = {}
-    for duty in duties:
-        ref, dly, points = pd_schedule(period)
-        end = ref[-1] + period
-        name = "pd_d%d" % round(duty * 100)
-        ctl = "\n".join(["tran 10p %.6gn 0 100p" % (end * 1e9), "set filetype=binary",
-                         "write %s.raw v(ref) v(dly) v(up) v(dn)" % name])
-        spice.run(deck(c, "detector response, duty %.1f, %s" % (duty, c["name"]),
-                       pd_body(c, band, vctrl, period, duty, ref, dly, end), ctl), folder, name)
-        w = spice.read_raw(os.path.join(folder, name + ".raw"))
-        os.remove(os.path.join(folder, name + ".raw"))
-        t = w["time"]
-        ref_pins = spice.edges(t, w["v(ref)"], half)
-        dly_pins = spice.edges(t, w["v(dly)"], half)
-        if len(ref_pins) != len(ref) or len(dly_pins) != len(dly):
-            raise spice.SimError("detector: %d/%d ref and %d/%d dly edges at the pins"
-                                 % (len(ref_pins), len(ref), len(dly_pins), len(dly)))
-        windows = pd_windows(ref_pins, dly_pins, points, period)
-        got = net_decisions(t, w["v(up)"], w["v(dn)"], windows, half)
-        rows = sorted(zip([x for x, _, _ in points], got))
-        table[duty] = {"x": [x for x, _ in rows], "sign": [g[0] for _, g in rows],
-                       "width": [g[1] / period for _, g in rows], "both": [g[2] for _, g in rows]}
-    return table
+    ref, dly, points = pd_schedule(period)
+    end = ref[-1] + 0.8 * period
+    name = "pd_d%d" % round(duty * 100)
+    ctl = "\n".join(["tran 10p %.6gn 0 100p" % (end * 1e9), "set filetype=binary",
+                     "write %s.raw v(ref) v(dly) v(up) v(dn)" % name])
+    spice.run(deck(c, "detector response, duty %.1f, %s" % (duty, c["name"]),
+                   pd_body(c, band, vctrl, period, duty, ref, dly, end), ctl), folder, name)
+    w = spice.read_raw(os.path.join(folder, name + ".raw"))
+    os.remove(os.path.join(folder, name + ".raw"))
+    t = w["time"]
+    ref_pins = spice.edges(t, w["v(ref)"], half)
+    dly_pins = spice.edges(t, w["v(dly)"], half)
+    if len(ref_pins) != len(ref) or len(dly_pins) != len(dly):
+        raise spice.SimError("detector: %d/%d ref and %d/%d dly edges at the pins"
+                             % (len(ref_pins), len(ref), len(dly_pins), len(dly)))
+    windows = pd_windows(ref_pins, dly_pins, points, period)
+    got = net_decisions(t, w["v(up)"], w["v(dn)"], windows, half)
+    rows = sorted(zip([x for x, _, _ in points], got))
+    return {"x": [x for x, _ in rows], "sign": [g[0] for _, g in rows],
+            "width": [g[1] / period for _, g in rows], "both": [g[2] for _, g in rows]}
 
 
 # ---------------------------------------------------------------- pump and loop capacitor
@@ -360,26 +409,29 @@ PUMP_PINS = "up dn g0 g1 i0 i1 b0 b1 b2 p0 p1 ibias v_fast v_mid v_slow vctrl vd
 CONTROLS = ("up", "dn", "g0", "g1", "i0", "i1", "b0", "b1", "b2", "p0", "p1")
 
 
+GRAY = (0, 1, 3, 2, 6, 7, 5, 4)
+
+
 def pump_cases():
-    """(label, controls set high) for every DC current the model takes."""
-    cases = []
+    """(label, controls set high) for every DC current the model takes: every up case, the idle
+    pump, then the dn cases in reverse. The steering switches then turn over once, and the band
+    bits walk in Gray code, because most cases whose controls changed more failed to converge
+    from the previous one and fell back to gmin stepping."""
+    settings = []
     for code, (g1, g0) in ((3, (1, 1)), (2, (1, 0)), (1, (0, 1))):
-        gear = [n for n, b in (("g1", g1), ("g0", g0)) if b]
-        cases += [("gear%d_up" % code, ["up", "i0"] + gear), ("gear%d_dn" % code, ["dn", "i0"] + gear)]
-    for band in range(BANDS):
-        b = ["b%d" % k for k, x in enumerate(bits(band)) if x]
-        cases += [("track%d_up" % band, ["up", "i0"] + b), ("track%d_dn" % band, ["dn", "i0"] + b)]
+        settings.append(("gear%d" % code, ["i0"] + [n for n, b in (("g1", g1), ("g0", g0)) if b]))
+    for band in GRAY:
+        settings.append(("track%d" % band, ["i0"] + ["b%d" % k for k, x in enumerate(bits(band)) if x]))
     for icp in (0, 2, 3):
-        i = [n for n, x in (("i0", icp & 1), ("i1", icp >> 1)) if x]
-        cases += [("icp%d_up" % icp, ["up", "b0", "b1"] + i), ("icp%d_dn" % icp, ["dn", "b0", "b1"] + i)]
-    cases.append(("idle", ["i0"]))
-    return cases
+        settings.append(("icp%d" % icp, ["b0", "b1"] + [n for n, x in (("i0", icp & 1), ("i1", icp >> 1)) if x]))
+    return ([(label + "_up", ["up"] + high) for label, high in settings] + [("idle", ["i0"])]
+            + [(label + "_dn", ["dn"] + high) for label, high in settings[::-1]])
 
 
 def measure_pump_dc(c, folder, v_hold, cases=None):
-    """Currents into vctrl (A, positive raises vctrl) with vctrl held at V_HOLD, and C of lf.
+    """Currents into vctrl (A, positive raises vctrl) with vctrl held at V_HOLD.
 
-    One DC sweep walks through the cases, each control ramping between cases over many small
+    One DC sweep walks through the cases, each control ramping between cases over six small
     sweep steps: an operating point per case, or a step of a whole control swing, costs
     hundreds of Newton iterations in gmin stepping, a small step a few."""
     vdd = c["vdd"]
@@ -390,25 +442,19 @@ def measure_pump_dc(c, folder, v_hold, cases=None):
         table = []
         for k, (_, high) in enumerate(cases):
             level = vdd if n in high else 0
-            table += ["%d,%g" % (k * steps - 2, level), "%d,%g" % (k * steps + 2, level)]
+            table += ["%d,%g" % (k * steps - 1, level), "%d,%g" % (k * steps + 1, level)]
         lines.append("b%s %s 0 v = pwl(v(case), %s)" % (n, n, ", ".join(table)))
     body = "\n".join(["vdd vdd 0 {vdd}", "xi ibias v_fast v_mid v_slow vdd 0 ibias", IBIAS_HINT,
-                      "xp %s" % PUMP_PINS, "vh vctrl 0 %g" % v_hold, "vcase case 0 0",
-                      "vca ca 0 dc 0 ac 1", "xlf ca 0 lf"] + lines)
+                      "xp %s" % PUMP_PINS, "vh vctrl 0 %g" % v_hold, "vcase case 0 0"] + lines)
     # whole-volt sweep steps: a fractional step makes ngspice warn about the point count
-    # echo only after both analyses: ngspice's notes go to stderr and can split an echoed line
-    ctl = ["dc vcase 0 %d 1" % ((len(cases) - 1) * steps),
-           "ac lin 1 1meg 1meg", "let x = imag(i(vca))/(2*pi*1e6)", "echo \"cp c_loop = $&x\"", "setplot dc1"]
+    ctl = ["dc vcase 0 %d 1" % ((len(cases) - 1) * steps)]
     for k, (label, _) in enumerate(cases):
         ctl += ["let x = i(vh)[%d]" % (k * steps), "echo \"cp %s = $&x\"" % label]
     out = spice.run(deck(c, "pump currents, %s" % c["name"], body, "\n".join(ctl)), folder, "pump_dc")
     got = echo_values(out, "cp")
-    want = [label for label, _ in cases] + ["c_loop"]
-    missing = [k for k in want if k not in got]
+    missing = [label for label, _ in cases if label not in got]
     if missing:
         raise spice.SimError("pump: %s not printed" % ", ".join(missing))
-    # i(vca) flows into the source's + pin, so a capacitor to ground reads negative
-    got["c_loop"] = abs(got["c_loop"])
     return got
 
 
@@ -518,10 +564,10 @@ POWERUP_RAMP = 100e-9
 POWERUP_RUN = 600e-9
 
 
-def measure_powerup(c, folder, slew):
-    """Time from the end of a supply ramp to when the v_fast preset, asserted through the ramp as
-    the logic holds it in reset, starts moving vctrl at SLEW: the bias, pump and loop capacitor
-    from 0 V with no initial condition."""
+def measure_powerup(c, folder):
+    """vctrl (time, volts) after a supply ramp with the v_fast preset asserted through it, as
+    the logic holds it in reset: the bias, pump and loop capacitor from 0 V with no initial
+    condition. powerup_delay reads the bias's start from it."""
     ramp = "pwl(0 0 %gn {vdd})" % (POWERUP_RAMP * 1e9)
     body = "\n".join([
         "vdd vdd 0 %s" % ramp,
@@ -533,7 +579,7 @@ def measure_powerup(c, folder, slew):
     spice.run(deck(c, "preset from power-up, %s" % c["name"], body, ctl), folder, "powerup")
     w = spice.read_raw(os.path.join(folder, "powerup.raw"))
     os.remove(os.path.join(folder, "powerup.raw"))
-    return powerup_delay(w["time"], w["v(vctrl)"], slew)
+    return w["time"], w["v(vctrl)"]
 
 
 def powerup_delay(t, v, slew):
@@ -817,11 +863,114 @@ def measure_model(c, parts=PARTS, band=None):
     extras = {}
 
     levels = measure_levels(c, folder)
-    progress("levels: v_slow %.4f V, v_mid %.4f V, v_fast %.4f V" % (
-        levels["v_slow"], levels["v_mid"], levels["v_fast"]))
+    progress("levels: v_slow %.4f V, v_mid %.4f V, v_fast %.4f V, loop capacitor %.2f pF" % (
+        levels["v_slow"], levels["v_mid"], levels["v_fast"], levels["c_loop"] * 1e12))
     tree["levels"] = {"v_slow_v": levels["v_slow"], "v_mid_v": levels["v_mid"], "v_fast_v": levels["v_fast"]}
     if "line" not in parts:
         return tree, extras
+
+    # line, and the power-up run beside it
+    bands = range(BANDS) if band is None else (band,)
+    first = {"line": lambda: measure_line(c, folder, levels, bands)}
+    if "pump" in parts and not partial:
+        first["powerup"] = lambda: measure_powerup(c, folder)
+    first = side_by_side(**first)
+    line = first["line"]
+    for b in bands:
+        progress("band %d: D = %s ns at vctrl %s V" % (
+            b, " ".join("%.3f" % (d * 1e9) for d in line["delay"][b]),
+            " ".join("%.3f" % v for v in line["vctrl"])))
+    tree["line"] = {"vctrl_v": [float(v) for v in line["vctrl"]],
+                    "delay_s": [None if r is None else [float(d) for d in r] for r in line_rows(line)]}
+    points = lock_points(levels, line, band)
+    for f, (b, v) in points.items():
+        progress("%.0f MHz: band %d, lock at %s" % (f / 1e6, b, "%.4f V" % v if v else "none"))
+    band, v_lock = points[F_MAIN]
+    if v_lock is None:
+        raise spice.SimError("band %d at %.0f MHz cannot reach T" % (band, F_MAIN / 1e6))
+    extras.update(band=band, v_lock=v_lock)
+
+    # every run at the lock point, side by side, the longest first
+    calls = {}
+    if "lag" in parts:
+        calls["lag"] = lambda: measure_lag(c, folder, band, v_lock, F_MAIN)
+    if "detector" in parts:
+        calls["detector"] = lambda: measure_detector(c, folder, band, v_lock, F_MAIN,
+                                                     (0.5,) if partial else PD_DUTIES)
+    if "pump" in parts:
+        cases = None
+        if partial:
+            cases = [(label, high) for label, high in pump_cases()
+                     if label in ("track%d_up" % band, "track%d_dn" % band, "idle")]
+        calls["train"] = lambda: measure_pump_train(c, folder, band, v_lock, F_MAIN)
+        calls["pump"] = lambda: measure_pump_dc(c, folder, v_lock, cases)
+    jitter_f, cases_jitter = [], []
+    if "jitter" in parts:
+        for f in REFERENCES_HZ:
+            b, v = points.get(f, (None, None))
+            if v is None:
+                continue
+            cases_jitter.append((b, v, at_lock(line, b, v, "slew_mid"), at_lock(line, b, v, "slew_tap")))
+            jitter_f.append(f)
+        calls["jitter"] = lambda: measure_sigma(c, folder, cases_jitter)
+    if "supply" in parts:
+        calls["supply"] = lambda: measure_supply(c, folder, band, v_lock)
+    got = side_by_side(**calls)
+
+    if "detector" in parts:
+        detector = got["detector"]
+        for duty, rows in detector.items():
+            right = [x for x, s in zip(rows["x"], rows["sign"]) if (s == 1) == (x < 1) and s != 0]
+            both = [x for x, b in zip(rows["x"], rows["both"]) if b]
+            progress("detector, duty %.1f: right sign from D/T %.2f to %.2f, both outputs at %s" % (
+                duty, min(right), max(right), both or "none"))
+        tree["detector"] = detector_tree(detector)
+
+    if "lag" in parts:
+        lag = got["lag"]
+        progress("bias lag %.1f ns and %.1f ns, line gain in a running line %.2f ns/V" % (
+            lag["tau_s"] * 1e9, lag["tau2_s"] * 1e9, lag["kdl_train"] * 1e9))
+        tree.update(bias_lag_s=lag["tau_s"], bias_lag2_s=lag["tau2_s"])
+        extras.update(kdl_train=lag["kdl_train"], d_train=lag["d_train_s"])
+
+        # the running line's gain against the single edges' slope at the 150 MHz lock point
+        single = Line(types.SimpleNamespace(line_v=np.array(line["vctrl"]), line_d=line_rows(line),
+                                            v_mid=levels["v_mid"])).kdl(band, v_lock)
+        tree["line"].update(running_gain=lag["kdl_train"] / single, running_pivot_v=v_lock)
+        extras["kdl_single"] = single
+        progress("running line's gain %.3f of the single edges' slope (%.2f ns/V)" % (
+            lag["kdl_train"] / single, single * 1e9))
+
+    if "supply" in parts:
+        supply = got["supply"]
+        progress("supply: %.3f ps/mV" % (supply["dd_dv"] * 1e9))
+        tree["supply_rel_per_v"] = supply["rel_per_v"]
+        extras["dd_dv"] = supply["dd_dv"]
+
+    if "jitter" in parts:
+        sigma = got["jitter"]
+        for f, s in zip(jitter_f, sigma):
+            progress("%.0f MHz: sigma of D %.2f ps (a short estimate from .noise)" % (f / 1e6, s["sigma_s"] * 1e12))
+        tree["sigma_s"] = sigma[jitter_f.index(F_MAIN)]["sigma_s"]
+        tree["jitter"] = {"f_ref_hz": jitter_f, "sigma_s": [s["sigma_s"] for s in sigma]}
+
+    if "pump" in parts:
+        pump = pump_currents(got["pump"])
+        train = got["train"]
+        charge, q_cycle = pump_charge(train["dv_up"], train["dv_dn"], levels["c_loop"])
+        q_pulse = charge - pump["track_a"][band] * train["width_s"]
+        progress("pump: tracking %.0f nA in band %d, charge a pulse %.3f fC beyond I*W, %.3f fC a cycle" % (
+            pump["track_a"][band] * 1e9, band, q_pulse * 1e15, q_cycle * 1e15))
+        tree["c_loop_f"] = levels["c_loop"]
+        tree["preset"] = {"slew_v_per_s": train["slew_v_per_s"], "fast_offset_v": train["fast_offset_v"],
+                          "mid_offset_v": train["mid_offset_v"]}
+        if not partial:
+            delay = powerup_delay(*first["powerup"], train["slew_v_per_s"])
+            progress("preset from power-up: vctrl starts %.1f ns after the supply ramp" % (delay * 1e9))
+            tree["preset"]["powerup_delay_s"] = delay
+        tree["pump"] = dict(pump, q_cycle_c=q_cycle, q_pulse_c=q_pulse)
+        extras["relay"] = charge
+    return tree, extras
 
     # line and the lock points
     bands = range(BANDS) if band is None else (band,)
