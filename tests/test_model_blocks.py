@@ -133,6 +133,52 @@ def test_pump_currents_of_one_band():
     assert "gear_a" not in got and "icp_scale" not in got
 
 
+def test_pump_cases_change_few_controls():
+    cases = blocks.pump_cases()
+    labels = [label for label, _ in cases]
+    want = (["gear%d_%s" % (g, s) for g in (1, 2, 3) for s in ("up", "dn")]
+            + ["track%d_%s" % (b, s) for b in range(8) for s in ("up", "dn")]
+            + ["icp%d_%s" % (i, s) for i in (0, 2, 3) for s in ("up", "dn")] + ["idle"])
+    assert sorted(labels) == sorted(want)
+    # the steering turns over once: every up case, the idle pump, then every dn case
+    steer = ["up" if "up" in high else "dn" if "dn" in high else "-" for _, high in cases]
+    assert steer == ["up"] * 14 + ["-"] + ["dn"] * 14
+    # the band bits walk in Gray code, one bit a case
+    tracks = [set(high) - {"up", "dn"} for label, high in cases if label.startswith("track")]
+    for a, b in zip(tracks[:-1], tracks[1:]):
+        assert len(a ^ b) <= 1
+    # a case's controls are its label's
+    high = dict(cases)
+    assert set(high["track5_dn"]) == {"dn", "i0", "b0", "b2"}
+    assert set(high["gear2_up"]) == {"up", "i0", "g1"}
+    assert set(high["icp3_up"]) == {"up", "b0", "b1", "i0", "i1"}
+
+
+def test_side_by_side_returns_each_result():
+    got = blocks.side_by_side(a=lambda: 1, b=lambda: "two")
+    assert got == {"a": 1, "b": "two"}
+
+
+def test_side_by_side_raises_a_failure_after_all_end():
+    done = []
+
+    def fail():
+        raise spice.SimError("run a failed")
+
+    def slow():
+        done.append(1)
+        return 2
+
+    with pytest.raises(spice.SimError, match="run a failed"):
+        blocks.side_by_side(a=fail, b=slow)
+    assert done == [1]
+
+
+def test_line_points_in_order():
+    levels = {"v_slow": 0.35, "v_mid": 0.63, "v_fast": 0.80}
+    assert blocks.line_points(levels) == pytest.approx([0.35, 0.49, 0.63, 0.80])
+
+
 @pytest.mark.parametrize("parts,band", [(("levels", "noise"), None), (("line", "pump"), None),
                                         (("levels", "pump"), None), (blocks.PARTS, 1)])
 def test_measure_model_refuses_bad_parts(parts, band):

@@ -37,3 +37,4 @@ pending list (signoff/pending).
 | [Detector reset release measured at nr hid a lost set](pd-release-margin-at-nr.md) | pd | pd |
 | [Detector reset lost at 60 % duty with 2 ns offsets](pd-reset-lost-60pct.md) | pd | pd |
 | [Whole transistor loop too slow for five corners in CI](loop-simulation-cost.md) | whole core | loop |
+| [Lag fit splits its two time constants differently from run to run](model-lag-fit-spread.md) | model bench | model |
