@@ -331,8 +331,8 @@ def test_detector_signs():
 
 # figures the model bench printed for each committed case: least and largest bandwidth (% of
 # f_ref) and the model's count for a +1 % step at 150 MHz
-BENCH_FIGURES = {"tt": (3.51341, 4.81035, 90), "ss_hot": (2.07798, 3.19319, 106),
-                 "ff_cold": (4.18058, 6.51802, 92), "sf_hot": (1.98172, 2.81528, 133),
+BENCH_FIGURES = {"tt": (3.28656, 5.01058, 116), "ss_hot": (2.29847, 3.68221, 153),
+                 "ff_cold": (4.18058, 6.51802, 92), "sf_hot": (1.92202, 2.88622, 193),
                  "fs_hot": (2.2088, 3.63975, 144)}
 
 

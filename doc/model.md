@@ -62,26 +62,44 @@ hold while delta/sigma stays between 0.13 and 0.58.
 `benches/common/blocks.py` holds the runs. Every one is a plain ngspice deck at the bench's own
 corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one thread, in $SIGNOFF_DIR. Reference
 edges come from a source through 1 kOhm with 1 ns edges. Nothing is cached or shared with
-another bench. The CPU times are those of the tt run listed under Results.
+another bench.
 
-| run | circuit and stimulus | gives | CPU at tt |
-|---|---|---|---|
-| levels | ibias, operating point | v_slow, v_mid, v_fast | 1 s |
-| line | rx, dline, three tap inputs on every tap; one rising edge per point, vctrl held at v_slow, halfway to v_mid, three quarters of the way to v_mid, v_mid and v_fast; every band | D(v) per band, tap and mid slews | 126 s |
-| detector | pd driven through the receiver and a line stage from each input, the next stage, two tap inputs and 12 fF on each pin, 7 fF on up and dn; the search's band at its 150 MHz lock point; D/T walked out from lock to 1.6 and to 0.4, one cycle a point | sign of the net pump time and W per point, 40, 50 and 60 % duty | 72 s |
-| lag | two copies of the line on one 150 MHz reference, one copy's vctrl stepped by 5 mV | tau1, tau2, and Kdl in a running line | 30 s |
-| supply | the line at the 150 MHz lock point, one edge at VDD -+ 10 mV | dD/dVDD | 6 s |
-| jitter | one stage as placed, its input held where mid, then out, sits at VDD/2; .noise at each | sigma of D per reference | 6 s |
-| pump DC | cp and ibias, vctrl held at the 150 MHz lock point; one DC sweep through every case | gear, tracking and icp currents, idle current; C of lf from an AC run | 20 s |
-| pump trains | cp, ibias, lf from 0 V: preset 01 for 80 ns, preset 10 for 120 ns; beside it a second cp, ibias and lf from the 150 MHz lock point, eight up and eight dn pulses of T/2 in the tracking gear | preset slew and offsets, q_pulse, q_cycle | 12 s |
-| power-up | cp, ibias, lf from a 100 ns supply ramp with no initial condition, preset 01 throughout | the bias's start: time after the ramp before the preset moves vctrl | 1 s |
+| run | circuit and stimulus | gives |
+|---|---|---|
+| levels | ibias, operating point; lf alone, an AC run beside it | v_slow, v_mid, v_fast, C of lf |
+| line | rx, dline, three tap inputs on every tap; one rising edge per point, vctrl held at v_slow, halfway to v_mid, v_mid and v_fast; every band, in two decks of four bands | D(v) per band, tap and mid slews |
+| detector | pd driven through the receiver and a line stage from each input, the next stage, two tap inputs and 12 fF on each pin, 7 fF on up and dn; the search's band at its 150 MHz lock point; D/T walked out from lock to 1.6 and to 0.4 over 16 points, one cycle a point | sign of the net pump time and W per point, 40, 50 and 60 % duty, one deck a duty |
+| lag | two copies of the line on one 150 MHz reference, one copy's vctrl stepped by 5 mV | tau1, tau2, and Kdl in a running line |
+| supply | the line at the 150 MHz lock point, one edge at VDD -+ 10 mV | dD/dVDD |
+| jitter | one stage as placed, its input held where mid, then out, sits at VDD/2; .noise at each | sigma of D per reference |
+| pump DC | cp and ibias, vctrl held at the 150 MHz lock point; one DC sweep through every case | gear, tracking and icp currents, idle current |
+| pump trains | cp, ibias, lf from 0 V: preset 01 for 80 ns, preset 10 for 120 ns; beside it a second cp, ibias and lf from the 150 MHz lock point, eight up and eight dn pulses of T/2 in the tracking gear | preset slew and offsets, q_pulse, q_cycle |
+| power-up | cp, ibias, lf from a 100 ns supply ramp with no initial condition, preset 01 throughout | the bias's start: time after the ramp before the preset moves vctrl |
+
+The runs go side by side in three waves: the levels first, then the line's two decks and the
+power-up run, then every run at the lock point (lag, the three detector decks, trains, pump DC,
+jitter, supply). After the parameter set is written, the cold start and the DR21 steps run as two
+simulators side by side. MEGDEL_SIM_JOBS bounds the ngspice runs in flight, and without it every
+run of a wave starts at once.
+
+The line's curve has four points. A fifth three quarters of the way from v_slow to v_mid, where
+the lock points fall, was dropped after a check at tt (bench run of commit 4eef768, with a finer
+sweep of bands 1 and 7 at nine vctrl points as reference). Without it the curve moves by at most
+2.6 ps at that point in any band. Between halfway and v_mid its slope stands off the finer
+sweep's by at most 3.0 %, against 4.1 % with the point. The slope at the 150 MHz lock point is
+the running line's in any case (`running_gain`). The detector's points are dense where the sign
+turns over (D/T 0.40 to 0.60 and 1.40 to 1.60) and next to lock (0.98, 1.02), and sparse
+between, where W = d T + |e| holds.
 
 The detector is walked out from lock because in the loop D reaches the ends of the table from
 near lock, and the latches remember the previous cycle. The net pump time of each cycle is
 integrated over windows that tile the walk, so a pulse on both outputs in one cycle counts as
 its net (such points are listed in the bench's log). The pump's DC cases run as one DC sweep
-whose controls ramp between cases over small steps, because a fresh operating point of the pump
-costs hundreds of Newton iterations of gmin stepping.
+whose controls ramp between cases over six small steps, because a fresh operating point of the
+pump costs hundreds of Newton iterations of gmin stepping. The sweep takes every up case, the
+idle pump and then the dn cases in reverse, with the band bits in Gray code, so the steering
+turns over once and one band bit changes at a time. Ordered case by case (up, dn, next case), the
+sweep fell back to gmin stepping about 35 times and cost 64 CPU-s at tt, against 10 s ordered so.
 
 The trains run on their own pump from the lock point because the preset follower lets go of
 vctrl over about six cycles, which a train that follows a preset reads as pump charge (failure
@@ -105,7 +123,8 @@ the transistors use:
     n_m, errors = step_response(Params.load(tree), 150e6, step=0.01, band=band)
 
 This runs the levels, that band's line, the detector at 50 % duty, the lag, that band's
-tracking current and the trains, in 1.4 CPU-minutes at tt. The tree lists its runs under
+tracking current and the trains (1.4 CPU-minutes at tt before the runs went side by side, not
+measured since). The tree lists its runs under
 `parts`, and using anything it lacks raises `ParamError`.
 
 ### Jitter estimate
@@ -199,38 +218,52 @@ To refresh a case, run `signoff sim signoff/megdel.toml model --corner NAME` and
 step counts that the bench printed for each committed case.
 
 ## Results
-Model bench, `signoff sim signoff/megdel.toml model --corner NAME`, on the code of commit e9467f9
-(tt, ff_cold, sf_hot) and of commit 9f685f6 (ss_hot, fs_hot), which differ only in how the pump's
-DC sweep is stepped and give the same currents. The control RTL and harness were those of the
-logic branch at its commit 5397410. A second run at tt on commit 58c32a1 gave the same figures.
-Every figure comes from the model with parameters from
-schematic blocks, and sigma is the short estimate described above.
+Model bench, `MEGDEL_SIM_JOBS=2 signoff sim signoff/megdel.toml model --corner NAME`, on the code
+of commit 1126f60, with the control RTL and harness of this tree. Every figure comes from the model
+with parameters from schematic blocks, and sigma is the short estimate described above.
 
-| corner | bandwidth, % of f_ref | delta/sigma | sigma at 150 MHz | lock cycles (worst reference) | DR21 supply, reference step | +1 % step, model | CPU |
-|---|---|---|---|---|---|---|---|
-| tt | 3.51 to 4.81 | 0.25 to 0.33 | 2.02 ps | 150 (150 MHz) | 38, 32 cycles | 90 cycles | 5.2 min |
-| ss_hot | 2.08 to 3.19 | 0.15 to 0.23 | 2.38 ps | 182 (150 MHz) | 44, 44 cycles | 106 cycles | 4.9 min |
-| ff_cold | 4.18 to 6.52 | 0.29 to 0.42 | 1.79 ps | 136 (150 MHz) | 32, 34 cycles | 92 cycles | 5.3 min |
-| sf_hot | 1.98 to 2.82 | 0.15 to 0.20 | 2.38 ps | 126 (125 MHz) | 41, 45 cycles | 133 cycles | 5.3 min |
-| fs_hot | 2.21 to 3.64 | 0.16 to 0.26 | 2.32 ps | 136 (150 MHz) | 50, 49 cycles | 144 cycles | 5.6 min |
+| corner | bandwidth, % of f_ref | delta/sigma | sigma at 150 MHz | lock cycles (worst reference) | DR21 supply, reference step | +1 % step, model |
+|---|---|---|---|---|---|---|
+| tt | 3.29 to 5.01 | 0.23 to 0.34 | 1.66 ps | 142 | 38, 37 cycles | 116 cycles |
+| ss_hot | 2.30 to 3.68 | 0.17 to 0.26 | 1.99 ps | 170 | 44, 49 cycles | 153 cycles |
+| sf_hot | 1.92 to 2.89 | 0.14 to 0.21 | 1.93 ps | 118 | 50, 47 cycles | 193 cycles |
+| ff_cold | no figure | | 1.40 ps | no lock flag | no figure | none |
+| fs_hot | not run | | | | | |
 
-The lock flag stayed set through every DR21 step. The rows' limits are the specification's
-(1/60 to 1/10 of f_ref, 200 cycles) and the project's (60 cycles).
+The lock flag stayed set through every DR21 step at tt, ss_hot and sf_hot. The rows' limits are
+the specification's (1/60 to 1/10 of f_ref, 200 cycles) and the project's (60 cycles).
 
-| figure at the 150 MHz lock point | tt | ss_hot | ff_cold | sf_hot | fs_hot |
-|---|---|---|---|---|---|
-| band, lock vctrl (V) | 1, 0.536 | 0, 0.503 | 2, 0.560 | 1, 0.573 | 1, 0.570 |
-| Kdl from D(v), in a running line (ns/V) | 10.2, 10.5 | 8.1, 8.4 | 11.0, 10.6 | 6.6, 6.8 | 5.3, 5.0 |
-| delta (ps) | 0.65 | 0.54 | 0.67 | 0.44 | 0.38 |
-| bias lag tau1, tau2 (ns) | 17.1, 4.6 | 22.3, 4.9 | 14.6, 2.7 | 18.6, 3.6 | 16.0, 2.7 |
-| running line's D against one edge's (ps) | +66 | +64 | +63 | +61 | +49 |
-| supply sensitivity (ps/mV) | -3.26 | -4.24 | -2.36 | -4.22 | -5.16 |
-| q_cycle, % of the relay charge | -3.9 | -5.2 | +3.8 | -1.7 | -9.0 |
-| loop capacitor (pF) | 20.0 | 22.0 | 18.0 | 20.0 | 20.0 |
+At ff_cold the detector run gave no pulse at D/T = 0.98 and 1.02 (band 3 at 0.620 V, 50 %
+duty), so W0 extrapolated to -0.13 ns, every bandwidth came out negative, and the cold start
+never raised the lock flag. The same run with the previous schedule and the previous 20 points,
+at the lock point of the previous five-point curve (0.6195 V), lost the same pulses and those at
+1.05 and 1.20, so the loss comes from the detector at that corner and not from the shorter run.
+At 0.610 V and 0.630 V other cycles lost their pulse. tests/cases keeps the ff_cold and fs_hot
+sets of the earlier bench (the tests hold their figures), and the tt, ss_hot and sf_hot sets of
+commit 1126f60.
 
-The jitter estimate at 150 MHz is 1.8 to 2.4 ps against the plan's 1.5 ps, and delta is 0.38 to
-0.67 ps against the plan's 0.5 ps. delta/sigma stays inside the window of 0.13 to 0.58 everywhere,
-with least margin at sf_hot (0.147 at 75 MHz, bandwidth 1.98 % of f_ref).
+## Cost
+CPU-minutes of each ngspice run as the bench logs them (0.1 minute steps), and the bench's
+total including the cold start and DR21 steps in Icarus, commit 1126f60, two runs in flight
+(MEGDEL_SIM_JOBS=2) on a shared machine. Before this change the bench took 6.6 CPU-minutes and
+7.5 minutes of wall time at tt, one run at a time (commit 4eef768).
+
+| run | tt | ss_hot | sf_hot | ff_cold |
+|---|---|---|---|---|
+| levels and loop capacitor | 0.0 | 0.0 | 0.0 | 0.0 |
+| line, two decks | 0.8, 0.9 | 1.1, 1.2 | 0.8, 0.9 | 0.8, 0.7 |
+| detector, 40, 50, 60 % duty | 0.5, 0.4, 0.4 | 0.4, 0.4, 0.4 | 0.4, 0.4, 0.3 | 0.5, 0.4, 0.5 |
+| lag | 0.7 | 0.7 | 0.7 | 0.8 |
+| pump DC | 0.2 | 0.1 | 0.1 | 0.3 |
+| pump trains | 0.3 | 0.3 | 0.3 | 0.3 |
+| jitter, supply, power-up | 0.2, 0.1, 0.1 | 0.1, 0.1, 0.1 | 0.1, 0.1, 0.0 | 0.1, 0.1, 0.0 |
+| whole bench | 4.9 | 5.1 | 4.6 | stopped at the DR21 steps |
+| wall time | 3.0 min | 3.1 min | 2.9 min | 2.5 min |
+
+The line's one-edge runs and the detector's walk make up two thirds of the total. Both are bound
+by their largest time step (failure note "model bench: the line's delay depends on the largest
+time step"): at 100 ps the line ran in 0.6 of the time and read D 6 to 31 ps long against
+50 ps, and at 200 ps the detector's table and the lag fit came out wrong with no saving.
 
 ## Known limits
 - D(v) comes from one edge after an operating point. In a running line at 150 MHz the bias
