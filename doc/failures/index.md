@@ -38,3 +38,4 @@ pending list (signoff/pending).
 | [Detector reset lost at 60 % duty with 2 ns offsets](pd-reset-lost-60pct.md) | pd | pd |
 | [Whole transistor loop too slow for five corners in CI](loop-simulation-cost.md) | whole core | loop |
 | [Lag fit splits its two time constants differently from run to run](model-lag-fit-spread.md) | model bench | model |
+| [Detector gave no pulse in some cycles at ff_cold](model-detector-lost-pulses-ff-cold.md) | pd | model |
