@@ -6,7 +6,6 @@ XK1n ckb clk vss vss sg13_lv_nmos w=0.5u l=0.13u
 XK1p ckb clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 XK2n ck ckb vss vss sg13_lv_nmos w=1.5u l=0.13u
 XK2p ck ckb vdd vdd sg13_lv_pmos w=3u l=0.13u
-XFn n2s ck vss vss sg13_lv_nmos w=3u l=0.13u  $ stage-2 foot shared by U, D, L and S: up to four y nodes at once
 
 * tap inputs and their delayed copies
 XI0n t0b tap0 vss vss sg13_lv_nmos w=1u l=0.8u  $ standard tap input
@@ -37,13 +36,15 @@ XU1p Un1 up vdd vdd sg13_lv_pmos w=1u l=0.13u
 XU2p Ux ck Un1 vdd sg13_lv_pmos w=1u l=0.13u
 XU1n Ux up vss vss sg13_lv_nmos w=0.5u l=0.13u
 XU3p Uy ck vdd vdd sg13_lv_pmos w=1u l=0.13u
-XU2n Uy Ux n2s vss sg13_lv_nmos w=1u l=0.13u
+XU2n Uy Ux Un2 vss sg13_lv_nmos w=1.5u l=0.13u
+XU3n Un2 ck vss vss sg13_lv_nmos w=1.5u l=0.13u  $ own foot: y falls before z can dip
 XU4p zu Uy vdd vdd sg13_lv_pmos w=1u l=0.13u
-XU4n zu ck Un3 vss sg13_lv_nmos w=1u l=0.13u
-XU5n Un3 Uy vss vss sg13_lv_nmos w=1u l=0.13u
+XU4n zu ck Un3 vss sg13_lv_nmos w=0.5u l=0.13u  $ half stage 2's strength, so z holds while y falls
+XU5n Un3 Uy vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xw_Ux Ux vss cparasitic c=1.6f
 Xw_Uy Uy vss cparasitic c=2.6f
 Xw_Un1 Un1 vss cparasitic c=0.3f
+Xw_Un2 Un2 vss cparasitic c=0.3f
 XUon su zu vss vss sg13_lv_nmos w=0.5u l=0.13u
 XUop su zu vdd vdd sg13_lv_pmos w=1u l=0.13u
 Xw_Uz zu vss cparasitic c=2f
@@ -53,13 +54,15 @@ XD1p Dn1 dn vdd vdd sg13_lv_pmos w=1u l=0.13u
 XD2p Dx ck Dn1 vdd sg13_lv_pmos w=1u l=0.13u
 XD1n Dx dn vss vss sg13_lv_nmos w=0.5u l=0.13u
 XD3p Dy ck vdd vdd sg13_lv_pmos w=1u l=0.13u
-XD2n Dy Dx n2s vss sg13_lv_nmos w=1u l=0.13u
+XD2n Dy Dx Dn2 vss sg13_lv_nmos w=1.5u l=0.13u
+XD3n Dn2 ck vss vss sg13_lv_nmos w=1.5u l=0.13u
 XD4p zd Dy vdd vdd sg13_lv_pmos w=1u l=0.13u
-XD4n zd ck Dn3 vss sg13_lv_nmos w=1u l=0.13u
-XD5n Dn3 Dy vss vss sg13_lv_nmos w=1u l=0.13u
+XD4n zd ck Dn3 vss sg13_lv_nmos w=0.5u l=0.13u
+XD5n Dn3 Dy vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xw_Dx Dx vss cparasitic c=1.6f
 Xw_Dy Dy vss cparasitic c=2.6f
 Xw_Dn1 Dn1 vss cparasitic c=0.3f
+Xw_Dn2 Dn2 vss cparasitic c=0.3f
 XDon sd zd vss vss sg13_lv_nmos w=0.5u l=0.13u
 XDop sd zd vdd vdd sg13_lv_pmos w=1u l=0.13u
 Xw_Dz zd vss cparasitic c=2f
@@ -69,13 +72,15 @@ XL1p Ln1 lat vdd vdd sg13_lv_pmos w=1u l=0.13u
 XL2p Lx ck Ln1 vdd sg13_lv_pmos w=1u l=0.13u
 XL1n Lx lat vss vss sg13_lv_nmos w=0.5u l=0.13u
 XL3p Ly ck vdd vdd sg13_lv_pmos w=1u l=0.13u
-XL2n Ly Lx n2s vss sg13_lv_nmos w=1u l=0.13u
+XL2n Ly Lx Ln2 vss sg13_lv_nmos w=1.5u l=0.13u
+XL3n Ln2 ck vss vss sg13_lv_nmos w=1.5u l=0.13u
 XL4p zl Ly vdd vdd sg13_lv_pmos w=1u l=0.13u
-XL4n zl ck Ln3 vss sg13_lv_nmos w=1u l=0.13u
-XL5n Ln3 Ly vss vss sg13_lv_nmos w=1u l=0.13u
+XL4n zl ck Ln3 vss sg13_lv_nmos w=0.5u l=0.13u
+XL5n Ln3 Ly vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xw_Lx Lx vss cparasitic c=1.6f
 Xw_Ly Ly vss cparasitic c=2.6f
 Xw_Ln1 Ln1 vss cparasitic c=0.3f
+Xw_Ln2 Ln2 vss cparasitic c=0.3f
 XLon shl zl vss vss sg13_lv_nmos w=0.5u l=0.13u
 XLop shl zl vdd vdd sg13_lv_pmos w=1u l=0.13u
 Xw_Lz zl vss cparasitic c=2f
@@ -99,13 +104,15 @@ XS1p Sn1 zc vdd vdd sg13_lv_pmos w=1u l=0.13u
 XS2p Sx ck Sn1 vdd sg13_lv_pmos w=1u l=0.13u
 XS1n Sx zc vss vss sg13_lv_nmos w=0.5u l=0.13u
 XS3p Sy ck vdd vdd sg13_lv_pmos w=1u l=0.13u
-XS2n Sy Sx n2s vss sg13_lv_nmos w=1u l=0.13u
+XS2n Sy Sx Sn2 vss sg13_lv_nmos w=1.5u l=0.13u
+XS3n Sn2 ck vss vss sg13_lv_nmos w=1.5u l=0.13u
 XS4p zs Sy vdd vdd sg13_lv_pmos w=1u l=0.13u
-XS4n zs ck Sn3 vss sg13_lv_nmos w=1u l=0.13u
-XS5n Sn3 Sy vss vss sg13_lv_nmos w=1u l=0.13u
+XS4n zs ck Sn3 vss sg13_lv_nmos w=0.5u l=0.13u
+XS5n Sn3 Sy vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xw_Sx Sx vss cparasitic c=1.6f
 Xw_Sy Sy vss cparasitic c=2.6f
 Xw_Sn1 Sn1 vss cparasitic c=0.3f
+Xw_Sn2 Sn2 vss cparasitic c=0.3f
 XSon shs zs vss vss sg13_lv_nmos w=0.5u l=0.13u
 XSop shs zs vdd vdd sg13_lv_pmos w=1u l=0.13u
 Xw_Sz zs vss cparasitic c=2f
@@ -113,7 +120,6 @@ Xw_Sz zs vss cparasitic c=2f
 * wire loads
 Xw_ckb ckb vss cparasitic c=1.6f
 Xw_ck ck vss cparasitic c=17f
-Xw_n2s n2s vss cparasitic c=2f
 Xw_t0b t0b vss cparasitic c=4f
 Xw_t6b t6b vss cparasitic c=6f
 Xw_x0 x0 vss cparasitic c=1.6f

@@ -237,8 +237,9 @@ end
 
 * -- samplers: every clk_ctl rise from 10 ns; su, sd 3 ns later against the pattern; shl, shs
 *    against D (a 00, b 01, c 11, d by tap6's turn); every output edge timed from the clk_ctl
-*    rise before it
+*    rise before it, from the stored points, so that a glitch is counted and voids no measure
 let tsamp_errors = 0
+let tsamp_glitches = 0
 let q_min = 1
 let q_max = 0
 let q_n = 0
@@ -281,29 +282,51 @@ foreach smp a b c d
     let tsamp_errors = tsamp_errors + (m_full eq 0)
   end
   foreach out su sd shl shs
-    let m_a = v($out$smp) gt vh
+    let m_y = v($out$smp)
+    let m_a = m_y gt vh
     let m_x = abs(m_a[1,m_n-1] - m_a[0,m_n-2]) * m_ws[1,m_n-1]
+    let m_y0 = m_y[0,m_n-2]
+    let m_t0 = time[0,m_n-2]
+    let m_tc = m_t0 + (vh - m_y0)*(time[1,m_n-1] - m_t0)/(m_y[1,m_n-1] - m_y0 + (m_x eq 0))
     let m_nx = mean(m_x)*length(m_x)
+    let m_seen = 0
     let k = 0
-    while k lt m_nx
-      let k = k + 1
-      meas tran m_t when v($out$smp)=$&vh cross=$&k td=12n
-      let m_q = 1
-      let kk = 0
-      while kk lt m_nck
-        if (m_ck[kk] lt m_t) & ((m_t - m_ck[kk]) lt m_q)
-          let m_q = m_t - m_ck[kk]
-        end
-        let kk = kk + 1
+    while k lt m_nck
+      let m_lo = m_ck[k]
+      let m_hi = m_lo + 3e-9
+      let m_end = time[m_n-1] + 1e-9
+      if k lt m_nck - 1
+        let m_end = m_ck[k+1]
       end
-      if m_q gt 3e-9
-        echo "ERROR: $out$smp changed with no clk_ctl rise in the 3 ns before it"
-        let tsamp_errors = tsamp_errors + 1
-      else
+
+      * edges within 3 ns of this rise: one where the bit changes, and a glitch for each pair more
+      let m_in = m_x * (m_tc ge m_lo) * (m_tc lt m_hi)
+      let m_nin = mean(m_in)*length(m_in)
+      let tsamp_glitches = tsamp_glitches + floor(m_nin/2)
+      if m_nin ge 2
+        echo "ERROR: $out$smp crossed $&m_nin times after the clk_ctl rise at $&m_lo"
+      end
+      if m_nin ge 1
+        let m_q = vecmin(m_tc*m_in + (1 - m_in)) - m_lo
         let q_min = (m_q lt q_min)*m_q + (m_q ge q_min)*q_min
+        let m_q = vecmax(m_tc*m_in) - m_lo
         let q_max = (m_q gt q_max)*m_q + (m_q le q_max)*q_max
         let q_n = q_n + 1
       end
+
+      * edges later than that, before the next rise
+      let m_late = m_x * (m_tc ge m_hi) * (m_tc lt m_end)
+      let m_nlate = mean(m_late)*length(m_late)
+      if m_nlate gt 0
+        echo "ERROR: $out$smp changed with no clk_ctl rise in the 3 ns before it"
+        let tsamp_errors = tsamp_errors + m_nlate
+      end
+      let m_seen = m_seen + m_nin + m_nlate
+      let k = k + 1
+    end
+    if m_seen lt m_nx
+      echo "ERROR: $out$smp changed before the first clk_ctl rise"
+      let tsamp_errors = tsamp_errors + m_nx - m_seen
     end
   end
   let i = i + 1
@@ -370,6 +393,7 @@ echo "shs_D05 = $&shs_d05"
 echo "shl_D15 = $&shl_d15"
 echo "shs_D15 = $&shs_d15"
 echo "tsamp_ok = $&tsamp_ok"
+echo "tsamp_glitches = $&tsamp_glitches"
 if q_n ge 40
   echo "tsamp_clk_q_min_ps = $&tsamp_clk_q_min_ps"
   echo "tsamp_clk_q_max_ps = $&tsamp_clk_q_max_ps"
