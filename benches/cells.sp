@@ -217,8 +217,9 @@ let m_hi = (v(clk_out) gt 0.8*m_vdd)
 let m_n = length(m_lo)
 let m_rl = ((m_lo[1,m_n-1] - m_lo[0,m_n-2]) gt 0.5) * m_w[1,m_n-1] * m_w2[1,m_n-1]
 let m_rh = ((m_hi[1,m_n-1] - m_hi[0,m_n-2]) gt 0.5) * m_w[1,m_n-1] * m_w2[1,m_n-1]
-let m_nl = mean(m_rl)*length(m_rl)
-let m_nh = mean(m_rh)*length(m_rh)
+* round every count taken as mean times length, which is an integer only to within 1e-15
+let m_nl = floor(mean(m_rl)*length(m_rl) + 0.5)
+let m_nh = floor(mean(m_rh)*length(m_rh) + 0.5)
 let runt_count = runt_count + abs(m_nl - m_nh)
 
 * -- power of comb, both dividers and obuf at 600 MHz (/1), three reference periods
@@ -252,7 +253,7 @@ foreach smp a b c d
   let m_a = v(ck$smp) gt vh
   let m_n = length(m_a)
   let m_r = ((m_a[1,m_n-1] - m_a[0,m_n-2]) gt 0.5) * m_w[1,m_n-1]
-  let m_nck = mean(m_r)*length(m_r)
+  let m_nck = floor(mean(m_r)*length(m_r) + 0.5)
   let m_ck = vector(12)
   if (m_nck lt 7) | (m_nck gt 10)
     echo "ERROR: clk_ctl $smp rose $&m_nck times"
@@ -288,7 +289,7 @@ foreach smp a b c d
     let m_y0 = m_y[0,m_n-2]
     let m_t0 = time[0,m_n-2]
     let m_tc = m_t0 + (vh - m_y0)*(time[1,m_n-1] - m_t0)/(m_y[1,m_n-1] - m_y0 + (m_x eq 0))
-    let m_nx = mean(m_x)*length(m_x)
+    let m_nx = floor(mean(m_x)*length(m_x) + 0.5)
     let m_seen = 0
     let k = 0
     while k lt m_nck
@@ -301,7 +302,7 @@ foreach smp a b c d
 
       * edges within 3 ns of this rise: one where the bit changes, and a glitch for each pair more
       let m_in = m_x * (m_tc ge m_lo) * (m_tc lt m_hi)
-      let m_nin = mean(m_in)*length(m_in)
+      let m_nin = floor(mean(m_in)*length(m_in) + 0.5)
       let tsamp_glitches = tsamp_glitches + floor(m_nin/2)
       if m_nin ge 2
         echo "ERROR: $out$smp crossed $&m_nin times after the clk_ctl rise at $&m_lo"
@@ -316,7 +317,7 @@ foreach smp a b c d
 
       * edges later than that, before the next rise
       let m_late = m_x * (m_tc ge m_hi) * (m_tc lt m_end)
-      let m_nlate = mean(m_late)*length(m_late)
+      let m_nlate = floor(mean(m_late)*length(m_late) + 0.5)
       if m_nlate gt 0
         echo "ERROR: $out$smp changed with no clk_ctl rise in the 3 ns before it"
         let tsamp_errors = tsamp_errors + m_nlate
