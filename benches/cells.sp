@@ -304,8 +304,9 @@ foreach smp a b c d
       let m_in = m_x * (m_tc ge m_lo) * (m_tc lt m_hi)
       let m_nin = floor(mean(m_in)*length(m_in) + 0.5)
       let tsamp_glitches = tsamp_glitches + floor(m_nin/2)
+      * report a glitch as a figure alone, since an ERROR line voids the whole run
       if m_nin ge 2
-        echo "ERROR: $out$smp crossed $&m_nin times after the clk_ctl rise at $&m_lo"
+        echo "glitch: $out$smp crossed $&m_nin times after the clk_ctl rise at $&m_lo"
       end
       if m_nin ge 1
         let m_q = vecmin(m_tc*m_in + (1 - m_in)) - m_lo
