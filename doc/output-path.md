@@ -91,12 +91,17 @@ that the omux pass gates take.
 | shl | a latch set by tap6's rising edge and cleared by tap0's | 1 when D > 4T/3 |
 | shs | tap0's level at tap6's rising edge | with shl = 0, 1 when D < 4dT/3, which covers every D below d T |
 
-The four outputs come from positive-edge TSPC flip-flops that share one clocked stage-2 foot. The
-shl latch builds its edge pulses in (a two-PMOS stack pulls one side up while tap6 is high and its
-slow delayed copy is still low, the same from tap0 on the other side), and its own inverters are
-weak so that the stacks win. shs takes tap0's level with a negative-edge TSPC flip-flop clocked by
-the tap6 input's output. There are no keepers. Each flip-flop's stage-3 node is held dynamically
-while clk_ctl is low (up to 13.3 ns at 37.5 MHz).
+The four outputs come from positive-edge TSPC flip-flops, each with its own clocked stage-2 foot. A
+flip-flop whose z stays high (its output stays low) meets the TSPC race at every clk_ctl rise,
+because its stage-3 node z is pulled down through the clock device and the y device until stage 2
+has discharged y. The stage-2 path (1.5 um data device on a 1.5 um foot) is therefore three times as
+strong as the third-stage pull-down (0.5 um and 0.5 um), so y falls before z dips far (failure note
+"Sampler outputs glitched after clk_ctl's rise at fs_hot"). The shl latch builds its edge pulses in
+(a two-PMOS stack pulls one side up while tap6 is high and its slow delayed copy is still low, the
+same from tap0 on the other side), and its own inverters are weak so that the stacks win. shs takes
+tap0's level with a negative-edge TSPC flip-flop clocked by the tap6 input's output. There are no
+keepers. Each flip-flop's stage-3 node is held dynamically while clk_ctl is low (up to 13.3 ns at
+37.5 MHz).
 
 The outputs change only after a rising edge of clk_ctl, and the logic captures them on the falling
 edge (half a clk_ctl period later, at least 4 ns). For the logic's timing constraints you must take
@@ -156,51 +161,52 @@ dividers is judged alike.
 | tspc_fmax_ok, tspc_slow_ok | the divider at 600 MHz, and at 75 MHz with band-7 edges |
 | tsamp_errors, tsamp_ok | wrong or not full-swing sampler outputs 3 ns after each clk_ctl rise, and output edges with no clk_ctl rise in the 3 ns before them |
 | tsamp_clk_q_min_ps, tsamp_clk_q_max_ps | the earliest and latest output edge (su, sd, shl, shs, both ways) after the clk_ctl rise before it |
+| tsamp_glitches | pairs of extra vdd/2 crossings of a sampler output within 3 ns of a clk_ctl rise |
 | power_uw | comb, both dividers and obuf at 600 MHz |
 | lost_false | `lost` seen high while clk_ctl runs at 37.5 MHz |
 | lost_after_ns, lost_after_high_ns | from the last rising clk_ctl edge to `lost`, clock stopped low and stuck high |
 | lost_recover_ns | from the clock's return to `lost` low |
 
-A run costs 6.7 to 7.4 CPU-minutes a corner (user time of the five sign-off corners at commit
-73d1212), about two thirds of it in the first run.
+A run costs 6.3 to 7.0 CPU-minutes a corner (user and system time of the five sign-off corners at
+commit 44e734d).
 
 ## Results
 Every figure below is from the cells bench (`signoff sim signoff/megdel.toml cells --corner C`) on
-the cells and bench of commit 73d1212, schematic with estimated wire loads. Every row of the
-configuration was met at every corner.
+the cells and bench of commit 44e734d, schematic with estimated wire loads. Every row of the
+configuration was met at every corner. A later commit changed only the message that the bench prints
+for a glitch, and none of these runs printed it.
 
 | figure | tt | ss_hot | ff_cold | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| comb_skew_ps | 1.2 | 15.4 | 0.0 | 15.0 | 5.3 |
-| comb_duty_min_pct | 49.90 | 50.88 | 49.98 | 50.86 | 49.63 |
-| comb_duty_max_pct | 50.07 | 50.97 | 50.01 | 50.93 | 49.73 |
+| comb_skew_ps | 1.2 | 15.5 | 0.1 | 15.0 | 5.4 |
+| comb_duty_min_pct | 49.91 | 50.88 | 49.98 | 50.86 | 49.63 |
+| comb_duty_max_pct | 50.07 | 50.97 | 50.01 | 50.93 | 49.72 |
 | out_duty_min_pct | 49.53 | 49.57 | 50.14 | 50.11 | 49.19 |
-| out_duty_max_pct | 50.31 | 50.77 | 50.56 | 50.85 | 49.98 |
+| out_duty_max_pct | 50.30 | 50.77 | 50.55 | 50.85 | 49.98 |
 | div2_duty_max_pct | 51.62 | 52.53 | 51.25 | 52.88 | 51.32 |
 | div2_ok, div4_ok, runt_count | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 |
 | tspc_fmax_ok, tspc_slow_ok | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | tsamp_errors | 0 | 0 | 0 | 0 | 0 |
-| tsamp_clk_q_min_ps | 222 | 323 | 153 | 246 | 251 |
-| tsamp_clk_q_max_ps | 304 | 441 | 212 | 342 | 344 |
+| tsamp_glitches | 0 | 0 | 0 | 0 | 0 |
+| tsamp_clk_q_min_ps | 253 | 372 | 175 | 283 | 289 |
+| tsamp_clk_q_max_ps | 275 | 400 | 190 | 309 | 311 |
 | power_uw | 359 | 322 | 409 | 330 | 329 |
 | lost_false | 0 | 0 | 0 | 0 | 0 |
 | lost_after_ns | 1091 | 1382 | 869 | 1235 | 1088 |
 | lost_after_high_ns | 1089 | 1381 | 866 | 1233 | 1086 |
 | lost_recover_ns | 31 | 32 | 5 | 32 | 33 |
 
-Commit 2f13e25 then shunted every node by 1 TOhm and gave the 75 MHz divider the line's band-7
-edges. The bench at tt on that commit gave the same figures to within 1.3 ps and 0.01 % (clock-to-
-output 221 to 304 ps, comb_skew_ps 1.17, lost_after_ns 1090.54) in 5.9 CPU-minutes. The other four
-sign-off corners were not run again on it.
-
-The combiner's rising path is the faster one at ss_hot and sf_hot (rise 15 ps before fall) and
-nearly equal elsewhere. The samplers' outputs settle at most 441 ps after clk_ctl's rise, well
+Against the table of commit 73d1212 that this one replaces, only the samplers' clock-to-output times
+moved (the third-stage mend of commit 5360e74), and every other figure agrees to within 0.1 ps and
+0.01 %. The combiner's rising path is the faster one at ss_hot and sf_hot (rise 15 ps before fall)
+and nearly equal elsewhere. The samplers' outputs settle at most 400 ps after clk_ctl's rise, well
 inside the half period before the logic's falling-edge capture.
 
 ## Crossings
 The cells bench was run once, outside CI, at four crossings of the specification's ranges, with the
-cells and bench of commit 2f13e25. Every row of the configuration was met at each of them. The
-closest is clk_duty_high at ss_cold (51.89 % against 52.3 %).
+cells and bench of commit 2f13e25, before the samplers' third-stage mend and the row tsamp_glitches,
+and was not run again since. Every row of the configuration was met at each of them. The closest is
+clk_duty_high at ss_cold (51.89 % against 52.3 %).
 
 | figure | ss_cold | ff_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|
