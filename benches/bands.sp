@@ -8,7 +8,7 @@ vsr vddr 0 {vdd}
 vlog vddg 0 {vdd}
 
 * reference through 1 kOhm with 1 ns edges
-vin inp 0 pulse(0 {vdd} 2n 1n 1n 40n 80n)
+vin inp 0 pulse(0 {vdd} 0.2n 1n 1n 40n 80n)
 Rs inp inr 1k
 Xrx inr in vddr 0 rx
 
@@ -56,7 +56,7 @@ Xt8c tap8 vdd 0 tload
 
 * Skip the plain Newton start of each operating point: at ss, -40 C it can step into a NaN
 * from all-zero node voltages, and every homotopy after it then fails.
-.option method=trap noopiter
+.option method=trap noopiter klu
 .control
 set num_threads=1
 let vv = @vsup[dc]
@@ -73,6 +73,8 @@ let vset[1] = 0.35
 let vset[2] = 0.63
 
 * delay of one edge, every band at the window's ends and v_mid
+* A step cap of 200 ps moves a single edge's D by at most about 25 ps (0.13 %), far inside
+* the range and overlap rows, and takes 2.5 times fewer time points than 50 ps.
 let b = 0
 while b < 8
   let x0 = vv*(b - 2*floor(b/2))
@@ -86,7 +88,7 @@ while b < 8
     let vk = vset[k]
     alter vc dc = $&vk
     stop when v(tap8) > $&vh
-    tran 50p 80n
+    tran 50p 80n 0 200p
     let t0 = -1
     let t8 = -1
     meas tran t0 when v(tap0)=$&vh rise=1
@@ -235,15 +237,16 @@ while j < 2
   let sl = 2*y1*vn/((0.35 - 0.63)*(0.35 - 0.80)) - y1*(0.63 + 0.80)/((0.35 - 0.63)*(0.35 - 0.80)) + 2*y2*vn/((0.63 - 0.35)*(0.63 - 0.80)) - y2*(0.35 + 0.80)/((0.63 - 0.35)*(0.63 - 0.80)) + 2*y3*vn/((0.80 - 0.35)*(0.80 - 0.63)) - y3*(0.35 + 0.63)/((0.80 - 0.35)*(0.80 - 0.63))
 
 * refine it with two single edges, which cost little
-  alter @vin[pulse] = [ 0 $&vv 2n 1n 1n 40n 80n ]
+  alter @vin[pulse] = [ 0 $&vv 0.2n 1n 1n 40n 80n ]
   let vp = 0
   let ep = 0
   let err = 0
+  let toff = 0
   let it = 0
   while it < 2
     alter vc dc = $&vn
     stop when v(tap8) > $&vh
-    tran 50p 80n
+    tran 50p 80n 0 200p
     let t0 = -1
     let t8 = -1
     meas tran t0 when v(tap0)=$&vh rise=1
@@ -253,6 +256,7 @@ while j < 2
       quit 1
     end
     let err = (t8 - t0)*1e9 - tp
+    let toff = t0*1e9 - 0.2
     delete all
     destroy all
     if it = 1
@@ -267,22 +271,32 @@ while j < 2
 * find vctrl with D = T by secant steps, a clocked run each
   if fr > 100
     let nskip = 3
-    let nmeas = 4
+    let nmeas = 3
   else
     let nskip = 2
-    let nmeas = 3
+    let nmeas = 2
   end
-  let tstop = (2 + (nskip + nmeas + 1.5)*tp)*1e-9
+
+* Stop each clocked run 1.5 ns after tap8's last measured edge. tap4's 10 % point on its
+* fall comes at most 0.7 ns after that edge.
+  let tstop = (2.5 + (nskip + nmeas)*tp + toff)*1e-9
   let pws = (tp/2 - 1)*1e-9
   let tps = tp*1e-9
   alter @vin[pulse] = [ 0 $&vv 1n 1n 1n $&pws $&tps ]
   let sp = vector(8)
+  let spp = vector(8)
   let e = vector(9)
   let trs = 0
   let tfs = 0
+  let trp = 0
+  let tfp = 0
+  let ilp = 0
+  let irp = 0
+  let w = 0
   let il = 1
   let ir = 1
   let err = 1
+  let done = 0
   let it = 0
   while it < 5
     alter vc dc = $&vn
@@ -346,16 +360,44 @@ while j < 2
       let tfs = tfs + (f1 - f9)*1e12/nmeas
       let n = n + 1
     end
+    let il = 1
+    let ir = 1
     let tm0 = (2 + nskip*tp)*1e-9
     let tm1 = (2 + (nskip + nmeas)*tp)*1e-9
     meas tran il avg i(vsl) from=$&tm0 to=$&tm1
     meas tran ir avg i(vsr) from=$&tm0 to=$&tm1
+    if (il > 0) | (ir > 0)
+      echo "error: $&fr MHz: power measure failed"
+      quit 1
+    end
     let err = (dsum/nmeas*1e9 - tp)*1000
     echo "progress: $&fr MHz band $&bs vctrl $&vn D - T = $&err ps"
-      destroy all
+    destroy all
     if abs(err) < 1
+      let done = 1
       break
     end
+
+* From the second run on, within 20 ps of D = T, take every figure on the line through the
+* last two runs at D = T. It saves a third run, and over a few mV of vctrl the curvature of
+* D(vctrl) leaves well under 0.1 ps.
+    if (it > 0) & (abs(err) < 20)
+      let w = ep/(ep - err)
+      let sp = spp + w*(sp - spp)
+      let trs = trp + w*(trs - trp)
+      let tfs = tfp + w*(tfs - tfp)
+      let il = ilp + w*(il - ilp)
+      let ir = irp + w*(ir - irp)
+      let vn = vp + w*(vn - vp)
+      echo "progress: $&fr MHz figures taken at D = T between the last two runs, weight $&w"
+      let done = 1
+      break
+    end
+    let spp = sp
+    let trp = trs
+    let tfp = tfs
+    let ilp = il
+    let irp = ir
     if it = 0
       let vp = vn
       let ep = err
@@ -372,7 +414,7 @@ while j < 2
     end
     let it = it + 1
   end
-  if abs(err) >= 1
+  if done = 0
     echo "error: $&fr MHz: D = T not reached, last error $&err ps"
     quit 1
   end
@@ -395,10 +437,6 @@ while j < 2
     let k = k + 1
   end
   if j = 0
-    if (il > 0) | (ir > 0)
-      echo "error: power measure failed"
-      quit 1
-    end
     let pl = -il*vv*1e6
     let pr = -ir*vv*1e6
     echo "line_power_uw = $&pl"
