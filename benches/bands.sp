@@ -73,8 +73,8 @@ let vset[1] = 0.35
 let vset[2] = 0.63
 
 * delay of one edge, every band at the window's ends and v_mid
-* A step cap of 200 ps moves a single edge's D by at most about 25 ps (0.13 %), far inside
-* the range and overlap rows, and takes 2.5 times fewer time points than 50 ps.
+* Cap the step at 200 ps, not 50 ps. At tt, -40 C that moved D by -50 to +120 ps (at most
+* 1.3 %), far inside the range and overlap rows, and halved the cost of these 24 runs.
 let b = 0
 while b < 8
   let x0 = vv*(b - 2*floor(b/2))
@@ -379,8 +379,8 @@ while j < 2
     end
 
 * From the second run on, within 20 ps of D = T, take every figure on the line through the
-* last two runs at D = T. It saves a third run, and over a few mV of vctrl the curvature of
-* D(vctrl) leaves well under 0.1 ps.
+* last two runs at D = T. It saves a third run, and over the few mV between the runs the
+* line is straight to well under 1 ps.
     if (it > 0) & (abs(err) < 20)
       let w = ep/(ep - err)
       let sp = spp + w*(sp - spp)

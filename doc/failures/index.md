@@ -25,6 +25,8 @@ pending list (signoff/pending).
 | [Floating band capacitors stopped the DC operating point](dstage-floating-band-caps.md) | dstage | bands |
 | [Inverter devices, not the starving devices, set the delay mismatch](dstage-mismatch.md) | dstage | taps (not built) |
 | [Switched-cmim band made the line the costliest part of the loop](dstage-simulation-cost.md) | dstage | bands |
+| [Bands bench took four CPU-minutes a run](bands-simulation-cost.md) | bands bench | bands |
+| [Bands bench clocked runs measure before the line has settled](bands-bias-settling.md) | bands bench | bands |
 | [First line sizing missed the range at ff_cold and the band ratio at ss_hot](dline-range-and-ratio.md) | dstage, dlbias | bands |
 | [Level references tried before the vdd and PTAT string](ibias-levels.md) | ibias | cp |
 | [Loop bench read D(v_mid) aliased and chose a wrong band](loop-dmid-aliasing.md) | loop bench | loop |
