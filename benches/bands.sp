@@ -378,10 +378,10 @@ while j < 2
       break
     end
 
-* From the second run on, within 20 ps of D = T, take every figure on the line through the
-* last two runs at D = T. It saves a third run, and over the few mV between the runs the
-* line is straight to well under 1 ps.
-    if (it > 0) & (abs(err) < 20)
+* From the second run on, with the last two runs within 100 ps of D = T, take every figure at
+* D = T on the line through them. It saves a third run. At tt, 27 C the line through runs at
+* +72 and -29 ps gave a vctrl at which a third run measured +0.77 ps (0.1 ps a stage).
+    if (it > 0) & (abs(err) < 100) & (abs(ep) < 100)
       let w = ep/(ep - err)
       let sp = spp + w*(sp - spp)
       let trs = trp + w*(trs - trp)

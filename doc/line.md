@@ -71,19 +71,30 @@ benches/bands.sp runs the line alone. The reference comes through 1 kOhm with 1 
 rx (DR14), and each band bit comes from the logic's output cell (sg13g2_buf_2 on its own
 supply) through 21 fF of wire (DR11). The bench works in three parts:
 1. One edge for each band at vctrl 0.80, 0.35 and 0.63 V gives D_min, D_max and D_mid (tap0 to
-   tap8 at VDD/2), and from them f_low, f_high and the least overlap of adjacent bands.
-2. At 150 MHz and then 75 MHz, in the band the search keeps, vctrl is found so that D = T
-   within 1 ps. A first guess comes from the three points of the band, two single edges refine
-   it, and clocked runs take secant steps. Each clocked run skips the first cycles while the
-   bias lines settle and averages the next three or four.
-3. From the last clocked run it prints the largest |mean stage spacing - T/8| in % of T/8
-   (tap_sys_150_pct, tap_sys_75_pct), the 10-90 % rise and fall of tap4, and at 150 MHz the
-   mean power of the line (replica, stages, dummy and dlbias) and of rx.
+   tap8 at VDD/2), and from them f_low, f_high and the least overlap of adjacent bands. These
+   edges run with a 200 ps step cap, which moves each delay by at most about 1.3 % against
+   50 ps steps (failure note "Bands bench took four CPU-minutes a run").
+2. At 150 MHz and then 75 MHz, in the band the search keeps, vctrl is found so that D = T. A
+   first guess comes from the three points of the band, two single edges refine it, and
+   clocked runs take secant steps. Each clocked run skips the first cycles (three at 150 MHz,
+   two at 75 MHz) and averages the next three or two. The search ends when a run is within
+   1 ps of D = T, or when two runs in a row are within 100 ps. In the second case every figure
+   is taken at D = T on the straight line through the last two runs, and lock_err_150_ps and
+   lock_err_75_ps give the last run's own error.
+3. It prints the largest |mean stage spacing - T/8| in % of T/8 (tap_sys_150_pct,
+   tap_sys_75_pct), the 10-90 % rise and fall of tap4, and at 150 MHz the mean power of the
+   line (replica, stages, dummy and dlbias) and of rx.
 
-A run takes about 3.6 CPU-minutes. Signoff runs it at -40 and 125 C at every corner and once
-more at tt, 27 C, for the power rows, which made 40 CPU-minutes (22 minutes on two cores) for
-the results below. Every operating point starts with gmin stepping (`.option noopiter`), because
-the plain Newton start failed at ss, -40 C (failure note "Operating point lost at ss, -40 C").
+Note that the clocked runs do not reach steady state. D still grows by a few picoseconds a
+cycle in the measured window, so the lock vctrl figures are those of the window, and about
+25 ps of D short of the settled line at tt (failure note "Bands bench clocked runs measure
+before the line has settled"). The stage spacings scale with D, so the tap_sys figures are not
+affected.
+
+A run takes about 2 CPU-minutes (table below). Signoff runs it at -40 and 125 C at every corner
+and once more at tt, 27 C, for the power rows. Every operating point starts with gmin stepping
+(`.option noopiter`), because the plain Newton start failed at ss, -40 C (failure note
+"Operating point lost at ss, -40 C").
 
 ## Results
 The figures below come from `signoff sim signoff/megdel.toml bands` on commit 49a4807, on the

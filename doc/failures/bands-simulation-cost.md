@@ -13,9 +13,10 @@ second landed 1.1 and 2.5 ps from D = T against a 1 ps tolerance.
 to +120 ps (at most 1.3 %), and f_low, f_high and the overlap by less than 1.3 MHz, 1.3 MHz and
 1.3 points, against margins of 24, 93 and 74. A clocked run now stops 1.5 ns after tap8's last
 measured edge, and it measures three cycles at 150 MHz and two at 75 MHz instead of four and
-three. From the second clocked run on, a run within 20 ps of D = T ends the search, and every
-figure is taken at D = T on the line through the last two runs. At tt, -40 C the vctrl so found
-(0.548627 V) was the one at which a third run measured D - T = 0.06 ps. The KLU solver gave the
+three. From the second clocked run on, two runs in a row within 100 ps of D = T end the search,
+and every figure is taken at D = T on the line through them. At tt, -40 C the vctrl so found
+from runs at -12 and +7 ps (0.548627 V) was the one at which a third run measured
+D - T = 0.06 ps, and at tt, 27 C from runs at +72 and -29 ps a third run measured +0.77 ps. The KLU solver gave the
 same figures to every printed digit and cut the run by a tenth. A run at tt, -40 C then took
 111 CPU-seconds, and tap_sys_150 and tap_sys_75 moved by -0.009 and +0.021 points of T/8
 against margins of 0.056 and 0.212.
