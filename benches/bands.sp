@@ -237,6 +237,8 @@ while j < 2
   let sl = 2*y1*vn/((0.35 - 0.63)*(0.35 - 0.80)) - y1*(0.63 + 0.80)/((0.35 - 0.63)*(0.35 - 0.80)) + 2*y2*vn/((0.63 - 0.35)*(0.63 - 0.80)) - y2*(0.35 + 0.80)/((0.63 - 0.35)*(0.63 - 0.80)) + 2*y3*vn/((0.80 - 0.35)*(0.80 - 0.63)) - y3*(0.35 + 0.63)/((0.80 - 0.35)*(0.80 - 0.63))
 
 * refine it with two single edges, which cost little
+* Keep 50 ps steps here. The slope comes from two edges a few mV apart, and the coarser
+* step's error in D swamped it at ss_hot, -40 C.
   alter @vin[pulse] = [ 0 $&vv 0.2n 1n 1n 40n 80n ]
   let vp = 0
   let ep = 0
@@ -246,7 +248,7 @@ while j < 2
   while it < 2
     alter vc dc = $&vn
     stop when v(tap8) > $&vh
-    tran 50p 80n 0 200p
+    tran 50p 80n
     let t0 = -1
     let t8 = -1
     meas tran t0 when v(tap0)=$&vh rise=1
