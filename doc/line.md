@@ -85,37 +85,48 @@ supply) through 21 fF of wire (DR11). The bench works in three parts:
    tap_sys_75_pct), the 10-90 % rise and fall of tap4, and at 150 MHz the mean power of the
    line (replica, stages, dummy and dlbias) and of rx.
 
-Note that the clocked runs do not reach steady state. D still grows by a few picoseconds a
+Note that the clocked runs do not reach steady state. D still grows by 10 to 20 ps a
 cycle in the measured window, so the lock vctrl figures are those of the window, and about
 25 ps of D short of the settled line at tt (failure note "Bands bench clocked runs measure
 before the line has settled"). The stage spacings scale with D, so the tap_sys figures are not
 affected.
 
-A run takes about 2 CPU-minutes (table below). Signoff runs it at -40 and 125 C at every corner
-and once more at tt, 27 C, for the power rows. Every operating point starts with gmin stepping
-(`.option noopiter`), because the plain Newton start failed at ss, -40 C (failure note
+A run takes 100 to 130 CPU-seconds (table below). Signoff runs it at -40 and 125 C at every
+corner and once more at tt, 27 C, for the power rows. Every operating point starts with gmin
+stepping (`.option noopiter`), because the plain Newton start failed at ss, -40 C (failure note
 "Operating point lost at ss, -40 C").
 
 ## Results
-The figures below come from `signoff sim signoff/megdel.toml bands` on commit 49a4807, on the
-schematic with estimated wire loads. The rows lock_low, lock_high, band_overlap,
-band0_mid_below_t, tap_sys_150 and tap_sys_75 are met at every corner and both temperatures.
+The figures below come from `signoff sim signoff/megdel.toml bands` on commit d50bc29, on the
+schematic with estimated wire loads, one run at a time. The rows lock_low, lock_high,
+band_overlap, band0_mid_below_t, tap_sys_150 and tap_sys_75 are met at every corner and both
+temperatures. Note that tap_sys_150 at ss_hot, -40 C has little margin (0.994 against 1). It
+was 0.99 before the bench was made cheaper, and its error comes from stage 1 (section "Known
+limits").
 
-| corner, temperature | f_low (MHz) | f_high (MHz) | least overlap (%) | D_mid(0) (ns) | D_min(0) (ns) | D_max(7) (ns) | band at 150 / 75 MHz | tap_sys 150 / 75 MHz (% of T/8) |
-|---|---|---|---|---|---|---|---|---|
-| tt, -40 C | 50.6 | 244.3 | 84.8 | 4.96 | 4.09 | 19.77 | 1 / 7 | 0.94 / 0.79 |
-| tt, 125 C | 59.1 | 218.8 | 61.7 | 5.02 | 4.57 | 16.91 | 1 / 7 | 0.77 / 0.54 |
-| ss_hot, -40 C | 41.3 | 195.6 | 88.9 | 6.31 | 5.11 | 24.23 | 0 / 7 | 0.99 / 0.83 |
-| ss_hot, 125 C | 52.0 | 181.2 | 67.7 | 6.05 | 5.52 | 19.24 | 0 / 6 | 0.64 / 0.52 |
-| ff_cold, -40 C | 58.0 | 291.9 | 81.0 | 4.11 | 3.43 | 17.24 | 3 / 7 | 0.80 / 0.78 |
-| ff_cold, 125 C | 64.9 | 253.9 | 56.1 | 4.33 | 3.94 | 15.41 | 2 / 7 | 0.66 / 0.60 |
-| sf_hot, -40 C | 43.9 | 227.2 | 86.2 | 5.42 | 4.40 | 22.77 | 1 / 7 | 0.94 / 0.83 |
-| sf_hot, 125 C | 54.0 | 207.6 | 63.5 | 5.31 | 4.82 | 18.53 | 1 / 7 | 0.71 / 0.50 |
-| fs_hot, -40 C | 54.3 | 235.2 | 84.3 | 4.97 | 4.25 | 18.40 | 2 / 7 | 0.70 / 0.76 |
-| fs_hot, 125 C | 63.1 | 207.4 | 56.3 | 5.20 | 4.82 | 15.85 | 1 / 7 | 0.59 / 0.50 |
+| corner, temperature | f_low (MHz) | f_high (MHz) | least overlap (%) | D_mid(0) (ns) | D_min(0) (ns) | D_max(7) (ns) | band at 150 / 75 MHz | tap_sys 150 / 75 MHz (% of T/8) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, -40 C | 50.5 | 243.1 | 86.0 | 4.91 | 4.11 | 19.79 | 1 / 7 | 0.957 / 0.810 | 100 |
+| tt, 125 C | 59.0 | 216.7 | 62.5 | 5.08 | 4.61 | 16.95 | 1 / 7 | 0.785 / 0.564 | 107 |
+| ss_hot, -40 C | 41.3 | 195.5 | 89.2 | 6.25 | 5.11 | 24.23 | 0 / 7 | 0.994 / 0.853 | 130 |
+| ss_hot, 125 C | 51.9 | 179.1 | 69.6 | 6.10 | 5.58 | 19.28 | 0 / 6 | 0.633 / 0.547 | 124 |
+| ff_cold, -40 C | 57.8 | 292.9 | 82.2 | 4.08 | 3.41 | 17.30 | 3 / 7 | 0.806 / 0.810 | 119 |
+| ff_cold, 125 C | 64.7 | 250.7 | 56.5 | 4.39 | 3.99 | 15.45 | 2 / 7 | 0.675 / 0.624 | 112 |
+| sf_hot, -40 C | 43.9 | 227.4 | 86.8 | 5.44 | 4.40 | 22.79 | 1 / 7 | 0.948 / 0.853 | 115 |
+| sf_hot, 125 C | 53.9 | 204.0 | 65.0 | 5.45 | 4.90 | 18.57 | 1 / 7 | 0.724 / 0.514 | 109 |
+| fs_hot, -40 C | 53.9 | 234.0 | 84.7 | 4.94 | 4.27 | 18.55 | 2 / 7 | 0.720 / 0.786 | 110 |
+| fs_hot, 125 C | 62.9 | 204.2 | 58.1 | 5.32 | 4.90 | 15.90 | 1 / 7 | 0.600 / 0.516 | 123 |
 
-At tt, 27 C, the line locks at 150 MHz in band 1 at vctrl 0.527 V and draws 944 uW (limit
-800 uW, not met). rx draws 17 uW.
+At tt, 27 C, the line locks at 150 MHz in band 1 at vctrl 0.527 V and draws 943 uW (limit
+800 uW, not met). rx draws 17 uW. That run took 115 CPU-seconds.
+
+CPU is the ngspice process's own time, read while the runs went one after another on a
+machine whose eight cores were all busy. signoff sim also ran each corner once at its own
+temperature, which repeats one of the two runs above at the four corners other than tt. The
+bench before these changes (commit 4eef768) took 250 CPU-seconds at tt, -40 C. At that corner
+the two versions differ by at most 0.12 ns in a single-edge delay, 1.2 MHz in f_high, 1.2
+points of overlap, 0.013 and 0.022 points of T/8 in tap_sys_150 and tap_sys_75, 0.4 mV in the
+lock vctrl and 0.5 uW in the line's power.
 
 ## Crossing corners
 The bands bench was also run once, outside CI, at four corners that the specification's ranges
@@ -130,15 +141,15 @@ commit 49a4807, 14.5 CPU-minutes). Every band row and both tap_sys rows are met 
 | ff_wcs | ff, 1.26 V, -40 C, wcs | 49.8 | 259.7 | 82.4 | 4.69 | 0.96 / 0.78 |
 
 ## Tap edges at lock
-The 10-90 % times of tap4 at D = T, from the same run, for the benches that drive a block with
+The 10-90 % times of tap4 at D = T, from the same runs, for the benches that drive a block with
 the line's own edges:
 
 | corner, temperature | band, reference | rise (ps) | fall (ps) |
 |---|---|---|---|
-| tt, 27 C | 1, 150 MHz | 1166 | 706 |
-| tt, 27 C | 7, 75 MHz | 2163 | 1304 |
+| tt, 27 C | 1, 150 MHz | 1165 | 706 |
+| tt, 27 C | 7, 75 MHz | 2162 | 1305 |
 | ss_hot, 125 C | 0, 150 MHz | 1185 | 744 |
-| ss_hot, 125 C | 6, 75 MHz | 2172 | 1295 |
+| ss_hot, 125 C | 6, 75 MHz | 2171 | 1295 |
 
 ## Known limits
 - The line's power at tt is above the plan's 0.8 mW budget (failure note "Line power over the
