@@ -347,6 +347,9 @@ def pd_body(c, band, vctrl, period, duty, ref, dly, end):
     vdd = c["vdd"]
     high = duty * period
     return "\n".join([
+        # Hold reltol at 1e-4, as the detector's own bench does. At the default the steps of
+        # about 70 ps skipped the 40 ps race between the latch's arming and its set at ff_cold.
+        ".option reltol=1e-4",
         "vdd vdd 0 {vdd}",
         "vpd vdp 0 {vdd}",
         "vc vctrl 0 %g" % vctrl,
@@ -384,7 +387,9 @@ def detector_run(c, folder, band, vctrl, f_ref, duty):
     ref, dly, points = pd_schedule(period)
     end = ref[-1] + 0.8 * period
     name = "pd_d%d" % round(duty * 100)
-    ctl = "\n".join(["tran 10p %.6gn 0 100p" % (end * 1e9), "set filetype=binary",
+    # largest step T/160, as on the detector's own bench
+    ctl = "\n".join(["tran 10p %.6gn 0 %.4gp" % (end * 1e9, period / 160 * 1e12),
+                     "set filetype=binary",
                      "write %s.raw v(ref) v(dly) v(up) v(dn)" % name])
     spice.run(deck(c, "detector response, duty %.1f, %s" % (duty, c["name"]),
                    pd_body(c, band, vctrl, period, duty, ref, dly, end), ctl), folder, name)
