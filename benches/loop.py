@@ -24,10 +24,10 @@ PIN_WIRE_F = 21e-15
 STEP = 0.01
 STEP_EDGE = 12
 SETTLE_STOP_NS = 2000
-STEP_TAIL = 10
+STEP_TAIL = 6
 SETTLE_WIN1 = 18
 OUT_WARM = 6
-OUT_WIN1 = 16
+OUT_WIN1 = 14
 OUT_WIN4 = 4
 STEP_MAX_CYCLES = 330
 WINDOW_WARM = 8
@@ -683,7 +683,7 @@ def model_step(c, folder, band):
     """n_m: the loop model's own +1 % step count at this corner, noiseless like the run."""
     params, _ = model_params(c, os.path.join(folder, "model"), band)
     from model.step import step_response
-    n, _ = step_response(params, F_REF, step=STEP)
+    n, _ = step_response(params, F_REF, step=STEP, band=band)
     if n is None:
         raise spice.SimError("the model never stayed within 10 % of the step")
     return n
