@@ -17,15 +17,17 @@ LOCK_HELD = 8
 
 
 def startup_run(c, folder):
-    """Supply ramp from 0 V with no initial condition, the logic's own band search, to lock."""
+    """Supply ramp from 0 V with no initial condition, the logic's own band search, to lock, on
+    the core without its output path, which does not act on the loop."""
     loop.compile_logic(c, folder, "ctl_startup", HANDOVER=0, RESET_NS="%.1f" % (RESET_RELEASE * 1e9),
                        WIN1=LOCK_HELD, DIV_STEPS=0)
     ramp = "pwl(0 0 %gn {vdd})" % (RAMP * 1e9)
+    with open(os.path.join(c["root"], "analog/megdel_core.sp")) as f:
+        core_text, ports = loop.core_without_output(f.read())
     body = "\n".join([
         "vdd vdd 0 %s" % ramp, "vddl vddl 0 %s" % ramp,
         loop.reference(),
-        loop.core_instance(loop.core_ports(c), "megdel_core"),
-        "cload clk_out 0 100f",
+        loop.core_instance(ports, "megdel_core_noout"),
         loop.logic(c, "ctl_startup"),
     ])
     vec = " ".join(["v(xcore.tap0)", "v(xcore.tap8)", "v(vctrl)", "v(lockv)", "v(rerrv)", "v(donev)",
@@ -36,7 +38,7 @@ def startup_run(c, folder):
         "set filetype=binary",
         "write startup.raw %s" % vec,
     ])
-    spice.run(loop.deck(c, "Megdel start-up from a supply ramp, %s" % c["name"], body, ctl), folder,
+    spice.run(loop.deck(c, "Megdel start-up from a supply ramp, %s" % c["name"], body, ctl, core_text), folder,
               "startup", timeout_s=2400)
     return spice.read_raw(os.path.join(folder, "startup.raw"))
 

@@ -57,3 +57,18 @@ def test_check_output_reads_both_streams():
 def test_stop_condition_on_either_stream_ends_a_run_cleanly():
     spice.check_output("stop", "tran simulation interrupted\n", "condition met: stop when v(x) > 0.5\n")
     spice.check_output("stop", "condition met: stop when v(x) > 0.5\ntran simulation interrupted\n", "")
+
+
+def test_run_folder_setup_is_left_alone_once_written(tmp_path, monkeypatch):
+    # parallel parts share a folder: a second run must not rewrite the file another ngspice reads
+    (tmp_path / "kit" / "ihp-sg13g2").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    folder = tmp_path / "run"
+    spice.prepare(str(folder))
+    init = folder / ".spiceinit"
+    text = init.read_text()
+    assert text.count("osdi ") == len(spice.OSDI) and "num_threads=1" in text
+    os.utime(init, (1, 1))
+    spice.prepare(str(folder))
+    assert init.stat().st_mtime == 1 and init.read_text() == text
+    assert [p.name for p in folder.iterdir()] == [".spiceinit"]

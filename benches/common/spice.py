@@ -46,8 +46,18 @@ def prepare(folder):
     os.makedirs(folder, exist_ok=True)
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
     lines += ["osdi %s" % os.path.join(osdi, f) for f in OSDI]
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+    path = os.path.join(folder, ".spiceinit")
+    if os.path.exists(path):
+        with open(path) as f:
+            if f.read() == text:
+                return
+
+    # replace the file whole: an ngspice of a parallel part may be reading it
+    tmp = "%s.%d.%d" % (path, os.getpid(), threading.get_ident())
+    with open(tmp, "w") as f:
+        f.write(text)
+    os.replace(tmp, path)
 
 
 CPU_SECONDS = {}
