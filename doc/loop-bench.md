@@ -2,7 +2,7 @@
 
 The loop bench (benches/loop.py) closes the whole Megdel loop in transistors at one corner with a
 150 MHz reference, with the control RTL (rtl/*.sv) in the loop through ngspice's d_cosim and
-Icarus Verilog. The start-up bench (benches/startup.py) powers the same deck up from a supply
+Icarus Verilog. The start-up bench (benches/startup.py) powers the core without its output path up from a supply
 ramp and lets the RTL run its own band search to the lock flag. Both are command benches of
 signoff/megdel.toml. They read the corner's models and the leaf cells from signoff, and every
 analog block in them is the transistor leaf of analog/.
@@ -58,8 +58,8 @@ input instead, so every tap keeps its load.
 | part | core | start | run | prints |
 |---|---|---|---|---|
 | settle | without output path | the chosen band forced, vctrl at v_mid (.ic), pins held at preset 10 until the logic releases from the present vctrl (TEST = 100) | to the lock flag and 18 clk_ctl cycles beyond it | locked, spe_ps, tap_sys_pct, lock_cycles, vctrl_lock_v, d_err_max_ps |
-| output | whole | the lock point, released straight into tracking (TEST = 101) | 16 clk_ctl cycles at /1 from the hand-over, then /2 and /4 by register writes | dj_pp_ps, duty_min_pct, duty_max_pct, div_errors, power_mw, output_locked, output_lock_flag, output_spe_ps, output_tap_sys_pct, output_vctrl_v |
-| step | without output path | the lock point, in track with the tracking gear held and loss of lock masked (TEST = 111) | a +1 % step of the reference period at the 12th edge, to 10 clk_ctl cycles after the first sign reversal | step_n_t, step_n_m, step_match_pct |
+| output | whole | the lock point, released straight into tracking (TEST = 101) | 14 clk_ctl cycles at /1 from the hand-over, then /2 and /4 by register writes, the /4 window 4 clk_ctl cycles | dj_pp_ps, duty_min_pct, duty_max_pct, div_errors, power_mw, output_locked, output_lock_flag, output_spe_ps, output_tap_sys_pct, output_vctrl_v |
+| step | without output path | the lock point, in track with the tracking gear held and loss of lock masked (TEST = 111) | a +1 % step of the reference period at the 12th edge, to 6 clk_ctl cycles after the first sign reversal | step_n_t, step_n_m, step_match_pct |
 | window | whole | the lock point, in track (TEST = 101) | 43 reference cycles with at most 8.3 ps a time step | window_locked, window_spe_ps, window_dj_pp_ps, window_duty_min_pct, window_duty_max_pct |
 | disturb | without output path | the lock point, released into track (TEST = 101), then the gear step-up and loss of lock turned back on (TEST = 100) | at the 60th edge a reference period step of 1.5 %, or in a second run a supply step that moves the lock point by 1.5 % of T, then 100 cycles | dr21_reference_cycles, dr21_supply_cycles (to \|D - T\| < 20 ps for good), dr21_*_lock_held, dr21_*_shift_ps, dr21_supply_step_mv |
 
@@ -71,15 +71,23 @@ and output_lock_flag is 1 when the lock flag rose in the run and stayed up. The 
 are judged from two new periods after the select moves, since omux retimes a ratio change on the
 /4 clock.
 
-The model's n_m comes from the model bench's own block runs at the same corner
-(benches/model.py), inside the loop bench, and from the model's own lock point. n_t and n_m count
+The model's n_m comes from the model's block runs at the same corner, inside the loop bench,
+and only from those that a step in the tracking gear needs (`blocks.STEP_PARTS`): the ibias
+levels, the chosen band's line, the detector at 50 % duty, the lag run, and that band's tracking
+current and pump trains. The model then steps from its own lock point in the band the
+transistors use. n_t and n_m count
 reference cycles from the step until |D - T_new| stays below 10 % of the step for at least 16
 cycles.
 
 ## Start-up bench
 Both supplies ramp from 0 V to VDD in 100 ns, with no initial condition anywhere. rst_n is
 released 20 ns after the ramp. The RTL then presets, searches and releases on its own, and the
-run ends 8 clk_ctl cycles after the lock flag.
+run ends 8 clk_ctl cycles after the lock flag. The core runs without its output path, as in the
+settling part, because the output path does not act on the loop.
+
+The model's count needs every block run but the supply run: the cold start uses every band's
+line, the gear currents, the bias's start after power-up and the jitter estimate. blocks.py
+measures a part of the pump only for a set with fewer runs, so the bench runs the whole set.
 
 | figure | meaning |
 |---|---|
