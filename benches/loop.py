@@ -25,7 +25,7 @@ STEP = 0.01
 STEP_EDGE = 12
 SETTLE_STOP_NS = 2000
 STEP_TAIL = 6
-SETTLE_WIN1 = 18
+SETTLE_WIN1 = 8
 OUT_WARM = 6
 OUT_WIN1 = 14
 OUT_WIN4 = 4
@@ -576,7 +576,7 @@ def divider_errors(c, w, t_div2, t_div4):
 
 def analyse_settle(c, w):
     """Figures of the settling part: reference cycles from the release to the lock flag, and the
-    lock figures over the last cycles of the run."""
+    lock figures over the last cycles of the run, which reach back before the flag."""
     t = w["time"]
     half = c["vdd"] / 2
     lock_t = spice.edges(t, w["v(lockv)"], half)
@@ -589,7 +589,9 @@ def analyse_settle(c, w):
     if len(release) == 0:
         raise spice.SimError("the logic never released the pump before the lock flag")
     out = {"lock_cycles": (t_lock - release[-1]) / T, "t_lock_ns": t_lock * 1e9}
-    out.update(locked_window(c, w, t_lock, t[-1] - 1.5 * T))
+    # the run ends SETTLE_WIN1 clk_ctl cycles after the flag: the specification's lock criteria
+    # decide over the last 32 cycles, whatever the flag did
+    out.update(locked_window(c, w, release[-1], t[-1] - 1.5 * T))
     sel = (t > out["w0"]) & (t < out["w1"])
     out["vctrl"] = float(np.mean(w["v(vctrl)"][sel]))
     return out

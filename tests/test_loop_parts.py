@@ -313,3 +313,27 @@ def test_lock_point_in_two_line_runs(monkeypatch, gain):
     assert len(calls) == 2
     assert delay(v) == pytest.approx(T, abs=1e-12)
     assert v < 0.63
+
+
+def late_flag(miss_cycle=None, n=110):
+    """A locked loop whose flag rises 10 cycles before the end, with one 30 ps miss."""
+    w = synth(n=n)
+    t = w["time"]
+    t0 = 5e-9 + np.arange(n) * T
+    shift = np.zeros(n)
+    if miss_cycle is not None:
+        shift[miss_cycle] = 30e-12
+    w["v(xcore.tap8)"] = square(t, t0 + T + shift, T / 2)
+    w["v(lockv)"] = VDD * (t > t0[n - 10])
+    return w
+
+
+def test_lock_window_reaches_back_before_the_flag():
+    r = loop.analyse_settle(C, late_flag())
+    assert r["locked"] == 1 and r["lock_cycles"] == pytest.approx(90, abs=0.05)
+    assert r["w0"] < 5e-9 + 100 * T
+
+
+def test_miss_before_the_flag_is_not_locked():
+    assert loop.analyse_settle(C, late_flag(miss_cycle=95))["locked"] == 0
+    assert loop.analyse_settle(C, late_flag(miss_cycle=40))["locked"] == 1

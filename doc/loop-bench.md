@@ -57,7 +57,7 @@ input instead, so every tap keeps its load.
 
 | part | core | start | run | prints |
 |---|---|---|---|---|
-| settle | without output path | the chosen band forced, vctrl at v_mid (.ic), pins held at preset 10 until the logic releases from the present vctrl (TEST = 100) | to the lock flag and 18 clk_ctl cycles beyond it | locked, spe_ps, tap_sys_pct, lock_cycles, vctrl_lock_v, d_err_max_ps |
+| settle | without output path | the chosen band forced, vctrl at v_mid (.ic), pins held at preset 10 until the logic releases from the present vctrl (TEST = 100) | to the lock flag and 8 clk_ctl cycles beyond it | locked, spe_ps, tap_sys_pct, lock_cycles, vctrl_lock_v, d_err_max_ps |
 | output | whole | the lock point, released straight into tracking (TEST = 101) | 14 clk_ctl cycles at /1 from the hand-over, then /2 and /4 by register writes, the /4 window 4 clk_ctl cycles | dj_pp_ps, duty_min_pct, duty_max_pct, div_errors, power_mw, output_locked, output_lock_flag, output_spe_ps, output_tap_sys_pct, output_vctrl_v |
 | step | without output path | the lock point, in track with the tracking gear held and loss of lock masked (TEST = 111) | a +1 % step of the reference period at the 12th edge, to 6 clk_ctl cycles after the first sign reversal | step_n_t, step_n_m, step_match_pct |
 | window | whole | the lock point, in track (TEST = 101) | 43 reference cycles with at most 8.3 ps a time step | window_locked, window_spe_ps, window_dj_pp_ps, window_duty_min_pct, window_duty_max_pct |
@@ -65,7 +65,10 @@ input instead, so every tap keeps its load.
 
 The settling part is the sign-off run from a phase error. lock_cycles counts reference cycles
 from the release to the lock flag, and the lock figures are taken over the last 32 cycles of the
-run. The output path does not act on the loop, so its figures come from a run of the whole core
+run. These reach back about 16 cycles before the flag, because the specification's criteria
+(both signs, |D - T| < 20 ps) decide lock and the flag does not. The flag comes two sign
+reversals after the ladder has reached the tracking gear, when the loop has already been within a
+few picoseconds of T for a dither period. The output path does not act on the loop, so its figures come from a run of the whole core
 that starts at the lock point. Its /1 window is the last 32 cycles before the select moves to /2,
 and output_lock_flag is 1 when the lock flag rose in the run and stayed up. The divider windows
 are judged from two new periods after the select moves, since omux retimes a ratio change on the
