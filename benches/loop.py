@@ -751,8 +751,22 @@ def main(parts, strict):
     lock = {}
 
     def find_lock():
-        lock["v"] = lock_point(c, band, folder, d_mid, v_mid)
-        spice.say("# lock point: vctrl = %.4f V" % lock["v"])
+        settle = threads.get("settle")
+        if settle is None:
+            lock["v"] = lock_point(c, band, folder, d_mid, v_mid)
+            spice.say("# lock point from the line runs: vctrl = %.4f V" % lock["v"])
+            return lock["v"]
+
+        # The closed loop's own lock point: the line runs with the pump idle miss it by 10 to
+        # 20 ps, which a step from there adds to or takes from the step.
+        settle.join()
+        if settle.error:
+            raise spice.SimError("the settling part failed")
+        r = analyse_settle(c, settle.result)
+        if r["locked"] != 1:
+            raise spice.SimError("the settling part did not lock")
+        lock["v"] = r["vctrl"]
+        spice.say("# lock point from the settling part: vctrl = %.4f V" % lock["v"])
         return lock["v"]
 
     ready = Part("lock point", find_lock) if {"output", "step", "window", "disturb"} & set(parts) else None
@@ -793,7 +807,9 @@ def main(parts, strict):
             return disturb_run(c, folder, band, lock["v"], core_text, ports, kind)
         threads["disturb_reference"] = Part("disturb_reference", lambda: disturb("reference"))
         threads["disturb_supply"] = Part("disturb_supply", lambda: disturb("supply"))
-    for th in ([ready] if ready else []) + list(threads.values()):
+    # the lock point may wait for the settling part, and the other parts wait for the lock point
+    first = [threads["settle"]] if "settle" in threads else []
+    for th in first + ([ready] if ready else []) + [th for th in threads.values() if th not in first]:
         th.start()
     for th in threads.values():
         th.join()
