@@ -43,11 +43,18 @@ time steps (doc/failures/loop-xspice-trtol.md).
 
 ## Band and lock point
 The bench first finds the band by the search's rule: three successive-approximation runs with
-vctrl held at v_mid by the pump's own preset, keeping the slowest band with D(v_mid) < T. The
-lock point is then found by two secant runs with the pump idle. Each of these line runs is the
-core itself without its output path (megdel_core_idle), with the pump's up and dn inputs tied
-low and the pins on fixed levels, so every tap carries the load it has in the loop. A line run
-lasts 65 ns, and D is the mean of its last two cycles.
+vctrl held at v_mid by the pump's own preset, keeping the slowest band with D(v_mid) < T. Each line run is
+the core itself without its output path (megdel_core_idle), with the pump's up and dn inputs
+tied low and the pins on fixed levels, so every tap carries the load it has in the loop. A line
+run lasts 65 ns, and D is the mean of its last two cycles.
+
+When the settling part runs, the output and step parts start from its lock point, the mean vctrl
+over its last 32 cycles, so they wait for it. The line runs miss the closed loop's lock point by
+10 to 20 ps (at tt, 0.5280 V against 0.5296 V), because the bias lines are still settling at
+65 ns and the idle pump differs from a running one. A step from there lands that much off T and
+shortens or lengthens n_t by 20 to 30 cycles (doc/failures/loop-step-start-off-lock.md). Parts
+run without the settling part (bench loop_main with the output part alone, the window and the
+disturbances) take the lock point from two secant runs of the line with the pump idle.
 
 ## Parts of the loop bench
 The parts run side by side, each in its own ngspice process. The step and settling parts run
@@ -58,8 +65,8 @@ input instead, so every tap keeps its load.
 | part | core | start | run | prints |
 |---|---|---|---|---|
 | settle | without output path | the chosen band forced, vctrl at v_mid (.ic), pins held at preset 10 until the logic releases from the present vctrl (TEST = 100) | to the lock flag and 8 clk_ctl cycles beyond it | locked, spe_ps, tap_sys_pct, lock_cycles, vctrl_lock_v, d_err_max_ps |
-| output | whole | the lock point, released straight into tracking (TEST = 101) | 14 clk_ctl cycles at /1 from the hand-over, then /2 and /4 by register writes, the /4 window 4 clk_ctl cycles | dj_pp_ps, duty_min_pct, duty_max_pct, div_errors, power_mw, output_locked, output_lock_flag, output_spe_ps, output_tap_sys_pct, output_vctrl_v |
-| step | without output path | the lock point, in track with the tracking gear held and loss of lock masked (TEST = 111) | a +1 % step of the reference period at the 12th edge, to 6 clk_ctl cycles after the first sign reversal | step_n_t, step_n_m, step_match_pct |
+| output | whole | the settling part's lock point, released straight into tracking (TEST = 101) | 14 clk_ctl cycles at /1 from the hand-over, then /2 and /4 by register writes, the /4 window 4 clk_ctl cycles | dj_pp_ps, duty_min_pct, duty_max_pct, div_errors, power_mw, output_locked, output_lock_flag, output_spe_ps, output_tap_sys_pct, output_vctrl_v |
+| step | without output path | the settling part's lock point, in track with the tracking gear held and loss of lock masked (TEST = 111) | a +1 % step of the reference period at the 12th edge, to 6 clk_ctl cycles after the first sign reversal | step_n_t, step_n_m, step_match_pct |
 | window | whole | the lock point, in track (TEST = 101) | 43 reference cycles with at most 8.3 ps a time step | window_locked, window_spe_ps, window_dj_pp_ps, window_duty_min_pct, window_duty_max_pct |
 | disturb | without output path | the lock point, released into track (TEST = 101), then the gear step-up and loss of lock turned back on (TEST = 100) | at the 60th edge a reference period step of 1.5 %, or in a second run a supply step that moves the lock point by 1.5 % of T, then 100 cycles | dr21_reference_cycles, dr21_supply_cycles (to \|D - T\| < 20 ps for good), dr21_*_lock_held, dr21_*_shift_ps, dr21_supply_step_mv |
 
