@@ -119,6 +119,66 @@ loop_disturb. The window part at a corner is bench loop_window, for example:
 
 MEGDEL_SIM_JOBS caps the ngspice runs that one bench keeps going at once.
 
-RESULTS
+## Results
+Figures of the loop bench at 150 MHz on the schematic netlists, each from the part that prints it.
+The tt settling and step figures come from the run of commit 1b9b2d5 (`loop.py settle step`),
+where the step started from the settling part's lock point. The tt output figures come from the
+run of commit c560796 and the ff_cold figures from the run of commit 35cf4c1, where the output
+and step parts still started from the line runs' lock point (0.5280 V at tt, 0.6245 V at
+ff_cold). The ss_hot, sf_hot and fs_hot corners have not been run on these commits.
 
-COST
+| figure | tt | ff_cold | part |
+|---|---|---|---|
+| band (search rule) | 1 | 3 | band search |
+| D(v_mid) of the bands tried (ps, T = 6666.7) | 4: 8389.7, 2: 6682.9, 1: 5807.4 | 4: 7119.2, 2: 5613.2, 3: 6442.0 | band search |
+| locked | 1 | 1 | settle |
+| lock_cycles (release to flag) | 112.0 | 60.0 | settle |
+| spe_ps | 2.44 | 1.05 | settle |
+| d_err_max_ps (last 32 cycles) | 5.24 | 4.24 | settle |
+| tap_sys_pct | 0.955 | 0.891 | settle |
+| vctrl_lock_v | 0.5297 | 0.6253 | settle |
+| dj_pp_ps | 36.0 | 20.2 | output |
+| duty_min_pct, duty_max_pct | 48.84, 50.57 | 50.02, 50.83 | output |
+| div_errors | 0 | 0 | output |
+| power_mw | 1.572 | 2.256 | output |
+| output_locked, output_lock_flag | 1, 1 | 1, 0 | output |
+| step_n_t | STEP_NT_TT | 154 | step |
+| step_n_m | STEP_NM_TT | none | step (model) |
+| step_match_pct | STEP_PCT_TT | not measured | step |
+
+At ff_cold the model's step-only set read no pulse from the detector at D/T = 0.98, 1.02 and
+1.05 in band 3, so its loop had a dead zone of about 5 % of T and drifted on the pump's charge a
+cycle, and the model part failed with no n_m. The transistor loop at the same corner locked with
+both signs in its last 32 cycles. At ff_cold the step run began 5.7 ps above T, so n_t = 154
+reads short by about 15 cycles. The output part's lock flag did not rise at ff_cold within its
+14 clk_ctl cycles from the line runs' lock point.
+
+The start-up bench at tt (commit 6bf296d, the core without its output path) gave
+STARTUP_LINE.
+
+## Cost
+CPU-minutes of each ngspice run, as the bench prints them at the end of its log (one thread a
+run).
+
+| run | tt | ff_cold |
+|---|---|---|
+| band search, 3 line runs | 2.8 | 3.2 |
+| lock point, 2 line runs | 1.9 | 2.0 |
+| settling part, 8 clk_ctl cycles after the flag | 13.4 | 8.0 |
+| output part | 9.4 | 10.5 |
+| step part | STEP_CPU_TT | 19.7 |
+| model's step-only block runs | 2.0 | 2.1 |
+| total | TOTAL_TT | 45.4 |
+
+The tt settling part took 15.8 CPU-minutes with 18 clk_ctl cycles after the flag (commit
+c560796). The step part from the line runs' lock point took 13.1 at tt (commit c560796). With
+the settling part in the bench, the lock point comes from it and the two line runs are left out,
+which saves about 2 CPU-minutes. The step run is set by n_t and the settling run by lock_cycles,
+so neither can be cut further without a shorter window than the specification's. Both the
+30 CPU-minute budget a corner and the 15 CPU-minute bound on one run are missed
+(doc/failures/loop-cpu-budget.md).
+
+| run at tt | CPU-minutes |
+|---|---|
+| start-up, ngspice, core without output path | STARTUP_CPU |
+| start-up, the model's block runs (every run) | STARTUP_MODEL_CPU |

@@ -34,6 +34,7 @@ pending list (signoff/pending).
 | [Loop released outside the detector's capture range](loop-released-outside-capture.md) | loop bench sequencer | loop |
 | [Loop bench: a part read the run folder's .spiceinit while another part rewrote it](loop-spiceinit-race.md) | loop bench | loop |
 | [Loop bench: the step part stepped a line that was 13 ps off lock](loop-step-start-off-lock.md) | loop bench | loop |
+| [Loop bench: about 45 CPU-minutes a corner against 30, and a step run of 20](loop-cpu-budget.md) | loop bench | loop |
 | [Mux select latches never passed the new ratio](omux-latch-charge-sharing.md) | omux | cells |
 | [First detector assertion delay too short](pd-assert-margin-short.md) | pd | pd |
 | [Detector reset release measured at nr hid a lost set](pd-release-margin-at-nr.md) | pd | pd |
