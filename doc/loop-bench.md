@@ -142,9 +142,14 @@ ff_cold). The ss_hot, sf_hot and fs_hot corners have not been run on these commi
 | div_errors | 0 | 0 | output |
 | power_mw | 1.572 | 2.256 | output |
 | output_locked, output_lock_flag | 1, 1 | 1, 0 | output |
-| step_n_t | STEP_NT_TT | 154 | step |
-| step_n_m | STEP_NM_TT | none | step (model) |
-| step_match_pct | STEP_PCT_TT | not measured | step |
+| step_n_t | 120 | 154 | step |
+| step_n_m | 119 | none | step (model) |
+| step_match_pct | 0.83 | not measured | step |
+
+At tt the step run began 3.7 ps below T, still settling from the bias lines' start, and its
+first error was -70.3 ps. The line walked at 0.55 ps a cycle. The same bench from the line runs'
+lock point (commit c560796) began 13.3 ps above T and gave n_t = 97 against the same n_m of 119
+(doc/failures/loop-step-start-off-lock.md).
 
 At ff_cold the model's step-only set read no pulse from the detector at D/T = 0.98, 1.02 and
 1.05 in band 3, so its loop had a dead zone of about 5 % of T and drifted on the pump's charge a
@@ -158,17 +163,17 @@ STARTUP_LINE.
 
 ## Cost
 CPU-minutes of each ngspice run, as the bench prints them at the end of its log (one thread a
-run).
+run), from the runs named under Results. Other work ran on the same machine at the same time.
 
 | run | tt | ff_cold |
 |---|---|---|
-| band search, 3 line runs | 2.8 | 3.2 |
-| lock point, 2 line runs | 1.9 | 2.0 |
+| band search, 3 line runs | 2.6 | 3.2 |
+| lock point, 2 line runs | left out (1.9 at commit c560796) | 2.0 |
 | settling part, 8 clk_ctl cycles after the flag | 13.4 | 8.0 |
-| output part | 9.4 | 10.5 |
-| step part | STEP_CPU_TT | 19.7 |
-| model's step-only block runs | 2.0 | 2.1 |
-| total | TOTAL_TT | 45.4 |
+| output part | 9.4 (commit c560796) | 10.5 |
+| step part | 13.0 | 19.7 |
+| model's step-only block runs | 1.3 | 2.1 |
+| total | 39.7 | 45.4 |
 
 The tt settling part took 15.8 CPU-minutes with 18 clk_ctl cycles after the flag (commit
 c560796). The step part from the line runs' lock point took 13.1 at tt (commit c560796). With
