@@ -15,7 +15,8 @@ began 13 ps early in its walk and n_t came out about 25 cycles short.
 
 **Fix:** the output and step parts start from the settling part's own lock point (the mean vctrl
 over its last 32 cycles), so they run after it. The secant line runs remain for the parts that
-run without the settling part.
+run without the settling part. At tt the step then began 3.7 ps below T, and n_t = 120
+against n_m = 119, 0.8 % (loop bench, settling and step parts, commit 1b9b2d5).
 
 **Shown by:** the loop bench's step part, the error of the cycles before the step in its run, and
 step_n_t, step_n_m and step_match_pct at every corner.
