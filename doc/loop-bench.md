@@ -158,8 +158,13 @@ both signs in its last 32 cycles. At ff_cold the step run began 5.7 ps above T, 
 reads short by about 15 cycles. The output part's lock flag did not rise at ff_cold within its
 14 clk_ctl cycles from the line runs' lock point.
 
-The start-up bench at tt (commit 6bf296d, the core without its output path) gave
-STARTUP_LINE.
+The start-up bench at tt (commit 6bf296d, the core without its output path) locked from 0 V
+(locked_from_0v = 1) in band 2, 162.3 reference cycles from the reset release to the lock flag,
+with D - T within 9.3 ps after the flag. The model with the RTL counted 142, so lock_match_pct is
+12.5 %. Note that the logic's own search on transistors chose band 2, whose D(v_mid) the loop
+bench's line runs put 16 ps above T, while the loop bench chose band 1. The line runs read the
+closed loop's D about 15 ps long, as for the lock point, so a band that lies that close to T at
+v_mid can be judged differently by the two.
 
 ## Cost
 CPU-minutes of each ngspice run, as the bench prints them at the end of its log (one thread a
@@ -185,5 +190,5 @@ so neither can be cut further without a shorter window than the specification's.
 
 | run at tt | CPU-minutes |
 |---|---|
-| start-up, ngspice, core without output path | STARTUP_CPU |
-| start-up, the model's block runs (every run) | STARTUP_MODEL_CPU |
+| start-up, ngspice, core without output path | 14.5 |
+| start-up, the model's block runs (every run) | 6.1 |
