@@ -24,10 +24,10 @@ PIN_WIRE_F = 21e-15
 STEP = 0.01
 STEP_EDGE = 12
 SETTLE_STOP_NS = 2000
-STEP_TAIL = 10
-SETTLE_WIN1 = 18
+STEP_TAIL = 6
+SETTLE_WIN1 = 8
 OUT_WARM = 6
-OUT_WIN1 = 16
+OUT_WIN1 = 14
 OUT_WIN4 = 4
 STEP_MAX_CYCLES = 330
 WINDOW_WARM = 8
@@ -576,7 +576,7 @@ def divider_errors(c, w, t_div2, t_div4):
 
 def analyse_settle(c, w):
     """Figures of the settling part: reference cycles from the release to the lock flag, and the
-    lock figures over the last cycles of the run."""
+    lock figures over the last cycles of the run, which reach back before the flag."""
     t = w["time"]
     half = c["vdd"] / 2
     lock_t = spice.edges(t, w["v(lockv)"], half)
@@ -589,7 +589,9 @@ def analyse_settle(c, w):
     if len(release) == 0:
         raise spice.SimError("the logic never released the pump before the lock flag")
     out = {"lock_cycles": (t_lock - release[-1]) / T, "t_lock_ns": t_lock * 1e9}
-    out.update(locked_window(c, w, t_lock, t[-1] - 1.5 * T))
+    # the run ends SETTLE_WIN1 clk_ctl cycles after the flag: the specification's lock criteria
+    # decide over the last 32 cycles, whatever the flag did
+    out.update(locked_window(c, w, release[-1], t[-1] - 1.5 * T))
     sel = (t > out["w0"]) & (t < out["w1"])
     out["vctrl"] = float(np.mean(w["v(vctrl)"][sel]))
     return out
@@ -683,7 +685,7 @@ def model_step(c, folder, band):
     """n_m: the loop model's own +1 % step count at this corner, noiseless like the run."""
     params, _ = model_params(c, os.path.join(folder, "model"), band)
     from model.step import step_response
-    n, _ = step_response(params, F_REF, step=STEP)
+    n, _ = step_response(params, F_REF, step=STEP, band=band)
     if n is None:
         raise spice.SimError("the model never stayed within 10 % of the step")
     return n
@@ -749,8 +751,22 @@ def main(parts, strict):
     lock = {}
 
     def find_lock():
-        lock["v"] = lock_point(c, band, folder, d_mid, v_mid)
-        spice.say("# lock point: vctrl = %.4f V" % lock["v"])
+        settle = threads.get("settle")
+        if settle is None:
+            lock["v"] = lock_point(c, band, folder, d_mid, v_mid)
+            spice.say("# lock point from the line runs: vctrl = %.4f V" % lock["v"])
+            return lock["v"]
+
+        # The closed loop's own lock point: the line runs with the pump idle miss it by 10 to
+        # 20 ps, which a step from there adds to or takes from the step.
+        settle.join()
+        if settle.error:
+            raise spice.SimError("the settling part failed")
+        r = analyse_settle(c, settle.result)
+        if r["locked"] != 1:
+            raise spice.SimError("the settling part did not lock")
+        lock["v"] = r["vctrl"]
+        spice.say("# lock point from the settling part: vctrl = %.4f V" % lock["v"])
         return lock["v"]
 
     ready = Part("lock point", find_lock) if {"output", "step", "window", "disturb"} & set(parts) else None
@@ -791,7 +807,9 @@ def main(parts, strict):
             return disturb_run(c, folder, band, lock["v"], core_text, ports, kind)
         threads["disturb_reference"] = Part("disturb_reference", lambda: disturb("reference"))
         threads["disturb_supply"] = Part("disturb_supply", lambda: disturb("supply"))
-    for th in ([ready] if ready else []) + list(threads.values()):
+    # the lock point may wait for the settling part, and the other parts wait for the lock point
+    first = [threads["settle"]] if "settle" in threads else []
+    for th in first + ([ready] if ready else []) + [th for th in threads.values() if th not in first]:
         th.start()
     for th in threads.values():
         th.join()

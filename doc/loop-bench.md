@@ -2,7 +2,7 @@
 
 The loop bench (benches/loop.py) closes the whole Megdel loop in transistors at one corner with a
 150 MHz reference, with the control RTL (rtl/*.sv) in the loop through ngspice's d_cosim and
-Icarus Verilog. The start-up bench (benches/startup.py) powers the same deck up from a supply
+Icarus Verilog. The start-up bench (benches/startup.py) powers the core without its output path up from a supply
 ramp and lets the RTL run its own band search to the lock flag. Both are command benches of
 signoff/megdel.toml. They read the corner's models and the leaf cells from signoff, and every
 analog block in them is the transistor leaf of analog/.
@@ -43,11 +43,18 @@ time steps (doc/failures/loop-xspice-trtol.md).
 
 ## Band and lock point
 The bench first finds the band by the search's rule: three successive-approximation runs with
-vctrl held at v_mid by the pump's own preset, keeping the slowest band with D(v_mid) < T. The
-lock point is then found by two secant runs with the pump idle. Each of these line runs is the
-core itself without its output path (megdel_core_idle), with the pump's up and dn inputs tied
-low and the pins on fixed levels, so every tap carries the load it has in the loop. A line run
-lasts 65 ns, and D is the mean of its last two cycles.
+vctrl held at v_mid by the pump's own preset, keeping the slowest band with D(v_mid) < T. Each line run is
+the core itself without its output path (megdel_core_idle), with the pump's up and dn inputs
+tied low and the pins on fixed levels, so every tap carries the load it has in the loop. A line
+run lasts 65 ns, and D is the mean of its last two cycles.
+
+When the settling part runs, the output and step parts start from its lock point, the mean vctrl
+over its last 32 cycles, so they wait for it. The line runs miss the closed loop's lock point by
+10 to 20 ps (at tt, 0.5280 V against 0.5296 V), because the bias lines are still settling at
+65 ns and the idle pump differs from a running one. A step from there lands that much off T and
+shortens or lengthens n_t by 20 to 30 cycles (doc/failures/loop-step-start-off-lock.md). Parts
+run without the settling part (bench loop_main with the output part alone, the window and the
+disturbances) take the lock point from two secant runs of the line with the pump idle.
 
 ## Parts of the loop bench
 The parts run side by side, each in its own ngspice process. The step and settling parts run
@@ -57,29 +64,40 @@ input instead, so every tap keeps its load.
 
 | part | core | start | run | prints |
 |---|---|---|---|---|
-| settle | without output path | the chosen band forced, vctrl at v_mid (.ic), pins held at preset 10 until the logic releases from the present vctrl (TEST = 100) | to the lock flag and 18 clk_ctl cycles beyond it | locked, spe_ps, tap_sys_pct, lock_cycles, vctrl_lock_v, d_err_max_ps |
-| output | whole | the lock point, released straight into tracking (TEST = 101) | 16 clk_ctl cycles at /1 from the hand-over, then /2 and /4 by register writes | dj_pp_ps, duty_min_pct, duty_max_pct, div_errors, power_mw, output_locked, output_lock_flag, output_spe_ps, output_tap_sys_pct, output_vctrl_v |
-| step | without output path | the lock point, in track with the tracking gear held and loss of lock masked (TEST = 111) | a +1 % step of the reference period at the 12th edge, to 10 clk_ctl cycles after the first sign reversal | step_n_t, step_n_m, step_match_pct |
+| settle | without output path | the chosen band forced, vctrl at v_mid (.ic), pins held at preset 10 until the logic releases from the present vctrl (TEST = 100) | to the lock flag and 8 clk_ctl cycles beyond it | locked, spe_ps, tap_sys_pct, lock_cycles, vctrl_lock_v, d_err_max_ps |
+| output | whole | the settling part's lock point, released straight into tracking (TEST = 101) | 14 clk_ctl cycles at /1 from the hand-over, then /2 and /4 by register writes, the /4 window 4 clk_ctl cycles | dj_pp_ps, duty_min_pct, duty_max_pct, div_errors, power_mw, output_locked, output_lock_flag, output_spe_ps, output_tap_sys_pct, output_vctrl_v |
+| step | without output path | the settling part's lock point, in track with the tracking gear held and loss of lock masked (TEST = 111) | a +1 % step of the reference period at the 12th edge, to 6 clk_ctl cycles after the first sign reversal | step_n_t, step_n_m, step_match_pct |
 | window | whole | the lock point, in track (TEST = 101) | 43 reference cycles with at most 8.3 ps a time step | window_locked, window_spe_ps, window_dj_pp_ps, window_duty_min_pct, window_duty_max_pct |
 | disturb | without output path | the lock point, released into track (TEST = 101), then the gear step-up and loss of lock turned back on (TEST = 100) | at the 60th edge a reference period step of 1.5 %, or in a second run a supply step that moves the lock point by 1.5 % of T, then 100 cycles | dr21_reference_cycles, dr21_supply_cycles (to \|D - T\| < 20 ps for good), dr21_*_lock_held, dr21_*_shift_ps, dr21_supply_step_mv |
 
 The settling part is the sign-off run from a phase error. lock_cycles counts reference cycles
 from the release to the lock flag, and the lock figures are taken over the last 32 cycles of the
-run. The output path does not act on the loop, so its figures come from a run of the whole core
+run. These reach back about 16 cycles before the flag, because the specification's criteria
+(both signs, |D - T| < 20 ps) decide lock and the flag does not. The flag comes two sign
+reversals after the ladder has reached the tracking gear, when the loop has already been within a
+few picoseconds of T for a dither period. The output path does not act on the loop, so its figures come from a run of the whole core
 that starts at the lock point. Its /1 window is the last 32 cycles before the select moves to /2,
 and output_lock_flag is 1 when the lock flag rose in the run and stayed up. The divider windows
 are judged from two new periods after the select moves, since omux retimes a ratio change on the
 /4 clock.
 
-The model's n_m comes from the model bench's own block runs at the same corner
-(benches/model.py), inside the loop bench, and from the model's own lock point. n_t and n_m count
+The model's n_m comes from the model's block runs at the same corner, inside the loop bench,
+and only from those that a step in the tracking gear needs (`blocks.STEP_PARTS`): the ibias
+levels, the chosen band's line, the detector at 50 % duty, the lag run, and that band's tracking
+current and pump trains. The model then steps from its own lock point in the band the
+transistors use. n_t and n_m count
 reference cycles from the step until |D - T_new| stays below 10 % of the step for at least 16
 cycles.
 
 ## Start-up bench
 Both supplies ramp from 0 V to VDD in 100 ns, with no initial condition anywhere. rst_n is
 released 20 ns after the ramp. The RTL then presets, searches and releases on its own, and the
-run ends 8 clk_ctl cycles after the lock flag.
+run ends 8 clk_ctl cycles after the lock flag. The core runs without its output path, as in the
+settling part, because the output path does not act on the loop.
+
+The model's count needs every block run but the supply run: the cold start uses every band's
+line, the gear currents, the bias's start after power-up and the jitter estimate. blocks.py
+measures a part of the pump only for a set with fewer runs, so the bench runs the whole set.
 
 | figure | meaning |
 |---|---|
@@ -101,6 +119,76 @@ loop_disturb. The window part at a corner is bench loop_window, for example:
 
 MEGDEL_SIM_JOBS caps the ngspice runs that one bench keeps going at once.
 
-RESULTS
+## Results
+Figures of the loop bench at 150 MHz on the schematic netlists, each from the part that prints it.
+The tt settling and step figures come from the run of commit 1b9b2d5 (`loop.py settle step`),
+where the step started from the settling part's lock point. The tt output figures come from the
+run of commit c560796 and the ff_cold figures from the run of commit 35cf4c1, where the output
+and step parts still started from the line runs' lock point (0.5280 V at tt, 0.6245 V at
+ff_cold). The ss_hot, sf_hot and fs_hot corners have not been run on these commits.
 
-COST
+| figure | tt | ff_cold | part |
+|---|---|---|---|
+| band (search rule) | 1 | 3 | band search |
+| D(v_mid) of the bands tried (ps, T = 6666.7) | 4: 8389.7, 2: 6682.9, 1: 5807.4 | 4: 7119.2, 2: 5613.2, 3: 6442.0 | band search |
+| locked | 1 | 1 | settle |
+| lock_cycles (release to flag) | 112.0 | 60.0 | settle |
+| spe_ps | 2.44 | 1.05 | settle |
+| d_err_max_ps (last 32 cycles) | 5.24 | 4.24 | settle |
+| tap_sys_pct | 0.955 | 0.891 | settle |
+| vctrl_lock_v | 0.5297 | 0.6253 | settle |
+| dj_pp_ps | 36.0 | 20.2 | output |
+| duty_min_pct, duty_max_pct | 48.84, 50.57 | 50.02, 50.83 | output |
+| div_errors | 0 | 0 | output |
+| power_mw | 1.572 | 2.256 | output |
+| output_locked, output_lock_flag | 1, 1 | 1, 0 | output |
+| step_n_t | 120 | 154 | step |
+| step_n_m | 119 | none | step (model) |
+| step_match_pct | 0.83 | not measured | step |
+
+At tt the step run began 3.7 ps below T, still settling from the bias lines' start, and its
+first error was -70.3 ps. The line walked at 0.55 ps a cycle. The same bench from the line runs'
+lock point (commit c560796) began 13.3 ps above T and gave n_t = 97 against the same n_m of 119
+(doc/failures/loop-step-start-off-lock.md).
+
+At ff_cold the model's step-only set read no pulse from the detector at D/T = 0.98, 1.02 and
+1.05 in band 3, so its loop had a dead zone of about 5 % of T and drifted on the pump's charge a
+cycle, and the model part failed with no n_m. The transistor loop at the same corner locked with
+both signs in its last 32 cycles. At ff_cold the step run began 5.7 ps above T, so n_t = 154
+reads short by about 15 cycles. The output part's lock flag did not rise at ff_cold within its
+14 clk_ctl cycles from the line runs' lock point.
+
+The start-up bench at tt (commit 6bf296d, the core without its output path) locked from 0 V
+(locked_from_0v = 1) in band 2, 162.3 reference cycles from the reset release to the lock flag,
+with D - T within 9.3 ps after the flag. The model with the RTL counted 142, so lock_match_pct is
+12.5 %. Note that the logic's own search on transistors chose band 2, whose D(v_mid) the loop
+bench's line runs put 16 ps above T, while the loop bench chose band 1. The line runs read the
+closed loop's D about 15 ps long, as for the lock point, so a band that lies that close to T at
+v_mid can be judged differently by the two.
+
+## Cost
+CPU-minutes of each ngspice run, as the bench prints them at the end of its log (one thread a
+run), from the runs named under Results. Other work ran on the same machine at the same time.
+
+| run | tt | ff_cold |
+|---|---|---|
+| band search, 3 line runs | 2.6 | 3.2 |
+| lock point, 2 line runs | left out (1.9 at commit c560796) | 2.0 |
+| settling part, 8 clk_ctl cycles after the flag | 13.4 | 8.0 |
+| output part | 9.4 (commit c560796) | 10.5 |
+| step part | 13.0 | 19.7 |
+| model's step-only block runs | 1.3 | 2.1 |
+| total | 39.7 | 45.4 |
+
+The tt settling part took 15.8 CPU-minutes with 18 clk_ctl cycles after the flag (commit
+c560796). The step part from the line runs' lock point took 13.1 at tt (commit c560796). With
+the settling part in the bench, the lock point comes from it and the two line runs are left out,
+which saves about 2 CPU-minutes. The step run is set by n_t and the settling run by lock_cycles,
+so neither can be cut further without a shorter window than the specification's. Both the
+30 CPU-minute budget a corner and the 15 CPU-minute bound on one run are missed
+(doc/failures/loop-cpu-budget.md).
+
+| run at tt | CPU-minutes |
+|---|---|
+| start-up, ngspice, core without output path | 14.5 |
+| start-up, the model's block runs (every run) | 6.1 |
