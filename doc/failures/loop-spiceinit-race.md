@@ -12,5 +12,6 @@ step run read the file in the moment it was empty and started without the OSDI m
 **Fix:** benches/common/spice.py writes .spiceinit only when its text differs, and then through a
 temporary file that replaces it whole. A run therefore never sees a partly written file.
 
-**Shown by:** the loop bench's step part at tt (step_n_t, step_n_m, step_match_pct), and the test
+**Shown by:** the loop bench's step part at tt (step_n_t, step_n_m, step_match_pct), the model
+bench's block runs, and the test
 of the run folder's setup in tests/test_loop_spice.py.
