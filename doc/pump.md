@@ -52,6 +52,12 @@ which each bit switches one part of a diode or an output, so no decoding is need
 | Y (NMOS, cascoded) | diode | b0 | 1 or s^-1 |
 | Y | output | icp1 | 1 or 4 |
 
+I0 is 1.3 times the plan's value (I_track(0) 0.51 uA, I_track(7) 0.13 uA at tt), set by Y's
+output devices (w=0.65u against 0.5u on the diode side). The plan sized the tracking step for a
+jitter at the detector of 1.5 ps, but the model bench measures up to 2.7 ps at 100 MHz and
+fs_hot, where the plan's current left the loop bandwidth at 1.49 % of the reference
+(doc/failures/cp-track-step-jitter.md).
+
 Y's output sinks from slice L's diode in the tracking gear only. Two details matter when hot.
 Y's bottoms are w=0.5u l=8u, so that their Vgs stays above 4 kT/q at 125 C in band 7, and every
 NMOS switch that is off in the tracking gear is of minimum length, because a long lv NMOS leaks

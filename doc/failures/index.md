@@ -72,3 +72,4 @@ pending list (signoff/pending).
 | [vctrl stays near 0 V for 250 ns after the v_fast preset](startup-bias-delay.md) | cp, ibias | startup |
 | [Lag fit splits its two time constants differently from run to run](model-lag-fit-spread.md) | model bench | model |
 | [Detector gave no pulse in some cycles at ff_cold](model-detector-lost-pulses-ff-cold.md) | model bench | model |
+| [Tracking current too small for the jitter measured at the detector](cp-track-step-jitter.md) | cp | model, cp |
