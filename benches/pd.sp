@@ -1,6 +1,6 @@
 * pd bench
 .param tp=6.6667n dt=0.5 vc=0.6 bv0=0 bv1=0 bv2=0 sw=1 ofs=0 sk=0
-.param t0=0.2n tr=1n
+.param t0=0.2n tr=1n levels=1
 
 * supplies, control voltage and band
 vsup vdd 0 {vdd}
@@ -10,7 +10,13 @@ vb0  b0 0 {bv0*vdd}
 vb1  b1 0 {bv1*vdd}
 vb2  b2 0 {bv2*vdd}
 Xbias vctrl vcn vcp vdd 0 dlbias
+
+* bias levels, in the first operating point only
+* Nothing else is tied to them, so the transients leave the block out to save its device
+* evaluations at every time step.
+.if (levels == 1)
 Xlevels ibias v_fast v_mid v_slow vdd 0 ibias
+.endif
 
 * offset of the dly source in each cycle
 * The sweep (sw = 1) moves the offset in small ratios from one cycle to the next, with settling
@@ -205,6 +211,7 @@ let skc = 0
 op
 let vmid = v(v_mid)
 destroy all
+alterparam levels = 0
 echo "pd: v_mid $&vmid V"
 
 * find each rate's band and lock vctrl (stage delay T/8)
@@ -354,8 +361,12 @@ let c = 0
 while c < 4
   let r = crate[c]
   let tpc = rtp[r]
-  let tmx = tpc/160
   let dtc = cdt[c]
+
+  * step limit T/80 in the sweeps
+  * Their figures are crossings on edges, where the truncation error sets the step, and the limit
+  * binds in few places. The searches and the bisection keep T/160.
+  let tmx = tpc/80
   let band = rband[r]
   let vcc = rvc[r]
   let x2 = floor(band/4)
