@@ -363,10 +363,10 @@ while c < 4
   let tpc = rtp[r]
   let dtc = cdt[c]
 
-  * step limit T/80 in the sweeps
-  * Their figures are crossings on edges, where the truncation error sets the step, and the limit
-  * binds in few places. The searches and the bisection keep T/160.
-  let tmx = tpc/80
+  * step limit T/160, as in the searches
+  * At T/80 the 2 ps offsets landed up to 0.3 ps off at the pins (ss_hot) and moved the assertion
+  * margin by 14 ps, for about 5 % fewer time points.
+  let tmx = tpc/160
   let band = rband[r]
   let vcc = rvc[r]
   let x2 = floor(band/4)

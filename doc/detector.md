@@ -69,7 +69,9 @@ source with 1 ns edges behind 1 kOhm, through one delay stage (`dstage`, biased 
 so it has the line's own edge shape. `ref` is loaded like tap0 (the next stage, two `tload` and
 12 fF of wire), and that next stage's output is loaded like tap1. `dly` is loaded like tap8 (the
 dummy stage, two `tload` and 12 fF). The outputs drive 5 fF, the pump's inputs. `ibias` gives
-the v_mid level and the detector has its own supply, from which its power is read.
+the v_mid level in the deck's first operating point and is left out of every transient after
+it, since nothing else is tied to its outputs. The detector has its own supply, from which its
+power is read.
 
 Before the sweep, the deck sets each rate's edges:
 1. At 150 MHz the band is the one that the search would choose, the slowest band whose
