@@ -364,8 +364,8 @@ while c < 4
   let dtc = cdt[c]
 
   * step limit T/160, as in the searches
-  * At T/80 the 2 ps offsets landed up to 0.3 ps off at the pins (ss_hot) and moved the assertion
-  * margin by 14 ps, for about 5 % fewer time points.
+  * At T/80 the set delay of a 2 ps tie at 75 MHz moved by 14 ps (ss_hot), for about 5 % fewer
+  * time points.
   let tmx = tpc/160
   let band = rband[r]
   let vcc = rvc[r]
