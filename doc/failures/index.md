@@ -36,4 +36,5 @@ pending list (signoff/pending).
 | [First detector assertion delay too short](pd-assert-margin-short.md) | pd | pd |
 | [Detector reset release measured at nr hid a lost set](pd-release-margin-at-nr.md) | pd | pd |
 | [Detector reset lost at 60 % duty with 2 ns offsets](pd-reset-lost-60pct.md) | pd | pd |
+| [pd bench above its cost budget](pd-simulation-cost.md) | pd bench | pd |
 | [Whole transistor loop too slow for five corners in CI](loop-simulation-cost.md) | whole core | loop |
