@@ -134,41 +134,46 @@ halved down to 0.05 ps. The figure is the mean pin offset at the two ends.
 | band_150, vctrl_150_v, vctrl_75_v, stage_err_150_ps, stage_err_75_ps | the edges' band and vctrl, and the residual of the T/8 search | none |
 
 ## Results
-The figures below come from the pd bench of commit 47e55a1, run with `signoff sim` on a
-configuration that is not kept in the project, one run a corner. The detector and the deck are
-this commit's. The line's cells (`dstage`, `dlbias`, `tload`) are those retuned for the grown
-tap input, of commit 49a4807. At the five corners of the specification:
+The figures below come from the pd bench of commit c98b08a, one `signoff sim` run a corner. At
+tt every figure is exactly that of commit 4eef768, the bench before `ibias` was taken out of the
+transients. At the five corners of the specification:
 
 | figure | tt | ss_hot | ff_cold | sf_hot | fs_hot |
 |---|---|---|---|---|---|
 | wrong decisions, 2-2000 ps | 0 | 0 | 0 | 0 | 0 |
-| shortest pulse (% of T) | 51.5 | 51.9 | 51.0 | 51.6 | 52.2 |
-| longest pulse (% of T) | 83.8 | 83.8 | 83.2 | 83.2 | 84.6 |
+| shortest pulse (% of T) | 51.49 | 51.90 | 51.01 | 51.63 | 52.20 |
+| longest pulse (% of T) | 83.78 | 83.84 | 83.24 | 83.25 | 84.62 |
 | release margin (ps) | 55.6 | 75.8 | 38.6 | 54.6 | 61.9 |
-| assertion margin (ps) | 117 | 70.5 | 130 | 31.2 | 167 |
+| assertion margin (ps) | 117.1 | 70.5 | 129.8 | 31.2 | 167.3 |
 | lost resets | 0 | 0 | 0 | 0 | 0 |
 | pulses on both outputs, 0.1-1 ps | 0 | 0 | 0 | 0 | 0 |
 | lost pulses, 0.1-1 ps | 0 | 0 | 0 | 0 | 0 |
 | carried pulses, 0.1-1 ps | 0 | 0 | 0 | 0 | 0 |
-| release margin, 0.1-1 ps (ps) | 189 | 297 | 114 | 197 | 208 |
+| release margin, 0.1-1 ps (ps) | 189.4 | 296.6 | 113.6 | 197.3 | 208.4 |
 | assertion margin, 0.1-1 ps (ps) | -5.7 | -379 | 57.9 | -88.7 | 35.4 |
-| decision offset, 150 / 75 MHz (ps) | 0.0075 / -0.014 | 0.206 / 0.009 | 0.0115 / -0.0145 | 0.0005 / 0.007 | -0.0175 / 0.0085 |
+| decision offset, 150 / 75 MHz (ps) | 0.0075 / -0.014 | 0.2065 / 0.009 | 0.0115 / -0.0145 | 0.0005 / 0.007 | -0.0175 / 0.0085 |
 | shortest reset (ps) | 366 | 331 | 422 | 392 | 302 |
 | power (uW) | 37.8 | 33.4 | 44.8 | 34.8 | 35.1 |
 | band at 150 MHz | 2 | 0 | 3 | 1 | 1 |
-| vctrl at 150 / 75 MHz (V) | 0.619 / 0.495 | 0.506 / 0.636 | 0.607 / 0.447 | 0.568 / 0.584 | 0.498 / 0.47 |
+| vctrl at 150 / 75 MHz (V) | 0.619 / 0.495 | 0.506 / 0.636 | 0.607 / 0.447 | 0.568 / 0.584 | 0.498 / 0.470 |
 | ref rise / fall, 150 MHz (ps) | 1163 / 691 | 1201 / 761 | 1155 / 707 | 1175 / 758 | 1218 / 793 |
 | ref rise / fall, 75 MHz (ps) | 2205 / 1332 | 2197 / 1278 | 2193 / 1402 | 2178 / 1335 | 2254 / 1408 |
 
-Every row on this bench, the specification's and the project's, is met at these corners.
-The sub-picosecond assertion margin (a stretch row) is negative at tt, ss_hot and sf_hot. There
-the pulse is shorter than d*T by that margin in the cycle closest to a tie, and one pulse still
-comes and is cleared in time. The tightest binding margins are the assertion margin at sf_hot
-(31.2 ps) and the release margin at ff_cold (38.6 ps).
+Every binding row on this bench, the specification's and the project's, is met at these
+corners. The sub-picosecond assertion margin (a stretch row) is negative at tt, ss_hot and
+sf_hot. There the pulse is shorter than d*T by that margin in the cycle closest to a tie, and one
+pulse still comes and is cleared in time. The tightest binding margins are the assertion margin
+at sf_hot (31.2 ps) and the release margin at ff_cold (38.6 ps).
+
+The planted fault (`tests/faults/pd_no_assert_delay.patch`) takes the delay out of the reset's
+assertion. On a copy of commit c98b08a with the patch applied, the bench at tt gives a shortest
+pulse of 47.56 % of T and an assertion margin of -234 ps, so pd_width_min and dr5_reset_assert
+fail. Every other binding row still holds there.
 
 ## Crossing corners
-The same configuration ran the bench once, outside CI, at the four crossings that the
-specification's ranges allow: ss_cold (ss, 1.14 V, -40 C, worst passives), ff_hot (ff, 1.14 V,
+The pd bench of commit 47e55a1 ran once at each of the four crossings that the specification's
+ranges allow, outside CI, with `signoff sim` on a configuration that is not kept in the project.
+The crossings are ss_cold (ss, 1.14 V, -40 C, worst passives), ff_hot (ff, 1.14 V,
 125 C, best passives), ss_bcs (ss, 1.14 V, 125 C, best passives) and ff_wcs (ff, 1.26 V, -40 C,
 worst passives).
 
@@ -200,8 +205,8 @@ core's regeneration while the assertion chain speeds up, and a longer chain is b
 60 % duty case at ss_hot. This miss is not mended.
 
 ## Mismatch
-The bench was run with the kit's mismatch models at tt, 16 samples, on the same commit and
-configuration (`signoff sim --samples`, seed 1 with 8 samples, seeds 2 and 3 with 4 each; the
+The bench was run with the kit's mismatch models at tt, 16 samples, on commit 47e55a1 and the
+same configuration (`signoff sim --samples`, seed 1 with 8 samples, seeds 2 and 3 with 4 each; the
 sample numbers are signoff's). Every sample finished every measurement.
 
 | sample | wrong decisions, 2-2000 ps (of 80) | decision offset, 150 MHz (ps) | decision offset, 75 MHz (ps) | pulses on both, 0.1-1 ps | lost / carried, 0.1-1 ps | shortest pulse (% of T) | release / assertion margin (ps) |
@@ -237,9 +242,49 @@ No row of the project carries the mismatched decision offset, since 16 samples c
 126 CPU-minutes.
 
 ## Run time
-One run of the bench takes 5.0 to 7.8 CPU-minutes a corner (ngspice, one thread, on a machine
-loaded with eight other simulations): tt 7.6, ss_hot 6.0, ff_cold 7.8, sf_hot 5.3 and fs_hot
-5.7. The five corners take about 32 CPU-minutes, and the planted fault as much again (7.3
-CPU-minutes at tt). The four sweeps take most of it. The maximum time step is T/160, which holds
-the pin offsets to 0.1 ps. The default tolerance (reltol 1e-3) saved a third of the time but
-moved the reset margins by up to 10 ps, so the deck keeps reltol 1e-4.
+One run of the bench costs 4.6 to 7.3 CPU-minutes a corner (ngspice, one thread, `signoff sim`
+on commit c98b08a, on a machine running seven or eight other simulations): tt 7.3, ss_hot 6.3,
+ff_cold 6.9, sf_hot 4.6 and fs_hot 5.3, 30.4 in all. The planted fault costs 5.0
+CPU-minutes at tt. CPU time on this shared machine moves with its load. The
+tt run of commit 4eef768, with `ibias` in every transient, took 8.4 CPU-minutes with about five
+other simulations running. The bench is above the 4 CPU-minutes a corner that CI budgets for it,
+and this stays listed as pending.
+
+The four sweeps take about 88 % of the time points. The step stays near 30 ps through the whole
+cycle, because the five stages' slow edges and the detector's fast nodes leave no quiet part,
+and it is set by the truncation error at reltol 1e-4 rather than by the step limit. About a
+quarter of the time points are rejected, and the PSP evaluations take 92 % of the analysis
+time. The bench therefore costs what its devices and its time points cost.
+
+- `ibias` is left out of every transient after the first operating point. The transients then
+  evaluate 203 MOS devices instead of 226, and every figure at tt is exactly that of commit
+  4eef768.
+- A step limit of T/80 in the sweeps (commit 5c3ba5c) saved about 5 % of the time points. At
+  tt every figure moved by less than its row's margin, but at ss_hot the set delay of the 2 ps
+  tie at 75 MHz moved by 14 ps, and the assertion margin with it. The sweeps therefore keep
+  T/160. The comparison is in the table below.
+- Looser truncation control saves more and moves the set more. In a 12-cycle cut of the
+  150 MHz, 50 % sweep at tt, run outside the project, trtol 14 saved 24 % of the Newton
+  iterations and moved the set by 5 ps, trtol 28 saved 41 % and moved it by 24 ps, and reltol
+  1e-3 saved 57 % and moved it by 42 ps. The tightest binding margin is 1.2 ps above its limit
+  (assertion, sf_hot).
+
+| figure | row | tt, T/160 | tt, T/80 | ss_hot, T/160 | ss_hot, T/80 | ff_cold, T/160 | ff_cold, T/80 |
+|---|---|---|---|---|---|---|---|
+| wrong_decisions | pd_sign, max 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| width_min_pct | pd_width_min, min 50 | 51.49 | 51.51 | 51.9 | 51.9 | 51.01 | 51.03 |
+| width_max_pct | pd_width_max, max 100 | 83.78 | 83.78 | 83.84 | 83.83 | 83.24 | 83.23 |
+| reset_release_margin_ps | dr5_reset_release, min 30 | 55.6 | 55.36 | 75.8 | 76.8 | 38.6 | 38.52 |
+| reset_assert_margin_ps | dr5_reset_assert, min 30 | 117.1 | 117.4 | 70.5 | 84.4 | 129.8 | 127.9 |
+| lost_resets | pd_reset_kept, max 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| small_wrong_decisions | dr20_small_sign, max 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| small_lost_pulses | dr20_small_lost, max 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| small_carried_pulses | dr20_small_carried, max 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| small_reset_release_margin_ps | dr20_small_release, min 30 | 189.4 | 191 | 296.6 | 296.4 | 113.6 | 113.4 |
+| small_reset_assert_margin_ps | dr20_small_assert, min 30 (stretch) | -5.7 | -3.5 | -379 | -295.6 | 57.9 | 57.7 |
+| decision_offset_ps | dr10_decision_offset_low/high, within 1 | 0.0075 / -0.014 | 0.0075 / -0.014 | 0.2065 / 0.009 | 0.2065 / 0.009 | 0.0115 / -0.0145 | 0.0115 / -0.0145 |
+| power_uw | pd_power, max 100 | 37.76 | 37.77 | 33.43 | 33.44 | 44.83 | 44.82 |
+| offset_err_max_pct | none | 5 | 7.5 | 14 | 14.5 | 4.5 | 5.5 |
+
+The T/160 columns come from commit c98b08a and the T/80 columns from commit 5c3ba5c, one
+`signoff sim` run each.
