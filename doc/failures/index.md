@@ -42,6 +42,7 @@ pending list (signoff/pending).
 | [Detector reset release measured at nr hid a lost set](pd-release-margin-at-nr.md) | pd | pd |
 | [Detector reset lost at 60 % duty with 2 ns offsets](pd-reset-lost-60pct.md) | pd | pd |
 | [Sampler outputs glitched after clk_ctl's rise at fs_hot](tsamp-output-glitch.md) | tsamp | cells |
+| [pd bench above its cost budget](pd-simulation-cost.md) | pd bench | pd |
 | [Whole transistor loop too slow for five corners in CI](loop-simulation-cost.md) | whole core | loop |
 | [Samplers' bench found no operating point at ss, -40 C](cells-operating-point-cold.md) | tsamp, cells bench | cells |
 | [Clock-loss timer lengthened by discharge leakage at 125 C](cklos-discharge-leakage.md) | cklos | cells |
