@@ -13,6 +13,8 @@ LOST_AFTER_S = 1e-6
 # and lowers it after this many clk_ctl edges once they return
 LOST_RECOVER_EDGES = 4
 HOST_PERIOD_PS = 21_130
+STATE_NAMES = ("v_fast", "v_mid", "search", "acquire", "track")
+STATE_SEARCH = 2
 
 
 def ps(seconds):
@@ -54,6 +56,11 @@ class Loop:
 
         # per clk_ctl cycle
         self.steps = []
+
+        # trace of the search and the gear ladder
+        self.trace_state = None
+        self.search_samples = []
+        self.dead_logged = False
 
         self.first_lock = None
         self.lock_drops = 0
@@ -104,6 +111,13 @@ class Loop:
                 await self._stopped(*self.stop_request)
 
             period = self.plant.period
+
+            # clk_ctl is tap2 / 2, and the line passes no edge until its bias reaches v_slow
+            if not self.plant.running:
+                await Timer(ps(period), "ps")
+                self._dead_cycle()
+                continue
+
             dut.clk_ctl.value = 1
             await Timer(SAMPLER_DELAY_PS, "ps")
             if self.recover_edges:
@@ -127,6 +141,7 @@ class Loop:
         lock = int(dut.lock.value)
         range_err = int(dut.range_err.value)
         self.codes = codes
+        self._trace(codes)
         for hook in list(self.hooks):
             hook(self)
 
@@ -154,12 +169,61 @@ class Loop:
         shl, shs = self._harmonic()
         self.sample = (int(up), int(dn), int(shl), int(shs))
         self.steps.append((self.cycles, codes, lock, range_err))
+        self._wake()
 
+    def _dead_cycle(self):
+        """One reference cycle with the line stopped: the preset acts, the logic sees no edge."""
+        dut = self.dut
+        codes = (int(dut.preset.value), int(dut.gear.value), int(dut.band.value), int(dut.icp.value))
+        if not self.dead_logged:
+            self.dead_logged = True
+            dut._log.info("loop: line stopped (vctrl %.3f V below v_slow), clk_ctl held", self.plant.vctrl)
+        up, dn = self.plant.cycle(*codes)
+        self.cycles += 1
+        self.errors.append(self.plant.e_s)
+        self.ups.append(up)
+        self.dns.append(dn)
+        self.lock_trace.append(int(dut.lock.value))
+        if self.plant.running:
+            self.dead_logged = False
+            dut._log.info("loop: line runs from reference cycle %d, clk_ctl starts", self.cycles)
+        self._wake()
+
+    def _wake(self):
         for waiter in list(self.waiters):
             predicate, limit, event = waiter
             if predicate(self) or self.cycles >= limit:
                 self.waiters.remove(waiter)
                 event.set()
+
+    def _trace(self, codes):
+        """Log each search step with the samples it read, and each change of state or gear."""
+        dut = self.dut
+        try:
+            state = int(dut.sequencer.state.value)
+        except (AttributeError, ValueError):
+            return
+        previous = self.trace_state
+        since = self.cycles - (self.released_at or 0)
+        if previous is not None and previous[0] == STATE_SEARCH and (codes[2] != previous[2] or state != STATE_SEARCH):
+            self._log_search_step(previous[2], since)
+        if state == STATE_SEARCH:
+            self.search_samples.append(self.sample)
+        if previous is None or (state, codes[1]) != (previous[0], previous[1]):
+            name = STATE_NAMES[state] if state < len(STATE_NAMES) else str(state)
+            dut._log.info("loop: cycle %d: %s, preset %d, gear %d, band %d, e %.1f ps",
+                          since, name, codes[0], codes[1], codes[2], self.plant.e_s * 1e12)
+        self.trace_state = (state, codes[1], codes[2])
+
+    def _log_search_step(self, band, since):
+        """One search step: the samples of its clk_ctl cycles (the first is the previous band's)."""
+        samples = self.search_samples
+        self.search_samples = []
+        read = " ".join("%d%d%d%d" % s for s in samples)
+        votes = samples[-3:]
+        self.dut._log.info("loop: cycle %d: search tried band %d, su sd shl shs %s, "
+                           "voted su %d sd %d shl %d shs %d", since, band, read,
+                           *(sum(s[k] for s in votes) for k in range(4)))
 
     def _harmonic(self):
         # The model takes the sampler's clock delay as fixed; jitter it for each sample.
