@@ -45,6 +45,13 @@ def reach(params):
     return 1.0 / line.delay(7, params.v_slow), 1.0 / line.delay(0, params.v_fast)
 
 
+def search_band(params, period):
+    """The slowest band shorter than T where the v_mid preset settles, else band 0."""
+    line = Line(params)
+    shorter = [b for b in range(8) if line.delay(b, params.preset_mid) < period]
+    return max(shorter, default=0)
+
+
 async def cold_start(dut, f_ref, **options):
     params = options.pop("params", None) or load_params()
     loop = Loop(dut, params, f_ref, **options)
@@ -69,24 +76,32 @@ async def check_cold_start(dut, f_ref, **options):
 
 # ---- cold start over the range
 
+async def check_nominal_start(dut, f_ref):
+    # The search reads the line at the preset's settled level (v_mid plus the follower's own
+    # offset), never the line still starting up, so the band must be the one shorter than T there.
+    loop = await check_cold_start(dut, f_ref)
+    want = search_band(loop.params, 1 / f_ref)
+    assert loop.codes[2] == want, "locked in band %d, the search should give %d" % (loop.codes[2], want)
+
+
 @cocotb.test()
 async def cold_start_75(dut):
-    await check_cold_start(dut, 75e6)
+    await check_nominal_start(dut, 75e6)
 
 
 @cocotb.test()
 async def cold_start_100(dut):
-    await check_cold_start(dut, 100e6)
+    await check_nominal_start(dut, 100e6)
 
 
 @cocotb.test()
 async def cold_start_125(dut):
-    await check_cold_start(dut, 125e6)
+    await check_nominal_start(dut, 125e6)
 
 
 @cocotb.test()
 async def cold_start_150(dut):
-    await check_cold_start(dut, 150e6)
+    await check_nominal_start(dut, 150e6)
 
 
 @cocotb.test()
