@@ -58,6 +58,11 @@ cycles, and each clk_ctl cycle is two of them.
 The band output holds the first trial band (100) from reset, so the line already runs in it
 during both presets.
 
+The counts begin at the first clk_ctl edge. After power-up the line passes no edge until the
+preset has brought vctrl up to v_slow, and the bias itself starts only 253 ns after the supply
+(the model bench's tt parameter set). The logic therefore never runs ahead of the bias, and at
+150 MHz about 37 reference cycles pass between the reset release and the first clk_ctl edge.
+
 ### Band search
 
 The search keeps the slowest band whose delay at v_mid is shorter than T. It tries the bits from
@@ -214,12 +219,16 @@ tests/logic/logic_cases.py around the loop model. The harness (tests/logic/harne
 clk_ctl at f_ref / 2 and advances the model one reference cycle at a time with the logic's codes.
 It presents su and sd (the decision of the last reference cycle before each rising edge) and shl
 and shs 0.3 ns after clk_ctl rises, and it raises `lost` after 1 µs without clk_ctl edges and
-lowers it on the fourth edge after they return. The bench uses tests/cases/model_tt.json when
-that file exists and the hand-set tests/cases/logic_hand.json otherwise, and prints which.
+lowers it on the fourth edge after they return. While the model's line passes no edge (its bias
+below v_slow after power-up), clk_ctl is held low and the model advances on the reference alone,
+because clk_ctl is made from tap2. Those cycles count towards the lock time. The log gives a line
+for each search step, with the samples it read, and for each change of state or gear. The bench
+uses tests/cases/model_tt.json when that file exists and the hand-set tests/cases/logic_hand.json
+otherwise, and prints which.
 
 | test | case | pass condition |
 |---|---|---|
-| cold_start_75 to cold_start_150 | 75, 100, 125 and 150 MHz from vctrl = 0 V | lock within 200 cycles of reset release, held 400 cycles, D − T within ±20 ps over the last 32 with both signs |
+| cold_start_75 to cold_start_150 | 75, 100, 125 and 150 MHz from power-up, vctrl = 0 V | lock within 200 cycles of reset release in the slowest band shorter than T at the v_mid preset's settled level, held 400 cycles, D − T within ±20 ps over the last 32 with both signs |
 | cold_start_spread | delays × 0.8, 1 and 1.25 at each of those references and 40, 50 and 60 % duty | lock within 200 cycles in every case |
 | below_range_half_rate | 37.5 MHz, 50 % duty (DR16) | range_err set in band 7, lock never set in 3000 cycles |
 | below_range_edge | 0.97 of the lowest reachable reference, 60 % duty (DR7) | as above |
@@ -268,3 +277,26 @@ measured at tt by the model bench, commit 248ddd5 of its branch) passed all 21 t
 | reference stopped high or low for 2 µs | relock after 94 cycles, /4 kept |
 | lock hold, δ 0.67 ps, σ 5.12 ps and 1.15 ps | no drop in 100 000 cycles |
 | +1.5 % period step at 150 MHz | D − T within ±20 ps from 37 cycles on, lock held |
+
+At commit 4881835 the harness holds clk_ctl until the model's line runs, so every cold start
+from power-up now includes the bias's start (37 reference cycles at 150 MHz, 18 at 75 MHz). With
+the model bench's tt parameter set after the tracking current change, the suite passed all 21
+tests in 80 s of one core.
+
+| case | result |
+|---|---|
+| cold start 75 / 100 / 125 / 150 MHz | lock after 119 / 118 / 137 / 129 reference cycles, in bands 7 / 5 / 3 / 2 |
+| cold start over delays × 0.8 to × 1.25 and 40 to 60 % duty | worst 165 cycles (× 1.25, 125 MHz, 40 %) |
+| 37.5 MHz, 0.97 f_low, 1.03 f_high | range_err after 283, 288 and 345 cycles, lock never set |
+| 1.02 f_low at 60 % duty | lock after 119 cycles in band 7 |
+| reference stopped high or low for 2 µs | relock after 112 cycles, /4 kept |
+| 40 % and 60 % duty at 150 MHz | lock after 119 cycles in band 2 in both |
+| start at 2T | lock at D = T after 100 cycles |
+| second review cases 2 and 4 | lock after 143 cycles in band 7 and in band 0 |
+| lock hold, δ 0.73 ps, σ 5.61 ps and 1.26 ps | no drop in 100 000 cycles, gear stepped up in 0.76 % and 0.24 % of samples |
+| +1.5 % period step at 150 MHz | D − T within ±20 ps from 44 cycles on, lock held |
+
+At 150 MHz the search chooses band 2, not band 1 as the rule at v_mid gives, because the v_mid
+preset settles 6 mV above v_mid, where band 2 is 40 ps shorter than T. With
+tests/faults/logic_lost_resets_div.patch applied to a copy, the same suite gives 2 failures
+(reference_stopped_high and _low, divide ratio lost).

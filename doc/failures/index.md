@@ -58,6 +58,7 @@ pending list (signoff/pending).
 | [Two-cycle limit cycle at gear 32 hid the reversal](logic-two-cycle-alias.md) | control RTL | logic |
 | [Register write lost right after the reset release](logic-write-in-port-reset.md) | control RTL | logic |
 | [benches/model.py shadowed the model package in a copy of the project](logic-runner-path-shadow.md) | logic bench | logic |
+| [Band search read the line before its bias had started](logic-search-before-bias-start.md) | logic bench | logic |
 | [The model settled a +1 % period step faster than the transistors](loop-step-match.md) | model, loop bench | loop |
 | [Systematic tap spacing just over 1 % with the band bits on the logic's buffers](loop-tap-spacing-band-drive.md) | dstage, loop bench | loop |
 | [The control logic's bridges slowed the transistor deck 2.4 times](loop-xspice-trtol.md) | loop bench | loop |
