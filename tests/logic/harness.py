@@ -205,7 +205,8 @@ class Loop:
             return
         previous = self.trace_state
         since = self.cycles - (self.released_at or 0)
-        if previous is not None and previous[0] == STATE_SEARCH and (codes[2] != previous[2] or state != STATE_SEARCH):
+        step_over = previous is not None and (codes[2] != previous[2] or state != STATE_SEARCH)
+        if step_over and previous[0] == STATE_SEARCH:
             self._log_search_step(previous[2], since)
         if state == STATE_SEARCH:
             self.search_samples.append(self.sample)
