@@ -100,14 +100,23 @@ xlosb clb lostb vdd 0 cklos
 
 * shunt every node by 1 TOhm: with the taps all low at t = 0 the combiner's output node and the
 * dynamic nodes have no DC path, and the operating point failed at ss, -40 C
-.option method=trap rshunt=1e12
+* go straight to source stepping, since gmin stepping failed at every try and cost 2500 iterations
+.option method=trap rshunt=1e12 gminsteps=0
 .control
 set num_threads=1
 let per = 6.6667e-9
 
 * ======== run 1: chain, dividers, mux, samplers
 echo "cells: run 1, 122 ns"
-tran 5p 122n 0 20p
+
+* stop the clock-loss clocks, since nothing of cklos is measured here and their 0.1 ns edges
+* only add time points
+alter @vcka1[pulse] = [ 0 0 5n 0.1n 0.1n 13.23n 10u ]
+alter @vckb1[pulse] = [ 0 0 5n 0.1n 0.1n 13.23n 10u ]
+
+* cap the step at 30 ps, since most of the run is spent at the cap; 20 ps cost a quarter more
+* and moved comb_skew_ps by 0.3 ps and every duty by less than 0.1 % at tt
+tran 5p 122n 0 30p
 meas tran m_vdd find v(vdd) at=1n
 let vh = m_vdd/2
 
@@ -160,7 +169,9 @@ foreach net d1 clk_out clk_out d2 d4 q75
   let m_t1 = w_to[j]
   meas tran m_tr1 when v($net)=$&vh rise=1 td=$&m_t0
   while m_tr1 < m_t1
-    let m_tx = m_tr1 + 1e-11
+    * search 100 ps on, because a search from 10 ps found the same rise again once the step
+    * around it was longer than that
+    let m_tx = m_tr1 + 1e-10
     let m_tr2 = 1
     let m_tfa = 1
     meas tran m_tr2 when v($net)=$&vh rise=1 td=$&m_tx
@@ -395,8 +406,8 @@ echo "shs_D05 = $&shs_d05"
 echo "shl_D15 = $&shl_d15"
 echo "shs_D15 = $&shs_d15"
 echo "tsamp_ok = $&tsamp_ok"
-echo "tsamp_glitches = $&tsamp_glitches"
 if q_n ge 40
+  echo "tsamp_glitches = $&tsamp_glitches"
   echo "tsamp_clk_q_min_ps = $&tsamp_clk_q_min_ps"
   echo "tsamp_clk_q_max_ps = $&tsamp_clk_q_max_ps"
 else
@@ -404,27 +415,33 @@ else
 end
 echo "power_uw = $&power_uw"
 
-* ======== run 2: clock-loss cells, 3.4 us, every other source stopped
-echo "cells: run 2, 3.4 us"
-alter @vt0[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vt1[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vt2[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vt3[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vt4[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vt5[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vt6[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vt7[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vck75[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vst0[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vst2a[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vst2b[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vst2c[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vst6a[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vst6b[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vst6c[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vst6d[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vst6e[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-tran 4n 3400n 0 4n
+* ======== run 2: clock-loss cells, 3.25 us, every other source stopped
+* a stopped source keeps a period beyond the run, because each of its corners is a breakpoint
+* that cuts the step, and at 10 ns they held the idle 2.7 us to 0.5 ns steps
+echo "cells: run 2, 3.25 us"
+alter @vt0[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vt1[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vt2[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vt3[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vt4[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vt5[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vt6[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vt7[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vck75[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vst0[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vst2a[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vst2b[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vst2c[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vst6a[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vst6b[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vst6c[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vst6d[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vst6e[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+
+* restart the clock-loss clocks
+alter @vcka1[pulse] = [ 0 $&m_vdd 5n 0.1n 0.1n 13.23n 26.667n 12 ]
+alter @vckb1[pulse] = [ 0 $&m_vdd 5n 0.1n 0.1n 13.23n 26.667n 12 ]
+tran 4n 3250n 0 4n
 meas tran m_vdd2 find v(vdd) at=1n
 let vh = m_vdd2/2
 meas tran m_la max v(losta) from=100n to=298n
