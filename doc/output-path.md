@@ -131,7 +131,8 @@ of 0.5 um rppd in 20 legs of 85 um.
 
 ## Testbench
 benches/cells.sp holds every cell of this page. One run of 122 ns judges the output path and the
-samplers, and one run of 3.4 us judges cklos.
+samplers, and one run of 3.25 us judges cklos. In the first run the clock-loss clocks stand still,
+and in the second every other source does.
 
 | part | stimulus and load |
 |---|---|
@@ -161,7 +162,7 @@ dividers is judged alike.
 | tspc_fmax_ok, tspc_slow_ok | the divider at 600 MHz, and at 75 MHz with band-7 edges |
 | tsamp_errors, tsamp_ok | wrong or not full-swing sampler outputs 3 ns after each clk_ctl rise, and output edges with no clk_ctl rise in the 3 ns before them |
 | tsamp_clk_q_min_ps, tsamp_clk_q_max_ps | the earliest and latest output edge (su, sd, shl, shs, both ways) after the clk_ctl rise before it |
-| tsamp_glitches | pairs of extra vdd/2 crossings of a sampler output within 3 ns of a clk_ctl rise |
+| tsamp_glitches | pairs of extra vdd/2 crossings of a sampler output within 3 ns of a clk_ctl rise, printed with the clock-to-output figures only when the samplers gave at least 40 output edges |
 | power_uw | comb, both dividers and obuf at 600 MHz |
 | lost_false | `lost` seen high while clk_ctl runs at 37.5 MHz |
 | lost_after_ns, lost_after_high_ns | from the last rising clk_ctl edge to `lost`, clock stopped low and stuck high |

@@ -70,3 +70,4 @@ pending list (signoff/pending).
 | [Lag fit splits its two time constants differently from run to run](model-lag-fit-spread.md) | model bench | model |
 | [Detector gave no pulse in some cycles at ff_cold](model-detector-lost-pulses-ff-cold.md) | model bench | model |
 | [A block run started without the kit's device models](model-spiceinit-race.md) | benches | model |
+| [Cells bench took six to seven CPU-minutes a corner](cells-bench-cost.md) | cells bench | cells |
