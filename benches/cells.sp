@@ -85,12 +85,14 @@ xsampc ckc up dn st0 st6c suc sdc shlc shsc vdd 0 tsamp
 xsampd ckd up dn st0 st6d sud sdd shld shsd vdd 0 tsamp
 
 * ---------------------------------------------------------------- clock-loss cells
-* clk_ctl at 37.5 MHz, then stopped low (a) or stuck high (b) until 2.2 us, then running again
-vcka1 cla0 na pulse(0 {vdd} 5n 0.1n 0.1n 13.23n 26.667n 5)
-vcka2 na 0 pulse(0 {vdd} 2200n 0.1n 0.1n 13.23n 26.667n 10)
-vckb1 clb0 nb pulse(0 {vdd} 5n 0.1n 0.1n 13.23n 26.667n 5)
-vckb2 nb nb2 pulse(0 {vdd} 2200n 0.1n 0.1n 13.23n 26.667n 10)
-vckb3 nb2 0 pwl(0 0 143.333n 0 143.433n {vdd} 2199.9n {vdd} 2200n 0)
+* clk_ctl at 37.5 MHz for eight cycles, then stopped low (a) or stuck high (b) until 2.25 us, then
+* running again. Keep eight cycles before the stop, because the cap starts at vdd and at ss_hot one
+* pulse empties only part of it, so it reaches its clocked level only after six pulses.
+vcka1 cla0 na pulse(0 {vdd} 5n 0.1n 0.1n 13.23n 26.667n 8)
+vcka2 na 0 pulse(0 {vdd} 2250n 0.1n 0.1n 13.23n 26.667n 10)
+vckb1 clb0 nb pulse(0 {vdd} 5n 0.1n 0.1n 13.23n 26.667n 8)
+vckb2 nb nb2 pulse(0 {vdd} 2250n 0.1n 0.1n 13.23n 26.667n 10)
+vckb3 nb2 0 pwl(0 0 223.332n 0 223.432n {vdd} 2249.9n {vdd} 2250n 0)
 xbla cla cla0 vdd 0 sg13g2_buf_2
 xblb clb clb0 vdd 0 sg13g2_buf_2
 Xw_cla cla 0 cparasitic c=13f
@@ -114,9 +116,9 @@ echo "cells: run 1, 122 ns"
 alter @vcka1[pulse] = [ 0 0 5n 0.1n 0.1n 13.23n 10u ]
 alter @vckb1[pulse] = [ 0 0 5n 0.1n 0.1n 13.23n 10u ]
 
-* cap the step at 30 ps, since most of the run is spent at the cap; 20 ps cost a quarter more
-* and moved comb_skew_ps by 0.3 ps and every duty by less than 0.1 % at tt
-tran 5p 122n 0 30p
+* cap the step at 35 ps, because most of the run is spent at the cap. 20 ps cost a quarter more
+* and gave comb_skew_ps 0.3 ps and every duty less than 0.1 % apart at tt.
+tran 5p 122n 0 35p
 meas tran m_vdd find v(vdd) at=1n
 let vh = m_vdd/2
 
@@ -415,10 +417,10 @@ else
 end
 echo "power_uw = $&power_uw"
 
-* ======== run 2: clock-loss cells, 2.45 us, every other source stopped
+* ======== run 2: clock-loss cells, 2.5 us, every other source stopped
 * a stopped source keeps a period beyond the run, because each of its corners is a breakpoint
 * that cuts the step, and at 10 ns they held the idle 2.7 us to 0.5 ns steps
-echo "cells: run 2, 2.45 us"
+echo "cells: run 2, 2.5 us"
 alter @vt0[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
 alter @vt1[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
 alter @vt2[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
@@ -439,41 +441,41 @@ alter @vst6d[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
 alter @vst6e[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
 
 * restart the clock-loss clocks
-alter @vcka1[pulse] = [ 0 $&m_vdd 5n 0.1n 0.1n 13.23n 26.667n 5 ]
-alter @vckb1[pulse] = [ 0 $&m_vdd 5n 0.1n 0.1n 13.23n 26.667n 5 ]
+alter @vcka1[pulse] = [ 0 $&m_vdd 5n 0.1n 0.1n 13.23n 26.667n 8 ]
+alter @vckb1[pulse] = [ 0 $&m_vdd 5n 0.1n 0.1n 13.23n 26.667n 8 ]
 
 * end 250 ns after the restart, since lost_recover_ns is judged at 215 ns
-tran 4n 2450n 0 4n
+tran 4n 2500n 0 4n
 meas tran m_vdd2 find v(vdd) at=1n
 let vh = m_vdd2/2
-meas tran m_la max v(losta) from=60n to=111n
-meas tran m_lb max v(lostb) from=60n to=111n
+meas tran m_la max v(losta) from=100n to=191n
+meas tran m_lb max v(lostb) from=100n to=191n
 let lost_false = (m_la gt vh) + (m_lb gt vh)
 let m_ra = 0
 let m_rb = 0
 let m_fa = 0
 let m_fb = 0
-meas tran m_ra when v(losta)=$&vh rise=1 td=113n
-meas tran m_rb when v(lostb)=$&vh rise=1 td=145n
-meas tran m_fa when v(losta)=$&vh fall=1 td=2200n
-meas tran m_fb when v(lostb)=$&vh fall=1 td=2200n
+meas tran m_ra when v(losta)=$&vh rise=1 td=193n
+meas tran m_rb when v(lostb)=$&vh rise=1 td=225n
+meas tran m_fa when v(losta)=$&vh fall=1 td=2250n
+meas tran m_fb when v(lostb)=$&vh fall=1 td=2250n
 echo "lost_false = $&lost_false"
 if m_ra > 0
-  let lost_after_ns = (m_ra - 111.718e-9)*1e9
+  let lost_after_ns = (m_ra - 191.719e-9)*1e9
   echo "lost_after_ns = $&lost_after_ns"
 else
   echo "ERROR: lost (clk stopped low) never rose"
 end
 if m_rb > 0
-  let lost_after_high_ns = (m_rb - 143.383e-9)*1e9
+  let lost_after_high_ns = (m_rb - 223.382e-9)*1e9
   echo "lost_after_high_ns = $&lost_after_high_ns"
 else
   echo "ERROR: lost (clk stuck high) never rose"
 end
 if (m_fa > 0) & (m_fb > 0)
-  let lost_recover_ns = (m_fa - 2200e-9)*1e9
-  if (m_fb - 2200e-9)*1e9 > lost_recover_ns
-    let lost_recover_ns = (m_fb - 2200e-9)*1e9
+  let lost_recover_ns = (m_fa - 2250e-9)*1e9
+  if (m_fb - 2250e-9)*1e9 > lost_recover_ns
+    let lost_recover_ns = (m_fb - 2250e-9)*1e9
   end
   echo "lost_recover_ns = $&lost_recover_ns"
 else
