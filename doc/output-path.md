@@ -112,11 +112,13 @@ Results).
 ## Clock-loss cell
 The cell runs a timer that each clk_ctl edge restarts. A resistor (rppd, about 880 kOhm) charges a
 2 pF cap_cmim. Each rising edge of clk_ctl makes a pulse p = clk AND NOT(delayed clk), which
-empties the cap through a two-NMOS stack. Without clock edges the cap charges until it crosses an
+discharges the cap through a two-NMOS stack. Without clock edges the cap charges until it crosses an
 inverter that trips near vdd/2, and `lost` rises after RC ln(vdd/(vdd - Vtrip)), about 1.1 us at
 tt. Because p is low whenever clk_ctl stands still, a clock stopped low and a clock stuck high both
-give `lost`. When the clock returns, the first pulse empties the cap and `lost` falls within about
-one clk_ctl cycle.
+give `lost`. A pulse empties the cap only in part (at ss_hot from 1.13 V to 0.72 V when the cap
+starts at vdd), so when the clock returns `lost` falls after the second pulse, about 30 ns later,
+and only at ff_cold after the first. The cells bench therefore measures the timeout after eight
+clocked cycles, because the cap reaches its clocked level after about six pulses.
 
 The timeout follows the resistor's and the capacitor's corners (about 10 % each) and the trip
 point's share of vdd, not the transistors' currents. Both stack devices take p, so the idle stack
@@ -131,7 +133,7 @@ of 0.5 um rppd in 20 legs of 85 um.
 
 ## Testbench
 benches/cells.sp holds every cell of this page. One run of 122 ns judges the output path and the
-samplers, and one run of 2.45 us judges cklos. In the first run the clock-loss clocks stand still,
+samplers, and one run of 2.5 us judges cklos. In the first run the clock-loss clocks stand still,
 and in the second every other source does.
 
 | part | stimulus and load |
@@ -142,7 +144,7 @@ and in the second every other source does.
 | clk_ctl divider | one tspc at 75 MHz with band-7 edges (2.7 ns rising, 1.63 ns falling), 13 fF |
 | samplers | four tsamp at D = T, 0.5T and 1.5T, and one whose tap6 rises at T/8, at 5T/8 and not at all in turn (shl and shs then change both ways); each clocked by its own tspc from its tap2 with 13 fF |
 | up, dn | one detector pulse per reference cycle (0.2 ns after tap0 to 0.7T) in a fixed pattern, through sg13g2_buf_2 and 7 fF |
-| cklos | two cells, clk_ctl at 37.5 MHz through sg13g2_buf_2 and 13 fF for five cycles, stopped low at 111.7 ns (a) or stuck high at 143.4 ns (b), running again from 2.2 us |
+| cklos | two cells, clk_ctl at 37.5 MHz through sg13g2_buf_2 and 13 fF for eight cycles, stopped low at 191.7 ns (a) or stuck high at 223.4 ns (b), running again from 2.25 us |
 
 The tap edges are those of the line at D = T with the grown tap load, as the bands bench prints
 them at commit 49a4807 (10-90 %: 1166 ps rising and 706 ps falling at tt in band 1, 1185 and 744 ps
