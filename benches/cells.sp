@@ -118,7 +118,7 @@ alter @vckb1[pulse] = [ 0 0 5n 0.1n 0.1n 13.23n 10u ]
 
 * cap the step at 30 ps, because most of the run is spent at the cap. 20 ps cost a quarter more
 * and gave comb_skew_ps 0.3 ps and every duty less than 0.1 % apart at tt, but at 35 ps one c600
-* fall came 11 ps late (comb_duty_max_pct 51.37 % at tt).
+* cycle's high phase came out 22 ps long (comb_duty_max_pct 51.37 % at tt).
 tran 5p 122n 0 30p
 meas tran m_vdd find v(vdd) at=1n
 let vh = m_vdd/2

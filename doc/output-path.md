@@ -170,45 +170,56 @@ dividers is judged alike.
 | lost_after_ns, lost_after_high_ns | from the last rising clk_ctl edge to `lost`, clock stopped low and stuck high |
 | lost_recover_ns | from the clock's return to `lost` low |
 
-A run costs 6.3 to 7.0 CPU-minutes a corner (user and system time of the five sign-off corners at
-commit 44e734d).
+A run costs 3.4 to 3.8 CPU-minutes a corner (user and system time of the five sign-off corners at
+commit 6b65822, with up to twelve other simulations sharing the machine's eight cores), against 6.3
+to 7.0 before (failure note "Cells bench took six to seven CPU-minutes a corner"). The 122 ns run
+takes about four fifths of the iterations, because its step is held at 30 ps and every point loads all
+541 transistors, switching or not.
+
+The bench's own sampler figures are tested on stand-in cells (tests/test_cells_bench.py). Every
+stand-in sampler gives its outputs at set times after each clk_ctl rise, with four glitches, a pair
+of edges 4 ns after a rise and clean edges at 150 and 850 ps, the earliest on su in one case and on
+shs in the other. The bench must then print tsamp_glitches = 16 and clock-to-output times of 150
+and 850 ps, and with clk_ctl stopped it must print neither.
 
 ## Results
 Every figure below is from the cells bench (`signoff sim signoff/megdel.toml cells --corner C`) on
-the cells and bench of commit 44e734d, schematic with estimated wire loads. Every row of the
-configuration was met at every corner. A later commit changed only the message that the bench prints
-for a glitch, and none of these runs printed it.
+the cells and bench of commit 6b65822, schematic with estimated wire loads. Every row of the
+configuration was met at every corner, and no run printed a glitch.
 
 | figure | tt | ss_hot | ff_cold | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| comb_skew_ps | 1.2 | 15.5 | 0.1 | 15.0 | 5.4 |
-| comb_duty_min_pct | 49.91 | 50.88 | 49.98 | 50.86 | 49.63 |
-| comb_duty_max_pct | 50.07 | 50.97 | 50.01 | 50.93 | 49.72 |
-| out_duty_min_pct | 49.53 | 49.57 | 50.14 | 50.11 | 49.19 |
-| out_duty_max_pct | 50.30 | 50.77 | 50.55 | 50.85 | 49.98 |
-| div2_duty_max_pct | 51.62 | 52.53 | 51.25 | 52.88 | 51.32 |
+| comb_skew_ps | 0.8 | 15.3 | 0.7 | 15.2 | 4.8 |
+| comb_duty_min_pct | 49.92 | 50.86 | 50.02 | 50.88 | 49.66 |
+| comb_duty_max_pct | 50.03 | 50.95 | 50.05 | 50.95 | 49.76 |
+| out_duty_min_pct | 49.60 | 49.56 | 50.16 | 50.12 | 49.21 |
+| out_duty_max_pct | 50.38 | 50.76 | 50.74 | 50.84 | 50.03 |
+| div2_duty_max_pct | 51.66 | 52.54 | 51.25 | 52.87 | 51.34 |
 | div2_ok, div4_ok, runt_count | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 |
 | tspc_fmax_ok, tspc_slow_ok | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | tsamp_errors | 0 | 0 | 0 | 0 | 0 |
 | tsamp_glitches | 0 | 0 | 0 | 0 | 0 |
-| tsamp_clk_q_min_ps | 253 | 372 | 175 | 283 | 289 |
-| tsamp_clk_q_max_ps | 275 | 400 | 190 | 309 | 311 |
-| power_uw | 359 | 322 | 409 | 330 | 329 |
+| tsamp_clk_q_min_ps | 254 | 372 | 173 | 283 | 290 |
+| tsamp_clk_q_max_ps | 277 | 401 | 194 | 311 | 312 |
+| power_uw | 359 | 322 | 410 | 331 | 329 |
 | lost_false | 0 | 0 | 0 | 0 | 0 |
-| lost_after_ns | 1091 | 1382 | 869 | 1235 | 1088 |
-| lost_after_high_ns | 1089 | 1381 | 866 | 1233 | 1086 |
-| lost_recover_ns | 31 | 32 | 5 | 32 | 33 |
+| lost_after_ns | 1095 | 1383 | 873 | 1235 | 1088 |
+| lost_after_high_ns | 1090 | 1381 | 866 | 1233 | 1087 |
+| lost_recover_ns | 30 | 30 | 2 | 30 | 31 |
 
-Against the table of commit 73d1212 that this one replaces, only the samplers' clock-to-output times
-moved (the third-stage mend of commit 5360e74), and every other figure agrees to within 0.1 ps and
-0.01 %. The combiner's rising path is the faster one at ss_hot and sf_hot (rise 15 ps before fall)
-and nearly equal elsewhere. The samplers' outputs settle at most 400 ps after clk_ctl's rise, well
-inside the half period before the logic's falling-edge capture.
+Against the table of commit 44e734d that this one replaces, which came from the same cells with
+the bench's 20 ps step and its longer clock-loss run, the largest moves are out_duty_max_pct at
+ff_cold (+0.19 points, 50.55 to 50.74 %), comb_skew_ps at ff_cold and fs_hot (+0.6 and -0.6 ps),
+lost_after_ns at tt (+4 ns) and lost_recover_ns at ff_cold (-3 ns). The combiner's rising path is
+the faster one at ss_hot and sf_hot (rise 15 ps before fall) and nearly equal elsewhere. The
+samplers' outputs settle at most 401 ps after clk_ctl's rise, well inside the half period before
+the logic's falling-edge capture.
 
 ## Crossings
 The cells bench was run once, outside CI, at four crossings of the specification's ranges, with the
 cells and bench of commit 2f13e25, before the samplers' third-stage mend and the row tsamp_glitches,
-and was not run again since. Every row of the configuration was met at each of them. The closest is
+and was not run again since, nor on the bench of commit 6b65822, which goes straight to source
+stepping for its operating points. Every row of the configuration was met at each of them. The closest is
 clk_duty_high at ss_cold (51.89 % against 52.3 %).
 
 | figure | ss_cold | ff_hot | ss_bcs | ff_wcs |
