@@ -85,12 +85,14 @@ xsampc ckc up dn st0 st6c suc sdc shlc shsc vdd 0 tsamp
 xsampd ckd up dn st0 st6d sud sdd shld shsd vdd 0 tsamp
 
 * ---------------------------------------------------------------- clock-loss cells
-* clk_ctl at 37.5 MHz, then stopped low (a) or stuck high (b) until 3 us, then running again
-vcka1 cla0 na pulse(0 {vdd} 5n 0.1n 0.1n 13.23n 26.667n 12)
-vcka2 na 0 pulse(0 {vdd} 3000n 0.1n 0.1n 13.23n 26.667n 10)
-vckb1 clb0 nb pulse(0 {vdd} 5n 0.1n 0.1n 13.23n 26.667n 12)
-vckb2 nb nb2 pulse(0 {vdd} 3000n 0.1n 0.1n 13.23n 26.667n 10)
-vckb3 nb2 0 pwl(0 0 330n 0 330.1n {vdd} 2999.9n {vdd} 3000n 0)
+* clk_ctl at 37.5 MHz for eight cycles, then stopped low (a) or stuck high (b) until 2.25 us, then
+* running again. Keep eight cycles before the stop, because the cap starts at vdd and at ss_hot one
+* pulse empties only part of it, so it reaches its clocked level only after six pulses.
+vcka1 cla0 na pulse(0 {vdd} 5n 0.1n 0.1n 13.23n 26.667n 8)
+vcka2 na 0 pulse(0 {vdd} 2250n 0.1n 0.1n 13.23n 26.667n 10)
+vckb1 clb0 nb pulse(0 {vdd} 5n 0.1n 0.1n 13.23n 26.667n 8)
+vckb2 nb nb2 pulse(0 {vdd} 2250n 0.1n 0.1n 13.23n 26.667n 10)
+vckb3 nb2 0 pwl(0 0 223.332n 0 223.432n {vdd} 2249.9n {vdd} 2250n 0)
 xbla cla cla0 vdd 0 sg13g2_buf_2
 xblb clb clb0 vdd 0 sg13g2_buf_2
 Xw_cla cla 0 cparasitic c=13f
@@ -100,14 +102,24 @@ xlosb clb lostb vdd 0 cklos
 
 * shunt every node by 1 TOhm: with the taps all low at t = 0 the combiner's output node and the
 * dynamic nodes have no DC path, and the operating point failed at ss, -40 C
-.option method=trap rshunt=1e12
+* go straight to source stepping, since gmin stepping failed at every try and cost 2500 iterations
+.option method=trap rshunt=1e12 gminsteps=0
 .control
 set num_threads=1
 let per = 6.6667e-9
 
 * ======== run 1: chain, dividers, mux, samplers
 echo "cells: run 1, 122 ns"
-tran 5p 122n 0 20p
+
+* stop the clock-loss clocks, since nothing of cklos is measured here and their 0.1 ns edges
+* only add time points
+alter @vcka1[pulse] = [ 0 0 5n 0.1n 0.1n 13.23n 10u ]
+alter @vckb1[pulse] = [ 0 0 5n 0.1n 0.1n 13.23n 10u ]
+
+* cap the step at 30 ps, because most of the run is spent at the cap. 20 ps cost a quarter more
+* and gave comb_skew_ps 0.3 ps and every duty less than 0.1 % apart at tt, but at 35 ps one c600
+* cycle's high phase came out 22 ps long (comb_duty_max_pct 51.37 % at tt).
+tran 5p 122n 0 30p
 meas tran m_vdd find v(vdd) at=1n
 let vh = m_vdd/2
 
@@ -160,7 +172,9 @@ foreach net d1 clk_out clk_out d2 d4 q75
   let m_t1 = w_to[j]
   meas tran m_tr1 when v($net)=$&vh rise=1 td=$&m_t0
   while m_tr1 < m_t1
-    let m_tx = m_tr1 + 1e-11
+    * search 100 ps on, because a search from 10 ps found the same rise again once the step
+    * around it was longer than that
+    let m_tx = m_tr1 + 1e-10
     let m_tr2 = 1
     let m_tfa = 1
     meas tran m_tr2 when v($net)=$&vh rise=1 td=$&m_tx
@@ -395,8 +409,8 @@ echo "shs_D05 = $&shs_d05"
 echo "shl_D15 = $&shl_d15"
 echo "shs_D15 = $&shs_d15"
 echo "tsamp_ok = $&tsamp_ok"
-echo "tsamp_glitches = $&tsamp_glitches"
 if q_n ge 40
+  echo "tsamp_glitches = $&tsamp_glitches"
   echo "tsamp_clk_q_min_ps = $&tsamp_clk_q_min_ps"
   echo "tsamp_clk_q_max_ps = $&tsamp_clk_q_max_ps"
 else
@@ -404,57 +418,65 @@ else
 end
 echo "power_uw = $&power_uw"
 
-* ======== run 2: clock-loss cells, 3.4 us, every other source stopped
-echo "cells: run 2, 3.4 us"
-alter @vt0[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vt1[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vt2[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vt3[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vt4[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vt5[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vt6[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vt7[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vck75[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vst0[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vst2a[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vst2b[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vst2c[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vst6a[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vst6b[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vst6c[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vst6d[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-alter @vst6e[pulse] = [ 0 0 1n 1n 1n 1n 10n ]
-tran 4n 3400n 0 4n
+* ======== run 2: clock-loss cells, 2.5 us, every other source stopped
+* a stopped source keeps a period beyond the run, because each of its corners is a breakpoint
+* that cuts the step, and at 10 ns they held the idle 2.7 us to 0.5 ns steps
+echo "cells: run 2, 2.5 us"
+alter @vt0[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vt1[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vt2[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vt3[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vt4[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vt5[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vt6[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vt7[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vck75[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vst0[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vst2a[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vst2b[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vst2c[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vst6a[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vst6b[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vst6c[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vst6d[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vst6e[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+
+* restart the clock-loss clocks
+alter @vcka1[pulse] = [ 0 $&m_vdd 5n 0.1n 0.1n 13.23n 26.667n 8 ]
+alter @vckb1[pulse] = [ 0 $&m_vdd 5n 0.1n 0.1n 13.23n 26.667n 8 ]
+
+* end 250 ns after the restart, since lost_recover_ns is judged at 215 ns
+tran 4n 2500n 0 4n
 meas tran m_vdd2 find v(vdd) at=1n
 let vh = m_vdd2/2
-meas tran m_la max v(losta) from=100n to=298n
-meas tran m_lb max v(lostb) from=100n to=298n
+meas tran m_la max v(losta) from=100n to=191n
+meas tran m_lb max v(lostb) from=100n to=191n
 let lost_false = (m_la gt vh) + (m_lb gt vh)
 let m_ra = 0
 let m_rb = 0
 let m_fa = 0
 let m_fb = 0
-meas tran m_ra when v(losta)=$&vh rise=1 td=300n
-meas tran m_rb when v(lostb)=$&vh rise=1 td=332n
-meas tran m_fa when v(losta)=$&vh fall=1 td=3000n
-meas tran m_fb when v(lostb)=$&vh fall=1 td=3000n
+meas tran m_ra when v(losta)=$&vh rise=1 td=193n
+meas tran m_rb when v(lostb)=$&vh rise=1 td=225n
+meas tran m_fa when v(losta)=$&vh fall=1 td=2250n
+meas tran m_fb when v(lostb)=$&vh fall=1 td=2250n
 echo "lost_false = $&lost_false"
 if m_ra > 0
-  let lost_after_ns = (m_ra - 298.38e-9)*1e9
+  let lost_after_ns = (m_ra - 191.719e-9)*1e9
   echo "lost_after_ns = $&lost_after_ns"
 else
   echo "ERROR: lost (clk stopped low) never rose"
 end
 if m_rb > 0
-  let lost_after_high_ns = (m_rb - 330.05e-9)*1e9
+  let lost_after_high_ns = (m_rb - 223.382e-9)*1e9
   echo "lost_after_high_ns = $&lost_after_high_ns"
 else
   echo "ERROR: lost (clk stuck high) never rose"
 end
 if (m_fa > 0) & (m_fb > 0)
-  let lost_recover_ns = (m_fa - 3000e-9)*1e9
-  if (m_fb - 3000e-9)*1e9 > lost_recover_ns
-    let lost_recover_ns = (m_fb - 3000e-9)*1e9
+  let lost_recover_ns = (m_fa - 2250e-9)*1e9
+  if (m_fb - 2250e-9)*1e9 > lost_recover_ns
+    let lost_recover_ns = (m_fb - 2250e-9)*1e9
   end
   echo "lost_recover_ns = $&lost_recover_ns"
 else

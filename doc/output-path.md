@@ -112,11 +112,13 @@ Results).
 ## Clock-loss cell
 The cell runs a timer that each clk_ctl edge restarts. A resistor (rppd, about 880 kOhm) charges a
 2 pF cap_cmim. Each rising edge of clk_ctl makes a pulse p = clk AND NOT(delayed clk), which
-empties the cap through a two-NMOS stack. Without clock edges the cap charges until it crosses an
+discharges the cap through a two-NMOS stack. Without clock edges the cap charges until it crosses an
 inverter that trips near vdd/2, and `lost` rises after RC ln(vdd/(vdd - Vtrip)), about 1.1 us at
 tt. Because p is low whenever clk_ctl stands still, a clock stopped low and a clock stuck high both
-give `lost`. When the clock returns, the first pulse empties the cap and `lost` falls within about
-one clk_ctl cycle.
+give `lost`. A pulse empties the cap only in part (at ss_hot from 1.13 V to 0.72 V when the cap
+starts at vdd), so when the clock returns `lost` falls after the second pulse, about 30 ns later,
+and only at ff_cold after the first. The cells bench therefore measures the timeout after eight
+clocked cycles, because the cap reaches its clocked level after about six pulses.
 
 The timeout follows the resistor's and the capacitor's corners (about 10 % each) and the trip
 point's share of vdd, not the transistors' currents. Both stack devices take p, so the idle stack
@@ -131,7 +133,8 @@ of 0.5 um rppd in 20 legs of 85 um.
 
 ## Testbench
 benches/cells.sp holds every cell of this page. One run of 122 ns judges the output path and the
-samplers, and one run of 3.4 us judges cklos.
+samplers, and one run of 2.5 us judges cklos. In the first run the clock-loss clocks stand still,
+and in the second every other source does.
 
 | part | stimulus and load |
 |---|---|
@@ -141,7 +144,7 @@ samplers, and one run of 3.4 us judges cklos.
 | clk_ctl divider | one tspc at 75 MHz with band-7 edges (2.7 ns rising, 1.63 ns falling), 13 fF |
 | samplers | four tsamp at D = T, 0.5T and 1.5T, and one whose tap6 rises at T/8, at 5T/8 and not at all in turn (shl and shs then change both ways); each clocked by its own tspc from its tap2 with 13 fF |
 | up, dn | one detector pulse per reference cycle (0.2 ns after tap0 to 0.7T) in a fixed pattern, through sg13g2_buf_2 and 7 fF |
-| cklos | two cells, clk_ctl at 37.5 MHz through sg13g2_buf_2 and 13 fF, stopped low at 298 ns (a) or stuck high at 330 ns (b), running again from 3 us |
+| cklos | two cells, clk_ctl at 37.5 MHz through sg13g2_buf_2 and 13 fF for eight cycles, stopped low at 191.7 ns (a) or stuck high at 223.4 ns (b), running again from 2.25 us |
 
 The tap edges are those of the line at D = T with the grown tap load, as the bands bench prints
 them at commit 49a4807 (10-90 %: 1166 ps rising and 706 ps falling at tt in band 1, 1185 and 744 ps
@@ -161,51 +164,62 @@ dividers is judged alike.
 | tspc_fmax_ok, tspc_slow_ok | the divider at 600 MHz, and at 75 MHz with band-7 edges |
 | tsamp_errors, tsamp_ok | wrong or not full-swing sampler outputs 3 ns after each clk_ctl rise, and output edges with no clk_ctl rise in the 3 ns before them |
 | tsamp_clk_q_min_ps, tsamp_clk_q_max_ps | the earliest and latest output edge (su, sd, shl, shs, both ways) after the clk_ctl rise before it |
-| tsamp_glitches | pairs of extra vdd/2 crossings of a sampler output within 3 ns of a clk_ctl rise |
+| tsamp_glitches | pairs of extra vdd/2 crossings of a sampler output within 3 ns of a clk_ctl rise, printed with the clock-to-output figures only when the samplers gave at least 40 output edges |
 | power_uw | comb, both dividers and obuf at 600 MHz |
 | lost_false | `lost` seen high while clk_ctl runs at 37.5 MHz |
 | lost_after_ns, lost_after_high_ns | from the last rising clk_ctl edge to `lost`, clock stopped low and stuck high |
 | lost_recover_ns | from the clock's return to `lost` low |
 
-A run costs 6.3 to 7.0 CPU-minutes a corner (user and system time of the five sign-off corners at
-commit 44e734d).
+A run costs 3.4 to 3.8 CPU-minutes a corner (user and system time of the five sign-off corners at
+commit 6b65822, with up to twelve other simulations sharing the machine's eight cores), against 6.3
+to 7.0 before (failure note "Cells bench took six to seven CPU-minutes a corner"). The 122 ns run
+takes about four fifths of the iterations, because its step is held at 30 ps and every point loads all
+541 transistors, switching or not.
+
+The bench's own sampler figures are tested on stand-in cells (tests/test_cells_bench.py). Every
+stand-in sampler gives its outputs at set times after each clk_ctl rise, with four glitches, a pair
+of edges 4 ns after a rise and clean edges at 150 and 850 ps, the earliest on su in one case and on
+shs in the other. The bench must then print tsamp_glitches = 16 and clock-to-output times of 150
+and 850 ps, and with clk_ctl stopped it must print neither.
 
 ## Results
 Every figure below is from the cells bench (`signoff sim signoff/megdel.toml cells --corner C`) on
-the cells and bench of commit 44e734d, schematic with estimated wire loads. Every row of the
-configuration was met at every corner. A later commit changed only the message that the bench prints
-for a glitch, and none of these runs printed it.
+the cells and bench of commit 6b65822, schematic with estimated wire loads. Every row of the
+configuration was met at every corner, and no run printed a glitch.
 
 | figure | tt | ss_hot | ff_cold | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| comb_skew_ps | 1.2 | 15.5 | 0.1 | 15.0 | 5.4 |
-| comb_duty_min_pct | 49.91 | 50.88 | 49.98 | 50.86 | 49.63 |
-| comb_duty_max_pct | 50.07 | 50.97 | 50.01 | 50.93 | 49.72 |
-| out_duty_min_pct | 49.53 | 49.57 | 50.14 | 50.11 | 49.19 |
-| out_duty_max_pct | 50.30 | 50.77 | 50.55 | 50.85 | 49.98 |
-| div2_duty_max_pct | 51.62 | 52.53 | 51.25 | 52.88 | 51.32 |
+| comb_skew_ps | 0.8 | 15.3 | 0.7 | 15.2 | 4.8 |
+| comb_duty_min_pct | 49.92 | 50.86 | 50.02 | 50.88 | 49.66 |
+| comb_duty_max_pct | 50.03 | 50.95 | 50.05 | 50.95 | 49.76 |
+| out_duty_min_pct | 49.60 | 49.56 | 50.16 | 50.12 | 49.21 |
+| out_duty_max_pct | 50.38 | 50.76 | 50.74 | 50.84 | 50.03 |
+| div2_duty_max_pct | 51.66 | 52.54 | 51.25 | 52.87 | 51.34 |
 | div2_ok, div4_ok, runt_count | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 |
 | tspc_fmax_ok, tspc_slow_ok | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | tsamp_errors | 0 | 0 | 0 | 0 | 0 |
 | tsamp_glitches | 0 | 0 | 0 | 0 | 0 |
-| tsamp_clk_q_min_ps | 253 | 372 | 175 | 283 | 289 |
-| tsamp_clk_q_max_ps | 275 | 400 | 190 | 309 | 311 |
-| power_uw | 359 | 322 | 409 | 330 | 329 |
+| tsamp_clk_q_min_ps | 254 | 372 | 173 | 283 | 290 |
+| tsamp_clk_q_max_ps | 277 | 401 | 194 | 311 | 312 |
+| power_uw | 359 | 322 | 410 | 331 | 329 |
 | lost_false | 0 | 0 | 0 | 0 | 0 |
-| lost_after_ns | 1091 | 1382 | 869 | 1235 | 1088 |
-| lost_after_high_ns | 1089 | 1381 | 866 | 1233 | 1086 |
-| lost_recover_ns | 31 | 32 | 5 | 32 | 33 |
+| lost_after_ns | 1095 | 1383 | 873 | 1235 | 1088 |
+| lost_after_high_ns | 1090 | 1381 | 866 | 1233 | 1087 |
+| lost_recover_ns | 30 | 30 | 2 | 30 | 31 |
 
-Against the table of commit 73d1212 that this one replaces, only the samplers' clock-to-output times
-moved (the third-stage mend of commit 5360e74), and every other figure agrees to within 0.1 ps and
-0.01 %. The combiner's rising path is the faster one at ss_hot and sf_hot (rise 15 ps before fall)
-and nearly equal elsewhere. The samplers' outputs settle at most 400 ps after clk_ctl's rise, well
-inside the half period before the logic's falling-edge capture.
+Against the table of commit 44e734d that this one replaces, which came from the same cells with
+the bench's 20 ps step and its longer clock-loss run, the largest moves are out_duty_max_pct at
+ff_cold (+0.19 points, 50.55 to 50.74 %), comb_skew_ps at ff_cold and fs_hot (+0.6 and -0.6 ps),
+lost_after_ns at tt (+4 ns) and lost_recover_ns at ff_cold (-3 ns). The combiner's rising path is
+the faster one at ss_hot and sf_hot (rise 15 ps before fall) and nearly equal elsewhere. The
+samplers' outputs settle at most 401 ps after clk_ctl's rise, well inside the half period before
+the logic's falling-edge capture.
 
 ## Crossings
 The cells bench was run once, outside CI, at four crossings of the specification's ranges, with the
 cells and bench of commit 2f13e25, before the samplers' third-stage mend and the row tsamp_glitches,
-and was not run again since. Every row of the configuration was met at each of them. The closest is
+and was not run again since, nor on the bench of commit 6b65822, which goes straight to source
+stepping for its operating points. Every row of the configuration was met at each of them. The closest is
 clk_duty_high at ss_cold (51.89 % against 52.3 %).
 
 | figure | ss_cold | ff_hot | ss_bcs | ff_wcs |
