@@ -78,33 +78,37 @@ for it, and a row with no recorded figure reads "not measured".
 | DR6 clock-loss time, clock high (ns) | cklos_time_high | 600 to 2000 | not measured | | | |
 <!-- RESULTS END -->
 
-The transistor loop at every corner, from the same run (loop bench, 150 MHz, from power-up with
-vctrl at 0 V, the band chosen by the search's rule on D(v_mid)):
+The transistor loop at every corner (loop bench, 150 MHz, settle, output and step parts, commit
+d899cea). The settling part starts in the band the search's rule gives, at v_mid, with the RTL
+through d_cosim, and runs to the lock flag. The output and step parts start from the lock point
+it reached.
 
-| corner | band | lock flag (ns) | lock cycles | spe (ps) | DJ (ps pk-pk) | duty (%) | tap spacing, systematic (% of T/8) | /2 /4 errors | power (mW) | vctrl at lock (V) |
+| corner | band | lock cycles | spe (ps) | DJ (ps pk-pk) | duty (%) | tap spacing, systematic (% of T/8) | /2 /4 errors | power (mW) | vctrl at lock (V) | step n_t / n_m (match %) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 848 | 126 | 3.48 | 6.58 | 49.25-49.60 | 0.66 | 0 | 1.27 | 0.539 |
-| ss_hot | 0 | 1248 | 186 | 4.24 | 9.99 | 48.48-49.60 | 0.64 | 0 | 1.02 | 0.507 |
-| ff_cold | 2 | 701 | 104 | 2.71 | 8.43 | 49.37-50.13 | 0.68 | 0 | 1.62 | 0.562 |
-| sf_hot | 1 | 821 | 122 | 3.29 | 5.34 | 49.79-50.15 | 0.65 | 0 | 1.21 | 0.577 |
-| fs_hot | 1 | 748 | 111 | 2.74 | 8.93 | 49.24-50.18 | 0.49 | 0 | 1.22 | 0.574 |
+| tt | 1 | 108 | 1.39 | 39.3 | 48.82-50.78 | 0.94 | 0 | 1.57 | 0.530 | 91 / 89 (2.2) |
+| ss_hot | 0 | 132 | 1.97 | 40.2 | 48.92-50.94 | 0.67 | 0 | 1.25 | 0.527 | 128 / 115 (10.2) |
+| ff_cold | 3 | 60 | 0.77 | 20.7 | 49.46-50.79 | 0.89 | 0 | 2.25 | 0.625 | 134 / 164 (22.4) |
+| sf_hot | 1 | 86 | 1.67 | 29.0 | 49.62-51.23 | 0.85 | 0 | 1.51 | 0.592 | 156 / 148 (5.1) |
+| fs_hot | 1 | 126 | 1.40 | 13.0 | 48.58-49.85 | 0.67 | 0 | 1.48 | 0.522 | 182 / 182 (0.0) |
 
-Lock cycles count from the first reference edge at tap0 and include the power-up presets.
-Power is the analog core's alone. The tap spacing is the largest deviation of a stage's mean
-spacing from T/8 in the locked window with no mismatch.
+Lock cycles count from the logic's release at v_mid to the lock flag. Power is the analog
+core's alone, at 600 MHz into 100 fF. The tap spacing is the largest deviation of a stage's mean
+spacing from T/8 over the last 32 cycles of the settling part, with no mismatch. The step columns
+give the cycles a +1 % reference period step takes to settle on transistors and in the model at
+the same corner.
 
 ![lock transient](doc/plots/lock_transient_tt.png)
 
-The lock transient at tt from the same run (written by benches/plot_lock.py from the run's
-loop.raw). vctrl starts at 0 V, the presets take it to v_fast and v_mid, the gear ladder steps
-down from 32 to 1 at each sign reversal, the lock flag rises, and the bench then steps through
-/2 and /4.
+The settling part at tt from the same run (written by benches/plot_lock.py from the part's
+settle.raw). The logic releases the pump from v_mid in the band the search's rule gives, the gear
+ladder steps down from 32 to 1 at each sign reversal the logic sees, and the lock flag rises.
+D - T is the line's delay error in every reference cycle, on a scale that is linear within 20 ps.
 
 ![tuning curves](doc/plots/tuning_tt.png)
 
 The line's delay at the ends and middle of the vctrl window for each band, tt at 27 C (bands
-bench of the same run, written by benches/plot_bands.py). The search keeps the slowest band
-whose delay at v_mid (0.63 V) is below T.
+bench, commit d50bc29, written by benches/plot_bands.py from the run's log). The search keeps the
+slowest band whose delay at v_mid (0.63 V) is below T.
 
 ## What you need
 You need these tools on the machine, with `PDK_ROOT` and `HOME` set:
