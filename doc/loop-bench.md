@@ -120,73 +120,60 @@ loop_disturb. The window part at a corner is bench loop_window, for example:
 MEGDEL_SIM_JOBS caps the ngspice runs that one bench keeps going at once.
 
 ## Results
-Figures of the loop bench at 150 MHz on the schematic netlists, each from the part that prints it.
-The tt settling and step figures come from the run of commit 1b9b2d5 (`loop.py settle step`),
-where the step started from the settling part's lock point. The tt output figures come from the
-run of commit c560796 and the ff_cold figures from the run of commit 35cf4c1, where the output
-and step parts still started from the line runs' lock point (0.5280 V at tt, 0.6245 V at
-ff_cold). The ss_hot, sf_hot and fs_hot corners have not been run on these commits.
+Figures of the loop bench (`loop.py settle output step`) at 150 MHz on the schematic netlists,
+every corner, commit d899cea, each from the part that prints it. The output and step parts
+started from the settling part's own lock point.
 
-| figure | tt | ff_cold | part |
-|---|---|---|---|
-| band (search rule) | 1 | 3 | band search |
-| D(v_mid) of the bands tried (ps, T = 6666.7) | 4: 8389.7, 2: 6682.9, 1: 5807.4 | 4: 7119.2, 2: 5613.2, 3: 6442.0 | band search |
-| locked | 1 | 1 | settle |
-| lock_cycles (release to flag) | 112.0 | 60.0 | settle |
-| spe_ps | 2.44 | 1.05 | settle |
-| d_err_max_ps (last 32 cycles) | 5.24 | 4.24 | settle |
-| tap_sys_pct | 0.955 | 0.891 | settle |
-| vctrl_lock_v | 0.5297 | 0.6253 | settle |
-| dj_pp_ps | 36.0 | 20.2 | output |
-| duty_min_pct, duty_max_pct | 48.84, 50.57 | 50.02, 50.83 | output |
-| div_errors | 0 | 0 | output |
-| power_mw | 1.572 | 2.256 | output |
-| output_locked, output_lock_flag | 1, 1 | 1, 0 | output |
-| step_n_t | 120 | 154 | step |
-| step_n_m | 119 | none | step (model) |
-| step_match_pct | 0.83 | not measured | step |
+| figure | tt | ss_hot | ff_cold | sf_hot | fs_hot | part |
+|---|---|---|---|---|---|---|
+| band (search rule) | 1 | 0 | 3 | 1 | 1 | band search |
+| locked | 1 | 1 | 1 | 1 | 1 | settle |
+| lock_cycles (release to flag) | 108.0 | 132.0 | 60.0 | 86.0 | 126.0 | settle |
+| spe_ps | 1.39 | 1.97 | 0.77 | 1.67 | 1.40 | settle |
+| d_err_max_ps (last 32 cycles) | 4.34 | 3.89 | 4.07 | 3.55 | 3.08 | settle |
+| tap_sys_pct | 0.943 | 0.666 | 0.888 | 0.846 | 0.665 | settle |
+| vctrl_lock_v | 0.5296 | 0.5273 | 0.6253 | 0.5920 | 0.5223 | settle |
+| dj_pp_ps | 39.3 | 40.2 | 20.7 | 29.0 | 13.0 | output |
+| duty_min_pct, duty_max_pct | 48.82, 50.78 | 48.92, 50.94 | 49.46, 50.79 | 49.62, 51.23 | 48.58, 49.85 | output |
+| div_errors | 0 | 0 | 0 | 0 | 0 | output |
+| power_mw | 1.572 | 1.252 | 2.255 | 1.515 | 1.483 | output |
+| output_spe_ps, output_tap_sys_pct | 5.59, 1.10 | 4.81, 0.83 | 6.52, 0.97 | 6.06, 0.95 | 6.11, 0.80 | output |
+| output_locked, output_lock_flag | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | output |
+| step_n_t, step_n_m | 91, 89 | 128, 115 | 134, 164 | 156, 148 | 182, 182 | step |
+| step_match_pct | 2.2 | 10.2 | 22.4 | 5.1 | 0.0 | step |
 
-At tt the step run began 3.7 ps below T, still settling from the bias lines' start, and its
-first error was -70.3 ps. The line walked at 0.55 ps a cycle. The same bench from the line runs'
-lock point (commit c560796) began 13.3 ps above T and gave n_t = 97 against the same n_m of 119
-(doc/failures/loop-step-start-off-lock.md).
-
-At ff_cold the model's step-only set read no pulse from the detector at D/T = 0.98, 1.02 and
-1.05 in band 3, so its loop had a dead zone of about 5 % of T and drifted on the pump's charge a
-cycle, and the model part failed with no n_m. The transistor loop at the same corner locked with
-both signs in its last 32 cycles. At ff_cold the step run began 5.7 ps above T, so n_t = 154
-reads short by about 15 cycles. The output part's lock flag did not rise at ff_cold within its
-14 clk_ctl cycles from the line runs' lock point.
+At ff_cold the model walks the period step in 164 cycles where the transistors take 134, so
+step_match misses its 20 % there (doc/failures/loop-step-match.md). Note that the output part's
+DJ (13 to 40 ps) is well above the 6.6 to 10 ps the loop gave when the settling run carried the
+output path itself: the output part starts at the lock point with the tracking gear from its
+first cycle, and its figures also carry a systematic tap spacing about 0.15 % of T/8 larger than
+the settling part's.
 
 The start-up bench at tt (commit 6bf296d, the core without its output path) locked from 0 V
 (locked_from_0v = 1) in band 2, 162.3 reference cycles from the reset release to the lock flag,
-with D - T within 9.3 ps after the flag. The model with the RTL counted 142, so lock_match_pct is
-12.5 %. Note that the logic's own search on transistors chose band 2, whose D(v_mid) the loop
-bench's line runs put 16 ps above T, while the loop bench chose band 1. The line runs read the
-closed loop's D about 15 ps long, as for the lock point, so a band that lies that close to T at
-v_mid can be judged differently by the two.
+with D - T within 9.3 ps after the flag. Note that the logic's own search on transistors chose
+band 2, whose D(v_mid) the loop bench's line runs put 16 ps above T, while the loop bench chose
+band 1. The v_mid preset settles about 6 mV above v_mid, where band 2 is shorter than T, so a
+band that lies that close to T at v_mid can be judged differently by the two.
 
 ## Cost
-CPU-minutes of each ngspice run, as the bench prints them at the end of its log (one thread a
-run), from the runs named under Results. Other work ran on the same machine at the same time.
+CPU-minutes of each ngspice run of the loop bench, as it prints them at the end of its log (one
+thread a run), commit d899cea. Other work ran on the same machine at the same time.
 
-| run | tt | ff_cold |
-|---|---|---|
-| band search, 3 line runs | 2.6 | 3.2 |
-| lock point, 2 line runs | left out (1.9 at commit c560796) | 2.0 |
-| settling part, 8 clk_ctl cycles after the flag | 13.4 | 8.0 |
-| output part | 9.4 (commit c560796) | 10.5 |
-| step part | 13.0 | 19.7 |
-| model's step-only block runs | 1.3 | 2.1 |
-| total | 39.7 | 45.4 |
+| run | tt | ss_hot | ff_cold | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| band search, 3 or 4 line runs | 2.4 | 3.1 | 2.4 | 2.2 | 2.2 |
+| settling part, 8 clk_ctl cycles after the flag | 11.5 | 12.5 | 7.3 | 8.8 | 12.5 |
+| output part | 8.2 | 6.9 | 9.6 | 7.1 | 7.0 |
+| step part | 11.2 | 13.5 | 16.6 | 16.8 | 19.1 |
+| model's step-only block runs | 2.1 | 1.8 | 2.4 | 1.9 | 2.1 |
+| total | 35.3 | 37.8 | 38.4 | 36.7 | 42.9 |
 
-The tt settling part took 15.8 CPU-minutes with 18 clk_ctl cycles after the flag (commit
-c560796). The step part from the line runs' lock point took 13.1 at tt (commit c560796). With
-the settling part in the bench, the lock point comes from it and the two line runs are left out,
-which saves about 2 CPU-minutes. The step run is set by n_t and the settling run by lock_cycles,
-so neither can be cut further without a shorter window than the specification's. Both the
-30 CPU-minute budget a corner and the 15 CPU-minute bound on one run are missed
-(doc/failures/loop-cpu-budget.md).
+The step run is set by n_t and the settling run by lock_cycles, so neither can be cut further
+without a shorter window than the specification's. Both the 30 CPU-minute budget a corner and
+the 15 CPU-minute bound on one run are missed (doc/failures/loop-cpu-budget.md).
+
+The start-up bench at tt, commit 6bf296d:
 
 | run at tt | CPU-minutes |
 |---|---|
