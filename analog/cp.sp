@@ -143,7 +143,12 @@ Xhg hi_ok ibias vss vss sg13_lv_nmos w=1.58u l=4u
 * preset follower
 Xst1 v_fast p0b tgt vdd sg13_lv_pmos w=1u l=0.13u
 Xst2 v_mid preset0 tgt vdd sg13_lv_pmos w=1u l=0.13u
-Xqb1 qb0 vcp vdd vdd sg13_lv_pmos w=2.5u l=4u
+* Take the tail's bias from ibias through its own switched mirror, not from vcp, which settles
+* on about 1 pF of cascode gates with 1 uA and held the tail off for 200 ns after power-up.
+Xqr qr ibias vss vss sg13_lv_nmos w=2u l=2u
+Xqrs qp pre_enb qr vdd sg13_lv_pmos w=1u l=0.13u
+Xqp qp qp vdd vdd sg13_lv_pmos w=0.6u l=1u
+Xqb1 qb0 qp vdd vdd sg13_lv_pmos w=1.2u l=1u
 Xqb2 qb pre_enb qb0 vdd sg13_lv_pmos w=1u l=0.13u
 Xqb3 qb qb vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xqb4 qb pre_enb vss vss sg13_lv_nmos w=0.5u l=0.13u

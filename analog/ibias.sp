@@ -23,16 +23,13 @@ Xmb3 v_fast pg vdd vdd sg13_lv_pmos w=10u l=1u m=8 ; 4 I_P into the string
 Xmb4 ibias pg vdd vdd sg13_lv_pmos w=10u l=1u m=4  ; 2 I_P into the unit diode
 
 * start-up of the PTAT core
-Xmpsd px pg vdd vdd sg13_lv_pmos w=10u l=1u m=8
-Xmpk1 px ibias pk1 vss sg13_lv_nmos w=2u l=2u
-Xmpk2 pk1 ibias pk2 vss sg13_lv_nmos w=2u l=2u
-Xmpk3 pk2 ibias pk3 vss sg13_lv_nmos w=2u l=2u
-Xmpk4 pk3 ibias pk4 vss sg13_lv_nmos w=2u l=2u
-Xmpk5 pk4 ibias pk5 vss sg13_lv_nmos w=2u l=2u
-Xmpk6 pk5 ibias pk6 vss sg13_lv_nmos w=2u l=2u
-Xmpk7 pk6 ibias pk7 vss sg13_lv_nmos w=2u l=2u
-Xmpk8 pk7 ibias vss vss sg13_lv_nmos w=2u l=2u
-Xmpst ng px vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+* Hold px low with a capacitor and a weak fixed pull-down. With an ibias-gated pull-down, the
+* drain junction of Xmpsd coupled px up with the supply ramp while ibias was still off, and the
+* core stayed off for about 250 ns after the ramp.
+Xmpsd px pg vdd vdd sg13_lv_pmos w=10u l=1u m=4
+Xcpx px vss cap_cmim w=10u l=10u
+Xmppd px vdd vss vss sg13_lv_nmos w=0.15u l=40u
+Xmpst ng px vdd vdd sg13_lv_pmos w=0.3u l=2u   ; weak kick: pg carries ~3.5 pF, and l=0.13u overshot v_fast to 1.05 V
 
 * level string
 Xrt   vdd v_fast vss rppd w=0.5u l=52.76u b=1
