@@ -61,6 +61,15 @@ xir ibr vfr vmr vsr vddr 0 ibias
 vpr vddr prd 0
 xpr prd ibr 0 0 sg13_lv_nmos w=2u l=2u
 
+* pump, bias and loop capacitor on a 100 ns supply ramp with no initial condition; the pins
+* follow the ramp as the logic's buffers do in reset (preset 01, gear 11, icp 01, band 4)
+vdc vddc 0 pwl(0 0 100n {vdd})
+xic ibc vfc vmc vsc vddc 0 ibias
+bpc pc0 0 v = v(vddc)
+bgc gc 0 v = v(vddc)
+xpc 0 0 gc gc gc 0 0 0 gc pc0 0 ibc vfc vmc vsc vcc vddc 0 cp
+xlc vcc 0 lf
+
 .option method=trap gminsteps=0
 .control
 set num_threads=1
@@ -85,6 +94,10 @@ set vdd = "$&vddv"
 set vmid = "$&vmid"
 set vs = "$&vs"
 set vf = "$&vf"
+let vc_cold = vf - 0.05
+let vc_half = vf/2
+set vcold = "$&vc_cold"
+set vhalf = "$&vc_half"
 let vbot = vs - 0.02
 let vtop = vf + 0.02
 let vstep = (vtop - vbot)/18
@@ -244,6 +257,17 @@ echo "startup_ibias_ua = $&su_ib_ua"
 echo "startup_v_fast_v = $&su_vf"
 echo "startup_v_mid_v = $&su_vm"
 echo "startup_v_slow_v = $&su_vs"
+
+* preset from a cold supply ramp: time after the ramp until vctrl first comes within 50 mV of
+* v_fast, and until it is half way; the cold level 300 ns after the ramp
+meas tran tcold when v(vcc)=$vcold rise=1
+let cold_ns = (tcold - 100n)*1e9
+echo "preset_cold_ns = $&cold_ns"
+meas tran cold_half when v(vcc)=$vhalf rise=1
+let half_ns = (cold_half - 100n)*1e9
+echo "preset_cold_half_ns = $&half_ns"
+meas tran cold_vf find v(vfc) at=400n
+echo "preset_cold_v_fast_v = $&cold_vf"
 
 * clamps
 meas tran clo min v(vc) from=400n to=1300n
