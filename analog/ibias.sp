@@ -29,7 +29,7 @@ Xmb4 ibias pg vdd vdd sg13_lv_pmos w=10u l=1u m=4  ; 2 I_P into the unit diode
 Xmpsd px pg vdd vdd sg13_lv_pmos w=10u l=1u m=4
 Xcpx px vss cap_cmim w=10u l=10u
 Xmppd px vdd vss vss sg13_lv_nmos w=0.15u l=40u
-Xmpst ng px vdd vdd sg13_lv_pmos w=0.3u l=2u   ; weak kick: pg carries ~3.5 pF, and l=0.13u overshot v_fast to 1.05 V
+Xmpst ng px vdd vdd sg13_lv_pmos w=0.3u l=1u   ; l=2u came up too late at ss_hot, and l=1u already peaks v_fast at 1.13 V at ff_cold
 
 * level string
 Xrt   vdd v_fast vss rppd w=0.5u l=52.76u b=1
