@@ -148,7 +148,7 @@ Xst2 v_mid preset0 tgt vdd sg13_lv_pmos w=1u l=0.13u
 Xqr qr ibias vss vss sg13_lv_nmos w=2u l=2u
 Xqrs qp pre_enb qr vdd sg13_lv_pmos w=1u l=0.13u
 Xqp qp qp vdd vdd sg13_lv_pmos w=0.6u l=1u
-Xqb1 qb0 qp vdd vdd sg13_lv_pmos w=0.95u l=1u  ; the tail of the vcp-biased follower, about 0.24 mA
+Xqb1 qb0 qp vdd vdd sg13_lv_pmos w=0.95u l=1u  ; the tail current it had from vcp, about 0.24 mA
 Xqb2 qb pre_enb qb0 vdd sg13_lv_pmos w=1u l=0.13u
 Xqb3 qb qb vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xqb4 qb pre_enb vss vss sg13_lv_nmos w=0.5u l=0.13u

@@ -81,12 +81,20 @@ from the preset decode, so while a preset is active both clamps read "stop" and 
 idle.
 
 ## Preset
-A single-stage follower of about 0.7 mA drives vctrl to v_fast (preset 01 or 11) or to v_mid
-(preset 10) at about 35 mV/ns on 20 pF. It reaches vctrl through a PMOS series switch. When off,
-its output and its tail node are held at `dump`, so the switch has no voltage across it, the
-tail draws nothing and no node of the follower drifts against vctrl after a release. Its input
-pair has few fingers, so it draws little channel charge from the level string at turn on.
-The follower settles up to 9 mV from its level (see "Open items").
+A single-stage follower with a tail of about 0.25 mA drives vctrl to v_fast (preset 01 or 11) or
+to v_mid (preset 10). It reaches vctrl through a PMOS series switch. When off, its output and its
+tail node are held at `dump`, so the switch has no voltage across it, the tail draws nothing and
+no node of the follower drifts against vctrl after a release. Its input pair has few fingers, so
+it draws little channel charge from the level string at turn on. The follower settles up to 9 mV
+from its level (see "Open items").
+
+The tail takes its bias from `ibias` through its own mirror (Xqr, Xqp, Xqb1), which a PMOS
+switch turns on only while a preset is asserted. It does not use vcp, the pump's cascode bias,
+because vcp sits on about 1 pF of cascode gates fed by about 1 uA and comes up some 200 ns after
+`ibias` does. At power-up the logic holds preset 01 while the supply ramps, so the follower
+starts to drive vctrl as soon as the threshold core of `ibias` runs, before the PTAT core and
+the levels have settled. vctrl then follows v_fast as the level settles
+(doc/failures/startup-preset-stall.md).
 
 ## Bias reference and levels
 The unit diode (sg13_lv_nmos w=2u l=2u, node `ibias`) takes the sum of two currents, about 65 %
@@ -96,6 +104,18 @@ and 35 % of the total. A threshold-referenced core holds a PMOS Vsg across an rp
 corners, because Vsg does not follow the rppd corner. The mix spans 5.43 uA (ss_hot) to
 6.52 uA (ff_cold). Each core has its own start-up
 circuit, which is off in operation.
+
+The PTAT core starts through a PMOS (Xmpst, l=1u) that feeds its NMOS diode while the sense
+node `px` is low. `px` is pulled up by a copy of the PTAT current (Xmpsd, 2 I_P) and held down by
+a fixed weak NMOS (w=0.15u l=40u) and 150 fF of cap_cmim. The capacitor matters at power-up,
+because the drain junction of Xmpsd in its n-well couples `px` up with the supply ramp. The PTAT
+gate node `pg` carries about 3.5 pF of PMOS gates and settles with a time constant of about
+100 ns, so the kick trades speed against overshoot. In a deck of the pump, bias, loop capacitor
+and dlbias on a 100 ns ramp, with l=1u, v_fast peaked at 1.01 V (tt), 0.89 V (ss_hot) and
+1.13 V (ff_cold), was about 0.85 V at all three 210 ns after the ramp, and was within 3.5 % of
+its level 300 ns after it. With l=2u the peaks were about 0.1 V lower, but vctrl came within
+50 mV of v_fast only 140 ns after the ramp at ss_hot. The cp bench prints v_fast 300 ns after
+the ramp at every corner (preset_cold_v_fast_v).
 
 The levels come from an rppd string from vdd with 4 I_P injected at its top node through Rt:
 
@@ -223,13 +243,18 @@ would mend all three. These cases are listed as open rather than kept as rows.
 These figures come from the cp bench at commit 46f6d0f, one run at each crossing.
 
 ## Open items
-The preset follower settles up to 7.7 mV below v_fast (ss_hot) and up to 8.8 mV above v_mid
-(ff_cold) against +-3 mV, so vctrl never comes within 3 mV inside the bench's windows and the
-settling rows read the whole window (99 ns, and 299 ns from 0 V except at ff_cold).
-The error is the single stage's systematic offset, negative at v_fast and positive at v_mid at
-every corner. Longer pair and load devices, a different tail current and a cross-coupled load
-were tried and none met the row (doc/failures/cp-preset-follower-gain.md). The next step is a
-two-stage follower or a slow trim loop after the fast preset.
+The preset follower settles up to 11.0 mV below v_fast (ss_hot) and up to 7.3 mV above v_mid
+(ff_cold) against +-3 mV (cp bench, PUCOMMIT), so vctrl never comes within 3 mV
+inside the bench's windows and the settling rows read the whole window (99 ns, and 299 ns from
+0 V). The error is the single stage's systematic offset, negative at v_fast and positive at
+v_mid at every corner. Longer pair and load devices, a different tail current and a
+cross-coupled load were tried (doc/failures/cp-preset-follower-gain.md), and then a two-stage
+follower with a Miller capacitor (doc/failures/cp-preset-two-stage.md). None met the rows. The
+two-stage follower overshot and kicked v_fast through the pair's common source, and the single
+stage itself needs about 44 ns to come within 10 mV of v_fast after the 0.45 V step at tt, so
+preset_settle is out of its reach even without the offset. The next step is a level that the
+follower's input cannot kick (a buffered level or a first stage whose common source stays
+still), or a trim loop that leaves the fast path alone.
 
 The charge per tracking cycle now meets its row at every corner, but sf_hot keeps only 0.3 % of
 margin (24.7 %). What remains comes from the steering gates' own charge and from the dump

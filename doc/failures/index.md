@@ -77,3 +77,5 @@ pending list (signoff/pending).
 | [Tracking current too small for the jitter measured at the detector](cp-track-step-jitter.md) | cp | model, cp |
 | [A block run started without the kit's device models](model-spiceinit-race.md) | benches | model |
 | [Cells bench took six to seven CPU-minutes a corner](cells-bench-cost.md) | cells bench | cells |
+| [The v_fast preset stalled for 250 ns after the supply ramp](startup-preset-stall.md) | ibias, cp | cp, startup, model |
+| [A two-stage preset follower overshot and kicked its own level](cp-preset-two-stage.md) | cp | cp |
