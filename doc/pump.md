@@ -244,7 +244,7 @@ These figures come from the cp bench at commit 46f6d0f, one run at each crossing
 
 ## Open items
 The preset follower settles up to 11.0 mV below v_fast (ss_hot) and up to 7.3 mV above v_mid
-(ff_cold) against +-3 mV (cp bench, PUCOMMIT), so vctrl never comes within 3 mV
+(ff_cold) against +-3 mV (cp bench, commit 6b277dd), so vctrl never comes within 3 mV
 inside the bench's windows and the settling rows read the whole window (99 ns, and 299 ns from
 0 V). The error is the single stage's systematic offset, negative at v_fast and positive at
 v_mid at every corner. Longer pair and load devices, a different tail current and a
