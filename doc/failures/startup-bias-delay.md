@@ -6,11 +6,13 @@ but vctrl stays below 25 mV until about 300 ns and reaches v_fast only at about 
 lock flag comes 194 reference cycles after the reset release. The loop model with the RTL at
 the same corner counts 150, so lock_match_pct = 23 % against the own row's 20 %.
 
-**Cause:** not traced to a device yet. The preset follower runs from the bias, whose start-up this
-run does not record, and the pump's own bench lists the preset from 0 V as slow (preset_from_zero).
-The model's preset starts slewing at once, so it leaves out about 37 cycles.
+**Cause:** the start-up of ibias's PTAT core and the preset follower's tail, which took its bias
+from vcp (doc/failures/startup-preset-stall.md). The model's preset started slewing at once, so it
+left out about 37 cycles.
 
-**Fix:** open. Either the preset moves vctrl from power-up at once, or the model counts the
-delay (the cold-start budget of 200 cycles is the model's row).
+**Fix:** both. The model carries the bias's start after power-up, measured by a block run at the
+corner (preset.powerup_delay_s), and the logic bench holds clk_ctl until the model's line runs
+(doc/failures/logic-search-before-bias-start.md). The circuit fix in ibias and the pump brings
+that delay from 253 ns to 17 ns at tt and 24 ns at ss_hot (model bench, commit 6b277dd).
 
 **Shown by:** the start-up bench at tt, lock_cycles, model_lock_cycles and lock_match_pct.
