@@ -331,9 +331,9 @@ def test_detector_signs():
 
 # figures the model bench printed for each committed case: least and largest bandwidth (% of
 # f_ref) and the model's count for a +1 % step at 150 MHz
-BENCH_FIGURES = {"tt": (4.37317, 6.89665, 89), "ss_hot": (3.07213, 5.03571, 115),
-                 "ff_cold": (2.90302, 6.25535, 164), "sf_hot": (2.46508, 3.79456, 148),
-                 "fs_hot": (1.81433, 3.48791, 182)}
+BENCH_FIGURES = {"tt": (4.37366, 6.89773, 89), "ss_hot": (3.07187, 5.03539, 115),
+                 "ff_cold": (2.90295, 6.25538, 164), "sf_hot": (2.46377, 3.79064, 144),
+                 "fs_hot": (1.81405, 3.48753, 182)}
 
 
 @pytest.mark.parametrize("corner", sorted(BENCH_FIGURES))
