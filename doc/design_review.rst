@@ -15,8 +15,8 @@ part that shows it is not built or not yet run. Tests and rows are named as in
 signoff/megdel.toml (bench, then row or figure), cocotb cases as cases of the logic bench, and
 pending items by their key in signoff/pending.
 
-Figures quoted in the status column come from the sign-off run of commit bccb1dd (the README
-gives that run's table).
+Figures quoted in the status column name the bench and the commit of the run that made them.
+Where a status names no run, the row it cites is the one signoff judges in every whole run.
 
 Plan review (DR1 to DR9)
 ------------------------
@@ -41,8 +41,12 @@ Plan review (DR1 to DR9)
      - model bench, row cold_start (model.lock_cycles at 75, 100, 125 and 150 MHz, every
        corner). logic bench, cold-start cases at the same references. startup bench at tt
        (lock transient).
-     - partly answered. The transistor loop locked at every corner with the ladder (lock flag
-       at 701 to 1248 ns). The cold_start row is open until the model bench runs.
+     - answered. The model bench's cold start with the RTL, band search included, locks
+       within 173 reference cycles at every corner (worst of 75, 100, 125 and 150 MHz,
+       ss_hot; row cold_start; model bench, commit 6b277dd). The transistor loop with the
+       RTL locks at every corner from preset codes in 60 to 132 cycles (loop bench, settling
+       part, commit d899cea), and from power-up at tt in 121.3 cycles (startup bench, commit
+       6b277dd).
    * - DR2 lock parks at the fast rail
      - ss_hot, 1.14 V. Lock sits within 0.12 V of a rail, outside the pump's compliance, and
        the line gain there halves the bandwidth below 1/60.
@@ -52,8 +56,10 @@ Plan review (DR1 to DR9)
      - cp bench, row dr2_cp_balance (up and dn within 10 % over the window, every gear, every
        corner). bands bench, band edges at both temperatures. loop bench, vctrl_lock_v. model
        bench, Kdl at the lock point (rows bandwidth_low, bandwidth_high).
-     - partly answered. Balance 6.9 % worst (ff_cold), vctrl at lock 0.507 to 0.577 V. Kdl in
-       the model is open until the model bench runs.
+     - answered. Balance 8.0 % worst (cp bench, fs_hot, commit 25ee0b4), vctrl at lock 0.527
+       to 0.625 V (loop bench, commit d899cea), and the model's line gain is measured at the
+       lock point of each band, with bandwidths of 1.81 to 6.90 % of the reference over the
+       corners (model bench, commit 6b277dd).
    * - DR3 tap0 and tap8 have different edges
      - tt, 150 MHz. tap0 comes from rx with fast edges, so stage 1 is off by 60 to 120 ps and
        DJ, duty, tap spacing and static phase error fail with no mismatch.
@@ -63,8 +69,10 @@ Plan review (DR1 to DR9)
      - loop bench, row dr3_tap_spacing_systematic (tt) and rows static_phase_error and dj
        (every corner). bands bench, tap_sys_150_pct and tap_sys_75_pct (every corner). taps
        bench, row tap_spacing.
-     - partly answered. 0.66 % of T/8 at tt in the locked loop. The bands figures are open
-       until the bands bench prints them, and the taps bench is not built (pending taps).
+     - partly answered. Systematic spacing 0.943 % of T/8 at tt in the locked loop (loop
+       bench, settling part, commit d899cea) and at most 0.994 % in the bands bench at every
+       corner and both temperatures (commit d50bc29). The taps bench is not built (pending
+       taps).
    * - DR4 harmonic detector samples taps on their edges
      - Steady lock at 150 MHz. Taps sampled on their own edges read as harmonic lock, raise
        loss of lock and pick wrong bands. At 40 % duty a level check flags every correct lock.
@@ -73,8 +81,10 @@ Plan review (DR1 to DR9)
        only, using taps at least T/8 from the sampling instant.
      - cells bench, row tsamp_samples (every corner). logic bench, harmonic cases with sampling
        jitter at 40 and 60 % duty and a forced start at 2T.
-     - partly answered. The samplers read right at every corner. The logic cases are open
-       until the logic bench runs (pending fault_harmonic).
+     - answered. The samplers read right at every corner with no glitch (cells bench, rows
+       tsamp_samples and tsamp_glitches). The logic bench's harmonic cases at 40 and 60 %
+       duty with 150 ps sampling jitter lock in 119 cycles and hold 4000, and the forced
+       start at 2T locks at D = T (commit 4881835).
    * - DR5 detector reset rule inverted
      - pd bench, 2 ps offset. A reset that releases after the latches' set loses the pulse, and
        one that asserts before the set makes it shorter than T/2.
@@ -83,8 +93,9 @@ Plan review (DR1 to DR9)
        every corner.
      - pd bench, rows dr5_reset_release, dr5_reset_assert, pd_sign and pd_width_min (every
        corner). Fault tests/faults/pd_no_assert_delay.patch must fail pd_width_min.
-     - answered. Release margin 43.5 ps worst (ff_cold), assertion margin 51.47 ps worst
-       (sf_hot), and the fault was caught.
+     - answered. Release margin 38.6 ps worst (ff_cold) and assertion margin 31.2 ps worst
+       (sf_hot) at 2 ps offsets, every corner (pd bench, commit c98b08a), and the planted
+       fault gives a shortest pulse of 47.56 % of T at tt.
    * - DR6 the logic's clock comes from the line it controls
      - Power-up with vctrl at 0 V, or a reference stopped high. The line is dead, so clk_ctl
        is dead and the logic never presets, and a held dn pulse drains vctrl while lock shows.
@@ -95,9 +106,11 @@ Plan review (DR1 to DR9)
        cells bench, rows cklos_time_low, cklos_time_high, cklos_no_false_loss and
        cklos_recover (every corner). logic bench, reference stopped high and low for 2 us and
        restored.
-     - partly answered. The loop bench locked from vctrl = 0 V at tt, and the clock-loss rows
-       hold at every corner. The reference-stop cases are open until the logic bench runs, and
-       a transistor case has no bench yet (pending fault_ref_stop).
+     - partly answered. The start-up bench locks from a supply ramp with no initial
+       condition at tt (locked_from_0v = 1), the clock-loss rows hold at every corner, and
+       the logic bench relocks after the reference is stopped high or low for 2 us in 112
+       cycles with /4 kept. The transistor case of the reference stop is not built (pending
+       fault_ref_stop).
    * - DR7 nothing holds vctrl inside the benched window
      - A reference 3 % below f_low at ff_cold. Acquisition pulls vctrl out of the benched
        range, lock is set at an unmeasured point, and past 1.5T the detector's sign inverts.
@@ -106,8 +119,9 @@ Plan review (DR1 to DR9)
        clamps and the model's D(v) ends there.
      - cp bench, rows dr7_clamp_low and dr7_clamp_high (every corner). logic bench, cases at
        0.97 f_low (60 % duty) and 1.03 f_high (range_err set, lock never set).
-     - partly answered. The clamps stop within 11.78 mV below v_slow and 14.47 mV above v_fast.
-       The range cases are open until the logic bench runs (pending fault_range_edges).
+     - partly answered. The clamps hold within their rows at every corner (cp bench), and
+       the logic bench flags 0.97 f_low at 60 % duty and 1.03 f_high with range_err and no
+       lock. The transistor cases are not built (pending fault_range_edges).
    * - DR8 bandwidth window not budgeted over the range
      - tt, 75 MHz. With a pump current inverse to the band delay the bandwidth reaches 5.7 to
        8.8 % of f_ref, and at 150 MHz on the flat part of the tuning curve it falls below 1/60.
@@ -116,8 +130,10 @@ Plan review (DR1 to DR9)
        .noise, scaled by icp.
      - model bench, rows bandwidth_low and bandwidth_high (75, 100, 125 and 150 MHz, every
        corner). cp bench, rows cp_track_b0 and cp_track_b7.
-     - partly answered. The tracking DAC is built. Band 7 reads 121 nA at fs_hot against 90 to
-       110 nA (pending cp_track_b7). The bandwidth rows are open until the model bench runs.
+     - answered. The tracking DAC is 1.3 times the plan's current, for the jitter measured
+       at the detector (doc/failures/cp-track-step-jitter.md). The bandwidth lies between
+       1.81 % (fs_hot) and 6.90 % (tt) of the reference at every corner (model bench, commit
+       6b277dd), and cp_track_b0, cp_track_b7 and cp_icp_x4 hold at every corner.
    * - DR9 starving-device mismatch spends the tap-spacing budget
      - taps bench, 30 samples. With L = 0.26 um the spacing sigma is about 1.2 %, and the 4 %
        row fails in about one run in five.
@@ -149,7 +165,8 @@ Second review (cases 1 to 5)
        limit.
      - logic bench, lock hold of at least 1e5 reference cycles with sigma at both ends of the
        permitted delta/sigma (0.13 and 0.58).
-     - open. Shown once the logic bench runs (pending review2_case1).
+     - answered. The logic bench holds lock for 100 000 reference cycles with sigma at both
+       ends of the permitted delta/sigma, with no drop (commit 4881835).
    * - 2 harmonic detector blind below d T
      - Rising-edge latches read every D < T alike, so at 75 MHz on fast silicon the first
        search step can sit below d T and the search rejects a legal reference.
@@ -158,8 +175,8 @@ Second review (cases 1 to 5)
        too short for every D below 4dT/3.
      - cells bench, row tsamp_samples (shl and shs read 00 at T, 01 at 0.5T, 11 at 1.5T).
        logic bench, case 2.
-     - partly answered. The sampler reads right at every corner. The search's use of shs is
-       open until the logic bench runs (pending review2_case2).
+     - answered. The sampler reads right at every corner, and the logic bench's case 2 locks
+       after 143 cycles (commit 4881835).
    * - 3 top gear too weak for the cold-start budget
      - Gear 32 as 32 times band 7's tracking current is 3.2 uA, and the 75 MHz acquisition
        takes about 195 cycles.
@@ -168,8 +185,9 @@ Second review (cases 1 to 5)
        tracking gear follows the band.
      - cp bench, rows cp_gear32, cp_gear8 and cp_gear2 (every corner). model bench, row
        cold_start at 75 MHz in band 7.
-     - partly answered. The pump's gears are built and benched. The cold start is open until
-       the model bench runs (pending review2_case3).
+     - answered. The gears hold their rows at every corner (cp bench), and the cold start at
+       75 MHz in band 7 locks within the budget at every corner (model bench, row
+       cold_start, commit 6b277dd).
    * - 4 band 0 at v_mid rejects a legal 150 MHz reference
      - On slow, hot silicon D_mid(0) can exceed 6.67 ns while D_min(0) does not, so the search
        reports above range.
@@ -178,8 +196,9 @@ Second review (cases 1 to 5)
        that D_mid(0) < T.
      - bands bench, row band0_mid_below_t (every corner, both temperatures). logic bench,
        case 4.
-     - partly answered. D_mid(0) is 5.954 ns worst (ss_hot, -40 C) against 6.667 ns. The rule
-       is open until the logic bench runs (pending review2_case4).
+     - answered. D_mid(0) is 6.25 ns worst (ss_hot, -40 C; bands bench, commit d50bc29)
+       against 6.667 ns, and the logic bench's case 4 releases in band 0 and locks after 143
+       cycles (commit 4881835).
    * - 5 a reference loss resets the divide ratio
      - After a 2 us reference gap a system set up for /4 gets /1, because `lost` resets the
        logic.
@@ -188,7 +207,9 @@ Second review (cases 1 to 5)
        icp and the forced band.
      - logic bench, reference stopped for 2 us with /4 written. Fault
        tests/faults/logic_lost_resets_div.patch must fail logic_failures.
-     - open. Shown once the logic bench runs (pending review2_case5).
+     - answered. The logic bench keeps a written /4 through a 2 us reference stop (commit
+       4881835), and the planted fault tests/faults/logic_lost_resets_div.patch fails
+       logic_failures with 2 failed cases.
 
 Review of the first loop and the next stages (DR10 to DR21)
 -----------------------------------------------------------
@@ -211,7 +232,10 @@ Review of the first loop and the next stages (DR10 to DR21)
        and the band capacitors are re-tuned. The detector and combiner join the mismatch run.
      - pd bench, figure decision_offset_ps and its mismatch samples at tt (worst within 15 ps).
        taps bench, mismatch rows for the detector's offset and the duty (later stage).
-     - open. Shown by the pd bench with the new input, then by the taps bench's mismatch rows.
+     - partly answered. Every tap input is the standard one (2.8 um2). Over 16 mismatch
+       samples at tt the detector's decision offset is 16.1 ps worst at 150 MHz and 26.4 ps
+       at 75 MHz against 15 ps (pd bench by hand, commit 47e55a1; pending dr10_pd_mismatch).
+       The taps bench with its mismatch rows is not built.
    * - DR11 band bits are the band capacitors' return
      - fs_hot, band 7, 75 MHz, bits from sg13g2_buf_2 through 21 fF. The bit lines ripple 40
        to 69 mV and the systematic spacing rises from 0.29 % to 1.53 %.
@@ -219,7 +243,9 @@ Review of the first loop and the next stages (DR10 to DR21)
      - Each stage drives its own band capacitors from local bit inverters on the analog supply.
        Benches drive the bits through the logic's own output cell.
      - bands bench, tap_sys_150_pct and tap_sys_75_pct, each within 1 % at every corner.
-     - open. Shown by the bands bench with the real drive.
+     - answered. With local bit inverters and the bits driven by sg13g2_buf_2, the
+       systematic spacing is at most 0.994 % of T/8 at 150 MHz and 0.853 % at 75 MHz at
+       every corner and both temperatures (bands bench, commit d50bc29).
    * - DR12 detector bench drives both rates with one band's edges
      - The pd bench feeds every condition through a band-3 stage, while at 75 MHz the line
        runs in band 6 or 7 with edges 2.7 times slower.
@@ -228,7 +254,9 @@ Review of the first loop and the next stages (DR10 to DR21)
        vctrl found in the deck.
      - pd bench, rows pd_sign, pd_width_min, pd_width_max, dr5_reset_release,
        dr5_reset_assert and the small_* figures (every corner).
-     - open. Shown by the pd bench so driven.
+     - answered. The pd bench drives 75 MHz with band 7 edges and 150 MHz with the band the
+       search chooses, at the corner's lock vctrl, and every pd row holds at every corner
+       (commit c98b08a).
    * - DR13 samplers change on the edge that clocks the logic
      - fs_hot. su and sd change 266 to 345 ps after clk_ctl rises, so logic capturing them on
        that edge behind a clock tree of similar delay has a hold race that timing misses.
@@ -237,7 +265,10 @@ Review of the first loop and the next stages (DR10 to DR21)
        constraints take the samplers' timing as input delays.
      - cells bench, tsamp_clk_q_min_ps and tsamp_clk_q_max_ps (every corner). flow, row
        logic_hold_slack with those input delays (later stage). loop bench with the RTL.
-     - open. Shown by the cells bench figures, then by the flow's hold slack.
+     - partly answered. The logic captures on clk_ctl's falling edge, and the samplers'
+       outputs settle 175 to 400 ps after its rising edge (cells bench, tsamp_clk_q figures,
+       commit 44e734d). The flow's hold check with those input delays is a later stage
+       (pending flow).
    * - DR14 start-up run and reference drive claim more than they show
      - The loop bench starts from an operating point with vctrl forced to 0 V, so cklos and
        the bias are already running, and ref_in has ideal 100 ps edges.
@@ -245,7 +276,9 @@ Review of the first loop and the next stages (DR10 to DR21)
      - Ramp the supply from 0 V with no initial conditions. Drive ref_in through about 1 kOhm
        with 1 ns edges in every bench.
      - startup bench at tt (row dr6_startup_vctrl_zero). The reference source of every bench.
-     - open. Shown by the startup bench so driven.
+     - answered. Every bench drives ref_in through 1 kOhm with 1 ns edges, and the start-up
+       bench ramps both supplies from 0 V with no initial condition, locking at tt (commit
+       6b277dd).
    * - DR15 sign-off loop runs do not fit CI
      - The core simulates 25 to 28 ns a minute. One transient per corner needs 86 to 104
        minutes at ss_hot, and five corners 370 to 450 CPU-minutes.
@@ -254,7 +287,9 @@ Review of the first loop and the next stages (DR10 to DR21)
        codes with a phase error, the step and the 200-step window from a lock point).
      - loop bench, settling, step and window parts. The CI duration and each bench's
        CPU-minutes, stated in the README. Pending loop_window_step until the window part runs.
-     - open. Shown by a whole CI run within its time.
+     - partly answered. The loop bench runs its settling part, then the output and step
+       parts side by side from the settling part's lock point; every run is under 30 CPU-
+       minutes, but a corner takes 40 to 45 CPU-minutes against its 30 (pending ci_budget).
    * - DR16 a reference well below range is never flagged
      - tt, 37.5 MHz. Band 7's D(v_mid) lies below d T, the detector says dn every cycle,
        vctrl sits at the v_fast clamp, neither range rule applies and range_err stays clear.
@@ -264,7 +299,9 @@ Review of the first loop and the next stages (DR10 to DR21)
        detector covers D from 0.4T to 1.6T at 40, 50 and 60 % duty.
      - logic bench, row below_range and the below-range cases at 37.5 MHz (50 % duty) and
        0.97 f_low (60 % duty).
-     - open. Shown once the logic bench runs.
+     - answered. The logic bench flags 37.5 MHz at 50 % duty and 0.97 of the lowest
+       reachable reference at 60 % duty with range_err after 283 and 288 cycles, lock never
+       set (row below_range, commit 4881835).
    * - DR17 step match not measurable as defined
      - A +1 % step is one-sided for 126 to 167 cycles, so the 64-sample loss-of-lock rule
        restarts the ladder. The pump adds 117 to 217 aC a cycle one way, which the model lacks.
@@ -273,7 +310,10 @@ Review of the first loop and the next stages (DR10 to DR21)
        signed charge per cycle from up-only and dn-only trains.
      - loop bench, step part, row step_match (every corner). cp bench, signed charge figures
        from up-only and dn-only trains.
-     - open. Shown by the step part of the loop bench with the model beside it.
+     - partly answered. The test register holds the tracking gear and masks loss of lock,
+       and the model carries the signed charge per cycle. step_match is 2.2 % at tt, 10.2 %
+       at ss_hot, 5.1 % at sf_hot and 0.0 % at fs_hot, but 22.4 % at ff_cold (loop bench,
+       step part, commit d899cea; pending step_match).
    * - DR18 drawn detector's offset row and fault
      - The locked row rejects a wrong decision at 2 ps, so a 3 ps layout-offset row would pass
        a failing layout, and a fault that moves a wire to another metal changes no decision.
@@ -292,7 +332,11 @@ Review of the first loop and the next stages (DR10 to DR21)
        declared on counted sign reversals or on windows sized from the transistor dither.
      - model bench, row cold_start. startup bench at tt, own row comparing the model's
        release-to-lock count with the transistors'. logic bench, cold-start cases.
-     - open. Shown by the startup bench's comparison and the cold_start row.
+     - answered. The model carries the bias lag and the bias's start after power-up, both
+       measured at each corner, and the start-up stall of ibias and the preset is mended (17
+       ns at tt). The start-up bench at tt counts 121.3 cycles on transistors against 108 in
+       the model (lock_match_pct 11.0 %, commit 6b277dd), and cold_start holds at every
+       corner.
    * - DR20 reset margins in the metastable region
      - tt, ss_hot, ff_cold. The set delay grows 20 to 58 ps each time the offset halves, so the
        assertion margin is 8 to 27 ps at 1 ps and negative at 0.5 ps (down to -50 ps).
@@ -301,7 +345,10 @@ Review of the first loop and the next stages (DR10 to DR21)
        Mend the regeneration or the assertion delay if a pulse is lost or runs on.
      - pd bench, small_wrong_decisions, small_lost_pulses, small_reset_release_margin_ps and
        small_reset_assert_margin_ps with their rows (every corner).
-     - open. Shown by the pd bench's sweep to 0.1 ps.
+     - answered. The pd bench sweeps down to 0.1 ps at 150 and 75 MHz with one output only,
+       no pulse lost and none carried on at every corner (rows dr20_small_sign,
+       dr20_small_lost, dr20_small_carried; commit c98b08a). The sub-picosecond assertion
+       margin is printed as a stretch figure and is negative at tt, ss_hot and sf_hot.
    * - DR21 a disturbance that moves the lock point drops lock
      - tt, 150 MHz, locked. A supply step of tens of mV or a 1 to 2 % reference step moves the
        lock point by 100 to 140 ps, tracking slews 0.5 ps a cycle, and lock returns after 180
@@ -312,4 +359,8 @@ Review of the first loop and the next stages (DR10 to DR21)
      - model bench, disturbance rows (supply step and reference step, every corner) and the
        supply sensitivity. logic bench, +1.5 % reference step in track. loop bench,
        disturbance at tt on transistors.
-     - open. Shown by the model bench's disturbance rows and the logic bench's step case.
+     - answered. In track the logic steps up one gear after a one-sided run and down at each
+       reversal, keeping lock. After a supply or reference step that moves the lock point by
+       100 ps, the model is back within 20 ps after at most 50 cycles with no lock drop at
+       every corner (model bench). The transistor loop at tt took 28 and 37 cycles with lock
+       held (loop bench, disturbance part, commit 5d122fc).

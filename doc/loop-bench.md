@@ -149,12 +149,14 @@ output path itself: the output part starts at the lock point with the tracking g
 first cycle, and its figures also carry a systematic tap spacing about 0.15 % of T/8 larger than
 the settling part's.
 
-The start-up bench at tt (commit 6bf296d, the core without its output path) locked from 0 V
-(locked_from_0v = 1) in band 2, 162.3 reference cycles from the reset release to the lock flag,
-with D - T within 9.3 ps after the flag. Note that the logic's own search on transistors chose
-band 2, whose D(v_mid) the loop bench's line runs put 16 ps above T, while the loop bench chose
-band 1. The v_mid preset settles about 6 mV above v_mid, where band 2 is shorter than T, so a
-band that lies that close to T at v_mid can be judged differently by the two.
+The start-up bench at tt (commit 6b277dd, the core without its output path, with ibias's faster
+start-up) locked from 0 V (locked_from_0v = 1) in band 2, 121.3 reference cycles from the reset
+release to the lock flag, with D - T within 2.2 ps after the flag. The model with the RTL counted
+108, so lock_match_pct is 11.0 %. Before the bias's start-up was mended the same bench counted
+162.3 cycles (commit 6bf296d). Note that the logic's own search on transistors chose band 2,
+whose D(v_mid) the loop bench's line runs put 16 ps above T, while the loop bench chose band 1.
+The v_mid preset settles about 6 mV above v_mid, where band 2 is shorter than T, so a band that
+lies that close to T at v_mid can be judged differently by the two.
 
 ## Cost
 CPU-minutes of each ngspice run of the loop bench, as it prints them at the end of its log (one
@@ -173,9 +175,9 @@ The step run is set by n_t and the settling run by lock_cycles, so neither can b
 without a shorter window than the specification's. Both the 30 CPU-minute budget a corner and
 the 15 CPU-minute bound on one run are missed (doc/failures/loop-cpu-budget.md).
 
-The start-up bench at tt, commit 6bf296d:
+The start-up bench at tt, commit 6b277dd:
 
 | run at tt | CPU-minutes |
 |---|---|
-| start-up, ngspice, core without output path | 14.5 |
-| start-up, the model's block runs (every run) | 6.1 |
+| start-up, ngspice, core without output path | 13.1 |
+| start-up, the model's block runs (every run) | 6.8 |

@@ -29,4 +29,4 @@ pump's power rows did not move.
 
 **Shown by:** the cp bench's preset_cold_ns (row preset_cold), 79 ns at tt at commit ecaa723
 (half way after 44 ns), and the start-up bench's
-lock_cycles at tt, STARTUP.
+lock_cycles at tt, 121.3 reference cycles from reset release to the lock flag (commit 6b277dd).
