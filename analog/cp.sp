@@ -1,6 +1,6 @@
 * cp: charge pump with gears, tracking DAC, clamps and preset
 
-* helper gates
+* control gates
 .subckt cp_inv a y vdd vss
 Xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -261,6 +261,6 @@ margin (24.7 %). What remains comes from the steering gates' own charge and from
 follower's offset of about 5 mV at v_mid (doc/failures/cp-switching-charge.md).
 
 ## Simulation cost
-The pump flattens to 115 sg13_lv instances, helper gates included. A leg of N parallel units is
+The pump flattens to 115 sg13_lv instances, control gates included. A leg of N parallel units is
 one instance with m=N, which costs the same as one unit. Widths above 10 um are made of 10 um
 fingers, because the kit's lv models lose their fit above about 15 um a finger.
