@@ -94,7 +94,7 @@ def echo_values(text, prefix):
     return out
 
 
-# ---------------------------------------------------------------- measurement helpers
+# ---------------------------------------------------------------- measurements
 
 def first_delay(t, a, b, level):
     """Time from A's first rising crossing of LEVEL to B's first rising crossing after it."""
