@@ -289,7 +289,9 @@ Review of the first loop and the next stages (DR10 to DR21)
        CPU-minutes, stated in the README. Pending loop_window_step until the window part runs.
      - partly answered. The loop bench runs its settling part, then the output and step
        parts side by side from the settling part's lock point; every run is under 30 CPU-
-       minutes, but a corner takes 40 to 45 CPU-minutes against its 30 (pending ci_budget).
+       minutes (the longest, a step run at fs_hot, 18.4), but a corner takes 36 to 43 CPU-
+       minutes against its 30, and the whole CI run of commit f293c03 took 70.5 minutes on 8
+       cores against 60 (pending ci_budget).
    * - DR16 a reference well below range is never flagged
      - tt, 37.5 MHz. Band 7's D(v_mid) lies below d T, the detector says dn every cycle,
        vctrl sits at the v_fast clamp, neither range rule applies and range_err stays clear.
