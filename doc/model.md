@@ -218,29 +218,27 @@ To refresh a case, run `signoff sim signoff/megdel.toml model --corner NAME` and
 step counts that the bench printed for each committed case.
 
 ## Results
-Model bench, `MEGDEL_SIM_JOBS=2 signoff sim signoff/megdel.toml model --corner NAME`, on the code
-of commit 1126f60, with the control RTL and harness of this tree. Every figure comes from the model
-with parameters from schematic blocks, and sigma is the short estimate described above.
+Model bench in the whole sign-off run of commit f293c03, with the control RTL and harness of
+that commit. Every figure comes from the model with parameters from schematic blocks, and sigma
+is the short estimate described above.
 
 | corner | bandwidth, % of f_ref | delta/sigma | sigma at 150 MHz | lock cycles (worst reference) | DR21 supply, reference step | +1 % step, model |
 |---|---|---|---|---|---|---|
-| tt | 3.29 to 5.01 | 0.23 to 0.34 | 1.66 ps | 142 | 38, 37 cycles | 116 cycles |
-| ss_hot | 2.30 to 3.68 | 0.17 to 0.26 | 1.99 ps | 170 | 44, 49 cycles | 153 cycles |
-| sf_hot | 1.92 to 2.89 | 0.14 to 0.21 | 1.93 ps | 118 | 50, 47 cycles | 193 cycles |
-| ff_cold | no figure | | 1.40 ps | no lock flag | no figure | none |
-| fs_hot | not run | | | | | |
+| tt | 4.37 to 6.90 | 0.30 to 0.44 | 1.66 ps | 114 | 44, 45 cycles | 89 cycles |
+| ss_hot | 3.07 to 5.04 | 0.22 to 0.34 | 1.99 ps | 173 | 47, 43 cycles | 115 cycles |
+| ff_cold | 2.90 to 6.26 | 0.21 to 0.41 | 1.40 ps | 114 | 39, 41 cycles | 164 cycles |
+| sf_hot | 2.46 to 3.79 | 0.18 to 0.27 | 1.93 ps | 124 | 48, 48 cycles | 144 cycles |
+| fs_hot | 1.81 to 3.49 | 0.13 to 0.25 | 2.02 ps | 154 | 50, 50 cycles | 182 cycles |
 
-The lock flag stayed set through every DR21 step at tt, ss_hot and sf_hot. The rows' limits are
-the specification's (1/60 to 1/10 of f_ref, 200 cycles) and the project's (60 cycles).
+The lock flag stayed set through every DR21 step at every corner. The rows' limits are the
+specification's (1/60 to 1/10 of f_ref, 200 cycles) and the project's (60 cycles). The bench took
+5.2 to 6.0 CPU-minutes a corner in that run, with its block runs side by side on a loaded
+machine. tests/cases keeps the parameter sets of every corner from the model bench of commit
+6b277dd, which gave the same bandwidths and step counts.
 
-At ff_cold the detector run gave no pulse at D/T = 0.98 and 1.02 (band 3 at 0.620 V, 50 %
-duty), so W0 extrapolated to -0.13 ns, every bandwidth came out negative, and the cold start
-never raised the lock flag. The same run with the previous schedule and the previous 20 points,
-at the lock point of the previous five-point curve (0.6195 V), lost the same pulses and those at
-1.05 and 1.20, so the loss comes from the detector at that corner and not from the shorter run.
-At 0.610 V and 0.630 V other cycles lost their pulse. tests/cases keeps the ff_cold and fs_hot
-sets of the earlier bench (the tests hold their figures), and the tt, ss_hot and sf_hot sets of
-commit 1126f60.
+At ff_cold the detector runs once lost pulses near D = T. The cause was the deck's time step, not
+the detector (doc/failures/model-detector-lost-pulses-ff-cold.md), and the detector runs now use
+the detector bench's reltol and step.
 
 ## Cost
 CPU-minutes of each ngspice run as the bench logs them (0.1 minute steps), and the bench's
