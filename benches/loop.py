@@ -74,6 +74,12 @@ def deck(c, title, body, control, core_text=None):
                               control, ".endc", ".end", ""])
 
 
+def run_to_done(c, tran, raw, vec):
+    """Control lines of a part the logic ends: stop when it raises done, then write the raw file."""
+    return "\n".join(["stop when v(donev) > %g" % (c["vdd"] / 2), tran, "set filetype=binary",
+                      "write %s %s" % (raw, vec)])
+
+
 def _logical_lines(text):
     """SPICE lines with continuations joined and comments dropped."""
     out = []
@@ -325,12 +331,7 @@ def settle_run(c, folder, band, v_mid, core_text, ports):
     vec = " ".join(["v(xcore.tap%d)" % k for k in range(9)] +
                    ["v(vctrl)", "v(xcore.up)", "v(xcore.dn)", "v(lockv)", "v(g0)", "v(g1)",
                     "v(p0)", "v(p1)", "v(dv0)", "v(dv1)", "v(lost)"])
-    ctl = "\n".join([
-        "stop when v(donev) > %g" % (c["vdd"] / 2),
-        "tran 50p %gn" % SETTLE_STOP_NS,
-        "set filetype=binary",
-        "write settle.raw %s" % vec,
-    ])
+    ctl = run_to_done(c, "tran 50p %gn" % SETTLE_STOP_NS, "settle.raw", vec)
     spice.run(deck(c, "Megdel loop settling, %s" % c["name"], body, ctl, core_text), folder, "settle",
               timeout_s=3600)
     return spice.read_raw(os.path.join(folder, "settle.raw"))
@@ -352,12 +353,7 @@ def output_run(c, folder, band, v_lock):
     vec = " ".join(["v(xcore.tap%d)" % k for k in range(9)] +
                    ["v(clk_out)", "v(vctrl)", "v(xcore.up)", "v(xcore.dn)", "v(lockv)",
                     "v(dv0)", "v(dv1)", "v(g0)", "v(g1)", "v(p0)", "v(p1)", "v(lost)", "i(vdd)"])
-    ctl = "\n".join([
-        "stop when v(donev) > %g" % (c["vdd"] / 2),
-        "tran 50p %gn" % SETTLE_STOP_NS,
-        "set filetype=binary",
-        "write output.raw %s" % vec,
-    ])
+    ctl = run_to_done(c, "tran 50p %gn" % SETTLE_STOP_NS, "output.raw", vec)
     spice.run(deck(c, "Megdel loop output path at lock, %s" % c["name"], body, ctl), folder, "output",
               timeout_s=3600)
     return spice.read_raw(os.path.join(folder, "output.raw"))
@@ -377,12 +373,8 @@ def step_run(c, folder, band, v_lock, core_text, ports):
         logic(c, "ctl_step"),
         ".ic v(vctrl)=%g v(xcore.xlos.vc)=0" % v_lock,
     ])
-    ctl = "\n".join([
-        "stop when v(donev) > %g" % (c["vdd"] / 2),
-        "tran 50p %.6gn" % (stop * 1e9),
-        "set filetype=binary",
-        "write step.raw v(xcore.tap0) v(xcore.tap8) v(vctrl) v(g0) v(g1) v(p1) v(lockv)",
-    ])
+    vec = "v(xcore.tap0) v(xcore.tap8) v(vctrl) v(g0) v(g1) v(p1) v(lockv)"
+    ctl = run_to_done(c, "tran 50p %.6gn" % (stop * 1e9), "step.raw", vec)
     spice.run(deck(c, "Megdel loop, reference period step, %s" % c["name"], body, ctl, core_text),
               folder, "step", timeout_s=3600)
     return spice.read_raw(os.path.join(folder, "step.raw")), t_step

@@ -1,10 +1,9 @@
 """The cells bench's sampler figures on stand-in cells with known edges."""
 import os
-import re
-import shutil
-import subprocess
 
 import pytest
+
+from stub_bench import run_on_stubs
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 BENCH = os.path.join(HERE, "..", "benches", "cells.sp")
@@ -16,20 +15,8 @@ GLITCHES = 4 * (1 + 1 + 2)
 
 def run_bench(tmp_path, qsu, qshs, ckamp=1):
     """Run the bench's own deck on the stand-ins and return its figures."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    lines = open(BENCH).read().split("\n")
-    header = [".param vdd=1.2 qsu=%g qshs=%g ckamp=%g" % (qsu, qshs, ckamp), ".include %s" % STUB]
-    deck = tmp_path / "cells_stub_run.sp"
-    deck.write_text("\n".join([lines[0]] + header + lines[1:]))
     print("running the cells bench on stand-ins: su at %g ps, shs at %g ps, clk_ctl x%g" % (qsu * 1e12, qshs * 1e12, ckamp))
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=600)
-    figures = {"returncode": run.returncode, "stdout": run.stdout}
-    for line in run.stdout.splitlines():
-        m = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if m:
-            figures[m.group(1)] = float(m.group(2))
-    return figures
+    return run_on_stubs(BENCH, STUB, tmp_path, {"qsu": qsu, "qshs": qshs, "ckamp": ckamp}, "cells")
 
 
 def check_samplers(f):

@@ -1,10 +1,9 @@
 """The cp bench's charge figures on a stand-in pump with known currents."""
 import os
-import re
-import shutil
-import subprocess
 
 import pytest
+
+from stub_bench import run_on_stubs
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 BENCH = os.path.join(HERE, "..", "benches", "cp.sp")
@@ -14,20 +13,8 @@ W0 = 3.3333e-9
 
 def run_bench(tmp_path, iup, idn):
     """Run the bench's own deck on the stand-in pump and return its figures."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    lines = open(BENCH).read().split("\n")
-    header = [".param vdd=1.2 iup=%g idn=%g" % (iup, idn), ".include %s" % STUB]
-    deck = tmp_path / "cp_stub_run.sp"
-    deck.write_text("\n".join([lines[0]] + header + lines[1:]))
     print("running the cp bench on a stand-in pump: up %g A, dn %g A" % (iup, idn))
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=600)
-    figures = {"returncode": run.returncode, "stdout": run.stdout}
-    for line in run.stdout.splitlines():
-        m = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if m:
-            figures[m.group(1)] = float(m.group(2))
-    return figures
+    return run_on_stubs(BENCH, STUB, tmp_path, {"iup": iup, "idn": idn}, "cp")
 
 
 def check_charges(f, iup, idn):

@@ -1,0 +1,23 @@
+"""A bench deck run on stand-in cells"""
+import re
+import shutil
+import subprocess
+
+import pytest
+
+
+def run_on_stubs(bench, stub, folder, params, label):
+    """Run BENCH's own deck with STUB in place of the cells and PARAMS set; return its figures."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    lines = open(bench).read().split("\n")
+    header = [".param vdd=1.2 " + " ".join("%s=%g" % kv for kv in params.items()), ".include %s" % stub]
+    deck = folder / ("%s_stub_run.sp" % label)
+    deck.write_text("\n".join([lines[0]] + header + lines[1:]))
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=600)
+    figures = {"returncode": run.returncode, "stdout": run.stdout}
+    for line in run.stdout.splitlines():
+        m = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if m:
+            figures[m.group(1)] = float(m.group(2))
+    return figures
