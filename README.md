@@ -188,9 +188,10 @@ Every analog block is a transistor circuit on sg13_lv devices, and the whole loo
 control RTL locks in transistors at every corner with a 150 MHz reference. The model's
 bandwidth, cold-start and logic rows are met at every corner. Rows that are not met, and parts
 not yet built, stand on signoff/pending with their reasons and best figures, and `make test`
-prints that list first: the model against the transistors on a period step misses its 20 % at
-ff_cold (21.5 %), the line takes 943 uW against 800, the preset follower misses its 3 mV, and a
-whole CI run takes longer than its hour. The stages still ahead are the taps bench with its
+prints that list first. In the sign-off run of commit f293c03 the model against the transistors
+on a period step misses its 20 % at ff_cold (21.5 %), the line takes 943 uW against 800 at tt,
+the preset follower misses its 3 mV (11.0 mV at ss_hot), and the whole run took 70.5 minutes
+against its hour. The stages still ahead are the taps bench with its
 mismatch samples, the drawn and extracted detector, the noise bench, the logic's flow and the
 datasheet with its jitter budget.
 

@@ -14,9 +14,9 @@ other tap input in the core is the standard one, so tap0 and tap8 carry about on
 gate less than taps 1 to 7. Stage 8 then runs fast, and the loop, which holds D = T, stretches
 the other stages to make up for it. Stage 1 sees a faster edge from the lighter tap0.
 
-**Fix:** the detector's inputs become the standard tap input, which is part of the detector's
-own repair and is not merged yet. The loop bench keeps the core as it is and finds its band and
-lock point on the core's own netlist.
+**Fix:** the detector's inputs are now the standard tap input, so every tap carries the same
+load, and the loop bench finds its band and lock point on the core's own netlist. In the sign-off
+run of commit f293c03 tap_sys_pct was 0.67 to 0.94 % of T/8 over the corners.
 
 **Shown by:** the loop bench, settling part (tap_sys_pct, row dr3_tap_spacing_systematic) and
 output part (dj_pp_ps, row dj) at every corner.
