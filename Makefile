@@ -7,7 +7,7 @@ LOOP_OUT = build/loop-main
 RUN_VALUES = build/signoff/megdel/spec/values.csv
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
-.PHONY: help setup loop loop-window loop-disturb test rtl $(BENCHES) behavioural results clean
+.PHONY: help setup loop loop-window loop-disturb test rtl $(BENCHES) behavioural results clean pd-layout
 
 help:
 	@echo "Megdel targets:"
@@ -18,6 +18,7 @@ help:
 	@echo "  make test         every sign-off configuration run whole, then pytest (as CI does)"
 	@echo "  make rtl          the control logic's reset test and synthesis check"
 	@echo "  make pd           detector bench at tt"
+	@echo "  make pd-layout    draw the detector in Magic (layout/pd.mag)"
 	@echo "  make bands        delay-line band bench at tt"
 	@echo "  make cp           pump and bias bench at tt"
 	@echo "  make cells        combiner, samplers, dividers, mux, buffer and clock-loss bench at tt"
@@ -55,6 +56,10 @@ rtl:
 
 $(BENCHES):
 	$(SIM) $@ --corner tt
+
+pd-layout:
+	@test -n "$$PDK_ROOT" || { echo "pd-layout: PDK_ROOT is not set"; exit 1; }
+	magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/pd.tcl </dev/null
 
 behavioural:
 	bash benches/behavioural/run.sh

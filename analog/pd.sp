@@ -1,5 +1,8 @@
 * pd: hybrid Hogge-Alexander phase detector
 .subckt pd ref dly up dn vdd vss
+* Wire loads come from the drawn cell's extraction. The estimates this schematic carried before
+* layout, in fF: rb and db 5, nr 3.4, a, b, da, ddl, up and dn 2, rb0, db0, rb1, db1, s, qa and
+* qb 1.4, xa and xb 1.
 
 * standard tap inputs
 XMir  rb0 ref vss vss sg13_lv_nmos w=1u   l=0.8u ng=1 m=1
@@ -112,24 +115,4 @@ XMob1n qbb qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMob1p qbb qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMob2n up qbb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMob2p up qbb vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 m=1
-
-* wire loads until drawn
-Xwrb0 rb0 vss cparasitic c=1.4f
-Xwdb0 db0 vss cparasitic c=1.4f
-Xwrb1 rb1 vss cparasitic c=1.4f
-Xwdb1 db1 vss cparasitic c=1.4f
-Xwrb  rb  vss cparasitic c=5f    $ 4 fan-outs and 5 um
-Xwdb  db  vss cparasitic c=5f
-Xwa   a   vss cparasitic c=2f
-Xwb   b   vss cparasitic c=2f
-Xwda  da  vss cparasitic c=2f
-Xwddl ddl vss cparasitic c=2f
-Xwnr  nr  vss cparasitic c=3.4f  $ both latches and 7 um across the cell
-Xws   s   vss cparasitic c=1.4f
-Xwxa  xa  vss cparasitic c=1f
-Xwxb  xb  vss cparasitic c=1f
-Xwqa  qa  vss cparasitic c=1.4f
-Xwqb  qb  vss cparasitic c=1.4f
-Xwdn  dn  vss cparasitic c=2f    $ route to the pump side of the cell
-Xwup  up  vss cparasitic c=2f
 .ends pd
