@@ -50,7 +50,7 @@ proc via2 {x y} {
 # contacts below the diffusion, NMOS in the lower row with theirs above, and every net between
 # the rows runs on a metal3 track of the channel, reached by metal2 stubs.
 set track_pitch 0.5
-set track_count 9
+set track_count 14
 set rail_height 0.5
 set row_gap 0.55
 set channel_margin 0.75
@@ -105,12 +105,14 @@ set twin_net {
 set twin_override {XMs3p {vdd s2 s} XMs3n {vss s2 s}}
 
 # Tracks: twins share one, nets that cross the axis have their own
+# The crossing nets sit a track apart, in mirrored order about nr, so a and b (and rb and db)
+# see the same neighbours and little of each other.
 set track {
     dn 0 up 0 xa 0 xb 0 rb0 0 db0 0 a2 0 b2 0 nrf 0
     qab 1 qbb 1 da 1 ddl 1 a1 1 b1 1 s1 1 s2 1
     qa 2 qb 2 rb1 2 db1 2 s 2
     ref 3 dly 3 r3 3
-    nr 4 rb 5 db 6 a 7 b 8
+    rb 5 a 7 nr 9 b 11 db 13
 }
 # Ports that leave on their track at the cell edge
 set edge_ports {ref left dn left dly right up right}
@@ -376,14 +378,34 @@ foreach stub $stubs {
     lassign $stub net x y kind
     dict lappend at_x [snap $x] [list $net $y $kind]
 }
+# A stub of a crossing net runs on to its twin's track as well, so the twins' stubs match
+# in length and in the tracks they pass.
+proc stub_span {net list} {
+    global twin_net track
+    set ys [lmap s $list {expr {[lindex $s 0] eq $net ? [lindex $s 1] : [continue]}}]
+    set kinds [lmap s $list {expr {[lindex $s 0] eq $net ? [lindex $s 2] : [continue]}}]
+    set yt [track_y $net]
+    set y1 [expr {min($yt, [tcl::mathfunc::min {*}$ys])}]
+    set y2 [expr {max($yt, [tcl::mathfunc::max {*}$ys])}]
+    if {[dict exists $twin_net $net]} {
+        set twin [dict get $twin_net $net]
+        if {[dict get $track $twin] != [dict get $track $net]} {
+            set yw [track_y $twin]
+            if {[lsearch $kinds n] >= 0} { set y2 [expr {max($y2, $yw)}] }
+            if {[lsearch $kinds p] >= 0} { set y1 [expr {min($y1, $yw)}] }
+        }
+    }
+    return [list $y1 $y2]
+}
+
 set extent {}
 dict for {x list} $at_x {
     set nets [lsort -unique [lmap s $list {lindex $s 0}]]
+    set spans {}
     foreach net $nets {
-        set ys [lmap s $list {expr {[lindex $s 0] eq $net ? [lindex $s 1] : [continue]}}]
+        lassign [stub_span $net $list] y1 y2
+        lappend spans [list $y1 $y2]
         set yt [track_y $net]
-        set y1 [expr {min($yt, [tcl::mathfunc::min {*}$ys])}]
-        set y2 [expr {max($yt, [tcl::mathfunc::max {*}$ys])}]
         rect m2 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
         via2 $x $yt
         if {[dict exists $extent $net]} {
@@ -394,12 +416,7 @@ dict for {x list} $at_x {
         }
     }
     if {[llength $nets] > 1} {
-        # Two nets at one position: the lower row's track must lie below the upper row's
-        set spans [lmap net $nets {
-            set ys [lmap s $list {expr {[lindex $s 0] eq $net ? [lindex $s 1] : [continue]}}]
-            set yt [track_y $net]
-            list [expr {min($yt, [tcl::mathfunc::min {*}$ys])}] [expr {max($yt, [tcl::mathfunc::max {*}$ys])}]
-        }]
+        # Two nets at one position: the lower row's stub must end below the upper row's
         lassign [lsort -real -index 0 $spans] s1 s2
         if {[lindex $s1 1] + 0.5 > [lindex $s2 0]} {
             fail "stubs of $nets overlap at x = $x"
