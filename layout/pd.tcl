@@ -49,11 +49,11 @@ proc via2 {x y} {
 # Columns run outwards from the axis (x = 0). PMOS sit in the upper row with their gate
 # contacts below the diffusion, NMOS in the lower row with theirs above, and every net between
 # the rows runs on a metal3 track of the channel, reached by metal2 stubs.
-set track_pitch 0.5
+set track_pitch 0.42
 set track_count 14
 set rail_height 0.5
 set row_gap 0.55
-set channel_margin 0.75
+set channel_margin 0.45
 
 # Ref half, from the cell edge to the axis
 # Each column is {PMOS NMOS}, each device {name w l outer gate inner}, where outer is the
@@ -418,7 +418,7 @@ dict for {x list} $at_x {
     if {[llength $nets] > 1} {
         # Two nets at one position: the lower row's stub must end below the upper row's
         lassign [lsort -real -index 0 $spans] s1 s2
-        if {[lindex $s1 1] + 0.5 > [lindex $s2 0]} {
+        if {[lindex $s1 1] + 0.42 > [lindex $s2 0]} {
             fail "stubs of $nets overlap at x = $x"
         }
     }
