@@ -79,3 +79,4 @@ pending list (signoff/pending).
 | [Cells bench took six to seven CPU-minutes a corner](cells-bench-cost.md) | cells bench | cells |
 | [The v_fast preset stalled for 250 ns after the supply ramp](startup-preset-stall.md) | ibias, cp | cp, startup, model |
 | [A two-stage preset follower overshot and kicked its own level](cp-preset-two-stage.md) | cp | cp |
+| [The drawn detector's reset comes too late at 150 MHz](pd-layout-reset-too-slow.md) | pd layout | pd (signoff/pd.toml) |
