@@ -89,6 +89,31 @@ estimates, mostly as coupling between the metal2 stubs and the metal3 tracks the
 capacitances do not follow the process corner: the netlist that signoff simulates at ss_hot
 carries the same values as at tt.
 
+## Bench on the extracted cell
+The pd bench was run on the extracted cell with `signoff sim signoff/pd.toml pd`, one run a
+corner, at tt and ss_hot. The drawn cell does not meet the rows yet, because its reset is
+asserted too late at 150 MHz (see the failure note "The drawn detector's reset comes too late
+at 150 MHz"). ff_cold was not run.
+
+| figure | row | tt | ss_hot |
+|---|---|---|---|
+| wrong_decisions | pd_extracted_sign, pd_sign (max 0) | 1 | 36 |
+| width_min_pct | pd_width_min (min 50) | 57.68 | 61.04 |
+| width_max_pct | pd_width_max (max 100) | 282.3 | 382.5 |
+| reset_release_margin_ps | dr5_reset_release (min 30) | 128.6 | -13150 |
+| reset_assert_margin_ps | dr5_reset_assert (min 30) | 797.4 | 1109.7 |
+| lost_resets | pd_reset_kept (max 0) | 11 | 55 |
+| small_wrong_decisions | dr20_small_sign (max 0) | 0 | 0 |
+| small_lost_pulses | dr20_small_lost (max 0) | 0 | 0 |
+| small_carried_pulses | dr20_small_carried (max 0) | 0 | 0 |
+| small_reset_release_margin_ps | dr20_small_release (min 30) | 353.4 | 551.8 |
+| small_reset_assert_margin_ps | dr20_small_assert (min 30, stretch) | 725.4 | 694.3 |
+| decision_offset_ps, 150 / 75 MHz | dr10 rows (within 1 ps) | 0.774 / 0.8945 | -42.66 / 1.0145 |
+| power_uw | pd_power (max 100) | 68.2 | 59.9 |
+| reset_low_min_ps | none | 393.9 | 44.1 |
+
+The figures are from commit ce1aa05. The tt run took 6.8 CPU-minutes and the ss_hot run 6.2.
+
 ## Rebuilding
 `make pd-layout` runs the script in Magic in batch and rewrites `layout/pd.mag`. It needs
 PDK_ROOT. The script stops with a message if PDK_ROOT is unset, if the track table lets two
