@@ -25,21 +25,35 @@ for config in signoff/*.toml; do
 done
 [ ${#configs[@]} -gt 0 ] || fail "no configuration in signoff/"
 
-# Run each configuration whole
+# Run every configuration whole, side by side
+# The detector's configuration is short, so it runs while the loop benches of megdel.toml hold
+# most of the cores instead of after them.
 mkdir -p build/test
+pids=()
+for config in "${configs[@]}"; do
+  name=$(basename "$config" .toml)
+  log="build/test/signoff-$name.log"
+  echo "== signoff run $config (log $log)"
+  ( signoff run "$config" > "$log" 2>&1; echo $? > "$log.rc" ) &
+  pids+=($!)
+done
+for pid in "${pids[@]}"; do
+  wait "$pid"
+done
+
 failed=()
 for config in "${configs[@]}"; do
   name=$(basename "$config" .toml)
   log="build/test/signoff-$name.log"
   echo "== signoff run $config"
-  signoff run "$config" 2>&1 | tee "$log"
-  rc=${PIPESTATUS[0]}
+  cat "$log"
+  rc=$(cat "$log.rc" 2>/dev/null || echo missing)
   last=$(grep -v '^[[:space:]]*$' "$log" | tail -n 1)
   # Only PASS, or OPEN with every failing item pending, is accepted
   if ! [[ "$last" =~ ^SIGNOFF\ (PASS|OPEN)([^A-Za-z_]|$) ]]; then
     echo "test: $config ended with '$last' (exit $rc)"
     failed+=("$config")
-  elif [ "$rc" -ne 0 ]; then
+  elif [ "$rc" != 0 ]; then
     echo "test: $config ended with '$last' but exited $rc"
     failed+=("$config")
   else
