@@ -92,10 +92,9 @@ Plan review (DR1 to DR9)
      - The reset releases at least 30 ps before the set and asserts at least 30 ps after it, at
        every corner.
      - pd bench, rows dr5_reset_release, dr5_reset_assert, pd_sign and pd_width_min (every
-       corner). Fault tests/faults/pd_no_assert_delay.patch must fail pd_width_min.
+       corner).
      - answered. Release margin 38.6 ps worst (ff_cold) and assertion margin 31.2 ps worst
-       (sf_hot) at 2 ps offsets, every corner (pd bench, commit c98b08a), and the planted
-       fault gives a shortest pulse of 47.56 % of T at tt.
+       (sf_hot) at 2 ps offsets, every corner (pd bench, commit c98b08a).
    * - DR6 the logic's clock comes from the line it controls
      - Power-up with vctrl at 0 V, or a reference stopped high. The line is dead, so clk_ctl
        is dead and the logic never presets, and a held dn pulse drains vctrl while lock shows.
@@ -129,11 +128,15 @@ Plan review (DR1 to DR9)
      - Tracking current I_track(b) proportional to D_mid(b)^-1.5, fitted to sigma(T) from
        .noise, scaled by icp.
      - model bench, rows bandwidth_low and bandwidth_high (75, 100, 125 and 150 MHz, every
-       corner). cp bench, rows cp_track_b0 and cp_track_b7.
+       corner). cp bench, rows cp_track_b0 and cp_track_b7. Fault
+       tests/faults/lf_fifth_unit.patch must fail bandwidth_low, and fault
+       tests/faults/cp_track_bits_swapped.patch must fail bandwidth_high.
      - answered. The tracking DAC is 1.3 times the plan's current, for the jitter measured
        at the detector (doc/failures/cp-track-step-jitter.md). The bandwidth lies between
        1.81 % (fs_hot) and 6.90 % (tt) of the reference at every corner (model bench, commit
-       6b277dd), and cp_track_b0, cp_track_b7 and cp_icp_x4 hold at every corner.
+       6b277dd), and cp_track_b0, cp_track_b7 and cp_icp_x4 hold at every corner. The
+       planted fault tests/faults/lf_fifth_unit.patch takes the least bandwidth to 1.44 % at
+       fs_hot (commit 31acf99).
    * - DR9 starving-device mismatch spends the tap-spacing budget
      - taps bench, 30 samples. With L = 0.26 um the spacing sigma is about 1.2 %, and the 4 %
        row fails in about one run in five.

@@ -171,6 +171,21 @@ Each bench can also be run alone at tt while you design:
 
 `make` alone lists the targets.
 
+## Planted faults
+`signoff run` applies each patch in tests/faults/ to a copy of the project and runs the row it
+names there, and that row must fail in the copy while it holds on the clean tree. Each patch
+says in its first lines that it is a deliberate test bug.
+
+| patch | slip | row that must fail |
+|---|---|---|
+| tests/faults/lf_fifth_unit.patch | a fifth 5 pF unit in the loop capacitor (25 pF) | bandwidth_low |
+| tests/faults/cp_track_bits_swapped.patch | band bits b0 and b2 swapped in the pump's tracking DAC | bandwidth_high |
+| tests/faults/logic_lost_resets_div.patch | `lost` resets the registers, the divide ratio among them | logic_failures |
+
+The loop capacitor patch takes the least bandwidth at fs_hot from 1.81 % of f_ref (model bench,
+commit 561fe22) to 1.44 % (the fault's run of bandwidth_low, commit 31acf99). The other corners
+stay above 1.6667 % under the patch (1.95 % at sf_hot), so fs_hot alone catches it.
+
 ## Repository
 | folder | contents |
 |---|---|
