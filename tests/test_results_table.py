@@ -96,3 +96,17 @@ def test_project_configuration_reads():
     names = [r["name"] for rows in configs.values() for r in rows]
     assert "lock_typical" in names and "static_phase_error" in names
     assert "lock_typical" in rt.locked_row_names()
+
+
+def test_detector_table_sets_views_side_by_side(tmp_path):
+    configs = {"pd": [{"name": "offset", "figure": "pd.decision_offset_ps", "min": -1, "max": 1},
+                      {"name": "sign", "figure": "pd.wrong_decisions", "max": 0}]}
+    drawn = rt.read_values([write_csv(tmp_path / "x.csv", [
+        "offset,tt,0.4,ps,extracted", "offset,ss_hot,-0.9,ps,extracted", "sign,tt,0,,extracted"])])
+    schematic = rt.read_values([write_csv(tmp_path / "s.csv", [
+        "offset,tt,0.2,ps,schematic", "offset,ff_cold,0.7,ps,schematic"])])
+    text = rt.detector_table("abc1234", drawn, schematic, "schematic runs, commit 0000001", configs)
+    line = line_of(text, "offset")
+    assert "| -0.9 (ss_hot, extracted layout, commit abc1234) |" in line
+    assert "| 0.7 (ff_cold, schematic, schematic runs, commit 0000001) |" in line
+    assert line_of(text, "sign").endswith("| not measured |")
