@@ -15,27 +15,27 @@ XMipd db0 dly vdd vdd sg13_lv_pmos w=4u   l=0.5u ng=1 m=1
 * reaches the core as a larger imbalance and regenerates sooner.
 XMsr1n rb1 rb0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMsr1p rb1 rb0 vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 m=1
-XMsr2n rb  rb1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1  $ drives core, nrf and nr
-XMsr2p rb  rb1 vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=1 m=1
+XMsr2n rb  rb1 vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 m=1  $ drives core, nrf and nr
+XMsr2p rb  rb1 vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1 m=1
 
 * edge sharpeners, dly side
 XMsd1n db1 db0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMsd1p db1 db0 vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 m=1
-XMsd2n db  db1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
-XMsd2p db  db1 vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=1 m=1
+XMsd2n db  db1 vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 m=1
+XMsd2p db  db1 vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1 m=1
 
 * C2MOS core, node a (ref side)
 * With both inputs high, a and b form a cross-coupled pair, so a near tie regenerates to one
 * winner. While both inputs are low, a and b are precharged low.
-XMpa1 pa1 b   vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=1 m=1  $ wide: a must rise fast
-XMpa2 a   rb  pa1 vdd sg13_lv_pmos w=3u   l=0.13u ng=1 m=1  $ late input next to the output
+XMpa1 pa1 b   vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=1 m=1  $ wide: a must rise fast
+XMpa2 a   rb  pa1 vdd sg13_lv_pmos w=4u   l=0.13u ng=1 m=1  $ late input next to the output
 XMna1 a   rb  na1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  $ precharge has half a period
 XMna2 na1 db  vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMna3 a   b   vss vss sg13_lv_nmos w=2u   l=0.13u ng=1 m=1  $ cross-coupling, strong for regeneration
 
 * C2MOS core, node b (dly side)
-XMpb1 pb1 a   vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=1 m=1
-XMpb2 b   db  pb1 vdd sg13_lv_pmos w=3u   l=0.13u ng=1 m=1
+XMpb1 pb1 a   vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=1 m=1
+XMpb2 b   db  pb1 vdd sg13_lv_pmos w=4u   l=0.13u ng=1 m=1
 XMnb1 b   db  nb1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMnb2 nb1 rb  vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMnb3 b   a   vss vss sg13_lv_nmos w=2u   l=0.13u ng=1 m=1
@@ -77,8 +77,8 @@ XMs3p s  s2  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u   ng=1 m=1
 
 * latch reset, nr = NAND3(rb, db, s)
 * Released by one PMOS as soon as either input rises, asserted only after the chain.
-XMr1p nr rb vdd vdd sg13_lv_pmos w=1u    l=0.13u ng=1 m=1   $ fast release
-XMr2p nr db vdd vdd sg13_lv_pmos w=1u    l=0.13u ng=1 m=1
+XMr1p nr rb vdd vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1 m=1   $ fast release
+XMr2p nr db vdd vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1 m=1
 XMr3p nr s  vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1 m=1   $ s falls after the release
 XMr1n nr rb r1  vss sg13_lv_nmos w=1u    l=0.13u ng=1 m=1
 XMr2n r1 db r3  vss sg13_lv_nmos w=1u    l=0.13u ng=1 m=1
@@ -90,29 +90,29 @@ XMr5n r3 s  vss vss sg13_lv_nmos w=2u    l=0.13u ng=1 m=1
 XMla1 xa  nr  vdd vdd sg13_lv_pmos w=1u    l=0.13u ng=1 m=1 $ the reset can be short at 60 % duty
 XMla2 xa  da  la1 vss sg13_lv_nmos w=1u    l=0.13u ng=1 m=1
 XMla3 la1 nr  vss vss sg13_lv_nmos w=1u    l=0.13u ng=1 m=1
-XMla4 la2 xa  vdd vdd sg13_lv_pmos w=1u    l=0.13u ng=1 m=1 $ wide for a fast set
-XMla5 qa  da  la2 vdd sg13_lv_pmos w=1u    l=0.13u ng=1 m=1
+XMla4 la2 xa  vdd vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1 m=1 $ wide for a fast set
+XMla5 qa  da  la2 vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1 m=1
 XMla6 qa  xa  vss vss sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1
 XMlka xa  qa  vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1  $ weak keepers: a stopped reference leaves the outputs static
 XMlqn qa  qab vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1
 XMlqp qa  qab vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1
-XMoa1n qab qa vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMoa1p qab qa vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMoa2n dn qab vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ pump input and route
-XMoa2p dn qab vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 m=1
+XMoa1n qab qa vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMoa1p qab qa vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XMoa2n dn qab vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 m=1  $ pump input and route
+XMoa2p dn qab vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1 m=1
 
 * negative-edge latch, dly side (up)
 XMlb1 xb  nr  vdd vdd sg13_lv_pmos w=1u    l=0.13u ng=1 m=1
 XMlb2 xb  ddl lb1 vss sg13_lv_nmos w=1u    l=0.13u ng=1 m=1
 XMlb3 lb1 nr  vss vss sg13_lv_nmos w=1u    l=0.13u ng=1 m=1
-XMlb4 lb2 xb  vdd vdd sg13_lv_pmos w=1u    l=0.13u ng=1 m=1
-XMlb5 qb  ddl lb2 vdd sg13_lv_pmos w=1u    l=0.13u ng=1 m=1
+XMlb4 lb2 xb  vdd vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1 m=1
+XMlb5 qb  ddl lb2 vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1 m=1
 XMlb6 qb  xb  vss vss sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1
 XMlkb xb  qb  vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1
 XMlrn qb  qbb vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1
 XMlrp qb  qbb vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1
-XMob1n qbb qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMob1p qbb qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMob2n up qbb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMob2p up qbb vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 m=1
+XMob1n qbb qb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMob1p qbb qb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XMob2n up qbb vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 m=1
+XMob2p up qbb vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1 m=1
 .ends pd

@@ -59,26 +59,26 @@ set channel_margin 0.45
 # Each column is {PMOS NMOS}, each device {name w l outer gate inner}, where outer is the
 # terminal towards the cell edge and inner the one towards the axis.
 set half {
-    {{XMoa2p 1    0.13 vdd  qab dn}   {XMoa2n 0.5  0.13 vss  qab dn}}
-    {{XMoa1p 0.6  0.13 vdd  qa  qab}  {XMoa1n 0.3  0.13 vss  qa  qab}}
+    {{XMoa2p 2    0.13 vdd  qab dn}   {XMoa2n 1    0.13 vss  qab dn}}
+    {{XMoa1p 1.2  0.13 vdd  qa  qab}  {XMoa1n 0.6  0.13 vss  qa  qab}}
     {{XMlqp  0.15 0.5  vdd  qab qa}   {XMlqn  0.15 0.5  vss  qab qa}}
     {{}                               {XMlka  0.15 0.5  vss  qa  xa}}
-    {{XMla4  1    0.13 vdd  xa  la2}  {XMla6  0.6  0.13 vss  xa  qa}}
-    {{XMla5  1    0.13 la2  da  qa}   {XMla2  1    0.13 xa   da  la1}}
+    {{XMla4  1.5  0.13 vdd  xa  la2}  {XMla6  0.6  0.13 vss  xa  qa}}
+    {{XMla5  1.5  0.13 la2  da  qa}   {XMla2  1    0.13 xa   da  la1}}
     {{XMla1  1    0.13 xa   nr  vdd}  {XMla3  1    0.13 la1  nr  vss}}
     {{XMipr  4    0.5  vdd  ref rb0}  {XMir   1    0.8  vss  ref rb0}}
     {{XMsr1p 1    0.13 vdd  rb0 rb1}  {XMsr1n 0.5  0.13 vss  rb0 rb1}}
-    {{XMsr2p 3    0.13 vdd  rb1 rb}   {XMsr2n 1.5  0.13 vss  rb1 rb}}
+    {{XMsr2p 2    0.13 vdd  rb1 rb}   {XMsr2n 1    0.13 vss  rb1 rb}}
     {{XMba3p 3    0.13 da   a2  vdd}  {XMba3n 1.5  0.13 da   a2  vss}}
     {{XMba2p 1.8  0.13 a2   a1  vdd}  {XMba2n 0.9  0.13 a2   a1  vss}}
     {{XMba1p 1.8  0.13 a1   a   vdd}  {XMba1n 0.45 0.13 a1   a   vss}}
-    {{XMpa1  3    0.13 vdd  b   pa1}  {XMna3  2    0.13 vss  b   a}}
-    {{XMpa2  3    0.13 pa1  rb  a}    {XMna1  0.3  0.13 a    rb  na1}}
+    {{XMpa1  4    0.13 vdd  b   pa1}  {XMna3  2    0.13 vss  b   a}}
+    {{XMpa2  4    0.13 pa1  rb  a}    {XMna1  0.3  0.13 a    rb  na1}}
     {{}                               {XMna2  0.3  0.13 na1  db  vss}}
     {{}                               {XMf2n  0.6  0.13 vss  db  f1}}
     {{XMf1p  0.6  0.13 vdd  rb  nrf}  {XMf1n  0.6  0.13 f1   rb  nrf}}
     {{XMs1p  0.6  0.13 vdd  nrf s1}   {XMs1n  0.3  0.13 vss  nrf s1}}
-    {{XMr1p  1    0.13 vdd  rb  nr}   {XMr1n  1    0.13 nr   rb  r1}}
+    {{XMr1p  1.5  0.13 vdd  rb  nr}   {XMr1n  1    0.13 nr   rb  r1}}
     {{}                               {XMr2n  1    0.13 r1   db  r3}}
     {{XMr3p  0.15 0.13 nr   s   vdd}  {XMr5n  1    0.13 r3   s   vss}}
 }
