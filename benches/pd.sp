@@ -133,10 +133,16 @@ let tmx = 0
 let t0 = 0.2e-9
 let trs = 1e-9
 compose rtp values 6.6667e-9 13.3333e-9
+compose rmhz values 150 75
 let rband = vector(2)
 let rvc = vector(2)
 let rerr = vector(2)
-let dofs = vector(2)
+let dofs = vector(6)
+compose brate values 0 0 0 1 1 1
+compose bdt values 0.5 0.4 0.6 0.5 0.4 0.6
+let xc = 0
+let xmid = 0
+let hw = 0
 let nfail = 0
 let vmid = 0
 let r = 0
@@ -706,9 +712,13 @@ while c < 4
   let c = c + 1
 end
 
-* decision offset by bisection at 50 % duty, each rate at its own band and vctrl
-let r = 0
-while r < 2
+* decision offset by bisection at 50, 40 and 60 % duty, each rate at its own band and vctrl
+* Read the decision in the second cycle, since nothing before the first fall depends on the duty.
+* The 40 and 60 % searches start from a quarter of the bracket, centred on the 50 % result.
+let c = 0
+while c < 6
+  let r = brate[c]
+  let dtc = bdt[c]
   let tpc = rtp[r]
   let tmx = tpc/160
   let band = rband[r]
@@ -722,11 +732,17 @@ while r < 2
   let skc = rsk[r]
   alterparam vc = $&vcc
   alterparam tp = $&tpc
-  alterparam dt = 0.5
+  alterparam dt = $&dtc
   alterparam sk = $&skc
   alterparam sw = 0
-  let lo = -0.5e-12
-  let hi = 0.5e-12
+  let xc = 0
+  let hw = 0.5e-12
+  if dtc <> 0.5
+    let xc = xmid
+    let hw = 0.125e-12
+  end
+  let lo = xc - hw
+  let hi = xc + hw
   let plo = 0
   let phi = 0
   let dlo = 1
@@ -745,12 +761,12 @@ while r < 2
     alterparam ofs = $&x
     reset
     destroy all
-    let tsb = t0 + trs + abs(x) + 0.125*tpc + 0.3*tpc
+    let tsb = t0 + trs + abs(x) + 1.425*tpc
     tran 2e-12 $&tsb 0 $&tmx
     let a1 = -1
     let a2 = -1
-    meas tran a1 when v(ref)=$&vh rise=1
-    meas tran a2 when v(dly)=$&vh rise=1
+    meas tran a1 when v(ref)=$&vh rise=2
+    meas tran a2 when v(dly)=$&vh rise=2
     if (a1 < 0) | (a2 < 0)
       let nfail = nfail + 1
       echo "pd: ERROR pin edges missing in the bisection"
@@ -765,6 +781,13 @@ while r < 2
     let vd = 0
     meas tran vu find v(up) at=$&ts
     meas tran vd find v(dn) at=$&ts
+
+    * one output must be set by T/4, or the step has no decision
+    if ((vu > vh) & (vd > vh)) | ((vu < vh) & (vd < vh))
+      let nfail = nfail + 1
+      echo "pd: ERROR no single decision in the bisection, up $&vu dn $&vd V"
+      break
+    end
     let isdn = 0
     if vd > vu
       let isdn = 1
@@ -778,13 +801,15 @@ while r < 2
       let dhi = isdn
       let phi = pe
       if (dlo = 1) | (dhi = 0)
-        if hi > 100e-12
+        if hw > 100e-12
           let nfail = nfail + 1
-          echo "pd: ERROR no decision flip within 128 ps"
+          let hwp = hw*1e12
+          echo "pd: ERROR no decision flip within $&hwp ps"
           break
         end
-        let lo = 4*lo
-        let hi = 4*hi
+        let hw = 4*hw
+        let lo = xc - hw
+        let hi = xc + hw
         let n = -1
       end
     end
@@ -802,8 +827,11 @@ while r < 2
     end
     let n = n + 1
   end
-  let dofs[r] = (plo + phi)/2
-  let r = r + 1
+  let dofs[c] = (plo + phi)/2
+  if dtc = 0.5
+    let xmid = (lo + hi)/2
+  end
+  let c = c + 1
 end
 
 * figures
@@ -823,12 +851,16 @@ if nfail = 0
   let f4 = sastm*1e12
   echo "small_reset_release_margin_ps = $&f3"
   echo "small_reset_assert_margin_ps = $&f4"
-  let f5 = dofs[0]*1e12
-  let f6 = dofs[1]*1e12
-  echo "pd: decision offset at 150 MHz"
-  echo "decision_offset_ps = $&f5"
-  echo "pd: decision offset at 75 MHz"
-  echo "decision_offset_ps = $&f6"
+  let c = 0
+  while c < 6
+    let f5 = dofs[c]*1e12
+    let r = brate[c]
+    let fmhz = rmhz[r]
+    let dpct = bdt[c]*100
+    echo "pd: decision offset at $&fmhz MHz, $&dpct % duty"
+    echo "decision_offset_ps = $&f5"
+    let c = c + 1
+  end
   let f7 = lpeak*1e3
   echo "loser_peak_mv = $&f7"
   echo "offset_err_max_pct = $&oerr"
