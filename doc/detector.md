@@ -108,10 +108,21 @@ are watched until the later input falls. The sign is not judged either, because 
 small lie inside the detector's own decision offset, which has its own rows. A cycle below
 2 ps must give exactly one pulse, on either output, and clear it before the next cycle.
 
-Last, the offset at which the decision flips is found by bisection at 150 MHz and at 75 MHz,
-50 % duty, each with its own edges. Every step is one cycle from the operating point with a
-constant source offset. The bracket starts at +-0.5 ps, widens fourfold until it holds, and is
-halved down to 0.05 ps. The figure is the mean pin offset at the two ends.
+Last, the offset at which the decision flips is found by bisection at 50, 40 and 60 % duty at
+each rate, with that rate's edges. Every step runs two cycles from the operating point with one
+constant source offset, and the decision is read in the second cycle at the later pin's rise
+plus T/4. Exactly one output must be above VDD/2 then, or the bench fails. The first cycle is
+there because the decision of a first cycle is set before its fall reaches the pins, so it
+cannot depend on the duty. The second sees the driving stages' memory of a fall at that duty
+and the detector's reset after it.
+
+At 50 % the bracket starts at +-0.5 ps of source offset, widens fourfold until it holds, and is
+halved until it is narrower than 0.05 ps. At 40 and 60 % it starts at +-0.125 ps around the
+50 % result and widens the same way, which saves two steps whenever the duty moves the offset by
+less than 0.125 ps. A search whose starting bracket holds ends on a bracket of 0.031 ps. The
+figure is the mean pin offset at the two ends. Since it is taken at the pins, the skew
+correction sk (measured at 50 % duty) only sets where the bracket starts, and a skew that
+differs at 40 or 60 % costs steps, not accuracy.
 
 ## Figures
 | figure | meaning | row |
@@ -125,7 +136,7 @@ halved down to 0.05 ps. The figure is the mean pin offset at the two ends.
 | small_lost_pulses | cycles below 2 ps with no single output, or a latch not armed before its set | dr20_small_lost (max 0) |
 | small_carried_pulses | cycles below 2 ps whose pulse was still on a period later, or with no reset in between | dr20_small_carried (max 0) |
 | small_reset_release_margin_ps, small_reset_assert_margin_ps | the two margins below 2 ps | dr20_small_release (min 30), dr20_small_assert (min 30, stretch) |
-| decision_offset_ps | pin offset at which the decision flips, printed once at 150 MHz and once at 75 MHz, signed (positive: ref must lead by that much) | dr10_decision_offset_low, dr10_decision_offset_high (within 1 ps) |
+| decision_offset_ps | pin offset at which the decision flips, printed six times (50, 40 and 60 % duty at 150 MHz, then at 75 MHz), each after a line naming its rate and duty, signed (positive: ref must lead by that much) | dr10_decision_offset_low, dr10_decision_offset_high (within 1 ps) |
 | power_uw | mean power from the detector's own supply, 150 MHz, 50 % duty | pd_power (max 100) |
 | reset_low_min_ps | shortest time `nr` stays low before a set | none |
 | loser_peak_mv | highest the losing output got before the decision | none |

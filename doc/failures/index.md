@@ -41,6 +41,7 @@ pending list (signoff/pending).
 | [First detector assertion delay too short](pd-assert-margin-short.md) | pd | pd |
 | [Detector reset release measured at nr hid a lost set](pd-release-margin-at-nr.md) | pd | pd |
 | [Detector reset lost at 60 % duty with 2 ns offsets](pd-reset-lost-60pct.md) | pd | pd |
+| [pd bench: decision offset read in the first cycle was blind to the duty](pd-bisection-first-cycle.md) | pd bench | pd |
 | [Sampler outputs glitched after clk_ctl's rise at fs_hot](tsamp-output-glitch.md) | tsamp | cells |
 | [pd bench above its cost budget](pd-simulation-cost.md) | pd bench | pd |
 | [Whole transistor loop too slow for five corners in CI](loop-simulation-cost.md) | whole core | loop |
