@@ -111,16 +111,16 @@ small lie inside the detector's own decision offset, which has its own rows. A c
 Last, the offset at which the decision flips is found by bisection at 50, 40 and 60 % duty at
 each rate, with that rate's edges. Every step runs two cycles from the operating point with one
 constant source offset, and the decision is read in the second cycle at the later pin's rise
-plus T/4. Exactly one output must be above VDD/2 then, or the bench fails. The first cycle is
-there because the decision of a first cycle is set before its fall reaches the pins, so it
-cannot depend on the duty. The second sees the driving stages' memory of a fall at that duty
-and the detector's reset after it.
+plus T/4. Exactly one output must be above VDD/2 then, or the bench fails. Two cycles are
+needed because the first cycle's decision is set before its fall reaches the pins, so it cannot
+depend on the duty. The second cycle sees the driving stages' memory of a fall at that duty and
+the detector's reset after it.
 
 At 50 % the bracket starts at +-0.5 ps of source offset, widens fourfold until it holds, and is
 halved until it is narrower than 0.05 ps. At 40 and 60 % it starts at +-0.125 ps around the
 50 % result and widens the same way, which saves two steps whenever the duty moves the offset by
-less than 0.125 ps. A search whose starting bracket holds ends on a bracket of 0.031 ps. The
-figure is the mean pin offset at the two ends. Since it is taken at the pins, the skew
+less than 0.125 ps. Every search ends on a bracket of 0.031 ps, since every starting width is
+a power of two in ps. The figure is the mean pin offset at the two ends. Since it is taken at the pins, the skew
 correction sk (measured at 50 % duty) only sets where the bracket starts, and a skew that
 differs at 40 or 60 % costs steps, not accuracy.
 
@@ -145,24 +145,28 @@ differs at 40 or 60 % costs steps, not accuracy.
 | band_150, vctrl_150_v, vctrl_75_v, stage_err_150_ps, stage_err_75_ps | the edges' band and vctrl, and the residual of the T/8 search | none |
 
 ## Results
-The figures below come from the pd bench of commit c98b08a, one `signoff sim` run a corner. At
-tt every figure is exactly that of commit 4eef768, the bench before `ibias` was taken out of the
-transients. At the five corners of the specification:
+The figures below come from the pd bench of commit 8227061 on the schematic view, one `signoff
+sim` run a corner. The sweeps are the same as in commit c98b08a, and besides the decision
+offset four figures moved from that commit's: the sub-picosecond assertion margin at ss_hot
+(-379 to -341 ps) and fs_hot (35.4 to 34.6 ps), the sub-picosecond release margin at ss_hot
+(296.6 to 296.5 ps) and the release margin at fs_hot (61.9 to 62.0 ps). Of the blocks in this
+bench only `ibias` has changed since then, and its v_mid starts the band and vctrl searches. At
+the five corners of the specification:
 
 | figure | tt | ss_hot | ff_cold | sf_hot | fs_hot |
 |---|---|---|---|---|---|
 | wrong decisions, 2-2000 ps | 0 | 0 | 0 | 0 | 0 |
 | shortest pulse (% of T) | 51.49 | 51.90 | 51.01 | 51.63 | 52.20 |
 | longest pulse (% of T) | 83.78 | 83.84 | 83.24 | 83.25 | 84.62 |
-| release margin (ps) | 55.6 | 75.8 | 38.6 | 54.6 | 61.9 |
+| release margin (ps) | 55.6 | 75.8 | 38.6 | 54.6 | 62.0 |
 | assertion margin (ps) | 117.1 | 70.5 | 129.8 | 31.2 | 167.3 |
 | lost resets | 0 | 0 | 0 | 0 | 0 |
 | pulses on both outputs, 0.1-1 ps | 0 | 0 | 0 | 0 | 0 |
 | lost pulses, 0.1-1 ps | 0 | 0 | 0 | 0 | 0 |
 | carried pulses, 0.1-1 ps | 0 | 0 | 0 | 0 | 0 |
-| release margin, 0.1-1 ps (ps) | 189.4 | 296.6 | 113.6 | 197.3 | 208.4 |
-| assertion margin, 0.1-1 ps (ps) | -5.7 | -379 | 57.9 | -88.7 | 35.4 |
-| decision offset, 150 / 75 MHz (ps) | 0.0075 / -0.014 | 0.2065 / 0.009 | 0.0115 / -0.0145 | 0.0005 / 0.007 | -0.0175 / 0.0085 |
+| release margin, 0.1-1 ps (ps) | 189.4 | 296.5 | 113.6 | 197.3 | 208.4 |
+| assertion margin, 0.1-1 ps (ps) | -5.7 | -341 | 57.9 | -88.7 | 34.6 |
+| decision offset, 6 values (ps) | -0.015 to 0.005 | -0.005 to 0.207 | -0.015 to 0.015 | -0.0145 to 0.005 | -0.043 to 0.010 |
 | shortest reset (ps) | 366 | 331 | 422 | 392 | 302 |
 | power (uW) | 37.8 | 33.4 | 44.8 | 34.8 | 35.1 |
 | band at 150 MHz | 2 | 0 | 3 | 1 | 1 |
@@ -175,6 +179,24 @@ corners. The sub-picosecond assertion margin (a stretch row) is negative at tt, 
 sf_hot. There the pulse is shorter than d*T by that margin in the cycle closest to a tie, and one
 pulse still comes and is cleared in time. The tightest binding margins are the assertion margin
 at sf_hot (31.2 ps) and the release margin at ff_cold (38.6 ps).
+
+### Decision offset
+Each value is the mean pin offset at the ends of the final bracket, in ps, from the same runs
+(schematic view, commit 8227061).
+
+| corner | 150 MHz, 40 % | 150 MHz, 50 % | 150 MHz, 60 % | 75 MHz, 40 % | 75 MHz, 50 % | 75 MHz, 60 % |
+|---|---|---|---|---|---|---|
+| tt | -0.008 | -0.015 | -0.003 | 0.005 | -0.010 | -0.015 |
+| ss_hot | 0.1945 | 0.202 | 0.207 | -0.005 | 0.015 | 0.015 |
+| ff_cold | -0.003 | -0.0135 | 0.005 | -0.005 | -0.015 | 0.015 |
+| sf_hot | -0.013 | -0.0145 | -0.0085 | -0.005 | 0.005 | 0.005 |
+| fs_hot | -0.028 | -0.043 | -0.0275 | -0.005 | 0.010 | -0.010 |
+
+Every value lies within 1 ps, and the largest is 0.207 ps (ss_hot, 150 MHz, 60 %). The 40 and
+60 % values stay within 0.030 ps of the 50 % value at the same corner and rate, which is no more
+than the final bracket's width (0.031 ps), so on the schematic the duty moves the decision
+offset by less than the bisection resolves. The ss_hot offset at 150 MHz is about 0.2 ps at all
+three duties, as it was at 50 % in commit c98b08a (0.2065 ps, read in the first cycle).
 
 The planted fault (`tests/faults/pd_no_assert_delay.patch`) takes the delay out of the reset's
 assertion. On a copy of commit c98b08a with the patch applied, the bench at tt gives a shortest
@@ -253,17 +275,35 @@ No row of the project carries the mismatched decision offset, since 16 samples c
 126 CPU-minutes.
 
 ## Run time
-One run of the bench costs 4.6 to 7.3 CPU-minutes a corner (ngspice, one thread, `signoff sim`
-on commit c98b08a, on a machine running seven or eight other simulations): tt 7.3, ss_hot 6.3,
-ff_cold 6.9, sf_hot 4.6 and fs_hot 5.3, 30.4 in all. The planted fault costs 5.0
-CPU-minutes at tt. CPU time on this shared machine moves with its load. The
-tt run of commit 4eef768, with `ibias` in every transient, took 8.4 CPU-minutes with about five
-other simulations running. The bench is above the 4 CPU-minutes a corner that CI budgets for it,
-and this stays listed as pending.
+One run of the bench costs 6.4 to 8.9 CPU-minutes a corner (ngspice, one thread, `signoff sim`
+on commit 8227061, on a machine running three to five other simulations): tt 8.9, ss_hot 8.7,
+ff_cold 7.5, sf_hot 6.4 and fs_hot 8.5, 40.0 in all. CPU time on this shared machine moves with
+its load. The bench is above the 4 CPU-minutes a corner that CI budgets for it, and this stays
+listed as pending.
 
-The four sweeps take about 88 % of the time points. The step stays near 30 ps through the whole
-cycle, because the five stages' slow edges and the detector's fast nodes leave no quiet part,
-and it is set by the truncation error at reltol 1e-4 rather than by the step limit. About a
+The six bisections take 34 steps at tt, ff_cold and sf_hot and 38 at ss_hot and fs_hot. Their
+cost at tt was measured with copies of the bench whose sweeps were left out, run outside the
+project, against a copy that kept only the operating point, the band and vctrl searches and the
+skew runs (41 CPU-seconds):
+
+| bisections | steps | CPU-minutes at tt |
+|---|---|---|
+| two, 50 % duty, first cycle (commit 561fe22 and before) | 14 | 0.73 |
+| six, first cycle, +-0.5 ps brackets | 42 | 1.97 |
+| six, second cycle, +-0.5 ps brackets | 42 | 4.09 |
+| six, second cycle, 40 and 60 % from +-0.125 ps (commit 8227061) | 34 | 2.75 |
+
+The bisection at three duties therefore adds about 2 CPU-minutes a corner, about 20 CPU-minutes
+to a CI run that also runs the planted fault at five corners. Earlier runs of the bench cost
+4.6 to 7.3 CPU-minutes a corner (commit c98b08a, with seven or eight other simulations
+running), and the tt run of commit 4eef768, with `ibias` in every transient, took 8.4
+CPU-minutes with about five others running. The planted fault cost 5.0 CPU-minutes at tt on
+commit c98b08a.
+
+Before the bisection at three duties the four sweeps took about 88 % of the time points, and
+they now take about 60 % of the CPU time at tt. In the sweeps the step stays near 30 ps through
+the whole cycle, because the five stages' slow edges and the detector's fast nodes leave no
+quiet part, and it is set by the truncation error at reltol 1e-4 rather than by the step limit. About a
 quarter of the time points are rejected, and the PSP evaluations take 92 % of the analysis
 time. The bench therefore costs what its devices and its time points cost.
 

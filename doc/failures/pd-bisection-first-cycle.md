@@ -4,6 +4,6 @@
 
 **Cause:** The decision is read at the later pin's rise plus T/4, and the detector sets it before the sources' first fall reaches the pins. Nothing up to that time depends on the duty, so neither the driving stages' memory of a fall at that duty nor the detector's reset after it entered the figure.
 
-**Fix:** Every bisection step runs two cycles at one constant offset and reads the decision in the second, as the skew run already does. At tt the six figures then differ by duty (150 MHz: -0.015, -0.008 and -0.003 ps at 50, 40 and 60 %). A step costs about twice as much, so the 40 and 60 % searches start from +-0.125 ps around the 50 % result instead of +-0.5 ps, which saves two of their seven steps and keeps the final bracket at 0.031 ps.
+**Fix:** Every bisection step runs two cycles at one constant offset and reads the decision in the second, as the skew run already does. Each duty then has a figure of its own. On the schematic the 40 and 60 % figures lie within 0.030 ps of the 50 % figure at every corner, inside the final bracket of 0.031 ps. A step costs about twice as much, so the 40 and 60 % searches start from +-0.125 ps around the 50 % result instead of +-0.5 ps, which saves two of their seven steps.
 
 **Shown by:** pd bench, the six decision_offset_ps values at every corner (rows dr10_decision_offset_low and dr10_decision_offset_high), on the detector page under "Decision offset".
