@@ -782,7 +782,7 @@ while c < 6
     meas tran vu find v(up) at=$&ts
     meas tran vd find v(dn) at=$&ts
 
-    * one output must be set by T/4, or the step has no decision
+    * require exactly one output set by T/4
     if ((vu > vh) & (vd > vh)) | ((vu < vh) & (vd < vh))
       let nfail = nfail + 1
       echo "pd: ERROR no single decision in the bisection, up $&vu dn $&vd V"
