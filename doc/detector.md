@@ -201,7 +201,10 @@ three duties, as it was at 50 % in commit c98b08a (0.2065 ps, read in the first 
 The planted fault (`tests/faults/pd_no_assert_delay.patch`) takes the delay out of the reset's
 assertion. On a copy of commit c98b08a with the patch applied, the bench at tt gives a shortest
 pulse of 47.56 % of T and an assertion margin of -234 ps, so pd_width_min and dr5_reset_assert
-fail. Every other binding row still holds there.
+fail. Every other binding row still holds there. With the bisection at three duties (a copy of
+commit 3db695b with the patch applied) the bench still prints every figure, and it gives
+47.56 % of T and -234.4 ps at tt and 44.31 % of T and -450.8 ps at ss_hot, at 9.8 and 8.6
+CPU-minutes.
 
 ## Crossing corners
 The pd bench of commit 47e55a1 ran once at each of the four crossings that the specification's
