@@ -27,7 +27,7 @@ XMsd2p db  db1 vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1 m=1
 * C2MOS core, node a (ref side)
 * With both inputs high, a and b form a cross-coupled pair, so a near tie regenerates to one
 * winner. While both inputs are low, a and b are precharged low.
-XMpa1 pa1 b   vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=1 m=1  $ wide: a must rise fast
+XMpa1 pa1 b   vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=1 m=1  $ a carries 12 fF of drawn wire
 XMpa2 a   rb  pa1 vdd sg13_lv_pmos w=4u   l=0.13u ng=1 m=1  $ late input next to the output
 XMna1 a   rb  na1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  $ precharge has half a period
 XMna2 na1 db  vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
@@ -45,7 +45,7 @@ XMba1n a1 a  vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1  $ high threshold: th
 XMba1p a1 a  vdd vdd sg13_lv_pmos w=1.8u  l=0.13u ng=1 m=1
 XMba2n a2 a1 vss vss sg13_lv_nmos w=0.9u  l=0.13u ng=1 m=1
 XMba2p a2 a1 vdd vdd sg13_lv_pmos w=1.8u  l=0.13u ng=1 m=1
-XMba3n da a2 vss vss sg13_lv_nmos w=1.5u  l=0.13u ng=1 m=1
+XMba3n da a2 vss vss sg13_lv_nmos w=1.5u  l=0.13u ng=1 m=1  $ da carries 7 fF of drawn wire
 XMba3p da a2 vdd vdd sg13_lv_pmos w=3u    l=0.13u ng=1 m=1
 
 * set delay buffers, dly side
@@ -67,28 +67,29 @@ XMf4n f2  rb vss vss sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1
 
 * assertion delay chain
 * The chain is as long as 60 % duty allows. With a 2 ns offset both inputs are low for only
-* 0.67 ns at 150 MHz, and the reset must still clear both latches in that gap.
-XMs1n s1 nrf vss vss sg13_lv_nmos w=0.3u  l=0.13u   ng=1 m=1
-XMs1p s1 nrf vdd vdd sg13_lv_pmos w=0.6u  l=0.13u   ng=1 m=1
-XMs2n s2 s1  vss vss sg13_lv_nmos w=0.3u  l=0.13u  ng=1 m=1  $ most of the delay
-XMs2p s2 s1  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u  ng=1 m=1
-XMs3n s  s2  vss vss sg13_lv_nmos w=0.3u  l=0.13u   ng=1 m=1
-XMs3p s  s2  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u   ng=1 m=1
+* 0.67 ns at 150 MHz, and the reset must still clear both latches in that gap. The drawn wires
+* (about 7 fF on each of s1, s2 and s) set most of its delay, so its devices are short-channel.
+XMs1n s1 nrf vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
+XMs1p s1 nrf vdd vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1 m=1
+XMs2n s2 s1  vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
+XMs2p s2 s1  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1 m=1
+XMs3n s  s2  vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
+XMs3p s  s2  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1 m=1
 
 * latch reset, nr = NAND3(rb, db, s)
 * Released by one PMOS as soon as either input rises, asserted only after the chain.
-XMr1p nr rb vdd vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1 m=1   $ fast release
+XMr1p nr rb vdd vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1 m=1   $ release into 17 fF; wider shortens the reset at 60 % duty
 XMr2p nr db vdd vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1 m=1
 XMr3p nr s  vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1 m=1   $ s falls after the release
 XMr1n nr rb r1  vss sg13_lv_nmos w=1u    l=0.13u ng=1 m=1
 XMr2n r1 db r3  vss sg13_lv_nmos w=1u    l=0.13u ng=1 m=1
 XMr3n nr db r2  vss sg13_lv_nmos w=1u    l=0.13u ng=1 m=1
 XMr4n r2 rb r3  vss sg13_lv_nmos w=1u    l=0.13u ng=1 m=1
-XMr5n r3 s  vss vss sg13_lv_nmos w=2u    l=0.13u ng=1 m=1
+XMr5n r3 s  vss vss sg13_lv_nmos w=2u    l=0.13u ng=1 m=1   $ nr carries 17 fF of drawn wire
 
 * negative-edge latch, ref side (dn)
 XMla1 xa  nr  vdd vdd sg13_lv_pmos w=1u    l=0.13u ng=1 m=1 $ the reset can be short at 60 % duty
-XMla2 xa  da  la1 vss sg13_lv_nmos w=1u    l=0.13u ng=1 m=1
+XMla2 xa  da  la1 vss sg13_lv_nmos w=1u    l=0.13u ng=1 m=1 $ arms x well ahead of the set
 XMla3 la1 nr  vss vss sg13_lv_nmos w=1u    l=0.13u ng=1 m=1
 XMla4 la2 xa  vdd vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1 m=1 $ wide for a fast set
 XMla5 qa  da  la2 vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1 m=1
@@ -96,7 +97,7 @@ XMla6 qa  xa  vss vss sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1
 XMlka xa  qa  vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1  $ weak keepers: a stopped reference leaves the outputs static
 XMlqn qa  qab vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1
 XMlqp qa  qab vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1
-XMoa1n qab qa vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMoa1n qab qa vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1  $ near a tie the output must rise within T/4 at ss_hot
 XMoa1p qab qa vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 XMoa2n dn qab vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 m=1  $ pump input and route
 XMoa2p dn qab vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1 m=1
