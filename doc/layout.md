@@ -41,11 +41,11 @@ the whole length under the vdd rail and the substrate tie under the vss rail.
 
 | port | layer | place |
 |---|---|---|
-| ref | metal3 | left edge, 3.96 um above the bottom edge |
-| dn | metal3 | left edge, 2.70 um |
-| dly | metal3 | right edge, 3.96 um |
-| up | metal3 | right edge, 2.70 um |
-| vdd | metal1 | top rail, 13.36 to 13.86 um |
+| ref | metal3 | left edge, 4.96 um above the bottom edge |
+| dn | metal3 | left edge, 3.70 um |
+| dly | metal3 | right edge, 4.96 um |
+| up | metal3 | right edge, 3.70 um |
+| vdd | metal1 | top rail, 14.36 to 14.86 um |
 | vss | metal1 | bottom rail, 0 to 0.5 um |
 
 Each input enters and each output leaves on its own side's track, so ref and dly (and dn and
@@ -53,66 +53,80 @@ up) are at mirrored places on the same metal. The cell's origin is on the axis a
 edge, and it spans x from -36.23 to 36.23 um.
 
 ## Size and checks
-The cell is 72.46 um wide and 14.16 um high (the n-well reaches 0.3 um above the vdd rail),
-which is signoff's figure pd.area_um2 of 1026 um2. The metal3 tracks are 0.42 um apart.
-`signoff run signoff/pd.toml --only drc,lvs,pex` on commit ce1aa05 found no
+The cell is 72.46 um wide and 15.16 um high (the n-well reaches 0.3 um above the vdd rail),
+which is signoff's figure pd.area_um2 of 1098.5 um2. The rows grew by 1 um with the resized
+reset and set paths, because the 2 um cross-coupled NMOS is now the tallest NMOS. The metal3
+tracks are 0.42 um apart.
+`signoff run signoff/pd.toml --only drc,lvs,pex` on commit de43125 found no
 violation in the kit's KLayout deck and matched 80 devices and 6 ports, in the port order of
 the schematic. The planted fault `tests/faults/pd_layout_missing_gate_via.patch` leaves out
-the gate via of XMlb2, and `signoff run signoff/pd.toml --only faults` on commit 6e56c2e
-reported it caught by lvs: the layout has one net more than the schematic.
+the gate via of XMlb2, and `signoff run signoff/pd.toml --only faults` on commit de43125
+reported it caught by lvs: the layout has 45 nets against the schematic's 44.
 
 ## Extracted capacitance
 `signoff extract signoff/pd.toml pd` writes the flat netlist with Magic's capacitances. The
 table gives, for each core net, the sum of every capacitor on it in that netlist (to the
 supplies and to other nets) and the part to the supplies. The estimate is the wire load that
-the schematic carried before layout. The figures are from commit ce1aa05.
+the schematic carried before layout. The figures are from commit 3b0ed04.
 
 | ref side | total (fF) | to supplies (fF) | dly side | total (fF) | to supplies (fF) | estimate (fF) |
 |---|---|---|---|---|---|---|
-| ref | 4.51 | 1.21 | dly | 4.51 | 1.21 | none |
-| rb0 | 3.73 | 1.10 | db0 | 3.73 | 1.10 | 1.4 |
-| rb1 | 4.00 | 0.88 | db1 | 4.00 | 0.88 | 1.4 |
-| rb | 15.25 | 3.19 | db | 15.08 | 3.74 | 5 |
-| a | 11.39 | 1.59 | b | 11.36 | 1.60 | 2 |
-| a1 | 3.61 | 0.78 | b1 | 3.59 | 0.79 | none |
-| a2 | 3.65 | 0.80 | b2 | 3.63 | 0.81 | none |
-| da | 6.61 | 0.93 | ddl | 6.60 | 0.93 | 2 |
-| xa | 4.98 | 0.98 | xb | 4.98 | 0.98 | 1 |
-| qa | 9.70 | 1.25 | qb | 9.70 | 1.25 | 1.4 |
-| qab | 6.35 | 1.53 | qbb | 6.35 | 1.53 | none |
-| dn | 2.45 | 0.55 | up | 2.45 | 0.55 | 2 |
+| ref | 4.50 | 1.19 | dly | 4.50 | 1.19 | none |
+| rb0 | 3.73 | 1.09 | db0 | 3.73 | 1.09 | 1.4 |
+| rb1 | 3.99 | 0.87 | db1 | 3.99 | 0.87 | 1.4 |
+| rb | 15.37 | 3.19 | db | 15.21 | 3.73 | 5 |
+| a | 12.18 | 1.95 | b | 12.16 | 1.95 | 2 |
+| a1 | 3.91 | 1.06 | b1 | 3.89 | 1.07 | none |
+| a2 | 4.04 | 1.17 | b2 | 4.03 | 1.17 | none |
+| da | 7.23 | 1.45 | ddl | 7.22 | 1.45 | 2 |
+| xa | 5.19 | 1.06 | xb | 5.19 | 1.06 | 1 |
+| qa | 9.83 | 1.28 | qb | 9.83 | 1.28 | 1.4 |
+| qab | 6.52 | 1.69 | qbb | 6.52 | 1.69 | none |
+| dn | 2.74 | 0.83 | up | 2.74 | 0.83 | 2 |
 
-The shared nets carry nr 16.7 fF (estimate 3.4), nrf 9.24 fF, s1 6.85 fF, s2 6.93 fF and s
-7.83 fF (estimate 1.4). Every twin pair is within 0.9 % of each other, except rb and db, which
-differ by 1.1 %. The drawn loads are three to six times the
-estimates, mostly as coupling between the metal2 stubs and the metal3 tracks they cross. The
-capacitances do not follow the process corner: the netlist that signoff simulates at ss_hot
-carries the same values as at tt.
+The shared nets carry nr 17.14 fF (estimate 3.4), nrf 9.30 fF, s1 6.83 fF, s2 6.99 fF and s
+7.92 fF (estimate 1.4). Every twin pair is within 0.5 % of each other, except rb and db, which
+differ by 1.0 %. The drawn loads are three to six times the estimates. Most of it is coupling
+between the long metal2 stubs of neighbouring columns, which run across the whole channel, and
+between the stubs and the tracks they cross. With the crossing nets' tracks moved to metal4,
+nr still carried 17.2 fF, so that change was not kept. The capacitances do not follow the
+process corner: the netlist that signoff simulates at ss_hot carries the same values as at tt.
 
 ## Bench on the extracted cell
 The pd bench was run on the extracted cell with `signoff sim signoff/pd.toml pd`, one run a
-corner, at tt and ss_hot. The drawn cell does not meet the rows yet, because its reset is
-asserted too late at 150 MHz (see the failure note "The drawn detector's reset comes too late
-at 150 MHz"). ff_cold was not run.
+corner. The table gives the runs of commit 6ea1dd4, whose bench bisects the decision offset at
+50, 40 and 60 % duty (150 MHz first, then 75 MHz). At ss_hot that run printed no figure, because
+three steps of the 150 MHz bisection found no decision (see the failure note "The drawn
+detector leaves a near tie undecided at ss_hot"). The ss_hot column is therefore the run of
+commit 3b0ed04, with the same detector and the earlier bench, which bisected at 50 % duty only.
 
-| figure | row | tt | ss_hot |
-|---|---|---|---|
-| wrong_decisions | pd_extracted_sign, pd_sign (max 0) | 1 | 36 |
-| width_min_pct | pd_width_min (min 50) | 57.68 | 61.04 |
-| width_max_pct | pd_width_max (max 100) | 282.3 | 382.5 |
-| reset_release_margin_ps | dr5_reset_release (min 30) | 128.6 | -13150 |
-| reset_assert_margin_ps | dr5_reset_assert (min 30) | 797.4 | 1109.7 |
-| lost_resets | pd_reset_kept (max 0) | 11 | 55 |
-| small_wrong_decisions | dr20_small_sign (max 0) | 0 | 0 |
-| small_lost_pulses | dr20_small_lost (max 0) | 0 | 0 |
-| small_carried_pulses | dr20_small_carried (max 0) | 0 | 0 |
-| small_reset_release_margin_ps | dr20_small_release (min 30) | 353.4 | 551.8 |
-| small_reset_assert_margin_ps | dr20_small_assert (min 30, stretch) | 725.4 | 694.3 |
-| decision_offset_ps, 150 / 75 MHz | dr10 rows (within 1 ps) | 0.774 / 0.8945 | -42.66 / 1.0145 |
-| power_uw | pd_power (max 100) | 68.2 | 59.9 |
-| reset_low_min_ps | none | 393.9 | 44.1 |
+| figure | row | tt | ff_cold | sf_hot | fs_hot | ss_hot (3b0ed04) |
+|---|---|---|---|---|---|---|
+| wrong_decisions | pd_extracted_sign, pd_sign (max 0) | 0 | 0 | 0 | 0 | 0 |
+| width_min_pct | pd_width_min (min 50) | 51.25 | 50.86 | 51.05 | 51.63 | 50.18 |
+| width_max_pct | pd_width_max (max 100) | 83.55 | 83.11 | 82.59 | 83.92 | 83.40 |
+| reset_release_margin_ps | dr5_reset_release (min 30) | 69.9 | 50.9 | 70.6 | 83.5 | 108.8 |
+| reset_assert_margin_ps | dr5_reset_assert (min 30) | 108.8 | 126.3 | -21.7 | 131.0 | 18.45 |
+| lost_resets | pd_reset_kept (max 0) | 0 | 0 | 0 | 0 | 2 |
+| small_wrong_decisions | dr20_small_sign (max 0) | 0 | 0 | 0 | 0 | 0 |
+| small_lost_pulses | dr20_small_lost (max 0) | 0 | 0 | 0 | 0 | 0 |
+| small_carried_pulses | dr20_small_carried (max 0) | 0 | 0 | 0 | 0 | 0 |
+| small_reset_release_margin_ps | dr20_small_release (min 30) | 233.5 | 148.6 | 247.1 | 262.2 | 340.2 |
+| small_reset_assert_margin_ps | dr20_small_assert (min 30, stretch) | -67.9 | 55.1 | -143.6 | 4.8 | -68.5 |
+| decision_offset_ps, 150 MHz, 50 / 40 / 60 % | dr10 rows (within 1 ps) | 0.538 / 0.514 / 0.499 | 0.352 / 0.364 / 0.378 | 0.633 / 0.634 / 0.608 | 0.570 / 0.570 / 0.558 | 1.219 (50 %) |
+| decision_offset_ps, 75 MHz, 50 / 40 / 60 % | dr10 rows (within 1 ps) | 0.475 / 0.555 / 0.545 | 0.350 / 0.360 / 0.340 | 0.580 / 0.600 / 0.615 | 0.585 / 0.595 / 0.590 | 0.741 (50 %) |
+| power_uw | pd_power (max 100) | 83.3 | 95.4 | 76.3 | 76.7 | 74.0 |
+| reset_low_min_ps | none | 322.6 | 396.7 | 384.6 | 272.2 | 242.7 |
 
-The figures are from commit ce1aa05. The tt run took 6.8 CPU-minutes and the ss_hot run 6.2.
+At tt, ff_cold and fs_hot every row is met. At sf_hot the assertion margin falls short near a
+tie. At ss_hot the assertion margin is 18.45 ps at a 1.87 ps offset (60 % duty), two pulses are
+carried at 60 % duty with 2 ns offsets, and the decision offset at 150 MHz is 1.219 ps (see
+the failure note "The drawn detector's reset comes too late at 150 MHz"). The detector's
+figures at tt and ff_cold are the same in both commits, apart from the added bisections.
+
+A run costs 9.3 CPU-minutes at tt, 10.7 at ff_cold, 9.0 at sf_hot and 9.4 at fs_hot on commit
+6ea1dd4 (8.5 at ss_hot, where no figure was printed), against 6.7, 7.2 and 6.0 at tt, ff_cold and ss_hot
+for the bench of commit 3b0ed04. The six bisections take most of the difference.
 
 ## Rebuilding
 `make pd-layout` runs the script in Magic in batch and rewrites `layout/pd.mag`. It needs

@@ -81,3 +81,5 @@ pending list (signoff/pending).
 | [The v_fast preset stalled for 250 ns after the supply ramp](startup-preset-stall.md) | ibias, cp | cp, startup, model |
 | [A two-stage preset follower overshot and kicked its own level](cp-preset-two-stage.md) | cp | cp |
 | [The drawn detector's reset comes too late at 150 MHz](pd-layout-reset-too-slow.md) | pd layout | pd (signoff/pd.toml) |
+| [The drawn detector's outputs rose after the decision was read at ss_hot](pd-layout-outputs-late.md) | pd layout | pd (signoff/pd.toml) |
+| [The drawn detector leaves a near tie undecided at ss_hot](pd-layout-tie-unresolved-ss-hot.md) | pd layout | pd (signoff/pd.toml) |

@@ -5,18 +5,31 @@ At tt, 1 wrong decision, 12 lost resets and a longest pulse of 282.7 % of T: pul
 the next cycle after the 2000 ps steps at 150 MHz and at 60 % duty. The assertion margin grew
 from the schematic's 117 ps to 850 ps. At ss_hot the bench found 44 wrong decisions and 13
 carried pulses at 150 MHz, the decision offset search found no flip within 128 ps, and no
-figure was printed.
+figure was printed. Commit ce1aa05, with a lower channel, still gave 1 and 36 wrong decisions
+and 11 and 55 lost resets at tt and ss_hot.
 
 **Cause:** The drawn wires load the reset path far more than the schematic's estimates did.
-The extraction gives nr 17.8 fF (estimate 3.4), s 8.0 fF (1.4), nrf 9.7 fF and s1, s2 several
-fF each (none). Most of it is coupling between the metal2 stubs and the metal3 tracks they
-cross in a channel about 8 um high. The chain's small long-channel inverters and the NAND3's
-0.5 um stack were sized for the estimates, so the reset is asserted long after both inputs fall
-and the latches are not cleared before the next rising edge.
+The extraction gives nr 16.7 fF (estimate 3.4), s 7.8 fF (1.4), nrf 9.2 fF and s1, s2 about
+7 fF each (none). Most of it is coupling between the long metal2 stubs of neighbouring columns
+and between the stubs and the metal3 tracks they cross. The chain's long-channel inverters
+(0.15/0.3 to 0.15/0.45 um) and the NAND3's 0.5 um stack were sized for the estimates. In a
+transient of the extracted cell alone, driven by ramps like the bench's, nrf to nr took 1.36 ns
+at tt against 0.40 ns for the schematic, and the reset was not asserted within the 0.67 ns both
+inputs are low at 60 % duty and 2 ns offset. The set path slowed as well (a 11.4 fF, a1 3.6 fF,
+da 6.6 fF), by about 250 ps at tt in the same transient.
 
-**Fix:** Open. The channel was made lower (commit ce1aa05, 0.42 um track pitch), which takes
-nr to 16.7 fF and s to 7.8 fF and is not enough by itself. The chain and the NAND3 must be
-resized for the drawn loads, or the reset's nets drawn short beside the axis, and the bench
-rerun at every corner.
+**Fix:** The reset path and the set path were resized together for the drawn loads (commits
+35ee1e9 and 3b0ed04). The chain is three 0.6/0.3 um inverters at L = 0.13 um, the nrf NAND
+0.6 um, the NAND3 stack 1 um with a 2 um foot and 1.5 um release devices, and each latch has
+1 um reset and arming devices. The core pull-ups are 4 um and the cross-coupled NMOS 2 um, the
+set buffers 0.45/1.8, 0.9/1.8 and 1.5/3 um. At tt, ff_cold and fs_hot every pd row is met, with
+assertion margins of 109, 126 and 131 ps. At sf_hot the assertion margin is -21.7 ps near a
+tie. At ss_hot the fix is still open: at 60 % duty the set comes 939 ps after the earlier pin
+with a 2 ns offset and 1234 ps with a 1.87 ps offset, so the assertion margin is 18 ps at the
+tie while the reset is low for only 243 ps at 2 ns, and two pulses are carried. A chain long
+enough for the tie leaves no time for the reset at 60 % duty, and only lighter core nodes (a,
+b, a1, da) can close both. Moving the crossing tracks to metal4 left nr at 17.2 fF, because the
+stubs carry most of it.
 
-**Shown by:** pd bench on signoff/pd.toml (pd_extracted_sign) at tt and ss_hot.
+**Shown by:** pd bench on signoff/pd.toml (pd_extracted_sign, dr5_reset_assert, pd_reset_kept)
+at every corner.
