@@ -2,12 +2,12 @@
 
 PYTHON ?= python3
 SIM = signoff sim signoff/megdel.toml
-BENCHES = pd bands cp cells model logic startup
+BENCHES = bands cp cells model logic startup
 LOOP_OUT = build/loop-main
 RUN_VALUES = build/signoff/megdel/spec/values.csv
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
-.PHONY: help setup loop loop-window loop-disturb test rtl $(BENCHES) behavioural results clean pd-layout
+.PHONY: help setup loop loop-window loop-disturb test rtl pd $(BENCHES) behavioural results clean pd-layout
 
 help:
 	@echo "Megdel targets:"
@@ -17,7 +17,7 @@ help:
 	@echo "  make loop-disturb supply and reference steps on the transistor loop at tt (DR21)"
 	@echo "  make test         every sign-off configuration run whole, then pytest (as CI does)"
 	@echo "  make rtl          the control logic's reset test and synthesis check"
-	@echo "  make pd           detector bench at tt"
+	@echo "  make pd           detector bench at tt, on the drawn detector's own configuration"
 	@echo "  make pd-layout    draw the detector in Magic (layout/pd.mag)"
 	@echo "  make bands        delay-line band bench at tt"
 	@echo "  make cp           pump and bias bench at tt"
@@ -56,6 +56,9 @@ rtl:
 
 $(BENCHES):
 	$(SIM) $@ --corner tt
+
+pd:
+	signoff sim signoff/pd.toml pd --corner tt
 
 pd-layout:
 	@test -n "$$PDK_ROOT" || { echo "pd-layout: PDK_ROOT is not set"; exit 1; }

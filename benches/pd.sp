@@ -715,8 +715,15 @@ end
 * decision offset by bisection at 50, 40 and 60 % duty, each rate at its own band and vctrl
 * Read the decision in the second cycle, since nothing before the first fall depends on the duty.
 * The 40 and 60 % searches start from a quarter of the bracket, centred on the 50 % result.
+* Skip them where the configuration sets pd_sweeps_only: the detector's own configuration
+* measures the offset on the same netlist, so the system's run need not repeat it.
+let nbis = 6
+if $?pd_sweeps_only
+  let nbis = 0
+  echo "pd: decision offset not measured here (pd_sweeps_only is set)"
+end
 let c = 0
-while c < 6
+while c < nbis
   let r = brate[c]
   let dtc = bdt[c]
   let tpc = rtp[r]
@@ -852,7 +859,7 @@ if nfail = 0
   echo "small_reset_release_margin_ps = $&f3"
   echo "small_reset_assert_margin_ps = $&f4"
   let c = 0
-  while c < 6
+  while c < nbis
     let f5 = dofs[c]*1e12
     let r = brate[c]
     let fmhz = rmhz[r]

@@ -28,10 +28,10 @@ fi
 
 # Check the tools that come with the machine image
 # These are not taken from Debian because the benches rely on the image's own builds (ngspice 45 with d_cosim, yosys with read_slang built in).
-for tool in ngspice iverilog vvp yosys signoff python3; do
+for tool in ngspice iverilog vvp yosys magic netgen klayout signoff python3; do
   command -v "$tool" >/dev/null 2>&1 || fail "$tool is missing; it comes with the machine image and cannot be installed here"
 done
-echo "setup: ngspice, Icarus Verilog, yosys, signoff and the kit are present"
+echo "setup: ngspice, Icarus Verilog, yosys, Magic, Netgen, KLayout, signoff and the kit are present"
 
 # Install the Python packages
 echo "setup: installing requirements.txt with pip"

@@ -25,10 +25,25 @@ for config in signoff/*.toml; do
 done
 [ ${#configs[@]} -gt 0 ] || fail "no configuration in signoff/"
 
+mkdir -p build/test
+# Draw the detector from its script and compare it with the committed view
+# Magic stamps the time into the file, so that line is left out of the comparison, and the
+# committed file is put back whatever the result.
+echo "== make pd-layout"
+cp layout/pd.mag build/test/pd.mag.committed || fail "layout/pd.mag cannot be read"
+make -s pd-layout > build/test/pd-layout.log 2>&1
+layout_rc=$?
+grep -v '^timestamp' layout/pd.mag > build/test/pd.mag.built
+cp build/test/pd.mag.committed layout/pd.mag
+[ $layout_rc -eq 0 ] || fail "make pd-layout failed (build/test/pd-layout.log)"
+if ! grep -v '^timestamp' build/test/pd.mag.committed | diff -q - build/test/pd.mag.built >/dev/null; then
+  fail "layout/pd.mag is not what layout/pd.tcl draws: run make pd-layout and commit the file"
+fi
+echo "test: layout/pd.mag is what layout/pd.tcl draws"
+
 # Run every configuration whole, side by side
 # The detector's configuration is short, so it runs while the loop benches of megdel.toml hold
 # most of the cores instead of after them.
-mkdir -p build/test
 pids=()
 for config in "${configs[@]}"; do
   name=$(basename "$config" .toml)

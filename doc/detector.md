@@ -198,13 +198,9 @@ than the final bracket's width (0.031 ps), so on the schematic the duty moves th
 offset by less than the bisection resolves. The ss_hot offset at 150 MHz is about 0.2 ps at all
 three duties, as it was at 50 % in commit c98b08a (0.2065 ps, read in the first cycle).
 
-The planted fault (`tests/faults/pd_no_assert_delay.patch`) takes the delay out of the reset's
-assertion. On a copy of commit c98b08a with the patch applied, the bench at tt gives a shortest
-pulse of 47.56 % of T and an assertion margin of -234 ps, so pd_width_min and dr5_reset_assert
-fail. Every other binding row still holds there. With the bisection at three duties (a copy of
-commit 3db695b with the patch applied) the bench still prints every figure, and it gives
-47.56 % of T and -234.4 ps at tt and 44.31 % of T and -450.8 ps at ss_hot, at 9.8 and 8.6
-CPU-minutes.
+The detector's planted fault is in its layout (`tests/faults/pd_layout_missing_gate_via.patch`,
+caught by LVS in signoff/pd.toml). A fault in analog/pd.sp no longer changes what the benches
+simulate, since they take the extracted netlist.
 
 ## Crossing corners
 The pd bench of commit 47e55a1 ran once at each of the four crossings that the specification's
@@ -296,12 +292,14 @@ skew runs (41 CPU-seconds):
 | six, second cycle, +-0.5 ps brackets | 42 | 4.09 |
 | six, second cycle, 40 and 60 % from +-0.125 ps (commit 8227061) | 34 | 2.75 |
 
-The bisection at three duties therefore adds about 2 CPU-minutes a corner, about 20 CPU-minutes
-to a CI run that also runs the planted fault at five corners. Earlier runs of the bench cost
+The bisection at three duties therefore adds about 2 CPU-minutes a corner. It runs only in the
+detector's own configuration (signoff/pd.toml): signoff/megdel.toml sets `pd_sweeps_only` in its
+ngspice start-up lines, and the bench then skips the bisection, which took the tt run of the
+system configuration to 6.4 minutes with five other simulations running (schematic view, the
+commit that added the switch). Earlier runs of the bench cost
 4.6 to 7.3 CPU-minutes a corner (commit c98b08a, with seven or eight other simulations
 running), and the tt run of commit 4eef768, with `ibias` in every transient, took 8.4
-CPU-minutes with about five others running. The planted fault cost 5.0 CPU-minutes at tt on
-commit c98b08a.
+CPU-minutes with about five others running.
 
 Before the bisection at three duties the four sweeps took about 88 % of the time points, and
 they now take about 60 % of the CPU time at tt. In the sweeps the step stays near 30 ps through
