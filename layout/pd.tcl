@@ -25,8 +25,18 @@ proc snap {v} {
     return [format %.3f [expr {round($v / 0.005) * 0.005}]]
 }
 
+# The upper row pair is drawn in its own coordinates and flipped about y_mirror
+set flip 0
+set y_mirror 0
+proc fy {y} {
+    global flip y_mirror
+    return [expr {$flip ? $y_mirror - $y : $y}]
+}
+
 proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    set ya [fy $y1]
+    set yb [fy $y2]
+    box values [snap $x1] [snap [expr {min($ya, $yb)}]] [snap $x2] [snap [expr {max($ya, $yb)}]]
     paint $layer
 }
 
@@ -45,27 +55,30 @@ proc via2 {x y} {
     rect m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
 }
 
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
+    rect m4 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+}
+
 # Floorplan
-# Columns run outwards from the axis (x = 0). PMOS sit in the upper row with their gate
-# contacts below the diffusion, NMOS in the lower row with theirs above, and every net between
-# the rows runs on a metal3 track of the channel, reached by metal2 stubs.
+# Two row pairs share the vdd rail in the middle: the input pair below (standard tap inputs,
+# sharpeners, set buffers and the core) and the output pair above it, flipped (latches,
+# output inverters and the shared reset). In each pair PMOS sit next to the vdd rail and NMOS
+# next to a vss rail, every device faces the pair's channel with its gate contact, and every
+# net between the rows runs on a metal3 channel track, reached by metal2 stubs. A net in both
+# pairs climbs from one channel to the other on metal4.
 set track_pitch 0.42
-set track_count 14
 set rail_height 0.5
 set row_gap 0.55
 set channel_margin 0.45
+set strap_margin 0.6
+set pairs {input output}
 
-# Ref half, from the cell edge to the axis
-# Each column is {PMOS NMOS}, each device {name w l outer gate inner}, where outer is the
-# terminal towards the cell edge and inner the one towards the axis.
-set half {
-    {{XMoa2p 2    0.13 vdd  qab dn}   {XMoa2n 1    0.13 vss  qab dn}}
-    {{XMoa1p 1.2  0.13 vdd  qa  qab}  {XMoa1n 0.6  0.13 vss  qa  qab}}
-    {{XMlqp  0.15 0.5  vdd  qab qa}   {XMlqn  0.15 0.5  vss  qab qa}}
-    {{}                               {XMlka  0.15 0.5  vss  qa  xa}}
-    {{XMla4  1.5  0.13 vdd  xa  la2}  {XMla6  0.6  0.13 vss  xa  qa}}
-    {{XMla5  1.5  0.13 la2  da  qa}   {XMla2  1    0.13 xa   da  la1}}
-    {{XMla1  1    0.13 xa   nr  vdd}  {XMla3  1    0.13 la1  nr  vss}}
+# Each half runs from the cell edge to the axis. Each column is {PMOS NMOS}, each device
+# {name w l outer gate inner}, where outer is the terminal towards the cell edge.
+# The core sits at the axis, so a and b cross it over three columns only.
+set half(input) {
     {{XMipr  4    0.5  vdd  ref rb0}  {XMir   1    0.8  vss  ref rb0}}
     {{XMsr1p 1    0.13 vdd  rb0 rb1}  {XMsr1n 0.5  0.13 vss  rb0 rb1}}
     {{XMsr2p 2    0.13 vdd  rb1 rb}   {XMsr2n 1    0.13 vss  rb1 rb}}
@@ -75,6 +88,18 @@ set half {
     {{XMpa1  4    0.13 vdd  b   pa1}  {XMna3  2    0.13 vss  b   a}}
     {{XMpa2  4    0.13 pa1  rb  a}    {XMna1  0.3  0.13 a    rb  na1}}
     {{}                               {XMna2  0.3  0.13 na1  db  vss}}
+}
+set axis(input) {}
+
+# The latches sit next to the reset, so nr spans the reset and two latch columns.
+set half(output) {
+    {{XMoa2p 2    0.13 vdd  qab dn}   {XMoa2n 1    0.13 vss  qab dn}}
+    {{XMoa1p 1.2  0.13 vdd  qa  qab}  {XMoa1n 0.6  0.13 vss  qa  qab}}
+    {{XMlqp  0.15 0.5  vdd  qab qa}   {XMlqn  0.15 0.5  vss  qab qa}}
+    {{}                               {XMlka  0.15 0.5  vss  qa  xa}}
+    {{XMla4  1.5  0.13 vdd  xa  la2}  {XMla6  0.6  0.13 vss  xa  qa}}
+    {{XMla5  1.5  0.13 la2  da  qa}   {XMla2  1    0.13 xa   da  la1}}
+    {{XMla1  1    0.13 xa   nr  vdd}  {XMla3  1    0.13 la1  nr  vss}}
     {{}                               {XMf2n  0.6  0.13 vss  db  f1}}
     {{XMf1p  0.6  0.13 vdd  rb  nrf}  {XMf1n  0.6  0.13 f1   rb  nrf}}
     {{XMs1p  0.6  0.13 vdd  nrf s1}   {XMs1n  0.3  0.13 vss  nrf s1}}
@@ -82,9 +107,8 @@ set half {
     {{}                               {XMr2n  1    0.13 r1   db  r3}}
     {{XMr3p  0.15 0.13 nr   s   vdd}  {XMr5n  1    0.13 r3   s   vss}}
 }
-
 # Axis column; its left terminal is given first
-set axis {{XMs2p 0.6 0.13 vdd s1 s2} {XMs2n 0.3 0.13 vss s1 s2}}
+set axis(output) {{XMs2p 0.6 0.13 vdd s1 s2} {XMs2n 0.3 0.13 vss s1 s2}}
 
 # Dly half: twins of the ref half's devices and nets
 set twin_device {
@@ -105,17 +129,25 @@ set twin_net {
 set twin_override {XMs3p {vdd s2 s} XMs3n {vss s2 s}}
 
 # Tracks: twins share one, nets that cross the axis have their own
-# The crossing nets sit a track apart, in mirrored order about nr, so a and b (and rb and db)
-# see the same neighbours and little of each other.
-set track {
-    dn 0 up 0 xa 0 xb 0 rb0 0 db0 0 a2 0 b2 0 nrf 0
-    qab 1 qbb 1 da 1 ddl 1 a1 1 b1 1 s1 1 s2 1
-    qa 2 qb 2 rb1 2 db1 2 s 2
-    ref 3 dly 3 r3 3
-    rb 5 a 7 nr 9 b 11 db 13
+# The crossing nets sit in mirrored order, rb and db inside a and b, and the local tracks
+# outside them, so each twin sees the same kind of neighbour.
+set track(input) {
+    ref 0 dly 0 rb1 0 db1 0 a2 0 b2 0
+    a 1 rb 2 db 3 b 4
+    rb0 5 db0 5 da 5 ddl 5 a1 5 b1 5
 }
+set track(output) {
+    dn 0 up 0 xa 0 xb 0 nrf 0
+    qab 1 qbb 1 da 1 ddl 1 s1 1 s2 1
+    rb 2 nr 3 db 4
+    qa 5 qb 5 s 5
+    r3 6
+}
+# Nets in both pairs, each climbing at the gate of the named device of the output pair
+set links {da XMba3p ddl XMbb3p rb XMr1p db XMr2p}
 # Ports that leave on their track at the cell edge
-set edge_ports {ref left dn left dly right up right}
+set edge_ports(input) {ref left dly right}
+set edge_ports(output) {dn left up right}
 set port_order {ref dly up dn vdd vss}
 
 # Device geometry
@@ -172,225 +204,266 @@ proc twin {device} {
     return [list $name $w $l $outer $gate $inner]
 }
 
-set columns {}
-foreach column $half {
-    lassign $column p n
-    lassign $p pn pw pl po pg pi
-    lassign $n nn nw nl no ng ni
-    lappend columns [list [expr {$p eq {} ? {} : [list $pn $pw $pl $po $pg $pi]}] \
-                          [expr {$n eq {} ? {} : [list $nn $nw $nl $no $ng $ni]}]]
-}
-lappend columns $axis
-foreach column [lreverse $half] {
-    lassign $column p n
-    set p [twin $p]
-    set n [twin $n]
-    # The twin's outer terminal is on its right
-    if {$p ne {}} { lassign $p a b c d e f; set p [list $a $b $c $f $e $d] }
-    if {$n ne {}} { lassign $n a b c d e f; set n [list $a $b $c $f $e $d] }
-    lappend columns [list $p $n]
-}
-set axis_index [llength $half]
-
-# Column widths
-# The source/drain stubs sit at a common offset in each column, clear of the gate stub's
-# metal2 and of the poly contact's metal1.
 load pd_build
-set column_info {}
-foreach column $columns {
-    set slot 0.52
-    set half_width 0.8
-    foreach device $column kind {p n} {
-        if {$device eq {}} continue
-        lassign $device name w l
-        set g [device_cell $kind $w $l]
-        load pd_build
-        set contact_x [expr {[dict get $g cx2] - 0.08}]
-        set pc_half [expr {([dict get $g px2] - [dict get $g px1]) / 2.0}]
-        set slot [expr {max($slot, $contact_x, $pc_half + 0.335)}]
-        set half_width [expr {max($half_width, [dict get $g dx2] + 0.11)}]
+foreach pair $pairs {
+    set columns {}
+    foreach column $half($pair) {
+        lappend columns $column
     }
-    set half_width [expr {max($half_width, $slot + 0.25)}]
-    lappend column_info [list [snap $slot] [snap $half_width]]
-}
+    if {$axis($pair) ne {}} {
+        lappend columns $axis($pair)
+    }
+    foreach column [lreverse $half($pair)] {
+        lassign $column p n
+        set p [twin $p]
+        set n [twin $n]
+        # The twin's outer terminal is on its right
+        if {$p ne {}} { lassign $p a b c d e f; set p [list $a $b $c $f $e $d] }
+        if {$n ne {}} { lassign $n a b c d e f; set n [list $a $b $c $f $e $d] }
+        lappend columns [list $p $n]
+    }
+    set pair_columns($pair) $columns
 
-set x_center {}
-set count [llength $columns]
-for {set i 0} {$i < $count} {incr i} { lappend x_center 0 }
-lset x_center $axis_index 0
-for {set i [expr {$axis_index - 1}]} {$i >= 0} {incr i -1} {
-    set x [expr {[lindex $x_center [expr {$i + 1}]] - [lindex $column_info [expr {$i + 1}] 1] - [lindex $column_info $i 1]}]
-    lset x_center $i [snap $x]
+    # Column widths
+    # The source/drain stubs sit at a common offset in each column, clear of the gate stub's
+    # metal2 and of the poly contact's metal1.
+    set column_info {}
+    foreach column $columns {
+        set slot 0.52
+        set half_width 0.8
+        foreach device $column kind {p n} {
+            if {$device eq {}} continue
+            lassign $device name w l
+            set g [device_cell $kind $w $l]
+            load pd_build
+            set contact_x [expr {[dict get $g cx2] - 0.08}]
+            set pc_half [expr {([dict get $g px2] - [dict get $g px1]) / 2.0}]
+            set slot [expr {max($slot, $contact_x, $pc_half + 0.335)}]
+            set half_width [expr {max($half_width, [dict get $g dx2] + 0.11)}]
+        }
+        set half_width [expr {max($half_width, $slot + 0.25)}]
+        lappend column_info [list [snap $slot] [snap $half_width]]
+    }
+    set pair_info($pair) $column_info
+
+    # Column centres, mirrored about x = 0
+    set count [llength $columns]
+    set x_center [lrepeat $count 0]
+    set mid [expr {[llength $half($pair)] - 1}]
+    if {$axis($pair) ne {}} {
+        set x [expr {-[lindex $column_info [expr {$mid + 1}] 1] - [lindex $column_info $mid 1]}]
+    } else {
+        set x [expr {-[lindex $column_info $mid 1]}]
+    }
+    lset x_center $mid [snap $x]
+    for {set i [expr {$mid - 1}]} {$i >= 0} {incr i -1} {
+        set x [expr {[lindex $x_center [expr {$i + 1}]] - [lindex $column_info [expr {$i + 1}] 1] - [lindex $column_info $i 1]}]
+        lset x_center $i [snap $x]
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        set j [expr {$count - 1 - $i}]
+        if {$j > $i} {
+            lset x_center $j [snap [expr {-[lindex $x_center $i]}]]
+        }
+    }
+    set pair_x($pair) $x_center
+    set pair_left($pair) [expr {[lindex $x_center 0] - [lindex $column_info 0 1]}]
+
+    # Row heights
+    set n_depth 0
+    set p_height 0
+    foreach column $columns {
+        lassign $column p n
+        if {$n ne {}} {
+            set g [device_cell n [lindex $n 1] [lindex $n 2]]
+            set n_depth [expr {max($n_depth, [dict get $g dy2] - [dict get $g dy1] + 0.2)}]
+        }
+        if {$p ne {}} {
+            set g [device_cell p [lindex $p 1] [lindex $p 2]]
+            set p_height [expr {max($p_height, [dict get $g dy2] - [dict get $g dy1] + 0.2)}]
+        }
+    }
+    load pd_build
+    set track_count 0
+    foreach {net index} $track($pair) {
+        set track_count [expr {max($track_count, $index + 1)}]
+    }
+    set y_n_edge($pair) [snap [expr {$rail_height + $row_gap + $n_depth}]]
+    set y_track0($pair) [snap [expr {$y_n_edge($pair) + $channel_margin}]]
+    set y_p_edge($pair) [snap [expr {$y_track0($pair) + ($track_count - 1) * $track_pitch + $channel_margin}]]
+    set y_top_rail($pair) [snap [expr {$y_p_edge($pair) + $p_height + $row_gap}]]
 }
-for {set i [expr {$axis_index + 1}]} {$i < $count} {incr i} {
-    lset x_center $i [snap [expr {-[lindex $x_center [expr {2 * $axis_index - $i}]]}]]
-}
-set x_left [snap [expr {[lindex $x_center 0] - [lindex $column_info 0 1]}]]
+puts "pd.tcl: input columns $pair_x(input)\npd.tcl: output columns $pair_x(output)"
+set x_left [snap [expr {min($pair_left(input), $pair_left(output)) - $strap_margin}]]
 set x_right [snap [expr {-$x_left}]]
 
-# Row heights
-set n_depth 0
-set p_height 0
-foreach column $columns {
-    lassign $column p n
-    if {$n ne {}} {
-        set g [device_cell n [lindex $n 1] [lindex $n 2]]
-        set n_depth [expr {max($n_depth, [dict get $g dy2] - [dict get $g dy1] + 0.2)}]
-    }
-    if {$p ne {}} {
-        set g [device_cell p [lindex $p 1] [lindex $p 2]]
-        set p_height [expr {max($p_height, [dict get $g dy2] - [dict get $g dy1] + 0.2)}]
-    }
-}
-load pd_build
-set y_n_edge [snap [expr {$rail_height + $row_gap + $n_depth}]]
-set y_track0 [snap [expr {$y_n_edge + $channel_margin}]]
-set y_p_edge [snap [expr {$y_track0 + ($track_count - 1) * $track_pitch + $channel_margin}]]
-set y_top_rail [snap [expr {$y_p_edge + $p_height + $row_gap}]]
-set y_top [snap [expr {$y_top_rail + $rail_height}]]
+# The output pair's vdd rail lands on the input pair's
+set pair_mirror(input) 0
+set pair_mirror(output) [snap [expr {$y_top_rail(input) + $y_top_rail(output) + $rail_height}]]
+set y_top $pair_mirror(output)
 
-proc track_y {net} {
+proc use_pair {pair} {
+    global flip y_mirror pair_mirror
+    set flip [expr {$pair eq "output"}]
+    set y_mirror $pair_mirror($pair)
+}
+
+proc track_y {pair net} {
     global track y_track0 track_pitch
-    if {![dict exists $track $net]} {
-        fail "net $net has no track"
+    if {![dict exists $track($pair) $net]} {
+        fail "net $net has no track in the $pair pair"
     }
-    return [expr {$y_track0 + [dict get $track $net] * $track_pitch}]
+    return [expr {$y_track0($pair) + [dict get $track($pair) $net] * $track_pitch}]
 }
 
 # Devices and their terminals
 # stubs: one entry per terminal that reaches the channel {net x y_from row}
-set stubs {}
-set gates {}
 set placed 0
-foreach column $columns xc $x_center info $column_info {
-    lassign $info slot half_width
-    foreach device $column kind {p n} {
-        if {$device eq {}} continue
-        lassign $device name w l left gate right
-        set g [device_cell $kind $w $l]
-        load pd_build
-        if {$kind eq "n"} {
-            set y0 [expr {$y_n_edge - [dict get $g dy2]}]
-            set y_jog [expr {$y0 + [dict get $g cy2] - 0.08}]
-            set y_far [expr {$y0 + [dict get $g cy1]}]
-            set rail_y $rail_height
-        } else {
-            set y0 [expr {$y_p_edge - [dict get $g dy1]}]
-            set y_jog [expr {$y0 + [dict get $g cy1] + 0.08}]
-            set y_far [expr {$y0 + [dict get $g cy2]}]
-            set rail_y $y_top_rail
-        }
-        # The gate via sits on the poly contact's outer edge and its pad grows towards the
-        # channel only, because a dogbone's contacts leave no metal1 room on the inner side.
-        if {$kind eq "n"} {
-            set pc_inner [expr {$y0 + [dict get $g py1]}]
-            set y_gate [expr {$pc_inner + 0.145}]
-            set gate_pad [list [expr {$pc_inner + 0.04}] [expr {$y_gate + 0.4}]]
-        } else {
-            set pc_inner [expr {$y0 + [dict get $g py2]}]
-            set y_gate [expr {$pc_inner - 0.145}]
-            set gate_pad [list [expr {$y_gate - 0.4}] [expr {$pc_inner - 0.04}]]
-        }
-        box values [snap $xc] [snap $y0] [snap $xc] [snap $y0]
-        getcell [dict get $g cell] child 0 0 parent [snap $xc] [snap $y0]
-        incr placed
-
-        # Gate
-        via1 $xc $y_gate 0
-        rect m1 [expr {$xc - 0.145}] [lindex $gate_pad 0] [expr {$xc + 0.145}] [lindex $gate_pad 1]
-        lappend stubs [list $gate $xc $y_gate $kind]
-
-        # Source and drain
-        set contact_x [expr {[dict get $g cx2] - 0.08}]
-        foreach net [list $left $right] side {-1 1} {
-            set xt [expr {$xc + $side * $contact_x}]
-            set xs [expr {$xc + $side * $slot}]
-            if {$net eq "vdd" || $net eq "vss"} {
-                # Strap to the rail
-                rect m1 [expr {$xt - 0.1}] [expr {min($y_far, $rail_y)}] [expr {$xt + 0.1}] [expr {max($y_far, $rail_y)}]
+array set gate_x {}
+foreach pair $pairs {
+    use_pair $pair
+    set stubs($pair) {}
+    set gates($pair) {}
+    set terminals(p) {}
+    set terminals(n) {}
+    foreach column $pair_columns($pair) xc $pair_x($pair) info $pair_info($pair) {
+        lassign $info slot half_width
+        foreach device $column kind {p n} {
+            if {$device eq {}} continue
+            lassign $device name w l left gate right
+            set g [device_cell $kind $w $l]
+            load pd_build
+            if {$kind eq "n"} {
+                set y0 [expr {$y_n_edge($pair) - [dict get $g dy2]}]
+                set y_jog [expr {$y0 + [dict get $g cy2] - 0.08}]
+                set y_far [expr {$y0 + [dict get $g cy1]}]
+                set rail_y $rail_height
+            } else {
+                set y0 [expr {$y_p_edge($pair) - [dict get $g dy1]}]
+                set y_jog [expr {$y0 + [dict get $g cy1] + 0.08}]
+                set y_far [expr {$y0 + [dict get $g cy2]}]
+                set rail_y $y_top_rail($pair)
             }
-            lappend terminals($kind) [list $net $xt $xs $y_jog $side]
+            # The gate via sits on the poly contact's outer edge and its pad grows towards the
+            # channel only, because a dogbone's contacts leave no metal1 room on the inner side.
+            if {$kind eq "n"} {
+                set pc_inner [expr {$y0 + [dict get $g py1]}]
+                set y_gate [expr {$pc_inner + 0.145}]
+                set gate_pad [list [expr {$pc_inner + 0.04}] [expr {$y_gate + 0.4}]]
+            } else {
+                set pc_inner [expr {$y0 + [dict get $g py2]}]
+                set y_gate [expr {$pc_inner - 0.145}]
+                set gate_pad [list [expr {$y_gate - 0.4}] [expr {$pc_inner - 0.04}]]
+            }
+            if {$flip} {
+                getcell [dict get $g cell] v child 0 0 parent [snap $xc] [snap [fy $y0]]
+            } else {
+                getcell [dict get $g cell] child 0 0 parent [snap $xc] [snap $y0]
+            }
+            incr placed
+            set gate_x($name) $xc
+
+            # Gate
+            via1 $xc $y_gate 0
+            rect m1 [expr {$xc - 0.145}] [lindex $gate_pad 0] [expr {$xc + 0.145}] [lindex $gate_pad 1]
+            lappend stubs($pair) [list $gate $xc $y_gate $kind]
+
+            # Source and drain
+            set contact_x [expr {[dict get $g cx2] - 0.08}]
+            foreach net [list $left $right] side {-1 1} {
+                set xt [expr {$xc + $side * $contact_x}]
+                set xs [expr {$xc + $side * $slot}]
+                if {$net eq "vdd" || $net eq "vss"} {
+                    # Strap to the rail
+                    rect m1 [expr {$xt - 0.1}] [expr {min($y_far, $rail_y)}] [expr {$xt + 0.1}] [expr {max($y_far, $rail_y)}]
+                }
+                lappend terminals($kind) [list $net $xt $xs $y_jog $side]
+            }
+            lappend gates($pair) $gate
         }
-        lappend gates $gate
+    }
+
+    # Source/drain terminals
+    # Facing neighbours on one net are joined by a metal1 bar. A group whose net goes nowhere
+    # else in the pair (a stack node) stays in metal1; any other group jogs out at its
+    # terminal farthest from the axis and drops a via to its stub.
+    set groups {}
+    foreach kind {p n} {
+        set row [lsort -real -index 1 $terminals($kind)]
+        set group {}
+        for {set i 0} {$i < [llength $row]} {incr i} {
+            lassign [lindex $row $i] net xt xs y side
+            if {$net eq "vdd" || $net eq "vss"} {
+                if {$group ne {}} { lappend groups [concat $kind $group] }
+                set group {}
+                continue
+            }
+            if {$group ne {} && [lindex $group 0] eq $net && $side < 0} {
+                set last [lindex $group end]
+                rect m1 [expr {[lindex $last 0] - 0.08}] [expr {$y - 0.08}] [expr {$xt + 0.08}] [expr {$y + 0.08}]
+                lappend group [list $xt $xs $y]
+            } else {
+                if {$group ne {}} { lappend groups [concat $kind $group] }
+                set group [list $net [list $xt $xs $y]]
+            }
+            if {$side > 0 && $i + 1 < [llength $row] && [lindex $row [expr {$i + 1}] 0] ne $net} {
+                lappend groups [concat $kind $group]
+                set group {}
+            }
+        }
+        if {$group ne {}} { lappend groups [concat $kind $group] }
+    }
+    set group_count {}
+    foreach group $groups {
+        dict incr group_count [lindex $group 1]
+    }
+    foreach group $groups {
+        set kind [lindex $group 0]
+        set net [lindex $group 1]
+        set members [lrange $group 2 end]
+        if {[dict get $group_count $net] == 1 && [lsearch $gates($pair) $net] < 0 && ![dict exists $track($pair) $net]} {
+            continue
+        }
+        set far [lindex [lsort -real -decreasing -command {apply {{a b} {
+            expr {abs([lindex $a 0]) < abs([lindex $b 0]) ? -1 : (abs([lindex $a 0]) > abs([lindex $b 0]) ? 1 : 0)}
+        }}} $members] 0]
+        lassign $far xt xs y
+        # The jog is widened away from the channel to meet the metal1 minimum area
+        set outward [expr {$kind eq "p" ? 0.35 : -0.35}]
+        rect m1 [expr {min($xt, $xs) - 0.08}] [expr {min($y - 0.08, $y + $outward)}] [expr {max($xt, $xs) + 0.08}] [expr {max($y + 0.08, $y + $outward)}]
+        via1 $xs $y
+        lappend stubs($pair) [list $net $xs $y $kind]
     }
 }
 if {$placed != 82} {
     fail "placed $placed devices, expected 82"
 }
 
-# Source/drain terminals
-# Facing neighbours on one net are joined by a metal1 bar. A group whose net goes nowhere else
-# (a stack node) stays in metal1; any other group jogs out at its terminal farthest from the
-# axis and drops a via to its stub.
-set groups {}
-foreach kind {p n} {
-    set row [lsort -real -index 1 $terminals($kind)]
-    set group {}
-    for {set i 0} {$i < [llength $row]} {incr i} {
-        lassign [lindex $row $i] net xt xs y side
-        if {$net eq "vdd" || $net eq "vss"} {
-            if {$group ne {}} { lappend groups [concat $kind $group] }
-            set group {}
-            continue
-        }
-        if {$group ne {} && [lindex $group 0] eq $net && $side < 0} {
-            set last [lindex $group end]
-            rect m1 [expr {[lindex $last 0] - 0.08}] [expr {$y - 0.08}] [expr {$xt + 0.08}] [expr {$y + 0.08}]
-            lappend group [list $xt $xs $y]
-        } else {
-            if {$group ne {}} { lappend groups [concat $kind $group] }
-            set group [list $net [list $xt $xs $y]]
-        }
-        if {$side > 0 && $i + 1 < [llength $row] && [lindex $row [expr {$i + 1}] 0] ne $net} {
-            lappend groups [concat $kind $group]
-            set group {}
-        }
+# Links between the pairs
+set link_x {}
+foreach {net device} $links {
+    if {![info exists gate_x($device)]} {
+        fail "link of $net: no device $device"
     }
-    if {$group ne {}} { lappend groups [concat $kind $group] }
-}
-set group_count {}
-foreach group $groups {
-    dict incr group_count [lindex $group 1]
-}
-foreach group $groups {
-    set kind [lindex $group 0]
-    set net [lindex $group 1]
-    set members [lrange $group 2 end]
-    if {[dict get $group_count $net] == 1 && [lsearch $gates $net] < 0 && ![dict exists $track $net]} {
-        continue
-    }
-    set far [lindex [lsort -real -decreasing -command {apply {{a b} {
-        expr {abs([lindex $a 0]) < abs([lindex $b 0]) ? -1 : (abs([lindex $a 0]) > abs([lindex $b 0]) ? 1 : 0)}
-    }}} $members] 0]
-    lassign $far xt xs y
-    # The jog is widened away from the channel to meet the metal1 minimum area
-    set outward [expr {$kind eq "p" ? 0.35 : -0.35}]
-    rect m1 [expr {min($xt, $xs) - 0.08}] [expr {min($y - 0.08, $y + $outward)}] [expr {max($xt, $xs) + 0.08}] [expr {max($y + 0.08, $y + $outward)}]
-    via1 $xs $y
-    lappend stubs [list $net $xs $y $kind]
+    dict set link_x $net $gate_x($device)
 }
 
 # Stubs and tracks
 # A PMOS stub runs down to its track and an NMOS stub up to its own; where both rows use one
 # position for one net, a single stub joins them.
-set at_x {}
-foreach stub $stubs {
-    lassign $stub net x y kind
-    dict lappend at_x [snap $x] [list $net $y $kind]
-}
 # A stub of a crossing net runs on to its twin's track as well, so the twins' stubs match
 # in length and in the tracks they pass.
-proc stub_span {net list} {
+proc stub_span {pair net list} {
     global twin_net track
     set ys [lmap s $list {expr {[lindex $s 0] eq $net ? [lindex $s 1] : [continue]}}]
     set kinds [lmap s $list {expr {[lindex $s 0] eq $net ? [lindex $s 2] : [continue]}}]
-    set yt [track_y $net]
+    set yt [track_y $pair $net]
     set y1 [expr {min($yt, [tcl::mathfunc::min {*}$ys])}]
     set y2 [expr {max($yt, [tcl::mathfunc::max {*}$ys])}]
     if {[dict exists $twin_net $net]} {
         set twin [dict get $twin_net $net]
-        if {[dict get $track $twin] != [dict get $track $net]} {
-            set yw [track_y $twin]
+        if {[dict get $track($pair) $twin] != [dict get $track($pair) $net]} {
+            set yw [track_y $pair $twin]
             if {[lsearch $kinds n] >= 0} { set y2 [expr {max($y2, $yw)}] }
             if {[lsearch $kinds p] >= 0} { set y1 [expr {min($y1, $yw)}] }
         }
@@ -398,76 +471,121 @@ proc stub_span {net list} {
     return [list $y1 $y2]
 }
 
-set extent {}
-dict for {x list} $at_x {
-    set nets [lsort -unique [lmap s $list {lindex $s 0}]]
-    set spans {}
-    foreach net $nets {
-        lassign [stub_span $net $list] y1 y2
-        lappend spans [list $y1 $y2]
-        set yt [track_y $net]
-        rect m2 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
-        via2 $x $yt
-        if {[dict exists $extent $net]} {
-            lassign [dict get $extent $net] lo hi
-            dict set extent $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-        } else {
-            dict set extent $net [list $x $x]
+foreach pair $pairs {
+    use_pair $pair
+    set at_x {}
+    foreach stub $stubs($pair) {
+        lassign $stub net x y kind
+        dict lappend at_x [snap $x] [list $net $y $kind]
+    }
+    set extent {}
+    dict for {x list} $at_x {
+        set nets [lsort -unique [lmap s $list {lindex $s 0}]]
+        set spans {}
+        foreach net $nets {
+            lassign [stub_span $pair $net $list] y1 y2
+            lappend spans [list $y1 $y2]
+            set yt [track_y $pair $net]
+            rect m2 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
+            via2 $x $yt
+            if {[dict exists $extent $net]} {
+                lassign [dict get $extent $net] lo hi
+                dict set extent $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+            } else {
+                dict set extent $net [list $x $x]
+            }
+        }
+        if {[llength $nets] > 1} {
+            # Two nets at one position: the lower row's stub must end below the upper row's
+            lassign [lsort -real -index 0 $spans] s1 s2
+            if {[lindex $s1 1] + 0.42 > [lindex $s2 0]} {
+                fail "stubs of $nets overlap at x = $x in the $pair pair"
+            }
         }
     }
-    if {[llength $nets] > 1} {
-        # Two nets at one position: the lower row's stub must end below the upper row's
-        lassign [lsort -real -index 0 $spans] s1 s2
-        if {[lindex $s1 1] + 0.42 > [lindex $s2 0]} {
-            fail "stubs of $nets overlap at x = $x"
+    dict for {net x} $link_x {
+        if {![dict exists $extent $net]} {
+            fail "link of $net: the net has no stub in the $pair pair"
         }
+        lassign [dict get $extent $net] lo hi
+        dict set extent $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+        via3 $x [track_y $pair $net]
     }
-}
 
-dict for {net span} $extent {
-    lassign $span lo hi
-    set lo [expr {$lo - 0.145}]
-    set hi [expr {$hi + 0.145}]
-    if {[dict exists $edge_ports $net]} {
-        if {[dict get $edge_ports $net] eq "left"} { set lo $x_left } else { set hi $x_right }
+    dict for {net span} $extent {
+        lassign $span lo hi
+        set lo [expr {$lo - 0.145}]
+        set hi [expr {$hi + 0.145}]
+        if {[dict exists $edge_ports($pair) $net]} {
+            if {[dict get $edge_ports($pair) $net] eq "left"} { set lo $x_left } else { set hi $x_right }
+        }
         dict set extent $net [list $lo $hi]
-    } else {
-        dict set extent $net [list $lo $hi]
+        set yt [track_y $pair $net]
+        rect m3 $lo [expr {$yt - 0.1}] $hi [expr {$yt + 0.1}]
     }
-    set yt [track_y $net]
-    rect m3 $lo [expr {$yt - 0.1}] $hi [expr {$yt + 0.1}]
-}
-dict for {net span} $extent {
-    dict for {other other_span} $extent {
-        if {$net ne $other && [dict get $track $net] == [dict get $track $other]} {
-            if {[lindex $span 0] < [lindex $other_span 1] + 0.21 && [lindex $other_span 0] < [lindex $span 1] + 0.21} {
-                fail "nets $net and $other share track [dict get $track $net] and overlap"
+    dict for {net span} $extent {
+        dict for {other other_span} $extent {
+            if {$net ne $other && [dict get $track($pair) $net] == [dict get $track($pair) $other]} {
+                if {[lindex $span 0] < [lindex $other_span 1] + 0.21 && [lindex $other_span 0] < [lindex $span 1] + 0.21} {
+                    fail "nets $net and $other share track [dict get $track($pair) $net] in the $pair pair and overlap"
+                }
             }
         }
     }
 }
 
+# Metal4 climbs between the channels
+set flip 0
+dict for {net x} $link_x {
+    set ya [track_y input $net]
+    use_pair output
+    set yb [fy [track_y output $net]]
+    set flip 0
+    rect m4 [expr {$x - 0.1}] [expr {$ya - 0.145}] [expr {$x + 0.1}] [expr {$yb + 0.145}]
+}
+
 # Rails with substrate and well ties
-rect m1 $x_left 0 $x_right $rail_height
-box values [snap [expr {$x_left + 0.4}]] 0.17 [snap [expr {$x_right - 0.4}]] 0.33
-sg13g2::subconn_draw
-rect m1 $x_left $y_top_rail $x_right $y_top
-set y_tie [expr {$y_top_rail + 0.17}]
+foreach pair $pairs {
+    use_pair $pair
+    rect m1 $x_left 0 $x_right $rail_height
+    set y1 [fy 0.17]
+    set y2 [fy 0.33]
+    box values [snap [expr {$x_left + 0.4}]] [snap [expr {min($y1, $y2)}]] [snap [expr {$x_right - 0.4}]] [snap [expr {max($y1, $y2)}]]
+    sg13g2::subconn_draw
+    rect nwell $x_left [expr {$y_p_edge($pair) - 0.6}] $x_right [expr {$y_top_rail($pair) + $rail_height}]
+}
+use_pair input
+rect m1 $x_left $y_top_rail(input) $x_right [expr {$y_top_rail(input) + $rail_height}]
+set y_tie [expr {$y_top_rail(input) + 0.17}]
 rect nsc [expr {$x_left + 0.4}] $y_tie [expr {$x_right - 0.4}] [expr {$y_tie + 0.16}]
 rect nsd [expr {$x_left + 0.33}] [expr {$y_tie - 0.07}] [expr {$x_right - 0.33}] [expr {$y_tie + 0.23}]
-rect nwell $x_left [expr {$y_p_edge - 0.6}] $x_right [expr {$y_top + 0.3}]
+
+# Join the two vss rails at both cell edges
+foreach x [list [expr {$x_left + 0.15}] [expr {$x_right - 0.15}]] {
+    rect m2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $y_top
+    via1 $x [expr {$rail_height / 2.0}]
+    via1 $x [expr {$y_top - $rail_height / 2.0}]
+}
 
 # Port labels
 foreach port $port_order index {1 2 3 4 5 6} {
+    set flip 0
     if {$port eq "vdd"} {
-        box values [snap $x_left] [snap $y_top_rail] [snap [expr {$x_left + 0.5}]] [snap $y_top]
+        box values [snap $x_left] [snap $y_top_rail(input)] [snap [expr {$x_left + 0.5}]] [snap [expr {$y_top_rail(input) + $rail_height}]]
         label vdd c metal1
     } elseif {$port eq "vss"} {
         box values [snap $x_left] 0 [snap [expr {$x_left + 0.5}]] [snap $rail_height]
         label vss c metal1
     } else {
-        set yt [track_y $port]
-        if {[dict get $edge_ports $port] eq "left"} {
+        foreach pair $pairs {
+            if {[dict exists $edge_ports($pair) $port]} {
+                set side [dict get $edge_ports($pair) $port]
+                use_pair $pair
+                set yt [fy [track_y $pair $port]]
+            }
+        }
+        set flip 0
+        if {$side eq "left"} {
             box values [snap $x_left] [snap [expr {$yt - 0.1}]] [snap [expr {$x_left + 0.3}]] [snap [expr {$yt + 0.1}]]
         } else {
             box values [snap [expr {$x_right - 0.3}]] [snap [expr {$yt - 0.1}]] [snap $x_right] [snap [expr {$yt + 0.1}]]
@@ -486,5 +604,5 @@ save $outdir/pd.mag
 drc check
 drc catchup
 set errors [drc list count total]
-puts "pd.tcl: [llength $columns] columns, $placed devices, [snap [expr {$x_right - $x_left}]] x [snap [expr {$y_top + 0.3}]] um, Magic DRC: $errors"
+puts "pd.tcl: $placed devices, [snap [expr {$x_right - $x_left}]] x [snap $y_top] um, Magic DRC: $errors"
 quit -noprompt
