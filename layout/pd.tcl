@@ -139,12 +139,13 @@ set track(input) {
 set track(output) {
     dn 0 up 0 xa 0 xb 0 nrf 0
     qab 1 qbb 1 da 1 ddl 1 s1 1 s2 1
-    rb 2 nr 3 db 4
-    qa 5 qb 5 s 5
-    r3 6
+    rb@L 2 db@R 2 r3 2 db@L 3 rb@R 3
+    qa 4 qb 4 nr 5 s 6
 }
-# Nets in both pairs, each climbing at the gate of the named device of the output pair
-set links {da XMba3p ddl XMbb3p rb XMr1p db XMr2p}
+# rb and db reach the reset on each side by a climb of their own (net@L, net@R), so in the
+# output pair each half of rb has the twin of a half of db on its track.
+# Nets in both pairs climb at the gate of the named device
+set links {da XMba3p ddl XMbb3p rb@L XMr1p db@R XMr2p db@L XMr2n rb@R XMr4n}
 # Ports that leave on their track at the cell edge
 set edge_ports(input) {ref left dly right}
 set edge_ports(output) {dn left up right}
@@ -306,6 +307,23 @@ proc use_pair {pair} {
     global flip y_mirror pair_mirror
     set flip [expr {$pair eq "output"}]
     set y_mirror $pair_mirror($pair)
+}
+
+proc route_key {pair net x} {
+    global track
+    set side [expr {$x < 0 ? "L" : "R"}]
+    if {[dict exists $track($pair) "$net@$side"]} {
+        return "$net@$side"
+    }
+    return $net
+}
+
+proc link_key {pair key} {
+    global track
+    if {[dict exists $track($pair) $key]} {
+        return $key
+    }
+    return [lindex [split $key @] 0]
 }
 
 proc track_y {pair net} {
@@ -476,7 +494,7 @@ foreach pair $pairs {
     set at_x {}
     foreach stub $stubs($pair) {
         lassign $stub net x y kind
-        dict lappend at_x [snap $x] [list $net $y $kind]
+        dict lappend at_x [snap $x] [list [route_key $pair $net $x] $y $kind]
     }
     set extent {}
     dict for {x list} $at_x {
@@ -503,7 +521,8 @@ foreach pair $pairs {
             }
         }
     }
-    dict for {net x} $link_x {
+    dict for {key x} $link_x {
+        set net [link_key $pair $key]
         if {![dict exists $extent $net]} {
             fail "link of $net: the net has no stub in the $pair pair"
         }
@@ -536,10 +555,10 @@ foreach pair $pairs {
 
 # Metal4 climbs between the channels
 set flip 0
-dict for {net x} $link_x {
-    set ya [track_y input $net]
+dict for {key x} $link_x {
+    set ya [track_y input [link_key input $key]]
     use_pair output
-    set yb [fy [track_y output $net]]
+    set yb [fy [track_y output [link_key output $key]]]
     set flip 0
     rect m4 [expr {$x - 0.1}] [expr {$ya - 0.145}] [expr {$x + 0.1}] [expr {$yb + 0.145}]
 }
