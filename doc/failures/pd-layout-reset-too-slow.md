@@ -31,5 +31,11 @@ enough for the tie leaves no time for the reset at 60 % duty, and only lighter c
 b, a1, da) can close both. Moving the crossing tracks to metal4 left nr at 17.2 fF, because the
 stubs carry most of it.
 
+The two-row-pair floorplan (commit 2cf27f8) cut nr to 10.7 fF, a to 7.3 fF and s to 5.3 fF.
+With the chain at L = 0.13 um the reset then came too early (assertion margin 18.0 ps at ss_hot
+and -60.2 ps at sf_hot, no pulse carried, reset low at least 408 ps at ss_hot). At L = 0.2 um
+(commit a7022d2) the margins are 170.1 and 82.4 ps, but at ss_hot the reset is low for only
+224 ps and two pulses are carried again. A chain length between the two is still open.
+
 **Shown by:** pd bench on signoff/pd.toml (pd_extracted_sign, dr5_reset_assert, pd_reset_kept)
 at every corner.

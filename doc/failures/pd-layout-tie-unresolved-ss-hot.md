@@ -19,5 +19,9 @@ or the pair stronger. A cross-coupled NMOS of 2.5 to 3 um instead of 2 um moved 
 at 75 MHz, tt, from 0.56 ps to 1.2 ps (2.5 um) and to 4.1 to 4.3 ps in magnitude (3 um) in the
 same transient, so only the pair's PMOS was widened (4 um).
 
+The two-row-pair floorplan (commit 2cf27f8) puts the core at the axis and cuts a and b to
+7.3 fF. Whether that settles the tie is not known, because the bench's bisection did not run in
+signoff/pd.toml on that commit (ngspice reported the vector `nbis` as not available).
+
 **Shown by:** pd bench on signoff/pd.toml at ss_hot (decision_offset_ps, and every figure,
 since none is printed).
