@@ -52,6 +52,10 @@ for config in "${configs[@]}"; do
   ( signoff run "$config" > "$log" 2>&1; echo $? > "$log.rc" ) &
   pids+=($!)
 done
+# The project's own tests run beside them
+echo "== pytest (log build/test/pytest.log)"
+( python3 -m pytest -q tests > build/test/pytest.log 2>&1; echo $? > build/test/pytest.log.rc ) &
+pids+=($!)
 for pid in "${pids[@]}"; do
   wait "$pid"
 done
@@ -76,11 +80,10 @@ for config in "${configs[@]}"; do
   fi
 done
 
-# Run the project's own tests
 echo "== pytest"
-python3 -m pytest -q tests
-pytest_rc=$?
-[ $pytest_rc -eq 0 ] || failed+=("pytest (exit $pytest_rc)")
+cat build/test/pytest.log
+pytest_rc=$(cat build/test/pytest.log.rc 2>/dev/null || echo missing)
+[ "$pytest_rc" = 0 ] || failed+=("pytest (exit $pytest_rc)")
 
 if [ ${#failed[@]} -gt 0 ]; then
   echo "test: failed: ${failed[*]}"
