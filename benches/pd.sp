@@ -138,6 +138,7 @@ let rband = vector(2)
 let rvc = vector(2)
 let rerr = vector(2)
 let dofs = vector(6)
+let nbis = 6
 compose brate values 0 0 0 1 1 1
 compose bdt values 0.5 0.4 0.6 0.5 0.4 0.6
 let xc = 0
@@ -717,7 +718,6 @@ end
 * The 40 and 60 % searches start from a quarter of the bracket, centred on the 50 % result.
 * Skip them where the configuration sets pd_sweeps_only: the detector's own configuration
 * measures the offset on the same netlist, so the system's run need not repeat it.
-let nbis = 6
 if $?pd_sweeps_only
   let nbis = 0
   echo "pd: decision offset not measured here (pd_sweeps_only is set)"
