@@ -68,12 +68,12 @@ XMf4n f2  rb vss vss sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1
 * assertion delay chain
 * The chain is as long as 60 % duty allows. With a 2 ns offset both inputs are low for only
 * 0.67 ns at 150 MHz, and the reset must still clear both latches in that gap.
-XMs1n s1 nrf vss vss sg13_lv_nmos w=0.3u  l=0.2u  ng=1 m=1  $ s1, s2 and s carry about 5 fF of drawn wire
-XMs1p s1 nrf vdd vdd sg13_lv_pmos w=0.6u  l=0.2u  ng=1 m=1
-XMs2n s2 s1  vss vss sg13_lv_nmos w=0.3u  l=0.2u  ng=1 m=1
-XMs2p s2 s1  vdd vdd sg13_lv_pmos w=0.6u  l=0.2u  ng=1 m=1
-XMs3n s  s2  vss vss sg13_lv_nmos w=0.3u  l=0.2u  ng=1 m=1
-XMs3p s  s2  vdd vdd sg13_lv_pmos w=0.6u  l=0.2u  ng=1 m=1
+XMs1n s1 nrf vss vss sg13_lv_nmos w=0.3u  l=0.18u  ng=1 m=1  $ s1, s2 and s carry about 5 fF of drawn wire
+XMs1p s1 nrf vdd vdd sg13_lv_pmos w=0.6u  l=0.18u  ng=1 m=1
+XMs2n s2 s1  vss vss sg13_lv_nmos w=0.3u  l=0.18u  ng=1 m=1
+XMs2p s2 s1  vdd vdd sg13_lv_pmos w=0.6u  l=0.18u  ng=1 m=1
+XMs3n s  s2  vss vss sg13_lv_nmos w=0.3u  l=0.18u  ng=1 m=1
+XMs3p s  s2  vdd vdd sg13_lv_pmos w=0.6u  l=0.18u  ng=1 m=1
 
 * latch reset, nr = NAND3(rb, db, s)
 * Released by one PMOS as soon as either input rises, asserted only after the chain.

@@ -102,13 +102,13 @@ set half(output) {
     {{XMla1  1    0.13 xa   nr  vdd}  {XMla3  1    0.13 la1  nr  vss}}
     {{}                               {XMf2n  0.6  0.13 vss  db  f1}}
     {{XMf1p  0.6  0.13 vdd  rb  nrf}  {XMf1n  0.6  0.13 f1   rb  nrf}}
-    {{XMs1p  0.6  0.2  vdd  nrf s1}   {XMs1n  0.3  0.2  vss  nrf s1}}
+    {{XMs1p  0.6  0.18  vdd  nrf s1}   {XMs1n  0.3  0.18  vss  nrf s1}}
     {{XMr1p  1.5  0.13 vdd  rb  nr}   {XMr1n  1    0.13 nr   rb  r1}}
     {{}                               {XMr2n  1    0.13 r1   db  r3}}
     {{XMr3p  0.15 0.13 nr   s   vdd}  {XMr5n  1    0.13 r3   s   vss}}
 }
 # Axis column; its left terminal is given first
-set axis(output) {{XMs2p 0.6 0.2 vdd s1 s2} {XMs2n 0.3 0.2 vss s1 s2}}
+set axis(output) {{XMs2p 0.6 0.18 vdd s1 s2} {XMs2n 0.3 0.18 vss s1 s2}}
 
 # Dly half: twins of the ref half's devices and nets
 set twin_device {
