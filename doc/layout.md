@@ -70,17 +70,18 @@ edge, and it spans x from -22.2 to 22.2 um.
 The cell is 44.4 um wide and 19.92 um high, which is signoff's figure pd.area_um2 of 884.5 um2
 (1098.5 um2 for the single row pair it replaced). The output pair sets the width, because it
 holds 27 columns against the input pair's 18.
-`signoff run signoff/pd.toml --only drc,lvs,pex` on commit a7022d2 found no violation in the
+`signoff run signoff/pd.toml --only drc,lvs,pex` on commit b917eaa found no violation in the
 kit's KLayout deck and matched every device and the 6 ports, in the port order of the
 schematic. The planted fault `tests/faults/pd_layout_missing_gate_via.patch` leaves out the gate
-via of XMlb2, and `signoff run signoff/pd.toml --only faults` on commit a7022d2 reported it
+via of XMlb2, and `signoff run signoff/pd.toml --only faults` on commit b917eaa reported it
 caught by lvs.
 
 ## Extracted capacitance
 `signoff extract signoff/pd.toml pd` writes the flat netlist with Magic's capacitances. The
 table gives, for each net, the sum of every capacitor on it in that netlist (to the supplies and
-to other nets) and the part to the supplies, on commit a7022d2. The last column is the total on
-the single row pair of commit 3b0ed04, which this floorplan replaced.
+to other nets) and the part to the supplies, on commit a7022d2. The extraction of commit
+b917eaa, with the chain at L = 0.18 um, gives the same sums within 0.01 fF. The last column is
+the total on the single row pair of commit 3b0ed04, which this floorplan replaced.
 
 | ref side | total (fF) | to supplies (fF) | dly side | total (fF) | to supplies (fF) | one row pair (fF) |
 |---|---|---|---|---|---|---|
@@ -104,34 +105,50 @@ The shared nets carry nr 10.73 fF (17.14 on one row pair), nrf 7.19 fF (9.30), s
 `a`. The capacitances do not follow the process corner.
 
 ## Bench on the extracted cell
-The pd bench was run on the extracted two-row-pair cell with `signoff sim signoff/pd.toml pd`,
-at ss_hot and sf_hot only, once with the assertion chain at L = 0.13 um (commit 2cf27f8) and
-once at L = 0.2 um (commit a7022d2). In every run the bench's decision-offset bisection did not
-run: ngspice warned that the vector `nbis` is not available when the bisection loop started,
-and signoff took the warning as a failed run, so no row of these runs counts. The table gives
-the figures the bench printed from its sweeps. tt, ff_cold and fs_hot were not run on this
-floorplan.
+The assertion chain is three 0.3/0.6 um inverters at L = 0.18 um (commit b917eaa). The table
+gives the pd bench on the extracted cell of that commit, `signoff sim signoff/pd.toml pd` at
+every corner, with the decision-offset bisection. The decision offset is given as the range of
+the six values (75 and 150 MHz at 40, 50 and 60 % duty).
 
-| figure | row | ss_hot (2cf27f8) | sf_hot (2cf27f8) | ss_hot (a7022d2) | sf_hot (a7022d2) |
-|---|---|---|---|---|---|
-| wrong_decisions | pd_extracted_sign, pd_sign (max 0) | 0 | 0 | 0 | 0 |
-| width_min_pct | pd_width_min (min 50) | 50.36 | 50.45 | 52.69 | 51.89 |
-| width_max_pct | pd_width_max (max 100) | 82.19 | 81.54 | 84.77 | 83.88 |
-| reset_release_margin_ps | dr5_reset_release (min 30) | 74.0 | 59.9 | 84.1 | 60.8 |
-| reset_assert_margin_ps | dr5_reset_assert (min 30) | 18.0 | -60.2 | 170.1 | 82.4 |
-| lost_resets | pd_reset_kept (max 0) | 0 | 0 | 2 | 0 |
-| small_wrong_decisions, small_lost_pulses, small_carried_pulses | dr20 rows (max 0) | 0 | 0 | 0 | 0 |
-| small_reset_release_margin_ps | dr20_small_release (min 30) | 303.7 | 208.4 | 303.6 | 208.7 |
-| small_reset_assert_margin_ps | dr20_small_assert (min 30, stretch) | -317.1 | -326 | -330.1 | -154 |
-| power_uw | pd_power (max 100) | 61.1 | 63.4 | 61.7 | 64.0 |
-| reset_low_min_ps | none | 407.7 | 488.5 | 223.9 | 342.3 |
+| figure | row | tt | ss_hot | sf_hot | fs_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| wrong_decisions | pd_extracted_sign, pd_sign (max 0) | 0 | 0 | 0 | 0 | 0 |
+| width_min_pct | pd_width_min (min 50) | 51.66 | 52.20 | 51.56 | 52.24 | 51.10 |
+| width_max_pct | pd_width_max (max 100) | 84.07 | 84.03 | 83.22 | 84.73 | 83.46 |
+| reset_release_margin_ps | dr5_reset_release (min 30) | 58.6 | 83.2 | 60.3 | 67.0 | 40.3 |
+| reset_assert_margin_ps | dr5_reset_assert (min 30) | 156.2 | 126.2 | 45.3 | 188.6 | 153.9 |
+| lost_resets | pd_reset_kept (max 0) | 0 | 0 | 0 | 0 | 0 |
+| small_wrong_decisions, small_lost_pulses, small_carried_pulses | dr20 rows (max 0) | 0 | 0 | 0 | 0 | 0 |
+| small_reset_release_margin_ps | dr20_small_release (min 30) | 198.1 | 303.6 | 208.6 | 221.0 | 125.5 |
+| small_reset_assert_margin_ps | dr20_small_assert (min 30, stretch) | -9.3 | -281.6 | -194.1 | 77.0 | 65.9 |
+| decision_offset_ps | dr10_decision_offset_low/high (-1 to 1) | -0.233 to -0.195 | -0.325 to -0.19 | -0.252 to -0.19 | -0.274 to -0.21 | -0.165 to -0.11 |
+| power_uw | pd_power (max 100) | 69.2 | 61.4 | 63.7 | 64.1 | 80.1 |
+| reset_low_min_ps | none | 329.4 | 281.6 | 381.1 | 276.8 | 397.4 |
 
-With the lighter reset path the L = 0.13 um chain asserts the reset too early at both corners.
-At L = 0.2 um every printed figure at sf_hot is met, and at ss_hot the assertion margin is met
-but the reset is low for only 224 ps at 60 % duty with 2 ns offsets and two pulses are carried.
-The chain length that meets both lies between the two and was not run. A run cost about 5.4
-(ss_hot) and 5.5 (sf_hot) CPU-minutes on commit 2cf27f8 and 6.0 and 6.2 on commit a7022d2,
-without the bisections.
+Every row is met at every corner except the stretch row dr20_small_assert. With sub-picosecond
+offsets the later latch is set after the reset has been asserted at tt, ss_hot and sf_hot, and
+the detector still decides every such cycle right (small_wrong_decisions 0).
+
+The chain length is a trade between two corners. At ss_hot the chain is slowest, and a longer
+chain leaves less time for the reset at 60 % duty with 2 ns offsets. At sf_hot the chain is fast
+and the set near a tie is late, so a shorter chain asserts the reset before the later latch is
+set. The runs on the extracted cell give:
+
+| chain L | ss_hot assertion margin (ps) | ss_hot reset low (ps) | ss_hot pulses carried | sf_hot assertion margin (ps) |
+|---|---|---|---|---|
+| 0.13 um (commit 2cf27f8, no bisection) | 18.0 | 407.7 | 0 | -60.2 |
+| 0.17 um (the tree of commit b917eaa with the chain at 0.17 um, not committed) | 104.2 | 308.6 | 0 | 25.0 |
+| 0.18 um (commit b917eaa) | 126.2 | 281.6 | 0 | 45.3 |
+| 0.2 um (commit a7022d2, no bisection) | 170.1 | 223.9 | 2 | 82.4 |
+
+At L = 0.18 um the sf_hot margin is 15 ps above its bar and the ss_hot reset is low 58 ps
+longer than at L = 0.2 um, where two pulses were carried.
+
+The bench's bisection resolved every step at every corner, including the near ties at ss_hot
+that stopped the bench on the single-row-pair cell. A run cost 7.6 (tt), 7.6 (ss_hot), 7.3
+(sf_hot), 7.1 (fs_hot) and about 8 (ff_cold, from its wall-clock time) CPU-minutes with the six
+bisections, on a machine loaded with other runs. The same deck in signoff/megdel.toml, without
+the bisections, printed the same sweep figures at ss_hot and sf_hot in about 4 minutes each.
 
 ## Rebuilding
 `make pd-layout` runs the script in Magic in batch and rewrites `layout/pd.mag`. It needs

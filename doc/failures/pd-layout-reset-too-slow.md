@@ -35,7 +35,9 @@ The two-row-pair floorplan (commit 2cf27f8) cut nr to 10.7 fF, a to 7.3 fF and s
 With the chain at L = 0.13 um the reset then came too early (assertion margin 18.0 ps at ss_hot
 and -60.2 ps at sf_hot, no pulse carried, reset low at least 408 ps at ss_hot). At L = 0.2 um
 (commit a7022d2) the margins are 170.1 and 82.4 ps, but at ss_hot the reset is low for only
-224 ps and two pulses are carried again. A chain length between the two is still open.
+224 ps and two pulses are carried again. At L = 0.17 um the sf_hot margin is 25.0 ps. The chain
+is now at L = 0.18 um (commit b917eaa): the assertion margin is 126.2 ps at ss_hot and 45.3 ps at
+sf_hot, the reset is low at least 282 ps at ss_hot, and no pulse is carried at any corner.
 
 **Shown by:** pd bench on signoff/pd.toml (pd_extracted_sign, dr5_reset_assert, pd_reset_kept)
 at every corner.

@@ -20,8 +20,8 @@ at 75 MHz, tt, from 0.56 ps to 1.2 ps (2.5 um) and to 4.1 to 4.3 ps in magnitude
 same transient, so only the pair's PMOS was widened (4 um).
 
 The two-row-pair floorplan (commit 2cf27f8) puts the core at the axis and cuts a and b to
-7.3 fF. Whether that settles the tie is not known, because the bench's bisection did not run in
-signoff/pd.toml on that commit (ngspice reported the vector `nbis` as not available).
+7.3 fF. With it the bisection resolves every step at ss_hot and finds decision offsets of -0.19
+to -0.325 ps at the six rates and duties (commit b917eaa), so the core devices were kept.
 
 **Shown by:** pd bench on signoff/pd.toml at ss_hot (decision_offset_ps, and every figure,
 since none is printed).
