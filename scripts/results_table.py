@@ -179,11 +179,36 @@ def limit_words(row, stretch_rows):
     return text
 
 
+def drawn_benches():
+    """{bench: [drawn cells it simulates]}: a command bench's cell list, or a deck's X lines."""
+    out = {}
+    for path in sorted(glob.glob(os.path.join(ROOT, "signoff", "*.toml"))):
+        if path.endswith(".limits.toml"):
+            continue
+        with open(path, "rb") as f:
+            data = tomllib.load(f)
+        drawn = {c["name"] for c in data.get("cell", []) if c.get("layout")}
+        for bench in data.get("bench", []):
+            held = set(bench.get("cell", []))
+            if bench.get("deck"):
+                with open(os.path.join(ROOT, bench["deck"])) as f:
+                    held |= {line.split()[-1] for line in f if re.match(r"^[Xx]\S*\s", line)}
+            if held & drawn:
+                out.setdefault(bench["name"], set()).update(held & drawn)
+    return {k: sorted(v) for k, v in out.items()}
+
+
+DRAWN = drawn_benches()
+
+
 def made_by(figure, netlist):
     bench = figure.split(".")[0]
     if re.search(r"extract|layout|parasitic", netlist, re.I):
         return "extracted layout"
-    return MADE_BY_FIGURE.get(figure) or MADE_BY.get(bench, "schematic")
+    words = MADE_BY_FIGURE.get(figure) or MADE_BY.get(bench, "schematic")
+    if bench in DRAWN and words != "extracted layout":
+        words += ", %s extracted" % " and ".join(DRAWN[bench])
+    return words
 
 
 def table(commit, values, configs, locked_names, pending):
@@ -242,12 +267,19 @@ def detector_table(commit, values, schematic, schematic_run, configs):
                 seen.add(row["name"])
                 rows.append(row)
 
+    # a row of one view may be named otherwise in the other's configuration: match by figure
+    names = {}
+    for config_rows in configs.values():
+        for row in config_rows:
+            names.setdefault(row["figure"], []).append(row["name"])
+
     def cell(row, got, run):
-        good = [g for g in got.get(row["name"], []) if g[0] is not None]
+        found = [n for n in [row["name"]] + names.get(row["figure"], []) if n in got]
+        good = [g for g in got.get(found[0], []) if g[0] is not None] if found else []
         if not good:
             return "not measured"
         v, where, netlist = worst(row, good)
-        return "%.4g (%s, %s, %s)" % (v, where, made_by(row["figure"], netlist), run)
+        return "%.4g (%s, %s)" % (v, where, run)
 
     lines = ["| row | limit | extracted layout, worst | schematic, worst |", "|---|---|---|---|"]
     for row in rows:

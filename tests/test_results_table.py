@@ -19,6 +19,11 @@ CONFIGS = {"megdel": [
 LOCKED = ["spe", "spe_stretch", "f_high", "bw", "step"]
 
 
+@pytest.fixture(autouse=True)
+def no_drawn_cells(monkeypatch):
+    monkeypatch.setattr(rt, "DRAWN", {})
+
+
 def write_csv(path, rows):
     path.write_text("row,where,value,unit,netlist\n" + "".join("%s\n" % r for r in rows))
     return str(path)
@@ -107,6 +112,29 @@ def test_detector_table_sets_views_side_by_side(tmp_path):
         "offset,tt,0.2,ps,schematic", "offset,ff_cold,0.7,ps,schematic"])])
     text = rt.detector_table("abc1234", drawn, schematic, "schematic runs, commit 0000001", configs)
     line = line_of(text, "offset")
-    assert "| -0.9 (ss_hot, extracted layout, commit abc1234) |" in line
-    assert "| 0.7 (ff_cold, schematic, schematic runs, commit 0000001) |" in line
+    assert "| -0.9 (ss_hot, commit abc1234) |" in line
+    assert "| 0.7 (ff_cold, schematic runs, commit 0000001) |" in line
     assert line_of(text, "sign").endswith("| not measured |")
+
+
+def test_detector_table_matches_views_by_figure(tmp_path):
+    configs = {"pd": [{"name": "drawn_sign", "figure": "pd.wrong_decisions", "max": 0}],
+               "megdel": [{"name": "sign", "figure": "pd.wrong_decisions", "max": 0}]}
+    drawn = rt.read_values([write_csv(tmp_path / "x.csv", ["drawn_sign,tt,0,,extracted"])])
+    schematic = rt.read_values([write_csv(tmp_path / "s.csv", ["sign,ss_hot,2,,schematic", "sign,tt,0,,schematic"])])
+    text = rt.detector_table("abc1234", drawn, schematic, "schematic runs", configs)
+    assert "| 2 (ss_hot, schematic runs) |" in line_of(text, "drawn_sign")
+
+
+def test_drawn_cell_named_in_the_view(monkeypatch, tmp_path):
+    monkeypatch.setattr(rt, "DRAWN", {"loop": ["pd"]})
+    values = rt.read_values([write_csv(tmp_path / "v.csv", ["spe,tt,4.2,ps,schematic", "f_high,tt,190,MHz,schematic"])])
+    text = rt.table("abc1234", values, CONFIGS, LOCKED, {})
+    assert "| schematic, pd extracted | loop bench" in line_of(text, "spe")
+    assert "| schematic | bands bench" in line_of(text, "f_high")
+
+
+def test_project_drawn_benches():
+    drawn = rt.drawn_benches()
+    assert drawn["loop"] == ["pd"] and drawn["pd"] == ["pd"]
+    assert "bands" not in drawn
