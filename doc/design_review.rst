@@ -93,8 +93,10 @@ Plan review (DR1 to DR9)
        every corner.
      - pd bench, rows dr5_reset_release, dr5_reset_assert, pd_sign and pd_width_min (every
        corner).
-     - answered. Release margin 38.6 ps worst (ff_cold) and assertion margin 31.2 ps worst
-       (sf_hot) at 2 ps offsets, every corner (pd bench, commit c98b08a).
+     - answered. On the drawn detector's extracted netlist the release margin is 40.3 ps worst
+       (ff_cold) and the assertion margin 45.3 ps worst (sf_hot) at 2 ps offsets, every corner
+       (pd bench on signoff/pd.toml, commit b917eaa). The schematic with its estimated wire
+       loads gave 38.6 ps (ff_cold) and 31.2 ps (sf_hot) (pd bench, commit c98b08a).
    * - DR6 the logic's clock comes from the line it controls
      - Power-up with vctrl at 0 V, or a reference stopped high. The line is dead, so clk_ctl
        is dead and the logic never presets, and a held dn pulse drains vctrl while lock shows.
@@ -325,9 +327,14 @@ Review of the first loop and the next stages (DR10 to DR21)
      - medium
      - An own row on the extracted detector's decision offset within 1 ps (bisection, every
        corner and duty), and a planted layout fault that moves the decision.
-     - pd configuration (kind analog), row pd_extracted_sign and the offset row, with its
-       layout fault (later stage).
-     - open. The detector is not drawn yet (pending pd_layout).
+     - signoff/pd.toml (kind analog): the locked row pd_extracted_sign and the own rows
+       dr10_decision_offset_low and dr10_decision_offset_high (six bisections a corner: 150 and
+       75 MHz at 40, 50 and 60 % duty), and the planted fault pd_layout_missing_gate_via.
+     - answered. On the extracted netlist of commit b917eaa the decision offset lies between
+       -0.325 ps (ss_hot) and -0.11 ps (ff_cold) at every corner, rate and duty, with no wrong
+       decision (pd bench on signoff/pd.toml). The planted fault is the review's missing
+       contact: the script leaves out the gate via of one latch device, that gate floats, and
+       LVS catches it.
    * - DR19 cold-start budget undercounts, lock windows lack the bias lag
      - Counted from the control rules the budget is 192 of 200 cycles, not 158. The
        transistors' 10 to 18 cycle dither comes from a 10 to 16 ns bias lag that the model
@@ -352,8 +359,11 @@ Review of the first loop and the next stages (DR10 to DR21)
        small_reset_assert_margin_ps with their rows (every corner).
      - answered. The pd bench sweeps down to 0.1 ps at 150 and 75 MHz with one output only,
        no pulse lost and none carried on at every corner (rows dr20_small_sign,
-       dr20_small_lost, dr20_small_carried; commit c98b08a). The sub-picosecond assertion
-       margin is printed as a stretch figure and is negative at tt, ss_hot and sf_hot.
+       dr20_small_lost, dr20_small_carried; commit c98b08a), and so does the drawn detector's
+       extracted netlist (pd bench on signoff/pd.toml, commit b917eaa; sub-picosecond release
+       margin 125.5 ps worst, ff_cold). The sub-picosecond assertion margin is printed as a
+       stretch figure: on the extracted netlist it is -9.3 ps at tt, -281.6 ps at ss_hot and
+       -194.1 ps at sf_hot (commit b917eaa).
    * - DR21 a disturbance that moves the lock point drops lock
      - tt, 150 MHz, locked. A supply step of tens of mV or a 1 to 2 % reference step moves the
        lock point by 100 to 140 ps, tracking slews 0.5 ps a cycle, and lock returns after 180
