@@ -14,14 +14,12 @@ cell alone, driven by ramps like the bench's, an offset within about 0.1 ps of t
 at ss_hot leaves a near VDD/2 without the first set buffer switching in that cycle. The
 bisection narrows to 0.05 ps, so it reaches such offsets.
 
-**Fix:** Open. The core nodes must be lighter (shorter a and b wires, fewer stubs beside them)
-or the pair stronger. A cross-coupled NMOS of 2.5 to 3 um instead of 2 um moved the flip point
-at 75 MHz, tt, from 0.56 ps to 1.2 ps (2.5 um) and to 4.1 to 4.3 ps in magnitude (3 um) in the
-same transient, so only the pair's PMOS was widened (4 um).
-
-The two-row-pair floorplan (commit 2cf27f8) puts the core at the axis and cuts a and b to
-7.3 fF. With it the bisection resolves every step at ss_hot and finds decision offsets of -0.19
-to -0.325 ps at the six rates and duties (commit b917eaa), so the core devices were kept.
+**Fix:** The two-row-pair floorplan (commit 2cf27f8) puts the core at the axis and cuts a and b
+to 7.3 fF. With it the bisection resolves every step at ss_hot and finds decision offsets of
+-0.19 to -0.325 ps at the six rates and duties (commit b917eaa). A stronger pair was tried first
+and dropped: a cross-coupled NMOS of 2.5 to 3 um instead of 2 um moved the flip point at 75 MHz,
+tt, from 0.56 ps to 1.2 ps (2.5 um) and to 4.1 to 4.3 ps in magnitude (3 um) in a transient of
+the extracted cell alone, so only the pair's PMOS was widened (4 um).
 
 **Shown by:** pd bench on signoff/pd.toml at ss_hot (decision_offset_ps, and every figure,
 since none is printed).
