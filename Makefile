@@ -4,7 +4,8 @@ PYTHON ?= python3
 SIM = signoff sim signoff/megdel.toml
 BENCHES = bands cp cells model logic startup
 LOOP_OUT = build/loop-main
-RUN_VALUES = build/signoff/megdel/spec/values.csv
+RUN_VALUES = build/signoff/megdel/spec/values.csv build/signoff/pd/spec/values.csv
+# SCHEMATIC_VALUES: values.csv of pd bench runs on the schematic, named by SCHEMATIC_RUN
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
 .PHONY: help setup loop loop-window loop-disturb test rtl pd $(BENCHES) behavioural results clean pd-layout
@@ -68,7 +69,8 @@ behavioural:
 	bash benches/behavioural/run.sh
 
 results:
-	$(PYTHON) scripts/results_table.py --commit $(COMMIT) --readme README.md $(RUN_VALUES)
+	$(PYTHON) scripts/results_table.py --commit $(COMMIT) --readme README.md \
+	  $(if $(SCHEMATIC_VALUES),--schematic $(SCHEMATIC_VALUES) --schematic-run "$(SCHEMATIC_RUN)") $(RUN_VALUES)
 
 clean:
 	rm -rf build

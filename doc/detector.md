@@ -30,6 +30,10 @@ although the whole detector's offset under mismatch is larger (see "Mismatch" be
 sharpening inverters follow it, so the core sees edges of about 100 ps instead of the input
 inverter's slow ramp.
 
+The detector is drawn (doc/layout.md), and every bench that holds it simulates Magic's
+extraction of the drawn cell. The device sizes of `analog/pd.sp` are those of the drawn cell,
+chosen for its wire loads.
+
 The core has two nodes, `a` (ref side) and `b` (dly side). While both inputs are low, both
 nodes are precharged low. When an input rises, its node is pulled high through a PMOS stack
 that the other node gates, so the first node up turns the other side's pull-up off and its
@@ -53,8 +57,10 @@ Two rules from the design review (DR5) hold at every corner:
 
 The assertion delay also has an upper bound. At 60 % duty with a 2 ns offset both inputs are
 low for only 0.4T - 2 ns = 0.67 ns at 150 MHz, and the reset must still pull `nr` low long
-enough to precharge both latches. The chain's lengths (0.3, 0.45 and 0.3 um) sit between the
-two. The bench prints the shortest reset pulse it sees (`reset_low_min_ps`).
+enough to precharge both latches. With the drawn cell's wire loads the chain is three
+0.3/0.6 um inverters at L = 0.18 um, which sits between the two at ss_hot and sf_hot, the
+corners that bound it (doc/failures/pd-layout-reset-too-slow.md). The bench prints the shortest
+reset pulse it sees (`reset_low_min_ps`).
 
 Near a tie the set delay grows by the core's regeneration time constant for every factor of e
 in the offset, and without bound as the offset goes to zero. Below about 1 ps the assertion
