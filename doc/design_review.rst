@@ -294,9 +294,9 @@ Review of the first loop and the next stages (DR10 to DR21)
        CPU-minutes, stated in the README. Pending loop_window_step until the window part runs.
      - partly answered. The loop bench runs its settling part, then the output and step
        parts side by side from the settling part's lock point; every run is under 30 CPU-
-       minutes (the longest, a step run at fs_hot, 18.4), but a corner takes 36 to 43 CPU-
-       minutes against its 30, and the whole CI run of commit f293c03 took 70.5 minutes on 8
-       cores against 60 (pending ci_budget).
+       minutes except the ff_cold step run of commit 238b1d6 (22.3, which ran all 330 cycles
+       without settling), a corner takes 31.7 to 42.7 CPU-minutes against its 30, and the
+       whole CI run of commit 238b1d6 took 52.8 minutes on 8 cores against 60.
    * - DR16 a reference well below range is never flagged
      - tt, 37.5 MHz. Band 7's D(v_mid) lies below d T, the detector says dn every cycle,
        vctrl sits at the v_fast clamp, neither range rule applies and range_err stays clear.
@@ -330,9 +330,11 @@ Review of the first loop and the next stages (DR10 to DR21)
      - signoff/pd.toml (kind analog): the locked row pd_extracted_sign and the own rows
        dr10_decision_offset_low and dr10_decision_offset_high (six bisections a corner: 150 and
        75 MHz at 40, 50 and 60 % duty), and the planted fault pd_layout_missing_gate_via.
-     - answered. On the extracted netlist of commit b917eaa the decision offset lies between
-       -0.325 ps (ss_hot) and -0.11 ps (ff_cold) at every corner, rate and duty, with no wrong
-       decision (pd bench on signoff/pd.toml). The planted fault is the review's missing
+     - partly answered. On the extracted netlist the decision offset lies between -0.325 ps
+       (ss_hot) and -0.11 ps (ff_cold) at every corner, rate and duty, with no wrong decision
+       (pd bench on signoff/pd.toml, sign-off run of commit 238b1d6). signoff holds the three
+       rows open while the bench's driving cells (dstage, dlbias, ibias, tload) are undrawn
+       (pending pd:spec:pd_extracted_sign and the two offset rows). The planted fault is the review's missing
        contact: the script leaves out the gate via of one latch device, that gate floats, and
        LVS catches it.
    * - DR19 cold-start budget undercounts, lock windows lack the bias lag
