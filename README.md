@@ -132,8 +132,8 @@ netlist (capacitance only).
 
 ![detector layout](doc/plots/pd_layout.png)
 
-The layout drawn by layout/pd.tcl, plotted by scripts/plot_layout.py from the GDS that
-`signoff extract signoff/pd.toml pd` writes.
+The layout drawn by layout/pd.tcl at commit b917eaa, plotted by scripts/plot_layout.py from the
+GDS that `signoff extract signoff/pd.toml pd` writes.
 
 The detector's rows on the extracted layout, from the sign-off run named below, beside the
 schematic's figures from the pd bench on the schematic (commit 8227061, one `signoff sim` run a corner, the schematic with its estimated wire loads before the detector was drawn). Each cell gives the
