@@ -8,7 +8,7 @@ RUN_VALUES = build/signoff/megdel/spec/values.csv build/signoff/pd/spec/values.c
 # SCHEMATIC_VALUES: values.csv of pd bench runs on the schematic, named by SCHEMATIC_RUN
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
-.PHONY: help setup loop loop-window loop-disturb test rtl pd $(BENCHES) behavioural results clean pd-layout
+.PHONY: help setup loop loop-window loop-disturb test rtl pd $(BENCHES) behavioural results datasheet clean pd-layout
 
 help:
 	@echo "Megdel targets:"
@@ -28,6 +28,7 @@ help:
 	@echo "  make startup      power-up from a supply ramp at tt"
 	@echo "  make behavioural  the all-ideal view of the loop (no kit, not signed off)"
 	@echo "  make results      README results table from the last whole run (COMMIT=...)"
+	@echo "  make datasheet    doc/datasheet.md tables from the last whole run (COMMIT=...)"
 	@echo "  make clean        remove build/"
 
 setup:
@@ -71,6 +72,9 @@ behavioural:
 results:
 	$(PYTHON) scripts/results_table.py --commit $(COMMIT) --readme README.md \
 	  $(if $(SCHEMATIC_VALUES),--schematic $(SCHEMATIC_VALUES) --schematic-run "$(SCHEMATIC_RUN)") $(RUN_VALUES)
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py --commit $(COMMIT) --report build/signoff/pd/report.json $(RUN_VALUES)
 
 clean:
 	rm -rf build
