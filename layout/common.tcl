@@ -1,0 +1,293 @@
+# Shared layout procedures
+
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+    puts stderr "$cell_name.tcl: PDK_ROOT is not set"
+    quit -noprompt
+    exit 1
+}
+if {[catch {tech name} techname] || $techname ne "ihp-sg13g2"} {
+    puts stderr "$cell_name.tcl: run Magic with the kit's rc file (\$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc)"
+    quit -noprompt
+    exit 1
+}
+set outdir [file dirname [file normalize [info script]]]
+
+# Each cell is drawn in its own build cell and flattened into the cell at the end
+set build_cell ${cell_name}_build
+
+proc fail {message} {
+    global cell_name
+    puts stderr "$cell_name.tcl: $message"
+    quit -noprompt
+    exit 1
+}
+
+proc snap {v} {
+    return [format %.3f [expr {round($v / 0.005) * 0.005}]]
+}
+
+# A part drawn in its own coordinates can be flipped about y_mirror
+set flip 0
+set y_mirror 0
+proc fy {y} {
+    global flip y_mirror
+    return [expr {$flip ? $y_mirror - $y : $y}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set ya [fy $y1]
+    set yb [fy $y2]
+    box values [snap $x1] [snap [expr {min($ya, $yb)}]] [snap $x2] [snap [expr {max($ya, $yb)}]]
+    paint $layer
+}
+
+# Vias: the cut's own pad on the lower metal only where the device has none
+proc via1 {x y {lower_pad 1}} {
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m2 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+    if {$lower_pad} {
+        rect m1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
+    }
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m2 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+    rect m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
+    rect m4 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+}
+
+# Device geometry
+# Generate each size once, then read the diffusion, the source/drain contacts and the poly
+# contact from the generated cell. NMOS have their poly contact on top, PMOS below.
+array set geometry {}
+proc device_cell {kind w l} {
+    global geometry build_cell
+    set key "$kind/$w/$l"
+    if {[info exists geometry($key)]} {
+        return $geometry($key)
+    }
+    if {$kind eq "p"} {
+        set cell [magic::gencell_makecell sg13g2::sg13_lv_pmos w $w l $l nf 1 m 1 topc 0 botc 1 \
+            viasrc 0 viadrn 0 viagate 0 doports 0 guard 0]
+        set diffusion pdiff,pdc,pmos
+        set contact pdc
+    } else {
+        set cell [magic::gencell_makecell sg13g2::sg13_lv_nmos w $w l $l nf 1 m 1 topc 1 botc 0 \
+            viasrc 0 viadrn 0 viagate 0 doports 0 guard 0]
+        set diffusion ndiff,ndc,nmos
+        set contact ndc
+    }
+    load $cell
+    select top cell
+    foreach {name layers} [list diff $diffusion cont $contact pc pc] {
+        select area $layers
+        set b($name) [select bbox]
+        select clear
+    }
+    set g [dict create cell $cell \
+        dx1 [lindex $b(diff) 0] dy1 [lindex $b(diff) 1] dx2 [lindex $b(diff) 2] dy2 [lindex $b(diff) 3] \
+        cx1 [lindex $b(cont) 0] cy1 [lindex $b(cont) 1] cx2 [lindex $b(cont) 2] cy2 [lindex $b(cont) 3] \
+        px1 [lindex $b(pc) 0] py1 [lindex $b(pc) 1] px2 [lindex $b(pc) 2] py2 [lindex $b(pc) 3]]
+    set geometry($key) $g
+    load $build_cell
+    return $g
+}
+
+# Column width
+# The source/drain stubs sit at a common offset in each column, clear of the gate stub's
+# metal2 and of the poly contact's metal1. Returns {slot half_width}.
+proc column_size {column} {
+    set slot 0.52
+    set half_width 0.8
+    foreach device $column kind {p n} {
+        if {$device eq {}} continue
+        lassign $device name w l
+        set g [device_cell $kind $w $l]
+        set contact_x [expr {[dict get $g cx2] - 0.08}]
+        set pc_half [expr {([dict get $g px2] - [dict get $g px1]) / 2.0}]
+        set slot [expr {max($slot, $contact_x, $pc_half + 0.335)}]
+        set half_width [expr {max($half_width, [dict get $g dx2] + 0.11)}]
+    }
+    set half_width [expr {max($half_width, $slot + 0.25)}]
+    return [list [snap $slot] [snap $half_width]]
+}
+
+# Row heights of a list of columns: {n_depth p_height}
+proc row_heights {columns} {
+    set n_depth 0
+    set p_height 0
+    foreach column $columns {
+        lassign $column p n
+        if {$n ne {}} {
+            set g [device_cell n [lindex $n 1] [lindex $n 2]]
+            set n_depth [expr {max($n_depth, [dict get $g dy2] - [dict get $g dy1] + 0.2)}]
+        }
+        if {$p ne {}} {
+            set g [device_cell p [lindex $p 1] [lindex $p 2]]
+            set p_height [expr {max($p_height, [dict get $g dy2] - [dict get $g dy1] + 0.2)}]
+        }
+    }
+    return [list $n_depth $p_height]
+}
+
+# Place one device {name w l left gate right} in a row
+# An NMOS hangs below y_n_edge and a PMOS stands on y_p_edge, both with the gate contact
+# towards the channel between them. Supply terminals are strapped to rail_y on metal1.
+# Returns {gate_stub terminals}: the stub {net x y kind} and one {net xt xs y side} for each
+# source/drain terminal.
+proc place_device {device kind xc slot y_n_edge y_p_edge rail_y} {
+    global flip
+    lassign $device name w l left gate right
+    set g [device_cell $kind $w $l]
+    if {$kind eq "n"} {
+        set y0 [expr {$y_n_edge - [dict get $g dy2]}]
+        set y_jog [expr {$y0 + [dict get $g cy2] - 0.08}]
+        set y_far [expr {$y0 + [dict get $g cy1]}]
+    } else {
+        set y0 [expr {$y_p_edge - [dict get $g dy1]}]
+        set y_jog [expr {$y0 + [dict get $g cy1] + 0.08}]
+        set y_far [expr {$y0 + [dict get $g cy2]}]
+    }
+    # The gate via sits on the poly contact's outer edge and its pad grows towards the
+    # channel only, because a dogbone's contacts leave no metal1 room on the inner side.
+    if {$kind eq "n"} {
+        set pc_inner [expr {$y0 + [dict get $g py1]}]
+        set y_gate [expr {$pc_inner + 0.145}]
+        set gate_pad [list [expr {$pc_inner + 0.04}] [expr {$y_gate + 0.4}]]
+    } else {
+        set pc_inner [expr {$y0 + [dict get $g py2]}]
+        set y_gate [expr {$pc_inner - 0.145}]
+        set gate_pad [list [expr {$y_gate - 0.4}] [expr {$pc_inner - 0.04}]]
+    }
+    if {$flip} {
+        getcell [dict get $g cell] v child 0 0 parent [snap $xc] [snap [fy $y0]]
+    } else {
+        getcell [dict get $g cell] child 0 0 parent [snap $xc] [snap $y0]
+    }
+
+    # Gate
+    via1 $xc $y_gate 0
+    rect m1 [expr {$xc - 0.145}] [lindex $gate_pad 0] [expr {$xc + 0.145}] [lindex $gate_pad 1]
+    set gate_stub [list $gate $xc $y_gate $kind]
+
+    # Source and drain
+    set terminals {}
+    set contact_x [expr {[dict get $g cx2] - 0.08}]
+    foreach net [list $left $right] side {-1 1} {
+        set xt [expr {$xc + $side * $contact_x}]
+        set xs [expr {$xc + $side * $slot}]
+        if {$net eq "vdd" || $net eq "vss"} {
+            # Strap to the rail
+            rect m1 [expr {$xt - 0.1}] [expr {min($y_far, $rail_y)}] [expr {$xt + 0.1}] [expr {max($y_far, $rail_y)}]
+        }
+        lappend terminals [list $net $xt $xs $y_jog $side]
+    }
+    return [list $gate_stub $terminals]
+}
+
+# Source/drain terminal groups of both rows
+# Facing neighbours on one net are joined by a metal1 bar. Returns {kind net {xt xs y} ...}
+# for every group.
+proc terminal_groups {terminals_p terminals_n} {
+    set groups {}
+    foreach kind {p n} terminals [list $terminals_p $terminals_n] {
+        set row [lsort -real -index 1 $terminals]
+        set group {}
+        for {set i 0} {$i < [llength $row]} {incr i} {
+            lassign [lindex $row $i] net xt xs y side
+            if {$net eq "vdd" || $net eq "vss"} {
+                if {$group ne {}} { lappend groups [concat $kind $group] }
+                set group {}
+                continue
+            }
+            if {$group ne {} && [lindex $group 0] eq $net && $side < 0} {
+                set last [lindex $group end]
+                rect m1 [expr {[lindex $last 0] - 0.08}] [expr {$y - 0.08}] [expr {$xt + 0.08}] [expr {$y + 0.08}]
+                lappend group [list $xt $xs $y]
+            } else {
+                if {$group ne {}} { lappend groups [concat $kind $group] }
+                set group [list $net [list $xt $xs $y]]
+            }
+            if {$side > 0 && $i + 1 < [llength $row] && [lindex $row [expr {$i + 1}] 0] ne $net} {
+                lappend groups [concat $kind $group]
+                set group {}
+            }
+        }
+        if {$group ne {}} { lappend groups [concat $kind $group] }
+    }
+    return $groups
+}
+
+# Stubs of the terminal groups
+# A group whose net goes nowhere else in the pair (a stack node) stays in metal1; any other
+# group jogs out at its terminal farthest from x = 0 and drops a via to its stub. Returns
+# the stubs {net x y kind}.
+proc group_stubs {groups gates tracks} {
+    set group_count {}
+    foreach group $groups {
+        dict incr group_count [lindex $group 1]
+    }
+    set stubs {}
+    foreach group $groups {
+        set kind [lindex $group 0]
+        set net [lindex $group 1]
+        set members [lrange $group 2 end]
+        if {[dict get $group_count $net] == 1 && [lsearch $gates $net] < 0 && ![dict exists $tracks $net]} {
+            continue
+        }
+        set far [lindex [lsort -real -decreasing -command {apply {{a b} {
+            expr {abs([lindex $a 0]) < abs([lindex $b 0]) ? -1 : (abs([lindex $a 0]) > abs([lindex $b 0]) ? 1 : 0)}
+        }}} $members] 0]
+        lassign $far xt xs y
+        # The jog is widened away from the channel to meet the metal1 minimum area
+        set outward [expr {$kind eq "p" ? 0.35 : -0.35}]
+        rect m1 [expr {min($xt, $xs) - 0.08}] [expr {min($y - 0.08, $y + $outward)}] [expr {max($xt, $xs) + 0.08}] [expr {max($y + 0.08, $y + $outward)}]
+        via1 $xs $y
+        lappend stubs [list $net $xs $y $kind]
+    }
+    return $stubs
+}
+
+# Supply rails
+# A vss rail of metal1 with the substrate tie under it, from y = 0 up, and a vdd rail at y
+# with the well tie under it.
+proc vss_rail {x_left x_right rail_height} {
+    rect m1 $x_left 0 $x_right $rail_height
+    set y1 [fy 0.17]
+    set y2 [fy 0.33]
+    box values [snap [expr {$x_left + 0.4}]] [snap [expr {min($y1, $y2)}]] [snap [expr {$x_right - 0.4}]] [snap [expr {max($y1, $y2)}]]
+    sg13g2::subconn_draw
+}
+
+proc vdd_rail {x_left x_right y rail_height} {
+    rect m1 $x_left $y $x_right [expr {$y + $rail_height}]
+    set y_tie [expr {$y + 0.17}]
+    rect nsc [expr {$x_left + 0.4}] $y_tie [expr {$x_right - 0.4}] [expr {$y_tie + 0.16}]
+    rect nsd [expr {$x_left + 0.33}] [expr {$y_tie - 0.07}] [expr {$x_right - 0.33}] [expr {$y_tie + 0.23}]
+}
+
+# Port label on a box of the top cell
+proc port_label {name layer x1 y1 x2 y2 index} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    label $name c $layer
+    port make $index
+}
+
+# Flatten the build cell into the cell, write it and count Magic's DRC errors
+proc write_cell {} {
+    global cell_name outdir
+    select top cell
+    flatten $cell_name
+    load $cell_name
+    select top cell
+    save $outdir/$cell_name.mag
+    drc check
+    drc catchup
+    return [drc list count total]
+}
