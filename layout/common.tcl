@@ -291,3 +291,188 @@ proc write_cell {} {
     drc catchup
     return [drc list count total]
 }
+
+# One row pair
+# NMOS stand on a vss rail at y = 0 and PMOS hang from a vdd rail, both with their gate
+# contacts towards the channel between them. Every net that leaves a column runs on its metal3
+# track in the channel, reached by metal2 stubs. columns is a list of {PMOS NMOS}, each device
+# {name w l left gate right}; tracks gives each such net its track index; edge_ports takes a
+# net's track on to the left or right cell edge. Returns the pair's geometry as a dict.
+proc row_pair {columns tracks edge_ports {x_start 0} {min_channel 0}} {
+    set rail_height 0.5
+    set row_gap 0.55
+    set channel_margin 0.45
+    set track_pitch 0.42
+    set edge_margin 0.6
+
+    # Columns, left to right
+    set column_info [lmap column $columns {column_size $column}]
+    set x_centers {}
+    set x [expr {$x_start + $edge_margin}]
+    foreach info $column_info {
+        set half_width [lindex $info 1]
+        lappend x_centers [snap [expr {$x + $half_width}]]
+        set x [expr {$x + 2 * $half_width}]
+    }
+    set x_left $x_start
+    set x_right [snap [expr {$x + $edge_margin}]]
+
+    # Rows and channel
+    lassign [row_heights $columns] n_depth p_height
+    set track_count 0
+    dict for {net index} $tracks {
+        set track_count [expr {max($track_count, $index + 1)}]
+    }
+    set y_n_edge [snap [expr {$rail_height + $row_gap + $n_depth}]]
+    set y_track0 [snap [expr {$y_n_edge + $channel_margin}]]
+    set channel [expr {max(($track_count - 1) * $track_pitch + 2 * $channel_margin, $min_channel)}]
+    set y_p_edge [snap [expr {$y_n_edge + $channel}]]
+    set y_vdd [snap [expr {$y_p_edge + $p_height + $row_gap}]]
+    set y_top [snap [expr {$y_vdd + $rail_height}]]
+    set track_y {}
+    dict for {net index} $tracks {
+        dict set track_y $net [snap [expr {$y_track0 + $index * $track_pitch}]]
+    }
+
+    # Devices
+    set stubs {}
+    set gates {}
+    set terminals(p) {}
+    set terminals(n) {}
+    set placed 0
+    foreach column $columns xc $x_centers info $column_info {
+        set slot [lindex $info 0]
+        foreach device $column kind {p n} {
+            if {$device eq {}} continue
+            set rail_y [expr {$kind eq "n" ? $rail_height : $y_vdd}]
+            lassign [place_device $device $kind $xc $slot $y_n_edge $y_p_edge $rail_y] gate_stub device_terminals
+            incr placed
+            lappend stubs $gate_stub
+            lappend terminals($kind) {*}$device_terminals
+            lappend gates [lindex $device 4]
+        }
+    }
+    set groups [terminal_groups $terminals(p) $terminals(n)]
+    lappend stubs {*}[group_stubs $groups $gates $tracks]
+
+    # Stubs
+    # A PMOS stub runs down to its track and an NMOS stub up to its own; where both rows use
+    # one position for one net, a single stub joins them.
+    set at_x {}
+    foreach stub $stubs {
+        lassign $stub net x y kind
+        if {![dict exists $tracks $net]} {
+            fail "net $net has no track"
+        }
+        dict lappend at_x [snap $x] [list $net $y]
+    }
+    # A net met at one position only, and no edge port, needs no track.
+    set positions {}
+    dict for {x list} $at_x {
+        foreach net [lsort -unique [lmap s $list {lindex $s 0}]] {
+            dict incr positions $net
+        }
+    }
+    set extent {}
+    dict for {x list} $at_x {
+        set nets [lsort -unique [lmap s $list {lindex $s 0}]]
+        set spans {}
+        foreach net $nets {
+            set ys [lmap s $list {expr {[lindex $s 0] eq $net ? [lindex $s 1] : [continue]}}]
+            set y1 [tcl::mathfunc::min {*}$ys]
+            set y2 [tcl::mathfunc::max {*}$ys]
+            if {[dict get $positions $net] == 1 && ![dict exists $edge_ports $net]} {
+                lappend spans [list $y1 $y2]
+                rect m2 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
+                continue
+            }
+            set yt [dict get $track_y $net]
+            set y1 [expr {min($yt, $y1)}]
+            set y2 [expr {max($yt, $y2)}]
+            lappend spans [list $y1 $y2]
+            rect m2 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
+            via2 $x $yt
+            if {[dict exists $extent $net]} {
+                lassign [dict get $extent $net] lo hi
+                dict set extent $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+            } else {
+                dict set extent $net [list $x $x]
+            }
+        }
+        if {[llength $nets] > 1} {
+            # Two nets at one position: the NMOS stub must end below the PMOS stub
+            if {[llength $nets] > 2} {
+                fail "three nets at x = $x"
+            }
+            lassign [lsort -real -index 0 $spans] s1 s2
+            if {[lindex $s1 1] + 0.42 > [lindex $s2 0]} {
+                fail "stubs of $nets overlap at x = $x"
+            }
+        }
+    }
+
+    # Tracks
+    dict for {net span} $extent {
+        lassign $span lo hi
+        set lo [expr {$lo - 0.145}]
+        set hi [expr {$hi + 0.145}]
+        if {[dict exists $edge_ports $net]} {
+            if {[dict get $edge_ports $net] eq "left"} { set lo $x_left } else { set hi $x_right }
+        }
+        # A short track is lengthened to the metal3 minimum area
+        if {$hi - $lo < 0.75} {
+            set hi [expr {$lo + 0.75}]
+        }
+        dict set extent $net [list $lo $hi]
+        set yt [dict get $track_y $net]
+        rect m3 $lo [expr {$yt - 0.1}] $hi [expr {$yt + 0.1}]
+    }
+    dict for {net span} $extent {
+        dict for {other other_span} $extent {
+            if {$net ne $other && [dict get $tracks $net] == [dict get $tracks $other]} {
+                if {[lindex $span 0] < [lindex $other_span 1] + 0.21 && [lindex $other_span 0] < [lindex $span 1] + 0.21} {
+                    fail "nets $net and $other share track [dict get $tracks $net] and overlap"
+                }
+            }
+        }
+    }
+
+    # Rails with substrate and well ties
+    vss_rail $x_left $x_right $rail_height
+    vdd_rail $x_left $x_right $y_vdd $rail_height
+    # The well runs 0.15 um past the rail to enclose the tie's implant by 0.24 um (NW.e)
+    rect nwell $x_left [expr {$y_p_edge - 0.6}] $x_right [expr {$y_top + 0.15}]
+
+    return [dict create x_left $x_left x_right $x_right y_top $y_top y_vdd $y_vdd \
+        rail_height $rail_height y_n_edge $y_n_edge y_p_edge $y_p_edge track_y $track_y \
+        extent $extent x_centers $x_centers placed $placed]
+}
+
+# Port labels of a row pair
+# Supplies are labelled on their rails at the left edge, a net with an edge port at that
+# edge, and any other net at the left end of its track.
+proc label_pair_ports {pair port_order edge_ports} {
+    set x_left [dict get $pair x_left]
+    set x_right [dict get $pair x_right]
+    set rail_height [dict get $pair rail_height]
+    set index 0
+    foreach port $port_order {
+        incr index
+        if {$port eq "vdd"} {
+            set y [dict get $pair y_vdd]
+            port_label vdd metal1 $x_left $y [expr {$x_left + 0.5}] [expr {$y + $rail_height}] $index
+        } elseif {$port eq "vss"} {
+            port_label vss metal1 $x_left 0 [expr {$x_left + 0.5}] $rail_height $index
+        } else {
+            if {![dict exists $pair extent $port]} {
+                fail "port $port has no track"
+            }
+            set yt [dict get $pair track_y $port]
+            lassign [dict get $pair extent $port] lo hi
+            if {[dict exists $edge_ports $port] && [dict get $edge_ports $port] eq "right"} {
+                set lo [expr {$hi - 0.3}]
+            }
+            port_label $port metal3 $lo [expr {$yt - 0.1}] [expr {$lo + 0.3}] [expr {$yt + 0.1}] $index
+        }
+    }
+}
