@@ -297,7 +297,8 @@ proc write_cell {} {
 # contacts towards the channel between them. Every net that leaves a column runs on its metal3
 # track in the channel, reached by metal2 stubs. columns is a list of {PMOS NMOS}, each device
 # {name w l left gate right}; tracks gives each such net its track index; edge_ports takes a
-# net's track on to the left or right cell edge. Returns the pair's geometry as a dict.
+# port's track on to the left or right cell edge, or leaves it in place (here). Returns the
+# pair's geometry as a dict.
 proc row_pair {columns tracks edge_ports {x_start 0} {min_channel 0}} {
     set rail_height 0.5
     set row_gap 0.55
@@ -389,6 +390,10 @@ proc row_pair {columns tracks edge_ports {x_start 0} {min_channel 0}} {
             set yt [dict get $track_y $net]
             set y1 [expr {min($yt, $y1)}]
             set y2 [expr {max($yt, $y2)}]
+            # A short stub is lengthened towards its device to the metal2 minimum area
+            if {$y2 - $y1 < 0.5} {
+                if {$yt <= $y1} { set y2 [expr {$y1 + 0.5}] } else { set y1 [expr {$y2 - 0.5}] }
+            }
             lappend spans [list $y1 $y2]
             rect m2 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
             via2 $x $yt
@@ -417,7 +422,10 @@ proc row_pair {columns tracks edge_ports {x_start 0} {min_channel 0}} {
         set lo [expr {$lo - 0.145}]
         set hi [expr {$hi + 0.145}]
         if {[dict exists $edge_ports $net]} {
-            if {[dict get $edge_ports $net] eq "left"} { set lo $x_left } else { set hi $x_right }
+            switch [dict get $edge_ports $net] {
+                left { set lo $x_left }
+                right { set hi $x_right }
+            }
         }
         # A short track is lengthened to the metal3 minimum area
         if {$hi - $lo < 0.75} {
