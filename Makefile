@@ -8,7 +8,12 @@ RUN_VALUES = build/signoff/megdel/spec/values.csv build/signoff/pd/spec/values.c
 # SCHEMATIC_VALUES: values.csv of pd bench runs on the schematic, named by SCHEMATIC_RUN
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
-.PHONY: help setup loop loop-window loop-disturb test rtl pd $(BENCHES) behavioural results datasheet clean pd-layout
+.PHONY: help setup loop loop-window loop-disturb test rtl pd $(BENCHES) behavioural results datasheet clean layout pd-layout
+
+# Drawn cells, and those whose GDS needs EXTBlock added over their rppd resistors
+LAYOUT_CELLS = pd tload dstage dlbias ibias
+EXTBLOCK_CELLS = dlbias ibias
+MAGIC = magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 help:
 	@echo "Megdel targets:"
@@ -19,7 +24,8 @@ help:
 	@echo "  make test         every sign-off configuration run whole, then pytest (as CI does)"
 	@echo "  make rtl          the control logic's reset test and synthesis check"
 	@echo "  make pd           detector bench at tt, on the drawn detector's own configuration"
-	@echo "  make pd-layout    draw the detector in Magic (layout/pd.mag)"
+	@echo "  make layout       draw every cell in Magic (layout/*.mag) and build the GDS of those with resistors (build/gds)"
+	@echo "  make pd-layout    draw the detector alone (layout/pd.mag)"
 	@echo "  make bands        delay-line band bench at tt"
 	@echo "  make cp           pump and bias bench at tt"
 	@echo "  make cells        combiner, samplers, dividers, mux, buffer and clock-loss bench at tt"
@@ -62,9 +68,20 @@ $(BENCHES):
 pd:
 	signoff sim signoff/pd.toml pd --corner tt
 
+layout:
+	@test -n "$$PDK_ROOT" || { echo "layout: PDK_ROOT is not set"; exit 1; }
+	for cell in $(LAYOUT_CELLS); do \
+	  $(MAGIC) layout/$$cell.tcl </dev/null || exit 1; \
+	done
+	mkdir -p build/gds
+	for cell in $(EXTBLOCK_CELLS); do \
+	  CELL=$$cell GDS=build/gds/$$cell.magic.gds $(MAGIC) layout/gds.tcl </dev/null || exit 1; \
+	  klayout -b -r layout/extblock.py -rd source=build/gds/$$cell.magic.gds -rd target=build/gds/$$cell.gds || exit 1; \
+	done
+
 pd-layout:
 	@test -n "$$PDK_ROOT" || { echo "pd-layout: PDK_ROOT is not set"; exit 1; }
-	magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/pd.tcl </dev/null
+	$(MAGIC) layout/pd.tcl </dev/null
 
 behavioural:
 	bash benches/behavioural/run.sh

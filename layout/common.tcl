@@ -348,7 +348,20 @@ proc row_pair {columns tracks edge_ports {x_start 0} {min_channel 0}} {
             set rail_y [expr {$kind eq "n" ? $rail_height : $y_vdd}]
             lassign [place_device $device $kind $xc $slot $y_n_edge $y_p_edge $rail_y] gate_stub device_terminals
             incr placed
-            lappend stubs $gate_stub
+            lassign $gate_stub gate x y
+            if {$gate eq "vdd" || $gate eq "vss"} {
+                # A gate on a supply runs straight across the other row to its rail, which
+                # needs that row's place in the column empty.
+                set other [lindex $column [expr {$kind eq "n" ? 0 : 1}]]
+                if {$other ne {}} {
+                    fail "gate of [lindex $device 0] is on $gate but its column is not empty"
+                }
+                set y_rail [expr {$gate eq "vdd" ? $y_vdd + $rail_height / 2.0 : $rail_height / 2.0}]
+                rect m2 [expr {$x - 0.145}] [expr {min($y, $y_rail)}] [expr {$x + 0.145}] [expr {max($y, $y_rail)}]
+                via1 $x $y_rail
+            } else {
+                lappend stubs $gate_stub
+            }
             lappend terminals($kind) {*}$device_terminals
             lappend gates [lindex $device 4]
         }
@@ -405,12 +418,13 @@ proc row_pair {columns tracks edge_ports {x_start 0} {min_channel 0}} {
             }
         }
         if {[llength $nets] > 1} {
-            # Two nets at one position: the NMOS stub must end below the PMOS stub
+            # Two nets at one position: the NMOS stub and its via pad must end below the PMOS
+            # stub's, so their tracks are at least two pitches apart.
             if {[llength $nets] > 2} {
                 fail "three nets at x = $x"
             }
             lassign [lsort -real -index 0 $spans] s1 s2
-            if {[lindex $s1 1] + 0.42 > [lindex $s2 0]} {
+            if {[lindex $s1 1] + 0.5 > [lindex $s2 0]} {
                 fail "stubs of $nets overlap at x = $x"
             }
         }
@@ -483,4 +497,51 @@ proc label_pair_ports {pair port_order edge_ports} {
             port_label $port metal3 $lo [expr {$yt - 0.1}] [expr {$lo + 0.3}] [expr {$yt + 0.1}] $index
         }
     }
+}
+
+# Resistor chain
+# Straight rppd segments (w = 0.5 um) of the given lengths stand side by side from x0 at the
+# given pitch, bottoms at y0, joined in series by metal1 bars at alternate ends. Their
+# lengths add up in LVS. Returns the chain's first (bottom) and last free contacts as
+# {x y} pairs. The generator's bar is left out, which CntB.h1 refuses.
+array set resistor_cells {}
+proc resistor_chain {lengths x0 y0 pitch} {
+    global resistor_cells build_cell
+    set heads {}
+    set k 0
+    foreach l $lengths {
+        if {![info exists resistor_cells($l)]} {
+            set resistor_cells($l) [magic::gencell_makecell sg13g2::rppd w 0.5 l $l m 1 nx 1 \
+                bar 0 guard 0 vias 0 doports 0]
+            load $build_cell
+        }
+        set x [expr {$x0 + $k * $pitch}]
+        set yc [expr {$y0 + $l / 2.0 + 0.43}]
+        getcell $resistor_cells($l) child 0 0 parent [snap $x] [snap $yc]
+        lappend heads [list $x [expr {$yc - $l / 2.0 - 0.28}] [expr {$yc + $l / 2.0 + 0.28}]]
+        incr k
+    }
+    for {set k 0} {$k + 1 < [llength $heads]} {incr k} {
+        lassign [lindex $heads $k] xa bottom_a top_a
+        lassign [lindex $heads [expr {$k + 1}]] xb bottom_b top_b
+        if {$k % 2 == 0} {
+            set ya $top_a
+            set yb $top_b
+        } else {
+            set ya $bottom_a
+            set yb $bottom_b
+        }
+        if {abs($ya - $yb) > 0.001} {
+            fail "resistor chain: segments $k and [expr {$k + 1}] meet at unequal heights"
+        }
+        rect m1 [expr {$xa - 0.23}] [expr {$ya - 0.145}] [expr {$xb + 0.23}] [expr {$ya + 0.145}]
+    }
+    # Free ends get a pad for their via
+    lassign [lindex $heads 0] x bottom top
+    set first [list $x $bottom]
+    rect m1 [expr {$x - 0.23}] [expr {$bottom - 0.2}] [expr {$x + 0.23}] [expr {$bottom + 0.2}]
+    lassign [lindex $heads end] x bottom top
+    set last [list $x [expr {[llength $heads] % 2 == 1 ? $top : $bottom}]]
+    rect m1 [expr {$x - 0.23}] [expr {[lindex $last 1] - 0.2}] [expr {$x + 0.23}] [expr {[lindex $last 1] + 0.2}]
+    return [list $first $last]
 }

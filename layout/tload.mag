@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797893577
+timestamp 1797893631
 << nwell >>
 rect 0 594 606 1794
 << nmos >>

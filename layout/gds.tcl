@@ -1,0 +1,24 @@
+# GDS of a drawn cell
+#
+# Run as: CELL=name GDS=path magic -dnull -noconsole -rcfile <kit rc> layout/gds.tcl
+# Writes the cell's committed layout/<cell>.mag to the GDS file, as signoff writes it.
+
+foreach name {CELL GDS} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "gds.tcl: $name is not set"
+        quit -noprompt
+        exit 1
+    }
+}
+set mag [file join [file dirname [file normalize [info script]]] $env(CELL)]
+if {![file exists $mag.mag]} {
+    puts stderr "gds.tcl: no $mag.mag"
+    quit -noprompt
+    exit 1
+}
+load $mag
+select top cell
+expand
+gds write $env(GDS)
+puts "gds.tcl: $env(CELL) written to $env(GDS)"
+quit -noprompt
