@@ -12,8 +12,10 @@ if {[catch {tech name} techname] || $techname ne "ihp-sg13g2"} {
 }
 set outdir [file dirname [file normalize [info script]]]
 
-# Each cell is drawn in its own build cell and flattened into the cell at the end
+# Each cell is drawn in its own build cell and flattened into the cell at the end. A
+# generator leaves its own cell loaded, so the cell being drawn is loaded again after it.
 set build_cell ${cell_name}_build
+set drawing $build_cell
 
 proc fail {message} {
     global cell_name
@@ -67,7 +69,7 @@ proc via3 {x y} {
 # contact from the generated cell. NMOS have their poly contact on top, PMOS below.
 array set geometry {}
 proc device_cell {kind w l} {
-    global geometry build_cell
+    global geometry drawing
     set key "$kind/$w/$l"
     if {[info exists geometry($key)]} {
         return $geometry($key)
@@ -95,7 +97,7 @@ proc device_cell {kind w l} {
         cx1 [lindex $b(cont) 0] cy1 [lindex $b(cont) 1] cx2 [lindex $b(cont) 2] cy2 [lindex $b(cont) 3] \
         px1 [lindex $b(pc) 0] py1 [lindex $b(pc) 1] px2 [lindex $b(pc) 2] py2 [lindex $b(pc) 3]]
     set geometry($key) $g
-    load $build_cell
+    load $drawing
     return $g
 }
 
@@ -506,14 +508,14 @@ proc label_pair_ports {pair port_order edge_ports} {
 # {x y} pairs. The generator's bar is left out, which CntB.h1 refuses.
 array set resistor_cells {}
 proc resistor_chain {lengths x0 y0 pitch} {
-    global resistor_cells build_cell
+    global resistor_cells drawing
     set heads {}
     set k 0
     foreach l $lengths {
         if {![info exists resistor_cells($l)]} {
             set resistor_cells($l) [magic::gencell_makecell sg13g2::rppd w 0.5 l $l m 1 nx 1 \
                 bar 0 guard 0 vias 0 doports 0]
-            load $build_cell
+            load $drawing
         }
         set x [expr {$x0 + $k * $pitch}]
         set yc [expr {$y0 + $l / 2.0 + 0.43}]
@@ -544,4 +546,44 @@ proc resistor_chain {lengths x0 y0 pitch} {
     set last [list $x [expr {[llength $heads] % 2 == 1 ? $top : $bottom}]]
     rect m1 [expr {$x - 0.23}] [expr {[lindex $last 1] - 0.2}] [expr {$x + 0.23}] [expr {[lindex $last 1] + 0.2}]
     return [list $first $last]
+}
+
+# Resistor chain end
+# A vss end is strapped down to the vss rail on metal1 and a vdd end climbs to the vdd rail on
+# metal2. Any other end climbs on metal2 to its net's track, which runs on metal3 to x_edge,
+# the left edge of the row pair beside the block.
+proc chain_end {pair end net x_edge} {
+    lassign $end x y
+    set rail_height [dict get $pair rail_height]
+    if {$net eq "vss"} {
+        rect m1 [expr {$x - 0.23}] 0 [expr {$x + 0.23}] $y
+        return
+    }
+    via1 $x $y
+    if {$net eq "vdd"} {
+        set y_rail [expr {[dict get $pair y_vdd] + $rail_height / 2.0}]
+        rect m2 [expr {$x - 0.145}] $y [expr {$x + 0.145}] $y_rail
+        via1 $x $y_rail
+        return
+    }
+    if {![dict exists $pair track_y $net]} {
+        fail "resistor end on $net: the net has no track"
+    }
+    set yt [dict get $pair track_y $net]
+    rect m2 [expr {$x - 0.145}] [expr {min($y, $yt)}] [expr {$x + 0.145}] [expr {max($y, $yt)}]
+    via2 $x $yt
+    rect m3 [expr {$x - 0.145}] [expr {$yt - 0.1}] $x_edge [expr {$yt + 0.1}]
+}
+
+# Equal pieces of a resistor
+# The fewest pieces, an even count so both chain ends are at the bottom, each no longer than
+# max_length and on the 5 nm grid.
+proc resistor_pieces {length max_length} {
+    for {set k 2} {$k <= 200} {incr k 2} {
+        set piece [expr {$length / $k}]
+        if {$piece <= $max_length && abs($piece / 0.005 - round($piece / 0.005)) < 1e-6} {
+            return [lrepeat $k [snap $piece]]
+        }
+    }
+    fail "a resistor of $length um cannot be cut into equal pieces of at most $max_length um"
 }

@@ -58,19 +58,11 @@ lassign [resistor_chain $r1_lengths $x $y0 $resistor_pitch] r1_ground r1_source
 set x [expr {$x + [llength $r1_lengths] * $resistor_pitch}]
 lassign [resistor_chain $r0_lengths $x $y0 $resistor_pitch] r0_ground r0_source
 
-# Ground ends to the vss rail, source ends up or down to their tracks
-foreach end [list $r1_ground $r0_ground] {
-    lassign $end x y
-    rect m1 [expr {$x - 0.23}] 0 [expr {$x + 0.23}] $y
-}
-foreach end [list $r1_source $r0_source] net {s1 s0} {
-    lassign $end x y
-    set yt [dict get $pair track_y $net]
-    via1 $x $y
-    rect m2 [expr {$x - 0.145}] [expr {min($y, $yt)}] [expr {$x + 0.145}] [expr {max($y, $yt)}]
-    via2 $x $yt
-    rect m3 [expr {$x - 0.145}] [expr {$yt - 0.1}] $block_width [expr {$yt + 0.1}]
-}
+# Chain ends
+chain_end $pair $r1_ground vss $block_width
+chain_end $pair $r0_ground vss $block_width
+chain_end $pair $r1_source s1 $block_width
+chain_end $pair $r0_source s0 $block_width
 
 # Rails over the block
 vss_rail 0 $block_width $rail_height
