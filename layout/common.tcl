@@ -2,12 +2,10 @@
 
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
     puts stderr "$cell_name.tcl: PDK_ROOT is not set"
-    quit -noprompt
     exit 1
 }
 if {[catch {tech name} techname] || $techname ne "ihp-sg13g2"} {
     puts stderr "$cell_name.tcl: run Magic with the kit's rc file (\$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc)"
-    quit -noprompt
     exit 1
 }
 set outdir [file dirname [file normalize [info script]]]
@@ -20,7 +18,6 @@ set drawing $build_cell
 proc fail {message} {
     global cell_name
     puts stderr "$cell_name.tcl: $message"
-    quit -noprompt
     exit 1
 }
 

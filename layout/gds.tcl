@@ -6,14 +6,12 @@
 foreach name {CELL GDS} {
     if {![info exists env($name)] || $env($name) eq ""} {
         puts stderr "gds.tcl: $name is not set"
-        quit -noprompt
         exit 1
     }
 }
 set mag [file join [file dirname [file normalize [info script]]] $env(CELL)]
 if {![file exists $mag.mag]} {
     puts stderr "gds.tcl: no $mag.mag"
-    quit -noprompt
     exit 1
 }
 load $mag

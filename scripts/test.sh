@@ -26,20 +26,33 @@ done
 [ ${#configs[@]} -gt 0 ] || fail "no configuration in signoff/"
 
 mkdir -p build/test
-# Draw the detector from its script and compare it with the committed view
-# Magic stamps the time into the file, so that line is left out of the comparison, and the
-# committed file is put back whatever the result.
-echo "== make pd-layout"
-cp layout/pd.mag build/test/pd.mag.committed || fail "layout/pd.mag cannot be read"
-make -s pd-layout > build/test/pd-layout.log 2>&1
+# Draw every cell from its script and compare it with the committed view
+# Magic stamps the time into each file, so that line is left out of the comparison, and the
+# committed files are put back whatever the result. make layout also builds the GDS that
+# signoff/pd.toml names for the cells with resistors.
+echo "== make layout"
+mags=(layout/*.mag)
+[ -f "${mags[0]}" ] || fail "no committed layout/*.mag"
+for mag in "${mags[@]}"; do
+  cp "$mag" "build/test/$(basename "$mag").committed" || fail "$mag cannot be read"
+done
+make -s layout > build/test/layout.log 2>&1
 layout_rc=$?
-grep -v '^timestamp' layout/pd.mag > build/test/pd.mag.built
-cp build/test/pd.mag.committed layout/pd.mag
-[ $layout_rc -eq 0 ] || fail "make pd-layout failed (build/test/pd-layout.log)"
-if ! grep -v '^timestamp' build/test/pd.mag.committed | diff -q - build/test/pd.mag.built >/dev/null; then
-  fail "layout/pd.mag is not what layout/pd.tcl draws: run make pd-layout and commit the file"
-fi
-echo "test: layout/pd.mag is what layout/pd.tcl draws"
+for mag in "${mags[@]}"; do
+  name=$(basename "$mag")
+  grep -v '^timestamp' "$mag" > "build/test/$name.built"
+  cp "build/test/$name.committed" "$mag"
+done
+[ $layout_rc -eq 0 ] || fail "make layout failed (build/test/layout.log)"
+for mag in "${mags[@]}"; do
+  name=$(basename "$mag")
+  # A script that stops early leaves the old view in place, so its closing line must be there
+  grep -q "^${name%.mag}.tcl: .* Magic DRC: " build/test/layout.log || fail "layout/${name%.mag}.tcl did not finish (build/test/layout.log)"
+  if ! grep -v '^timestamp' "build/test/$name.committed" | diff -q - "build/test/$name.built" >/dev/null; then
+    fail "$mag is not what layout/${name%.mag}.tcl draws: run make layout and commit the file"
+  fi
+  echo "test: $mag is what layout/${name%.mag}.tcl draws"
+done
 
 # Run every configuration whole, side by side
 # The detector's configuration is short, so it runs while the loop benches of megdel.toml hold
