@@ -1,7 +1,8 @@
 # Phase detector layout
 
 The detector (`analog/pd.sp`) is drawn in Magic by one Tcl script, `layout/pd.tcl`, which
-writes `layout/pd.mag`. Every transistor is the kit's own `sg13_lv_nmos` or `sg13_lv_pmos`
+writes `layout/pd.mag` with the procedures it shares with the other drawn cells in
+`layout/common.tcl`. Every transistor is the kit's own `sg13_lv_nmos` or `sg13_lv_pmos`
 generator cell at the schematic's size, placed and then flattened into the cell `pd`. The
 wires are plain boxes and vias that the script draws from a column list and a track table.
 
@@ -150,10 +151,121 @@ that stopped the bench on the single-row-pair cell. A run cost 7.6 (tt), 7.6 (ss
 bisections, on a machine loaded with other runs. The same deck in signoff/megdel.toml, without
 the bisections, printed the same sweep figures at ss_hot and sf_hot in about 4 minutes each.
 
+## Bench cells
+The pd bench drives the detector through two delay stages, their bias, the bias levels and four
+standard tap inputs, so these cells are drawn too and the bench runs on every cell extracted.
+Each has its own script, `layout/<cell>.tcl`, which writes `layout/<cell>.mag`.
+
+![dstage layout](plots/dstage_layout.png)
+
+The four cells share one floorplan, a single row pair drawn by the procedure `row_pair` in
+`layout/common.tcl`. NMOS stand on a vss rail at the bottom and PMOS hang from a vdd rail at the
+top, each with its poly contact towards the channel between the rows. A script gives a column
+list, in which a PMOS and an NMOS share a column, and a track table for the channel. Terminals
+and wires follow the rules of the detector's row pairs. Where an NMOS and a PMOS terminal of
+different nets share a position, the NMOS net's track must be at least two pitches below the
+PMOS net's, and the procedure stops if it is not. A gate on a supply (XM0 in dlbias, Xmspu and
+Xmppd in ibias) runs straight across the other row to its rail, so its column holds that
+device alone. A device with m above 1 is drawn as m separate devices, flipped in turn so that
+neighbours share their supply contacts.
+
+| cell | devices drawn | size (um) | area_um2 |
+|---|---|---|---|
+| tload | 2 MOS | 3.03 x 8.97 | 27.2 |
+| dstage | 28 MOS (the band capacitors' m drawn out) | 68.82 x 30.49 | 2098.3 |
+| dlbias | 27 MOS, 18 rppd pieces | 64.86 x 25.65 | 1663.7 |
+| ibias | 45 MOS, 48 rppd pieces, 1 cap_cmim | 212.77 x 19.75 | 4202.2 |
+
+The height includes 0.15 um of n-well past the vdd rail, which the well tie needs (NW.e). The
+dstage columns run from the input to the output: the first inverter and its seven band
+capacitors on mid, the three bit inverters, then the second inverter and its capacitors on
+out. Every size is the schematic's, and no generator rounded one.
+
+### Resistors
+The rppd resistors stand as straight pieces of w = 0.5 um in a block at the left edge of
+dlbias and ibias, joined in series by metal1 at alternate ends. LVS adds the lengths of series
+pieces. In the kit's model a resistor with b bends is b + 1 stripes of its l, so that is the
+length drawn. dlbias uses pieces of 20 um, and ibias cuts each resistor into the fewest equal
+pieces, an even count, that fit its row pair's height. The ends climb on metal2 to their channel tracks or to the vdd rail, and vss
+ends are strapped down to the vss rail. Each piece adds the resistance of its two contact
+heads, and the bends that the schematic counts (b) are not drawn. An operating point of the
+kit's rppd model at tt, run by hand on one piece of each length and scaled by the piece count,
+gives the drawn resistors against the schematic's:
+
+| resistor | schematic | pieces (um) | schematic (kOhm) | drawn (kOhm) | difference |
+|---|---|---|---|---|---|
+| dlbias XR1 | l = 47 | 20, 20, 7 | 24.01 | 24.29 | +1.17 % |
+| dlbias XR0 | l = 300 | 15 x 20 | 152.48 | 154.44 | +1.29 % |
+| ibias Xrr | l = 62.5, b = 4 | 20 x 15.625 | 160.31 | 161.49 | +0.74 % |
+| ibias Xrp | l = 30, b = 4 | 10 x 15 | 77.79 | 77.57 | -0.28 % |
+| ibias Xrt | l = 52.76, b = 1 | 8 x 13.19 | 54.09 | 54.70 | +1.13 % |
+| ibias Xrfm | l = 31.33 | 2 x 15.665 | 16.05 | 16.19 | +0.87 % |
+| ibias Xrms | l = 25.44, b = 1 | 4 x 12.72 | 26.35 | 26.40 | +0.19 % |
+| ibias Xrbot | l = 31.86, b = 1 | 4 x 15.93 | 32.87 | 32.92 | +0.16 % |
+
+Magic writes rppd without the EXTBlock layer (111/0), and the kit's decks then see no resistor.
+`layout/extblock.py` is run in KLayout on the GDS that Magic writes from the .mag and adds
+EXTBlock 0.18 um around every poly strip that holds a PolyRes body (Rppd.d), as the kit's PCell
+draws it. signoff/pd.toml therefore names `build/gds/dlbias.gds` and `build/gds/ibias.gds` as
+their layouts, and `make layout` builds them. The pieces are generated with `bar 0` (CntB.h1).
+
+The start-up capacitor Xcpx of ibias (10 x 10 um) sits over the empty PMOS row above Xmppd. Its
+bottom plate reaches the vss rail through a via stack, and its top plate reaches the px track
+through TopVia1 and a metal4 drop.
+
+### Checks
+`signoff run signoff/pd.toml --only drc,lvs,pex` on commit e763c34 found no violation in the
+kit's KLayout deck in any of the five cells and matched every device and port. LVS needs no
+ideal element in a drawn cell, so the 2 fF wire load estimate was taken out of
+`analog/tload.sp`. The loop in signoff/megdel.toml still simulates the tload schematic, which
+now carries no wire load.
+
+### Extracted capacitance of the delay stage
+The table gives, for each dstage net, the sum of every capacitor on it in the netlist of
+`signoff extract signoff/pd.toml dstage` (commit e763c34), and the part to the supplies.
+
+| net | total (fF) | to supplies (fF) | largest neighbours (fF) |
+|---|---|---|---|
+| in | 2.36 | 0.75 | vcn 0.72, mid 0.58 |
+| mid | 15.08 | 3.51 | nb0 2.59, vcn 2.11, sp1 2.05 |
+| out | 10.57 | 3.61 | sp2 2.05, nb2 1.55 |
+| vcn | 6.53 | 2.68 | mid 2.11 |
+| vcp | 10.09 | 3.51 | nb2 4.49 |
+| nb0, nb1, nb2 | 14.77, 22.24, 24.90 | 3.07, 5.09, 9.95 | each other, 6.9 to 7.0 |
+
+A tap is one stage's out and the next stage's in, 12.9 fF inside the two cells. The line's
+schematic (`analog/dline.sp`) puts 12 fF on each tap, which was also meant to cover the wires
+between the stages and to the tap inputs (1.17 fF on the input of each extracted tload). The
+schematic has no estimate on mid, which carries 15.1 fF, mostly from its track across the seven
+band capacitors. The nb nets are static, so their coupling to each other does not matter.
+
+### Bench on the drawn cells
+`signoff sim signoff/pd.toml pd --corner tt` on commit e763c34 ran the pd bench with every cell
+extracted. The schematic fixtures column is the run on commit b917eaa with only the detector
+drawn.
+
+| figure | drawn fixtures | schematic fixtures |
+|---|---|---|
+| wrong_decisions | 0 | 0 |
+| decision_offset_ps (six values) | -0.2335 to -0.200 | -0.233 to -0.195 |
+| width_min_pct, width_max_pct | 51.76, 84.22 | 51.66, 84.07 |
+| reset_release_margin_ps | 58.3 | 58.6 |
+| reset_assert_margin_ps | 157.7 | 156.2 |
+| small_reset_assert_margin_ps | -13.8 | -9.3 |
+| reset_low_min_ps | 320.2 | 329.4 |
+| power_uw | 69.15 | 69.2 |
+
+The run took 9.3 CPU-minutes on a machine loaded with other runs. The other corners were not
+run.
+
 ## Rebuilding
-`make pd-layout` runs the script in Magic in batch and rewrites `layout/pd.mag`. It needs
-PDK_ROOT. The script stops with a message if PDK_ROOT is unset, if the track table lets two
-nets overlap on one track, or if two stubs of different nets would meet. It prints the cell's
-size and the count of Magic's own DRC errors. Then `signoff extract signoff/pd.toml pd` writes
-`build/extracted/pd.gds` and the extracted netlist, and `$PYTHON_EXE scripts/plot_layout.py`
-redraws `doc/plots/pd_layout.png` from that GDS.
+`make layout` runs every cell's script in Magic in batch, rewrites `layout/*.mag`, and builds
+the GDS of dlbias and ibias with EXTBlock under `build/gds`. `make pd-layout` draws the
+detector alone. Both need PDK_ROOT. A script stops with a message, and Magic exits non-zero, if
+PDK_ROOT is unset, if the track table lets two nets overlap on one track, if two stubs of
+different nets would meet, or if a device count differs from the schematic's. Each script
+prints its cell's size and the count of Magic's own DRC errors. `scripts/test.sh` runs
+`make layout` and compares every committed .mag with the one just drawn, the timestamp line
+aside. Then `signoff extract signoff/pd.toml CELL` writes `build/extracted/CELL.gds` (for a
+.mag) and the extracted netlist, and `$PYTHON_EXE scripts/plot_layout.py` redraws
+`doc/plots/pd_layout.png` and `doc/plots/dstage_layout.png` from those GDS files.
