@@ -1,9 +1,6 @@
 # EXTBlock for rppd resistors
 #
 # Run as: klayout -b -r layout/extblock.py -rd source=CELL.gds -rd target=OUT.gds
-# Magic writes rppd without the EXTBlock layer (111/0), so the kit's decks see no resistor.
-# Each poly strip that holds a PolyRes body gets EXTBlock around it, 0.18 um past its edges
-# (Rppd.d), as the kit's own PCell draws it.
 
 import sys
 
@@ -45,7 +42,9 @@ if bodies.is_empty():
 if strips.count() != bodies.count():
     fail(f"{bodies.count()} PolyRes bodies but {strips.count()} poly strips hold them")
 
-# Add the blocking layer and write
+# Add EXTBlock and write
+# Magic leaves EXTBlock (111/0) out, and without it the kit's decks see no resistor. It is
+# drawn 0.18 um past each strip (Rppd.d), as the kit's own PCell draws it.
 grow = int(round(ENCLOSURE_UM / layout.dbu))
 block = strips.sized(grow).merged()
 top.shapes(layout.layer(*EXTBLOCK)).insert(block)

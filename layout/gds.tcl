@@ -1,7 +1,6 @@
 # GDS of a drawn cell
 #
 # Run as: CELL=name GDS=path magic -dnull -noconsole -rcfile <kit rc> layout/gds.tcl
-# Writes the cell's committed layout/<cell>.mag to the GDS file, as signoff writes it.
 
 foreach name {CELL GDS} {
     if {![info exists env($name)] || $env($name) eq ""} {
@@ -14,6 +13,7 @@ if {![file exists $mag.mag]} {
     puts stderr "gds.tcl: no $mag.mag"
     exit 1
 }
+# Write the view as signoff writes a .mag
 load $mag
 select top cell
 expand
