@@ -295,8 +295,8 @@ proc write_cell {} {
 # NMOS stand on a vss rail at y = 0 and PMOS hang from a vdd rail, both with their gate
 # contacts towards the channel between them. Every net that leaves a column runs on its metal3
 # track in the channel, reached by metal2 stubs. columns is a list of {PMOS NMOS}, each device
-# {name w l left gate right}; tracks gives each such net its track index; edge_ports takes a
-# port's track on to the left or right cell edge, or leaves it in place (here). Returns the
+# {name w l left gate right}. tracks gives each such net its track index, and edge_ports takes
+# a port's track on to the left or right cell edge or leaves it in place (here). Returns the
 # pair's geometry as a dict.
 proc row_pair {columns tracks edge_ports {x_start 0} {min_channel 0}} {
     set rail_height 0.5
@@ -499,7 +499,7 @@ proc label_pair_ports {pair port_order edge_ports} {
 }
 
 # Resistor chain
-# Straight rppd segments (w = 0.5 um) of the given lengths stand side by side from x0 at the
+# Straight rppd pieces (w = 0.5 um) of the given lengths stand side by side from x0 at the
 # given pitch, bottoms at y0, joined in series by metal1 bars at alternate ends. Their
 # lengths add up in LVS. Returns the chain's first (bottom) and last free contacts as
 # {x y} pairs. The generator's bar is left out, which CntB.h1 refuses.
@@ -531,7 +531,7 @@ proc resistor_chain {lengths x0 y0 pitch} {
             set yb $bottom_b
         }
         if {abs($ya - $yb) > 0.001} {
-            fail "resistor chain: segments $k and [expr {$k + 1}] meet at unequal heights"
+            fail "resistor chain: pieces $k and [expr {$k + 1}] meet at unequal heights"
         }
         rect m1 [expr {$xa - 0.23}] [expr {$ya - 0.145}] [expr {$xb + 0.23}] [expr {$ya + 0.145}]
     }

@@ -32,7 +32,7 @@ set tracks {vctrl 0 vcn 1 s0 2 s1 3 pa 4 vcp 5}
 set edge_ports {vctrl left s0 left s1 left vcn right vcp right}
 
 # Resistor block
-# R1 (47 um) and R0 (300 um) as straight segments, R0 in 15 of 20 um.
+# R1 (47 um) and R0 (300 um) as straight pieces, R0 in 15 of 20 um
 set r1_lengths {20 20 7}
 set r0_lengths [lrepeat 15 20]
 set resistor_pitch 1.2
@@ -49,7 +49,7 @@ set rail_height [dict get $pair rail_height]
 set y_vdd [dict get $pair y_vdd]
 set y0 [expr {$rail_height + 0.6}]
 if {$y0 + 20.86 > $y_vdd - 0.6} {
-    fail "the 20 um resistor segments do not fit under the vdd rail"
+    fail "the 20 um resistor pieces do not fit under the vdd rail"
 }
 
 # Resistors
@@ -77,5 +77,5 @@ label_pair_ports $pair {vctrl vcn vcp vdd vss} $edge_ports
 
 set errors [write_cell]
 set width [snap [dict get $pair x_right]]
-puts "dlbias.tcl: [dict get $pair placed] MOS and $resistor_count resistor segments, $width x [dict get $pair y_top] um, Magic DRC: $errors"
+puts "dlbias.tcl: [dict get $pair placed] MOS and $resistor_count resistor pieces, $width x [dict get $pair y_top] um, Magic DRC: $errors"
 quit -noprompt
