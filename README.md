@@ -128,7 +128,9 @@ Magic device generators in two row pairs, mirror images about the vertical axis 
 reset on it, and writes layout/pd.mag. The cell is 44.4 x 19.9 um (pd.area_um2 884.45). In the
 sign-off run named below, signoff/pd.toml found no DRC error in the kit's KLayout deck and an LVS
 match, and every bench that holds pd, the transistor loop included, simulated Magic's extracted
-netlist (capacitance only).
+netlist (capacitance only). The cells that the pd bench drives the detector through (dstage,
+dlbias, ibias and tload) are drawn too, for signoff/pd.toml only; the loop still simulates their
+schematics (doc/layout.md, section "Bench cells").
 
 ![detector layout](doc/plots/pd_layout.png)
 
@@ -189,8 +191,8 @@ where `PDK_ROOT` or `HOME` is unset. Setup takes about half a minute.
 build/plots/lock_transient_tt.png, never over the committed plot. Its budget is 15 minutes at
 tt.
 
-`make test` prints signoff/pending, redraws the detector with `make pd-layout` and fails if the
-result differs from the committed layout/pd.mag (apart from Magic's time stamp), then runs
+`make test` prints signoff/pending, redraws every cell with `make layout` and fails if a result
+differs from its committed layout/*.mag (apart from Magic's time stamp), then runs
 `signoff run` on every configuration in signoff/ (every `*.toml` that is not a `*.limits.toml`)
 side by side with pytest. It accepts only a last line of `SIGNOFF PASS` or `SIGNOFF OPEN` from
 each configuration. It is what `.ci/run` calls. The run of commit 238b1d6 took 52.8 minutes on 8 cores (the
@@ -202,6 +204,7 @@ Each bench can also be run alone at tt while you design:
 | target | what it runs |
 |---|---|
 | `make pd` | the detector bench on the drawn detector (signoff/pd.toml) |
+| `make layout` | redraws every layout/*.mag from its script in Magic and builds the GDS of the cells with resistors |
 | `make pd-layout` | redraws layout/pd.mag from layout/pd.tcl in Magic |
 | `make bands` | the delay line at every band, both ends of vctrl, both temperatures |
 | `make cp` | the pump, its clamps, presets and bias |
@@ -239,7 +242,7 @@ stay above 1.6667 % under the patch (1.95 % at sf_hot), so fs_hot alone catches 
 | benches/ | the bench decks (pd, bands, cp, cells), the command benches (loop, startup, model, logic), plot scripts and the behavioural view |
 | rtl/ | the control logic in SystemVerilog, top module megdel_ctrl |
 | model/ | the sampled loop model in Python |
-| layout/ | the detector's layout script (pd.tcl) and the cell it writes (pd.mag, generated) |
+| layout/ | one layout script a drawn cell (pd, dstage, dlbias, ibias, tload), their shared procedures (common.tcl), the cells they write (*.mag, generated) and the GDS steps (gds.tcl, extblock.py) |
 | signoff/ | megdel.toml (the system: benches, cells, own rows, planted faults), pd.toml (the drawn detector alone), the locked *.limits.toml files and the pending list |
 | tests/ | pytest, the cocotb suite, test cases and the planted faults (tests/faults/) |
 | doc/ | the design documents, failure notes and plots |
