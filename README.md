@@ -123,14 +123,14 @@ bench, commit d50bc29, written by benches/plot_bands.py from the run's log). The
 slowest band whose delay at v_mid (0.63 V) is below T.
 
 ## The drawn detector
-The phase detector is the one drawn block (doc/layout.md). layout/pd.tcl places the kit's own
+The phase detector is the one drawn block of the loop (doc/layout.md). layout/pd.tcl places the kit's own
 Magic device generators in two row pairs, mirror images about the vertical axis with the shared
 reset on it, and writes layout/pd.mag. The cell is 44.4 x 19.9 um (pd.area_um2 884.45). In the
 sign-off run named below, signoff/pd.toml found no DRC error in the kit's KLayout deck and an LVS
 match, and every bench that holds pd, the transistor loop included, simulated Magic's extracted
 netlist (capacitance only). The cells that the pd bench drives the detector through (dstage,
-dlbias, ibias and tload) are drawn too, for signoff/pd.toml only; the loop still simulates their
-schematics (doc/layout.md, section "Bench cells").
+dlbias, ibias and tload) are drawn too, for signoff/pd.toml only, and the loop still simulates
+their schematics (doc/layout.md, section "Bench cells").
 
 ![detector layout](doc/plots/pd_layout.png)
 
