@@ -129,8 +129,8 @@ reset on it, and writes layout/pd.mag. The cell is 44.4 x 19.9 um (pd.area_um2 8
 sign-off run named below, signoff/pd.toml found no DRC error in the kit's KLayout deck and an LVS
 match, and every bench that holds pd, the transistor loop included, simulated Magic's extracted
 netlist (capacitance only). The cells that the pd bench drives the detector through (dstage,
-dlbias, ibias and tload) are drawn too, for signoff/pd.toml only, and the loop still simulates
-their schematics (doc/layout.md, section "Bench cells").
+dlbias, ibias and tload) are drawn too. The loop simulates the extracted tap load, and the
+schematics of the other three (doc/layout.md, section "Bench cells").
 
 ![detector layout](doc/plots/pd_layout.png)
 

@@ -217,8 +217,10 @@ through TopVia1 and a metal4 drop.
 `signoff run signoff/pd.toml --only drc,lvs,pex` on commit e763c34 found no violation in the
 kit's KLayout deck in any of the five cells and matched every device and port. LVS needs no
 ideal element in a drawn cell, so the 2 fF wire load estimate was taken out of
-`analog/tload.sp`. The loop in signoff/megdel.toml still simulates the tload schematic, which
-now carries no wire load.
+`analog/tload.sp`. signoff/megdel.toml gives tload its layout too, so every bench of the loop
+simulates the extracted tap load (0.85 fF on its output, 1.17 fF on its input). The delay stage,
+its bias and the bias levels are drawn for the detector's configuration only, and the loop still
+simulates their schematics.
 
 ### Extracted capacitance of the delay stage
 The table gives, for each dstage net, the sum of every capacitor on it in the netlist of
