@@ -8,7 +8,7 @@ RUN_VALUES = build/signoff/megdel/spec/values.csv build/signoff/pd/spec/values.c
 # SCHEMATIC_VALUES: values.csv of pd bench runs on the schematic, named by SCHEMATIC_RUN
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
-.PHONY: help setup loop loop-window loop-disturb test rtl pd $(BENCHES) behavioural results clean pd-layout
+.PHONY: help setup loop loop-window loop-disturb test rtl flow pd $(BENCHES) behavioural results clean pd-layout
 
 help:
 	@echo "Megdel targets:"
@@ -18,6 +18,7 @@ help:
 	@echo "  make loop-disturb supply and reference steps on the transistor loop at tt (DR21)"
 	@echo "  make test         every sign-off configuration run whole, then pytest (as CI does)"
 	@echo "  make rtl          the control logic's reset test and synthesis check"
+	@echo "  make flow         the control logic through OpenROAD, the kit's DRC and LVS (about 8 min on 2 cores)"
 	@echo "  make pd           detector bench at tt, on the drawn detector's own configuration"
 	@echo "  make pd-layout    draw the detector in Magic (layout/pd.mag)"
 	@echo "  make bands        delay-line band bench at tt"
@@ -54,6 +55,9 @@ test: setup
 
 rtl:
 	bash scripts/rtl_check.sh
+
+flow:
+	$(PYTHON) flow/run.py
 
 $(BENCHES):
 	$(SIM) $@ --corner tt

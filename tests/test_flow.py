@@ -1,0 +1,107 @@
+"""The flow script's readers on reports with known contents."""
+import importlib.util
+import os
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+CASES = os.path.join(HERE, "cases")
+SCRIPT = os.path.join(HERE, "..", "flow", "run.py")
+
+spec = importlib.util.spec_from_file_location("flow_run", SCRIPT)
+flow = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(flow)
+
+SESSION = """OpenROAD 26Q2
+flow_report: setup_slack_ns = 0.4275
+Warning: There is 1 unconstrained endpoint.
+flow_report: hold_slack_ns = -0.0120
+flow_report: slew_violations = 0
+"""
+
+
+def test_report_lines_read():
+    print("reading a session's report lines")
+    figures = flow.read_figures(SESSION, ["setup_slack_ns", "hold_slack_ns"])
+    assert figures["setup_slack_ns"] == 0.4275
+    assert figures["hold_slack_ns"] == -0.012
+    assert figures["slew_violations"] == 0
+
+
+def test_missing_report_line_fails():
+    print("a session without its hold figure must fail")
+    with pytest.raises(flow.FlowError, match="hold_slack_ns"):
+        flow.read_figures(SESSION.replace("hold_slack_ns", "hold"), ["hold_slack_ns"])
+
+
+def test_garbled_report_line_fails():
+    print("a report line without a number must fail")
+    with pytest.raises(flow.FlowError, match="number"):
+        flow.read_figures("flow_report: power_mw = nan-ish\n", ["power_mw"])
+
+
+@pytest.mark.parametrize("slow, fast", [(0.43, 1.22), (1.22, 0.43), (-0.2, 0.11), (0.11, -0.2)])
+def test_worst_corner(slow, fast):
+    print(f"worst of slow {slow} and fast {fast}")
+    assert flow.worst([slow, fast]) == min(slow, fast)
+
+
+def test_no_corner_fails():
+    with pytest.raises(flow.FlowError):
+        flow.worst([])
+
+
+def test_route_violations_counted():
+    print("three router violations in the case report, none in an empty one")
+    with open(os.path.join(CASES, "flow_route_drc.rpt")) as handle:
+        assert flow.count_route_violations(handle.read()) == 3
+    assert flow.count_route_violations("") == 0
+
+
+def test_drc_markers_split():
+    print("the case database holds two global density minima and six other markers")
+    other, density = flow.count_drc(os.path.join(CASES, "flow_drc.lyrdb"))
+    assert density == {"M1.j": 1, "AFil.g": 1}
+    assert other == {"M2.k": 1, "M2.b": 2, "Cnt.d": 3}
+
+
+def test_garbled_drc_database_fails(tmp_path):
+    print("a cut DRC database must fail")
+    with open(os.path.join(CASES, "flow_drc.lyrdb")) as handle:
+        text = handle.read()
+    cut = tmp_path / "cut.lyrdb"
+    cut.write_text(text[: len(text) // 2])
+    with pytest.raises(flow.FlowError, match="cannot be read"):
+        flow.count_drc(cut)
+    with pytest.raises(flow.FlowError, match="cannot be read"):
+        flow.count_drc(tmp_path / "absent.lyrdb")
+
+
+def test_drc_database_without_items_fails(tmp_path):
+    empty = tmp_path / "empty.lyrdb"
+    empty.write_text("<report-database><categories/></report-database>")
+    with pytest.raises(flow.FlowError, match="no categories or items"):
+        flow.count_drc(empty)
+
+
+def test_lvs_mismatches_counted():
+    print("two entries of five do not match")
+    statuses = ["Match", "Mismatch", "MatchWithWarning", "NoMatch", "Match"]
+    assert flow.count_lvs(statuses) == 2
+    assert flow.count_lvs(["Match"] * 4) == 0
+
+
+def test_empty_lvs_fails():
+    with pytest.raises(flow.FlowError, match="empty"):
+        flow.count_lvs([])
+
+
+def test_unset_flow_home_fails():
+    print("the script must stop at once without FLOW_HOME")
+    env = {key: value for key, value in os.environ.items() if key != "FLOW_HOME"}
+    result = subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "FLOW_HOME is not set" in result.stdout
+    assert " = " not in result.stdout
