@@ -2,6 +2,7 @@
 # Control logic flow
 
 import argparse
+import fcntl
 import os
 import re
 import shutil
@@ -74,7 +75,7 @@ def count_drc(lyrdb):
         name = (category.findtext("name") or "").strip().strip("'")
         descriptions[name] = category.findtext("description") or ""
 
-    density, other = {}, {}
+    density, other, ratios = {}, {}, {}
     for item in items.findall("item"):
         rule = (item.findtext("category") or "").strip().strip("'")
         if not rule:
@@ -83,7 +84,11 @@ def count_drc(lyrdb):
         global_minimum = re.search(r"Min\. global \w+ density", descriptions.get(rule, ""))
         tally = density if global_minimum else other
         tally[rule] = tally.get(rule, 0) + count
-    return other, density
+        for value in item.iter("value"):
+            ratio = re.search(r"ratio_percent\s*:\s*([\d.]+)", value.text or "")
+            if global_minimum and ratio:
+                ratios[rule] = float(ratio.group(1))
+    return other, density, ratios
 
 
 def count_lvs(statuses):
@@ -153,6 +158,23 @@ def main():
     parser.add_argument("--cores", type=int, default=2)
     args = parser.parse_args()
 
+    # A sign-off run starts the bench at every corner side by side, though the flow has no
+    # corner. Only the run at tt does the work, and the others stop before they touch build/flow.
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if corner and corner != "tt":
+        raise FlowError(f"the flow runs once, in the sign-off run at tt; the run at {corner} "
+                        "measures nothing")
+
+    # Hold a lock beside the work folder, so that a second run started at the same time
+    # stops at once instead of removing the first one's files.
+    build = ROOT / "build" / "flow"
+    build.parent.mkdir(parents=True, exist_ok=True)
+    lock = open(ROOT / "build" / "flow.lock", "w")
+    try:
+        fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        raise FlowError("another flow run holds build/flow.lock")
+
     # check the tools and the kit
     for variable in ("FLOW_HOME", "PDK_ROOT"):
         if not os.environ.get(variable):
@@ -165,7 +187,6 @@ def main():
     klayout_tech = kit / "libs.tech" / "klayout" / "tech"
     cell_cdl = require(kit / "libs.ref" / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl")
 
-    build = ROOT / "build" / "flow"
     if build.exists():
         shutil.rmtree(build)
     build.mkdir(parents=True)
@@ -222,9 +243,10 @@ def main():
     lyrdb = list(drc_dir.glob("*_full.lyrdb")) or list(drc_dir.glob("*.lyrdb"))
     if len(lyrdb) != 1:
         raise FlowError(f"expected one DRC database in build/flow/drc, found {len(lyrdb)}")
-    drc_other, drc_density = count_drc(lyrdb[0])
+    drc_other, drc_density, ratios = count_drc(lyrdb[0])
     for rule, count in sorted({**drc_other, **drc_density}.items()):
-        say(f"  DRC {rule}: {count}")
+        density = f" (density {ratios[rule]:.1f} %)" if rule in ratios else ""
+        say(f"  DRC {rule}: {count}{density}")
 
     # run the kit's LVS on the routed GDS against the flow's netlist
     say("kit LVS (deep mode)")

@@ -62,9 +62,10 @@ def test_route_violations_counted():
 
 def test_drc_markers_split():
     print("the case database holds two global density minima and six other markers")
-    other, density = flow.count_drc(os.path.join(CASES, "flow_drc.lyrdb"))
+    other, density, ratios = flow.count_drc(os.path.join(CASES, "flow_drc.lyrdb"))
     assert density == {"M1.j": 1, "AFil.g": 1}
     assert other == {"M2.k": 1, "M2.b": 2, "Cnt.d": 3}
+    assert ratios == {"M1.j": 18.331, "AFil.g": 20.428}
 
 
 def test_garbled_drc_database_fails(tmp_path):
@@ -100,8 +101,33 @@ def test_empty_lvs_fails():
 
 def test_unset_flow_home_fails():
     print("the script must stop at once without FLOW_HOME")
-    env = {key: value for key, value in os.environ.items() if key != "FLOW_HOME"}
+    env = {key: value for key, value in os.environ.items()
+           if key not in ("FLOW_HOME", "SIGNOFF_CORNER")}
     result = subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
     assert result.returncode != 0
     assert "FLOW_HOME is not set" in result.stdout
+    assert " = " not in result.stdout
+
+
+def test_second_run_stops(tmp_path):
+    print("a run started while another holds the lock must stop before it removes anything")
+    import fcntl
+
+    build = os.path.join(HERE, "..", "build")
+    os.makedirs(build, exist_ok=True)
+    with open(os.path.join(build, "flow.lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        env = dict(os.environ, FLOW_HOME=str(tmp_path), PDK_ROOT=str(tmp_path))
+        env.pop("SIGNOFF_CORNER", None)
+        result = subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "another flow run holds build/flow.lock" in result.stdout
+
+
+def test_other_corner_measures_nothing():
+    print("the sign-off run at ss_hot must stop without a figure and leave build/flow alone")
+    env = dict(os.environ, SIGNOFF_CORNER="ss_hot")
+    result = subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "the run at ss_hot measures nothing" in result.stdout
     assert " = " not in result.stdout
