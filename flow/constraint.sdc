@@ -13,8 +13,9 @@ create_clock -name host_clk -period $clk_period [get_ports host_clk]
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
-# clk_ctl comes from a TSPC divider whose duty reaches 52.9 % (cells bench, div2_duty_max_pct at
-# sf_hot, commit 6b65822). The half-cycle paths lose the difference, 0.23 ns, to a short phase.
+# clk_ctl comes from a TSPC divider. The same cell dividing the faster output clock reaches
+# 52.9 % duty (cells bench, div2_duty_max_pct at sf_hot, commit 6b65822), so the half-cycle
+# paths lose 0.23 ns to a short phase on top of the 0.2 ns of setup uncertainty.
 set_clock_uncertainty -setup 0.43 -rise_from [get_clocks clk_ctl] -fall_to [get_clocks clk_ctl]
 set_clock_uncertainty -setup 0.43 -fall_from [get_clocks clk_ctl] -rise_to [get_clocks clk_ctl]
 

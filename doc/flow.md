@@ -37,6 +37,11 @@ power, every DRC rule with markers and the time each step took. The figures come
 | power_mw | total power at the typical corner, both clocks at 75 MHz |
 | core_area_um2 | area of the placed core, without the power ring margin |
 
+A sign-off run starts the bench once for each corner that its rows ask for, side by side. The
+flow has no corner, so only the run at tt does the work, and a run at any other corner stops at
+once with a message and no figure. A lock on build/flow.lock also stops a second run started
+while one is going on (failure note "Flow runs at every corner removed each other's work").
+
 The script exits non-zero when any tool fails, when a report it reads is missing or cannot be
 parsed, and when route_violations is not zero.
 
@@ -72,9 +77,10 @@ uncertainty of 0.2 ns for setup and 0.05 ns for hold.
 Timing at 125 MHz is stricter than the specification's 75 MHz, and it covers a reference above
 range, which the logic must still flag.
 
-clk_ctl comes from the TSPC divider, whose duty reaches 52.9 % (cells bench, div2_duty_max_pct at
-sf_hot, commit 6b65822). A half-cycle path therefore gets 0.23 ns of extra setup uncertainty
-between the two edges of clk_ctl, 0.43 ns in all.
+clk_ctl comes from a TSPC divider. The same cell dividing the faster output clock reaches 52.9 %
+duty (cells bench, div2_duty_max_pct at sf_hot, commit 6b65822), and that bound is used here. A
+half-cycle path therefore gets 0.23 ns of extra setup uncertainty between the two edges of
+clk_ctl, 0.43 ns in all.
 
 | ports | constraint | reason |
 |---|---|---|
@@ -113,32 +119,35 @@ Power is OpenSTA's vectorless estimate at the typical corner (1.20 V, 25 C) with
 
 ## Results
 
-Bench flow (`signoff sim signoff/megdel.toml flow`), commit 4d9ddf8:
+Bench flow (`signoff sim signoff/megdel.toml flow --corner tt`), commit af9ce88. An earlier run
+of flow/run.py on commit 4d9ddf8 gave the same figures.
 
 | figure | value | row |
 |---|---|---|
-| setup_slack_ns | 0.428 (slow), 1.221 (fast) | logic_setup_slack, at least 0 |
-| hold_slack_ns | 0.346 (slow), 0.114 (fast) | logic_hold_slack, at least 0 |
+| setup_slack_ns | 0.4275 (slow), 1.2214 (fast) | logic_setup_slack, at least 0 |
+| hold_slack_ns | 0.3463 (slow), 0.114 (fast) | logic_hold_slack, at least 0 |
 | electrical_violations | 0 | |
 | route_violations | 0 | |
 | drc_errors | 0 | logic_drc, at most 0 |
 | drc_density_min_errors | 7 | |
-| lvs_errors | 0 (1018 nets, 672 cells matched) | logic_lvs, at most 0 |
+| lvs_errors | 0 (1018 nets and 672 cells matched) | logic_lvs, at most 0 |
 | power_mw | 1.331 | logic_power, at most 8 |
 | core_area_um2 | 25910 (163.2 um by 158.8 um) | logic_area, reported |
 
 The setup path that binds is a code output (gear[0]) against its 6 ns output delay at the slow
 corner. The hold path that binds is at the fast corner, where the flow's hold repair stops near
-its 0.1 ns margin. Synthesis gives 672 cells (121 flip-flops) including the flow's buffers and
-clock tree, and the die with its power ring is 198.7 um square.
+its 0.1 ns margin. The routed block holds 672 cells, 121 of them flip-flops, with the flow's
+buffers and clock tree, and the die with its power ring is 198.7 um square.
 
 The global densities of the routed block are Activ 20.4 %, GatPoly 13.0 %, Metal1 18.3 %,
-Metal2 13.7 %, Metal3 14.6 %, Metal4 26.7 % and Metal5 30.1 %.
+Metal2 13.7 %, Metal3 14.6 %, Metal4 26.7 % and Metal5 30.1 % (failure note "Routed logic below
+the kit's global minimum densities").
 
-| step | wall time | CPU time |
-|---|---|---|
-| synthesis to GDS (detailed route 133 s of it) | 235 s | about 290 s |
-| final reports at four corners | 4 s | 4 s |
-| kit DRC with antenna rules, two parts | 219 s | about 340 s |
-| kit LVS | 28 s | 25 s |
-| whole script | 486 s | 749 s (12.5 CPU-min) |
+The run took 531 s of wall time and 14.0 CPU-minutes on two cores:
+
+| step | wall time |
+|---|---|
+| synthesis to GDS (detailed route 166 s of it) | 279 s |
+| final reports at four corners | 4 s |
+| kit DRC with antenna rules, in two parts | 221 s |
+| kit LVS | 26 s |
