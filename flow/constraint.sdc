@@ -36,8 +36,8 @@ set_input_delay -clock clk_ctl -max 0.43 $samplers
 set_input_delay -clock clk_ctl -min 0.16 $samplers
 
 # codes to the analog blocks
-# They must settle within a quarter of the period, so the pump and the line run with them for
-# nearly every reference cycle.
+# They settle within a quarter of the period, half a reference cycle, so the pump and the line
+# take up new codes in the reference cycle in which they change.
 set codes [get_ports {preset[*] gear[*] band[*] icp[*] div[*] lock lol range_err}]
 set_output_delay -clock clk_ctl -max [expr {0.75 * $clk_period}] $codes
 set_output_delay -clock clk_ctl -min 0.0 $codes

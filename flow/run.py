@@ -3,6 +3,7 @@
 
 import argparse
 import fcntl
+import math
 import os
 import re
 import shutil
@@ -41,6 +42,8 @@ def read_figures(text, names):
             figures[name] = float(value)
         except ValueError:
             raise FlowError(f"report line for {name} does not hold a number: {value!r}")
+        if not math.isfinite(figures[name]):
+            raise FlowError(f"report line for {name} is not finite: {value!r}")
     missing = [name for name in names if name not in figures]
     if missing:
         raise FlowError(f"report lacks {', '.join(missing)}")
@@ -51,6 +54,9 @@ def worst(values):
     """The smallest slack over the corners."""
     if not values:
         raise FlowError("no corner was timed")
+    # OpenSTA gives a slack of about 1e30 when no path is constrained.
+    if max(values) > 100:
+        raise FlowError(f"a corner timed no path (slack {max(values):g} ns)")
     return min(values)
 
 
@@ -100,7 +106,10 @@ def count_lvs(statuses):
 
 
 def lvs_statuses(lvsdb):
-    import klayout.db as kdb
+    try:
+        import klayout.db as kdb
+    except ImportError:
+        raise FlowError("the klayout Python module is missing, so the LVS database cannot be read")
 
     lvs = kdb.LayoutVsSchematic()
     lvs.read(str(lvsdb))

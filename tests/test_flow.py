@@ -53,6 +53,18 @@ def test_no_corner_fails():
         flow.worst([])
 
 
+@pytest.mark.parametrize("slow, fast", [(1e30, 0.43), (0.43, 1e30)])
+def test_untimed_corner_fails(slow, fast):
+    print(f"a corner with no constrained path (slow {slow}, fast {fast}) must fail")
+    with pytest.raises(flow.FlowError, match="timed no path"):
+        flow.worst([slow, fast])
+
+
+def test_nan_report_line_fails():
+    with pytest.raises(flow.FlowError, match="not finite"):
+        flow.read_figures("flow_report: setup_slack_ns = nan\n", ["setup_slack_ns"])
+
+
 def test_route_violations_counted():
     print("three router violations in the case report, none in an empty one")
     with open(os.path.join(CASES, "flow_route_drc.rpt")) as handle:

@@ -85,7 +85,7 @@ clk_ctl, 0.43 ns in all.
 | ports | constraint | reason |
 |---|---|---|
 | su, sd, shl, shs | input delay 0.16 ns (min) to 0.43 ns (max) after clk_ctl rises | tsamp's clock-to-output at every corner (cells bench, tsamp_clk_q_min_ps and tsamp_clk_q_max_ps, commit 6b65822, and the crossings of commit 2f13e25); the logic captures them on the falling edge (DR13) |
-| preset, gear, band, icp, div, lock, lol, range_err | output delay 6 ns (max), 0 ns (min) against clk_ctl | the codes settle within a quarter of the period, so the pump and the line run nearly every reference cycle with them |
+| preset, gear, band, icp, div, lock, lol, range_err | output delay 6 ns (max), 0 ns (min) against clk_ctl | the codes settle within a quarter of the period, half a reference cycle, so the pump and the line take up new codes in the reference cycle in which they change |
 | host_we, host_addr, host_wdata | input delay 2 ns (max), 0 ns (min) against host_clk | a quarter of the period for the host's own logic |
 | host_rdata | output delay 2 ns (max), 0 ns (min) against host_clk | as above, and the combinational read leaves 4 ns from address to data |
 | rst_n, lost | maximum delay 8 ns, no hold check | asynchronous assertion, release through the reset synchronisers |
