@@ -59,7 +59,7 @@ The settings below work around known traps of this kit with the stock flow:
 | CTS_CLUSTER_SIZE | 8 | the kit's Liberty limits fanout to 8, and the clock tree must keep it |
 | CTS_BUF_DISTANCE | 100 um | the same limit at the root of the tree |
 | MAKE_TRACKS | 0.48 um in x, 0.42 um in y on Metal1 to Metal5 | the platform's tracks miss the cells' grid |
-| FASTROUTE_TCL | layer adjustment 0.3 | routing takes a third of the time with the new tracks |
+| FASTROUTE_TCL | layer adjustment 0.3 | global routing takes 30 % off each layer's capacity, the setting that goes with the tracks above |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | the platform's decap cells are left out |
 
 Metal fill (USE_FILL) is on, so the routed GDS carries the flow's own metal fill.
@@ -89,7 +89,7 @@ clk_ctl, 0.43 ns in all.
 | host_we, host_addr, host_wdata | input delay 2 ns (max), 0 ns (min) against host_clk | a quarter of the period for the host's own logic |
 | host_rdata | output delay 2 ns (max), 0 ns (min) against host_clk | as above, and the combinational read leaves 4 ns from address to data |
 | rst_n, lost | maximum delay 8 ns, no hold check | asynchronous assertion, release through the reset synchronisers |
-| every port | driven by sg13g2_buf_2, 10 fF on each output | the analog blocks' and the host's drivers and loads |
+| inputs, outputs | every input driven by sg13g2_buf_2, 10 fF on every output | the analog blocks' and the host's drivers and loads |
 
 Every path between clk_ctl and host_clk ends on a two-flop synchroniser or on a register that
 loads a bus held still for two receiving cycles (the control page's section "Timing"). These
@@ -119,8 +119,8 @@ Power is OpenSTA's vectorless estimate at the typical corner (1.20 V, 25 C) with
 
 ## Results
 
-Bench flow (`signoff sim signoff/megdel.toml flow --corner tt`), commit af9ce88. An earlier run
-of flow/run.py on commit 4d9ddf8 gave the same figures.
+Bench flow (`signoff sim signoff/megdel.toml flow`), commit fe2ff53. The runs of the same
+bench at commit af9ce88 and of flow/run.py at commit 4d9ddf8 gave the same figures.
 
 | figure | value | row |
 |---|---|---|
@@ -143,11 +143,14 @@ The global densities of the routed block are Activ 20.4 %, GatPoly 13.0 %, Metal
 Metal2 13.7 %, Metal3 14.6 %, Metal4 26.7 % and Metal5 30.1 % (failure note "Routed logic below
 the kit's global minimum densities").
 
-The run took 531 s of wall time and 14.0 CPU-minutes on two cores:
+The run took 403 s of wall time and 10.6 CPU-minutes on two cores. On a busier machine the run
+at commit af9ce88 took 531 s and 14.0 CPU-minutes.
 
 | step | wall time |
 |---|---|
-| synthesis to GDS (detailed route 166 s of it) | 279 s |
+| synthesis to GDS | 211 s |
 | final reports at four corners | 4 s |
-| kit DRC with antenna rules, in two parts | 221 s |
+| kit DRC with antenna rules, in two parts | 162 s |
 | kit LVS | 26 s |
+
+The runs at the other four corners stop at once, so row logic_area is measured at tt alone.
