@@ -27,8 +27,6 @@ export SETUP_SLACK_MARGIN = 0.1
 export MAKE_TRACKS   = $(ROOT)/flow/tracks.tcl
 export FASTROUTE_TCL = $(ROOT)/flow/fastroute.tcl
 
-# Decap cells are left out of the fill because they broke the kit's DRC.
-export USE_FILL   = 1
+# row fill without the platform's decap cells, and metal fill
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-
-export SKIP_LAST_GASP = 1
+export USE_FILL   = 1
