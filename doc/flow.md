@@ -119,8 +119,9 @@ Power is OpenSTA's vectorless estimate at the typical corner (1.20 V, 25 C) with
 
 ## Results
 
-Bench flow (`signoff sim signoff/megdel.toml flow`), commit fe2ff53. The runs of the same
-bench at commit af9ce88 and of flow/run.py at commit 4d9ddf8 gave the same figures.
+Bench flow (`signoff sim signoff/megdel.toml flow --corner tt`), commit b3beceb. The runs of the
+same bench at commits fe2ff53 and af9ce88, and of flow/run.py at commit 4d9ddf8, gave the same
+figures.
 
 | figure | value | row |
 |---|---|---|
@@ -143,14 +144,14 @@ The global densities of the routed block are Activ 20.4 %, GatPoly 13.0 %, Metal
 Metal2 13.7 %, Metal3 14.6 %, Metal4 26.7 % and Metal5 30.1 % (failure note "Routed logic below
 the kit's global minimum densities").
 
-The run took 403 s of wall time and 10.6 CPU-minutes on two cores. On a busier machine the run
-at commit af9ce88 took 531 s and 14.0 CPU-minutes.
+The run took 487 s of wall time and 13.2 CPU-minutes on two cores. The four runs took 403 to
+531 s and 10.6 to 14.0 CPU-minutes, with the machine's load.
 
 | step | wall time |
 |---|---|
-| synthesis to GDS | 211 s |
-| final reports at four corners | 4 s |
-| kit DRC with antenna rules, in two parts | 162 s |
-| kit LVS | 26 s |
+| synthesis to GDS | 213 s |
+| final reports at four corners | 2 s |
+| kit DRC with antenna rules, in two parts | 233 s |
+| kit LVS | 36 s |
 
 The runs at the other four corners stop at once, so row logic_area is measured at tt alone.
