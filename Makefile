@@ -8,7 +8,7 @@ RUN_VALUES = build/signoff/megdel/spec/values.csv build/signoff/pd/spec/values.c
 # SCHEMATIC_VALUES: values.csv of pd bench runs on the schematic, named by SCHEMATIC_RUN
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
-.PHONY: help setup loop loop-window loop-disturb test rtl pd $(BENCHES) behavioural results datasheet clean layout pd-layout
+.PHONY: help setup loop loop-window loop-disturb test rtl flow pd $(BENCHES) behavioural results datasheet clean layout pd-layout
 
 # Drawn cells, and those whose GDS needs EXTBlock added over their rppd resistors
 LAYOUT_CELLS = pd tload dstage dlbias ibias
@@ -23,6 +23,7 @@ help:
 	@echo "  make loop-disturb supply and reference steps on the transistor loop at tt (DR21)"
 	@echo "  make test         every sign-off configuration run whole, then pytest (as CI does)"
 	@echo "  make rtl          the control logic's reset test and synthesis check"
+	@echo "  make flow         the control logic through OpenROAD, the kit's DRC and LVS (about 8 min on 2 cores)"
 	@echo "  make pd           detector bench at tt, on the drawn detector's own configuration"
 	@echo "  make layout       draw every cell in Magic (layout/*.mag) and build the GDS of those with resistors (build/gds)"
 	@echo "  make pd-layout    draw the detector alone (layout/pd.mag)"
@@ -61,6 +62,9 @@ test: setup
 
 rtl:
 	bash scripts/rtl_check.sh
+
+flow:
+	$(PYTHON) flow/run.py
 
 $(BENCHES):
 	$(SIM) $@ --corner tt
