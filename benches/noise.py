@@ -61,7 +61,6 @@ def main():
     # reference cycles first: they place the kicks and set the bias points
     pre = noise.prerun(c, folder, loop["band"], loop["v_lock"])
     snap = noise.snapshot_points(c, pre)
-    d_lock = snap["stage_tap"]["t"] - snap["rx_out"]["t"]
     for name, info in snap.items():
         spice.say("# %s crosses %.3f ns into the cycle, 20-80 %% in %.0f ps" % (
             name, info["offset"] * 1e9, info["transition"] * 1e12))
@@ -72,6 +71,9 @@ def main():
     got = blocks.side_by_side(
         kicks=lambda: noise.main_run(c, folder, loop["band"], loop["v_lock"], plan),
         spectra=lambda: noise.noise_runs(c, folder, loop["band"], loop["v_lock"], snap))
+    d_run = noise.running_delay(c, got["kicks"])
+    blocks.progress("running line at the lock point: D = %.3f ns against T = %.3f ns" % (
+        d_run * 1e9, 1e9 / noise.F_REF))
     isf = noise.sensitivities(c, got["kicks"], plan)
     report_isf(isf)
     blocks.progress("kicks and noise done")
@@ -87,11 +89,13 @@ def main():
     data = {"corner": c["name"], "f_out_hz": F_OUT, "f_ref_hz": noise.F_REF, "note": ESTIMATE,
             "freq_hz": [float(f) for f in at],
             "l_dbc_hz": {g: [float(x) for x in noise.phase_noise_dbc(spectra_out[g], F_OUT)] for g in noise.GROUPS},
-            "rj_ps": {g: rj[g] * 1e12 for g in rj}}
+            "rj_ps": {g: rj[g] * 1e12 for g in rj},
+            "isf": {name: {"tau_ps": [x * 1e12 for x in p["tau"]], "gamma_ps_per_fc": [x * 1e-3 for x in p["gamma"]]}
+                    for name, p in isf.items()}}
     with open(os.path.join(folder, "noise_spectra.json"), "w") as f:
         json.dump(data, f)
         f.write("\n")
-    blocks.progress("noise bench done (tap3 %.3f ns after the receiver output)" % (d_lock * 1e9))
+    blocks.progress("noise bench done")
 
 
 if __name__ == "__main__":

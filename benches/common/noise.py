@@ -431,6 +431,25 @@ def main_run(c, folder, band, vctrl, plan):
     return w
 
 
+LOCK_TOLERANCE = 0.05
+
+
+def running_delay(c, w):
+    """D of the reference line (tap0 to tap8) in the kick run's last cycle; the lock point from
+    the parameter set must put it near T."""
+    half = c["vdd"] / 2
+    t = w["time"]
+    r0, r8 = spice.edges(t, w["v(rt0)"], half), spice.edges(t, w["v(rt8)"], half)
+    i = WARM_CYCLES + KICK_CYCLES - 1
+    if len(r0) <= i or len(r8) <= i:
+        raise spice.SimError("the reference line passed too few edges for its delay")
+    d = float(r8[i] - r0[i])
+    if abs(d * F_REF - 1) > LOCK_TOLERANCE:
+        raise spice.SimError("line delay %.3f ns at the lock point, %.0f %% off T: the parameter set"
+                             " does not fit this line" % (d * 1e9, 100 * (d * F_REF - 1)))
+    return d
+
+
 def sensitivities(c, w, plan):
     """(phase, gamma) per class from the main run: gamma = edge shift per coulomb, with the
     phase taken from the reference copy's own crossing of the class's node."""

@@ -86,3 +86,5 @@ pending list (signoff/pending).
 | [The two-row-pair detector layout coupled rb and db to nr](pd-layout-rb-nr-coupling.md) | pd layout | signoff extract (signoff/pd.toml) |
 | [The step at ff_cold alternates with the drawn detector](loop-step-alternating-ff-cold.md) | loop | loop (step part, ff_cold) |
 | [The pd bench lost its bisection count after the first analysis](pd-bench-bisection-count-lost.md) | pd bench | pd (signoff/pd.toml) |
+| [Noise kicks stopped before the output edge](noise-kick-window-short.md) | noise bench | noise |
+| [Small kicks read the two lines' drift as sensitivity](noise-line-offset-drift.md) | noise bench | noise |

@@ -1,0 +1,156 @@
+# Random jitter from device noise
+
+The random jitter of the 600 MHz output is an estimate. ngspice has no periodic noise analysis and
+its devices are silent in a transient, so the noise bench measures two things separately and
+combines them. Charge kicks in one transient give each node's impulse sensitivity, the shift of
+the output edge per unit charge injected at the node at a given phase. A `.noise` analysis at the
+node's bias point at the instant it switches gives the node's noise current. The jitter of a
+noiseless transient is never used as random jitter, and every figure the bench prints says that it
+is an estimate.
+
+The row is the specification's rj: at most 8 ps rms at 600 MHz, from device noise integrated from
+10 kHz to f_ref/2 at f_ref = 150 MHz, with the worst corner binding.
+
+## What reaches a rising output edge
+Each rising edge of the 600 MHz output starts at an even tap (0, 2, 4 or 6). The odd taps end the
+output pulses, so they set only the falling edges and the duty, and their noise reaches the rising
+edges only through the loop. The sources are grouped as follows.
+
+| group | nodes | path to the edge |
+|---|---|---|
+| receiver | rx's two inverter outputs | every edge of its cycle, and the detector through tap0 |
+| line | both inner nodes of each stage (mid and the tap), replica and eight stages | directly the edges at or after the stage, and the detector through tap8 |
+| combiner | the even tap inputs (tb), the output node o, its buffer ob and c600 | one edge (tb) or every edge |
+| select and buffer | omux's buffer mb and output, obuf's a and clk_out | every edge |
+| vctrl | dlbias's devices (on vcn and vcp), the pump's tracking current | every stage at once, then through the loop |
+
+The receiver is kept apart from the line because its noise passes to the output the way reference
+jitter does. The dividers load c600 but are not in the /1 path. The detector's own noise and the
+reference's 1 kOhm source are left out.
+
+## Impulse sensitivity
+The kick transient holds three copies at the 150 MHz lock point. Copy r is the reference: the
+receiver, the line and the whole output path into 100 fF. Copy p is a second output path on r's
+taps. Copy k is a second receiver and line. Every tap carries three standard tap inputs in each
+copy (r's taps the two combiners and a tload, k's taps three tloads), as in the core. Copies r and
+p see the same taps, so their output edges differ only by p's kicks. The lines r and k differ
+slightly in their loads, and their offset from the last quiet cycle is taken out.
+
+Each kick is a triangular current pulse of 0.1 to 1 fC, about 6 to 20 ps wide. In every one of the
+12 kicked cycles, copy k takes one kick on a receiver node and one on each of stages 1, 3, 5 and 7
+(mid or tap in turn). A stage's shift is the change of tap j+1 less that of tap j-1, and the
+receiver's is the change of tap0. Copy p takes one kick on each of its four rising edges. The
+phases of each class sweep a window from 2.5 transition times (20 to 80 %) plus 200 ps ahead of
+the node's crossing to the edge on which the kick is read. That gives 108 kicks in one transient,
+24 for each stage node, 6 for each receiver and output-path node. All stages are taken to share one
+sensitivity, which holds because every tap has one driver, one slew and one load. This includes the
+replica, although its input comes from the receiver.
+
+The sensitivity of node n is
+
+    Gamma_n(tau) = (t_edge,kicked - t_edge,reference) / q        (s/C)
+
+with tau the kick's phase from the node's own crossing in copy r. Between kicks it is
+interpolated linearly, and outside the window it is zero.
+
+## Noise at the cycle's bias points
+A short reference run of copy r gives the voltage of every gate output in the line and the output
+path at the instant each node class crosses VDD/2. In the noise decks every one of those nodes is
+held by a voltage source at that value, and a unit transresistance reads the current that the
+probed node's source takes. Its `.noise` spectrum is the node's short-circuit noise current S_i(f),
+from the devices on the node and those stacked behind it. Series-stack nodes and the select's
+pass-gate outputs are left free for this reason. In the held state the source carries what the
+node capacitance carries in the transient, so the drivers sit at their crossing bias. The pump is
+held at the lock point with vctrl on a source, in its tracking gear, with up on, dn on and idle.
+
+The line's bias devices (dlbias, xbias) reach the stage nodes through the starving devices. Their
+part of S_i is read per device from the noise file and treated as one common source for all nine
+stages, with the mid and tap parts added in phase (an upper bound).
+
+`.noise` needs the Sparse solver, because KLU gives wrong noise. The noise decks set
+`.option sparse`, the bench fails if the corner's header or netlist mentions KLU, and it checks
+that every noise run's log reports the Sparse solver.
+
+## Combination
+The timing of one node's edge is the noise current filtered by its sensitivity (Hajimiri and Lee,
+"A General Theory of Phase Noise in Electrical Oscillators", with the noise at the crossing's bias):
+
+    G_n(f)   = integral Gamma_n(tau) exp(-j 2 pi f tau) dtau
+    S_y,n(f) = S_i,n(f) |G_n(f)|^2,        sigma_n^2 = integral S_y,n(f) df
+
+For white noise this is sigma^2 = (S_i/2) integral Gamma^2 dtau. Each edge samples that process
+once a cycle, so its spectrum folds into (0, f_s/2):
+
+    S_eps(f) = sum over m >= 0 of [S_y(m f_s + f) + S_y((m + 1) f_s - f)]
+
+with f_s = f_ref for a node that serves one edge a cycle, and f_s = 4 f_ref for o, ob, c600 and
+the nodes after them. A per-cycle error eps reaches the four rising edges k = 0..3 (taps 2k) with
+weights a_k, and the 600 MHz edge train then has the timing spectrum
+
+    S_z(f) = |sum_k a_k(f) exp(-j 2 pi f k T/4)|^2 / 16 * S_eps(f)
+
+The loop is the model's linearised relay, with z = exp(j 2 pi f / f_ref) and K the gain a cycle of
+model/bandwidth.py at 150 MHz (f_bw = -ln(1 - K) f_ref / 2 pi):
+
+    H_L(z) = K / (z - 1 + K),     controlled delay D_c = -H_L E,  tap m moves by (m + 1)/8 of D_c
+
+| source | detector error E | weight a_k on the edge at tap 2k |
+|---|---|---|
+| stage j (1 to 8) | eps | [j <= 2k] - (2k + 1)/8 H_L |
+| replica and receiver | (1 - z) eps | 1 - (2k + 1)/8 H_L (1 - z) |
+| bias, common to every stage | (9 - z) eps | (2k + 1) (1 - H_L (9 - z)/8) |
+| pump charge q in a cycle | | (2k + 1)/8 (Kdl/C) / (z - 1 + K) |
+| combiner tap input | | 1 on its own edge |
+| shared output-path node | | 1 on every edge (sampled at 4 f_ref) |
+
+The pump delivers noise to vctrl only while a pulse is on (W0 of each cycle, up and dn in turn), so
+S_i,pump = (W0/T)(S_up + S_dn)/2 + (1 - W0/T) S_idle, integrated over a cycle (a box of length T)
+before folding. The stage and bias weights vanish at DC, because the loop takes back whatever
+moves tap8. The receiver's weight stays 1, because its noise moves tap0 and tap8 together.
+
+Finally
+
+    rj^2 = integral from 10 kHz to f_ref/2 of S_z(f) df        (all groups, independent)
+    L(f) = 10 log10((2 pi 600 MHz)^2 S_z(f) / 2)                (dBc/Hz)
+
+## Testbench
+`python3 benches/noise.py` is the command bench `noise`, with the leaves it instantiates in its
+cells. It runs at every corner. It takes the search's band, the lock point, K, Kdl, C and W0 at
+150 MHz from the corner's parameter set in tests/cases (model_<corner>.json, written by the model
+bench), because the model bench's block runs would take more than the whole budget of this bench.
+The runs are the reference cycles, then the kick transient beside the three noise decks, so at most
+two ngspice processes run at once (one with MEGDEL_SIM_JOBS=1). The bench fails when the running
+line's D at the lock point lies more than 5 % from T, because the parameter set then does not fit
+the line. It writes noise_spectra.json in its run
+folder, and `python3 benches/plot_noise.py SPECTRA PNG RUN` draws the plot below from it.
+
+| figure | meaning |
+|---|---|
+| rj_ps | rms jitter of the 600 MHz rising edges, 10 kHz to f_ref/2, estimate |
+| rj_rx_ps, rj_line_ps, rj_comb_ps, rj_obuf_ps, rj_vctrl_ps | the same from each group alone (receiver, line, combiner, select and buffer, vctrl) |
+| loop_bw_mhz | the loop bandwidth at 150 MHz used for the transfers |
+
+The tests in tests/test_noise.py hold the arithmetic to known answers. Two circuits are checked
+against a hand result: a step through R into C, whose crossing jitter is sqrt(kT/C)/slew, and one
+starved stage, whose white-noise jitter on mid is sqrt(S_i t_fall/2)/(C slew) with C from an AC run.
+
+## Results
+
+RESULTS
+
+![Phase noise by source at tt](plots/phase_noise_by_source.png)
+
+The plot is the tt run's spectrum by group. At low offsets the receiver and the combiner pass
+straight to the output, while the line's and the bias lines' flicker noise is taken back by the
+loop. The bias lines peak near the loop bandwidth, where the loop no longer follows them and every
+stage moves together.
+
+## Known limits
+- Each node's noise is taken at one bias point, its own crossing. The noise of a node away from its
+  crossing is weighted by the same density.
+- The output-path nodes have 6 kicks each, so their sensitivity is coarse. The last node's window
+  ends at its own edge.
+- The loop's K, Kdl and lock point come from the committed parameter set, not from runs of this
+  bench. The bench checks only that D stays within 5 % of T there.
+- The bias part adds the mid and tap contributions in phase, which bounds it from above.
+- Schematic only, with estimated wire loads and no mismatch.
