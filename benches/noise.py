@@ -83,13 +83,15 @@ def main():
     spice.figure("rj_ps", rj["total"] * 1e12)
     for group in noise.GROUPS:
         spice.figure("rj_%s_ps" % group, rj[group] * 1e12)
+    spice.say("# vctrl: %.3f ps from the bias lines (mid and tap in phase), %.3f ps from the pump" % (
+        rj["vctrl_bias"] * 1e12, rj["vctrl_pump"] * 1e12))
     spice.figure("loop_bw_mhz", loop["f_bw"] / 1e6)
 
     # spectra for the plot
     data = {"corner": c["name"], "f_out_hz": F_OUT, "f_ref_hz": noise.F_REF, "note": ESTIMATE,
             "freq_hz": [float(f) for f in at],
             "l_dbc_hz": {g: [float(x) for x in noise.phase_noise_dbc(spectra_out[g], F_OUT)] for g in noise.GROUPS},
-            "rj_ps": {g: rj[g] * 1e12 for g in rj},
+            "rj_ps": {g: rj[g] * 1e12 for g in rj if not g.startswith("vctrl_")},
             "isf": {name: {"tau_ps": [x * 1e12 for x in p["tau"]], "gamma_ps_per_fc": [x * 1e-3 for x in p["gamma"]]}
                     for name, p in isf.items()}}
     with open(os.path.join(folder, "noise_spectra.json"), "w") as f:

@@ -684,7 +684,7 @@ def estimate(isf, spectra, loop, f_ref=F_REF, at=None):
     # bias lines: common to every stage, mid and tap taken in phase
     bias = (np.sqrt(node_psd(isf["stage_mid"], spectra["stage_mid"], "bias"))
             + np.sqrt(node_psd(isf["stage_tap"], spectra["stage_tap"], "bias"))) ** 2
-    out["vctrl"] += edge_combination(bias_edges(loop["k"], z), at, f_ref) * fold(DENSE, bias, f_ref, at)
+    parts = {"bias": edge_combination(bias_edges(loop["k"], z), at, f_ref) * fold(DENSE, bias, f_ref, at)}
 
     # pump: its up or dn source reaches vctrl for W0 of every cycle, the idle pump for the rest
     on = loop["w0"] * f_ref
@@ -692,7 +692,8 @@ def estimate(isf, spectra, loop, f_ref=F_REF, at=None):
     s_ip = on * (s_pump["pump_up"] + s_pump["pump_dn"]) / 2 + (1 - on) * s_pump["pump_idle"]
     period = 1 / f_ref
     charge = fold(DENSE, s_ip * (period * np.sinc(DENSE * period)) ** 2, f_ref, at)
-    out["vctrl"] += edge_combination(pump_edges(loop["k"], loop["kdl"], loop["c_loop"], z), at, f_ref) * charge
+    parts["pump"] = edge_combination(pump_edges(loop["k"], loop["kdl"], loop["c_loop"], z), at, f_ref) * charge
+    out["vctrl"] = parts["bias"] + parts["pump"]
 
     # combiner tap inputs act on one edge each; the nodes after them on all four
     out["comb"] += fold(DENSE, node_psd(isf["comb_tb"], spectra["comb_tb"], "total"), f_ref, at) / 4
@@ -702,4 +703,6 @@ def estimate(isf, spectra, loop, f_ref=F_REF, at=None):
 
     rj = {g: math.sqrt(integrate(at, out[g], F_LOW, f_ref / 2)) for g in GROUPS}
     rj["total"] = math.sqrt(sum(v ** 2 for k, v in rj.items()))
+    for name, spectrum in parts.items():
+        rj["vctrl_" + name] = math.sqrt(integrate(at, spectrum, F_LOW, f_ref / 2))
     return at, out, rj
