@@ -70,6 +70,25 @@ def test_loop_transfers_at_dc_and_nyquist():
         [(t + 1) / 8 * 1e-8 / 2e-11 / k for t in (0, 2, 4, 6)])
 
 
+def test_bias_devices_add_in_phase_across_nodes():
+    tau = np.linspace(-1e-9, 0, 21)
+    isf = {"stage_mid": {"tau": tau, "gamma": np.full(21, 2e12)},
+           "stage_tap": {"tau": tau, "gamma": np.full(21, 1e12)}}
+    f = np.logspace(3, 11, 30)
+
+    def spectrum(a, b):
+        return {"freq": f, "devices": {"m1": np.full(30, a), "m2": np.full(30, b)}}
+    spectra = {"stage_mid": spectrum(4e-24, 1e-24), "stage_tap": spectrum(1e-24, 9e-24)}
+    got = noise.bias_psd(isf, spectra)[0]
+    # at 1 kHz |G| is gamma times the 1 ns window
+    g_mid, g_tap = 2e12 * 1e-9, 1e12 * 1e-9
+    want = (g_mid * 2e-12 + g_tap * 1e-12) ** 2 + (g_mid * 1e-12 + g_tap * 3e-12) ** 2
+    assert got == pytest.approx(want, rel=1e-3)
+    spectra["stage_tap"]["devices"].pop("m2")
+    with pytest.raises(spice.SimError, match="differ"):
+        noise.bias_psd(isf, spectra)
+
+
 def test_edge_combination():
     f = np.array([1e4, 30e6, 75e6])
     one = np.array([[1.0], [0.0], [0.0], [0.0]])

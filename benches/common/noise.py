@@ -606,15 +606,15 @@ def read_spectrum(folder, label, bias_prefix=None):
     if np.any(~np.isfinite(total)) or not np.all(total > 0):
         raise spice.SimError("noise analysis %s: spectrum not finite and positive" % label)
     bias = np.zeros_like(total)
+    devices = {}
     if bias_prefix:
-        found = 0
         for name, values in w.items():
             if name.startswith("onoise_") and bias_prefix in name and name.rpartition(".")[2] in DEVICE_TOTALS:
+                devices[name[len("onoise_"):]] = values ** 2
                 bias += values ** 2
-                found += 1
-        if found == 0:
+        if not devices:
             raise spice.SimError("noise analysis %s: no contribution from %s" % (label, bias_prefix))
-    return {"freq": freq, "total": total, "bias": bias}
+    return {"freq": freq, "total": total, "bias": bias, "devices": devices}
 
 
 def check_solver(c, folder, name):
@@ -664,6 +664,23 @@ def node_psd(isf, spectrum, part="own"):
     return edge_psd(DENSE, s_i, isf_transform(isf["tau"], isf["gamma"], DENSE))
 
 
+def bias_psd(isf, spectra):
+    """Edge timing of one stage from the bias devices: per device, its parts on mid and tap add
+    in phase (both move the edge the same way when they act through vcn and vcp together), and
+    the devices add as independent sources."""
+    mid, tap = spectra["stage_mid"], spectra["stage_tap"]
+    if set(mid["devices"]) != set(tap["devices"]):
+        raise spice.SimError("the bias devices differ between the mid and tap noise analyses")
+    g_mid = np.abs(isf_transform(isf["stage_mid"]["tau"], isf["stage_mid"]["gamma"], DENSE))
+    g_tap = np.abs(isf_transform(isf["stage_tap"]["tau"], isf["stage_tap"]["gamma"], DENSE))
+    total = np.zeros_like(DENSE)
+    for name in mid["devices"]:
+        a = g_mid * np.sqrt(loglog(mid["freq"], mid["devices"][name], DENSE))
+        b = g_tap * np.sqrt(loglog(tap["freq"], tap["devices"][name], DENSE))
+        total += (a + b) ** 2
+    return total
+
+
 def estimate(isf, spectra, loop, f_ref=F_REF, at=None):
     """Timing spectrum S_z(f) of the 600 MHz rising edges by group, on AT (default 10 kHz to
     f_ref/2), and rj by group. LOOP holds k (the linearised gain a cycle), kdl (s/V), c_loop (F)
@@ -681,9 +698,8 @@ def estimate(isf, spectra, loop, f_ref=F_REF, at=None):
     for position in range(9):
         out["line"] += edge_combination(chain_edges(position, loop["k"], z), at, f_ref) * stage
 
-    # bias lines: common to every stage, mid and tap taken in phase
-    bias = (np.sqrt(node_psd(isf["stage_mid"], spectra["stage_mid"], "bias"))
-            + np.sqrt(node_psd(isf["stage_tap"], spectra["stage_tap"], "bias"))) ** 2
+    # bias lines: common to every stage; each device's mid and tap parts taken in phase
+    bias = bias_psd(isf, spectra)
     parts = {"bias": edge_combination(bias_edges(loop["k"], z), at, f_ref) * fold(DENSE, bias, f_ref, at)}
 
     # pump: its up or dn source reaches vctrl for W0 of every cycle, the idle pump for the rest

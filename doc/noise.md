@@ -65,7 +65,9 @@ held at the lock point with vctrl on a source, in its tracking gear, with up on,
 
 The line's bias devices (dlbias, xbias) reach the stage nodes through the starving devices. Their
 part of S_i is read per device from the noise file and treated as one common source for all nine
-stages, with the mid and tap parts added in phase (an upper bound).
+stages. Each device's parts on mid and tap are added in phase, which is right for the devices that
+move vcn and vcp together and an upper bound for the two that set vcp alone. The devices add as
+independent sources.
 
 `.noise` needs the Sparse solver, because KLU gives wrong noise. The noise decks set
 `.option sparse`, the bench fails if the corner's header or netlist mentions KLU, and it checks
@@ -152,5 +154,5 @@ stage moves together.
   ends at its own edge.
 - The loop's K, Kdl and lock point come from the committed parameter set, not from runs of this
   bench. The bench checks only that D stays within 5 % of T there.
-- The bias part adds the mid and tap contributions in phase, which bounds it from above.
+- The bias part adds each device's mid and tap contributions in phase, which bounds it from above.
 - Schematic only, with estimated wire loads and no mismatch.
