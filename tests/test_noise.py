@@ -125,6 +125,23 @@ def test_bad_inputs_fail(tmp_path):
         noise.read_spectrum(str(tmp_path), "garbled")
 
 
+def bench_module():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("noise_bench", os.path.join(ROOT, "benches", "noise.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_bench_loop_from_the_corner_set():
+    bench = bench_module()
+    loop = bench.loop_at_corner("tt")
+    assert 0 < loop["k"] < 1 and loop["kdl"] > 0 and loop["c_loop"] > 0
+    assert loop["w0"] == pytest.approx(0.5 / 150e6, rel=0.1)
+    with pytest.raises(spice.SimError, match="no usable parameter set"):
+        bench.loop_at_corner("nocorner")
+
+
 # ---------------------------------------------------------------- RC-loaded inverter, kT/C
 
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")

@@ -224,16 +224,17 @@ def output_held(prefix, line):
     return ["%st%d" % (line, k) for k in range(8)] + comb + tspc + mux
 
 
-def reference_source(c, cycles, period):
+def reference_source(cycles, period):
     half = (period / 2 - blocks.SOURCE_EDGE) * 1e9
     return "vsrc src 0 pulse(0 {vdd} 2n %g %g %.6gn %.6gn %d)" % (
         blocks.SOURCE_EDGE, blocks.SOURCE_EDGE, half, period * 1e9, cycles + 2)
 
 
 def path_body(c, band, vctrl, kicked):
-    """Reference copy r (line and output path) and, on r's taps, a second output path p for
-    the output kicks; with KICKED, a second line k for the chain kicks. Every tap carries
-    three standard tap inputs: r's taps the two combiners and a tload, k's taps three tloads."""
+    """Reference copy r, its line and output path. With KICKED, a second output path p on r's
+    taps for the output kicks and a second line k for the chain kicks. Every tap carries three
+    standard tap inputs: with KICKED r's taps hold the two combiners and a tload and k's taps
+    three tloads, and without it r's taps hold its combiner and two tloads."""
     lines = ["vdd vdd 0 {vdd}", "vc vctrl 0 %g" % vctrl] + blocks.band_sources(c, band)
     if kicked:
         lines += line_lines("r", "src", lambda k: 3 if k == 8 else 1)
@@ -245,11 +246,9 @@ def path_body(c, band, vctrl, kicked):
     return lines
 
 
-def saved_nodes(kicked):
-    nodes = line_held("r") + output_held("r", "r")
-    if kicked:
-        nodes += ["kt%d" % k for k in range(9)] + ["pout"]
-    return sorted(set(nodes))
+def saved_nodes():
+    """Nodes the reference run writes: every node that a noise deck holds."""
+    return sorted(set(line_held("r") + output_held("r", "r")))
 
 
 def tran_control(stop, raw, nodes, max_step):
@@ -266,8 +265,8 @@ def prerun(c, folder, band, vctrl):
     voltages of every held node at each class's crossing."""
     period = 1 / F_REF
     stop = 2e-9 + (PRE_CYCLES + 0.9) * period
-    body = "\n".join(path_body(c, band, vctrl, False) + [reference_source(c, PRE_CYCLES, period)])
-    nodes = saved_nodes(False)
+    body = "\n".join(path_body(c, band, vctrl, False) + [reference_source(PRE_CYCLES, period)])
+    nodes = saved_nodes()
     spice.run(blocks.deck(c, "noise bench, reference cycles, %s" % c["name"], body,
                           tran_control(stop, "pre.raw", nodes, MAX_STEP), line=True), folder, "pre")
     w = spice.read_raw(os.path.join(folder, "pre.raw"))
@@ -417,7 +416,7 @@ def main_run(c, folder, band, vctrl, plan):
     period = 1 / F_REF
     cycles = WARM_CYCLES + KICK_CYCLES
     stop = 2e-9 + (cycles + 0.9) * period
-    body = "\n".join(path_body(c, band, vctrl, True) + [reference_source(c, cycles, period)]
+    body = "\n".join(path_body(c, band, vctrl, True) + [reference_source(cycles, period)]
                      + kick_sources(plan))
     nodes = sorted(set(["rt%d" % k for k in range(9)] + ["kt%d" % k for k in range(9)]
                        + ["rout", "pout"] + [class_nodes("r", "r")[n] for n in CLASSES]

@@ -143,9 +143,15 @@ RESULTS
 ![Phase noise by source at tt](plots/phase_noise_by_source.png)
 
 The plot is the tt run's spectrum by group. At low offsets the receiver and the combiner pass
-straight to the output, while the line's and the bias lines' flicker noise is taken back by the
-loop. The bias lines peak near the loop bandwidth, where the loop no longer follows them and every
-stage moves together.
+straight to the output. The loop takes back what moves tap8, so the bias lines' flicker noise,
+which moves every stage together, is cancelled at low offsets. The stages' own flicker noise is
+cancelled only in part, because each output edge sees its own stages and not the mean of all
+eight. The bias lines peak near the loop bandwidth, where the loop stops following them.
+
+The bias lines set rj at every corner. At the stage nodes at tt, dlbias gives over 90 % of the
+noise current density at 10 MHz, and most of it comes from the PMOS diode of its
+voltage-to-current branch (XMPA, half to two thirds) and the mirror after it (XMPB). The vcn and
+vcp mirrors copy that noise into all nine stages at once. The pump's share is below 0.03 ps.
 
 ## Known limits
 - Each node's noise is taken at one bias point, its own crossing. The noise of a node away from its
