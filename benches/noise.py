@@ -48,6 +48,17 @@ def report_isf(isf):
             100 * g[0] / g.max(), 100 * g[-1] / g.max()))
 
 
+def report_bias(spectra, f=1e7, count=3):
+    """The bias devices with the largest noise current at the stage nodes, at F."""
+    for name in ("stage_mid", "stage_tap"):
+        s = spectra[name]
+        i = int(np.argmin(np.abs(s["freq"] - f)))
+        ranked = sorted(s["devices"].items(), key=lambda item: -item[1][i])[:count]
+        spice.say("# %s at %.0f MHz: bias devices %.0f %% of the node's noise current density; largest %s" % (
+            name, f / 1e6, 100 * s["bias"][i] / s["total"][i],
+            ", ".join("%s %.0f %%" % (d.split(".")[-2], 100 * v[i] / s["bias"][i]) for d, v in ranked)))
+
+
 def main():
     c = spice.corner()
     folder = c["dir"]
@@ -78,6 +89,7 @@ def main():
     report_isf(isf)
     blocks.progress("kicks and noise done")
 
+    report_bias(got["spectra"])
     at, spectra_out, rj = noise.estimate(isf, got["spectra"], loop)
     print("# every rj figure below is %s" % ESTIMATE, flush=True)
     spice.figure("rj_ps", rj["total"] * 1e12)
