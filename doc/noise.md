@@ -138,11 +138,38 @@ starved stage, whose white-noise jitter on mid is sqrt(S_i t_fall/2)/(C slew) wi
 
 ## Results
 
-RESULTS
+Noise bench by `signoff sim signoff/megdel.toml noise --corner NAME`, one corner at a time with
+MEGDEL_SIM_JOBS=1, schematic blocks. tt, ss_hot and fs_hot ran at commit 2b019d0, ff_cold and
+sf_hot at 20b6a66, whose bench differs only in the printed bias devices. Figures in ps rms, 10 kHz
+to 75 MHz at 600 MHz, every one an estimate.
+
+| corner | rj | receiver | line | combiner | select and buffer | vctrl (bias, pump) | loop bandwidth |
+|---|---|---|---|---|---|---|---|
+| tt | 2.08 | 0.26 | 0.76 | 0.28 | 0.14 | 1.89 (1.89, 0.02) | 10.3 MHz |
+| ss_hot | 1.80 | 0.34 | 0.89 | 0.42 | 0.28 | 1.44 (1.44, 0.02) | 6.3 MHz |
+| ff_cold | 2.24 | 0.18 | 0.53 | 0.19 | 0.08 | 2.16 (2.16, 0.02) | 6.1 MHz |
+| sf_hot | 1.74 | 0.27 | 0.78 | 0.35 | 0.19 | 1.48 (1.48, 0.02) | 4.7 MHz |
+| fs_hot | 1.77 | 0.28 | 0.77 | 0.42 | 0.21 | 1.49 (1.49, 0.01) | 4.3 MHz |
+
+The worst corner is ff_cold at 2.24 ps, against the specification's 8 ps. The running line's D at
+the lock point lay 0.3 to 0.5 % above T at every corner.
+
+| corner | reference run | kick transient | noise decks | whole bench | wall time |
+|---|---|---|---|---|---|
+| tt | 0.4 | 3.7 | 0.1 | 4.2 | 4.3 |
+| ss_hot | 0.4 | 3.6 | 0.1 | 4.1 | 4.2 |
+| ff_cold | 0.2 | 3.8 | 0.2 | 4.2 | 4.4 |
+| sf_hot | 0.3 | 4.1 | 0.2 | 4.6 | 4.7 |
+| fs_hot | 0.2 | 3.4 | 0.2 | 3.8 | 3.9 |
+
+The costs are CPU-minutes as the bench logs them and wall minutes, one ngspice run at a time on a
+shared machine. The kick transient is most of the cost, and it varied with the machine's load. The
+same tt run took 2.7 CPU-minutes on a quieter machine (commit acdd499, same figures).
 
 ![Phase noise by source at tt](plots/phase_noise_by_source.png)
 
-The plot is the tt run's spectrum by group. At low offsets the receiver and the combiner pass
+The plot is the tt run's spectrum by group, drawn by `python3 benches/plot_noise.py
+RUN/noise_spectra.json doc/plots/phase_noise_by_source.png "noise bench at tt, commit 2b019d0"`. At low offsets the receiver and the combiner pass
 straight to the output. The loop takes back what moves tap8, so the bias lines' flicker noise,
 which moves every stage together, is cancelled at low offsets. The stages' own flicker noise is
 cancelled only in part, because each output edge sees its own stages and not the mean of all
