@@ -119,7 +119,7 @@ Finally
 `python3 benches/noise.py` is the command bench `noise`, with the leaves it instantiates in its
 cells. It runs at every corner. It takes the search's band, the lock point, K, Kdl, C and W0 at
 150 MHz from the corner's parameter set in tests/cases (model_<corner>.json, written by the model
-bench), because the model bench's block runs would take more than the whole budget of this bench.
+bench, whose run the model guide names), because the model bench's block runs would take more than the whole budget of this bench.
 The runs are the reference cycles, then the kick transient beside the three noise decks, so at most
 two ngspice processes run at once (one with MEGDEL_SIM_JOBS=1). The bench fails when the running
 line's D at the lock point lies more than 5 % from T, because the parameter set then does not fit
