@@ -119,12 +119,12 @@ Finally
 `python3 benches/noise.py` is the command bench `noise`, with the leaves it instantiates in its
 cells. It runs at every corner. It takes the search's band, the lock point, K, Kdl, C and W0 at
 150 MHz from the corner's parameter set in tests/cases (model_<corner>.json, written by the model
-bench, whose run the model guide names), because the model bench's block runs would take more than the whole budget of this bench.
-The runs are the reference cycles, then the kick transient beside the three noise decks, so at most
-two ngspice processes run at once (one with MEGDEL_SIM_JOBS=1). The bench fails when the running
-line's D at the lock point lies more than 5 % from T, because the parameter set then does not fit
-the line. It writes noise_spectra.json in its run
-folder, and `python3 benches/plot_noise.py SPECTRA PNG RUN` draws the plot below from it.
+bench, whose run the model guide names), because the model bench's block runs would take more
+than the whole budget of this bench. The runs are the reference cycles, then the kick transient
+beside the three noise decks, so at most two ngspice processes run at once (one with
+MEGDEL_SIM_JOBS=1). The bench fails when the running line's D at the lock point lies more than
+5 % from T, because the parameter set then does not fit the line. It writes noise_spectra.json in
+its run folder, and `python3 benches/plot_noise.py SPECTRA PNG RUN` draws the plot below from it.
 
 | figure | meaning |
 |---|---|
@@ -169,11 +169,12 @@ same tt run took 2.7 CPU-minutes on a quieter machine (commit acdd499, same figu
 ![Phase noise by source at tt](plots/phase_noise_by_source.png)
 
 The plot is the tt run's spectrum by group, drawn by `python3 benches/plot_noise.py
-RUN/noise_spectra.json doc/plots/phase_noise_by_source.png "noise bench at tt, commit 2b019d0"`. At low offsets the receiver and the combiner pass
-straight to the output. The loop takes back what moves tap8, so the bias lines' flicker noise,
-which moves every stage together, is cancelled at low offsets. The stages' own flicker noise is
-cancelled only in part, because each output edge sees its own stages and not the mean of all
-eight. The bias lines peak near the loop bandwidth, where the loop stops following them.
+RUN/noise_spectra.json doc/plots/phase_noise_by_source.png "noise bench at tt, commit 2b019d0"`.
+At low offsets the receiver and the combiner pass straight to the output. The loop takes back what
+moves tap8, so the bias lines' flicker noise, which moves every stage together, is cancelled at low
+offsets. The stages' own flicker noise is cancelled only in part, because each output edge sees its
+own stages and not the mean of all eight. The bias lines peak near the loop bandwidth, where the
+loop stops following them.
 
 The bias lines set rj at every corner. At the stage nodes at tt, dlbias gives over 90 % of the
 noise current density at 10 MHz, and most of it comes from the PMOS diode of its
