@@ -88,3 +88,5 @@ pending list (signoff/pending).
 | [The pd bench lost its bisection count after the first analysis](pd-bench-bisection-count-lost.md) | pd bench | pd (signoff/pd.toml) |
 | [Flow runs at every corner removed each other's work](flow-runs-at-every-corner.md) | control logic flow | flow |
 | [Routed logic below the kit's global minimum densities](flow-global-density.md) | control logic flow | flow |
+| [Noise kicks stopped before the output edge](noise-kick-window-short.md) | noise bench | noise |
+| [Small kicks read the two lines' drift as sensitivity](noise-line-offset-drift.md) | noise bench | noise |
