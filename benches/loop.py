@@ -30,6 +30,9 @@ OUT_WARM = 6
 OUT_WIN1 = 14
 OUT_WIN4 = 4
 STEP_MAX_CYCLES = 330
+# The step's 6.7 ps settling band is finer than the edge placement of a 50 ps grid (about 5 ps
+# at ff_cold, alternating with the half-rate logic), so the step part runs on a finer one.
+STEP_TMAX = 33e-12
 WINDOW_WARM = 8
 WINDOW_TMAX = 8.3e-12
 DISTURB_EDGE = 60
@@ -374,7 +377,7 @@ def step_run(c, folder, band, v_lock, core_text, ports):
         ".ic v(vctrl)=%g v(xcore.xlos.vc)=0" % v_lock,
     ])
     vec = "v(xcore.tap0) v(xcore.tap8) v(vctrl) v(g0) v(g1) v(p1) v(lockv)"
-    ctl = run_to_done(c, "tran 50p %.6gn" % (stop * 1e9), "step.raw", vec)
+    ctl = run_to_done(c, "tran 50p %.6gn 0 %gp" % (stop * 1e9, STEP_TMAX * 1e12), "step.raw", vec)
     spice.run(deck(c, "Megdel loop, reference period step, %s" % c["name"], body, ctl, core_text),
               folder, "step", timeout_s=3600)
     return spice.read_raw(os.path.join(folder, "step.raw")), t_step
