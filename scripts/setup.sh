@@ -12,6 +12,8 @@ fail() {
 [ -n "${HOME:-}" ] || fail "HOME is not set; set it to a writable folder and run again"
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set; set it to the folder that holds ihp-sg13g2"
 [ -d "$PDK_ROOT/ihp-sg13g2" ] || fail "no ihp-sg13g2 kit in \$PDK_ROOT ($PDK_ROOT)"
+[ -n "${FLOW_HOME:-}" ] || fail "FLOW_HOME is not set; set it to OpenROAD-flow-scripts' flow folder"
+[ -f "$FLOW_HOME/platforms/ihp-sg13g2/config.mk" ] || fail "no ihp-sg13g2 platform in \$FLOW_HOME ($FLOW_HOME)"
 
 # Install the Debian packages that are missing
 declare -A debian=([patch]=patch [make]=make [git]=git)
@@ -28,10 +30,10 @@ fi
 
 # Check the tools that come with the machine image
 # These are not taken from Debian because the benches rely on the image's own builds (ngspice 45 with d_cosim, yosys with read_slang built in).
-for tool in ngspice iverilog vvp yosys magic netgen klayout signoff python3; do
+for tool in ngspice iverilog vvp yosys openroad magic netgen klayout signoff python3; do
   command -v "$tool" >/dev/null 2>&1 || fail "$tool is missing; it comes with the machine image and cannot be installed here"
 done
-echo "setup: ngspice, Icarus Verilog, yosys, Magic, Netgen, KLayout, signoff and the kit are present"
+echo "setup: ngspice, Icarus Verilog, yosys, OpenROAD, Magic, Netgen, KLayout, signoff, the kit and the flow scripts are present"
 
 # Install the Python packages
 echo "setup: installing requirements.txt with pip"
