@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 SIM = signoff sim signoff/megdel.toml
-BENCHES = bands cp cells model logic startup
+BENCHES = bands cp cells model logic startup noise budget
 LOOP_OUT = build/loop-main
 RUN_VALUES = build/signoff/megdel/spec/values.csv build/signoff/pd/spec/values.csv
 # SCHEMATIC_VALUES: values.csv of pd bench runs on the schematic, named by SCHEMATIC_RUN
@@ -32,6 +32,8 @@ help:
 	@echo "  make cells        combiner, samplers, dividers, mux, buffer and clock-loss bench at tt"
 	@echo "  make model        block measurements and the loop model at tt"
 	@echo "  make logic        cocotb bench of the control logic around the model"
+	@echo "  make noise        random-jitter estimate from device noise at tt"
+	@echo "  make budget       jitter budget against its hand-computed cases"
 	@echo "  make startup      power-up from a supply ramp at tt"
 	@echo "  make behavioural  the all-ideal view of the loop (no kit, not signed off)"
 	@echo "  make results      README results table from the last whole run (COMMIT=...)"

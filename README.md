@@ -170,7 +170,8 @@ You need these tools on the machine, with `PDK_ROOT` and `HOME` set:
 | Icarus Verilog | the control logic's reset test, cocotb and d_cosim |
 | yosys (read_slang built in) | the control logic's synthesis check |
 | IHP SG13G2 in `$PDK_ROOT/ihp-sg13g2` | device models, standard cells and passives |
-| Magic, Netgen and KLayout | the detector's layout script (Magic), and the extraction, LVS and DRC that `signoff` runs on it |
+| Magic, Netgen and KLayout | the layout scripts (Magic), and the extraction, LVS and DRC that `signoff` runs on the drawn cells |
+| OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` | the control logic's place and route (flow bench), with the kit's KLayout DRC and LVS |
 | Python 3 with requirements.txt | numpy, scipy, pytest, cocotb and matplotlib |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
@@ -213,8 +214,12 @@ Each bench can also be run alone at tt while you design:
 | `make logic` | the cocotb bench of the control logic around the model |
 | `make startup` | power-up from a supply ramp with the logic's own band search |
 | `make rtl` | the control logic's reset test and synthesis check |
+| `make flow` | the control logic through the kit's stock OpenROAD flow, its DRC and LVS (about 8 minutes on 2 cores) |
+| `make noise` | the random-jitter estimate of the 600 MHz output from device noise |
+| `make budget` | the jitter budget against its hand-computed cases |
 | `make behavioural` | the all-ideal view of the loop, which needs no kit and is not signed off |
 | `make results` | the results table above, from the last whole run (`COMMIT=` names the run's commit) |
+| `make datasheet` | the tables of doc/datasheet.md, from the last whole run (`COMMIT=` names the run's commit) |
 | `make clean` | removes build/ |
 
 `make` alone lists the targets.
@@ -239,14 +244,15 @@ stay above 1.6667 % under the patch (1.95 % at sf_hot), so fs_hot alone catches 
 | folder | contents |
 |---|---|
 | analog/ | the leaf blocks, one hand-written SPICE subcircuit a file, and the parents dline.sp and megdel_core.sp |
-| benches/ | the bench decks (pd, bands, cp, cells), the command benches (loop, startup, model, logic), plot scripts and the behavioural view |
+| benches/ | the bench decks (pd, bands, cp, cells, taps), the command benches (loop, startup, model, noise, logic, budget), plot scripts and the behavioural view |
 | rtl/ | the control logic in SystemVerilog, top module megdel_ctrl |
-| model/ | the sampled loop model in Python |
+| flow/ | the OpenROAD flow's configuration, constraints and run script for the control logic |
+| model/ | the sampled loop model and the jitter budget in Python |
 | layout/ | one layout script a drawn cell (pd, dstage, dlbias, ibias, tload), their shared procedures (common.tcl), the cells they write (*.mag, generated) and the GDS steps (gds.tcl, extblock.py) |
 | signoff/ | megdel.toml (the system: benches, cells, own rows, planted faults), pd.toml (the drawn detector alone), the locked *.limits.toml files and the pending list |
 | tests/ | pytest, the cocotb suite, test cases and the planted faults (tests/faults/) |
 | doc/ | the design documents, failure notes and plots |
-| scripts/ | setup, the test run and the results-table generator |
+| scripts/ | setup, the test run, and the generators of the results table and the datasheet's tables |
 
 ## Status
 Every analog block is a transistor circuit on sg13_lv devices, and the whole loop with the
@@ -265,6 +271,7 @@ budget.
 ## Documents
 | document | what it holds |
 |---|---|
+| [Datasheet](doc/datasheet.md) | pins, registers, conditions, electrical table, jitter budget, power and area |
 | [Design review](doc/design_review.rst) | every review finding with its fix, covering test and status |
 | [Design failures](doc/failures/index.md) | the failures met while designing, each with cause, fix and bench |
 | [Block interfaces](doc/blocks.md) | ports and conventions between the leaves, parents and logic |
@@ -275,3 +282,5 @@ budget.
 | [Output path](doc/output-path.md) | combiner, samplers, dividers, mux, buffer and clock-loss cell |
 | [Loop model](doc/model.md) | the sampled model and its block measurements |
 | [Loop benches](doc/loop-bench.md) | the loop and start-up benches, their parts and CPU time |
+| [Random jitter](doc/noise.md) | the noise bench's method, equations and results by block |
+| [Logic flow](doc/flow.md) | the control logic through OpenROAD, its constraints and results |
