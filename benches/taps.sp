@@ -125,7 +125,7 @@ while bit > 0.5
   let t8m = -1
   meas tran t0m when v(tap0)=$&vh rise=1
   meas tran t8m when v(tap8)=$&vh rise=1
-  if (t0m < 0) | (t8m < t0m)
+  if (t0m <= 0) | (t8m <= t0m)
     echo "error: band $&trial: no tap0 or tap8 edge at v_mid"
     quit 1
   end
@@ -172,7 +172,7 @@ while k < 2
   let t8m = -1
   meas tran t0m when v(tap0)=$&vh rise=1
   meas tran t8m when v(tap8)=$&vh rise=1
-  if (t0m < 0) | (t8m < t0m)
+  if (t0m <= 0) | (t8m <= t0m)
     echo "error: band $&band: no tap0 or tap8 edge in the single-edge runs"
     quit 1
   end
@@ -223,7 +223,7 @@ while nit < 8
   while n <= ncyc
     let dm = -1
     meas tran dm trig v(tap0) val=$&vh rise=$&n targ v(tap8) val=$&vh rise=$&n
-    if dm < 0
+    if dm <= 0
       echo "error: cycle $&n: no tap0 or tap8 edge"
       quit 1
     end
