@@ -2,13 +2,13 @@
 
 PYTHON ?= python3
 SIM = signoff sim signoff/megdel.toml
-BENCHES = bands cp cells model logic startup
+BENCHES = bands cp cells model logic startup taps
 LOOP_OUT = build/loop-main
 RUN_VALUES = build/signoff/megdel/spec/values.csv build/signoff/pd/spec/values.csv
 # SCHEMATIC_VALUES: values.csv of pd bench runs on the schematic, named by SCHEMATIC_RUN
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
-.PHONY: help setup loop loop-window loop-disturb test rtl pd $(BENCHES) behavioural results clean pd-layout
+.PHONY: help setup loop loop-window loop-disturb test rtl pd $(BENCHES) taps-pd taps-duty behavioural results clean pd-layout
 
 help:
 	@echo "Megdel targets:"
@@ -26,6 +26,9 @@ help:
 	@echo "  make model        block measurements and the loop model at tt"
 	@echo "  make logic        cocotb bench of the control logic around the model"
 	@echo "  make startup      power-up from a supply ramp at tt"
+	@echo "  make taps         tap spacing of the locked line, 30 mismatch samples at tt"
+	@echo "  make taps-pd      DR10: the detector's decision offset, 30 mismatch samples at tt"
+	@echo "  make taps-duty    DR10: the 600 MHz duty, 30 mismatch samples at tt"
 	@echo "  make behavioural  the all-ideal view of the loop (no kit, not signed off)"
 	@echo "  make results      README results table from the last whole run (COMMIT=...)"
 	@echo "  make clean        remove build/"
@@ -57,6 +60,20 @@ rtl:
 
 $(BENCHES):
 	$(SIM) $@ --corner tt
+
+# DR10 over mismatch, outside CI: its rows go into a copy of the configuration under build/
+MISMATCH_CONFIG = build/taps-mismatch.toml
+SIM_JOBS ?= 2
+
+$(MISMATCH_CONFIG): signoff/megdel.toml benches/taps_mismatch.toml
+	mkdir -p build
+	cat signoff/megdel.toml benches/taps_mismatch.toml > $@
+
+taps-pd: setup $(MISMATCH_CONFIG)
+	signoff sim $(MISMATCH_CONFIG) taps_pd --corner tt -j $(SIM_JOBS) --out build/taps-pd
+
+taps-duty: setup $(MISMATCH_CONFIG)
+	signoff sim $(MISMATCH_CONFIG) taps_duty --corner tt -j $(SIM_JOBS) --out build/taps-duty
 
 pd:
 	signoff sim signoff/pd.toml pd --corner tt

@@ -69,13 +69,13 @@ let x0 = 0
 let x1 = 0
 let x2 = 0
 let dmid = vector(8)
-let hasmid = 0
+let pass = 0
 let va = 0
 let vb = 0
 let da = 0
 let db = 0
 let slope = 0
-let slope0 = 0
+let slopelast = 0
 let wait = 8
 let vn = 0
 let t0m = 0
@@ -134,158 +134,176 @@ while bit > 0.5
   echo "taps: band $&trial D(v_mid) $&d ns"
   if (t8m - t0m) < tp
     let band = trial
-    let hasmid = 1
   end
   delete all
   destroy all
   let bit = bit/2
 end
-let x2 = floor(band/4)
-let x1 = floor((band - 4*x2)/2)
-let x0 = (band - 4*x2 - 2*x1)*vv
-let x1 = x1*vv
-let x2 = x2*vv
-alter vs0 dc = $&x0
-alter vs1 dc = $&x1
-alter vs2 dc = $&x2
-echo "taps: band $&band"
 
-* one edge 50 mV slower than v_mid, and at v_mid where the search left band 0 untried, give a
-* first vctrl and the line's slope
-let va = vmid
-let vb = vmid - 0.05
-if hasmid = 0
+* find the lock point in the band the search keeps
+* The logic's search reads the running line, which is slower than a single edge at the same
+* vctrl. Where the line locks above v_mid, the running line's D(v_mid) is above T, so the search
+* would keep the next faster band: the lock is then found again there.
+let pass = 0
+while pass < 2
+  let x2 = floor(band/4)
+  let x1 = floor((band - 4*x2)/2)
+  let x0 = (band - 4*x2 - 2*x1)*vv
+  let x1 = x1*vv
+  let x2 = x2*vv
+  alter vs0 dc = $&x0
+  alter vs1 dc = $&x1
+  alter vs2 dc = $&x2
+  echo "taps: band $&band"
+
+  * one edge 50 mV slower than v_mid, and at v_mid where the search left the band untried, give
+  * a first vctrl and the line's slope
+  alter @vin[pulse] = [ 0 $&vv 0.2n 1n 1n 40n 80n ]
+  let va = vmid
+  let vb = vmid - 0.05
   let k = 0
-else
-  let k = 1
-  let da = dmid[band]*1e-9
-end
-while k < 2
-  if k = 0
-    alter vc dc = $&va
-  else
-    alter vc dc = $&vb
+  if dmid[band] > 0
+    let k = 1
+    let da = dmid[band]*1e-9
   end
-  stop when v(tap8) > $&vh
-  tran 50p 40n
-  let t0m = -1
-  let t8m = -1
-  meas tran t0m when v(tap0)=$&vh rise=1
-  meas tran t8m when v(tap8)=$&vh rise=1
-  if (t0m <= 0) | (t8m <= t0m)
-    echo "error: band $&band: no tap0 or tap8 edge in the single-edge runs"
+  while k < 2
+    if k = 0
+      alter vc dc = $&va
+    else
+      alter vc dc = $&vb
+    end
+    stop when v(tap8) > $&vh
+    tran 50p 40n
+    let t0m = -1
+    let t8m = -1
+    meas tran t0m when v(tap0)=$&vh rise=1
+    meas tran t8m when v(tap8)=$&vh rise=1
+    if (t0m <= 0) | (t8m <= t0m)
+      echo "error: band $&band: no tap0 or tap8 edge in the single-edge runs"
+      quit 1
+    end
+    if k = 0
+      let da = t8m - t0m
+    else
+      let db = t8m - t0m
+    end
+    delete all
+    destroy all
+    let k = k + 1
+  end
+  let slope = (db - da)/(vb - va)
+  let d = slope*1e9
+  let vn = va + (tp - da)/slope
+  echo "taps: single edges, slope $&d ns/V, D = T at $&vn V"
+
+  * start the clocked run where the running line is expected to lock
+  * A running line locks about 21 mV above the single edge's lock point and its slope is about
+  * 1.45 times the single edge's (nominal taps run at tt, band 1), because the bias lines settle
+  * to the switching load of the running line.
+  let vn = vn + 0.021
+  let slope = 1.45*slope
+  let slopelast = slope
+  if (vn < 0.30) | (vn > 0.85)
+    echo "error: band $&band: first vctrl $&vn V outside the window"
     quit 1
   end
-  if k = 0
-    let da = t8m - t0m
-  else
-    let db = t8m - t0m
+
+  * clocked run: stop after each cycle's tap8 edge, read D, and move vctrl by secant steps on the
+  * settled D that three cycles two apart extrapolate to
+  * The bias lines settle over about 15 cycles from the operating point and over 6 to 8 cycles
+  * after a step of vctrl, so D is never read straight after a change, and the last reading must
+  * also have settled within 0.05 ps a cycle.
+  let d = tp/2 - 1e-9
+  alter @vin[pulse] = [ 0 $&vv 1n 1n 1n $&d $&tp ]
+  alter vc dc = $&vn
+  let tmax = 72*tp
+  let ncyc = 10
+  let nc = 0
+  let nit = 0
+  let nextra = 0
+  let done = 0
+  let vlist[0] = vn
+  let tstop = ncyc*tp + 4e-9
+  stop when time > $&tstop
+  tran 50p $&tmax
+  while nit < 8
+    let n = nc + 1
+    while n <= ncyc
+      let dm = -1
+      meas tran dm trig v(tap0) val=$&vh rise=$&n targ v(tap8) val=$&vh rise=$&n
+      if dm <= 0
+        echo "error: cycle $&n: no tap0 or tap8 edge"
+        quit 1
+      end
+      let dcyc[n] = (dm - tp)*1e12
+      let n = n + 1
+    end
+    let err = dcyc[ncyc]
+    let drift = dcyc[ncyc] - dcyc[ncyc-1]
+    let g1 = dcyc[ncyc-2] - dcyc[ncyc-4]
+    let g2 = dcyc[ncyc] - dcyc[ncyc-2]
+    let dinf = err
+    if (g1*g2 > 0) & (abs(g2) < 0.9*abs(g1))
+      let dinf = err + g2*g2/(g1 - g2)
+    end
+    echo "taps: cycle $&ncyc vctrl $&vn V D - T $&err ps, settling to $&dinf ps"
+    if (abs(err) < 0.2) & (abs(drift) < 0.05)
+      let done = 1
+      break
+    end
+
+    * wait two more cycles where the settled D is already close enough
+    if (abs(dinf) < 0.15) & (nextra < 3)
+      let nextra = nextra + 1
+      let nc = ncyc
+      let ncyc = ncyc + 2
+    else
+      let elist[nit] = dinf
+      if nit > 0
+        let slope = (elist[nit] - elist[nit-1])*1e-12/(vlist[nit] - vlist[nit-1])
+
+        * keep the last slope where two readings too close together give a wild one
+        if (slope/slopelast < 0.3) | (slope/slopelast > 3)
+          let slope = slopelast
+        end
+      end
+      let slopelast = slope
+      let vn = vn - dinf*1e-12/slope
+      if (vn < 0.30) | (vn > 0.85)
+        echo "error: vctrl $&vn V outside the window"
+        quit 1
+      end
+      let nit = nit + 1
+      let vlist[nit] = vn
+      let nextra = 0
+      alter vc dc = $&vn
+      let wait = 6
+      if abs(dinf) > 3
+        let wait = 8
+      end
+      let nc = ncyc
+      let ncyc = ncyc + wait
+    end
+    if ncyc > 62
+      break
+    end
+    let tstop = ncyc*tp + 4e-9
+    delete all
+    stop when time > $&tstop
+    resume
   end
+  if done = 0
+    echo "error: D = T within 0.2 ps not reached, last D - T $&err ps"
+    quit 1
+  end
+  if (vn < vmid) | (band = 0)
+    break
+  end
+  echo "taps: band $&band locks above v_mid, so the search keeps the next faster band"
+  let band = band - 1
   delete all
   destroy all
-  let k = k + 1
-end
-let slope = (db - da)/(vb - va)
-let d = slope*1e9
-let vn = va + (tp - da)/slope
-echo "taps: single edges, slope $&d ns/V, D = T at $&vn V"
-
-* start the clocked run where the running line is expected to lock
-* A running line locks about 21 mV above the single edge's lock point and its slope is about
-* 1.45 times the single edge's (nominal taps run at tt, band 1), because the bias lines settle
-* to the switching load of the running line.
-let vn = vn + 0.021
-let slope = 1.45*slope
-let slope0 = slope
-if (vn < 0.30) | (vn > 0.85)
-  echo "error: band $&band: first vctrl $&vn V outside the window"
-  quit 1
-end
-
-* clocked run: stop after each cycle's tap8 edge, read D, and move vctrl by secant steps on the
-* settled D that three cycles two apart extrapolate to
-* The bias lines settle over about 15 cycles from the operating point and over 6 to 8 cycles
-* after a step of vctrl, so D is never read straight after a change, and the last reading must
-* also have settled within 0.05 ps a cycle.
-let d = tp/2 - 1e-9
-alter @vin[pulse] = [ 0 $&vv 1n 1n 1n $&d $&tp ]
-alter vc dc = $&vn
-let tmax = 72*tp
-let ncyc = 10
-let nc = 0
-let nit = 0
-let vlist[0] = vn
-let tstop = ncyc*tp + 4e-9
-stop when time > $&tstop
-tran 50p $&tmax
-while nit < 8
-  let n = nc + 1
-  while n <= ncyc
-    let dm = -1
-    meas tran dm trig v(tap0) val=$&vh rise=$&n targ v(tap8) val=$&vh rise=$&n
-    if dm <= 0
-      echo "error: cycle $&n: no tap0 or tap8 edge"
-      quit 1
-    end
-    let dcyc[n] = (dm - tp)*1e12
-    let n = n + 1
-  end
-  let err = dcyc[ncyc]
-  let drift = dcyc[ncyc] - dcyc[ncyc-1]
-  let g1 = dcyc[ncyc-2] - dcyc[ncyc-4]
-  let g2 = dcyc[ncyc] - dcyc[ncyc-2]
-  let dinf = err
-  if (g1*g2 > 0) & (abs(g2) < 0.9*abs(g1))
-    let dinf = err + g2*g2/(g1 - g2)
-  end
-  echo "taps: cycle $&ncyc vctrl $&vn V D - T $&err ps, settling to $&dinf ps"
-  if (abs(err) < 0.2) & (abs(drift) < 0.05)
-    let done = 1
-    break
-  end
-
-  * wait two more cycles where the settled D is already close enough
-  if (abs(dinf) < 0.15) & (nextra < 3)
-    let nextra = nextra + 1
-    let nc = ncyc
-    let ncyc = ncyc + 2
-  else
-    let elist[nit] = dinf
-    if nit > 0
-      let slope = (elist[nit] - elist[nit-1])*1e-12/(vlist[nit] - vlist[nit-1])
-
-      * keep the last slope where two readings too close together give a wild one
-      if (slope/slope0 < 0.5) | (slope/slope0 > 2)
-        let slope = slope0
-      end
-    end
-    let vn = vn - dinf*1e-12/slope
-    if (vn < 0.30) | (vn > 0.85)
-      echo "error: vctrl $&vn V outside the window"
-      quit 1
-    end
-    let nit = nit + 1
-    let vlist[nit] = vn
-    let nextra = 0
-    alter vc dc = $&vn
-    let wait = 6
-    if abs(dinf) > 3
-      let wait = 8
-    end
-    let nc = ncyc
-    let ncyc = ncyc + wait
-  end
-  if ncyc > 62
-    break
-  end
-  let tstop = ncyc*tp + 4e-9
-  delete all
-  stop when time > $&tstop
-  resume
-end
-if done = 0
-  echo "error: D = T within 0.2 ps not reached, last D - T $&err ps"
-  quit 1
+  let pass = pass + 1
 end
 
 * stage spacing over the last two cycles
@@ -295,35 +313,35 @@ while n <= ncyc
   let ek = -1
   meas tran ek trig v(tap0) val=$&vh rise=$&n targ v(tap1) val=$&vh rise=$&n
   let sp[0] = sp[0] + ek/2
-  let nbad = nbad + (ek < 0)
+  let nbad = nbad + (ek le 0)
   let ek = -1
   meas tran ek trig v(tap1) val=$&vh rise=$&n targ v(tap2) val=$&vh rise=$&n
   let sp[1] = sp[1] + ek/2
-  let nbad = nbad + (ek < 0)
+  let nbad = nbad + (ek le 0)
   let ek = -1
   meas tran ek trig v(tap2) val=$&vh rise=$&n targ v(tap3) val=$&vh rise=$&n
   let sp[2] = sp[2] + ek/2
-  let nbad = nbad + (ek < 0)
+  let nbad = nbad + (ek le 0)
   let ek = -1
   meas tran ek trig v(tap3) val=$&vh rise=$&n targ v(tap4) val=$&vh rise=$&n
   let sp[3] = sp[3] + ek/2
-  let nbad = nbad + (ek < 0)
+  let nbad = nbad + (ek le 0)
   let ek = -1
   meas tran ek trig v(tap4) val=$&vh rise=$&n targ v(tap5) val=$&vh rise=$&n
   let sp[4] = sp[4] + ek/2
-  let nbad = nbad + (ek < 0)
+  let nbad = nbad + (ek le 0)
   let ek = -1
   meas tran ek trig v(tap5) val=$&vh rise=$&n targ v(tap6) val=$&vh rise=$&n
   let sp[5] = sp[5] + ek/2
-  let nbad = nbad + (ek < 0)
+  let nbad = nbad + (ek le 0)
   let ek = -1
   meas tran ek trig v(tap6) val=$&vh rise=$&n targ v(tap7) val=$&vh rise=$&n
   let sp[6] = sp[6] + ek/2
-  let nbad = nbad + (ek < 0)
+  let nbad = nbad + (ek le 0)
   let ek = -1
   meas tran ek trig v(tap7) val=$&vh rise=$&n targ v(tap8) val=$&vh rise=$&n
   let sp[7] = sp[7] + ek/2
-  let nbad = nbad + (ek < 0)
+  let nbad = nbad + (ek le 0)
   let n = n + 1
 end
 if nbad > 0

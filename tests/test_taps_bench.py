@@ -92,3 +92,4 @@ def test_lock_out_of_reach_fails(tmp_path):
     assert f["returncode"] != 0
     assert "spacing_err_pct" not in f
     assert "outside the window" in f["stdout"]
+

@@ -1,0 +1,345 @@
+* taps_duty: 600 MHz duty of the locked line's output over mismatch
+.include analog/dline.sp
+
+vdd vdd 0 {vdd}
+
+* reference through 1 kOhm with 1 ns edges: one edge for the band search, then clocked
+vin inp 0 pulse(0 {vdd} 0.2n 1n 1n 40n 80n)
+Rs inp inr 1k
+Xrx inr in vdd 0 rx
+
+* band bits from the logic's output cells
+vs0 s0 0 0
+vs1 s1 0 0
+vs2 s2 0 0
+Xd0 b0 s0 vdd 0 sg13g2_buf_2
+Xd1 b1 s1 vdd 0 sg13g2_buf_2
+Xd2 b2 s2 vdd 0 sg13g2_buf_2
+Xwb0 b0 0 cparasitic c=21f
+Xwb1 b1 0 cparasitic c=21f
+Xwb2 b2 0 cparasitic c=21f
+
+* the line
+vc vctrl 0 0.6
+Xl in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl b0 b1 b2 vdd 0 dline
+
+* tap inputs as in the core: the combiner and two tload on taps 0 to 7, three tload on tap8
+Xt0a tap0 vdd 0 tload
+Xt0b tap0 vdd 0 tload
+Xt1a tap1 vdd 0 tload
+Xt1b tap1 vdd 0 tload
+Xt2a tap2 vdd 0 tload
+Xt2b tap2 vdd 0 tload
+Xt3a tap3 vdd 0 tload
+Xt3b tap3 vdd 0 tload
+Xt4a tap4 vdd 0 tload
+Xt4b tap4 vdd 0 tload
+Xt5a tap5 vdd 0 tload
+Xt5b tap5 vdd 0 tload
+Xt6a tap6 vdd 0 tload
+Xt6b tap6 vdd 0 tload
+Xt7a tap7 vdd 0 tload
+Xt7b tap7 vdd 0 tload
+Xt8a tap8 vdd 0 tload
+Xt8b tap8 vdd 0 tload
+Xt8c tap8 vdd 0 tload
+
+* output path at /1 into 100 fF, the select lines from the logic's output cells
+Xcomb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 c600 vdd 0 comb
+Xdv2 c600 c300 vdd 0 tspc
+Xdv4 c300 c150 vdd 0 tspc
+Xmux c600 c300 c150 div0 div1 mo vdd 0 omux
+Xob mo clk_out vdd 0 obuf
+Xwc6 c600 0 cparasitic c=6f
+Xwc3 c300 0 cparasitic c=6f
+Xwc1 c150 0 cparasitic c=5f
+Xwmo mo 0 cparasitic c=4f
+Cload clk_out 0 100f
+Xsel0 div0 0 vdd 0 sg13g2_buf_2
+Xsel1 div1 0 vdd 0 sg13g2_buf_2
+Xwv0 div0 0 cparasitic c=21f
+Xwv1 div1 0 cparasitic c=21f
+
+* Shunt every node by 1 TOhm: with the reference low at t = 0 the combiner's output and the
+* dividers' dynamic nodes have no DC path.
+.option method=trap klu rshunt=1e12
+.control
+set num_threads=1
+
+* declare what outlives one analysis
+let vv = @vdd[dc]
+let vh = vv/2
+let tp = 6.6667e-9
+let vmid = 0.63
+let band = 0
+let trial = 0
+let bit = 4
+let x0 = 0
+let x1 = 0
+let x2 = 0
+let dmid = vector(8)
+let hasmid = 0
+let va = 0
+let vb = 0
+let da = 0
+let db = 0
+let slope = 0
+let slopelast = 0
+let wait = 8
+let vn = 0
+let t0m = 0
+let t8m = 0
+let d = 0
+let dm = 0
+let n = 0
+let nc = 0
+let ncyc = 0
+let tstop = 0
+let tmax = 0
+let dcyc = vector(80)
+let vlist = vector(8)
+let elist = vector(8)
+let nit = 0
+let dinf = 0
+let g1 = 0
+let g2 = 0
+let err = 0
+let drift = 0
+let done = 0
+let nextra = 0
+let k = 0
+let k1 = 0
+let tx = 0
+let w0 = 0
+let hi = 0
+let per = 0
+let du = 0
+let dmin = 100
+let dmax = 0
+
+* band search at v_mid (0.63 V, the bias levels at tt): the slowest band whose delay is below T,
+* in three steps as the logic takes them
+alter vc dc = $&vmid
+while bit > 0.5
+  let trial = band + bit
+  let x2 = floor(trial/4)
+  let x1 = floor((trial - 4*x2)/2)
+  let x0 = (trial - 4*x2 - 2*x1)*vv
+  let x1 = x1*vv
+  let x2 = x2*vv
+  alter vs0 dc = $&x0
+  alter vs1 dc = $&x1
+  alter vs2 dc = $&x2
+  stop when v(tap8) > $&vh
+  tran 50p 40n
+  let t0m = -1
+  let t8m = -1
+  meas tran t0m when v(tap0)=$&vh rise=1
+  meas tran t8m when v(tap8)=$&vh rise=1
+  if (t0m < 0) | (t8m < t0m)
+    echo "error: band $&trial: no tap0 or tap8 edge at v_mid"
+    quit 1
+  end
+  let d = (t8m - t0m)*1e9
+  let dmid[trial] = d
+  echo "taps_duty: band $&trial D(v_mid) $&d ns"
+  if (t8m - t0m) < tp
+    let band = trial
+    let hasmid = 1
+  end
+  delete all
+  destroy all
+  let bit = bit/2
+end
+let x2 = floor(band/4)
+let x1 = floor((band - 4*x2)/2)
+let x0 = (band - 4*x2 - 2*x1)*vv
+let x1 = x1*vv
+let x2 = x2*vv
+alter vs0 dc = $&x0
+alter vs1 dc = $&x1
+alter vs2 dc = $&x2
+echo "taps_duty: band $&band"
+
+* one edge 50 mV slower than v_mid, and at v_mid where the search left band 0 untried, give a
+* first vctrl and the line's slope
+let va = vmid
+let vb = vmid - 0.05
+if hasmid = 0
+  let k = 0
+else
+  let k = 1
+  let da = dmid[band]*1e-9
+end
+while k < 2
+  if k = 0
+    alter vc dc = $&va
+  else
+    alter vc dc = $&vb
+  end
+  stop when v(tap8) > $&vh
+  tran 50p 40n
+  let t0m = -1
+  let t8m = -1
+  meas tran t0m when v(tap0)=$&vh rise=1
+  meas tran t8m when v(tap8)=$&vh rise=1
+  if (t0m < 0) | (t8m < t0m)
+    echo "error: band $&band: no tap0 or tap8 edge in the single-edge runs"
+    quit 1
+  end
+  if k = 0
+    let da = t8m - t0m
+  else
+    let db = t8m - t0m
+  end
+  delete all
+  destroy all
+  let k = k + 1
+end
+let slope = (db - da)/(vb - va)
+let d = slope*1e9
+let vn = va + (tp - da)/slope
+echo "taps_duty: single edges, slope $&d ns/V, D = T at $&vn V"
+
+* start the clocked run where the running line is expected to lock
+* A running line locks about 21 mV above the single edge's lock point and its slope is about
+* 1.45 times the single edge's (nominal taps run at tt, band 1), because the bias lines settle
+* to the switching load of the running line.
+let vn = vn + 0.021
+let slope = 1.45*slope
+let slopelast = slope
+if (vn < 0.30) | (vn > 0.85)
+  echo "error: band $&band: first vctrl $&vn V outside the window"
+  quit 1
+end
+
+* clocked run: stop after each cycle's tap8 edge, read D, and move vctrl by secant steps on the
+* settled D that three cycles two apart extrapolate to
+* The combiner's edges leave about 0.5 ps of numerical noise on each cycle's D, so D is taken as
+* the mean of two cycles and must be within 1 ps of T. A D error of 1 ps moves the duty of one
+* output cycle in four by 0.03 %.
+let d = tp/2 - 1e-9
+alter @vin[pulse] = [ 0 $&vv 1n 1n 1n $&d $&tp ]
+alter vc dc = $&vn
+let tmax = 72*tp
+let ncyc = 10
+let nc = 0
+let nit = 0
+let vlist[0] = vn
+let tstop = ncyc*tp + 4e-9
+stop when time > $&tstop
+tran 50p $&tmax
+while nit < 8
+  let n = nc + 1
+  while n <= ncyc
+    let dm = -1
+    meas tran dm trig v(tap0) val=$&vh rise=$&n targ v(tap8) val=$&vh rise=$&n
+    if dm < 0
+      echo "error: cycle $&n: no tap0 or tap8 edge"
+      quit 1
+    end
+    let dcyc[n] = (dm - tp)*1e12
+    let n = n + 1
+  end
+  let err = (dcyc[ncyc] + dcyc[ncyc-1])/2
+  let drift = (dcyc[ncyc] + dcyc[ncyc-1] - dcyc[ncyc-2] - dcyc[ncyc-3])/2
+  let g1 = dcyc[ncyc-2] - dcyc[ncyc-4]
+  let g2 = dcyc[ncyc] - dcyc[ncyc-2]
+  let dinf = err
+  if (g1*g2 > 0) & (abs(g2) < 0.9*abs(g1)) & (abs(g1) > 1)
+    let dinf = err + g2*g2/(g1 - g2)
+  end
+  echo "taps_duty: cycle $&ncyc vctrl $&vn V D - T $&err ps, settling to $&dinf ps"
+  if (abs(err) < 1) & (abs(drift) < 0.5)
+    let done = 1
+    break
+  end
+
+  * wait two more cycles where the settled D is already close enough
+  if (abs(dinf) < 0.7) & (nextra < 3)
+    let nextra = nextra + 1
+    let nc = ncyc
+    let ncyc = ncyc + 2
+  else
+    let elist[nit] = dinf
+    if nit > 0
+      let slope = (elist[nit] - elist[nit-1])*1e-12/(vlist[nit] - vlist[nit-1])
+
+      * keep the last slope where two readings too close together give a wild one
+      if (slope/slopelast < 0.3) | (slope/slopelast > 3)
+        let slope = slopelast
+      end
+    end
+    let slopelast = slope
+    let vn = vn - dinf*1e-12/slope
+    if (vn < 0.30) | (vn > 0.85)
+      echo "error: vctrl $&vn V outside the window"
+      quit 1
+    end
+    let nit = nit + 1
+    let vlist[nit] = vn
+    let nextra = 0
+    alter vc dc = $&vn
+    let wait = 6
+    if abs(dinf) > 3
+      let wait = 8
+    end
+    let nc = ncyc
+    let ncyc = ncyc + wait
+  end
+  if ncyc > 62
+    break
+  end
+  let tstop = ncyc*tp + 4e-9
+  delete all
+  stop when time > $&tstop
+  resume
+end
+if done = 0
+  echo "error: D = T within 1 ps not reached, last D - T $&err ps"
+  quit 1
+end
+
+* run one cycle on, so that every output cycle of the last two reference cycles is complete
+let tstop = (ncyc + 1)*tp + 5e-9
+delete all
+stop when time > $&tstop
+resume
+
+* 600 MHz duty of each output cycle that starts in the last two reference cycles, counted from
+* the first fall of clk_out after tap0's crossing (the output path's delay is about 1 ns)
+let n = ncyc - 1
+meas tran tx when v(tap0)=$&vh rise=$&n
+meas tran w0 when v(clk_out)=$&vh fall=1 td=$&tx
+let k = 1
+while k <= 8
+  let hi = -1
+  let per = -1
+  let k1 = k + 1
+  meas tran hi trig v(clk_out) val=$&vh rise=$&k td=$&w0 targ v(clk_out) val=$&vh fall=$&k td=$&w0
+  meas tran per trig v(clk_out) val=$&vh rise=$&k td=$&w0 targ v(clk_out) val=$&vh rise=$&k1 td=$&w0
+  if (hi < 0) | (per < hi)
+    echo "error: output cycle $&k: edges out of order"
+    quit 1
+  end
+  let du = hi/per*100
+  echo "taps_duty: output cycle $&k period $&per s duty $&du %"
+  if du < dmin
+    let dmin = du
+  end
+  if du > dmax
+    let dmax = du
+  end
+  let k = k + 1
+end
+
+echo "lock_band = $&band"
+echo "lock_vctrl_v = $&vn"
+let err = abs(err)
+echo "lock_err_ps = $&err"
+echo "lock_cycles = $&ncyc"
+echo "duty_min_pct = $&dmin"
+echo "duty_max_pct = $&dmax"
+rusage time
+.endc
+.end
