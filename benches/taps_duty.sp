@@ -77,14 +77,14 @@ let bit = 4
 let x0 = 0
 let x1 = 0
 let x2 = 0
-let dmid = vector(8)
+let dmid = 0*vector(8)
 let hasmid = 0
 let va = 0
 let vb = 0
 let da = 0
 let db = 0
 let slope = 0
-let slopelast = 0
+let ds = 0
 let wait = 8
 let vn = 0
 let t0m = 0
@@ -96,9 +96,9 @@ let nc = 0
 let ncyc = 0
 let tstop = 0
 let tmax = 0
-let dcyc = vector(80)
-let vlist = vector(8)
-let elist = vector(8)
+let dcyc = 0*vector(80)
+let vlist = 0*vector(16)
+let elist = 0*vector(16)
 let nit = 0
 let dinf = 0
 let g1 = 0
@@ -207,7 +207,6 @@ echo "taps_duty: single edges, slope $&d ns/V, D = T at $&vn V"
 * to the switching load of the running line.
 let vn = vn + 0.021
 let slope = 1.45*slope
-let slopelast = slope
 if (vn < 0.30) | (vn > 0.85)
   echo "error: band $&band: first vctrl $&vn V outside the window"
   quit 1
@@ -263,14 +262,13 @@ while nit < 8
   else
     let elist[nit] = dinf
     if nit > 0
-      let slope = (elist[nit] - elist[nit-1])*1e-12/(vlist[nit] - vlist[nit-1])
-
-      * keep the last slope where two readings too close together give a wild one
-      if (slope/slopelast < 0.3) | (slope/slopelast > 3)
-        let slope = slopelast
+      * take the secant only from two readings that differ by more than 1 ps, with the sign
+      * of a line that is faster at higher vctrl, and keep the last slope otherwise
+      let ds = elist[nit] - elist[nit-1]
+      if (abs(ds) > 1) & (ds*(vlist[nit] - vlist[nit-1]) < 0)
+        let slope = ds*1e-12/(vlist[nit] - vlist[nit-1])
       end
     end
-    let slopelast = slope
     let vn = vn - dinf*1e-12/slope
     if (vn < 0.30) | (vn > 0.85)
       echo "error: vctrl $&vn V outside the window"
