@@ -86,3 +86,7 @@ pending list (signoff/pending).
 | [The two-row-pair detector layout coupled rb and db to nr](pd-layout-rb-nr-coupling.md) | pd layout | signoff extract (signoff/pd.toml) |
 | [The step at ff_cold alternates with the drawn detector](loop-step-alternating-ff-cold.md) | loop | loop (step part, ff_cold) |
 | [The pd bench lost its bisection count after the first analysis](pd-bench-bisection-count-lost.md) | pd bench | pd (signoff/pd.toml) |
+| [Taps bench: edge times read to 0.1 ps](taps-meas-resolution.md) | taps bench | taps |
+| [Taps bench: the combiner left half a picosecond of noise on each cycle's D](taps-combiner-noise.md) | taps bench | taps, taps_duty |
+| [Taps bench: the lock search took 56 cycles and 80 CPU-seconds](taps-search-cost.md) | taps bench | taps |
+| [Taps bench: no operating point with the bias levels in the deck](taps-bias-levels-op.md) | taps bench | taps |
