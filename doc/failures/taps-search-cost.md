@@ -12,6 +12,7 @@ from single edges, overshot by about 100 ps.
 **Fix:** the clocked run starts 21 mV above the single edge's lock point with 1.45 times its
 slope, waits 10 cycles first and 6 to 8 cycles after each step, and takes each secant step on
 the settled D that three cycles two apart extrapolate to. The nominal run then needs 26
-cycles, and a mismatch sample 38 to 48 (about 55 to 58 CPU-seconds).
+cycles. Over 30 mismatch samples (commit b7829a0) a sample needs 22 to 56 cycles and 38 to 110
+CPU-seconds, 68 on average, which is still a little over the budget.
 
 **Shown by:** the taps bench, lock_cycles, and its CPU time in doc/taps.md.
