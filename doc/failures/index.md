@@ -90,3 +90,7 @@ pending list (signoff/pending).
 | [Routed logic below the kit's global minimum densities](flow-global-density.md) | control logic flow | flow |
 | [Noise kicks stopped before the output edge](noise-kick-window-short.md) | noise bench | noise |
 | [Small kicks read the two lines' drift as sensitivity](noise-line-offset-drift.md) | noise bench | noise |
+| [Taps bench: edge times read to 0.1 ps](taps-meas-resolution.md) | taps bench | taps |
+| [Taps bench: the combiner left half a picosecond of noise on each cycle's D](taps-combiner-noise.md) | taps bench | taps, taps_duty |
+| [Taps bench: the lock search took 56 cycles and 80 CPU-seconds](taps-search-cost.md) | taps bench | taps |
+| [Taps bench: no operating point with the bias levels in the deck](taps-bias-levels-op.md) | taps bench | taps |
