@@ -90,7 +90,7 @@ def electrical(commit, values, configs, locked, pending):
         corners = "every corner" if corners >= set(CORNERS) else ", ".join(c for c in CORNERS if c in corners)
         lines.append("| %s | %s | %s | %s | %s | %s | %s | %s bench, %s, commit %s |" % (
             words, name, number(low), number(typ), number(high), limit,
-            results.made_by(figure, netlist), bench, corners, commit))
+            results.made_by(figure, netlist, config), bench, corners, commit))
     return "\n".join(lines)
 
 

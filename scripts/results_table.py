@@ -180,11 +180,12 @@ def limit_words(row, stretch_rows):
 
 
 def drawn_benches():
-    """{bench: [drawn cells it simulates]}: a command bench's cell list, or a deck's X lines."""
+    """{(configuration, bench): [drawn cells it simulates]}: a command bench's cell list, or a deck's X lines."""
     out = {}
     for path in sorted(glob.glob(os.path.join(ROOT, "signoff", "*.toml"))):
         if path.endswith(".limits.toml"):
             continue
+        config = os.path.basename(path)[:-5]
         with open(path, "rb") as f:
             data = tomllib.load(f)
         drawn = {c["name"] for c in data.get("cell", []) if c.get("layout")}
@@ -194,20 +195,21 @@ def drawn_benches():
                 with open(os.path.join(ROOT, bench["deck"])) as f:
                     held |= {line.split()[-1] for line in f if re.match(r"^[Xx]\S*\s", line)}
             if held & drawn:
-                out.setdefault(bench["name"], set()).update(held & drawn)
-    return {k: sorted(v) for k, v in out.items()}
+                out[(config, bench["name"])] = sorted(held & drawn)
+    return out
 
 
 DRAWN = drawn_benches()
 
 
-def made_by(figure, netlist):
+def made_by(figure, netlist, config):
     bench = figure.split(".")[0]
     if re.search(r"extract|layout|parasitic", netlist, re.I):
         return "extracted layout"
     words = MADE_BY_FIGURE.get(figure) or MADE_BY.get(bench, "schematic")
-    if bench in DRAWN and words != "extracted layout":
-        words += ", %s extracted" % " and ".join(DRAWN[bench])
+    drawn = DRAWN.get((config, bench))
+    if drawn and words != "extracted layout":
+        words += ", %s extracted" % " and ".join(drawn)
     return words
 
 
@@ -254,7 +256,7 @@ def table(commit, values, configs, locked_names, pending):
         v, where, netlist = worst(row, good)
         corner = where.split()[0] if where.split() else "?"
         lines.append("| %s | %s | %s | %.4g | %s | %s | %s bench, %s, commit %s |"
-                     % (words, name, limit, v, where, made_by(figure, netlist), bench, corner, commit))
+                     % (words, name, limit, v, where, made_by(figure, netlist, config), bench, corner, commit))
     return "\n".join(lines)
 
 

@@ -127,7 +127,7 @@ def test_detector_table_matches_views_by_figure(tmp_path):
 
 
 def test_drawn_cell_named_in_the_view(monkeypatch, tmp_path):
-    monkeypatch.setattr(rt, "DRAWN", {"loop": ["pd"]})
+    monkeypatch.setattr(rt, "DRAWN", {("megdel", "loop"): ["pd"], ("other", "bands"): ["rx"]})
     values = rt.read_values([write_csv(tmp_path / "v.csv", ["spe,tt,4.2,ps,schematic", "f_high,tt,190,MHz,schematic"])])
     text = rt.table("abc1234", values, CONFIGS, LOCKED, {})
     assert "| schematic, pd extracted | loop bench" in line_of(text, "spe")
@@ -136,5 +136,7 @@ def test_drawn_cell_named_in_the_view(monkeypatch, tmp_path):
 
 def test_project_drawn_benches():
     drawn = rt.drawn_benches()
-    assert drawn["loop"] == ["pd"] and drawn["pd"] == ["pd"]
-    assert "bands" not in drawn
+    assert drawn[("megdel", "loop")] == ["pd", "tload"]
+    assert drawn[("megdel", "pd")] == ["pd", "tload"]
+    assert drawn[("pd", "pd")] == ["dlbias", "dstage", "ibias", "pd", "tload"]
+    assert ("megdel", "logic") not in drawn and ("megdel", "budget") not in drawn
