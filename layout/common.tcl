@@ -41,6 +41,17 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # Vias: the cut's own pad on the lower metal only where the device has none
+# Widen a net's track span in the dict EXTENT to reach x
+proc widen {extentVar net x} {
+    upvar $extentVar extent
+    if {[dict exists $extent $net]} {
+        lassign [dict get $extent $net] lo hi
+        dict set extent $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+    } else {
+        dict set extent $net [list $x $x]
+    }
+}
+
 proc via1 {x y {lower_pad 1}} {
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     rect m2 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
@@ -409,12 +420,7 @@ proc row_pair {columns tracks edge_ports {x_start 0} {min_channel 0}} {
             lappend spans [list $y1 $y2]
             rect m2 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
             via2 $x $yt
-            if {[dict exists $extent $net]} {
-                lassign [dict get $extent $net] lo hi
-                dict set extent $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-            } else {
-                dict set extent $net [list $x $x]
-            }
+            widen extent $net $x
         }
         if {[llength $nets] > 1} {
             # Two nets at one position: the NMOS stub and its via pad must end below the PMOS

@@ -297,12 +297,7 @@ foreach pair $pairs {
             set yt [track_y $pair $net]
             rect m2 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
             via2 $x $yt
-            if {[dict exists $extent $net]} {
-                lassign [dict get $extent $net] lo hi
-                dict set extent $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-            } else {
-                dict set extent $net [list $x $x]
-            }
+            widen extent $net $x
         }
         if {[llength $nets] > 1} {
             # Two nets at one position: the lower row's stub must end below the upper row's

@@ -1,11 +1,12 @@
 """The taps bench's lock search and spacing figure on stand-in stages with known delays."""
 import math
 import os
-import re
-import shutil
-import subprocess
+import sys
 
 import pytest
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from stub_bench import run_on_stubs  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 BENCH = os.path.join(HERE, "..", "benches", "taps.sp")
@@ -28,27 +29,13 @@ def factors(errors):
 def run_bench(tmp_path, errors, gain=GAIN, dead=False):
     """Run the bench's own deck with the stand-in line whose stage k is ERRORS[k - 1] % of T/8
     long or short, and return its figures. DEAD stops stage 5 (no conductance)."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
     print("running the taps bench on stand-ins: stage errors %s %% of T/8, gain %.4g A/V%s"
           % (errors, gain, ", stage 5 dead" if dead else ""))
-    lines = open(BENCH).read().split("\n")
     table = factors(errors)
     if dead:
         table["k5"] = 0
-    params = " ".join("%s=%.6g" % kv for kv in table.items())
-    body = [line for line in lines[1:] if not line.startswith(".include analog/dline.sp")]
-    header = [".param vdd=1.2 g=%g" % gain, ".include %s" % STUB, ".param %s" % params]
-    deck = tmp_path / "taps_stub_run.sp"
-    deck.write_text("\n".join([lines[0]] + header + body))
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=600)
-    figures = {"returncode": run.returncode, "stdout": run.stdout}
-    for line in run.stdout.splitlines():
-        m = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if m:
-            figures[m.group(1)] = float(m.group(2))
-    return figures
+    return run_on_stubs(BENCH, STUB, tmp_path, dict(g=gain, **table), "taps",
+                        drop=(".include analog/dline.sp",))
 
 
 def check_locked(f):
