@@ -6,4 +6,4 @@
 
 **Fix:** The NMOS inverter is 9u/0.2 (1.8 um2) and the PMOS inverter 14u/0.13, with the line's current and capacitance rescaled for the range. Over 16 seeds (128 stages) the stage sits at 0.63 % pooled (0.67 % with each run's mean removed), at its 0.65 % budget and not below it. By group the starving devices give 0.47 %, the NMOS inverters 0.36 %, the PMOS inverters 0.31 % and the switches and band logic 0.16 %, each including a 0.16 % systematic ramp along the line.
 
-**Shown by:** The taps bench (row tap_spacing, 30 samples), which is not built yet. The figures above come from mismatch runs outside sign-off.
+**Shown by:** The taps bench (row tap_spacing, 30 samples at tt): worst 1.61 % of T/8 (sample 9), per-stage sigma 0.64 % pooled over every stage (commit b7829a0, doc/taps.md). The group figures above come from mismatch runs outside sign-off.

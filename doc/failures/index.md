@@ -23,7 +23,7 @@ pending list (signoff/pending).
 | [Bias input device ran out of headroom above vctrl 0.65 V](dlbias-headroom.md) | dlbias | bands |
 | [Bias-line ripple at twice the reference skewed the tap spacing](tap-spacing-bias-ripple.md) | dlbias | loop, bands |
 | [Floating band capacitors stopped the DC operating point](dstage-floating-band-caps.md) | dstage | bands |
-| [Inverter devices, not the starving devices, set the delay mismatch](dstage-mismatch.md) | dstage | taps (not built) |
+| [Inverter devices, not the starving devices, set the delay mismatch](dstage-mismatch.md) | dstage | taps |
 | [Switched-cmim band made the line the costliest part of the loop](dstage-simulation-cost.md) | dstage | bands |
 | [Bands bench took four CPU-minutes a run](bands-simulation-cost.md) | bands bench | bands |
 | [Bands bench clocked runs measure before the line has settled](bands-bias-settling.md) | bands bench | bands |
@@ -69,7 +69,7 @@ pending list (signoff/pending).
 | [An ngspice warning inside the pump's echoed currents](model-pump-sweep-warning.md) | model bench | model |
 | [The pump trains read the preset's release as pump charge](model-pump-train-release.md) | model bench | model, loop |
 | [The single-edge line curve overstates the running line's gain](model-running-line-gain.md) | model | model, loop |
-| [Decision offset under mismatch far above the input's share](pd-decision-offset-mismatch.md) | pd | pd |
+| [Decision offset under mismatch far above the input's share](pd-decision-offset-mismatch.md) | pd | taps_pd (make taps-pd) |
 | [Assertion margin lost at sub-picosecond offsets](pd-metastable-assert-margin.md) | pd | pd |
 | [Assertion margin negative at ss_cold](pd-ss-cold-assert.md) | pd | pd |
 | [vctrl stays near 0 V for 250 ns after the v_fast preset](startup-bias-delay.md) | cp, ibias | startup |

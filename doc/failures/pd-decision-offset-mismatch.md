@@ -10,5 +10,6 @@ the first sharpening inverter (0.5/0.13 um) is the largest share, because it sit
 input inverter's weak long-channel output, which slews only a few times faster than the tap.
 **Fix:** not mended. The first sharpener and the core pair need matching-sized devices, and the
 input inverter's output load must stay small so its slew does not fall with them.
-**Shown by:** pd bench, decision_offset_ps over mismatch samples at tt (DR10 asks for the worst
-of 30 samples within 15 ps).
+**Shown by:** taps_pd bench (`make taps-pd`, 30 mismatch samples at tt, the drawn detector's
+extracted netlist, commit b7829a0): 32.7 ps worst at 75 MHz and 19.2 ps at 150 MHz, both in
+sample 21, sigma 11.9 and 7.8 ps, 5 samples beyond the review's 15 ps (doc/taps.md).
