@@ -56,21 +56,19 @@ done
 
 # Run every configuration whole, side by side
 # The detector's configuration is short, so it runs while the loop benches of megdel.toml hold
-# most of the cores instead of after them. It and pytest run at a lower priority, so that the
-# loop benches, the longest runs, are never held back by them.
+# most of the cores instead of after them. Every run keeps the same priority, because signoff's
+# time-outs are in wall time and a starved run would reach them.
 pids=()
 for config in "${configs[@]}"; do
   name=$(basename "$config" .toml)
   log="build/test/signoff-$name.log"
-  priority=10
-  [ "$name" = megdel ] && priority=0
-  echo "== signoff run $config (log $log, nice $priority)"
-  ( nice -n "$priority" signoff run "$config" > "$log" 2>&1; echo $? > "$log.rc" ) &
+  echo "== signoff run $config (log $log)"
+  ( signoff run "$config" > "$log" 2>&1; echo $? > "$log.rc" ) &
   pids+=($!)
 done
 # The project's own tests run beside them
 echo "== pytest (log build/test/pytest.log)"
-( nice -n 10 python3 -m pytest -q tests > build/test/pytest.log 2>&1; echo $? > build/test/pytest.log.rc ) &
+( python3 -m pytest -q tests > build/test/pytest.log 2>&1; echo $? > build/test/pytest.log.rc ) &
 pids+=($!)
 for pid in "${pids[@]}"; do
   wait "$pid"

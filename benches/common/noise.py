@@ -423,8 +423,13 @@ def main_run(c, folder, band, vctrl, plan):
                        + ["x%sl.xs%d.mid" % ("r", j) for j in KICKED_STAGES]
                        + ["rt%d" % j for j in KICKED_STAGES]
                        + ["xrcomb.tb%d" % k for k in EDGE_TAPS]))
-    spice.run(blocks.deck(c, "noise bench, impulse sensitivity kicks, %s" % c["name"], body,
-                          tran_control(stop, "kicks.raw", nodes, MAX_STEP), line=True), folder, "kicks")
+    # The kick deck's operating point failed at sf_hot with the extracted tap loads, and 1 TOhm
+    # from every node to ground lets it converge without moving a crossing.
+    deck = blocks.deck(c, "noise bench, impulse sensitivity kicks, %s" % c["name"], body,
+                       tran_control(stop, "kicks.raw", nodes, MAX_STEP), line=True)
+    if ".option method=trap\n" not in deck:
+        raise spice.SimError("kicks: the deck has no option line to extend")
+    spice.run(deck.replace(".option method=trap\n", ".option method=trap rshunt=1e12\n", 1), folder, "kicks")
     w = spice.read_raw(os.path.join(folder, "kicks.raw"))
     os.remove(os.path.join(folder, "kicks.raw"))
     return w

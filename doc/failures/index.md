@@ -94,3 +94,5 @@ pending list (signoff/pending).
 | [Taps bench: the combiner left half a picosecond of noise on each cycle's D](taps-combiner-noise.md) | taps bench | taps, taps_duty |
 | [Taps bench: the lock search took 56 cycles and 80 CPU-seconds](taps-search-cost.md) | taps bench | taps |
 | [Taps bench: no operating point with the bias levels in the deck](taps-bias-levels-op.md) | taps bench | taps |
+| [The detector's configuration timed out at a lower priority](ci-priority-timeout.md) | tests | .ci/run (signoff/pd.toml) |
+| [The kick transient found no operating point at sf_hot](noise-kicks-operating-point.md) | noise bench | noise (sf_hot) |
