@@ -96,3 +96,4 @@ pending list (signoff/pending).
 | [Taps bench: no operating point with the bias levels in the deck](taps-bias-levels-op.md) | taps bench | taps |
 | [The detector's configuration timed out at a lower priority](ci-priority-timeout.md) | tests | .ci/run (signoff/pd.toml) |
 | [The kick transient found no operating point at sf_hot](noise-kicks-operating-point.md) | noise bench | noise (sf_hot) |
+| [The output part starts off its own lock point](loop-output-part-off-lock.md) | loop bench | loop (output part) |
