@@ -69,10 +69,12 @@ Plan review (DR1 to DR9)
      - loop bench, row dr3_tap_spacing_systematic (tt) and rows static_phase_error and dj
        (every corner). bands bench, tap_sys_150_pct and tap_sys_75_pct (every corner). taps
        bench, row tap_spacing.
-     - partly answered. Systematic spacing 0.943 % of T/8 at tt in the locked loop (loop
-       bench, settling part, commit d899cea) and at most 0.994 % in the bands bench at every
-       corner and both temperatures (commit d50bc29). The taps bench is not built (pending
-       taps).
+     - partly answered. Systematic spacing in the locked loop 1.014 % of T/8 at tt against 1 %
+       since the drawn tap load moved the loop at tt into band 2 (loop bench, settling part,
+       run of commit 5a048f9; pending dr3_tap_spacing_systematic), 0.87 to 1.05 % at the other
+       corners, and at most 0.994 % in the bands bench at every corner and both temperatures
+       (commit d50bc29). With mismatch the taps bench's worst stage over 30 samples at tt is
+       1.67 % of T/8 (row tap_spacing, run of commit 5a048f9).
    * - DR4 harmonic detector samples taps on their edges
      - Steady lock at 150 MHz. Taps sampled on their own edges read as harmonic lock, raise
        loss of lock and pick wrong bands. At 40 % duty a level check flags every correct lock.
@@ -132,7 +134,7 @@ Plan review (DR1 to DR9)
      - model bench, rows bandwidth_low and bandwidth_high (75, 100, 125 and 150 MHz, every
        corner). cp bench, rows cp_track_b0 and cp_track_b7. Fault
        tests/faults/lf_fifth_unit.patch must fail bandwidth_low, and fault
-       tests/faults/cp_track_bits_swapped.patch must fail bandwidth_high.
+       tests/faults/cp_track_bits_swapped.patch must fail bandwidth_low (fs_hot, 1.07 %).
      - answered. The tracking DAC is 1.3 times the plan's current, for the jitter measured
        at the detector (doc/failures/cp-track-step-jitter.md). The bandwidth lies between
        1.81 % (fs_hot) and 6.90 % (tt) of the reference at every corner (model bench, commit
@@ -146,8 +148,9 @@ Plan review (DR1 to DR9)
      - L = 0.52 um in the starving devices. Budget 1 % systematic plus 4.3 times at most 0.65 %
        random.
      - taps bench, rows tap_spacing and tap_spacing_stretch (30 samples).
-     - open. The taps bench is not built (pending taps). Mismatch runs outside sign-off put the
-       stage at 0.63 % pooled.
+     - answered. Over 30 mismatch samples at tt the worst stage spacing is 1.67 % of T/8
+       against 4 % and the 2 % stretch row (taps bench, run of commit 5a048f9), with a
+       per-stage sigma of 0.64 % pooled (taps bench, commit b7829a0).
 
 Second review (cases 1 to 5)
 ----------------------------
@@ -237,10 +240,12 @@ Review of the first loop and the next stages (DR10 to DR21)
        and the band capacitors are re-tuned. The detector and combiner join the mismatch run.
      - pd bench, figure decision_offset_ps and its mismatch samples at tt (worst within 15 ps).
        taps bench, mismatch rows for the detector's offset and the duty (later stage).
-     - partly answered. Every tap input is the standard one (2.8 um2). Over 16 mismatch
-       samples at tt the detector's decision offset is 16.1 ps worst at 150 MHz and 26.4 ps
-       at 75 MHz against 15 ps (pd bench by hand, commit 47e55a1; pending dr10_pd_mismatch).
-       The taps bench with its mismatch rows is not built.
+     - partly answered. Every tap input is the standard one (2.8 um2). Over 30 mismatch
+       samples at tt the drawn detector's decision offset is 19.2 ps worst at 150 MHz and
+       32.7 ps at 75 MHz against 15 ps (make taps-pd, outside CI, commit b7829a0; pending
+       dr10_pd_mismatch). The 600 MHz duty over 30 samples (make taps-duty) has not been run
+       on the present deck; 10 samples of an earlier one gave 47.79 to 50.99 % (pending
+       dr10_duty_mismatch).
    * - DR11 band bits are the band capacitors' return
      - fs_hot, band 7, 75 MHz, bits from sg13g2_buf_2 through 21 fF. The bit lines ripple 40
        to 69 mV and the systematic spacing rises from 0.29 % to 1.53 %.
@@ -270,10 +275,11 @@ Review of the first loop and the next stages (DR10 to DR21)
        constraints take the samplers' timing as input delays.
      - cells bench, tsamp_clk_q_min_ps and tsamp_clk_q_max_ps (every corner). flow, row
        logic_hold_slack with those input delays (later stage). loop bench with the RTL.
-     - partly answered. The logic captures on clk_ctl's falling edge, and the samplers'
-       outputs settle 175 to 400 ps after its rising edge (cells bench, tsamp_clk_q figures,
-       commit 44e734d). The flow's hold check with those input delays is a later stage
-       (pending flow).
+     - answered. The logic captures on clk_ctl's falling edge, and the samplers' outputs
+       settle 175 to 400 ps after its rising edge (cells bench, tsamp_clk_q figures, commit
+       44e734d). The flow times them as input delays of 0.16 to 0.43 ns on the falling edge
+       with a 5 % derate at 125 MHz: worst setup slack 0.4275 ns and hold slack 0.114 ns over
+       the slow and fast corners (flow bench, run of commit 5a048f9).
    * - DR14 start-up run and reference drive claim more than they show
      - The loop bench starts from an operating point with vctrl forced to 0 V, so cklos and
        the bias are already running, and ref_in has ideal 100 ps edges.
@@ -293,10 +299,10 @@ Review of the first loop and the next stages (DR10 to DR21)
      - loop bench, settling, step and window parts. The CI duration and each bench's
        CPU-minutes, stated in the README. Pending loop_window_step until the window part runs.
      - partly answered. The loop bench runs its settling part, then the output and step
-       parts side by side from the settling part's lock point; every run is under 30 CPU-
-       minutes except the ff_cold step run of commit 238b1d6 (22.3, which ran all 330 cycles
-       without settling), a corner takes 31.7 to 42.7 CPU-minutes against its 30, and the
-       whole CI run of commit 238b1d6 took 52.8 minutes on 8 cores against 60.
+       parts side by side from the settling part's lock point; a corner takes 39 to 48
+       CPU-minutes with the step part on a 33 ps grid, and the whole CI run of commit 5a048f9,
+       with the taps, noise and flow benches added, took 60.3 minutes on 8 cores against 60
+       (pending ci_budget).
    * - DR16 a reference well below range is never flagged
      - tt, 37.5 MHz. Band 7's D(v_mid) lies below d T, the detector says dn every cycle,
        vctrl sits at the v_fast clamp, neither range rule applies and range_err stays clear.
@@ -317,10 +323,11 @@ Review of the first loop and the next stages (DR10 to DR21)
        signed charge per cycle from up-only and dn-only trains.
      - loop bench, step part, row step_match (every corner). cp bench, signed charge figures
        from up-only and dn-only trains.
-     - partly answered. The test register holds the tracking gear and masks loss of lock,
-       and the model carries the signed charge per cycle. step_match is 2.2 % at tt, 10.2 %
-       at ss_hot, 5.1 % at sf_hot and 0.0 % at fs_hot, but 22.4 % at ff_cold (loop bench,
-       step part, commit d899cea; pending step_match).
+     - answered. The test register holds the tracking gear and masks loss of lock, and the
+       model carries the signed charge per cycle. With the step part on a 33 ps maximum step
+       (a 50 ps grid placed the edges to within 5 ps, doc/failures/loop-step-alternating-ff-cold.md)
+       step_match is 13.6 % at tt, 19.5 % at ss_hot, 2.3 % at ff_cold, 13.2 % at sf_hot and
+       7.3 % at fs_hot (loop bench, step part, run of commit 5a048f9).
    * - DR18 drawn detector's offset row and fault
      - The locked row rejects a wrong decision at 2 ps, so a 3 ps layout-offset row would pass
        a failing layout, and a fault that moves a wire to another metal changes no decision.
@@ -330,11 +337,10 @@ Review of the first loop and the next stages (DR10 to DR21)
      - signoff/pd.toml (kind analog): the locked row pd_extracted_sign and the own rows
        dr10_decision_offset_low and dr10_decision_offset_high (six bisections a corner: 150 and
        75 MHz at 40, 50 and 60 % duty), and the planted fault pd_layout_missing_gate_via.
-     - partly answered. On the extracted netlist the decision offset lies between -0.325 ps
-       (ss_hot) and -0.11 ps (ff_cold) at every corner, rate and duty, with no wrong decision
-       (pd bench on signoff/pd.toml, sign-off run of commit 238b1d6). signoff holds the three
-       rows open while the bench's driving cells (dstage, dlbias, ibias, tload) are undrawn
-       (pending pd:spec:pd_extracted_sign and the two offset rows). The planted fault is the review's missing
+     - answered. With every cell of the pd bench drawn (the detector, and the delay stage,
+       line bias, bias levels and tap load that drive it), the decision offset lies between
+       -0.33 (ss_hot) and -0.11 ps (ff_cold) at every corner, rate and duty, with no wrong decision (pd bench
+       on signoff/pd.toml, run of commit 5a048f9). The planted fault is the review's missing
        contact: the script leaves out the gate via of one latch device, that gate floats, and
        LVS catches it.
    * - DR19 cold-start budget undercounts, lock windows lack the bias lag
@@ -346,11 +352,12 @@ Review of the first loop and the next stages (DR10 to DR21)
        declared on counted sign reversals or on windows sized from the transistor dither.
      - model bench, row cold_start. startup bench at tt, own row comparing the model's
        release-to-lock count with the transistors'. logic bench, cold-start cases.
-     - answered. The model carries the bias lag and the bias's start after power-up, both
-       measured at each corner, and the start-up stall of ibias and the preset is mended (17
-       ns at tt). The start-up bench at tt counts 121.3 cycles on transistors against 108 in
-       the model (lock_match_pct 11.0 %, commit 6b277dd), and cold_start holds at every
-       corner.
+     - partly answered. The model carries the bias lag and the bias's start after power-up,
+       both measured at each corner, and the start-up stall of ibias and the preset is mended
+       (17 ns at tt). cold_start holds at every corner. Since the tap load was drawn the
+       start-up bench at tt counts 131 cycles on transistors against 89 in the model
+       (lock_match_pct 32.2 %, run of commit 5a048f9; 13.8 % in the run of commit 238b1d6;
+       pending dr19_startup_model_match).
    * - DR20 reset margins in the metastable region
      - tt, ss_hot, ff_cold. The set delay grows 20 to 58 ps each time the offset halves, so the
        assertion margin is 8 to 27 ps at 1 ps and negative at 0.5 ps (down to -50 ps).

@@ -97,3 +97,4 @@ pending list (signoff/pending).
 | [The detector's configuration timed out at a lower priority](ci-priority-timeout.md) | tests | .ci/run (signoff/pd.toml) |
 | [The kick transient found no operating point at sf_hot](noise-kicks-operating-point.md) | noise bench | noise (sf_hot) |
 | [The output part starts off its own lock point](loop-output-part-off-lock.md) | loop bench | loop (output part) |
+| [The model's start-up count fell when the tap load was drawn](startup-model-match-tap-load.md) | startup bench, model | startup (tt) |
