@@ -34,7 +34,7 @@ def say(text):
 
 
 def read_figures(text, names):
-    """Take the `flow_report: name = value` lines of one OpenROAD session."""
+    """Take the `flow_report: name = value` lines of one OpenROAD run."""
     figures = {}
     for match in re.finditer(r"^flow_report: (\w+) = (\S+)\s*$", text, re.M):
         name, value = match.groups()
@@ -148,7 +148,7 @@ def require(path):
 
 
 def openroad(build, corner, results, extra=None):
-    """One OpenROAD session of flow/report.tcl on the final database."""
+    """One OpenROAD run of flow/report.tcl on the final database."""
     env = dict(os.environ, FLOW_RESULTS=str(results), FLOW_CORNER=corner,
                FLOW_SDC=str(ROOT / "flow" / "constraint.sdc"),
                FLOW_LIB=str(Path(os.environ["FLOW_HOME"]) / "platforms" / PLATFORM / "lib"

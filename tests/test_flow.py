@@ -14,7 +14,7 @@ spec = importlib.util.spec_from_file_location("flow_run", SCRIPT)
 flow = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(flow)
 
-SESSION = """OpenROAD 26Q2
+REPORT_TEXT = """OpenROAD 26Q2
 flow_report: setup_slack_ns = 0.4275
 Warning: There is 1 unconstrained endpoint.
 flow_report: hold_slack_ns = -0.0120
@@ -23,17 +23,17 @@ flow_report: slew_violations = 0
 
 
 def test_report_lines_read():
-    print("reading a session's report lines")
-    figures = flow.read_figures(SESSION, ["setup_slack_ns", "hold_slack_ns"])
+    print("reading a run's report lines")
+    figures = flow.read_figures(REPORT_TEXT, ["setup_slack_ns", "hold_slack_ns"])
     assert figures["setup_slack_ns"] == 0.4275
     assert figures["hold_slack_ns"] == -0.012
     assert figures["slew_violations"] == 0
 
 
 def test_missing_report_line_fails():
-    print("a session without its hold figure must fail")
+    print("a run without its hold figure must fail")
     with pytest.raises(flow.FlowError, match="hold_slack_ns"):
-        flow.read_figures(SESSION.replace("hold_slack_ns", "hold"), ["hold_slack_ns"])
+        flow.read_figures(REPORT_TEXT.replace("hold_slack_ns", "hold"), ["hold_slack_ns"])
 
 
 def test_garbled_report_line_fails():

@@ -11,7 +11,7 @@ rows logic_setup_slack, logic_hold_slack, logic_drc, logic_lvs, logic_power and 
 | flow/constraint.sdc | clocks, port timing, resets and crossings |
 | flow/tracks.tcl | routing tracks on the cells' grid |
 | flow/fastroute.tcl | global routing layers and their adjustment |
-| flow/report.tcl | the final reports on 6_final.odb, one corner a session |
+| flow/report.tcl | the final reports on 6_final.odb, one corner a run |
 | flow/run.py | the flow, the reports, DRC and LVS, and the figures |
 
 ## Running it
@@ -101,7 +101,7 @@ The constraints name ports and clocks only, so the same SDC serves a flat read o
 ## Checks
 
 The final reports load 6_final.odb, the flow's 6_final.spef and one Liberty corner in each
-OpenROAD session, read flow/constraint.sdc and propagate the clocks. The slow and the fast
+OpenROAD run, read flow/constraint.sdc and propagate the clocks. The slow and the fast
 corner are timed one at a time, so a clock's latency never mixes the two corners.
 
 DRC runs the kit's deck (run_drc.py) on 6_final.gds in deep mode, with its antenna rules.
