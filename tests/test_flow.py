@@ -72,9 +72,87 @@ def test_route_violations_counted():
     assert flow.count_route_violations("") == 0
 
 
-def test_drc_markers_split():
+# A DRC database written by hand in KLayout's report format: two global density minima, one
+# maximum and two spacing rules
+DRC_CASE = """<?xml version='1.0' encoding='utf-8'?>
+<report-database>
+ <description>DRC case: two global density minima, one maximum and two spacing rules</description>
+ <top-cell>megdel_ctrl</top-cell>
+ <categories>
+  <category>
+   <name>M1.j</name>
+   <description>5.16. M1.j: Min. global Metal1 density [%]: 35.00.</description>
+  </category>
+  <category>
+   <name>AFil.g</name>
+   <description>5.6. AFil.g: Min. global Activ density [%]: 35.00.</description>
+  </category>
+  <category>
+   <name>M2.k</name>
+   <description>5.17. M2.k: Max. global Metal2 density [%]: 60.00.</description>
+  </category>
+  <category>
+   <name>M2.b</name>
+   <description>M2.b : 5.17. M2.b: Min. Metal2 space = 0.21um</description>
+  </category>
+  <category>
+   <name>Cnt.d</name>
+   <description>Cnt.d : 6.1. Cnt.d: Min. Activ enclosure of Cont = 0.07um</description>
+  </category>
+ </categories>
+ <items>
+  <item>
+   <category>'M1.j'</category>
+   <cell>megdel_ctrl</cell>
+   <multiplicity>1</multiplicity>
+   <values>
+    <value>text: 'Global Density Violation'</value>
+    <value>text: 'ratio_percent     : 18.331'</value>
+    <value>text: 'limit_percent     : 35.000 (min)'</value>
+   </values>
+  </item>
+  <item>
+   <category>'AFil.g'</category>
+   <cell>megdel_ctrl</cell>
+   <multiplicity>1</multiplicity>
+   <values>
+    <value>text: 'ratio_percent     : 20.428'</value>
+   </values>
+  </item>
+  <item>
+   <category>'M2.k'</category>
+   <cell>megdel_ctrl</cell>
+   <multiplicity>1</multiplicity>
+  </item>
+  <item>
+   <category>'M2.b'</category>
+   <cell>megdel_ctrl</cell>
+   <multiplicity>1</multiplicity>
+  </item>
+  <item>
+   <category>'M2.b'</category>
+   <cell>megdel_ctrl</cell>
+   <multiplicity>1</multiplicity>
+  </item>
+  <item>
+   <category>'Cnt.d'</category>
+   <cell>megdel_ctrl</cell>
+   <multiplicity>3</multiplicity>
+  </item>
+ </items>
+</report-database>"""
+
+
+@pytest.fixture
+def drc_case(tmp_path):
+    path = tmp_path / "flow_drc.lyrdb"
+    path.write_text(DRC_CASE)
+    return path
+
+
+def test_drc_markers_split(drc_case):
     print("the case database holds two global density minima and six other markers")
-    other, density, ratios = flow.count_drc(os.path.join(CASES, "flow_drc.lyrdb"))
+    other, density, ratios = flow.count_drc(drc_case)
     assert density == {"M1.j": 1, "AFil.g": 1}
     assert other == {"M2.k": 1, "M2.b": 2, "Cnt.d": 3}
     assert ratios == {"M1.j": 18.331, "AFil.g": 20.428}
@@ -82,8 +160,7 @@ def test_drc_markers_split():
 
 def test_garbled_drc_database_fails(tmp_path):
     print("a cut DRC database must fail")
-    with open(os.path.join(CASES, "flow_drc.lyrdb")) as handle:
-        text = handle.read()
+    text = DRC_CASE
     cut = tmp_path / "cut.lyrdb"
     cut.write_text(text[: len(text) // 2])
     with pytest.raises(flow.FlowError, match="cannot be read"):
