@@ -63,6 +63,8 @@ let vv = @vsup[dc]
 let vh = vv/2
 let vlo = 0.1*vv
 let vhi = 0.9*vv
+let vsa = vh - 0.06
+let vsb = vh + 0.06
 let nbad = 0
 let dmin = vector(8)
 let dmax = vector(8)
@@ -292,6 +294,10 @@ while j < 2
   let tfs = 0
   let trp = 0
   let tfp = 0
+  let srs = 0
+  let sfs = 0
+  let srp = 0
+  let sfp = 0
   let ilp = 0
   let irp = 0
   let w = 0
@@ -307,6 +313,8 @@ while j < 2
     let sp = 0*sp
     let trs = 0
     let tfs = 0
+    let srs = 0
+    let sfs = 0
     let n = nskip + 1
     while n <= nskip + nmeas
       let e0 = -1
@@ -360,6 +368,22 @@ while j < 2
       end
       let trs = trs + (r9 - r1)*1e12/nmeas
       let tfs = tfs + (f1 - f9)*1e12/nmeas
+
+* slope of tap4 at VDD/2, from its crossings 60 mV either side (DR22)
+      let ra = -1
+      let rb = -1
+      let fb = -1
+      let fa = -1
+      meas tran ra when v(tap4)=$&vsa rise=$&n
+      meas tran rb when v(tap4)=$&vsb rise=$&n
+      meas tran fb when v(tap4)=$&vsb fall=$&n
+      meas tran fa when v(tap4)=$&vsa fall=$&n
+      if (ra < 0) | (rb < ra) | (fb < 0) | (fa < fb)
+        echo "error: $&fr MHz: tap4 slope not found in cycle $&n"
+        quit 1
+      end
+      let srs = srs + 120/((rb - ra)*1e12)/nmeas
+      let sfs = sfs + 120/((fa - fb)*1e12)/nmeas
       let n = n + 1
     end
     let il = 1
@@ -383,11 +407,19 @@ while j < 2
 * From the second run on, with the last two runs within 100 ps of D = T, take every figure at
 * D = T on the line through them. It saves a third run. At tt, 27 C the line through runs at
 * +72 and -29 ps gave a vctrl at which a third run measured +0.77 ps (0.1 ps a stage).
-    if (it > 0) & (abs(err) < 100) & (abs(ep) < 100)
+    let w = 9
+    if (it > 0) & (abs(err) < 100) & (abs(ep) < 100) & (abs(err - ep) > 0.5)
       let w = ep/(ep - err)
+    end
+
+* Interpolate only between the two runs or just beyond them. Two runs a few tenths of a mV
+* apart differ by a few ps of noise, and their line can point far away.
+    if (w > -0.5) & (w < 1.5)
       let sp = spp + w*(sp - spp)
       let trs = trp + w*(trs - trp)
       let tfs = tfp + w*(tfs - tfp)
+      let srs = srp + w*(srs - srp)
+      let sfs = sfp + w*(sfs - sfp)
       let il = ilp + w*(il - ilp)
       let ir = irp + w*(ir - irp)
       let vn = vp + w*(vn - vp)
@@ -398,6 +430,8 @@ while j < 2
     let spp = sp
     let trp = trs
     let tfp = tfs
+    let srp = srs
+    let sfp = sfs
     let ilp = il
     let irp = ir
     if it = 0
@@ -405,7 +439,15 @@ while j < 2
       let ep = err
       let vn = vn - err/1000/sl
     else
-      let vq = vn - err*(vn - vp)/(err - ep)
+
+* Step along the secant, or along the single edges' slope where the secant is noise
+      let vq = vn - err/1000/sl
+      if abs(err - ep) > 0.5
+        let sec = (err - ep)/1000/(vn - vp)
+        if (sec/sl > 0.3) & (sec/sl < 3)
+          let vq = vn - err*(vn - vp)/(err - ep)
+        end
+      end
       let vp = vn
       let ep = err
       let vn = vq
@@ -449,6 +491,11 @@ while j < 2
     echo "tap_sys_150_pct = $&sw"
     echo "tap_rise_150_ps = $&trs"
     echo "tap_fall_150_ps = $&tfs"
+    let sm = srs
+    if sfs < sm
+      let sm = sfs
+    end
+    echo "tap_slope_150_mv_ps = $&sm"
   else
     echo "lock_band_75 = $&bs"
     echo "lock_vctrl_75_v = $&vn"
@@ -456,6 +503,11 @@ while j < 2
     echo "tap_sys_75_pct = $&sw"
     echo "tap_rise_75_ps = $&trs"
     echo "tap_fall_75_ps = $&tfs"
+    let sm = srs
+    if sfs < sm
+      let sm = sfs
+    end
+    echo "tap_slope_75_mv_ps = $&sm"
   end
   let j = j + 1
 end
