@@ -238,6 +238,8 @@ while j < 2
   let vn = (lo + hi)/2
   let sl = 2*y1*vn/((0.35 - 0.63)*(0.35 - 0.80)) - y1*(0.63 + 0.80)/((0.35 - 0.63)*(0.35 - 0.80)) + 2*y2*vn/((0.63 - 0.35)*(0.63 - 0.80)) - y2*(0.35 + 0.80)/((0.63 - 0.35)*(0.63 - 0.80)) + 2*y3*vn/((0.80 - 0.35)*(0.80 - 0.63)) - y3*(0.35 + 0.63)/((0.80 - 0.35)*(0.80 - 0.63))
 
+  let sq = sl
+
 * refine it with two single edges, which cost little
 * Keep 50 ps steps here. The slope comes from two edges a few mV apart, and the coarser
 * step's error in D swamped it at ss_hot, -40 C.
@@ -265,6 +267,9 @@ while j < 2
     destroy all
     if it = 1
       let sl = (err - ep)/(vn - vp)
+      if (sl/sq < 0.3) | (sl/sq > 3)
+        let sl = sq
+      end
     end
     let vp = vn
     let ep = err
@@ -440,11 +445,11 @@ while j < 2
       let vn = vn - err/1000/sl
     else
 
-* Step along the secant, or along the single edges' slope where the secant is noise
-      let vq = vn - err/1000/sl
+* Step along the secant, or along the band's own slope where the secant is noise
+      let vq = vn - err/1000/sq
       if abs(err - ep) > 0.5
         let sec = (err - ep)/1000/(vn - vp)
-        if (sec/sl > 0.3) & (sec/sl < 3)
+        if (sec/sq > 0.3) & (sec/sq < 3)
           let vq = vn - err*(vn - vp)/(err - ep)
         end
       end

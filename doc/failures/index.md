@@ -28,6 +28,8 @@ pending list (signoff/pending).
 | [Bands bench took four CPU-minutes a run](bands-simulation-cost.md) | bands bench | bands |
 | [Bands bench clocked runs measure before the line has settled](bands-bias-settling.md) | bands bench | bands |
 | [First line sizing missed the range at ff_cold and the band ratio at ss_hot](dline-range-and-ratio.md) | dstage, dlbias | bands |
+| [Sharpened stage lost the band overlap when hot](dstage-sharpener-band-overlap.md) | dstage, dlbias | bands |
+| [Bands bench read the tap spacing far outside its two runs](bands-lock-extrapolation.md) | bands bench | bands |
 | [Level references tried before the vdd and PTAT string](ibias-levels.md) | ibias | cp |
 | [Loop bench read D(v_mid) aliased and chose a wrong band](loop-dmid-aliasing.md) | loop bench | loop |
 | [Loop bench never forced the 8 ps step in its measuring window](loop-window-step.md) | loop bench | loop |
