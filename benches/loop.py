@@ -26,8 +26,8 @@ STEP_EDGE = 12
 SETTLE_STOP_NS = 2000
 STEP_TAIL = 6
 SETTLE_WIN1 = 8
-OUT_WARM = 6
-OUT_WIN1 = 14
+OUT_WARM = 14
+OUT_WIN1 = 20
 OUT_WIN4 = 4
 STEP_MAX_CYCLES = 330
 # The step's 6.7 ps settling band is finer than the edge placement of a 50 ps grid (about 5 ps
@@ -42,6 +42,11 @@ SENSE_DV = 0.02
 REL_GAIN = 1.3
 LOCK_STEPS = 2
 DEFAULT_PARTS = ("settle", "output", "step")
+# The combiner's output in the core without its output path stands for the inputs it drives in
+# the whole core: the /2 divider's clock input (29.9 fF) and omux's d1 at /1 (26.6 fF, its NOR
+# and the pass gates on to obuf), each the charge drawn on a 60 ps edge at tt over vdd, and
+# 6 fF of route. The taps do not see this load, which acts only behind the combiner's own inputs.
+COMB_LOAD_F = 62e-15
 
 # core ports and the bench nets on them
 CORE_NETS = {
@@ -119,21 +124,22 @@ def _nodes(line):
 
 
 def core_without_output(text):
-    """megdel_core with the combiner, dividers, select and buffer taken out and a standard tap
-    input on every combiner input in their place, as subcircuit megdel_core_noout."""
+    """megdel_core without what the combiner's output drives (dividers, select, buffer and their
+    wires), as subcircuit megdel_core_noout. The combiner itself stays, so every tap carries
+    exactly the load it has in the whole core, and its output carries COMB_LOAD_F instead."""
     ports, body = subckt(text, "megdel_core")
     supplies = {"vdd", "vss"}
-    kept, dropped, added = [], set(), []
-    for line in body:
-        nodes, cell = _nodes(line)
-        if cell == "comb":
-            added += ["%s_in%d %s %s %s tload" % (line.split()[0], k, n, "vdd", "vss")
-                      for k, n in enumerate(nodes[:8])]
-            dropped.add(nodes[8])
-        else:
-            kept.append(line)
-    if not dropped:
-        raise spice.SimError("megdel_core has no comb instance")
+    combs = [line for line in body if _nodes(line)[1] == "comb"]
+    if len(combs) != 1:
+        raise spice.SimError("megdel_core has %d comb instances, not one" % len(combs))
+    comb = combs[0]
+    nodes = _nodes(comb)[0]
+    if len(nodes) != 11:
+        raise spice.SimError("comb has %d nodes, not 11" % len(nodes))
+    out = nodes[8]
+    # drop by graph from the combiner's output, every instance but the tap inputs
+    kept = [line for line in body if line != comb]
+    dropped = {out}
     changed = True
     while changed:
         changed = False
@@ -143,8 +149,12 @@ def core_without_output(text):
                 kept.remove(line)
                 dropped |= set(nodes) - supplies
                 changed = True
+    load = "%s_load %s %s cparasitic c=%gf" % (comb.split()[0], out, _nodes(comb)[0][10], COMB_LOAD_F * 1e15)
+    at = body.index(comb)
+    kept = [line for line in body[:at] if line in kept] + [comb, load] + \
+        [line for line in body[at + 1:] if line in kept]
     ports = [p for p in ports if p not in dropped]
-    return "\n".join([".subckt megdel_core_noout " + " ".join(ports)] + kept + added +
+    return "\n".join([".subckt megdel_core_noout " + " ".join(ports)] + kept +
                      [".ends megdel_core_noout", ""]), ports
 
 
@@ -507,8 +517,26 @@ def locked_window(c, w, w0, w1):
            "dmax": float(np.max(np.abs(d))), "w0": a, "w1": b}
     # systematic tap spacing (DR3): each stage's mean spacing against T/8
     spacing = np.mean(np.diff(tk, axis=1), axis=0)
-    out["tap_sys_pct"] = float(np.max(np.abs(spacing - T / 8)) / (T / 8) * 100)
+    out["spacing_pct"] = (spacing - T / 8) / (T / 8) * 100
+    out["tap_sys_pct"] = float(np.max(np.abs(out["spacing_pct"])))
+    # each tap's duty (DR23): its high time in every cycle of the window, over T
+    falls = [spice.edges(t, w["v(xcore.tap%d)" % k], half, rising=False) for k in range(9)]
+    out["tap_duty"] = tap_duty(tk, falls)
+    out["tap_duty_min"] = float(np.min(out["tap_duty"]))
+    out["tap_duty_max"] = float(np.max(out["tap_duty"]))
     return out
+
+
+def tap_duty(tk, falls):
+    """Duty in % of T of each tap in each cycle: from the rising edge TK[n, k] to the next
+    falling edge of tap k."""
+    duty = np.zeros(tk.shape)
+    for (n, k), r in np.ndenumerate(tk):
+        f = falls[k][(falls[k] > r) & (falls[k] < r + T)]
+        if len(f) == 0:
+            raise spice.SimError("tap%d has no falling edge within T of its rise in cycle %d" % (k, n))
+        duty[n, k] = (f[0] - r) / T * 100
+    return duty
 
 
 def output_clock(c, w, w0, w1):
@@ -592,9 +620,32 @@ def analyse_settle(c, w):
     return out
 
 
+class NotLocked(spice.SimError):
+    """The output part's window is not locked: its figures would describe a loop in motion."""
+
+    def __init__(self, reason, lock):
+        super().__init__(reason)
+        self.lock = lock
+
+
+def unlocked_reason(r):
+    """Why the window R of locked_window, with its lock flag, is not locked; "" when it is."""
+    why = []
+    if r["n_up"] == 0 or r["n_dn"] == 0:
+        why.append("the detector gave %d up and %d dn pulses in the window (both signs needed)"
+                   % (r["n_up"], r["n_dn"]))
+    if r["dmax"] >= 20e-12:
+        why.append("|D - T| reached %.1f ps (20 ps allowed), static phase error %.1f ps"
+                   % (r["dmax"] * 1e12, r["spe"] * 1e12))
+    if r.get("lock_flag", 1) != 1:
+        why.append("the lock flag did not rise and hold")
+    return "; ".join(why)
+
+
 def analyse_output(c, w):
     """Figures of the output part: the lock figures, the 600 MHz clock and the supply power over
-    the last cycles at /1, then the divider windows, and whether the lock flag rose and held."""
+    the last cycles at /1, then the divider windows, and whether the lock flag rose and held.
+    A window that is not locked, or a lock flag that did not hold, raises NotLocked."""
     t = w["time"]
     half = c["vdd"] / 2
     div2 = spice.edges(t, w["v(dv0)"], half)
@@ -602,9 +653,18 @@ def analyse_output(c, w):
     if len(div2) == 0:
         raise spice.SimError("the run did not reach divide by 2")
     out = locked_window(c, w, FIRST_EDGE + OUT_WARM * T, div2[0] - 1.5 * T)
+    # report the warm-up before the window: the last cycle with |D - T| of 20 ps or more
+    _, warm = cycle_errors(t, w["v(xcore.tap0)"], w["v(xcore.tap8)"], half, 0.0, out["w0"])
+    bad = np.where(np.abs(warm) >= 20e-12)[0]
+    spice.say("# output part: %d cycles before the window, |D - T| below 20 ps from cycle %d on, "
+              "%.1f ps at the window's start" % (len(warm), bad[-1] + 1 if len(bad) else 0,
+                                                 warm[-1] * 1e12 if len(warm) else float("nan")))
     rises = spice.edges(t, w["v(lockv)"], half)
     falls = spice.edges(t, w["v(lockv)"], half, rising=False)
     out["lock_flag"] = int(len(rises) > 0 and not np.any(falls > rises[0]))
+    why = unlocked_reason(out)
+    if out["locked"] != 1 or why:
+        raise NotLocked("the output part's window is not locked: %s" % (why or "not locked"), out)
     for part in (output_clock, supply_power):
         try:
             out.update(part(c, w, out["w0"], out["w1"]))
@@ -716,8 +776,10 @@ def print_figures(r, names):
 SETTLE_FIGURES = (("spe_ps", "spe", 1e12), ("tap_sys_pct", "tap_sys_pct", 1),
                   ("lock_cycles", "lock_cycles", 1), ("vctrl_lock_v", "vctrl", 1),
                   ("d_err_max_ps", "dmax", 1e12))
-OUTPUT_FIGURES = (("output_locked", "locked", 1), ("output_lock_flag", "lock_flag", 1),
-                  ("output_spe_ps", "spe", 1e12), ("dj_pp_ps", "dj", 1e12),
+DUTY_FIGURES = (("tap_duty_min_pct", "tap_duty_min", 1), ("tap_duty_max_pct", "tap_duty_max", 1))
+OUTPUT_LOCK_FIGURES = (("output_locked", "locked", 1), ("output_lock_flag", "lock_flag", 1),
+                       ("output_spe_ps", "spe", 1e12), ("output_d_err_max_ps", "dmax", 1e12))
+OUTPUT_FIGURES = (("dj_pp_ps", "dj", 1e12),
                   ("duty_min_pct", "duty_min", 1), ("duty_max_pct", "duty_max", 1),
                   ("div_errors", "div_errors", 1), ("power_mw", "power_mw", 1),
                   ("output_tap_sys_pct", "tap_sys_pct", 1), ("output_vctrl_v", "vctrl", 1))
@@ -822,14 +884,27 @@ def main(parts, strict):
             missing.append("locked")
         if "spe" in r:
             print_figures(r, SETTLE_FIGURES)
+        # the taps' duty is given from a locked window only
+        if r["locked"] == 1:
+            spice.say("# tap duty over the window (%% of T), worst and mean a tap: %s" % ", ".join(
+                "tap%d %.2f/%.2f" % (k, d[np.argmax(np.abs(d - 50))], np.mean(d))
+                for k, d in enumerate(r["tap_duty"].T)))
+            print_figures(r, DUTY_FIGURES)
+        else:
+            spice.say("# tap duty not given: the settling part's window is not locked")
         missing += [n for n, k, _ in SETTLE_FIGURES if k not in r]
+        missing += [n for n, k, _ in DUTY_FIGURES if k not in r or r["locked"] != 1]
+    refused = []
     if "output" in threads and not threads["output"].error:
+        # the output's figures are printed only from a locked window with the flag held
         try:
             r = analyse_output(c, threads["output"].result)
-            print_figures(r, OUTPUT_FIGURES)
+            print_figures(r, OUTPUT_LOCK_FIGURES + OUTPUT_FIGURES)
             missing += [n for n, k, _ in OUTPUT_FIGURES if k not in r]
-            if r["locked"] != 1 or r["lock_flag"] != 1:
-                missing.append("output_locked")
+        except NotLocked as e:
+            print_figures(e.lock, OUTPUT_LOCK_FIGURES)
+            spice.say("# output figures not printed: %s" % e)
+            refused.append("output")
         except (spice.SimError, IndexError, ValueError) as e:
             spice.say("# output analysis failed: %s" % e)
             missing.append("output")
@@ -872,6 +947,8 @@ def main(parts, strict):
         ", ".join("%s %.1f" % (k, v / 60) for k, v in spice.CPU_SECONDS.items()), cpu), flush=True)
     if failed:
         raise spice.SimError("parts failed: %s" % ", ".join(failed))
+    if refused:
+        raise spice.SimError("the output part's window is not locked, so its figures are not given")
     if strict and missing:
         raise spice.SimError("not locked, or figures not measured: %s" % ", ".join(missing))
 

@@ -89,7 +89,9 @@ def test_static_phase_error_is_measured():
 
 def test_large_error_is_not_locked():
     assert loop.analyse_settle(C, synth(spe=25e-12))["locked"] == 0
-    assert loop.analyse_output(C, synth(spe=25e-12))["locked"] == 0
+    with pytest.raises(loop.NotLocked, match="reached 25") as e:
+        loop.analyse_output(C, synth(spe=25e-12))
+    assert e.value.lock["locked"] == 0 and "dj" not in e.value.lock
 
 
 def test_jitter_peak_to_peak():
@@ -106,14 +108,18 @@ def test_no_lock_flag():
     w = synth()
     w["v(lockv)"] = np.zeros_like(w["time"])
     assert loop.analyse_settle(C, w) == {"locked": 0}
-    assert loop.analyse_output(C, w)["lock_flag"] == 0
+    with pytest.raises(loop.NotLocked, match="lock flag") as e:
+        loop.analyse_output(C, w)
+    assert e.value.lock["lock_flag"] == 0 and e.value.lock["locked"] == 1
 
 
 def test_dropped_lock_flag():
     w = synth()
     t = w["time"]
     w["v(lockv)"] = w["v(lockv)"] * ((t < 40 * T) | (t > 42 * T))
-    assert loop.analyse_output(C, w)["lock_flag"] == 0
+    with pytest.raises(loop.NotLocked, match="lock flag") as e:
+        loop.analyse_output(C, w)
+    assert e.value.lock["lock_flag"] == 0
 
 
 def test_missing_divider_window_leaves_other_figures():

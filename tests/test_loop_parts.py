@@ -30,11 +30,45 @@ def test_output_path_is_taken_out():
     text, ports = loop.core_without_output(core_text())
     _, body = loop.subckt(text, "megdel_core_noout")
     cells = [loop._nodes(line)[1] for line in body]
-    assert "comb" not in cells and "omux" not in cells and "obuf" not in cells
+    assert "omux" not in cells and "obuf" not in cells
     tspc = [loop._nodes(line)[0] for line in body if loop._nodes(line)[1] == "tspc"]
     assert tspc == [["tap2", "clk_ctl", "vdd", "vss"]]
     assert not {"clk_out", "div0", "div1"} & set(ports)
     assert {"ref_in", "clk_ctl", "vctrl", "preset0", "b2"} <= set(ports)
+
+
+def test_combiner_is_kept_and_its_output_loaded():
+    _, full = loop.subckt(core_text(), "megdel_core")
+    text, _ = loop.core_without_output(core_text())
+    _, body = loop.subckt(text, "megdel_core_noout")
+    comb = [line for line in full if loop._nodes(line)[1] == "comb"]
+    assert len(comb) == 1 and comb[0] in body
+    out = loop._nodes(comb[0])[0][8]
+    on_out = [line for line in body if out in loop._nodes(line)[0]]
+    assert len(on_out) == 2
+    load = [line for line in on_out if line != comb[0]][0]
+    assert load.split()[1:] == [out, "vss", "cparasitic", "c=62f"]
+    # nothing the combiner's output drove in the whole core is left
+    for gone in ("c300", "c150", "mo", "clk_out"):
+        assert not any(gone in loop._nodes(line)[0] for line in body)
+
+
+def test_generic_core_drops_by_graph_from_the_combiner():
+    text = "\n".join([
+        ".subckt megdel_core a q sel vdd vss",
+        "xline a t0 t1 t2 t3 t4 t5 t6 t7 vdd vss line",
+        "xl3 t3 vdd vss tload",
+        "xc t0 t1 t2 t3 t4 t5 t6 t7 o vdd vss comb",
+        "xw o vss cparasitic c=6f",
+        "xdiv o h vdd vss tspc",
+        "xsel o h sel m vdd vss omux",
+        "xbuf m q vdd vss obuf",
+        ".ends megdel_core", ""])
+    noout, ports = loop.core_without_output(text)
+    _, body = loop.subckt(noout, "megdel_core_noout")
+    assert [line.split()[0] for line in body] == ["xline", "xl3", "xc", "xc_load"]
+    assert body[3] == "xc_load o vss cparasitic c=%gf" % (loop.COMB_LOAD_F * 1e15)
+    assert ports == ["a", "vdd", "vss"]
 
 
 def test_combiner_inputs_keep_their_load():
