@@ -788,6 +788,22 @@ WINDOW_FIGURES = (("window_locked", "locked", 1), ("window_spe_ps", "spe", 1e12)
                   ("window_duty_max_pct", "duty_max", 1))
 
 
+def report_output(c, w):
+    """Print the output part's figures, only from a locked window with the lock flag held.
+    Returns (names not measured, whether the window was refused as not locked)."""
+    try:
+        r = analyse_output(c, w)
+    except NotLocked as e:
+        print_figures(e.lock, OUTPUT_LOCK_FIGURES)
+        spice.say("# output figures not printed: %s" % e)
+        return [], True
+    except (spice.SimError, IndexError, ValueError) as e:
+        spice.say("# output analysis failed: %s" % e)
+        return ["output"], False
+    print_figures(r, OUTPUT_LOCK_FIGURES + OUTPUT_FIGURES)
+    return [n for n, k, _ in OUTPUT_FIGURES if k not in r], False
+
+
 def main(parts, strict):
     c = spice.corner()
     folder = c["dir"]
@@ -894,20 +910,10 @@ def main(parts, strict):
             spice.say("# tap duty not given: the settling part's window is not locked")
         missing += [n for n, k, _ in SETTLE_FIGURES if k not in r]
         missing += [n for n, k, _ in DUTY_FIGURES if k not in r or r["locked"] != 1]
-    refused = []
+    refused = False
     if "output" in threads and not threads["output"].error:
-        # the output's figures are printed only from a locked window with the flag held
-        try:
-            r = analyse_output(c, threads["output"].result)
-            print_figures(r, OUTPUT_LOCK_FIGURES + OUTPUT_FIGURES)
-            missing += [n for n, k, _ in OUTPUT_FIGURES if k not in r]
-        except NotLocked as e:
-            print_figures(e.lock, OUTPUT_LOCK_FIGURES)
-            spice.say("# output figures not printed: %s" % e)
-            refused.append("output")
-        except (spice.SimError, IndexError, ValueError) as e:
-            spice.say("# output analysis failed: %s" % e)
-            missing.append("output")
+        lost, refused = report_output(c, threads["output"].result)
+        missing += lost
     if "step" in threads and not threads["step"].error and not threads["model"].error:
         w, t_step = threads["step"].result
         try:

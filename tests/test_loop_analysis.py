@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.join(HERE, "..")
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 sys.path.insert(0, os.path.join(HERE, "..", "benches", "common"))
 import loop  # noqa: E402
@@ -161,3 +162,77 @@ def test_run_fails_on_a_deck_error(tmp_path):
                       "write s.raw v(nonexistent)", ".endc", ".end", ""])
     with pytest.raises(spice.SimError):
         spice.run(deck, str(tmp_path), "bad")
+
+
+# ---------------------------------------------------------------- tap duty (DR23)
+
+def shrinking_taps(loss_ps, n=110):
+    """A locked loop whose taps lose LOSS_PS of high time a stage, as a line with a rising edge
+    slower than its falling one does."""
+    w = synth(n=n)
+    t = w["time"]
+    t0 = 5e-9 + np.arange(n) * T
+    for k in range(9):
+        w["v(xcore.tap%d)" % k] = square(t, t0 + k * T / 8, T / 2 - k * loss_ps * 1e-12)
+    return w
+
+
+def test_tap_duty_of_equal_taps():
+    r = loop.analyse_settle(C, synth())
+    assert r["tap_duty"].shape == (loop.LOCK_CYCLES, 9)
+    assert r["tap_duty_min"] == pytest.approx(50, abs=0.05)
+    assert r["tap_duty_max"] == pytest.approx(50, abs=0.05)
+
+
+def test_tap_duty_falls_along_the_line():
+    # 86 ps lost a stage: tap8 keeps 50 - 8 * 86 / 6666.7 * 100 = 39.68 %
+    r = loop.analyse_settle(C, shrinking_taps(86))
+    assert r["locked"] == 1
+    assert r["tap_duty_max"] == pytest.approx(50, abs=0.05)
+    assert r["tap_duty_min"] == pytest.approx(50 - 8 * 86e-12 / T * 100, abs=0.05)
+    means = np.mean(r["tap_duty"], axis=0)
+    assert np.all(np.diff(means) < 0)
+
+
+def test_tap_duty_without_a_falling_edge_fails():
+    tk = np.array([[1e-9, 2e-9]])
+    with pytest.raises(spice.SimError, match="tap1"):
+        loop.tap_duty(tk, [np.array([4e-9]), np.array([1.5e-9])])
+
+
+# ---------------------------------------------------------------- output figures only when locked
+
+def test_unlocked_output_window_prints_no_output_figures(capsys):
+    lost, refused = loop.report_output(C, synth(spe=25e-12))
+    out = capsys.readouterr().out
+    assert refused and lost == []
+    assert "output_locked = 0" in out and "output figures not printed" in out
+    for name in ("dj_pp_ps", "duty_min_pct", "duty_max_pct", "power_mw", "div_errors",
+                 "output_tap_sys_pct", "output_vctrl_v"):
+        assert name + " =" not in out
+
+
+def test_locked_output_window_prints_every_figure(capsys):
+    lost, refused = loop.report_output(C, synth())
+    out = capsys.readouterr().out
+    assert not refused and lost == []
+    for name in ("output_locked = 1", "output_lock_flag = 1", "dj_pp_ps =", "power_mw =", "div_errors = 0"):
+        assert name in out
+
+
+def test_one_detector_sign_refuses_the_output():
+    w = synth()
+    w["v(xcore.up)"] = np.zeros_like(w["time"])
+    with pytest.raises(loop.NotLocked, match="both signs"):
+        loop.analyse_output(C, w)
+
+
+def test_unlocked_output_fails_the_bench_in_every_mode(monkeypatch):
+    # the bench's own main, with its runs replaced by synthetic waveforms
+    monkeypatch.setattr(spice, "corner", lambda: {"vdd": VDD, "dir": "unused", "root": ROOT, "name": "tt"})
+    monkeypatch.setattr(loop, "band_search", lambda c, folder: (2, {2: (T, 0.63)}))
+    monkeypatch.setattr(loop, "lock_point", lambda *a: 0.55)
+    monkeypatch.setattr(loop, "output_run", lambda *a: synth(spe=25e-12))
+    for strict in (False, True):
+        with pytest.raises(spice.SimError, match="not locked"):
+            loop.main(["output"], strict)
