@@ -18,7 +18,7 @@ MAGIC = magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ih
 help:
 	@echo "Megdel targets:"
 	@echo "  make setup        install what the benches and tests use (scripts/setup.sh)"
-	@echo "  make loop         the main job: the whole transistor loop at tt, 150 MHz, from its lock point (about 14 min)"
+	@echo "  make loop         the main job: the whole transistor loop at tt, 150 MHz, settled to its own lock point (about 25 min)"
 	@echo "  make loop-window  the loop at 200 time steps a 600 MHz cycle, every corner (about 20 CPU-min each)"
 	@echo "  make loop-disturb supply and reference steps on the transistor loop at tt (DR21)"
 	@echo "  make test         every sign-off configuration run whole, then pytest (as CI does)"
@@ -50,8 +50,10 @@ setup:
 loop: setup
 	$(SIM) loop_main --corner tt --out $(LOOP_OUT)
 	mkdir -p build/plots
-	$(PYTHON) benches/plot_lock.py $(LOOP_OUT)/spec/loop_main/tt/output.raw build/plots/lock_transient_tt.png
-	@echo "loop: plot in build/plots/lock_transient_tt.png"
+	$(PYTHON) benches/plot_lock.py $(LOOP_OUT)/spec/loop_main/tt/settle.raw build/plots/lock_transient_tt.png
+	$(PYTHON) benches/plot_tap_duty.py $(LOOP_OUT)/spec/loop_main/tt/settle.raw build/plots/tap_duty_tt.png \
+	  "Tap duty and stage spacing, locked transistor loop, tt, 150 MHz (bench loop_main, commit $(COMMIT))"
+	@echo "loop: plots in build/plots/lock_transient_tt.png and build/plots/tap_duty_tt.png"
 
 # The 200-steps-a-cycle window at every corner, and the disturbances at tt (outside CI)
 loop-window: setup
