@@ -44,8 +44,8 @@ time steps (doc/failures/loop-xspice-trtol.md).
 ## Band and lock point
 The bench first finds the band by the search's rule: three successive-approximation runs with
 vctrl held at v_mid by the pump's own preset, keeping the slowest band with D(v_mid) < T. Each line run is
-the core itself without its output path (megdel_core_idle), with the pump's up and dn inputs
-tied low and the pins on fixed levels, so every tap carries the load it has in the loop. A line
+the core itself without its output path (megdel_core_idle, the combiner included), with the pump's
+up and dn inputs tied low and the pins on fixed levels, so every tap carries the load it has in the loop. A line
 run lasts 65 ns, and D is the mean of its last two cycles.
 
 When the settling part runs, the output and step parts start from its lock point, the mean vctrl
@@ -53,19 +53,24 @@ over its last 32 cycles, so they wait for it. The line runs miss the closed loop
 10 to 20 ps (at tt, 0.5280 V against 0.5296 V), because the bias lines are still settling at
 65 ns and the idle pump differs from a running one. A step from there lands that much off T and
 shortens or lengthens n_t by 20 to 30 cycles (doc/failures/loop-step-start-off-lock.md). Parts
-run without the settling part (bench loop_main with the output part alone, the window and the
-disturbances) take the lock point from two secant runs of the line with the pump idle.
+run without the settling part (the window and the disturbances) take the lock point from two
+secant runs of the line with the pump idle.
 
 ## Parts of the loop bench
 The parts run side by side, each in its own ngspice process. The step and settling parts run
-the core without its output path (megdel_core_noout). The combiner, dividers, select and buffer
-are taken out when the deck is written and a standard tap input is placed on every combiner
-input instead, so every tap keeps its load.
+the core without its output path (megdel_core_noout). When the deck is written, the combiner
+stays and everything its output drives is taken out: the instances on the combiner's output
+and, from them on through the netlist, the dividers, the select, the buffer and their wires. A
+62 fF cparasitic on the combiner's output stands for the inputs taken out (the /2 divider's clock
+input 29.9 fF, omux's d1 at /1 26.6 fF, each the charge drawn on a 60 ps edge at tt over vdd,
+and 6 fF of route). Every tap therefore carries exactly the load it has in the whole core, and
+the lock point the settling part finds is the whole core's. The output part, which runs the
+whole core, starts there.
 
 | part | core | start | run | prints |
 |---|---|---|---|---|
-| settle | without output path | the chosen band forced, vctrl at v_mid (.ic), pins held at preset 10 until the logic releases from the present vctrl (TEST = 100) | to the lock flag and 8 clk_ctl cycles beyond it | locked, spe_ps, tap_sys_pct, lock_cycles, vctrl_lock_v, d_err_max_ps |
-| output | whole | the settling part's lock point, released straight into tracking (TEST = 101) | 14 clk_ctl cycles at /1 from the hand-over, then /2 and /4 by register writes, the /4 window 4 clk_ctl cycles | dj_pp_ps, duty_min_pct, duty_max_pct, div_errors, power_mw, output_locked, output_lock_flag, output_spe_ps, output_tap_sys_pct, output_vctrl_v |
+| settle | without output path | the chosen band forced, vctrl at v_mid (.ic), pins held at preset 10 until the logic releases from the present vctrl (TEST = 100) | to the lock flag and 8 clk_ctl cycles beyond it | locked, spe_ps, tap_sys_pct, lock_cycles, vctrl_lock_v, d_err_max_ps, tap_duty_min_pct, tap_duty_max_pct |
+| output | whole | the settling part's lock point, released straight into tracking (TEST = 101) | 20 clk_ctl cycles at /1 from the hand-over, then /2 and /4 by register writes, the /4 window 4 clk_ctl cycles | output_locked, output_lock_flag, output_spe_ps, output_d_err_max_ps, and from a locked window only dj_pp_ps, duty_min_pct, duty_max_pct, div_errors, power_mw, output_tap_sys_pct, output_vctrl_v |
 | step | without output path | the settling part's lock point, in track with the tracking gear held and loss of lock masked (TEST = 111) | a +1 % step of the reference period at the 12th edge, to 6 clk_ctl cycles after the first sign reversal | step_n_t, step_n_m, step_match_pct |
 | window | whole | the lock point, in track (TEST = 101) | 43 reference cycles with at most 8.3 ps a time step | window_locked, window_spe_ps, window_dj_pp_ps, window_duty_min_pct, window_duty_max_pct |
 | disturb | without output path | the lock point, released into track (TEST = 101), then the gear step-up and loss of lock turned back on (TEST = 100) | at the 60th edge a reference period step of 1.5 %, or in a second run a supply step that moves the lock point by 1.5 % of T, then 100 cycles | dr21_reference_cycles, dr21_supply_cycles (to \|D - T\| < 20 ps for good), dr21_*_lock_held, dr21_*_shift_ps, dr21_supply_step_mv |
@@ -75,11 +80,29 @@ from the release to the lock flag, and the lock figures are taken over the last 
 run. These reach back about 16 cycles before the flag, because the specification's criteria
 (both signs, |D - T| < 20 ps) decide lock and the flag does not. The flag comes two sign
 reversals after the ladder has reached the tracking gear, when the loop has already been within a
-few picoseconds of T for a dither period. The output path does not act on the loop, so its figures come from a run of the whole core
+few picoseconds of T for a dither period.
+
+Each tap's duty is its high time over T at vdd/2, from the tap's rising edge in a cycle of the
+window to its next falling edge. tap_duty_min_pct and tap_duty_max_pct are the worst over the nine
+taps and the 32 cycles of the settling part's window, and they are printed only when that window
+is locked. Own rows hold them within 47 to 53 % of T at every corner, and an own row holds the
+output's dj_pp_ps to 15 ps beside the specification's 50 ps (both for DR23 of the design review).
+benches/plot_tap_duty.py draws each tap's duty and each stage's mean spacing from a settle.raw.
+
+The output path does not act on the loop, so its figures come from a run of the whole core
 that starts at the lock point. Its /1 window is the last 32 cycles before the select moves to /2,
-and output_lock_flag is 1 when the lock flag rose in the run and stayed up. The divider windows
-are judged from two new periods after the select moves, since omux retimes a ratio change on the
-/4 clock.
+and it starts no earlier than 14 reference cycles after the first reference edge. In the run at tt
+of commit 0b5ae2f the line, started from rest, was within 20 ps of T from its fifth cycle on, and
+the window began at its 20th cycle. output_lock_flag is 1 when the lock
+flag rose in the run and stayed up. The divider windows are judged from two new periods after the
+select moves, since omux retimes a ratio change on the /4 clock.
+
+The output figures are given only from a locked window. When the /1 window misses the
+specification's lock criteria (|D - T| < 20 ps in every cycle and detector pulses of both signs)
+or the lock flag did not rise and hold, the bench prints output_locked, output_lock_flag,
+output_spe_ps and output_d_err_max_ps with the reason, prints none of dj_pp_ps, duty_min_pct,
+duty_max_pct, div_errors, power_mw, output_tap_sys_pct and output_vctrl_v, and exits non-zero,
+with or without --strict.
 
 The model's n_m comes from the model's block runs at the same corner, inside the loop bench,
 and only from those that a step in the tracking gear needs (`blocks.STEP_PARTS`): the ibias
@@ -109,10 +132,12 @@ measures a part of the pump only for a set with fewer runs, so the bench runs th
 | lock_match_pct | the two counts' difference in % of the transistors' |
 
 ## Running the parts
-`make loop` runs bench loop_main at tt: the band search, the lock point and the output part. It
-prints the output part's figures, writes the run's vctrl, gear, lock flag and divide code to
-build/plots/lock_transient_tt.png, and exits non-zero when the loop does not lock, the lock flag
-does not rise and hold, or a figure cannot be measured. The disturbance part at tt is bench
+`make loop` runs bench loop_main at tt (`loop.py settle output --strict`): the band search, the
+settling part and the output part from the settling part's lock point. It prints both parts'
+figures and exits non-zero when the loop does not lock, the lock flag does not rise and hold, or
+a figure cannot be measured. It then writes the settling part's vctrl, gear, lock flag and divide
+code to build/plots/lock_transient_tt.png (benches/plot_lock.py), and each tap's duty and the
+stage spacing to build/plots/tap_duty_tt.png (benches/plot_tap_duty.py). The disturbance part at tt is bench
 loop_disturb. The window part at a corner is bench loop_window, for example:
 
     signoff sim signoff/megdel.toml loop_window --corner ss_hot --out build/loop-window-ss_hot
@@ -120,9 +145,42 @@ loop_disturb. The window part at a corner is bench loop_window, for example:
 MEGDEL_SIM_JOBS caps the ngspice runs that one bench keeps going at once.
 
 ## Results
-Figures of the loop bench (`loop.py settle output step`) at 150 MHz on the schematic netlists,
+Figures of the loop bench (`loop.py settle output step`) at tt, 150 MHz, commit 0b5ae2f, the
+first with the combiner kept in the core without its output path. The chosen band is 2.
+
+| figure | tt | part |
+|---|---|---|
+| locked, lock_cycles | 1, 68.0 | settle |
+| spe_ps, d_err_max_ps | 1.31, 3.02 | settle |
+| tap_sys_pct | 0.982 | settle |
+| vctrl_lock_v | 0.6294 | settle |
+| tap_duty_min_pct, tap_duty_max_pct | 38.03, 48.47 | settle |
+| output_locked, output_lock_flag | 1, 1 | output |
+| output_spe_ps, output_d_err_max_ps | 2.29, 3.41 | output |
+| output_vctrl_v, output_tap_sys_pct | 0.6293, 1.02 | output |
+| dj_pp_ps | 12.3 | output |
+| duty_min_pct, duty_max_pct | 48.67, 50.39 | output |
+| div_errors | 0 | output |
+| power_mw | 1.751 | output |
+| step_n_t, step_n_m, step_match_pct | 151, 167, 10.6 | step |
+
+The output part's window is locked, and its mean vctrl lies 0.08 mV below the settling part's
+lock point. Over the whole output run vctrl moved by 0.25 mV, where the runs with standard tap
+inputs in place of the combiner's moved by 0.8 to 1.5 mV. The taps' duty falls from 48.45 % at tap0 to 38.06 % at tap8, by about 1.3 % of T (87 ps)
+a stage, so tap_duty_low is missed (doc/failures/loop-tap-duty-shrinks.md). The other corners have
+not been run on this bench since the change.
+
+![tap duty](plots/tap_duty_tt.png)
+
+The settling part at tt from the loop bench of commit 0b5ae2f (written by benches/plot_tap_duty.py
+from the part's settle.raw): each tap's duty, its mean with the range over the 32 cycles of the
+locked window, and each stage's mean spacing against T/8.
+
+The table below is older. Figures of the loop bench (`loop.py settle output step`) at 150 MHz on the schematic netlists,
 every corner, commit d899cea, each from the part that prints it. The output and step parts
-started from the settling part's own lock point.
+started from the settling part's own lock point, found on a core whose taps carried standard tap
+inputs in place of the combiner's, and its output figures were printed whether or not the
+output part's window was locked.
 
 | figure | tt | ss_hot | ff_cold | sf_hot | fs_hot | part |
 |---|---|---|---|---|---|---|
@@ -160,7 +218,9 @@ lies that close to T at v_mid can be judged differently by the two.
 
 ## Cost
 CPU-minutes of each ngspice run of the loop bench, as it prints them at the end of its log (one
-thread a run), commit d899cea. Other work ran on the same machine at the same time.
+thread a run), commit d899cea. Other work ran on the same machine at the same time. At tt with
+commit 0b5ae2f (band 2) the bench took 19.4 CPU-minutes: band search 1.5, settling part 3.7
+(68 cycles to the flag), output part 4.1, step part 9.1 and the model's block runs 0.9.
 
 | run | tt | ss_hot | ff_cold | sf_hot | fs_hot |
 |---|---|---|---|---|---|

@@ -97,6 +97,7 @@ pending list (signoff/pending).
 | [The detector's configuration timed out at a lower priority](ci-priority-timeout.md) | tests | .ci/run (signoff/pd.toml) |
 | [The kick transient found no operating point at sf_hot](noise-kicks-operating-point.md) | noise bench | noise (sf_hot) |
 | [The output part starts off its own lock point](loop-output-part-off-lock.md) | loop bench | loop (output part) |
+| [Each tap's duty shrinks along the line](loop-tap-duty-shrinks.md) | dstage, comb | loop (settling part, tt) |
 | [The model's start-up count fell when the tap load was drawn](startup-model-match-tap-load.md) | startup bench, model | startup (tt) |
 | [Systematic tap spacing at tt over 1 % in band 2](loop-tap-spacing-band-2-tt.md) | loop | loop (settling part, tt) |
 | [The swapped tracking bits no longer raised the largest bandwidth](fault-track-bits-bandwidth-high.md) | planted fault | faults (cp_track_bits_swapped) |
