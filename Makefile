@@ -18,7 +18,7 @@ MAGIC = magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ih
 help:
 	@echo "Megdel targets:"
 	@echo "  make setup        install what the benches and tests use (scripts/setup.sh)"
-	@echo "  make loop         the main job: the whole transistor loop at tt, 150 MHz, settled to its own lock point (about 25 min)"
+	@echo "  make loop         the main job: the whole transistor loop at tt, 150 MHz, settled to its own lock point (about 10 min)"
 	@echo "  make loop-window  the loop at 200 time steps a 600 MHz cycle, every corner (about 20 CPU-min each)"
 	@echo "  make loop-disturb supply and reference steps on the transistor loop at tt (DR21)"
 	@echo "  make test         every sign-off configuration run whole, then pytest (as CI does)"
