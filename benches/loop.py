@@ -33,6 +33,9 @@ STEP_MAX_CYCLES = 330
 # The step's 6.7 ps settling band is finer than the edge placement of a 50 ps grid (about 5 ps
 # at ff_cold, alternating with the half-rate logic), so the step part runs on a finer one.
 STEP_TMAX = 33e-12
+# The sharp tap edges need a step cap of T/200 in every part: on the free step the line's D
+# wandered by 5 ps from cycle to cycle (failure note "Sharp tap edges on a free time step").
+LINE_TMAX = 33e-12
 WINDOW_WARM = 8
 WINDOW_TMAX = 8.3e-12
 DISTURB_EDGE = 60
@@ -270,7 +273,7 @@ def line_body(c, band, ic, supply="{vdd}"):
 
 def line_delay(c, band, folder, name, ic, supply="{vdd}"):
     """D = t(tap8) - t(tap0) of the last edges of a 65 ns run."""
-    ctl = "\n".join(["tran 20p 65n 0 50p", "set filetype=binary",
+    ctl = "\n".join(["tran 20p 65n 0 %gp" % (LINE_TMAX * 1e12), "set filetype=binary",
                      "write %s.raw v(xcore.tap0) v(xcore.tap8) v(vctrl)" % name])
     with open(os.path.join(c["root"], "analog/megdel_core.sp")) as f:
         core_text, _ = core_idle(f.read())
@@ -344,7 +347,7 @@ def settle_run(c, folder, band, v_mid, core_text, ports):
     vec = " ".join(["v(xcore.tap%d)" % k for k in range(9)] +
                    ["v(vctrl)", "v(xcore.up)", "v(xcore.dn)", "v(lockv)", "v(g0)", "v(g1)",
                     "v(p0)", "v(p1)", "v(dv0)", "v(dv1)", "v(lost)"])
-    ctl = run_to_done(c, "tran 50p %gn" % SETTLE_STOP_NS, "settle.raw", vec)
+    ctl = run_to_done(c, "tran 50p %gn 0 %gp" % (SETTLE_STOP_NS, LINE_TMAX * 1e12), "settle.raw", vec)
     spice.run(deck(c, "Megdel loop settling, %s" % c["name"], body, ctl, core_text), folder, "settle",
               timeout_s=3600)
     return spice.read_raw(os.path.join(folder, "settle.raw"))
@@ -366,7 +369,7 @@ def output_run(c, folder, band, v_lock):
     vec = " ".join(["v(xcore.tap%d)" % k for k in range(9)] +
                    ["v(clk_out)", "v(vctrl)", "v(xcore.up)", "v(xcore.dn)", "v(lockv)",
                     "v(dv0)", "v(dv1)", "v(g0)", "v(g1)", "v(p0)", "v(p1)", "v(lost)", "i(vdd)"])
-    ctl = run_to_done(c, "tran 50p %gn" % SETTLE_STOP_NS, "output.raw", vec)
+    ctl = run_to_done(c, "tran 50p %gn 0 %gp" % (SETTLE_STOP_NS, LINE_TMAX * 1e12), "output.raw", vec)
     spice.run(deck(c, "Megdel loop output path at lock, %s" % c["name"], body, ctl), folder, "output",
               timeout_s=3600)
     return spice.read_raw(os.path.join(folder, "output.raw"))
@@ -451,7 +454,7 @@ def disturb_run(c, folder, band, v_lock, core_text, ports, kind, dv=0.0):
         ".ic v(vctrl)=%g v(xcore.xlos.vc)=0" % v_lock,
     ])
     ctl = "\n".join([
-        "tran 50p %.6gn" % (stop * 1e9),
+        "tran 50p %.6gn 0 %gp" % (stop * 1e9, LINE_TMAX * 1e12),
         "set filetype=binary",
         "write %s.raw v(xcore.tap0) v(xcore.tap8) v(vctrl) v(g0) v(g1) v(lockv)" % name,
     ])

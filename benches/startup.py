@@ -32,7 +32,7 @@ def startup_run(c, folder):
     ])
     vec = " ".join(["v(xcore.tap0)", "v(xcore.tap8)", "v(vctrl)", "v(lockv)", "v(rerrv)", "v(donev)",
                     "v(b0)", "v(b1)", "v(b2)", "v(g0)", "v(g1)", "v(p0)", "v(p1)", "v(lost)"])
-    ctl = loop.run_to_done(c, "tran 50p %gn" % STOP_NS, "startup.raw", vec)
+    ctl = loop.run_to_done(c, "tran 50p %gn 0 %gp" % (STOP_NS, loop.LINE_TMAX * 1e12), "startup.raw", vec)
     spice.run(loop.deck(c, "Megdel start-up from a supply ramp, %s" % c["name"], body, ctl, core_text), folder,
               "startup", timeout_s=2400)
     return spice.read_raw(os.path.join(folder, "startup.raw"))

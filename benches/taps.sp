@@ -224,7 +224,8 @@ while pass < 2
   let vlist[0] = vn
   let tstop = ncyc*tp + 4e-9
   stop when time > $&tstop
-  tran 50p $&tmax
+* cap the step at T/200: the sharp tap edges wander by picoseconds on a free step
+  tran 50p $&tmax 0 33p
   while nit < 8
     let n = nc + 1
     while n <= ncyc
