@@ -1,17 +1,52 @@
 * cells: output path, samplers and clock-loss cell
-.param T=6.6667n trr=1.5n trf=0.9n tw={T/2-trr/2-trf/2}
+.include analog/dline.sp
+.param T=6.6667n trr=1.5n trf=0.9n tw={T/2-trr/2-trf/2} trs=0.25n
++ w35={0.35*T-trr/2-trf/2} w65={0.65*T-trr/2-trf/2} ws35={0.35*T-trs} ws65={0.65*T-trs}
 vdd vdd 0 {vdd}
 vddp vddp 0 {vdd}
 
-* ---------------------------------------------------------------- chain at 150 MHz
-vt0 tap0 0 pulse(0 {vdd} {1n+0*T/8} {trr} {trf} {tw} {T} 18)
-vt1 tap1 0 pulse(0 {vdd} {1n+1*T/8} {trr} {trf} {tw} {T} 18)
-vt2 tap2 0 pulse(0 {vdd} {1n+2*T/8} {trr} {trf} {tw} {T} 18)
-vt3 tap3 0 pulse(0 {vdd} {1n+3*T/8} {trr} {trf} {tw} {T} 18)
-vt4 tap4 0 pulse(0 {vdd} {1n+4*T/8} {trr} {trf} {tw} {T} 18)
-vt5 tap5 0 pulse(0 {vdd} {1n+5*T/8} {trr} {trf} {tw} {T} 18)
-vt6 tap6 0 pulse(0 {vdd} {1n+6*T/8} {trr} {trf} {tw} {T} 18)
-vt7 tap7 0 pulse(0 {vdd} {1n+7*T/8} {trr} {trf} {tw} {T} 18)
+* ---------------------------------------------------------------- the line at 150 MHz
+* reference through 1 kOhm with 1 ns edges: one edge for the band search, then clocked
+vin inp 0 pulse(0 {vdd} 0.2n 1n 1n 40n 80n)
+Rs inp inr 1k
+Xrx inr in vdd 0 rx
+
+* band bits from the logic's output cells
+vbs0 bs0 0 0
+vbs1 bs1 0 0
+vbs2 bs2 0 0
+Xdb0 b0 bs0 vdd 0 sg13g2_buf_2
+Xdb1 b1 bs1 vdd 0 sg13g2_buf_2
+Xdb2 b2 bs2 vdd 0 sg13g2_buf_2
+Xw_b0 b0 0 cparasitic c=21f
+Xw_b1 b1 0 cparasitic c=21f
+Xw_b2 b2 0 cparasitic c=21f
+
+vc vctrl 0 0.63
+Xl in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl b0 b1 b2 vdd 0 dline
+
+* tap inputs as in the core: the combiner and two tload on taps 0 to 7, three tload on tap8
+Xt0a tap0 vdd 0 tload
+Xt0b tap0 vdd 0 tload
+Xt1a tap1 vdd 0 tload
+Xt1b tap1 vdd 0 tload
+Xt2a tap2 vdd 0 tload
+Xt2b tap2 vdd 0 tload
+Xt3a tap3 vdd 0 tload
+Xt3b tap3 vdd 0 tload
+Xt4a tap4 vdd 0 tload
+Xt4b tap4 vdd 0 tload
+Xt5a tap5 vdd 0 tload
+Xt5b tap5 vdd 0 tload
+Xt6a tap6 vdd 0 tload
+Xt6b tap6 vdd 0 tload
+Xt7a tap7 vdd 0 tload
+Xt7b tap7 vdd 0 tload
+Xt8a tap8 vdd 0 tload
+Xt8b tap8 vdd 0 tload
+Xt8c tap8 vdd 0 tload
+
+* ---------------------------------------------------------------- chain on the line's taps
 xcomb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 d1 vddp 0 comb
 xdiv2 d1 d2 vddp 0 tspc
 xdiv4 d2 d4 vddp 0 tspc
@@ -23,13 +58,57 @@ Xw_d2 d2 0 cparasitic c=6f
 Xw_d4 d4 0 cparasitic c=5f
 Xw_mo mo 0 cparasitic c=4f
 
-* select lines from the logic's own output cell: /1, /2 at 35.3 ns, /4 at 60.7 ns, /1 at 85.2 ns
-vs0 s0i 0 pwl(0 0 35.3n 0 35.4n {vdd} 60.7n {vdd} 60.8n 0)
-vs1 s1i 0 pwl(0 0 60.7n 0 60.8n {vdd} 85.2n {vdd} 85.3n 0)
+* select lines from the logic's own output cell, after the lock: /2 at 128.7 ns, /4 at 140.7 ns,
+* /1 at 151.9 ns, at the same phases of the reference as in the bench with ideal taps
+vs0 s0i 0 pwl(0 0 128.66n 0 128.76n {vdd} 140.70n {vdd} 140.80n 0)
+vs1 s1i 0 pwl(0 0 140.70n 0 140.80n {vdd} 151.87n {vdd} 151.97n 0)
 xbs0 s0 s0i vdd 0 sg13g2_buf_2
 xbs1 s1 s1i vdd 0 sg13g2_buf_2
 Xw_s0 s0 0 cparasitic c=21f
 Xw_s1 s1 0 cparasitic c=21f
+
+* ---------------------------------------------------------------- combiner on ideal taps
+* rising edges crossing vdd/2 T/8 apart as the line's; 0.25 ns edges at 35 % duty in cycles 0
+* to 3, the line's slopes at 35 % in cycles 4 to 7 and at 65 % in cycles 8 to 11, 0.25 ns edges at
+* 65 % in cycles 12 to 15, in this order because a tap must fall before the next one falls, which a
+* change from 65 % to 35 % would break
+vi0a ti0 ni0a pulse(0 {vdd} {1n+0*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vi0b ni0a ni0b pulse(0 {vdd} {1n+4*T+0*T/8} {trr} {trf} {w35} {T} 4)
+vi0c ni0b ni0c pulse(0 {vdd} {1n+8*T+0*T/8} {trr} {trf} {w65} {T} 4)
+vi0d ni0c 0 pulse(0 {vdd} {1n+12*T+0*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vi1a ti1 ni1a pulse(0 {vdd} {1n+1*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vi1b ni1a ni1b pulse(0 {vdd} {1n+4*T+1*T/8} {trr} {trf} {w35} {T} 4)
+vi1c ni1b ni1c pulse(0 {vdd} {1n+8*T+1*T/8} {trr} {trf} {w65} {T} 4)
+vi1d ni1c 0 pulse(0 {vdd} {1n+12*T+1*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vi2a ti2 ni2a pulse(0 {vdd} {1n+2*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vi2b ni2a ni2b pulse(0 {vdd} {1n+4*T+2*T/8} {trr} {trf} {w35} {T} 4)
+vi2c ni2b ni2c pulse(0 {vdd} {1n+8*T+2*T/8} {trr} {trf} {w65} {T} 4)
+vi2d ni2c 0 pulse(0 {vdd} {1n+12*T+2*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vi3a ti3 ni3a pulse(0 {vdd} {1n+3*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vi3b ni3a ni3b pulse(0 {vdd} {1n+4*T+3*T/8} {trr} {trf} {w35} {T} 4)
+vi3c ni3b ni3c pulse(0 {vdd} {1n+8*T+3*T/8} {trr} {trf} {w65} {T} 4)
+vi3d ni3c 0 pulse(0 {vdd} {1n+12*T+3*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vi4a ti4 ni4a pulse(0 {vdd} {1n+4*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vi4b ni4a ni4b pulse(0 {vdd} {1n+4*T+4*T/8} {trr} {trf} {w35} {T} 4)
+vi4c ni4b ni4c pulse(0 {vdd} {1n+8*T+4*T/8} {trr} {trf} {w65} {T} 4)
+vi4d ni4c 0 pulse(0 {vdd} {1n+12*T+4*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vi5a ti5 ni5a pulse(0 {vdd} {1n+5*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vi5b ni5a ni5b pulse(0 {vdd} {1n+4*T+5*T/8} {trr} {trf} {w35} {T} 4)
+vi5c ni5b ni5c pulse(0 {vdd} {1n+8*T+5*T/8} {trr} {trf} {w65} {T} 4)
+vi5d ni5c 0 pulse(0 {vdd} {1n+12*T+5*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vi6a ti6 ni6a pulse(0 {vdd} {1n+6*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vi6b ni6a ni6b pulse(0 {vdd} {1n+4*T+6*T/8} {trr} {trf} {w35} {T} 4)
+vi6c ni6b ni6c pulse(0 {vdd} {1n+8*T+6*T/8} {trr} {trf} {w65} {T} 4)
+vi6d ni6c 0 pulse(0 {vdd} {1n+12*T+6*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vi7a ti7 ni7a pulse(0 {vdd} {1n+7*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vi7b ni7a ni7b pulse(0 {vdd} {1n+4*T+7*T/8} {trr} {trf} {w35} {T} 4)
+vi7c ni7b ni7c pulse(0 {vdd} {1n+8*T+7*T/8} {trr} {trf} {w65} {T} 4)
+vi7d ni7c 0 pulse(0 {vdd} {1n+12*T+7*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+xcombi ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 ci vdd 0 comb
+xdivi ci ci2 vdd 0 tspc
+xli ci vdd 0 tload
+Xw_ci ci 0 cparasitic c=6f
+Xw_ci2 ci2 0 cparasitic c=6f
 
 * ---------------------------------------------------------------- clk_ctl divider at 75 MHz, band-7 edges
 vck75 ck75 0 pulse(0 {vdd} 2n 2.7n 1.63n 4.5n 13.333n 12)
@@ -108,29 +187,231 @@ xlosb clb lostb vdd 0 cklos
 set num_threads=1
 let per = 6.6667e-9
 
-* ======== run 1: chain, dividers, mux, samplers
-echo "cells: run 1, 122 ns"
+* declare what outlives one analysis
+let vv = @vdd[dc]
+let vh = vv/2
+let m_vdd = vv
+let vmid = 0.63
+let band = 0
+let trial = 0
+let bit = 4
+let hasmid = 0
+let x0 = 0
+let x1 = 0
+let x2 = 0
+let dmid = 0*vector(8)
+let va = 0
+let vb = 0
+let da = 0
+let db = 0
+let slope = 0
+let vn = 0
+let t0m = 0
+let t8m = 0
+let dm = 0
+let k = 0
+let n = 0
+let dcyc = 0*vector(28)
+let g1 = 0
+let g2 = 0
+let dinf = 0
+let tstop = 0
+let lock_ok = 1
 
-* stop the clock-loss clocks, since nothing of cklos is measured here and their 0.1 ns edges
-* only add time points
+* ======== run 0: the line's band and a first vctrl from single edges (clocks of cklos stopped)
+* the band search at v_mid (0.63 V, the bias levels at tt): the slowest band whose delay is
+* below T, in three steps as the logic takes them, on 100 ps steps (only the band is kept)
+echo "cells: run 0, band search"
 alter @vcka1[pulse] = [ 0 0 5n 0.1n 0.1n 13.23n 10u ]
 alter @vckb1[pulse] = [ 0 0 5n 0.1n 0.1n 13.23n 10u ]
+alter vc dc = $&vmid
+while bit > 0.5
+  let trial = band + bit
+  let x2 = floor(trial/4)
+  let x1 = floor((trial - 4*x2)/2)
+  let x0 = (trial - 4*x2 - 2*x1)*vv
+  let x1 = x1*vv
+  let x2 = x2*vv
+  alter vbs0 dc = $&x0
+  alter vbs1 dc = $&x1
+  alter vbs2 dc = $&x2
+  stop when v(tap8) > $&vh
+  tran 100p 40n
+  let t0m = -1
+  let t8m = -1
+  meas tran t0m when v(tap0)=$&vh rise=1
+  meas tran t8m when v(tap8)=$&vh rise=1
+  if (t0m > 0) & (t8m > t0m)
+    let dmid[trial] = t8m - t0m
+    if (t8m - t0m) < per
+      let band = trial
+      let hasmid = 1
+    end
+  else
+    echo "ERROR: band $&trial: no tap0 or tap8 edge at v_mid"
+    let lock_ok = 0
+  end
+  delete all
+  destroy all
+  let bit = bit/2
+end
+let x2 = floor(band/4)
+let x1 = floor((band - 4*x2)/2)
+let x0 = (band - 4*x2 - 2*x1)*vv
+let x1 = x1*vv
+let x2 = x2*vv
+alter vbs0 dc = $&x0
+alter vbs1 dc = $&x1
+alter vbs2 dc = $&x2
 
+* one edge 50 mV slower than v_mid (and at v_mid where band 0 was not tried) gives the slope
+let va = vmid
+let vb = vmid - 0.05
+let da = dmid[band]
+let k = hasmid
+while k < 2
+  if k = 0
+    alter vc dc = $&va
+  else
+    alter vc dc = $&vb
+  end
+  stop when v(tap8) > $&vh
+  tran 50p 40n
+  let t0m = -1
+  let t8m = -1
+  meas tran t0m when v(tap0)=$&vh rise=1
+  meas tran t8m when v(tap8)=$&vh rise=1
+  if (t0m < 0) | (t8m < t0m)
+    echo "ERROR: band $&band: no tap0 or tap8 edge in the single-edge runs"
+    let lock_ok = 0
+    let t8m = t0m + per
+  end
+  if k = 0
+    let da = t8m - t0m
+  else
+    let db = t8m - t0m
+  end
+  delete all
+  destroy all
+  let k = k + 1
+end
+let vn = vmid
+if (db - da) > 1e-12
+  let slope = (db - da)/(vb - va)
+  let vn = va + (per - da)/slope
+else
+  echo "ERROR: band $&band: the line is not slower at lower vctrl"
+  let lock_ok = 0
+  let slope = -1e-8
+end
+
+* A running line settles about 6 mV above the single edge's lock point, with a slope about 1.45
+* times the single edge's, because the bias lines settle to the switching load of the running
+* line (this bench at tt, band 2).
+let vn = vn + 0.006
+let slope = 1.45*slope
+if (vn < 0.30) | (vn > 0.85)
+  echo "ERROR: band $&band: first vctrl $&vn V outside the window"
+  let lock_ok = 0
+  let vn = vmid
+end
+
+* ======== run 1: chain on the line, dividers, mux, samplers
+echo "cells: run 1, 182 ns, band $&band, vctrl $&vn V"
+let tstop = per/2 - 1e-9
+alter @vin[pulse] = [ 0 $&vv 1n 1n 1n $&tstop $&per ]
+alter vc dc = $&vn
+
+* lock: stop after cycles 5, 9 and 13, take the settled D that the last three cycles extrapolate
+* to, and move vctrl by it; the output path is measured from 107.7 ns (cycle 17)
+* Their D approaches the settled D by a ratio of about 0.66 a cycle at tt, and the first cycles
+* at ss_hot go the other way, so where the last three are not a shrinking series a ratio of 0.75
+* is taken. From the second step on the slope is the secant of the last two settled D.
 * cap the step at 30 ps, because most of the run is spent at the cap. 20 ps cost a quarter more
 * and gave comb_skew_ps 0.3 ps and every duty less than 0.1 % apart at tt, but at 35 ps one c600
 * cycle's high phase came out 22 ps long (comb_duty_max_pct 51.37 % at tt).
-tran 5p 122n 0 30p
+let tstop = 1e-9 + 5*per + 2.5e-9
+stop when time > $&tstop
+tran 5p 182n 0 30p
+let m_vp = vn
+let m_ep = 0
+foreach nc 5 9 13
+  let n = $nc - 2
+  while n <= $nc
+    let dm = -1
+    meas tran dm trig v(tap0) val=$&vh rise=$&n targ v(tap8) val=$&vh rise=$&n
+    if dm < 0
+      echo "ERROR: cycle $&n: no tap0 or tap8 edge"
+      let lock_ok = 0
+      let dm = per
+    end
+    let dcyc[n] = dm - per
+    let n = n + 1
+  end
+  let n = $nc
+  let g1 = dcyc[n-1] - dcyc[n-2]
+  let g2 = dcyc[n] - dcyc[n-1]
+  let dinf = dcyc[n] + 3*g2
+  if (g1*g2 > 0) & (abs(g2) < 0.9*abs(g1))
+    let dinf = dcyc[n] + g2*g2/(g1 - g2)
+  end
+  if $nc > 5
+    let m_x = (dinf - m_ep)/(vn - m_vp)
+    if (m_x < 0.5*slope) & (m_x > 2*slope)
+      let slope = m_x
+    end
+  end
+  let m_vp = vn
+  let m_ep = dinf
+  let vn = vn - dinf/slope
+  if (vn < 0.30) | (vn > 0.85)
+    echo "ERROR: vctrl $&vn V outside the window"
+    let lock_ok = 0
+    let vn = vmid
+  end
+  let m_a = dcyc[n]*1e12
+  let m_b = dinf*1e12
+  echo "cells: cycle $&n D - T $&m_a ps, settling to $&m_b ps, vctrl to $&vn V"
+  alter vc dc = $&vn
+  delete all
+  if $nc < 13
+    let tstop = 1e-9 + ($nc + 4)*per + 2.5e-9
+    stop when time > $&tstop
+  end
+  resume
+end
 meas tran m_vdd find v(vdd) at=1n
 let vh = m_vdd/2
 
-* -- comb delays over one reference period: even taps to d1 rising, odd taps to d1 falling
+* -- the line's D against T in the measured cycles 17 to 23
+let line_d_err_ps = 0
+let line_d_err_max_ps = 0
+let n = 17
+while n <= 23
+  let dm = -1
+  meas tran dm trig v(tap0) val=$&vh rise=$&n targ v(tap8) val=$&vh rise=$&n
+  if dm < 0
+    echo "ERROR: cycle $&n: no tap0 or tap8 edge"
+    let lock_ok = 0
+    let dm = per
+  end
+  let dcyc[n] = (dm - per)*1e12
+  let line_d_err_ps = line_d_err_ps + dcyc[n]/7
+  if abs(dcyc[n]) > line_d_err_max_ps
+    let line_d_err_max_ps = abs(dcyc[n])
+  end
+  let n = n + 1
+end
+
+* -- comb delays over reference cycle 18: even taps to d1 rising, odd taps to d1 falling
 let m_sr = 0
 let m_sf = 0
 let m_dmax = 0
 let m_dmin = 1
 let k = 0
+meas tran m_t0 when v(tap0)=$&vh rise=18
 foreach tap tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
-  let m_tk = 1e-9 + 3*per + k*per/8 - 0.1e-9
+  let m_tk = m_t0 - 0.1e-9
   meas tran m_ti when v($tap)=$&vh rise=1 td=$&m_tk
   if k - 2*floor(k/2) = 0
     meas tran m_to when v(d1)=$&vh rise=1 td=$&m_ti
@@ -152,10 +433,10 @@ let comb_fall_ps = m_sf*1e12
 let comb_skew_ps = abs(m_sr - m_sf)*1e12
 let comb_spread_ps = (m_dmax - m_dmin)*1e12
 
-* -- per-cycle period and duty: d1 14-34 ns, clk_out 14-34 and 98-114 ns (/1), d2 and d4
-*    14-114 ns, q75 15-90 ns
-compose w_from values 14e-9 14e-9 98e-9 14e-9 14e-9 15e-9
-compose w_to values 34e-9 34e-9 114e-9 114e-9 114e-9 90e-9
+* -- per-cycle period and duty: d1 107.7-127.7 ns, clk_out 107.7-127.7 and 155.7-173.7 ns (/1),
+*    d2 and d4 107.7-173.7 ns, q75 15-90 ns
+compose w_from values 107.67e-9 107.67e-9 155.67e-9 107.67e-9 107.67e-9 15e-9
+compose w_to values 127.67e-9 127.67e-9 173.67e-9 173.67e-9 173.67e-9 90e-9
 let c_dmin = vector(6)
 let c_dmax = vector(6)
 let c_pmin = vector(6)
@@ -207,11 +488,11 @@ foreach net d1 clk_out clk_out d2 d4 q75
   let j = j + 1
 end
 
-* -- runts at clk_out, 30-116 ns: phases shorter than 0.6 of the /1 half period, and
+* -- runts at clk_out, 121.7-173.7 ns: phases shorter than 0.6 of the /1 half period, and
 *    excursions that cross 20 % of vdd but not 80 % (or back)
 let runt_count = 0
-meas tran m_c1 when v(clk_out)=$&vh cross=1 td=30n
-let m_t1 = 116e-9
+meas tran m_c1 when v(clk_out)=$&vh cross=1 td=121.67n
+let m_t1 = 173.67e-9
 while m_c1 < m_t1
   let m_tx = m_c1 + 1e-12
   let m_c2 = 1
@@ -224,8 +505,8 @@ while m_c1 < m_t1
   end
   let m_c1 = m_c2
 end
-let m_w = time ge 30e-9
-let m_w2 = time le 116e-9
+let m_w = time ge 121.67e-9
+let m_w2 = time le 173.67e-9
 let m_lo = (v(clk_out) gt 0.2*m_vdd)
 let m_hi = (v(clk_out) gt 0.8*m_vdd)
 let m_n = length(m_lo)
@@ -237,7 +518,7 @@ let m_nh = floor(mean(m_rh)*length(m_rh) + 0.5)
 let runt_count = runt_count + abs(m_nl - m_nh)
 
 * -- power of comb, both dividers and obuf at 600 MHz (/1), three reference periods
-meas tran m_ip avg i(vddp) from=14n to=34.0001n
+meas tran m_ip avg i(vddp) from=107.67n to=127.6701n
 let power_uw = -m_ip*m_vdd*1e6
 
 * -- samplers: expected bits per reference cycle
@@ -357,11 +638,12 @@ let shl_d15 = (v(shlc)[m_n-1] gt vh)
 let shs_d15 = (v(shsc)[m_n-1] gt vh)
 let tsamp_ok = (tsamp_errors eq 0)
 
-* -- verdicts on the dividers: period within 1 % of 2x and 4x the /1 period, duty 46-54 %
+* -- verdicts on the dividers: period within 1 % of 2x and 4x the /1 period, duty 46-54 %, over
+*    the 66 ns after the lock (19 and 9 periods)
 let m_p1 = per/4
-let div2_ok = (c_n[3] ge 25) * (c_pmin[3] gt 1.98*m_p1) * (c_pmax[3] lt 2.02*m_p1) * (c_dmin[3] ge 46) * (c_dmax[3] le 54)
-let div4_ok = (c_n[4] ge 12) * (c_pmin[4] gt 3.96*m_p1) * (c_pmax[4] lt 4.04*m_p1) * (c_dmin[4] ge 46) * (c_dmax[4] le 54)
-let tspc_fmax_ok = (c_n[3] ge 25) * (c_pmin[3] gt 1.98*m_p1) * (c_pmax[3] lt 2.02*m_p1)
+let div2_ok = (c_n[3] ge 17) * (c_pmin[3] gt 1.98*m_p1) * (c_pmax[3] lt 2.02*m_p1) * (c_dmin[3] ge 46) * (c_dmax[3] le 54)
+let div4_ok = (c_n[4] ge 8) * (c_pmin[4] gt 3.96*m_p1) * (c_pmax[4] lt 4.04*m_p1) * (c_dmin[4] ge 46) * (c_dmax[4] le 54)
+let tspc_fmax_ok = (c_n[3] ge 17) * (c_pmin[3] gt 1.98*m_p1) * (c_pmax[3] lt 2.02*m_p1)
 let tspc_slow_ok = (c_n[5] ge 2) * (c_pmin[5] gt 26.4e-9) * (c_pmax[5] lt 26.94e-9) * (c_dmin[5] ge 46) * (c_dmax[5] le 54)
 let comb_duty_min_pct = c_dmin[0]
 let comb_duty_max_pct = c_dmax[0]
@@ -375,14 +657,60 @@ if c_dmax[2] > c_dmax[1]
 end
 let m_ok1 = (c_n[0] ge 10) * (c_n[1] ge 10) * (c_n[2] ge 8)
 
+* -- combiner on ideal taps: the largest move of an output edge between 35 % and 65 % duty,
+*    each edge timed from its own tap's vdd/2 crossing, cycles 2 and 3 against 14 and 15 (0.25 ns
+*    edges) and 6 and 7 against 10 and 11 (the line's slopes)
+let comb_fall_sensitivity_ps = 0
+let m_nf = 0
+foreach c 2 3 6 7
+  let k = 0
+  while k < 8
+    let m_ta = 1e-9 + $c*per + k*per/8 + 0.75e-9
+    let m_tb = m_ta + 12*per
+    if $c > 5
+      let m_tb = m_ta + 4*per
+    end
+    let m_ea = -1
+    let m_eb = -1
+    if k - 2*floor(k/2) = 0
+      meas tran m_ea when v(ci)=$&vh rise=1 td=$&m_ta
+      meas tran m_eb when v(ci)=$&vh rise=1 td=$&m_tb
+    else
+      meas tran m_ea when v(ci)=$&vh fall=1 td=$&m_ta
+      meas tran m_eb when v(ci)=$&vh fall=1 td=$&m_tb
+    end
+    if (m_ea < m_ta) | (m_eb < m_tb) | (m_ea - m_ta > per/4) | (m_eb - m_tb > per/4)
+      let m_nf = m_nf + 1
+    end
+    let m_x = abs((m_eb - m_tb) - (m_ea - m_ta))*1e12
+    if m_x > comb_fall_sensitivity_ps
+      let comb_fall_sensitivity_ps = m_x
+    end
+    let k = k + 1
+  end
+end
+let comb_period_spread_ps = (c_pmax[0] - c_pmin[0])*1e12
+
 * -- print run 1
+if lock_ok = 1
+  echo "line_band = $&band"
+  echo "line_vctrl_v = $&vn"
+  echo "line_d_err_ps = $&line_d_err_ps"
+  echo "line_d_err_max_ps = $&line_d_err_max_ps"
+end
 echo "comb_rise_ps = $&comb_rise_ps"
 echo "comb_fall_ps = $&comb_fall_ps"
 echo "comb_skew_ps = $&comb_skew_ps"
 echo "comb_spread_ps = $&comb_spread_ps"
+if m_nf = 0
+  echo "comb_fall_sensitivity_ps = $&comb_fall_sensitivity_ps"
+else
+  echo "ERROR: $&m_nf ideal-tap output edges not found within T/4 of their tap"
+end
 if m_ok1 = 1
   echo "comb_duty_min_pct = $&comb_duty_min_pct"
   echo "comb_duty_max_pct = $&comb_duty_max_pct"
+  echo "comb_period_spread_ps = $&comb_period_spread_ps"
   echo "out_duty_min_pct = $&out_duty_min_pct"
   echo "out_duty_max_pct = $&out_duty_max_pct"
 else
@@ -422,14 +750,13 @@ echo "power_uw = $&power_uw"
 * a stopped source keeps a period beyond the run, because each of its corners is a breakpoint
 * that cuts the step, and at 10 ns they held the idle 2.7 us to 0.5 ns steps
 echo "cells: run 2, 2.5 us"
-alter @vt0[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
-alter @vt1[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
-alter @vt2[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
-alter @vt3[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
-alter @vt4[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
-alter @vt5[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
-alter @vt6[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
-alter @vt7[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vin[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+foreach src vi0a vi0b vi0c vi0d vi1a vi1b vi1c vi1d vi2a vi2b vi2c vi2d vi3a vi3b vi3c vi3d
+  alter @$src[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+end
+foreach src vi4a vi4b vi4c vi4d vi5a vi5b vi5c vi5d vi6a vi6b vi6c vi6d vi7a vi7b vi7c vi7d
+  alter @$src[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+end
 alter @vck75[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
 alter @vst0[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
 alter @vst2a[pulse] = [ 0 0 1n 1n 1n 1n 10u ]

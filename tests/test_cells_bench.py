@@ -16,7 +16,9 @@ GLITCHES = 4 * (1 + 1 + 2)
 def run_bench(tmp_path, qsu, qshs, ckamp=1):
     """Run the bench's own deck on the stand-ins and return its figures."""
     print("running the cells bench on stand-ins: su at %g ps, shs at %g ps, clk_ctl x%g" % (qsu * 1e12, qshs * 1e12, ckamp))
-    return run_on_stubs(BENCH, STUB, tmp_path, {"qsu": qsu, "qshs": qshs, "ckamp": ckamp}, "cells")
+    # the stand-ins hold the line too, so the bench's own include of it is left out
+    return run_on_stubs(BENCH, STUB, tmp_path, {"qsu": qsu, "qshs": qshs, "ckamp": ckamp}, "cells",
+                        drop=(".include analog/dline.sp",))
 
 
 def check_samplers(f):

@@ -8,6 +8,35 @@ C1 plus minus {c}
 E1 X VSS A VSS 1
 .ends sg13g2_buf_2
 
+.subckt rx in out vdd vss
+E1 out vss in vss 1
+.ends rx
+
+.subckt tload in vdd vss
+C1 in vss 1f
+.ends tload
+
+* the line: tap k is the input delayed by k x T/8 at any vctrl, on matched lossless lines
+.subckt dline in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl b0 b1 b2 vdd vss
+E0 tap0 vss in vss 1
+T1 tap0 vss tap1 vss z0=50 td=0.833333n
+R1 tap1 vss 50
+T2 tap0 vss tap2 vss z0=50 td=1.666667n
+R2 tap2 vss 50
+T3 tap0 vss tap3 vss z0=50 td=2.5n
+R3 tap3 vss 50
+T4 tap0 vss tap4 vss z0=50 td=3.333333n
+R4 tap4 vss 50
+T5 tap0 vss tap5 vss z0=50 td=4.166667n
+R5 tap5 vss 50
+T6 tap0 vss tap6 vss z0=50 td=5n
+R6 tap6 vss 50
+T7 tap0 vss tap7 vss z0=50 td=5.833333n
+R7 tap7 vss 50
+T8 tap0 vss tap8 vss z0=50 td=6.666667n
+R8 tap8 vss 50
+.ends dline
+
 .subckt comb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 out vdd vss
 V1 out vss pulse(0 {vdd} 2n 50p 50p 783p 1.66667n)
 .ends comb
