@@ -29,34 +29,44 @@ standard tap input inverter (NMOS 1/0.8 um, PMOS 4/0.5 um) and nothing else, so 
 load.
 
 ## Combiner
-The combiner forms out = OR over k = 0, 2, 4, 6 of (tap k AND NOT tap k+1). Only rising tap edges
-act, so the output duty does not depend on the taps' duty (any duty from 1/8 to 7/8 works). Each
-even tap's input inverter gives tb k, which drives the PMOS that starts pull-up branch k and the
-NMOS that ends pull-down branch k-1. Each odd tap passes its input inverter and one more inverter
-(H), whose output h j starts pull-down branch j and ends pull-up branch j-1. While the taps run,
-the branches tile the period, so the output node is never floating and never fought. In every
-branch the device that turns it on sits next to the output node and the device that ends it sits at
-the rail, so the inner node has been precharged when the branch turns on.
+The combiner forms out = OR over k = 0, 2, 4, 6 of (tap k AND NOT tap k+1), and every output edge
+is caused by a tap's rising edge. Each tap passes its standard input inverter (tb k = NOT tap k),
+and each even tap one more inverter (h k = tap k). Eight static two-input gates then form the
+windows between neighbouring rising edges:
 
-A rising output edge passes the input inverter's fall, the PMOS stack and the output buffer. A
-falling edge passes the input inverter's fall, H's rise, the NMOS stack and the buffer. The two
-paths are matched in N-time and in P-time separately, so that the skew holds at the sf and fs
-corners. The even input inverter carries the heavier load (its stack pair), which stands in for the
-odd path's NMOS stack, and H's weak PMOS (0.4 um) stands in for the PMOS stack. The width of the
-NMOS that ends each pull-down branch (XNoff, 1.2 um) sets the balance. In a chain deck at tt (comb,
-both tspc, omux and obuf from the bench's tap ramps, not kept in the project) the output duty was
-52.7 % with 0.8 um, 49.9 % with 1.2 um and 49.1 % with 1.4 um, so the width was kept when the tap
-inputs grew.
+| window | gate | active | starts at | ends at |
+|---|---|---|---|---|
+| q k, k even | NAND(h k, tb k+1) | low | tap k rising | tap k+1 rising |
+| p j, j odd | NOR(tb j, h j+1) | high | tap j rising | tap j+1 rising |
+
+Each q k drives one PMOS that pulls the output node up, and each p j one NMOS that pulls it down.
+While the taps run, the windows tile the period, so the output node is driven at every instant by
+exactly one device. A tap's falling edge only moves a gate input whose gate output is held at its
+rail by the other input at that time, so it reaches neither a window nor the output node. This holds
+for any tap duty between 1/8 and 7/8, provided that each tap falls before the next one falls (tap
+duties that shrink by less than 1/8 of T from one tap to the next). In each window gate the device
+driven by the starting edge sits next to the gate output and the device of the enabling input at the
+rail, so the inner node has been at the rail for a long time when the window starts. The window's
+end turns the other output device off through a single parallel device, within about 120 ps of the
+next window's start, and it is a rising edge too.
+
+A rising output edge passes tb's fall, h's rise, the NAND's series NMOS, the output PMOS and the
+buffer (N, P, N, P, N, P). A falling edge passes tb's fall, the NOR's series PMOS, the output NMOS
+and the buffer (N, P, N, P, N), so it lacks one P transition. The sizes make up for it. The NOR's
+series PMOS (1 um) and the buffer's first PMOS (1.2 um) are slow and stand in for h, while the output
+PMOS (2.4 um) and the buffer's second PMOS (5 um) are strong. Because every tb drives the same gate
+area (h on an even tap and one NAND and one NOR input on an odd tap), every tap's input inverter
+switches alike, and the balance no longer depends on the taps' slope.
+
+In a deck of the combiner alone with ideal taps at 150 MHz (a scratch deck, not kept in the project;
+the final sizes), the skew was 3.3 ps at tt, 2.5 ps at sf_hot, 6.0 ps at fs_hot and 8.0 ps at ss_hot
+with 1.5 ns and 0.9 ns tap edges, 38 ps at tt before the sizes above were set. Taps at 35 % and
+65 % duty moved no output edge by more than 0.16 ps, with 1.5 ns edges and with 0.25 ns edges.
 
 Note that the output node floats whenever the taps stand still (all low or all high, as with a
-stopped reference), because then no branch is on. It keeps its last level dynamically and may drift
-by leakage over microseconds. cklos flags such a stop, and the output clock means nothing until the
-reference returns. A keeper was not added because it moved the skew by 10 to 15 ps.
-
-The balance depends on the slope of the taps, because a heavily loaded inverter slows down more on
-a slow input than a lightly loaded one. The cells bench therefore drives the comb with the line's
-own edges at D = T (see Testbench). Slopes 20 % slower or faster moved the skew by about 5 ps and
-the output duty by about 0.3 % in the chain deck.
+stopped reference), because then no window is open. It keeps its last level dynamically and may
+drift by leakage over microseconds. cklos flags such a stop, and the output clock means nothing
+until the reference returns.
 
 ## Dividers
 The tspc is a positive-edge true-single-phase flip-flop whose stage-3 node z is its own data, so z
@@ -132,32 +142,47 @@ The timer adds about 0.003 mm2 to the core: the cap is 36.5 x 36.5 um, and the r
 of 0.5 um rppd in 20 legs of 85 um.
 
 ## Testbench
-benches/cells.sp holds every cell of this page. One run of 122 ns judges the output path and the
-samplers, and one run of 2.5 us judges cklos. In the first run the clock-loss clocks stand still,
-and in the second every other source does.
+benches/cells.sp holds every cell of this page. A few single edges through the line set its band
+and a first vctrl, one run of 182 ns judges the output path and the samplers, and one run of 2.5 us
+judges cklos. In the first two the clock-loss clocks stand still, and in the last every other
+source does.
 
 | part | stimulus and load |
 |---|---|
-| chain | eight taps T/8 apart at 150 MHz into comb, both tspc, omux, obuf and 100 fF |
-| tap edges | linear ramps of 1.5 ns rising and 0.9 ns falling (0-100 %) |
-| select | s1 s0 change at 35.3 ns (÷2), 60.7 ns (÷4) and 85.2 ns (÷1), each through sg13g2_buf_2 and 21 fF |
+| line | rx and dline at 150 MHz (reference through 1 kOhm with 1 ns edges), band bits through sg13g2_buf_2 and 21 fF, taps loaded as in the core (comb and two tload on taps 0 to 7, three tload on tap8) |
+| chain | the line's taps 0 to 7 into comb, both tspc, omux, obuf and 100 fF |
+| select | s1 s0 change at 128.7 ns (÷2), 140.7 ns (÷4) and 151.9 ns (÷1), each through sg13g2_buf_2 and 21 fF |
+| ideal-tap combiner | a second comb into a tspc, a tload and 6 fF, on ideal taps whose vdd/2 crossings are T/8 apart at 150 MHz: 0.25 ns edges at 35 % duty (cycles 0 to 3), 1.5 ns rising and 0.9 ns falling edges at 35 % (4 to 7) and at 65 % (8 to 11), 0.25 ns edges at 65 % (12 to 15) |
 | clk_ctl divider | one tspc at 75 MHz with band-7 edges (2.7 ns rising, 1.63 ns falling), 13 fF |
 | samplers | four tsamp at D = T, 0.5T and 1.5T, and one whose tap6 rises at T/8, at 5T/8 and not at all in turn (shl and shs then change both ways); each clocked by its own tspc from its tap2 with 13 fF |
 | up, dn | one detector pulse per reference cycle (0.2 ns after tap0 to 0.7T) in a fixed pattern, through sg13g2_buf_2 and 7 fF |
 | cklos | two cells, clk_ctl at 37.5 MHz through sg13g2_buf_2 and 13 fF for eight cycles, stopped low at 191.7 ns (a) or stuck high at 223.4 ns (b), running again from 2.25 us |
 
-The tap edges are those of the line at D = T with the grown tap load, as the bands bench prints
-them at commit 49a4807 (10-90 %: 1166 ps rising and 706 ps falling at tt in band 1, 1185 and 744 ps
-at ss_hot in band 0, both at 150 MHz; 2163 and 1304 ps at tt in band 7 at 75 MHz), divided by 0.8
-for a linear ramp. Every node is shunted by 1 TOhm so that the operating point converges at cold
-corners, where the combiner's output and the dynamic nodes have no DC path at t = 0. The samplers'
-checks find the reference cycle of every clk_ctl rise from its time, so either phase of the clk_ctl
-dividers is judged alike.
+The line is locked by the bench, not by the loop. Three single edges at v_mid (0.63 V) pick the
+slowest band whose delay is below T, as the logic does, and one or two more give the single edge's
+slope and the vctrl where its D equals T. The clocked run starts 6 mV above that vctrl, with a slope
+1.45 times the single edge's, because the running line's bias lines settle to its switching load.
+After cycles 5, 9 and 13 the run stops, the D of the last three cycles is extrapolated to the
+settled D (as a shrinking series where it is one, else with a ratio of 0.75 a cycle), and vctrl is
+moved by it. From the second step on the slope is the secant of the last two settled D. The output
+path is measured from 107.7 ns (cycle 17), and the bench prints the mean and largest D - T over
+cycles 17 to 23 (line_d_err_ps, line_d_err_max_ps) so that every figure can be read against them.
+
+The ideal-tap combiner's rising edges are the same in every cycle, so each of its output edges,
+timed from its own tap's vdd/2 crossing, must come out alike at 35 % and at 65 % duty.
+comb_fall_sensitivity_ps is the largest difference over the sixteen edges of cycles 2 and 3 against
+14 and 15 (0.25 ns edges) and of cycles 6 and 7 against 10 and 11 (the line's slopes). The order of
+the four parts keeps each tap falling before the next one falls, which the combiner needs and a
+change from 65 % to 35 % would break.
 
 | figure | meaning |
 |---|---|
-| comb_skew_ps | mean delay from an even tap to out rising, less that from an odd tap to out falling, magnitude |
+| line_band, line_vctrl_v | the line's band and vctrl after the lock |
+| line_d_err_ps, line_d_err_max_ps | the line's D - T over cycles 17 to 23, mean and largest magnitude |
+| comb_skew_ps | mean delay from an even tap to out rising, less that from an odd tap to out falling, magnitude (reference cycle 18) |
+| comb_fall_sensitivity_ps | the largest move of an ideal-tap combiner's output edge between taps at 35 % and 65 % duty |
 | comb_duty_min_pct, comb_duty_max_pct | c600's duty over single cycles |
+| comb_period_spread_ps | the longest less the shortest single c600 period over three reference periods |
 | out_duty_min_pct, out_duty_max_pct | clk_out's duty over single cycles at ÷1, before and after the ratio changes |
 | div2_ok, div4_ok | every ÷2 and ÷4 cycle within 1 % of its period and 46-54 % duty |
 | runt_count | phases at clk_out shorter than 0.6 of the ÷1 half period, and swings that cross 20 % of vdd but not 80 % |
@@ -170,50 +195,49 @@ dividers is judged alike.
 | lost_after_ns, lost_after_high_ns | from the last rising clk_ctl edge to `lost`, clock stopped low and stuck high |
 | lost_recover_ns | from the clock's return to `lost` low |
 
-A run costs 3.4 to 3.8 CPU-minutes a corner (user and system time of the five sign-off corners at
-commit 6b65822, with up to twelve other simulations sharing the machine's eight cores), against 6.3
-to 7.0 before (failure note "Cells bench took six to seven CPU-minutes a corner"). The 122 ns run
-takes about four fifths of the iterations, because its step is held at 30 ps and every point loads all
-541 transistors, switching or not.
+A run costs 321 CPU-seconds at tt and at ss_hot (user time of `signoff sim` at commit 8cbbe51, two
+runs side by side), against 101 and 90 CPU-seconds for the bench with ideal taps at commit e8223ee
+on the same machine. The line and its tap loads add about 250 transistors, the ideal-tap combiner
+about 85, and the lock needs 60 ns more of the 30 ps step before the output path can be measured.
 
-The bench's own sampler figures are tested on stand-in cells (tests/test_cells_bench.py). Every
-stand-in sampler gives its outputs at set times after each clk_ctl rise, with four glitches, a pair
+The bench's own sampler figures are tested on stand-in cells (tests/test_cells_bench.py), with a
+stand-in line whose taps are its input delayed by k T/8 at any vctrl, so the lock prints an error
+there and the sampler figures are still judged. Every stand-in sampler gives its outputs at set times after each clk_ctl rise, with four glitches, a pair
 of edges 4 ns after a rise and clean edges at 150 and 850 ps, the earliest on su in one case and on
 shs in the other. The bench must then print tsamp_glitches = 16 and clock-to-output times of 150
 and 850 ps, and with clk_ctl stopped it must print neither.
 
 ## Results
 Every figure below is from the cells bench (`signoff sim signoff/megdel.toml cells --corner C`) on
-the cells and bench of commit 6b65822, schematic with estimated wire loads. Every row of the
-configuration was met at every corner, and no run printed a glitch.
+the cells and bench of commit 8cbbe51, schematic with estimated wire loads, with the output path on
+the line's own taps. Every row of the configuration was met at both corners, and no run printed a
+glitch. The other three sign-off corners have not been run on this commit.
 
-| figure | tt | ss_hot | ff_cold | sf_hot | fs_hot |
-|---|---|---|---|---|---|
-| comb_skew_ps | 0.8 | 15.3 | 0.7 | 15.2 | 4.8 |
-| comb_duty_min_pct | 49.92 | 50.86 | 50.02 | 50.88 | 49.66 |
-| comb_duty_max_pct | 50.03 | 50.95 | 50.05 | 50.95 | 49.76 |
-| out_duty_min_pct | 49.60 | 49.56 | 50.16 | 50.12 | 49.21 |
-| out_duty_max_pct | 50.38 | 50.76 | 50.74 | 50.84 | 50.03 |
-| div2_duty_max_pct | 51.66 | 52.54 | 51.25 | 52.87 | 51.34 |
-| div2_ok, div4_ok, runt_count | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 |
-| tspc_fmax_ok, tspc_slow_ok | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
-| tsamp_errors | 0 | 0 | 0 | 0 | 0 |
-| tsamp_glitches | 0 | 0 | 0 | 0 | 0 |
-| tsamp_clk_q_min_ps | 254 | 372 | 173 | 283 | 290 |
-| tsamp_clk_q_max_ps | 277 | 401 | 194 | 311 | 312 |
-| power_uw | 359 | 322 | 410 | 331 | 329 |
-| lost_false | 0 | 0 | 0 | 0 | 0 |
-| lost_after_ns | 1095 | 1383 | 873 | 1235 | 1088 |
-| lost_after_high_ns | 1090 | 1381 | 866 | 1233 | 1087 |
-| lost_recover_ns | 30 | 30 | 2 | 30 | 31 |
+| figure | tt | ss_hot |
+|---|---|---|
+| line_band, line_vctrl_v | 2, 0.628 V | 0, 0.514 V |
+| line_d_err_ps (largest) | -2.0 (3.2) | +3.6 (6.6) |
+| comb_skew_ps | 2.7 | 2.0 |
+| comb_fall_sensitivity_ps | 1.71 | 0.95 |
+| comb_duty_min_pct, comb_duty_max_pct | 49.57, 50.07 | 49.63, 50.23 |
+| comb_period_spread_ps | 11.0 | 11.8 |
+| out_duty_min_pct | 49.82 | 49.29 |
+| out_duty_max_pct | 50.95 | 51.03 |
+| div2_duty_max_pct | 51.84 | 52.86 |
+| div2_ok, div4_ok, runt_count | 1, 1, 0 | 1, 1, 0 |
+| tspc_fmax_ok, tspc_slow_ok | 1, 1 | 1, 1 |
+| tsamp_errors, tsamp_glitches | 0, 0 | 0, 0 |
+| tsamp_clk_q_min_ps, tsamp_clk_q_max_ps | 253, 278 | 372, 401 |
+| power_uw | 361 | 323 |
+| lost_false | 0 | 0 |
+| lost_after_ns, lost_after_high_ns | 1092, 1098 | 1382, 1384 |
+| lost_recover_ns | 30 | 30 |
 
-Against the table of commit 44e734d that this one replaces, which came from the same cells with
-the bench's 20 ps step and its longer clock-loss run, the largest moves are out_duty_max_pct at
-ff_cold (+0.19 points, 50.55 to 50.74 %), comb_skew_ps at ff_cold and fs_hot (+0.6 and -0.6 ps),
-lost_after_ns at tt (+4 ns) and lost_recover_ns at ff_cold (-3 ns). The combiner's rising path is
-the faster one at ss_hot and sf_hot (rise 15 ps before fall) and nearly equal elsewhere. The
-samplers' outputs settle at most 401 ps after clk_ctl's rise, well inside the half period before
-the logic's falling-edge capture.
+The line's D stays within 3.2 ps of T at tt and within 6.6 ps at ss_hot while the output path is
+measured, where it still drifts by about 1 ps a cycle. A D error of 1 ps moves the duty of one output
+cycle in four by about 0.03 %. The ideal-tap combiner's sensitivity to the falling edges is 0.16 ps
+or less in a deck of the combiner alone on 10 ps steps, so most of the 1.71 ps above is the
+numerical noise of the bench's 30 ps step.
 
 ## Crossings
 The cells bench was run once, outside CI, at four crossings of the specification's ranges, with the

@@ -12,6 +12,7 @@ pending list (signoff/pending).
 | [Clock-loss timeout spread too wide over the corners](cklos-corner-spread.md) | cklos | cells |
 | [Combiner rise/fall skew moved with the N/P corner](comb-skew-corners.md) | comb | cells |
 | [Output duty below 46 % in the locked loop](comb-duty-tap-slew.md) | comb, obuf | loop, cells |
+| [Combiner timing moved with the taps' falling edges](comb-falling-edge-timing.md) | comb | cells |
 | [Digital-style cells made the loop bench too slow](cells-simulation-cost.md) | comb, omux, tsamp, cklos | cells |
 | [Pump charge per tracking cycle above a quarter of the relay charge](cp-charge-per-cycle.md) | cp | cp |
 | [Pump clamps let vctrl run past the levels](cp-clamp-speed.md) | cp | cp |
