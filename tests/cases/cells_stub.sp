@@ -16,25 +16,17 @@ E1 out vss in vss 1
 C1 in vss 1f
 .ends tload
 
-* the line: tap k is the input delayed by k x T/8 at any vctrl, on matched lossless lines
+* the line: tap k runs at 150 MHz, k x T/8 after tap0, whatever the input and vctrl
 .subckt dline in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl b0 b1 b2 vdd vss
-E0 tap0 vss in vss 1
-T1 tap0 vss tap1 vss z0=50 td=0.833333n
-R1 tap1 vss 50
-T2 tap0 vss tap2 vss z0=50 td=1.666667n
-R2 tap2 vss 50
-T3 tap0 vss tap3 vss z0=50 td=2.5n
-R3 tap3 vss 50
-T4 tap0 vss tap4 vss z0=50 td=3.333333n
-R4 tap4 vss 50
-T5 tap0 vss tap5 vss z0=50 td=4.166667n
-R5 tap5 vss 50
-T6 tap0 vss tap6 vss z0=50 td=5n
-R6 tap6 vss 50
-T7 tap0 vss tap7 vss z0=50 td=5.833333n
-R7 tap7 vss 50
-T8 tap0 vss tap8 vss z0=50 td=6.666667n
-R8 tap8 vss 50
+V0 tap0 vss pulse(0 {vdd} {1.7n + 0*0.833333n} 0.1n 0.1n 3.2333n 6.6667n)
+V1 tap1 vss pulse(0 {vdd} {1.7n + 1*0.833333n} 0.1n 0.1n 3.2333n 6.6667n)
+V2 tap2 vss pulse(0 {vdd} {1.7n + 2*0.833333n} 0.1n 0.1n 3.2333n 6.6667n)
+V3 tap3 vss pulse(0 {vdd} {1.7n + 3*0.833333n} 0.1n 0.1n 3.2333n 6.6667n)
+V4 tap4 vss pulse(0 {vdd} {1.7n + 4*0.833333n} 0.1n 0.1n 3.2333n 6.6667n)
+V5 tap5 vss pulse(0 {vdd} {1.7n + 5*0.833333n} 0.1n 0.1n 3.2333n 6.6667n)
+V6 tap6 vss pulse(0 {vdd} {1.7n + 6*0.833333n} 0.1n 0.1n 3.2333n 6.6667n)
+V7 tap7 vss pulse(0 {vdd} {1.7n + 7*0.833333n} 0.1n 0.1n 3.2333n 6.6667n)
+V8 tap8 vss pulse(0 {vdd} {1.7n + 8*0.833333n} 0.1n 0.1n 3.2333n 6.6667n)
 .ends dline
 
 .subckt comb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 out vdd vss

@@ -201,7 +201,7 @@ on the same machine. The line and its tap loads add about 250 transistors, the i
 about 85, and the lock needs 60 ns more of the 30 ps step before the output path can be measured.
 
 The bench's own sampler figures are tested on stand-in cells (tests/test_cells_bench.py), with a
-stand-in line whose taps are its input delayed by k T/8 at any vctrl, so the lock prints an error
+stand-in line whose taps run at 150 MHz, k T/8 apart, whatever its input and vctrl, so the lock prints an error
 there and the sampler figures are still judged. Every stand-in sampler gives its outputs at set times after each clk_ctl rise, with four glitches, a pair
 of edges 4 ns after a rise and clean edges at 150 and 850 ps, the earliest on su in one case and on
 shs in the other. The bench must then print tsamp_glitches = 16 and clock-to-output times of 150

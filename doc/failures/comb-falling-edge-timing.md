@@ -18,5 +18,9 @@ held at its rail by the other input at that time. The cells bench now drives the
 line's own taps at D = T, and an ideal-tap combiner in the same run is driven at 35 % and at 65 %
 duty with the same rising edges (row comb_fall_sensitivity).
 
+The same bench with the former combiner at ss_hot (cells of commit e8223ee, bench of commit 8cbbe51)
+gave comb_fall_sensitivity_ps = 63.3 and comb_period_spread_ps = 50.2 on the line's taps, against
+0.95 and 11.8 with the window gates.
+
 **Shown by:** cells bench, comb_fall_sensitivity_ps (row comb_fall_sensitivity), comb_skew_ps and
 comb_period_spread_ps with the line's taps.
