@@ -8,6 +8,27 @@ C1 plus minus {c}
 E1 X VSS A VSS 1
 .ends sg13g2_buf_2
 
+.subckt rx in out vdd vss
+E1 out vss in vss 1
+.ends rx
+
+.subckt tload in vdd vss
+C1 in vss 1f
+.ends tload
+
+* the line: tap k runs at 150 MHz, k x T/8 after tap0, whatever the input and vctrl
+.subckt dline in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl b0 b1 b2 vdd vss
+V0 tap0 vss pulse(0 {vdd} {1.7n + 0*0.833333n} 0.1n 0.1n 3.2333n 6.6667n)
+V1 tap1 vss pulse(0 {vdd} {1.7n + 1*0.833333n} 0.1n 0.1n 3.2333n 6.6667n)
+V2 tap2 vss pulse(0 {vdd} {1.7n + 2*0.833333n} 0.1n 0.1n 3.2333n 6.6667n)
+V3 tap3 vss pulse(0 {vdd} {1.7n + 3*0.833333n} 0.1n 0.1n 3.2333n 6.6667n)
+V4 tap4 vss pulse(0 {vdd} {1.7n + 4*0.833333n} 0.1n 0.1n 3.2333n 6.6667n)
+V5 tap5 vss pulse(0 {vdd} {1.7n + 5*0.833333n} 0.1n 0.1n 3.2333n 6.6667n)
+V6 tap6 vss pulse(0 {vdd} {1.7n + 6*0.833333n} 0.1n 0.1n 3.2333n 6.6667n)
+V7 tap7 vss pulse(0 {vdd} {1.7n + 7*0.833333n} 0.1n 0.1n 3.2333n 6.6667n)
+V8 tap8 vss pulse(0 {vdd} {1.7n + 8*0.833333n} 0.1n 0.1n 3.2333n 6.6667n)
+.ends dline
+
 .subckt comb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 out vdd vss
 V1 out vss pulse(0 {vdd} 2n 50p 50p 783p 1.66667n)
 .ends comb
