@@ -62,8 +62,8 @@ let t0 = 0.2e-9
 let trs = 1e-9
 compose rtp values 6.6667e-9 13.3333e-9
 compose rmhz values 150 75
-compose rband values 1 7
-compose rvc values 0.53 0.495
+compose rband values 2 7
+compose rvc values 0.632 0.552
 let rofs = vector(2)
 let r = 0
 let tpc = 0
@@ -99,8 +99,8 @@ let worst = 0
 let f = 0
 let fm = 0
 
-* each rate with its band's edges at the line's lock point at tt (150 MHz: taps bench, band 1;
-* 75 MHz: detector bench, band 7)
+* each rate with its band's edges at the line's lock point at tt (bands bench: 150 MHz in band 2,
+* 75 MHz in band 7)
 while r < 2
   let tpc = rtp[r]
   let fm = rmhz[r]

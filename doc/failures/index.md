@@ -31,6 +31,7 @@ pending list (signoff/pending).
 | [First line sizing missed the range at ff_cold and the band ratio at ss_hot](dline-range-and-ratio.md) | dstage, dlbias | bands |
 | [Sharpened stage lost the band overlap when hot](dstage-sharpener-band-overlap.md) | dstage, dlbias | bands |
 | [Bands bench read the tap spacing far outside its two runs](bands-lock-extrapolation.md) | bands bench | bands |
+| [Sharp tap edges on a free time step](line-sharp-edges-time-step.md) | dstage, benches | taps, loop |
 | [Level references tried before the vdd and PTAT string](ibias-levels.md) | ibias | cp |
 | [Loop bench read D(v_mid) aliased and chose a wrong band](loop-dmid-aliasing.md) | loop bench | loop |
 | [Loop bench never forced the 8 ps step in its measuring window](loop-window-step.md) | loop bench | loop |
