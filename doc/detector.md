@@ -60,7 +60,8 @@ low for only 0.4T - 2 ns = 0.67 ns at 150 MHz, and the reset must still pull `nr
 enough to precharge both latches. With the drawn cell's wire loads the chain is three
 0.3/0.6 um inverters at L = 0.18 um, which sits between the two at ss_hot and sf_hot, the
 corners that bound it (doc/failures/pd-layout-reset-too-slow.md). The bench prints the shortest
-reset pulse it sees (`reset_low_min_ps`).
+reset pulse it sees (`reset_low_min_ps`). On the drawn cell the chain's lower bound is met most
+narrowly at ss_cold, 75 MHz (see "ss_cold on the drawn cell" below).
 
 Near a tie the set delay grows by the core's regeneration time constant for every factor of e
 in the offset, and without bound as the offset goes to zero. Below about 1 ps the assertion
@@ -236,11 +237,50 @@ worst passives).
 | ref rise / fall, 150 MHz (ps) | 1121 / 558 | 1197 / 783 | 1171 / 686 | 1176 / 741 |
 | ref rise / fall, 75 MHz (ps) | 2166 / 1116 | 2224 / 1455 | 2193 / 1277 | 2196 / 1401 |
 
-At ss_cold the assertion margin is negative from 2 ps down (-47 ps at 150 MHz and -83 ps at
-75 MHz), and the shortest pulse is 48.98 % of T, below the specification's 50 %. Every decision
-is still right and no pulse is lost or carried. Cold, slow silicon at low supply slows the
-core's regeneration while the assertion chain speeds up, and a longer chain is bounded by the
-60 % duty case at ss_hot. This miss is not mended.
+On that schematic the assertion margin at ss_cold is negative from 2 ps down (-47 ps at
+150 MHz and -83 ps at 75 MHz), and the shortest pulse is 48.98 % of T. Cold, slow silicon at low
+supply slows the core's regeneration while the assertion chain speeds up.
+
+### ss_cold on the drawn cell
+The detector's own configuration (signoff/pd.toml) runs the pd bench at ss_cold as a sixth
+corner, with rows on the assertion and release margins and the shortest pulse beside its
+decision offset rows. The figures below come from one `signoff run signoff/pd.toml` of commit
+1d5d51f, whose detector is that of commit e8223ee (drawn cell, extracted, with the drawn delay
+stage and bias cells as drive). The ss_cold column is read from the sweep's per-cycle lines,
+because the bench printed no figure there (see below).
+
+| figure | tt | ss_hot | ff_cold | sf_hot | fs_hot | ss_cold |
+|---|---|---|---|---|---|---|
+| wrong decisions, 2-2000 ps | 0 | 0 | 0 | 0 | 0 | 0 |
+| shortest pulse (% of T) | 51.76 | 52.38 | 51.23 | 51.67 | 52.30 | 50.56 |
+| longest pulse (% of T) | 84.22 | 84.37 | 83.53 | 83.43 | 84.87 | not printed |
+| release margin (ps) | 58.3 | 83.4 | 40.3 | 59.0 | 66.7 | 84.0 |
+| assertion margin, 150 MHz 50 % (ps) | 158.5 | 158.3 | 155.5 | 119.0 | 194.0 | 68.2 |
+| assertion margin, 75 MHz 50 % (ps) | 181.1 | 123.3 | 186.9 | 54.6 | 221.2 | 34.8 |
+| lost resets | 0 | 0 | 0 | 0 | 0 | 0 |
+| pulses on both outputs, lost or carried, 0.1-1 ps | 0 | 0 | 0 | 0 | 0 | 0 |
+| release margin, 0.1-1 ps (ps) | 196.6 | 304 | 126 | 212.3 | 222.3 | not printed |
+| assertion margin, 0.1-1 ps (ps) | -13.8 | -21 | 66.2 | -71 | 66.6 | not printed |
+| decision offset, 6 values (ps) | -0.2335 to -0.2 | -0.33 to -0.298 | -0.1655 to -0.11 | -0.275 to -0.223 | -0.255 to -0.215 | 3 of 6 searches stop |
+| shortest reset (ps) | 320 | 254 | 391 | 368 | 267 | 300 |
+| power (uW) | 69.2 | 61.3 | 80.1 | 63.7 | 64.0 | not printed |
+
+Every row is met at the five standard corners. At ss_cold every sweep figure meets its row,
+the assertion margin only by 4.8 ps (75 MHz, -1.9 ps), and the shortest pulse is 50.56 % of T.
+The same sweep under the system configuration's drive (`signoff sim signoff/megdel.toml pd
+--corner ss_hot --at temp=-40`, commit e8223ee) gives 44.2 ps, 54.6 ps at 150 MHz and 50.02 %
+of T. The drawn cell meets these rows where the schematic did not, because its wire loads
+slowed the chain more than the core, but the chain still speeds up at cold while the tie's set
+slows down. A replica of the core's regeneration in place of the chain was drawn and dropped:
+it delays the reset at every offset, so at ss_cold it carried a pulse at 60 % duty with a 2 ns
+offset, and its devices and tracks loaded rb, db, da and nr enough to cut the sf_hot margin
+(doc/failures/pd-ss-cold-assert.md).
+
+At ss_cold the three 150 MHz bisections stop with no single decision at the later rise plus
+T/4: within a few hundredths of a picosecond of the flip point the core's set comes after the
+read. The bench then prints no figure, so every row of signoff/pd.toml fails at ss_cold and
+the configuration does not sign off (doc/failures/pd-ss-cold-tie-unresolved.md). Both misses
+need more overdrive in the core at its metastable point.
 
 ## Mismatch
 The bench was run with the kit's mismatch models at tt, 16 samples, on commit 47e55a1 and the

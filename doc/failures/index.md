@@ -83,6 +83,7 @@ pending list (signoff/pending).
 | [The drawn detector's reset comes too late at 150 MHz](pd-layout-reset-too-slow.md) | pd layout | pd (signoff/pd.toml) |
 | [The drawn detector's outputs rose after the decision was read at ss_hot](pd-layout-outputs-late.md) | pd layout | pd (signoff/pd.toml) |
 | [The drawn detector leaves a near tie undecided at ss_hot](pd-layout-tie-unresolved-ss-hot.md) | pd layout | pd (signoff/pd.toml) |
+| [Near tie undecided within T/4 at ss_cold](pd-ss-cold-tie-unresolved.md) | pd layout | pd (signoff/pd.toml) |
 | [The two-row-pair detector layout coupled rb and db to nr](pd-layout-rb-nr-coupling.md) | pd layout | signoff extract (signoff/pd.toml) |
 | [The step at ff_cold alternates with the drawn detector](loop-step-alternating-ff-cold.md) | loop | loop (step part, ff_cold) |
 | [The pd bench lost its bisection count after the first analysis](pd-bench-bisection-count-lost.md) | pd bench | pd (signoff/pd.toml) |
