@@ -209,13 +209,14 @@ while pass < 2
 
   * clocked run: stop after each cycle's tap8 edge, read D, and move vctrl by secant steps on the
   * settled D that three cycles two apart extrapolate to
-  * The bias lines settle over about 15 cycles from the operating point and over 6 to 8 cycles
-  * after a step of vctrl, so D is never read straight after a change, and the last reading must
-  * also have settled within 0.05 ps a cycle.
+  * The bias lines settle over about 15 cycles from the operating point and over 8 to 10 cycles
+  * after a step of vctrl, so D is never read straight after a change. The last two readings
+  * must both be within 0.2 ps, and D must have settled within 0.05 ps a cycle over two cycles,
+  * because the clk_ctl divider on tap2 alternates the line's D by a few hundredths of a ps.
   let d = tp/2 - 1e-9
   alter @vin[pulse] = [ 0 $&vv 1n 1n 1n $&d $&tp ]
   alter vc dc = $&vn
-  let tmax = 72*tp
+  let tmax = 84*tp
   let ncyc = 10
   let nc = 0
   let nit = 0
@@ -239,7 +240,7 @@ while pass < 2
       let n = n + 1
     end
     let err = dcyc[ncyc]
-    let drift = dcyc[ncyc] - dcyc[ncyc-1]
+    let drift = (dcyc[ncyc] - dcyc[ncyc-2])/2
     let g1 = dcyc[ncyc-2] - dcyc[ncyc-4]
     let g2 = dcyc[ncyc] - dcyc[ncyc-2]
     let dinf = err
@@ -247,7 +248,7 @@ while pass < 2
       let dinf = err + g2*g2/(g1 - g2)
     end
     echo "taps: cycle $&ncyc vctrl $&vn V D - T $&err ps, settling to $&dinf ps"
-    if (abs(err) < 0.2) & (abs(drift) < 0.05)
+    if (abs(err) < 0.2) & (abs(dcyc[ncyc-1]) < 0.2) & (abs(drift) < 0.05)
       let done = 1
       break
     end
@@ -260,10 +261,10 @@ while pass < 2
     else
       let elist[nit] = dinf
       if nit > 0
-        * take the secant only from two readings that differ by more than 1 ps, with the sign
+        * take the secant only from two readings that differ by more than 3 ps, with the sign
         * of a line that is faster at higher vctrl, and keep the last slope otherwise
         let ds = elist[nit] - elist[nit-1]
-        if (abs(ds) > 1) & (ds*(vlist[nit] - vlist[nit-1]) < 0)
+        if (abs(ds) > 3) & (ds*(vlist[nit] - vlist[nit-1]) < 0)
           let slope = ds*1e-12/(vlist[nit] - vlist[nit-1])
         end
       end
@@ -276,14 +277,14 @@ while pass < 2
       let vlist[nit] = vn
       let nextra = 0
       alter vc dc = $&vn
-      let wait = 6
+      let wait = 8
       if abs(dinf) > 3
-        let wait = 8
+        let wait = 10
       end
       let nc = ncyc
       let ncyc = ncyc + wait
     end
-    if ncyc > 62
+    if ncyc > 80
       break
     end
     let tstop = ncyc*tp + 4e-9
