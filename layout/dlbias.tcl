@@ -32,9 +32,9 @@ set tracks {vctrl 0 vcn 1 s0 2 s1 3 pa 4 vcp 5}
 set edge_ports {vctrl left s0 left s1 left vcn right vcp right}
 
 # Resistor block
-# R1 (47 um) and R0 (300 um) as straight pieces, R0 in 15 of 20 um
+# R1 (47 um) and R0 (600 um) as straight pieces, R0 in 30 of 20 um
 set r1_lengths {20 20 7}
-set r0_lengths [lrepeat 15 20]
+set r0_lengths [lrepeat 30 20]
 set resistor_pitch 1.2
 set block_margin 1.0
 set resistor_count [expr {[llength $r1_lengths] + [llength $r0_lengths]}]

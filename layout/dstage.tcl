@@ -7,41 +7,48 @@ set cell_name dstage
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Columns, input to output
-# Each inverter's band capacitors follow it, and the bit inverters sit between the two groups
-# so the nb tracks reach both. The capacitors' m is drawn as separate devices.
+# Each starved inverter's band capacitors follow it, ahead of its sharpener, and the bit
+# inverters sit between the two groups so the nb tracks reach both. The capacitors' m is drawn
+# as separate devices.
 set columns {
-    {{XMPS1 15   0.52 vdd vcp sp1} {XMNS1 7.5 0.52 vss vcn sn1}}
-    {{XMPI1 14   0.13 sp1 in  mid} {XMNI1 9   0.2  sn1 in  mid}}
-    {{XC0m  1.25 3    mid nb0 mid} {}}
-    {{XC1m  1.25 3    mid nb1 mid} {}}
-    {{XC1m  1.25 3    mid nb1 mid} {}}
-    {{XC2m  1.25 3    mid nb2 mid} {}}
-    {{XC2m  1.25 3    mid nb2 mid} {}}
-    {{XC2m  1.25 3    mid nb2 mid} {}}
-    {{XC2m  1.25 3    mid nb2 mid} {}}
-    {{XBP0  1    0.13 vdd b0  nb0} {XBN0  2   0.13 vss b0  nb0}}
-    {{XBP1  1    0.13 vdd b1  nb1} {XBN1  2   0.13 vss b1  nb1}}
-    {{XBP2  1    0.13 vdd b2  nb2} {XBN2  2   0.13 vss b2  nb2}}
-    {{XMPS2 15   0.52 vdd vcp sp2} {XMNS2 7.5 0.52 vss vcn sn2}}
-    {{XMPI2 14   0.13 sp2 mid out} {XMNI2 9   0.2  sn2 mid out}}
-    {{XC0t  1.25 3    out nb0 out} {}}
-    {{XC1t  1.25 3    out nb1 out} {}}
-    {{XC1t  1.25 3    out nb1 out} {}}
-    {{XC2t  1.25 3    out nb2 out} {}}
-    {{XC2t  1.25 3    out nb2 out} {}}
-    {{XC2t  1.25 3    out nb2 out} {}}
-    {{XC2t  1.25 3    out nb2 out} {}}
+    {{XMPS1 5.6 0.52 vdd vcp sp1} {XMNS1 2.8 0.52 vss vcn sn1}}
+    {{XMPI1 2.4 0.13 sp1 in  m1}  {XMNI1 1.2 0.13 sn1 in  m1}}
+    {{XC0a  0.8 1.5  m1  nb0 m1}  {}}
+    {{XC1a  0.8 1.5  m1  nb1 m1}  {}}
+    {{XC1a  0.8 1.5  m1  nb1 m1}  {}}
+    {{XC2a  0.8 1.5  m1  nb2 m1}  {}}
+    {{XC2a  0.8 1.5  m1  nb2 m1}  {}}
+    {{XC2a  0.8 1.5  m1  nb2 m1}  {}}
+    {{XC2a  0.8 1.5  m1  nb2 m1}  {}}
+    {{XMF1P 3   0.13 vdd m1  a1}  {XMF1N 1.2 0.13 vss m1  a1}}
+    {{XMF2P 8.5 0.13 vdd a1  a2}  {XMF2N 3   0.13 vss a1  a2}}
+    {{XBP0  1   0.13 vdd b0  nb0} {XBN0  2   0.13 vss b0  nb0}}
+    {{XBP1  1   0.13 vdd b1  nb1} {XBN1  2   0.13 vss b1  nb1}}
+    {{XBP2  1   0.13 vdd b2  nb2} {XBN2  2   0.13 vss b2  nb2}}
+    {{XMPS2 5.6 0.52 vdd vcp sp2} {XMNS2 2.8 0.52 vss vcn sn2}}
+    {{XMPI2 2.4 0.13 sp2 a2  m2}  {XMNI2 1.2 0.13 sn2 a2  m2}}
+    {{XC0b  0.8 1.5  m2  nb0 m2}  {}}
+    {{XC1b  0.8 1.5  m2  nb1 m2}  {}}
+    {{XC1b  0.8 1.5  m2  nb1 m2}  {}}
+    {{XC2b  0.8 1.5  m2  nb2 m2}  {}}
+    {{XC2b  0.8 1.5  m2  nb2 m2}  {}}
+    {{XC2b  0.8 1.5  m2  nb2 m2}  {}}
+    {{XC2b  0.8 1.5  m2  nb2 m2}  {}}
+    {{XMF3P 3   0.13 vdd m2  a3}  {XMF3N 1.2 0.13 vss m2  a3}}
+    {{XMF4P 8.5 0.13 vdd a3  out} {XMF4N 3   0.13 vss a3  out}}
 }
 
 # Tracks, bottom up
-# vcn must lie below vcp, since both gate stubs of a starving column share its position.
-set tracks {vcn 0 in 1 b0 1 b1 1 b2 1 mid 2 out 3 nb0 4 nb1 5 nb2 6 vcp 7}
+# vcn must lie below vcp, since both gate stubs of a starving column share its position. The
+# ramp nodes m1 and m2 share a track whose neighbours (in and out, a1 and a3) are short, so
+# little of the ramps' wiring runs beside another net.
+set tracks {vcn 0 b0 1 b1 1 b2 1 in 2 out 2 m1 3 a2 3 m2 3 a1 4 a3 4 nb0 5 nb1 6 nb2 7 vcp 8}
 set edge_ports {in left out right vcn left vcp left b0 here b1 here b2 here}
 
 load $build_cell
 set pair [row_pair $columns $tracks $edge_ports]
-if {[dict get $pair placed] != 28} {
-    fail "placed [dict get $pair placed] devices, expected 28"
+if {[dict get $pair placed] != 36} {
+    fail "placed [dict get $pair placed] devices, expected 36"
 }
 label_pair_ports $pair {in out vcn vcp b0 b1 b2 vdd vss} $edge_ports
 
