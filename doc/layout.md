@@ -158,6 +158,8 @@ Each has its own script, `layout/<cell>.tcl`, which writes `layout/<cell>.mag`.
 
 ![dstage layout](plots/dstage_layout.png)
 
+The picture is drawn from the GDS of `signoff extract signoff/pd.toml dstage` on commit 1802673.
+
 The four cells share one floorplan, a single row pair drawn by the procedure `row_pair` in
 `layout/common.tcl`. NMOS stand on a vss rail at the bottom and PMOS hang from a vdd rail at the
 top, each with its poly contact towards the channel between the rows. A script gives a column
@@ -172,14 +174,17 @@ neighbours share their supply contacts.
 | cell | devices drawn | size (um) | area_um2 |
 |---|---|---|---|
 | tload | 2 MOS | 3.03 x 8.97 | 27.2 |
-| dstage | 28 MOS (the band capacitors' m drawn out) | 68.82 x 30.49 | 2098.3 |
-| dlbias | 27 MOS, 18 rppd pieces | 64.86 x 25.65 | 1663.7 |
+| dstage | 36 MOS (the band capacitors' m drawn out) | 54.22 x 18.41 | 998.2 |
+| dlbias | 27 MOS, 33 rppd pieces | 82.86 x 25.65 | 2125.4 |
 | ibias | 45 MOS, 48 rppd pieces, 1 cap_cmim | 212.77 x 19.75 | 4202.2 |
 
 The height includes 0.15 um of n-well past the vdd rail, which the well tie needs (NW.e). The
-dstage columns run from the input to the output: the first inverter and its seven band
-capacitors on mid, the three bit inverters, then the second inverter and its capacitors on
-out. Every size is the schematic's, and no generator rounded one.
+dstage columns run from the input to the output: starved inverter 1 and its seven band
+capacitors on m1, sharpeners 1 and 2, the three bit inverters, then starved inverter 2, its
+seven band capacitors on m2, sharpener 3 and the tap driver. The bit inverters sit between the
+two capacitor groups, so the nb tracks reach both. The ramp nodes m1 and m2 share one channel
+track, and the tracks beside it carry only the short nets in, out, a1 and a3. Every size is the
+schematic's, and no generator rounded one.
 
 ### Resistors
 The rppd resistors stand as straight pieces of w = 0.5 um in a block at the left edge of
@@ -195,7 +200,7 @@ gives the drawn resistors against the schematic's:
 | resistor | schematic | pieces (um) | schematic (kOhm) | drawn (kOhm) | difference |
 |---|---|---|---|---|---|
 | dlbias XR1 | l = 47 | 20, 20, 7 | 24.01 | 24.29 | +1.17 % |
-| dlbias XR0 | l = 300 | 15 x 20 | 152.48 | 154.44 | +1.29 % |
+| dlbias XR0 | l = 600 | 30 x 20 | 304.83 | 308.89 | +1.33 % |
 | ibias Xrr | l = 62.5, b = 4 | 20 x 15.625 | 160.31 | 161.49 | +0.74 % |
 | ibias Xrp | l = 30, b = 4 | 10 x 15 | 77.79 | 77.57 | -0.28 % |
 | ibias Xrt | l = 52.76, b = 1 | 8 x 13.19 | 54.09 | 54.70 | +1.13 % |
@@ -214,32 +219,40 @@ bottom plate reaches the vss rail through a via stack, and its top plate reaches
 through TopVia1 and a metal4 drop.
 
 ### Checks
-`signoff run signoff/pd.toml --only drc,lvs,pex` on commit e763c34 found no violation in the
-kit's KLayout deck in any of the five cells and matched every device and port. LVS needs no
-ideal element in a drawn cell, so the 2 fF wire load estimate was taken out of
-`analog/tload.sp`. signoff/megdel.toml gives tload its layout too, so every bench of the loop
+`signoff run signoff/pd.toml` on commit 1802673 ended SIGNOFF PASS. It found no violation in
+the kit's KLayout deck in any of the five cells and matched every device and port (the 36
+devices drawn in dstage merge into the schematic's 28), and each script's own Magic DRC count
+is 0. LVS needs no ideal element in a drawn cell, so the 2 fF wire load estimate was taken out
+of `analog/tload.sp`. signoff/megdel.toml gives tload its layout too, so every bench of the loop
 simulates the extracted tap load (0.85 fF on its output, 1.17 fF on its input). The delay stage,
 its bias and the bias levels are drawn for the detector's configuration only, and the loop still
 simulates their schematics.
 
 ### Extracted capacitance of the delay stage
 The table gives, for each dstage net, the sum of every capacitor on it in the netlist of
-`signoff extract signoff/pd.toml dstage` (commit e763c34), and the part to the supplies.
+`signoff extract signoff/pd.toml dstage` (commit 1802673), and the part to the supplies. The
+transistors' own junction and gate capacitances are in their models and not in this sum.
 
 | net | total (fF) | to supplies (fF) | largest neighbours (fF) |
 |---|---|---|---|
-| in | 2.36 | 0.75 | vcn 0.72, mid 0.58 |
-| mid | 15.08 | 3.51 | nb0 2.59, vcn 2.11, sp1 2.05 |
-| out | 10.57 | 3.61 | sp2 2.05, nb2 1.55 |
-| vcn | 6.53 | 2.68 | mid 2.11 |
-| vcp | 10.09 | 3.51 | nb2 4.49 |
-| nb0, nb1, nb2 | 14.77, 22.24, 24.90 | 3.07, 5.09, 9.95 | each other, 6.9 to 7.0 |
+| in | 1.44 | 0.50 | m1 0.52, vcn 0.26 |
+| m1 | 8.01 | 2.22 | nb0 1.53, a1 0.92, vcn 0.78 |
+| a1 | 3.90 | 1.50 | a2 0.95, m1 0.92 |
+| a2 | 5.90 | 2.87 | a1 0.95, nb0 0.60, m2 0.56 |
+| m2 | 6.94 | 2.79 | nb2 1.15, a3 0.92, nb1 0.64 |
+| a3 | 3.46 | 1.59 | out 0.95, m2 0.92 |
+| out | 3.43 | 2.48 | a3 0.95 |
+| vcn | 4.05 | 1.89 | m1 0.78 |
+| vcp | 7.47 | 2.09 | nb2 3.96 |
+| nb0, nb1, nb2 | 11.89, 17.19, 18.27 | 1.93, 2.90, 5.44 | each other, 5.7 to 5.8 |
 
-A tap is one stage's out and the next stage's in, 12.9 fF inside the two cells. The line's
+A tap is one stage's out and the next stage's in, 4.9 fF inside the two cells. The line's
 schematic (`analog/dline.sp`) puts 12 fF on each tap, which was also meant to cover the wires
 between the stages and to the tap inputs (1.17 fF on the input of each extracted tload). The
-schematic has no estimate on mid, which carries 15.1 fF, mostly from its track across the seven
-band capacitors. The nb nets are static, so their coupling to each other does not matter.
+schematic has no estimate on the nodes inside the stage, and the loop simulates the schematic.
+m1 carries 1.1 fF more than m2, because the vcn track (0.78 fF) and more of the nb0 track
+(1.53 fF against 0.37 fF) run beside its wiring. The nb nets are static, so their coupling to
+each other does not matter.
 
 ### Bench on the drawn cells
 `signoff sim signoff/pd.toml pd --corner tt` on commit e763c34 ran the pd bench with every cell
@@ -259,6 +272,26 @@ drawn.
 
 The run took 9.3 CPU-minutes on a machine loaded with other runs. The other corners were not
 run.
+
+`signoff run signoff/pd.toml` on commit 1802673 ran the same bench at every corner on the
+delay stage and the line bias of the third design review (DR22, DR23), every cell extracted:
+
+| figure | tt | ss_hot | sf_hot | fs_hot | ff_cold |
+|---|---|---|---|---|---|
+| wrong_decisions | 0 | 0 | 0 | 0 | 0 |
+| decision_offset_ps (six values) | -0.241 to -0.215 | -0.37 to -0.3155 | -0.26 to -0.2335 | -0.26 to -0.2275 | -0.165 to -0.151 |
+| width_min_pct, width_max_pct | 51.80, 84.55 | 52.08, 86.20 | 51.80, 84.51 | 52.33, 85.60 | 51.57, 83.48 |
+| reset_release_margin_ps | 58.5 | 85.3 | 57.6 | 66.6 | 41.1 |
+| reset_assert_margin_ps | 188.9 | 217.5 | 207.0 | 212.0 | 156.0 |
+| lost_resets | 0 | 4 | 0 | 0 | 0 |
+| small_reset_assert_margin_ps | 17.2 | 73.9 | 73.7 | 73.1 | 66.3 |
+| reset_low_min_ps | 295.4 | 823.3 | 294.7 | 211.2 | 394.5 |
+| power_uw | 68.2 | 61.1 | 62.5 | 62.8 | 76.3 |
+
+Every row of signoff/pd.toml is met. The four lost resets at ss_hot, at 150 MHz, 60 % duty and
+offsets of 1 and 2 ns, break the row pd_reset_kept of signoff/megdel.toml, and the bench on the
+schematic fixtures of the same commit loses the same four cycles (see the failure note
+"Detector reset lost at ss_hot behind the starved-ramp delay stage").
 
 ## Rebuilding
 `make layout` runs every cell's script in Magic in batch, rewrites `layout/*.mag`, and builds

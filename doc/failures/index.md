@@ -44,6 +44,7 @@ pending list (signoff/pending).
 | [pd bench: decision offset read in the first cycle was blind to the duty](pd-bisection-first-cycle.md) | pd bench | pd |
 | [Sampler outputs glitched after clk_ctl's rise at fs_hot](tsamp-output-glitch.md) | tsamp | cells |
 | [pd bench above its cost budget](pd-simulation-cost.md) | pd bench | pd |
+| [Detector reset lost at ss_hot behind the starved-ramp delay stage](pd-reset-lost-starved-stage-ss-hot.md) | pd, dstage | pd |
 | [Whole transistor loop too slow for five corners in CI](loop-simulation-cost.md) | whole core | loop |
 | [Samplers' bench found no operating point at ss, -40 C](cells-operating-point-cold.md) | tsamp, cells bench | cells |
 | [Clock-loss timer lengthened by discharge leakage at 125 C](cklos-discharge-leakage.md) | cklos | cells |
