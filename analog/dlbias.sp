@@ -5,7 +5,7 @@
 XM1 pa vctrl s1 vss sg13_lv_nmos w=4u l=0.52u
 XR1 s1 vss vss rppd w=0.5u l=47u                   ; about 24 kOhm
 XM0 pa vdd s0 vss sg13_lv_nmos w=1u l=0.52u        ; keeps the line running for any vctrl (DR6)
-XR0 s0 vss vss rppd w=0.5u l=600u                  ; About 312 kOhm, so that vctrl sets most of the current between v_slow and v_mid when hot (band overlap).
+XR0 s0 vss vss rppd w=0.5u l=600u                  ; About 305 kOhm, so that vctrl sets most of the current between v_slow and v_mid when hot (band overlap).
 XMPA pa pa vdd vdd sg13_lv_pmos w=8u l=0.52u       ; low overdrive keeps XM1 saturated up to 0.8 V at 1.14 V
 
 * vcn and vcp diodes at five times the branch current

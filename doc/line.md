@@ -7,20 +7,34 @@ code, so the nine taps see one driver, one edge and one load (DR3). Each tap als
 standard tap inputs, real ones in the core or tload elsewhere, and 12 fF of estimated wire.
 
 ## Stage
-A stage (dstage) is a current-starved inverter pair, so the tap is not inverted. The starving
-devices (PMOS 15/0.52 um, NMOS 7.5/0.52 um) take their gates from vcp and vcn. Their length is
-kept at 0.52 um because the current mismatch of a starving device falls with L at a given
-current, not with W (DR9). The inverter devices are several times stronger than the starving
-ones, so the stage is lightly starved. The NMOS inverter has 1.8 um2 of gate because its
-threshold sets where the next stage switches on a slow ramp.
+A stage (dstage) is six inverters in a row, so the tap is not inverted. The first and fourth are
+current-starved (starving devices PMOS 5.6/0.52 um on vcp, NMOS 2.8/0.52 um on vcn) and drive
+the inner nodes m1 and m2, which carry the band capacitors. Each starved ramp is cut by an
+unstarved sharpener (1.2/3 um at 0.13 um), and an unstarved inverter (3/8.5 um) follows each
+sharpener: the second drives the next starved inverter, and the last one drives the tap. The
+tap's edge is therefore sharp (about 6 mV/ps at VDD/2), whatever the band and vctrl, and the
+threshold mismatch of the inputs that a tap drives moves their crossing by well under a
+picosecond (DR22).
 
-The band is a binary set of PMOS capacitors (1.25/3 um units, 1, 2 and 4 units for b0, b1 and
-b2) on both inner nodes, mid and out. Each unit has its source and drain on the node, its well
-on vdd and its gate on a local bit line nb. The stage makes nb from its band bit with its own
-small inverter on the line's supply, so the charge that the capacitors move returns inside the
-stage (DR11). A bit at 1 pulls nb low, and the channel then inverts whenever the node is above
-the PMOS threshold. A bit at 0 leaves only overlap and junction capacitance, which grow with W
-and not with W L, hence the long and narrow unit. The two nodes switch in opposite directions on
+A rising tap edge passes one NMOS-starved ramp (m1 falls) and one PMOS-starved ramp (m2 rises),
+and a falling edge passes the same two ramps the other way round. Both edges therefore take the
+same time whatever the ratio of the NMOS and PMOS currents and whatever the sharpeners'
+threshold, as long as m1 and m2 match. The second inverter is as large as the tap driver, so that
+the two sharpeners see one load and cut their ramps at one level. The tap driver's P/N ratio sets
+the small remainder (a few picoseconds a stage at tt), so every tap keeps the reference's duty
+within about 1.5 % in the locked loop (DR23).
+
+The starving devices keep L = 0.52 um because the current mismatch of a starving device falls
+with L at a given current (DR9). The unstarved inverters add a fixed delay of about 300 ps a
+stage, which vctrl does not move, so the always-on branch of dlbias was halved to keep the band
+overlap when hot (failure note "Sharpened stage lost the band overlap when hot").
+
+The band is a binary set of PMOS capacitors (0.8/1.5 um units, 1, 2 and 4 units for b0, b1 and
+b2) on m1 and on m2. Each unit has its source and drain on the node, its well on vdd and its gate
+on a local bit line nb. The stage makes nb from its band bit with its own small inverter on the
+line's supply, so the charge that the capacitors move returns inside the stage (DR11). A bit at
+1 pulls nb low, and the channel then inverts whenever the node is above the PMOS threshold. A bit
+at 0 leaves only overlap and junction capacitance. m1 and m2 switch in opposite directions on
 every edge, so the tap's rising and falling edges carry the same band charge.
 
 Band b (b2 b1 b0 binary) switches b units onto each node, so band 0 is the fastest and band 7
@@ -29,7 +43,7 @@ the bits directly, and its output cell only charges the gates of ten small inver
 
 ## Bias
 dlbias turns vctrl into a current (XM1 with about 24 kOhm of rppd in its source) and adds an
-always-on branch (about 156 kOhm), so the line keeps running for any vctrl down to 0 V (DR6).
+always-on branch (about 305 kOhm), so the line keeps running for any vctrl down to 0 V (DR6).
 The sum is mirrored into the vcn diode and from there into the vcp diode. The diodes and their
 branches run at five times the V-to-I current, and each line has about 2.5 pF of MOS
 decoupling to its own rail. With the stages' gates the lines settle in about 10 to 16 ns,
