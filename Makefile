@@ -8,7 +8,7 @@ RUN_VALUES = build/signoff/megdel/spec/values.csv build/signoff/pd/spec/values.c
 # SCHEMATIC_VALUES: values.csv of pd bench runs on the schematic, named by SCHEMATIC_RUN
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
-.PHONY: help setup loop loop-window loop-disturb test rtl flow pd $(BENCHES) taps-pd taps-duty behavioural results datasheet clean layout pd-layout
+.PHONY: help setup loop loop-window loop-disturb test rtl flow pd $(BENCHES) taps-pd taps-duty behavioural results datasheet clean layout pd-layout tuning
 
 # Drawn cells, and those whose GDS needs EXTBlock added over their rppd resistors
 LAYOUT_CELLS = pd tload dstage dlbias ibias
@@ -28,6 +28,7 @@ help:
 	@echo "  make layout       draw every cell in Magic (layout/*.mag) and build the GDS of those with resistors (build/gds)"
 	@echo "  make pd-layout    draw the detector alone (layout/pd.mag)"
 	@echo "  make bands        delay-line band bench at tt"
+	@echo "  make tuning      the line's tuning curves, twelve points a band at tt, plotted under build/plots"
 	@echo "  make cp           pump and bias bench at tt"
 	@echo "  make cells        combiner, samplers, dividers, mux, buffer and clock-loss bench at tt"
 	@echo "  make model        block measurements and the loop model at tt"
@@ -72,6 +73,13 @@ rtl:
 
 flow:
 	$(PYTHON) flow/run.py
+
+# The tuning curves at tt, plotted under build/ so a run never replaces the committed plot
+tuning: setup
+	$(SIM) tuning --corner tt --out build/tuning
+	mkdir -p build/plots
+	$(PYTHON) benches/plot_bands.py build/tuning/spec/tuning/tt/run.log build/plots/tuning_tt.png "Megdel line tuning curves, tt"
+	@echo "tuning: plot in build/plots/tuning_tt.png"
 
 $(BENCHES):
 	$(SIM) $@ --corner tt
