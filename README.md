@@ -113,16 +113,16 @@ its row.
 
 ![lock transient](doc/plots/lock_transient_tt.png)
 
-The settling part at tt from the loop bench of commit d899cea (written by benches/plot_lock.py
-from the part's settle.raw). The logic releases the pump from v_mid in the band the search's rule gives, the gear
+The settling part at tt from the loop bench's settling and output parts run at commit b09b5fe
+(written by benches/plot_lock.py from the part's settle.raw). The logic releases the pump from v_mid in the band the search's rule gives, the gear
 ladder steps down from 32 to 1 at each sign reversal the logic sees, and the lock flag rises.
 D - T is the line's delay error in every reference cycle, on a scale that is linear within 20 ps.
 
 ![tuning curves](doc/plots/tuning_tt.png)
 
-The line's delay at the ends and middle of the vctrl window for each band, tt at 27 C (bands
-bench, commit d50bc29, written by benches/plot_bands.py from the run's log). The search keeps the
-slowest band whose delay at v_mid (0.63 V) is below T.
+The line's delay at twelve control voltages from 0.30 to 0.85 V in each band, tt at 27 C (tuning
+bench, `make tuning`, commit 308c8dc, written by benches/plot_bands.py from the run's log). The
+search keeps the slowest band whose delay at v_mid (0.63 V) is below T.
 
 ## The drawn detector
 The phase detector is the one drawn block of the loop (doc/layout.md). layout/pd.tcl places the kit's own
