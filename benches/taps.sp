@@ -225,8 +225,8 @@ while pass < 2
   let vlist[0] = vn
   let tstop = ncyc*tp + 4e-9
   stop when time > $&tstop
-* cap the step at T/200: the sharp tap edges wander by picoseconds on a free step
-  tran 50p $&tmax 0 33p
+* cap the step at 20 ps: near D = T the sharp tap edges jump by picoseconds on coarser steps
+  tran 50p $&tmax 0 20p
   while nit < 8
     let n = nc + 1
     while n <= ncyc

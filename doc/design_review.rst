@@ -388,3 +388,68 @@ Review of the first loop and the next stages (DR10 to DR21)
        100 ps, the model is back within 20 ps after at most 50 cycles with no lock drop at
        every corner (model bench). The transistor loop at tt took 28 and 37 cycles with lock
        held (loop bench, disturbance part, commit 5d122fc).
+
+Review of the built loop (DR22 to DR25, DR29)
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 8 22 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR22 detector offset under mismatch set by the slow tap edge
+     - tt, 30 samples. The drawn detector's decision offset reaches 32.7 ps at 75 MHz (sigma
+       11.9 ps) behind tap edges of 0.41 mV/ps at VDD/2.
+     - high
+     - The stage's inner nodes carry the starved ramps and the band, and unstarved sharpeners
+       and a tap driver give every tap a sharp edge.
+     - bands bench, tap_slope_75_mv_ps (row tap_edge_slope, at least 1.1 mV/ps, every corner
+       and both temperatures). make taps-pd, decision offset over 30 samples at 75 and 150 MHz
+       (outside CI).
+     - partly answered. The tap edge rises at 5.5 to 7.4 mV/ps at VDD/2 at 75 MHz at every
+       corner and both temperatures (bands bench, commits 0a30cdc and 24db7d6). The detector's
+       offset over 30 samples: TAPS_PD_STATUS
+   * - DR23 the line shrinks each tap's high time, and the combiner turns it into jitter
+     - ss_hot, locked at 150 MHz. Tap duty falls from 47.5 % at tap0 to 33.5 % at tap7, and the
+       combiner's odd-tap falling edges give about 30 ps of branch-to-branch delay.
+     - high
+     - Each stage passes one NMOS-starved and one PMOS-starved ramp on either edge, so rise and
+       fall delays match. The combiner times every output edge from a tap's rising edge (window
+       gates with the starting device at the gate output). The cells bench drives the output
+       path with the locked line's own taps.
+     - loop bench, tap_duty_min_pct and tap_duty_max_pct (rows tap_duty_low and tap_duty_high,
+       every tap, every corner), dj_pp_ps (rows dj and dj_own). cells bench,
+       comb_fall_sensitivity_ps (row comb_fall_sensitivity), comb_skew_ps and the duty rows.
+     - DR23_STATUS
+   * - DR24 output figures from a loop that is not locked
+     - tt and ss_hot. The output part starts the whole core from a lock point found on a core
+       with other tap loads, and reads DJ, duty and power 5.5 and 12.5 ps off lock.
+     - high
+     - The settling and step parts keep the combiner itself and drop only what its output
+       drives. The output figures are printed only from a window in which the same run holds
+       lock, and the bench fails otherwise.
+     - loop bench, output_locked and output_lock_flag, and its unit tests (an unlocked window
+       refuses the output figures).
+     - DR24_STATUS
+   * - DR25 stage 0 short
+     - Locked, every corner. The stage from tap0 to tap1 is 8.5 ps (tt) short of T/8.
+     - medium
+     - The tap driver is unstarved, so tap0's heavier load and the bias-line kicks of the
+       replica and stage 8 move tap0's edge by little.
+     - loop bench, tap_sys_pct (row dr3_tap_spacing_systematic at tt, printed at every corner).
+       bands bench, tap_sys_150_pct and tap_sys_75_pct.
+     - DR25_STATUS
+   * - DR29 the detector fails inside the range at ss_cold
+     - 1.14 V, -40 C, ss. The schematic's reset assertion margin is -47 ps (150 MHz) and -83 ps
+       (75 MHz), and the shortest pulse 48.98 % of T.
+     - medium
+     - An assertion delay that tracks the core's regeneration at cold, shown on the extracted
+       cell.
+     - signoff/pd.toml, corner ss_cold, rows pd_drawn_reset_assert, pd_drawn_reset_release and
+       pd_drawn_width_min on the drawn cell.
+     - DR29_STATUS

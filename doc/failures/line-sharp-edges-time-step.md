@@ -11,7 +11,10 @@ edge whose 10 to 90 % time is about 150 ps. Each edge then lands a few picosecon
 and differently in each cycle. The slow edges of the former stage hid this.
 
 **Fix:** Every transient that times the running line caps its step at 33 ps (T/200 at 150 MHz):
-the loop bench's parts, the start-up bench and the taps bench. The capped step still leaves a
+the loop bench's parts and the start-up bench. The taps bench, which must hold D = T within
+0.2 ps, caps it at 20 ps: on 33 ps steps, near D = T, D jumped by about 6 ps at a fixed vctrl
+in 5 of 10 mismatch samples (sample 7: 0.06 ps, then 6.0 ps two cycles later), and with 20 ps
+and 10 ps steps samples 3 and 7 converged, with the same spacing error within 0.01 %. The capped step still leaves a
 systematic error of about 14 ps in D against a 10 ps cap, the same in every cycle and every
 stage, which moves the lock point's vctrl by about 2 mV and no spacing or jitter figure.
 
