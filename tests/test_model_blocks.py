@@ -310,14 +310,47 @@ def test_window_sigma_ignores_slow_noise():
 def test_own_noise_selects_devices():
     f = np.array([1.0, 2.0])
     vectors = {"frequency": f, "onoise_spectrum": np.array([5.0, 5.0]),
-               "onoise_n.xs.xmps1.nsg13_lv_pmos": np.array([3.0, 3.0]),
-               "onoise_n.xs.xmps1.nsg13_lv_pmos_flicker": np.array([2.0, 2.0]),
-               "onoise_n.xs.xmni2.nsg13_lv_nmos": np.array([4.0, 4.0]),
+               "onoise_n.xs0.xmps1.nsg13_lv_pmos": np.array([3.0, 3.0]),
+               "onoise_n.xs0.xmps1.nsg13_lv_pmos_flicker": np.array([2.0, 2.0]),
+               "onoise_n.xs0.xc1a.nsg13_lv_pmos": np.array([4.0, 4.0]),
+               "onoise_n.xs0.xmni2.nsg13_lv_nmos": np.array([4.0, 4.0]),
+               "onoise_n.xs0.xmf4p.nsg13_lv_pmos": np.array([6.0, 6.0]),
+               "onoise_n.xs1.xmps1.nsg13_lv_pmos": np.array([7.0, 7.0]),
                "onoise_n.xbias.xm1.nsg13_lv_nmos": np.array([9.0, 9.0])}
-    assert blocks.own_noise(vectors, blocks.DRIVERS["mid"]) == pytest.approx([3.0, 3.0])
-    assert blocks.own_noise(vectors, blocks.DRIVERS["out"]) == pytest.approx([4.0, 4.0])
+
+    def of(node, copy="xs0"):
+        return ["%s.%s" % (copy, d) for d in blocks.DRIVERS[node]]
+    assert blocks.own_noise(vectors, of("m1")) == pytest.approx([5.0, 5.0])
+    assert blocks.own_noise(vectors, of("m2")) == pytest.approx([4.0, 4.0])
+    assert blocks.own_noise(vectors, of("out")) == pytest.approx([6.0, 6.0])
+    assert blocks.own_noise(vectors, of("m1", "xs1")) == pytest.approx([7.0, 7.0])
     with pytest.raises(spice.SimError):
-        blocks.own_noise({"onoise_n.xbias.xm1.nsg13_lv_nmos": f}, blocks.DRIVERS["mid"])
+        blocks.own_noise(vectors, of("a1"))
+    with pytest.raises(spice.SimError):
+        blocks.own_noise({"onoise_n.xbias.xm1.nsg13_lv_nmos": f}, of("m1"))
+
+
+def test_stage_nodes_and_drivers_cover_the_stage():
+    # every device of the stage drives exactly one node, except the bit inverters
+    root = os.path.join(HERE, "..", "analog", "dstage.sp")
+    devices = {line.split()[0].lower() + "." for line in open(root)
+               if line[:1] in "Xx" and not line.lower().startswith("xb")}
+    listed = [d for node in blocks.STAGE_NODES for d in blocks.DRIVERS[node]]
+    assert sorted(listed) == sorted(devices)
+    assert set(blocks.DRIVEN_BY) == set(blocks.STAGE_NODES) == set(blocks.DRIVERS)
+    assert [n for n, _ in blocks.STAGE_NEXT[:-1]] == list(blocks.STAGE_NODES[1:])
+
+
+def test_slope_at_an_instant():
+    t = np.arange(0, 2e-9, DT)
+    ramp = np.clip(VDD - (t - 0.5e-9) * 0.5e9, 0, VDD)
+    when = blocks.crossing(t, ramp, 0.7, rising=False)
+    assert when == pytest.approx(1.5e-9, abs=2e-12)
+    assert blocks.slope_at(t, ramp, when) == pytest.approx(0.5e9, rel=1e-3)
+    with pytest.raises(spice.SimError):
+        blocks.slope_at(t, ramp, 1e-12)
+    with pytest.raises(spice.SimError):
+        blocks.crossing(t, ramp, 0.7, rising=True)
 
 
 def test_read_noise_rejects_garbage(tmp_path):

@@ -119,6 +119,22 @@ def slew_at(t, x, level, rising=True):
     return abs(float((x[hi] - x[lo]) / (t[hi] - t[lo])))
 
 
+def crossing(t, x, level, rising=True):
+    """Time of the first crossing of LEVEL in the given direction."""
+    times = spice.edges(t, x, level, rising=rising)
+    if len(times) == 0:
+        raise spice.SimError("no %s crossing" % ("rising" if rising else "falling"))
+    return float(times[0])
+
+
+def slope_at(t, x, when, span=10e-12):
+    """|dV/dt| (V/s) of X at the instant WHEN, from the waveform SPAN either side of it."""
+    if not t[0] <= when - span and when + span <= t[-1]:
+        raise spice.SimError("no waveform around %.4g s for a slope" % when)
+    a, b = np.interp([when - span, when + span], t, x)
+    return abs(float(b - a)) / (2 * span)
+
+
 def paired_delays(t, a, b, level):
     """t(b, k) - t(a, k) for rising edges paired by count (the line drops and adds none)."""
     ra = spice.edges(t, a, level)
@@ -243,6 +259,19 @@ def line_body(c, vctrl, band):
 
 
 LINE_DECKS = 2
+# Hold the step of every run that times line edges to 33 ps: the sharp tap edges wander by a
+# few picoseconds on a free step of 50 ps or more.
+LINE_TMAX = 33e-12
+
+# the stage's nodes in signal order, and the node whose VDD/2 crossing times each (out: its
+# own, as the taps are read) with its direction on a rising stage input
+STAGE_NODES = ("m1", "a1", "a2", "m2", "a3", "out")
+STAGE_NEXT = (("a1", True), ("a2", False), ("m2", True), ("a3", False), ("out", True), ("out", True))
+
+
+def line_probe(node):
+    """The vector of NODE of stage 5 in the line run (its out is tap5)."""
+    return "v(tap5)" if node == "out" else "v(xl.xs5.%s)" % node
 
 
 def line_deck(c, folder, points, bands, name):
@@ -256,7 +285,9 @@ def line_deck(c, folder, points, bands, name):
             ctl += ["alter vc dc = %g" % v]
             ctl += ["alter vb%d dc = %g" % (j, c["vdd"] * b) for j, b in enumerate(bits(band))]
             ctl += ["delete all", "stop when v(tap8) > %g" % (half + 0.1),
-                    "tran 20p 40n 0 50p", "write %s v(tap0) v(tap4) v(tap8) v(xl.xs5.mid)" % raw,
+                    "tran 20p 40n 0 %gp" % (LINE_TMAX * 1e12),
+                    "write %s v(tap0) v(tap4) v(tap8) %s" % (raw, " ".join(
+                        line_probe(n) for n in STAGE_NODES)),
                     "destroy all"]
             runs.append((band, k, raw))
     spice.run(deck(c, "delay line D(v), %s" % c["name"], line_body(c, points[0], bands[0]),
@@ -274,17 +305,21 @@ def measure_line(c, folder, levels, bands=range(BANDS)):
     decks = side_by_side(**{"line%d" % k: (lambda k=k, b=b: line_deck(c, folder, points, b, "line%d" % k))
                             for k, b in enumerate(share)})
     runs = [r for k in range(len(share)) for r in decks["line%d" % k]]
-    delay = np.full((BANDS, len(points)), np.nan)
-    slew_tap = np.full((BANDS, len(points)), np.nan)
-    slew_mid = np.full((BANDS, len(points)), np.nan)
+    out = {"vctrl": points, "delay": np.full((BANDS, len(points)), np.nan),
+           "slew_tap": np.full((BANDS, len(points)), np.nan)}
+    for node in STAGE_NODES[:-1]:
+        out["slew_" + node] = np.full((BANDS, len(points)), np.nan)
     for band, k, name in runs:
         w = spice.read_raw(os.path.join(folder, name))
         t = w["time"]
-        delay[band, k] = first_delay(t, w["v(tap0)"], w["v(tap8)"], half)
-        slew_tap[band, k] = slew_at(t, w["v(tap4)"], half, rising=True)
-        slew_mid[band, k] = slew_at(t, w["v(xl.xs5.mid)"], half, rising=False)
+        out["delay"][band, k] = first_delay(t, w["v(tap0)"], w["v(tap8)"], half)
+        out["slew_tap"][band, k] = slew_at(t, w["v(tap4)"], half, rising=True)
+        # each inner node of stage 5 at the instant its next node crosses VDD/2
+        for node, (after, rising) in zip(STAGE_NODES[:-1], STAGE_NEXT[:-1]):
+            when = crossing(t, w[line_probe(after)], half, rising)
+            out["slew_" + node][band, k] = slope_at(t, w[line_probe(node)], when)
         os.remove(os.path.join(folder, name))
-    return {"vctrl": points, "delay": delay, "slew_tap": slew_tap, "slew_mid": slew_mid}
+    return out
 
 
 # ---------------------------------------------------------------- detector
@@ -387,8 +422,9 @@ def detector_run(c, folder, band, vctrl, f_ref, duty):
     ref, dly, points = pd_schedule(period)
     end = ref[-1] + 0.8 * period
     name = "pd_d%d" % round(duty * 100)
-    # largest step T/160, as on the detector's own bench
-    ctl = "\n".join(["tran 10p %.6gn 0 %.4gp" % (end * 1e9, period / 160 * 1e12),
+    # largest step T/160, as on the detector's own bench, and at most LINE_TMAX for the stages'
+    # edges into it
+    ctl = "\n".join(["tran 10p %.6gn 0 %.4gp" % (end * 1e9, min(period / 160, LINE_TMAX) * 1e12),
                      "set filetype=binary",
                      "write %s.raw v(ref) v(dly) v(up) v(dn)" % name])
     spice.run(deck(c, "detector response, duty %.1f, %s" % (duty, c["name"]),
@@ -640,7 +676,7 @@ def measure_lag(c, folder, band, vctrl, f_ref=150e6):
                       "vsrc src 0 pulse(0 {vdd} 2n %g %g %.6gn %.6gn)" % (
                           SOURCE_EDGE, SOURCE_EDGE, (period / 2 - SOURCE_EDGE) * 1e9, period * 1e9)]
                      + copies + band_sources(c, band))
-    ctl = "\n".join(["tran 20p %.6gn 0 100p" % (t_end * 1e9), "set filetype=binary",
+    ctl = "\n".join(["tran 20p %.6gn 0 %gp" % (t_end * 1e9, LINE_TMAX * 1e12), "set filetype=binary",
                      "write lag.raw v(s0) v(s8) v(r0) v(r8)"])
     spice.run(deck(c, "bias lag, %s" % c["name"], body, ctl, line=True), folder, "lag")
     w = spice.read_raw(os.path.join(folder, "lag.raw"))
@@ -663,7 +699,7 @@ def measure_supply(c, folder, band, vctrl):
     ctl = ["set filetype=binary"]
     for k, dv in enumerate((-SUPPLY_STEP_V, SUPPLY_STEP_V)):
         ctl += ["alter vdd dc = %g" % (c["vdd"] + dv), "delete all",
-                "stop when v(tap8) > %g" % (half + 0.1), "tran 20p 40n 0 50p",
+                "stop when v(tap8) > %g" % (half + 0.1), "tran 20p 40n 0 %gp" % (LINE_TMAX * 1e12),
                 "write supply_%d.raw v(tap0) v(tap8)" % k, "destroy all"]
     spice.run(deck(c, "line supply sensitivity, %s" % c["name"], body, "\n".join(ctl), line=True),
               folder, "supply")
@@ -683,68 +719,91 @@ NOISE_STAGES = 10
 
 
 def measure_sigma(c, folder, cases):
-    """A short estimate of the jitter of D at the detector, one (band, vctrl, slews) a case.
+    """A short estimate of the jitter of D at the detector, one (band, vctrl, slews) a case,
+    where SLEWS holds the slope of each of the stage's nodes at its timing instant.
 
-    One stage as placed (its next stage, three tap inputs and its wire) is held with its
-    input at the DC level where mid, then out, sits at VDD/2. .noise there gives each node's
-    noise density v_n(f); the node's timing error over its transition is the change of that
+    Every node of the stage has its own copy of the stage as placed (its next stage, three tap
+    inputs and its wire). The input of the node's driver is held at the DC level where the
+    node's next node sits at VDD/2 (out: where out itself does), so the node sits at its next
+    inverter's switching level. .noise there gives the node's noise density v_n(f) from the
+    devices that drive it; the node's timing error over its transition is the change of that
     noise across the transition time dt = VDD/slew, divided by the slew:
         sigma_t^2 = int v_n^2 4 sin^2(pi f dt) df / slew^2.
-    D sums both nodes of the eight stages and of the replica stage twice (its noise reaches
+    D sums the six nodes of the eight stages and of the replica stage twice (its noise reaches
     tap0 and tap8 on different reference edges); the receiver and detector are left out."""
     vdd = c["vdd"]
     half = vdd / 2
-    body = "\n".join([
-        "vdd vdd 0 {vdd}", "vin in 0 dc %g ac 1" % half, "vc vctrl 0 0.6",
-        "xbias vctrl vcn vcp vdd 0 dlbias",
-        "xs in out vcn vcp b0 b1 b2 vdd 0 dstage",
-        "xn out nxt vcn vcp b0 b1 b2 vdd 0 dstage",
-        "xwo out 0 cparasitic c=12f", "xwn nxt 0 cparasitic c=12f",
-        "xla out vdd 0 tload", "xlb out vdd 0 tload", "xlc out vdd 0 tload",
-        "vb0 b0 0 0", "vb1 b1 0 0", "vb2 b2 0 0"])
-    ctl = ["set filetype=binary"]
-    analyses = 0
-    for i, (band, vctrl, _, _) in enumerate(cases):
-        ctl += ["alter vc dc = %g" % vctrl]
-        ctl += ["alter vb%d dc = %g" % (j, vdd * b) for j, b in enumerate(bits(band))]
-        ctl += ["dc vin 0 %g 0.001" % vdd,
-                "meas dc sw_mid when v(xs.mid)=%g" % half,
-                "meas dc sw_out when v(out)=%g" % half,
-                "set sw_mid = \"$&sw_mid\"", "set sw_out = \"$&sw_out\""]
-        for node, probe in (("mid", "v(xs.mid)"), ("out", "v(out)")):
-            # every noise analysis adds a spectrum plot and an integral plot, numbered on
-            spectrum = "noise%d" % (2 * analyses + 1)
-            analyses += 1
-            ctl += ["alter vin dc = $sw_%s" % node, "op",
-                    "let x = %s" % probe, "echo \"sw %d_%s_level = $&x\"" % (i, node),
-                    "noise %s vin dec 20 1e4 1e11 1" % probe,
-                    "setplot %s" % spectrum, "write sigma_%d_%s.raw" % (i, node), "setplot const"]
-    out = spice.run(deck(c, "line jitter estimate, %s" % c["name"], body, "\n".join(ctl)),
-                    folder, "sigma")
+    out = ""
+    # one short deck a node, so each noise analysis sees one copy's devices
+    for k, node in enumerate(STAGE_NODES):
+        body = ["vdd vdd 0 {vdd}", "vc vctrl 0 0.6", "xbias vctrl vcn vcp vdd 0 dlbias",
+                "vb0 b0 0 0", "vb1 b1 0 0", "vb2 b2 0 0",
+                "xs%d in%d out%d vcn vcp b0 b1 b2 vdd 0 dstage" % (k, k, k),
+                "xn%d out%d nxt%d vcn vcp b0 b1 b2 vdd 0 dstage" % (k, k, k),
+                "xwo%d out%d 0 cparasitic c=12f" % (k, k), "xwn%d nxt%d 0 cparasitic c=12f" % (k, k)]
+        body += ["xl%d%s out%d vdd 0 tload" % (k, x, k) for x in "abc"]
+        body.append("vf%d %s 0 dc %g ac 1" % (k, sigma_node(k, DRIVEN_BY[node]), half))
+        if DRIVEN_BY[node] != "in":
+            body.append("vi%d in%d 0 dc 0" % (k, k))
+        after = sigma_node(k, STAGE_NEXT[k][0])
+        ctl = ["set filetype=binary"]
+        for i, (band, vctrl, _) in enumerate(cases):
+            ctl += ["alter vc dc = %g" % vctrl]
+            ctl += ["alter vb%d dc = %g" % (j, vdd * b) for j, b in enumerate(bits(band))]
+            # find the level on a 10 mV grid, then on a 0.5 mV grid around it
+            ctl += ["dc vf%d 0 %g 0.01" % (k, vdd),
+                    "meas dc sw when v(%s)=%g" % (after, half),
+                    "let lo = sw - 0.015", "let hi = sw + 0.015",
+                    "set lo = \"$&lo\"", "set hi = \"$&hi\"",
+                    "dc vf%d $lo $hi 0.0005" % k,
+                    "meas dc sw when v(%s)=%g" % (after, half), "set sw = \"$&sw\"",
+                    "alter vf%d dc = $sw" % k, "op",
+                    "let x = v(%s)" % after, "echo \"sw %d_%s_next = $&x\"" % (i, node),
+                    "let x = v(%s)" % sigma_node(k, node), "echo \"sw %d_%s_level = $&x\"" % (i, node),
+                    "noise v(%s) vf%d dec 20 1e4 1e11 1" % (sigma_node(k, node), k)]
+            # the noise analysis adds a spectrum plot, then an integral plot
+            ctl += ["setplot previous", "write sigma_%d_%s.raw" % (i, node),
+                    "setplot const", "alter vf%d dc = %g" % (k, half)]
+        out += spice.run(deck(c, "line jitter estimate, node %s, %s" % (node, c["name"]), "\n".join(body),
+                              "\n".join(ctl)), folder, "sigma_%s" % node)
     got = echo_values(out, "sw")
     results = []
-    for i, (band, vctrl, slew_mid, slew_out) in enumerate(cases):
-        parts = {}
-        for node, slew in (("mid", slew_mid), ("out", slew_out)):
-            level = got.get("%d_%s_level" % (i, node))
+    for i, (band, vctrl, slews) in enumerate(cases):
+        parts, levels = {}, {}
+        for k, node in enumerate(STAGE_NODES):
+            level = got.get("%d_%s_next" % (i, node))
             if level is None or abs(level - half) > 0.05 * vdd:
-                raise spice.SimError("sigma: %s of case %d not held at VDD/2 (%r)" % (node, i, level))
+                raise spice.SimError("sigma: %s of case %d not held where %s sits at VDD/2 (%r)" % (
+                    node, i, STAGE_NEXT[k][0], level))
+            levels[node] = got.get("%d_%s_level" % (i, node))
             path = os.path.join(folder, "sigma_%d_%s.raw" % (i, node))
             w = read_noise(path)
             os.remove(path)
             if "frequency" not in w:
                 raise spice.SimError("sigma: no noise spectrum in %s" % path)
-            density = own_noise(w, DRIVERS[node])
-            parts[node] = window_sigma(w["frequency"], density, vdd / slew, slew)
-        sigma = math.sqrt(NOISE_STAGES * (parts["mid"] ** 2 + parts["out"] ** 2))
-        results.append({"band": band, "vctrl": vctrl, "sigma_s": sigma,
-                        "stage_mid_s": parts["mid"], "stage_out_s": parts["out"]})
+            density = own_noise(w, ["xs%d.%s" % (k, d) for d in DRIVERS[node]])
+            parts[node] = window_sigma(w["frequency"], density, vdd / slews[node], slews[node])
+        sigma = math.sqrt(NOISE_STAGES * sum(p ** 2 for p in parts.values()))
+        row = {"band": band, "vctrl": vctrl, "sigma_s": sigma}
+        row.update({"stage_%s_s" % n: parts[n] for n in STAGE_NODES})
+        row.update({"level_%s_v" % n: levels[n] for n in STAGE_NODES})
+        results.append(row)
     return results
 
 
-# devices that drive each node of the stage under test (and its band capacitors)
-DRIVERS = {"mid": ("xs.xmps1.", "xs.xmpi1.", "xs.xmni1.", "xs.xmns1.", "xs.xc0m.", "xs.xc1m.", "xs.xc2m."),
-           "out": ("xs.xmps2.", "xs.xmpi2.", "xs.xmni2.", "xs.xmns2.", "xs.xc0t.", "xs.xc1t.", "xs.xc2t.")}
+def sigma_node(k, node):
+    """NODE of copy K in the jitter deck."""
+    return "%s%d" % (node, k) if node in ("in", "out") else "xs%d.%s" % (k, node)
+
+
+# the input of each node's driver, and the devices that drive each node (with its band capacitors)
+DRIVEN_BY = {"m1": "in", "a1": "m1", "a2": "a1", "m2": "a2", "a3": "m2", "out": "a3"}
+DRIVERS = {"m1": ("xmps1.", "xmpi1.", "xmni1.", "xmns1.", "xc0a.", "xc1a.", "xc2a."),
+           "a1": ("xmf1n.", "xmf1p."),
+           "a2": ("xmf2n.", "xmf2p."),
+           "m2": ("xmps2.", "xmpi2.", "xmni2.", "xmns2.", "xc0b.", "xc1b.", "xc2b."),
+           "a3": ("xmf3n.", "xmf3p."),
+           "out": ("xmf4n.", "xmf4p.")}
 
 
 def own_noise(vectors, prefixes):
@@ -915,7 +974,8 @@ def measure_model(c, parts=PARTS, band=None):
             b, v = points.get(f, (None, None))
             if v is None:
                 continue
-            cases_jitter.append((b, v, at_lock(line, b, v, "slew_mid"), at_lock(line, b, v, "slew_tap")))
+            slews = {n: at_lock(line, b, v, "slew_" + ("tap" if n == "out" else n)) for n in STAGE_NODES}
+            cases_jitter.append((b, v, slews))
             jitter_f.append(f)
         calls["jitter"] = lambda: measure_sigma(c, folder, cases_jitter)
     if "supply" in parts:
@@ -956,6 +1016,8 @@ def measure_model(c, parts=PARTS, band=None):
         sigma = got["jitter"]
         for f, s in zip(jitter_f, sigma):
             progress("%.0f MHz: sigma of D %.2f ps (a short estimate from .noise)" % (f / 1e6, s["sigma_s"] * 1e12))
+            progress("%.0f MHz: one stage's nodes (estimate), %s" % (f / 1e6, ", ".join(
+                "%s %.3f ps at %.3f V" % (n, s["stage_%s_s" % n] * 1e12, s["level_%s_v" % n]) for n in STAGE_NODES)))
         tree["sigma_s"] = sigma[jitter_f.index(F_MAIN)]["sigma_s"]
         tree["jitter"] = {"f_ref_hz": jitter_f, "sigma_s": [s["sigma_s"] for s in sigma]}
 
