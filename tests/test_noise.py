@@ -72,21 +72,53 @@ def test_loop_transfers_at_dc_and_nyquist():
 
 def test_bias_devices_add_in_phase_across_nodes():
     tau = np.linspace(-1e-9, 0, 21)
-    isf = {"stage_mid": {"tau": tau, "gamma": np.full(21, 2e12)},
+    isf = {"stage_m1": {"tau": tau, "gamma": np.full(21, 2e12)},
+           "stage_m2": {"tau": tau, "gamma": np.full(21, 3e12)},
            "stage_tap": {"tau": tau, "gamma": np.full(21, 1e12)}}
     f = np.logspace(3, 11, 30)
 
     def spectrum(a, b):
         return {"freq": f, "devices": {"m1": np.full(30, a), "m2": np.full(30, b)}}
-    spectra = {"stage_mid": spectrum(4e-24, 1e-24), "stage_tap": spectrum(1e-24, 9e-24)}
+    spectra = {"stage_m1": spectrum(4e-24, 1e-24), "stage_m2": spectrum(1e-24, 4e-24),
+               "stage_tap": spectrum(1e-24, 9e-24)}
     got = noise.bias_psd(isf, spectra)[0]
     # at 1 kHz |G| is gamma times the 1 ns window
-    g_mid, g_tap = 2e12 * 1e-9, 1e12 * 1e-9
-    want = (g_mid * 2e-12 + g_tap * 1e-12) ** 2 + (g_mid * 1e-12 + g_tap * 3e-12) ** 2
+    g1, g2, g_tap = 2e12 * 1e-9, 3e12 * 1e-9, 1e12 * 1e-9
+    want = (g1 * 2e-12 + g2 * 1e-12 + g_tap * 1e-12) ** 2 + (g1 * 1e-12 + g2 * 2e-12 + g_tap * 3e-12) ** 2
     assert got == pytest.approx(want, rel=1e-3)
     spectra["stage_tap"]["devices"].pop("m2")
     with pytest.raises(spice.SimError, match="differ"):
         noise.bias_psd(isf, spectra)
+
+
+def test_stage_classes_and_their_instants():
+    # the ramps are timed by the sharpener each drives, the tap by its own crossing
+    nodes = noise.class_nodes("r", "r")
+    assert nodes["stage_m1"] == "xrl.xs3.m1" and nodes["stage_m2"] == "xrl.xs3.m2" and nodes["stage_tap"] == "rt3"
+    assert noise.timing_node("stage_m1", "xkl.xs5.m1") == ("xkl.xs5.a1", "rise")
+    assert noise.timing_node("stage_m2", "xrl.xs3.m2") == ("xrl.xs3.a3", "fall")
+    assert noise.timing_node("stage_tap", "rt3") == ("rt3", "rise")
+    assert set(noise.STAGE) <= set(noise.CHAIN)
+    held = noise.line_held("r")
+    for name in noise.STAGE:
+        assert nodes[name] in held and noise.timing_node(name, nodes[name])[0] in held
+    assert not any(n.endswith(".mid") for n in held)
+
+
+def test_kick_plan_gives_every_stage_class_twenty_kicks():
+    snap = {name: {"offset": 0.5e-9 + 0.01e-9 * k, "transition": 100e-12}
+            for k, name in enumerate(noise.CLASSES)}
+    snap["stage_m1"]["offset"], snap["stage_m2"]["offset"] = 2.6e-9, 2.9e-9
+    snap["stage_tap"]["offset"] = 3.1e-9
+    snap["obuf_out"]["offset"] = 3.5e-9
+    plan = noise.kick_plan(snap)
+    counts = {name: sum(1 for k in plan if k["class"] == name) for name in noise.STAGE}
+    print("stage kicks per class: %s" % counts)
+    assert all(20 <= n <= 50 for n in counts.values())
+    # every stage kick lands on its class's own nodes
+    for kick in plan:
+        if kick["class"] in noise.STAGE:
+            assert kick["node"] in noise.kick_nodes()[kick["class"]]
 
 
 def test_edge_combination():
@@ -250,9 +282,9 @@ def stage_common():
 def test_starved_stage_against_hand_estimate(tmp_path):
     header = kit_header()
     spice.prepare(str(tmp_path))
-    print("starved stage: %d kicks on mid in one transient" % STAGE_KICKS)
+    print("starved stage: %d kicks on m1 in one transient" % STAGE_KICKS)
 
-    # kicks on copy a's mid node, one a cycle, swept from 0.3 to 2.3 ns after the source edge
+    # kicks on copy a's m1 node, one a cycle, swept from 0.3 to 2.3 ns after the source edge
     starts = [2e-9 + (n + 2) * STAGE_PERIOD for n in range(STAGE_KICKS)]
     planned = [s + 0.3e-9 + 2e-9 * n / (STAGE_KICKS - 1) for n, s in enumerate(starts)]
     pts = ["0 0"]
@@ -260,37 +292,42 @@ def test_starved_stage_against_hand_estimate(tmp_path):
         pts += ["%.6gn 0" % ((t - 10e-12) * 1e9), "%.6gn %g" % (t * 1e9, STAGE_Q / 10e-12),
                 "%.6gn 0" % ((t + 10e-12) * 1e9)]
     stop = starts[-1] + STAGE_PERIOD
+    inner = ["xbs.%s" % n for n in ("m1", "a1", "a2", "m2", "a3")]
     deck = "\n".join(["* starved stage kicks", header] + stage_common() + stage_chain("a") + stage_chain("b") + [
         "vsrc src 0 pulse(0 1.2 2n 1n 1n %gn %gn)" % ((STAGE_PERIOD / 2 - 1e-9) * 1e9, STAGE_PERIOD * 1e9),
-        "ik 0 xas.mid pwl(%s)" % " ".join(pts),
+        "ik 0 xas.m1 pwl(%s)" % " ".join(pts),
         ".control", "tran 5p %gn 0 20p" % (stop * 1e9), "set filetype=binary",
-        "write st.raw v(xbs.mid) v(bd) v(bs) v(an) v(bn)", ".endc", ".end", ""])
+        "write st.raw %s v(bd) v(bs) v(an) v(bn)" % " ".join("v(%s)" % n for n in inner), ".endc", ".end", ""])
     (tmp_path / "st.sp").write_text(deck)
     subprocess.run(["ngspice", "-b", "st.sp"], cwd=tmp_path, check=True, capture_output=True)
     w = spice.read_raw(str(tmp_path / "st.raw"))
     t = w["time"]
-    mid = spice.edges(t, w["v(xbs.mid)"], 0.6, rising=False)
+    # m1's instant: sharpener 1's output crossing VDD/2
+    when = spice.edges(t, w["v(xbs.a1)"], 0.6)
     an, bn = spice.edges(t, w["v(an)"], 0.6), spice.edges(t, w["v(bn)"], 0.6)
     tau, gamma = [], []
-    for n, when in enumerate(planned):
+    for n, kick in enumerate(planned):
         k = n + 2
-        cross = mid[(mid > starts[n]) & (mid < starts[n] + STAGE_PERIOD)][0]
-        tau.append(when - cross)
+        cross = when[(when > starts[n]) & (when < starts[n] + STAGE_PERIOD)][0]
+        tau.append(kick - cross)
         gamma.append((an[k] - bn[k]) / STAGE_Q)
 
-    # bias of the crossing, and the node's slew there
-    cross = mid[(mid > starts[0]) & (mid < starts[0] + STAGE_PERIOD)][0]
-    held = {"bd": float(np.interp(cross, t, w["v(bd)"])), "xbs.mid": 0.6, "bs": float(np.interp(cross, t, w["v(bs)"]))}
+    # bias of the instant, and m1's slew there
+    cross = when[(when > starts[0]) & (when < starts[0] + STAGE_PERIOD)][0]
+    held = {n: float(np.interp(cross, t, w["v(%s)" % n])) for n in ["bd", "bs"] + inner}
+    held["xbs.a1"] = 0.6
     i = np.searchsorted(t, cross)
-    slew = abs((w["v(xbs.mid)"][i + 2] - w["v(xbs.mid)"][i - 3]) / (t[i + 2] - t[i - 3]))
+    slew = abs((w["v(xbs.m1)"][i + 2] - w["v(xbs.m1)"][i - 3]) / (t[i + 2] - t[i - 3]))
 
-    # short-circuit noise current and capacitance of mid at that bias
+    # short-circuit noise current and capacitance of m1 at that bias, every gate output held
+    sources = ["vh%d %s 0 dc %.6g%s" % (j, n, v, " ac 1" if n == "xbs.m1" else "")
+               for j, (n, v) in enumerate(sorted(held.items()))]
+    probe = "vh%d" % sorted(held).index("xbs.m1")
     ndeck = "\n".join(["* starved stage noise", header] + stage_common() + stage_chain("b") + [
-        "vsrc src 0 0", "vh1 bd 0 dc %.6g" % held["bd"], "vh2 xbs.mid 0 dc 0.6 ac 1",
-        "vh3 bs 0 dc %.6g" % held["bs"], "hp pr 0 vh2 1",
-        ".control", "op", "noise v(pr) vh2 %s" % noise.NOISE_SWEEP, "setplot noise1",
+        "vsrc src 0 0"] + sources + ["hp pr 0 %s 1" % probe,
+        ".control", "op", "noise v(pr) %s %s" % (probe, noise.NOISE_SWEEP), "setplot previous",
         "set filetype=binary", "write noise_stage.raw", "setplot const",
-        "ac lin 1 100meg 100meg", "let cap = abs(imag(i(vh2)))/(2*pi*1e8)", "echo \"cap = $&cap\"",
+        "ac lin 1 100meg 100meg", "let cap = abs(imag(i(%s)))/(2*pi*1e8)" % probe, "echo \"cap = $&cap\"",
         ".endc", ".end", ""])
     (tmp_path / "stn.sp").write_text(ndeck)
     out = subprocess.run(["ngspice", "-b", "stn.sp"], cwd=tmp_path, check=True, capture_output=True, text=True)
@@ -301,8 +338,10 @@ def test_starved_stage_against_hand_estimate(tmp_path):
     # the method on the white part, against a constant sensitivity 1/(C slew) over the fall
     s_i = np.full_like(noise.DENSE, white)
     var = noise.integrate(noise.DENSE, noise.edge_psd(noise.DENSE, s_i, noise.isf_transform(tau, gamma, noise.DENSE)))
-    fall = 0.6 / slew
+    fall = (1.2 - held["xbs.m1"]) / slew
     hand = math.sqrt(white / 2 * fall) / (cap * slew)
-    print("mid: %.1f fF, %.2f V/ns, %.3g A/rtHz; sigma %.3f ps from kicks, %.3f ps by hand" % (
-        cap * 1e15, slew * 1e-9, math.sqrt(white), math.sqrt(var) * 1e12, hand * 1e12))
+    print("kicks from %.0f to %.0f ps about m1's instant, largest sensitivity at %.0f ps" % (
+        tau[0] * 1e12, tau[-1] * 1e12, tau[int(np.argmax(np.abs(gamma)))] * 1e12))
+    print("m1 at %.3f V: %.1f fF, %.2f V/ns, %.3g A/rtHz; sigma %.3f ps from kicks, %.3f ps by hand" % (
+        held["xbs.m1"], cap * 1e15, slew * 1e-9, math.sqrt(white), math.sqrt(var) * 1e12, hand * 1e12))
     assert 0.6 < math.sqrt(var) / hand < 1.6

@@ -9,7 +9,8 @@ import spice
 
 F_REF = 150e6
 WARM_CYCLES = 2
-KICK_CYCLES = 12
+# 15 cycles give each of the stage's three classes 20 kicks over the four kicked stages
+KICK_CYCLES = 15
 PRE_CYCLES = 1
 SNAP_CYCLE = 1
 F_LOW = 1e4
@@ -26,7 +27,8 @@ SNAP_STAGE = 3
 CLASSES = {
     "rx_n1": ("rx", "fall", 0.3e-15),
     "rx_out": ("rx", "rise", 1.0e-15),
-    "stage_mid": ("line", "fall", 1.0e-15),
+    "stage_m1": ("line", "fall", 1.0e-15),
+    "stage_m2": ("line", "rise", 1.0e-15),
     "stage_tap": ("line", "rise", 1.0e-15),
     "comb_tb": ("comb", "fall", 0.1e-15),
     "comb_o": ("comb", "rise", 0.1e-15),
@@ -37,7 +39,12 @@ CLASSES = {
     "obuf_a": ("obuf", "fall", 0.2e-15),
     "obuf_out": ("obuf", "rise", 1.0e-15),
 }
-CHAIN = ("rx_n1", "rx_out", "stage_mid", "stage_tap")
+CHAIN = ("rx_n1", "rx_out", "stage_m1", "stage_m2", "stage_tap")
+STAGE = ("stage_m1", "stage_m2", "stage_tap")
+# A ramp node's instant is the one at which the sharpener it drives crosses VDD/2 (the ramp
+# then sits at that inverter's switching level); every other node's is its own VDD/2 crossing.
+TIMED_BY = {"stage_m1": ("a1", "rise"), "stage_m2": ("a3", "fall")}
+RAMPS = {"stage_m1": "m1", "stage_m2": "m2"}
 OUTPUT = ("comb_tb", "comb_o", "comb_ob", "comb_out", "mux_mb", "mux_out", "obuf_a", "obuf_out")
 GROUPS = ("rx", "line", "comb", "obuf", "vctrl")
 
@@ -193,10 +200,25 @@ def output_lines(prefix, line):
             "x%swmo %smo 0 cparasitic c=4f" % (p, p)]
 
 
+def stage_node(line, j, name):
+    """Node of stage class NAME at stage J of LINE's line."""
+    return "%st%d" % (line, j) if name == "stage_tap" else "x%sl.xs%d.%s" % (line, j, RAMPS[name])
+
+
+def timing_node(name, node):
+    """(node, direction) whose VDD/2 crossing gives class NAME's instant, for its NODE."""
+    if name not in TIMED_BY:
+        return node, CLASSES[name][1]
+    after, direction = TIMED_BY[name]
+    return node.rpartition(".")[0] + "." + after, direction
+
+
 def class_nodes(prefix, line):
     """Node of each class in a copy: the line's snapshot stage, the combiner's tap-2 input."""
     return {"rx_n1": "x%srx.n1" % line, "rx_out": "%srxo" % line,
-            "stage_mid": "x%sl.xs%d.mid" % (line, SNAP_STAGE), "stage_tap": "%st%d" % (line, SNAP_STAGE),
+            "stage_m1": stage_node(line, SNAP_STAGE, "stage_m1"),
+            "stage_m2": stage_node(line, SNAP_STAGE, "stage_m2"),
+            "stage_tap": stage_node(line, SNAP_STAGE, "stage_tap"),
             "comb_tb": "x%scomb.tb2" % prefix, "comb_o": "x%scomb.o" % prefix,
             "comb_ob": "x%scomb.ob" % prefix, "comb_out": "%sc600" % prefix,
             "mux_mb": "x%smux.mb" % prefix, "mux_out": "%smo" % prefix,
@@ -206,7 +228,8 @@ def class_nodes(prefix, line):
 def line_held(line):
     """Line nodes held in the noise deck: every gate output from the receiver to the dummy."""
     return (["%sin" % line, "x%srx.n1" % line, "%srxo" % line] + ["%st%d" % (line, k) for k in range(9)]
-            + ["x%sl.%s.mid" % (line, s) for s in STAGES] + ["x%sl.dumo" % line])
+            + ["x%sl.%s.%s" % (line, s, n) for s in STAGES for n in ("m1", "a1", "a2", "m2", "a3")]
+            + ["x%sl.dumo" % line])
 
 
 def output_held(prefix, line):
@@ -279,7 +302,7 @@ def crossings(t, x, level, direction):
 
 
 def transition_time(t, x, vdd, direction, near):
-    """20-80 % time of the transition of X whose mid crossing is nearest NEAR."""
+    """20-80 % time of the transition of X whose VDD/2 crossing is nearest NEAR."""
     lo, hi = 0.2 * vdd, 0.8 * vdd
     rising = direction == "rise"
     a = spice.edges(t, x, lo if rising else hi, rising)
@@ -307,7 +330,8 @@ def snapshot_points(c, w):
         raise spice.SimError("reference run: no tap2 edge in the snapshot cycle")
     for name, (group, direction, _) in CLASSES.items():
         x = w["v(%s)" % nodes[name]]
-        cross = crossings(t, x, vdd / 2, direction)
+        when, when_direction = timing_node(name, nodes[name])
+        cross = crossings(t, w["v(%s)" % when], vdd / 2, when_direction)
         # line classes: the first crossing of the cycle; output classes: the first after tap2
         after = start if group in ("rx", "line") else tap2[0]
         cross = cross[cross > after]
@@ -317,7 +341,7 @@ def snapshot_points(c, w):
         out[name] = {"t": tc, "transition": transition_time(t, x, vdd, direction, tc),
                      "offset": tc - start,
                      "held": {n: float(np.interp(tc, t, w["v(%s)" % n])) for n in held}}
-        out[name]["held"][nodes[name]] = vdd / 2
+        out[name]["held"][when] = vdd / 2
     return out
 
 
@@ -326,8 +350,9 @@ def snapshot_points(c, w):
 def kick_nodes():
     """Where each class is kicked: the line's odd stages on copy k, the other output path."""
     nodes = {"rx_n1": ["xkrx.n1"], "rx_out": ["krxo"],
-             "stage_mid": ["xkl.xs%d.mid" % j for j in KICKED_STAGES],
-             "stage_tap": ["kt%d" % j for j in KICKED_STAGES],
+             "stage_m1": [stage_node("k", j, "stage_m1") for j in KICKED_STAGES],
+             "stage_m2": [stage_node("k", j, "stage_m2") for j in KICKED_STAGES],
+             "stage_tap": [stage_node("k", j, "stage_tap") for j in KICKED_STAGES],
              "comb_tb": ["xpcomb.tb%d" % k for k in EDGE_TAPS]}
     for name in OUTPUT[1:]:
         nodes[name] = [class_nodes("p", "r")[name]]
@@ -340,8 +365,8 @@ def kick_windows(snap):
     period = 1 / F_REF
     tap0 = snap["stage_tap"]["offset"] - SNAP_STAGE * period / 8
     out_end = snap["obuf_out"]["offset"] + snap["obuf_out"]["transition"]
-    ends = {"rx_n1": tap0, "rx_out": tap0, "stage_mid": snap["stage_tap"]["offset"],
-            "stage_tap": snap["stage_mid"]["offset"] + period / 8}
+    ends = {"rx_n1": tap0, "rx_out": tap0, "stage_m1": snap["stage_m2"]["offset"],
+            "stage_m2": snap["stage_tap"]["offset"], "stage_tap": snap["stage_m1"]["offset"] + period / 8}
     out = {}
     for name, info in snap.items():
         end = ends.get(name, out_end)
@@ -354,7 +379,7 @@ def kick_plan(snap):
     """Kicks of the main run: in every kick cycle one receiver node, the four odd stages and
     one output class on each of the four output edges. Phases sweep each class's window."""
     period = 1 / F_REF
-    stage_offset = {j: snap["stage_mid"]["offset"] + (j - SNAP_STAGE) * period / 8 for j in KICKED_STAGES}
+    stage_offset = {j: snap["stage_m1"]["offset"] + (j - SNAP_STAGE) * period / 8 for j in KICKED_STAGES}
     plan = []
     counts = {name: 0 for name in CLASSES}
     totals = {name: 0 for name in CLASSES}
@@ -362,7 +387,7 @@ def kick_plan(snap):
     for n in range(KICK_CYCLES):
         totals[CHAIN[n % 2]] += 1
         for j in KICKED_STAGES:
-            totals["stage_mid" if (n + j // 2) % 2 == 0 else "stage_tap"] += 1
+            totals[STAGE[(n + j // 2) % len(STAGE)]] += 1
         for k in range(4):
             totals[OUTPUT[(4 * n + k) % len(OUTPUT)]] += 1
 
@@ -380,8 +405,8 @@ def kick_plan(snap):
         plan.append({"class": rx, "node": kick_nodes()[rx][0], "cycle": n, "read": ("tap", -1, 0),
                      "planned": cycle_start + snap[rx]["offset"] + phase(rx)})
         for i, j in enumerate(KICKED_STAGES):
-            name = "stage_mid" if (n + j // 2) % 2 == 0 else "stage_tap"
-            base = stage_offset[j] + (snap[name]["offset"] - snap["stage_mid"]["offset"])
+            name = STAGE[(n + j // 2) % len(STAGE)]
+            base = stage_offset[j] + (snap[name]["offset"] - snap["stage_m1"]["offset"])
             plan.append({"class": name, "node": kick_nodes()[name][i], "cycle": n,
                          "read": ("tap", j - 1, j + 1), "planned": cycle_start + base + phase(name)})
         for k, tap in enumerate(EDGE_TAPS):
@@ -420,8 +445,7 @@ def main_run(c, folder, band, vctrl, plan):
                      + kick_sources(plan))
     nodes = sorted(set(["rt%d" % k for k in range(9)] + ["kt%d" % k for k in range(9)]
                        + ["rout", "pout"] + [class_nodes("r", "r")[n] for n in CLASSES]
-                       + ["x%sl.xs%d.mid" % ("r", j) for j in KICKED_STAGES]
-                       + ["rt%d" % j for j in KICKED_STAGES]
+                       + [timing_node(n, stage_node("r", j, n))[0] for j in KICKED_STAGES for n in STAGE]
                        + ["xrcomb.tb%d" % k for k in EDGE_TAPS]))
     # The kick deck's operating point failed at sf_hot with the extracted tap loads, and 1 TOhm
     # from every node to ground lets it converge without moving a crossing.
@@ -491,12 +515,13 @@ def sensitivities(c, w, plan):
         if kind == "tap":
             ref_node = {"rx_n1": "xrrx.n1", "rx_out": "rrxo"}.get(name)
             if ref_node is None:
-                j = (a + b) // 2
-                ref_node = "xrl.xs%d.mid" % j if name == "stage_mid" else "rt%d" % j
+                ref_node = stage_node("r", (a + b) // 2, name)
         else:
             ref_node = class_nodes("r", "r")[name]
             if name == "comb_tb":
                 ref_node = "xrcomb.tb%d" % kick["tap"]
+        # the phase is taken from the reference copy's crossing at the class's own instant
+        ref_node, direction = timing_node(name, ref_node)
         cross = crossings(t, w["v(%s)" % ref_node], half, direction)
         if len(cross) == 0:
             raise spice.SimError("%s never crosses in the kick run" % ref_node)
@@ -669,19 +694,20 @@ def node_psd(isf, spectrum, part="own"):
 
 
 def bias_psd(isf, spectra):
-    """Edge timing of one stage from the bias devices: per device, its parts on mid and tap add
-    in phase (both move the edge the same way when they act through vcn and vcp together), and
-    the devices add as independent sources."""
-    mid, tap = spectra["stage_mid"], spectra["stage_tap"]
-    if set(mid["devices"]) != set(tap["devices"]):
-        raise spice.SimError("the bias devices differ between the mid and tap noise analyses")
-    g_mid = np.abs(isf_transform(isf["stage_mid"]["tau"], isf["stage_mid"]["gamma"], DENSE))
-    g_tap = np.abs(isf_transform(isf["stage_tap"]["tau"], isf["stage_tap"]["gamma"], DENSE))
+    """Edge timing of one stage from the bias devices: per device, its parts on m1, m2 and the
+    tap add in phase (all move the edge the same way when they act through vcn and vcp
+    together), and the devices add as independent sources."""
+    devices = set(spectra[STAGE[0]]["devices"])
+    if any(set(spectra[name]["devices"]) != devices for name in STAGE):
+        raise spice.SimError("the bias devices differ between the stage's noise analyses")
+    gains = {name: np.abs(isf_transform(isf[name]["tau"], isf[name]["gamma"], DENSE)) for name in STAGE}
     total = np.zeros_like(DENSE)
-    for name in mid["devices"]:
-        a = g_mid * np.sqrt(loglog(mid["freq"], mid["devices"][name], DENSE))
-        b = g_tap * np.sqrt(loglog(tap["freq"], tap["devices"][name], DENSE))
-        total += (a + b) ** 2
+    for device in devices:
+        part = np.zeros_like(DENSE)
+        for name in STAGE:
+            spectrum = spectra[name]
+            part += gains[name] * np.sqrt(loglog(spectrum["freq"], spectrum["devices"][device], DENSE))
+        total += part ** 2
     return total
 
 
@@ -696,13 +722,12 @@ def estimate(isf, spectra, loop, f_ref=F_REF, at=None):
     # receiver and replica ahead of tap0, then the eight stages
     rx = fold(DENSE, node_psd(isf["rx_n1"], spectra["rx_n1"]) + node_psd(isf["rx_out"], spectra["rx_out"]),
               f_ref, at)
-    stage = fold(DENSE, node_psd(isf["stage_mid"], spectra["stage_mid"])
-                 + node_psd(isf["stage_tap"], spectra["stage_tap"]), f_ref, at)
+    stage = fold(DENSE, sum(node_psd(isf[name], spectra[name]) for name in STAGE), f_ref, at)
     out["rx"] += edge_combination(chain_edges(-1, loop["k"], z), at, f_ref) * rx
     for position in range(9):
         out["line"] += edge_combination(chain_edges(position, loop["k"], z), at, f_ref) * stage
 
-    # bias lines: common to every stage; each device's mid and tap parts taken in phase
+    # bias lines: common to every stage; each device's parts on m1, m2 and the tap taken in phase
     bias = bias_psd(isf, spectra)
     parts = {"bias": edge_combination(bias_edges(loop["k"], z), at, f_ref) * fold(DENSE, bias, f_ref, at)}
 
