@@ -263,10 +263,47 @@ LINE_DECKS = 2
 # few picoseconds on a free step of 50 ps or more.
 LINE_TMAX = 33e-12
 
-# the stage's nodes in signal order, and the node whose VDD/2 crossing times each (out: its
-# own, as the taps are read) with its direction on a rising stage input
+# the stage's nodes in signal order, each node's direction on a rising stage input, and the
+# node that sits at VDD/2 where it sits at its next inverter's switching level (out: out itself,
+# as the taps are read)
 STAGE_NODES = ("m1", "a1", "a2", "m2", "a3", "out")
+STAGE_RISING = (False, True, False, True, False, True)
 STAGE_NEXT = (("a1", True), ("a2", False), ("m2", True), ("a3", False), ("out", True), ("out", True))
+# the ramps, each with the sharpener it drives
+RAMPS = {"m1": "a1", "m2": "a3"}
+
+
+def find_level(source, low, high, probe, level):
+    """Control lines that set SOURCE where PROBE sits at LEVEL: a 10 mV sweep, then a 0.5 mV
+    sweep around its crossing."""
+    return ["dc %s %g %g 0.01" % (source, low, high),
+            "meas dc sw when %s=%g" % (probe, level),
+            "let lo = sw - 0.015", "let hi = sw + 0.015",
+            "set lo = \"$&lo\"", "set hi = \"$&hi\"",
+            "dc %s $lo $hi 0.0005" % source,
+            "meas dc sw when %s=%g" % (probe, level), "set sw = \"$&sw\"",
+            "alter %s dc = $sw" % source, "op"]
+
+
+def switching_levels(c, folder):
+    """Each ramp's level where the sharpener it drives sits at VDD/2, from a DC run of one
+    stage with the ramps forced. A plain inverter's, so neither vctrl nor the band moves it."""
+    half = c["vdd"] / 2
+    body = ["vdd vdd 0 {vdd}", "vc vctrl 0 0.6", "xbias vctrl vcn vcp vdd 0 dlbias",
+            "vb0 b0 0 0", "vb1 b1 0 0", "vb2 b2 0 0", "vi in 0 0",
+            "xs in out vcn vcp b0 b1 b2 vdd 0 dstage", "xla out vdd 0 tload"]
+    body += ["vf%s xs.%s 0 %g" % (ramp, ramp, half) for ramp in RAMPS]
+    ctl = []
+    for ramp, sharp in RAMPS.items():
+        ctl += find_level("vf" + ramp, 0, c["vdd"], "v(xs.%s)" % sharp, half)
+        ctl += ["let x = v(xs.%s)" % sharp, "echo \"swl %s_sharp = $&x\"" % ramp,
+                "let x = v(xs.%s)" % ramp, "echo \"swl %s = $&x\"" % ramp]
+    got = echo_values(spice.run(deck(c, "switching levels of the ramps, %s" % c["name"], "\n".join(body),
+                                     "\n".join(ctl)), folder, "switch"), "swl")
+    for ramp in RAMPS:
+        if ramp not in got or abs(got.get(ramp + "_sharp", 0) - half) > 0.05 * c["vdd"]:
+            raise spice.SimError("switching level of %s not found (%r)" % (ramp, got))
+    return {ramp: got[ramp] for ramp in RAMPS}
 
 
 def line_probe(node):
@@ -300,12 +337,13 @@ def measure_line(c, folder, levels, bands=range(BANDS)):
     out has a row of None. The bands are shared out over LINE_DECKS decks run side by side."""
     points = line_points(levels)
     half = c["vdd"] / 2
+    switch = switching_levels(c, folder)
     bands = list(bands)
     share = [bands[k::LINE_DECKS] for k in range(LINE_DECKS) if bands[k::LINE_DECKS]]
     decks = side_by_side(**{"line%d" % k: (lambda k=k, b=b: line_deck(c, folder, points, b, "line%d" % k))
                             for k, b in enumerate(share)})
     runs = [r for k in range(len(share)) for r in decks["line%d" % k]]
-    out = {"vctrl": points, "delay": np.full((BANDS, len(points)), np.nan),
+    out = {"vctrl": points, "switch": switch, "delay": np.full((BANDS, len(points)), np.nan),
            "slew_tap": np.full((BANDS, len(points)), np.nan)}
     for node in STAGE_NODES[:-1]:
         out["slew_" + node] = np.full((BANDS, len(points)), np.nan)
@@ -314,10 +352,12 @@ def measure_line(c, folder, levels, bands=range(BANDS)):
         t = w["time"]
         out["delay"][band, k] = first_delay(t, w["v(tap0)"], w["v(tap8)"], half)
         out["slew_tap"][band, k] = slew_at(t, w["v(tap4)"], half, rising=True)
-        # each inner node of stage 5 at the instant its next node crosses VDD/2
-        for node, (after, rising) in zip(STAGE_NODES[:-1], STAGE_NEXT[:-1]):
-            when = crossing(t, w[line_probe(after)], half, rising)
-            out["slew_" + node][band, k] = slope_at(t, w[line_probe(node)], when)
+        # each inner node of stage 5 where it crosses its sharpener's switching level (a ramp)
+        # or VDD/2 (a sharp node)
+        for node, rising in zip(STAGE_NODES[:-1], STAGE_RISING[:-1]):
+            x = w[line_probe(node)]
+            when = crossing(t, x, switch.get(node, half), rising)
+            out["slew_" + node][band, k] = slope_at(t, x, when)
         os.remove(os.path.join(folder, name))
     return out
 
@@ -720,7 +760,8 @@ NOISE_STAGES = 10
 
 def measure_sigma(c, folder, cases):
     """A short estimate of the jitter of D at the detector, one (band, vctrl, slews) a case,
-    where SLEWS holds the slope of each of the stage's nodes at its timing instant.
+    where SLEWS holds the slope of each of the stage's nodes in the line run: a ramp's where it
+    crosses its sharpener's switching level, a sharp node's at VDD/2.
 
     Every node of the stage has its own copy of the stage as placed (its next stage, three tap
     inputs and its wire). The input of the node's driver is held at the DC level where the
@@ -750,15 +791,8 @@ def measure_sigma(c, folder, cases):
         for i, (band, vctrl, _) in enumerate(cases):
             ctl += ["alter vc dc = %g" % vctrl]
             ctl += ["alter vb%d dc = %g" % (j, vdd * b) for j, b in enumerate(bits(band))]
-            # find the level on a 10 mV grid, then on a 0.5 mV grid around it
-            ctl += ["dc vf%d 0 %g 0.01" % (k, vdd),
-                    "meas dc sw when v(%s)=%g" % (after, half),
-                    "let lo = sw - 0.015", "let hi = sw + 0.015",
-                    "set lo = \"$&lo\"", "set hi = \"$&hi\"",
-                    "dc vf%d $lo $hi 0.0005" % k,
-                    "meas dc sw when v(%s)=%g" % (after, half), "set sw = \"$&sw\"",
-                    "alter vf%d dc = $sw" % k, "op",
-                    "let x = v(%s)" % after, "echo \"sw %d_%s_next = $&x\"" % (i, node),
+            ctl += find_level("vf%d" % k, 0, vdd, "v(%s)" % after, half)
+            ctl += ["let x = v(%s)" % after, "echo \"sw %d_%s_next = $&x\"" % (i, node),
                     "let x = v(%s)" % sigma_node(k, node), "echo \"sw %d_%s_level = $&x\"" % (i, node),
                     "noise v(%s) vf%d dec 20 1e4 1e11 1" % (sigma_node(k, node), k)]
             # the noise analysis adds a spectrum plot, then an integral plot
@@ -1018,6 +1052,9 @@ def measure_model(c, parts=PARTS, band=None):
             progress("%.0f MHz: sigma of D %.2f ps (a short estimate from .noise)" % (f / 1e6, s["sigma_s"] * 1e12))
             progress("%.0f MHz: one stage's nodes (estimate), %s" % (f / 1e6, ", ".join(
                 "%s %.3f ps at %.3f V" % (n, s["stage_%s_s" % n] * 1e12, s["level_%s_v" % n]) for n in STAGE_NODES)))
+        progress("150 MHz: slopes %s V/ns; ramps read at %s" % (
+            ", ".join("%s %.2f" % (n, v * 1e-9) for n, v in cases_jitter[jitter_f.index(F_MAIN)][2].items()),
+            ", ".join("%s %.3f V" % item for item in line["switch"].items())))
         tree["sigma_s"] = sigma[jitter_f.index(F_MAIN)]["sigma_s"]
         tree["jitter"] = {"f_ref_hz": jitter_f, "sigma_s": [s["sigma_s"] for s in sigma]}
 
