@@ -50,7 +50,7 @@ def report_isf(isf):
 
 def report_bias(spectra, f=1e7, count=3):
     """The bias devices with the largest noise current at the stage nodes, at F."""
-    for name in ("stage_mid", "stage_tap"):
+    for name in noise.STAGE:
         s = spectra[name]
         i = int(np.argmin(np.abs(s["freq"] - f)))
         ranked = sorted(s["devices"].items(), key=lambda item: -item[1][i])[:count]
@@ -95,7 +95,7 @@ def main():
     spice.figure("rj_ps", rj["total"] * 1e12)
     for group in noise.GROUPS:
         spice.figure("rj_%s_ps" % group, rj[group] * 1e12)
-    spice.say("# vctrl: %.3f ps from the bias lines (mid and tap in phase), %.3f ps from the pump" % (
+    spice.say("# vctrl (estimate): %.3f ps from the bias lines (m1, m2 and tap in phase), %.3f ps from the pump" % (
         rj["vctrl_bias"] * 1e12, rj["vctrl_pump"] * 1e12))
     spice.figure("loop_bw_mhz", loop["f_bw"] / 1e6)
 
@@ -109,7 +109,7 @@ def main():
     with open(os.path.join(folder, "noise_spectra.json"), "w") as f:
         json.dump(data, f)
         f.write("\n")
-    blocks.progress("noise bench done")
+    blocks.progress("noise bench done; its rj figures are %s" % ESTIMATE)
 
 
 if __name__ == "__main__":

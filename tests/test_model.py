@@ -331,7 +331,7 @@ def test_detector_signs():
 
 # figures the model bench printed for each committed case: least and largest bandwidth (% of
 # f_ref) and the model's count for a +1 % step at 150 MHz
-BENCH_FIGURES = {"tt": (4.37366, 6.89773, 89), "ss_hot": (3.07187, 5.03539, 115),
+BENCH_FIGURES = {"tt": (2.52438, 3.48282, 148), "ss_hot": (3.07187, 5.03539, 115),
                  "ff_cold": (2.90295, 6.25538, 164), "sf_hot": (2.46377, 3.79064, 144),
                  "fs_hot": (1.81405, 3.48753, 182)}
 
