@@ -67,11 +67,11 @@ another bench.
 | run | circuit and stimulus | gives |
 |---|---|---|
 | levels | ibias, operating point; lf alone, an AC run beside it | v_slow, v_mid, v_fast, C of lf |
-| line | rx, dline, three tap inputs on every tap; one rising edge per point, vctrl held at v_slow, halfway to v_mid, v_mid and v_fast; every band, in two decks of four bands | D(v) per band, tap and mid slews |
+| line | rx, dline, three tap inputs on every tap; one rising edge per point, vctrl held at v_slow, halfway to v_mid, v_mid and v_fast; every band, in two decks of four bands; beside it a DC run of one stage with m1 and m2 forced | D(v) per band, the slopes of stage 5's six nodes, the ramps' switching levels |
 | detector | pd driven through the receiver and a line stage from each input, the next stage, two tap inputs and 12 fF on each pin, 7 fF on up and dn; the search's band at its 150 MHz lock point; D/T walked out from lock to 1.6 and to 0.4 over 16 points, one cycle a point | sign of the net pump time and W per point, 40, 50 and 60 % duty, one deck a duty |
 | lag | two copies of the line on one 150 MHz reference, one copy's vctrl stepped by 5 mV | tau1, tau2, and Kdl in a running line |
 | supply | the line at the 150 MHz lock point, one edge at VDD -+ 10 mV | dD/dVDD |
-| jitter | one stage as placed, its input held where mid, then out, sits at VDD/2; .noise at each | sigma of D per reference |
+| jitter | one stage as placed for each of its six nodes, the input of the node's driver held where the node sits at its next inverter's switching level; .noise at each | sigma of D per reference |
 | pump DC | cp and ibias, vctrl held at the 150 MHz lock point; one DC sweep through every case | gear, tracking and icp currents, idle current |
 | pump trains | cp, ibias, lf from 0 V: preset 01 for 80 ns, preset 10 for 120 ns; beside it a second cp, ibias and lf from the 150 MHz lock point, eight up and eight dn pulses of T/2 in the tracking gear | preset slew and offsets, q_pulse, q_cycle |
 | power-up | cp, ibias, lf from a 100 ns supply ramp with no initial condition, preset 01 throughout | the bias's start: time after the ramp before the preset moves vctrl |
@@ -129,20 +129,44 @@ measured since). The tree lists its runs under
 
 ### Jitter estimate
 ngspice has no periodic noise analysis and its devices are silent in a transient, so sigma is a
-short estimate from .noise, and every figure built on it says so. One stage is biased with its
-input held at the level where a node sits at VDD/2, and .noise gives the noise density v_n(f)
-at that node from the devices that drive it (the stage's inverter, its starving devices and the
-band capacitors of that node). The timing error of the crossing is the change of that noise
-across the transition time dt = VDD / slew, divided by the slew measured in the line run at the
-lock point:
+short estimate from .noise, and every figure built on it says so. The stage has six nodes in
+signal order: the first starved inverter's ramp m1, sharpeners 1 and 2 (a1, a2), the second
+starved inverter's ramp m2, sharpener 3 (a3) and the tap driver's output out. The edge timing
+noise of a node is its noise voltage divided by its slope at the crossing that the next
+inverter reads, so each node is held where it sits at that inverter's switching level. For
+every node one copy of the stage as placed (its next stage, three tap inputs and 12 fF on out)
+has the input of the node's driver on a source, which is swept until the node's next node sits
+at VDD/2 (out itself for out, since the taps are read at VDD/2). .noise there gives the noise
+density v_n(f) at the node from the devices that drive it.
+
+| node | held where | driven by |
+|---|---|---|
+| m1 | a1 at VDD/2 | XMPS1, XMPI1, XMNI1, XMNS1, band capacitors XC0a to XC2a |
+| a1 | a2 at VDD/2 | XMF1N, XMF1P |
+| a2 | m2 at VDD/2 | XMF2N, XMF2P |
+| m2 | a3 at VDD/2 | XMPS2, XMPI2, XMNI2, XMNS2, band capacitors XC0b to XC2b |
+| a3 | out at VDD/2 | XMF3N, XMF3P |
+| out | out at VDD/2 | XMF4N, XMF4P |
+
+The timing error of the crossing is the change of that noise across the transition time
+dt = VDD / slew, divided by the slew measured in the line run at the lock point:
 
     sigma_node^2 = integral v_n(f)^2 * 4 sin^2(pi f dt) df / slew^2
 
-D sums both nodes of the eight stages and of the replica stage twice, because the replica's
+The line run reads the slopes of stage 5. A ramp's slope is taken where it crosses its
+sharpener's switching level (m1 falling, m2 rising on a rising edge), which a DC run of one
+stage with m1 and m2 forced gives. A sharpener is a plain inverter, so neither vctrl nor the
+band moves that level. A sharp node's slope is taken at VDD/2, and out's is tap4's rising slope.
+D sums the six nodes of the eight stages and of the replica stage twice, because the replica's
 noise reaches tap0 and tap8 on different reference edges. The receiver, the detector and the
 bias lines are left out (the bias lines' noise is common to every stage and slow against dt).
 Holding a node at its switching point overstates the current noise of a starved inverter, whose
 opposite side is nearly off during a real edge, so the estimate leans high.
+
+At tt (model bench, commit b66ed40) both ramps sit at 0.628 V, and at the 150 MHz lock point
+their slopes are 2.46 V/ns (m1) and 1.64 V/ns (m2) against 5.5 to 23 V/ns at the sharp nodes.
+One stage's parts of sigma at 150 MHz are then 0.37 ps (m1), 0.59 ps (m2), 0.22 ps (a3) and
+0.08 ps or less at a1, a2 and out, so the ramps give 88 % of the variance.
 
 ## Parameters
 `benches/model.py` writes the corner's set as `model_<corner>.json` in its run folder. A copy of
@@ -236,9 +260,25 @@ specification's (1/60 to 1/10 of f_ref, 200 cycles) and the project's (60 cycles
 machine. tests/cases keeps the parameter sets of every corner from the model bench of commit
 6b277dd, which gave the same bandwidths and step counts.
 
+The table above was made on the earlier stage, with one starved inverter on each of its two
+nodes. The redesigned stage (two starved inverters, three sharpeners and the tap driver) has been
+run at tt only, with the model bench of commit b66ed40 (MEGDEL_SIM_JOBS=2).
+
+| corner | bandwidth, % of f_ref | delta/sigma | sigma at 150 MHz | lock cycles (worst reference) | DR21 supply, reference step | +1 % step, model |
+|---|---|---|---|---|---|---|
+| tt | 2.52 to 3.48 | 0.18 to 0.25 | 2.35 ps | 118 | 47, 46 cycles | 148 cycles |
+
+The lock flag stayed set through both DR21 steps. The search picks band 2 at 150 MHz (lock at
+0.629 V), and sigma is 4.47 ps at 75 MHz. That run took 4.4 CPU-minutes by the bench's log (4.5
+with the Python and Icarus parts) and 2.4 minutes of wall time. Its parameter set replaces
+tests/cases/model_tt.json. The other corners' sets in tests/cases are still the earlier stage's,
+and they must be refreshed before a bench takes a lock point from them.
+
 At ff_cold the detector runs once lost pulses near D = T. The cause was the deck's time step, not
 the detector (doc/failures/model-detector-lost-pulses-ff-cold.md), and the detector runs now use
-the detector bench's reltol and step.
+the detector bench's reltol and step. That step is held to 33 ps at most, as in every block run
+that times the line's edges (line, lag, supply), because the sharp tap edges wander by a few
+picoseconds on a free step of 50 ps or more.
 
 ## Cost
 CPU-minutes of each ngspice run as the bench logs them (0.1 minute steps), and the bench's

@@ -19,7 +19,7 @@ edges only through the loop. The sources are grouped as follows.
 | group | nodes | path to the edge |
 |---|---|---|
 | receiver | rx's two inverter outputs | every edge of its cycle, and the detector through tap0 |
-| line | both inner nodes of each stage (mid and the tap), replica and eight stages | directly the edges at or after the stage, and the detector through tap8 |
+| line | the two ramps of each stage (m1 and m2) and its tap, replica and eight stages | directly the edges at or after the stage, and the detector through tap8 |
 | combiner | the even tap inputs (tb), the output node o, its buffer ob and c600 | one edge (tb) or every edge |
 | select and buffer | omux's buffer mb and output, obuf's a and clk_out | every edge |
 | vctrl | dlbias's devices (on vcn and vcp), the pump's tracking current | every stage at once, then through the loop |
@@ -37,12 +37,12 @@ p see the same taps, so their output edges differ only by p's kicks. The lines r
 slightly in their loads, and their offset from the last quiet cycle is taken out.
 
 Each kick is a triangular current pulse of 0.1 to 1 fC, about 6 to 20 ps wide. In every one of the
-12 kicked cycles, copy k takes one kick on a receiver node and one on each of stages 1, 3, 5 and 7
-(mid or tap in turn). A stage's shift is the change of tap j+1 less that of tap j-1, and the
+15 kicked cycles, copy k takes one kick on a receiver node and one on each of stages 1, 3, 5 and 7
+(m1, m2 or the tap in turn). A stage's shift is the change of tap j+1 less that of tap j-1, and the
 receiver's is the change of tap0. Copy p takes one kick on each of its four rising edges. The
 phases of each class sweep a window from 2.5 transition times (20 to 80 %) plus 200 ps ahead of
-the node's crossing to the edge on which the kick is read. That gives 108 kicks in one transient,
-24 for each stage node, 6 for each receiver and output-path node. All stages are taken to share one
+the node's crossing to the edge on which the kick is read. That gives 135 kicks in one transient,
+20 for each stage node, 7 or 8 for each receiver and output-path node. All stages are taken to share one
 sensitivity, which holds because every tap has one driver, one slew and one load. This includes the
 replica, although its input comes from the receiver.
 
@@ -50,12 +50,16 @@ The sensitivity of node n is
 
     Gamma_n(tau) = (t_edge,kicked - t_edge,reference) / q        (s/C)
 
-with tau the kick's phase from the node's own crossing in copy r. Between kicks it is
+with tau the kick's phase from the node's instant in copy r. A ramp's instant is the one at which
+the sharpener it drives crosses VDD/2 (a1 for m1, a3 for m2), so the ramp then sits at that
+inverter's switching level. Every other node's instant is its own VDD/2 crossing. The sharp
+nodes a1, a2 and a3 inside the stage are not kicked, because their slopes are several times the
+ramps' and the model's estimate gives them about a tenth of a stage's variance. Between kicks it is
 interpolated linearly, and outside the window it is zero.
 
 ## Noise at the cycle's bias points
-A short reference run of copy r gives the voltage of every gate output in the line and the output
-path at the instant each node class crosses VDD/2. In the noise decks every one of those nodes is
+A short reference run of copy r gives the voltage of every gate output in the line (in each stage
+m1, a1, a2, m2, a3 and the tap) and the output path at each node class's instant. In the noise decks every one of those nodes is
 held by a voltage source at that value, and a unit transresistance reads the current that the
 probed node's source takes. Its `.noise` spectrum is the node's short-circuit noise current S_i(f),
 from the devices on the node and those stacked behind it. Series-stack nodes and the select's
@@ -65,7 +69,7 @@ held at the lock point with vctrl on a source, in its tracking gear, with up on,
 
 The line's bias devices (dlbias, xbias) reach the stage nodes through the starving devices. Their
 part of S_i is read per device from the noise file and treated as one common source for all nine
-stages. Each device's parts on mid and tap are added in phase, which is right for the devices that
+stages. Each device's parts on m1, m2 and the tap are added in phase, which is right for the devices that
 move vcn and vcp together and an upper bound for the two that set vcp alone. The devices add as
 independent sources.
 
@@ -134,7 +138,8 @@ its run folder, and `python3 benches/plot_noise.py SPECTRA PNG RUN` draws the pl
 
 The tests in tests/test_noise.py hold the arithmetic to known answers. Two circuits are checked
 against a hand result: a step through R into C, whose crossing jitter is sqrt(kT/C)/slew, and one
-starved stage, whose white-noise jitter on mid is sqrt(S_i t_fall/2)/(C slew) with C from an AC run.
+starved stage, whose white-noise jitter on m1 is sqrt(S_i t_fall/2)/(C slew) with C from an AC run
+and t_fall the ramp's time from VDD to its level at the instant.
 
 ## Results
 
@@ -151,7 +156,22 @@ to 75 MHz at 600 MHz, every one an estimate.
 | sf_hot | 1.74 | 0.27 | 0.78 | 0.35 | 0.19 | 1.48 (1.48, 0.02) | 4.7 MHz |
 | fs_hot | 1.77 | 0.28 | 0.77 | 0.42 | 0.21 | 1.49 (1.49, 0.01) | 4.3 MHz |
 
-The worst corner is ff_cold at 2.24 ps, against the specification's 8 ps. The running line's D at
+The table above was made on the earlier stage, with one starved inverter on each of its two
+nodes (mid and the tap). The redesigned stage has been run at tt only, by the noise bench of
+commit d04a312 with MEGDEL_SIM_JOBS=2, on the tt parameter set of the model bench of commit
+b66ed40 (band 2, lock at 0.629 V).
+
+| corner | rj | receiver | line | combiner | select and buffer | vctrl (bias, pump) | loop bandwidth |
+|---|---|---|---|---|---|---|---|
+| tt | 1.50 | 0.23 | 0.87 | 0.23 | 0.15 | 1.17 (1.17, 0.02) | 3.8 MHz |
+
+The running line's D at the lock point lay 0.2 % above T. The ramps m1 and m2 have the largest
+sensitivities of the stage (peaks of 9.1 and 11.7 ps/fC against 1.4 ps/fC at the tap), and the
+bias devices give 91 % (m1) and 74 % (m2) of their noise current density at 10 MHz. The run took
+3.0 CPU-minutes (reference run 0.2, kick transient 2.7, noise decks 0.1) and 3.0 minutes of wall
+time. The plot below is still the earlier stage's.
+
+The worst corner of the earlier stage is ff_cold at 2.24 ps, against the specification's 8 ps. The running line's D at
 the lock point lay 0.3 to 0.5 % above T at every corner.
 
 | corner | reference run | kick transient | noise decks | whole bench | wall time |
@@ -184,9 +204,12 @@ vcp mirrors copy that noise into all nine stages at once. The pump's share is be
 ## Known limits
 - Each node's noise is taken at one bias point, its own crossing. The noise of a node away from its
   crossing is weighted by the same density.
-- The output-path nodes have 6 kicks each, so their sensitivity is coarse. The last node's window
+- The sharp nodes inside a stage (a1, a2, a3) are left out. The model bench's estimate gives them
+  about a tenth of a stage's variance at tt.
+- The receiver and output-path nodes have 7 or 8 kicks each, so their sensitivity is coarse. The last node's window
   ends at its own edge.
 - The loop's K, Kdl and lock point come from the committed parameter set, not from runs of this
   bench. The bench checks only that D stays within 5 % of T there.
-- The bias part adds each device's mid and tap contributions in phase, which bounds it from above.
+- The bias part adds each device's contributions on m1, m2 and the tap in phase, which bounds it
+  from above.
 - Schematic only, with estimated wire loads and no mismatch.
