@@ -202,7 +202,7 @@ voltage-to-current branch (XMPA, half to two thirds) and the mirror after it (XM
 vcp mirrors copy that noise into all nine stages at once. The pump's share is below 0.03 ps.
 
 ## Known limits
-- Each node's noise is taken at one bias point, its own crossing. The noise of a node away from its
+- Each node's noise is taken at one bias point, its instant. The noise of a node away from its
   crossing is weighted by the same density.
 - The sharp nodes inside a stage (a1, a2, a3) are left out. The model bench's estimate gives them
   about a tenth of a stage's variance at tt.
