@@ -305,6 +305,42 @@ else
   let slope = -1e-8
 end
 
+* refine it by two secant steps on single edges, because the curve bends below v_mid and a
+* straight line from v_mid missed the running line's lock point by 90 mV at fs_hot
+let vp = vb
+let ep = db - per
+let k = 0
+while k < 2
+  if (vn < 0.30) | (vn > 0.85)
+    break
+  end
+  alter vc dc = $&vn
+  stop when v(tap8) > $&vh
+  tran 50p 40n
+  let t0m = -1
+  let t8m = -1
+  meas tran t0m when v(tap0)=$&vh rise=1
+  meas tran t8m when v(tap8)=$&vh rise=1
+  delete all
+  destroy all
+  if (t0m < 0) | (t8m < t0m)
+    echo "ERROR: band $&band: no tap0 or tap8 edge in the refining single edges"
+    let lock_ok = 0
+    break
+  end
+  let e = t8m - t0m - per
+  if abs(e - ep) > 1e-12
+    let sl2 = (e - ep)/(vn - vp)
+    if sl2 < 0
+      let slope = sl2
+    end
+  end
+  let vp = vn
+  let ep = e
+  let vn = vn - e/slope
+  let k = k + 1
+end
+
 * A running line settles about 6 mV above the single edge's lock point, with a slope about 1.45
 * times the single edge's, because the bias lines settle to the switching load of the running
 * line (this bench at tt, band 2).
@@ -401,6 +437,12 @@ while n <= 23
     let line_d_err_max_ps = abs(dcyc[n])
   end
   let n = n + 1
+end
+
+* -- the output path is read only where the line holds D = T within 20 ps in every measured cycle
+if line_d_err_max_ps > 20
+  echo "ERROR: the line is not locked in the measured cycles (largest |D - T| $&line_d_err_max_ps ps)"
+  let lock_ok = 0
 end
 
 * -- comb delays over reference cycle 18: even taps to d1 rising, odd taps to d1 falling
@@ -698,36 +740,42 @@ if lock_ok = 1
   echo "line_d_err_ps = $&line_d_err_ps"
   echo "line_d_err_max_ps = $&line_d_err_max_ps"
 end
-echo "comb_rise_ps = $&comb_rise_ps"
-echo "comb_fall_ps = $&comb_fall_ps"
-echo "comb_skew_ps = $&comb_skew_ps"
-echo "comb_spread_ps = $&comb_spread_ps"
-if m_nf = 0
-  echo "comb_fall_sensitivity_ps = $&comb_fall_sensitivity_ps"
+if lock_ok = 1
+  echo "comb_rise_ps = $&comb_rise_ps"
+  echo "comb_fall_ps = $&comb_fall_ps"
+  echo "comb_skew_ps = $&comb_skew_ps"
+  echo "comb_spread_ps = $&comb_spread_ps"
+  if m_nf = 0
+    echo "comb_fall_sensitivity_ps = $&comb_fall_sensitivity_ps"
+  else
+    echo "ERROR: $&m_nf ideal-tap output edges not found within T/4 of their tap"
+  end
+  if m_ok1 = 1
+    echo "comb_duty_min_pct = $&comb_duty_min_pct"
+    echo "comb_duty_max_pct = $&comb_duty_max_pct"
+    echo "comb_period_spread_ps = $&comb_period_spread_ps"
+    echo "out_duty_min_pct = $&out_duty_min_pct"
+    echo "out_duty_max_pct = $&out_duty_max_pct"
+  else
+    echo "ERROR: too few /1 cycles at d1 or clk_out: duty figures not printed"
+  end
+  echo "div2_ok = $&div2_ok"
+  echo "div4_ok = $&div4_ok"
 else
-  echo "ERROR: $&m_nf ideal-tap output edges not found within T/4 of their tap"
+  echo "ERROR: output path figures not printed, the line was not locked"
 end
-if m_ok1 = 1
-  echo "comb_duty_min_pct = $&comb_duty_min_pct"
-  echo "comb_duty_max_pct = $&comb_duty_max_pct"
-  echo "comb_period_spread_ps = $&comb_period_spread_ps"
-  echo "out_duty_min_pct = $&out_duty_min_pct"
-  echo "out_duty_max_pct = $&out_duty_max_pct"
-else
-  echo "ERROR: too few /1 cycles at d1 or clk_out: duty figures not printed"
-end
-echo "div2_ok = $&div2_ok"
-echo "div4_ok = $&div4_ok"
 let div2_duty_min_pct = c_dmin[3]
 let div2_duty_max_pct = c_dmax[3]
 let div4_duty_min_pct = c_dmin[4]
 let div4_duty_max_pct = c_dmax[4]
-echo "div2_duty_min_pct = $&div2_duty_min_pct"
-echo "div2_duty_max_pct = $&div2_duty_max_pct"
-echo "div4_duty_min_pct = $&div4_duty_min_pct"
-echo "div4_duty_max_pct = $&div4_duty_max_pct"
-echo "runt_count = $&runt_count"
-echo "tspc_fmax_ok = $&tspc_fmax_ok"
+if lock_ok = 1
+  echo "div2_duty_min_pct = $&div2_duty_min_pct"
+  echo "div2_duty_max_pct = $&div2_duty_max_pct"
+  echo "div4_duty_min_pct = $&div4_duty_min_pct"
+  echo "div4_duty_max_pct = $&div4_duty_max_pct"
+  echo "runt_count = $&runt_count"
+  echo "tspc_fmax_ok = $&tspc_fmax_ok"
+end
 echo "tspc_slow_ok = $&tspc_slow_ok"
 echo "tsamp_errors = $&tsamp_errors"
 echo "shl_D1 = $&shl_d1"
@@ -744,7 +792,9 @@ if q_n ge 40
 else
   echo "ERROR: only $&q_n sampler output edges: clk-to-q figures not printed"
 end
-echo "power_uw = $&power_uw"
+if lock_ok = 1
+  echo "power_uw = $&power_uw"
+end
 
 * ======== run 2: clock-loss cells, 2.5 us, every other source stopped
 * a stopped source keeps a period beyond the run, because each of its corners is a breakpoint
