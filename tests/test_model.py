@@ -331,9 +331,9 @@ def test_detector_signs():
 
 # figures the model bench printed for each committed case: least and largest bandwidth (% of
 # f_ref) and the model's count for a +1 % step at 150 MHz
-BENCH_FIGURES = {"tt": (2.52438, 3.48282, 148), "ss_hot": (3.07187, 5.03539, 115),
-                 "ff_cold": (2.90295, 6.25538, 164), "sf_hot": (2.46377, 3.79064, 144),
-                 "fs_hot": (1.81405, 3.48753, 182)}
+BENCH_FIGURES = {"tt": (2.52438, 3.48282, 148), "ss_hot": (1.94315, 3.40367, 119),
+                 "ff_cold": (3.48605, 5.49883, 122), "sf_hot": (1.442, 2.37521, 149),
+                 "fs_hot": (1.92618, 3.0302, 184)}
 
 
 @pytest.mark.parametrize("corner", sorted(BENCH_FIGURES))

@@ -44,9 +44,13 @@ def deck(c, title, body, control, line=False):
     lines = ["* %s" % title,
              ".include %s" % c["header"],
              ".include %s" % c["netlist"]]
+    options = ".option method=trap"
     if line:
         lines.append(".include %s/analog/dline.sp" % c["root"])
-    return "\n".join(lines + [".option method=trap", body, ".control", "set num_threads=1",
+        # start each operating point with gmin stepping, as the bands bench does: the plain
+        # Newton start failed at ff_cold with the halved always-on bias branch
+        options = ".option method=trap noopiter"
+    return "\n".join(lines + [options, body, ".control", "set num_threads=1",
                               control, ".endc", ".end", ""])
 
 
