@@ -413,7 +413,9 @@ Review of the built loop (DR22 to DR25, DR29)
        (outside CI).
      - partly answered. The tap edge rises at 5.5 to 7.4 mV/ps at VDD/2 at 75 MHz at every
        corner and both temperatures (bands bench, commits 0a30cdc and 24db7d6). The detector's
-       offset over 30 samples: TAPS_PD_STATUS
+       offset over 30 samples is 10.35 ps worst at 75 MHz and
+       9.64 ps at 150 MHz (sigma 4.38 and 4.26 ps; make taps-pd, commit 60022d9), against
+       32.7 and 19.2 ps before.
    * - DR23 the line shrinks each tap's high time, and the combiner turns it into jitter
      - ss_hot, locked at 150 MHz. Tap duty falls from 47.5 % at tap0 to 33.5 % at tap7, and the
        combiner's odd-tap falling edges give about 30 ps of branch-to-branch delay.
@@ -425,7 +427,13 @@ Review of the built loop (DR22 to DR25, DR29)
      - loop bench, tap_duty_min_pct and tap_duty_max_pct (rows tap_duty_low and tap_duty_high,
        every tap, every corner), dj_pp_ps (rows dj and dj_own). cells bench,
        comb_fall_sensitivity_ps (row comb_fall_sensitivity), comb_skew_ps and the duty rows.
-     - DR23_STATUS
+     - partly answered. In the locked loop each tap's duty lies within 48.17 to 50.32 % at every
+       corner (loop bench, settling part; tt 48.43 to 49.66 %, ss_hot 49.55 to 49.79 %; runs of
+       commits b09b5fe to 308c8dc), against 33.5 % before, and DJ is 7.06 to 12.43 ps (ff_cold
+       worst) against 19.7 to 52.0 ps. The new combiner's falling-edge sensitivity is 0.95 to
+       2.69 ps at tt, ss_hot, sf_hot and fs_hot (cells bench, commits 8cbbe51 and 85222f0); the
+       cells bench's own line did not hold D = T at ff_cold in the runs made so far, and the
+       whole sign-off run gives every corner.
    * - DR24 output figures from a loop that is not locked
      - tt and ss_hot. The output part starts the whole core from a lock point found on a core
        with other tap loads, and reads DJ, duty and power 5.5 and 12.5 ps off lock.
@@ -435,7 +443,9 @@ Review of the built loop (DR22 to DR25, DR29)
        lock, and the bench fails otherwise.
      - loop bench, output_locked and output_lock_flag, and its unit tests (an unlocked window
        refuses the output figures).
-     - DR24_STATUS
+     - answered. The output part's window is locked at every corner, with |D - T| at most
+       13.3 ps (loop bench, settling and output parts at the five corners, commits b09b5fe to
+       308c8dc), and the bench exits non-zero on an unlocked window in every mode.
    * - DR25 stage 0 short
      - Locked, every corner. The stage from tap0 to tap1 is 8.5 ps (tt) short of T/8.
      - medium
@@ -443,7 +453,9 @@ Review of the built loop (DR22 to DR25, DR29)
        replica and stage 8 move tap0's edge by little.
      - loop bench, tap_sys_pct (row dr3_tap_spacing_systematic at tt, printed at every corner).
        bands bench, tap_sys_150_pct and tap_sys_75_pct.
-     - DR25_STATUS
+     - answered. The locked loop's largest systematic stage error is 0.26 to 0.53 % of T/8 at
+       every corner (tt 0.30 %, loop bench, commits b09b5fe to 308c8dc), and stage 0 is 0.3 %
+       short at tt, against 1.014 % before.
    * - DR29 the detector fails inside the range at ss_cold
      - 1.14 V, -40 C, ss. The schematic's reset assertion margin is -47 ps (150 MHz) and -83 ps
        (75 MHz), and the shortest pulse 48.98 % of T.
@@ -452,4 +464,9 @@ Review of the built loop (DR22 to DR25, DR29)
        cell.
      - signoff/pd.toml, corner ss_cold, rows pd_drawn_reset_assert, pd_drawn_reset_release and
        pd_drawn_width_min on the drawn cell.
-     - DR29_STATUS
+     - open. On the drawn cell at ss_cold the assertion margin is 68.2 ps (150 MHz) and 34.8 ps
+       (75 MHz) and the shortest pulse 50.56 % of T (pd bench on signoff/pd.toml, commit
+       1d5d51f), so the margin and width rows hold there; the 150 MHz decision-offset bisection
+       stops on a near tie that is still undecided when the bench reads it, so the ss_cold rows
+       stay on the pending list. A replica of the core's regeneration as the assertion delay was
+       drawn and dropped (doc/failures/pd-ss-cold-assert.md).

@@ -237,7 +237,9 @@ def output_held(prefix, line):
     state nodes. Series-stack nodes and the select's pass-gate outputs stay free, so the noise
     of a stacked device reaches the gate output through the stack."""
     p = prefix
-    comb = ["x%scomb.tb%d" % (p, k) for k in range(8)] + ["x%scomb.h%d" % (p, k) for k in (1, 3, 5, 7)]
+    # the combiner's gate outputs: tap inputs, even-tap parity inverters, window gates
+    comb = ["x%scomb.tb%d" % (p, k) for k in range(8)] + ["x%scomb.h%d" % (p, k) for k in (0, 2, 4, 6)]
+    comb += ["x%scomb.q%d" % (p, k) for k in (0, 2, 4, 6)] + ["x%scomb.p%d" % (p, k) for k in (1, 3, 5, 7)]
     comb += ["x%scomb.o" % p, "x%scomb.ob" % p, "%sc600" % p]
     tspc = []
     for d, q in (("d2", "c300"), ("d4", "c150")):
@@ -451,9 +453,10 @@ def main_run(c, folder, band, vctrl, plan):
     # from every node to ground lets it converge without moving a crossing.
     deck = blocks.deck(c, "noise bench, impulse sensitivity kicks, %s" % c["name"], body,
                        tran_control(stop, "kicks.raw", nodes, MAX_STEP), line=True)
-    if ".option method=trap\n" not in deck:
+    options = [l for l in deck.split("\n") if l.startswith(".option method=trap")]
+    if not options:
         raise spice.SimError("kicks: the deck has no option line to extend")
-    spice.run(deck.replace(".option method=trap\n", ".option method=trap rshunt=1e12\n", 1), folder, "kicks")
+    spice.run(deck.replace(options[0], options[0] + " rshunt=1e12", 1), folder, "kicks")
     w = spice.read_raw(os.path.join(folder, "kicks.raw"))
     os.remove(os.path.join(folder, "kicks.raw"))
     return w
