@@ -178,6 +178,7 @@ let dlo = 0
 let dhi = 0
 let hasm = 0
 let fm = 0
+let bset = 0
 compose omag values 2000e-12 2000e-12 1000e-12 500e-12 200e-12 100e-12 50e-12 20e-12 10e-12 5e-12 2e-12 2e-12 5e-12 10e-12 20e-12 50e-12 100e-12 200e-12 500e-12 1000e-12 2000e-12 2000e-12 1e-12 1e-12 1e-12 0.5e-12 0.2e-12 0.1e-12 0.1e-12 0.2e-12 0.5e-12 1e-12
 compose oneg values 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0
 compose ojudge values 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 1 0 0 1 1 1 1 1 1 1 1
@@ -715,6 +716,8 @@ end
 
 * decision offset by bisection at 50, 40 and 60 % duty, each rate at its own band and vctrl
 * Read the decision in the second cycle, since nothing before the first fall depends on the duty.
+* The decision is the pulse that the pump sees in that cycle, from the later rise to the later
+* fall plus T/4: exactly one output must pulse, and it must be cleared by the window's end.
 * The 40 and 60 % searches start from a quarter of the bracket, centred on the 50 % result.
 * Skip them where the configuration sets pd_sweeps_only: the detector's own configuration
 * measures the offset on the same netlist, so the system's run need not repeat it.
@@ -768,13 +771,17 @@ while c < nbis
     alterparam ofs = $&x
     reset
     destroy all
-    let tsb = t0 + trs + abs(x) + 1.425*tpc
+    let tsb = t0 + trs + abs(x) + (1.425 + dtc)*tpc
     tran 2e-12 $&tsb 0 $&tmx
     let a1 = -1
     let a2 = -1
+    let a3 = -1
+    let a4 = -1
     meas tran a1 when v(ref)=$&vh rise=2
     meas tran a2 when v(dly)=$&vh rise=2
-    if (a1 < 0) | (a2 < 0)
+    meas tran a3 when v(ref)=$&vh fall=2
+    meas tran a4 when v(dly)=$&vh fall=2
+    if (a1 < 0) | (a2 < 0) | (a3 < 0) | (a4 < 0)
       let nfail = nfail + 1
       echo "pd: ERROR pin edges missing in the bisection"
       break
@@ -783,18 +790,53 @@ while c < nbis
     if a2 > a1
       let tl = a2
     end
-    let ts = tl + 0.25*tpc
-    let vu = 0
-    let vd = 0
-    meas tran vu find v(up) at=$&ts
-    meas tran vd find v(dn) at=$&ts
-
-    * require exactly one output set by T/4
-    if ((vu > vh) & (vd > vh)) | ((vu < vh) & (vd < vh))
+    let te = a3
+    if a4 > a3
+      let te = a4
+    end
+    let te = te + 0.25*tpc
+    if te > tsb
       let nfail = nfail + 1
-      echo "pd: ERROR no single decision in the bisection, up $&vu dn $&vd V"
+      echo "pd: ERROR bisection window runs past the transient"
       break
     end
+
+    * require exactly one output to pulse in the cycle, and both to be low again at its end
+    let pu = 0
+    let pdn = 0
+    let vu = 0
+    let vd = 0
+    meas tran pu max v(up) from=$&tl to=$&te
+    meas tran pdn max v(dn) from=$&tl to=$&te
+    meas tran vu find v(up) at=$&te
+    meas tran vd find v(dn) at=$&te
+    if ((pu > vh) & (pdn > vh)) | ((pu < vh) & (pdn < vh))
+      let nfail = nfail + 1
+      echo "pd: ERROR no single pulse in the bisection, up peak $&pu dn peak $&pdn V"
+      break
+    end
+    if (vu > vh) | (vd > vh)
+      let nfail = nfail + 1
+      echo "pd: ERROR pulse not cleared in the bisection, up $&vu dn $&vd V"
+      break
+    end
+
+    * note how long after the later rise the pulse came
+    let tup = tl
+    if pdn > vh
+      meas tran tup when v(dn)=$&vh rise=1 from=$&tl
+    else
+      meas tran tup when v(up)=$&vh rise=1 from=$&tl
+    end
+    let dset = tup - tl
+    if dset > bset
+      let bset = dset
+    end
+    let xp = x*1e12
+    let dsp = dset*1e12
+    echo "pd: bisection at source offset $&xp ps, pulse $&dsp ps after the later rise"
+    let vu = pu
+    let vd = pdn
     let isdn = 0
     if vd > vu
       let isdn = 1
@@ -872,6 +914,8 @@ if nfail = 0
   echo "loser_peak_mv = $&f7"
   echo "offset_err_max_pct = $&oerr"
   echo "small_offset_err_max_ps = $&soerr"
+  let f9 = bset*1e12
+  echo "bisect_pulse_late_ps = $&f9"
   let f8 = rlow*1e12
   echo "reset_low_min_ps = $&f8"
   echo "power_uw = $&pwr"
