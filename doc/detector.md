@@ -117,8 +117,15 @@ small lie inside the detector's own decision offset, which has its own rows. A c
 
 Last, the offset at which the decision flips is found by bisection at 50, 40 and 60 % duty at
 each rate, with that rate's edges. Every step runs two cycles from the operating point with one
-constant source offset, and the decision is read in the second cycle at the later pin's rise
-plus T/4. Exactly one output must be above VDD/2 then, or the bench fails. Two cycles are
+constant source offset, and the decision is the pulse that the pump sees in the second cycle.
+From the later pin's rise to the later pin's fall plus T/4, exactly one output must rise above
+VDD/2, and both must be below VDD/2 again at the window's end, or the bench fails. A pulse on
+both outputs, on neither, or one still on at the window's end therefore stops the bench, as a
+wrong, lost or carried pulse does in the sweeps. The decision offset is still the pin offset at
+which the output that pulses changes. The bench prints how late after the later rise the pulse
+came in the slowest step (`bisect_pulse_late_ps`). Near a tie at ss_cold that is later than
+T/4, although the pulse still comes well before the later fall (see "ss_cold on the drawn cell"
+below). Two cycles are
 needed because the first cycle's decision is set before its fall reaches the pins, so it cannot
 depend on the duty. The second cycle sees the driving stages' memory of a fall at that duty and
 the detector's reset after it.
@@ -148,6 +155,7 @@ differs at 40 or 60 % costs steps, not accuracy.
 | reset_low_min_ps | shortest time `nr` stays low before a set | none |
 | loser_peak_mv | highest the losing output got before the decision | none |
 | offset_err_max_pct, small_offset_err_max_ps | largest gap between pin and nominal offset | none |
+| bisect_pulse_late_ps | latest rise of the pulsing output after the later pin's rise over every bisection step (printed only where the bisection runs) | none |
 | in_rise_ps, in_fall_ps, in_duty_pct, in_rise_75_ps, in_fall_75_ps | 10-90 % edges and duty at the ref pin | none |
 | band_150, vctrl_150_v, vctrl_75_v, stage_err_150_ps, stage_err_75_ps | the edges' band and vctrl, and the residual of the T/8 search | none |
 
@@ -276,11 +284,35 @@ it delays the reset at every offset, so at ss_cold it carried a pulse at 60 % du
 offset, and its devices and tracks loaded rb, db, da and nr enough to cut the sf_hot margin
 (doc/failures/pd-ss-cold-assert.md).
 
-At ss_cold the three 150 MHz bisections stop with no single decision at the later rise plus
-T/4: within a few hundredths of a picosecond of the flip point the core's set comes after the
-read. The bench then prints no figure, so every row of signoff/pd.toml fails at ss_cold and
-the configuration does not sign off (doc/failures/pd-ss-cold-tie-unresolved.md). Both misses
-need more overdrive in the core at its metastable point.
+In that run the three 150 MHz bisections stopped with no single decision at the later rise
+plus T/4, so the bench printed no figure there. Within a few hundredths of a picosecond of the
+flip the pulse comes after T/4, but once, on one output, and well before the later fall. The
+bench now reads each step's decision as the pulse of the whole cycle (see "Testbench" above),
+and with that read the pd bench at ss_cold prints every figure
+(doc/failures/pd-ss-cold-tie-unresolved.md). The same bench gives identical figures at tt.
+
+| figure at ss_cold, commit 9278a7d | drawn former stage (signoff/pd.toml) | redesigned stage, schematic |
+|---|---|---|
+| decision offset, 150 MHz, 50 / 40 / 60 % (ps) | -0.3575 / -0.3505 / -0.3575 | -0.355 / -0.34 / -0.3515 |
+| decision offset, 75 MHz, 50 / 40 / 60 % (ps) | -0.31 / -0.29 / -0.25 | -0.3 / -0.295 / -0.3 |
+| latest pulse after the later rise, bisection (ps) | 2041 (75 MHz), 1776 (150 MHz) | 1730 (150 MHz) |
+| assertion margin, 150 MHz 50 % (ps) | 68.2 | 119.4 |
+| assertion margin, 75 MHz 50 % (ps) | 34.8 | 130.0 |
+| release margin (ps) | 84.0 | -13283 (60 % duty, 2 ns) |
+| lost resets | 0 | 4 (60 % duty, 1 and 2 ns) |
+| shortest pulse (% of T) | 50.56 | 51.19 |
+| shortest reset (ps) | 300 | 104.6 |
+| wrong decisions; pulses on both, lost or carried, 0.1-1 ps | 0; 0 | 0; 0 |
+| assertion margin, 0.1-1 ps (ps) | -237.6 | -135.5 |
+
+With the drawn stage of signoff/pd.toml every row of the configuration is met at ss_cold, the
+assertion margin by 4.8 ps. That stage predates the redesigned one, and the redesigned stage
+was run through a copy of the configuration, kept out of the project, that simulates its
+schematic. Its sharp edges give the core more overdrive, so the set comes sooner and the
+assertion margin grows, but at 60 % duty with 1 and 2 ns offsets the reset is no longer
+asserted in the short gap while both inputs are low. The same happens at ss_hot under the
+system configuration (row pd_reset_kept), and the two rules of DR5 then leave no room for the
+chain (doc/failures/pd-reset-60-duty-sharp-taps.md).
 
 ## Mismatch
 The bench was run with the kit's mismatch models at tt, 16 samples, on commit 47e55a1 and the
