@@ -914,8 +914,10 @@ if nfail = 0
   echo "loser_peak_mv = $&f7"
   echo "offset_err_max_pct = $&oerr"
   echo "small_offset_err_max_ps = $&soerr"
-  let f9 = bset*1e12
-  echo "bisect_pulse_late_ps = $&f9"
+  if nbis > 0
+    let f9 = bset*1e12
+    echo "bisect_pulse_late_ps = $&f9"
+  end
   let f8 = rlow*1e12
   echo "reset_low_min_ps = $&f8"
   echo "power_uw = $&pwr"
