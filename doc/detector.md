@@ -306,7 +306,10 @@ and with that read the pd bench at ss_cold prints every figure
 | assertion margin, 0.1-1 ps (ps) | -237.6 | -135.5 |
 
 With the drawn stage of signoff/pd.toml every row of the configuration is met at ss_cold, the
-assertion margin by 4.8 ps. That stage predates the redesigned one, and the redesigned stage
+assertion margin by 4.8 ps. One `signoff run signoff/pd.toml` of commit 9278a7d met every row
+at all six corners, with the figures of commit 1d5d51f at the other five. Its LVS of `dlbias`
+and `dstage` fails, since neither drawn cell follows its redesigned schematic yet, and both
+stand on the pending list. That stage predates the redesigned one, and the redesigned stage
 was run through a copy of the configuration, kept out of the project, that simulates its
 schematic. Its sharp edges give the core more overdrive, so the set comes sooner and the
 assertion margin grows, but at 60 % duty with 1 and 2 ns offsets the reset is no longer
