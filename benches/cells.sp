@@ -391,6 +391,11 @@ foreach nc 5 9 13
   if (g1*g2 > 0) & (abs(g2) < 0.9*abs(g1))
     let dinf = dcyc[n] + g2*g2/(g1 - g2)
   end
+  * where D alternates from cycle to cycle or moves by less than 2 ps a cycle, take the mean of
+  * the last two cycles: extrapolating an alternation sent vctrl 5 mV off at ff_cold
+  if (g1*g2 <= 0) | (abs(g2) < 2e-12)
+    let dinf = (dcyc[n] + dcyc[n-1])/2
+  end
   if $nc > 5
     let m_x = (dinf - m_ep)/(vn - m_vp)
     if (m_x < 0.5*slope) & (m_x > 2*slope)
