@@ -145,34 +145,35 @@ loop_disturb. The window part at a corner is bench loop_window, for example:
 MEGDEL_SIM_JOBS caps the ngspice runs that one bench keeps going at once.
 
 ## Results
-Figures of the loop bench (`loop.py settle output step`) at tt, 150 MHz, commit 0b5ae2f, the
-first with the combiner kept in the core without its output path. The chosen band is 2.
+Figures of the loop bench (`loop.py settle output step`) at tt, 150 MHz, commit dcc157e, with the
+delay stage of sharp and balanced taps. The chosen band is 2. The first column gives the same
+bench at commit 0b5ae2f, with the former stage, for comparison.
 
-| figure | tt | part |
-|---|---|---|
-| locked, lock_cycles | 1, 68.0 | settle |
-| spe_ps, d_err_max_ps | 1.31, 3.02 | settle |
-| tap_sys_pct | 0.982 | settle |
-| vctrl_lock_v | 0.6294 | settle |
-| tap_duty_min_pct, tap_duty_max_pct | 38.03, 48.47 | settle |
-| output_locked, output_lock_flag | 1, 1 | output |
-| output_spe_ps, output_d_err_max_ps | 2.29, 3.41 | output |
-| output_vctrl_v, output_tap_sys_pct | 0.6293, 1.02 | output |
-| dj_pp_ps | 12.3 | output |
-| duty_min_pct, duty_max_pct | 48.67, 50.39 | output |
-| div_errors | 0 | output |
-| power_mw | 1.751 | output |
-| step_n_t, step_n_m, step_match_pct | 151, 167, 10.6 | step |
+| figure | tt, former stage (0b5ae2f) | tt (dcc157e) | part |
+|---|---|---|---|
+| locked, lock_cycles | 1, 68.0 | 1, 48.0 | settle |
+| spe_ps, d_err_max_ps | 1.31, 3.02 | 1.24, 2.12 | settle |
+| tap_sys_pct | 0.982 | 0.303 | settle |
+| vctrl_lock_v | 0.6294 | 0.6305 | settle |
+| tap_duty_min_pct, tap_duty_max_pct | 38.03, 48.47 | 48.43, 49.66 | settle |
+| output_locked, output_lock_flag | 1, 1 | 1, 1 | output |
+| output_spe_ps, output_d_err_max_ps | 2.29, 3.41 | 0.20, 2.73 | output |
+| dj_pp_ps | 12.3 | 7.06 | output |
+| duty_min_pct, duty_max_pct | 48.67, 50.39 | 49.99, 50.91 | output |
+| div_errors | 0 | 0 | output |
+| power_mw | 1.751 | 1.376 | output |
+| step_n_t, step_n_m, step_match_pct | 151, 167, 10.6 | 123, 148, 20.3 | step |
 
-The output part's window is locked, and its mean vctrl lies 0.08 mV below the settling part's
-lock point. Over the whole output run vctrl moved by 0.25 mV, where the runs with standard tap
-inputs in place of the combiner's moved by 0.8 to 1.5 mV. The taps' duty falls from 48.45 % at tap0 to 38.06 % at tap8, by about 1.3 % of T (87 ps)
-a stage, so tap_duty_low is missed (doc/failures/loop-tap-duty-shrinks.md). The other corners have
-not been run on this bench since the change.
+The settling and output parts alone were also run at the other corners on the new stage
+(`loop.py settle output` in a configuration not kept in the project, commits b09b5fe to
+308c8dc): every window was locked, DJ was 9.49 ps at ss_hot, 12.43 ps at ff_cold, 7.34 ps at
+sf_hot and 10.19 ps at fs_hot, and each tap's duty lay within 48.33 to 50.32 %. The step part
+at tt misses step_match by 0.3 points: the transistors settle in 123 cycles and the model in 148
+(signoff/pending). The whole sign-off run gives every corner.
 
 ![tap duty](plots/tap_duty_tt.png)
 
-The settling part at tt from the loop bench of commit 0b5ae2f (written by benches/plot_tap_duty.py
+The settling part at tt from the loop bench's settling and output parts at commit b09b5fe (written by benches/plot_tap_duty.py
 from the part's settle.raw): each tap's duty, its mean with the range over the 32 cycles of the
 locked window, and each stage's mean spacing against T/8.
 

@@ -10,9 +10,11 @@ the same share off the high time it passes on (the design review's third review,
 a stage at tt and 132 ps at ss_hot). The combiner turns the odd taps' shorter high times into
 jitter on the 600 MHz output.
 
-**Fix:** Open. The delay stage needs equal rise and fall delays, so that every tap keeps the
-reference's duty within a few percent, and the combiner a timing that does not depend on the
-taps' off-edges. Until then tap_duty_low stands unmet.
+**Fix:** The delay stage passes one NMOS-starved and one PMOS-starved ramp on either edge, with
+unstarved sharpeners and tap driver, so its rise and fall delays match (doc/line.md, section
+Stage), and the combiner times every output edge from a tap's rising edge. The same bench at tt
+(commit dcc157e) gives each tap's duty within 48.43 to 49.66 % of T, and the settling parts at
+the other corners within 48.33 to 50.32 %.
 
 **Shown by:** loop bench, settling part (tap_duty_min_pct, tap_duty_max_pct), every corner, and
 benches/plot_tap_duty.py for the duty of each tap.
