@@ -427,13 +427,14 @@ Review of the built loop (DR22 to DR25, DR29)
      - loop bench, tap_duty_min_pct and tap_duty_max_pct (rows tap_duty_low and tap_duty_high,
        every tap, every corner), dj_pp_ps (rows dj and dj_own). cells bench,
        comb_fall_sensitivity_ps (row comb_fall_sensitivity), comb_skew_ps and the duty rows.
-     - partly answered. In the locked loop each tap's duty lies within 48.17 to 50.32 % at every
-       corner (loop bench, settling part; tt 48.43 to 49.66 %, ss_hot 49.55 to 49.79 %; runs of
-       commits b09b5fe to 308c8dc), against 33.5 % before, and DJ is 7.06 to 12.43 ps (ff_cold
-       worst) against 19.7 to 52.0 ps. The new combiner's falling-edge sensitivity is 0.95 to
-       2.69 ps at tt, ss_hot, sf_hot and fs_hot (cells bench, commits 8cbbe51 and 85222f0); the
-       cells bench's own line did not hold D = T at ff_cold in the runs made so far, and the
-       whole sign-off run gives every corner.
+     - partly answered. In the locked loop each tap's duty lies within 48.33 to 50.32 % at every
+       corner (loop bench, settling part, whole sign-off run of commit e247b0f; tt 48.43 to
+       49.66 %, ss_hot 49.55 to 49.79 %), against 33.5 % before, and DJ is 7.06 to 12.43 ps
+       (ff_cold worst) against 19.7 to 52.0 ps. The new combiner's falling-edge sensitivity is
+       0.95 to 2.69 ps at tt, sf_hot and fs_hot and 4.98 ps at ff_cold against the own row's 3 ps
+       (cells bench, commits 8cbbe51 to e247b0f). In the whole sign-off run of commit e247b0f the
+       cells bench's own line did not reach D = T at ss_hot, so no cells figure exists there
+       (signoff/pending, doc/failures/cells-line-lock-ss-hot.md).
    * - DR24 output figures from a loop that is not locked
      - tt and ss_hot. The output part starts the whole core from a lock point found on a core
        with other tap loads, and reads DJ, duty and power 5.5 and 12.5 ps off lock.
@@ -445,7 +446,7 @@ Review of the built loop (DR22 to DR25, DR29)
        refuses the output figures).
      - answered. The output part's window is locked at every corner, with |D - T| at most
        13.3 ps (loop bench, settling and output parts at the five corners, commits b09b5fe to
-       308c8dc), and the bench exits non-zero on an unlocked window in every mode.
+       308c8dc, and the whole sign-off run of commit e247b0f), and the bench exits non-zero on an unlocked window in every mode.
    * - DR25 stage 0 short
      - Locked, every corner. The stage from tap0 to tap1 is 8.5 ps (tt) short of T/8.
      - medium
@@ -454,7 +455,7 @@ Review of the built loop (DR22 to DR25, DR29)
      - loop bench, tap_sys_pct (row dr3_tap_spacing_systematic at tt, printed at every corner).
        bands bench, tap_sys_150_pct and tap_sys_75_pct.
      - answered. The locked loop's largest systematic stage error is 0.26 to 0.53 % of T/8 at
-       every corner (tt 0.30 %, loop bench, commits b09b5fe to 308c8dc), and stage 0 is 0.3 %
+       every corner (tt 0.30 %, loop bench, whole sign-off run of commit e247b0f), and stage 0 is 0.3 %
        short at tt, against 1.014 % before.
    * - DR29 the detector fails inside the range at ss_cold
      - 1.14 V, -40 C, ss. The schematic's reset assertion margin is -47 ps (150 MHz) and -83 ps
