@@ -111,72 +111,40 @@ stepping (`.option noopiter`), because the plain Newton start failed at ss, -40 
 "Operating point lost at ss, -40 C").
 
 ## Results
-The figures below come from `signoff sim signoff/megdel.toml bands` on commit d50bc29, on the
-schematic with estimated wire loads, one run at a time. The rows lock_low, lock_high,
-band_overlap, band0_mid_below_t, tap_sys_150 and tap_sys_75 are met at every corner and both
-temperatures. Note that tap_sys_150 at ss_hot, -40 C has little margin (0.994 against 1). It
-was 0.99 before the bench was made cheaper, and its error comes from stage 1 (section "Known
-limits").
+The figures below come from the bands bench of the whole sign-off run of commit e247b0f, on the
+schematic with the drawn tap load. Every band row, both tap_sys rows and the tap edge row are
+met at every corner and both temperatures.
 
-| corner, temperature | f_low (MHz) | f_high (MHz) | least overlap (%) | D_mid(0) (ns) | D_min(0) (ns) | D_max(7) (ns) | band at 150 / 75 MHz | tap_sys 150 / 75 MHz (% of T/8) | CPU (s) |
+| corner, temperature | f_low (MHz) | f_high (MHz) | least overlap (%) | D_mid(0) (ns) | D_min(0) (ns) | D_max(7) (ns) | band at 150 / 75 MHz | tap_sys 150 / 75 MHz (% of T/8) | tap edge at 75 MHz (mV/ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, -40 C | 50.5 | 243.1 | 86.0 | 4.91 | 4.11 | 19.79 | 1 / 7 | 0.957 / 0.810 | 100 |
-| tt, 125 C | 59.0 | 216.7 | 62.5 | 5.08 | 4.61 | 16.95 | 1 / 7 | 0.785 / 0.564 | 107 |
-| ss_hot, -40 C | 41.3 | 195.5 | 89.2 | 6.25 | 5.11 | 24.23 | 0 / 7 | 0.994 / 0.853 | 130 |
-| ss_hot, 125 C | 51.9 | 179.1 | 69.6 | 6.10 | 5.58 | 19.28 | 0 / 6 | 0.633 / 0.547 | 124 |
-| ff_cold, -40 C | 57.8 | 292.9 | 82.2 | 4.08 | 3.41 | 17.30 | 3 / 7 | 0.806 / 0.810 | 119 |
-| ff_cold, 125 C | 64.7 | 250.7 | 56.5 | 4.39 | 3.99 | 15.45 | 2 / 7 | 0.675 / 0.624 | 112 |
-| sf_hot, -40 C | 43.9 | 227.4 | 86.8 | 5.44 | 4.40 | 22.79 | 1 / 7 | 0.948 / 0.853 | 115 |
-| sf_hot, 125 C | 53.9 | 204.0 | 65.0 | 5.45 | 4.90 | 18.57 | 1 / 7 | 0.724 / 0.514 | 109 |
-| fs_hot, -40 C | 53.9 | 234.0 | 84.7 | 4.94 | 4.27 | 18.55 | 2 / 7 | 0.720 / 0.786 | 110 |
-| fs_hot, 125 C | 62.9 | 204.2 | 58.1 | 5.32 | 4.90 | 15.90 | 1 / 7 | 0.600 / 0.516 | 123 |
+| tt, -40 C | 40.6 | 253.1 | 75.8 | 4.47 | 3.95 | 24.65 | 1 / 7 | 0.440 / 0.310 | 6.74 |
+| tt, 125 C | 57.1 | 243.3 | 31.8 | 4.35 | 4.11 | 17.52 | 2 / 7 | 0.700 / 0.391 | 6.61 |
+| ss_hot, -40 C | 30.5 | 189.8 | 82.4 | 5.98 | 5.27 | 32.74 | 0 / 6 | 0.300 / 0.392 | 5.84 |
+| ss_hot, 125 C | 47.3 | 182.0 | 45.0 | 5.79 | 5.49 | 21.13 | 0 / 6 | 0.678 / 0.248 | 5.55 |
+| ff_cold, -40 C | 49.9 | 333.1 | 67.4 | 3.42 | 3.00 | 20.03 | 3 / 7 | 0.731 / 0.308 | 7.93 |
+| ff_cold, 125 C | 67.0 | 310.9 | 23.3 | 3.42 | 3.22 | 14.93 | 3 / 7 | 0.367 / 0.358 | 7.38 |
+| sf_hot, -40 C | 33.8 | 231.5 | 78.0 | 4.89 | 4.32 | 29.59 | 1 / 7 | 0.634 / 0.269 | 6.17 |
+| sf_hot, 125 C | 52.3 | 225.1 | 32.3 | 4.70 | 4.44 | 19.12 | 1 / 7 | 0.304 / 0.238 | 5.94 |
+| fs_hot, -40 C | 42.6 | 230.8 | 76.5 | 4.74 | 4.33 | 23.45 | 1 / 7 | 0.679 / 0.377 | 6.20 |
+| fs_hot, 125 C | 59.8 | 220.5 | 24.4 | 4.76 | 4.53 | 16.72 | 1 / 7 | 0.247 / 0.300 | 5.81 |
 
-At tt, 27 C, the line locks at 150 MHz in band 1 at vctrl 0.527 V and draws 943 uW (limit
-800 uW, not met). rx draws 17 uW. That run took 115 CPU-seconds.
-
-CPU is the ngspice process's own time, read while the runs went one after another on a
-machine whose eight cores were all busy. signoff sim also ran each corner once at its own
-temperature, which repeats one of the two runs above at the four corners other than tt. The
-bench before these changes (commit 4eef768) took 250 CPU-seconds at tt, -40 C. At that corner
-the two versions differ by at most 0.12 ns in a single-edge delay, 1.2 MHz in f_high, 1.2
-points of overlap, 0.013 and 0.022 points of T/8 in tap_sys_150 and tap_sys_75, 0.4 mV in the
-lock vctrl and 0.5 uW in the line's power.
+At tt, 27 C, the line locks at 150 MHz in band 2 at vctrl 0.632 V and draws 743 uW (limit
+800 uW, met), against 1090 uW for the former stage. rx draws 8 uW.
 
 ## Crossing corners
-The bands bench was also run once, outside CI, at four corners that the specification's ranges
-allow, each at its own temperature (signoff sim with a configuration not kept in the project,
-commit 49a4807, 14.5 CPU-minutes). Every band row and both tap_sys rows are met there too.
-
-| corner | process, supply, temperature, passives | f_low (MHz) | f_high (MHz) | least overlap (%) | D_mid(0) (ns) | tap_sys 150 / 75 MHz (% of T/8) |
-|---|---|---|---|---|---|---|
-| ss_cold | ss, 1.14 V, -40 C, wcs | 41.3 | 195.6 | 88.9 | 6.31 | 0.99 / 0.83 |
-| ff_hot | ff, 1.14 V, 125 C, bcs | 64.9 | 235.2 | 50.8 | 4.60 | 0.58 / 0.54 |
-| ss_bcs | ss, 1.14 V, 125 C, bcs | 57.4 | 190.9 | 61.9 | 5.66 | 0.64 / 0.46 |
-| ff_wcs | ff, 1.26 V, -40 C, wcs | 49.8 | 259.7 | 82.4 | 4.69 | 0.96 / 0.78 |
+The crossing corners (ss_cold, ff_hot, ss_bcs, ff_wcs) were run on the former stage only (commit
+49a4807, doc/crossings.md), and have not been rerun on the present one.
 
 ## Tap edges at lock
-The 10-90 % times of tap4 at D = T, from the same runs, for the benches that drive a block with
-the line's own edges:
-
-| corner, temperature | band, reference | rise (ps) | fall (ps) |
-|---|---|---|---|
-| tt, 27 C | 1, 150 MHz | 1165 | 706 |
-| tt, 27 C | 7, 75 MHz | 2162 | 1305 |
-| ss_hot, 125 C | 0, 150 MHz | 1185 | 744 |
-| ss_hot, 125 C | 6, 75 MHz | 2171 | 1295 |
+The tap edge rises at 5.5 to 7.9 mV/ps at VDD/2 at 75 MHz at every corner (table above). At tt,
+27 C, at 150 MHz, tap4's 10-90 % rise and fall times are 148 and 136 ps, against 1165 and 706 ps
+for the former stage (bands bench, commit e247b0f).
 
 ## Known limits
-- The line's power at tt is above the plan's 0.8 mW budget (failure note "Line power over the
-  0.8 mW budget").
-- The systematic spacing error comes almost entirely from stage 1 (tap0 to tap1), which runs
-  short by up to 1 % of T/8 when cold. At D = T the edges of tap0 and tap8 coincide, so the
-  replica and stage 8, and then stage 1 and the dummy, kick the shared bias lines together.
-  With ideal 200 pF capacitors added on each bias line (a diagnostic run at tt, not kept) the
-  stage-1 error vanished. Half as much again on vcn (3.75 pF) with the diodes at seven times
-  the branch current did not help.
-- The band units are 3 um long PMOS devices, and the kit's PSP runs quasi-static here. The
-  channel's own RC is not simulated, so the band capacitance on fast edges may be slightly
-  smaller in silicon.
-- The stage's delay mismatch was not rerun after this change. The larger starving devices
-  lower their share, and the inverter devices are unchanged (failure note "dstage: the inverter
-  devices, not the starving devices, set the delay mismatch").
+- The unstarved inverters add about 300 ps a stage that vctrl does not move, so the band
+  overlap when hot depends on the halved always-on branch of dlbias (failure note "Sharpened
+  stage lost the band overlap when hot").
+- Near D = T the line's edges need a time step of 20 ps or less in ngspice to hold D within
+  0.2 ps (failure note "Sharp tap edges on a free time step").
+- The band units are PMOS devices, and the kit's PSP runs quasi-static here. The channel's own
+  RC is not simulated, so the band capacitance on fast edges may be slightly smaller in silicon.
