@@ -306,7 +306,7 @@ the loop bandwidth at sf_hot (1.44 % against 1.67 %), the cold start at ss_hot (
 against 200), the model's step match at tt and sf_hot, one cocotb case of the logic bench, the
 detector's reset at 60 % duty with 1 to 2 ns offsets (ss_hot, and ss_cold on the drawn cells),
 the cells bench at ss_hot, whose line did not lock, and the preset follower's accuracy and
-settling. The whole run took about 66 minutes on 8 cores against the 60 allowed.
+settling. The whole run took 68.6 minutes on 8 cores against the 60 allowed (510 CPU-minutes).
 
 ## Documents
 | document | what it holds |
