@@ -74,6 +74,8 @@ let va = 0
 let vb = 0
 let da = 0
 let db = 0
+let dc = 0
+let voff = 0
 let slope = 0
 let ds = 0
 let wait = 8
@@ -120,7 +122,7 @@ while bit > 0.5
   alter vs1 dc = $&x1
   alter vs2 dc = $&x2
   stop when v(tap8) > $&vh
-  tran 50p 40n
+  tran 50p 40n 0 20p
   let t0m = -1
   let t8m = -1
   meas tran t0m when v(tap0)=$&vh rise=1
@@ -157,7 +159,8 @@ while pass < 2
   echo "taps: band $&band"
 
   * one edge 50 mV slower than v_mid, and at v_mid where the search left the band untried, give
-  * a first vctrl and the line's slope
+  * a first vctrl and the line's slope, and a third edge there refines both (on the clocked run's
+  * 20 ps step, since the sharp edges move by picoseconds on a free step)
   alter @vin[pulse] = [ 0 $&vv 0.2n 1n 1n 40n 80n ]
   let va = vmid
   let vb = vmid - 0.05
@@ -166,14 +169,18 @@ while pass < 2
     let k = 1
     let da = dmid[band]*1e-9
   end
-  while k < 2
+  while k < 3
     if k = 0
       alter vc dc = $&va
-    else
+    end
+    if k = 1
       alter vc dc = $&vb
     end
+    if k = 2
+      alter vc dc = $&vn
+    end
     stop when v(tap8) > $&vh
-    tran 50p 40n
+    tran 50p 40n 0 20p
     let t0m = -1
     let t8m = -1
     meas tran t0m when v(tap0)=$&vh rise=1
@@ -184,25 +191,50 @@ while pass < 2
     end
     if k = 0
       let da = t8m - t0m
-    else
+    end
+    if k = 1
       let db = t8m - t0m
+      let slope = (db - da)/(vb - va)
+      let vn = va + (tp - da)/slope
+      if (vn < 0.30) | (vn > 0.85)
+        echo "error: band $&band: single-edge lock $&vn V outside the window"
+        quit 1
+      end
+    end
+    if k = 2
+      * secant from the nearer of the two first points
+      let dc = t8m - t0m
+      * keep the first slope where the secant from a close point is off by more than a factor 2
+      let ds = slope
+      if abs(vn - vb) < abs(vn - va)
+        let slope = (dc - db)/(vn - vb)
+      else
+        let slope = (dc - da)/(vn - va)
+      end
+      if (slope/ds < 0.5) | (slope/ds > 2)
+        let slope = ds
+      end
+      let vn = vn + (tp - dc)/slope
     end
     delete all
     destroy all
     let k = k + 1
   end
-  let slope = (db - da)/(vb - va)
   let d = slope*1e9
-  let vn = va + (tp - da)/slope
   echo "taps: single edges, slope $&d ns/V, D = T at $&vn V"
 
   * start the clocked run where the running line is expected to lock
-  * A running line locks about 21 mV above the single edge's lock point and its slope is about
-  * 1.45 times the single edge's (nominal taps run at tt, band 1), because the bias lines settle
-  * to the switching load of the running line.
-  let vn = vn + 0.021
-  let slope = 1.45*slope
-    if (vn < 0.30) | (vn > 0.85)
+  * The running line locks about 1.7 mV above the single edge's lock point in band 2 (near
+  * 0.61 V) and 7 to 14 mV below it in band 1 (near 0.50 V), and its slope is 1.0 to 1.3 times
+  * the single edge's, because the bias lines settle to the switching load of the running line
+  * (this bench at tt, samples 1 to 8)
+  let voff = 0.0017
+  if vn < 0.56
+    let voff = -0.010
+  end
+  let vn = vn + voff
+  let slope = 1.15*slope
+  if (vn < 0.30) | (vn > 0.85)
     echo "error: band $&band: first vctrl $&vn V outside the window"
     quit 1
   end
@@ -261,10 +293,10 @@ while pass < 2
     else
       let elist[nit] = dinf
       if nit > 0
-        * take the secant only from two readings that differ by more than 3 ps, with the sign
+        * take the secant only from two readings that differ by more than 1 ps, with the sign
         * of a line that is faster at higher vctrl, and keep the last slope otherwise
         let ds = elist[nit] - elist[nit-1]
-        if (abs(ds) > 3) & (ds*(vlist[nit] - vlist[nit-1]) < 0)
+        if (abs(ds) > 1) & (ds*(vlist[nit] - vlist[nit-1]) < 0)
           let slope = ds*1e-12/(vlist[nit] - vlist[nit-1])
         end
       end

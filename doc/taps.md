@@ -32,13 +32,17 @@ The run has three parts.
 1. **Band.** With vctrl at v_mid (0.63 V, the bias level at tt) one rising edge is sent down the
    line for each of three successive-approximation steps (bands 4, then plus or minus 2, then
    plus or minus 1), and the slowest band whose tap0-to-tap8 delay is below T is kept.
-2. **Lock.** Two single edges (at v_mid and 50 mV below) give a first vctrl and the line's slope.
-   A running line locks about 21 mV above the single edge's lock point, with about 1.45 times
-   its slope, so the clocked run starts there. The run is one transient that stops after each
-   cycle's tap8 edge to read D. After 10 cycles, and 6 to 8 cycles after every change of vctrl,
-   D is extrapolated to its settled value from three cycles two apart, and a secant step on the
-   settled values sets the next vctrl. The search ends when the last cycle's D is within 0.2 ps of
-   T and has moved by less than 0.05 ps since the cycle before. It runs at most 62 cycles.
+2. **Lock.** Two single edges (at v_mid and 50 mV below) give a first vctrl and the line's slope,
+   and a third single edge there refines both by a secant step. Every single edge runs on the
+   clocked run's 20 ps time step, because the sharp tap edges move by picoseconds on a free step.
+   A running line locks about 1.7 mV above the single edge's lock point in band 2 and about
+   10 mV below it in band 1, with 1.0 to 1.3 times its slope, so the clocked run starts there.
+   The run is one transient that stops after each cycle's tap8 edge to read D. After 10 cycles,
+   and 8 to 10 cycles after every change of vctrl, D is extrapolated to its settled value from
+   three cycles two apart, and a secant step on the settled values sets the next vctrl (the
+   secant's slope is taken only from two settled values more than 1 ps apart). The search ends
+   when the last two cycles' D are within 0.2 ps of T and D has moved by less than 0.05 ps a
+   cycle over two cycles. It runs at most 80 cycles.
 3. **Spacing.** Each stage's spacing is read as one trig/targ measure per cycle and averaged
    over the last two cycles.
 
