@@ -8,7 +8,7 @@ RUN_VALUES = build/signoff/megdel/spec/values.csv build/signoff/pd/spec/values.c
 # SCHEMATIC_VALUES: values.csv of pd bench runs on the schematic, named by SCHEMATIC_RUN
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
-.PHONY: help setup loop loop-window loop-disturb test rtl flow pd $(BENCHES) taps-pd taps-duty behavioural results datasheet clean layout pd-layout tuning
+.PHONY: help setup loop loop-window loop-disturb test rtl flow pd $(BENCHES) taps-pd taps-duty behavioural results datasheet cpu clean layout pd-layout tuning
 
 # Drawn cells, and those whose GDS needs EXTBlock added over their rppd resistors
 LAYOUT_CELLS = pd tload dstage dlbias ibias
@@ -42,6 +42,7 @@ help:
 	@echo "  make behavioural  the all-ideal view of the loop (no kit, not signed off)"
 	@echo "  make results      README results table from the last whole run (COMMIT=...)"
 	@echo "  make datasheet    doc/datasheet.md tables from the last whole run (COMMIT=...)"
+	@echo "  make cpu          CPU-minutes of the last whole run, by bench"
 	@echo "  make clean        remove build/"
 
 setup:
@@ -125,6 +126,10 @@ results:
 
 datasheet:
 	$(PYTHON) scripts/datasheet.py --commit $(COMMIT) --report build/signoff/pd/report.json $(RUN_VALUES)
+
+# CPU-minutes of the last whole run, by bench, from the runs' own logs
+cpu:
+	$(PYTHON) scripts/cpu_table.py build/signoff/megdel
 
 clean:
 	rm -rf build

@@ -516,5 +516,8 @@ while j < 2
   end
   let j = j + 1
 end
+
+* log the run's CPU time for the CI budget (scripts/cpu_table.py)
+rusage time
 .endc
 .end

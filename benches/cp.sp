@@ -363,5 +363,8 @@ echo "q_up_fc = $&q_up_fc"
 echo "q_dn_fc = $&q_dn_fc"
 echo "qcyc_up_fc = $&qcyc_up_fc"
 echo "qcyc_dn_fc = $&qcyc_dn_fc"
+
+* log the run's CPU time for the CI budget (scripts/cpu_table.py)
+rusage time
 .endc
 .end

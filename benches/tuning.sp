@@ -99,5 +99,8 @@ if nbad > 0
   quit 1
 end
 echo "tuning_points = 96"
+
+* log the run's CPU time for the CI budget (scripts/cpu_table.py)
+rusage time
 .endc
 .end

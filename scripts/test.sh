@@ -94,6 +94,10 @@ for config in "${configs[@]}"; do
   fi
 done
 
+# Show where the CPU time went, from the runs' own logs
+echo "== CPU-minutes of the megdel run (scripts/cpu_table.py)"
+python3 scripts/cpu_table.py build/signoff/megdel || failed+=("scripts/cpu_table.py")
+
 echo "== pytest"
 cat build/test/pytest.log
 pytest_rc=$(cat build/test/pytest.log.rc 2>/dev/null || echo missing)
