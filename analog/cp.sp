@@ -73,8 +73,8 @@ Xyc  yc yc yd vss sg13_lv_nmos w=1u l=1u m=14
 Xyd  yd yd vss vss sg13_lv_nmos w=0.5u l=8u m=14
 Xyde yde yd vss vss sg13_lv_nmos w=0.5u l=8u m=3
 Xyds yd b0 yde vss sg13_lv_nmos w=0.5u l=0.13u
-Xyo  yo yd vss vss sg13_lv_nmos w=0.65u l=8u m=2  ; 1.3x the plan's I_track: the measured jitter at 100 MHz, fs_hot, is 2.7 ps, not 1.5
-Xyoe yoe yd vss vss sg13_lv_nmos w=0.65u l=8u m=6
+Xyo  yo yd vss vss sg13_lv_nmos w=0.86u l=8u m=2  ; 1.69x the plan's I_track: the jitter at the detector is up to 5 ps, not 1.5
+Xyoe yoe yd vss vss sg13_lv_nmos w=0.86u l=8u m=6
 Xyos yo icp1 yoe vss sg13_lv_nmos w=0.5u l=0.13u
 Xyoc ty yc yo vss sg13_lv_nmos w=1u l=1u m=4
 
