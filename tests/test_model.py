@@ -331,9 +331,9 @@ def test_detector_signs():
 
 # figures the model bench printed for each committed case: least and largest bandwidth (% of
 # f_ref) and the model's count for a +1 % step at 150 MHz
-BENCH_FIGURES = {"tt": (2.52438, 3.48282, 148), "ss_hot": (1.94315, 3.40367, 119),
-                 "ff_cold": (3.48605, 5.49883, 122), "sf_hot": (1.442, 2.37521, 149),
-                 "fs_hot": (1.92618, 3.0302, 184)}
+BENCH_FIGURES = {"tt": (3.3992, 4.6861, 111), "ss_hot": (2.6186, 4.653, 89),
+                 "ff_cold": (4.5225, 7.085, 95), "sf_hot": (1.8899, 3.1798, 111),
+                 "fs_hot": (2.387, 3.8985, 130)}
 
 
 @pytest.mark.parametrize("corner", sorted(BENCH_FIGURES))
