@@ -242,37 +242,33 @@ To refresh a case, run `signoff sim signoff/megdel.toml model --corner NAME` and
 step counts that the bench printed for each committed case.
 
 ## Results
-Model bench in the whole sign-off run of commit f293c03, with the control RTL and harness of
-that commit. Every figure comes from the model with parameters from schematic blocks, and sigma
-is the short estimate described above.
+Model bench at every corner, commit 61ba01c (MEGDEL_SIM_JOBS=1), on the redesigned stage (two
+starved inverters, three sharpeners and the tap driver) and the pump with 1.69 times the plan's
+tracking current, with the control RTL and harness of that commit. Every figure comes from the
+model with parameters from schematic blocks, the detector and the tap load extracted from their
+layouts, and sigma is the short estimate described above.
 
 | corner | bandwidth, % of f_ref | delta/sigma | sigma at 150 MHz | lock cycles (worst reference) | DR21 supply, reference step | +1 % step, model |
 |---|---|---|---|---|---|---|
-| tt | 4.37 to 6.90 | 0.30 to 0.44 | 1.66 ps | 114 | 44, 45 cycles | 89 cycles |
-| ss_hot | 3.07 to 5.04 | 0.22 to 0.34 | 1.99 ps | 173 | 47, 43 cycles | 115 cycles |
-| ff_cold | 2.90 to 6.26 | 0.21 to 0.41 | 1.40 ps | 114 | 39, 41 cycles | 164 cycles |
-| sf_hot | 2.46 to 3.79 | 0.18 to 0.27 | 1.93 ps | 124 | 48, 48 cycles | 144 cycles |
-| fs_hot | 1.81 to 3.49 | 0.13 to 0.25 | 2.02 ps | 154 | 50, 50 cycles | 182 cycles |
+| tt | 3.40 to 4.69 | 0.24 to 0.32 | 2.35 ps | 118 | 46, 46 cycles | 111 cycles |
+| ss_hot | 2.62 to 4.65 | 0.19 to 0.32 | 2.62 ps | 231 | 44, 38 cycles | 89 cycles |
+| ff_cold | 4.52 to 7.09 | 0.31 to 0.45 | 2.12 ps | 114 | 34, 35 cycles | 95 cycles |
+| sf_hot | 1.89 to 3.18 | 0.14 to 0.23 | 2.89 ps | 173 | 46, 38 cycles | 111 cycles |
+| fs_hot | 2.39 to 3.90 | 0.17 to 0.27 | 2.83 ps | 184 | 42, 44 cycles | 130 cycles |
 
 The lock flag stayed set through every DR21 step at every corner. The rows' limits are the
-specification's (1/60 to 1/10 of f_ref, 200 cycles) and the project's (60 cycles). The bench took
-5.2 to 6.0 CPU-minutes a corner in that run, with its block runs side by side on a loaded
-machine. tests/cases keeps the parameter sets of every corner from the model bench of commit
-6b277dd, which gave the same bandwidths and step counts.
+specification's (1/60 to 1/10 of f_ref, 200 cycles) and the project's (60 cycles). The least
+bandwidth is set at 75 MHz in band 7 at sf_hot, where sigma is 5.04 ps. Before the tracking
+current was raised 1.3 times it was 1.44 % there (doc/failures/model-bandwidth-new-stage.md).
 
-The table above was made on the earlier stage, with one starved inverter on each of its two
-nodes. The redesigned stage (two starved inverters, three sharpeners and the tap driver) has been
-run at tt only, with the model bench of commit b66ed40 (MEGDEL_SIM_JOBS=2).
+The cold start misses its row at ss_hot (231 cycles at 150 MHz in band 0). Gear 32 takes 98
+cycles there and ends on the sequencer's 96-cycle stall rule, and the tracking gear only the last
+10, so the raised tracking current left the count as it was. Note that the model's count for the
++1 % step fell with the larger tracking step (148 to 111 cycles at tt). The transistor loop takes
+the same pump, so its count should fall too, but step_match has not been run again.
 
-| corner | bandwidth, % of f_ref | delta/sigma | sigma at 150 MHz | lock cycles (worst reference) | DR21 supply, reference step | +1 % step, model |
-|---|---|---|---|---|---|---|
-| tt | 2.52 to 3.48 | 0.18 to 0.25 | 2.35 ps | 118 | 47, 46 cycles | 148 cycles |
-
-The lock flag stayed set through both DR21 steps. The search picks band 2 at 150 MHz (lock at
-0.629 V), and sigma is 4.47 ps at 75 MHz. That run took 4.4 CPU-minutes by the bench's log (4.5
-with the Python and Icarus parts) and 2.4 minutes of wall time. Its parameter set replaces
-tests/cases/model_tt.json. The other corners' sets in tests/cases are still the earlier stage's,
-and they must be refreshed before a bench takes a lock point from them.
+The bench took 4.2 to 4.9 CPU-minutes a corner by its log, one ngspice run at a time.
+tests/cases keeps the parameter sets of these runs, and the logic bench reads the tt set.
 
 At ff_cold the detector runs once lost pulses near D = T. The cause was the deck's time step, not
 the detector (doc/failures/model-detector-lost-pulses-ff-cold.md), and the detector runs now use

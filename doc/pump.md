@@ -23,7 +23,7 @@ levels v_slow, v_mid and v_fast that bound vctrl and that the preset drives it t
 ## Gears
 The sequencer's gear ladder uses three fixed acquisition currents and a tracking current that
 follows the band. Two slices carry them. Slice H (2.5 to 10 uA) serves gears 32 and 8, and slice
-L (0.05 to 1.56 uA) serves gear 2 and tracking. Each slice takes its set current as a sink on a
+L (0.08 to 2.2 uA at tt) serves gear 2 and tracking. Each slice takes its set current as a sink on a
 PMOS diode, and high-swing cascode mirrors give the dn source and, through an NMOS diode, the up
 sink. Every bottom device runs at the same Vds, so up and dn match over the whole vctrl window.
 
@@ -52,11 +52,19 @@ which each bit switches one part of a diode or an output, so no decoding is need
 | Y (NMOS, cascoded) | diode | b0 | 1 or s^-1 |
 | Y | output | icp1 | 1 or 4 |
 
-I0 is 1.3 times the plan's value (I_track(0) 0.51 uA, I_track(7) 0.13 uA at tt), set by Y's
-output devices (w=0.65u against 0.5u on the diode side). The plan sized the tracking step for a
-jitter at the detector of 1.5 ps, but the model bench measures up to 2.7 ps at 100 MHz and
-fs_hot, where the plan's current left the loop bandwidth at 1.49 % of the reference
-(doc/failures/cp-track-step-jitter.md).
+I0 is 1.69 times the plan's value (I_track(0) 0.66 uA, I_track(7) 0.16 uA at tt), set by Y's
+output devices (w=0.86u against 0.5u on the diode side). The plan sized the tracking step for a
+jitter at the detector of 1.5 ps. The model bench measured up to 2.7 ps on the earlier delay
+stage, where the plan's current left the loop bandwidth at 1.49 % of the reference
+(doc/failures/cp-track-step-jitter.md), so the current was first raised 1.3 times. On the
+sharpened stage the model's jitter estimate is 5.04 ps at 75 MHz and sf_hot, where that current
+left 1.44 % (doc/failures/model-bandwidth-new-stage.md), so it was raised 1.3 times again.
+At tt the bands' currents rose by 1.30 (band 7) to 1.32 (band 0) and icp 11 by 1.28 (cp bench,
+commits 0b9e382 and 61ba01c), so the ratio of band 0 to band 7 moved from 4.01 to 4.06. Note that icp 11 does not reach 4 times
+in band 0, where the output carries the most current. A scratch copy of the cp bench that reads
+band 0 at icp 11 gave 2.20 uA at tt and 1.92 uA at ss_hot, 3.36 and 3.09 times icp 01, against
+3.67 and 3.56 times before the change (commits 61ba01c and 0b9e382). Which device runs out of
+headroom was not traced. The row cp_icp_x4 reads band 3 only, where icp 11 gives 3.89 times at tt.
 
 Y's output sinks from slice L's diode in the tracking gear only. Two details matter when hot.
 Y's bottoms are w=0.5u l=8u, so that their Vgs stays above 4 kT/q at 125 C in band 7, and every
@@ -152,44 +160,45 @@ decision and v[n] + (q_relay + qcyc_dn)/C after a dn decision. Both added charge
 positive at every corner, so they come from switching rather than from mismatch.
 
 ## Figures
-The figures below come from the cp bench at commit 46f6d0f, one run at each corner
+The figures below come from the cp bench at commit 61ba01c, one run at each corner
 (`signoff sim signoff/megdel.toml cp --corner C`). Currents are taken at v_mid, tracking
 currents with icp 01 unless the name says otherwise, and the balance over vctrl from 20 mV below
 v_slow to 20 mV above v_fast. One run takes about 2 CPU-minutes at each corner.
 
 | figure | tt | ss_hot | ff_cold | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| ibias_ua | 5.97 | 5.43 | 6.52 | 5.98 | 6.09 |
+| ibias_ua | 5.97 | 5.43 | 6.52 | 5.97 | 6.09 |
 | v_slow_v | 0.349 | 0.347 | 0.357 | 0.349 | 0.348 |
 | v_mid_v | 0.63 | 0.626 | 0.643 | 0.628 | 0.628 |
-| v_fast_v | 0.8 | 0.795 | 0.817 | 0.799 | 0.798 |
-| c_lf_pf | 20.2 | 22.3 | 18.2 | 20.3 | 20.2 |
-| i_up_g11_ua | 10.8 | 9.83 | 11.8 | 10.9 | 11.0 |
+| v_fast_v | 0.8 | 0.795 | 0.817 | 0.798 | 0.798 |
+| c_lf_pf | 20.3 | 22.3 | 18.3 | 20.3 | 20.2 |
+| i_up_g11_ua | 10.8 | 9.83 | 11.8 | 10.9 | 11 |
 | i_up_g10_ua | 2.54 | 2.36 | 2.75 | 2.62 | 2.65 |
 | i_up_g01_ua | 0.604 | 0.556 | 0.644 | 0.594 | 0.573 |
-| i_track_b0_na | 387.4 | 354.0 | 426.1 | 394.1 | 392.6 |
-| i_track_b7_na | 98.9 | 91.1 | 108.0 | 102.8 | 107.0 |
-| i_track_b3_icp11_na | 870.0 | 786.9 | 966.6 | 879.5 | 873.7 |
-| balance_max_pct | 6.62 | 6.6 | 7.17 | 6.49 | 8.03 |
-| leak_na | 0.0172 | 2.4 | 0.0305 | 2.73 | 2.5 |
-| clamp_low_over_mv | -10.9 | -8.54 | -12.9 | -10.4 | -8.98 |
+| i_track_b0_na | 656.0 | 621.8 | 674.8 | 674.2 | 634.6 |
+| i_track_b7_na | 161.4 | 159.1 | 156.0 | 171.1 | 160.7 |
+| i_track_b3_icp11_na | 1394.9 | 1306.8 | 1436.6 | 1421.3 | 1332.3 |
+| balance_max_pct | 6.31 | 6.09 | 7.17 | 6.49 | 8.03 |
+| leak_na | 0.0151 | 2.4 | 0.0305 | 2.73 | 2.5 |
+| clamp_low_over_mv | -10.9 | -8.54 | -12.8 | -10.4 | -8.98 |
 | clamp_high_over_mv | 11.2 | 12.5 | 11.5 | 13.4 | 15.5 |
-| power_uw | 70.1 | 60.7 | 81.2 | 68.9 | 67.9 |
-| power_g11_uw | 99.1 | 85.8 | 114.3 | 96.4 | 95.4 |
-| preset_fast_err_mv | -3.98 | -7.72 | -0.0301 | -2.79 | -6.2 |
-| preset_mid_err_mv | 6.03 | 3.93 | 8.78 | 8.49 | 5.66 |
-| preset_settle_ns | 98.9 | 99.0 | 99.0 | 98.9 | 98.9 |
-| preset_from0_ns | 298.8 | 298.8 | 68.3 | 298.8 | 298.8 |
-| q_relay_fc | 0.33 | 0.304 | 0.36 | 0.343 | 0.357 |
-| q_up_fc | -0.273 | -0.251 | -0.281 | -0.261 | -0.288 |
-| q_dn_fc | 0.377 | 0.348 | 0.433 | 0.426 | 0.407 |
-| qcyc_up_fc | 0.0563 | 0.0531 | 0.0787 | 0.0815 | 0.0686 |
-| qcyc_dn_fc | 0.0474 | 0.044 | 0.073 | 0.0832 | 0.05 |
-| qcyc_pct | 15.0 | 16.9 | 22.3 | 24.7 | 16.9 |
+| power_uw | 70.6 | 60.9 | 82.1 | 69 | 68.1 |
+| power_g11_uw | 99 | 85.5 | 114.7 | 96 | 95.2 |
+| preset_fast_err_mv | -4.08 | -11 | -1.85 | -5.11 | -6.84 |
+| preset_mid_err_mv | 6.09 | 5.93 | 7.32 | 7.17 | 6.36 |
+| preset_settle_ns | 99 | 98.9 | 98.9 | 99 | 99 |
+| preset_from0_ns | 298.9 | 298.9 | 45 | 298.9 | 298.9 |
+| q_relay_fc | 0.538 | 0.53 | 0.52 | 0.57 | 0.536 |
+| q_up_fc | -0.479 | -0.471 | -0.44 | -0.481 | -0.464 |
+| q_dn_fc | 0.579 | 0.561 | 0.591 | 0.644 | 0.58 |
+| qcyc_up_fc | 0.0593 | 0.0598 | 0.0795 | 0.0891 | 0.0721 |
+| qcyc_dn_fc | 0.0406 | 0.0308 | 0.0714 | 0.0739 | 0.0446 |
+| qcyc_pct | 8.91 | 9.23 | 15.3 | 14.8 | 11.2 |
 
-The rows of the pump sit in signoff/megdel.toml. Note that i_track_b0_na and i_track_b7_na
-keep only about 1 % from their bounds at ss_hot and ff_cold, because the ibias unit current
-alone spans 5.43 to 6.52 uA over the corners.
+The rows of the pump sit in signoff/megdel.toml. Every row is met at every corner except the
+preset rows (see "Open items"), and power_g11_uw, whose row applies at tt only. Note that
+i_track_b7_na keeps only 2.6 % from its lower bound at ff_cold and i_track_b0_na 4.9 % at
+ss_hot, because the ibias unit current alone spans 5.43 to 6.52 uA over the corners.
 
 ## Crossings
 The cp bench was also run once at four crossings of the specification's ranges, outside CI, in
@@ -240,7 +249,9 @@ would mend all three. These cases are listed as open rather than kept as rows.
 | qcyc_dn_fc | 0.0189 | 0.0849 | 0.0361 | 0.074 |
 | qcyc_pct | 2.2 | 22.5 | 12.3 | 28.2 |
 
-These figures come from the cp bench at commit 46f6d0f, one run at each crossing.
+These figures come from the cp bench at commit 46f6d0f, one run at each crossing, before the
+tracking current was raised 1.69 times. They were not run again since, and the tracking rows now
+sit 1.69 times higher, so these tracking currents cannot be read against them.
 
 ## Open items
 The preset follower settles up to 11.0 mV below v_fast (ss_hot) and up to 7.3 mV above v_mid
@@ -256,9 +267,11 @@ preset_settle is out of its reach even without the offset. The next step is a le
 follower's input cannot kick (a buffered level or a first stage whose common source stays
 still), or a trim loop that leaves the fast path alone.
 
-The charge per tracking cycle now meets its row at every corner, but sf_hot keeps only 0.3 % of
-margin (24.7 %). What remains comes from the steering gates' own charge and from the dump
-follower's offset of about 5 mV at v_mid (doc/failures/cp-switching-charge.md).
+The charge per tracking cycle meets its row at every corner, at most 15.3 % at ff_cold (cp
+bench, commit 61ba01c). It had reached 24.7 % at sf_hot before the tracking current was raised,
+because what it holds comes from the steering gates' own charge and from the dump follower's
+offset of about 5 mV at v_mid (doc/failures/cp-switching-charge.md), not from the relay charge
+it is compared with.
 
 ## Simulation cost
 The pump flattens to 115 sg13_lv instances, control gates included. A leg of N parallel units is

@@ -32,7 +32,7 @@ pending list (signoff/pending).
 | [Sharpened stage lost the band overlap when hot](dstage-sharpener-band-overlap.md) | dstage, dlbias | bands |
 | [Bands bench read the tap spacing far outside its two runs](bands-lock-extrapolation.md) | bands bench | bands |
 | [Sharp tap edges on a free time step](line-sharp-edges-time-step.md) | dstage, benches | taps, loop |
-| [Loop bandwidth and cold start at 75 MHz fell with the sharpened stage](model-bandwidth-new-stage.md) | model, dstage | model |
+| [Loop bandwidth at 75 MHz fell with the sharpened stage](model-bandwidth-new-stage.md) | model, dstage, cp | model, cp |
 | [Cells bench: the line not locked at ss_hot](cells-line-lock-ss-hot.md) | cells bench | cells |
 | [Level references tried before the vdd and PTAT string](ibias-levels.md) | ibias | cp |
 | [Loop bench read D(v_mid) aliased and chose a wrong band](loop-dmid-aliasing.md) | loop bench | loop |
