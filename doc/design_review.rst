@@ -135,12 +135,13 @@ Plan review (DR1 to DR9)
        corner). cp bench, rows cp_track_b0 and cp_track_b7. Fault
        tests/faults/lf_fifth_unit.patch must fail bandwidth_low, and fault
        tests/faults/cp_track_bits_swapped.patch must fail bandwidth_low (fs_hot, 1.07 %).
-     - answered. The tracking DAC is 1.3 times the plan's current, for the jitter measured
-       at the detector (doc/failures/cp-track-step-jitter.md). The bandwidth lies between
-       1.81 % (fs_hot) and 6.90 % (tt) of the reference at every corner (model bench, commit
-       6b277dd), and cp_track_b0, cp_track_b7 and cp_icp_x4 hold at every corner. The
-       planted fault tests/faults/lf_fifth_unit.patch takes the least bandwidth to 1.44 % at
-       fs_hot (commit 31acf99).
+     - answered. The tracking DAC is 1.69 times the plan's current, for the jitter measured
+       at the detector on the sharpened stage (doc/failures/cp-track-step-jitter.md). The
+       bandwidth lies between 1.89 % (sf_hot) and 7.09 % (ff_cold) of the reference at every
+       corner (model bench, commit 61ba01c), and cp_track_b0, cp_track_b7 and cp_icp_x4 hold
+       at every corner (cp bench, same commit). In scratch copies with the planted faults,
+       the model bench gave 1.50 % under tests/faults/lf_fifth_unit.patch (sf_hot) and under
+       tests/faults/cp_track_bits_swapped.patch (ss_hot), one corner each.
    * - DR9 starving-device mismatch spends the tap-spacing budget
      - taps bench, 30 samples. With L = 0.26 um the spacing sigma is about 1.2 %, and the 4 %
        row fails in about one run in five.

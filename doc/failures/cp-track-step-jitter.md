@@ -18,3 +18,11 @@ within the same tolerances. The model bench then gave bw_min_pct 1.81 % at fs_ho
 
 **Shown by:** model bench, bw_min_pct and delta_over_sigma_min at fs_hot; cp bench, i_track_b0_na,
 i_track_b7_na and i_track_b3_icp11_na at every corner.
+
+**Again on the sharpened stage:** the stage with sharpeners and an unstarved tap driver raised
+the jitter estimate at the detector to 5.04 ps at 75 MHz (sf_hot), and bw_min_pct fell to 1.442 %
+there (model bench, commit 7fd8d29). Y's output devices went to w=0.86u, 1.69 times the plan's
+current (cp bench, commit 61ba01c: I_track(0) 656 nA and I_track(7) 161 nA at tt), and the model
+bench gave bw_min_pct 1.89 % at sf_hot and bw_max_pct 7.09 % at ff_cold (commit 61ba01c). The
+failure note "Loop bandwidth and cold start at 75 MHz fell with the sharpened stage" has the
+details.
