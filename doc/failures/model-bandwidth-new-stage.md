@@ -47,3 +47,11 @@ row cold_start still fails at ss_hot with 231 cycles, and
 the logic bench's case cold_start_spread still fails at tt (232 cycles at 150 MHz, 40 % duty,
 delays scaled by 1.25), both in gear 32's acquisition of band 0 at 150 MHz, which the tracking
 current does not touch.
+
+The transistor loop shows the same acquisition. In the loop bench's settling part at sf_hot
+(commit 1efdff7), the search leaves band 1 with the line 600 ps faster than T at v_mid, and gear
+32 slews vctrl by about 2.2 mV a reference cycle (15 to 20 ps of D) from v_mid down to the lock
+point near 0.495 V. It holds gear 32 for 76 cycles, against 8 at tt, and the lock flag comes
+after 134 cycles. A shorter cold start therefore needs a shorter acquisition after the search
+(a first vctrl nearer the lock point, or a faster first gear that still steps down without
+overshoot), not a larger tracking current.
