@@ -58,10 +58,13 @@ Xw_d2 d2 0 cparasitic c=6f
 Xw_d4 d4 0 cparasitic c=5f
 Xw_mo mo 0 cparasitic c=4f
 
-* select lines from the logic's own output cell, after the lock: /2 at 128.7 ns, /4 at 140.7 ns,
-* /1 at 151.9 ns, at the same phases of the reference as in the bench with ideal taps
-vs0 s0i 0 pwl(0 0 128.66n 0 128.76n {vdd} 140.70n {vdd} 140.80n 0)
-vs1 s1i 0 pwl(0 0 140.70n 0 140.80n {vdd} 151.87n {vdd} 151.97n 0)
+* select lines from the logic's own output cell, after the lock: /2 at 68.7 ns, /4 at 80.7 ns,
+* /1 at 91.9 ns, at the same phases of the reference as in the bench with ideal taps
+vs0 s0i ns0 pwl(0 0 68.66n 0 68.76n {vdd} 80.70n {vdd} 80.80n 0)
+vs1 s1i 0 pwl(0 0 80.70n 0 80.80n {vdd} 91.87n {vdd} 91.97n 0)
+* the same corners at zero amplitude four cycles earlier, in the cycles of the ideal-tap combiner
+* that are held against the two cycles where the select changes
+vs0z ns0 0 pwl(0 0 41.99n 0 42.09n 0 54.03n 0 54.13n 0)
 xbs0 s0 s0i vdd 0 sg13g2_buf_2
 xbs1 s1 s1i vdd 0 sg13g2_buf_2
 Xw_s0 s0 0 cparasitic c=21f
@@ -75,35 +78,71 @@ Xw_s1 s1 0 cparasitic c=21f
 vi0a ti0 ni0a pulse(0 {vdd} {1n+0*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
 vi0b ni0a ni0b pulse(0 {vdd} {1n+4*T+0*T/8} {trr} {trf} {w35} {T} 4)
 vi0c ni0b ni0c pulse(0 {vdd} {1n+8*T+0*T/8} {trr} {trf} {w65} {T} 4)
-vi0d ni0c 0 pulse(0 {vdd} {1n+12*T+0*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vi0d ni0c ni0d pulse(0 {vdd} {1n+12*T+0*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
 vi1a ti1 ni1a pulse(0 {vdd} {1n+1*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
 vi1b ni1a ni1b pulse(0 {vdd} {1n+4*T+1*T/8} {trr} {trf} {w35} {T} 4)
 vi1c ni1b ni1c pulse(0 {vdd} {1n+8*T+1*T/8} {trr} {trf} {w65} {T} 4)
-vi1d ni1c 0 pulse(0 {vdd} {1n+12*T+1*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vi1d ni1c ni1d pulse(0 {vdd} {1n+12*T+1*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
 vi2a ti2 ni2a pulse(0 {vdd} {1n+2*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
 vi2b ni2a ni2b pulse(0 {vdd} {1n+4*T+2*T/8} {trr} {trf} {w35} {T} 4)
 vi2c ni2b ni2c pulse(0 {vdd} {1n+8*T+2*T/8} {trr} {trf} {w65} {T} 4)
-vi2d ni2c 0 pulse(0 {vdd} {1n+12*T+2*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vi2d ni2c ni2d pulse(0 {vdd} {1n+12*T+2*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
 vi3a ti3 ni3a pulse(0 {vdd} {1n+3*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
 vi3b ni3a ni3b pulse(0 {vdd} {1n+4*T+3*T/8} {trr} {trf} {w35} {T} 4)
 vi3c ni3b ni3c pulse(0 {vdd} {1n+8*T+3*T/8} {trr} {trf} {w65} {T} 4)
-vi3d ni3c 0 pulse(0 {vdd} {1n+12*T+3*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vi3d ni3c ni3d pulse(0 {vdd} {1n+12*T+3*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
 vi4a ti4 ni4a pulse(0 {vdd} {1n+4*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
 vi4b ni4a ni4b pulse(0 {vdd} {1n+4*T+4*T/8} {trr} {trf} {w35} {T} 4)
 vi4c ni4b ni4c pulse(0 {vdd} {1n+8*T+4*T/8} {trr} {trf} {w65} {T} 4)
-vi4d ni4c 0 pulse(0 {vdd} {1n+12*T+4*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vi4d ni4c ni4d pulse(0 {vdd} {1n+12*T+4*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
 vi5a ti5 ni5a pulse(0 {vdd} {1n+5*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
 vi5b ni5a ni5b pulse(0 {vdd} {1n+4*T+5*T/8} {trr} {trf} {w35} {T} 4)
 vi5c ni5b ni5c pulse(0 {vdd} {1n+8*T+5*T/8} {trr} {trf} {w65} {T} 4)
-vi5d ni5c 0 pulse(0 {vdd} {1n+12*T+5*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vi5d ni5c ni5d pulse(0 {vdd} {1n+12*T+5*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
 vi6a ti6 ni6a pulse(0 {vdd} {1n+6*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
 vi6b ni6a ni6b pulse(0 {vdd} {1n+4*T+6*T/8} {trr} {trf} {w35} {T} 4)
 vi6c ni6b ni6c pulse(0 {vdd} {1n+8*T+6*T/8} {trr} {trf} {w65} {T} 4)
-vi6d ni6c 0 pulse(0 {vdd} {1n+12*T+6*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vi6d ni6c ni6d pulse(0 {vdd} {1n+12*T+6*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
 vi7a ti7 ni7a pulse(0 {vdd} {1n+7*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
 vi7b ni7a ni7b pulse(0 {vdd} {1n+4*T+7*T/8} {trr} {trf} {w35} {T} 4)
 vi7c ni7b ni7c pulse(0 {vdd} {1n+8*T+7*T/8} {trr} {trf} {w65} {T} 4)
-vi7d ni7c 0 pulse(0 {vdd} {1n+12*T+7*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vi7d ni7c ni7d pulse(0 {vdd} {1n+12*T+7*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+* the other duty's corners on every ideal tap, at zero amplitude, so that both duties cut the
+* time step at the same instants: without them each falling ramp's corners (breakpoints, where
+* the step is cut and trap drops to first order) fell inside the output edge at one duty only,
+* and moved it by up to 3.8 ps at ff_cold on 30 ps steps
+vo0a ni0d no0a pulse(0 0 {1n+0*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vo0b no0a no0b pulse(0 0 {1n+4*T+0*T/8} {trr} {trf} {w65} {T} 4)
+vo0c no0b no0c pulse(0 0 {1n+8*T+0*T/8} {trr} {trf} {w35} {T} 4)
+vo0d no0c 0 pulse(0 0 {1n+12*T+0*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vo1a ni1d no1a pulse(0 0 {1n+1*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vo1b no1a no1b pulse(0 0 {1n+4*T+1*T/8} {trr} {trf} {w65} {T} 4)
+vo1c no1b no1c pulse(0 0 {1n+8*T+1*T/8} {trr} {trf} {w35} {T} 4)
+vo1d no1c 0 pulse(0 0 {1n+12*T+1*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vo2a ni2d no2a pulse(0 0 {1n+2*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vo2b no2a no2b pulse(0 0 {1n+4*T+2*T/8} {trr} {trf} {w65} {T} 4)
+vo2c no2b no2c pulse(0 0 {1n+8*T+2*T/8} {trr} {trf} {w35} {T} 4)
+vo2d no2c 0 pulse(0 0 {1n+12*T+2*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vo3a ni3d no3a pulse(0 0 {1n+3*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vo3b no3a no3b pulse(0 0 {1n+4*T+3*T/8} {trr} {trf} {w65} {T} 4)
+vo3c no3b no3c pulse(0 0 {1n+8*T+3*T/8} {trr} {trf} {w35} {T} 4)
+vo3d no3c 0 pulse(0 0 {1n+12*T+3*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vo4a ni4d no4a pulse(0 0 {1n+4*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vo4b no4a no4b pulse(0 0 {1n+4*T+4*T/8} {trr} {trf} {w65} {T} 4)
+vo4c no4b no4c pulse(0 0 {1n+8*T+4*T/8} {trr} {trf} {w35} {T} 4)
+vo4d no4c 0 pulse(0 0 {1n+12*T+4*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vo5a ni5d no5a pulse(0 0 {1n+5*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vo5b no5a no5b pulse(0 0 {1n+4*T+5*T/8} {trr} {trf} {w65} {T} 4)
+vo5c no5b no5c pulse(0 0 {1n+8*T+5*T/8} {trr} {trf} {w35} {T} 4)
+vo5d no5c 0 pulse(0 0 {1n+12*T+5*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vo6a ni6d no6a pulse(0 0 {1n+6*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vo6b no6a no6b pulse(0 0 {1n+4*T+6*T/8} {trr} {trf} {w65} {T} 4)
+vo6c no6b no6c pulse(0 0 {1n+8*T+6*T/8} {trr} {trf} {w35} {T} 4)
+vo6d no6c 0 pulse(0 0 {1n+12*T+6*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vo7a ni7d no7a pulse(0 0 {1n+7*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vo7b no7a no7b pulse(0 0 {1n+4*T+7*T/8} {trr} {trf} {w65} {T} 4)
+vo7c no7b no7c pulse(0 0 {1n+8*T+7*T/8} {trr} {trf} {w35} {T} 4)
+vo7d no7c 0 pulse(0 0 {1n+12*T+7*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
 xcombi ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 ci vdd 0 comb
 xdivi ci ci2 vdd 0 tspc
 xli ci vdd 0 tload
@@ -126,7 +165,10 @@ vst6a st6a 0 pulse(0 {vdd} {1n+6*T/8} {trr} {trf} {tw} {T} 18)
 vst6b st6b 0 pulse(0 {vdd} {1n+3*T/8} {trr} {trf} {tw} {T} 18)
 vst6c st6c 0 pulse(0 {vdd} {1n+9*T/8} {trr} {trf} {tw} {T} 18)
 vst6d st6d n6d pulse(0 {vdd} {1n+T/8} {trr} {trf} {tw} {3*T} 6)
-vst6e n6d 0 pulse(0 {vdd} {1n+13*T/8} {trr} {trf} {tw} {3*T} 6)
+vst6e n6d n6e pulse(0 {vdd} {1n+13*T/8} {trr} {trf} {tw} {3*T} 6)
+* both phases' corners in every cycle at zero amplitude, for the ideal-tap combiner
+vst6f n6e n6f pulse(0 0 {1n+T/8} {trr} {trf} {tw} {T} 18)
+vst6g n6f 0 pulse(0 0 {1n+5*T/8} {trr} {trf} {tw} {T} 18)
 
 * clk_ctl of each sampler from its own tap2 divider
 xcka st2a cka vdd 0 tspc
@@ -140,13 +182,15 @@ Xw_ckd ckd 0 cparasitic c=13f
 
 * detector pulses from 0.2 ns after tap0 to 0.7T, pattern per reference cycle n:
 * up in 0 3 4 8 11 14 17, dn in 1 5 6 10 13 15
-vup upi 0 pwl(0 0 {1.95n+0*T} 0 {2.05n+0*T} {vdd} {1.75n+0.7*T} {vdd} {1.85n+0.7*T} 0
+vup upi nup pwl(0 0 {1.95n+0*T} 0 {2.05n+0*T} {vdd} {1.75n+0.7*T} {vdd} {1.85n+0.7*T} 0
 + {1.95n+3*T} 0 {2.05n+3*T} {vdd} {1.75n+3.7*T} {vdd} {1.85n+3.7*T} 0
 + {1.95n+4*T} 0 {2.05n+4*T} {vdd} {1.75n+4.7*T} {vdd} {1.85n+4.7*T} 0
 + {1.95n+8*T} 0 {2.05n+8*T} {vdd} {1.75n+8.7*T} {vdd} {1.85n+8.7*T} 0
 + {1.95n+11*T} 0 {2.05n+11*T} {vdd} {1.75n+11.7*T} {vdd} {1.85n+11.7*T} 0
 + {1.95n+14*T} 0 {2.05n+14*T} {vdd} {1.75n+14.7*T} {vdd} {1.85n+14.7*T} 0
 + {1.95n+17*T} 0 {2.05n+17*T} {vdd} {1.75n+17.7*T} {vdd} {1.85n+17.7*T} 0)
+* a pulse's corners in every cycle at zero amplitude, for the ideal-tap combiner
+vupz nup 0 pulse(0 0 1.95n 0.1n 0.1n {0.7*T-0.3n} {T} 18)
 vdn dni 0 pwl(0 0 {1.95n+1*T} 0 {2.05n+1*T} {vdd} {1.75n+1.7*T} {vdd} {1.85n+1.7*T} 0
 + {1.95n+5*T} 0 {2.05n+5*T} {vdd} {1.75n+5.7*T} {vdd} {1.85n+5.7*T} 0
 + {1.95n+6*T} 0 {2.05n+6*T} {vdd} {1.75n+6.7*T} {vdd} {1.85n+6.7*T} 0
@@ -341,66 +385,69 @@ while k < 2
   let k = k + 1
 end
 
-* A running line settles about 6 mV above the single edge's lock point, with a slope about 1.45
-* times the single edge's, because the bias lines settle to the switching load of the running
-* line (this bench at tt, band 2).
-let vn = vn + 0.006
-let slope = 1.45*slope
 if (vn < 0.30) | (vn > 0.85)
-  echo "ERROR: band $&band: first vctrl $&vn V outside the window"
+  echo "ERROR: band $&band: single-edge lock point $&vn V outside the window"
   let lock_ok = 0
   let vn = vmid
 end
 
-* ======== run 1: chain on the line, dividers, mux, samplers
-echo "cells: run 1, 182 ns, band $&band, vctrl $&vn V"
+* ======== clocked trials: the running line's lock point, by secant on whole runs from the
+* operating point
+* A running line settles away from the single edge's lock point, because the bias lines settle
+* to its switching load: 6 mV above it at tt (band 2) and 18 mV below it at ss_hot (band 0, with
+* 0.7 times the single edge's slope). Each trial starts from the operating point at its own vctrl
+* and runs five reference cycles, so D settles in about six cycles. A vctrl step in a running line
+* took more than ten cycles to settle at ss_hot, where the bias lines carry little current.
+* The D of cycles 2 to 4 is extrapolated to the settled D (as a shrinking series where it is one,
+* else with a ratio of 0.75 a cycle, and as the mean of the last two where D alternates or moves
+* by less than 2 ps a cycle). At most three trials are run, fewer where the settled D is within
+* 5 ps of T, and the run below starts at the last vctrl.
 let tstop = per/2 - 1e-9
 alter @vin[pulse] = [ 0 $&vv 1n 1n 1n $&tstop $&per ]
-alter vc dc = $&vn
-
-* lock: stop after cycles 5, 9 and 13, take the settled D that the last three cycles extrapolate
-* to, and move vctrl by it; the output path is measured from 107.7 ns (cycle 17)
-* Their D approaches the settled D by a ratio of about 0.66 a cycle at tt, and the first cycles
-* at ss_hot go the other way, so where the last three are not a shrinking series a ratio of 0.75
-* is taken. From the second step on the slope is the secant of the last two settled D.
-* cap the step at 30 ps, because most of the run is spent at the cap. 20 ps cost a quarter more
-* and gave comb_skew_ps 0.3 ps and every duty less than 0.1 % apart at tt, but at 35 ps one c600
-* cycle's high phase came out 22 ps long (comb_duty_max_pct 51.37 % at tt).
-let tstop = 1e-9 + 5*per + 2.5e-9
-stop when time > $&tstop
-tran 5p 182n 0 30p
+let tstop = 1e-9 + 4*per + 2.5e-9
+let m_sl0 = slope
 let m_vp = vn
 let m_ep = 0
-foreach nc 5 9 13
-  let n = $nc - 2
-  while n <= $nc
+let trial = 0
+while trial < 3
+  alter vc dc = $&vn
+  tran 5p $&tstop 0 30p
+  let n = 2
+  while n <= 4
     let dm = -1
     meas tran dm trig v(tap0) val=$&vh rise=$&n targ v(tap8) val=$&vh rise=$&n
     if dm < 0
-      echo "ERROR: cycle $&n: no tap0 or tap8 edge"
+      echo "ERROR: trial at $&vn V, cycle $&n: no tap0 or tap8 edge"
       let lock_ok = 0
       let dm = per
     end
     let dcyc[n] = dm - per
     let n = n + 1
   end
-  let n = $nc
-  let g1 = dcyc[n-1] - dcyc[n-2]
-  let g2 = dcyc[n] - dcyc[n-1]
-  let dinf = dcyc[n] + 3*g2
+  destroy all
+  let g1 = dcyc[3] - dcyc[2]
+  let g2 = dcyc[4] - dcyc[3]
+  let dinf = dcyc[4] + 3*g2
   if (g1*g2 > 0) & (abs(g2) < 0.9*abs(g1))
-    let dinf = dcyc[n] + g2*g2/(g1 - g2)
+    let dinf = dcyc[4] + g2*g2/(g1 - g2)
   end
-  * where D alternates from cycle to cycle or moves by less than 2 ps a cycle, take the mean of
-  * the last two cycles: extrapolating an alternation sent vctrl 5 mV off at ff_cold
   if (g1*g2 <= 0) | (abs(g2) < 2e-12)
-    let dinf = (dcyc[n] + dcyc[n-1])/2
+    let dinf = (dcyc[4] + dcyc[3])/2
   end
-  if $nc > 5
-    let m_x = (dinf - m_ep)/(vn - m_vp)
-    if (m_x < 0.5*slope) & (m_x > 2*slope)
-      let slope = m_x
+  let m_a = dcyc[4]*1e12
+  let m_b = dinf*1e12
+  echo "cells: trial at vctrl $&vn V, cycle 4 D - T $&m_a ps, settling to $&m_b ps"
+  * take the secant of the last two trials as the slope, within 0.5 to 2 times the single edge's
+  if trial > 0
+    if abs(vn - m_vp) > 1e-4
+      let m_x = (dinf - m_ep)/(vn - m_vp)
+      if (m_x < 0.5*m_sl0) & (m_x > 2*m_sl0)
+        let slope = m_x
+      end
     end
+  end
+  if abs(dinf) < 5e-12
+    break
   end
   let m_vp = vn
   let m_ep = dinf
@@ -409,26 +456,25 @@ foreach nc 5 9 13
     echo "ERROR: vctrl $&vn V outside the window"
     let lock_ok = 0
     let vn = vmid
+    break
   end
-  let m_a = dcyc[n]*1e12
-  let m_b = dinf*1e12
-  echo "cells: cycle $&n D - T $&m_a ps, settling to $&m_b ps, vctrl to $&vn V"
-  alter vc dc = $&vn
-  delete all
-  if $nc < 13
-    let tstop = 1e-9 + ($nc + 4)*per + 2.5e-9
-    stop when time > $&tstop
-  end
-  resume
+  let trial = trial + 1
 end
+
+* ======== run 1: chain on the line, dividers, mux, samplers
+* from the operating point at the trials' vctrl, with no step; the output path is measured from
+* 47.7 ns (cycle 8), where D has settled to within 1 ps at every sign-off corner
+echo "cells: run 1, 122 ns, band $&band, vctrl $&vn V"
+alter vc dc = $&vn
+tran 5p 122n 0 30p
 meas tran m_vdd find v(vdd) at=1n
 let vh = m_vdd/2
 
-* -- the line's D against T in the measured cycles 17 to 23
+* -- the line's D against T in the measured cycles 8 to 14
 let line_d_err_ps = 0
 let line_d_err_max_ps = 0
-let n = 17
-while n <= 23
+let n = 8
+while n <= 14
   let dm = -1
   meas tran dm trig v(tap0) val=$&vh rise=$&n targ v(tap8) val=$&vh rise=$&n
   if dm < 0
@@ -452,13 +498,13 @@ if line_d_err_max_ps > 30
   let lock_ok = 0
 end
 
-* -- comb delays over reference cycle 18: even taps to d1 rising, odd taps to d1 falling
+* -- comb delays over reference cycle 9: even taps to d1 rising, odd taps to d1 falling
 let m_sr = 0
 let m_sf = 0
 let m_dmax = 0
 let m_dmin = 1
 let k = 0
-meas tran m_t0 when v(tap0)=$&vh rise=18
+meas tran m_t0 when v(tap0)=$&vh rise=9
 foreach tap tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
   let m_tk = m_t0 - 0.1e-9
   meas tran m_ti when v($tap)=$&vh rise=1 td=$&m_tk
@@ -482,10 +528,10 @@ let comb_fall_ps = m_sf*1e12
 let comb_skew_ps = abs(m_sr - m_sf)*1e12
 let comb_spread_ps = (m_dmax - m_dmin)*1e12
 
-* -- per-cycle period and duty: d1 107.7-127.7 ns, clk_out 107.7-127.7 and 155.7-173.7 ns (/1),
-*    d2 and d4 107.7-173.7 ns, q75 15-90 ns
-compose w_from values 107.67e-9 107.67e-9 155.67e-9 107.67e-9 107.67e-9 15e-9
-compose w_to values 127.67e-9 127.67e-9 173.67e-9 173.67e-9 173.67e-9 90e-9
+* -- per-cycle period and duty: d1 47.7-67.7 ns, clk_out 47.7-67.7 and 95.7-113.7 ns (/1),
+*    d2 and d4 47.7-113.7 ns, q75 15-90 ns
+compose w_from values 47.67e-9 47.67e-9 95.67e-9 47.67e-9 47.67e-9 15e-9
+compose w_to values 67.67e-9 67.67e-9 113.67e-9 113.67e-9 113.67e-9 90e-9
 let c_dmin = vector(6)
 let c_dmax = vector(6)
 let c_pmin = vector(6)
@@ -537,11 +583,11 @@ foreach net d1 clk_out clk_out d2 d4 q75
   let j = j + 1
 end
 
-* -- runts at clk_out, 121.7-173.7 ns: phases shorter than 0.6 of the /1 half period, and
+* -- runts at clk_out, 61.7-113.7 ns: phases shorter than 0.6 of the /1 half period, and
 *    excursions that cross 20 % of vdd but not 80 % (or back)
 let runt_count = 0
-meas tran m_c1 when v(clk_out)=$&vh cross=1 td=121.67n
-let m_t1 = 173.67e-9
+meas tran m_c1 when v(clk_out)=$&vh cross=1 td=61.67n
+let m_t1 = 113.67e-9
 while m_c1 < m_t1
   let m_tx = m_c1 + 1e-12
   let m_c2 = 1
@@ -554,8 +600,8 @@ while m_c1 < m_t1
   end
   let m_c1 = m_c2
 end
-let m_w = time ge 121.67e-9
-let m_w2 = time le 173.67e-9
+let m_w = time ge 61.67e-9
+let m_w2 = time le 113.67e-9
 let m_lo = (v(clk_out) gt 0.2*m_vdd)
 let m_hi = (v(clk_out) gt 0.8*m_vdd)
 let m_n = length(m_lo)
@@ -567,7 +613,7 @@ let m_nh = floor(mean(m_rh)*length(m_rh) + 0.5)
 let runt_count = runt_count + abs(m_nl - m_nh)
 
 * -- power of comb, both dividers and obuf at 600 MHz (/1), three reference periods
-meas tran m_ip avg i(vddp) from=107.67n to=127.6701n
+meas tran m_ip avg i(vddp) from=47.67n to=67.6701n
 let power_uw = -m_ip*m_vdd*1e6
 
 * -- samplers: expected bits per reference cycle
@@ -710,6 +756,8 @@ let m_ok1 = (c_n[0] ge 10) * (c_n[1] ge 10) * (c_n[2] ge 8)
 *    each edge timed from its own tap's vdd/2 crossing, cycles 2 and 3 against 14 and 15 (0.25 ns
 *    edges) and 6 and 7 against 10 and 11 (the line's slopes)
 let comb_fall_sensitivity_ps = 0
+let m_cw = 0
+let m_kw = 0
 let m_nf = 0
 foreach c 2 3 6 7
   let k = 0
@@ -734,10 +782,13 @@ foreach c 2 3 6 7
     let m_x = abs((m_eb - m_tb) - (m_ea - m_ta))*1e12
     if m_x > comb_fall_sensitivity_ps
       let comb_fall_sensitivity_ps = m_x
+      let m_cw = $c
+      let m_kw = k
     end
     let k = k + 1
   end
 end
+echo "cells: ideal-tap combiner, largest move $&comb_fall_sensitivity_ps ps, cycle $&m_cw, edge $&m_kw"
 let comb_period_spread_ps = (c_pmax[0] - c_pmin[0])*1e12
 
 * -- print run 1
@@ -814,6 +865,12 @@ end
 foreach src vi4a vi4b vi4c vi4d vi5a vi5b vi5c vi5d vi6a vi6b vi6c vi6d vi7a vi7b vi7c vi7d
   alter @$src[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
 end
+foreach src vo0a vo0b vo0c vo0d vo1a vo1b vo1c vo1d vo2a vo2b vo2c vo2d vo3a vo3b vo3c vo3d
+  alter @$src[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+end
+foreach src vo4a vo4b vo4c vo4d vo5a vo5b vo5c vo5d vo6a vo6b vo6c vo6d vo7a vo7b vo7c vo7d
+  alter @$src[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+end
 alter @vck75[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
 alter @vst0[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
 alter @vst2a[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
@@ -824,6 +881,9 @@ alter @vst6b[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
 alter @vst6c[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
 alter @vst6d[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
 alter @vst6e[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vst6f[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vst6g[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
+alter @vupz[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
 
 * restart the clock-loss clocks
 alter @vcka1[pulse] = [ 0 $&m_vdd 5n 0.1n 0.1n 13.23n 26.667n 8 ]
