@@ -60,94 +60,62 @@ Xw_mo mo 0 cparasitic c=4f
 
 * select lines from the logic's own output cell, after the lock: /2 at 68.7 ns, /4 at 80.7 ns,
 * /1 at 91.9 ns, at the same phases of the reference as in the bench with ideal taps
-vs0 s0i ns0 pwl(0 0 68.66n 0 68.76n {vdd} 80.70n {vdd} 80.80n 0)
+vs0 s0i 0 pwl(0 0 68.66n 0 68.76n {vdd} 80.70n {vdd} 80.80n 0)
 vs1 s1i 0 pwl(0 0 80.70n 0 80.80n {vdd} 91.87n {vdd} 91.97n 0)
-* the same corners at zero amplitude four cycles earlier, in the cycles of the ideal-tap combiner
-* that are held against the two cycles where the select changes
-vs0z ns0 0 pwl(0 0 41.99n 0 42.09n 0 54.03n 0 54.13n 0)
 xbs0 s0 s0i vdd 0 sg13g2_buf_2
 xbs1 s1 s1i vdd 0 sg13g2_buf_2
 Xw_s0 s0 0 cparasitic c=21f
 Xw_s1 s1 0 cparasitic c=21f
 
-* ---------------------------------------------------------------- combiner on ideal taps
-* rising edges crossing vdd/2 T/8 apart as the line's; 0.25 ns edges at 35 % duty in cycles 0
-* to 3, the line's slopes at 35 % in cycles 4 to 7 and at 65 % in cycles 8 to 11, 0.25 ns edges at
-* 65 % in cycles 12 to 15, in this order because a tap must fall before the next one falls, which a
-* change from 65 % to 35 % would break
+* ---------------------------------------------------------------- combiners on ideal taps
+* two combiners on taps whose rising edges cross vdd/2 T/8 apart as the line's, the same in both,
+* one at 35 % duty (ti) and one at 65 % (tj): 0.25 ns edges in cycles 0 to 3 and the line's slopes
+* in cycles 4 to 7. Both run in the same cycles, so that they share every time step. One
+* combiner taking both duties in turn gave up to 3.8 ps between them at ff_cold on 30 ps steps, all
+* of it from the steps, because the falling ramps' corners (breakpoints, where the step is cut and
+* trap drops to first order) fell inside the output edge at one duty only.
 vi0a ti0 ni0a pulse(0 {vdd} {1n+0*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vi0b ni0a ni0b pulse(0 {vdd} {1n+4*T+0*T/8} {trr} {trf} {w35} {T} 4)
-vi0c ni0b ni0c pulse(0 {vdd} {1n+8*T+0*T/8} {trr} {trf} {w65} {T} 4)
-vi0d ni0c ni0d pulse(0 {vdd} {1n+12*T+0*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vi0b ni0a 0 pulse(0 {vdd} {1n+4*T+0*T/8} {trr} {trf} {w35} {T} 4)
 vi1a ti1 ni1a pulse(0 {vdd} {1n+1*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vi1b ni1a ni1b pulse(0 {vdd} {1n+4*T+1*T/8} {trr} {trf} {w35} {T} 4)
-vi1c ni1b ni1c pulse(0 {vdd} {1n+8*T+1*T/8} {trr} {trf} {w65} {T} 4)
-vi1d ni1c ni1d pulse(0 {vdd} {1n+12*T+1*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vi1b ni1a 0 pulse(0 {vdd} {1n+4*T+1*T/8} {trr} {trf} {w35} {T} 4)
 vi2a ti2 ni2a pulse(0 {vdd} {1n+2*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vi2b ni2a ni2b pulse(0 {vdd} {1n+4*T+2*T/8} {trr} {trf} {w35} {T} 4)
-vi2c ni2b ni2c pulse(0 {vdd} {1n+8*T+2*T/8} {trr} {trf} {w65} {T} 4)
-vi2d ni2c ni2d pulse(0 {vdd} {1n+12*T+2*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vi2b ni2a 0 pulse(0 {vdd} {1n+4*T+2*T/8} {trr} {trf} {w35} {T} 4)
 vi3a ti3 ni3a pulse(0 {vdd} {1n+3*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vi3b ni3a ni3b pulse(0 {vdd} {1n+4*T+3*T/8} {trr} {trf} {w35} {T} 4)
-vi3c ni3b ni3c pulse(0 {vdd} {1n+8*T+3*T/8} {trr} {trf} {w65} {T} 4)
-vi3d ni3c ni3d pulse(0 {vdd} {1n+12*T+3*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vi3b ni3a 0 pulse(0 {vdd} {1n+4*T+3*T/8} {trr} {trf} {w35} {T} 4)
 vi4a ti4 ni4a pulse(0 {vdd} {1n+4*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vi4b ni4a ni4b pulse(0 {vdd} {1n+4*T+4*T/8} {trr} {trf} {w35} {T} 4)
-vi4c ni4b ni4c pulse(0 {vdd} {1n+8*T+4*T/8} {trr} {trf} {w65} {T} 4)
-vi4d ni4c ni4d pulse(0 {vdd} {1n+12*T+4*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vi4b ni4a 0 pulse(0 {vdd} {1n+4*T+4*T/8} {trr} {trf} {w35} {T} 4)
 vi5a ti5 ni5a pulse(0 {vdd} {1n+5*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vi5b ni5a ni5b pulse(0 {vdd} {1n+4*T+5*T/8} {trr} {trf} {w35} {T} 4)
-vi5c ni5b ni5c pulse(0 {vdd} {1n+8*T+5*T/8} {trr} {trf} {w65} {T} 4)
-vi5d ni5c ni5d pulse(0 {vdd} {1n+12*T+5*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vi5b ni5a 0 pulse(0 {vdd} {1n+4*T+5*T/8} {trr} {trf} {w35} {T} 4)
 vi6a ti6 ni6a pulse(0 {vdd} {1n+6*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vi6b ni6a ni6b pulse(0 {vdd} {1n+4*T+6*T/8} {trr} {trf} {w35} {T} 4)
-vi6c ni6b ni6c pulse(0 {vdd} {1n+8*T+6*T/8} {trr} {trf} {w65} {T} 4)
-vi6d ni6c ni6d pulse(0 {vdd} {1n+12*T+6*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vi6b ni6a 0 pulse(0 {vdd} {1n+4*T+6*T/8} {trr} {trf} {w35} {T} 4)
 vi7a ti7 ni7a pulse(0 {vdd} {1n+7*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vi7b ni7a ni7b pulse(0 {vdd} {1n+4*T+7*T/8} {trr} {trf} {w35} {T} 4)
-vi7c ni7b ni7c pulse(0 {vdd} {1n+8*T+7*T/8} {trr} {trf} {w65} {T} 4)
-vi7d ni7c ni7d pulse(0 {vdd} {1n+12*T+7*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
-* the other duty's corners on every ideal tap, at zero amplitude, so that both duties cut the
-* time step at the same instants: without them each falling ramp's corners (breakpoints, where
-* the step is cut and trap drops to first order) fell inside the output edge at one duty only,
-* and moved it by up to 3.8 ps at ff_cold on 30 ps steps
-vo0a ni0d no0a pulse(0 0 {1n+0*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
-vo0b no0a no0b pulse(0 0 {1n+4*T+0*T/8} {trr} {trf} {w65} {T} 4)
-vo0c no0b no0c pulse(0 0 {1n+8*T+0*T/8} {trr} {trf} {w35} {T} 4)
-vo0d no0c 0 pulse(0 0 {1n+12*T+0*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vo1a ni1d no1a pulse(0 0 {1n+1*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
-vo1b no1a no1b pulse(0 0 {1n+4*T+1*T/8} {trr} {trf} {w65} {T} 4)
-vo1c no1b no1c pulse(0 0 {1n+8*T+1*T/8} {trr} {trf} {w35} {T} 4)
-vo1d no1c 0 pulse(0 0 {1n+12*T+1*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vo2a ni2d no2a pulse(0 0 {1n+2*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
-vo2b no2a no2b pulse(0 0 {1n+4*T+2*T/8} {trr} {trf} {w65} {T} 4)
-vo2c no2b no2c pulse(0 0 {1n+8*T+2*T/8} {trr} {trf} {w35} {T} 4)
-vo2d no2c 0 pulse(0 0 {1n+12*T+2*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vo3a ni3d no3a pulse(0 0 {1n+3*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
-vo3b no3a no3b pulse(0 0 {1n+4*T+3*T/8} {trr} {trf} {w65} {T} 4)
-vo3c no3b no3c pulse(0 0 {1n+8*T+3*T/8} {trr} {trf} {w35} {T} 4)
-vo3d no3c 0 pulse(0 0 {1n+12*T+3*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vo4a ni4d no4a pulse(0 0 {1n+4*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
-vo4b no4a no4b pulse(0 0 {1n+4*T+4*T/8} {trr} {trf} {w65} {T} 4)
-vo4c no4b no4c pulse(0 0 {1n+8*T+4*T/8} {trr} {trf} {w35} {T} 4)
-vo4d no4c 0 pulse(0 0 {1n+12*T+4*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vo5a ni5d no5a pulse(0 0 {1n+5*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
-vo5b no5a no5b pulse(0 0 {1n+4*T+5*T/8} {trr} {trf} {w65} {T} 4)
-vo5c no5b no5c pulse(0 0 {1n+8*T+5*T/8} {trr} {trf} {w35} {T} 4)
-vo5d no5c 0 pulse(0 0 {1n+12*T+5*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vo6a ni6d no6a pulse(0 0 {1n+6*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
-vo6b no6a no6b pulse(0 0 {1n+4*T+6*T/8} {trr} {trf} {w65} {T} 4)
-vo6c no6b no6c pulse(0 0 {1n+8*T+6*T/8} {trr} {trf} {w35} {T} 4)
-vo6d no6c 0 pulse(0 0 {1n+12*T+6*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vo7a ni7d no7a pulse(0 0 {1n+7*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
-vo7b no7a no7b pulse(0 0 {1n+4*T+7*T/8} {trr} {trf} {w65} {T} 4)
-vo7c no7b no7c pulse(0 0 {1n+8*T+7*T/8} {trr} {trf} {w35} {T} 4)
-vo7d no7c 0 pulse(0 0 {1n+12*T+7*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vi7b ni7a 0 pulse(0 {vdd} {1n+4*T+7*T/8} {trr} {trf} {w35} {T} 4)
+vj0a tj0 nj0a pulse(0 {vdd} {1n+0*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vj0b nj0a 0 pulse(0 {vdd} {1n+4*T+0*T/8} {trr} {trf} {w65} {T} 4)
+vj1a tj1 nj1a pulse(0 {vdd} {1n+1*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vj1b nj1a 0 pulse(0 {vdd} {1n+4*T+1*T/8} {trr} {trf} {w65} {T} 4)
+vj2a tj2 nj2a pulse(0 {vdd} {1n+2*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vj2b nj2a 0 pulse(0 {vdd} {1n+4*T+2*T/8} {trr} {trf} {w65} {T} 4)
+vj3a tj3 nj3a pulse(0 {vdd} {1n+3*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vj3b nj3a 0 pulse(0 {vdd} {1n+4*T+3*T/8} {trr} {trf} {w65} {T} 4)
+vj4a tj4 nj4a pulse(0 {vdd} {1n+4*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vj4b nj4a 0 pulse(0 {vdd} {1n+4*T+4*T/8} {trr} {trf} {w65} {T} 4)
+vj5a tj5 nj5a pulse(0 {vdd} {1n+5*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vj5b nj5a 0 pulse(0 {vdd} {1n+4*T+5*T/8} {trr} {trf} {w65} {T} 4)
+vj6a tj6 nj6a pulse(0 {vdd} {1n+6*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vj6b nj6a 0 pulse(0 {vdd} {1n+4*T+6*T/8} {trr} {trf} {w65} {T} 4)
+vj7a tj7 nj7a pulse(0 {vdd} {1n+7*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vj7b nj7a 0 pulse(0 {vdd} {1n+4*T+7*T/8} {trr} {trf} {w65} {T} 4)
 xcombi ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 ci vdd 0 comb
 xdivi ci ci2 vdd 0 tspc
 xli ci vdd 0 tload
 Xw_ci ci 0 cparasitic c=6f
 Xw_ci2 ci2 0 cparasitic c=6f
+xcombj tj0 tj1 tj2 tj3 tj4 tj5 tj6 tj7 cj vdd 0 comb
+xdivj cj cj2 vdd 0 tspc
+xlj cj vdd 0 tload
+Xw_cj cj 0 cparasitic c=6f
+Xw_cj2 cj2 0 cparasitic c=6f
 
 * ---------------------------------------------------------------- clk_ctl divider at 75 MHz, band-7 edges
 vck75 ck75 0 pulse(0 {vdd} 2n 2.7n 1.63n 4.5n 13.333n 12)
@@ -165,10 +133,7 @@ vst6a st6a 0 pulse(0 {vdd} {1n+6*T/8} {trr} {trf} {tw} {T} 18)
 vst6b st6b 0 pulse(0 {vdd} {1n+3*T/8} {trr} {trf} {tw} {T} 18)
 vst6c st6c 0 pulse(0 {vdd} {1n+9*T/8} {trr} {trf} {tw} {T} 18)
 vst6d st6d n6d pulse(0 {vdd} {1n+T/8} {trr} {trf} {tw} {3*T} 6)
-vst6e n6d n6e pulse(0 {vdd} {1n+13*T/8} {trr} {trf} {tw} {3*T} 6)
-* both phases' corners in every cycle at zero amplitude, for the ideal-tap combiner
-vst6f n6e n6f pulse(0 0 {1n+T/8} {trr} {trf} {tw} {T} 18)
-vst6g n6f 0 pulse(0 0 {1n+5*T/8} {trr} {trf} {tw} {T} 18)
+vst6e n6d 0 pulse(0 {vdd} {1n+13*T/8} {trr} {trf} {tw} {3*T} 6)
 
 * clk_ctl of each sampler from its own tap2 divider
 xcka st2a cka vdd 0 tspc
@@ -182,15 +147,13 @@ Xw_ckd ckd 0 cparasitic c=13f
 
 * detector pulses from 0.2 ns after tap0 to 0.7T, pattern per reference cycle n:
 * up in 0 3 4 8 11 14 17, dn in 1 5 6 10 13 15
-vup upi nup pwl(0 0 {1.95n+0*T} 0 {2.05n+0*T} {vdd} {1.75n+0.7*T} {vdd} {1.85n+0.7*T} 0
+vup upi 0 pwl(0 0 {1.95n+0*T} 0 {2.05n+0*T} {vdd} {1.75n+0.7*T} {vdd} {1.85n+0.7*T} 0
 + {1.95n+3*T} 0 {2.05n+3*T} {vdd} {1.75n+3.7*T} {vdd} {1.85n+3.7*T} 0
 + {1.95n+4*T} 0 {2.05n+4*T} {vdd} {1.75n+4.7*T} {vdd} {1.85n+4.7*T} 0
 + {1.95n+8*T} 0 {2.05n+8*T} {vdd} {1.75n+8.7*T} {vdd} {1.85n+8.7*T} 0
 + {1.95n+11*T} 0 {2.05n+11*T} {vdd} {1.75n+11.7*T} {vdd} {1.85n+11.7*T} 0
 + {1.95n+14*T} 0 {2.05n+14*T} {vdd} {1.75n+14.7*T} {vdd} {1.85n+14.7*T} 0
 + {1.95n+17*T} 0 {2.05n+17*T} {vdd} {1.75n+17.7*T} {vdd} {1.85n+17.7*T} 0)
-* a pulse's corners in every cycle at zero amplitude, for the ideal-tap combiner
-vupz nup 0 pulse(0 0 1.95n 0.1n 0.1n {0.7*T-0.3n} {T} 18)
 vdn dni 0 pwl(0 0 {1.95n+1*T} 0 {2.05n+1*T} {vdd} {1.75n+1.7*T} {vdd} {1.85n+1.7*T} 0
 + {1.95n+5*T} 0 {2.05n+5*T} {vdd} {1.75n+5.7*T} {vdd} {1.85n+5.7*T} 0
 + {1.95n+6*T} 0 {2.05n+6*T} {vdd} {1.75n+6.7*T} {vdd} {1.85n+6.7*T} 0
@@ -752,9 +715,9 @@ if c_dmax[2] > c_dmax[1]
 end
 let m_ok1 = (c_n[0] ge 10) * (c_n[1] ge 10) * (c_n[2] ge 8)
 
-* -- combiner on ideal taps: the largest move of an output edge between 35 % and 65 % duty,
-*    each edge timed from its own tap's vdd/2 crossing, cycles 2 and 3 against 14 and 15 (0.25 ns
-*    edges) and 6 and 7 against 10 and 11 (the line's slopes)
+* -- combiners on ideal taps: the largest difference of an output edge between 35 % and 65 % duty,
+*    each edge timed from its own tap's vdd/2 crossing, in cycles 2 and 3 (0.25 ns edges) and 6
+*    and 7 (the line's slopes)
 let comb_fall_sensitivity_ps = 0
 let m_cw = 0
 let m_kw = 0
@@ -763,23 +726,19 @@ foreach c 2 3 6 7
   let k = 0
   while k < 8
     let m_ta = 1e-9 + $c*per + k*per/8 + 0.75e-9
-    let m_tb = m_ta + 12*per
-    if $c > 5
-      let m_tb = m_ta + 4*per
-    end
     let m_ea = -1
     let m_eb = -1
     if k - 2*floor(k/2) = 0
       meas tran m_ea when v(ci)=$&vh rise=1 td=$&m_ta
-      meas tran m_eb when v(ci)=$&vh rise=1 td=$&m_tb
+      meas tran m_eb when v(cj)=$&vh rise=1 td=$&m_ta
     else
       meas tran m_ea when v(ci)=$&vh fall=1 td=$&m_ta
-      meas tran m_eb when v(ci)=$&vh fall=1 td=$&m_tb
+      meas tran m_eb when v(cj)=$&vh fall=1 td=$&m_ta
     end
-    if (m_ea < m_ta) | (m_eb < m_tb) | (m_ea - m_ta > per/4) | (m_eb - m_tb > per/4)
+    if (m_ea < m_ta) | (m_eb < m_ta) | (m_ea - m_ta > per/4) | (m_eb - m_ta > per/4)
       let m_nf = m_nf + 1
     end
-    let m_x = abs((m_eb - m_tb) - (m_ea - m_ta))*1e12
+    let m_x = abs(m_eb - m_ea)*1e12
     if m_x > comb_fall_sensitivity_ps
       let comb_fall_sensitivity_ps = m_x
       let m_cw = $c
@@ -788,7 +747,7 @@ foreach c 2 3 6 7
     let k = k + 1
   end
 end
-echo "cells: ideal-tap combiner, largest move $&comb_fall_sensitivity_ps ps, cycle $&m_cw, edge $&m_kw"
+echo "cells: ideal-tap combiners, largest difference $&comb_fall_sensitivity_ps ps, cycle $&m_cw, edge $&m_kw"
 let comb_period_spread_ps = (c_pmax[0] - c_pmin[0])*1e12
 
 * -- print run 1
@@ -859,16 +818,10 @@ end
 * that cuts the step, and at 10 ns they held the idle 2.7 us to 0.5 ns steps
 echo "cells: run 2, 2.5 us"
 alter @vin[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
-foreach src vi0a vi0b vi0c vi0d vi1a vi1b vi1c vi1d vi2a vi2b vi2c vi2d vi3a vi3b vi3c vi3d
+foreach src vi0a vi0b vi1a vi1b vi2a vi2b vi3a vi3b vi4a vi4b vi5a vi5b vi6a vi6b vi7a vi7b
   alter @$src[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
 end
-foreach src vi4a vi4b vi4c vi4d vi5a vi5b vi5c vi5d vi6a vi6b vi6c vi6d vi7a vi7b vi7c vi7d
-  alter @$src[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
-end
-foreach src vo0a vo0b vo0c vo0d vo1a vo1b vo1c vo1d vo2a vo2b vo2c vo2d vo3a vo3b vo3c vo3d
-  alter @$src[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
-end
-foreach src vo4a vo4b vo4c vo4d vo5a vo5b vo5c vo5d vo6a vo6b vo6c vo6d vo7a vo7b vo7c vo7d
+foreach src vj0a vj0b vj1a vj1b vj2a vj2b vj3a vj3b vj4a vj4b vj5a vj5b vj6a vj6b vj7a vj7b
   alter @$src[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
 end
 alter @vck75[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
@@ -881,9 +834,6 @@ alter @vst6b[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
 alter @vst6c[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
 alter @vst6d[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
 alter @vst6e[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
-alter @vst6f[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
-alter @vst6g[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
-alter @vupz[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
 
 * restart the clock-loss clocks
 alter @vcka1[pulse] = [ 0 $&m_vdd 5n 0.1n 0.1n 13.23n 26.667n 8 ]
