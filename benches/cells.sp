@@ -69,43 +69,44 @@ Xw_s1 s1 0 cparasitic c=21f
 
 * ---------------------------------------------------------------- combiners on ideal taps
 * two combiners on taps whose rising edges cross vdd/2 T/8 apart as the line's, the same in both,
-* one at 35 % duty (ti) and one at 65 % (tj): 0.25 ns edges in cycles 0 to 3 and the line's slopes
-* in cycles 4 to 7. Both run in the same cycles, so that they share every time step. One
+* one at 35 % duty (ti) and one at 65 % (tj): 0.25 ns edges in cycles 5 to 8 and the line's slopes
+* in cycles 9 to 12. Both run in the same cycles, so that they share every time step. One
 * combiner taking both duties in turn gave up to 3.8 ps between them at ff_cold on 30 ps steps, all
 * of it from the steps, because the falling ramps' corners (breakpoints, where the step is cut and
-* trap drops to first order) fell inside the output edge at one duty only.
-vi0a ti0 ni0a pulse(0 {vdd} {1n+0*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vi0b ni0a 0 pulse(0 {vdd} {1n+4*T+0*T/8} {trr} {trf} {w35} {T} 4)
-vi1a ti1 ni1a pulse(0 {vdd} {1n+1*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vi1b ni1a 0 pulse(0 {vdd} {1n+4*T+1*T/8} {trr} {trf} {w35} {T} 4)
-vi2a ti2 ni2a pulse(0 {vdd} {1n+2*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vi2b ni2a 0 pulse(0 {vdd} {1n+4*T+2*T/8} {trr} {trf} {w35} {T} 4)
-vi3a ti3 ni3a pulse(0 {vdd} {1n+3*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vi3b ni3a 0 pulse(0 {vdd} {1n+4*T+3*T/8} {trr} {trf} {w35} {T} 4)
-vi4a ti4 ni4a pulse(0 {vdd} {1n+4*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vi4b ni4a 0 pulse(0 {vdd} {1n+4*T+4*T/8} {trr} {trf} {w35} {T} 4)
-vi5a ti5 ni5a pulse(0 {vdd} {1n+5*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vi5b ni5a 0 pulse(0 {vdd} {1n+4*T+5*T/8} {trr} {trf} {w35} {T} 4)
-vi6a ti6 ni6a pulse(0 {vdd} {1n+6*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vi6b ni6a 0 pulse(0 {vdd} {1n+4*T+6*T/8} {trr} {trf} {w35} {T} 4)
-vi7a ti7 ni7a pulse(0 {vdd} {1n+7*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vi7b ni7a 0 pulse(0 {vdd} {1n+4*T+7*T/8} {trr} {trf} {w35} {T} 4)
-vj0a tj0 nj0a pulse(0 {vdd} {1n+0*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
-vj0b nj0a 0 pulse(0 {vdd} {1n+4*T+0*T/8} {trr} {trf} {w65} {T} 4)
-vj1a tj1 nj1a pulse(0 {vdd} {1n+1*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
-vj1b nj1a 0 pulse(0 {vdd} {1n+4*T+1*T/8} {trr} {trf} {w65} {T} 4)
-vj2a tj2 nj2a pulse(0 {vdd} {1n+2*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
-vj2b nj2a 0 pulse(0 {vdd} {1n+4*T+2*T/8} {trr} {trf} {w65} {T} 4)
-vj3a tj3 nj3a pulse(0 {vdd} {1n+3*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
-vj3b nj3a 0 pulse(0 {vdd} {1n+4*T+3*T/8} {trr} {trf} {w65} {T} 4)
-vj4a tj4 nj4a pulse(0 {vdd} {1n+4*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
-vj4b nj4a 0 pulse(0 {vdd} {1n+4*T+4*T/8} {trr} {trf} {w65} {T} 4)
-vj5a tj5 nj5a pulse(0 {vdd} {1n+5*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
-vj5b nj5a 0 pulse(0 {vdd} {1n+4*T+5*T/8} {trr} {trf} {w65} {T} 4)
-vj6a tj6 nj6a pulse(0 {vdd} {1n+6*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
-vj6b nj6a 0 pulse(0 {vdd} {1n+4*T+6*T/8} {trr} {trf} {w65} {T} 4)
-vj7a tj7 nj7a pulse(0 {vdd} {1n+7*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
-vj7b nj7a 0 pulse(0 {vdd} {1n+4*T+7*T/8} {trr} {trf} {w65} {T} 4)
+* trap drops to first order) fell inside the output edge at one duty only. Start them after the
+* line's clocked trials, which end at 30.2 ns, so that the trials do not pay for their edges.
+vi0a ti0 ni0a pulse(0 {vdd} {1n+5*T+0*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vi0b ni0a 0 pulse(0 {vdd} {1n+9*T+0*T/8} {trr} {trf} {w35} {T} 4)
+vi1a ti1 ni1a pulse(0 {vdd} {1n+5*T+1*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vi1b ni1a 0 pulse(0 {vdd} {1n+9*T+1*T/8} {trr} {trf} {w35} {T} 4)
+vi2a ti2 ni2a pulse(0 {vdd} {1n+5*T+2*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vi2b ni2a 0 pulse(0 {vdd} {1n+9*T+2*T/8} {trr} {trf} {w35} {T} 4)
+vi3a ti3 ni3a pulse(0 {vdd} {1n+5*T+3*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vi3b ni3a 0 pulse(0 {vdd} {1n+9*T+3*T/8} {trr} {trf} {w35} {T} 4)
+vi4a ti4 ni4a pulse(0 {vdd} {1n+5*T+4*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vi4b ni4a 0 pulse(0 {vdd} {1n+9*T+4*T/8} {trr} {trf} {w35} {T} 4)
+vi5a ti5 ni5a pulse(0 {vdd} {1n+5*T+5*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vi5b ni5a 0 pulse(0 {vdd} {1n+9*T+5*T/8} {trr} {trf} {w35} {T} 4)
+vi6a ti6 ni6a pulse(0 {vdd} {1n+5*T+6*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vi6b ni6a 0 pulse(0 {vdd} {1n+9*T+6*T/8} {trr} {trf} {w35} {T} 4)
+vi7a ti7 ni7a pulse(0 {vdd} {1n+5*T+7*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vi7b ni7a 0 pulse(0 {vdd} {1n+9*T+7*T/8} {trr} {trf} {w35} {T} 4)
+vj0a tj0 nj0a pulse(0 {vdd} {1n+5*T+0*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vj0b nj0a 0 pulse(0 {vdd} {1n+9*T+0*T/8} {trr} {trf} {w65} {T} 4)
+vj1a tj1 nj1a pulse(0 {vdd} {1n+5*T+1*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vj1b nj1a 0 pulse(0 {vdd} {1n+9*T+1*T/8} {trr} {trf} {w65} {T} 4)
+vj2a tj2 nj2a pulse(0 {vdd} {1n+5*T+2*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vj2b nj2a 0 pulse(0 {vdd} {1n+9*T+2*T/8} {trr} {trf} {w65} {T} 4)
+vj3a tj3 nj3a pulse(0 {vdd} {1n+5*T+3*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vj3b nj3a 0 pulse(0 {vdd} {1n+9*T+3*T/8} {trr} {trf} {w65} {T} 4)
+vj4a tj4 nj4a pulse(0 {vdd} {1n+5*T+4*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vj4b nj4a 0 pulse(0 {vdd} {1n+9*T+4*T/8} {trr} {trf} {w65} {T} 4)
+vj5a tj5 nj5a pulse(0 {vdd} {1n+5*T+5*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vj5b nj5a 0 pulse(0 {vdd} {1n+9*T+5*T/8} {trr} {trf} {w65} {T} 4)
+vj6a tj6 nj6a pulse(0 {vdd} {1n+5*T+6*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vj6b nj6a 0 pulse(0 {vdd} {1n+9*T+6*T/8} {trr} {trf} {w65} {T} 4)
+vj7a tj7 nj7a pulse(0 {vdd} {1n+5*T+7*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vj7b nj7a 0 pulse(0 {vdd} {1n+9*T+7*T/8} {trr} {trf} {w65} {T} 4)
 xcombi ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 ci vdd 0 comb
 xdivi ci ci2 vdd 0 tspc
 xli ci vdd 0 tload
@@ -354,17 +355,17 @@ if (vn < 0.30) | (vn > 0.85)
   let vn = vmid
 end
 
-* ======== clocked trials: the running line's lock point, by secant on whole runs from the
-* operating point
-* A running line settles away from the single edge's lock point, because the bias lines settle
-* to its switching load: 6 mV above it at tt (band 2) and 18 mV below it at ss_hot (band 0, with
-* 0.7 times the single edge's slope). Each trial starts from the operating point at its own vctrl
-* and runs five reference cycles, so D settles in about six cycles. A vctrl step in a running line
-* took more than ten cycles to settle at ss_hot, where the bias lines carry little current.
-* The D of cycles 2 to 4 is extrapolated to the settled D (as a shrinking series where it is one,
-* else with a ratio of 0.75 a cycle, and as the mean of the last two where D alternates or moves
-* by less than 2 ps a cycle). At most three trials are run, fewer where the settled D is within
-* 5 ps of T, and the run below starts at the last vctrl.
+* ======== clocked trials: the running line's lock point, by secant over runs from the operating point
+* A running line settles away from the single edge's lock point, because the bias lines settle to
+* its switching load: about 6 mV above it at tt (band 2) and 17 mV below it at ss_hot (band 0). A
+* vctrl step in the running line took more than ten cycles to settle at ss_hot, where the bias
+* lines carry little current, while from the operating point D settles within about six cycles at
+* every sign-off corner. Each trial therefore starts from the operating point at its own vctrl and
+* runs five reference cycles, and the run below starts from the operating point at the last vctrl
+* and takes no step. The D of cycles 2 to 4 is extrapolated to the settled D (as a shrinking series
+* where it is one, else with a ratio of 0.75 a cycle, and as the mean of the last two where D
+* alternates or moves by less than 2 ps a cycle). At most three trials are run, fewer where the
+* settled D is within 5 ps of T.
 let tstop = per/2 - 1e-9
 alter @vin[pulse] = [ 0 $&vv 1n 1n 1n $&tstop $&per ]
 let tstop = 1e-9 + 4*per + 2.5e-9
@@ -426,7 +427,8 @@ end
 
 * ======== run 1: chain on the line, dividers, mux, samplers
 * from the operating point at the trials' vctrl, with no step; the output path is measured from
-* 47.7 ns (cycle 8), where D has settled to within 1 ps at every sign-off corner
+* 47.7 ns (cycle 8), where D had come within about 1 ps of its settled value in runs of the line
+* alone from its operating point at tt, sf_hot and fs_hot
 echo "cells: run 1, 122 ns, band $&band, vctrl $&vn V"
 alter vc dc = $&vn
 tran 5p 122n 0 30p
@@ -547,9 +549,12 @@ foreach net d1 clk_out clk_out d2 d4 q75
 end
 
 * -- runts at clk_out, 61.7-113.7 ns: phases shorter than 0.6 of the /1 half period, and
-*    excursions that cross 20 % of vdd but not 80 % (or back)
+*    excursions that cross 20 % of vdd but not 80 % (or back), counted between the midpoints of the
+*    /1 phases before the first and after the last vdd/2 crossing, since a fixed end cut an edge
+*    between its 20 % and 80 % crossings at ss_hot
 let runt_count = 0
 meas tran m_c1 when v(clk_out)=$&vh cross=1 td=61.67n
+let m_cf = m_c1
 let m_t1 = 113.67e-9
 while m_c1 < m_t1
   let m_tx = m_c1 + 1e-12
@@ -563,17 +568,25 @@ while m_c1 < m_t1
   end
   let m_c1 = m_c2
 end
-let m_w = time ge 61.67e-9
-let m_w2 = time le 113.67e-9
+let m_ns = runt_count
 let m_lo = (v(clk_out) gt 0.2*m_vdd)
 let m_hi = (v(clk_out) gt 0.8*m_vdd)
 let m_n = length(m_lo)
+let m_w = time ge 61.67e-9
+let m_w2 = time le 113.67e-9
+let m_rl = ((m_lo[1,m_n-1] - m_lo[0,m_n-2]) gt 0.5) * m_w[1,m_n-1] * m_w2[1,m_n-1]
+let m_rh = ((m_hi[1,m_n-1] - m_hi[0,m_n-2]) gt 0.5) * m_w[1,m_n-1] * m_w2[1,m_n-1]
+let m_nl0 = floor(mean(m_rl)*length(m_rl) + 0.5)
+let m_nh0 = floor(mean(m_rh)*length(m_rh) + 0.5)
+let m_w = time ge (m_cf - per/16)
+let m_w2 = time le (m_c1 + per/16)
 let m_rl = ((m_lo[1,m_n-1] - m_lo[0,m_n-2]) gt 0.5) * m_w[1,m_n-1] * m_w2[1,m_n-1]
 let m_rh = ((m_hi[1,m_n-1] - m_hi[0,m_n-2]) gt 0.5) * m_w[1,m_n-1] * m_w2[1,m_n-1]
 * round every count taken as mean times length, which is an integer only to within 1e-15
 let m_nl = floor(mean(m_rl)*length(m_rl) + 0.5)
 let m_nh = floor(mean(m_rh)*length(m_rh) + 0.5)
 let runt_count = runt_count + abs(m_nl - m_nh)
+echo "cells: clk_out, $&m_ns short phases, rises through 20 and 80 % of vdd $&m_nl and $&m_nh (fixed ends $&m_nl0 and $&m_nh0)"
 
 * -- power of comb, both dividers and obuf at 600 MHz (/1), three reference periods
 meas tran m_ip avg i(vddp) from=47.67n to=67.6701n
@@ -716,13 +729,13 @@ end
 let m_ok1 = (c_n[0] ge 10) * (c_n[1] ge 10) * (c_n[2] ge 8)
 
 * -- combiners on ideal taps: the largest difference of an output edge between 35 % and 65 % duty,
-*    each edge timed from its own tap's vdd/2 crossing, in cycles 2 and 3 (0.25 ns edges) and 6
-*    and 7 (the line's slopes)
+*    each edge timed from its own tap's vdd/2 crossing, in cycles 7 and 8 (0.25 ns edges) and 11
+*    and 12 (the line's slopes)
 let comb_fall_sensitivity_ps = 0
 let m_cw = 0
 let m_kw = 0
 let m_nf = 0
-foreach c 2 3 6 7
+foreach c 7 8 11 12
   let k = 0
   while k < 8
     let m_ta = 1e-9 + $c*per + k*per/8 + 0.75e-9
