@@ -356,16 +356,15 @@ if (vn < 0.30) | (vn > 0.85)
 end
 
 * ======== clocked trials: the running line's lock point, by secant over runs from the operating point
-* A running line settles away from the single edge's lock point, because the bias lines settle to
-* its switching load: about 6 mV above it at tt (band 2) and 17 mV below it at ss_hot (band 0). A
-* vctrl step in the running line took more than ten cycles to settle at ss_hot, where the bias
-* lines carry little current, while from the operating point D settles within about six cycles at
-* every sign-off corner. Each trial therefore starts from the operating point at its own vctrl and
-* runs five reference cycles, and the run below starts from the operating point at the last vctrl
-* and takes no step. The D of cycles 2 to 4 is extrapolated to the settled D (as a shrinking series
-* where it is one, else with a ratio of 0.75 a cycle, and as the mean of the last two where D
-* alternates or moves by less than 2 ps a cycle). At most three trials are run, fewer where the
-* settled D is within 5 ps of T.
+* A running line settles away from the single edge's lock point (about 6 mV above it at tt, band 2,
+* and 17 mV below it at ss_hot, band 0). A vctrl step in the running line took more than ten cycles
+* to settle at ss_hot, where the bias lines carry little current, while from the operating point D
+* settles within about six cycles at every sign-off corner. Each trial therefore starts from the
+* operating point at its own vctrl and runs five reference cycles. The D of cycles 2 to 4 is
+* extrapolated to the settled D (as a shrinking series where it is one, else with a ratio of 0.75
+* a cycle, and as the mean of the last two where D alternates or moves by less than 2 ps a cycle).
+* Two trials are run, one where the first's settled D is within 5 ps of T, and the run below
+* starts at the secant of the two.
 let tstop = per/2 - 1e-9
 alter @vin[pulse] = [ 0 $&vv 1n 1n 1n $&tstop $&per ]
 let tstop = 1e-9 + 4*per + 2.5e-9
@@ -373,7 +372,7 @@ let m_sl0 = slope
 let m_vp = vn
 let m_ep = 0
 let trial = 0
-while trial < 3
+while trial < 2
   alter vc dc = $&vn
   tran 5p $&tstop 0 30p
   let n = 2
@@ -401,7 +400,7 @@ while trial < 3
   let m_a = dcyc[4]*1e12
   let m_b = dinf*1e12
   echo "cells: trial at vctrl $&vn V, cycle 4 D - T $&m_a ps, settling to $&m_b ps"
-  * take the secant of the last two trials as the slope, within 0.5 to 2 times the single edge's
+  * take the secant of the two trials as the slope, within 0.5 to 2 times the single edge's
   if trial > 0
     if abs(vn - m_vp) > 1e-4
       let m_x = (dinf - m_ep)/(vn - m_vp)
@@ -426,12 +425,50 @@ while trial < 3
 end
 
 * ======== run 1: chain on the line, dividers, mux, samplers
-* from the operating point at the trials' vctrl, with no step; the output path is measured from
-* 47.7 ns (cycle 8), where D had come within about 1 ps of its settled value in runs of the line
-* alone from its operating point at tt, sf_hot and fs_hot
+* from the operating point at the trials' vctrl; after cycle 4 the settled D is taken from cycles
+* 2 to 4 as in the trials, and where it is more than 5 ps from T vctrl takes one step by it. The
+* output path is measured from 47.7 ns (cycle 8), where D had come within about 1 ps of its settled
+* value in runs of the line alone from its operating point at tt, sf_hot and fs_hot, and where a
+* step at cycle 4 has covered about half its move at ss_hot, so the step must stay small.
 echo "cells: run 1, 122 ns, band $&band, vctrl $&vn V"
 alter vc dc = $&vn
+stop when time > $&tstop
 tran 5p 122n 0 30p
+let n = 2
+while n <= 4
+  let dm = -1
+  meas tran dm trig v(tap0) val=$&vh rise=$&n targ v(tap8) val=$&vh rise=$&n
+  if dm < 0
+    echo "ERROR: cycle $&n: no tap0 or tap8 edge"
+    let lock_ok = 0
+    let dm = per
+  end
+  let dcyc[n] = dm - per
+  let n = n + 1
+end
+let g1 = dcyc[3] - dcyc[2]
+let g2 = dcyc[4] - dcyc[3]
+let dinf = dcyc[4] + 3*g2
+if (g1*g2 > 0) & (abs(g2) < 0.9*abs(g1))
+  let dinf = dcyc[4] + g2*g2/(g1 - g2)
+end
+if (g1*g2 <= 0) | (abs(g2) < 2e-12)
+  let dinf = (dcyc[4] + dcyc[3])/2
+end
+if abs(dinf) > 5e-12
+  let vn = vn - dinf/slope
+  if (vn < 0.30) | (vn > 0.85)
+    echo "ERROR: vctrl $&vn V outside the window"
+    let lock_ok = 0
+    let vn = vmid
+  end
+  alter vc dc = $&vn
+end
+let m_a = dcyc[4]*1e12
+let m_b = dinf*1e12
+echo "cells: cycle 4 D - T $&m_a ps, settling to $&m_b ps, vctrl $&vn V"
+delete all
+resume
 meas tran m_vdd find v(vdd) at=1n
 let vh = m_vdd/2
 

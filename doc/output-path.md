@@ -143,49 +143,56 @@ of 0.5 um rppd in 20 legs of 85 um.
 
 ## Testbench
 benches/cells.sp holds every cell of this page. A few single edges through the line set its band
-and a first vctrl, one run of 182 ns judges the output path and the samplers, and one run of 2.5 us
-judges cklos. In the first two the clock-loss clocks stand still, and in the last every other
-source does.
+and a first vctrl, up to three clocked trials of five reference cycles find the running line's lock
+point, one run of 122 ns judges the output path and the samplers, and one run of 2.5 us judges
+cklos. Until the last run the clock-loss clocks stand still, and in the last every other source
+does.
 
 | part | stimulus and load |
 |---|---|
 | line | rx and dline at 150 MHz (reference through 1 kOhm with 1 ns edges), band bits through sg13g2_buf_2 and 21 fF, taps loaded as in the core (comb and two tload on taps 0 to 7, three tload on tap8) |
 | chain | the line's taps 0 to 7 into comb, both tspc, omux, obuf and 100 fF |
-| select | s1 s0 change at 128.7 ns (÷2), 140.7 ns (÷4) and 151.9 ns (÷1), each through sg13g2_buf_2 and 21 fF |
-| ideal-tap combiner | a second comb into a tspc, a tload and 6 fF, on ideal taps whose vdd/2 crossings are T/8 apart at 150 MHz: 0.25 ns edges at 35 % duty (cycles 0 to 3), 1.5 ns rising and 0.9 ns falling edges at 35 % (4 to 7) and at 65 % (8 to 11), 0.25 ns edges at 65 % (12 to 15) |
+| select | s1 s0 change at 68.7 ns (÷2), 80.7 ns (÷4) and 91.9 ns (÷1), each through sg13g2_buf_2 and 21 fF |
+| ideal-tap combiners | two more comb, each into a tspc, a tload and 6 fF, on ideal taps whose vdd/2 crossings are T/8 apart at 150 MHz, the same rising edges in both, one at 35 % and one at 65 % duty: 0.25 ns edges in cycles 5 to 8, 1.5 ns rising and 0.9 ns falling edges in cycles 9 to 12 |
 | clk_ctl divider | one tspc at 75 MHz with band-7 edges (2.7 ns rising, 1.63 ns falling), 13 fF |
 | samplers | four tsamp at D = T, 0.5T and 1.5T, and one whose tap6 rises at T/8, at 5T/8 and not at all in turn (shl and shs then change both ways); each clocked by its own tspc from its tap2 with 13 fF |
 | up, dn | one detector pulse per reference cycle (0.2 ns after tap0 to 0.7T) in a fixed pattern, through sg13g2_buf_2 and 7 fF |
 | cklos | two cells, clk_ctl at 37.5 MHz through sg13g2_buf_2 and 13 fF for eight cycles, stopped low at 191.7 ns (a) or stuck high at 223.4 ns (b), running again from 2.25 us |
 
 The line is locked by the bench, not by the loop. Three single edges at v_mid (0.63 V) pick the
-slowest band whose delay is below T, as the logic does, and one or two more give the single edge's
-slope and the vctrl where its D equals T. The clocked run starts 6 mV above that vctrl, with a slope
-1.45 times the single edge's, because the running line's bias lines settle to its switching load.
-After cycles 5, 9 and 13 the run stops, the D of the last three cycles is extrapolated to the
-settled D (as a shrinking series where it is one, else with a ratio of 0.75 a cycle), and vctrl is
-moved by it. From the second step on the slope is the secant of the last two settled D. The output
-path is measured from 107.7 ns (cycle 17), and the bench prints the mean and largest D - T over
-cycles 17 to 23 (line_d_err_ps, line_d_err_max_ps) so that every figure can be read against them.
+slowest band whose delay is below T, as the logic does, and three or four more give the single edge's
+slope and the vctrl where its D equals T. The running line settles elsewhere, because its bias
+lines settle to its switching load (about 6 mV above the single edge's lock point at tt, 17 mV
+below it at ss_hot). Each clocked trial therefore starts from the operating point at its own vctrl
+and runs five reference cycles. The D of cycles 2 to 4 is extrapolated to the settled D (as a
+shrinking series where it is one, else with a ratio of 0.75 a cycle), and the next vctrl comes
+from the secant of the last two trials. The trials stop after three, or earlier where the settled D
+is within 5 ps of T. The main run starts from the operating point at the last vctrl and takes no
+vctrl step, because a step in a running line took more than ten cycles to settle at ss_hot (band 0
+at about 0.44 V, where the bias lines carry little current), while from the operating point D
+settles within about six. The output path is measured from 47.7 ns (cycle 8), and the bench prints
+the mean and largest D - T over cycles 8 to 14 (line_d_err_ps, line_d_err_max_ps) so that every
+figure can be read against them. Where the largest exceeds 30 ps the bench prints an error and none
+of the output path's figures (failure note "Cells bench: the line not locked at ss_hot").
 
-The ideal-tap combiner's rising edges are the same in every cycle, so each of its output edges,
-timed from its own tap's vdd/2 crossing, must come out alike at 35 % and at 65 % duty.
-comb_fall_sensitivity_ps is the largest difference over the sixteen edges of cycles 2 and 3 against
-14 and 15 (0.25 ns edges) and of cycles 6 and 7 against 10 and 11 (the line's slopes). The order of
-the four parts keeps each tap falling before the next one falls, which the combiner needs and a
-change from 65 % to 35 % would break.
+The two ideal-tap combiners see the same rising edges, so each output edge, timed from its own
+tap's vdd/2 crossing, must come out alike at 35 % and at 65 % duty. comb_fall_sensitivity_ps is the
+largest difference between the two over the sixteen edges of cycles 7 and 8 (0.25 ns edges) and
+of cycles 11 and 12 (the line's slopes). Both run in the same cycles so that they take the same
+time steps (failure note "Cells bench: combiner's falling-edge sensitivity from the time step"),
+and they start after the trials, which then do not pay for their edges.
 
 | figure | meaning |
 |---|---|
 | line_band, line_vctrl_v | the line's band and vctrl after the lock |
-| line_d_err_ps, line_d_err_max_ps | the line's D - T over cycles 17 to 23, mean and largest magnitude |
-| comb_skew_ps | mean delay from an even tap to out rising, less that from an odd tap to out falling, magnitude (reference cycle 18) |
-| comb_fall_sensitivity_ps | the largest move of an ideal-tap combiner's output edge between taps at 35 % and 65 % duty |
+| line_d_err_ps, line_d_err_max_ps | the line's D - T over cycles 8 to 14, mean and largest magnitude |
+| comb_skew_ps | mean delay from an even tap to out rising, less that from an odd tap to out falling, magnitude (reference cycle 9) |
+| comb_fall_sensitivity_ps | the largest difference of an output edge between the ideal-tap combiners at 35 % and 65 % duty |
 | comb_duty_min_pct, comb_duty_max_pct | c600's duty over single cycles |
 | comb_period_spread_ps | the longest less the shortest single c600 period over three reference periods |
 | out_duty_min_pct, out_duty_max_pct | clk_out's duty over single cycles at ÷1, before and after the ratio changes |
 | div2_ok, div4_ok | every ÷2 and ÷4 cycle within 1 % of its period and 46-54 % duty |
-| runt_count | phases at clk_out shorter than 0.6 of the ÷1 half period, and swings that cross 20 % of vdd but not 80 % |
+| runt_count | phases at clk_out shorter than 0.6 of the ÷1 half period, and swings that cross 20 % of vdd but not 80 %, from 61.7 to 113.7 ns |
 | tspc_fmax_ok, tspc_slow_ok | the divider at 600 MHz, and at 75 MHz with band-7 edges |
 | tsamp_errors, tsamp_ok | wrong or not full-swing sampler outputs 3 ns after each clk_ctl rise, and output edges with no clk_ctl rise in the 3 ns before them |
 | tsamp_clk_q_min_ps, tsamp_clk_q_max_ps | the earliest and latest output edge (su, sd, shl, shs, both ways) after the clk_ctl rise before it |
