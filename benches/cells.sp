@@ -76,7 +76,7 @@ Xw_s1 s1 0 cparasitic c=21f
 * trap drops to first order) fell inside the output edge at one duty only. Start them after the
 * line's clocked trials, which end at 30.2 ns, so that the trials do not pay for their edges.
 vi0a ti0 ni0a pulse(0 {vdd} {1n+5*T+0*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vi0b ni0a 0 pulse(0 {vdd} {1n+9*T+0*T/8} {trr} {trf} {w35} {T} 4)
+vi0b ni0a ni0z pulse(0 {vdd} {1n+9*T+0*T/8} {trr} {trf} {w35} {T} 4)
 vi1a ti1 ni1a pulse(0 {vdd} {1n+5*T+1*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
 vi1b ni1a 0 pulse(0 {vdd} {1n+9*T+1*T/8} {trr} {trf} {w35} {T} 4)
 vi2a ti2 ni2a pulse(0 {vdd} {1n+5*T+2*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
@@ -92,7 +92,7 @@ vi6b ni6a 0 pulse(0 {vdd} {1n+9*T+6*T/8} {trr} {trf} {w35} {T} 4)
 vi7a ti7 ni7a pulse(0 {vdd} {1n+5*T+7*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
 vi7b ni7a 0 pulse(0 {vdd} {1n+9*T+7*T/8} {trr} {trf} {w35} {T} 4)
 vj0a tj0 nj0a pulse(0 {vdd} {1n+5*T+0*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
-vj0b nj0a 0 pulse(0 {vdd} {1n+9*T+0*T/8} {trr} {trf} {w65} {T} 4)
+vj0b nj0a nj0z pulse(0 {vdd} {1n+9*T+0*T/8} {trr} {trf} {w65} {T} 4)
 vj1a tj1 nj1a pulse(0 {vdd} {1n+5*T+1*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
 vj1b nj1a 0 pulse(0 {vdd} {1n+9*T+1*T/8} {trr} {trf} {w65} {T} 4)
 vj2a tj2 nj2a pulse(0 {vdd} {1n+5*T+2*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
@@ -107,6 +107,10 @@ vj6a tj6 nj6a pulse(0 {vdd} {1n+5*T+6*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
 vj6b nj6a 0 pulse(0 {vdd} {1n+9*T+6*T/8} {trr} {trf} {w65} {T} 4)
 vj7a tj7 nj7a pulse(0 {vdd} {1n+5*T+7*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
 vj7b nj7a 0 pulse(0 {vdd} {1n+9*T+7*T/8} {trr} {trf} {w65} {T} 4)
+* hold tap0 high until 2 ns, so that a window is open and drives each output at the operating
+* point: with every ideal tap low both outputs floated, and source stepping failed at ff_cold
+vi0z ni0z 0 pulse({vdd} 0 2n 0.25n 0.25n 10u 20u)
+vj0z nj0z 0 pulse({vdd} 0 2n 0.25n 0.25n 10u 20u)
 xcombi ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 ci vdd 0 comb
 xdivi ci ci2 vdd 0 tspc
 xli ci vdd 0 tload
@@ -356,8 +360,8 @@ if (vn < 0.30) | (vn > 0.85)
 end
 
 * ======== clocked trials: the running line's lock point, by secant over runs from the operating point
-* A running line settles away from the single edge's lock point (about 6 mV above it at tt, band 2,
-* and 17 mV below it at ss_hot, band 0). A vctrl step in the running line took more than ten cycles
+* A running line locks away from the single edge's lock point (about 6 mV above it at tt, band 2,
+* and 17 to 21 mV below it at ss_hot, band 0). A vctrl step in the running line took more than ten cycles
 * to settle at ss_hot, where the bias lines carry little current, while from the operating point D
 * settles within about six cycles at every sign-off corner. Each trial therefore starts from the
 * operating point at its own vctrl and runs five reference cycles. The D of cycles 2 to 4 is

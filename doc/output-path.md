@@ -143,10 +143,9 @@ of 0.5 um rppd in 20 legs of 85 um.
 
 ## Testbench
 benches/cells.sp holds every cell of this page. A few single edges through the line set its band
-and a first vctrl, up to three clocked trials of five reference cycles find the running line's lock
-point, one run of 122 ns judges the output path and the samplers, and one run of 2.5 us judges
-cklos. Until the last run the clock-loss clocks stand still, and in the last every other source
-does.
+and a first vctrl, two clocked trials of five reference cycles find the running line's lock point,
+one run of 122 ns judges the output path and the samplers, and one run of 2.5 us judges cklos.
+Until the last run the clock-loss clocks stand still, and in the last every other source does.
 
 | part | stimulus and load |
 |---|---|
@@ -160,20 +159,20 @@ does.
 | cklos | two cells, clk_ctl at 37.5 MHz through sg13g2_buf_2 and 13 fF for eight cycles, stopped low at 191.7 ns (a) or stuck high at 223.4 ns (b), running again from 2.25 us |
 
 The line is locked by the bench, not by the loop. Three single edges at v_mid (0.63 V) pick the
-slowest band whose delay is below T, as the logic does, and three or four more give the single edge's
-slope and the vctrl where its D equals T. The running line settles elsewhere, because its bias
-lines settle to its switching load (about 6 mV above the single edge's lock point at tt, 17 mV
-below it at ss_hot). Each clocked trial therefore starts from the operating point at its own vctrl
-and runs five reference cycles. The D of cycles 2 to 4 is extrapolated to the settled D (as a
-shrinking series where it is one, else with a ratio of 0.75 a cycle), and the next vctrl comes
-from the secant of the last two trials. The trials stop after three, or earlier where the settled D
-is within 5 ps of T. The main run starts from the operating point at the last vctrl and takes no
-vctrl step, because a step in a running line took more than ten cycles to settle at ss_hot (band 0
-at about 0.44 V, where the bias lines carry little current), while from the operating point D
-settles within about six. The output path is measured from 47.7 ns (cycle 8), and the bench prints
-the mean and largest D - T over cycles 8 to 14 (line_d_err_ps, line_d_err_max_ps) so that every
-figure can be read against them. Where the largest exceeds 30 ps the bench prints an error and none
-of the output path's figures (failure note "Cells bench: the line not locked at ss_hot").
+slowest band whose delay is below T, as the logic does, and three or four more give the single
+edge's slope and the vctrl where its D equals T. The running line locks elsewhere (about 6 mV
+above the single edge's lock point at tt and 17 to 21 mV below it at ss_hot). A vctrl step in a running line took more than ten cycles to settle at
+ss_hot (band 0 at about 0.44 V, where the bias lines carry little current), while from the
+operating point D settles within about six cycles. Two clocked trials therefore start from the
+operating point, the first at the single edge's lock point, and run five reference cycles each.
+The D of cycles 2 to 4 is extrapolated to the settled D (as a shrinking series where it is one,
+else with a ratio of 0.75 a cycle), and the second trial and the main run start where the
+single edge's slope and then the secant of the two trials put D = T. The main run reads cycles 2
+to 4 in the same way and, where its settled D is more than 5 ps from T, moves vctrl once after
+cycle 4. The output path is measured from 47.7 ns (cycle 8), and the bench prints the mean and
+largest D - T over cycles 8 to 14 (line_d_err_ps, line_d_err_max_ps) so that every figure can be
+read against them. Where the largest exceeds 30 ps the bench prints an error and none of the output
+path's figures (failure note "Cells bench: the line not locked at ss_hot").
 
 The two ideal-tap combiners see the same rising edges, so each output edge, timed from its own
 tap's vdd/2 crossing, must come out alike at 35 % and at 65 % duty. comb_fall_sensitivity_ps is the
@@ -192,7 +191,7 @@ and they start after the trials, which then do not pay for their edges.
 | comb_period_spread_ps | the longest less the shortest single c600 period over three reference periods |
 | out_duty_min_pct, out_duty_max_pct | clk_out's duty over single cycles at ÷1, before and after the ratio changes |
 | div2_ok, div4_ok | every ÷2 and ÷4 cycle within 1 % of its period and 46-54 % duty |
-| runt_count | phases at clk_out shorter than 0.6 of the ÷1 half period, and swings that cross 20 % of vdd but not 80 %, from 61.7 to 113.7 ns |
+| runt_count | phases at clk_out shorter than 0.6 of the ÷1 half period, and swings that cross 20 % of vdd but not 80 %, between the middles of the ÷1 phases next to 61.7 and 113.7 ns |
 | tspc_fmax_ok, tspc_slow_ok | the divider at 600 MHz, and at 75 MHz with band-7 edges |
 | tsamp_errors, tsamp_ok | wrong or not full-swing sampler outputs 3 ns after each clk_ctl rise, and output edges with no clk_ctl rise in the 3 ns before them |
 | tsamp_clk_q_min_ps, tsamp_clk_q_max_ps | the earliest and latest output edge (su, sd, shl, shs, both ways) after the clk_ctl rise before it |
