@@ -366,7 +366,9 @@ end
 * settles within about six cycles at every sign-off corner. Each trial therefore starts from the
 * operating point at its own vctrl and runs five reference cycles. The D of cycles 2 to 4 is
 * extrapolated to the settled D (as a shrinking series where it is one, else with a ratio of 0.75
-* a cycle, and as the mean of the last two where D alternates or moves by less than 2 ps a cycle).
+* a cycle, and as the mean of the last two where D alternates or moves by less than 2 ps a cycle),
+* by at most 8 ps: from the operating point D moved by no more than 6 ps after cycle 4 at tt,
+* sf_hot, fs_hot and ss_hot, while near the lock point at ss_hot the series overshot by up to 21 ps.
 * Two trials are run, one where the first's settled D is within 5 ps of T, and the run below
 * starts at the secant of the two.
 let tstop = per/2 - 1e-9
@@ -400,6 +402,9 @@ while trial < 2
   end
   if (g1*g2 <= 0) | (abs(g2) < 2e-12)
     let dinf = (dcyc[4] + dcyc[3])/2
+  end
+  if abs(dinf - dcyc[4]) > 8e-12
+    let dinf = dcyc[4] + 8e-12*(dinf - dcyc[4])/abs(dinf - dcyc[4])
   end
   let m_a = dcyc[4]*1e12
   let m_b = dinf*1e12
@@ -458,6 +463,9 @@ if (g1*g2 > 0) & (abs(g2) < 0.9*abs(g1))
 end
 if (g1*g2 <= 0) | (abs(g2) < 2e-12)
   let dinf = (dcyc[4] + dcyc[3])/2
+end
+if abs(dinf - dcyc[4]) > 8e-12
+  let dinf = dcyc[4] + 8e-12*(dinf - dcyc[4])/abs(dinf - dcyc[4])
 end
 if abs(dinf) > 5e-12
   let vn = vn - dinf/slope

@@ -4,14 +4,29 @@
 of its figures at ss_hot in the whole sign-off run of commit e247b0f: after its three vctrl steps
 (cycles 5, 9 and 13) the line's D was still 64 ps short of T at cycle 13, and the largest error
 in the measured cycles 17 to 23 was 41.6 ps, over the bench's 30 ps bound. The same bench had
-locked at ss_hot in an earlier version (commit 8cbbe51) and locks at tt, ff_cold, sf_hot and
-fs_hot.
+locked at ss_hot in an earlier version (commit 8cbbe51) and locked at tt, ff_cold, sf_hot and
+fs_hot, there with largest errors of up to 25.7 ps.
 
-**Cause:** At ss_hot the line runs in band 0 at about 0.44 V, where the bias lines settle over
-many cycles after each vctrl step, so three steps four cycles apart do not reach D = T before
-the measured cycles.
+**Cause:** At ss_hot the line runs in band 0 at about 0.44 V, where the bias lines carry little
+current. In a scratch deck of the line alone at ss_hot (band 0, vctrl stepped from 0.462 V to
+0.442 V after cycle 8), D had covered 3 % of its move one cycle after the step, 53 % after four
+cycles and 91 % after nine, so the bench's extrapolations from three cycles right after each step
+were far off. From its operating point, by contrast, the line's D came within about 1 ps of its
+settled value by cycle 8 at tt, sf_hot, fs_hot and ss_hot. The first vctrl was also far off. The
+bench started 6 mV above the single edge's lock point, as found at tt, while at ss_hot the running
+line locks 17 to 21 mV below it, so D started 188 ps short of T.
 
-**Fix:** Open. The bench needs more correction steps before its measured window (the window and
-the select changes would move later), or a first vctrl from the running line's own lock point.
+**Fix:** The bench now finds the running line's lock point by two clocked trials of five
+reference cycles, each from the operating point at its own vctrl, the first at the single edge's
+lock point and the second where the single edge's slope puts D = T. Each trial's D in cycles 2 to 4
+is extrapolated to the settled D. The main run starts from the operating point where the secant of
+the two trials puts D = T, reads its own cycles 2 to 4 in the same way, and moves vctrl once after
+cycle 4 where that settled D is more than 5 ps from T. The output path is measured from cycle 8
+instead of 17, so the main run lasts 122 ns instead of 182 ns, and the two trials take the 60 ns
+saved. The bench still prints none of the output path's figures where the line's D is more than
+30 ps from T in any measured cycle.
 
-**Shown by:** cells bench at ss_hot (line_d_err_max_ps, and every row of the bench).
+RESULTS_TABLE
+
+**Shown by:** cells bench at every sign-off corner (line_d_err_ps, line_d_err_max_ps and the
+progress lines of the trials).
