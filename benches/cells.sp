@@ -374,7 +374,6 @@ end
 let tstop = per/2 - 1e-9
 alter @vin[pulse] = [ 0 $&vv 1n 1n 1n $&tstop $&per ]
 let tstop = 1e-9 + 4*per + 2.5e-9
-let m_sl0 = slope
 let m_vp = vn
 let m_ep = 0
 let trial = 0
@@ -409,11 +408,13 @@ while trial < 2
   let m_a = dcyc[4]*1e12
   let m_b = dinf*1e12
   echo "cells: trial at vctrl $&vn V, cycle 4 D - T $&m_a ps, settling to $&m_b ps"
-  * take the secant of the two trials as the slope, within 0.5 to 2 times the single edge's
+  * take the secant of the two trials as the slope where their settled D are more than 10 ps apart
+  * and it has the line's sign: the single edge's slope was 1.45 ps/mV at tt against 7.8 ps/mV for
+  * the running line
   if trial > 0
-    if abs(vn - m_vp) > 1e-4
+    if (abs(dinf - m_ep) > 10e-12) & (abs(vn - m_vp) > 1e-4)
       let m_x = (dinf - m_ep)/(vn - m_vp)
-      if (m_x < 0.5*m_sl0) & (m_x > 2*m_sl0)
+      if m_x < 0
         let slope = m_x
       end
     end
@@ -467,8 +468,14 @@ end
 if abs(dinf - dcyc[4]) > 8e-12
   let dinf = dcyc[4] + 8e-12*(dinf - dcyc[4])/abs(dinf - dcyc[4])
 end
+* step by at most 3 mV (about 22 ps at ss_hot), so that the line settles by cycle 8; a larger
+* error fails the lock bound below
 if abs(dinf) > 5e-12
-  let vn = vn - dinf/slope
+  let m_x = -dinf/slope
+  if abs(m_x) > 3e-3
+    let m_x = 3e-3*m_x/abs(m_x)
+  end
+  let vn = vn + m_x
   if (vn < 0.30) | (vn > 0.85)
     echo "ERROR: vctrl $&vn V outside the window"
     let lock_ok = 0

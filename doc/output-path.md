@@ -166,7 +166,7 @@ ss_hot (band 0 at about 0.44 V, where the bias lines carry little current), whil
 operating point D settles within about six cycles. Two clocked trials therefore start from the
 operating point, the first at the single edge's lock point, and run five reference cycles each.
 The D of cycles 2 to 4 is extrapolated to the settled D (as a shrinking series where it is one,
-else with a ratio of 0.75 a cycle), and the second trial and the main run start where the
+else with a ratio of 0.75 a cycle, by at most 8 ps), and the second trial and the main run start where the
 single edge's slope and then the secant of the two trials put D = T. The main run reads cycles 2
 to 4 in the same way and, where its settled D is more than 5 ps from T, moves vctrl once after
 cycle 4. The output path is measured from 47.7 ns (cycle 8), and the bench prints the mean and

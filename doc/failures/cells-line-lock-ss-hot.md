@@ -19,7 +19,9 @@ line locks 17 to 21 mV below it, so D started 188 ps short of T.
 **Fix:** The bench now finds the running line's lock point by two clocked trials of five
 reference cycles, each from the operating point at its own vctrl, the first at the single edge's
 lock point and the second where the single edge's slope puts D = T. Each trial's D in cycles 2 to 4
-is extrapolated to the settled D. The main run starts from the operating point where the secant of
+is extrapolated to the settled D, by at most 8 ps, because near the lock point at ss_hot the
+extrapolation as a shrinking series overshot by up to 21 ps and its step at cycle 4 then left the
+line 21 ps from T in the measured cycles (still within the bound). The main run starts from the operating point where the secant of
 the two trials puts D = T, reads its own cycles 2 to 4 in the same way, and moves vctrl once after
 cycle 4 where that settled D is more than 5 ps from T. The output path is measured from cycle 8
 instead of 17, so the main run lasts 122 ns instead of 182 ns, and the two trials take the 60 ns
