@@ -201,10 +201,12 @@ and they start after the trials, which then do not pay for their edges.
 | lost_after_ns, lost_after_high_ns | from the last rising clk_ctl edge to `lost`, clock stopped low and stuck high |
 | lost_recover_ns | from the clock's return to `lost` low |
 
-A run costs 321 CPU-seconds at tt and at ss_hot (user time of `signoff sim` at commit 8cbbe51, two
-runs side by side), against 101 and 90 CPU-seconds for the bench with ideal taps at commit e8223ee
-on the same machine. The line and its tap loads add about 250 transistors, the ideal-tap combiner
-about 85, and the lock needs 60 ns more of the 30 ps step before the output path can be measured.
+A run costs 6.9 to 8.9 CPU-minutes (user time of `signoff sim`, two runs side by side on a shared
+machine, section "Results"). The bench of commit e247b0f took 6.3 to 8.1 CPU-minutes at ss_hot and
+ff_cold on the same machine, in four runs at other loads. The two trials of 30.2 ns and the
+122 ns run take as much of the 30 ps step as the former run of 182 ns, and there is one trial fewer
+where the first lands within 5 ps of T. The line and its tap loads add about 250 transistors to
+the bench with ideal taps, and the two ideal-tap combiners about 170.
 
 The bench's own sampler figures are tested on stand-in cells (tests/test_cells_bench.py), with a
 stand-in line whose taps run at 150 MHz, k T/8 apart, whatever its input and vctrl, so the lock prints an error
@@ -214,36 +216,42 @@ shs in the other. The bench must then print tsamp_glitches = 16 and clock-to-out
 and 850 ps, and with clk_ctl stopped it must print neither.
 
 ## Results
-Every figure below is from the cells bench (`signoff sim signoff/megdel.toml cells --corner C`) on
-the cells and bench of commit 8cbbe51, schematic with estimated wire loads, with the output path on
-the line's own taps. Every row of the configuration was met at both corners, and no run printed a
-glitch. The other three sign-off corners have not been run on this commit.
+Every figure below is from the cells bench (`signoff sim signoff/megdel.toml cells --corner C`),
+schematic with estimated wire loads, with the output path on the line's own taps. The runs at
+ss_hot, ff_cold, sf_hot and fs_hot are of commit 8cba433 and the run at tt of commit 0397651. The
+two commits differ only in two lock rules (the trials' secant taken wherever their settled D differ by more
+than 10 ps, and the main run's vctrl step bounded to 3 mV). The four runs of commit 8cba433 would
+have passed those rules alike, since each took its trials' secant under both and none stepped by
+more than 3 mV. Every row of the configuration was met at all five corners, and no run printed a
+glitch.
 
-| figure | tt | ss_hot |
-|---|---|---|
-| line_band, line_vctrl_v | 2, 0.628 V | 0, 0.514 V |
-| line_d_err_ps (largest) | -2.0 (3.2) | +3.6 (6.6) |
-| comb_skew_ps | 2.7 | 2.0 |
-| comb_fall_sensitivity_ps | 1.71 | 0.95 |
-| comb_duty_min_pct, comb_duty_max_pct | 49.57, 50.07 | 49.63, 50.23 |
-| comb_period_spread_ps | 11.0 | 11.8 |
-| out_duty_min_pct | 49.82 | 49.29 |
-| out_duty_max_pct | 50.95 | 51.03 |
-| div2_duty_max_pct | 51.84 | 52.86 |
-| div2_ok, div4_ok, runt_count | 1, 1, 0 | 1, 1, 0 |
-| tspc_fmax_ok, tspc_slow_ok | 1, 1 | 1, 1 |
-| tsamp_errors, tsamp_glitches | 0, 0 | 0, 0 |
-| tsamp_clk_q_min_ps, tsamp_clk_q_max_ps | 253, 278 | 372, 401 |
-| power_uw | 361 | 323 |
-| lost_false | 0 | 0 |
-| lost_after_ns, lost_after_high_ns | 1092, 1098 | 1382, 1384 |
-| lost_recover_ns | 30 | 30 |
+| figure | tt | ss_hot | ff_cold | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| line_band, line_vctrl_v | 2, 0.630 V | 0, 0.438 V | 3, 0.624 V | 1, 0.497 V | 1, 0.444 V |
+| line_d_err_ps (largest) | -5.8 (8.3) | -1.7 (6.1) | -2.6 (5.9) | -4.5 (8.1) | +0.3 (6.5) |
+| comb_skew_ps | 0.3 | 4.6 | 1.5 | 2.1 | 4.2 |
+| comb_fall_sensitivity_ps | 0.11 | 0.19 | 0.11 | 0.15 | 0.14 |
+| comb_duty_min_pct, comb_duty_max_pct | 49.76, 50.10 | 49.55, 49.84 | 49.84, 50.24 | 49.71, 49.95 | 49.65, 49.75 |
+| comb_period_spread_ps | 10.0 | 8.4 | 6.4 | 7.8 | 6.6 |
+| out_duty_min_pct | 49.90 | 49.13 | 50.02 | 49.60 | 49.73 |
+| out_duty_max_pct | 50.97 | 50.41 | 51.15 | 50.45 | 50.63 |
+| div2_duty_max_pct | 51.52 | 52.61 | 51.26 | 52.83 | 51.35 |
+| div2_ok, div4_ok, runt_count | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 |
+| tspc_fmax_ok, tspc_slow_ok | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| tsamp_errors, tsamp_glitches | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| tsamp_clk_q_min_ps, tsamp_clk_q_max_ps | 253, 277 | 372, 402 | 174, 194 | 282, 311 | 290, 312 |
+| power_uw | 358 | 323 | 399 | 328 | 326 |
+| lost_false | 0 | 0 | 0 | 0 | 0 |
+| lost_after_ns, lost_after_high_ns | 1095, 1090 | 1383, 1381 | 869, 868 | 1235, 1233 | 1088, 1087 |
+| lost_recover_ns | 30 | 30 | 2 | 30 | 31 |
+| CPU-minutes (user time of signoff sim) | 8.9 | 6.9 | 6.9 | 7.5 | 8.8 |
 
-The line's D stays within 3.2 ps of T at tt and within 6.6 ps at ss_hot while the output path is
-measured, where it still drifts by about 1 ps a cycle. A D error of 1 ps moves the duty of one output
-cycle in four by about 0.03 %. The ideal-tap combiner's sensitivity to the falling edges is 0.16 ps
-or less in a deck of the combiner alone on 10 ps steps, so most of the 1.71 ps above is the
-numerical noise of the bench's 30 ps step.
+The line's D stayed within 8.3 ps of T in the measured cycles at every corner. A D error of 1 ps
+moves the duty of one output cycle in four by about 0.03 %. comb_fall_sensitivity_ps is 0.11 to
+0.19 ps, as for the combiner alone on 10 ps steps. Before the runt count's window ends moved to
+the middles of ÷1 phases, runt_count was 1 at ss_hot, with no short phase, because the fixed end
+at 113.7 ns fell between one rising edge's 20 % and 80 % crossings (22 rises through 20 % of vdd
+against 21 through 80 %).
 
 ## Crossings
 The cells bench was run once, outside CI, at four crossings of the specification's ranges, with the

@@ -34,6 +34,7 @@ pending list (signoff/pending).
 | [Sharp tap edges on a free time step](line-sharp-edges-time-step.md) | dstage, benches | taps, loop |
 | [Loop bandwidth and cold start at 75 MHz fell with the sharpened stage](model-bandwidth-new-stage.md) | model, dstage | model |
 | [Cells bench: the line not locked at ss_hot](cells-line-lock-ss-hot.md) | cells bench | cells |
+| [Cells bench: combiner's falling-edge sensitivity from the time step](cells-comb-sensitivity-time-step.md) | cells bench | cells |
 | [Level references tried before the vdd and PTAT string](ibias-levels.md) | ibias | cp |
 | [Loop bench read D(v_mid) aliased and chose a wrong band](loop-dmid-aliasing.md) | loop bench | loop |
 | [Loop bench never forced the 8 ps step in its measuring window](loop-window-step.md) | loop bench | loop |
