@@ -219,10 +219,10 @@ and 850 ps, and with clk_ctl stopped it must print neither.
 Every figure below is from the cells bench (`signoff sim signoff/megdel.toml cells --corner C`),
 schematic with estimated wire loads, with the output path on the line's own taps. The runs at
 ss_hot, ff_cold, sf_hot and fs_hot are of commit 8cba433 and the run at tt of commit 0397651. The
-two commits differ only in two lock rules (the trials' secant taken wherever their settled D differ by more
-than 10 ps, and the main run's vctrl step bounded to 3 mV). The four runs of commit 8cba433 would
-have passed those rules alike, since each took its trials' secant under both and none stepped by
-more than 3 mV. Every row of the configuration was met at all five corners, and no run printed a
+two commits differ only in two lock rules (the trials' secant taken wherever their settled D differ
+by more than 10 ps, and the main run's vctrl step bounded to 3 mV). The four runs of commit 8cba433
+would have passed those rules alike, since each took its trials' secant under both and none stepped
+by more than 3 mV. Every row of the configuration was met at all five corners, and no run printed a
 glitch.
 
 | figure | tt | ss_hot | ff_cold | sf_hot | fs_hot |
