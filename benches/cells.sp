@@ -359,12 +359,13 @@ if (vn < 0.30) | (vn > 0.85)
   let vn = vmid
 end
 
-* ======== clocked trials: the running line's lock point, by secant over runs from the operating point
+* ======== clocked trials: the running line's lock point, by secant over short clocked runs
 * A running line locks away from the single edge's lock point (about 6 mV above it at tt, band 2,
-* and 17 to 21 mV below it at ss_hot, band 0). A vctrl step in the running line took more than ten cycles
-* to settle at ss_hot, where the bias lines carry little current, while from the operating point D
-* settles within about six cycles at every sign-off corner. Each trial therefore starts from the
-* operating point at its own vctrl and runs five reference cycles. The D of cycles 2 to 4 is
+* and 17 to 21 mV below it at ss_hot, band 0). A vctrl step in the running line took more than ten
+* cycles to settle at ss_hot, where the bias lines carry little current, while from the operating
+* point D came within about 1 ps of its settled value by cycle 8 at tt, sf_hot, fs_hot and ss_hot.
+* Each trial therefore starts from the operating point at its own vctrl and runs five reference
+* cycles. The D of cycles 2 to 4 is
 * extrapolated to the settled D (as a shrinking series where it is one, else with a ratio of 0.75
 * a cycle, and as the mean of the last two where D alternates or moves by less than 2 ps a cycle),
 * by at most 8 ps: from the operating point D moved by no more than 6 ps after cycle 4 at tt,

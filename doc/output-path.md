@@ -201,7 +201,7 @@ and they start after the trials, which then do not pay for their edges.
 | lost_after_ns, lost_after_high_ns | from the last rising clk_ctl edge to `lost`, clock stopped low and stuck high |
 | lost_recover_ns | from the clock's return to `lost` low |
 
-A run costs 6.9 to 8.9 CPU-minutes (user time of `signoff sim`, two runs side by side on a shared
+A run costs 6.6 to 8.9 CPU-minutes (user time of `signoff sim`, two runs side by side on a shared
 machine, section "Results"). The bench of commit e247b0f took 6.3 to 8.1 CPU-minutes at ss_hot and
 ff_cold on the same machine, in four runs at other loads. The two trials of 30.2 ns and the
 122 ns run take as much of the 30 ps step as the former run of 182 ns, and there is one trial fewer
@@ -218,12 +218,11 @@ and 850 ps, and with clk_ctl stopped it must print neither.
 ## Results
 Every figure below is from the cells bench (`signoff sim signoff/megdel.toml cells --corner C`),
 schematic with estimated wire loads, with the output path on the line's own taps. The runs at
-ss_hot, ff_cold, sf_hot and fs_hot are of commit 8cba433 and the run at tt of commit 0397651. The
-two commits differ only in two lock rules (the trials' secant taken wherever their settled D differ
-by more than 10 ps, and the main run's vctrl step bounded to 3 mV). The four runs of commit 8cba433
-would have passed those rules alike, since each took its trials' secant under both and none stepped
-by more than 3 mV. Every row of the configuration was met at all five corners, and no run printed a
-glitch.
+ss_hot, ff_cold, sf_hot and fs_hot are of commit e7bef7c and the run at tt of commit 0397651, whose
+bench differs from it only in comments. The same four corners run on commit 8cba433, before two lock
+rules changed (the trials' secant taken wherever their settled D differ by more than 10 ps, and the
+main run's vctrl step bounded to 3 mV), gave every figure below alike. Every row of the
+configuration was met at all five corners, and no run printed a glitch.
 
 | figure | tt | ss_hot | ff_cold | sf_hot | fs_hot |
 |---|---|---|---|---|---|
@@ -244,7 +243,7 @@ glitch.
 | lost_false | 0 | 0 | 0 | 0 | 0 |
 | lost_after_ns, lost_after_high_ns | 1095, 1090 | 1383, 1381 | 869, 868 | 1235, 1233 | 1088, 1087 |
 | lost_recover_ns | 30 | 30 | 2 | 30 | 31 |
-| CPU-minutes (user time of signoff sim) | 8.9 | 6.9 | 6.9 | 7.5 | 8.8 |
+| CPU-minutes (user time of signoff sim) | 8.9 | 7.6 | 7.0 | 6.6 | 8.1 |
 
 The line's D stayed within 8.3 ps of T in the measured cycles at every corner. A D error of 1 ps
 moves the duty of one output cycle in four by about 0.03 %. comb_fall_sensitivity_ps is 0.11 to

@@ -21,7 +21,7 @@ largest difference between their output edges. Tap0 of both is held high until 2
 window is open and drives each output at the operating point, because with two floating outputs
 source stepping failed at ff_cold in three of the eight band settings. The scratch deck of the two
 gave 0.11 ps at ff_cold on both 30 ps and 10 ps steps, and 0.09 ps at tt. In the bench it was 0.11
-to 0.19 ps at the five sign-off corners (commits 8cba433 and 0397651, output path page, section
+to 0.19 ps at the five sign-off corners (commits e7bef7c and 0397651, output path page, section
 "Results").
 
 **Shown by:** cells bench, comb_fall_sensitivity_ps (row comb_fall_sensitivity).

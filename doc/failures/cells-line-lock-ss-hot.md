@@ -29,7 +29,7 @@ from cycle 8 instead of 17, so the main run lasts 122 ns instead of 182 ns, and 
 the 60 ns saved. The bench still prints none of the output path's figures where the line's D is more
 than 30 ps from T in any measured cycle.
 
-The runs below (cells bench, commit 8cba433 at ss_hot, ff_cold, sf_hot and fs_hot, commit 0397651 at
+The runs below (cells bench, commit e7bef7c at ss_hot, ff_cold, sf_hot and fs_hot, commit 0397651 at
 tt, output path page, section "Results") show the trials, the main run and the line's D - T over the
 measured cycles 8 to 14. Every row of the bench was met at every corner.
 
