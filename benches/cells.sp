@@ -58,57 +58,69 @@ Xw_d2 d2 0 cparasitic c=6f
 Xw_d4 d4 0 cparasitic c=5f
 Xw_mo mo 0 cparasitic c=4f
 
-* select lines from the logic's own output cell, after the lock: /2 at 128.7 ns, /4 at 140.7 ns,
-* /1 at 151.9 ns, at the same phases of the reference as in the bench with ideal taps
-vs0 s0i 0 pwl(0 0 128.66n 0 128.76n {vdd} 140.70n {vdd} 140.80n 0)
-vs1 s1i 0 pwl(0 0 140.70n 0 140.80n {vdd} 151.87n {vdd} 151.97n 0)
+* select lines from the logic's own output cell, after the lock: /2 at 68.7 ns, /4 at 80.7 ns,
+* /1 at 91.9 ns, at the same phases of the reference as in the bench with ideal taps
+vs0 s0i 0 pwl(0 0 68.66n 0 68.76n {vdd} 80.70n {vdd} 80.80n 0)
+vs1 s1i 0 pwl(0 0 80.70n 0 80.80n {vdd} 91.87n {vdd} 91.97n 0)
 xbs0 s0 s0i vdd 0 sg13g2_buf_2
 xbs1 s1 s1i vdd 0 sg13g2_buf_2
 Xw_s0 s0 0 cparasitic c=21f
 Xw_s1 s1 0 cparasitic c=21f
 
-* ---------------------------------------------------------------- combiner on ideal taps
-* rising edges crossing vdd/2 T/8 apart as the line's; 0.25 ns edges at 35 % duty in cycles 0
-* to 3, the line's slopes at 35 % in cycles 4 to 7 and at 65 % in cycles 8 to 11, 0.25 ns edges at
-* 65 % in cycles 12 to 15, in this order because a tap must fall before the next one falls, which a
-* change from 65 % to 35 % would break
-vi0a ti0 ni0a pulse(0 {vdd} {1n+0*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vi0b ni0a ni0b pulse(0 {vdd} {1n+4*T+0*T/8} {trr} {trf} {w35} {T} 4)
-vi0c ni0b ni0c pulse(0 {vdd} {1n+8*T+0*T/8} {trr} {trf} {w65} {T} 4)
-vi0d ni0c 0 pulse(0 {vdd} {1n+12*T+0*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
-vi1a ti1 ni1a pulse(0 {vdd} {1n+1*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vi1b ni1a ni1b pulse(0 {vdd} {1n+4*T+1*T/8} {trr} {trf} {w35} {T} 4)
-vi1c ni1b ni1c pulse(0 {vdd} {1n+8*T+1*T/8} {trr} {trf} {w65} {T} 4)
-vi1d ni1c 0 pulse(0 {vdd} {1n+12*T+1*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
-vi2a ti2 ni2a pulse(0 {vdd} {1n+2*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vi2b ni2a ni2b pulse(0 {vdd} {1n+4*T+2*T/8} {trr} {trf} {w35} {T} 4)
-vi2c ni2b ni2c pulse(0 {vdd} {1n+8*T+2*T/8} {trr} {trf} {w65} {T} 4)
-vi2d ni2c 0 pulse(0 {vdd} {1n+12*T+2*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
-vi3a ti3 ni3a pulse(0 {vdd} {1n+3*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vi3b ni3a ni3b pulse(0 {vdd} {1n+4*T+3*T/8} {trr} {trf} {w35} {T} 4)
-vi3c ni3b ni3c pulse(0 {vdd} {1n+8*T+3*T/8} {trr} {trf} {w65} {T} 4)
-vi3d ni3c 0 pulse(0 {vdd} {1n+12*T+3*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
-vi4a ti4 ni4a pulse(0 {vdd} {1n+4*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vi4b ni4a ni4b pulse(0 {vdd} {1n+4*T+4*T/8} {trr} {trf} {w35} {T} 4)
-vi4c ni4b ni4c pulse(0 {vdd} {1n+8*T+4*T/8} {trr} {trf} {w65} {T} 4)
-vi4d ni4c 0 pulse(0 {vdd} {1n+12*T+4*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
-vi5a ti5 ni5a pulse(0 {vdd} {1n+5*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vi5b ni5a ni5b pulse(0 {vdd} {1n+4*T+5*T/8} {trr} {trf} {w35} {T} 4)
-vi5c ni5b ni5c pulse(0 {vdd} {1n+8*T+5*T/8} {trr} {trf} {w65} {T} 4)
-vi5d ni5c 0 pulse(0 {vdd} {1n+12*T+5*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
-vi6a ti6 ni6a pulse(0 {vdd} {1n+6*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vi6b ni6a ni6b pulse(0 {vdd} {1n+4*T+6*T/8} {trr} {trf} {w35} {T} 4)
-vi6c ni6b ni6c pulse(0 {vdd} {1n+8*T+6*T/8} {trr} {trf} {w65} {T} 4)
-vi6d ni6c 0 pulse(0 {vdd} {1n+12*T+6*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
-vi7a ti7 ni7a pulse(0 {vdd} {1n+7*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
-vi7b ni7a ni7b pulse(0 {vdd} {1n+4*T+7*T/8} {trr} {trf} {w35} {T} 4)
-vi7c ni7b ni7c pulse(0 {vdd} {1n+8*T+7*T/8} {trr} {trf} {w65} {T} 4)
-vi7d ni7c 0 pulse(0 {vdd} {1n+12*T+7*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+* ---------------------------------------------------------------- combiners on ideal taps
+* two combiners on taps whose rising edges cross vdd/2 T/8 apart as the line's, the same in both,
+* one at 35 % duty (ti) and one at 65 % (tj): 0.25 ns edges in cycles 5 to 8 and the line's slopes
+* in cycles 9 to 12. Both run in the same cycles, so that they share every time step. One
+* combiner taking both duties in turn gave up to 3.8 ps between them at ff_cold on 30 ps steps, all
+* of it from the steps, because the falling ramps' corners (breakpoints, where the step is cut and
+* trap drops to first order) fell inside the output edge at one duty only. Start them after the
+* line's clocked trials, which end at 30.2 ns, so that the trials do not pay for their edges.
+vi0a ti0 ni0a pulse(0 {vdd} {1n+5*T+0*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vi0b ni0a ni0z pulse(0 {vdd} {1n+9*T+0*T/8} {trr} {trf} {w35} {T} 4)
+vi1a ti1 ni1a pulse(0 {vdd} {1n+5*T+1*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vi1b ni1a 0 pulse(0 {vdd} {1n+9*T+1*T/8} {trr} {trf} {w35} {T} 4)
+vi2a ti2 ni2a pulse(0 {vdd} {1n+5*T+2*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vi2b ni2a 0 pulse(0 {vdd} {1n+9*T+2*T/8} {trr} {trf} {w35} {T} 4)
+vi3a ti3 ni3a pulse(0 {vdd} {1n+5*T+3*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vi3b ni3a 0 pulse(0 {vdd} {1n+9*T+3*T/8} {trr} {trf} {w35} {T} 4)
+vi4a ti4 ni4a pulse(0 {vdd} {1n+5*T+4*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vi4b ni4a 0 pulse(0 {vdd} {1n+9*T+4*T/8} {trr} {trf} {w35} {T} 4)
+vi5a ti5 ni5a pulse(0 {vdd} {1n+5*T+5*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vi5b ni5a 0 pulse(0 {vdd} {1n+9*T+5*T/8} {trr} {trf} {w35} {T} 4)
+vi6a ti6 ni6a pulse(0 {vdd} {1n+5*T+6*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vi6b ni6a 0 pulse(0 {vdd} {1n+9*T+6*T/8} {trr} {trf} {w35} {T} 4)
+vi7a ti7 ni7a pulse(0 {vdd} {1n+5*T+7*T/8+0.625n} {trs} {trs} {ws35} {T} 4)
+vi7b ni7a 0 pulse(0 {vdd} {1n+9*T+7*T/8} {trr} {trf} {w35} {T} 4)
+vj0a tj0 nj0a pulse(0 {vdd} {1n+5*T+0*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vj0b nj0a nj0z pulse(0 {vdd} {1n+9*T+0*T/8} {trr} {trf} {w65} {T} 4)
+vj1a tj1 nj1a pulse(0 {vdd} {1n+5*T+1*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vj1b nj1a 0 pulse(0 {vdd} {1n+9*T+1*T/8} {trr} {trf} {w65} {T} 4)
+vj2a tj2 nj2a pulse(0 {vdd} {1n+5*T+2*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vj2b nj2a 0 pulse(0 {vdd} {1n+9*T+2*T/8} {trr} {trf} {w65} {T} 4)
+vj3a tj3 nj3a pulse(0 {vdd} {1n+5*T+3*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vj3b nj3a 0 pulse(0 {vdd} {1n+9*T+3*T/8} {trr} {trf} {w65} {T} 4)
+vj4a tj4 nj4a pulse(0 {vdd} {1n+5*T+4*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vj4b nj4a 0 pulse(0 {vdd} {1n+9*T+4*T/8} {trr} {trf} {w65} {T} 4)
+vj5a tj5 nj5a pulse(0 {vdd} {1n+5*T+5*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vj5b nj5a 0 pulse(0 {vdd} {1n+9*T+5*T/8} {trr} {trf} {w65} {T} 4)
+vj6a tj6 nj6a pulse(0 {vdd} {1n+5*T+6*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vj6b nj6a 0 pulse(0 {vdd} {1n+9*T+6*T/8} {trr} {trf} {w65} {T} 4)
+vj7a tj7 nj7a pulse(0 {vdd} {1n+5*T+7*T/8+0.625n} {trs} {trs} {ws65} {T} 4)
+vj7b nj7a 0 pulse(0 {vdd} {1n+9*T+7*T/8} {trr} {trf} {w65} {T} 4)
+* hold tap0 high until 2 ns, so that a window is open and drives each output at the operating
+* point: with every ideal tap low both outputs floated, and source stepping failed at ff_cold
+vi0z ni0z 0 pulse({vdd} 0 2n 0.25n 0.25n 10u 20u)
+vj0z nj0z 0 pulse({vdd} 0 2n 0.25n 0.25n 10u 20u)
 xcombi ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 ci vdd 0 comb
 xdivi ci ci2 vdd 0 tspc
 xli ci vdd 0 tload
 Xw_ci ci 0 cparasitic c=6f
 Xw_ci2 ci2 0 cparasitic c=6f
+xcombj tj0 tj1 tj2 tj3 tj4 tj5 tj6 tj7 cj vdd 0 comb
+xdivj cj cj2 vdd 0 tspc
+xlj cj vdd 0 tload
+Xw_cj cj 0 cparasitic c=6f
+Xw_cj2 cj2 0 cparasitic c=6f
 
 * ---------------------------------------------------------------- clk_ctl divider at 75 MHz, band-7 edges
 vck75 ck75 0 pulse(0 {vdd} 2n 2.7n 1.63n 4.5n 13.333n 12)
@@ -341,66 +353,75 @@ while k < 2
   let k = k + 1
 end
 
-* A running line settles about 6 mV above the single edge's lock point, with a slope about 1.45
-* times the single edge's, because the bias lines settle to the switching load of the running
-* line (this bench at tt, band 2).
-let vn = vn + 0.006
-let slope = 1.45*slope
 if (vn < 0.30) | (vn > 0.85)
-  echo "ERROR: band $&band: first vctrl $&vn V outside the window"
+  echo "ERROR: band $&band: single-edge lock point $&vn V outside the window"
   let lock_ok = 0
   let vn = vmid
 end
 
-* ======== run 1: chain on the line, dividers, mux, samplers
-echo "cells: run 1, 182 ns, band $&band, vctrl $&vn V"
+* ======== clocked trials: the running line's lock point, by secant over short clocked runs
+* A running line locks away from the single edge's lock point (about 6 mV above it at tt, band 2,
+* and 17 to 21 mV below it at ss_hot, band 0). A vctrl step in the running line took more than ten
+* cycles to settle at ss_hot, where the bias lines carry little current, while from the operating
+* point D came within about 1 ps of its settled value by cycle 8 at tt, sf_hot, fs_hot and ss_hot.
+* Each trial therefore starts from the operating point at its own vctrl and runs five reference
+* cycles. The D of cycles 2 to 4 is
+* extrapolated to the settled D (as a shrinking series where it is one, else with a ratio of 0.75
+* a cycle, and as the mean of the last two where D alternates or moves by less than 2 ps a cycle),
+* by at most 8 ps: from the operating point D moved by no more than 6 ps after cycle 4 at tt,
+* sf_hot, fs_hot and ss_hot, while near the lock point at ss_hot the series overshot by up to 21 ps.
+* Two trials are run, one where the first's settled D is within 5 ps of T, and the run below
+* starts at the secant of the two.
 let tstop = per/2 - 1e-9
 alter @vin[pulse] = [ 0 $&vv 1n 1n 1n $&tstop $&per ]
-alter vc dc = $&vn
-
-* lock: stop after cycles 5, 9 and 13, take the settled D that the last three cycles extrapolate
-* to, and move vctrl by it; the output path is measured from 107.7 ns (cycle 17)
-* Their D approaches the settled D by a ratio of about 0.66 a cycle at tt, and the first cycles
-* at ss_hot go the other way, so where the last three are not a shrinking series a ratio of 0.75
-* is taken. From the second step on the slope is the secant of the last two settled D.
-* cap the step at 30 ps, because most of the run is spent at the cap. 20 ps cost a quarter more
-* and gave comb_skew_ps 0.3 ps and every duty less than 0.1 % apart at tt, but at 35 ps one c600
-* cycle's high phase came out 22 ps long (comb_duty_max_pct 51.37 % at tt).
-let tstop = 1e-9 + 5*per + 2.5e-9
-stop when time > $&tstop
-tran 5p 182n 0 30p
+let tstop = 1e-9 + 4*per + 2.5e-9
 let m_vp = vn
 let m_ep = 0
-foreach nc 5 9 13
-  let n = $nc - 2
-  while n <= $nc
+let trial = 0
+while trial < 2
+  alter vc dc = $&vn
+  tran 5p $&tstop 0 30p
+  let n = 2
+  while n <= 4
     let dm = -1
     meas tran dm trig v(tap0) val=$&vh rise=$&n targ v(tap8) val=$&vh rise=$&n
     if dm < 0
-      echo "ERROR: cycle $&n: no tap0 or tap8 edge"
+      echo "ERROR: trial at $&vn V, cycle $&n: no tap0 or tap8 edge"
       let lock_ok = 0
       let dm = per
     end
     let dcyc[n] = dm - per
     let n = n + 1
   end
-  let n = $nc
-  let g1 = dcyc[n-1] - dcyc[n-2]
-  let g2 = dcyc[n] - dcyc[n-1]
-  let dinf = dcyc[n] + 3*g2
+  destroy all
+  let g1 = dcyc[3] - dcyc[2]
+  let g2 = dcyc[4] - dcyc[3]
+  let dinf = dcyc[4] + 3*g2
   if (g1*g2 > 0) & (abs(g2) < 0.9*abs(g1))
-    let dinf = dcyc[n] + g2*g2/(g1 - g2)
+    let dinf = dcyc[4] + g2*g2/(g1 - g2)
   end
-  * where D alternates from cycle to cycle or moves by less than 2 ps a cycle, take the mean of
-  * the last two cycles: extrapolating an alternation sent vctrl 5 mV off at ff_cold
   if (g1*g2 <= 0) | (abs(g2) < 2e-12)
-    let dinf = (dcyc[n] + dcyc[n-1])/2
+    let dinf = (dcyc[4] + dcyc[3])/2
   end
-  if $nc > 5
-    let m_x = (dinf - m_ep)/(vn - m_vp)
-    if (m_x < 0.5*slope) & (m_x > 2*slope)
-      let slope = m_x
+  if abs(dinf - dcyc[4]) > 8e-12
+    let dinf = dcyc[4] + 8e-12*(dinf - dcyc[4])/abs(dinf - dcyc[4])
+  end
+  let m_a = dcyc[4]*1e12
+  let m_b = dinf*1e12
+  echo "cells: trial at vctrl $&vn V, cycle 4 D - T $&m_a ps, settling to $&m_b ps"
+  * take the secant of the two trials as the slope where their settled D are more than 10 ps apart
+  * and it has the line's sign: the single edge's slope was 1.45 ps/mV at tt against 7.8 ps/mV for
+  * the running line
+  if trial > 0
+    if (abs(dinf - m_ep) > 10e-12) & (abs(vn - m_vp) > 1e-4)
+      let m_x = (dinf - m_ep)/(vn - m_vp)
+      if m_x < 0
+        let slope = m_x
+      end
     end
+  end
+  if abs(dinf) < 5e-12
+    break
   end
   let m_vp = vn
   let m_ep = dinf
@@ -409,26 +430,73 @@ foreach nc 5 9 13
     echo "ERROR: vctrl $&vn V outside the window"
     let lock_ok = 0
     let vn = vmid
+    break
   end
-  let m_a = dcyc[n]*1e12
-  let m_b = dinf*1e12
-  echo "cells: cycle $&n D - T $&m_a ps, settling to $&m_b ps, vctrl to $&vn V"
-  alter vc dc = $&vn
-  delete all
-  if $nc < 13
-    let tstop = 1e-9 + ($nc + 4)*per + 2.5e-9
-    stop when time > $&tstop
-  end
-  resume
+  let trial = trial + 1
 end
+
+* ======== run 1: chain on the line, dividers, mux, samplers
+* from the operating point at the trials' vctrl; after cycle 4 the settled D is taken from cycles
+* 2 to 4 as in the trials, and where it is more than 5 ps from T vctrl takes one step by it. The
+* output path is measured from 47.7 ns (cycle 8), where D had come within about 1 ps of its settled
+* value in runs of the line alone from its operating point at tt, sf_hot and fs_hot, and where a
+* step at cycle 4 has covered about half its move at ss_hot, so the step must stay small.
+echo "cells: run 1, 122 ns, band $&band, vctrl $&vn V"
+alter vc dc = $&vn
+stop when time > $&tstop
+tran 5p 122n 0 30p
+let n = 2
+while n <= 4
+  let dm = -1
+  meas tran dm trig v(tap0) val=$&vh rise=$&n targ v(tap8) val=$&vh rise=$&n
+  if dm < 0
+    echo "ERROR: cycle $&n: no tap0 or tap8 edge"
+    let lock_ok = 0
+    let dm = per
+  end
+  let dcyc[n] = dm - per
+  let n = n + 1
+end
+let g1 = dcyc[3] - dcyc[2]
+let g2 = dcyc[4] - dcyc[3]
+let dinf = dcyc[4] + 3*g2
+if (g1*g2 > 0) & (abs(g2) < 0.9*abs(g1))
+  let dinf = dcyc[4] + g2*g2/(g1 - g2)
+end
+if (g1*g2 <= 0) | (abs(g2) < 2e-12)
+  let dinf = (dcyc[4] + dcyc[3])/2
+end
+if abs(dinf - dcyc[4]) > 8e-12
+  let dinf = dcyc[4] + 8e-12*(dinf - dcyc[4])/abs(dinf - dcyc[4])
+end
+* step by at most 3 mV (about 22 ps at ss_hot), so that the line settles by cycle 8; a larger
+* error fails the lock bound below
+if abs(dinf) > 5e-12
+  let m_x = -dinf/slope
+  if abs(m_x) > 3e-3
+    let m_x = 3e-3*m_x/abs(m_x)
+  end
+  let vn = vn + m_x
+  if (vn < 0.30) | (vn > 0.85)
+    echo "ERROR: vctrl $&vn V outside the window"
+    let lock_ok = 0
+    let vn = vmid
+  end
+  alter vc dc = $&vn
+end
+let m_a = dcyc[4]*1e12
+let m_b = dinf*1e12
+echo "cells: cycle 4 D - T $&m_a ps, settling to $&m_b ps, vctrl $&vn V"
+delete all
+resume
 meas tran m_vdd find v(vdd) at=1n
 let vh = m_vdd/2
 
-* -- the line's D against T in the measured cycles 17 to 23
+* -- the line's D against T in the measured cycles 8 to 14
 let line_d_err_ps = 0
 let line_d_err_max_ps = 0
-let n = 17
-while n <= 23
+let n = 8
+while n <= 14
   let dm = -1
   meas tran dm trig v(tap0) val=$&vh rise=$&n targ v(tap8) val=$&vh rise=$&n
   if dm < 0
@@ -445,20 +513,19 @@ while n <= 23
 end
 
 * -- the output path is read only where the line holds D = T within 30 ps in every measured cycle
-* (under 4 ps a stage; at fs_hot the line still drifts by about 1.5 ps a cycle after its last
-* vctrl step, and its largest error was 25.7 ps)
+* (under 4 ps a stage; the largest error was 5.9 to 8.3 ps at the five sign-off corners)
 if line_d_err_max_ps > 30
   echo "ERROR: the line is not locked in the measured cycles (largest |D - T| $&line_d_err_max_ps ps)"
   let lock_ok = 0
 end
 
-* -- comb delays over reference cycle 18: even taps to d1 rising, odd taps to d1 falling
+* -- comb delays over reference cycle 9: even taps to d1 rising, odd taps to d1 falling
 let m_sr = 0
 let m_sf = 0
 let m_dmax = 0
 let m_dmin = 1
 let k = 0
-meas tran m_t0 when v(tap0)=$&vh rise=18
+meas tran m_t0 when v(tap0)=$&vh rise=9
 foreach tap tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
   let m_tk = m_t0 - 0.1e-9
   meas tran m_ti when v($tap)=$&vh rise=1 td=$&m_tk
@@ -482,10 +549,10 @@ let comb_fall_ps = m_sf*1e12
 let comb_skew_ps = abs(m_sr - m_sf)*1e12
 let comb_spread_ps = (m_dmax - m_dmin)*1e12
 
-* -- per-cycle period and duty: d1 107.7-127.7 ns, clk_out 107.7-127.7 and 155.7-173.7 ns (/1),
-*    d2 and d4 107.7-173.7 ns, q75 15-90 ns
-compose w_from values 107.67e-9 107.67e-9 155.67e-9 107.67e-9 107.67e-9 15e-9
-compose w_to values 127.67e-9 127.67e-9 173.67e-9 173.67e-9 173.67e-9 90e-9
+* -- per-cycle period and duty: d1 47.7-67.7 ns, clk_out 47.7-67.7 and 95.7-113.7 ns (/1),
+*    d2 and d4 47.7-113.7 ns, q75 15-90 ns
+compose w_from values 47.67e-9 47.67e-9 95.67e-9 47.67e-9 47.67e-9 15e-9
+compose w_to values 67.67e-9 67.67e-9 113.67e-9 113.67e-9 113.67e-9 90e-9
 let c_dmin = vector(6)
 let c_dmax = vector(6)
 let c_pmin = vector(6)
@@ -537,11 +604,14 @@ foreach net d1 clk_out clk_out d2 d4 q75
   let j = j + 1
 end
 
-* -- runts at clk_out, 121.7-173.7 ns: phases shorter than 0.6 of the /1 half period, and
-*    excursions that cross 20 % of vdd but not 80 % (or back)
+* -- runts at clk_out, 61.7-113.7 ns: phases shorter than 0.6 of the /1 half period, and
+*    excursions that cross 20 % of vdd but not 80 % (or back), counted between the midpoints of the
+*    /1 phases before the first and after the last vdd/2 crossing, since a fixed end cut an edge
+*    between its 20 % and 80 % crossings at ss_hot
 let runt_count = 0
-meas tran m_c1 when v(clk_out)=$&vh cross=1 td=121.67n
-let m_t1 = 173.67e-9
+meas tran m_c1 when v(clk_out)=$&vh cross=1 td=61.67n
+let m_cf = m_c1
+let m_t1 = 113.67e-9
 while m_c1 < m_t1
   let m_tx = m_c1 + 1e-12
   let m_c2 = 1
@@ -554,20 +624,28 @@ while m_c1 < m_t1
   end
   let m_c1 = m_c2
 end
-let m_w = time ge 121.67e-9
-let m_w2 = time le 173.67e-9
+let m_ns = runt_count
 let m_lo = (v(clk_out) gt 0.2*m_vdd)
 let m_hi = (v(clk_out) gt 0.8*m_vdd)
 let m_n = length(m_lo)
+let m_w = time ge 61.67e-9
+let m_w2 = time le 113.67e-9
+let m_rl = ((m_lo[1,m_n-1] - m_lo[0,m_n-2]) gt 0.5) * m_w[1,m_n-1] * m_w2[1,m_n-1]
+let m_rh = ((m_hi[1,m_n-1] - m_hi[0,m_n-2]) gt 0.5) * m_w[1,m_n-1] * m_w2[1,m_n-1]
+let m_nl0 = floor(mean(m_rl)*length(m_rl) + 0.5)
+let m_nh0 = floor(mean(m_rh)*length(m_rh) + 0.5)
+let m_w = time ge (m_cf - per/16)
+let m_w2 = time le (m_c1 + per/16)
 let m_rl = ((m_lo[1,m_n-1] - m_lo[0,m_n-2]) gt 0.5) * m_w[1,m_n-1] * m_w2[1,m_n-1]
 let m_rh = ((m_hi[1,m_n-1] - m_hi[0,m_n-2]) gt 0.5) * m_w[1,m_n-1] * m_w2[1,m_n-1]
 * round every count taken as mean times length, which is an integer only to within 1e-15
 let m_nl = floor(mean(m_rl)*length(m_rl) + 0.5)
 let m_nh = floor(mean(m_rh)*length(m_rh) + 0.5)
 let runt_count = runt_count + abs(m_nl - m_nh)
+echo "cells: clk_out, $&m_ns short phases, rises through 20 and 80 % of vdd $&m_nl and $&m_nh (fixed ends $&m_nl0 and $&m_nh0)"
 
 * -- power of comb, both dividers and obuf at 600 MHz (/1), three reference periods
-meas tran m_ip avg i(vddp) from=107.67n to=127.6701n
+meas tran m_ip avg i(vddp) from=47.67n to=67.6701n
 let power_uw = -m_ip*m_vdd*1e6
 
 * -- samplers: expected bits per reference cycle
@@ -706,38 +784,39 @@ if c_dmax[2] > c_dmax[1]
 end
 let m_ok1 = (c_n[0] ge 10) * (c_n[1] ge 10) * (c_n[2] ge 8)
 
-* -- combiner on ideal taps: the largest move of an output edge between 35 % and 65 % duty,
-*    each edge timed from its own tap's vdd/2 crossing, cycles 2 and 3 against 14 and 15 (0.25 ns
-*    edges) and 6 and 7 against 10 and 11 (the line's slopes)
+* -- combiners on ideal taps: the largest difference of an output edge between 35 % and 65 % duty,
+*    each edge timed from its own tap's vdd/2 crossing, in cycles 7 and 8 (0.25 ns edges) and 11
+*    and 12 (the line's slopes)
 let comb_fall_sensitivity_ps = 0
+let m_cw = 0
+let m_kw = 0
 let m_nf = 0
-foreach c 2 3 6 7
+foreach c 7 8 11 12
   let k = 0
   while k < 8
     let m_ta = 1e-9 + $c*per + k*per/8 + 0.75e-9
-    let m_tb = m_ta + 12*per
-    if $c > 5
-      let m_tb = m_ta + 4*per
-    end
     let m_ea = -1
     let m_eb = -1
     if k - 2*floor(k/2) = 0
       meas tran m_ea when v(ci)=$&vh rise=1 td=$&m_ta
-      meas tran m_eb when v(ci)=$&vh rise=1 td=$&m_tb
+      meas tran m_eb when v(cj)=$&vh rise=1 td=$&m_ta
     else
       meas tran m_ea when v(ci)=$&vh fall=1 td=$&m_ta
-      meas tran m_eb when v(ci)=$&vh fall=1 td=$&m_tb
+      meas tran m_eb when v(cj)=$&vh fall=1 td=$&m_ta
     end
-    if (m_ea < m_ta) | (m_eb < m_tb) | (m_ea - m_ta > per/4) | (m_eb - m_tb > per/4)
+    if (m_ea < m_ta) | (m_eb < m_ta) | (m_ea - m_ta > per/4) | (m_eb - m_ta > per/4)
       let m_nf = m_nf + 1
     end
-    let m_x = abs((m_eb - m_tb) - (m_ea - m_ta))*1e12
+    let m_x = abs(m_eb - m_ea)*1e12
     if m_x > comb_fall_sensitivity_ps
       let comb_fall_sensitivity_ps = m_x
+      let m_cw = $c
+      let m_kw = k
     end
     let k = k + 1
   end
 end
+echo "cells: ideal-tap combiners, largest difference $&comb_fall_sensitivity_ps ps, cycle $&m_cw, edge $&m_kw"
 let comb_period_spread_ps = (c_pmax[0] - c_pmin[0])*1e12
 
 * -- print run 1
@@ -808,10 +887,10 @@ end
 * that cuts the step, and at 10 ns they held the idle 2.7 us to 0.5 ns steps
 echo "cells: run 2, 2.5 us"
 alter @vin[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
-foreach src vi0a vi0b vi0c vi0d vi1a vi1b vi1c vi1d vi2a vi2b vi2c vi2d vi3a vi3b vi3c vi3d
+foreach src vi0a vi0b vi1a vi1b vi2a vi2b vi3a vi3b vi4a vi4b vi5a vi5b vi6a vi6b vi7a vi7b
   alter @$src[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
 end
-foreach src vi4a vi4b vi4c vi4d vi5a vi5b vi5c vi5d vi6a vi6b vi6c vi6d vi7a vi7b vi7c vi7d
+foreach src vj0a vj0b vj1a vj1b vj2a vj2b vj3a vj3b vj4a vj4b vj5a vj5b vj6a vj6b vj7a vj7b
   alter @$src[pulse] = [ 0 0 1n 1n 1n 1n 10u ]
 end
 alter @vck75[pulse] = [ 0 0 1n 1n 1n 1n 10u ]

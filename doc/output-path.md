@@ -143,49 +143,55 @@ of 0.5 um rppd in 20 legs of 85 um.
 
 ## Testbench
 benches/cells.sp holds every cell of this page. A few single edges through the line set its band
-and a first vctrl, one run of 182 ns judges the output path and the samplers, and one run of 2.5 us
-judges cklos. In the first two the clock-loss clocks stand still, and in the last every other
-source does.
+and a first vctrl, two clocked trials of five reference cycles find the running line's lock point,
+one run of 122 ns judges the output path and the samplers, and one run of 2.5 us judges cklos.
+Until the last run the clock-loss clocks stand still, and in the last every other source does.
 
 | part | stimulus and load |
 |---|---|
 | line | rx and dline at 150 MHz (reference through 1 kOhm with 1 ns edges), band bits through sg13g2_buf_2 and 21 fF, taps loaded as in the core (comb and two tload on taps 0 to 7, three tload on tap8) |
 | chain | the line's taps 0 to 7 into comb, both tspc, omux, obuf and 100 fF |
-| select | s1 s0 change at 128.7 ns (÷2), 140.7 ns (÷4) and 151.9 ns (÷1), each through sg13g2_buf_2 and 21 fF |
-| ideal-tap combiner | a second comb into a tspc, a tload and 6 fF, on ideal taps whose vdd/2 crossings are T/8 apart at 150 MHz: 0.25 ns edges at 35 % duty (cycles 0 to 3), 1.5 ns rising and 0.9 ns falling edges at 35 % (4 to 7) and at 65 % (8 to 11), 0.25 ns edges at 65 % (12 to 15) |
+| select | s1 s0 change at 68.7 ns (÷2), 80.7 ns (÷4) and 91.9 ns (÷1), each through sg13g2_buf_2 and 21 fF |
+| ideal-tap combiners | two more comb, each into a tspc, a tload and 6 fF, on ideal taps whose vdd/2 crossings are T/8 apart at 150 MHz, the same rising edges in both, one at 35 % and one at 65 % duty: 0.25 ns edges in cycles 5 to 8, 1.5 ns rising and 0.9 ns falling edges in cycles 9 to 12 |
 | clk_ctl divider | one tspc at 75 MHz with band-7 edges (2.7 ns rising, 1.63 ns falling), 13 fF |
 | samplers | four tsamp at D = T, 0.5T and 1.5T, and one whose tap6 rises at T/8, at 5T/8 and not at all in turn (shl and shs then change both ways); each clocked by its own tspc from its tap2 with 13 fF |
 | up, dn | one detector pulse per reference cycle (0.2 ns after tap0 to 0.7T) in a fixed pattern, through sg13g2_buf_2 and 7 fF |
 | cklos | two cells, clk_ctl at 37.5 MHz through sg13g2_buf_2 and 13 fF for eight cycles, stopped low at 191.7 ns (a) or stuck high at 223.4 ns (b), running again from 2.25 us |
 
 The line is locked by the bench, not by the loop. Three single edges at v_mid (0.63 V) pick the
-slowest band whose delay is below T, as the logic does, and one or two more give the single edge's
-slope and the vctrl where its D equals T. The clocked run starts 6 mV above that vctrl, with a slope
-1.45 times the single edge's, because the running line's bias lines settle to its switching load.
-After cycles 5, 9 and 13 the run stops, the D of the last three cycles is extrapolated to the
-settled D (as a shrinking series where it is one, else with a ratio of 0.75 a cycle), and vctrl is
-moved by it. From the second step on the slope is the secant of the last two settled D. The output
-path is measured from 107.7 ns (cycle 17), and the bench prints the mean and largest D - T over
-cycles 17 to 23 (line_d_err_ps, line_d_err_max_ps) so that every figure can be read against them.
+slowest band whose delay is below T, as the logic does, and three or four more give the single
+edge's slope and the vctrl where its D equals T. The running line locks elsewhere (about 6 mV
+above the single edge's lock point at tt and 17 to 21 mV below it at ss_hot). A vctrl step in a running line took more than ten cycles to settle at
+ss_hot (band 0 at about 0.44 V, where the bias lines carry little current), while from the
+operating point D settles within about six cycles. Two clocked trials therefore start from the
+operating point, the first at the single edge's lock point, and run five reference cycles each.
+The D of cycles 2 to 4 is extrapolated to the settled D (as a shrinking series where it is one,
+else with a ratio of 0.75 a cycle, by at most 8 ps), and the second trial and the main run start where the
+single edge's slope and then the secant of the two trials put D = T. The main run reads cycles 2
+to 4 in the same way and, where its settled D is more than 5 ps from T, moves vctrl once after
+cycle 4. The output path is measured from 47.7 ns (cycle 8), and the bench prints the mean and
+largest D - T over cycles 8 to 14 (line_d_err_ps, line_d_err_max_ps) so that every figure can be
+read against them. Where the largest exceeds 30 ps the bench prints an error and none of the output
+path's figures (failure note "Cells bench: the line not locked at ss_hot").
 
-The ideal-tap combiner's rising edges are the same in every cycle, so each of its output edges,
-timed from its own tap's vdd/2 crossing, must come out alike at 35 % and at 65 % duty.
-comb_fall_sensitivity_ps is the largest difference over the sixteen edges of cycles 2 and 3 against
-14 and 15 (0.25 ns edges) and of cycles 6 and 7 against 10 and 11 (the line's slopes). The order of
-the four parts keeps each tap falling before the next one falls, which the combiner needs and a
-change from 65 % to 35 % would break.
+The two ideal-tap combiners see the same rising edges, so each output edge, timed from its own
+tap's vdd/2 crossing, must come out alike at 35 % and at 65 % duty. comb_fall_sensitivity_ps is the
+largest difference between the two over the sixteen edges of cycles 7 and 8 (0.25 ns edges) and
+of cycles 11 and 12 (the line's slopes). Both run in the same cycles so that they take the same
+time steps (failure note "Cells bench: combiner's falling-edge sensitivity from the time step"),
+and they start after the trials, which then do not pay for their edges.
 
 | figure | meaning |
 |---|---|
 | line_band, line_vctrl_v | the line's band and vctrl after the lock |
-| line_d_err_ps, line_d_err_max_ps | the line's D - T over cycles 17 to 23, mean and largest magnitude |
-| comb_skew_ps | mean delay from an even tap to out rising, less that from an odd tap to out falling, magnitude (reference cycle 18) |
-| comb_fall_sensitivity_ps | the largest move of an ideal-tap combiner's output edge between taps at 35 % and 65 % duty |
+| line_d_err_ps, line_d_err_max_ps | the line's D - T over cycles 8 to 14, mean and largest magnitude |
+| comb_skew_ps | mean delay from an even tap to out rising, less that from an odd tap to out falling, magnitude (reference cycle 9) |
+| comb_fall_sensitivity_ps | the largest difference of an output edge between the ideal-tap combiners at 35 % and 65 % duty |
 | comb_duty_min_pct, comb_duty_max_pct | c600's duty over single cycles |
 | comb_period_spread_ps | the longest less the shortest single c600 period over three reference periods |
 | out_duty_min_pct, out_duty_max_pct | clk_out's duty over single cycles at ÷1, before and after the ratio changes |
 | div2_ok, div4_ok | every ÷2 and ÷4 cycle within 1 % of its period and 46-54 % duty |
-| runt_count | phases at clk_out shorter than 0.6 of the ÷1 half period, and swings that cross 20 % of vdd but not 80 % |
+| runt_count | phases at clk_out shorter than 0.6 of the ÷1 half period, and swings that cross 20 % of vdd but not 80 %, between the middles of the ÷1 phases next to 61.7 and 113.7 ns |
 | tspc_fmax_ok, tspc_slow_ok | the divider at 600 MHz, and at 75 MHz with band-7 edges |
 | tsamp_errors, tsamp_ok | wrong or not full-swing sampler outputs 3 ns after each clk_ctl rise, and output edges with no clk_ctl rise in the 3 ns before them |
 | tsamp_clk_q_min_ps, tsamp_clk_q_max_ps | the earliest and latest output edge (su, sd, shl, shs, both ways) after the clk_ctl rise before it |
@@ -195,10 +201,12 @@ change from 65 % to 35 % would break.
 | lost_after_ns, lost_after_high_ns | from the last rising clk_ctl edge to `lost`, clock stopped low and stuck high |
 | lost_recover_ns | from the clock's return to `lost` low |
 
-A run costs 321 CPU-seconds at tt and at ss_hot (user time of `signoff sim` at commit 8cbbe51, two
-runs side by side), against 101 and 90 CPU-seconds for the bench with ideal taps at commit e8223ee
-on the same machine. The line and its tap loads add about 250 transistors, the ideal-tap combiner
-about 85, and the lock needs 60 ns more of the 30 ps step before the output path can be measured.
+A run costs 6.6 to 8.9 CPU-minutes (user time of `signoff sim`, two runs side by side on a shared
+machine, section "Results"). The bench of commit e247b0f took 6.3 to 8.1 CPU-minutes at ss_hot and
+ff_cold on the same machine, in four runs at other loads. The two trials of 30.2 ns and the
+122 ns run take as much of the 30 ps step as the former run of 182 ns, and there is one trial fewer
+where the first lands within 5 ps of T. The line and its tap loads add about 250 transistors to
+the bench with ideal taps, and the two ideal-tap combiners about 170.
 
 The bench's own sampler figures are tested on stand-in cells (tests/test_cells_bench.py), with a
 stand-in line whose taps run at 150 MHz, k T/8 apart, whatever its input and vctrl, so the lock prints an error
@@ -208,36 +216,41 @@ shs in the other. The bench must then print tsamp_glitches = 16 and clock-to-out
 and 850 ps, and with clk_ctl stopped it must print neither.
 
 ## Results
-Every figure below is from the cells bench (`signoff sim signoff/megdel.toml cells --corner C`) on
-the cells and bench of commit 8cbbe51, schematic with estimated wire loads, with the output path on
-the line's own taps. Every row of the configuration was met at both corners, and no run printed a
-glitch. The other three sign-off corners have not been run on this commit.
+Every figure below is from the cells bench (`signoff sim signoff/megdel.toml cells --corner C`),
+schematic with estimated wire loads, with the output path on the line's own taps. The runs at
+ss_hot, ff_cold, sf_hot and fs_hot are of commit e7bef7c and the run at tt of commit 0397651, whose
+bench differs from it only in comments. The same four corners run on commit 8cba433, before two lock
+rules changed (the trials' secant taken wherever their settled D differ by more than 10 ps, and the
+main run's vctrl step bounded to 3 mV), gave every figure below alike. Every row of the
+configuration was met at all five corners, and no run printed a glitch.
 
-| figure | tt | ss_hot |
-|---|---|---|
-| line_band, line_vctrl_v | 2, 0.628 V | 0, 0.514 V |
-| line_d_err_ps (largest) | -2.0 (3.2) | +3.6 (6.6) |
-| comb_skew_ps | 2.7 | 2.0 |
-| comb_fall_sensitivity_ps | 1.71 | 0.95 |
-| comb_duty_min_pct, comb_duty_max_pct | 49.57, 50.07 | 49.63, 50.23 |
-| comb_period_spread_ps | 11.0 | 11.8 |
-| out_duty_min_pct | 49.82 | 49.29 |
-| out_duty_max_pct | 50.95 | 51.03 |
-| div2_duty_max_pct | 51.84 | 52.86 |
-| div2_ok, div4_ok, runt_count | 1, 1, 0 | 1, 1, 0 |
-| tspc_fmax_ok, tspc_slow_ok | 1, 1 | 1, 1 |
-| tsamp_errors, tsamp_glitches | 0, 0 | 0, 0 |
-| tsamp_clk_q_min_ps, tsamp_clk_q_max_ps | 253, 278 | 372, 401 |
-| power_uw | 361 | 323 |
-| lost_false | 0 | 0 |
-| lost_after_ns, lost_after_high_ns | 1092, 1098 | 1382, 1384 |
-| lost_recover_ns | 30 | 30 |
+| figure | tt | ss_hot | ff_cold | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| line_band, line_vctrl_v | 2, 0.630 V | 0, 0.438 V | 3, 0.624 V | 1, 0.497 V | 1, 0.444 V |
+| line_d_err_ps (largest) | -5.8 (8.3) | -1.7 (6.1) | -2.6 (5.9) | -4.5 (8.1) | +0.3 (6.5) |
+| comb_skew_ps | 0.3 | 4.6 | 1.5 | 2.1 | 4.2 |
+| comb_fall_sensitivity_ps | 0.11 | 0.19 | 0.11 | 0.15 | 0.14 |
+| comb_duty_min_pct, comb_duty_max_pct | 49.76, 50.10 | 49.55, 49.84 | 49.84, 50.24 | 49.71, 49.95 | 49.65, 49.75 |
+| comb_period_spread_ps | 10.0 | 8.4 | 6.4 | 7.8 | 6.6 |
+| out_duty_min_pct | 49.90 | 49.13 | 50.02 | 49.60 | 49.73 |
+| out_duty_max_pct | 50.97 | 50.41 | 51.15 | 50.45 | 50.63 |
+| div2_duty_max_pct | 51.52 | 52.61 | 51.26 | 52.83 | 51.35 |
+| div2_ok, div4_ok, runt_count | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 |
+| tspc_fmax_ok, tspc_slow_ok | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| tsamp_errors, tsamp_glitches | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| tsamp_clk_q_min_ps, tsamp_clk_q_max_ps | 253, 277 | 372, 402 | 174, 194 | 282, 311 | 290, 312 |
+| power_uw | 358 | 323 | 399 | 328 | 326 |
+| lost_false | 0 | 0 | 0 | 0 | 0 |
+| lost_after_ns, lost_after_high_ns | 1095, 1090 | 1383, 1381 | 869, 868 | 1235, 1233 | 1088, 1087 |
+| lost_recover_ns | 30 | 30 | 2 | 30 | 31 |
+| CPU-minutes (user time of signoff sim) | 8.9 | 7.6 | 7.0 | 6.6 | 8.1 |
 
-The line's D stays within 3.2 ps of T at tt and within 6.6 ps at ss_hot while the output path is
-measured, where it still drifts by about 1 ps a cycle. A D error of 1 ps moves the duty of one output
-cycle in four by about 0.03 %. The ideal-tap combiner's sensitivity to the falling edges is 0.16 ps
-or less in a deck of the combiner alone on 10 ps steps, so most of the 1.71 ps above is the
-numerical noise of the bench's 30 ps step.
+The line's D stayed within 8.3 ps of T in the measured cycles at every corner. A D error of 1 ps
+moves the duty of one output cycle in four by about 0.03 %. comb_fall_sensitivity_ps is 0.11 to
+0.19 ps, as for the combiner alone on 10 ps steps. Before the runt count's window ends moved to
+the middles of ÷1 phases, runt_count was 1 at ss_hot, with no short phase, because the fixed end
+at 113.7 ns fell between one rising edge's 20 % and 80 % crossings (22 rises through 20 % of vdd
+against 21 through 80 %).
 
 ## Crossings
 The cells bench was run once, outside CI, at four crossings of the specification's ranges, with the
