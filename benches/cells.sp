@@ -945,5 +945,8 @@ if (m_fa > 0) & (m_fb > 0)
 else
   echo "ERROR: lost did not fall after clk returned"
 end
+
+* log the run's CPU time for the CI budget (scripts/cpu_table.py)
+rusage time
 .endc
 .end
