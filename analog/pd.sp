@@ -65,26 +65,43 @@ XMf2n f1  db vss vss sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1
 XMf3n nrf db f2  vss sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1
 XMf4n f2  rb vss vss sg13_lv_nmos w=0.6u  l=0.13u ng=1 m=1
 
-* assertion delay chain
-* The chain is as long as 60 % duty allows. With a 2 ns offset both inputs are low for only
-* 0.67 ns at 150 MHz, and the reset must still clear both latches in that gap.
-XMs1n s1 nrf vss vss sg13_lv_nmos w=0.3u  l=0.18u  ng=1 m=1  $ s1, s2 and s carry about 5 fF of drawn wire
-XMs1p s1 nrf vdd vdd sg13_lv_pmos w=0.6u  l=0.18u  ng=1 m=1
-XMs2n s2 s1  vss vss sg13_lv_nmos w=0.3u  l=0.18u  ng=1 m=1
-XMs2p s2 s1  vdd vdd sg13_lv_pmos w=0.6u  l=0.18u  ng=1 m=1
-XMs3n s  s2  vss vss sg13_lv_nmos w=0.3u  l=0.18u  ng=1 m=1
-XMs3p s  s2  vdd vdd sg13_lv_pmos w=0.6u  l=0.18u  ng=1 m=1
+* input-low delays
+* Each side's delay marks its own input low for longer than the core takes to resolve a tie.
+XMd1p rbn rb  vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1 m=1
+XMd1n rbn rb  vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  $ The first inverter is small, so rb gains little load.
+XMd2p rbl rbn vdd vdd sg13_lv_pmos w=0.3u  l=0.2u  ng=1 m=1  $ The long, narrow pull-up sets the delay near a tie.
+XMd2n rbl rbn vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
+XMd3p dbn db  vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1 m=1
+XMd3n dbn db  vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMd4p dbl dbn vdd vdd sg13_lv_pmos w=0.3u  l=0.2u  ng=1 m=1
+XMd4n dbl dbn vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
+
+* one input low for long, y = NOR(rbl, dbl)
+XMy1p yp  rbl vdd vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1 m=1
+XMy2p y   dbl yp  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1 m=1
+XMy1n y   rbl vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
+XMy2n y   dbl vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
+
+* reset enable, s = NOR(nrf, y)
+* s rises once both inputs are low and one of them has been low for long. At large offsets the
+* earlier input has long been low, so the reset follows the later fall by little more than a
+* clear decision's set delay, and a 2 ns offset at 60 % duty still leaves time to precharge both
+* latches. Near a tie s waits for the input-low delay, which covers the core's regeneration.
+XMs1p sp  nrf vdd vdd sg13_lv_pmos w=1u    l=0.13u ng=1 m=1  $ The series pull-up sets the delay at large offsets.
+XMs2p s   y   sp  vdd sg13_lv_pmos w=1u    l=0.13u ng=1 m=1
+XMs1n s   nrf vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
+XMs2n s   y   vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
 
 * latch reset, nr = NAND3(rb, db, s)
-* Released by one PMOS as soon as either input rises, asserted only after the chain.
-XMr1p nr rb vdd vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1 m=1   $ release into 17 fF; wider shortens the reset at 60 % duty
-XMr2p nr db vdd vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1 m=1
+* Released by one PMOS as soon as either input rises, asserted only once s rises.
+XMr1p nr rb vdd vdd sg13_lv_pmos w=2.5u  l=0.13u ng=1 m=1   $ wide for a fast release into 14 fF of drawn wire
+XMr2p nr db vdd vdd sg13_lv_pmos w=2.5u  l=0.13u ng=1 m=1
 XMr3p nr s  vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1 m=1   $ s falls after the release
 XMr1n nr rb r1  vss sg13_lv_nmos w=1u    l=0.13u ng=1 m=1
 XMr2n r1 db r3  vss sg13_lv_nmos w=1u    l=0.13u ng=1 m=1
 XMr3n nr db r2  vss sg13_lv_nmos w=1u    l=0.13u ng=1 m=1
 XMr4n r2 rb r3  vss sg13_lv_nmos w=1u    l=0.13u ng=1 m=1
-XMr5n r3 s  vss vss sg13_lv_nmos w=2u    l=0.13u ng=1 m=1   $ nr carries 17 fF of drawn wire
+XMr5n r3 s  vss vss sg13_lv_nmos w=2u    l=0.13u ng=1 m=1
 
 * negative-edge latch, ref side (dn)
 XMla1 xa  nr  vdd vdd sg13_lv_pmos w=1u    l=0.13u ng=1 m=1 $ the reset can be short at 60 % duty

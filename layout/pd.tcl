@@ -47,13 +47,15 @@ set half(output) {
     {{XMla1  1    0.13 xa   nr  vdd}  {XMla3  1    0.13 la1  nr  vss}}
     {{}                               {XMf2n  0.6  0.13 vss  db  f1}}
     {{XMf1p  0.6  0.13 vdd  rb  nrf}  {XMf1n  0.6  0.13 f1   rb  nrf}}
-    {{XMs1p  0.6  0.18  vdd  nrf s1}   {XMs1n  0.3  0.18  vss  nrf s1}}
-    {{XMr1p  1.5  0.13 vdd  rb  nr}   {XMr1n  1    0.13 nr   rb  r1}}
+    {{XMd1p  0.3  0.13 vdd  rb  rbn}  {XMd1n  0.15 0.13 vss  rb  rbn}}
+    {{XMd2p  0.3  0.2  vdd  rbn rbl}  {XMd2n  0.3  0.13 vss  rbn rbl}}
+    {{XMr1p  2.5  0.13 vdd  rb  nr}   {XMr1n  1    0.13 nr   rb  r1}}
     {{}                               {XMr2n  1    0.13 r1   db  r3}}
     {{XMr3p  0.15 0.13 nr   s   vdd}  {XMr5n  1    0.13 r3   s   vss}}
+    {{XMy1p  0.6  0.13 vdd  rbl yp}   {XMy1n  0.3  0.13 vss  rbl y}}
+    {{XMs1p  1    0.13 vdd  nrf sp}   {XMs1n  0.3  0.13 vss  nrf s}}
 }
-# Axis column; its left terminal is given first
-set axis(output) {{XMs2p 0.6 0.18 vdd s1 s2} {XMs2n 0.3 0.18 vss s1 s2}}
+set axis(output) {}
 
 # Dly half: twins of the ref half's devices and nets
 set twin_device {
@@ -62,16 +64,18 @@ set twin_device {
     XMipr XMipd XMir XMid XMsr1p XMsd1p XMsr1n XMsd1n XMsr2p XMsd2p XMsr2n XMsd2n
     XMba3p XMbb3p XMba3n XMbb3n XMba2p XMbb2p XMba2n XMbb2n XMba1p XMbb1p XMba1n XMbb1n
     XMpa1 XMpb1 XMna3 XMnb3 XMpa2 XMpb2 XMna1 XMnb1 XMna2 XMnb2
-    XMf2n XMf4n XMf1p XMf2p XMf1n XMf3n XMs1p XMs3p XMs1n XMs3n
+    XMf2n XMf4n XMf1p XMf2p XMf1n XMf3n XMd1p XMd3p XMd1n XMd3n XMd2p XMd4p XMd2n XMd4n
+    XMy1p XMy2p XMy1n XMy2n XMs1p XMs2p XMs1n XMs2n
     XMr1p XMr2p XMr1n XMr3n XMr2n XMr4n XMr3p XMr3p XMr5n XMr5n
 }
 set twin_net {
     ref dly dn up rb0 db0 rb1 db1 rb db db rb a b b a pa1 pb1 na1 nb1 a1 b1 a2 b2 da ddl
     xa xb la1 lb1 la2 lb2 qa qb qab qbb f1 f2 r1 r2
-    nr nr nrf nrf r3 r3 s s vdd vdd vss vss
+    nr nr nrf nrf r3 r3 s s vdd vdd vss vss rbn dbn dbn rbn rbl dbl dbl rbl y y yp yp sp sp
 }
-# The chain's last inverter mirrors its first in place, not in nets
-set twin_override {XMs3p {vdd s2 s} XMs3n {vss s2 s}}
+# The series devices of the two NOR gates and the second input of the last one mirror their
+# twins in place, not in nets
+set twin_override {XMs2p {s y sp} XMs2n {vss y s} XMy2p {y dbl yp}}
 
 # Tracks: twins share one, nets that cross the axis have their own
 # The crossing nets sit in mirrored order, rb and db inside a and b, and the local tracks
@@ -83,10 +87,12 @@ set track(input) {
 }
 set track(output) {
     dn 0 up 0 xa 0 xb 0 nrf 0
-    qab 1 qbb 1 da 1 ddl 1 s1 1 s2 1
+    qab 1 qbb 1 da 1 ddl 1
     rb@L 2 db@R 2 r3 2 db@L 3 rb@R 3
-    qa 4 qb 4 nr 5 s 6
+    qa 4 qb 4 nr 5 s 6 rbl 7 dbl 7 y 8 rbn 9 dbn 9 yp 10
 }
+# y and yp leave XMy1p and XMy1n at one position, so their tracks are two apart to keep the
+# metal2 stubs' spacing.
 # rb and db reach the reset on each side by a climb of their own (net@L, net@R), so in the
 # output pair each half of rb has the twin of a half of db on its track.
 # Nets in both pairs climb at the gate of the named device
@@ -244,8 +250,8 @@ foreach pair $pairs {
     set groups [terminal_groups $terminals(p) $terminals(n)]
     lappend stubs($pair) {*}[group_stubs $groups $gates($pair) $track($pair)]
 }
-if {$placed != 82} {
-    fail "placed $placed devices, expected 82"
+if {$placed != 92} {
+    fail "placed $placed devices, expected 92"
 }
 
 # Links between the pairs
