@@ -87,8 +87,8 @@ XMy2n y   dbl vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
 * earlier input has long been low, so the reset follows the later fall by little more than a
 * clear decision's set delay, and a 2 ns offset at 60 % duty still leaves time to precharge both
 * latches. Near a tie s waits for the input-low delay, which covers the core's regeneration.
-XMs1p sp  nrf vdd vdd sg13_lv_pmos w=1u    l=0.13u ng=1 m=1  $ The series pull-up sets the delay at large offsets.
-XMs2p s   y   sp  vdd sg13_lv_pmos w=1u    l=0.13u ng=1 m=1
+XMs1p sp  nrf vdd vdd sg13_lv_pmos w=0.8u  l=0.13u ng=1 m=1  $ The series pull-up sets the delay at large offsets.
+XMs2p s   y   sp  vdd sg13_lv_pmos w=0.8u  l=0.13u ng=1 m=1
 XMs1n s   nrf vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
 XMs2n s   y   vss vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
 

@@ -53,7 +53,7 @@ set half(output) {
     {{}                               {XMr2n  1    0.13 r1   db  r3}}
     {{XMr3p  0.15 0.13 nr   s   vdd}  {XMr5n  1    0.13 r3   s   vss}}
     {{XMy1p  0.6  0.13 vdd  rbl yp}   {XMy1n  0.3  0.13 vss  rbl y}}
-    {{XMs1p  1    0.13 vdd  nrf sp}   {XMs1n  0.3  0.13 vss  nrf s}}
+    {{XMs1p  0.8  0.13 vdd  nrf sp}   {XMs1n  0.3  0.13 vss  nrf s}}
 }
 set axis(output) {}
 
