@@ -42,12 +42,14 @@ regenerates to one winner. Three inverters buffer each node to the latch's data 
 `ddl`). The first has a high threshold, so the loser's small bump at a tie goes no further.
 
 The latches' reset `nr` is a NAND3 of the two sharpened inputs (high while an input is low) and
-`s`, which is the same NAND delayed by three long-channel inverters. The reset is therefore
-released by one PMOS as soon as either input rises and asserted only after the chain once both
-inputs are low. Each latch is the six-device negative-edge latch of the reference with weak
-keepers. Its node `x` is precharged high during reset, armed when the reset is released while
-its data input is high, and its output rises when the data input falls. The keepers hold both
-outputs static if the reference stops.
+the enable `s`. `s` is a NOR of `nrf`, the NAND of the two inputs (low while both are low), and
+`y`, which falls once one input has been low for longer than its own input-low delay (two
+inverters a side, the second with a long, narrow pull-up, and a NOR of the two). The reset is
+therefore released by one PMOS as soon as either input rises, and asserted once both inputs are
+low and one of them has been low for the input-low delay. Each latch is the six-device
+negative-edge latch of the reference with weak keepers. Its node `x` is precharged high during
+reset, armed when the reset is released while its data input is high, and its output rises when
+the data input falls. The keepers hold both outputs static if the reference stops.
 
 ## Reset timing
 Two rules from the design review (DR5) hold at every corner:
@@ -55,13 +57,22 @@ Two rules from the design review (DR5) hold at every corner:
   the latch's own node `x`, so the latch's arming delay is inside it.
 - The reset is asserted at least 30 ps after the set delay, so no pulse is shorter than d*T.
 
-The assertion delay also has an upper bound. At 60 % duty with a 2 ns offset both inputs are
-low for only 0.4T - 2 ns = 0.67 ns at 150 MHz, and the reset must still pull `nr` low long
-enough to precharge both latches. With the drawn cell's wire loads the chain is three
-0.3/0.6 um inverters at L = 0.18 um, which sits between the two at ss_hot and sf_hot, the
-corners that bound it (doc/failures/pd-layout-reset-too-slow.md). The bench prints the shortest
-reset pulse it sees (`reset_low_min_ps`). On the drawn cell the chain's lower bound is met most
-narrowly at ss_cold, 75 MHz (see "ss_cold on the drawn cell" below).
+The assertion delay follows the offset. Near a tie both inputs fall together, so the reset
+waits for the input-low delay, which covers the set delay with the core's regeneration in it.
+At large offsets the earlier input has been low long before the later one falls, so the reset
+follows the later fall through `nrf`, `s` and `nr` alone, which covers the set delay of a clear
+decision. From 2 ps upward the assertion margin is therefore least at offsets of 0.5 to 2 ns,
+where the short path rules.
+
+The short path also bounds the assertion from above. At 60 % duty with a 2 ns offset both
+inputs are low for only 0.4T - 2 ns = 0.67 ns at 150 MHz, and the reset must still pull `nr` low
+long enough to precharge both latches. A single delay chain from `nrf` could not meet both
+bounds behind sharp tap edges (doc/failures/pd-reset-60-duty-sharp-taps.md). The bench prints
+the shortest reset pulse it sees (`reset_low_min_ps`). In the same short gap the core's
+precharge devices do not pull the last winner's node fully low (about 0.29 V at the next rise
+at ss_hot, in a cut of the pd bench run outside the project). The next set therefore comes 40
+to 42 ps sooner at ss_hot and ss_cold, and 1 to 15 ps sooner at the other corners, and the
+release margin is least in these cycles at every corner (see "Results" below).
 
 Near a tie the set delay grows by the core's regeneration time constant for every factor of e
 in the offset, and without bound as the offset goes to zero. Below about 1 ps the assertion
@@ -160,58 +171,84 @@ differs at 40 or 60 % costs steps, not accuracy.
 | band_150, vctrl_150_v, vctrl_75_v, stage_err_150_ps, stage_err_75_ps | the edges' band and vctrl, and the residual of the T/8 search | none |
 
 ## Results
-The figures below come from the pd bench of commit 8227061 on the schematic view, one `signoff
-sim` run a corner. The sweeps are the same as in commit c98b08a, and besides the decision
-offset four figures moved from that commit's: the sub-picosecond assertion margin at ss_hot
-(-379 to -341 ps) and fs_hot (35.4 to 34.6 ps), the sub-picosecond release margin at ss_hot
-(296.6 to 296.5 ps) and the release margin at fs_hot (61.9 to 62.0 ps). Of the blocks in this
-bench only `ibias` has changed since then, and its v_mid starts the band and vctrl searches. At
-the five corners of the specification:
+The figures below come from one `signoff run signoff/pd.toml` of commit 64c8455, whose detector
+is that of commit fd6a313. The run simulates the pd bench on the extracted detector, delay
+stage, stage bias and bias levels, at the five corners of the specification and at ss_cold.
+
+| figure | tt | ss_hot | ff_cold | sf_hot | fs_hot | ss_cold |
+|---|---|---|---|---|---|---|
+| wrong decisions, 2-2000 ps | 0 | 0 | 0 | 0 | 0 | 0 |
+| shortest pulse (% of T) | 52.52 | 53.17 | 51.98 | 52.45 | 53.09 | 52.73 |
+| longest pulse (% of T) | 82.07 | 82.65 | 81.63 | 81.39 | 82.48 | 83.07 |
+| release margin (ps) | 77.6 | 84.4 | 56.2 | 74.7 | 82.5 | 86.3 |
+| assertion margin (ps) | 83.9 | 93.6 | 64.4 | 60.4 | 80.0 | 135.9 |
+| lost resets | 0 | 0 | 0 | 0 | 0 | 0 |
+| pulses on both outputs, lost or carried, 0.1-1 ps | 0 | 0 | 0 | 0 | 0 | 0 |
+| release margin, 0.1-1 ps (ps) | 211.3 | 320.4 | 135.7 | 225.8 | 236.5 | 397.6 |
+| assertion margin, 0.1-1 ps (ps) | 179.7 | 40.5 | 121.7 | 181.3 | 204.7 | -190.3 |
+| decision offset, 6 values (ps) | 0.3385 to 0.35 | 0.4725 to 0.58 | 0.215 to 0.243 | 0.369 to 0.425 | 0.3835 to 0.44 | 0.43 to 0.4685 |
+| shortest reset (ps) | 451 | 380 | 506 | 499 | 412 | 338 |
+| power (uW) | 80.6 | 72.4 | 90.0 | 73.7 | 73.8 | 71.7 |
+| latest pulse after the later rise, bisection (ps) | 1049 | 1491 | 681 | 1133 | 1119 | 1821 |
+| band at 150 MHz | 1 | 0 | 2 | 0 | 1 | 0 |
+| vctrl at 150 / 75 MHz (V) | 0.585 / 0.578 | 0.711 / 0.800 | 0.569 / 0.509 | 0.425 / 0.634 | 0.621 / 0.540 | 0.710 / 0.741 |
+| ref rise / fall, 150 MHz (ps) | 128 / 122 | 159 / 167 | 105 / 103 | 139 / 164 | 154 / 142 | 136 / 136 |
+| ref rise / fall, 75 MHz (ps) | 166 / 138 | 208 / 175 | 137 / 132 | 183 / 188 | 192 / 162 | 180 / 137 |
+
+Every row of the configuration is met at all six corners, and the run ends SIGNOFF PASS. The run
+of commit fd6a313 gave the same figures and failed only on the pending list, which still held
+the row pd_drawn_reset_release. The tightest binding margins are the release margin at ff_cold
+(56.2 ps) and the assertion margin at sf_hot (60.4 ps, 75 MHz), both at offsets of 0.5 to 2 ns,
+where the short path rules. The shortest reset comes at 60 % duty after a 2 ns offset at every
+corner, and it is shortest at ss_cold (338 ps). The sub-picosecond assertion margin (a stretch
+row) is negative at ss_cold only. Against the former drawn detector (commit 1d5d51f, below) the
+power is about 10 uW higher at each corner (69.2 uW at tt and 80.1 uW at ff_cold there), since
+the input-low delays switch in every cycle and the wider cell's wires are longer.
+
+The system configuration (signoff/megdel.toml) runs the same bench on the extracted detector
+with the delay stage, its bias and the bias levels as schematics, and skips the bisection. One
+`signoff sim signoff/megdel.toml pd` run a corner gave the figures below (commit fd6a313 at ss_hot
+and fs_hot, commit 64c8455 at the other corners, which holds the same detector):
 
 | figure | tt | ss_hot | ff_cold | sf_hot | fs_hot |
 |---|---|---|---|---|---|
 | wrong decisions, 2-2000 ps | 0 | 0 | 0 | 0 | 0 |
-| shortest pulse (% of T) | 51.49 | 51.90 | 51.01 | 51.63 | 52.20 |
-| longest pulse (% of T) | 83.78 | 83.84 | 83.24 | 83.25 | 84.62 |
-| release margin (ps) | 55.6 | 75.8 | 38.6 | 54.6 | 62.0 |
-| assertion margin (ps) | 117.1 | 70.5 | 129.8 | 31.2 | 167.3 |
+| shortest pulse (% of T) | 52.45 | 53.13 | 51.96 | 52.42 | 53.04 |
+| longest pulse (% of T) | 81.92 | 82.64 | 81.58 | 81.33 | 82.67 |
+| release margin (ps) | 78.1 | 85.2 | 56.3 | 75.4 | 81.9 |
+| assertion margin (ps) | 81.1 | 93.8 | 63.5 | 59.8 | 79.7 |
 | lost resets | 0 | 0 | 0 | 0 | 0 |
-| pulses on both outputs, 0.1-1 ps | 0 | 0 | 0 | 0 | 0 |
-| lost pulses, 0.1-1 ps | 0 | 0 | 0 | 0 | 0 |
-| carried pulses, 0.1-1 ps | 0 | 0 | 0 | 0 | 0 |
-| release margin, 0.1-1 ps (ps) | 189.4 | 296.5 | 113.6 | 197.3 | 208.4 |
-| assertion margin, 0.1-1 ps (ps) | -5.7 | -341 | 57.9 | -88.7 | 34.6 |
-| decision offset, 6 values (ps) | -0.015 to 0.005 | -0.005 to 0.207 | -0.015 to 0.015 | -0.0145 to 0.005 | -0.043 to 0.010 |
-| shortest reset (ps) | 366 | 331 | 422 | 392 | 302 |
-| power (uW) | 37.8 | 33.4 | 44.8 | 34.8 | 35.1 |
+| pulses on both outputs, lost or carried, 0.1-1 ps | 0 | 0 | 0 | 0 | 0 |
+| release margin, 0.1-1 ps (ps) | 209.7 | 320.7 | 137.8 | 225.4 | 238.0 |
+| assertion margin, 0.1-1 ps (ps) | 177.6 | 34.0 | 112.3 | 176.2 | 200.6 |
+| shortest reset (ps) | 458 | 381 | 508 | 503 | 401 |
+| power (uW) | 80.6 | 72.4 | 90.0 | 73.7 | 73.8 |
 | band at 150 MHz | 2 | 0 | 3 | 1 | 1 |
-| vctrl at 150 / 75 MHz (V) | 0.619 / 0.495 | 0.506 / 0.636 | 0.607 / 0.447 | 0.568 / 0.584 | 0.498 / 0.470 |
-| ref rise / fall, 150 MHz (ps) | 1163 / 691 | 1201 / 761 | 1155 / 707 | 1175 / 758 | 1218 / 793 |
-| ref rise / fall, 75 MHz (ps) | 2205 / 1332 | 2197 / 1278 | 2193 / 1402 | 2178 / 1335 | 2254 / 1408 |
+| vctrl at 150 / 75 MHz (V) | 0.624 / 0.548 | 0.434 / 0.727 | 0.619 / 0.491 | 0.491 / 0.592 | 0.438 / 0.495 |
+| ref rise / fall, 150 MHz (ps) | 132 / 117 | 161 / 164 | 109 / 101 | 145 / 159 | 155 / 144 |
 
-Every binding row on this bench, the specification's and the project's, is met at these
-corners. The sub-picosecond assertion margin (a stretch row) is negative at tt, ss_hot and
-sf_hot. There the pulse is shorter than d*T by that margin in the cycle closest to a tie, and one
-pulse still comes and is cleared in time. The tightest binding margins are the assertion margin
-at sf_hot (31.2 ps) and the release margin at ff_cold (38.6 ps).
+Every row of the system configuration on this bench is met at its five corners, row
+pd_reset_kept among them.
 
 ### Decision offset
-Each value is the mean pin offset at the ends of the final bracket, in ps, from the same runs
-(schematic view, commit 8227061).
+Each value is the mean pin offset at the ends of the final bracket, in ps, from the run of
+signoff/pd.toml of commit 64c8455 above.
 
 | corner | 150 MHz, 40 % | 150 MHz, 50 % | 150 MHz, 60 % | 75 MHz, 40 % | 75 MHz, 50 % | 75 MHz, 60 % |
 |---|---|---|---|---|---|---|
-| tt | -0.008 | -0.015 | -0.003 | 0.005 | -0.010 | -0.015 |
-| ss_hot | 0.1945 | 0.202 | 0.207 | -0.005 | 0.015 | 0.015 |
-| ff_cold | -0.003 | -0.0135 | 0.005 | -0.005 | -0.015 | 0.015 |
-| sf_hot | -0.013 | -0.0145 | -0.0085 | -0.005 | 0.005 | 0.005 |
-| fs_hot | -0.028 | -0.043 | -0.0275 | -0.005 | 0.010 | -0.010 |
+| tt | 0.349 | 0.3385 | 0.348 | 0.35 | 0.34 | 0.35 |
+| ss_hot | 0.478 | 0.492 | 0.4725 | 0.58 | 0.5 | 0.58 |
+| ff_cold | 0.215 | 0.243 | 0.2165 | 0.235 | 0.23 | 0.235 |
+| sf_hot | 0.3735 | 0.3895 | 0.369 | 0.425 | 0.375 | 0.41 |
+| fs_hot | 0.3845 | 0.403 | 0.3835 | 0.395 | 0.42 | 0.44 |
+| ss_cold | 0.448 | 0.4685 | 0.4475 | 0.445 | 0.435 | 0.43 |
 
-Every value lies within 1 ps, and the largest is 0.207 ps (ss_hot, 150 MHz, 60 %). The 40 and
-60 % values stay within 0.030 ps of the 50 % value at the same corner and rate, which is no more
-than the final bracket's width (0.031 ps), so on the schematic the duty moves the decision
-offset by less than the bisection resolves. The ss_hot offset at 150 MHz is about 0.2 ps at all
-three duties, as it was at 50 % in commit c98b08a (0.2065 ps, read in the first cycle).
+Every value lies within 1 ps, and the largest is 0.58 ps (ss_hot, 75 MHz, 40 and 60 %). At each
+corner the six values stay within 0.11 ps of each other. The drawn detector of commit 9278a7d
+and its predecessors gave -0.36 to -0.11 ps at the same six corners (see "ss_cold on the drawn
+cell" below), so the redrawn cell has moved the decision offset by about +0.4 to +0.9 ps. Its new devices sit as twins, but three of them (the series
+devices of the two NOR gates) and the nets `y`, `yp` and `s` are not mirrored, and the cause of
+the shift has not been traced.
 
 The detector's planted fault is in its layout (`tests/faults/pd_layout_missing_gate_via.patch`,
 caught by LVS in signoff/pd.toml). A fault in analog/pd.sp no longer changes what the benches
@@ -314,8 +351,9 @@ was run through a copy of the configuration, kept out of the project, that simul
 schematic. Its sharp edges give the core more overdrive, so the set comes sooner and the
 assertion margin grows, but at 60 % duty with 1 and 2 ns offsets the reset is no longer
 asserted in the short gap while both inputs are low. The same happens at ss_hot under the
-system configuration (row pd_reset_kept), and the two rules of DR5 then leave no room for the
-chain (doc/failures/pd-reset-60-duty-sharp-taps.md).
+system configuration (row pd_reset_kept), and the two rules of DR5 then left no room for the
+single chain (doc/failures/pd-reset-60-duty-sharp-taps.md). The reset enable of commit fd6a313
+mends both, and its figures at ss_cold stand in "Results" above.
 
 ## Mismatch
 The bench was run with the kit's mismatch models at tt, 16 samples, on commit 47e55a1 and the
