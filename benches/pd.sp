@@ -939,5 +939,8 @@ if nfail = 0
 else
   echo "pd: ERROR $&nfail failed measures: no figures printed"
 end
+
+* log the run's CPU time for the CI budget (scripts/cpu_table.py)
+rusage time
 .endc
 .end

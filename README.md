@@ -127,7 +127,7 @@ search keeps the slowest band whose delay at v_mid (0.63 V) is below T.
 ## The drawn detector
 The phase detector is the one drawn block of the loop (doc/layout.md). layout/pd.tcl places the kit's own
 Magic device generators in two row pairs, mirror images about the vertical axis with the shared
-reset on it, and writes layout/pd.mag. The cell is 44.4 x 19.9 um (pd.area_um2 884.45). In the
+reset on it, and writes layout/pd.mag. The cell is 52.4 x 22.1 um. In the
 sign-off run named below, signoff/pd.toml found no DRC error in the kit's KLayout deck and an LVS
 match, and every bench that holds pd, the transistor loop included, simulated Magic's extracted
 netlist (capacitance only). The cells that the pd bench drives the detector through (dstage,
@@ -136,7 +136,7 @@ schematics of the other three (doc/layout.md, section "Bench cells").
 
 ![detector layout](doc/plots/pd_layout.png)
 
-The layout drawn by layout/pd.tcl at commit b917eaa, plotted by scripts/plot_layout.py from the
+The layout drawn by layout/pd.tcl at commit 72ab20a, plotted by scripts/plot_layout.py from the
 GDS that `signoff extract signoff/pd.toml pd` writes.
 
 The detector's rows on the extracted layout, from the sign-off run named below, beside the

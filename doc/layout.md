@@ -8,6 +8,12 @@ wires are plain boxes and vias that the script draws from a column list and a tr
 
 ![pd layout](plots/pd_layout.png)
 
+The plot shows the cell of commit 72ab20a, whose reset enable waits for one input's own delay
+(`y`) as well as for both inputs low (doc/detector.md). That cell is 52.4 um wide and 22.1 um
+high with 92 devices, and `signoff run signoff/pd.toml` on commit 64c8455 ended SIGNOFF PASS
+(Magic DRC 0, LVS matched). The floorplan, size, capacitance and chain tables below describe
+the cell of commit b917eaa before that change and were not redone for it.
+
 ## Floorplan
 The cell is two row pairs that share the vdd rail in the middle. The input pair below holds,
 from each cell edge to the axis, the standard tap input, the two sharpening inverters, the three
