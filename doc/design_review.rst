@@ -95,10 +95,14 @@ Plan review (DR1 to DR9)
        every corner.
      - pd bench, rows dr5_reset_release, dr5_reset_assert, pd_sign and pd_width_min (every
        corner).
-     - answered. On the drawn detector's extracted netlist the release margin is 40.3 ps worst
-       (ff_cold) and the assertion margin 45.3 ps worst (sf_hot) at 2 ps offsets, every corner
-       (pd bench on signoff/pd.toml, commit b917eaa). The schematic with its estimated wire
-       loads gave 38.6 ps (ff_cold) and 31.2 ps (sf_hot) (pd bench, commit c98b08a).
+     - answered. The reset is enabled by NOR(nrf, y), where y marks one input low for its own
+       delay, so near a tie it waits for the core's regeneration and at large offsets it
+       follows the later fall (doc/failures/pd-reset-60-duty-sharp-taps.md). On the drawn
+       detector's extracted netlist the release margin is 56.2 ps worst (ff_cold) and the
+       assertion margin 60.4 ps worst (sf_hot) at 2 ps offsets, and no reset is lost at any
+       corner, ss_cold included (pd bench on signoff/pd.toml, commit 64c8455). The system
+       configuration loses no reset at any corner (pd bench, row pd_reset_kept, commits fd6a313
+       and 64c8455).
    * - DR6 the logic's clock comes from the line it controls
      - Power-up with vctrl at 0 V, or a reference stopped high. The line is dead, so clk_ctl
        is dead and the logic never presets, and a held dn pulse drains vctrl while lock shows.
@@ -445,7 +449,7 @@ Review of the built loop (DR22 to DR25, DR29)
        lock, and the bench fails otherwise.
      - loop bench, output_locked and output_lock_flag, and its unit tests (an unlocked window
        refuses the output figures).
-     - answered. The output part's window is locked at every corner, with |D - T| at most
+     - answered. The output part's window is locked at every corner, with \|D - T\| at most
        13.3 ps (loop bench, settling and output parts at the five corners, commits b09b5fe to
        308c8dc, and the whole sign-off run of commit e247b0f), and the bench exits non-zero on an unlocked window in every mode.
    * - DR25 stage 0 short
@@ -466,9 +470,10 @@ Review of the built loop (DR22 to DR25, DR29)
        cell.
      - signoff/pd.toml, corner ss_cold, rows pd_drawn_reset_assert, pd_drawn_reset_release and
        pd_drawn_width_min on the drawn cell.
-     - open. On the drawn cell at ss_cold the assertion margin is 68.2 ps (150 MHz) and 34.8 ps
-       (75 MHz) and the shortest pulse 50.56 % of T (pd bench on signoff/pd.toml, commit
-       1d5d51f), so the margin and width rows hold there; the 150 MHz decision-offset bisection
-       stops on a near tie that is still undecided when the bench reads it, so the ss_cold rows
-       stay on the pending list. A replica of the core's regeneration as the assertion delay was
-       drawn and dropped (doc/failures/pd-ss-cold-assert.md).
+     - answered. On the drawn cell at ss_cold the release margin is 86.3 ps, the assertion
+       margin 135.9 ps and the shortest reset 338 ps, and no reset is lost, also at 60 % duty
+       with 1 and 2 ns offsets (pd bench on signoff/pd.toml, commit 64c8455, which ended
+       SIGNOFF PASS). The reset enable NOR(nrf, y) waits for one input's own delay near a tie,
+       which tracks the core's regeneration at cold (doc/failures/pd-reset-60-duty-sharp-taps.md).
+       A replica of the core's regeneration as the assertion delay was drawn and dropped earlier
+       (doc/failures/pd-ss-cold-assert.md).
