@@ -40,7 +40,7 @@ help:
 	@echo "  make taps-pd      DR10: the detector's decision offset, 30 mismatch samples at tt"
 	@echo "  make taps-duty    DR10: the 600 MHz duty, 30 mismatch samples at tt"
 	@echo "  make behavioural  the all-ideal view of the loop (no kit, not signed off)"
-	@echo "  make results      README results table from the last whole run (COMMIT=...)"
+	@echo "  make results      README results and loop tables, and the line page's bands table, from the last whole run (COMMIT=...)"
 	@echo "  make datasheet    doc/datasheet.md tables from the last whole run (COMMIT=...)"
 	@echo "  make cpu          CPU-minutes of the last whole run, by bench"
 	@echo "  make clean        remove build/"
@@ -123,6 +123,7 @@ behavioural:
 results:
 	$(PYTHON) scripts/results_table.py --commit $(COMMIT) --readme README.md \
 	  $(if $(SCHEMATIC_VALUES),--schematic $(SCHEMATIC_VALUES) --schematic-run "$(SCHEMATIC_RUN)") $(RUN_VALUES)
+	$(PYTHON) scripts/run_tables.py --commit $(COMMIT)
 
 datasheet:
 	$(PYTHON) scripts/datasheet.py --commit $(COMMIT) --report build/signoff/pd/report.json $(RUN_VALUES)
