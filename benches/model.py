@@ -111,7 +111,9 @@ def disturbances(params, params_path, folder):
     got = {r["case"]: r for r in records}
     for name in ("supply", "reference"):
         if name not in got:
-            raise spice.SimError("DR21: the %s step case reported nothing" % name)
+            print("# DR21 %s step: the case reported nothing (no lock before the step), so its "
+                  "figures are not printed" % name, flush=True)
+            continue
         r = got[name]
         print("# DR21 %s step at %.0f MHz: lock point moved %.1f ps, |e| < 20 ps after %s cycles, %d lock drops" % (
             name, r["f_ref_hz"] / 1e6, r["shift_s"] * 1e12, r["closed"], r["lock_drops"]), flush=True)
@@ -162,14 +164,17 @@ def main():
                                dr21=lambda: disturbances(params, params_path, folder))
     worst, got = runs["cold"], runs["dr21"]
     blocks.progress("cold start and DR21 steps done")
+    # A figure that could not be measured is left out, so that its row fails for want of a
+    # value while every figure measured at this corner still counts.
     if worst is not None:
         spice.figure("lock_cycles", worst)
-    spice.figure("dr21_supply_cycles", got["supply"]["closed"])
-    spice.figure("dr21_reference_cycles", got["reference"]["closed"])
-    spice.figure("dr21_lock_drops", got["supply"]["lock_drops"] + got["reference"]["lock_drops"])
+    if "supply" in got:
+        spice.figure("dr21_supply_cycles", got["supply"]["closed"])
+    if "reference" in got:
+        spice.figure("dr21_reference_cycles", got["reference"]["closed"])
+    if "supply" in got and "reference" in got:
+        spice.figure("dr21_lock_drops", got["supply"]["lock_drops"] + got["reference"]["lock_drops"])
     blocks.progress("model bench done")
-    if worst is None:
-        raise spice.SimError("cold start: a reference never raised the lock flag")
 
 
 if __name__ == "__main__":
