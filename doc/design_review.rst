@@ -141,11 +141,14 @@ Plan review (DR1 to DR9)
        tests/faults/cp_track_bits_swapped.patch must fail bandwidth_low (fs_hot, 1.07 %).
      - answered. The tracking DAC is 1.69 times the plan's current, for the jitter measured
        at the detector on the sharpened stage (doc/failures/cp-track-step-jitter.md). The
-       bandwidth lies between 1.89 % (sf_hot) and 7.09 % (ff_cold) of the reference at every
-       corner (model bench, commit 61ba01c), and cp_track_b0, cp_track_b7 and cp_icp_x4 hold
-       at every corner (cp bench, same commit). In scratch copies with the planted faults,
-       the model bench gave 1.50 % under tests/faults/lf_fifth_unit.patch (sf_hot) and under
-       tests/faults/cp_track_bits_swapped.patch (ss_hot), one corner each.
+       bandwidth lies between 1.91 % (sf_hot) and 7.00 % (ff_cold) of the reference at every
+       corner (model bench, whole sign-off run of commit 21ab4c9), and cp_track_b0, cp_track_b7
+       and cp_icp_x4 hold at every corner (cp bench, same run). In that run's faults check,
+       tests/faults/cp_track_bits_swapped.patch failed bandwidth_low. Under
+       tests/faults/lf_fifth_unit.patch the least bandwidth fell to 1.51 % at sf_hot, but the
+       model bench stopped at ss_hot, where the faulty loop never locked at 150 MHz, before
+       printing its figures, so that fault was not counted. The bench now prints every figure
+       it measured (commit 71d05c0).
    * - DR9 starving-device mismatch spends the tap-spacing budget
      - taps bench, 30 samples. With L = 0.26 um the spacing sigma is about 1.2 %, and the 4 %
        row fails in about one run in five.
@@ -432,14 +435,13 @@ Review of the built loop (DR22 to DR25, DR29)
      - loop bench, tap_duty_min_pct and tap_duty_max_pct (rows tap_duty_low and tap_duty_high,
        every tap, every corner), dj_pp_ps (rows dj and dj_own). cells bench,
        comb_fall_sensitivity_ps (row comb_fall_sensitivity), comb_skew_ps and the duty rows.
-     - partly answered. In the locked loop each tap's duty lies within 48.33 to 50.32 % at every
-       corner (loop bench, settling part, whole sign-off run of commit e247b0f; tt 48.43 to
-       49.66 %, ss_hot 49.55 to 49.79 %), against 33.5 % before, and DJ is 7.06 to 12.43 ps
-       (ff_cold worst) against 19.7 to 52.0 ps. The new combiner's falling-edge sensitivity is
-       0.95 to 2.69 ps at tt, sf_hot and fs_hot and 4.98 ps at ff_cold against the own row's 3 ps
-       (cells bench, commits 8cbbe51 to e247b0f). In the whole sign-off run of commit e247b0f the
-       cells bench's own line did not reach D = T at ss_hot, so no cells figure exists there
-       (signoff/pending, doc/failures/cells-line-lock-ss-hot.md).
+     - answered. In the locked loop each tap's duty lies within 48.34 to 50.32 % at every corner
+       (loop bench, settling part, whole sign-off run of commit 21ab4c9), against 33.5 % before,
+       and DJ is 6.9 to 12.7 ps (ff_cold worst) against 19.7 to 52.0 ps. The cells bench locks
+       its own line at every corner, and the new combiner's falling-edge sensitivity is 0.11 to
+       0.19 ps against the own row's 3 ps, once both duties of the ideal-tap combiner share
+       every time step (cells bench, same run; doc/failures/cells-comb-sensitivity-time-step.md
+       and doc/failures/cells-line-lock-ss-hot.md).
    * - DR24 output figures from a loop that is not locked
      - tt and ss_hot. The output part starts the whole core from a lock point found on a core
        with other tap loads, and reads DJ, duty and power 5.5 and 12.5 ps off lock.
