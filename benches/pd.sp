@@ -253,6 +253,8 @@ while r < 2
     alterparam bv1 = $&x1
     alterparam bv2 = $&x2
     alterparam vc = $&vmid
+    * log the CPU time so far, which reset clears
+    rusage time
     reset
     destroy all
     tran 2e-12 $&tsd 0 $&tmx
@@ -300,6 +302,8 @@ while r < 2
   end
   while n < 8
     alterparam vc = $&vtry
+    * log the CPU time so far, which reset clears
+    rusage time
     reset
     destroy all
     tran 2e-12 $&tsd 0 $&tmx
@@ -346,6 +350,8 @@ while r < 2
 
   * measure the skew at the pins in the second of two cycles with equal sources
   alterparam vc = $&vb
+  * log the CPU time so far, which reset clears
+  rusage time
   reset
   destroy all
   let tsb = t0 + trs + 1.45*tpc
@@ -389,6 +395,8 @@ while c < 4
   alterparam dt = $&dtc
   alterparam sk = $&skc
   alterparam sw = 1
+  * log the CPU time so far, which reset clears
+  rusage time
   reset
   destroy all
   let nc = cnc[c]
@@ -769,6 +777,8 @@ while c < nbis
       let x = (lo + hi)/2
     end
     alterparam ofs = $&x
+    * log the CPU time so far, which reset clears
+    rusage time
     reset
     destroy all
     let tsb = t0 + trs + abs(x) + (1.425 + dtc)*tpc
