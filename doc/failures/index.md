@@ -111,3 +111,4 @@ pending list (signoff/pending).
 | [Systematic tap spacing at tt over 1 % in band 2](loop-tap-spacing-band-2-tt.md) | loop | loop (settling part, tt) |
 | [The swapped tracking bits no longer raised the largest bandwidth](fault-track-bits-bandwidth-high.md) | planted fault | faults (cp_track_bits_swapped) |
 | [The model bench dropped a corner's figures under the fifth capacitor unit](model-bench-stop-under-fault.md) | model bench | faults (lf_fifth_unit) |
+| [Pending rows with two-word reasons stopped the system configuration](pending-reason-too-short.md) | signoff/pending | test (megdel.toml) |
