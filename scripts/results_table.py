@@ -79,7 +79,11 @@ SPEC_WORDS = {
 
 # what made a figure, by bench; a netlist column that names a layout overrides it
 MADE_BY = {"model": "model", "logic": "model", "budget": "model", "flow": "extracted layout"}
-MADE_BY_FIGURE = {"loop.step_match_pct": "schematic and model"}
+# the band bench simulates the delay stage's schematic, which has no wire estimate inside the stage
+STAGE_SCHEMATIC = "delay stage schematic (no wire estimate inside the stage)"
+MADE_BY_FIGURE = {"loop.step_match_pct": "schematic and model",
+                  "bands.f_low_mhz": STAGE_SCHEMATIC, "bands.f_high_mhz": STAGE_SCHEMATIC,
+                  "bands.overlap_min_pct": STAGE_SCHEMATIC, "bands.d_mid_b0_ns": STAGE_SCHEMATIC}
 
 
 def load_config(path):

@@ -51,13 +51,14 @@ def test_worst_in_both_orders(tmp_path, order):
 
 def test_made_by_and_run(tmp_path):
     rows = ["spe,ss_hot,9.5,ps,schematic", "bw,tt,3.1,%,", "step,tt,12,%,schematic",
-            "offset,tt,2.5,ps,extracted"]
+            "offset,tt,2.5,ps,extracted", "f_high,ss_hot,182,MHz,schematic"]
     values = rt.read_values([write_csv(tmp_path / "v.csv", rows)])
     text = rt.table("abc1234", values, CONFIGS, LOCKED, {})
     assert "| schematic | loop bench, ss_hot, commit abc1234 |" in line_of(text, "spe")
     assert "| model | model bench, tt, commit abc1234 |" in line_of(text, "bw")
     assert "| schematic and model |" in line_of(text, "step")
     assert "| extracted layout |" in line_of(text, "offset")
+    assert "| delay stage schematic (no wire estimate inside the stage) |" in line_of(text, "f_high")
 
 
 def test_unmeasured_rows_say_so(tmp_path):
@@ -131,7 +132,8 @@ def test_drawn_cell_named_in_the_view(monkeypatch, tmp_path):
     values = rt.read_values([write_csv(tmp_path / "v.csv", ["spe,tt,4.2,ps,schematic", "f_high,tt,190,MHz,schematic"])])
     text = rt.table("abc1234", values, CONFIGS, LOCKED, {})
     assert "| schematic, pd extracted | loop bench" in line_of(text, "spe")
-    assert "| schematic | bands bench" in line_of(text, "f_high")
+    assert "inside the stage) | bands bench" in line_of(text, "f_high")
+    assert "rx" not in line_of(text, "f_high")
 
 
 def test_project_drawn_benches():

@@ -91,6 +91,10 @@ per-corner loop table by scripts/run_tables.py from the same run's logs.
 | DR6 clock-loss time, clock high (ns) | cklos_time_high | 600 to 2000 | 867.6 | ff_cold | schematic, tload extracted | cells bench, ff_cold, commit 71d05c0 |
 <!-- RESULTS END -->
 
+The band rows (lock_low, lock_high, band_overlap and case 4) come from the delay stage's schematic,
+which has no wire estimate inside the stage: the drawn stage is slower, and band 0 can read longer
+than T at v_mid at the slow corners, where the loop is released in band 0.
+
 The transistor loop at every corner with the extracted detector (loop bench of the same run,
 150 MHz, settle, output and step parts), static phase error first among its figures. The settling part starts in the band the search's rule gives, at v_mid, with the RTL
 through d_cosim, and runs to the lock flag. The output and step parts start from the lock point

@@ -106,6 +106,9 @@ written by scripts/datasheet.py from a whole sign-off run.
 | drawn detector wrong decisions, extracted | pd_extracted_sign | 0 | 0 | 0 | <= 0 | extracted layout | pd bench, every corner, commit 71d05c0 |
 <!-- ELECTRICAL END -->
 
+The band rows (lock_low, lock_high, band_overlap) come from the delay stage's schematic, which
+has no wire estimate inside the stage. The drawn delay stage is slower than its schematic (8.01 fF on m1 and 6.94 fF on m2 in its extraction, doc/layout.md, commit 1802673), so the highest reference reached at the slow corners is lower than the lock_high row gives.
+
 ## Start-up and lock
 
 After rst_n is released, or after the reference returns from a loss, the logic presets the
