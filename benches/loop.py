@@ -173,14 +173,14 @@ def core_ports(c):
         return subckt(f.read(), "megdel_core")[0]
 
 
-def reference(period=T, step_edge=None, step=0.0, n_edges=0):
-    """ref_in through the source impedance: a pulse train, or rising edges with the period
-    stepped by STEP from edge STEP_EDGE on."""
+def reference(period=T, step_edge=None, step=0.0, n_edges=0, duty=0.5):
+    """ref_in through the source impedance: a pulse train high for DUTY of the period, or
+    rising edges with the period stepped by STEP from edge STEP_EDGE on."""
     lines = ["rsrc src ref_in %d" % SOURCE_OHMS]
     if step_edge is None:
         lines.insert(0, "vsrc src 0 pulse(0 {vdd} %.6fn %.6fn %.6fn %.6fn %.6fn)" % (
             FIRST_EDGE * 1e9, SOURCE_EDGE * 1e9, SOURCE_EDGE * 1e9,
-            (period / 2 - SOURCE_EDGE) * 1e9, period * 1e9))
+            (duty * period - SOURCE_EDGE) * 1e9, period * 1e9))
         return "\n".join(lines)
     rises = ref_edges(period, step_edge, step, n_edges)
     # times to the femtosecond: a 1 us edge written to 6 digits is off by up to 5 ps

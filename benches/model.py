@@ -69,19 +69,28 @@ def run_cocotb(module, params_path, folder, env):
     return records, failed
 
 
+# the reference duties of the datasheet's operating conditions
+COLD_START_DUTIES = (0.4, 0.5, 0.6)
+
+
 def cold_start(params_path, folder):
+    """The worst cold start over every reference and duty, or None if any case never locked."""
     records, failed = run_cocotb("cold_start_cases", params_path, folder,
-                                 {"MEGDEL_REFERENCES": ",".join("%g" % f for f in REFERENCES_HZ)})
-    if len(records) != len(REFERENCES_HZ):
-        raise spice.SimError("cold start: %d of %d references reported" % (len(records), len(REFERENCES_HZ)))
+                                 {"MEGDEL_REFERENCES": ",".join("%g" % f for f in REFERENCES_HZ),
+                                  "MEGDEL_DUTIES": ",".join("%g" % d for d in COLD_START_DUTIES)})
+    cases = len(REFERENCES_HZ) * len(COLD_START_DUTIES)
+    if len(records) != cases:
+        raise spice.SimError("cold start: %d of %d cases reported" % (len(records), cases))
     for r in records:
-        print("# cold start %.0f MHz: band %s, lock flag after %s reference cycles" % (
-            r["f_ref_hz"] / 1e6, r["band"], r["lock_cycles"]), flush=True)
+        print("# cold start %.0f MHz, duty %.0f %%: band %s, lock flag after %s reference cycles%s" % (
+            r["f_ref_hz"] / 1e6, 100 * r["duty"], r["band"], r["lock_cycles"],
+            ", range_err set" if r.get("range_err") else ""), flush=True)
     worst = worst_lock(records)
     if worst is None or failed:
-        missing = [r["f_ref_hz"] for r in records if r["lock_cycles"] is None]
-        print("# cold start: no lock flag at %s MHz, lock_cycles not printed" % (
-            ", ".join("%.0f" % (f / 1e6) for f in missing) or "-"), flush=True)
+        missing = ["%.0f MHz %.0f %%" % (r["f_ref_hz"] / 1e6, 100 * r["duty"])
+                   for r in records if r["lock_cycles"] is None]
+        print("# cold start: no lock flag at %s, lock_cycles not printed" % (", ".join(missing) or "-"),
+              flush=True)
         return None
     return worst
 

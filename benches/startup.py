@@ -1,4 +1,5 @@
 """Megdel start-up bench"""
+import argparse
 import os
 import sys
 
@@ -16,7 +17,7 @@ STOP_NS = 2600
 LOCK_HELD = 8
 
 
-def startup_run(c, folder):
+def startup_run(c, folder, period, duty, stop_ns):
     """Supply ramp from 0 V with no initial condition, the logic's own band search, to lock, on
     the core without its output path, which does not act on the loop."""
     loop.compile_logic(c, folder, "ctl_startup", HANDOVER=0, RESET_NS="%.1f" % (RESET_RELEASE * 1e9),
@@ -26,22 +27,27 @@ def startup_run(c, folder):
         core_text, ports = loop.core_without_output(f.read())
     body = "\n".join([
         "vdd vdd 0 %s" % ramp, "vddl vddl 0 %s" % ramp,
-        loop.reference(),
+        loop.reference(period, duty=duty),
         loop.core_instance(ports, "megdel_core_noout"),
         loop.logic(c, "ctl_startup"),
     ])
     vec = " ".join(["v(xcore.tap0)", "v(xcore.tap8)", "v(vctrl)", "v(lockv)", "v(rerrv)", "v(donev)",
                     "v(b0)", "v(b1)", "v(b2)", "v(g0)", "v(g1)", "v(p0)", "v(p1)", "v(lost)"])
-    ctl = loop.run_to_done(c, "tran 50p %gn 0 %gp" % (STOP_NS, loop.LINE_TMAX * 1e12), "startup.raw", vec)
+    ctl = loop.run_to_done(c, "tran 50p %gn 0 %gp" % (stop_ns, loop.LINE_TMAX * 1e12), "startup.raw", vec)
     spice.run(loop.deck(c, "Megdel start-up from a supply ramp, %s" % c["name"], body, ctl, core_text), folder,
               "startup", timeout_s=2400)
     return spice.read_raw(os.path.join(folder, "startup.raw"))
 
 
-def analyse(c, w):
+def analyse(c, w, period):
     """Lock flag from reset release, held to the end of the run, with the band in use."""
     t = w["time"]
     half = c["vdd"] / 2
+    codes = sum((w["v(b%d)" % k] > half).astype(int) << k for k in range(3))
+    first = int(np.searchsorted(t, RESET_RELEASE))
+    changes = [first] + [i for i in range(first + 1, len(codes)) if codes[i] != codes[i - 1]]
+    spice.say("# band codes from the reset release (reference cycles: band): %s" % ", ".join(
+        "%.0f: %d" % ((t[i] - RESET_RELEASE) / period, codes[i]) for i in changes))
     rises = spice.edges(t, w["v(lockv)"], half)
     falls = spice.edges(t, w["v(lockv)"], half, rising=False)
     if len(rises) == 0:
@@ -50,7 +56,7 @@ def analyse(c, w):
     t_lock = rises[0]
     held = not np.any(falls > t_lock) and w["v(rerrv)"][-1] < half and w["v(donev)"][-1] > half
     band = sum(int(w["v(b%d)" % k][-1] > half) << k for k in range(3))
-    out = {"locked": int(held), "lock_cycles": (t_lock - RESET_RELEASE) / loop.T,
+    out = {"locked": int(held), "lock_cycles": (t_lock - RESET_RELEASE) / period,
            "t_lock_ns": t_lock * 1e9, "band": band}
     # the line drops edges while it is nearly stopped at power-up, so edges do not pair by count:
     # after the lock flag each tap8 edge is paired with the nearest tap0 edge
@@ -84,30 +90,44 @@ def model_lock_cycles(c, folder):
 
 
 def main():
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--ref", type=float, default=loop.F_REF, help="reference frequency (Hz)")
+    ap.add_argument("--duty", type=float, default=0.5, help="reference duty")
+    ap.add_argument("--cycles", type=int, default=None,
+                    help="stop this many reference cycles after the reset release (default %g ns in all)" % STOP_NS)
+    ap.add_argument("--no-model", action="store_true", help="leave out the loop model's cold start")
+    args = ap.parse_args()
+    period = 1.0 / args.ref
+    stop_ns = STOP_NS if args.cycles is None else (RESET_RELEASE + args.cycles * period) * 1e9
     c = spice.corner()
     folder = c["dir"]
-    run = loop.Part("startup", lambda: startup_run(c, folder))
-    model = loop.Part("model", lambda: model_lock_cycles(c, folder))
-    run.start()
-    model.start()
-    run.join()
-    model.join()
+    spice.say("# reference %.1f MHz, duty %.0f %%, run to %.0f ns" % (args.ref / 1e6, args.duty * 100, stop_ns))
+    run = loop.Part("startup", lambda: startup_run(c, folder, period, args.duty, stop_ns))
+    model = None if args.no_model else loop.Part("model", lambda: model_lock_cycles(c, folder))
+    for part in (run, model):
+        if part:
+            part.start()
+    for part in (run, model):
+        if part:
+            part.join()
     if run.error:
         raise spice.SimError("start-up run failed: %s" % run.error)
-    r = analyse(c, run.result)
+    r = analyse(c, run.result, period)
     spice.figure("locked_from_0v", r["locked"])
     if "lock_cycles" in r:
         spice.figure("lock_cycles", r["lock_cycles"])
         spice.figure("band", r["band"])
         spice.figure("err_max_ps", r["err_max"] * 1e12)
-        if model.error:
+        if model is None:
+            pass
+        elif model.error:
             spice.say("# model_lock_cycles not measured: %s" % model.error)
         else:
             spice.figure("model_lock_cycles", model.result)
             spice.figure("lock_match_pct", abs(model.result - r["lock_cycles"]) / r["lock_cycles"] * 100)
     print("# ngspice CPU-minutes: %s" % ", ".join(
         "%s %.1f" % (k, v / 60) for k, v in spice.CPU_SECONDS.items()), flush=True)
-    if model.error:
+    if model is not None and model.error:
         raise spice.SimError("model part failed: %s" % model.error)
 
 

@@ -5,7 +5,13 @@ UP, DN, NONE, HELD = 1, -1, 0, 2
 
 
 class Detector:
-    """Sign and pulse width over D/T from the detector bench, at one duty."""
+    """Sign, pulse width and whether both outputs pulse, over D/T from the detector bench, at one
+    duty.
+
+    Below 50 % duty, for D between d*T and (1 - d)*T after a tap0 edge (and one period later),
+    tap0 falls before tap8 rises: the detector re-arms between them and each input wins its own
+    edge, so both outputs pulse in every cycle. The pump then sees their net time (sign, width),
+    while the samplers see both outputs high."""
 
     def __init__(self, params, duty):
         self.p = params
@@ -15,6 +21,7 @@ class Detector:
             raise ValueError("duty %.3f outside the benched %.1f-%.1f" % (duty, duties[0], duties[-1]))
         nearest = min(duties, key=lambda d: abs(d - duty))
         self.sign = params.pd_sign[nearest]
+        self.both = params.pd_both[nearest]
 
         # interpolate the width between benched duties
         below = max(d for d in duties if d <= duty + 1e-9)
@@ -37,13 +44,13 @@ class Detector:
         return ratio
 
     def decide(self, delay, period):
-        """Sign code and pulse width (s) for one cycle."""
+        """Net sign code, net pulse width (s) and whether both outputs pulse, for one cycle."""
         ratio = self.fold(delay / period)
         if self.x[self.k_lo] < ratio < self.x[self.k_hi]:
             e = (ratio - 1.0) * period
             if abs(e) <= self.p.pd_dead:
-                return NONE, 0.0
-            return (UP if e < 0 else DN), self.w0 * period + abs(e)
+                return NONE, 0.0, False
+            return (UP if e < 0 else DN), self.w0 * period + abs(e), False
         k = int(np.argmin(np.abs(self.x - ratio)))
         width = float(np.interp(ratio, self.x, self.width)) * period
-        return int(self.sign[k]), width
+        return int(self.sign[k]), width, bool(self.both[k])

@@ -69,7 +69,7 @@ class Plant:
 
         # decide on this cycle's delay
         jitter = self.rng.normal(0.0, self.sigma) if self.sigma > 0 else 0.0
-        sign, width = self.detector.decide(self.d_s + jitter, self.period)
+        sign, width, both = self.detector.decide(self.d_s + jitter, self.period)
         if sign == HELD:
             sign = self.last
         self.last, self.width = sign, width
@@ -83,7 +83,8 @@ class Plant:
         # bias lines follow vctrl
         self._lag(self.period)
         self.age += self.period
-        return sign == UP, sign == DN
+        # the samplers see each output that pulsed; the pump sees their net time
+        return sign == UP or both, sign == DN or both
 
     def _preset(self, preset, duration):
         # the bias starts this long after power-up, and the preset with it

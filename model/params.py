@@ -172,6 +172,7 @@ class Params:
         self.pd_dead = _number(tree, "detector.dead_zone_s")
         self.pd_sign = {}
         self.pd_width = {}
+        self.pd_both = {}
         for d in DUTIES:
             key = "d%d" % round(d * 100)
             if self.partial and d != 0.5 and key not in tree["detector"].get("sign", {}):
@@ -181,6 +182,10 @@ class Params:
                 raise ParamError("detector.sign.%s holds a code other than -1, 0, 1, 2" % key)
             self.pd_sign[d] = signs.astype(int)
             self.pd_width[d] = _vector(tree, "detector.width." + key, len(self.pd_x))
+            both = _vector(tree, "detector.both." + key, len(self.pd_x))
+            if not set(both.tolist()) <= {0.0, 1.0}:
+                raise ParamError("detector.both.%s holds a value other than 0 and 1" % key)
+            self.pd_both[d] = both.astype(bool)
 
     def _rows(self, tree, path, check):
         """One checked entry a band; a partial set may leave a band null."""

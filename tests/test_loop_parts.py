@@ -257,7 +257,7 @@ def startup_wave(flag_falls=False, range_err=False):
 
 
 def test_startup_lock_held():
-    r = startup.analyse(C, startup_wave())
+    r = startup.analyse(C, startup_wave(), T)
     assert r["locked"] == 1
     assert r["lock_cycles"] == pytest.approx(40, abs=0.05)
     assert r["band"] == 5
@@ -265,14 +265,14 @@ def test_startup_lock_held():
 
 
 def test_startup_flag_dropped_or_range_error():
-    assert startup.analyse(C, startup_wave(flag_falls=True))["locked"] == 0
-    assert startup.analyse(C, startup_wave(range_err=True))["locked"] == 0
+    assert startup.analyse(C, startup_wave(flag_falls=True), T)["locked"] == 0
+    assert startup.analyse(C, startup_wave(range_err=True), T)["locked"] == 0
 
 
 def test_startup_no_flag():
     w = startup_wave()
     w["v(lockv)"] = np.zeros_like(w["time"])
-    assert startup.analyse(C, w) == {"locked": 0}
+    assert startup.analyse(C, w, T) == {"locked": 0}
 
 
 # ---------------------------------------------------------------- kit

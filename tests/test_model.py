@@ -316,24 +316,41 @@ def test_detector_signs():
     T = 1 / 150e6
     assert det.decide(0.99 * T, T)[0] == UP
     assert det.decide(1.01 * T, T)[0] == DN
-    sign, width = det.decide(0.97 * T, T)
-    assert width == pytest.approx(0.53 * T, rel=1e-3)
+    sign, width, both = det.decide(0.97 * T, T)
+    assert width == pytest.approx(0.53 * T, rel=1e-3) and not both
     # blind below dT: the hand table says dn
     assert det.decide(0.42 * T, T)[0] == DN
     tree = hand_tree()
     tree["detector"]["dead_zone_s"] = 2e-12
     det = Detector(Params.load(tree), 0.5)
-    assert det.decide(T - 1e-12, T) == (NONE, 0.0)
+    assert det.decide(T - 1e-12, T) == (NONE, 0.0, False)
     assert det.decide(T - 3e-12, T)[0] == UP
+
+
+def test_detector_both_outputs():
+    # below 50 % duty, between d T and (1 - d) T, both outputs pulse: the samplers see both set
+    from model.detector import Detector
+    from model.loop import Plant
+    p = Params.load(HAND)
+    T = 1 / 150e6
+    det = Detector(p, 0.4)
+    assert det.decide(0.5 * T, T)[2] is True
+    assert det.decide(1.5 * T, T)[2] is True
+    assert det.decide(0.97 * T, T)[2] is False
+    assert Detector(p, 0.5).decide(0.5 * T, T)[2] is False
+    plant = Plant(p, 1 / T, duty=0.4, sigma_s=0.0, vctrl0=p.v_mid)
+    line_d = plant.d_s
+    plant.set_ref(1 / (2 * line_d))
+    assert plant.cycle(0, 3, 0, 1) == (True, True)
 
 
 # ---- measured case and optional terms
 
 # figures the model bench printed for each committed case: least and largest bandwidth (% of
 # f_ref) and the model's count for a +1 % step at 150 MHz
-BENCH_FIGURES = {"tt": (3.3992, 4.6861, 111), "ss_hot": (2.6186, 4.653, 89),
-                 "ff_cold": (4.5225, 7.085, 95), "sf_hot": (1.8899, 3.1798, 111),
-                 "fs_hot": (2.387, 3.8985, 130)}
+BENCH_FIGURES = {"tt": (3.43142, 4.73255, 110), "ss_hot": (2.69324, 4.7966, 85),
+                 "ff_cold": (4.47449, 7.00329, 98), "sf_hot": (1.90689, 3.21003, 107),
+                 "fs_hot": (2.41696, 3.95217, 132)}
 
 
 @pytest.mark.parametrize("corner", sorted(BENCH_FIGURES))

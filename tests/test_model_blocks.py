@@ -279,9 +279,11 @@ def test_pd_windows_tile_each_segment():
 
 
 def test_detector_tree_needs_every_point():
-    rows = {"x": list(blocks.PD_X), "sign": [1] * len(blocks.PD_X), "width": [0.5] * len(blocks.PD_X)}
+    rows = {"x": list(blocks.PD_X), "sign": [1] * len(blocks.PD_X), "width": [0.5] * len(blocks.PD_X),
+            "both": [False] * (len(blocks.PD_X) - 1) + [True]}
     tree = blocks.detector_tree({0.5: rows})
     assert tree["sign"]["d50"][0] == 1
+    assert tree["both"]["d50"][-1] == 1 and tree["both"]["d50"][0] == 0
     short = dict(rows, x=list(blocks.PD_X)[1:])
     with pytest.raises(spice.SimError):
         blocks.detector_tree({0.5: short})

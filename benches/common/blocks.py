@@ -928,13 +928,14 @@ def at_lock(line, band, vctrl, key):
 
 
 def detector_tree(table):
-    tree = {"x": list(PD_X), "dead_zone_s": 0.0, "sign": {}, "width": {}}
+    tree = {"x": list(PD_X), "dead_zone_s": 0.0, "sign": {}, "width": {}, "both": {}}
     for duty, rows in table.items():
         if list(rows["x"]) != list(PD_X):
             raise spice.SimError("detector table is missing points at duty %.1f" % duty)
         key = "d%d" % round(duty * 100)
         tree["sign"][key] = [int(s) for s in rows["sign"]]
         tree["width"][key] = [round(float(w), 5) for w in rows["width"]]
+        tree["both"][key] = [int(bool(b)) for b in rows["both"]]
     return tree
 
 

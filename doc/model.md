@@ -94,7 +94,9 @@ between, where W = d T + |e| holds.
 The detector is walked out from lock because in the loop D reaches the ends of the table from
 near lock, and the latches remember the previous cycle. The net pump time of each cycle is
 integrated over windows that tile the walk, so a pulse on both outputs in one cycle counts as
-its net (such points are listed in the bench's log). The pump's DC cases run as one DC sweep
+its net for the pump, and the table keeps whether both outputs pulsed (`detector.both`, listed in
+the bench's log). At such a point the model gives the samplers both outputs, su and sd set
+together, as the transistor detector does below 50 % duty between d T and (1 - d) T. The pump's DC cases run as one DC sweep
 whose controls ramp between cases over six small steps, because a fresh operating point of the
 pump costs hundreds of Newton iterations of gmin stepping. The sweep takes every up case, the
 idle pump and then the dn cases in reverse, with the band bits in Gray code, so the steering
