@@ -99,10 +99,54 @@ Xw_Cx Cx vss cparasitic c=1.6f
 Xw_Cy Cy vss cparasitic c=2.6f
 Xw_Cn1 Cn1 vss cparasitic c=0.3f
 
-* flip-flop S, shs from C
-XS1p Sn1 zc vdd vdd sg13_lv_pmos w=1u l=0.13u
+* flip-flop E, tap6's level at tap0's rise (clocked by t0c falling), C's mirror. Below 50 %
+* duty the detector is right only from (1 - d) T, and C reads too short only below 4/3 d T
+* (0.53 T at 40 %): tap6 low at tap0's rise adds every D below 4/3 (1 - d) T (0.8 T at 40 %,
+* 0.67 T at 50 %, within C's span above), so shs covers D < 4/3 max(d, 1 - d) T
+XB0n t0n t0b vss vss sg13_lv_nmos w=0.3u l=0.13u  $ small: t0b is the weak standard tap input's
+XB0p t0n t0b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XB1n t0c t0n vss vss sg13_lv_nmos w=1u l=0.13u  $ drives E's clock gates
+XB1p t0c t0n vdd vdd sg13_lv_pmos w=2u l=0.13u
+XE1n En1 t6b vss vss sg13_lv_nmos w=1u l=0.13u
+XE2n Ex t0c En1 vss sg13_lv_nmos w=1u l=0.13u
+XE1p Ex t6b vdd vdd sg13_lv_pmos w=1u l=0.13u
+XE3n Ey t0c vss vss sg13_lv_nmos w=0.5u l=0.13u
+XE2p Ey Ex En2 vdd sg13_lv_pmos w=2u l=0.13u
+XE3p En2 t0c vdd vdd sg13_lv_pmos w=2u l=0.13u
+XE4n ze Ey vss vss sg13_lv_nmos w=1u l=0.13u
+XE4p ze t0c En3 vdd sg13_lv_pmos w=2u l=0.13u
+XE5p En3 Ey vdd vdd sg13_lv_pmos w=2u l=0.13u
+Xw_Ex Ex vss cparasitic c=1.6f
+Xw_Ey Ey vss cparasitic c=2.6f
+Xw_En1 En1 vss cparasitic c=0.3f
+Xw_t0n t0n vss cparasitic c=1f
+Xw_t0c t0c vss cparasitic c=2f
+
+* weak keepers hold zc and ze while their clocks are high, so that no gate below floats
+XK3n zck zc vss vss sg13_lv_nmos w=0.3u l=0.13u
+XK3p zck zc vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XK4n zc zck vss vss sg13_lv_nmos w=0.3u l=0.5u  $ weak, so that stage 3 wins
+XK4p zc zck vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+XK5n zek ze vss vss sg13_lv_nmos w=0.3u l=0.13u
+XK5p zek ze vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XK6n ze zek vss vss sg13_lv_nmos w=0.3u l=0.5u
+XK6p ze zek vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+
+* zq = zc OR NOT ze = NAND(NOT zc, ze), S's data
+XQ0n zcb zc vss vss sg13_lv_nmos w=0.5u l=0.13u
+XQ0p zcb zc vdd vdd sg13_lv_pmos w=1u l=0.13u
+XQ1n zq zcb Qn1 vss sg13_lv_nmos w=1u l=0.13u
+XQ2n Qn1 ze vss vss sg13_lv_nmos w=1u l=0.13u
+XQ1p zq zcb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XQ2p zq ze vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xw_ze ze vss cparasitic c=1.6f
+Xw_zcb zcb vss cparasitic c=1f
+Xw_zq zq vss cparasitic c=1.6f
+
+* flip-flop S, shs from zq
+XS1p Sn1 zq vdd vdd sg13_lv_pmos w=1u l=0.13u
 XS2p Sx ck Sn1 vdd sg13_lv_pmos w=1u l=0.13u
-XS1n Sx zc vss vss sg13_lv_nmos w=0.5u l=0.13u
+XS1n Sx zq vss vss sg13_lv_nmos w=0.5u l=0.13u
 XS3p Sy ck vdd vdd sg13_lv_pmos w=1u l=0.13u
 XS2n Sy Sx Sn2 vss sg13_lv_nmos w=1.5u l=0.13u
 XS3n Sn2 ck vss vss sg13_lv_nmos w=1.5u l=0.13u

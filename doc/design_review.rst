@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan of Megdel was reviewed before any circuit was drawn (findings DR1 to DR9), read again
-by a second review (cases 1 to 5), and reviewed once more after the first transistor loop
-(findings DR10 to DR21). The Megdel design review gives each finding with its worked failing case.
+by a second review (cases 1 to 5), reviewed once more after the first transistor loop
+(findings DR10 to DR21), and a third time as a built loop (DR22 to DR30). Findings from the loop's
+own runs close the last table. The Megdel design review gives each finding with its worked failing case.
 This table keeps the result: the failing case in short, its severity, the fix or the reason for
 none, the test or run that covers it, and its status.
 
@@ -479,3 +480,55 @@ Review of the built loop (DR22 to DR25, DR29)
        which tracks the core's regeneration at cold (doc/failures/pd-reset-60-duty-sharp-taps.md).
        A replica of the core's regeneration as the assertion delay was drawn and dropped earlier
        (doc/failures/pd-ss-cold-assert.md).
+
+Review of the built loop, open findings (DR26 to DR28, DR30), and findings from runs
+------------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 8 22 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR26 below-range reference with no detector pulse never flagged
+     - tt at 39 to 42 MHz, 50 % duty: band 7 starts near D/T 0.45 with no detector pulse, so
+       the stall and failure rules, which need one repeated sign, never fire.
+     - high
+     - Not built: in acquisition, shs held set or no sample for a bounded count ends with
+       range_err.
+     - logic bench, below_range_half_rate and below_range_edge (37.5 MHz lands where the
+       detector fires).
+     - open.
+   * - DR27 stale model parameters, and the model's band not the logic's
+     - The logic and noise benches read committed parameter sets; the model picks its band at
+       v_mid, the logic where the preset settles.
+     - medium
+     - Not built: every bench that runs the model measures its parameters in the same run.
+     - model, logic and noise benches.
+     - open. The committed sets are the model bench's runs of commit b3472ab at every corner
+       (their detector widths had predated the detector's reset enable); the logic and noise
+       benches still read committed sets.
+   * - DR28 cold start in the model counts short
+     - tt: transistors 131 cycles to the lock flag, the model 89; ss_hot over 200 once the
+       shortfall is added.
+     - high
+     - Not built: model the start-up terms, then shorten the acquisition.
+     - model bench, cold_start (40, 50 and 60 % duty at every reference and corner); startup
+       bench, dr19_startup_model_match.
+     - open. megdel:spec:cold_start on the pending list.
+   * - DR30 a 50 mV supply step at the hot corners stays out of the 20 ps band too long
+     - Model with the RTL, tt and the hot corners: 78 to 97 cycles at or above 20 ps.
+     - medium
+     - Not built: a boost that reaches a faster gear, or a supply-compensated bias.
+     - model bench, dr21 rows (a 1.5 % lock-point shift, not 50 mV).
+     - open.
+   * - Search at 40 % duty between d T and (1 - d) T
+     - ff_cold, 75 MHz: band 4 at 0.55 T reads too long; band 3 cannot reach T.
+     - high
+     - shs adds tap6 low at tap0's rise; su and sd together read as a sign.
+     - startup_low rows; model cold_start at 40/60 %.
+     - answered. STATUS_BOTH

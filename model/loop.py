@@ -161,13 +161,14 @@ class Plant:
 
         tap0 rises at k*T and tap6 at k*T + 6D/8; clk_ctl samples at 2D/8 plus the sampler's
         clock delay after a tap0 edge. shl: the last of those rising edges before the sample is
-        tap6's. shs: tap0 was high (duty d) at the last tap6 edge before the sample."""
+        tap6's. shs: tap0 was high (duty d) at the last tap6 edge before the sample, or tap6 was
+        low at the last tap0 edge before it (every tap keeps the duty d)."""
         period, delay = self.period, self.d_s
         t_sample = 2 * delay / 8 + self.p.tsamp_delay_s
         last_tap0 = math.floor(t_sample / period) * period
         k6 = math.floor((t_sample - 6 * delay / 8) / period)
         last_tap6 = k6 * period + 6 * delay / 8
         shl = last_tap6 > last_tap0
-        phase = (last_tap6 / period) % 1.0
-        shs = phase < self.duty
-        return bool(shl), bool(shs)
+        tap0_high = (last_tap6 / period) % 1.0 < self.duty
+        tap6_low = ((last_tap0 - 6 * delay / 8) / period) % 1.0 >= self.duty
+        return bool(shl), bool(tap0_high or tap6_low)

@@ -32,6 +32,8 @@ REVIEW_FIGURES = [
     ("loop.tap_sys_pct", "DR3 systematic tap spacing, locked loop (% of T/8)"),
     ("loop.locked_from_0v", "DR6 locks from vctrl = 0 V (1 = yes)"),
     ("startup.locked_from_0v", "DR6 locks from a supply ramp (1 = yes)"),
+    ("startup_low.locked_from_0v", "locks from a supply ramp at 75 MHz, 40 % duty (1 = yes)"),
+    ("startup_low.lock_cycles", "cold start on transistors, 75 MHz, 40 % duty (reference cycles)"),
     ("cells.comb_skew_ps", "combiner rise/fall skew (ps)"),
     ("cells.tsamp_ok", "DR4 samplers and harmonic bits (1 = right)"),
     ("cells.tsamp_clk_q_min_ps", "DR13 sampler clock-to-output, least (ps)"),

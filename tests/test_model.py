@@ -308,6 +308,17 @@ def test_harmonic_bits():
     assert at(0.6) == (False, True)
     assert at(0.8) == (False, False)
 
+    # shs covers D below 4/3 max(d, 1 - d) T: 0.8 T at 40 % and at 60 % duty
+    def at_duty(ratio, duty):
+        return Plant(p, ratio / delay, duty=duty, sigma_s=0.0, vctrl0=0.6).harmonic()
+
+    for duty in (0.4, 0.6):
+        assert at_duty(0.55, duty) == (False, True)
+        assert at_duty(0.75, duty) == (False, True)
+        assert at_duty(0.85, duty) == (False, False)
+        assert at_duty(1.0, duty) == (False, False)
+        assert at_duty(1.5, duty)[0] is True
+
 
 def test_detector_signs():
     p = Params.load(HAND)

@@ -156,6 +156,30 @@ async def below_range_edge(dut):
 
 
 @cocotb.test()
+async def below_range_both_outputs(dut):
+    # A reference below range at 40 % duty can leave band 7 where tap0 falls before tap8 rises,
+    # so both detector outputs pulse in every cycle. Here the samplers see su and sd set in every
+    # cycle with shl and shs clear: the logic must read that as one sign, so that its stall and
+    # failure rules end the acquisition with range_err instead of holding gear 32 for ever.
+    loop = Loop(dut, load_params(), 60e6, duty=0.4)
+    cycle = loop.plant.cycle
+
+    def both_outputs(*codes):
+        cycle(*codes)
+        return True, True
+
+    loop.plant.cycle = both_outputs
+    loop.plant.harmonic = lambda: (False, False)
+    await loop.start()
+    await loop.wait_cycles(3000)
+    assert loop.range_err_at is not None, "range_err never set"
+    assert loop.range_err_band == 7, "range_err set in band %d" % loop.range_err_band
+    assert not any(loop.lock_trace), "lock was set"
+    dut._log.info("both outputs in every cycle at 60 MHz, 40 %% duty: range_err after %d reference cycles in band 7",
+                  loop.range_err_at - loop.released_at)
+
+
+@cocotb.test()
 async def bottom_of_reach_60(dut):
     # Band 7 just inside its reach at 60 % duty: gear 32 starts from D(v_mid) < 4dT/3, where
     # shs is set, and must not read it as below range.
@@ -286,6 +310,32 @@ async def case2_search_below_dt(dut):
     assert low < high, "case not met: no scale puts band 4 below d T with band 7 reaching T"
     params = load_params(scale=math.sqrt(low * high))
     line = Line(params)
+    want = line.search(1 / f_ref)
+    loop = await check_cold_start(dut, f_ref, params=params, duty=duty)
+    assert loop.steps[-1][1][2] == want, "search chose band %d, the rule gives %d" % (loop.steps[-1][1][2], want)
+
+
+@cocotb.test()
+async def search_both_outputs_40(dut):
+    # Fast silicon at 75 MHz and 40 % duty: the first trial band sits between d T and (1 - d) T,
+    # where tap0 falls before tap8 rises and both detector outputs pulse, so su and sd are set
+    # together. Above 4/3 d T tap0 is low at tap6's rise, so only su and sd and tap6's level at
+    # tap0's rise (the second half of shs) speak for the band. Scale every
+    # delay so that band 4 at v_mid lies midway between 4/3 d T and the end of the span where
+    # the detector bench saw both outputs (half way to its next point), while band 7 still
+    # reaches T.
+    f_ref, duty = 75e6, 0.4
+    base = load_params()
+    x = list(base.pd_x)
+    both = [r for r, b in zip(x, base.pd_both[duty]) if b and r < 1]
+    assert both, "case not met: the detector bench saw both outputs at no D/T below 1 at 40 % duty"
+    top = 0.5 * (max(both) + x[x.index(max(both)) + 1])
+    low = max(4 * duty / 3, min(both))
+    assert low < top, "case not met: no D/T with both outputs lies above 4/3 d"
+    line = Line(base)
+    params = load_params(scale=0.5 * (low + top) / (f_ref * line.delay(4, line.p.v_mid)))
+    line = Line(params)
+    assert line.delay(7, params.v_slow) > 1.02 / f_ref, "case not met: band 7 does not reach T"
     want = line.search(1 / f_ref)
     loop = await check_cold_start(dut, f_ref, params=params, duty=duty)
     assert loop.steps[-1][1][2] == want, "search chose band %d, the rule gives %d" % (loop.steps[-1][1][2], want)

@@ -52,8 +52,11 @@ tap loads.
 
 tsamp samples `up` into `su` and `dn` into `sd` on each rising edge of `clk` (clk_ctl). Its two
 harmonic bits are `shl`, a latch set by tap6's rising edge and cleared by tap0's, which reads 1
-when D > 4T/3, and `shs`, tap0's level taken at tap6's rising edge, which reads 1 with shl = 0
-when D < 4dT/3 and so covers every D below the detector's blind edge d T. Both are sampled on
+when D > 4T/3, and `shs`, set when tap0 was high at tap6's rising edge or tap6 was low at
+tap0's rising edge, which reads 1 with shl = 0 when D < 4/3·max(d, 1 − d)·T (0.8 T at 40 and
+60 % duty, 0.67 T at 50 %). It so covers every D below the detector's blind edge d T and, below
+50 % duty, the span from d T to (1 − d) T where tap0 falls before tap8 rises and the detector's
+sampled output is not the line's sign. Both are sampled on
 the same rising edge. Because the outputs change a few hundred picoseconds after that edge, the
 logic captures all four on clk_ctl's falling edge.
 

@@ -74,12 +74,20 @@ taken in that cycle belongs to the previous band, and then takes three votes. A 
 | 1 | any | any | too long |
 | 0 | 1 | any | too short |
 | 0 | 0 | up | too short |
+| 0 | 0 | both | too short |
 | 0 | 0 | dn | too long |
 | 0 | 0 | neither | none |
 
 The trial bit is kept when the too-short votes outnumber the too-long votes. A tie clears it. The
 harmonic bits override the detector because the detector is blind below d·T, where it reports dn
-for a line that is much too short (second review, case 2). If band 0 still reads too long, the loop
+for a line that is much too short (second review, case 2). Below 50 % duty, with D between d·T
+and (1 − d)·T after a tap0 edge, tap0 falls before tap8 rises: the detector re-arms between the
+two and each output pulses on its own edge. The samplers then see tap0's own dn pulse or, where
+tap8's pulse is carried past tap0's rise, su and sd both set. shs covers the span (it reads D
+below 4/3·max(d, 1 − d)·T too short), and megdel_capture reads su and sd set together as up
+below 1.33 T (shl clear) and as dn one period later, (1 + d)·T to (2 − d)·T, with shl set. The
+acquisition and the lock rules read the same sign, so a line held in that span (a reference below
+range at 40 % duty) still runs the stall and failure rules to range_err. If band 0 still reads too long, the loop
 is released in band 0 all the same (second review, case 4).
 
 ### Gear ladder and tracking

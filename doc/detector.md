@@ -5,13 +5,25 @@ and tells the pump which way to move vctrl. It is the hybrid Hogge–Alexander d
 Design of a Novel High-Resolution DLL Phase Detector" (Acta Electronica Sinica, 2009, sections 4
 and 5): cross-coupled clocked-CMOS nodes in which the earlier rising edge blocks the later one,
 an OR-gated reset and two negative-edge latches. The winner's output rises shortly after its
-edge and falls when both inputs are low again, so every cycle gives one pulse on one output:
+edge and falls when both inputs are low again, so while the inputs overlap every cycle gives one
+pulse on one output:
 
     W = d*T + |e| + (t_assert - t_set)
 
 where d is the input duty, e = D - T the line's delay error, t_set the delay from the earlier
 input to the latch's set and t_assert the delay from the later input's fall to the reset. `up`
 means the line is too fast (tap8 rose first), `dn` that it is too slow.
+
+Below 50 % duty the inputs do not overlap for D between d·T and (1 − d)·T after a tap0 edge (and
+one period later): tap0 falls before tap8 rises, the detector re-arms between them and each input
+wins its own edge, so both outputs pulse in every cycle and the pump sees their net time. The
+model bench's detector runs list these points at each corner (at 40 % duty, D/T 0.45 to 0.55 and
+1.45 to 1.60 at tt, ff_cold and sf_hot, 0.50, 1.50 and 1.55 at ss_hot and fs_hot, in its runs of
+commit b3472ab), and the parameter sets keep them. Where tap8's lone pulse ends more than the
+reset's delay before tap0 rises, the samplers see only tap0's own dn pulse, and where it ends
+later the up pulse is carried past tap0's rise and they see both. Neither is the line's sign, so
+tsamp's shs reads the whole span too short (tap6 low at tap0's rise, doc/blocks.md) and the
+logic reads su and sd set together as a sign (doc/control.md, Band search).
 
 ## Ports
 | port | direction | meaning |

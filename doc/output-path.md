@@ -99,7 +99,7 @@ that the omux pass gates take.
 | su | up | the line is too fast |
 | sd | dn | the line is too slow |
 | shl | a latch set by tap6's rising edge and cleared by tap0's | 1 when D > 4T/3 |
-| shs | tap0's level at tap6's rising edge | with shl = 0, 1 when D < 4dT/3, which covers every D below d T |
+| shs | tap0's level at tap6's rising edge, OR tap6 low at tap0's rising edge | with shl = 0, 1 when D < 4/3·max(d, 1 − d)·T, which covers every D below d T and, below 50 % duty, up to (1 − d) T |
 
 The four outputs come from positive-edge TSPC flip-flops, each with its own clocked stage-2 foot. A
 flip-flop whose z stays high (its output stays low) meets the TSPC race at every clk_ctl rise,
@@ -109,9 +109,14 @@ strong as the third-stage pull-down (0.5 um and 0.5 um), so y falls before z dip
 "Sampler outputs glitched after clk_ctl's rise at fs_hot"). The shl latch builds its edge pulses in
 (a two-PMOS stack pulls one side up while tap6 is high and its slow delayed copy is still low, the
 same from tap0 on the other side), and its own inverters are weak so that the stacks win. shs takes
-tap0's level with a negative-edge TSPC flip-flop clocked by the tap6 input's output. There are no
-keepers. Each flip-flop's stage-3 node is held dynamically while clk_ctl is low (up to 13.3 ns at
-37.5 MHz).
+tap0's level with a negative-edge TSPC flip-flop clocked by the tap6 input's output, and tap6's
+level with its mirror clocked by a two-inverter buffer of the tap0 input's output (the standard
+tap input is weak, so the buffer's first inverter is small); a NAND of the first's inverse and
+the second gives the bit that the shs flip-flop samples. The two tap-clocked flip-flops' held
+nodes carry weak keepers (0.3 um devices, 0.5 um long in the feedback), so that the NAND and its
+inverter never hang on a floating node: without them the cells bench found no operating point at
+ff_cold after its first run. The clk_ctl flip-flops have no keepers; each one's stage-3 node is
+held dynamically while clk_ctl is low (up to 13.3 ns at 37.5 MHz).
 
 The outputs change only after a rising edge of clk_ctl, and the logic captures them on the falling
 edge (half a clk_ctl period later, at least 4 ns). For the logic's timing constraints you must take
