@@ -526,9 +526,9 @@ Review of the built loop, open findings (DR26 to DR28, DR30), and findings from 
      - Not built: a boost that reaches a faster gear, or a supply-compensated bias.
      - model bench, dr21 rows (a 1.5 % lock-point shift, not 50 mV).
      - open.
-   * - Search at 40 % duty between d T and (1 - d) T
-     - ff_cold, 75 MHz: band 4 at 0.55 T reads too long; band 3 cannot reach T.
+   * - Search at 40 % duty
+     - ff_cold, 75 MHz: band 4 at 0.55 T reads too long.
      - high
-     - shs adds tap6 low at tap0's rise; su and sd together read as a sign.
-     - startup_low rows; model cold_start at 40/60 %.
-     - answered. STATUS_BOTH
+     - shs also reads tap6 low at tap0's rise; su with sd is a sign.
+     - startup_low rows.
+     - answered: lock after 120.8 cycles (commit b55d346).

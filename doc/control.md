@@ -241,11 +241,13 @@ otherwise, and prints which.
 | below_range_half_rate | 37.5 MHz, 50 % duty (DR16) | range_err set in band 7, lock never set in 3000 cycles |
 | below_range_edge | 0.97 of the lowest reachable reference, 60 % duty (DR7) | as above |
 | bottom_of_reach_60 | 1.02 of the lowest reachable reference, 60 % duty, release with shs set | cold start passes in band 7 |
+| below_range_both_outputs | 60 MHz, 40 % duty, the samplers given su and sd in every cycle with shl and shs clear (a line held between d·T and (1 − d)·T) | range_err set in band 7, lock never set in 3000 cycles |
 | above_range_edge | 1.03 of the highest reachable reference (DR7) | range_err set in band 0, lock never set |
 | reference_stopped_high, _low | 125 MHz, /4 written, reference stopped for 2 µs (DR6, case 5) | relock within 200 cycles of the restart, divide ratio /4 throughout |
 | harmonic_duty_40, _60 | 150 MHz with 150 ps rms jitter on the harmonic sampling (DR4) | lock within 200 cycles, held 4000 cycles |
 | harmonic_start_2t | line started at D = 2T from a forced release (DR4) | no lock at the harmonic, lock at D = T |
 | case2_search_below_dt | 75 MHz, 60 % duty, every delay scaled so that band 4 at v_mid lies below d·T and band 7 still reaches T | search gives the rule's band, cold start passes |
+| search_both_outputs_40 | 75 MHz, 40 % duty, every delay scaled so that band 4 at v_mid lies between 4/3·d·T and the end of the detector bench's span with both outputs, and band 7 still reaches T | search gives the rule's band, cold start passes |
 | case4_band0_long_at_mid | 150 MHz, every delay scaled so that band 0 is 4 % too long at v_mid | locks in band 0, cold start passes |
 | lock_hold_sigma_wide, _narrow | δ/σ = 0.13 and 0.58 at 150 MHz (case 1) | no lock drop in 100 000 cycles |
 | reference_step_in_track | +1.5 % period step in tracking at 150 MHz (DR21) | D − T within ±20 ps from 60 cycles after the step on, lock held |

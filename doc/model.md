@@ -214,8 +214,8 @@ out-of-order value.
 `python3 benches/model.py` is the command bench `model` of signoff/megdel.toml, with every leaf
 in its cells. It runs the blocks, writes the parameter set, computes the bandwidth at 75, 100,
 125 and 150 MHz, and then runs the control RTL around the model in Icarus through the logic
-bench's cocotb harness (tests/logic): a cold start at each reference from reset release to the
-lock flag, and the DR21 steps. The control RTL and harness are taken from this project, or from
+bench's cocotb harness (tests/logic): a cold start at each reference and at 40, 50 and 60 %
+reference duty from reset release to the lock flag, and the DR21 steps. The control RTL and harness are taken from this project, or from
 $MEGDEL_LOGIC_ROOT when it is set. When they are missing the bench fails.
 
 The DR21 cases lock at 150 MHz, wait 200 cycles, and then step either the supply (by the amount
@@ -263,9 +263,11 @@ specification's (1/60 to 1/10 of f_ref, 200 cycles) and the project's (60 cycles
 bandwidth is set at 75 MHz in band 7 at sf_hot, where sigma is 5.04 ps. Before the tracking
 current was raised 1.3 times it was 1.44 % there (doc/failures/model-bandwidth-new-stage.md).
 
-The cold start misses its row at ss_hot (231 cycles at 150 MHz in band 0). Gear 32 takes 98
-cycles there and ends on the sequencer's 96-cycle stall rule, and the tracking gear only the last
-10, so the raised tracking current left the count as it was. Note that the model's count for the
+The cold start misses its row at ss_hot, 150 MHz in band 0: 305 cycles at 40 % duty, 231 at 50 %
+and 189 at 60 % (model bench, commit b3472ab; at fs_hot, 150 MHz, 40 % it is 202). At 50 % gear
+32 takes 98 cycles there and ends on the sequencer's 96-cycle stall rule, and the tracking gear
+only the last 10, so the raised tracking current left the count as it was; at 40 % duty each
+pulse is shorter (W = d·T + |e|), so each gear-32 cycle moves vctrl less. Note that the model's count for the
 +1 % step fell with the larger tracking step (148 to 111 cycles at tt). The transistor loop takes
 the same pump, so its count should fall too, but step_match has not been run again.
 

@@ -32,7 +32,7 @@ span (a reference below range at 40 % duty) still ends with range_err. The model
 keep the detector bench's points with both outputs (detector.both), and the model gives the
 samplers su and sd set together there and computes the new shs. With both changes the search ends
 in band 7 at ff_cold, 75 MHz, 40 %: lock flag after 120.8 reference cycles on transistors
-(startup_low, 14.7 CPU-minutes) and 116 in the model.
+(startup_low) and 116 in the model (whole sign-off run of commit b55d346).
 
 **Shown by:** bench startup_low at ff_cold (rows startup_low_duty_locked and
 startup_low_duty_cycles); model bench at every corner (cold start at 40, 50 and 60 % duty, every
