@@ -202,9 +202,9 @@ taps-duty`) has not yet been run on the present deck.
 The control logic goes through the kit's stock OpenROAD flow by flow/run.py (doc/flow.md), with
 both clocks at 125 MHz, the samplers' output times as input delays on clk_ctl's falling edge, a
 5 % derate and the slow and fast Liberty corners. In the run named above the worst setup slack
-is 0.4275 ns and the worst hold slack 0.114 ns, the route has no violation, the kit's KLayout
-DRC finds 0 errors and its LVS 0, the logic takes 1.33 mW at the typical corner and
-75 MHz, and its core is 25910 um2. The kit's seven global minimum-density rules are counted
+is 0.4351 ns and the worst hold slack 0.1032 ns, the route has no violation, the kit's KLayout
+DRC finds 0 errors and its LVS 0, the logic takes 1.30 mW at the typical corner and
+75 MHz, and its core is 26683 um2. The kit's seven global minimum-density rules are counted
 apart (drc_density_min_errors = 7), because a block alone cannot meet them before the chip's
 fill (pending flow_density).
 

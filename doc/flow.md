@@ -135,6 +135,12 @@ figures.
 | power_mw | 1.331 | logic_power, at most 8 |
 | core_area_um2 | 25910 (163.2 um by 158.8 um) | logic_area, reported |
 
+The logic since then reads su and sd set together as a sign (megdel_capture). The same bench in
+the whole sign-off run of commit b55d346 gave setup slack 0.4351 ns (slow) and 1.2163 ns (fast),
+hold slack 0.3192 ns (slow) and 0.1032 ns (fast), no electrical or route violation, DRC 0 errors
+(drc_density_min_errors = 7), LVS 0 errors, 1.300 mW and a core of 26683 um2; the cell counts,
+die size and densities below were not read again from that run.
+
 The setup path that binds is a code output (gear[0]) against its 6 ns output delay at the slow
 corner. The hold path that binds is at the fast corner, where the flow's hold repair stops near
 its 0.1 ns margin. The routed block holds 672 cells, 121 of them flip-flops, with the flow's

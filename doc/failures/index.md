@@ -66,6 +66,7 @@ pending list (signoff/pending).
 | [Step-up in tracking closed a 1.5 % step too late](logic-track-boost-late.md) | control RTL | logic |
 | [Two-cycle limit cycle at gear 32 hid the reversal](logic-two-cycle-alias.md) | control RTL | logic |
 | [Band search misread the line at 40 % duty between d T and (1 - d) T](search-both-outputs-low-duty.md) | tsamp, control RTL, loop model | startup_low, model, logic, cells |
+| [cells bench: no operating point at ff_cold after the second shs flip-flop](tsamp-op-floating-ff-cold.md) | tsamp | cells |
 | [Register write lost right after the reset release](logic-write-in-port-reset.md) | control RTL | logic |
 | [benches/model.py shadowed the model package in a copy of the project](logic-runner-path-shadow.md) | logic bench | logic |
 | [Band search read the line before its bias had started](logic-search-before-bias-start.md) | logic bench | logic |
